@@ -1,0 +1,51 @@
+# Yamber-Tx: build, test and run.
+#   make          build the C++ measurement code and loop calculation from source
+#   make test     build, the C++ tests, signoff run on every configuration in signoff/,
+#                 then print signoff/pending (what .ci/run calls)
+#   make loop     the main job: the whole transistor loop at the typical corner
+#   make plots    the PNG plots of docs/plots (tuning curves, lock transient)
+#   make sweeps   the longer sweeps, recorded in docs/sweeps.md
+SHELL := /bin/bash
+BUILD := build
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all model test cpp-test signoff loop blocks pump plots sweeps clean
+
+all: model
+
+model:
+	$(MAKE) -C model BUILD=$(abspath $(BUILD))
+
+cpp-test: model
+	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
+
+# signoff run ends SIGNOFF OPEN while rows stand on signoff/pending; any other failure
+# fails the target.
+signoff: model
+	@set -e; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c; \
+	done
+
+test: cpp-test signoff
+	@echo "== signoff/pending (what is not met yet)"
+	@cat signoff/pending
+
+loop: model
+	signoff sim signoff/pll.toml loop --corner tt
+
+blocks: model
+	signoff sim signoff/pll.toml blocks --corner tt
+
+pump: model
+	signoff sim signoff/pll.toml pump --corner tt
+
+plots: model
+	bash docs/plots/make_plots.sh
+
+sweeps: model
+	bash benches/sweeps.sh
+
+clean:
+	rm -rf $(BUILD)
