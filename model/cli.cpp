@@ -1,0 +1,228 @@
+// cli: subcommands of pllmeasure, and loopcalc.
+#include "cli.hpp"
+#include "args.hpp"
+#include "crossings.hpp"
+#include "loop_response.hpp"
+#include "measure_error.hpp"
+#include "overlap.hpp"
+#include "phase.hpp"
+#include "spur.hpp"
+#include "tuning.hpp"
+#include "wrdata.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <functional>
+#include <iomanip>
+#include <map>
+#include <sstream>
+
+namespace {
+
+// Figures in the order computed; printed only when the whole command has succeeded.
+class Report {
+public:
+    void add(const std::string& name, double value) {
+        if (!std::isfinite(value)) throw MeasureError(name + " is not a finite number");
+        lines_.emplace_back(name, value);
+    }
+    void print(std::ostream& out) const {
+        std::ostringstream s;
+        s << std::setprecision(12);
+        for (const auto& [name, value] : lines_) s << name << " = " << value << "\n";
+        out << s.str();
+    }
+
+private:
+    std::vector<std::pair<std::string, double>> lines_;
+};
+
+const double kPs = 1e12, kGHz = 1e-9, kMHz = 1e-6, kMV = 1e3;
+
+Signal column_signal(Args& a, const Table& w, const std::string& col_opt) {
+    return signal_of(w, a.text(col_opt), a.text_or("--minus", ""));
+}
+
+// The edges of one column between --from and --to.
+std::vector<double> windowed_edges(Args& a, const Signal& s, double level, Edge edge) {
+    const double hyst = a.number_or("--hyst", 0);
+    const double from = a.number_or("--from", s.t.front());
+    const double to = a.number_or("--to", s.t.back());
+    if (!(to > from)) throw MeasureError("window is empty: --to must exceed --from");
+    return within(crossings(s, level, edge, hyst), from, to);
+}
+
+void cmd_edges(Args& a, Report& r) {
+    const Table w = read_wrdata(a.file());
+    const Signal s = column_signal(a, w, "--col");
+    const auto edges = windowed_edges(a, s, a.number("--level"), a.flag("--fall") ? Edge::falling : Edge::rising);
+    if (edges.empty()) throw MeasureError("no crossings of the level");
+    for (double t : edges) r.add("edge", t);
+}
+
+void cmd_freq(Args& a, Report& r) {
+    const Table w = read_wrdata(a.file());
+    const Signal s = column_signal(a, w, "--col");
+    const auto edges = windowed_edges(a, s, a.number("--level"), Edge::rising);
+    if (edges.size() < 2) throw MeasureError("fewer than two rising crossings: no whole period");
+    const double cycles = static_cast<double>(edges.size() - 1);
+    const double period = (edges.back() - edges.front()) / cycles;
+    if (!(period > 0)) throw MeasureError("rising crossings coincide");
+    r.add("freq_hz", 1 / period);
+    r.add("freq_ghz", kGHz / period);
+    r.add("period_ps", period * kPs);
+    r.add("cycles", cycles);
+}
+
+void cmd_phase(Args& a, Report& r) {
+    const Table w = read_wrdata(a.file());
+    const double level = a.number("--level");
+    const Signal ref = signal_of(w, a.text("--ref"));
+    const Signal fb = signal_of(w, a.text("--fb"));
+    const auto ref_edges = windowed_edges(a, ref, level, Edge::rising);
+    const double hyst = a.number_or("--hyst", 0);
+    const auto fb_edges = crossings(fb, level, Edge::rising, hyst);
+    const auto pairs = pair_edges(ref_edges, fb_edges, w.cols[0].front(), w.cols[0].back());
+    const auto fig = phase_figures(pairs, static_cast<size_t>(a.count_or("--last", 50)));
+    const std::string dump = a.text_or("--dump", "");
+    if (!dump.empty()) {
+        std::ofstream d(dump);
+        d << "t_ref_s e_ps\n" << std::setprecision(12);
+        for (const auto& p : pairs) d << p.t_ref << " " << p.e * kPs << "\n";
+        if (!d) throw MeasureError(dump + ": cannot write");
+    }
+    r.add("phase_step_ps", fig.phase_step * kPs);
+    r.add("lock_error_ps", fig.lock_error * kPs);
+    r.add("final_error_ps", fig.final_error * kPs);
+    r.add("pairs", static_cast<double>(fig.pairs));
+}
+
+void cmd_tuning(Args& a, Report& r) {
+    const auto table = read_tuning(a.file());
+    const bool allow_dead = a.flag("--allow-dead");
+    const auto f = tuning_figures(table, a.number_or("--vdmax", 0.7), a.number_or("--target", 7.5e9), allow_dead);
+    r.add("f_low_ghz", f.f_low * kGHz);
+    r.add("f_high_ghz", f.f_high * kGHz);
+    r.add("band_overlap_pct", f.band_overlap_pct);
+    r.add("step_mhz", f.step * kMHz);
+    r.add("span_mhz", f.span * kMHz);
+    r.add("lock_band", f.lock_band);
+    r.add("lock_vd", f.lock_vd);
+    r.add("kv_mhz_per_v", f.kv * kMHz);
+    r.add("kv0_mhz_per_v", f.kv0 * kMHz);
+    r.add("kcm_band", f.kcm_band);
+    r.add("kcm_mhz_per_v", f.kcm * kMHz);
+    r.add("kcm_over_kv", f.kcm_over_kv);
+    if (allow_dead) r.add("dead_points", f.dead_points);
+}
+
+void cmd_spur(Args& a, Report& r) {
+    const Table w = read_wrdata(a.file());
+    const auto& t = w.cols[0];
+    const auto& p = w.column(a.text("--p"));
+    const auto& n = w.column(a.text("--n"));
+    const auto f = spur_figures(t, p, n, a.number("--kv"), a.number("--kcm"), a.number("--fref"),
+                                a.number_or("--from", t.front()));
+    r.add("ref_spur_dbc", f.dbc[0]);
+    for (int k = 2; k <= kSpurHarmonics; ++k)
+        r.add("spur_h" + std::to_string(k) + "_dbc", f.dbc[static_cast<size_t>(k - 1)]);
+    r.add("spur_worst_dbc", f.worst_dbc);
+    r.add("spur_worst_k", f.worst_k);
+    r.add("vd_ripple_mv", f.vd_ripple * kMV);
+    r.add("vc_ripple_mv", f.vc_ripple * kMV);
+    r.add("periods", static_cast<double>(f.periods));
+}
+
+void cmd_overlap(Args& a, Report& r) {
+    const Table w = read_wrdata(a.file());
+    const auto f = overlap_figures(signal_of(w, a.text("--up")), signal_of(w, a.text("--dn")),
+                                   a.number("--level"), a.number_or("--hyst", 0));
+    r.add("overlap_ps", f.overlap * kPs);
+    r.add("up_width_ps", f.up_width * kPs);
+    r.add("dn_width_ps", f.dn_width * kPs);
+    r.add("cycles", static_cast<double>(f.cycles));
+}
+
+double windowed_mean(Args& a, const Signal& s) {
+    return time_mean(s, a.number_or("--from", s.t.front()), a.number_or("--to", s.t.back()));
+}
+
+void cmd_power(Args& a, Report& r) {
+    const Table w = read_wrdata(a.file());
+    const Signal i = column_signal(a, w, "--col");
+    const double vdd = a.number("--vdd");
+    r.add("power_mw", -vdd * windowed_mean(a, i) * 1e3);   // sign kept: supply current is negative
+}
+
+void cmd_mean(Args& a, Report& r) {
+    const Table w = read_wrdata(a.file());
+    r.add("mean", windowed_mean(a, column_signal(a, w, "--col")));
+}
+
+const char* kUsage =
+    "usage: pllmeasure SUBCOMMAND FILE [options]\n"
+    "  edges   FILE --col C [--minus C2] --level V [--fall] [--hyst H] [--from T] [--to T]\n"
+    "  freq    FILE --col C [--minus C2] --level V [--hyst H] [--from T] [--to T]\n"
+    "  phase   FILE --ref C --fb C --level V [--hyst H] [--last N] [--dump F] [--from T] [--to T]\n"
+    "  tuning  FILE [--vdmax 0.7] [--target 7.5e9] [--allow-dead]\n"
+    "  spur    FILE --p C --n C --kv HZ_PER_V --kcm HZ_PER_V --fref HZ [--from T]\n"
+    "  overlap FILE --up C --dn C --level V [--hyst H]\n"
+    "  power   FILE --col I [--minus C2] --vdd V [--from T] [--to T]\n"
+    "  mean    FILE --col C [--minus C2] [--from T] [--to T]\n";
+
+// Runs body; prints the report, or the error alone. Returns the exit status.
+int run(const std::string& prog, const std::function<void(Report&)>& body, std::ostream& out,
+        std::ostream& err) {
+    try {
+        Report r;
+        body(r);
+        r.print(out);
+        return 0;
+    } catch (const std::exception& e) {
+        err << prog << ": " << e.what() << "\n";
+        return 2;
+    }
+}
+
+}  // namespace
+
+int pllmeasure_main(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    using Command = void (*)(Args&, Report&);
+    static const std::map<std::string, Command> commands = {
+        {"edges", cmd_edges}, {"freq", cmd_freq},       {"phase", cmd_phase}, {"tuning", cmd_tuning},
+        {"spur", cmd_spur},   {"overlap", cmd_overlap}, {"power", cmd_power}, {"mean", cmd_mean}};
+    if (args.empty() || !commands.count(args[0])) {
+        err << (args.empty() ? "pllmeasure: no subcommand\n" : "pllmeasure: unknown subcommand " + args[0] + "\n")
+            << kUsage;
+        return 2;
+    }
+    const Command command = commands.at(args[0]);
+    return run("pllmeasure " + args[0], [&](Report& r) {
+        Args a({args.begin() + 1, args.end()}, {"--fall", "--allow-dead"});
+        command(a, r);
+        a.finish();
+    }, out, err);
+}
+
+int loopcalc_main(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    return run("loopcalc", [&](Report& r) {
+        Args a(args, {});
+        if (!a.positional().empty()) throw MeasureError("unexpected argument " + a.positional()[0]);
+        Loop loop{};
+        loop.Icp = a.number("--icp");
+        loop.lf.R = a.number("--r");
+        loop.lf.C1 = a.number("--c1");
+        loop.lf.C2 = a.number("--c2");
+        loop.Kv = a.number("--kv");
+        loop.N = a.number("--n");
+        loop.diff = a.number_or("--diff", 2);
+        a.finish();
+        const auto f = loop_figures(loop);
+        r.add("bw_mhz", f.bw * kMHz);
+        r.add("peaking_db", f.peaking);
+        r.add("fc_mhz", f.fc * kMHz);
+        r.add("pm_deg", f.pm);
+        r.add("fz_mhz", f.fz * kMHz);
+        r.add("fp3_mhz", f.fp3 * kMHz);
+    }, out, err);
+}

@@ -1,0 +1,154 @@
+// Tuning table: a table with a known overlap, the least overlap found at either end of
+// the band list, a gap, the lock point, the sign of Kcm, dead points and missing Kcm rows.
+#include "check.hpp"
+#include "measure_error.hpp"
+#include "signals.hpp"
+#include "tuning.hpp"
+
+#include <cmath>
+
+namespace {
+
+const double kMHz = 1e6;
+const double kCentre0 = 8.1e9;   // band 0 at vd = 0
+
+// Eight linear bands, vd -0.7..0.7 in seven rows at vcm 0.6; step[b] between band b and
+// b + 1, kv[b] the gain of band b; band 4 at vcm 0.5 and 0.7 with the given Kcm.
+std::vector<TuningPoint> linear_table(const std::vector<double>& step, const std::vector<double>& kv,
+                                      double kcm) {
+    std::vector<TuningPoint> t;
+    double centre = kCentre0;
+    for (int b = 0; b < 8; ++b) {
+        for (int i = 0; i < 7; ++i) {
+            const double vd = -0.7 + 1.4 * i / 6;
+            t.push_back({b, vd, 0.6, centre + kv[b] * vd});
+        }
+        if (b == 4)
+            for (double vcm : {0.5, 0.7}) t.push_back({b, 0.0, vcm, centre + kcm * (vcm - 0.6)});
+        if (b < 7) centre -= step[b];
+    }
+    return t;
+}
+
+std::vector<double> same(double v) { return std::vector<double>(8, v); }
+
+}  // namespace
+
+// The committed table: 167 MHz steps, Kv 200 MHz/V, span 280 MHz: overlap (280 - 167)/280.
+TEST_CASE(tuning_known_overlap) {
+    std::string out, err;
+    CHECK(run_pllmeasure({"tuning", cases_dir() + "/tuning_known.tsv"}, out, err) == 0);
+    CHECK_NEAR(figure(out, "band_overlap_pct"), (280.0 - 167) / 280 * 100, 1e-4);
+    CHECK_NEAR(figure(out, "f_low_ghz"), 8.1 - 7 * 0.167 - 0.14, 1e-9);
+    CHECK_NEAR(figure(out, "f_high_ghz"), 8.1 + 0.14, 1e-9);
+    CHECK_NEAR(figure(out, "step_mhz"), 167, 1e-4);
+    CHECK_NEAR(figure(out, "span_mhz"), 280, 1e-4);
+    // 7.5 GHz: band 3 at vd = -0.495, band 4 at vd = +0.34: band 4 is nearer its centre
+    CHECK_NEAR(figure(out, "lock_band"), 4, 0);
+    CHECK_NEAR(figure(out, "lock_vd"), 0.34, 1e-6);
+    CHECK_NEAR(figure(out, "kv_mhz_per_v"), 200, 0.01);    // vd rows rounded to 1 uV
+    CHECK_NEAR(figure(out, "kv0_mhz_per_v"), 200, 0.01);
+    CHECK_NEAR(figure(out, "kcm_band"), 4, 0);
+    CHECK_NEAR(figure(out, "kcm_mhz_per_v"), -12, 1e-4);
+    CHECK_NEAR(figure(out, "kcm_over_kv"), -0.06, 1e-7);
+    CHECK(std::isnan(figure(out, "dead_points")));
+}
+
+// The least overlap at the first pair, then at the last pair, then a gap.
+TEST_CASE(tuning_overlap_worst_either_end) {
+    auto first = same(167 * kMHz);
+    first[0] = 200 * kMHz;
+    auto f = tuning_figures(linear_table(first, same(200 * kMHz), 5 * kMHz), 0.7, 7.5e9, false);
+    CHECK_NEAR(f.band_overlap_pct, 80.0 / 280 * 100, 1e-6);
+    auto last = same(167 * kMHz);
+    last[6] = 200 * kMHz;
+    f = tuning_figures(linear_table(last, same(200 * kMHz), 5 * kMHz), 0.7, 7.5e9, false);
+    CHECK_NEAR(f.band_overlap_pct, 80.0 / 280 * 100, 1e-6);
+    auto gap = same(167 * kMHz);
+    gap[3] = 300 * kMHz;
+    f = tuning_figures(linear_table(gap, same(200 * kMHz), 5 * kMHz), 0.7, 7.5e9, false);
+    CHECK_NEAR(f.band_overlap_pct, -20.0 / 280 * 100, 1e-6);
+}
+
+// Overlap over the larger span: band 7 spans 350 MHz against band 6's 280 MHz, 167 MHz
+// apart: 148 MHz of overlap, 42.3 % of the larger (52.9 % of the smaller); other steps 100 MHz.
+TEST_CASE(tuning_overlap_larger_span) {
+    auto kv = same(200 * kMHz);
+    kv[7] = 250 * kMHz;
+    auto step = same(100 * kMHz);
+    step[6] = 167 * kMHz;
+    const auto f = tuning_figures(linear_table(step, kv, 5 * kMHz), 0.7, 7.5e9, false);
+    CHECK_NEAR(f.band_overlap_pct, 148.0 / 350 * 100, 1e-6);
+    CHECK_NEAR(f.span, 280 * kMHz, 1);
+    CHECK_NEAR(f.kv0, (7 * 200 + 250) / 8.0 * kMHz, 1);
+}
+
+// vdmax narrower than the table: ranges end at +/- vdmax by interpolation.
+TEST_CASE(tuning_vdmax_window) {
+    const auto f = tuning_figures(linear_table(same(167 * kMHz), same(200 * kMHz), 5 * kMHz), 0.5, 7.5e9, false);
+    CHECK_NEAR(f.span, 200 * kMHz, 1);
+    CHECK_NEAR(f.f_high, kCentre0 + 100 * kMHz, 1);
+    CHECK_NEAR(f.band_overlap_pct, (200.0 - 167) / 200 * 100, 1e-6);
+}
+
+// The sign of Kcm is kept, either way.
+TEST_CASE(tuning_kcm_sign) {
+    for (double kcm : {15 * kMHz, -15 * kMHz}) {
+        const auto f = tuning_figures(linear_table(same(167 * kMHz), same(200 * kMHz), kcm), 0.7, 7.5e9, false);
+        CHECK_NEAR(f.kcm, kcm, 1);
+        CHECK_NEAR(f.kcm_over_kv, kcm / (200 * kMHz), 1e-9);
+    }
+}
+
+// A curved band: lock vd by linear interpolation between rows, Kv the slope of that segment.
+TEST_CASE(tuning_lock_on_curved_band) {
+    std::vector<TuningPoint> t;
+    const double vds[] = {-0.7, -0.35, 0, 0.35, 0.7};
+    for (int b = 0; b < 2; ++b)
+        for (double vd : vds) {
+            const double f = 7.55e9 - 200e6 * b + 250e6 * vd - 100e6 * vd * vd;
+            t.push_back({b, vd, 0.6, f});
+        }
+    t.push_back({0, 0.0, 0.5, 7.55e9 + 1e6});
+    // band 0 reaches 7.5 GHz between its rows at -0.35 V and 0 (the curve itself at -0.186 V)
+    const double f_m = 7.55e9 - 87.5e6 - 12.25e6, f_0 = 7.55e9;
+    const double vd_band0 = -0.35 + (7.5e9 - f_m) / (f_0 - f_m) * 0.35;
+    const auto f = tuning_figures(t, 0.7, 7.5e9, false);
+    CHECK(f.lock_band == 0);   // band 1 would need +1.0 V
+    CHECK_NEAR(f.lock_vd, vd_band0, 1e-9);
+    CHECK_NEAR(f.kv, (f_0 - f_m) / 0.35, 1);
+    CHECK_NEAR(f.kcm, -10e6, 1);   // 1 MHz higher at 0.1 V lower vcm
+}
+
+// A point that doesn't oscillate is an error unless allowed; allowed, it is counted.
+TEST_CASE(tuning_dead_point) {
+    auto t = linear_table(same(167 * kMHz), same(200 * kMHz), 5 * kMHz);
+    t[57].f = 0;   // band 7, vd = +0.7 (bands 0-3: rows 0-27; band 4: 28-36)
+    CHECK_THROWS(tuning_figures(t, 0.7, 7.5e9, false));
+    const auto f = tuning_figures(t, 0.7, 7.5e9, true);
+    CHECK(f.dead_points == 1);
+    CHECK_NEAR(f.span, 280 * kMHz * 5 / 6, 1);   // band 7 reaches only +0.4667 V
+    const std::string path = work_path("tuning_dead.tsv");
+    std::string text = "band\tvd\tvcm\tf_hz\n";
+    for (const auto& p : t)
+        text += std::to_string(p.band) + "\t" + std::to_string(p.vd) + "\t" + std::to_string(p.vcm) + "\t" +
+                std::to_string(p.f) + "\n";
+    write_text(path, text);
+    std::string out, err;
+    CHECK(run_pllmeasure({"tuning", path}, out, err) == 2);
+    CHECK(out.empty());
+    CHECK(run_pllmeasure({"tuning", path, "--allow-dead"}, out, err) == 0);
+    CHECK_NEAR(figure(out, "dead_points"), 1, 0);
+}
+
+TEST_CASE(tuning_no_kcm_rows) {
+    auto t = linear_table(same(167 * kMHz), same(200 * kMHz), 5 * kMHz);
+    t.erase(t.begin() + 35, t.begin() + 37);   // band 4's two vcm rows
+    CHECK_THROWS(tuning_figures(t, 0.7, 7.5e9, false));
+}
+
+TEST_CASE(tuning_target_out_of_reach) {
+    const auto t = linear_table(same(167 * kMHz), same(200 * kMHz), 5 * kMHz);
+    CHECK_THROWS(tuning_figures(t, 0.7, 9e9, false));
+    CHECK_THROWS(tuning_figures(t, 0.7, 6e9, false));
+}

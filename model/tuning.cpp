@@ -1,0 +1,212 @@
+// tuning: band range, overlap, step, lock point, Kv and Kcm from the tuning table.
+#include "tuning.hpp"
+#include "measure_error.hpp"
+#include "wrdata.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+
+namespace {
+
+const double kVoltTol = 1e-6;   // V: rows closer than this are at the same voltage
+
+long long volt_key(double v) { return std::llround(v / kVoltTol); }
+
+std::string band_name(int b) { return "band " + std::to_string(b); }
+
+// Most common vcm of the table; a tie is an error.
+double common_vcm(const std::vector<TuningPoint>& table) {
+    std::map<long long, int> count;
+    for (const auto& p : table) ++count[volt_key(p.vcm)];
+    long long best = 0;
+    int most = 0, ties = 0;
+    for (const auto& [key, n] : count) {
+        if (n > most) { most = n; best = key; ties = 0; }
+        else if (n == most) ++ties;
+    }
+    if (ties > 0) throw MeasureError("tuning table: no single most common vcm");
+    return static_cast<double>(best) * kVoltTol;
+}
+
+// Least and greatest f of a curve within [-vdmax, vdmax]: rows inside, and the ends.
+void range_within(const TuningCurve& c, double vdmax, double& fmin, double& fmax) {
+    const double a = std::max(c.vd.front(), -vdmax), b = std::min(c.vd.back(), vdmax);
+    if (a > b) throw MeasureError("a band has no rows within |vd| <= vdmax");
+    fmin = std::min(c.at(a), c.at(b));
+    fmax = std::max(c.at(a), c.at(b));
+    for (size_t i = 0; i < c.vd.size(); ++i)
+        if (c.vd[i] >= a && c.vd[i] <= b) {
+            fmin = std::min(fmin, c.f[i]);
+            fmax = std::max(fmax, c.f[i]);
+        }
+}
+
+// The vd nearest 0 within [-vdmax, vdmax] where the curve reaches target; false if none.
+bool reach(const TuningCurve& c, double vdmax, double target, double& vd_out) {
+    bool found = false;
+    for (size_t i = 0; i + 1 < c.vd.size(); ++i) {
+        const double v0 = std::max(c.vd[i], -vdmax), v1 = std::min(c.vd[i + 1], vdmax);
+        if (v0 > v1) continue;
+        const double f0 = c.at(v0), f1 = c.at(v1);
+        if ((target - f0) * (target - f1) > 0) continue;
+        const double v = (f1 == f0) ? v0 : v0 + (target - f0) / (f1 - f0) * (v1 - v0);
+        if (!found || std::fabs(v) < std::fabs(vd_out)) vd_out = v;
+        found = true;
+    }
+    return found;
+}
+
+// Least-squares slope of y on x.
+double ls_slope(const std::vector<double>& x, const std::vector<double>& y) {
+    double mx = 0, my = 0;
+    for (size_t i = 0; i < x.size(); ++i) { mx += x[i]; my += y[i]; }
+    mx /= static_cast<double>(x.size());
+    my /= static_cast<double>(x.size());
+    double sxy = 0, sxx = 0;
+    for (size_t i = 0; i < x.size(); ++i) {
+        sxy += (x[i] - mx) * (y[i] - my);
+        sxx += (x[i] - mx) * (x[i] - mx);
+    }
+    if (sxx == 0) throw MeasureError("Kcm: all vcm rows at one voltage");
+    return sxy / sxx;
+}
+
+}  // namespace
+
+std::vector<TuningPoint> read_tuning(const std::string& path) {
+    const Table t = read_table(path);
+    const auto& band = t.column("band");
+    const auto& vd = t.column("vd");
+    const auto& vcm = t.column("vcm");
+    const auto& f = t.column("f_hz");
+    std::vector<TuningPoint> out;
+    for (size_t r = 0; r < t.rows(); ++r) {
+        if (band[r] != std::floor(band[r]) || band[r] < 0 || band[r] > 7)
+            throw MeasureError(path + ": band " + num(band[r]) + " is not a code 0..7");
+        if (f[r] < 0) throw MeasureError(path + ": negative frequency in data row " + std::to_string(r + 1));
+        out.push_back({static_cast<int>(band[r]), vd[r], vcm[r], f[r]});
+    }
+    return out;
+}
+
+double TuningCurve::at(double v) const {
+    if (v < vd.front() - kVoltTol || v > vd.back() + kVoltTol)
+        throw MeasureError("vd = " + num(v) + " V lies outside the tuning rows");
+    if (v <= vd.front()) return f.front();
+    if (v >= vd.back()) return f.back();
+    size_t i = static_cast<size_t>(std::upper_bound(vd.begin(), vd.end(), v) - vd.begin());
+    return f[i - 1] + (f[i] - f[i - 1]) * (v - vd[i - 1]) / (vd[i] - vd[i - 1]);
+}
+
+double TuningCurve::slope(double v) const {
+    if (vd.size() < 2) throw MeasureError("a band has fewer than two tuning rows");
+    if (v < vd.front() - kVoltTol || v > vd.back() + kVoltTol)
+        throw MeasureError("vd = " + num(v) + " V lies outside the tuning rows");
+    auto seg = [&](size_t i) { return (f[i + 1] - f[i]) / (vd[i + 1] - vd[i]); };
+    for (size_t i = 1; i + 1 < vd.size(); ++i)
+        if (std::fabs(v - vd[i]) <= kVoltTol) return 0.5 * (seg(i - 1) + seg(i));
+    size_t i = static_cast<size_t>(std::upper_bound(vd.begin(), vd.end(), v) - vd.begin());
+    i = std::min(std::max<size_t>(i, 1), vd.size() - 1);
+    return seg(i - 1);
+}
+
+TuningFigures tuning_figures(const std::vector<TuningPoint>& table, double vdmax, double target,
+                             bool allow_dead) {
+    if (table.empty()) throw MeasureError("tuning table has no rows");
+    if (!(vdmax > 0)) throw MeasureError("--vdmax must be > 0");
+    TuningFigures fig{};
+    const double vcm0 = common_vcm(table);
+
+    // Tuning curves at the common vcm; dead rows (f = 0) dropped when allowed.
+    std::map<int, std::map<long long, std::pair<double, double>>> rows;   // band -> vd -> (vd, f)
+    for (const auto& p : table) {
+        if (p.f == 0) {
+            if (!allow_dead)
+                throw MeasureError(band_name(p.band) + " does not oscillate at vd = " +
+                                   num(p.vd) + " V (f = 0; --allow-dead to go on)");
+            ++fig.dead_points;
+            continue;
+        }
+        if (volt_key(p.vcm) != volt_key(vcm0)) continue;
+        auto& band = rows[p.band];
+        if (band.count(volt_key(p.vd)))
+            throw MeasureError(band_name(p.band) + " has two rows at vd = " + num(p.vd) + " V");
+        band[volt_key(p.vd)] = {p.vd, p.f};
+    }
+    const int nbands = rows.empty() ? 0 : rows.rbegin()->first + 1;
+    if (nbands < 2) throw MeasureError("tuning table needs at least two bands");
+    std::vector<TuningCurve> curve(static_cast<size_t>(nbands));
+    for (int b = 0; b < nbands; ++b) {
+        if (!rows.count(b) || rows[b].size() < 2)
+            throw MeasureError(band_name(b) + " has fewer than two oscillating rows at vcm = " +
+                               num(vcm0) + " V");
+        for (const auto& [key, row] : rows[b]) {
+            curve[static_cast<size_t>(b)].vd.push_back(row.first);
+            curve[static_cast<size_t>(b)].f.push_back(row.second);
+        }
+    }
+
+    // Range of each band within the pump's reach.
+    std::vector<double> lo(curve.size()), hi(curve.size());
+    for (size_t b = 0; b < curve.size(); ++b) range_within(curve[b], vdmax, lo[b], hi[b]);
+    fig.f_low = *std::min_element(lo.begin(), lo.end());
+    fig.f_high = *std::max_element(hi.begin(), hi.end());
+    fig.span = hi[0] - lo[0];
+    for (size_t b = 0; b < curve.size(); ++b) fig.span = std::min(fig.span, hi[b] - lo[b]);
+
+    // Overlap of adjacent bands as a share of the larger span (negative: a gap).
+    for (size_t b = 0; b + 1 < curve.size(); ++b) {
+        const double overlap = std::min(hi[b], hi[b + 1]) - std::max(lo[b], lo[b + 1]);
+        const double larger = std::max(hi[b] - lo[b], hi[b + 1] - lo[b + 1]);
+        if (larger <= 0) throw MeasureError(band_name(static_cast<int>(b)) + ": zero tuning span");
+        const double pct = overlap / larger * 100;
+        if (b == 0 || pct < fig.band_overlap_pct) fig.band_overlap_pct = pct;
+    }
+
+    // Step and gain at vd = 0.
+    double kv0_sum = 0;
+    for (const auto& c : curve) kv0_sum += c.slope(0);
+    fig.kv0 = kv0_sum / static_cast<double>(curve.size());
+    fig.step = (curve.front().at(0) - curve.back().at(0)) / static_cast<double>(curve.size() - 1);
+
+    // Lock point: the band reaching the target with the smallest |vd|.
+    bool locked = false;
+    for (size_t b = 0; b < curve.size(); ++b) {
+        double v = 0;
+        if (reach(curve[b], vdmax, target, v) && (!locked || std::fabs(v) < std::fabs(fig.lock_vd))) {
+            fig.lock_band = static_cast<int>(b);
+            fig.lock_vd = v;
+            locked = true;
+        }
+    }
+    if (!locked)
+        throw MeasureError("target " + num(target) + " Hz is reached by no band within |vd| <= " +
+                           num(vdmax) + " V (" + num(fig.f_low) + " to " +
+                           num(fig.f_high) + " Hz)");
+    fig.kv = curve[static_cast<size_t>(fig.lock_band)].slope(fig.lock_vd);
+
+    // Kcm: rows at vd = 0 and other vcm, with the band's vd = 0 point at the common vcm.
+    std::map<int, std::pair<std::vector<double>, std::vector<double>>> cm;
+    for (const auto& p : table)
+        if (p.f > 0 && volt_key(p.vcm) != volt_key(vcm0) && volt_key(p.vd) == 0 && p.band < nbands) {
+            cm[p.band].first.push_back(p.vcm);
+            cm[p.band].second.push_back(p.f);
+        }
+    if (cm.empty()) throw MeasureError("tuning table has no rows at vd = 0 off the common vcm: no Kcm");
+    bool have_kcm = false;
+    for (auto& [b, xy] : cm) {
+        xy.first.push_back(vcm0);
+        xy.second.push_back(curve[static_cast<size_t>(b)].at(0));
+        const double k = ls_slope(xy.first, xy.second);
+        if (!have_kcm || std::fabs(k) > std::fabs(fig.kcm)) {
+            fig.kcm = k;
+            fig.kcm_band = b;
+            have_kcm = true;
+        }
+    }
+    const double kv_band = curve[static_cast<size_t>(fig.kcm_band)].slope(0);
+    if (kv_band == 0) throw MeasureError(band_name(fig.kcm_band) + ": df/dvd = 0 at vd = 0");
+    fig.kcm_over_kv = fig.kcm / kv_band;
+    return fig;
+}

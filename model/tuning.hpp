@@ -1,0 +1,38 @@
+// tuning: the oscillator's tuning table (band, vd, vcm, f_hz). Rows at the table's most
+// common vcm are the tuning curves f_b(vd), piecewise linear between rows; rows at other
+// vcm (vd = 0) give the common-mode gain Kcm.
+#pragma once
+#include <string>
+#include <vector>
+
+struct TuningPoint {
+    int band;
+    double vd, vcm, f;   // V, V, Hz
+};
+
+std::vector<TuningPoint> read_tuning(const std::string& path);
+
+// f(vd) of one band: linear between the table's rows; never extrapolated.
+struct TuningCurve {
+    std::vector<double> vd, f;
+    double at(double v) const;
+    double slope(double v) const;   // df/dvd; at an interior row, the mean of its two segments
+};
+
+struct TuningFigures {
+    double f_low, f_high;        // Hz, over all bands within |vd| <= vdmax
+    double band_overlap_pct;     // least over adjacent bands: overlap / larger span * 100
+    double step;                 // Hz, mean f_b(0) - f_{b+1}(0)
+    double span;                 // Hz, least span within |vd| <= vdmax
+    int lock_band;               // reaches the target with the smallest |vd|
+    double lock_vd;              // V
+    double kv;                   // Hz/V, df/dvd at the lock point
+    double kv0;                  // Hz/V, mean df/dvd at vd = 0 over bands
+    int kcm_band;                // band with vcm rows (the largest |Kcm| if several)
+    double kcm;                  // Hz/V, df/dvcm at vd = 0, least squares
+    double kcm_over_kv;          // kcm / (df/dvd at vd = 0) in kcm_band
+    int dead_points;             // rows with f = 0 (only with allow_dead)
+};
+
+TuningFigures tuning_figures(const std::vector<TuningPoint>& table, double vdmax, double target,
+                             bool allow_dead);
