@@ -18,7 +18,8 @@ Xdivr   ref rstb clk_logic vdd vss div2_ref
 Xdivf   fb rstb fb_mon vdd vss div4_fb
 * Estimated wire loads between blocks (the floorplan puts the oscillator, its buffer and
 * the /2 together; pump, filter and detector together; 0.2 fF/um of Metal3-4):
-* tank to /2 and obuf inputs, ~40 um a side
+* tank to the /2 and obuf inputs, ~40 um a side (vco.spice holds the wires inside the
+* oscillator; the tuning bench carries this run too, so both load the tank alike)
 Cw_outp outp vss 8f
 Cw_outn outn vss 8f
 * /2 I outputs to cml2cmos, ~30 um; Q outputs carry a dummy load equal to cml2cmos's

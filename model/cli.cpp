@@ -97,6 +97,15 @@ void cmd_phase(Args& a, Report& r) {
     r.add("pairs", static_cast<double>(fig.pairs));
 }
 
+void add_lock(const LockFigures& f, Report& r) {
+    r.add("lock_band", f.lock_band);
+    r.add("lock_vd", f.lock_vd);
+    r.add("kv_mhz_per_v", f.kv * kMHz);
+    r.add("kcm_band", f.kcm_band);
+    r.add("kcm_mhz_per_v", f.kcm * kMHz);
+    r.add("kcm_over_kv", f.kcm_over_kv);
+}
+
 void cmd_tuning(Args& a, Report& r) {
     const auto table = read_tuning(a.file());
     const bool allow_dead = a.flag("--allow-dead");
@@ -106,14 +115,14 @@ void cmd_tuning(Args& a, Report& r) {
     r.add("band_overlap_pct", f.band_overlap_pct);
     r.add("step_mhz", f.step * kMHz);
     r.add("span_mhz", f.span * kMHz);
-    r.add("lock_band", f.lock_band);
-    r.add("lock_vd", f.lock_vd);
-    r.add("kv_mhz_per_v", f.kv * kMHz);
+    add_lock(f.lock, r);
     r.add("kv0_mhz_per_v", f.kv0 * kMHz);
-    r.add("kcm_band", f.kcm_band);
-    r.add("kcm_mhz_per_v", f.kcm * kMHz);
-    r.add("kcm_over_kv", f.kcm_over_kv);
     if (allow_dead) r.add("dead_points", f.dead_points);
+}
+
+void cmd_lock(Args& a, Report& r) {
+    const auto table = read_tuning(a.file());
+    add_lock(lock_point(table, a.number_or("--vdmax", 0.7), a.number_or("--target", 7.5e9)), r);
 }
 
 void cmd_spur(Args& a, Report& r) {
@@ -165,6 +174,7 @@ const char* kUsage =
     "  freq    FILE --col C [--minus C2] --level V [--hyst H] [--from T] [--to T]\n"
     "  phase   FILE --ref C --fb C --level V [--hyst H] [--last N] [--dump F] [--from T] [--to T]\n"
     "  tuning  FILE [--vdmax 0.7] [--target 7.5e9] [--allow-dead]\n"
+    "  lock    FILE [--vdmax 0.7] [--target 7.5e9]   (lock point, Kv, Kcm of the bands present)\n"
     "  spur    FILE --p C --n C --kv HZ_PER_V --kcm HZ_PER_V --fref HZ [--from T]\n"
     "  overlap FILE --up C --dn C --level V [--hyst H]\n"
     "  power   FILE --col I [--minus C2] --vdd V [--from T] [--to T]\n"
@@ -189,7 +199,7 @@ int run(const std::string& prog, const std::function<void(Report&)>& body, std::
 int pllmeasure_main(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
     using Command = void (*)(Args&, Report&);
     static const std::map<std::string, Command> commands = {
-        {"edges", cmd_edges}, {"freq", cmd_freq},       {"phase", cmd_phase}, {"tuning", cmd_tuning},
+        {"edges", cmd_edges}, {"freq", cmd_freq},       {"phase", cmd_phase}, {"tuning", cmd_tuning}, {"lock", cmd_lock},
         {"spur", cmd_spur},   {"overlap", cmd_overlap}, {"power", cmd_power}, {"mean", cmd_mean}};
     if (args.empty() || !commands.count(args[0])) {
         err << (args.empty() ? "pllmeasure: no subcommand\n" : "pllmeasure: unknown subcommand " + args[0] + "\n")

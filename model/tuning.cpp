@@ -111,21 +111,19 @@ double TuningCurve::slope(double v) const {
     return seg(i - 1);
 }
 
-TuningFigures tuning_figures(const std::vector<TuningPoint>& table, double vdmax, double target,
-                             bool allow_dead) {
-    if (table.empty()) throw MeasureError("tuning table has no rows");
-    if (!(vdmax > 0)) throw MeasureError("--vdmax must be > 0");
-    TuningFigures fig{};
-    const double vcm0 = common_vcm(table);
+namespace {
 
-    // Tuning curves at the common vcm; dead rows (f = 0) dropped when allowed.
+// Tuning curves at the common vcm, one per band present; dead rows (f = 0) dropped and
+// counted when allowed.
+std::map<int, TuningCurve> tuning_curves(const std::vector<TuningPoint>& table, double vcm0,
+                                         bool allow_dead, int& dead_points) {
     std::map<int, std::map<long long, std::pair<double, double>>> rows;   // band -> vd -> (vd, f)
     for (const auto& p : table) {
         if (p.f == 0) {
             if (!allow_dead)
                 throw MeasureError(band_name(p.band) + " does not oscillate at vd = " +
                                    num(p.vd) + " V (f = 0; --allow-dead to go on)");
-            ++fig.dead_points;
+            ++dead_points;
             continue;
         }
         if (volt_key(p.vcm) != volt_key(vcm0)) continue;
@@ -134,17 +132,102 @@ TuningFigures tuning_figures(const std::vector<TuningPoint>& table, double vdmax
             throw MeasureError(band_name(p.band) + " has two rows at vd = " + num(p.vd) + " V");
         band[volt_key(p.vd)] = {p.vd, p.f};
     }
-    const int nbands = rows.empty() ? 0 : rows.rbegin()->first + 1;
+    std::map<int, TuningCurve> curve;
+    for (const auto& [b, band] : rows) {
+        if (band.size() < 2)
+            throw MeasureError(band_name(b) + " has fewer than two oscillating rows at vcm = " +
+                               num(vcm0) + " V");
+        for (const auto& [key, row] : band) {
+            curve[b].vd.push_back(row.first);
+            curve[b].f.push_back(row.second);
+        }
+    }
+    return curve;
+}
+
+// Lock point (the band reaching the target with the smallest |vd|), Kv there, and Kcm
+// from the rows at vd = 0 off the common vcm, over the bands present.
+LockFigures lock_figures(const std::map<int, TuningCurve>& curve,
+                         const std::vector<TuningPoint>& table, double vcm0, double vdmax,
+                         double target) {
+    LockFigures fig{};
+    bool locked = false;
+    for (const auto& [b, c] : curve) {
+        double v = 0;
+        if (reach(c, vdmax, target, v) && (!locked || std::fabs(v) < std::fabs(fig.lock_vd))) {
+            fig.lock_band = b;
+            fig.lock_vd = v;
+            locked = true;
+        }
+    }
+    if (!locked) {
+        double lo = 0, hi = 0;
+        bool first = true;
+        for (const auto& [b, c] : curve) {
+            double a = 0, z = 0;
+            range_within(c, vdmax, a, z);
+            lo = first ? a : std::min(lo, a);
+            hi = first ? z : std::max(hi, z);
+            first = false;
+        }
+        throw MeasureError("target " + num(target) + " Hz is reached by no band within |vd| <= " +
+                           num(vdmax) + " V (" + num(lo) + " to " + num(hi) + " Hz)");
+    }
+    fig.kv = curve.at(fig.lock_band).slope(fig.lock_vd);
+
+    std::map<int, std::pair<std::vector<double>, std::vector<double>>> cm;
+    for (const auto& p : table)
+        if (p.f > 0 && volt_key(p.vcm) != volt_key(vcm0) && volt_key(p.vd) == 0 && curve.count(p.band)) {
+            cm[p.band].first.push_back(p.vcm);
+            cm[p.band].second.push_back(p.f);
+        }
+    if (cm.empty()) throw MeasureError("tuning table has no rows at vd = 0 off the common vcm: no Kcm");
+    bool have_kcm = false;
+    for (auto& [b, xy] : cm) {
+        xy.first.push_back(vcm0);
+        xy.second.push_back(curve.at(b).at(0));
+        const double k = ls_slope(xy.first, xy.second);
+        if (!have_kcm || std::fabs(k) > std::fabs(fig.kcm)) {
+            fig.kcm = k;
+            fig.kcm_band = b;
+            have_kcm = true;
+        }
+    }
+    const double kv_band = curve.at(fig.kcm_band).slope(0);
+    if (kv_band == 0) throw MeasureError(band_name(fig.kcm_band) + ": df/dvd = 0 at vd = 0");
+    fig.kcm_over_kv = fig.kcm / kv_band;
+    return fig;
+}
+
+}  // namespace
+
+LockFigures lock_point(const std::vector<TuningPoint>& table, double vdmax, double target) {
+    if (table.empty()) throw MeasureError("tuning table has no rows");
+    if (!(vdmax > 0)) throw MeasureError("--vdmax must be > 0");
+    const double vcm0 = common_vcm(table);
+    int dead = 0;
+    const auto curve = tuning_curves(table, vcm0, false, dead);
+    if (curve.empty()) throw MeasureError("tuning table has no tuning curve");
+    return lock_figures(curve, table, vcm0, vdmax, target);
+}
+
+TuningFigures tuning_figures(const std::vector<TuningPoint>& table, double vdmax, double target,
+                             bool allow_dead) {
+    if (table.empty()) throw MeasureError("tuning table has no rows");
+    if (!(vdmax > 0)) throw MeasureError("--vdmax must be > 0");
+    TuningFigures fig{};
+    const double vcm0 = common_vcm(table);
+    const auto bands = tuning_curves(table, vcm0, allow_dead, fig.dead_points);
+
+    // Every band from 0 to the highest present must have its curve.
+    const int nbands = bands.empty() ? 0 : bands.rbegin()->first + 1;
     if (nbands < 2) throw MeasureError("tuning table needs at least two bands");
     std::vector<TuningCurve> curve(static_cast<size_t>(nbands));
     for (int b = 0; b < nbands; ++b) {
-        if (!rows.count(b) || rows[b].size() < 2)
+        if (!bands.count(b))
             throw MeasureError(band_name(b) + " has fewer than two oscillating rows at vcm = " +
                                num(vcm0) + " V");
-        for (const auto& [key, row] : rows[b]) {
-            curve[static_cast<size_t>(b)].vd.push_back(row.first);
-            curve[static_cast<size_t>(b)].f.push_back(row.second);
-        }
+        curve[static_cast<size_t>(b)] = bands.at(b);
     }
 
     // Range of each band within the pump's reach.
@@ -170,43 +253,6 @@ TuningFigures tuning_figures(const std::vector<TuningPoint>& table, double vdmax
     fig.kv0 = kv0_sum / static_cast<double>(curve.size());
     fig.step = (curve.front().at(0) - curve.back().at(0)) / static_cast<double>(curve.size() - 1);
 
-    // Lock point: the band reaching the target with the smallest |vd|.
-    bool locked = false;
-    for (size_t b = 0; b < curve.size(); ++b) {
-        double v = 0;
-        if (reach(curve[b], vdmax, target, v) && (!locked || std::fabs(v) < std::fabs(fig.lock_vd))) {
-            fig.lock_band = static_cast<int>(b);
-            fig.lock_vd = v;
-            locked = true;
-        }
-    }
-    if (!locked)
-        throw MeasureError("target " + num(target) + " Hz is reached by no band within |vd| <= " +
-                           num(vdmax) + " V (" + num(fig.f_low) + " to " +
-                           num(fig.f_high) + " Hz)");
-    fig.kv = curve[static_cast<size_t>(fig.lock_band)].slope(fig.lock_vd);
-
-    // Kcm: rows at vd = 0 and other vcm, with the band's vd = 0 point at the common vcm.
-    std::map<int, std::pair<std::vector<double>, std::vector<double>>> cm;
-    for (const auto& p : table)
-        if (p.f > 0 && volt_key(p.vcm) != volt_key(vcm0) && volt_key(p.vd) == 0 && p.band < nbands) {
-            cm[p.band].first.push_back(p.vcm);
-            cm[p.band].second.push_back(p.f);
-        }
-    if (cm.empty()) throw MeasureError("tuning table has no rows at vd = 0 off the common vcm: no Kcm");
-    bool have_kcm = false;
-    for (auto& [b, xy] : cm) {
-        xy.first.push_back(vcm0);
-        xy.second.push_back(curve[static_cast<size_t>(b)].at(0));
-        const double k = ls_slope(xy.first, xy.second);
-        if (!have_kcm || std::fabs(k) > std::fabs(fig.kcm)) {
-            fig.kcm = k;
-            fig.kcm_band = b;
-            have_kcm = true;
-        }
-    }
-    const double kv_band = curve[static_cast<size_t>(fig.kcm_band)].slope(0);
-    if (kv_band == 0) throw MeasureError(band_name(fig.kcm_band) + ": df/dvd = 0 at vd = 0");
-    fig.kcm_over_kv = fig.kcm / kv_band;
+    fig.lock = lock_figures(bands, table, vcm0, vdmax, target);
     return fig;
 }

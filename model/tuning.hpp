@@ -19,20 +19,28 @@ struct TuningCurve {
     double slope(double v) const;   // df/dvd; at an interior row, the mean of its two segments
 };
 
+// The lock point and the gains there, from whichever bands the table holds.
+struct LockFigures {
+    int lock_band;               // reaches the target with the smallest |vd|
+    double lock_vd;              // V
+    double kv;                   // Hz/V, df/dvd at the lock point
+    int kcm_band;                // band with vcm rows (the largest |Kcm| if several)
+    double kcm;                  // Hz/V, df/dvcm at vd = 0, least squares
+    double kcm_over_kv;          // kcm / (df/dvd at vd = 0) in kcm_band
+};
+
 struct TuningFigures {
     double f_low, f_high;        // Hz, over all bands within |vd| <= vdmax
     double band_overlap_pct;     // least over adjacent bands: overlap / larger span * 100
     double step;                 // Hz, mean f_b(0) - f_{b+1}(0)
     double span;                 // Hz, least span within |vd| <= vdmax
-    int lock_band;               // reaches the target with the smallest |vd|
-    double lock_vd;              // V
-    double kv;                   // Hz/V, df/dvd at the lock point
     double kv0;                  // Hz/V, mean df/dvd at vd = 0 over bands
-    int kcm_band;                // band with vcm rows (the largest |Kcm| if several)
-    double kcm;                  // Hz/V, df/dvcm at vd = 0, least squares
-    double kcm_over_kv;          // kcm / (df/dvd at vd = 0) in kcm_band
+    LockFigures lock;            // over all bands
     int dead_points;             // rows with f = 0 (only with allow_dead)
 };
+
+// Lock figures alone, from a table of any bands (e.g. the lock band and its vcm rows).
+LockFigures lock_point(const std::vector<TuningPoint>& table, double vdmax, double target);
 
 TuningFigures tuning_figures(const std::vector<TuningPoint>& table, double vdmax, double target,
                              bool allow_dead);

@@ -95,8 +95,8 @@ TEST_CASE(tuning_vdmax_window) {
 TEST_CASE(tuning_kcm_sign) {
     for (double kcm : {15 * kMHz, -15 * kMHz}) {
         const auto f = tuning_figures(linear_table(same(167 * kMHz), same(200 * kMHz), kcm), 0.7, 7.5e9, false);
-        CHECK_NEAR(f.kcm, kcm, 1);
-        CHECK_NEAR(f.kcm_over_kv, kcm / (200 * kMHz), 1e-9);
+        CHECK_NEAR(f.lock.kcm, kcm, 1);
+        CHECK_NEAR(f.lock.kcm_over_kv, kcm / (200 * kMHz), 1e-9);
     }
 }
 
@@ -114,10 +114,10 @@ TEST_CASE(tuning_lock_on_curved_band) {
     const double f_m = 7.55e9 - 87.5e6 - 12.25e6, f_0 = 7.55e9;
     const double vd_band0 = -0.35 + (7.5e9 - f_m) / (f_0 - f_m) * 0.35;
     const auto f = tuning_figures(t, 0.7, 7.5e9, false);
-    CHECK(f.lock_band == 0);   // band 1 would need +1.0 V
-    CHECK_NEAR(f.lock_vd, vd_band0, 1e-9);
-    CHECK_NEAR(f.kv, (f_0 - f_m) / 0.35, 1);
-    CHECK_NEAR(f.kcm, -10e6, 1);   // 1 MHz higher at 0.1 V lower vcm
+    CHECK(f.lock.lock_band == 0);   // band 1 would need +1.0 V
+    CHECK_NEAR(f.lock.lock_vd, vd_band0, 1e-9);
+    CHECK_NEAR(f.lock.kv, (f_0 - f_m) / 0.35, 1);
+    CHECK_NEAR(f.lock.kcm, -10e6, 1);   // 1 MHz higher at 0.1 V lower vcm
 }
 
 // A point that doesn't oscillate is an error unless allowed; allowed, it is counted.
@@ -151,4 +151,31 @@ TEST_CASE(tuning_target_out_of_reach) {
     const auto t = linear_table(same(167 * kMHz), same(200 * kMHz), 5 * kMHz);
     CHECK_THROWS(tuning_figures(t, 0.7, 9e9, false));
     CHECK_THROWS(tuning_figures(t, 0.7, 6e9, false));
+}
+
+// lock: the same lock point, Kv and Kcm from band 4's rows alone as from the whole table;
+// band 3 alone reaches 7.5 GHz at vd = -0.495 V; a band that can't reach the target fails.
+TEST_CASE(lock_from_one_band) {
+    std::string band4 = "band\tvd\tvcm\tf_hz\n", band3 = band4, band0 = band4;
+    for (double vd : {-0.7, -0.35, 0.0, 0.35, 0.7}) {
+        band4 += "4\t" + std::to_string(vd) + "\t0.6\t" + std::to_string(7.433e9 + 200e6 * vd) + "\n";
+        band3 += "3\t" + std::to_string(vd) + "\t0.6\t" + std::to_string(7.599e9 + 200e6 * vd) + "\n";
+        band0 += "0\t" + std::to_string(vd) + "\t0.6\t" + std::to_string(8.1e9 + 200e6 * vd) + "\n";
+    }
+    const std::string cm4 = "4\t0\t0.5\t7434200000\n4\t0\t0.7\t7431800000\n";
+    const std::string cm3 = "3\t0\t0.5\t7599000000\n3\t0\t0.7\t7599000000.5\n";
+    write_text(work_path("lock4.tsv"), band4 + cm4);
+    write_text(work_path("lock3.tsv"), band3 + cm3);
+    write_text(work_path("lock0.tsv"), band0 + "0\t0\t0.5\t8.1e9\n0\t0\t0.7\t8.1e9\n");
+    std::string out, err;
+    CHECK(run_pllmeasure({"lock", work_path("lock4.tsv")}, out, err) == 0);
+    CHECK_NEAR(figure(out, "lock_band"), 4, 0);
+    CHECK_NEAR(figure(out, "lock_vd"), 0.335, 1e-6);
+    CHECK_NEAR(figure(out, "kv_mhz_per_v"), 200, 0.01);
+    CHECK_NEAR(figure(out, "kcm_mhz_per_v"), -12, 1e-4);
+    CHECK(std::isnan(figure(out, "f_low_ghz")));   // no range figures from one band
+    CHECK(run_pllmeasure({"lock", work_path("lock3.tsv")}, out, err) == 0);
+    CHECK_NEAR(figure(out, "lock_vd"), -0.495, 1e-6);
+    CHECK(run_pllmeasure({"lock", work_path("lock0.tsv")}, out, err) == 2);
+    CHECK(out.empty());
 }
