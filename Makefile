@@ -10,11 +10,16 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all model test cpp-test signoff loop blocks pump plots sweeps clean
+.PHONY: all setup model test cpp-test signoff loop blocks pump plots sweeps clean
+export PDK_ROOT ?= /opt/pdk
 
 all: model
 
-model:
+# what the build and the benches use (Debian packages where missing; ngspice, signoff, kit)
+setup:
+	@bash .ci/setup
+
+model: setup
 	$(MAKE) -C model BUILD=$(abspath $(BUILD))
 
 cpp-test: model

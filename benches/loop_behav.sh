@@ -27,7 +27,7 @@ corner=tt
 declare -A p=(
   [f0]=7.5e9 [kv]=200e6 [kcm]=0 [kv2]=0 [vd0]=0 [amp]=0.8
   [tdel]=200p [tedge]=40p
-  [dt_ps]=300 [ncyc]=200 [wstep]=5p
+  [dt_ps]=340 [ncyc]=200 [wstep]=5p
 )
 declare -A given=()
 tuning=""; divchain=""
@@ -103,7 +103,7 @@ if [ -n "$divchain" ]; then
   fr=$(awk '$1 == "fb_rise_ps" && $2 == "=" {print $3}' "$divchain" | tail -1)
   awk -v a="$dl" -v b="$fr" 'BEGIN { exit !(a + 0 > 0 && b + 0 > 0) }' || {
     echo "loop_behav.sh: no chain_delay_ps or fb_rise_ps in $divchain" >&2; exit 1; }
-  setfit tdel "${dl}p"
+  setfit tdel "$(awk -v a="$dl" 'BEGIN { printf "%.2fp", a }')"
   setfit tedge "$(awk -v b="$fr" 'BEGIN { printf "%.2fp", b*4/3 }')"
 fi
 

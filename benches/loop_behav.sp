@@ -7,7 +7,8 @@ Behavioural loop: phase-step settling with behavioural oscillator and dividers
 *   f0 kv kcm kv2 vd0 amp : vco_behav, fitted to the oscillator bench of the lock band
 *   tdel tedge            : div30_behav, tank crossing to fb and fb's edge (divider benches)
 *   dt_ps                 : the reference's first edge comes dt_ps before fb's first edge
-*                           (at the refbuf input; the refbuf's delay takes a little off)
+*                           (at the refbuf input; refbuf's delay, 56 ps at ff_cold to
+*                           100 ps at ss_hot, comes off it at the detector)
 *   ncyc                  : reference cycles run after the first edge (200: 0.8 us)
 *   wstep                 : time step of loop.txt (linear interpolation of the run)
 * Start: the control lines preset to the lock values (.ic: vtp, vtn = vdd/2 +- vd0/2; the

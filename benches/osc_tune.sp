@@ -3,15 +3,17 @@ Oscillator tuning: frequency of one band at a list of control voltages
 *   band=B       band code 0..7 (default 3)
 *   dvcm=V       control common mode minus vdd/2 (default 0, the tuning curve)
 *   vdmax=V      largest |vd| (default 0.7); the points are vdmax * (-1 -0.7 -0.4
-*                -0.2 0 0.2 0.4 0.7 1); vdmax=0 runs the single point vd = 0
+*                -0.2 0 0.2 0.4 0.7 1); vdmax=0 runs the single point vd = vdpt
+*   vdpt=V       the single point's vd (default 0)
 * Prints per point:  tune <band> <vd> <vcm> <freq_hz>   (freq 0: no oscillation)
 *                    osc <band> <vd> <vcm> <amp_diff_v> <ivdd_a>
 * (ivdd_a: the whole bench's supply current, bias and loads included)
 *
-.param band=3 dvcm=0 vdmax=0.7
+.param band=3 dvcm=0 vdmax=0.7 vdpt=0
 .csparam cs_band={band}
 .csparam cs_vcm={vdd/2+dvcm}
 .csparam cs_vdmax={vdmax}
+.csparam cs_vdpt={vdpt}
 *
 Xosc vtp vtn b0 b1 b2 vbp vbn ibn_vco en outp outn vdd 0 vco
 * supply and enable
@@ -65,7 +67,7 @@ let k = 0
 while k < npt
   let vdv = cs_vdmax*fr[k]
   if npt = 1
-    let vdv = 0
+    let vdv = cs_vdpt
   end
   let vtpv = cs_vcm + vdv/2
   let vtnv = cs_vcm - vdv/2

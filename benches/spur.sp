@@ -1,7 +1,8 @@
 Spur: control-line ripple at lock from detector, pump and filter (bias, pfd, cp, lf)
 * The pump bench's circuit (ref through 50 ohm into refbuf and div2_ref, fb through 50 ohm
 * and kit inverters, lines loaded by the varactor estimate and wire), fb
-* lagging ref by dt_ps (set it to the pump bench's balance, static_phase_error_ps).
+* lagging ref by dt_ps at the sources (the balance is the pump bench's
+* static_phase_error_ps - input_skew_ps).
 * Lines preset at vcmc until 2 ns; 10 reference cycles settle (to 41 ns), then exactly 32
 * reference cycles (41 ns to 169 ns) are kept and written, resampled every 5 ps (800
 * points a reference cycle), for the spur tool.
