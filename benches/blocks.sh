@@ -11,11 +11,7 @@
 # spur deck.
 # Run by hand: SIGNOFF_CORNER=tt bash benches/blocks.sh (uses benches/run_deck's header).
 set -euo pipefail
-corner=${SIGNOFF_CORNER:-tt}
-out=${SIGNOFF_DIR:-build/blocks/$corner}
-mkdir -p "$out"
-meas=build/bin/pllmeasure
-[ -x "$meas" ] || { echo "blocks: $meas is not built (make)" >&2; exit 1; }
+source benches/command_env.sh blocks
 
 if [ -n "${SIGNOFF_SEED:-}" ]; then
   # one band: its lock point, Kv and Kcm (with this sample's varactors and rppd)
@@ -26,7 +22,6 @@ else
   "$meas" tuning "$out/tuning/tuning.tsv" > "$out/tuning.txt"
 fi
 cat "$out/tuning.txt"
-fig() { awk -v k="$1" '$1 == k && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }' "$2"; }
 kv=$(fig kv_mhz_per_v "$out/tuning.txt")
 kcm=$(fig kcm_mhz_per_v "$out/tuning.txt")
 

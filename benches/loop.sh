@@ -13,11 +13,7 @@
 #      seconds_per_us is the settling run's wall time per us of loop (recorded, no row).
 # Run by hand: SIGNOFF_CORNER=tt bash benches/loop.sh (uses benches/run_deck's header).
 set -euo pipefail
-corner=${SIGNOFF_CORNER:-tt}
-out=${SIGNOFF_DIR:-build/loop/$corner}
-mkdir -p "$out"
-meas=build/bin/pllmeasure
-[ -x "$meas" ] || { echo "loop: $meas is not built (make)" >&2; exit 1; }
+source benches/command_env.sh loop
 tstop=${LOOP_TSTOP:-850e-9}     # the settling run's length (s)
 trst=1.5e-9                     # dividers leave reset once the tank has started
 lead=350e-12                    # reference ahead of the first feedback edge
@@ -25,7 +21,6 @@ lead=350e-12                    # reference ahead of the first feedback edge
 # 1. lock values
 bash benches/tuning.sh "$out/lock_tuning" "$corner" lock
 "$meas" lock "$out/lock_tuning/tuning.tsv" > "$out/lock_tuning.txt"
-fig() { awk -v k="$1" '$1 == k && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }' "$2"; }
 band=$(fig lock_band "$out/lock_tuning.txt")
 vd0=$(fig lock_vd "$out/lock_tuning.txt")
 kv=$(fig kv_mhz_per_v "$out/lock_tuning.txt")

@@ -2,8 +2,8 @@
 * matched rppd string (vbp, vcmc, vbn).
 *  - ibn_vco (200 uA), ibn_cml, ibn_buf, ibn_ob (100 uA each) are PMOS mirror outputs of a
 *    25 uA beta multiplier; each consumer's diode-connected NMOS sinks its current.
-*  - ibn_cp sources 26 uA into the pump's NMOS diode, ibp_cp sinks 26 uA from the pump's
-*    PMOS diode. Both copy I = vcmc/R_ref = (VDD/2)/R_ref: a 5-transistor OTA forces vcmc
+*  - ibn_cp sources 22.4 uA into the pump's NMOS diode, ibp_cp sinks 22.4 uA from the
+*    pump's PMOS diode. Both copy I = vcmc/R_ref = (VDD/2)/R_ref: a 5-transistor OTA forces vcmc
 *    across R_ref (rppd, w = 1 um like the filter's R), so Icp*R_filter is a ratio of like
 *    resistors times VDD/2.
 *  - One rppd string vdd-Ra-vbp-Rb-vcmc-Rb-vbn-Ra-vss sets vcmc = VDD/2 and the bridge taps
@@ -72,9 +72,12 @@ XMOC ibn_cml vpb vdd vdd sg13_lv_pmos w=32u l=1u ng=16
 XMOB ibn_buf vpb vdd vdd sg13_lv_pmos w=32u l=1u ng=16
 XMOO ibn_ob vpb vdd vdd sg13_lv_pmos w=32u l=1u ng=16
 
-* Pump current: OTA forces node r = vcmc; R_ref carries vcmc/R_ref = 26 uA.
-* R_ref = 23.08 kohm: rppd w = 1 um (the filter's width), 258.4 ohm/um + 54 ohm heads.
-XRREF r vss vss rppd w=1u l=89.1u
+* Pump current: OTA forces node r = vcmc; R_ref carries vcmc/R_ref = 22.4 uA.
+* 22.4 uA, not the plan's 26: the oscillator's Kv at lock is 186 / 264 / 273 MHz/V
+* (ss_hot / tt / ff_cold), not 200, and the third-order hand calculation puts the
+* bandwidth at 2.3 / 3.4 / 3.5 MHz with 22.4 uA (26 uA: 2.7 / 3.9 / 4.1 MHz, over 3.9).
+* R_ref = 26.9 kohm: rppd w = 1 um (the filter's width), 258.4 ohm/um + 54 ohm heads.
+XRREF r vss vss rppd w=1u l=103.9u
 * OTA tail 6 uA (MN1 mirror, 1/4 width); pair 4u/1u in weak inversion (Vgs 0.31 V) leaves
 * the tail 0.29 V at vcmc = 0.6 V. Output og rises with r (feedback through PMOS MR).
 XOT ot vnb vss vss sg13_lv_nmos w=0.5u l=1u ng=1

@@ -1,4 +1,4 @@
-* cp: differential charge pump, 26 uA per line, source-switched current sources, CMFB to
+* cp: differential charge pump, 22.4 uA per line (the bias sets it), source-switched current sources, CMFB to
 * vcmc, preset switches.
 *  UP (up high, upb low): MP1 sources Ip into vtp and MN1 sinks In from vtn (vd rises).
 *  DN (dn high, dnb low): MP2 sources Ip into vtn and MN2 sinks In from vtp.

@@ -98,7 +98,8 @@ tedge 40p, dt_ps 300, ncyc 200, wstep 5p).
 Commands: `bash benches/loop_behav.sh build/beh/lb_tt tuning=build/osc/tune_tt
 divchain=build/div/chain_tt/div_chain.log dt_ps=300`; the same with `-c ff_cold`,
 `tune_ff`, `chain_ff_cold`; `-c ss_hot tuning=build/osc/tune_ss` (its divider log held no
-delay: tdel 200 ps, tedge 40 ps), with dt_ps = 300 and again with 340.
+delay: tdel 200 ps, tedge 40 ps), dt_ps = 300. The ss_hot run with dt_ps = 340 stopped at
+0.34 µs (ngspice terminated from outside) and gave no figure.
 
 | Corner | lock band, vd0, kv, kv2, kcm, amp | tdel, tedge | phase_step_ps | error at 0.16 / 0.4 / 0.6 / 0.8 µs (ps) | lock_error_ps | run s per µs |
 |---|---|---|---|---|---|---|

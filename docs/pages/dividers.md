@@ -26,12 +26,13 @@ symmetric: benches set the slave's state by .ic, or it stays balanced.
 
 | corner | fin GHz | div2_ok | swing V diff pk-pk | Q phase deg | power mW | Cin fF/side |
 |---|---|---|---|---|---|---|
-| tt | 9.4 / 6.5 | 1 / 1 | 0.82 / 0.87 | 90.0 / 89.9 | 2.63 / 2.62 | 30.2 / 30.7 |
-| ss_hot | 9.4 / 6.5 | 1 / 1 | 0.46 / 0.57 | 89.8 / 89.9 | 2.00 / 2.02 | 30.0 / 30.3 |
-| ff_cold | 9.4 / 6.5 | 1 / 1 | 0.84 / 0.87 | 90.0 / 89.8 | 3.02 / 3.02 | 30.4 / 30.8 |
+| tt | 9.4 / 6.5 | 1 / 1 | 0.71 / 0.82 | 92.5 / 91.4 | 2.59 / 2.62 | 30.4 / 30.7 |
+| ss_hot | 9.4 / 6.5 | 1 / 1 | 0.28 / 0.51 | 91.1 / 91.5 | 1.97 / 2.01 | 30.1 / 30.3 |
+| ff_cold | 9.4 / 6.5 | 1 / 1 | 0.76 / 0.84 | 92.4 / 91.3 | 3.00 / 3.01 | 30.6 / 30.9 |
 
-ss_hot 9.4 GHz and ff_cold 6.5 GHz were run with the present cml2cmos (8 um pair) as load;
-the other four with its earlier 6 um pair (lighter load), not yet rerun.
+All six with the present cml2cmos as load (`benches/run_deck benches/div_cml.sp -c CORNER
+-p fin=FIN`). The load costs swing (0.28 V at ss_hot, 9.4 GHz) and moves Q 1.5-2.5 deg off
+90 deg.
 
 ## cml2cmos (cells/cml2cmos.spice)
 Pair 8 um on a 0.8 mA tail (1:8 of ibn_buf, L 0.3) with a PMOS mirror load (8 um, L 0.13):
@@ -80,9 +81,11 @@ sg13g2_inv_2 then sg13g2_inv_8. Bench `div_refbuf.sp` (250 MHz, 50 ohm, 50 ps ed
 
 | corner | chain_ratio | fb_mon_ratio | delay tank to fb ps (div2 + cml2cmos + div15) | fb rise / fall ps (20-80 %) | powers mW div2 / cml2cmos / div15 / div4_fb |
 |---|---|---|---|---|---|
-| tt | 30.001 | 4.000 | 463 (25 + 158 + 281) | 34.5 / 28.0 | 2.63 / 1.73 / 0.31 / 0.009 |
-| ff_cold | 30.000 | 4.000 | 354 (23 + 123 + 208) | 25.7 / 20.9 | 3.02 / 2.01 / 0.35 / 0.011 |
-| ss_hot | fails at cml2cmos | | | | |
+| tt | 30.000 | 4.000 | 434 (24 + 130 + 280) | 34.5 / 27.9 | 2.61 / 1.65 / 0.31 / 0.009 |
+| ss_hot | 30.000 | 3.999 | 593 (24 + 178 + 390) | 47.6 / 40.2 | 2.01 / 1.32 / 0.26 / 0.008 |
+| ff_cold | 30.000 | 4.000 | 334 (23 + 104 + 207) | 25.7 / 20.8 | 3.01 / 1.92 / 0.35 / 0.011 |
+
+(`benches/run_deck benches/div_chain.sp -c CORNER`, with the present cml2cmos.)
 
 The delay is traced edge by edge (tank rise, I rise, ck3g75 rise, a3 rise, ck5 rise, c5
 fall, fb rise), each stage under its input period; a behavioural divider stands in with

@@ -74,8 +74,10 @@ block's rppd string (0.851/0.150 measured in bridge_cv.sp).
   counting over 2–3.6 ns or 6–8 ns differed by ≤ 2 MHz (band 3, tt). Prints
   `tune band vd vcm f_hz` and `osc band vd vcm amp ivdd`; no oscillation prints f 0.
 - `benches/tuning.sh OUTDIR [CORNER [lock]]`: all bands (9 points over ±0.7 V) and the
-  band nearest 7.5 GHz at vcm ± 50 mV; `lock`: the lock band over ±0.35 V and its
-  common-mode points. Writes tuning.tsv, osc.tsv, figures.txt. 3 min 53 s at tt.
+  band nearest 7.5 GHz at vcm ± 50 mV; `lock`: the lock band over ±0.7 V and its
+  common-mode points (the `loop` bench and the spur's mismatch samples use it). Writes
+  tuning.tsv, osc.tsv, figures.txt (swing and supply current; the tuning figures are
+  `build/bin/pllmeasure tuning`'s). 3 min 53 s at tt.
 - `benches/bridge_cv.sp`: C of each half and total vs vd and vs vcm at 7.5 GHz
   (currents read across the cmim's internal 55 mΩ), taps from the real bias.
 - `benches/osc_gm.sp` (param band): gm, tail, power; Rp = 1/Re(Y) with the core's en low
