@@ -1,13 +1,14 @@
 Yamber-Tx transistor loop: settling from preset band and control voltages after a phase step
 * Every analog block is transistors (cells/pll_top.spice). The logic's pins are driven as
-* the logic holds them during the run: enabled, dividers out of reset, pump not preset,
-* band fixed at the corner's lock band. Parameters (put in front by run_deck -p):
+* the logic holds them during a settling run: enabled, dividers out of reset from trst, the
+* detector released (pfd_en) 1 ns before the first reference edge, pump not preset, band
+* fixed at the corner's lock band. Parameters (after the deck's body, by run_deck -p):
 *   band   lock band of the corner (0..7)        vd0    vtp - vtn that gives 7.5 GHz there
 *   tref0  first reference edge at ref_in (s)    tstop  end of the run (s)
-*   trst   release of the dividers' reset (s)
+*   trst   release of the dividers' reset (s)   tpen   release of the detector (s)
 * Prints nothing itself; benches/loop.sh measures loop.txt with build/bin/pllmeasure.
-X1 ref_in rstb en preset band0 band1 band2 ck7g5_p ck7g5_n ck3g75 fb clk_logic fb_mon vdd 0
-+ pll_top
+X1 ref_in rstb en pfd_en preset band0 band1 band2 ck7g5_p ck7g5_n ck3g75 fb clk_logic fb_mon
++ vdd 0 pll_top
 * Supply.
 Vdd vdd 0 {vdd}
 * Reference: 250 MHz from the board through 50 ohm, 50 ps edges; held low until tref0.
@@ -18,6 +19,8 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
 Rrst rst_src rstb 1k
+Vpen pen_src 0 pwl(0 0 {tpen} 0 {tpen+50p} {vdd})
+Rpen pen_src pfd_en 1k
 Vpre pre_src 0 0
 Rpre pre_src preset 1k
 Vb0 b0_src 0 {vdd*(band-2*floor(band/2))}
@@ -40,7 +43,9 @@ Clog_m fb_mon 0 10f
 + v(x1.xlf.zp)={vdd/2+vd0/2} v(x1.xlf.zn)={vdd/2-vd0/2}
 + v(x1.outp)={vdd+0.1} v(x1.outn)={vdd-0.1}
 + v(x1.q_p)={vdd} v(x1.q_n)={vdd-0.4}
-.options method=trap
+* 10 Gohm from every node to ground (rshunt): at ff_cold a dynamic node of the /15 stopped
+* the run with 'timestep too small' without it; it adds 0.1 nA at 1 V.
+.options method=trap rshunt=1e10
 .csparam cs_tstop={tstop}
 .save v(x1.ref) v(fb) v(x1.vtp) v(x1.vtn) i(vdd)
 .control
