@@ -26,7 +26,7 @@ fi
 gnuplot <<GP
 set terminal pngcairo size 800,620 font ",11"
 set output "$dst/lock_transient.png"
-set multiplot layout 2,1 title "Transistor loop at tt: settling after a phase step (schematic, $loop)"
+set multiplot layout 2,1 title "Transistor loop at tt: settling after a phase step (schematic, loop bench)"
 set grid
 set xrange [0:*]
 set ylabel "fb - ref (ps)"

@@ -19,7 +19,7 @@ ref_in ─► refbuf ─►┬─► PFD ─► up/dn ─► diff pump ─► di
                    │    └── TSPC ÷15 ◄── CML→CMOS ◄──────── CML ÷2 ◄────────────────┘
                    │                        └─► ck3g75 (CMOS 3.75 GHz, to the serialiser)
                    ├─► ÷2 (falling edge) ─► clk_logic 125 MHz ─► logic (not built yet)
-          fb ─► ÷4 ─► fb_mon 62.5 MHz ──────────────────────────► logic ─► band[2:0], preset, en, rstb
+          fb ─► ÷4 ─► fb_mon 62.5 MHz ──────────────────────────► logic ─► band[2:0], preset, en, pfd_en, rstb
 beta-multiplier bias ─► VCO tail, CML, buffers; V/R ─► pump (22.4 uA); rppd string ─► vbp, vbn, vcmc = VDD/2
 ```
 
@@ -29,7 +29,28 @@ One block a file in `cells/`: `bias`, `refbuf`, `pfd`, `cp`, `lf`, `vco_core`, `
 
 ## Results
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| lowest frequency reached (band 7, vd = -0.7 V), GHz | <= 7.35 | 6.794 | 6.648 | 6.935 | CI `blocks` |
+| highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.310 | 8.212 | 8.365 | CI `blocks` |
+| least adjacent-band overlap, % of a band's span | >= 20 | 40.0 | 28.9 | 47.1 | CI `blocks` |
+| Kv at the lock point, MHz/V of vtp - vtn | - | 266 | 186 | 273 | CI `blocks` |
+| Kcm (common mode), MHz/V; Kcm/Kv | - | -3.5; -1.3 % | +3.2; +1.4 % | -22.8; -8.4 % | CI `blocks` |
+| reference spur, dBc | <= -45 | -102.9 | -103.0 | -91.6 | CI `blocks` |
+| reference spur, worst of 10 mismatch samples, dBc | <= -45 | -90.7 | | | CI `blocks`, seeds 1-10 |
+| static phase error, nominal, ps | -30..30 | -2.7 | -3.4 | -1.8 | CI `pump` |
+| static phase error, worst of 10 mismatch samples, ps | -30..30 | -14.0 | -18.7 | -10.0 | CI `pump`, seeds 1-10 |
+| up/dn overlap, ps | - | 157 | 211 | 113 | CI `pump` |
+| transistor loop: phase step it starts from, ps | >= 200 | 246 | 219 | 263 | CI `loop` |
+| transistor loop: largest phase error, last 50 reference cycles, ps | -30..30 | 18.3 | 10.2 | 9.0 | CI `loop` |
+| supply power of the loop at lock, mW | <= 36 | 13.0 | | | CI `loop` |
+| simulation time of the transistor loop, s per us | - | 1537 | 1502 | 1492 | CI `loop` (8 cores shared) |
+| bandwidth / peaking, MHz / dB (hand calculation) | 2.1-3.9 / <= 1.5 | 3.34 / 0.73 | 2.30 / 0.81 | 3.48 / 0.82 | `loopcalc`; the model's rows are pending |
+
+CI is `make test` (`signoff run signoff/pll.toml`) on a clean clone at commit d78d89a, which
+ended `SIGNOFF OPEN`: every row built is met, and the rest stand on `signoff/pending`.
+R1's figure, the technique's: Kcm/Kv = -1.3 % at tt (the bridge's halves cancel the common
+mode to 1.3 % of the differential gain; nominal devices, large-signal, from frequency).
 
 Every figure is from the schematic (transistors, kit models, estimated wire loads); no
 block is drawn yet. The logic, the loop model and the layout are not built yet: their rows
@@ -47,8 +68,8 @@ installed from Debian's packages where it is missing.
     make test     # the tests: builds, the C++ tests, signoff run on each configuration in
                   # signoff/, then prints signoff/pending (CI runs this through .ci/run)
 
-`make test` ends `SIGNOFF OPEN` while rows stand on `signoff/pending`; it takes about
-RUNTIME on 8 cores. Other targets: `make blocks`, `make pump` (one bench at tt), `make plots`
+`make test` ends `SIGNOFF OPEN` while rows stand on `signoff/pending`; it took 33 minutes
+on 8 cores (the three transistor loops, run side by side, take 22 minutes each). Other targets: `make blocks`, `make pump` (one bench at tt), `make plots`
 (the PNGs in `docs/plots`, gnuplot), `make cpp-test`.
 
 ## Tree
@@ -62,5 +83,5 @@ model/      C++: pllmeasure (edges, frequency, phase error, tuning, spur, overla
             loopcalc (third-order closed-loop response), their tests
 signoff/    pll.toml, the locked pll.limits.toml, pending
 docs/       datasheet.md, review.md, failures.md, pages/ (a page a block), plots/
-tests/      cases/ (inputs the tests use), faults/ (planted bugs, none yet)
+tests/      cases/ (inputs the tests use), faults/ (planted bugs, each a patch signoff applies to a copy)
 ```

@@ -13,7 +13,30 @@ pages; **hand calculation** is `build/bin/loopcalc` on the values named.
 
 ## Figures against the specification
 
-DATASHEET_TABLE
+Worst over the corners (tt, ss_hot, ff_cold) unless the row names one corner; every
+figure from CI at commit d78d89a (`make test` on a clean clone, `SIGNOFF OPEN`), schematic.
+
+| Figure | Limit | Worst | Where | Run | Status |
+|---|---|---|---|---|---|
+| lowest frequency reached, GHz | <= 7.35 | 6.935 | ff_cold | `blocks` (tuning.sh, pllmeasure tuning) | met |
+| highest frequency reached, GHz | >= 7.65 | 8.212 | ss_hot | `blocks` | met |
+| least adjacent-band overlap, % | >= 20 | 28.9 | ss_hot | `blocks` | met |
+| reference spur, dBc | <= -45 (stretch -50) | -91.6 | ff_cold | `blocks` (pump.sp balance, spur.sp, pllmeasure spur) | met |
+| reference spur over 10 mismatch samples, dBc | <= -45 | -90.7 | tt, seed 1 | `blocks`, seeds 1-10 | met |
+| static phase error, nominal devices, ps | -30..30 | -3.4 | ss_hot | `pump` | met |
+| static phase error over 10 mismatch samples, ps | -30..30 | -18.7 | ss_hot, seed 5 | `pump`, seeds 1-10 a corner | met |
+| transistor loop at tt: largest phase error over the last 50 cycles, ps | -30..30 | 18.3 | tt | `loop` | met |
+| settling run, every corner (all transistors), ps | -30..30 | 18.3 | tt | `loop` | met |
+| phase step the settling run starts from, ps | >= 200 | 219 | ss_hot | `loop` | met |
+| settling run all transistors (stretch) | 1 | 1 | every corner | `loop` | met |
+| supply power of the transistor loop at lock, mW | <= 36 | 13.0 | tt | `loop` | met |
+| closed-loop bandwidth, MHz | 2.1..3.9 | 2.30 to 3.48 | hand calculation | `loopcalc` (below) | pending: the model |
+| closed-loop peaking, dB | 0..1.5 | 0.82 | hand calculation | `loopcalc` | pending: the model |
+| lock time from reset, us | 0..40 | - | - | - | pending: the model and logic |
+| integrated jitter, ps rms (estimate) | 0..1.5 (stretch 1.2) | - | - | - | pending: not estimated yet |
+| model agreement, divider count, ten-cycle rows | | - | - | - | pending: the logic and model |
+| logic bench, reset test, flow rows, logic power | | - | - | - | pending: the logic |
+
 
 ## Loop
 
@@ -32,19 +55,42 @@ out of reset, pump not preset, band fixed). The `loop` bench (`benches/loop.sh`)
    steps), and measures with `pllmeasure phase` (fb - ref at the detector's inputs, one
    value a reference edge) and `pllmeasure power` (the supply over the last 200 ns).
 
-LOOP_TABLE
+Figures of the `loop` bench in CI at commit d78d89a (schematic):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock band; vd from the tuning bench, V | 3; -0.1556 | 3; +0.3792 | 4; +0.1275 |
+| the loop's open-loop frequency error at that vd, MHz | +8.50 | +4.27 | +10.14 |
+| vd after the secant step, V; error left, MHz | -0.1876; -0.09 | +0.3562; +0.12 | +0.0904; +0.35 |
+| phase step at the first reference edge, ps | 245.9 | 218.5 | 263.2 |
+| largest abs(fb - ref) over the last 50 reference cycles, ps | 18.3 | 10.2 | 9.0 |
+| mean fb - ref over the last 50 cycles (static phase error in the loop), ps | -18.0 | -10.0 | -9.0 |
+| supply power at lock (last 200 ns), mW | 13.03 | 12.59 | 14.10 |
+| simulation time, s per us of loop (8 cores shared by the CI run) | 1537 | 1502 | 1492 |
+
+The transistor runs take about 22 minutes a corner for 850 ns: under the specification's
+30 minutes in this CI run, so no corner uses the behavioural fallback
+(settle_on_transistors = 1 at every corner). The three run side by side; the whole CI run
+took 33 minutes on 8 cores, and a 2-core machine would take several times as long.
+
+The static phase error in the loop (-18 ps at tt) is larger than the pump bench's (-2.7 ps):
+the loop locks at vd = -0.19 V, where the pump's up and down currents differ (the pump
+bench balances at vd = 0; see the pump's open items), and the real reference buffer and
+feedback divider drive the detector.
 
 The loop is overdamped (zeta about 1.5): a phase step settles in about 0.2 us, but a
 frequency error of the preset decays on the slow pole near the zero (about 0.7 us), which
-is why the preset's frequency is trimmed to well under 0.1 %.
+is why the preset's frequency is trimmed to well under 0.1 %: the tuning bench's lock vd
+alone left the whole loop 4-10 MHz off (0.06-0.14 %; table above).
 
 ![lock transient](plots/lock_transient.png)
 
 The behavioural settling run (the specification's fallback where a corner's transistor
 run would pass 30 minutes) closes the same transistor bias, refbuf, pfd, cp and lf on the
 behavioural oscillator and dividers of `benches/behav/`, fitted to the tuning and chain
-benches at the corner (`benches/loop_behav.sh`, page `pages/behavioural.md`). It is not
-in CI: every corner's transistor run fits in its bench's time.
+benches at the corner (`benches/loop_behav.sh`, page `pages/behavioural.md`; about 10
+minutes for 0.8 us). It is not in CI, since every corner's transistor run stayed under 30
+minutes; its last runs were made with the pump at 26 uA, before the detector's release pin.
 
 ## Loop filter and the hand-calculated response
 
@@ -89,7 +135,20 @@ to 22.4 uA for the measured Kv. The CI figures above are the present circuit's.
 
 ## Power at tt
 
-POWER_TABLE
+From the block benches at tt (their pages; the pump and bias with Icp = 26 uA), and the
+whole loop in CI:
+
+| Block | mW | Run |
+|---|---|---|
+| oscillator core (tail and its reference) | 4.65 | `osc_gm.sp` |
+| obuf (into 40 fF a side) | 2.63 | `div_obuf.sp` |
+| CML /2 | 2.61 | `div_chain.sp` |
+| cml2cmos | 1.65 | `div_chain.sp` |
+| TSPC /15, /4 | 0.31, 0.01 | `div_chain.sp` |
+| bias (its own branches) | 0.31 | `pump_bias.sp` |
+| pump, detector | 0.06, 0.05 | `pump.sp` (CI) |
+| sum of the blocks | 12.3 | |
+| **whole transistor loop at lock** | **13.0** | CI `loop` (limit 36; the logic's power is not built yet) |
 
 ## Logic (not built yet)
 
@@ -108,6 +167,13 @@ to the plan by the second review of it, and stand on `signoff/pending` until bui
   half the clk_logic cycles, never restarted per window, and clears lock when it moves by
   two counts.** A logic-bench case with a lasting 0.3 % error (the control line at the end
   of its range, a cycle slipped about every 1.3 us) must clear lock and restart the search.
+
+## Faults
+
+`tests/faults/cp_up_mirror.patch` draws the pump's up-current source into vtp at 1.4 x its
+twin, a slip of a mirror ratio; signoff plants it in a copy and the row
+static_phase_error_corners must fail (CI: caught; by hand at tt the pump bench reads
+-37.6 ps against the +/-30 ps limit). The other three planned faults come with their parts.
 
 ## What was run and what wasn't
 

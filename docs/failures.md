@@ -96,6 +96,21 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   wire; the loop settled at vd = -0.31 V against the preset -0.155 V, a 0.5 % frequency
   error, and the overdamped loop's slow pole (near the zero, about 0.7 us) carried it
   past 0.85 us (largest error over the last 50 cycles 172 ps, `benches/loop.sh` at tt).
-  The tuning bench now loads the tank exactly as pll_top does (the real /2 and obuf, the
-  multiplexer's 40 fF, the same wire), and the loop bench corrects the interpolated lock
-  vd by one secant step at that vd.
+  The tuning bench now loads the tank as pll_top does (the real /2 and obuf, the
+  multiplexer's 40 fF, the same wire).
+- **The whole loop runs 8-10 MHz faster than the tuning bench at the same vd:** with
+  equal tank loads the loop's own open-loop feedback period at the bench's lock vd read
+  +8.5 MHz at tt and +10.1 MHz at ff_cold (0.12 %), enough to leave 40 ps of slow tail at
+  0.85 us. The loop bench now trims the preset vd by one secant step from an 18 ns
+  open-loop run of the whole loop (detector held reset), which leaves -0.09 / +0.35 MHz.
+- **A lone feedback edge slipped the loop at ff_cold:** with the detector enabled from the
+  start, the divider's first (partial-count) edge came 3 ns before the reference's first
+  edge and latched DN; the reference's edge only cleared it, the next feedback edge came
+  just after that reset and latched DN again, and the detector read the 350 ps step as
+  fb leading by 3.65 ns: vd ran to -1 V and the run failed at 81 ns (CI run at ff_cold).
+  At tt the same start pumped DN for 3 ns and left a frequency error that held the error
+  at -38 ps at 0.85 us. The detector now has its own enable, pfd_en (the sequencer's
+  release of the loop), and the loop bench releases it 1 ns before the first reference edge.
+- **Timestep too small at ff_cold:** with the detector released cleanly, a dynamic node of
+  the /15 (ck5) stopped the ff_cold run at 33 ns; 10 Gohm from every node to ground
+  (.options rshunt) carries it through (0.1 nA at 1 V).
