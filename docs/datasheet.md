@@ -42,15 +42,17 @@ figure from CI at commit d78d89a (`make test` on a clean clone, `SIGNOFF OPEN`),
 
 The whole loop is `cells/pll_top.spice`: every analog block as transistors, the logic's
 pins driven by the bench as the logic holds them during a settling run (enabled, dividers
-out of reset, pump not preset, band fixed). The `loop` bench (`benches/loop.sh`):
+out of reset, detector released, pump not preset, band fixed). The `loop` bench (`benches/loop.sh`):
 
 1. finds the band nearest 7.5 GHz and its tuning over vd = +/-0.7 V with
-   `benches/tuning.sh ... lock` (the oscillator bench, whose tank carries exactly the loop's
-   loads: the real /2 and obuf, the multiplexer's 40 fF a side, the same wire), then the
-   vd at which that band gives 7.5 GHz (`pllmeasure lock`), corrected by one secant step;
-2. runs the loop 14 ns with the reference held low to find the feedback divider's second
-   edge (the first after a whole count; reset to the first edge is a partial count) and
-   puts the reference's first edge 350 ps ahead of it;
+   `benches/tuning.sh ... lock` (the oscillator bench, whose tank carries the loop's loads:
+   the real /2 and obuf, the multiplexer's 40 fF a side, the same wire), then the vd at
+   which that band gives 7.5 GHz (`pllmeasure lock`);
+2. runs the whole loop open for 18 ns (detector held reset by pfd_en, reference low): the
+   feedback period at that vd trims it by one secant step; a second such run gives the
+   divider's second edge (the first after a whole count; reset to the first edge is a
+   partial count), which the reference's first edge leads by 350 ps; the detector is
+   released 1 ns before that edge;
 3. runs the loop for 850 ns from those preset values (`benches/loop.sp`, trap, 2.4 ps
    steps), and measures with `pllmeasure phase` (fb - ref at the detector's inputs, one
    value a reference edge) and `pllmeasure power` (the supply over the last 200 ns).
