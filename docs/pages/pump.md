@@ -1,7 +1,10 @@
 # Bias, detector, pump and filter
 
 Schematic view. Figures are from the benches named beside them, run with
-`benches/run_deck DECK -c CORNER` (nominal devices unless a seed is named).
+`benches/run_deck DECK -c CORNER` (nominal devices unless a seed is named), with the pump
+current at 26 uA a line (R_ref 23.08 kohm). R_ref is now 26.9 kohm, 22.4 uA a line, set
+for the oscillator's measured Kv (see the datasheet); the pump bench's figures in CI
+(static phase error, overlap, the 30 mismatch samples) are the present circuit's.
 
 ## bias (`cells/bias.spice`)
 - Beta multiplier, 25 uA a branch: MN1 2u/1u diode, MN2 = 4 units with Rs (rppd
