@@ -48,7 +48,9 @@ One block a file in `cells/`: `bias`, `refbuf`, `pfd`, `cp`, `lf`, `vco_core`, `
 | bandwidth / peaking, MHz / dB (hand calculation) | 2.1-3.9 / <= 1.5 | 3.34 / 0.73 | 2.30 / 0.81 | 3.48 / 0.82 | `loopcalc`; the model's rows are pending |
 
 CI is `make test` (`signoff run signoff/pll.toml`) on a clean clone at commit d78d89a, which
-ended `SIGNOFF OPEN`: every row built is met, and the rest stand on `signoff/pending`.
+ended `SIGNOFF OPEN`: every row built is met, and the rest stand on `signoff/pending`. The
+same run at commit 449d6eb (scripts and documents changed since, no circuit) gave the same
+figures.
 R1's figure, the technique's: Kcm/Kv = -1.3 % at tt (the bridge's halves cancel the common
 mode to 1.3 % of the differential gain; nominal devices, large-signal, from frequency).
 
