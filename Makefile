@@ -4,13 +4,12 @@
 #                 then print signoff/pending (what .ci/run calls)
 #   make loop     the main job: the whole transistor loop at the typical corner
 #   make plots    the PNG plots of docs/plots (tuning curves, lock transient)
-#   make sweeps   the longer sweeps, recorded in docs/sweeps.md
 SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup model test cpp-test signoff loop blocks pump plots sweeps clean
+.PHONY: all setup model test cpp-test signoff loop blocks pump plots clean
 export PDK_ROOT ?= /opt/pdk
 
 all: model
@@ -48,9 +47,6 @@ pump: model
 
 plots: model
 	bash docs/plots/make_plots.sh
-
-sweeps: model
-	bash benches/sweeps.sh
 
 clean:
 	rm -rf $(BUILD)
