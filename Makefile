@@ -3,13 +3,13 @@
 #   make test     build, the C++ tests, signoff run on every configuration in signoff/,
 #                 then print signoff/pending (what .ci/run calls)
 #   make loop     the main job: the whole transistor loop at the typical corner
-#   make plots    the PNG plots of docs/plots (tuning curves, lock transient)
+#   make plots    the PNG plots of doc/plots (tuning curves, lock transient)
 SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup model test cpp-test signoff loop blocks pump plots clean
+.PHONY: all setup model test cpp-test rtl-check signoff loop blocks pump plots crossings clean
 export PDK_ROOT ?= /opt/pdk
 
 all: model
@@ -32,7 +32,12 @@ signoff: model
 	  signoff run $$c; \
 	done
 
-test: cpp-test signoff
+# the logic: verilator lint and yosys synthesis without latch or multiple-driver warnings
+# (the reset test runs in the logic bench, under signoff)
+rtl-check: setup
+	$(MAKE) -C rtl lint synth BUILD=$(abspath $(BUILD))/rtl
+
+test: cpp-test rtl-check signoff
 	@echo "== signoff/pending (what is not met yet)"
 	@cat signoff/pending
 
@@ -46,7 +51,10 @@ pump: model
 	signoff sim signoff/pll.toml pump --corner tt
 
 plots: model
-	bash docs/plots/make_plots.sh
+	bash doc/plots/make_plots.sh
+
+crossings: model
+	bash benches/crossings.sh build/crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -1,11 +1,20 @@
 #!/usr/bin/env bash
 # blocks: the block benches at one corner, through signoff's header and netlist.
-#   1. the oscillator's tuning over all eight bands and vd = +/-0.7 V, and at the band
-#      nearest 7.5 GHz with the common mode moved +/-50 mV (benches/tuning.sh);
-#      pllmeasure tuning gives f_low_ghz, f_high_ghz, band_overlap_pct, Kv and Kcm;
-#   2. detector, pump and filter at lock (benches/spur.sp, at the balance offset that
-#      benches/pump.sp finds); pllmeasure spur turns the control lines' ripple into the
-#      reference spur with that Kv and Kcm.
+#   1. the oscillator's tuning over all eight bands and vd = +/-0.7 V, its lock band at
+#      vd = 0 with the common mode moved +/-50 mV, and its supply pushing at the lock point
+#      (benches/tuning.sh: the lines on the loop filter, as in the loop); pllmeasure tuning
+#      gives f_low_ghz, f_high_ghz, band_overlap_pct, Kv and Kcm; tuning.sh gives
+#      pushing_mhz_per_v and pushing_over_kv_pct (pushing / Kv at the lock point x 100);
+#   2. the feedback chain's margin (benches/div_margin.sh: the highest input frequency that
+#      still divides by exactly 30, driven at the least swing of the tuning table):
+#      div_fmax_ghz, div_duty_pct (ck3g75 at 7.5 GHz) and div_margin_pct =
+#      100 x (div_fmax / f_high - 1), f_high from step 1 of this run;
+#   3. detector, pump and filter at the lock point (benches/pump_params.sh: the pump's
+#      current, the filter's half circuit fitted with the bank and wires on the lines, the
+#      overlap and up/down mismatch, the balance offset), then benches/spur.sp at that
+#      balance; pllmeasure spur turns the control lines' ripple into the reference spur
+#      with that Kv and Kcm;
+#   4. the loop model at this corner (bw_mhz, peaking_db, lock_time_us; below).
 # With SIGNOFF_SEED set (the spur's mismatch row) it runs only the decks the spur
 # needs: the lock band's tuning with its common-mode points, the pump's balance and the
 # spur deck.
@@ -25,14 +34,53 @@ cat "$out/tuning.txt"
 kv=$(fig kv_mhz_per_v "$out/tuning.txt")
 kcm=$(fig kcm_mhz_per_v "$out/tuning.txt")
 
-# the spur at the pump's balance: the pump bench's static phase error (at the detector's
-# inputs) less its input paths' skew is the offset of the spur deck's sources
-benches/run_deck benches/pump.sp -c "$corner" -o "$out/pump"
-spe=$(fig static_phase_error_ps "$out/pump/pump.log")
-skew=$(fig input_skew_ps "$out/pump/pump.log")
-dt=$(awk -v a="$spe" -v b="$skew" 'BEGIN { printf "%.3f", a - b }')
-echo "spur_offset_ps = $dt"
-benches/run_deck benches/spur.sp -c "$corner" -o "$out/spur" -p dt_ps="$dt"
+if [ -z "${SIGNOFF_SEED:-}" ]; then
+  # supply pushing at the lock point
+  echo "pushing_mhz_per_v = $(fig pushing_mhz_per_v "$out/tuning/figures.txt")"
+  echo "pushing_over_kv_pct = $(fig pushing_over_kv_pct "$out/tuning/figures.txt")"
+  # the divider chain's margin over this corner's highest frequency, at the least swing
+  amp=$(awk -v a="$(fig amp_diff_min_v "$out/tuning/figures.txt")" 'BEGIN { printf "%.3f", a / 2 }')
+  bash benches/div_margin.sh "$out/div_margin" "$corner" "$amp" > "$out/div_margin.txt"
+  fmax=$(fig div_fmax_ghz "$out/div_margin.txt")
+  echo "div_fmax_ghz = $fmax"
+  echo "div_duty_pct = $(fig div_duty_pct "$out/div_margin.txt")"
+  echo "div2_power_mw = $(fig div2_power_mw "$out/div_margin.txt")"
+  echo "cml2cmos_power_mw = $(fig cml2cmos_power_mw "$out/div_margin.txt")"
+  awk -v f="$fmax" -v h="$(fig f_high_ghz "$out/tuning.txt")" \
+    'BEGIN { if (h <= 0) exit 1; printf "div_margin_pct = %.2f\n", 100 * (f / h - 1) }'
+fi
+
+# the pump and filter at the lock point: the loop model's parameters (icp_ua, r_kohm, c1_pf,
+# c2h_pf, overlap_ps, updn_mismatch_pct; with SIGNOFF_SEED only the pump's balance), then
+# the spur at the pump's balance: the offset of the spur deck's sources at which
+# benches/pump.sp finds zero net charge, with the lines, both C1 and the bank at the lock
+# point
+band=$(fig lock_band "$out/tuning.txt")
+vdl=$(fig lock_vd "$out/tuning.txt")
+if [ -n "${SIGNOFF_SEED:-}" ]; then
+  bash benches/pump_params.sh "$out/params" "$corner" "$band" "$vdl" balance > "$out/params.txt"
+else
+  bash benches/pump_params.sh "$out/params" "$corner" "$band" "$vdl" > "$out/params.txt"
+fi
+cat "$out/params.txt"
+dt=$(fig spur_offset_ps "$out/params.txt")
+benches/run_deck benches/spur.sp -c "$corner" -o "$out/spur" -p dt_ps="$dt" -p vd0="$vdl" -p band="$band"
 "$meas" spur "$out/spur/spur.txt" --p 'v(vtp)' --n 'v(vtn)' \
   --kv "$(awk -v k="$kv" 'BEGIN { print k * 1e6 }')" \
   --kcm "$(awk -v k="$kcm" 'BEGIN { print k * 1e6 }')" --fref 250e6
+
+# 4. the loop model at this corner (build/bin/pllmodel around the Verilated logic): its
+#    parameters from step 3 (benches/model_params.sh) and the tuning table of step 1.
+#    bw_mhz and peaking_db: the third-order closed-loop response at the lock point and at
+#    both ends of the half-band window the band search can leave (the worst of the three);
+#    lock_time_us: from reset, through the logic's band search, to the lock flag. The
+#    model's other figures are printed as model_*.
+if [ -z "${SIGNOFF_SEED:-}" ]; then
+  bash benches/model_params.sh "$out/params.txt" "$out/model.params"
+  build/bin/pllmodel response "$out/model.params" "$out/tuning/tuning.tsv" > "$out/response.txt"
+  build/bin/pllmodel lock "$out/model.params" "$out/tuning/tuning.tsv" > "$out/lock_time.txt"
+  sed 's/^/model_/' "$out/response.txt" "$out/lock_time.txt"
+  echo "bw_mhz = $(fig bw_mhz "$out/response.txt")"
+  echo "peaking_db = $(fig peaking_db "$out/response.txt")"
+  echo "lock_time_us = $(fig lock_time_us "$out/lock_time.txt")"
+fi

@@ -1,9 +1,13 @@
 div_chain: tank nodes -> div2_cml -> cml2cmos -> div15 -> fb -> div4_fb -> fb_mon
 * The oscillator is stood in for by a differential sine at 7.5 GHz, 0.4 V a side (0.8 V
-* diff) on a DC of vdd, through 50 ohm a side; the bias by 100 uA sources into each ibn.
-* Loads as in the loop: div2_cml's Q outputs drive a second cml2cmos (the dummy, on its
-* own supply), ck3g75 carries the serialiser's 20 fF, fb pfd's 10 fF, fb_mon the logic's
-* 10 fF. rstb comes from the logic: low for 1 ns, a 50 ps edge through 1 kohm.
+* diff) on a DC of vdd, through 50 ohm a side; the real bias cell feeds ibn_cml and ibn_buf
+* (its other outputs into their consumers' diodes). Loads as in pll_top: div2_cml's Q
+* outputs 12 fF (cml2cmos's input and wire), ck3g75 the serialiser's 20 fF and 20 fF of
+* wire, fb pfd's 10 fF and 30 fF of wire, fb_mon the logic's 10 fF. rstb comes from the
+* logic: low for 1 ns, a 50 ps edge through 1 kohm.
+* (With 100 uA ideal sources in place of the bias, this deck found no operating point at
+* ss_cold and no fb at ff_hot and ss_bcs: the bias gives 150-170 uA there, and 100 uA at
+* 125 C left the first /2's latches without gain; see doc/failures.md, Dividers.)
 * Prints the chain's ratio (tank cycles per fb cycle, 30), fb_mon's (fb cycles per fb_mon
 * cycle, 4), ck3g75's duty, the delay from a tank crossing to fb's rising edge traced
 * stage by stage, fb's edge rates, and each block's supply power.
@@ -13,29 +17,36 @@ div_chain: tank nodes -> div2_cml -> cml2cmos -> div15 -> fb -> div4_fb -> fb_mo
 Vdd vdd 0 {vdd}
 Vdiv vdiv 0 {vdd}
 Vbuf vbuf 0 {vdd}
-Vdum vdum 0 {vdd}
 Vd15 vd15 0 {vdd}
 Vd4 vd4 0 {vdd}
 Vsp sp 0 sin({vdd} {amp} {fin} 0 0 0)
 Vsn sn 0 sin({vdd} {amp} {fin} 0 0 180)
 Rsp sp inp 50
 Rsn sn inn 50
-Ibn vdd ibn_cml 100u
-Ibb vdd ibn_buf 100u
-Ibq vdd ibn_bq 100u
+Ven en 0 {vdd}
+Xbias en ibn_vco ibn_cml ibn_buf ibn_ob ibp_cp ibn_cp vbp vbn vcmc vdd 0 bias
+XLV ibn_vco ibn_vco 0 0 sg13_lv_nmos w=20u l=1u ng=2
+XLO ibn_ob ibn_ob 0 0 sg13_lv_nmos w=4u l=0.3u ng=2
+XLP ibp_cp ibp_cp vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+XLN ibn_cp ibn_cp 0 0 sg13_lv_nmos w=4u l=1u ng=2
 Vrst rs 0 pwl(0 0 1n 0 1.05n {vdd})
 Rrst rs rstb 1k
 Xd2 inp inn ibn_cml i_p i_n q_p q_n vdiv 0 div2_cml
 Xbuf i_p i_n ibn_buf ck3g75 vbuf 0 cml2cmos
-Xdum q_p q_n ibn_bq ckq vdum 0 cml2cmos
+Cw_ip i_p 0 6f
+Cw_in i_n 0 6f
+Cw_qp q_p 0 12f
+Cw_qn q_n 0 12f
+Cw_ck ck3g75 0 20f
 Cser ck3g75 0 20f
-Cdq ckq 0 20f
 Xd15 ck3g75 rstb fb vd15 0 div15
 Cpfd fb 0 10f
+Cw_fb fb 0 30f
 Xd4 fb rstb fb_mon vd4 0 div4_fb
 Clog fb_mon 0 10f
 * the divider and its drive are symmetric: its state is set at the start (see div_cml.sp)
 .ic v(q_p)={vdd} v(q_n)={vdd-0.4}
+.options method=trap rshunt=1e10
 .control
 set num_threads=1
 let ts = 1/(50*fin)

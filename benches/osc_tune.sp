@@ -1,78 +1,131 @@
-Oscillator tuning: frequency of one band at a list of control voltages
+Oscillator tuning: frequency of one band at a list of control voltages, lines on the loop filter
 * Parameters (benches/run_deck -p NAME=VALUE):
 *   band=B       band code 0..7 (default 3)
 *   dvcm=V       control common mode minus vdd/2 (default 0, the tuning curve)
-*   vdmax=V      largest |vd| (default 0.7); the points are vdmax * (-1 -0.7 -0.4
-*                -0.2 0 0.2 0.4 0.7 1); vdmax=0 runs the single point vd = vdpt
+*   vdmax=V      largest |vd| (default 0.7); the points are vdmax times
+*                  pts=9 (default): -1 -0.7 -0.4 -0.2 0 0.2 0.4 0.7 1
+*                  pts=5: -1 -0.4 0 0.4 1 (the ends and the middle: enough for a band's
+*                         range and its step)
+*                  pts=4: -0.7 -0.2 0.2 0.7 (the rest of the nine, for the lock band)
+*                vdmax=0 runs the single point vd = vdpt
 *   vdpt=V       the single point's vd (default 0)
+*   tset, tend   the counting window (default 8 ns to 11.6 ns, below)
+*   push=1       supply pushing at vd = vdpt: two points with the supply 30 mV below and
+*                above the corner's vdd, the lines' common mode at half of it (as the
+*                pump holds them at vcmc), everything else as the tuning points
 * Prints per point:  tune <band> <vd> <vcm> <freq_hz>   (freq 0: no oscillation)
 *                    osc <band> <vd> <vcm> <amp_diff_v> <ivdd_a>
+*                    push <band> <vd> <vdd> <freq_hz>  (push=1 only, in place of tune)
 * (ivdd_a: the whole bench's supply current, bias and loads included)
 *
-.param band=3 dvcm=0 vdmax=0.7 vdpt=0
+* The control lines carry the loop filter (cells/lf.spice) and pll_top's 40 fF of wire, as
+* in the loop; no source holds them. Each point's operating point puts them at their
+* preset, vcm +/- vd/2, through 1 Mohm rhigh from a source (18 us with C1, so they float
+* during the 11.6 ns run, as the loop's preset lines do once the loop bench releases them).
+* When the tank starts, the varactors' mean charge changes and lands on the lines' 0.6 pF
+* (vd moves about +30 mV at tt) and then leaks through R into C1 over some 30 ns; the
+* frequency is counted over 8-11.6 ns, whose mean matches the loop bench's open-loop count
+* (second to last feedback edge in 18 ns, about 6-18 ns): the whole loop held open at this
+* table's lock vd runs -0.9 / +0.4 / -0.6 MHz from 7.5 GHz at tt / ss_hot / ff_cold (the
+* loop bench's steps 1-2). vd in the table is the preset.
+*
+.param band=3 dvcm=0 vdmax=0.7 vdpt=0 push=0 pts=9 tset=8n tend=11.6n
+.csparam cs_tset={tset}
+.csparam cs_tend={tend}
+.csparam cs_pts={pts}
 .csparam cs_band={band}
-.csparam cs_vcm={vdd/2+dvcm}
+.csparam cs_vdd={vdd}
+.csparam cs_dvcm={dvcm}
 .csparam cs_vdmax={vdmax}
 .csparam cs_vdpt={vdpt}
+.csparam cs_push={push}
 *
 Xosc vtp vtn b0 b1 b2 vbp vbn ibn_vco en outp outn vdd 0 vco
-* supply and enable
+* supply and enable (the enable follows the supply, as the logic's output does)
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 * Bias: the real cell gives ibn_vco (200 uA), the loads' currents and the bridge
-* taps vbp, vbn from its rppd string; its pump outputs are unused here.
+* taps vbp, vbn; its pump outputs feed the pump's diodes' stand-ins (as cp.spice's).
 Xbias en ibn_vco ibn_cml ibn_buf ibn_ob ibp_cp ibn_cp vbp vbn vcmc vdd 0 bias
-* Band bits: static CMOS levels from the logic.
+XLP ibp_cp ibp_cp vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+XLN ibn_cp ibn_cp 0 0 sg13_lv_nmos w=4u l=1u ng=2
+* Band bits: static CMOS levels from the logic (the bank's gate resistors make the pin's
+* source impedance immaterial).
 Vb0 b0 0 {vdd*(band-2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vb2 b2 0 {vdd*floor(band/4)}
-* Control lines: the pump and filter hold them; set in .control per point.
-Vvtp vtp 0 {vdd/2+dvcm}
-Vvtn vtn 0 {vdd/2+dvcm}
-* Loads of the tank: the real /2 and output buffer.  The /2's outputs carry
-* cml2cmos's input (I) and its dummy (Q), about 6 fF each, and 6 fF of wire;
-* obuf drives the multiplexer's 40 fF a side.
+* Control lines: the loop filter and the lines' wire, preset through 1 Mohm.
+Xlf vtp vtn vdd 0 lf
+Cw_vtp vtp 0 40f
+Cw_vtn vtn 0 40f
+Vsp sp 0 {vdd/2+dvcm}
+Vsn sn 0 {vdd/2+dvcm}
+XRHP sp vtp 0 rhigh w=0.5u l=340u
+XRHN sn vtn 0 rhigh w=0.5u l=340u
+* Loads of the tank as in pll_top: the real /2, its I outputs into the real cml2cmos and
+* /15, its Q outputs into 12 fF (cml2cmos's input and wire); obuf into the multiplexer's
+* 40 fF a side; pll_top's wires.
 Xdiv2 outp outn ibn_cml i_p i_n q_p q_n vdd 0 div2_cml
-Cl_ip i_p 0 12f
-Cl_in i_n 0 12f
-Cl_qp q_p 0 12f
-Cl_qn q_n 0 12f
+Xc2c i_p i_n ibn_buf ck3g75 vdd 0 cml2cmos
+Xd15 ck3g75 rstb fb vdd 0 div15
+* the /15 leaves reset at 1.5 ns, as in the loop bench (its dynamic nodes start defined)
+Vrst rst_src 0 pwl(0 0 1.5n 0 1.55n {vdd})
+Rrst rst_src rstb 1k
+Cw_ip i_p 0 6f
+Cw_in i_n 0 6f
+Cw_qp q_p 0 12f
+Cw_qn q_n 0 12f
+Cw_ck ck3g75 0 20f
+Cser ck3g75 0 20f
+Cw_fb fb 0 40f
 Xobuf outp outn ibn_ob ck_p ck_n vdd 0 obuf
 Cl_ckp ck_p 0 40f
 Cl_ckn ck_n 0 40f
-* estimated wire load: pll_top's tank run to the /2 and obuf (8 fF a side there)
 Cw_outp outp 0 8f
 Cw_outn outn 0 8f
-* Kick the tank differentially so it starts within a few cycles.
-.ic v(outp)={vdd+0.1} v(outn)={vdd-0.1}
-.options method=trap
+* Kick the tank differentially so it starts within a few cycles; the /2's slave latch
+* starts set (a symmetric latch can otherwise sit balanced), as in the loop bench.
+.ic v(outp)={vdd+0.1} v(outn)={vdd-0.1} v(q_p)={vdd} v(q_n)={vdd-0.4}
+.options method=trap rshunt=1e10
 .control
 set num_threads=1
-* 2.4 ps steps: 50 a cycle up to 8.3 GHz.  The tank starts within 1 ns and the
-* bridge nodes (5 kohm, 1.75 ns) settle by 2 ns: counting over 2-3.6 ns (12
-* cycles) or over 6-8 ns gave frequencies within 2 MHz of each other (band 3, tt).
-* The single point (vdmax = 0, for the common-mode gain, where 50 mV steps move
-* the frequency by well under 1 MHz) counts over 6-8 ns.
-let tset = 2e-9
-let tend = 3.6e-9
+* 2.4 ps steps, the loop bench's: 50 a cycle up to 8.3 GHz (trapezoidal integration
+* lowers an LC tank's frequency by (w h)^2/12, about 0.1 %, alike in both benches).
+let tset = cs_tset
+let tend = cs_tend
 compose fr values (-1) (-0.7) (-0.4) (-0.2) 0 0.2 0.4 0.7 1
+if cs_pts = 5
+  compose fr values (-1) (-0.4) 0 0.4 1
+end
+if cs_pts = 4
+  compose fr values (-0.7) (-0.2) 0.2 0.7
+end
 let npt = length(fr)
 if cs_vdmax = 0
   let npt = 1
-  let tset = 6e-9
-  let tend = 8e-9
+end
+if cs_push = 1
+  let npt = 2
 end
 let nfail = 0
 let k = 0
 while k < npt
+  let vddv = cs_vdd
   let vdv = cs_vdmax*fr[k]
-  if npt = 1
+  if cs_vdmax = 0
     let vdv = cs_vdpt
   end
-  let vtpv = cs_vcm + vdv/2
-  let vtnv = cs_vcm - vdv/2
-  alter vvtp dc = $&vtpv
-  alter vvtn dc = $&vtnv
+  if cs_push = 1
+    let vdv = cs_vdpt
+    let vddv = cs_vdd + 0.06*k - 0.03
+  end
+  let vcmv = vddv/2 + cs_dvcm
+  let vtpv = vcmv + vdv/2
+  let vtnv = vcmv - vdv/2
+  alter vdd dc = $&vddv
+  alter ven dc = $&vddv
+  alter vsp dc = $&vtpv
+  alter vsn dc = $&vtnv
   tran 2.4p $&tend 0 2.4p
   let vx = v(outp) - v(outn)
   let n = length(time)
@@ -106,8 +159,12 @@ while k < npt
     let nfail = nfail + 1
     echo "osc_tune: no oscillation at band $&cs_band vd $&vdv"
   end
-  echo "tune $&cs_band $&vdv $&cs_vcm $&fosc"
-  echo "osc $&cs_band $&vdv $&cs_vcm $&amp $&ivdd"
+  if cs_push = 1
+    echo "push $&cs_band $&vdv $&vddv $&fosc"
+  else
+    echo "tune $&cs_band $&vdv $&vcmv $&fosc"
+  end
+  echo "osc $&cs_band $&vdv $&vcmv $&amp $&ivdd"
   destroy all
   let k = k + 1
 end

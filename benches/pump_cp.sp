@@ -1,12 +1,30 @@
-Pump statics: Icp per line, static up/down match and compliance of cp with the real bias
-* The lines are held by bench sources at vtp = vcmc + x, vtn = vcmc - x (x swept -0.45 to
-* +0.45 V); the switches are held static in the UP state (up high) and then the DN state
-* (dn high). Currents are read in the holding sources. Compliance: the widest |x| at which
-* each of the four line devices stays within 10 % of its x = 0 current. The CMFB sees the
-* lines' common mode at vcmc, so vcp sits at its balance.
-.param su=1 sd=0
+Pump statics: Icp per line, compliance and the dump amplifiers' tracking, cp with the real bias
+* The lines are held by bench sources at vtp = VDD/2 + x, vtn = VDD/2 - x (x from -0.45 to
+* +0.45 V in 25 mV steps; vcmc is VDD/2 within 0.1 %), one operating point a step.
+* Three switch states, static logic levels:
+*   UP (up high): MPA's current into vtp is Ip_A at vtp's voltage (MNA sits on its dump);
+*   DN (dn high): MPB's current into vtn is Ip_B at vtn's voltage;
+*   idle: every device on its dump, where the amplifiers hold dA at vtp and dB at vtn; the
+*     tracking error dX - X and the sinks' gates gX show how far the sinks follow
+*     (In = Ip wherever the tracking holds).
+* The UP current into vtp plus the sink's on vtn is Ip_A + In_B, the DN current Ip_B + In_A;
+* with In_X = Ip_X at each line they are equal. The dynamic up/down mismatch, with the
+* switching, is benches/pump.sp's.
+* Figures:
+*   icp_ua        (Ip_A at VDD/2 + vd0/2 + Ip_B at VDD/2 - vd0/2)/2: the pump's current a
+*                 line at the control voltage vd0 (parameter, default 0)
+*   ip_a_ua, ip_b_ua  the two sources at vd = vd0
+*   compliance_v  the largest x for which, at every step within +-x, both sources stay
+*                 within 10 % of their current at x = 0 and both dumps track their lines
+*                 within 5 mV with the sinks' gates inside 0.05 V .. VDD - 0.05 V
+*   track_max_mv  the largest |dX - X| within +-0.35 V
+* and a line 'point x = ...' a step with the currents, the tracking and the gates.
+*   pump_static_ua  the pump's supply current, idle, x = 0
+.param x=0 su=0 sd=0 vd0=0
+.csparam cs_vd0={vd0}
 Vdd vdd 0 {vdd}
-XB vdd ibn_vco ibn_cml ibn_buf ibn_ob ibp_cp ibn_cp vbp vbn vcmc vdd 0 bias
+Vdb vddb 0 {vdd}
+XB vddb ibn_vco ibn_cml ibn_buf ibn_ob ibp_cp ibn_cp vbp vbn vcmc vddb 0 bias
 XLV ibn_vco ibn_vco 0 0 sg13_lv_nmos w=16u l=1u ng=8
 XLC ibn_cml ibn_cml 0 0 sg13_lv_nmos w=8u l=1u ng=4
 XLB ibn_buf ibn_buf 0 0 sg13_lv_nmos w=8u l=1u ng=4
@@ -17,106 +35,91 @@ Vdn dn 0 {sd*vdd}
 Vdnb dnb 0 {(1-sd)*vdd}
 Vpre preset 0 0
 XC up upb dn dnb ibp_cp ibn_cp vcmc preset vtp vtn vdd 0 cp
-Vx xs 0 0
-Bp bp 0 V=v(vcmc)+v(xs)
-Bn bn 0 V=v(vcmc)-v(xs)
-Vmp bp vtp 0
-Vmn bn vtn 0
+Vmp vtp 0 {vdd/2+x}
+Vmn vtn 0 {vdd/2-x}
 .control
 set noaskquit
-dc Vx -0.45 0.45 0.01
-let ip1 = -i(Vmp)
-let in1 = i(Vmn)
-let xv = v(xs)
-let i0 = 45
-let ip1_ua = ip1[i0]*1e6
-let in1_ua = in1[i0]*1e6
-* compliance of P1 (line rising: x > 0) and N1 (vtn falling: x > 0)
-let devp = abs(ip1/ip1[i0] - 1)
-let devn = abs(in1/in1[i0] - 1)
-let k = i0
-while k lt 90
-  if devp[k+1] gt 0.1
-    break
+set num_threads=1
+* Steps outwards from x = 0: k = 0..18, x = +-0.025 k. At each x: UP (Ip_A), DN (Ip_B),
+* idle (tracking, gates). Running results in control variables (each op is a new plot).
+set kk = 0
+set good = 1
+set comp = 0
+set tmax = 0
+while $kk le 18
+  foreach sg 1 -1
+    let xv = $sg*$kk*0.025
+    set xv = $&xv
+    alterparam x = $xv
+    alterparam su = 1
+    alterparam sd = 0
+    reset
+    op
+    let v1 = i(Vmp)*1e6
+    set ipa = $&v1
+    alterparam su = 0
+    alterparam sd = 1
+    reset
+    op
+    let v2 = i(Vmn)*1e6
+    set ipb = $&v2
+    alterparam sd = 0
+    reset
+    op
+    let t1 = (v(xc.da) - v(vtp))*1e3
+    let t2 = (v(xc.db) - v(vtn))*1e3
+    let g1 = v(xc.ga)
+    let g2 = v(xc.gb)
+    let vs = v(vdd)
+    if $kk eq 0
+      set ipa0 = $ipa
+      set ipb0 = $ipb
+      let isup = -i(Vdd)*1e6
+      set isup = $&isup
+    end
+    let okx = (abs($ipa/$ipa0 - 1) le 0.1)*(abs($ipb/$ipb0 - 1) le 0.1)*(abs(t1) le 5)*(abs(t2) le 5)*(g1 gt 0.05)*(g2 gt 0.05)*(g1 lt vs-0.05)*(g2 lt vs-0.05)
+    let good = $good*okx
+    set good = $&good
+    if $kk le 14
+      let tm = $tmax
+      if abs(t1) gt tm
+        let tm = abs(t1)
+      end
+      if abs(t2) gt tm
+        let tm = abs(t2)
+      end
+      set tmax = $&tm
+    end
+    echo point x = $xv ip_a_ua = $ipa ip_b_ua = $ipb track_a_mv = $&t1 track_b_mv = $&t2 ga = $&g1 gb = $&g2
   end
-  let k = k + 1
-end
-let cp1 = xv[k]
-let k = i0
-while k lt 90
-  if devn[k+1] gt 0.1
-    break
+  if $good gt 0.5
+    let cv = $kk*0.025
+    set comp = $&cv
   end
-  let k = k + 1
+  let kn = $kk + 1
+  set kk = $&kn
 end
-let cn1 = xv[k]
-* UP differential current Ip1 + In1 at x = 0 and +0.35 V (vd = 0, +0.7 V). (The UP sweep's
-* x < 0 half gives no usable operating points; by the pump's symmetry the mismatch at
-* vd = -0.7 V is minus that at +0.7 V for nominal devices.)
-let up1 = ip1+in1
-let up0 = up1[45]
-let upp = up1[80]
-set up0 = $&up0
-set upp = $&upp
-set ip1v = $&ip1_ua
-set in1v = $&in1_ua
-set cp1v = $&cp1
-set cn1v = $&cn1
+* Icp at the control voltage vd0: Ip_A at vtp = VDD/2 + vd0/2, Ip_B at vtn = VDD/2 - vd0/2
+let xh = cs_vd0/2
+set xh = $&xh
+alterparam x = $xh
+alterparam su = 1
+alterparam sd = 0
+reset
+op
+let ip_a_ua = i(Vmp)*1e6
+set ipav = $&ip_a_ua
 alterparam su = 0
 alterparam sd = 1
 reset
-dc Vx -0.45 0.45 0.01
-let ip2 = -i(Vmn)
-let in2 = i(Vmp)
-let xv = v(xs)
-let i0 = 45
-let ip2_ua = ip2[i0]*1e6
-let in2_ua = in2[i0]*1e6
-* P2 into vtn rises for x < 0, N2 from vtp falls for x < 0
-let devp = abs(ip2/ip2[i0] - 1)
-let devn = abs(in2/in2[i0] - 1)
-let k = i0
-while k gt 0
-  if devp[k-1] gt 0.1
-    break
-  end
-  let k = k - 1
-end
-let cp2 = -xv[k]
-let k = i0
-while k gt 0
-  if devn[k-1] gt 0.1
-    break
-  end
-  let k = k - 1
-end
-let cn2 = -xv[k]
-* static up/down mismatch 200 (UP - DN)/(UP + DN) at vd = 0 and +0.7 V
-let dn1 = ip2+in2
-let ub = $up0
-let uc = $upp
-let mismatch_vd0_pct = 200*(ub-dn1[45])/(ub+dn1[45])
-let mismatch_vdp07_pct = 200*(uc-dn1[80])/(uc+dn1[80])
-print mismatch_vd0_pct mismatch_vdp07_pct
-let ip1_ua = $ip1v
-let in1_ua = $in1v
-let compliance_v = $cp1v
-if $cn1v lt compliance_v
-  let compliance_v = $cn1v
-end
-if cp2 lt compliance_v
-  let compliance_v = cp2
-end
-if cn2 lt compliance_v
-  let compliance_v = cn2
-end
-let icp_up_ua = (ip1_ua + in1_ua)/2
-let icp_dn_ua = (ip2_ua + in2_ua)/2
-let updn_static_mismatch_pct = 100*(icp_up_ua - icp_dn_ua)/((icp_up_ua + icp_dn_ua)/2)
-let ip_in_pct = 100*((ip1_ua+ip2_ua) - (in1_ua+in2_ua))/((ip1_ua+ip2_ua+in1_ua+in2_ua)/2)
-print ip1_ua in1_ua ip2_ua in2_ua icp_up_ua icp_dn_ua updn_static_mismatch_pct ip_in_pct
-echo compliance_p1 = $cp1v compliance_n1 = $cn1v
-print cp2 cn2 compliance_v
+op
+let ip_a_ua = $ipav
+let ip_b_ua = i(Vmn)*1e6
+let icp_ua = (ip_a_ua + ip_b_ua)/2
+let compliance_v = $comp
+let track_max_mv = $tmax
+let pump_static_ua = $isup
+print icp_ua ip_a_ua ip_b_ua compliance_v track_max_mv pump_static_ua
 quit
 .endc
 .end

@@ -1,12 +1,17 @@
 Spur: control-line ripple at lock from detector, pump and filter (bias, pfd, cp, lf)
-* The pump bench's circuit (ref through 50 ohm into refbuf and div2_ref, fb through 50 ohm
-* and kit inverters, lines loaded by the varactor estimate and wire), fb
-* lagging ref by dt_ps at the sources (the balance is the pump bench's
-* static_phase_error_ps - input_skew_ps).
-* Lines preset at vcmc until 2 ns; 10 reference cycles settle (to 41 ns), then exactly 32
+* The pump bench's circuit (benches/pump.sp): ref through 50 ohm into refbuf and div2_ref,
+* fb through 50 ohm into a copy of div15's output stages and the real div4_fb, pll_top's
+* wires, the lines loaded by the oscillator's bank at the lock band (tank nodes on the
+* coil, taps from the bias) and their run to it.
+* Parameters (benches/run_deck -p NAME=VALUE):
+*   vd0    the lock vd: lines and both C1 preset at vcmc +/- vd0/2
+*   band   the lock band
+*   dt_ps  fb lagging ref at the sources: the balance that benches/pump.sp finds at vd0
+*          (its static_phase_error_ps - input_skew_ps)
+* Detector released at 2 ns; 10 reference cycles settle (to 41 ns), then exactly 32
 * reference cycles (41 ns to 169 ns) are kept and written, resampled every 5 ps (800
 * points a reference cycle), for the spur tool.
-.param dt_ps=0
+.param dt_ps=0 vd0=0 band=3
 .param tref=4n
 Vdd vdd 0 {vdd}
 Vdp vddp 0 {vdd}
@@ -14,22 +19,37 @@ Vdc vddc 0 {vdd}
 Vdb vddb 0 {vdd}
 * ---- clock drivers
 Vref rs 0 PULSE(0 {vdd} 1n 50p 50p {tref/2-50p} {tref})
-* ref: ref_in through 50 ohm (50 ps edges) into the real refbuf, which drives pfd and the
-* real div2_ref (rstb high: running).
 Vfb  fs 0 PULSE(0 {vdd} {1n+dt_ps*1p} 50p 50p {tref/2-50p} {tref})
 Rref rs r0 50
 Rfb  fs f0 50
 XRB r0 ref vdd 0 refbuf
-Xf1 f1 f0 vdd 0 sg13g2_inv_1
-Xf2 fb f1 vdd 0 sg13g2_inv_2
 XRD ref vdd clk_logic vdd 0 div2_ref
-* fb: two kit inverters stand in for div15's output stage; a third stands in for div4_fb.
-Xfl fl fb vdd 0 sg13g2_inv_1
-* ---- enable and preset: logic levels through kit inverters, 50 ps edges, release at 2 ns
+* fb: div15's last stages as drawn there: the flop C5's output stage (PMOS 2.4u, two
+* stacked NMOS 1.2u, one of them the clock's, held on) and the three tapered output
+* inverters (1.6u/0.8u, 4u/2u, 8u/4u), with div15's 1.5 fF of internal wire; two kit
+* inverters bring the source's edge to the flop's input. Loads: pfd and the real div4_fb (its reset released).
+Xf1 f1 f0 vdd 0 sg13g2_inv_1
+Xf2 f2 f1 vdd 0 sg13g2_inv_1
+XMc5p c5 f2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+XMc5c c5 vdd n_c5 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMc5n n_c5 f2 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMf1p fb1 c5 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
+XMf1n fb1 c5 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMf2p fb2 fb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMf2n fb2 fb1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XMfbp fb fb2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMfbn fb fb2 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+Cw_fbi fb 0 1.5f
+XDF fb vdd fb_mon vdd 0 div4_fb
+* wires of ref and fb across the floorplan, as in pll_top
+Cw_ref ref 0 20f
+Cw_fb fb 0 30f
+* ---- enable: a logic level through a kit inverter, 50 ps edges, release at 2 ns; the
+* pump's preset stays low (the lines start from their initial conditions)
 Ven es 0 PULSE({vdd} 0 2n 50p 50p 1 2)
 Res es e0 50
 Xe1 en e0 vdd 0 sg13g2_inv_1
-Vpr ps 0 PULSE(0 {vdd} 2n 50p 50p 1 2)
+Vpr ps 0 {vdd}
 Rps ps p0 50
 Xp1 preset p0 vdd 0 sg13g2_inv_1
 * ---- the blocks
@@ -37,10 +57,15 @@ XB vddb ibn_vco ibn_cml ibn_buf ibn_ob ibp_cp ibn_cp vbp vbn vcmc vddb 0 bias
 XD ref fb en up upb dn dnb vddp 0 pfd
 XC up upb dn dnb ibp_cp ibn_cp vcmc preset vtp vtn vddc 0 cp
 XF vtp vtn vddc 0 lf
-* line loads: the oscillator bank's varactor bridge, estimated as 0.15 pF to vss per line
-* (an estimate, not the bank's own netlist), and 40 fF of wire per line.
-Cvar_vtp vtp 0 150f
-Cvar_vtn vtn 0 150f
+* ---- the lines' load: the oscillator's bank at the band's code (static logic levels),
+* its tank nodes on the coil with the centre tap at VDD (the oscillator core is left out:
+* the bridge's load is taken at its bias point, not oscillating)
+XK tkp tkn vtp vtn b0 b1 b2 vbp vbn vddc 0 bank
+XL tkp tkn vddc vddc 0 coil
+Vb0 b0 0 {vdd*(band-2*floor(band/2))}
+Vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+Vb2 b2 0 {vdd*floor(band/4)}
+* the lines' run from pump and filter to the bridge, ~200 um each (pll_top's estimate)
 Cw_vtp vtp 0 40f
 Cw_vtn vtn 0 40f
 * the bias's other outputs into consumer-like NMOS diodes
@@ -48,9 +73,12 @@ XLV ibn_vco ibn_vco 0 0 sg13_lv_nmos w=16u l=1u ng=8
 XLC ibn_cml ibn_cml 0 0 sg13_lv_nmos w=8u l=1u ng=4
 XLB ibn_buf ibn_buf 0 0 sg13_lv_nmos w=8u l=1u ng=4
 XLO ibn_ob ibn_ob 0 0 sg13_lv_nmos w=8u l=1u ng=4
+* ---- preset of the control voltage: lines and both C1 at vcmc +/- vd0/2
+.ic v(vtp)={vdd/2+vd0/2} v(vtn)={vdd/2-vd0/2} v(xf.zp)={vdd/2+vd0/2} v(xf.zn)={vdd/2-vd0/2}
 .options method=trap
 .control
 set noaskquit
+set num_threads=1
 * save from 41 ns to 169 ns less one 5 ps sample: 25600 samples, exactly 32 cycles
 tran 5p 168.995n 41n 5p
 linearize v(vtp) v(vtn)

@@ -7,12 +7,13 @@
 * lowers Vgs of all four varactors (C down, f up); a common step raises one half's
 * Vgs and lowers the other's and cancels.  Bulk is the substrate (vss) for both:
 * the vtp half sees Vsb = vtp (about 0.6 V), the vtn half Vsb = vbn (0.18 V).
-* Taps vbp = 0.85*VDD, vbn = 0.15*VDD (bias's rppd string): Vgs = 0.42 V on both
-* halves at vd = 0, on the turn of each C-V; the body bias puts the vtp half's
-* turn about 0.04 V higher in Vgs (bridge_cv.sp: small-signal dC/dvcm is 0.32 of
-* dC/dvd), yet over the swing the halves balance: the common-mode gain of the
-* oscillating tank is
-* -1.3 % of Kv at tt, +1.4 % at ss_hot, -8.4 % at ff_cold (tuning.sh).
+* Taps vbp, vbn = vcmc +/- 0.42 V at tt (the bias: a threshold over rppd, so both
+* follow VDD/2 and a supply step leaves the varactors' Vgs as it was): Vgs = 0.42 V
+* on both halves at vd = 0, on the turn of each C-V; the body bias puts the vtp
+* half's turn about 0.04 V higher in Vgs (bridge_cv.sp: small-signal dC/dvcm is 0.32
+* of dC/dvd), yet over the swing the halves balance: the common-mode gain of the
+* oscillating tank is -1.2 % of Kv at tt, +0.5 % at ss_hot, -1.6 % at ff_cold
+* (blocks).
 .subckt bank outp outn vtp vtn band0 band1 band2 vbp vbn vdd vss
 *
 * ---- switched bank.  Unit: cmim - NMOS switch - cmim across the tank; on, the
@@ -24,21 +25,29 @@
 * 135-206 MHz a step from band 7 to band 0 (tt).
 XC0P outp x0p cap_cmim w=6.19u l=6.19u
 XC0N outn x0n cap_cmim w=6.19u l=6.19u
-XS0 x0p band0 x0n vss sg13_lv_nmos w=48u l=0.13u ng=12
+XS0 x0p g0 x0n vss sg13_lv_nmos w=48u l=0.13u ng=12
 * Switch-node bias: 20 kohm rppd; across a node that swings 0.7 of the tank when
 * off it costs under 1 % of the tank's Q per node.
+* Gate feed: 20 kohm rppd from the band pin, so the gate floats at RF (it follows the
+* switch's common mode at 2f) whatever drives the pin: a pin driven straight through
+* 1 kohm moved the tank by +3.4 MHz against an ideal source (band 3, tt), with this
+* resistor both read alike and the swing is 1 % larger. 20 kohm x 0.3 pF (bit 2's gate)
+* = 6 ns, against the band search's microsecond steps.
+XRG0 band0 g0 vss rppd w=0.5u l=38u
 XR0P x0p bb0 vss rppd w=0.5u l=38u
 XR0N x0n bb0 vss rppd w=0.5u l=38u
 * bit 1: twice bit 0 (cmim area and switch width).
 XC1P outp x1p cap_cmim w=8.78u l=8.78u
 XC1N outn x1n cap_cmim w=8.78u l=8.78u
-XS1 x1p band1 x1n vss sg13_lv_nmos w=96u l=0.13u ng=24
+XS1 x1p g1 x1n vss sg13_lv_nmos w=96u l=0.13u ng=24
+XRG1 band1 g1 vss rppd w=0.5u l=38u
 XR1P x1p bb1 vss rppd w=0.5u l=38u
 XR1N x1n bb1 vss rppd w=0.5u l=38u
 * bit 2: four times bit 0.
 XC2P outp x2p cap_cmim w=12.46u l=12.46u
 XC2N outn x2n cap_cmim w=12.46u l=12.46u
-XS2 x2p band2 x2n vss sg13_lv_nmos w=192u l=0.13u ng=48
+XS2 x2p g2 x2n vss sg13_lv_nmos w=192u l=0.13u ng=48
+XRG2 band2 g2 vss rppd w=0.5u l=38u
 XR2P x2p bb2 vss rppd w=0.5u l=38u
 XR2N x2n bb2 vss rppd w=0.5u l=38u
 * Bit complements: minimum inverters, they drive only the 20 kohm bias rppd (static).

@@ -3,6 +3,7 @@
 #include "args.hpp"
 #include "crossings.hpp"
 #include "loop_response.hpp"
+#include "loopcount.hpp"
 #include "measure_error.hpp"
 #include "overlap.hpp"
 #include "phase.hpp"
@@ -168,6 +169,42 @@ void cmd_mean(Args& a, Report& r) {
     r.add("mean", windowed_mean(a, column_signal(a, w, "--col")));
 }
 
+// The logic's SHORT count read through the register port, from the loop's VCD.
+void cmd_short(Args& a, Report& r) {
+    const Vcd vcd = read_vcd(a.file());
+    std::vector<std::string> bits;
+    std::istringstream list(a.text("--bits"));
+    for (std::string b; std::getline(list, b, ',');) bits.push_back(b);
+    const auto s = short_counts(vcd, a.text("--clk"), a.text("--valid"), bits, a.number("--from"),
+                                static_cast<int>(a.count_or("--expect", 8)));
+    r.add("divider_count_error", s.worst_error);
+    r.add("short_count_last", s.last);
+    r.add("short_reads", static_cast<double>(s.reads));
+    r.add("short_changes", static_cast<double>(s.changes));
+}
+
+// The first reference cycles on transistors: oscillator cycles per feedback cycle and the
+// sign of each cycle's correction.
+void cmd_tr10(Args& a, Report& r) {
+    const Table w = read_wrdata(a.file());
+    const double level = a.number("--level"), hyst = a.number_or("--hyst", 0);
+    const auto ref = crossings(signal_of(w, a.text("--ref")), level, Edge::rising, hyst);
+    const auto fb = crossings(signal_of(w, a.text("--fb")), level, Edge::rising, hyst);
+    const auto tank = crossings(signal_of(w, a.text("--tank"), a.text("--tank-minus")), 0, Edge::rising,
+                                a.number_or("--tank-hyst", 0.05));
+    const Signal vd = signal_of(w, a.text("--vd"), a.text("--vd-minus"));
+    const size_t cycles = static_cast<size_t>(a.count_or("--cycles", 10));
+    const auto c = first_cycles(ref, fb, tank, vd, a.number("--from"), cycles,
+                                static_cast<int>(a.count_or("--n", 30)), a.number("--kv"),
+                                a.number_or("--guard", 0.2e-9), a.number_or("--settle", 0.5e-9),
+                                a.number_or("--window", 0.8e-9), a.number_or("--min-error", 20e-12));
+    r.add("tr10_count_error", c.count_error);
+    r.add("tr10_correction_ok", c.correction_ok ? 1 : 0);
+    r.add("tr10_cycles", static_cast<double>(cycles));
+    r.add("tr10_first_error_ps", c.e.front() * kPs);
+    r.add("tr10_least_correction_mv", c.least_correction * kMV);
+}
+
 const char* kUsage =
     "usage: pllmeasure SUBCOMMAND FILE [options]\n"
     "  edges   FILE --col C [--minus C2] --level V [--fall] [--hyst H] [--from T] [--to T]\n"
@@ -178,7 +215,11 @@ const char* kUsage =
     "  spur    FILE --p C --n C --kv HZ_PER_V --kcm HZ_PER_V --fref HZ [--from T]\n"
     "  overlap FILE --up C --dn C --level V [--hyst H]\n"
     "  power   FILE --col I [--minus C2] --vdd V [--from T] [--to T]\n"
-    "  mean    FILE --col C [--minus C2] [--from T] [--to T]\n";
+    "  mean    FILE --col C [--minus C2] [--from T] [--to T]\n"
+    "  short   VCD --clk W --valid W --bits W,W,... --from T [--expect 8]\n"
+    "  tr10    FILE --ref C --fb C --level V --tank C --tank-minus C --vd C --vd-minus C --from T\n"
+    "          --kv HZ_PER_V [--cycles 10] [--n 30] [--guard 0.2e-9] [--settle 0.5e-9]\n"
+    "          [--window 0.8e-9] [--min-error 20e-12] [--hyst H] [--tank-hyst 0.05]\n";
 
 // Runs body; prints the report, or the error alone. Returns the exit status.
 int run(const std::string& prog, const std::function<void(Report&)>& body, std::ostream& out,
@@ -200,7 +241,8 @@ int pllmeasure_main(const std::vector<std::string>& args, std::ostream& out, std
     using Command = void (*)(Args&, Report&);
     static const std::map<std::string, Command> commands = {
         {"edges", cmd_edges}, {"freq", cmd_freq},       {"phase", cmd_phase}, {"tuning", cmd_tuning}, {"lock", cmd_lock},
-        {"spur", cmd_spur},   {"overlap", cmd_overlap}, {"power", cmd_power}, {"mean", cmd_mean}};
+        {"spur", cmd_spur},   {"overlap", cmd_overlap}, {"power", cmd_power}, {"mean", cmd_mean},
+        {"short", cmd_short}, {"tr10", cmd_tr10}};
     if (args.empty() || !commands.count(args[0])) {
         err << (args.empty() ? "pllmeasure: no subcommand\n" : "pllmeasure: unknown subcommand " + args[0] + "\n")
             << kUsage;

@@ -58,17 +58,10 @@ void write_text(const std::string& path, const std::string& text) {
     out << text;
 }
 
-int run_pllmeasure(const std::vector<std::string>& args, std::string& out, std::string& err) {
+int run_main(const MainFunction& main, const std::vector<std::string>& args, std::string& out,
+             std::string& err) {
     std::ostringstream o, e;
-    const int status = pllmeasure_main(args, o, e);
-    out = o.str();
-    err = e.str();
-    return status;
-}
-
-int run_loopcalc(const std::vector<std::string>& args, std::string& out, std::string& err) {
-    std::ostringstream o, e;
-    const int status = loopcalc_main(args, o, e);
+    const int status = main(args, o, e);
     out = o.str();
     err = e.str();
     return status;

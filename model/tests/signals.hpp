@@ -1,6 +1,9 @@
 // signals: waveforms with known answers, and writers of wrdata files and tuning tables.
 #pragma once
+#include "cli.hpp"
+
 #include <functional>
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -23,9 +26,18 @@ std::vector<double> jittered_times(double dt, double tend, unsigned seed);
 // Writes a text file as given.
 void write_text(const std::string& path, const std::string& text);
 
-// Runs pllmeasure or loopcalc in-process: returns the status; out/err collect the text.
-int run_pllmeasure(const std::vector<std::string>& args, std::string& out, std::string& err);
-int run_loopcalc(const std::vector<std::string>& args, std::string& out, std::string& err);
+// A command's main as a function of its words (cli.hpp): status, figures to out, errors to err.
+using MainFunction = std::function<int(const std::vector<std::string>&, std::ostream&, std::ostream&)>;
+
+// Runs a command's main in-process: returns the status; out/err collect the text.
+int run_main(const MainFunction& main, const std::vector<std::string>& args, std::string& out,
+             std::string& err);
+inline int run_pllmeasure(const std::vector<std::string>& args, std::string& out, std::string& err) {
+    return run_main(pllmeasure_main, args, out, err);
+}
+inline int run_loopcalc(const std::vector<std::string>& args, std::string& out, std::string& err) {
+    return run_main(loopcalc_main, args, out, err);
+}
 
 // The number printed as `name = number` in out; NaN when absent.
 double figure(const std::string& out, const std::string& name);

@@ -1,0 +1,95 @@
+#!/usr/bin/env bash
+# crossings.sh [OUTDIR]: each block's shortest bench once at the crossings of the
+# specification's ranges (design review D7), outside CI (make crossings):
+#   ss_cold  slow devices and worst-case passives at -40 C and 1.14 V
+#   ff_hot   fast devices and best-case passives at 125 C and 1.14 V
+#   ss_bcs   slow devices with best-case passives (125 C, 1.14 V)
+#   ff_wcs   fast devices with worst-case passives (-40 C, 1.26 V)
+# (benches/run_deck holds these corners beside tt, ss_hot and ff_cold.)
+# Benches, a block or a group a line (the deck's own figures, "name = number"):
+#   bias      pump_bias.sp                 currents, taps, vcmc, start-up
+#   refbuf    div_refbuf.sp                refbuf and div2_ref
+#   osc_gm    osc_gm.sp                    the oscillator's start-up margin
+#   band0     osc_tune.sp band 0, 5 points the top of the range (vd = +0.7 V)
+#   band7     osc_tune.sp band 7, 5 points the bottom of the range (vd = -0.7 V)
+#   obuf      div_obuf.sp                  7.5 GHz output buffer into 40 fF a side
+#   chain     div_chain.sp                 /2, cml2cmos, /15, /4 at 7.5 GHz
+#   divmax    div_margin.sh                highest input frequency that divides by 30 (at
+#                                          0.53 V a side)
+#   tuning    tuning.sh, div_margin.sh     the blocks bench's oscillator and divider part:
+#                                          all bands (f_low, f_high, overlap), the lock band,
+#                                          Kv, Kcm, the supply pushing at the lock point, and
+#                                          the chain's margin at the table's least swing
+#   pump      pump.sh                      static phase error and mismatch over vd
+# Writes OUTDIR/CORNER/NAME/ (each run's folder) and OUTDIR/summary.txt: one line a figure,
+# "corner bench name = value", and "corner bench FAILED" for a run that did not complete.
+# JOBS runs side by side (default 4, one ngspice thread each). Exit status non-zero when
+# any run failed; the summary still lists every run.
+set -uo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+out=${1:-build/crossings}
+jobs=${JOBS:-4}
+corners=${CORNERS:-"ss_cold ff_hot ss_bcs ff_wcs"}
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+
+fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3; found = 1 } END { if (!found) exit 1; print v }' "$2"; }
+tuning() {  # tuning CORNER DIR: benches/blocks.sh's oscillator and divider steps at CORNER
+  local c=$1 d=$2 amp
+  bash benches/tuning.sh "$d/tuning" "$c" || return 1
+  build/bin/pllmeasure tuning "$d/tuning/tuning.tsv" > "$d/tuning.txt" || return 1
+  cat "$d/tuning.txt"
+  echo "pushing_mhz_per_v = $(fig pushing_mhz_per_v "$d/tuning/figures.txt")"
+  echo "pushing_over_kv_pct = $(fig pushing_over_kv_pct "$d/tuning/figures.txt")"
+  echo "amp_diff_min_v = $(fig amp_diff_min_v "$d/tuning/figures.txt")"
+  echo "amp_diff_max_v = $(fig amp_diff_max_v "$d/tuning/figures.txt")"
+  amp=$(awk -v a="$(fig amp_diff_min_v "$d/tuning/figures.txt")" 'BEGIN { printf "%.3f", a / 2 }')
+  bash benches/div_margin.sh "$d/div_margin" "$c" "$amp" > "$d/div_margin.txt" || return 1
+  cat "$d/div_margin.txt"
+  awk -v f="$(fig div_fmax_ghz "$d/div_margin.txt")" -v h="$(fig f_high_ghz "$d/tuning.txt")" \
+    'BEGIN { if (h <= 0) exit 1; printf "div_margin_pct = %.2f\n", 100 * (f / h - 1) }'
+}
+export -f fig tuning
+
+one() {  # one CORNER NAME: the bench NAME at CORNER into $out/CORNER/NAME
+  local c=$1 n=$2 d=$out/$1/$2 rc=0
+  mkdir -p "$d"
+  case "$n" in
+    bias)   benches/run_deck benches/pump_bias.sp -c "$c" -o "$d" > "$d/run.txt" 2>&1 || rc=$? ;;
+    refbuf) benches/run_deck benches/div_refbuf.sp -c "$c" -o "$d" > "$d/run.txt" 2>&1 || rc=$? ;;
+    osc_gm) benches/run_deck benches/osc_gm.sp -c "$c" -o "$d" > "$d/run.txt" 2>&1 || rc=$? ;;
+    band0)  benches/run_deck benches/osc_tune.sp -c "$c" -o "$d" -p band=0 -p pts=5 > "$d/run.txt" 2>&1 || rc=$? ;;
+    band7)  benches/run_deck benches/osc_tune.sp -c "$c" -o "$d" -p band=7 -p pts=5 > "$d/run.txt" 2>&1 || rc=$? ;;
+    obuf)   benches/run_deck benches/div_obuf.sp -c "$c" -o "$d" > "$d/run.txt" 2>&1 || rc=$? ;;
+    chain)  benches/run_deck benches/div_chain.sp -c "$c" -o "$d" > "$d/run.txt" 2>&1 || rc=$? ;;
+    divmax) bash benches/div_margin.sh "$d/runs" "$c" > "$d/run.txt" 2>&1 || rc=$? ;;
+    tuning) tuning "$c" "$d" > "$d/run.txt" 2>&1 || rc=$? ;;
+    pump)   SIGNOFF_CORNER=$c SIGNOFF_DIR=$d/runs bash benches/pump.sh > "$d/run.txt" 2>&1 || rc=$? ;;
+    *) echo "crossings: unknown bench $n" >&2; return 2 ;;
+  esac
+  # the figures: the deck's log (or the script's output), "name = number" lines
+  local logs=("$d/run.txt") f
+  for f in "$d"/*.log; do [ -f "$f" ] && logs+=("$f"); done
+  if [ $rc -ne 0 ]; then
+    echo "$c $n FAILED (status $rc; see $d)" > "$d/figures.txt"
+  else
+    awk -v c="$c" -v n="$n" 'NF == 3 && $2 == "=" && $3 ~ /^[-+0-9.eE]+$/ { print c, n, $1, "=", $3 }
+      /^(tune|osc) / { print c, n, $0 }' "${logs[@]}" > "$d/figures.txt"
+  fi
+  return $rc
+}
+export -f one
+export out
+
+benches=${BENCHES:-"bias refbuf osc_gm obuf chain tuning pump"}
+for c in $corners; do for n in $benches; do echo "$c $n"; done; done |
+  xargs -P "$jobs" -L 1 bash -c 'one "$0" "$1"'
+status=$?
+: > "$out/summary.txt"
+for c in $corners; do for n in $benches; do
+  if [ -f "$out/$c/$n/figures.txt" ]; then cat "$out/$c/$n/figures.txt" >> "$out/summary.txt"
+  else echo "$c $n FAILED (no result)" >> "$out/summary.txt"; fi
+done; done
+echo "crossings: summary in $out/summary.txt"
+exit $status

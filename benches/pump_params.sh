@@ -1,0 +1,44 @@
+#!/usr/bin/env bash
+# pump_params.sh OUTDIR CORNER BAND VD [balance]: the pump and filter's loop parameters at
+# one control voltage, for the loop model's parameter file (see doc/pages/pump.md).
+#   benches/pump_cp.sp   icp_ua: the pump's current a line at vd = VD (the bias's
+#                        ibn_cp as built, so it follows VDD/R_ref), and compliance_v;
+#   benches/lf_params.sp r_kohm, c1_pf, c2h_pf: the half circuit of the differential
+#                        filter fitted to the lines' impedance with the pump, the bank at
+#                        BAND and the wires on them (fit_error_pct checks the fit);
+#   benches/pump.sp      overlap_ps, updn_mismatch_pct at vd = VD (the dynamic up/down
+#                        mismatch near the balance), and spur_offset_ps: the sources'
+#                        offset at the balance, for benches/spur.sp.
+# With "balance" only pump.sp runs (the spur's mismatch row needs only its balance).
+# BAND and VD are the corner's lock band and lock vd (pllmeasure lock or tuning).
+# Under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST set) run_deck uses those and ignores
+# CORNER. Prints "name = number"; exit status non-zero when a run fails.
+set -euo pipefail
+here=$(cd "$(dirname "$0")" && pwd)
+out=${1:?usage: pump_params.sh OUTDIR CORNER BAND VD [balance]}
+corner=${2:?usage: pump_params.sh OUTDIR CORNER BAND VD [balance]}
+band=${3:?usage: pump_params.sh OUTDIR CORNER BAND VD [balance]}
+vd=${4:?usage: pump_params.sh OUTDIR CORNER BAND VD [balance]}
+mode=${5:-all}
+mkdir -p "$out"
+fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3; found = 1 } END { if (!found) exit 1; print v }' "$2"; }
+sane() {  # sane NAME VALUE: a search or measure that failed prints 1e6
+  awk -v v="$2" 'BEGIN { exit !(v + 0 < 1e5 && v + 0 > -1e5) }' ||
+    { echo "pump_params.sh: $1 = $2 (a run failed)" >&2; exit 1; }
+  echo "$1 = $2"
+}
+if [ "$mode" != balance ]; then
+  "$here/run_deck" "$here/pump_cp.sp" -c "$corner" -o "$out/cp" -p vd0="$vd"
+  for f in icp_ua compliance_v; do sane "$f" "$(fig "$f" "$out/cp/pump_cp.log")"; done
+  "$here/run_deck" "$here/lf_params.sp" -c "$corner" -o "$out/lf" -p vd0="$vd" -p band="$band"
+  for f in r_kohm c1_pf c2h_pf fit_error_pct; do sane "$f" "$(fig "$f" "$out/lf/lf_params.log")"; done
+  fe=$(fig fit_error_pct "$out/lf/lf_params.log")
+  awk -v e="$fe" 'BEGIN { exit !(e < 1 && e > -1) }' ||
+    { echo "pump_params.sh: the filter fit is off by $fe % at 1 kHz" >&2; exit 1; }
+fi
+"$here/run_deck" "$here/pump.sp" -c "$corner" -o "$out/pump" -p vd0="$vd" -p band="$band"
+log=$out/pump/pump.log
+for f in overlap_ps updn_mismatch_pct; do sane "$f" "$(fig "$f" "$log")"; done
+spe=$(fig static_phase_error_ps "$log"); skew=$(fig input_skew_ps "$log")
+sane static_phase_error_ps "$spe" > /dev/null
+awk -v a="$spe" -v b="$skew" 'BEGIN { printf "spur_offset_ps = %.3f\n", a - b }'

@@ -1,0 +1,137 @@
+Review table
+============
+
+Each finding of the design review of the plan (R1-R13, and L1-L5 on the locked rows), of
+the second review of the plan (S1-S3) and of the review of the first loop (D1-D7), with
+the test or run that covers it and its latest result. Figures are from the schematic (no
+block is drawn yet); "CI" is ``make test`` (``signoff run signoff/pll.toml``) on a clean
+clone at commit 58e7b1d, the circuit described in the datasheet; its logic-bench figures
+(R2, R5-R8, S2, S3) are from that run. The runs
+named **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before** and
+**crossings** are those of the datasheet's "Runs" table: ``signoff sim`` of the
+``blocks``, ``loop`` and ``pump`` benches at tt, ss_hot and ff_cold (the pump's ten
+mismatch samples at ss_hot), the pump bench by hand at tt, and ``make crossings`` at the
+four crossings, all on the circuit with Icp 24.2 uA and div15's fb buffer. Figures marked
+(model) come from the loop model fitted to the schematic benches of the same run. A
+finding whose part is not built says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 35 35
+
+   * - Id
+     - Finding (short)
+     - Test or run
+     - Latest result
+   * - R1
+     - MOS varactors at VDD/2 sit below their C-V turn: no Kv at lock
+     - ``blocks`` bench: tuning of all bands (Kv at the lock point, Kcm from +/-50 mV of common mode); ``benches/bridge_cv.sp`` (C-V of each half)
+     - taps at vcmc +/- It Rt put both halves on the turn; Kv at the lock point 245.9 / 173.2 / 206.6 MHz/V, Kcm +4.1 / +5.1 / +1.6 MHz/V, Kcm/Kv +1.7 / +2.1 / +0.7 % (tt / ss_hot / ff_cold; **blocks**); +1.3 to +2.9 % at the four crossings (**crossings**); the bridge's C-V is on the oscillator page (an earlier run, the rppd string's taps)
+   * - R2
+     - a binary search ends up to a whole band off
+     - logic bench cases with the target at each band's edge
+     - the binary search is followed by a neighbour step that keeps the nearer of the two codes around the target (``rtl/band_search.sv``): 16 band-edge cases (either side of each edge, and beyond both ends) lock in the nearer band, 18.6-22.9 us (``logic`` bench, model around the Verilated logic; CI)
+   * - R3
+     - the transistor loop can't show the logic's count; clocks sample on the edge
+     - ``loop`` bench's divider_count row; div2_ref toggles on ref's falling edge
+     - div2_ref on the falling edge (clk_logic 8.000 ns and div2_ref toggling at the four crossings, **crossings**); the logic co-simulated in the transistor loop (Icarus through d_cosim) reads SHORT = 8 at every valid read from 450 ns after the release (42 / 43 / 42 reads, no change): divider_count_error 0 at tt, ss_hot and ff_cold (**loop**)
+   * - R4
+     - a PFD of kit flip-flops overlaps up and down 0.5-0.7 ns
+     - ``pump`` bench: overlap and static phase error at every corner and over mismatch
+     - transistor PFD of resettable latches: overlap 156.1 / 209.5 / 112.4 ps at the lock vd (**blocks**); static phase error, worst of vd = -0.7 V, lock, +0.7 V with nominal devices: -2.2 / -5.1 / +2.3 ps at tt / ss_hot / ff_cold (CI); over ten mismatch samples -15.3 to +15.2 / -22.2 to +20.9 / -11.6 to +12.8 ps (CI): rows static_phase_error and static_phase_error_corners met
+   * - R5
+     - the monitor flags a locked loop after every lock
+     - logic bench: lock from reset and re-calibration count false flags
+     - the monitor reports but does not flag a window while searching or settling; false_flags 0 over 62 cases, monitor error at lock 0 % (``logic`` bench, model around the Verilated logic; CI)
+   * - R6
+     - counts of fb_mon made in the clk_logic domain alias
+     - logic bench at +8 % and -8 %; the flow times both clocks
+     - fb_mon is counted in its own domain and the count crosses by a two-flop handshake: fast_8pct and slow_8pct lock (bands 7 and 0) with the held window within 0.01 % of the expected count (``logic`` bench, model around the Verilated logic; CI); the flow's timing is not built yet
+   * - R7
+     - a stopped clock leaves the status at locked
+     - logic bench with ref stopped and fb stopped; reset test
+     - ref_stopped clears lock in 181 ns and relocks in 16.8 us once ref returns; fb_stopped clears lock in 56 ns and ends in cal_fail (``logic`` bench, model around the Verilated logic; CI); the Icarus reset test: no unknown output after reset (reset_unknowns 0)
+   * - R8
+     - the sequencer can wait for lock forever
+     - logic bench: a case that passes the search but can't lock, and one with no band in reach
+     - cal_cannot_succeed and cal_cannot_succeed_near end in cal_fail at 27.5 us with lock never high; no_band_in_reach flags 7.12 GHz on the monitor (``logic`` bench, model around the Verilated logic; CI)
+   * - R9
+     - the tuning range misses 7.35-7.65 GHz at ss_hot and ff_cold
+     - rows osc_low and osc_high at every corner (``blocks``)
+     - f_low 6.773 / 6.645 / 6.901 GHz, f_high 8.246 / 8.200 / 8.291 GHz (tt / ss_hot / ff_cold; **blocks**): met at every corner, and at the four crossings (6.533-7.035 and 8.062-8.440 GHz, **crossings**); tt reaches the design target <= 6.84 GHz but not >= 8.25 GHz (8.246)
+   * - R10
+     - the third pole sat at 2.4 x the bandwidth; a floating C2 counts twice
+     - filter sized from the third-order response; the model's bandwidth and peaking rows; ``loopcalc`` tested against the closed form
+     - C2 = 0.2 pF floating + 0.2 pF to vss a line (0.6 pF in the half circuit as drawn; fitted with the bank, pump and wires on the lines 0.838 / 0.858 / 0.718 pF); the model's third-order response: third pole 5.26 / 4.55 / 6.86 MHz, bandwidth 2.23-3.65 MHz and peaking 0.73-1.05 dB over the lock point and the window's ends at tt / ss_hot / ff_cold (**blocks**, model): rows met; the model's filter against the closed form is in its tests (``make cpp-test``)
+   * - R11
+     - peaking passes 1.5 dB at ff_cold with zeta 1.2
+     - peaking and bandwidth rows at every corner (model)
+     - zeta ~1.5 built (R 38 kohm, C1 18 pF); peaking at most 1.05 dB (ff_cold, the window's high end), 0.73-1.05 dB over the three corners and three points (**blocks**, model): met
+   * - R12
+     - a bridge of 1.4 steps leaves no overlap margin
+     - band_overlap row at every corner; bank_overlap on the drawn bank
+     - least overlap 38.5 / 32.2 / 45.5 % (tt / ss_hot / ff_cold; **blocks**), 29.0-47.9 % at the four crossings (**crossings**): met; the bridge's least span is 240.8 / 232.0 / 253.8 MHz, 1.43 / 1.28 / 1.64 mean band steps (design target 1.6, not met at tt and ss_hot); the drawn bank is not built yet
+   * - R13
+     - the transistor loop run outgrows 30 minutes
+     - ``loop`` bench: seconds_per_us per corner, in the datasheet; loop starts from the tuning bench's lock values
+     - settling run 2665 / 2660 / 2742 s per us in CI and 2535 / 2507 / 2564 s per us in **loop** (tt / ss_hot / ff_cold, 8 cores shared): 36-39 minutes a corner for 850 ns, over 30 under that load; every corner's settling run was all transistors (settle_on_transistors 1) and the behavioural fallback was not run; the loop starts from lock_vd.sh's lock vd trimmed by the loop's own open-loop period
+   * - L1
+     - divider_count had only max = 0
+     - the locked row has min = max = 0
+     - divider_count_error = 0 (min = max = 0) at tt, ss_hot and ff_cold (**loop**)
+   * - L2
+     - static phase error over mismatch ran at tt only; signed figures could pass by sign
+     - ``pump`` bench at all three corners over 10 samples; symmetric rows
+     - signed figures, symmetric rows; ten samples at each corner: -15.3 to +15.2 ps at tt, -22.2 (sample 8, vd = +0.7 V) to +20.9 ps (sample 2, -0.7 V) at ss_hot, -11.6 to +12.8 ps at ff_cold (CI): met; the fb buffer's added devices change the random draw, so earlier samples are other draws
+   * - L3
+     - Kcm is zero by construction with nominal devices
+     - ``ref_spur_mismatch``: ``blocks`` over 10 mismatch samples at tt (pump, varactors, rppd)
+     - Kcm is not zero even nominally (the varactors' bulk is the substrate): +4.1 / +5.1 / +1.6 MHz/V (**blocks**); over ten samples at tt Kcm 0 to +7.6 MHz/V and the spur -95.7 (sample 6) to -117.3 dBc (row ref_spur_mismatch, CI): met; nominal spur -103.2 / -96.2 / -99.2 dBc (CI)
+   * - L4
+     - the two-run fallback had no rows
+     - lock_tr10_count, lock_tr10_sign at every corner; settle_on_transistors
+     - the ten reference cycles after the logic's release on transistors, taken from the settling run at every corner (the tank settles in the lock band during the bias settle): tr10 count error 0, corrections the right way (least 11.3 / 9.8 / 11.2 mV) at tt / ss_hot / ff_cold; settle_on_transistors 1 at every corner (**loop**)
+   * - L5
+     - the drawn bank's overlap over the bridge's whole range
+     - bank_overlap row on vd within +/-0.7 V
+     - not built yet (layout)
+   * - S1
+     - the 7.5 GHz output was the bare tank: no buffer, the multiplexer's 40 fF a side detunes it
+     - ``obuf`` (7.5 GHz CML buffer) between the tank and ck7g5_p/n; the tuning bench, the loop bench and the power include it with 40 fF a side
+     - fixed: obuf between the tank and ck7g5_p/n loads the tank in every tuning and loop figure; it swings 0.95 / 0.81 / 0.76 / 1.03 V pk-pk diff into 40 fF at ss_cold / ff_hot / ss_bcs / ff_wcs (**crossings**); 0.92 / 0.88 / 0.90 V at tt / ss_hot / ff_cold on the dividers page (``benches/div_obuf.sp``, before the bias's repairs for the crossings; not re-run)
+   * - S2
+     - the monitor is silent whenever the loop is out of lock
+     - logic bench case with a 5 % error that must flag
+     - the monitor reports and flags every complete window outside the search and settling states, after cal_fail and loss of lock too: cal_cannot_succeed and no_band_in_reach flag, the held error is within 0.04 % (``logic`` bench, model around the Verilated logic; CI)
+   * - S3
+     - lock stays high on a loop slipping cycles at 0.3 %
+     - logic bench case with a lasting 0.3 % error
+     - the lock detector keeps a running difference of fb_mon cycles against half the clk_logic cycles and clears lock at two counts: slip_0p3pct clears lock 7.37 us into the slip and lock does not rise again (``logic`` bench, model around the Verilated logic; CI)
+   * - D1
+     - the range rows assume a control range (vd +/-0.7 V) that the pump can't hold (+/-0.26 V a line, 17 % mismatch)
+     - ``pump`` bench: up/down mismatch at vd -0.7 V, the corner's lock vd and +0.7 V
+     - the steered pump (long sources always on, steered between line and dump, one amplifier a line): compliance >= 0.45 / 0.40 / >= 0.45 V a line at tt / ss_hot / ff_cold (``pump_cp.sp``, **blocks**); up/down mismatch at vd -0.7 V / lock / +0.7 V: -0.15 / +1.14 / +1.74 % at tt (**pump-tt**), -0.63 / +0.24 / +1.43 % at ss_hot (**pump-mc**), -1.06 / -0.43 / +1.43 % at ff_cold (CI), -1.6 to +2.8 % at ff_hot, ss_bcs and ff_wcs (**crossings**): within 4 % with nominal devices wherever run; over the ten mismatch samples -4.2 to +3.3 % at tt, -2.7 to +2.6 % at ss_hot and -5.5 to +5.7 % at ff_cold (CI)
+   * - D2
+     - static phase error measured only at vd = 0, where the pump is matched by symmetry
+     - ``pump`` bench: lines and C1 preset at vd -0.7 V, lock vd, +0.7 V, worst printed; the loop's settled mean against the bench at the lock vd (within 5 ps)
+     - static phase error at vd -0.7 V / lock / +0.7 V: +1.10 / -1.42 / -2.34 ps at tt (**pump-tt**; -9.82 / -12.35 / -13.27 ps before div15's fb buffer, **pump-tt-before**), +3.62 / +1.49 / -5.09 ps at ss_hot (**pump-mc**), +0.44 / +2.29 / -1.04 ps at ff_cold (CI); the loop's settled mean less the pump bench at the loop's lock vd (spe_loop_minus_pump_ps): +6.51 / -9.32 / -3.87 ps at tt / ss_hot / ff_cold (CI; +6.55 / -9.30 / -3.78 in **loop**): within 5 ps at ff_cold only, not at tt and ss_hot (row spe_agreement, +/-5 ps, missed and on ``signoff/pending``); the model from the same start still reads -12.8 / -18.8 / -12.8 ps on the same last 50 cycles, (-12.9 / -18.8 / -13.0 in CI), so the loop's mean there holds part of the step's slow tail
+   * - D3
+     - bridge taps divided from the supply: supply pushing about 0.7 Kv
+     - ``blocks`` bench: supply pushing at the lock point (VDD +/-30 mV), row pushing (<= 20 % of Kv)
+     - taps at vcmc +/- (Iv + vcmc/Rx) Rt: supply pushing at the lock point +7.2 / +9.1 / -10.9 % of Kv at tt / ss_hot / ff_cold (**blocks**), +9.7 / +2.7 / -11.1 / +6.8 % at ss_cold / ff_hot / ss_bcs / ff_wcs (**crossings**): row pushing met
+   * - D4
+     - hand-calculated loop figures misstate the corners (Icp follows VDD; C2 leaves out the bridge and wire)
+     - the model's bandwidth and peaking rows, worst over the lock point and both ends of the half-band window, with Icp from the bias bench and the lines' capacitance with the bridge
+     - the model with Icp from the pump deck at the corner (24.35 / 20.13 / 29.32 uA) and the half circuit fitted with the bridge and wires (C2h 0.838 / 0.858 / 0.718 pF), Kv from the corner's table: bandwidth at the window's low end / lock point / high end 3.49 / 3.41 / 2.54 MHz at tt, 3.26 / 2.23 / 2.23 at ss_hot, 3.65 / 3.06 / 2.71 at ff_cold; peaking at most 1.05 dB (**blocks**, model): rows met with Icp 24.2 uA, the pump-current trim not needed at these corners (not built). ss_hot's lock point and high end lie on one segment of the table (+0.28 to +0.49 V), so the high end's Kv fall is not resolved. Not run at the crossings, where Kv at the lock point is 159 (ss_bcs) to 301 MHz/V (ff_hot): a hand scaling by Icp R Kv (not a run) puts ss_bcs near 2.0 MHz and ff_hot near 4.0 MHz
+   * - D5
+     - ideal stand-ins on the control lines (ideal 150 fF; ideal sources in the tuning bench)
+     - pump and spur decks load the lines with the real bank; tuning bench drives the lines through the real filter; ``loop`` prints the whole loop's open-loop error at the table's lock vd (within 2 MHz)
+     - the pump and spur decks load the lines with the oscillator's bank at the lock band and pll_top's wires; the tuning bench drives the lines through the real filter; the whole loop held open at the oscillator bench's lock vd: -1.117 / -0.446 / -0.571 MHz from 7.5 GHz at tt / ss_hot / ff_cold (row open_loop_error, **loop**): met; spur -103.3 / -96.2 / -99.2 dBc on the real lines (**blocks**)
+   * - D6
+     - the divider chain's margin above 7.5 GHz is unmeasured
+     - divider bench: highest input frequency dividing by exactly 30, row div_margin (>= 5 % over the corner's f_high)
+     - highest input frequency dividing by exactly 30: >= 11.0 / 9.141 / >= 11.0 GHz, div_margin >= 33.4 / 11.5 / >= 32.7 % over f_high at tt / ss_hot / ff_cold (**blocks**); 13.9 / 29.6 / 9.0 / >= 36.4 % at ss_cold / ff_hot / ss_bcs / ff_wcs (**crossings**): row met
+   * - D7
+     - the crossings of the specification's ranges are not run
+     - each block's shortest bench at the crossings, outside CI (``make crossings``), recorded in the datasheet and ``doc/crossings.md``
+     - ``make crossings`` at ss_cold, ff_hot, ss_bcs and ff_wcs (**crossings**; bias, refbuf and div2_ref, the oscillator's start-up margin, obuf, the chain, the tuning and divider margin, the pump bench): every figure that stands for a row is within its limit (f_low 6.53-7.04 GHz, f_high 8.06-8.44 GHz, overlap >= 29.0 %, pushing -11.1 to +9.7 %, div_margin >= 9.0 %, static phase error within +/-6.0 ps where measured); the pump bench at ss_cold first found no operating point at vd = -0.7 V and at the lock vd ("timestep too small" at vcmc); with rshunt in the pump deck (commit 58e7b1d) it ran: -0.43 / -2.56 / -1.08 ps (``CORNERS=ss_cold BENCHES=pump bash benches/crossings.sh``); by a hand estimate scaled from the model, the bandwidth at ss_bcs (Kv 159 MHz/V) and ff_hot (301 MHz/V) may fall just outside 2.1-3.9 MHz, not run; the loop model and the transistor loop were not run at the crossings; recorded in the datasheet

@@ -1,0 +1,15 @@
+// model_cli: the pllmodel command as a function of its words, so that the tests run it as
+// the shell does. Figures go to `out` as `name = number`; any error goes to `err` as one
+// message, nothing goes to `out`, and the status is 2.
+//
+//   pllmodel response PARAMS TUNING [--bw-min 2.1e6] [--bw-max 3.9e6]
+//   pllmodel lock     PARAMS TUNING [--reset 20e-9] [--tmax 200e-6]
+//   pllmodel step     PARAMS TUNING --step S [--lead] [--band B] [--vd0 V] [--tstop 850e-9]
+//                     [--last 50] --dump FILE
+//   pllmodel agreement LOOP_DUMP MODEL_DUMP
+#pragma once
+#include <ostream>
+#include <string>
+#include <vector>
+
+int pllmodel_main(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);

@@ -1,0 +1,673 @@
+# Yamber-Tx datasheet
+
+Yamber-Tx is a 7.5 GHz integer-N charge-pump PLL on IHP SG13G2, 1.2 V +/- 5 %, -40 to
+125 C: 250 MHz in, N = 30, a 7.5 GHz CML clock (ck7g5_p/n) to the transmitter's 2:1
+multiplexer and a 3.75 GHz CMOS clock (ck3g75) to its serialiser. Every analog block is a
+hand-written transistor-level subcircuit on the kit's sg13_lv devices, rppd and cap_cmim
+(`cells/`, one block a file; `vco.spice` and `pll_top.spice` are the levels above); the
+oscillator is tuned differentially through a four-point MOS varactor bridge whose common
+mode follows VDD/2. The logic is synthesisable SystemVerilog (`rtl/`), co-simulated in the
+transistor loop; the loop model (`pllmodel`) and the measurement code (`pllmeasure`,
+`loopcalc`) are C++ (`model/`).
+
+**View of every figure: the schematic** (transistors on the kit's models, kit resistors
+and capacitors, junction areas and estimated wire loads). **Nothing is drawn or extracted
+yet.** Figures marked *model* come from the C++ loop model, fitted at the corner to the
+schematic block benches of the same run. **Jitter and phase noise are not estimated yet**:
+no .noise or impulse-sensitivity run has been made and the model carries no noise, so this
+datasheet gives no jitter or phase-noise figure.
+
+Design review findings are cited by their labels, as the review table
+(`design_review.rst`) lists them: R1-R13 and L1-L5 from the "Yamber-Tx design review of
+the plan", S1-S3 from its second review, D1-D7 from its section "Review of the first
+loop". "Design failures" is `failures.md`, cited by its entries' titles.
+
+## Runs
+
+Corners (`signoff/pll.limits.toml`): **tt** (typical devices and passives, 1.2 V, 25 C),
+**ss_hot** (slow devices, worst-case passives, 1.14 V, 125 C), **ff_cold** (fast devices,
+best-case passives, 1.26 V, -40 C). The crossings (below) add ss_cold, ff_hot, ss_bcs and
+ff_wcs. Every figure below names one of these runs.
+
+| Name | What was run | Commit | View |
+|---|---|---|---|
+| **blocks** | `signoff sim signoff/pll.toml blocks --corner tt,ss_hot,ff_cold --samples 0` | b0df6f2 (the circuit described here: div15's fb buffer, Icp 24.2 uA) | schematic; *model* rows fitted to it |
+| **loop** | `signoff sim signoff/pll.toml loop --corner tt,ss_hot,ff_cold --samples 0` | 9718125 (the same circuit; the loop bench of 6debc46) | schematic, the logic co-simulated |
+| **pump-mc** | `signoff sim signoff/pll.toml pump --corner ss_hot --samples 10` | b0df6f2 | schematic: nominal devices and 10 fixed-seed mismatch samples |
+| **pump-tt** | `bash benches/pump.sh` by hand at tt, with benches/run_deck's corner header (not signoff's) | b0df6f2 | schematic, nominal |
+| **pump-tt-before** | the same on the circuit before div15's fb buffer | 77847ec | schematic, nominal |
+| **crossings** | `JOBS=2 bash benches/crossings.sh` (`make crossings`) at ss_cold, ff_hot, ss_bcs, ff_wcs | 9718125 | schematic |
+| **CI** | `make test` on a clean clone: the C++ tests, the logic's lint and synthesis, then `signoff run signoff/pll.toml` (blocks, pump and loop at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults) | 58e7b1d (the circuit of b0df6f2, the row spe_agreement added, the pump deck with rshunt) | schematic; *model* rows fitted to it |
+
+CI printed the transistor loop's figures exactly as **loop** did, and the blocks bench's as
+**blocks** did, except the figures of the pump deck's balance search (`pump.sp`: overlap,
+up/down mismatch, static phase error at the lock vd, the spur at that balance, and the
+model's step figures that take the mismatch), which differ between the two runs in the
+third or fourth digit (up/down mismatch at ff_cold -0.43 % in CI, -0.56 % in **blocks**)
+with the same inputs. The table of rows gives CI's
+figures; the sections below name the run each figure comes from.
+
+## Figures against the specification
+
+One line a row: every row of the specification's locked limits (`signoff/pll.limits.toml`)
+and the project's own rows (`signoff/pll.toml`). Worst over tt, ss_hot and ff_cold unless
+the row names a corner. Status: **met**; **missed**; or **pending**, with its reason from
+`signoff/pending`. CI's verdict: `SIGNOFF OPEN` (every failed item stands on
+`signoff/pending`: the spec rows jitter, the flow's eight rows and spe_agreement, the goal
+power_total_mw, the fault cp_up_mirror; 26 of 36 spec items and 3 of 4 faults passed;
+the lock check was not applicable in the clean clone, which has no lock folder beside it).
+`make test` took 8233 s on the 8 cores.
+
+| Row | Figure | Limit | Worst | Corner | Run | Status |
+|---|---|---|---|---|---|---|
+| osc_low | lowest frequency reached (band 7, vd = -0.7 V), GHz | <= 7.35 | 6.901 | ff_cold | CI | met |
+| osc_high | highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.200 | ss_hot | CI | met |
+| band_overlap | least overlap of adjacent bands, % of a band's span | >= 20 | 32.2 | ss_hot | CI | met |
+| ref_spur | reference spur, dBc | <= -45 | -96.2 | ss_hot | CI | met |
+| ref_spur_stretch | reference spur (stretch), dBc | <= -50 | -96.2 | ss_hot | CI | met |
+| ref_spur_mismatch | reference spur over 10 fixed-seed mismatch samples at tt, dBc | <= -45 | -95.7 | tt, sample 6 | CI | met |
+| static_phase_error | static phase error over 10 fixed-seed mismatch samples at every corner, worst of vd = -0.7 V / lock / +0.7 V, ps | -30..30 | -22.2 | ss_hot, sample 8 (+0.7 V) | CI | met (tt -15.3..+15.2, ff_cold -11.6..+12.8) |
+| static_phase_error_corners | the same, nominal devices, ps | -30..30 | -5.1 | ss_hot (+0.7 V) | CI | met (tt -2.2, ff_cold +2.3) |
+| bandwidth | closed-loop bandwidth, least margin over the lock point and the window's ends, MHz (*model*) | 2.1..3.9 | 2.23 (lock point; the most 3.65, ff_cold) | ss_hot | CI | met |
+| peaking | closed-loop peaking, largest over the three points, dB (*model*) | 0..1.5 | 1.05 (window's high end) | ff_cold | CI | met |
+| lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.59 | ss_hot | CI | met |
+| jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | - | - | - | pending: the jitter estimate (.noise and impulse sensitivity of the oscillator, pump and dividers, shaped in the model) is not built |
+| jitter_stretch | the same (stretch) | 0..1.2 | - | - | - | pending: as jitter |
+| lock_tt | transistor loop at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 6.20 | tt | CI | met |
+| lock | the same at every corner, ps | -30..30 | 8.79 | ss_hot | CI | met |
+| lock_step | phase step the settling run starts from, ps | >= 200 | 269.4 | ss_hot | CI | met |
+| model_agreement | largest gap between the model's and the transistor loop's step responses, % of the step | -20..20 | -14.9 | tt | CI | met |
+| divider_count | co-simulated logic's SHORT count less 8 | 0..0 | 0 | every corner | CI | met |
+| lock_tr10_count | oscillator cycles per feedback cycle less 30, worst of ten | 0..0 | 0 | every corner | CI | met |
+| lock_tr10_sign | every one of ten corrections the right way | >= 1 | 1 | every corner | CI | met |
+| settle_on_transistors | settling run all transistors (stretch) | >= 1 | 1 | every corner | CI | met |
+| power_analog | supply power of the transistor loop at lock, tt, mW | 0..36 | 14.54 | tt | CI | met |
+| logic_failures | logic bench around the model: failed checks | 0..0 | 0 | (no corner) | CI | met |
+| logic_cases | logic bench: cases run | >= 4 | 62 | (no corner) | CI | met |
+| monitor_accuracy | monitor's largest reading error while locked, % | -0.1..0.1 | 0.0000 | (no corner) | CI | met |
+| monitor_false_flags | monitor flags on a locked loop | 0..0 | 0 | (no corner) | CI | met |
+| reset_unknowns | outputs unknown after reset (Icarus) | 0..0 | 0 | (no corner) | CI | met |
+| flow_drc, flow_antenna | the logic's OpenROAD flow: routing and antenna violations | 0..0 | - | - | - | pending: the logic's OpenROAD flow is not built |
+| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | worst slack at slow and fast, 5 % derate, ns | >= 0 | - | - | - | pending: the logic's OpenROAD flow is not built |
+| flow_derate | derate applied, % | >= 5 | - | - | - | pending: the logic's OpenROAD flow is not built |
+| power_logic | logic power at 125 MHz, mW | 0..36 | - | - | - | pending: the flow is not built, so its power is not measured |
+| goal power_total_mw | power_analog + power_logic, mW | 0..36 | - | - | - | pending: power_logic is not measured yet |
+| pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -10.9 | ff_cold | CI | met |
+| div_margin (own) | highest frequency dividing by exactly 30 over the corner's f_high, less one, % | >= 5 | 11.5 | ss_hot | CI | met |
+| open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, less 7.5 GHz, MHz | -2..2 | -1.117 | tt | CI | met |
+| spe_agreement (own) | the loop's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | -9.32 | ss_hot | CI | missed (+6.51 at tt, -3.87 at ff_cold); on `signoff/pending`: at 850 ns the loop's mean still carries the phase step's tail |
+
+Parts of the specification not built (`signoff/pending`): the logic's OpenROAD flow; the
+bank with its varactor bridge drawn, extracted and put back into the loop (and with it the
+bank's configuration, its locked limits and the layout fault); the jitter estimate with its
+phase noise by source.
+
+## Loop
+
+The whole loop is `cells/pll_top.spice`, every analog block as transistors, with its logic
+co-simulated: ngspice's d_cosim runs the RTL (`rtl/pll_logic.sv` and its modules, the
+files `rtl/pll_logic.f` lists) in Icarus Verilog inside the transient. The logic takes
+clk_logic, fb_mon and the chip reset from pll_top and the register port from the bench, and
+drives pll_top's en, pfd_en, preset and band pins: in manual mode it puts out the lock
+band and releases the detector itself.
+
+**Co-simulation.** `benches/cosim/build.sh`, run by the bench, compiles the RTL with
+`iverilog -g2012` into the run folder (1 ns/1 ps for any module without a timescale); a
+missing tool, a missing part of ngspice's Icarus shim, a missing RTL file or a compile
+error fails the bench, and so does a line in the run's log saying that the logic did not
+load or that its ports do not match. The bridges (`benches/loop.sp`): clk_logic, fb_mon
+and the reset reach the logic through adc_bridge at one threshold, VDD/2, 50 ps late; the
+logic's outputs change 300 ps after their clock edge (the kit flip-flop's clock to output
+and a buffer) and reach the pins through dac_bridge with 50 ps edges and 1 kohm into each
+pin's own load. The deck keeps ngspice's default truncation tolerance (`set xtrtol=7`;
+XSPICE would lower it to 1 for a deck with code models: design failures, "The
+co-simulated loop ran at 1.7 times the cost"), runs
+trap with 2.4 ps steps, and carries 10 Gohm from every node to ground (rshunt).
+
+**Start** (`benches/loop.sp`; Cn is the n-th rising edge of clk_logic, tref0 the
+reference's first rising edge at ref_in):
+
+| time | what happens |
+|---|---|
+| 0 | operating point: bias and oscillator on (en held by the bench, below), lines and filter preset at vcmc +/- vd/2, tank kicked; rstb low (the dividers held in reset through the operating point); the logic's pins read band 4 (its reset value) from 0.35 ns |
+| 20-50 ps | the logic's copy of the chip reset falls (a reset low from t = 0 is no event to the co-simulator) |
+| 1.5 ns | rstb and the logic's reset rise: the dividers count |
+| tref0 (2-6 ns) | the reference's first edge, placed by the bench; clk_logic falls at tref0 + 2 ns, C1 = tref0 + 6 ns, then every 8 ns |
+| C2 | the logic's clk_logic domain leaves reset |
+| C3 | IDLE -> BIAS_SETTLE: the logic raises en and takes the bench's CTRL write (run, manual, the lock band) |
+| tref0 + 26 ns | the bench's hold of en ends; the logic holds it |
+| C4 | the logic takes TIMING (bias settle 4 cycles, the lock time-out at its reset value) and, in manual mode, puts out the lock band: the tank leaves band 4 here and has 24 ns to settle in the lock band |
+| C7 (tref0 + 54 ns) | BIAS_SETTLE -> LOCK_WAIT: pfd_en high one clock-to-output delay after this reference falling edge |
+| tref0 + 56 ns | the first reference edge the detector sees; the feedback edge after it trails it by the phase step |
+
+en: the bias needs some hundred ns from en to settle (290-381 ns at the crossings,
+**crossings**), and a noiseless tank whose start kick has died out never starts, so the
+bench holds the en pin high from the operating point until
+tref0 + 26 ns through a digital OR before the logic's driver; the bench checks that the
+pin never falls. This is the only pin the bench touches; the band, the release and the
+preset are the logic's.
+
+**The bench** (`benches/loop.sh`, the `loop` bench of `signoff/pll.toml`):
+
+1. the logic: `benches/cosim/build.sh` compiles `rtl/` into the run folder;
+2. the lock values: `benches/lock_vd.sh` on the oscillator bench (`osc_tune.sp`: the same
+   tank, loads, bias and real filter as the loop) finds the band nearest 7.5 GHz at vd = 0
+   and, by two secant steps on single points, the vd at which it runs at 7.5 GHz and Kv
+   there; beside the later steps `benches/tuning.sh` in its lock mode sweeps that band for
+   the model's tuning table;
+3. the open-loop run (`benches/loop_open.sp`, 18 ns of the whole loop at that band and vd,
+   detector held reset, reference low): its frequency less 7.5 GHz is
+   `preset_error_bench_mhz` (row open_loop_error), and its feedback period trims vd by one
+   secant step. The settling run starts from this trimmed vd (`lock_vd`). (The bench
+   before took a second secant step from the placing run's last feedback periods; those
+   read the band switch's decaying transient and moved the preset the wrong way: design
+   failures, "The transistor loop after the steered pump and the bias's repair".)
+4. the placing run: `benches/loop.sp` itself, with the settling run's preset, up to the
+   reference edge after the logic's release. Its feedback edges before the release do not
+   depend on the reference except through the band switch at C4, which moves with it:
+   moving the reference by d moves the later feedback edges by d k, k = 1 - T_lock /
+   T_band4 (`band_switch_shift_pct`). The bench moves the reference by the d (1 ps steps
+   within +/-2 ns) that puts the feedback edge after the first reference edge seen 270 ps
+   behind it, running the feedback edges on at the placing run's last period (the tank is
+   still settling from the band switch at the release: `band_before_release_period_ps`).
+   270 ps: over the 200 ps row by more than the placement's error, and no larger, since the
+   overdamped loop's undershoot grows with the step;
+5. the check run: the placing deck again with the reference placed, to the feedback edge
+   after the first reference edge seen; the step it shows (`place_check_step_ps`) trims
+   the reference once, by (step - 270 ps) / (1 - k);
+6. the ten reference cycles: the settling run's first ten after the release serve when the
+   placing run's feedback period before the release is within 0.2 % of 4 ns
+   (`tr10_in_settling_run` = 1); otherwise a separate run in the lock band from t = 0
+   (`benches/loop_tr10.sp`);
+7. the settling run: `benches/loop.sp` for 850 ns (0.79 us after the release);
+8. the figures (`pllmeasure`, page `pages/measure.md`): `phase_step_ps`, the error at the
+   first reference edge after the release; `lock_error_ps`, the largest |fb - ref| over
+   the last 50 reference cycles, and `final_error_ps`, their mean; `power_mw` over the
+   last 200 ns; `divider_count_error`, the logic's SHORT register minus 8, worst of every
+   valid read from 450 ns after the release (the run's VCD of the register port; these
+   windows opened after the release); `tr10_count_error`, the oscillator's cycles in each
+   of the ten feedback cycles minus 30; `tr10_correction_ok`, 1 when in each of the ten
+   cycles vd moves across the pump pulse the way that cancels its error, with the sign of
+   Kv (vd's means over whole tank cycles before and after the pulse);
+   `seconds_per_us`; `settle_on_transistors` = 1;
+9. beside steps 4-7, `benches/pump_params.sh` at the lock band and vd: Icp, the filter's
+   half circuit, the overlap and mismatch, and the pump bench's static phase error at the
+   lock vd (`pump_spe_at_lock_ps`); `spe_loop_minus_pump_ps` is the loop's settled mean
+   less it (design review D2 asks within 5 ps). Then the loop model from the settling run's
+   own start (the corner's parameters, the lock band's table, the first measured error as
+   its step): `model_error_pct`, the largest gap between the two phase-error sequences edge
+   by edge as a share of the step (row model_agreement), and the model's own figures
+   (`model_*`).
+
+**Figures** (**CI**; **loop** printed the same transistor-loop figures; schematic, the logic of
+`rtl/` co-simulated; model rows *model*):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock band; vd at 7.5 GHz from the oscillator bench (lock_vd.sh), V; Kv there, MHz/V | 3; -0.0679; 244.8 | 3; +0.3237; 190.9 | 4; +0.2653; 202.2 |
+| the whole loop held open at that vd, less 7.5 GHz, MHz (row open_loop_error, +/-2) | -1.117 | -0.446 | -0.571 |
+| preset after the open-loop run's secant step (the settling run's vd), V | -0.0633 | +0.3260 | +0.2682 |
+| band switch's shift k, % of the reference's move | 2.04 | 1.72 | 0 (lock band 4: no switch) |
+| placing run's feedback period before the release, ps | 4007.4 | 4006.6 | 4001.6 |
+| check run's step, ps; the reference's first edge tref0 after its trim, ns | 278.8; 5.468 | 238.8; 2.199 | 269.8; 4.647 |
+| release (pfd_en at VDD/2), ns | 60.23 | 57.09 | 59.31 |
+| phase step at the first reference edge after the release, ps (row lock_step, >= 200) | 270.1 | 269.4 | 270.0 |
+| largest abs(fb - ref) over the last 50 reference cycles, ps (rows lock_tt, lock: +/-30) | **6.20** | **8.79** | **2.25** |
+| mean fb - ref over the last 50 reference cycles, ps | +5.20 | -7.82 | -1.57 |
+| pump bench at the lock vd (pump_spe_at_lock_ps), ps | -1.32 | +1.50 | +2.29 |
+| the loop's mean less the pump bench (row spe_agreement, +/-5 ps; design review D2), ps | **+6.51** (missed) | **-9.32** (missed) | **-3.87** |
+| supply power at lock, last 200 ns, mW (row power_analog at tt, <= 36) | **14.54** | 12.13 | 16.81 |
+| divider_count_error: SHORT - 8, worst of the valid reads from 450 ns after the release (reads) | 0 (42) | 0 (43) | 0 (42) |
+| the ten cycles taken from | the settling run | the settling run | the settling run |
+| tr10_count_error (oscillator cycles per feedback cycle - 30, worst of ten) | 0 | 0 | 0 |
+| tr10_correction_ok; least move of vd across a pulse the right way, mV | 1; 11.3 | 1; 9.8 | 1; 11.2 |
+| settle_on_transistors | 1 | 1 | 1 |
+| *model* from the same start: largest abs error over the last 50 cycles; mean, ps | 14.7; -12.9 | 21.4; -18.8 | 16.1; -13.0 |
+| model_error_pct (row model_agreement, +/-20 %); the gap there, ps (reference edge) | **-14.9**; -40.4 (66) | **+7.8**; +21.0 (41) | **-10.0**; -27.0 (80) |
+| settling run, s per us of loop (CI, its benches sharing the 8 cores) | 2665 | 2660 | 2742 |
+
+Every row of the transistor loop is met at the three corners but spe_agreement. The error
+(**loop**'s sequence) falls from 270 ps to its lowest 2.3 ps at 0.27 us at tt without
+crossing zero, and through zero to -25.6 ps at 0.31 us at ss_hot and -9.3 ps at 0.29 us
+at ff_cold; the model, from the same start, undershoots to -35.5 / -30.9 / -32.7 ps
+(**loop**) and is still -12.9 / -18.8 / -13.0 ps on the mean over the last 50 cycles
+(**CI**), on the slow pole near the filter's zero. Its own static offset from the overlap
+and mismatch (t_ov (Idn - Iup)/Iup) is under 2 ps at every corner, so by the model the
+step has not fully settled in the last 50 cycles, and the loop's mean there carries what
+is left of it as well as its static phase error: the comparison with the pump bench (D2,
+row spe_agreement, +/-5 ps) is within 5 ps at ff_cold only (+6.51 ps at tt, -9.32 ps at
+ss_hot): the row is missed and stands on `signoff/pending`.
+
+The ten-cycle rows came from the settling runs at every corner: since the logic puts out
+the manual band during the bias settle, the tank has settled in the lock band before the
+release (feedback period within 0.19 % of 4 ns). The logic's SHORT register read 8 at
+every valid read from 450 ns after the release (42-43 reads, no change).
+
+**Cost.** The settling run took 2665 / 2660 / 2742 s per us in CI (2265 / 2261 / 2331 s,
+38-39 minutes, for 850 ns), with CI's own benches sharing the 8 cores, and 2535 / 2507 /
+2564 s per us in **loop** (36 minutes), beside the blocks, pump-mc and crossings runs; the
+whole loop bench took about 51 minutes a corner in **loop** (the run folder's times).
+Under either load the settling run passes the 30 minutes a corner after which the
+specification ("Yamber-Tx specification", "The check") lets two runs serve in its place;
+it was nevertheless run all on transistors (settle_on_transistors = 1), and the
+behavioural fallback (`benches/loop_behav.sh`, page `pages/behavioural.md`) was not run.
+
+![lock transient](plots/lock_transient.png)
+
+The lock transient plot is from an earlier circuit and bench (CI at commit d78d89a, tt,
+pins from PWL sources, before the co-simulation); it has not been redrawn from this run.
+
+## Loop filter and the model's response
+
+Per line (`cells/lf.spice`): R = 38 kohm (rppd 1 um x 146.9 um) to C1 = 18 pF (cap_cmim
+109.5 um square) to vss, 0.2 pF to vss, and C2 = 0.2 pF floating between the lines: as
+drawn, the half circuit has C2h = 2 x 0.2 + 0.2 = 0.6 pF = C1/30. The pump puts Icp into
+each line, Icp = (VDD/2)/R_ref, R_ref = 24.76 kohm of the same rppd as R (rppd 1 um x
+95.6 um in `cells/bias.spice`), so Icp R is a ratio of like resistors times VDD/2: 24.2 uA
+a line at tt by design. The differential pump drives both lines, so vd = vtp - vtn =
+2 Icp Z_half:
+
+    Z(s) = (1 + s R C1) / (s (C1 + C2h) (1 + s R C1 C2h / (C1 + C2h)))
+    G(s) = 2 Icp Z(s) Kv / s,    H(s) = G(s) / (1 + G(s)/N),   N = 30
+
+The model (`pllmodel response`, page `pages/model.md`) evaluates H(s) with the corner's
+Icp, R, C1 and C2h from the pump and filter decks (`benches/pump_params.sh`: Icp from
+`pump_cp.sp`, the half circuit fitted to the lines' impedance with the pump's output, the
+bank at the lock band and the wires on them, `lf_params.sp`) and Kv from the corner's
+tuning table, at three points of the lock band: the lock point, and both ends of the
+half-band window the band search can leave (the vd nearest 0 at which the lock band runs
+half a band step below and above its own vd = 0 frequency). The bandwidth row takes the
+point with the least margin to 2.1-3.9 MHz, the peaking row the largest peaking (design
+review D4).
+
+Parameters at the lock point (**blocks**; CI printed the same but for the pump deck's
+overlap and mismatch, given as **blocks** / **CI**; schematic):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Icp a line (pump_cp.sp), uA | 24.35 | 20.13 | 29.32 |
+| R, kohm | 37.82 | 42.52 | 33.73 |
+| C1, pF | 18.03 | 19.84 | 16.23 |
+| C2h with the bank, pump and wires on the lines, pF (drawn 0.6) | 0.838 | 0.858 | 0.718 |
+| fit error at 1 kHz, % | -0.09 | -0.20 | -0.07 |
+| up/dn overlap at the balance, ps | 156.1 / 156.3 | 209.5 / 209.5 | 112.4 / 112.4 |
+| up/down mismatch near the balance, % | +1.13 / +1.14 | +0.25 / +0.25 | -0.56 / -0.43 |
+| zero / third pole, MHz (model) | 0.233 / 5.26 | 0.189 / 4.55 | 0.291 / 6.86 |
+
+The model's response (**blocks** and **CI** alike, *model*):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock band; lock point vd, V | 3; -0.067 | 3; +0.328 | 4; +0.265 |
+| window's low end: vd, V; Kv, MHz/V | -0.350; 252.1 | -0.372; 254.0 | -0.280; 245.0 |
+| lock point: Kv, MHz/V | 245.9 | 173.2 | 206.6 |
+| window's high end: vd, V; Kv, MHz/V | +0.422; 183.3 | +0.469; 173.2 | +0.394; 184.0 |
+| bandwidth low end / lock point / high end, MHz | 3.49 / 3.41 / 2.54 | 3.26 / 2.23 / 2.23 | 3.65 / 3.06 / 2.71 |
+| peaking low end / lock point / high end, dB | 0.81 / 0.81 / 0.97 | 0.73 / 0.90 / 0.90 | 0.87 / 0.97 / 1.05 |
+| phase margin of G/N at the lock point, deg | 61.6 | 64.9 | 65.4 |
+| row bandwidth (least margin), MHz | **3.49** (low end) | **2.23** (lock point) | **3.65** (low end) |
+| row peaking (largest), dB | **0.97** (high end) | **0.90** | **1.05** (high end) |
+
+Over the three corners and three points the bandwidth runs 2.23-3.65 MHz inside
+2.1-3.9 MHz and the peaking 0.73-1.05 dB. The pump current is 24.2 uA for this: with
+22.4 uA the same model gave 2.06 MHz at ss_hot's lock point (the blocks bench before the
+change, *model*; design failures, "Bandwidth at the slow end of the lock window"), and
+x 1.087 puts the least and the most bandwidth
+about equally far inside the limits. Kv is the slope of the tuning table, linear between
+its rows: at ss_hot the lock point (+0.328 V) and the window's high end (+0.469 V) lie on
+the same segment of the table (rows at +0.28 and +0.49 V), so both take its slope,
+173.2 MHz/V; the next segment (+0.49 to +0.7 V) has 123.9 MHz/V, so the table does not
+resolve how far Kv falls between +0.33 and +0.47 V, and the high end's bandwidth there may
+lie below the printed 2.23 MHz.
+
+C2h is 0.12-0.26 pF over the drawn 0.6 pF (the bridge's varactors, the pump's output and
+the 40 fF line wire), which brings the third pole from 7.2 MHz as drawn to 4.6-6.9 MHz.
+
+## Blocks
+
+Each block's page gives its schematic in words, its sizes and the equations that set
+them, and its benches; some of the pages' figures were taken on earlier circuits (the
+pump and bias at 22.4 or 26 uA, the bias before the crossings' repairs), as each page
+says. The figures in this section are the present circuit's, from the runs named.
+
+- [Oscillator: vco_core, bank, coil, vco](pages/oscillator.md)
+- [Bias, detector, pump and filter](pages/pump.md)
+- [Reference buffer, output buffer, dividers, CML-to-CMOS](pages/dividers.md)
+- [Logic](pages/logic.md), [loop model](pages/model.md), [measurement code](pages/measure.md),
+  [behavioural oscillator and dividers](pages/behavioural.md)
+
+### Oscillator
+
+NMOS cross-coupled pair (96 um / 0.13 um) on a 1.00 nH centre-tapped coil (pi model,
+Q = 11 at 7.5 GHz), a 3-bit switched cap_cmim bank (eight bands) and a four-point MOS
+varactor bridge on both control lines; the tail current is a copy of the bias's
+threshold-over-rppd current Iv, mirrored 18 x. The bridge taps are
+vbp, vbn = vcmc +/- It Rt (below, bias), so both halves sit on their C-V turn at vd = 0
+and the bridge's common mode follows VDD/2.
+
+Tuning bench (`benches/tuning.sh`: `osc_tune.sp` with the real bias, the lines on the
+real loop filter preset through 1 Mohm, the tank loaded as pll_top loads it; all eight
+bands at vd = 0.7 V x (-1, -0.4, 0, 0.4, 1), the lock band at nine points, vcm +/- 50 mV,
+and VDD -/+ 30 mV at the lock point); **blocks**, schematic (CI printed the same):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| f_low (band 7, vd = -0.7 V), GHz | 6.773 | 6.645 | 6.901 |
+| f_high (band 0, vd = +0.7 V), GHz | 8.246 | 8.200 | 8.291 |
+| least overlap of adjacent bands, % of a band's span | 38.5 | 32.2 | 45.5 |
+| mean band step, MHz; least bridge span, MHz | 168.2; 240.8 | 181.1; 232.0 | 154.6; 253.8 |
+| lock band; vd at 7.5 GHz, V | 3; -0.067 | 3; +0.328 | 4; +0.265 |
+| Kv at the lock point, MHz/V; mean Kv at vd = 0 over the bands | 245.9; 232.1 | 173.2; 234.3 | 206.6; 242.5 |
+| Kcm (lock band, vd = 0), MHz/V; Kcm/Kv | +4.1; +1.7 % | +5.1; +2.1 % | +1.6; +0.7 % |
+| supply pushing at the lock point, MHz/V; share of Kv (row pushing, +/-20 %) | +17.7; +7.2 % | +15.8; +9.1 % | -22.5; -10.9 % |
+| tank swing over the table, V peak differential | 1.03-1.18 | 0.86-1.08 | 1.11-1.22 |
+
+Kcm/Kv, the technique's figure (design review R1): the bridge's halves cancel the lines'
+common mode to 0.7-2.1 % of the differential gain (nominal devices, large-signal, from
+frequency). The least bridge span is 1.43 mean steps at tt and 1.28 at ss_hot, under the
+1.6 steps the plan named (design review R12); the overlap row holds with 32.2 % at its
+worst.
+
+![tuning](plots/osc_tuning.png)
+
+The tuning plot is from an earlier table (ideal sources on the lines, the bias's rppd
+string for the taps); gnuplot is not on this machine and it has not been redrawn.
+
+### Dividers
+
+CML /2 (`div2_cml`), `cml2cmos`, TSPC /15 (`div15`), and the falling-edge TSPC toggles
+`div2_ref` (clk_logic = ref/2 on ref's falling edge) and `div4_fb` (fb_mon = fb/4). div15
+now drives fb through three inverters tapered by about 2.5 (1.6u/0.8u, 4u/2u, 8u/4u): fb
+carries the detector's input buffer, div4_fb's clock inverter and pll_top's 150 um wire,
+and a single 4u/2u inverter gave it a 90 ps edge against ref's 48 ps (pump bench, tt;
+design failures, "Static phase error from the feedback edge").
+
+The chain's margin (`benches/div_margin.sh`: the chain as pll_top builds it, the real bias,
+a sine of the tank's least swing at the corner through 50 ohm; 7.5 GHz, 11 GHz, then six
+bisection steps); **blocks**, schematic (CI printed the same):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| highest input frequency dividing by exactly 30, GHz | >= 11.0 (bound) | 9.141 | >= 11.0 (bound) |
+| over the corner's f_high (row div_margin, >= 5 %), % | >= 33.4 | 11.5 | >= 32.7 |
+| ck3g75 duty at 7.5 GHz, % | 49.9 | 50.0 | 49.9 |
+| /2 power, mW; cml2cmos power, mW (7.5 GHz) | 3.43; 1.74 | 2.54; 1.44 | 4.19; 2.05 |
+
+### Detector, pump and filter
+
+- **pfd**: two true-single-phase resettable latches with an OAI reset of two half-width
+  PMOS stacks in opposite order, and two-inverter input buffers switching at VDD/2.
+- **cp** (`cells/cp.spice`): the steered pump. A long PMOS source (80u/1u) and an NMOS
+  sink (10u/0.5u) per line are always on; their drains are steered between the line and
+  the line's dump node by switch pairs (PMOS 2u/0.13u, NMOS 1u/0.13u), each gate from an
+  inverter skewed so that a pair's gates cross inside both switches' conduction. One
+  amplifier a line holds its dump node at its line by setting that line's sink gate, so
+  In = Ip at the line's voltage and the up and down currents match over the control range
+  (design review D1). CMFB: degenerated pairs against vcmc, a push and a pull of 1.4 uA on
+  both dumps. Preset switches short the lines to vcmc.
+- **lf**: above (loop filter).
+
+Pump statics at the lock vd (`benches/pump_cp.sp` in `pump_params.sh`); **blocks**,
+schematic (CI printed the same):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Icp a line (mean of the two sources), uA | 24.35 | 20.13 | 29.32 |
+| compliance a line (sources within 10 %, dumps within 5 mV), V | >= 0.45 | 0.40 | >= 0.45 |
+| largest dump tracking error, mV | 2.45 | 3.84 | 1.63 |
+
+The pump bench (`benches/pump.sh`: `pump.sp` with the real refbuf and div2_ref on ref, a
+copy of div15's output stages with the three tapered inverters on fb, both with
+pll_top's wires, the bank at the lock band on the lines; the lines and both C1 preset at
+vd = -0.7 V, the corner's lock vd and +0.7 V; the static phase error is fb minus ref at
+the detector's inputs at zero net charge, by search; static_phase_error_ps is the worst
+of the three by magnitude). At tt, **pump-tt** and **pump-tt-before**, schematic:
+
+| tt | vd = -0.7 V | lock vd (-0.068 V) | vd = +0.7 V |
+|---|---|---|---|
+| static phase error, fb buffer (**pump-tt**), ps | +1.10 | -1.42 | -2.34 |
+| static phase error, before it (**pump-tt-before**), ps | -9.82 | -12.35 | -13.27 |
+| up/down mismatch (**pump-tt**), % | -0.15 | +1.14 | +1.74 |
+| overlap (**pump-tt**), ps | 156.0 | 156.1 | 156.1 |
+
+The fb buffer moved the balance by +10.9 ps at each of the three points; the worst of the
+three went from -13.3 ps to -2.3 ps. CI's pump bench with nominal devices at the three
+points: tt +1.10 / -1.37 / -2.22 ps, ss_hot +3.59 / +1.51 / -5.06 ps, ff_cold +0.44 /
++2.29 / -1.04 ps; up/down mismatch within -1.06 and +1.80 % at every corner and point
+(**CI**). Pump power 0.223 / 0.173 / 0.284 mW and detector power 0.062 / 0.055 /
+0.071 mW at the lock vd (**CI**, `pump.sp` in `pump_params.sh`).
+
+At ss_hot, **pump-mc** (schematic): nominal devices +3.62 / +1.49 / -5.09 ps at
+vd = -0.7 V / the lock vd (+0.324 V) / +0.7 V, up/down mismatch -0.63 / +0.24 / +1.43 %,
+overlap 209 ps; over ten fixed-seed mismatch samples (pump, detector, varactors and rppd
+drawn anew; each sample finds its own lock vd, +0.298 to +0.348 V):
+
+| ss_hot sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| at -0.7 V, ps | +13.7 | +20.9 | -17.6 | -13.1 | +14.5 | +8.5 | +8.5 | -5.1 | -8.4 | -1.4 |
+| at the lock vd, ps | +11.0 | +20.5 | -7.8 | -12.4 | +8.0 | +4.2 | +11.3 | -13.8 | +1.5 | -3.9 |
+| at +0.7 V, ps | +4.3 | +12.1 | -14.2 | -18.5 | +1.6 | +0.0 | +5.1 | -22.2 | -3.9 | -9.5 |
+| worst of the three, ps | +13.7 | +20.9 | -17.6 | -18.5 | +14.5 | +8.5 | +11.3 | **-22.2** | -8.4 | -9.5 |
+
+Worst -22.2 ps (sample 8 at +0.7 V) and +20.9 ps (sample 2 at -0.7 V), inside +/-30 ps;
+up/down mismatch over the samples and points -2.7 to +2.6 %. Adding devices (the fb
+buffer) changes the random draw, so these samples are not the same draws as the earlier
+designs' samples of the same number (the earlier circuit's sample 8 at ss_hot, -34.1 ps
+in the design failures, is another draw). CI's mismatch run over the same ten seeds at each
+corner (worst of the three points a sample): tt -15.3 (sample 8) to +15.2 ps (sample 2),
+ss_hot -22.2 (sample 8) to +20.9 ps (sample 2), ff_cold -11.6 (sample 8) to +12.8 ps
+(sample 2) (**CI**); up/down mismatch over the samples and points -4.2 to +3.3 % at tt,
+-2.7 to +2.6 % at ss_hot and -5.5 to +5.7 % at ff_cold.
+
+Reference spur (`benches/spur.sp`: the pump bench's circuit at the lock point, its sources
+at the balance that `pump.sp` finds there, 32 reference cycles after 10; `pllmeasure
+spur` with the corner's Kv and Kcm); **CI**, schematic (**blocks** within 0.07 dB):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| reference spur (k = 1), dBc | -103.2 | -96.2 | -99.2 |
+| vd ripple at 250 MHz, mV; common-mode ripple, mV | 0.008; 0.357 | 0.030; 0.513 | 0.024; 0.348 |
+
+Over ten fixed-seed mismatch samples at tt (pump, varactors and rppd; each sample its own
+lock point, Kv and Kcm): -95.7 (sample 6) to -117.3 dBc, Kcm 0 to +7.6 MHz/V, Kcm/Kv 0 to
++3.2 % (**CI**, row ref_spur_mismatch).
+
+### Bias
+
+`cells/bias.spice`: a beta multiplier (25 uA a branch, L = 2 um) with start-up; Iv, a
+threshold-referenced current (the Vgs of an NMOS of the varactors' length across rppd),
+held by a folded reference with one threshold in each branch and a cascode on its sensing
+device, so that it holds with slow devices at -40 C and 1.14 V; the oscillator's tail
+(ibn_vco) and the /2 (ibn_cml) take copies of Iv, which does not follow the supply. The
+pump's current is vcmc/R_ref = (VDD/2)/R_ref: an OTA forces vcmc across R_ref =
+24.76 kohm, 24.2 uA at tt by design. vcmc = VDD/2 comes from two equal rppd. The bridge
+taps are vbp, vbn = vcmc +/- (Iv + vcmc/Rx) Rt, transimpedance stages held at vcmc, whose
+distance from vcmc rises with the supply through vcmc Rt/Rx, the slope that cancels most
+of the tank's own supply pushing (taps divided from the supply had pushed the oscillator
+by -64 to -102 % of Kv: design failures, "Bridge taps divided from the supply (D3)").
+The pump's Icp at the three corners is in the tables above (**blocks**); the bias bench
+`pump_bias.sp` was not run at tt, ss_hot or ff_cold in these runs; its figures at the
+crossings are under Crossings.
+
+## Power at tt
+
+| What | mW | Run |
+|---|---|---|
+| **whole transistor loop at lock** (supply current over the last 200 ns of the settling run at 1.2 V; the logic's own power is not in it, the logic being co-simulated) | **14.54** | CI (loop alike) |
+| the oscillator bench's supply (bias, oscillator, /2 with cml2cmos and /15, obuf into 40 fF a side, filter), mean over its tuning table: 11.88 mA | 14.26 | blocks (tuning.sh) |
+| /2; cml2cmos (at 7.5 GHz, in the margin bench) | 3.43; 1.74 | blocks (div_margin.sh) |
+| pump; detector (at the lock vd) | 0.223; 0.062 | CI (pump.sp) |
+| the logic | not measured | the flow that would give it is not built |
+
+Limit 36 mW (row power_analog, tt): 14.54 mW. At ss_hot and ff_cold the loop draws 12.13
+and 16.81 mW (**CI**).
+
+## Logic
+
+`rtl/`, one module a file (page `pages/logic.md`): the sequencer (IDLE, BIAS_SETTLE,
+PRESET, SEARCH, LOCK_WAIT, LOCKED, FAILED) with a lock time-out and at most two re-runs
+per enable; the binary band search with its neighbour check (the nearer of the two codes
+around 7.5 GHz, on its own count of fb_mon over 512 clk_logic cycles); the lock detector
+(four windows of 128 cycles within +/-1 count, with a running difference of fb_mon cycles
+against half the clk_logic cycles and fb_mon's phase to 4 ns unmoved; loss of lock beyond
++/-4 counts or on two cycles of running difference); the reference and feedback
+watchdogs; the register port; the frequency monitor (fb_mon's both edges over 2048
+clk_logic cycles, 4096 reference cycles, flagged beyond 10 counts, 0.5 %); and the short
+count (fb_mon's rising edges in 16 clk_logic cycles, 8 at lock) that the transistor loop
+reads. Every count of fb_mon is made in the fb_mon domain and handed over by handshake or
+Gray code. clk_logic is 125 MHz, fb_mon 62.5 MHz. In manual mode the band goes out during
+the bias settle, and the first short-count window after reset is dropped.
+
+**The logic bench** (`benches/logic.sh`, signoff's bench `logic`, no corners): the
+logic's self-checking bench `build/bin/logic_bench` closes its loops around the loop model
+(the Verilated logic in `pllmodel`) on the sample loop (`tests/cases/model_tt.params`:
+Icp 22.4 uA, R 38 kohm, C1 18 pF, C2h 0.75 pF; an eight-band tt table) and on the bench's
+own spread of it (every corner of Icp R x 0.92/1.08, R x 0.89/1.12, C x 0.9/1.1, Kv x
+0.85/1.15 and the table x 0.98/1.02: 32 sets and the sample), then the Icarus reset test.
+Its cases, each named for what it proves:
+
+| Case | What it proves (design review finding) |
+|---|---|
+| lock_from_reset | lock from reset through the search: lock time, the nearest band, the monitor's first reading right and unflagged, SHORT = 8 |
+| band_edge_B_C_nearB / _nearC (14), band_edge_0_outer, band_edge_7_outer | R2: with 7.5 GHz 0.25 % inside each side of every band edge, the nearer band is kept and the loop locks |
+| fast_8pct, slow_8pct | R6: the table 8 % fast or slow: the right band, no aliasing of fb_mon; held 8 % off, the monitor reads the error and flags |
+| cal_cannot_succeed, cal_cannot_succeed_near | R8: a dead pump: the search passes, lock never rises, cal_fail in the defined state (also with the kept band 0.2 % slow) |
+| no_band_in_reach | S2, R8: every band 5 % slow: the search fails, the monitor reads about 7.125 GHz and flags |
+| ref_stopped, fb_stopped | R7: lock cleared by the watchdogs; relock when the reference returns; cal_fail, fb_lost and a flagged zero reading when fb stops |
+| loss_of_lock_recal | two re-runs per enable, then sticky cal_fail |
+| slip_0p3pct | S3: a lasting 0.3 % error clears lock and lock does not rise again |
+| registers, recalibration, manual_band | reset values and access; a recal while locked (R5: no false flag after it); manual mode |
+| lock_spread_NAME (33) | lock_from_reset's checks on each set of the spread |
+
+**Figures** (**CI**, *model* around the Verilated logic of the present `rtl/`): 62 cases,
+misses none, failures = 0, monitor_error_pct = 0.0000 (while locked), false_flags = 0,
+reset_unknown_outputs = 0 (the Icarus reset test).
+
+| Case | Figures |
+|---|---|
+| lock_from_reset | lock 18.58 us after reset, band 3 (vd -0.156 V), MON 2048 (0.0000 %), SHORT 8 |
+| band edges (16 cases) | the nearer band kept in every case; lock in 18.57-22.90 us (22.89-22.90 us where the binary steps end at code 0 and code 0 is counted), vd at lock -0.290 to +0.322 V, MON 2048 |
+| fast_8pct, slow_8pct | band 7 at 18.58 us, band 0 at 22.89 us; held 8 % off: MON 2212 against 2211.84 (+0.0072 %) and 1884 against 1884.16 (-0.0085 %), both flagged |
+| cal_cannot_succeed, _near | lock never rises; cal_fail at 27.52 and 27.53 us; MON 2060 (+0.0322 %) and 2044 (+0.0047 %) in the failed state |
+| no_band_in_reach | MON 1945, 7.1228 GHz (-0.0308 % against the model), flagged |
+| ref_stopped | lock cleared 181 ns after the stop; relock 16.81 us after the reference returns |
+| fb_stopped | lock cleared 56 ns after the stop; cal_fail 33.9 us after it; MON 0, flagged |
+| loss_of_lock_recal | three locks, then sticky cal_fail |
+| slip_0p3pct | lock cleared 7.37 us into the slip; lock does not rise again |
+| registers; recalibration | no wrong reset value, no read-only register moved; relock 17.81 us after a recal, MON 2048 |
+| manual_band | lock 5.16 us after reset, MON 2048 |
+| lock_spread (33 cases) | all lock in 18.58-18.61 us on bands 2, 3 or 4, MON 2048 (0.0000 %) |
+
+The model's lock command on the corners' own fitted parameters and tables in the blocks
+bench gives 18.578 / 18.594 / 18.578 us from reset at tt / ss_hot / ff_cold (**CI**,
+*model*; row lock_time).
+
+**In the transistor loop** the co-simulated logic holds the lock band, releases the
+detector and counts the transistor feedback divider; its SHORT count is the row
+divider_count (Loop, above).
+
+**Lint and synthesis** (`make rtl-check` in `make test`): `verilator --lint-only -Wall`
+clean; Yosys synthesis with no latch or multiple-driver warning and no latch cell, 547 flops
+(40 of them on a falling edge) and 2325 generic cells (**CI**).
+
+**Not built:** the logic's run through the kit's stock OpenROAD flow (routing, antenna,
+setup and hold slack at slow and fast with a 5 % derate, the logic's power): its rows stand
+on `signoff/pending`.
+
+## Faults
+
+Each a slip a designer could make, as a patch in `tests/faults/` whose first lines say it
+is a deliberate test bug; signoff's fault check applies each [[fault]] entry of
+`signoff/pll.toml` to a copy in `signoff run` (CI) and requires its row to fail.
+
+| Fault | Patch | Row it must fail | Result |
+|---|---|---|---|
+| cp_amp_line | the pump's amplifier B reads vtp instead of vtn: its dump node is held vd away from its line | static_phase_error_corners | **caught**: the planted copy reads +592.4 / +681.9 / +541.7 ps at tt / ss_hot / ff_cold (worst of the three points; -300.0 / -374.4 / -256.5 ps at vd = -0.7 V) against +/-30 ps (**CI**) |
+| cp_up_mirror | the pump's up-current source drawn at 1.4 x its twin | static_phase_error_corners | **not caught**: the planted copy reads -4.8 / -9.3 / -2.7 ps at tt / ss_hot / ff_cold against -2.2 / -5.1 / +2.3 ps without it (**CI**): the steered pump's amplifiers set each line's sink to its source at the line's voltage, so the up and down currents stay matched; on `signoff/pending` |
+| band_search_direction | each binary step of the band search keeps its bit when the trial is below the target | logic_failures (`make model` rebuilds the copy's model) | **caught**: the planted copy's logic bench reads failures = 128 against 0 (**CI**) |
+| filter_r_half | the filter resistor of each line at half its length (about 19 kohm) | peaking (the model takes R from the filter deck at the corner) | **caught**: the planted copy's model puts the peaking at 2.44 / 2.30 / 2.66 dB and the bandwidth at 1.39 / 1.19 / 1.55 MHz at tt / ss_hot / ff_cold against 1.5 dB (**CI**) |
+| a bank unit drawn without its via | - | LVS of the drawn bank | pending: comes with the layout |
+
+## Crossings (design review D7)
+
+The specification's ranges also hold corners that tt, ss_hot and ff_cold don't reach: slow
+devices at -40 C, fast devices at 125 C and 1.14 V, device corners against the other
+passive corner. `make crossings` (`benches/crossings.sh`, outside CI) runs each block's
+shortest bench once at ss_cold (slow devices, wcs passives, -40 C, 1.14 V), ff_hot (fast,
+bcs, 125 C, 1.14 V), ss_bcs (slow, bcs, 125 C, 1.14 V) and ff_wcs (fast, wcs, -40 C,
+1.26 V): the bias (`pump_bias.sp`), refbuf and div2_ref (`div_refbuf.sp`), the oscillator's
+start-up margin (`osc_gm.sp`), obuf (`div_obuf.sp`), the chain at 7.5 GHz (`div_chain.sp`),
+the blocks bench's oscillator and divider steps (`tuning.sh`, `div_margin.sh`) and the
+pump bench (`pump.sh`). **crossings**, schematic:
+
+| | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| f_low, GHz (osc_low <= 7.35) | 6.606 | 6.974 | 7.035 | 6.533 |
+| f_high, GHz (osc_high >= 7.65) | 8.118 | 8.403 | 8.440 | 8.062 |
+| least band overlap, % (>= 20) | 29.0 | 47.9 | 39.6 | 38.9 |
+| mean step; least bridge span, MHz | 177.5; 217.1 | 157.3; 270.4 | 159.9; 237.4 | 174.4; 248.0 |
+| lock band; vd, V; Kv there, MHz/V | 2; -0.204; 241.7 | 4; -0.113; 301.4 | 5; +0.323; 159.3 | 2; +0.089; 256.6 |
+| Kcm/Kv, % | +2.9 | +1.3 | +1.8 | +1.3 |
+| supply pushing / Kv at the lock point, % (pushing, +/-20) | +9.7 | +2.7 | -11.1 | +6.8 |
+| chain's highest frequency dividing by 30, GHz; over f_high, % (div_margin >= 5) | 9.25; 13.9 | 10.89; 29.6 | 9.195; 9.0 | >= 11.0; >= 36.4 |
+| chain at 7.5 GHz: ratio; ck3g75 duty, %; tank to fb delay, ps | 30.000; 49.1; 694 | 30.000; 51.8; 486 | 29.999; 50.1; 693 | 30.000; 49.8; 413 |
+| oscillator: tail, mA; gm Rp/2; power, mW | 4.25; 4.53; 5.12 | 2.95; 2.84; 3.55 | 4.12; 3.59; 4.96 | 3.56; 3.86; 4.72 |
+| obuf swing into 40 fF, V pk-pk differential; power, mW | 0.95; 2.31 | 0.81; 2.55 | 0.76; 2.30 | 1.03; 2.91 |
+| refbuf rise / fall delay, ps; div2_ref toggles (clk_logic 8.000 ns) | 96 / 110; yes | 69 / 74; yes | 99 / 110; yes | 58 / 63; yes |
+| bias: ibn_vco, uA; ibn_cp, uA | 244.5; 21.2 | 157.5; 25.4 | 233.3; 25.1 | 188.9; 23.6 |
+| bias: taps' distance from vcmc (vbp, vbn), mV; its supply slope, mV/V | 441, 445; +114, +84 | 290, 280; +99, +89 | 376, 373; +102, +83 | 378, 369; +107, +81 |
+| bias: settled after en (taps within 1 %, currents within 5 %), ns | 381 | 319 | 290 | 325 |
+| pump bench: static phase error at -0.7 V / lock / +0.7 V, ps | -0.43 / -2.56 / -1.08 (re-run, below) | +3.98 / -1.10 / -4.38 | +4.58 / +0.46 / -5.99 | -0.14 / +1.48 / -0.68 |
+| pump bench: up/down mismatch at -0.7 V / lock / +0.7 V, % | +0.12 / +0.80 / +0.67 (re-run) | -1.58 / +1.00 / +2.75 | -0.68 / +0.41 / +1.52 | -0.89 / -0.30 / +1.17 |
+
+At the four crossings every figure that stands for a row is within that row's limit. In
+the first run (commit 9718125) the pump bench at ss_cold failed: its runs at vd = -0.7 V and
+at the lock vd (-0.204 V) found no operating point ("timestep too small", trouble at node
+vcmc, after gmin and source stepping failed); the +0.7 V point read -1.24 ps. The pump deck
+had no rshunt, which the chain and loop decks carry for the same kind of stop; with 10 Gohm
+from every node to ground (commit 58e7b1d) the ss_cold pump bench ran: -0.43 / -2.56 /
+-1.08 ps at -0.7 V / lock / +0.7 V, up/down mismatch +0.80 % at the lock vd
+(`CORNERS=ss_cold BENCHES=pump JOBS=1 bash benches/crossings.sh`, schematic). The
+ss_cold column's pump rows above are the re-run's (doc/crossings.md: every
+crossing's figures).
+
+Not run at the crossings: the loop model and the transistor loop. The lock point's Kv
+there runs from 159 MHz/V (ss_bcs) to 301 MHz/V (ff_hot), beyond the 173-246 MHz/V of the
+three corners. Scaled by Icp R Kv from the model's figures at ss_hot and ff_cold (a hand
+estimate, not a run), ss_bcs's lock point comes to about 2.0 MHz, under the bandwidth row's
+2.1 MHz, and ff_hot's to about 4.0 MHz, over its 3.9 MHz. The design target of gm Rp/2 >= 3
+was set at ss_hot; ff_hot has 2.84.
+
+## What was run and what wasn't
+
+Run on this circuit (schematic): CI (`make test` on a clean clone, commit 58e7b1d): the
+C++ tests of the measurement code, the model and the logic bench (10 + 59 + 28 passed, 0
+failed), the logic's lint and synthesis, and `signoff run signoff/pll.toml`: the blocks
+bench, the pump bench and the transistor loop at tt, ss_hot and ff_cold, the spur over ten
+mismatch samples at tt, the pump bench over ten mismatch samples at every corner, the loop
+model at each corner fitted to that corner's block benches (bandwidth, peaking, lock time,
+the step response beside each transistor loop), the logic bench and the Icarus reset test,
+and the planted faults. Beside CI: the same blocks and loop benches (**blocks**, **loop**),
+the pump bench's mismatch run at ss_hot (**pump-mc**), the pump bench by hand at tt before
+and after div15's fb buffer (**pump-tt**, **pump-tt-before**), and each block's shortest
+bench at the four crossings (**crossings**).
+
+Not run on this circuit: the bias bench (`pump_bias.sp`) at tt, ss_hot and ff_cold; the
+behavioural settling run (`benches/loop_behav.sh`); the loop model and the transistor loop
+at the crossings.
+
+Not built: the jitter estimate (no .noise, impulse-sensitivity or phase-noise run; no
+jitter or phase-noise figure is given); the logic's OpenROAD flow (timing, routing,
+antenna, the logic's power); the drawn bank, its extraction, its configuration and the
+layout fault; the pump-current trim from the band search's count (by the model's
+bandwidth at the three corners it is not needed; the crossings' Kv suggests it may be, see
+Crossings).
+
+Open in the circuits and benches: the loop's settled mean against the pump bench at the
+lock vd (design review D2, row spe_agreement) is within 5 ps at ff_cold only; the
+bandwidth at the crossings ss_bcs and ff_hot, by the hand estimate above, may fall outside
+2.1-3.9 MHz (not run); the settling run took 36-39 minutes a corner on the shared machine, over the 30
+minutes the specification allows before the two-run fallback; the least bridge span is
+1.28-1.43 band steps at ss_hot and tt against the 1.6 named in the plan (the overlap row
+holds at 32.2 %); the cp_up_mirror fault is not caught (`signoff/pending`). See the design
+failures for each design change and its cause.

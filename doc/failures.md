@@ -1,0 +1,498 @@
+# Design failures
+
+Each entry: what failed, why, what changed. Figures name the run that showed them.
+
+## Loop gain twice the plan's with a differential pump at 52 uA a line
+- **What failed:** the plan's half circuit (Icp 52 uA, R 38 kohm, C1 18 pF, C2 0.6 pF,
+  Kv 200 MHz/V per volt of vtp - vtn, N 30) gives 2.9 MHz and 0.8 dB from the
+  third-order response; built as a differential pump putting 52 uA into each line, the
+  same values give 5.9 MHz and 0.6 dB, over the 3.9 MHz limit (hand calculation of
+  G(s) = 2 Icp Z_half(s) Kv / s, H = G/(1 + G/N)).
+- **Why:** the pump drives both lines, so vd = vtp - vtn = 2 Icp Z_half; the plan counted
+  Kv per volt of vd but the half circuit's voltage is vd/2.
+- **Change:** Icp is 26 uA a line (the bias makes it as (VDD/2)/R_ref), which restores the
+  plan's loop gain with R, C1, C2 and Kv unchanged.
+
+## Bandwidth over 3.9 MHz with the oscillator's measured Kv
+- **What failed:** the oscillator's Kv at the lock point is 264 MHz/V at tt and 273 at
+  ff_cold (186 at ss_hot, whose lock point sits at vd = +0.38 V), not the plan's 200; the
+  third-order hand calculation with Icp 26 uA gives 3.93 / 2.71 / 4.11 MHz at tt / ss_hot /
+  ff_cold, over the 3.9 MHz limit at two corners.
+- **Why:** large-signal averaging makes the transient tuning steeper at vd = 0 than its mean
+  (Kv at vd = 0 is 1.2 x the band's mean over +/-0.7 V).
+- **Change:** Icp 22.4 uA a line (R_ref 26.9 kohm): 3.34 / 2.30 / 3.48 MHz, 0.73 / 0.81 /
+  0.82 dB by hand calculation (`build/bin/loopcalc`, corner R and C from the kit's rppd and
+  cmim corners, Kv from `benches/tuning.sh`). The model's rows will judge it.
+
+## Bandwidth at the slow end of the lock window (D4)
+- **What failed:** the loop model (`pllmodel response`, blocks bench) at the lock point and
+  both ends of the half-band window the band search can leave, with the pump's current
+  and the filter's half circuit from the pump and filter decks at the corner: before the
+  bias's repair for the crossings, 1.70 MHz at ss_hot's upper end (Kv 144 MHz/V) and
+  3.92 MHz at ff_cold's lock point (Kv 283), so no single Icp could hold 2.1-3.9 MHz
+  (Kv spread 1.97 x against the 1.86 x that the window allows). After the repair (the
+  oscillator's tail on a threshold over rppd, the taps' supply slope), with 22.4 uA:
+  2.06 MHz at ss_hot's lock point (vd +0.33 V, Kv 173), 3.37 MHz at ff_cold's lower end
+  (Kv 245): a spread of 1.64 x, inside the 1.86 x.
+- **Why:** Kv falls along the varactors' C-V towards vd = +0.7 V, and Icp R follows VDD
+  (Icp = (VDD/2)/R_ref), so slow devices at 1.14 V and a lock point high on the curve
+  meet at ss_hot.
+- **Change:** Icp 24.2 uA (R_ref 24.76 kohm), x 1.087, the factor that puts the least and
+  the most bandwidth equally far inside the limits: 2.25 and 3.67 MHz by the model on the
+  same tables and parameters with Icp scaled (peaking 0.89-1.05 dB); no blocks or loop
+  run has been made with 24.2 uA yet. The pump-current trim from the band search's count
+  is not built; by this model estimate it would not be needed at these corners.
+
+## The transistor loop after the steered pump and the bias's repair
+- **What failed:** the loop bench at tt, ss_hot and ff_cold (`signoff sim signoff/pll.toml
+  loop --corner tt,ss_hot,ff_cold --samples 0`, schematic, Icp 22.4 uA) after the steered
+  pump and the crossings' bias were merged: lock_error 74.9 / 118.4 / 22.7 ps (row
+  +/-30), phase step 222 / 170 / 326 ps (row >= 200), model_error_pct 64 / 114 / 11 %
+  (row +/-20); divider_count_error 0, tr10 count 0 and corrections right at every corner.
+  At tt the phase error fell from +222 ps to -147 ps within 0.2 us and crept back (-58 ps
+  at 0.83 us): a preset frequency error on the loop's slow pole.
+- **Why:** the settling run's preset took a second secant step from the placing run's last
+  three feedback periods before the release (place_error_mhz -19.3 / -15.3 / -2.9 MHz).
+  Those periods are not the lock band's settled period: after the band switch at C4 the
+  tank's period decays over tens of ns (4010, 4015, 4014, 4010, 4007 ps at tt; the lines
+  moved by only +9 mV meanwhile), so the step moved the preset by +79 mV at tt the wrong
+  way. A run from the open-loop run's vd alone (400 ns at each corner) settled, but from a
+  phase step of 388 / 287 / 351 ps where 350 was aimed: the placement reckoned the
+  feedback at 7.5 GHz after the release, and moving the reference moves the band switch
+  and with it the feedback edges (by about 2 % of the move at tt, 3.5 % at ss_hot).
+- **Change (benches/loop.sh):** the settling run starts from the open-loop run's trimmed
+  vd; the placement runs the placing run's edges on at their last period, moves them by
+  the band switch's share of the reference's move, and one check run to the first
+  reference edge trims the reference once (check steps 278.8 / 238.8 / 269.8 ps); the lead
+  is 270 ps, over the 200 ps row by more than the placement's error and no larger, since
+  the overdamped loop's undershoot grows with the step. The same bench then gives phase
+  steps 270.1 / 269.4 / 270.0 ps, lock_error 6.2 / 8.8 / 2.3 ps, model_error_pct -14.9 /
+  +7.8 / -9.9 %, power 14.5 / 12.1 / 16.8 mW, divider and ten-cycle counts 0, corrections
+  right (Icp 24.2 uA, div15's fb buffer; same command, schematic).
+- **Still open (D2):** the loop's mean over its last 50 cycles less the pump bench at its
+  lock vd is +6.6 / -9.3 / -3.8 ps against the review's 5 ps: at 850 ns the error still
+  carries the step's tail (at ss_hot -25 ps at 0.3 us, -6.9 ps at 0.83 us). Row
+  spe_agreement, on signoff/pending.
+
+## Static phase error over mismatch at ss_hot
+- **What failed:** sample 8 read -34.1 ps (row +/-30;
+  the other nine -29.1 to +9.5 ps; `pump` bench, 10 samples, ss_hot, Icp 22.4 uA): the
+  spread of about +/-20 ps sat on a systematic -14 to -20 ps from fb's slow edge (see "Detector, pump and filter" below).
+  **Change:** div15's tapered fb buffer moved the systematic part by about +11 ps; the same
+  bench at ss_hot over 10 samples with Icp 24.2 uA reads -22.2 to +20.9 ps (`signoff sim
+  signoff/pll.toml pump --corner ss_hot --samples 10`, schematic). The added devices change
+  the random draw, so a sample number names a different set of mismatches than before.
+
+## Oscillator
+- **Coil coupling sign:** the two halves were written in opposite directions, so k
+  subtracted (0.25 nH differential) and the tank ran at 11 to 23 GHz. Both halves are now
+  written along the differential current (1.00 nH).
+- **Tank capacitance half of need:** the first sizes (150 fF coupling, 50 fF units, 24 um
+  pair) measured 210 fF and ran at 11 GHz against the 450 fF the coil needs. The bank and
+  bridge were scaled about 2.3x, the pair widened, and 95 fF fixed added.
+- **Varactor Q 2-10:** the kit's rf model puts gate and bulk resistance per device, and
+  L = 0.5 um adds channel loss; the bank's Q was 6 at vd = 0. Single 1 um x 0.25 um
+  fingers (m = 20) give Q 10 at the C-V turn and 28-40 away from it.
+- **gm short:** a 24 um pair gave 10 mS (strong inversion), a start-up margin of about 2;
+  96 um gives 18.4 mS (gm Rp/2 = 3.7 at tt, 3.5 at ss_hot).
+- **A failed measure failed the run:** a dead tuning point printed "Error:" from its
+  .meas; `osc_tune.sp` now counts crossings with vector operations and prints f = 0.
+
+- **The tank moved with the band pins' source:** the bank's switch gates sat on the band
+  pins, whose 2f common-mode ripple they carry; driven through the loop bench's 1 kohm the
+  tank ran 3.4 MHz faster than from the tuning bench's ideal sources (band 3, tt, 18 ns
+  runs of osc_tune with the loop's loads). A 20 kohm rppd now feeds each gate: both drives
+  read alike and the swing is 1 % larger.
+- **Tuning table 8.5-10 MHz slower than the loop at the same vd (D5):** besides the band
+  pins, the tuning bench held the control lines with ideal sources, while the loop presets
+  them and lets them float on the filter: when the tank starts, the varactors' mean charge
+  moves vd by about +30 mV on the lines' 0.6 pF, which leaks into C1 over some 30 ns (tt:
+  +5.8 MHz over 6-18 ns with the same loads). The tuning bench now drives the lines through
+  the real filter (preset through 1 Mohm rhigh, pll_top's 40 fF of wire), loads the tank
+  as pll_top does (the real cml2cmos and /15 on the /2), and counts over 8-11.6 ns, whose
+  mean matches the loop's open-loop count (second to last feedback edge in 18 ns): the
+  whole loop held open at the table's lock vd now runs -0.92 / +0.45 / -0.62 MHz from
+  7.5 GHz at tt / ss_hot / ff_cold (loop.sh's steps 1-2 by hand). The price: 11.6 ns a
+  point instead of 3.6, so the full table (five points a band, the lock band at nine)
+  takes about 11 minutes at tt instead of 4.
+- **The tuning bench's operating point did not converge** with the filter and the real
+  /15 on it (gmin and source stepping failed); 10 Gohm from every node to ground (rshunt,
+  as in the loop bench) carries it.
+
+## Dividers and buffers
+- **CML latches didn't hold:** a 6 um latch pair with 330 ohm loads (gm R near 1) and a
+  2 um / 0.5 um mirror at 100 uA (tails in triode). Now 8 um latch pairs, 475 ohm loads,
+  and a wider mirror at L = 0.3 um.
+- **The divider sat balanced in simulation:** circuit and drive are exactly symmetric; the
+  benches and the loop set the slave latch's state with .ic.
+- **cml2cmos stopped at ss_hot:** at 1.14 V and 125 C an inverter at its switching point
+  gains only 1-2 at 3.75 GHz, and the 0.34 V it received lost duty at each stage until
+  ck3g75 stuck high. A differential version with cross-coupled inverters failed the same
+  way, and a 16 um pair loaded the /2 through Cgd. Now a PMOS-mirror front end (0.6-0.8 V
+  at its high-impedance output) coupled through 100 fF into a self-biased inverter: the
+  chain divides by 30 at every corner at 7.5 GHz. At ss_hot with a 9.4 GHz tank (0.4 V
+  a side, 100 uA ideal bias) ck3g75 did not toggle; with the real bias and the tank's own
+  swing it toggles up to 9 GHz, and the chain's limit was the /15 (next entry).
+- **div15 skipped a state at tt:** a 3 um inverter on the /3's a3 node held it below
+  0.85 V within the clock's high phase. Now a small inverter with a separate clock buffer
+  for the /5, a stronger stage 2 and a 2.4 um stage-3 PMOS.
+- **The chain stopped dividing by 30 above 7.77 GHz at ss_hot (D6):** the margin search
+  (div_margin.sh: the real bias, pll_top's loads, 0.53 V a side through 50 ohm) found
+  10.89 GHz at tt but 7.77 GHz at ss_hot, under that corner's f_high of 8.21 GHz (-5.3 %);
+  the band search counts fb_mon at every band. Cause: the /15's divide-by-3 at 3.9-4.5 GHz.
+  Its flops precharged y through 0.8 um, which reached only 0.85 V within ck's low phase;
+  b3 fell half-way and the /3 ran as /4. With 1.6 um precharge (and 1.6 um reset) it ran as
+  /2 above 4.2 GHz: a3b, which also drove the /5's clock buffer, fell too late for B3's
+  stage 1. Tried and dropped: stage-1 PMOS twice as wide (more load on b3 and a3b: /4 at
+  7.5 GHz already), a local clock buffer, wider stage-2 and stage-3 NMOS. Now 1.6 um
+  precharge and reset in the /3's flops and the /5's clock from an inverter of its own on
+  a3: 9.09 GHz at ss_hot (+10.8 % over f_high), at least 11 GHz at tt and ff_cold, duty
+  50.1-50.5 %, the /2 and cml2cmos unchanged (2.2-2.8 and 1.5-2.0 mW).
+- **The margin bench's first count was a reset artefact:** counting fb from 4 ns read 24
+  tank cycles at ss_hot at every frequency: fb's first edge there comes at 4.2 ns (a
+  partial count) and the /5 enters its cycle from its reset state during the next. The
+  bench now counts fb's third and fourth periods.
+- **obuf swing 0.73 V at ss_hot:** a compressed mirror; now a 1:24 mirror at L = 0.3 um,
+  an 8 um pair and 215 ohm loads (0.88 V).
+
+- **The chain lost its margin at the crossings (D7):** at slow devices, wcs passives,
+  -40 C and 1.14 V (ss_cold) the chain divided up to 8.375 GHz against that crossing's top
+  of range, 8.29 GHz (+1 %), and at slow devices with bcs passives at 125 C (ss_bcs) up to
+  8.32 GHz against 8.44 GHz (-1.4 %) (crossings.sh, first run, div_margin.sh at 0.53 V a
+  side). Causes, traced with the /2 and its cml2cmos alone at 8.6-9 GHz: at ss_bcs the
+  multiplier's 162 uA put 1.9 mA in each tail, whose node sat at 0.08 V (triode) under a
+  12 um clock pair at 0.79 VDD, and the /2's I swing fell to 0.34 V diff; at ss_cold the
+  multiplier gave 63 uA and the /15's divide-by-3 ran as /2 at 4.3 GHz. Attempts: (1) the
+  /2's current from VDD/2 over rppd (the pump's reference): at ss_bcs, with 100 uA and
+  bcs loads, the latches lost their gain (swing 0.008 V) and the chain did not divide even
+  at 6 GHz; (2) wider pairs (clock 20 um, data and latch 12 um) and the clock gates at
+  0.85 VDD, with half multiplier and half VDD/R: 9.09-9.25 GHz at the slow corners, but at
+  fast devices, 125 C (ff_hot) the 171 uA latches ran on their own and the chain did not
+  divide at 7.5 GHz; (3) the same /2 with half multiplier, half the threshold-over-rppd
+  current Iv: every corner at 9.19 GHz or more at 0.45 V a side, until the oscillator's
+  tail moved to Iv (pushing, Bias) and ff_hot's least swing fell to 0.375 V a side, where
+  the /2 with 150 uA no longer locked to its input (100 uA did). Now the wider /2 on Iv
+  alone (125 uA at tt, 0.66 x at ff_hot, 1.1-1.17 x with slow devices): the chain divides
+  up to 9.1-11 GHz at the seven corners and crossings at each one's least swing
+  (doc/crossings.md). The /2 takes 3.4 mW at tt (2.6 before).
+- **div_chain.sp failed at ss_cold, ff_hot and ss_bcs (first crossings run):** at ss_cold
+  the deck found no operating point ('timestep too small'): it had no rshunt, which the
+  other chain decks carry; with it the earlier chain divided by 30 there. At ff_hot and
+  ss_bcs the earlier chain itself failed: driven at 0.4 V a side it gave no fb, with the
+  deck's 100 uA ideal sources and with the real bias alike, and divided at 0.53 V a side,
+  where div_margin.sh had driven it. The deck now has rshunt and the real bias cell and
+  pll_top's loads (12 fF on Q in place of a second cml2cmos), and the present chain divides
+  by 30 there at 0.4 V a side.
+
+## Bias
+- **Bridge taps divided from the supply (D3):** vbp = 0.85 VDD and vbn = 0.15 VDD from
+  the rppd string raised both halves' Vgs by 0.35 of a supply step: supply pushing at the
+  lock point -172 / -177 / -208 MHz/V, -64 / -102 / -73 % of Kv at tt / ss_hot / ff_cold
+  (osc_tune push runs with that string, VDD -/+ 30 mV). Now vbp, vbn = vcmc +/- Iv*Rt:
+  transimpedance stages whose inputs amplifiers hold at vcmc, Iv a threshold-referenced
+  current over rppd like Rt. The taps' distance from vcmc moves 14 and -8 mV per volt of
+  supply at tt (pump_bias.sp), against 350 mV/V before.
+- **First tap amplifiers moved with the supply:** 5-transistor OTAs throughout; the V/R
+  amplifier had a PMOS pair whose output followed vdd (15 mV offset, 2.9 mV more per 60 mV
+  of supply), the vbn amplifier an NMOS pair near triode (gain 25) whose load's Vds
+  followed vdd, and the current copies had L = 2 um with 0.2-0.4 V more across them than
+  their diode: the taps moved apart 148 / 123 mV per volt of supply. Now the current is a
+  threshold-referenced source (no amplifier), each amplifier's output rests near its diode
+  node (a PMOS pair for vbn), and the copies are 64u/8u with about 0.6 V across each.
+- **A source straight on a tap could not hold its current:** a tap 0.42 V from vcmc leaves
+  0.15-0.2 V to the rail, where a wide PMOS source loses 44 % of its current a volt (22 %
+  per volt of supply): hence the transimpedance stages, whose sources sit at vcmc.
+- **Pushing -27.7 % of Kv at ss_hot with the new taps (first attempt):** tt +7.6 %, ff_cold
+  -8.3 % (tuning.sh, the multiplier at L = 1 um). Taken apart at the lock points by holding
+  one thing at a time in push runs (ideal taps, ideal ibn_vco, the bank's off-state bias on
+  a fixed source), in % of Kv at tt / ss_hot / ff_cold: the taps -1.2 / -4.8 / -1.2; the
+  tail current's supply slope (ibn_vco +47 / +57 / +43 %/V from the beta multiplier)
+  through the swing and the varactors' AM-to-FM -16.7 / -48.3 / -20.6; the bank's off
+  switches, whose nodes sit at vdd, +13.0 / +20.8 / +9.5; the rest of the tank (junctions
+  at vdd) +12.5 / +4.7 / +3.9. ss_hot locks at vd = +0.35 V, where the AM-to-FM is
+  largest against its Kv.
+- **Second attempt, the multiplier at L = 2 um:** ibn_vco's supply slope 37 / 48 / 35 %/V;
+  pushing +12.3 / -20.2 / -1.4 %: ss_hot still just out. The multiplier now starts in
+  0.4-0.6 us instead of 0.14 us.
+- **Third attempt, a supply trim on the taps:** 1.1 Mohm rhigh from the switched supply into
+  the threshold reference's node takes 0.7 uA of Rv's current, so Iv falls 5 % per volt and
+  the two taps' distance from vcmc 44 mV/V less in all, which moves the pushing by +4.4 %
+  of Kv at every corner: +16.6 / -14.7 / +2.9 % (blocks; row met). The margin is 3.4 % at
+  tt and 5.3 % at ss_hot; the spread between them is the tail's AM-to-FM. A supply-stiff
+  tail reference (a cascoded multiplier) with the bank's off-state nodes on a
+  supply-independent level would remove the spread; not done.
+- **The taps took 1.5 us to settle:** the threshold reference started from its 1 uA
+  start-up source into 14 pF of long copies; the multiplier's start-up node now also lifts
+  y and pulls pv down while it is high: 0.36-0.54 us after en (pump_bias.sp).
+- **A 4 uA start-up current tripled the taps' supply slope at ss_hot:** it comes from the
+  multiplier, whose current rises 48 %/V there, and adds to MV1's; back to 1 uA.
+- **The taps ran out of headroom with slow devices at -40 C (D7):** x, the reference's
+  threshold, is 0.47-0.49 V there, and its source follower put MV2's gate at x + Vgs, about
+  1.05 V, which left the PMOS copy feeding it 0.09 V at 1.14 V: x and both taps moved 0.6 V
+  per volt of supply (taps 507 mV from vcmc, slope +610 mV/V; pump_bias.sp, first
+  crossings run). Attempts: a wider, shorter follower and a shorter copy bought 30 mV; a
+  folded reference (MV1's current mirrored into pv against a copy of Iv, one threshold in
+  each branch) held x but the taps, at 1.08 x x (0.55 V), then ran into the rails (vbn at
+  4 mV at 1.11 V); its MV1 drain followed the supply, and DIBL moved x by -52 mV/V (cascode
+  MVK since); its NMOS copies at W/L 1/2 left saturation at 125 C with slow devices (tap
+  slope +94 mV/V at ss_bcs; now W/L 2 from a diode of their own). The output devices are
+  now 2x and 4x wider, and the taps sit 0.38 V from vcmc at tt (0.42 before), so that the
+  slow cold crossing's 0.44 V leaves 0.1 V to each rail at 1.11 V.
+- **Start-up with the folded reference took 0.6-0.9 us:** the multiplier's start-up lifted
+  vnb only to 0.37 V, below a threshold with slow devices at -40 C (0.45 us to start), pv's
+  14 pF slewed on 1 uA, and the pump reference's og on its OTA's tail. Now kicks on vpb
+  and og while the multiplier starts, and on pv until x is within about 0.13 V of its
+  value: every output settles within 0.24-0.44 us of en at the seven corners and crossings
+  (taps within 1 %, currents within 5 %; pump_bias.sp, which now reads the last excursion
+  of each output rather than its first crossing).
+- **Supply pushing -50 % of Kv at the hot crossings (D7):** with the tail on the
+  multiplier, ff_hot -49.9 % and ss_bcs -52.6 % (tuning.sh at the crossings; tt +10.7,
+  ss_hot +22.0, ff_cold -7.4 with the new taps). The multiplier's current rises 41 %/V at
+  tt but 109 %/V at ss_bcs (its PMOS at the edge of saturation at 40 uA), and the tail's
+  swing with it, whose AM-to-FM in the varactors changes sign and size along the tuning
+  curve. Attempts, push runs (osc_tune.sp push=1) at the lock points: (1) the tail on Iv,
+  which does not follow the supply: +12 to +46 % of Kv, the tank's own pushing (the bridge
+  rides at VDD/2 over the grounded substrate, so the body effect raises both halves'
+  thresholds with the supply, and the tank's junctions sit at VDD); (2) the tail half on
+  Iv, half on VDD/2 over rppd (42 %/V at every corner): +30 % at ss_hot (vd -0.34 V) and
+  -54 % at ff_hot (vd +0.34 V), the AM-to-FM's spread along the curve; (3) the tail on Iv
+  and the taps' distance rising 0.14 V per volt of supply (vcmc over a 42 kohm rppd added
+  to Iv in each Rt): -21 to -2 % over the seven (ff_cold -20.9 %); (4) the same at
+  0.09 V/V (94 kohm), the present design: within -10 and +10 % at the seven corners and
+  crossings (doc/crossings.md). The supply trim into x (1.1 Mohm) is gone.
+
+## Detector, pump and filter
+- **Overlap 280 ps:** the first PFD's latch reset was slow (OAI, two delay inverters, a
+  0.6 um reset device). Without the delay inverters and with larger reset, OAI and drive
+  devices: 157 / 211 / 113 ps at tt / ss_hot / ff_cold.
+- **CMFB out of range:** 16u/1u PMOS sources gave about 20 fC of turn-off charge a pulse
+  against 5 fC of signal; the CMFB pushed Ip towards zero. Shorter, smaller sources.
+- **Common-mode spikes on the lines:** the floating C2 holds no common-mode charge, so each
+  kick landed on ~50 fF of wire (~100 mV). Now 0.2 pF to vss a line with C2 = 0.2 pF
+  floating, keeping 0.6 pF in the half circuit.
+- **Pump current 8 % high:** the sink diode sat at Vds = Vgs while the sinks sat at vcmc;
+  the diode is now 8 % wider (In within 0.1 % of its reference at tt).
+- **Line common mode +24 mV:** unequal turn-off charges of sinks and sources, not a CMFB
+  offset; sinks at L = 1 um match the sources' charge (+4 mV).
+- **Static phase error moved by 12 ps with the real reference buffer:** it was measured at
+  the sources; the ref and fb paths differ by 12 ps. It is now taken at the detector's
+  inputs.
+- **Compliance +/-0.26 V a line against +/-0.35 V, and up/down mismatch 17 % at
+  vd = +/-0.7 V (source-switched pump, review finding D1):** the single current devices'
+  output resistance (an 8u/1u sink loses 20 % of its current between Vds 0.6 and 0.2 V);
+  longer devices switched at their sources dump tens of fC into the line a pulse.
+  **Change:** the steered pump: long sources always on, sources and sinks steered between
+  the line and a dump node, one amplifier a line holding the dump at the line by setting
+  that line's sink gate (In = Ip at the line's voltage). Compliance >= 0.425 V a line and
+  dynamic up/down mismatch within 3 % at vd = -0.7 V, the lock vd and +0.7 V at every
+  corner (benches/pump_cp.sp, benches/pump.sh, Icp 22.4 uA); with 24.2 uA the compliance
+  at ss_hot is 0.40 V a line, still past the +/-0.35 V a line that vd = +/-0.7 V needs
+  (pump_cp.sp through pump_params.sh in the loop bench, ss_hot).
+- **The lines' ideal 150 fF (D5):** the pump and spur decks now carry the oscillator's bank
+  at the lock band (tank nodes on the coil at VDD, taps from the bias) and pll_top's line,
+  ref and fb wires; the pump bench presets lines and both C1 at vd = -0.7 V, the corner's
+  lock vd and +0.7 V (D2). The filter's half circuit fitted with all of it on the lines
+  has C2h = 0.88 pF at tt against the 0.6 pF drawn in lf (benches/lf_params.sp).
+- **A dump node behind 5 kohm moved the gain:** the first steered pump's dump node was
+  2 pF behind 5 kohm (the matching loop's zero); a device left alone on it for 20 ps moved
+  it by ~30 mV and carried that into the line when steered back: up/down mismatch -4.0 %
+  at vd = -0.7 V (tt) and -5.3 % (ss_hot). **Change:** 1 pF directly on the dump and a
+  1 pF Miller capacitor from the sink's gate to the dump (mismatch -0.6 % at tt).
+- **Switches sitting off at one end of the range:** with the detector's outputs on the
+  steering switches, a switch whose device's node sits near its gate level (NMOS with its
+  line high, PMOS with its line low) turned on late and off early, and the line's share of
+  the pulse depended on vd: -42 ps of static phase error at vd = +0.7 V against -29 ps at
+  vd = 0 (pump bench, tt). **Change:** one inverter a switch gate inside the pump, skewed
+  so that each steering pair's gates cross inside both switches' conduction (NMOS pairs
+  near 0.85 VDD, PMOS pairs near 0.15 VDD).
+- **CMFB injection that followed the dump voltage:** push and pull copies of 2.8 uA, the
+  pull a 2u/1u NMOS, sit at their dump's (line's) voltage; at vd = +0.7 V their currents
+  differed by 0.9 uA between the dumps (NMOS drain-induced rise, PMOS near its edge),
+  4 ps at ss_hot. **Change:** a bounded second stage (undegenerated pair, 2.8 uA tail)
+  sets push and pull of 1.4 uA each, L = 2 and 8 um.
+- **Source at the edge of saturation at ss_hot:** 40u/2u sources behind 1u switches had
+  Vsd ~0.16 V with the line at vcmc + 0.35 V (1.14 V supply): static phase error at
+  vd = +0.7 V -24.6 ps against -16 ps with 80u/1u sources and 2u switches.
+- **Static phase error from the feedback edge:** with pll_top's wires on ref (20 fF) and
+  fb (30 fF) and a copy of div15's output stage (4u/2u) driving fb, fb's edge is 90 ps
+  (10-90 %) against ref's 48 ps; the detector's latches fire high on their input, and the
+  balance moved to -16 ps at vd = 0 (pump bench, tt; the first bench drove fb from kit
+  inverters without wires and read -2.6 ps). **Change:** two-inverter input buffers in
+  pfd with a VDD/2 switching point: -11 ps. The rest is the input buffer's delay on the
+  slower edge; div15's output inverter at twice its width gives fb a 50 ps edge and moves
+  the balance by +6.5 ps (bench variant, tt). **Change (div15):** fb through three
+  inverters tapered by about 2.5 (1.6u/0.8u, 4u/2u, 8u/4u), which also lightens the
+  flop's dynamic output from 6 to 2.4 um of gate: the pump bench's worst of its three
+  points at tt moved from -13.3 to -2.3 ps (`bash benches/pump.sh` by hand at tt, run_deck's
+  header, schematic, before and after); the divider's margin is unchanged at ss_hot
+  (11.47 %, `blocks`).
+- **Reset delay depending on which latch fires last:** the OAI's single PMOS stack put the
+  dynamic up/down mismatch at -2 % at every vd. Split into two half-width stacks in
+  opposite order: +1.2 % at tt's lock vd; the static phase error moved by 0.2 ps.
+- **Static phase error over mismatch, worst of ten samples -31 ps (tt):** where a single
+  steering switch runs saturated, its device's node sits a Vgs from its gate, and the line
+  and dump switches' threshold mismatch (~15 mV for 1u/0.13u NMOS) moves the node's charge
+  into the line at every steering. Three attempts, recorded at tt on sample 4 (-31.1 ps at
+  the lock vd, nominal -15.1 ps):
+  1. transmission-gate switches (always linear) with the skewed drivers: sample 4 -7.1 ps,
+     but the skewed edges carried ~15 % of the switches' channel charge from line to dump
+     each cycle, and the gates' channel charge follows the line: +17 ps at vd = -0.7 V and
+     -41 ps at +0.7 V;
+  2. transmission gates with symmetric drivers: no carried charge (-1.3 ps at the lock vd,
+     -8.7 and -14.0 ps at -0.7 and +0.7 V) but both gates of a pair off for ~13 ps at
+     mid-range: the slope's gain near the balance rose by 25 % over its gain 60 ps away
+     and by 60 % with stronger drivers, a gain the loop model would not see; an OR-delay
+     overlap on those gates made it worse (-41 % mismatch at +0.7 V);
+  3. single switches with a small sink (10u/0.5u instead of 40u/2u, a fifth of the node
+     capacitance): sample 4 -23.3 ps, nominal -13.7 ps, flat over vd. 4u PMOS switches
+     took sample 4 to -20.7 ps but doubled the swing over vd (-27 ps at +0.7 V).
+  Kept: 3 with 2u PMOS switches. Doubling every device of the detector and the switch
+  drivers did not help sample 4 (-20.5 to -24.0 ps).
+
+## Measurement code
+- **Spur read 0.4 % low on sharp pulses:** 1024 samples a period rounded a 200 ps pulse
+  to whole samples; the resampling now takes at least 8 x the data's own density.
+- **Phase pairing failed at the end of a run:** a reference edge just before the file's
+  end was paired with the previous feedback edge, 4 ns away; such edges are left out only
+  when their half period runs past the file's ends.
+
+## Transistor loop
+- **The first settling run ended 131 ps off:** the preset vd came from a tuning bench
+  whose tank loads were estimates (20 fF a load) while the loop had the real /2, obuf and
+  wire; the loop settled at vd = -0.31 V against the preset -0.155 V, a 0.5 % frequency
+  error, and the overdamped loop's slow pole (near the zero, about 0.7 us) carried it
+  past 0.85 us (largest error over the last 50 cycles 172 ps, `benches/loop.sh` at tt).
+  The tuning bench now loads the tank as pll_top does (the real /2 and obuf, the
+  multiplexer's 40 fF, the same wire).
+- **The whole loop runs 8-10 MHz faster than the tuning bench at the same vd:** with
+  equal tank loads the loop's own open-loop feedback period at the bench's lock vd read
+  +8.5 MHz at tt and +10.1 MHz at ff_cold (0.12 %), enough to leave 40 ps of slow tail at
+  0.85 us. The loop bench now trims the preset vd by one secant step from an 18 ns
+  open-loop run of the whole loop (detector held reset), which leaves -0.09 / +0.35 MHz.
+- **A lone feedback edge slipped the loop at ff_cold:** with the detector enabled from the
+  start, the divider's first (partial-count) edge came 3 ns before the reference's first
+  edge and latched DN; the reference's edge only cleared it, the next feedback edge came
+  just after that reset and latched DN again, and the detector read the 350 ps step as
+  fb leading by 3.65 ns: vd ran to -1 V and the run failed at 81 ns (CI run at ff_cold).
+  At tt the same start pumped DN for 3 ns and left a frequency error that held the error
+  at -38 ps at 0.85 us. The detector now has its own enable, pfd_en (the sequencer's
+  release of the loop), and the loop bench released it 1 ns before the first reference
+  edge; with the logic co-simulated, the logic releases it at a clk_logic edge (a reference
+  falling edge), 2 ns before the reference edge that carries the step.
+- **Timestep too small at ff_cold:** with the detector released cleanly, a dynamic node of
+  the /15 (ck5) stopped the ff_cold run at 33 ns; 10 Gohm from every node to ground
+  (.options rshunt) carries it through (0.1 nA at 1 V).
+- **The co-simulated logic never left reset:** with the chip reset held low from t = 0 the
+  logic's flip-flops stayed unknown (the stand-in logic's pfd_en never rose): d_cosim
+  hands Icarus its inputs at 0 from the start, so a reset low from the start is no
+  falling edge, and an asynchronous reset acts on its edge. The bench's rstb now starts
+  high and falls at 50 ps (found on a 200 ns deck of the stand-in logic and its bridges
+  alone).
+- **The oscillator never started with en from the logic:** the logic raises en at its
+  third clk_logic edge after reset (about 26 ns), the bias takes 120-150 ns from en to
+  start, and the tank's start-up kick (.ic) has died out by then: the noiseless tank sat
+  at vdd for the whole 40 ns run (tt). While the bias was starting, two runs also stopped
+  with 'timestep too small' at a reference edge (38 ns and 46 ns at tt; the cause was not
+  pinned further). The bench now holds the en pin high from the operating point until
+  tref0 + 26 ns (a digital OR before the logic's driver), so that the run starts from a
+  settled bias and a running oscillator as it starts from preset lines and band; the logic
+  holds en from its third clock edge on, and the bench checks that the pin never falls.
+  Neither stop has been seen since.
+- **The co-simulated loop ran at 1.7 times the cost:** XSPICE lowers trtol to 1 when a
+  deck has code models (bridges, d_cosim): 36,511 time points for 50 ns, 6,533 of them
+  rejected, against 21,248 with trtol 7 (tt, the same deck). The deck sets xtrtol = 7, the
+  value of the decks without the logic; the 850 ns run then takes 357,686 time points
+  against the earlier deck's 357,574.
+- **The sign check of the first ten cycles failed on a correct loop, twice:** taken as vd's
+  change over each whole reference cycle (from just before one cycle's edges to just
+  before the next's), cycles 6 and 7 at tt read -3.9 and -2.4 mV while fb lagged by 279 and
+  274 ps and every pump pulse raised vd by 40-51 mV: between pulses the charge on C2
+  spreads into C1 through R and carries vd back by more than a shrinking pulse's share.
+  Taken then as vd's move across each pulse, from one sample 0.2 ns before the earlier
+  edge to one 0.5 ns after the later, ff_cold read -22 mV in cycle 10 with fb 269 ps late:
+  the lines carry a ripple at twice the oscillator's frequency (about 20 mV of vd at
+  15.0 GHz, ff_cold), and a single sample lands anywhere on it. The check now compares vd's
+  means over the even number of whole tank cycles (between the tank's zero crossings) in
+  0.8 ns before and after each pulse, which cancel a ripple at any harmonic of the tank's
+  frequency or the /2's; the least move is then +10.7 / +25.2 / +12.9 mV (tt / ss_hot /
+  ff_cold, the settling runs' first ten cycles).
+- **At its release the logic switches the band, and at ss_hot the dividers lose six tank
+  cycles:** in manual mode the logic holds band 4 (its band out of reset) until the
+  release and sets the manual band with pfd_en. From band 4 to 3 the tank overshoots: it
+  reaches 7.85 GHz at tt and 8.00 GHz at ss_hot within 1.5 ns of the release and is back
+  at 7.5 GHz about 4 and 7 ns later. At ss_hot the feedback cycle across the overshoot
+  took 4.60 ns and 36 tank cycles (the chain dropped six), so the step the run had placed
+  at 350 ps read 585 ps and then 1.19 ns; the loop was still pulling it in at 0.85 us
+  (largest error over the last 50 cycles 82.5 ps, mean -72.9 ps; settling run at ss_hot).
+  At tt the chain held (30 cycles in each), but the first cycles' error jumped from 350 to
+  259 ps and back up to 281 ps. At ff_cold the lock band is 4 and nothing switches. Open:
+  the fix belongs to the logic (set the manual band when CTRL.manual is written, so that
+  the tank settles in it during the bias settle) and to the dividers (their margin above
+  7.5 GHz at ss_hot, finding D6 of the first loop's review). Until then the loop bench
+  takes the ten-cycle rows from a separate run in the lock band whenever the band
+  changes at the release (benches/loop_tr10.sp).
+- **The logic's first short count reads 7:** in each settling run (tt, ss_hot, ff_cold)
+  the first SHORT window after reset read 7 with its valid bit set, ff_cold too, where no
+  band switches; every later window read 8, and the ten-cycle runs count 30 tank cycles
+  in every feedback cycle. The window opened just after the clk_logic domain left reset,
+  while the fb_mon domain was still leaving it on its own second edge, the likely cause
+  (not traced further). Open, for the logic: a window whose fb_mon side was in reset
+  should not read valid. The bench takes divider_count_error from the reads 450 ns
+  after the release on, which come from windows opened after it.
+
+## Model
+- **A control line ran past its compliance end (vd −36 V):** in a lock run the line sat
+  at −vdmax/2 with C1 charged to it; with the pump idle it was released, and the next dn
+  pulse found it a rounding step beyond the end, where the crossing search (start inside,
+  end outside) saw no crossing, so the line ran free. A line within 1e-12 V of an end and
+  moving out is now held at once (`model/loop/filter.cpp`), and the tests clamp and
+  release a line at both ends.
+- **The logic's reset was not seen at time zero:** rst_n held low from the first
+  evaluation has no falling edge, so the asynchronous resets never ran and CTRL read 0
+  instead of its reset value 1. The port now starts rst_n high and drives it low.
+- **Verilator did not find the logic's package:** `-y` looks up modules by file name, and
+  the top imports its package in its header. The build now verilates every `.sv` of the
+  RTL folder, `*_pkg.sv` first.
+
+## Logic
+- **A loop that could not lock showed lock:** with the control stuck and the kept band
+  0.66 % slow, four lock windows in a row read within +/-1 of 128 counts and lock rose,
+  three times for 3.3 to 4.1 us each, before the running difference cleared it and the third
+  loss ended in cal_fail (development bench, `make -C rtl behav`, case cal_cannot_lock).
+  **Why:** one count in a 128-count window is 0.78 %, so the windows alone pass any lasting
+  error below that. **Change:** lock also needs the running difference of fb_mon cycles
+  against half the clk_logic cycles unmoved from the end of the first good window, which
+  any lasting error over 0.48 % moves within the last three windows. An error under about
+  0.5 % could still pass (a control stuck 0.2 % slow showed lock three times for about
+  12 us each before cal_fail, case dead_loop_near_target); the next entry mends it.
+- **A dead loop 0.2 % off 7.5 GHz showed lock:** with a dead pump and the kept band 0.2 %
+  slow, lock rose three times, high 34.96 us in all, before the third loss ended in cal_fail
+  at 91.09 us after reset (logic bench, `bash benches/logic.sh` at commit 3f14634, case
+  cal_cannot_succeed_near); with the VCO held 0.3 % slow after a loss of lock, lock rose
+  twice more (case slip_0p3pct). **Why:** over the three qualifying windows (3.3 us) a
+  0.2 % error moves fb_mon's phase by 6.7 ns, and the running difference steps only per
+  whole fb_mon period (16 ns), so it moved or not by the phase it started from. **Change:**
+  `rtl/fb_phase_track.sv`: two toggles of clk_logic, one on each edge (edges every 4 ns),
+  sampled on fb_mon's rising edges through synchronisers; at lock the samples hold (fb_mon's
+  edges sit 2 ns from clk_logic's), and any change from the first good window on restarts
+  the qualification, as the running difference does. Any lasting error over 0.12 % now
+  moves it within the three windows. Both cases pass; lock from reset is unchanged (18.33 us
+  on the sample, 18.31-22.66 us over the bench's spread). A one-off sweep (not kept): a
+  dead pump with the kept band moved from -1 % to +1 % of 7.5 GHz in 0.01 % steps showed
+  lock at 22 of the 201 offsets, all within +/-0.11 % (the logic before the change: 94, up
+  to 0.47 %). **Still open:** a loop that can't lock but runs within about 0.1 % of
+  7.5 GHz can show lock until the running difference moves by two cycles (at 0.1 %, lock
+  was high for 49 to 73 us before cal_fail; at 0.05 % and nearer for up to 182 us, some
+  not yet at cal_fail when the sweep stopped at 200 us): a few us of fb_mon can't tell it
+  from a locked loop. The development bench's
+  manual_mode case kept a 0.3 % slip from the case before it and had locked only because the
+  logic missed that error; it now clears the stand-in's slip first.
+- **The monitor's next window waited four windows with fb_mon stopped:** a state change
+  aborts the window under way, and the aborted window waited for its own two-window time-out
+  (32.8 us) before the next could start, so with fb_mon stopped the first report after a
+  state change could come up to 65 us later, the aborted window's two windows and then the
+  new one's own two (development bench, case fb_stopped: no reading 40 us after cal_fail).
+  **Why:** the count channel freed itself only on a handover or a time-out.
+  **Change:** an aborted window frees the channel 64 cycles after the abort if no handover
+  came; the gate has then been low for 32 fb_mon periods, so a running fb_mon side has seen
+  it close and no window runs into the next.

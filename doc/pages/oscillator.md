@@ -1,0 +1,213 @@
+# Oscillator: vco_core, bank, coil, vco
+
+A differentially tuned LC oscillator at 7.5 GHz: NMOS cross-coupled pair on a
+centre-tapped 1 nH coil, a 3-bit switched cmim bank for the eight bands, and a
+four-point MOS varactor bridge driven by both control lines, vtp and vtn.
+
+## Schematic in words
+
+- **coil** (`cells/coil.spice`): two 0.3125 nH halves coupled with k = 0.6, written
+  along the differential current so that Ldiff = 2·Lh·(1 + k) = 1.00 nH; 2.142 Ω a half,
+  so Q = ω·Ldiff/Rs = 47.1/4.28 = 11.0 at 7.5 GHz; each end 15 fF to a 150 Ω
+  substrate resistor (parallel loss 27 kΩ across, 2 % of the coil's 518 Ω). Centre
+  tap to vdd in `vco.spice`. Plain R, L, K, C: the kit has no inductor model.
+- **vco_core** (`cells/vco_core.spice`): pair XM1/XM2 96 µm / 0.13 µm (48 fingers);
+  tail XMT 360 µm / 1 µm mirrored 18:1 from the 20 µm / 1 µm diode XMR that takes
+  ibn_vco (200 µA); tail gate through 20 kΩ rppd with 5 pF cmim (1.6 MHz); 2 pF cmim on
+  the tail node (5 Ω at 15 GHz). `en` drives source switches under the tail (72 µm)
+  and the diode (4 µm, the same 1:18): en low, no current.
+- **bank** (`cells/bank.spice`):
+  - switched units cmim – NMOS switch – cmim across the tank, 1:2:4 (Cu 58/116/232 fF
+    a side, switches 48/96/192 µm); switch nodes biased by 20 kΩ rppd to the bit's
+    complement (a minimum inverter per bit): on, 0 V (Vgs = VDD); off, VDD (junctions
+    reversed, Vgs ≤ −0.8 V over the swing). Each switch gate is fed from its band pin
+    through 20 kΩ rppd, so that the gate floats at RF and the tank does not depend on
+    what drives the pin (straight on the pin, 1 kΩ of driver moved the tank by +3.4 MHz).
+  - 95 fF fixed cmim across the tank (centres the range).
+  - bridge: four 248 fF coupling cmims (one per tank side per half); the vtp half's
+    varactors have gates on their bridge nodes (ap, an, 5 kΩ rppd to vbp) and
+    sources/drains on vtp; the vtn half's have sources/drains on their bridge nodes
+    (bp, bn_, 5 kΩ rppd to vbn) and gates on vtn. Each varactor: sg13_lv_nmos rfmode=1,
+    20 single fingers of 1 µm × 0.25 µm (m = 20), bulk at vss.
+- **bridge taps** (in `cells/bias.spice`): vbp, vbn = vcmc ± Iv·Rt. Two transimpedance
+  stages: an OTA holds each input node (np, nn) at vcmc, Iv is sunk from np (sourced into
+  nn) through Rt (rppd, w = 2 µm, 23.0 kΩ), and the OTA's output device (PMOS for vbp, NMOS
+  for vbn) supplies it, so the tap sits Iv·Rt from vcmc and follows VDD/2. Iv = x/Rv from a
+  threshold-referenced source: the Vgs of an NMOS of the varactors' length (5 µm /
+  0.25 µm) across Rv (rppd like Rt, 20.5 kΩ), copied by 64 µm / 8 µm PMOS; a 1.1 MΩ rhigh
+  from the switched supply into x trims its supply slope (see pushing below). Each tap
+  through 10 kΩ rppd onto 3 pF cmim. Before: the taps were 0.85 and 0.15 of VDD from the
+  bias's rppd string, so a supply step moved both halves' Vgs by 0.35 of it.
+- **vco** (`cells/vco.spice`): core, bank and coil, centre tap on vdd, 10 fF a side of
+  estimated wire (Cw_outp, Cw_outn). `.include`d through levels.spice, never a cell.
+
+## Sizes and the equations that set them
+
+| Quantity | Equation | Value |
+|---|---|---|
+| Tank C at 7.5 GHz | C = 1/(ω²·Ldiff) | 450 fF across |
+| Range at tt | f_low ≤ 6.84 GHz, f_high ≥ 8.25 GHz: Cmax/Cmin ≥ (8.25/6.84)² = 1.455 | 541 / 372 fF |
+| Band step | ΔCu across = Cu²/(2(Cu + Cp)), Cp = 0.5 fF/µm·W + cmim edge | 20 fF, 135–206 MHz |
+| Switch | Q_on = 2/(ω·Cu·Ron), Ron ≈ 700 Ω·µm / W | 48 µm for Q 50 (bit 0) |
+| Bridge reach | Δf/f = ΔC/(2C); span ≥ 1.6 steps | 250 MHz at band 7 to 385 MHz at band 0 |
+| Coupling | tank sees (Cc/(Cc + Cv))² of the varactor's ΔC | Cc = 248 fF, 0.5–0.8 |
+| Taps | Vgs = vbp − VDD/2 = VDD/2 − vbn on the C–V turn (≈ 0.4 V) | Iv·Rt = x·Rt/Rv = 0.389 V × 1.08 = 0.421 / 0.418 V at tt |
+| Start-up | gm/2 > 1/Rp; gm·Rp/2 ≥ 3 at ss_hot | gm 18.4 mS (tt), Rp = 400 Ω |
+| Tail | I = 18 × ibn_vco; Vdsat < tail node | 3.63 mA; 0.23 V under 0.52 V (tt) |
+| Swing | Vdiff ≈ (2/π)·I·Rp (current limited) | 0.94 V; measured 0.98–1.14 V peak diff |
+
+The measured tank C is what matters: a first tank with 150 fF coupling caps, 50 fF
+units, a 24 µm pair and 10-finger varactors of L = 0.5 µm summed to 210 fF and ran at
+11 GHz (see failures). Large-signal averaging makes the transient tuning much more
+linear than the small-signal C–V (plot below): Kv at vd = 0 is 1.2 × the band's mean
+instead of 2.5 ×.
+
+Varactor Q: the kit's rf model puts gate resistance (rgo 40 Ω) and bulk resistance per
+device, so single 1 µm fingers (m = 20) give Q 10 at the turn and 28–40 away from it at
+7.5 GHz, where one 10-finger device gives 7–10; L = 0.5 µm gives Q 3–4 (non-quasi-static
+channel). Hence L = 0.25 µm, one finger a device.
+
+Body bias: the varactor bulk is the substrate. The vtp half sees Vsb = vtp ≈ 0.6 V, the
+vtn half Vsb = vbn ≈ 0.18 V, so their turns differ by about 0.04 V of Vgs. In the
+small-signal C–V this shows as dC/dvcm = −31 fF/V against dC/dvd = −99 fF/V at vd = 0
+(0.32 of it, tt, string taps); in the oscillating tank the halves balance to Kcm/Kv =
++1.7 % at tt, +2.1 % at ss_hot and +0.7 % at ff_cold (blocks, below; −8.4 % at ff_cold
+with the string's taps).
+
+Taps over the corners: the bridge's small-signal C–V turn (bridge_cv.sp, string taps)
+sits within 20 mV of one Vgs, about 0.38-0.39 V, at tt, ss_hot and ff_cold: slow devices
+at 125 °C and fast devices at −40 °C move the threshold little. The taps' reference x
+(a 0.25 µm NMOS's Vgs) is 0.389 / 0.373 / 0.381 V, so the taps sit 0.420 / 0.397 /
+0.408 V from vcmc (pump_bias.sp); the string put them 0.420 / 0.399 / 0.441 V away.
+
+## Benches
+
+- `benches/osc_tune.sp` (params band, dvcm, vdmax, vdpt, pts, push): the vco with the
+  real bias; the tank loaded as pll_top loads it (div2_cml with the real cml2cmos and /15
+  on I and 12 fF on Q, obuf into 40 fF a side, pll_top's wires); the control lines on the
+  real loop filter (lf.spice) and pll_top's 40 fF of line wire, preset to vcm ± vd/2
+  through 1 MΩ rhigh (18 µs with C1: they float during the run, as the loop's preset
+  lines do); tank kicked by .ic, the /2's slave set; trap, 2.4 ps steps (the loop
+  bench's); frequency from interpolated rising zero crossings of v(outp,outn) over
+  8–11.6 ns. When the tank starts, the varactors' mean charge moves vd by about +30 mV on
+  the lines' 0.6 pF, leaking into C1 over some 30 ns; the 8–11.6 ns count matches the
+  loop bench's open-loop count (6–18 ns) within 0.5 MHz at tt (18 ns runs of both).
+  `push=1`: two points at vd = vdpt with the supply 30 mV below and above the corner's,
+  the lines' common mode at half of it. Prints `tune band vd vcm f_hz` (or `push band vd
+  vdd f_hz`) and `osc band vd vcm amp ivdd`; no oscillation prints f 0.
+- `benches/tuning.sh OUTDIR [CORNER [lock]]`: all bands at five points (vd = 0.7 V ×
+  (−1, −0.4, 0, 0.4, 1)), the lock band at the other four of nine, its common-mode points
+  (vcm ± 50 mV at vd = 0) and the pushing at the lock point; `lock`: band 3 at nine points
+  and its common-mode points, then each neighbour towards 7.5 GHz while it could lock
+  nearer vd = 0 (the `loop` bench and the spur's mismatch samples use it). The lock band
+  is `build/bin/pllmeasure lock`'s (common-mode rows are taken at band 3 first, since
+  pllmeasure needs them, and again at the lock band if it is another). Writes tuning.tsv,
+  osc.tsv, push.tsv, figures.txt (swing, supply current, pushing_mhz_per_v and
+  pushing_over_kv_pct = pushing / Kv at the lock point × 100). About 11 minutes at tt
+  single-threaded (lock: about 4).
+- `benches/bridge_cv.sp`: C of each half and total vs vd and vs vcm at 7.5 GHz
+  (currents read across the cmim's internal 55 mΩ), taps from the real bias.
+- `benches/osc_gm.sp` (param band): gm, tail, power; Rp = 1/Re(Y) with the core's en low
+  (bias and loads on), margins gm·Rp/2 and −G_pair/G_rest.
+- `benches/osc_plot.sh TUNING_DIR BRIDGE_DIR PLOTDIR`: the two plots (gnuplot). gnuplot
+  is not on this machine, so the plots below were not regenerated: they show the earlier
+  table (ideal sources on the lines, string taps).
+- `benches/pump_bias.sp`: the bias's currents, the taps' distance from vcmc and its
+  slope against the supply (vdd ± 30 mV), start-up and tap settling.
+
+## Figures
+
+Schematic view. **blocks**: `signoff sim signoff/pll.toml blocks --corner
+tt,ss_hot,ff_cold --samples 0` (`benches/blocks.sh` under signoff's headers), the present
+circuit (the bias and /2 after the crossings' repair, Icp 24.2 uA, div15's three fb
+inverters on the tank's divider load). **pump_bias**: `benches/run_deck
+benches/pump_bias.sp -c CORNER`. **osc_gm**: `benches/run_deck benches/osc_gm.sp -c CORNER
+-p band=3`. The pump_bias and osc_gm rows are from the bias before the crossings' repair
+and were not re-run here; the present bias's pump_bias figures are on the page "Bias,
+detector, pump and filter", section bias.
+
+| Figure | tt | ss_hot | ff_cold | Limit / target | Run |
+|---|---|---|---|---|---|
+| f_low (band 7, vd = −0.7 V), GHz | 6.773 | 6.645 | 6.901 | ≤ 7.35 (tt ≤ 6.84) | blocks |
+| f_high (band 0, vd = +0.7 V), GHz | 8.246 | 8.200 | 8.291 | ≥ 7.65 (tt ≥ 8.25) | blocks |
+| least band overlap, % of larger span | 38.5 | 32.2 | 45.5 | ≥ 20 (tt ≥ 37) | blocks |
+| band step (mean), MHz | 168 | 181 | 155 | ≈ 167 | blocks |
+| least bridge span, MHz | 241 | 232 | 254 | ≥ 270 | blocks |
+| lock band, vd at 7.5 GHz | 3, −0.067 V | 3, +0.328 V | 4, +0.265 V | within ±0.35 V | blocks |
+| Kv at the lock point, MHz/V | 245.9 | 173.2 | 206.6 | — | blocks |
+| Kv at vd = 0 (mean over bands), MHz/V | 232.1 | 234.3 | 242.5 | — | blocks |
+| Kcm (lock band, vd = 0), MHz/V; Kcm/Kv | +4.1; +1.7 % | +5.1; +2.1 % | +1.6; +0.7 % | — | blocks |
+| supply pushing at the lock point, MHz/V | +17.7 | +15.8 | −22.5 | — | blocks |
+| pushing / Kv at the lock point, % | +7.2 | +9.1 | −10.9 | −20..20 (row `pushing`) | blocks |
+| the same with the string's taps (0.85/0.15 VDD), % | −64 | −102 | −73 | | osc_tune push runs |
+| swing, V peak diff (min–max over table) | 1.03–1.18 | 0.86–1.08 | 1.11–1.22 | ≥ 0.8 | blocks (osc.tsv) |
+| taps' distance from vcmc, mV (vbp, vbn) | 420.9, 418.2 | 397.6, 395.7 | 411.3, 405.6 | 420 at tt | pump_bias |
+| its slope against the supply, mV/V (vbp, vbn) | +13.6, −7.8 | +27.4, +1.4 | +9.5, −12.7 | 0 follows VDD/2 (string: +350) | pump_bias |
+| taps within 1 % after en rises, µs | 0.46 | 0.54 | 0.36 | — | pump_bias |
+| ibn_vco from the bias, µA | 199.4 | 247.8 | 182.0 | 200 | osc_gm |
+| tail current, mA | 3.63 | 4.36 | 3.44 | — | osc_gm |
+| tail Vds / Vdsat, V | 0.52 / 0.23 | 0.42 / 0.33 | 0.61 / 0.18 | — | osc_gm |
+| gm of a pair device, mS; Rp with loads, Ω | 18.3; 402 | 18.4; 394 | 18.8; 403 | — | osc_gm |
+| gm·Rp/2 | 3.67 | 3.62 | 3.78 | ≥ 3 at ss_hot | osc_gm |
+| power (tail + reference), mW | 4.60 | 5.25 | 4.56 | 4–5 at tt | osc_gm |
+
+The whole loop's open-loop frequency at the tuning table's lock vd (`benches/loop.sh`'s
+steps 1 and 2 run by hand with run_deck's headers: tuning.sh in its lock mode, then the
+whole loop held open for 18 ns, detector reset, its feedback counted from the second to
+the last edge; `preset_error_bench_mhz`, row `open_loop_error`, ±2 MHz):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock band, vd (lock mode) | 3, −0.2017 V | 3, +0.3821 V | 4, −0.0194 V |
+| open-loop error at that vd, MHz | −0.92 | +0.45 | −0.62 |
+| the same with ideal sources on the lines (earlier table and bank) | +8.50 | +4.27 | +10.14 |
+
+The last row is the loop bench in CI at commit d78d89a (its `preset_error_bench_mhz`).
+
+### Supply pushing, taken apart
+
+With the taps at vcmc ± Iv·Rt the taps' own share is small; what remains is the tank's
+(push runs at the lock points with the new taps, holding one thing at a time: ideal taps,
+then ibn_vco from an ideal source, then the bank's off-state switch nodes on a fixed
+level), in % of Kv at tt / ss_hot / ff_cold, at the first attempt (multiplier at L = 1 µm, no
+supply trim):
+
+| contribution | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| the taps' residual | −1.2 | −4.8 | −1.2 |
+| tail current's supply slope (ibn_vco +47 / +57 / +43 %/V) via AM-to-FM | −16.7 | −48.3 | −20.6 |
+| the bank's off-state switch nodes at vdd (junction C) | +13.0 | +20.8 | +9.5 |
+| the rest of the tank (junctions at vdd, pair, loads) | +12.5 | +4.7 | +3.9 |
+
+ss_hot locks at vd = +0.38 V, where the varactors' AM-to-FM is largest against Kv. The
+multiplier at L = 2 µm (its supply slope 37 / 48 / 35 %/V) and the taps' supply trim
+(+4.4 % of Kv at every corner, 1.1 MΩ rhigh into the threshold reference) bring the
+pushing to +16.6 / −14.7 / +2.9 % (the bias before the crossings' repair; blocks now
+reads +7.2 / +9.1 / −10.9 %, Figures above). The spread between tt and ss_hot is the tail's
+AM-to-FM; a supply-stiff tail reference together with supply-independent off-state switch
+nodes would leave about +11 / 0 / +3 % (from the table above), not built.
+
+Commands: `benches/tuning.sh build/osc/tune_CORNER CORNER`;
+`benches/run_deck benches/osc_gm.sp -c CORNER -o build/osc/gm_CORNER -p band=3`;
+`benches/run_deck benches/bridge_cv.sp -c CORNER -o build/osc/bcv_CORNER`;
+`benches/osc_plot.sh build/osc/tune_tt build/osc/bcv_tt doc/plots`.
+
+![tuning](../plots/osc_tuning.png)
+![bridge C-V](../plots/osc_bridge_cv.png)
+
+(Both plots are from the earlier runs, ideal sources on the lines and the string's taps;
+gnuplot is not on this machine.)
+
+## Short of target
+
+- The bridge spans 241 MHz at tt at its worst band (1.43 steps) and 232 MHz at ss_hot, under
+  the 270 MHz named; the overlap rows hold (38.5 %, 32.2 %), R12's 37 % holds at tt.
+- f_high at tt is 8.246 GHz, 4 MHz under the tt target of 8.25 GHz; the row `osc_high`
+  (at least 7.65 GHz) holds at every corner (blocks).
+- Kv at the lock point runs 173 (ss_hot) to 246 MHz/V (tt), 207 at ff_cold: within the
+  plan's ±15 % about 200 MHz/V except tt (+23 %). The loop model takes the measured Kv of
+  the corner.
+- ss_hot reaches 7.5 GHz in band 3 at vd = +0.33 V, inside ±0.35 V; the pushing is +7.2 /
+  +9.1 / −10.9 % of Kv at tt / ss_hot / ff_cold, 9.1 % inside its row at ff_cold.
+- The bias now takes 0.36-0.54 µs after en to settle its taps (0.14 µs before): the
+  sequencer's bias-settle time must cover it.
