@@ -2,14 +2,16 @@
 #   make          build the C++ measurement code and loop calculation from source
 #   make test     build, the C++ tests, signoff run on every configuration in signoff/,
 #                 then print signoff/pending (what .ci/run calls)
-#   make loop     the main job: the whole transistor loop at the typical corner
+#   make loop     the main job: the loop bench at the typical corner (CI's loop bench)
+#   make loop-transistor  the loop bench with its settling run on the whole transistor
+#                 loop (about 50 minutes a corner; outside CI)
 #   make plots    the PNG plots of doc/plots (tuning curves, lock transient)
 SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup model test cpp-test rtl-check signoff loop blocks pump plots crossings clean
+.PHONY: all setup model test cpp-test rtl-check signoff loop loop-transistor blocks pump plots crossings clean
 export PDK_ROOT ?= /opt/pdk
 
 all: model
@@ -18,8 +20,11 @@ all: model
 setup:
 	@bash .ci/setup
 
+# the measurement code, the loop model around the Verilated logic, and the logic for the
+# loop's co-simulation (Icarus, build/cosim/pll_logic.vvp)
 model: setup
 	$(MAKE) -C model BUILD=$(abspath $(BUILD))
+	bash benches/cosim/build.sh rtl $(BUILD)/cosim
 
 cpp-test: model
 	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
@@ -43,6 +48,9 @@ test: cpp-test rtl-check signoff
 
 loop: model
 	signoff sim signoff/pll.toml loop --corner tt
+
+loop-transistor: model
+	LOOP_SETTLE=transistor LOOP_TSTOP=850e-9 SIGNOFF_CORNER=$${CORNER:-tt} bash benches/loop.sh
 
 blocks: model
 	signoff sim signoff/pll.toml blocks --corner tt

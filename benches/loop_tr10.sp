@@ -2,16 +2,16 @@ Yamber-Tx transistor loop: ten reference cycles on transistors alone, started in
 * Every analog block is transistors (cells/pll_top.spice), started in lock: the lock band
 * and the trimmed vd from the operating point (the oscillator runs in that band from t = 0),
 * the detector released (pfd_en) 1 ns before the reference's first edge, which leads the
-* feedback edge after it by the phase step. The pins are the bench's: this run stands for
-* the settling run's first ten cycles when those do not start at the lock frequency (the
-* logic switches the band at its release, and the tank takes some ns to settle in the new
-* band). benches/loop.sh places tref0 from the open-loop run's feedback edges.
+* feedback edge after it by the phase step. The pins are the bench's. These ten cycles
+* show the transistor chain's count and the sign of its correction, and the loop's power
+* in lock, beside the settling run (benches/loop_settle.sp, behavioural oscillator and /30);
+* benches/loop.sh places tref0 from the open-loop run's feedback edges.
 * Parameters (after the deck's body, by run_deck -p):
 *   band   lock band of the corner (0..7)        vd0    vtp - vtn that gives 7.5 GHz there
 *   tref0  first reference edge at ref_in (s)    tstop  end of the run (s)
 *   trst   release of the dividers' reset (s)    tpen   release of the detector (s)
-* Writes tr10.txt (the detector's inputs, the lines, the tank); benches/loop.sh measures it
-* with build/bin/pllmeasure tr10.
+* Writes tr10.txt (the detector's inputs, the lines, the tank, the supply current);
+* benches/loop.sh measures it with build/bin/pllmeasure tr10 and power.
 X1 ref_in rstb en pfd_en preset band0 band1 band2 ck7g5_p ck7g5_n ck3g75 fb clk_logic fb_mon
 + vdd 0 pll_top
 * Supply.
@@ -48,12 +48,12 @@ Clog_m fb_mon 0 10f
 + v(x1.q_p)={vdd} v(x1.q_n)={vdd-0.4}
 .options method=trap rshunt=1e10
 .csparam cs_tstop={tstop}
-.save v(x1.ref) v(fb) v(x1.vtp) v(x1.vtn) v(x1.outp) v(x1.outn)
+.save v(x1.ref) v(fb) v(x1.vtp) v(x1.vtn) v(x1.outp) v(x1.outn) i(vdd)
 .control
 set num_threads=1
 * 2.4 ps steps, as the tuning bench: 50 a cycle up to 8.3 GHz.
 tran 2.4p $&cs_tstop 0 2.4p
-wrdata tr10.txt v(x1.ref) v(fb) v(x1.vtp) v(x1.vtn) v(x1.outp) v(x1.outn)
+wrdata tr10.txt v(x1.ref) v(fb) v(x1.vtp) v(x1.vtn) v(x1.outp) v(x1.outn) i(vdd)
 rusage all
 quit
 .endc

@@ -2,6 +2,28 @@
 
 Each entry: what failed, why, what changed. Figures name the run that showed them.
 
+## CI over its hour: the whole transistor loop as the settling run
+- **What failed:** `.ci/run` on a clean clone took 137 minutes (8233 s), over CI's limit
+  of 120 and the 60 the project allows itself: the loop bench ran 51-53 minutes a corner
+  (2660-2742 s of simulation per us of loop for its 850 ns settling run, with two placing
+  runs of 61 ns before it), the blocks bench and the pump bench ran their decks side by
+  side inside each run (three pump decks at once, the lock band's tuning and the pump
+  decks beside the loop), so eight signoff runs put 20 or more ngspice processes on the
+  8 cores, and a fault that reruns the blocks bench at three corners took the faults
+  phase to 37.5 minutes.
+- **Why:** the steered pump (87 devices against 24) and the bias's repair (66 against 29)
+  raised the whole loop's device count by about 40 %, and each 2.4 ps step of it costs 3.2
+  Newton iterations of PSP103 loads (20 ns of `benches/loop.sp` at tt: 8420 steps, 27 244
+  iterations, 51.5 s of device loads in 61.6 s; looser vntol, abstol or reltol changed
+  the iterations by under 3 %). A settling run of 1 us on it alone is 45-50 minutes.
+- **Change:** the loop bench's settling run is the specification's second way: the
+  detector, pump, filter, bias, bridge and clock dividers as transistors around a
+  behavioural oscillator and /30 fitted to the lock band's table at the corner
+  (`benches/loop_settle.sp`, 1 us in about 6 minutes at tt), and ten reference cycles on
+  transistors alone started in lock (`benches/loop_tr10.sp`) for the count, the sign of
+  the correction and the power; the whole transistor settling run stays a make target
+  (`make loop-transistor`). Every bench now runs its decks one after another on one core.
+
 ## Loop gain twice the plan's with a differential pump at 52 uA a line
 - **What failed:** the plan's half circuit (Icp 52 uA, R 38 kohm, C1 18 pF, C2 0.6 pF,
   Kv 200 MHz/V per volt of vtp - vtn, N 30) gives 2.9 MHz and 0.8 dB from the
