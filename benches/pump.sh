@@ -5,11 +5,14 @@
 #      (benches/lock_vd.sh: the band nearest 7.5 GHz and the vd at which it runs at
 #      7.5 GHz; benches share no results, so it is run here);
 #   2. benches/pump.sp at vd = -0.7 V, at the lock vd and at +0.7 V, with the lines and
-#      both C1 preset there and the bank at the lock band on the lines; the three runs go
-#      side by side (one ngspice process, one thread, each).
+#      both C1 preset there and the bank at the lock band on the lines, one after another
+#      on one thread (signoff runs up to eight benches side by side, a core each): the
+#      lock vd first, whose run A finds the source offset at which the inputs meet at
+#      pfd; the other two start from the lock vd's balance (d0_ps: the source offset at
+#      zero charge there), which lies within a few ps of theirs.
 # Prints each point's figures with the suffix _m07, _lock, _p07, and
 # static_phase_error_ps: the worst of the three by magnitude, its sign kept.
-# Exit status non-zero when a run fails or a point's search did not complete.
+# Exit status non-zero when a run fails or a point's balance was not found.
 # Run by hand: SIGNOFF_CORNER=tt bash benches/pump.sh (uses benches/run_deck's header).
 set -euo pipefail
 source benches/command_env.sh pump
@@ -21,27 +24,32 @@ vdl=$(fig lock_vd "$out/lock.txt")
 echo "lock_band = $band"
 echo "lock_vd = $vdl"
 
-# 2. the three points, side by side
+# 2. the three points, one after another: the lock vd first, then the other two from its
+#    balance
+run_point() {  # run_point NAME VD [d0_ps]
+  local extra=()
+  [ -n "${3:-}" ] && extra=(-p d0_ps="$3")
+  benches/run_deck benches/pump.sp -c "$corner" -o "$out/$1" -p vd0="$2" -p band="$band" "${extra[@]}" \
+    > "$out/$1.run.log" 2>&1 || { echo "pump: the pump.sp run at $1 failed (see $out/$1.run.log)" >&2; exit 1; }
+}
 points="m07:-0.7 lock:$vdl p07:0.7"
-pids=()
-for point in $points; do
-  name=${point%%:*}
-  benches/run_deck benches/pump.sp -c "$corner" -o "$out/$name" -p vd0="${point#*:}" -p band="$band" \
-    > "$out/$name.run.log" 2>&1 &
-  pids+=($!)
-done
-for p in "${pids[@]}"; do
-  wait "$p" || { echo "pump: a pump.sp run failed (see $out/*.run.log)" >&2; exit 1; }
-done
+run_point lock "$vdl"
+bal=$(fig balance_ps "$out/lock/pump.log") || { echo "pump: lock printed no balance_ps" >&2; exit 1; }
+bal=$(awk -v b="$bal" 'BEGIN { if (!(b + 0 < 1e3 && b + 0 > -1e3)) exit 1; printf "%.3f", b }') ||
+  { echo "pump: the balance at lock is $bal" >&2; exit 1; }
+run_point m07 -0.7 "$bal"
+run_point p07 0.7 "$bal"
 worst=""
 for point in $points; do
   name=${point%%:*}
   log=$out/$name/pump.log
   for f in static_phase_error_ps updn_mismatch_pct overlap_ps cm_error_mv pump_power_mw pfd_power_mw; do
     v=$(fig "$f" "$log") || { echo "pump: $name printed no $f" >&2; exit 1; }
-    # a search that did not complete prints 1e6 (benches/pump.sp)
+    # a failed measure or a balance the runs did not reach prints 1e6 (benches/pump.sp); a
+    # mismatch that could not be taken (a gain not positive) is printed as it is
     awk -v v="$v" 'BEGIN { exit !(v + 0 < 1e5 && v + 0 > -1e5) }' ||
-      { echo "pump: the search at $name failed ($f = $v)" >&2; exit 1; }
+      [ "$f" = updn_mismatch_pct ] ||
+      { echo "pump: the balance at $name failed ($f = $v)" >&2; exit 1; }
     echo "${f%_*}_${name}_${f##*_} = $v"
   done
   spe=$(fig static_phase_error_ps "$log")

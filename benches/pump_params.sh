@@ -7,8 +7,12 @@
 #                        filter fitted to the lines' impedance with the pump, the bank at
 #                        BAND and the wires on them (fit_error_pct checks the fit);
 #   benches/pump.sp      overlap_ps, updn_mismatch_pct at vd = VD (the dynamic up/down
-#                        mismatch near the balance), and spur_offset_ps: the sources'
-#                        offset at the balance, for benches/spur.sp.
+#                        mismatch, the gains 20 ps either side of an offset within 5 ps of
+#                        the balance), static_phase_error_ps and spur_offset_ps: the
+#                        sources' offset at zero net charge a cycle (pump.sp's charge
+#                        balance), for benches/spur.sp.
+# Run times, one thread, tt: pump_cp.sp ~4 s (DC sweeps), lf_params.sp ~2 s, pump.sp
+# ~20 s (40 s where the balance lies more than 5 ps from where the inputs meet).
 # With "balance" only pump.sp runs (the spur's mismatch row needs only its balance).
 # BAND and VD are the corner's lock band and lock vd (pllmeasure lock or tuning).
 # Under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST set) run_deck uses those and ignores
