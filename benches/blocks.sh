@@ -1,14 +1,18 @@
 #!/usr/bin/env bash
 # blocks: the block benches at one corner, through signoff's header and netlist.
-#   1. the oscillator's tuning over all eight bands and vd = +/-0.7 V, its lock band at
-#      vd = 0 with the common mode moved +/-50 mV, and its supply pushing at the lock point
-#      (benches/tuning.sh: the lines on the loop filter, as in the loop); pllmeasure tuning
-#      gives f_low_ghz, f_high_ghz, band_overlap_pct, Kv and Kcm; tuning.sh gives
-#      pushing_mhz_per_v and pushing_over_kv_pct (pushing / Kv at the lock point x 100);
+#   1. the oscillator's tuning (benches/tuning.sh: the lines on the loop filter, as in the
+#      loop): all eight bands at vd = +/-0.7 V, the lock band at all nine rows and its
+#      neighbours at vd = 0, the lock band at vd = 0 with the common mode moved +/-50 mV,
+#      and its supply pushing at the lock point; pllmeasure tuning gives f_low_ghz,
+#      f_high_ghz, band_overlap_pct, Kv and Kcm (and step_mhz, span_mhz, kv0_mhz_per_v from
+#      the rows there are: kv0 is the mean slope at vd = 0 over the lock band's nine rows
+#      and the other bands' ends); tuning.sh gives pushing_mhz_per_v and
+#      pushing_over_kv_pct (pushing / Kv at the lock point x 100);
 #   2. the feedback chain's margin (benches/div_margin.sh: the highest input frequency that
-#      still divides by exactly 30, driven at the least swing of the tuning table):
-#      div_fmax_ghz, div_duty_pct (ck3g75 at 7.5 GHz) and div_margin_pct =
-#      100 x (div_fmax / f_high - 1), f_high from step 1 of this run;
+#      still divides by exactly 30, driven at the least swing of the tuning table, by
+#      bisection that goes on until the row's 5 % is decided): div_fmax_ghz, div_duty_pct
+#      (ck3g75 at 7.5 GHz) and div_margin_pct = 100 x (div_fmax / f_high - 1), f_high from
+#      step 1 of this run;
 #   3. detector, pump and filter at the lock point (benches/pump_params.sh: the pump's
 #      current, the filter's half circuit fitted with the bank and wires on the lines, the
 #      overlap and up/down mismatch, the balance offset), then benches/spur.sp at that
@@ -16,15 +20,16 @@
 #      with that Kv and Kcm;
 #   4. the loop model at this corner (bw_mhz, peaking_db, lock_time_us; below).
 # With SIGNOFF_SEED set (the spur's mismatch row) it runs only the decks the spur
-# needs: the lock band's tuning with its common-mode points, the pump's balance and the
-# spur deck.
+# needs: the lock band's rows either side of its lock point with its common-mode points
+# (tuning.sh kv), the pump's balance and the spur deck.
+# Every deck runs after the one before (one core: signoff runs benches side by side).
 # Run by hand: SIGNOFF_CORNER=tt bash benches/blocks.sh (uses benches/run_deck's header).
 set -euo pipefail
 source benches/command_env.sh blocks
 
 if [ -n "${SIGNOFF_SEED:-}" ]; then
   # one band: its lock point, Kv and Kcm (with this sample's varactors and rppd)
-  bash benches/tuning.sh "$out/tuning" "$corner" lock
+  bash benches/tuning.sh "$out/tuning" "$corner" kv
   "$meas" lock "$out/tuning/tuning.tsv" > "$out/tuning.txt"
 else
   bash benches/tuning.sh "$out/tuning" "$corner"
@@ -40,7 +45,8 @@ if [ -z "${SIGNOFF_SEED:-}" ]; then
   echo "pushing_over_kv_pct = $(fig pushing_over_kv_pct "$out/tuning/figures.txt")"
   # the divider chain's margin over this corner's highest frequency, at the least swing
   amp=$(awk -v a="$(fig amp_diff_min_v "$out/tuning/figures.txt")" 'BEGIN { printf "%.3f", a / 2 }')
-  bash benches/div_margin.sh "$out/div_margin" "$corner" "$amp" > "$out/div_margin.txt"
+  fhigh=$(awk -v h="$(fig f_high_ghz "$out/tuning.txt")" 'BEGIN { printf "%.6e", h * 1e9 }')
+  bash benches/div_margin.sh "$out/div_margin" "$corner" "$amp" "$fhigh" > "$out/div_margin.txt"
   fmax=$(fig div_fmax_ghz "$out/div_margin.txt")
   echo "div_fmax_ghz = $fmax"
   echo "div_duty_pct = $(fig div_duty_pct "$out/div_margin.txt")"

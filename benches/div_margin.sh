@@ -1,20 +1,26 @@
 #!/usr/bin/env bash
-# div_margin.sh OUTDIR [CORNER [AMP]]: the feedback chain's highest input frequency that
-# still divides by exactly 30 (benches/div_margin.sp: CML /2, cml2cmos, TSPC /15 with
+# div_margin.sh OUTDIR [CORNER [AMP [FHIGH]]]: the feedback chain's highest input frequency
+# that still divides by exactly 30 (benches/div_margin.sp: CML /2, cml2cmos, TSPC /15 with
 # pll_top's loads, the real bias, a sine of the tank's swing AMP a side through 50 ohm).
 #   1. 7.5 GHz: the chain must divide by 30 there (its duty and power are printed);
 #   2. 11 GHz: if it divides there too, 11 GHz is printed as the figure (a lower bound);
-#   3. six steps of bisection between the highest frequency that divided and the lowest
-#      that did not (55 MHz, 0.7 %, at the end); div_fmax_ghz is the highest that divided.
+#   3. bisection between the highest frequency that divided and the lowest that did not:
+#      four steps (219 MHz at the end, 2.6 to 2.9 % of the corners' highest tuning
+#      frequency), and more while the two still lie either side of the row's limit,
+#      1.05 x FHIGH (Hz, the corner's f_high; the blocks bench gives it), so that the row
+#      div_margin_pct >= 5 % is decided by a run on each side, never by the step;
+#      div_fmax_ghz is the highest that divided.
 # A chain that fails at 7.5 GHz is bisected between 6 and 7.5 GHz instead. Limits are by
-# count (eight runs), never by time. Exit status non-zero when a run fails to simulate.
-# Prints div_fmax_ghz, div_duty_pct (ck3g75 at 7.5 GHz), div2_power_mw and
-# cml2cmos_power_mw (at 7.5 GHz). About 2.5 minutes at tt, single-threaded.
+# count (at most ten runs), never by time. Exit status non-zero when a run fails to
+# simulate. Prints div_fmax_ghz, div_duty_pct (ck3g75 at 7.5 GHz), div2_power_mw and
+# cml2cmos_power_mw (at 7.5 GHz). Two runs at tt and ff_cold (11 GHz divides), six at
+# ss_hot: about 35 s a run on a loaded machine, single-threaded.
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
-out=${1:?usage: div_margin.sh OUTDIR [CORNER [AMP]]}
+out=${1:?usage: div_margin.sh OUTDIR [CORNER [AMP [FHIGH]]]}
 corner=${2:-tt}
 amp=${3:-0.53}
+fhigh=${4:-0}
 mkdir -p "$out"
 fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3; found = 1 } END { if (!found) exit 1; print v }' "$2"; }
 
@@ -43,7 +49,12 @@ else
   divides "$lo" || lo=0
 fi
 if [ "$lo" != "$hi" ] && [ "$lo" != 0 ]; then
-  for _ in 1 2 3 4 5 6; do
+  # the row's limit: while lo < 1.05 fhigh < hi the bracket does not decide the row
+  limit=$(awk -v f="$fhigh" 'BEGIN { printf "%.6e", 1.05 * f }')
+  for step in 1 2 3 4 5 6 7 8; do
+    if [ "$step" -gt 4 ]; then
+      awk -v a="$lo" -v b="$hi" -v l="$limit" 'BEGIN { exit !(a < l && l < b) }' || break
+    fi
     mid=$(awk -v a="$lo" -v b="$hi" 'BEGIN { printf "%.6e", (a + b) / 2 }')
     if divides "$mid"; then lo=$mid; else hi=$mid; fi
   done

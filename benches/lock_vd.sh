@@ -13,7 +13,8 @@
 # step, Kv near the lock point), lock_f_error_mhz (the last point's frequency less 7.5 GHz)
 # and points (single-point runs made). Exit status non-zero when a run
 # fails, a point does not oscillate or the vd leaves +/-0.7 V. About 2 minutes at tt
-# single-threaded (4 to 6 single points), against 4 to 8 for tuning.sh's lock mode.
+# single-threaded (4 to 6 single points, 8-11.6 ns each, osc_tune.sp's own window, the
+# loop's count), as tuning.sh's lock mode (7 to 8 points).
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 out=${1:?usage: lock_vd.sh OUTDIR [CORNER]}
@@ -37,10 +38,12 @@ far() {  # far F: |F - target|
 # 1. the band
 band=3
 f0=$(point "$band" 0)
+declare -A seen=([$band]=$f0)   # vd = 0 points run, by band (none is run twice)
 for _ in 1 2 3; do
   next=$(awk -v f="$f0" -v t="$target" -v b="$band" 'BEGIN { print (f > t) ? b + 1 : b - 1 }')
   [ "$next" -ge 0 ] && [ "$next" -le 7 ] || break
-  fn=$(point "$next" 0)
+  fn=${seen[$next]:-}
+  [ -n "$fn" ] || { fn=$(point "$next" 0); seen[$next]=$fn; }
   if awk -v a="$(far "$fn")" -v b="$(far "$f0")" 'BEGIN { exit !(a < b) }'; then
     band=$next; f0=$fn
   else

@@ -1,12 +1,18 @@
 Oscillator tuning: frequency of one band at a list of control voltages, lines on the loop filter
 * Parameters (benches/run_deck -p NAME=VALUE):
 *   band=B       band code 0..7 (default 3)
+*   bands=K      the same points in K bands, band B to B+K-1 (default 1), one after another
+*                in this run (the band bits are sources; each point has its own operating
+*                point)
 *   dvcm=V       control common mode minus vdd/2 (default 0, the tuning curve)
-*   vdmax=V      largest |vd| (default 0.7); the points are vdmax times
-*                  pts=9 (default): -1 -0.7 -0.4 -0.2 0 0.2 0.4 0.7 1
-*                  pts=5: -1 -0.4 0 0.4 1 (the ends and the middle: enough for a band's
-*                         range and its step)
-*                  pts=4: -0.7 -0.2 0.2 0.7 (the rest of the nine, for the lock band)
+*   vdmax=V      largest |vd| (default 0.7); the points are vdmax times the rows of
+*                  -1 -0.7 -0.4 -0.2 0 0.2 0.4 0.7 1 (the nine) that rows= or pts= chooses:
+*                  pts=9 (default): all nine
+*                  pts=5: -1 -0.4 0 0.4 1 (the ends and the middle)
+*                  pts=4: -0.7 -0.2 0.2 0.7 (the rest of the nine)
+*                  rows=M (1..511): row i of the nine (i = 0 for -1 .. 8 for +1) when bit i
+*                         of M is set, e.g. 257 the ends, 16 the middle, 238 the six rows
+*                         between the ends and the middle; rows= overrides pts=
 *                vdmax=0 runs the single point vd = vdpt
 *   vdpt=V       the single point's vd (default 0)
 *   tset, tend   the counting window (default 8 ns to 11.6 ns, below)
@@ -27,13 +33,23 @@ Oscillator tuning: frequency of one band at a list of control voltages, lines on
 * frequency is counted over 8-11.6 ns, whose mean matches the loop bench's open-loop count
 * (second to last feedback edge in 18 ns, about 6-18 ns): the whole loop held open at this
 * table's lock vd runs -0.9 / +0.4 / -0.6 MHz from 7.5 GHz at tt / ss_hot / ff_cold (the
-* loop bench's steps 1-2). vd in the table is the preset.
+* loop bench's steps 1-2). vd in the table is the preset. That default window is the one
+* for absolute frequency against the loop and for the small differences of the supply and
+* common-mode points (benches/lock_vd.sh, tuning.sh's lock mode, Kcm, pushing): the drift
+* depends on vdd and vcm, so pushing and Kcm counted at 6-8 ns read 18 % and 9 % off (tt).
+* Shorter windows that tuning.sh's blocks mode passes (tset, tend) read slightly high, by
+* the drift left at their time; against 8-11.6 ns over the three corners' tables: 2-3.5 ns
+* +0.0 to +1.2 MHz at vd = +/-0.7 V (the varactors near their ends, the jump small; at
+* vd = 0 it would be +2.6 at tt), 6-8 ns +0.2 to +0.9 MHz over |vd| <= 0.49 V, the
+* slopes between those rows (Kv) within 1 %.
 *
-.param band=3 dvcm=0 vdmax=0.7 vdpt=0 push=0 pts=9 tset=8n tend=11.6n
+.param band=3 bands=1 dvcm=0 vdmax=0.7 vdpt=0 push=0 pts=9 rows=0 tset=8n tend=11.6n
 .csparam cs_tset={tset}
 .csparam cs_tend={tend}
 .csparam cs_pts={pts}
 .csparam cs_band={band}
+.csparam cs_bands={bands}
+.csparam cs_rows={rows}
 .csparam cs_vdd={vdd}
 .csparam cs_dvcm={dvcm}
 .csparam cs_vdmax={vdmax}
@@ -93,80 +109,107 @@ set num_threads=1
 * lowers an LC tank's frequency by (w h)^2/12, about 0.1 %, alike in both benches).
 let tset = cs_tset
 let tend = cs_tend
-compose fr values (-1) (-0.7) (-0.4) (-0.2) 0 0.2 0.4 0.7 1
-if cs_pts = 5
-  compose fr values (-1) (-0.4) 0 0.4 1
+* the rows of the nine that pts= or rows= chooses (bit i of the mask: row i)
+compose g values (-1) (-0.7) (-0.4) (-0.2) 0 0.2 0.4 0.7 1
+let m = cs_rows
+if m = 0
+  let m = 511
+  if cs_pts = 5
+    let m = 341
+  end
+  if cs_pts = 4
+    let m = 170
+  end
 end
-if cs_pts = 4
-  compose fr values (-0.7) (-0.2) 0.2 0.7
+let fr = vector(9)
+let npt = 0
+let i = 0
+while i < 9
+  if floor(m/(2^i)) - 2*floor(m/(2^(i+1))) = 1
+    let fr[npt] = g[i]
+    let npt = npt + 1
+  end
+  let i = i + 1
 end
-let npt = length(fr)
 if cs_vdmax = 0
   let npt = 1
 end
 if cs_push = 1
   let npt = 2
 end
+* only what the count needs is kept (the tank's nodes and the supply current)
+save outp outn vdd#branch
 let nfail = 0
-let k = 0
-while k < npt
-  let vddv = cs_vdd
-  let vdv = cs_vdmax*fr[k]
-  if cs_vdmax = 0
-    let vdv = cs_vdpt
-  end
-  if cs_push = 1
-    let vdv = cs_vdpt
-    let vddv = cs_vdd + 0.06*k - 0.03
-  end
-  let vcmv = vddv/2 + cs_dvcm
-  let vtpv = vcmv + vdv/2
-  let vtnv = vcmv - vdv/2
-  alter vdd dc = $&vddv
-  alter ven dc = $&vddv
-  alter vsp dc = $&vtpv
-  alter vsn dc = $&vtnv
-  tran 2.4p $&tend 0 2.4p
-  let vx = v(outp) - v(outn)
-  let n = length(time)
-  let w = time ge tset
-  let s = vx gt 0
-  let t0 = time[0,n-2]
-  let t1 = time[1,n-1]
-  let x0 = vx[0,n-2]
-  let x1 = vx[1,n-1]
-  * rising zero crossings inside the window, linearly interpolated
-  let rw = ((s[1,n-1] - s[0,n-2]) gt 0.5) * w[0,n-2]
-  let nr = mean(rw)*(n-1)
-  let tc = t0 - x0*(t1-t0)/(x1-x0+1e-30)
-  let tfirst = vecmin(tc*rw + 1*(1-rw))
-  let tlast = vecmax(tc*rw)
-  let amp = (vecmax(vx*w) - vecmin(vx*w))/2
-  * mean supply current over the window (trapezoid)
-  let iv = -i(vdd)
-  let iw = (iv[0,n-2] + iv[1,n-1])/2*(t1-t0)*w[0,n-2]
-  let ivdd = mean(iw)*(n-1)/(tend-tset)
-  let fosc = 0
-  if nr >= 6
-    if tlast > tfirst
-      let fosc = (nr-1)/(tlast-tfirst)
+let kb = 0
+while kb < cs_bands
+  let bnd = cs_band + kb
+  let vb0v = cs_vdd*(bnd - 2*floor(bnd/2))
+  let vb1v = cs_vdd*(floor(bnd/2) - 2*floor(bnd/4))
+  let vb2v = cs_vdd*floor(bnd/4)
+  alter vb0 dc = $&vb0v
+  alter vb1 dc = $&vb1v
+  alter vb2 dc = $&vb2v
+  let k = 0
+  while k < npt
+    let vddv = cs_vdd
+    let vdv = cs_vdmax*fr[k]
+    if cs_vdmax = 0
+      let vdv = cs_vdpt
     end
-  end
-  if amp < 0.05
+    if cs_push = 1
+      let vdv = cs_vdpt
+      let vddv = cs_vdd + 0.06*k - 0.03
+    end
+    let vcmv = vddv/2 + cs_dvcm
+    let vtpv = vcmv + vdv/2
+    let vtnv = vcmv - vdv/2
+    alter vdd dc = $&vddv
+    alter ven dc = $&vddv
+    alter vsp dc = $&vtpv
+    alter vsn dc = $&vtnv
+    tran 2.4p $&tend 0 2.4p
+    let vx = v(outp) - v(outn)
+    let n = length(time)
+    let w = time ge tset
+    let s = vx gt 0
+    let t0 = time[0,n-2]
+    let t1 = time[1,n-1]
+    let x0 = vx[0,n-2]
+    let x1 = vx[1,n-1]
+    * rising zero crossings inside the window, linearly interpolated
+    let rw = ((s[1,n-1] - s[0,n-2]) gt 0.5) * w[0,n-2]
+    let nr = mean(rw)*(n-1)
+    let tc = t0 - x0*(t1-t0)/(x1-x0+1e-30)
+    let tfirst = vecmin(tc*rw + 1*(1-rw))
+    let tlast = vecmax(tc*rw)
+    let amp = (vecmax(vx*w) - vecmin(vx*w))/2
+    * mean supply current over the window (trapezoid)
+    let iv = -i(vdd)
+    let iw = (iv[0,n-2] + iv[1,n-1])/2*(t1-t0)*w[0,n-2]
+    let ivdd = mean(iw)*(n-1)/(tend-tset)
     let fosc = 0
+    if nr >= 6
+      if tlast > tfirst
+        let fosc = (nr-1)/(tlast-tfirst)
+      end
+    end
+    if amp < 0.05
+      let fosc = 0
+    end
+    if fosc = 0
+      let nfail = nfail + 1
+      echo "osc_tune: no oscillation at band $&bnd vd $&vdv"
+    end
+    if cs_push = 1
+      echo "push $&bnd $&vdv $&vddv $&fosc"
+    else
+      echo "tune $&bnd $&vdv $&vcmv $&fosc"
+    end
+    echo "osc $&bnd $&vdv $&vcmv $&amp $&ivdd"
+    destroy all
+    let k = k + 1
   end
-  if fosc = 0
-    let nfail = nfail + 1
-    echo "osc_tune: no oscillation at band $&cs_band vd $&vdv"
-  end
-  if cs_push = 1
-    echo "push $&cs_band $&vdv $&vddv $&fosc"
-  else
-    echo "tune $&cs_band $&vdv $&vcmv $&fosc"
-  end
-  echo "osc $&cs_band $&vdv $&vcmv $&amp $&ivdd"
-  destroy all
-  let k = k + 1
+  let kb = kb + 1
 end
 echo "osc_tune_failures = $&nfail"
 quit

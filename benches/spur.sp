@@ -8,11 +8,20 @@ Spur: control-line ripple at lock from detector, pump and filter (bias, pfd, cp,
 *   band   the lock band
 *   dt_ps  fb lagging ref at the sources: the balance that benches/pump.sp finds at vd0
 *          (its static_phase_error_ps - input_skew_ps)
-* Detector released at 2 ns; 10 reference cycles settle (to 41 ns), then exactly 32
-* reference cycles (41 ns to 169 ns) are kept and written, resampled every 5 ps (800
-* points a reference cycle), for the spur tool.
+* Detector released at 2 ns; 20 reference cycles settle (to 81 ns), then exactly 4
+* reference cycles (81 ns to 97 ns) are kept and written, resampled every 5 ps (800
+* points a reference cycle), for the spur tool (which takes the whole periods: 4). The
+* ripple at fref is taken over whole periods, so their number matters little once it has
+* settled; its differential part has not quite: it still grows from 41 ns on (at ss_hot by
+* 17 % to 169 ns, the spur 0.9 dB), so the periods kept are late ones rather than many.
+* This deck kept 32 cycles from 41 ns before (31 periods taken): -103.25 / -96.17 /
+* -99.25 dBc at tt / ss_hot / ff_cold; the same runs' 4 periods from 81 ns read -103.20 /
+* -96.29 / -99.22, from 57 ns -103.34 / -96.66 / -99.34.
 .param dt_ps=0 vd0=0 band=3
-.param tref=4n
+.param tref=4n tkeep=81n ncyc=4
+.csparam cs_tref={tref}
+.csparam cs_tkeep={tkeep}
+.csparam cs_ncyc={ncyc}
 Vdd vdd 0 {vdd}
 Vdp vddp 0 {vdd}
 Vdc vddc 0 {vdd}
@@ -79,8 +88,11 @@ XLO ibn_ob ibn_ob 0 0 sg13_lv_nmos w=8u l=1u ng=4
 .control
 set noaskquit
 set num_threads=1
-* save from 41 ns to 169 ns less one 5 ps sample: 25600 samples, exactly 32 cycles
-tran 5p 168.995n 41n 5p
+* save from tkeep to ncyc whole reference cycles after it (the last sample at the end)
+let tk = cs_tkeep
+let tstop = cs_tkeep + cs_ncyc*cs_tref
+let tlast = tstop - cs_tref
+tran 5p $&tstop $&tk 5p
 linearize v(vtp) v(vtn)
 wrdata spur.txt v(vtp) v(vtn)
 * sentinels: a failed measure leaves 1e3 V and the check below catches it
@@ -90,16 +102,16 @@ let vtnmax = 1e3
 let vtnmin = 1e3
 let vdmax = 1e3
 let vdmin = 1e3
-meas tran vtpmax max v(vtp) from=41n to=168.99n
-meas tran vtpmin min v(vtp) from=41n to=168.99n
-meas tran vtnmax max v(vtn) from=41n to=168.99n
-meas tran vtnmin min v(vtn) from=41n to=168.99n
+meas tran vtpmax max v(vtp) from=$&tk to=$&tstop
+meas tran vtpmin min v(vtp) from=$&tk to=$&tstop
+meas tran vtnmax max v(vtn) from=$&tk to=$&tstop
+meas tran vtnmin min v(vtn) from=$&tk to=$&tstop
 let vtp_ripple_mv = (vtpmax - vtpmin)*1e3
 let vtn_ripple_mv = (vtnmax - vtnmin)*1e3
 * the differential ripple within the last reference cycle
 let vd = v(vtp) - v(vtn)
-meas tran vdmax max vd from=165n to=168.99n
-meas tran vdmin min vd from=165n to=168.99n
+meas tran vdmax max vd from=$&tlast to=$&tstop
+meas tran vdmin min vd from=$&tlast to=$&tstop
 let vd_ripple_mv = (vdmax - vdmin)*1e3
 if (vtpmax gt 10)+(vtpmin gt 10)+(vtnmax gt 10)+(vtnmin gt 10)+(vdmax gt 10)+(vdmin gt 10)
   echo spur: a measure failed

@@ -1,39 +1,63 @@
 #!/usr/bin/env bash
-# tuning.sh OUTDIR [CORNER [lock]]: the oscillator's tuning table at one corner.
+# tuning.sh OUTDIR [CORNER [all|lock|kv]]: the oscillator's tuning table at one corner.
 #
 # Runs benches/osc_tune.sp (the oscillator with the real bias, its lines on the loop
-# filter, its tank loaded as in pll_top) through benches/run_deck:
-#   all (default): every band 0..7 at vd = 0.7 V * (-1 -0.4 0 0.4 1) (range, step and
-#     overlap need only the ends and the middle), the lock band at the other four of the
-#     nine points (-0.7 -0.2 0.2 0.7), the lock band at vd = 0 with the common mode 50 mV
-#     above and below vdd/2 (common-mode gain Kcm), and the supply pushing at the lock
-#     point (vdd -/+ 30 mV);
-#   lock: band 3 at the nine points and its common-mode points, then the neighbours
-#     towards 7.5 GHz while they could lock nearer vd = 0 (the lock band at all nine
-#     points and its common-mode points; no pushing). The loop bench and the spur's
-#     mismatch samples use it.
-# The lock band is build/bin/pllmeasure lock's: the band reaching 7.5 GHz with the
-# smallest |vd|. pllmeasure needs common-mode rows, so they are taken first at band 3
-# (the centre band) and again at the lock band when that is another band; the table keeps
-# the lock band's only.
+# filter, its tank loaded as in pll_top) through benches/run_deck, one run after another.
+# The lock band is the one that reaches 7.5 GHz with the smallest |vd| (build/bin/pllmeasure
+# lock's rule). The rows of a band are taken from the nine of osc_tune.sp
+# (vd = -0.7 -0.49 -0.28 -0.14 0 0.14 0.28 0.49 0.7 V); each row is there for a figure:
+#   all (default; the blocks bench):
+#     1. every band 0..7 at its ends, vd = -/+0.7 V, in one run (range and overlap need
+#        only the ends: f_low_ghz, f_high_ghz, band_overlap_pct), counted at 2-3.5 ns;
+#     2. vd = 0 of the bands whose ends reach 7.5 GHz nearest vd = 0, then the lock band's
+#        other six rows and its neighbours' vd = 0 (the model's band steps around the lock
+#        band, and the band search's counts at vd = 0): the lock band has all nine rows,
+#        for Kv at the lock point and for the model's lock point and half-band window ends
+#        (their slopes come from the rows either side: without +/-0.49 V the window end at
+#        tt reads its Kv 10 % low and the bandwidth 2.28 MHz in place of 3.49); counted at
+#        6-8 ns; a band that could lock within 0.1 V of the lock band's |vd| gets the same
+#        and is chosen between;
+#     3. the lock band at vd = 0 with the common mode 50 mV above and below vdd/2 (Kcm),
+#        and the supply pushing at the lock point (vdd -/+ 30 mV), counted at 8-11.6 ns;
+#   lock (the loop bench): from band 3, the vd = 0 point of each band towards 7.5 GHz while
+#     the next is nearer 7.5 GHz (benches/lock_vd.sh's rule), then the lock band's rows
+#     either side of its lock point and one more each side (the model's step starts there
+#     and the loop's vd stays within them), and its common-mode points; all counted at
+#     8-11.6 ns, the loop's own count, as before; no pushing;
+#   kv (the spur's mismatch samples): as lock, with only the two rows either side of the
+#     lock point (Kv) and the common-mode points (Kcm), the rows counted at 6-8 ns as in
+#     all mode.
+# The counting windows are osc_tune.sp's (its header gives what each reads against the
+# loop's 8-11.6 ns: the ends up to 1.2 MHz high, the rows up to 0.9 MHz, Kv within 1 %);
+# the common-mode and supply points, small differences of frequency whose drift depends on
+# vcm and vdd, keep the loop's window (Kcm and pushing at 6-8 ns read 9 % and 18 % off).
 # Writes OUTDIR/tuning.tsv (header: band vd vcm f_hz), OUTDIR/osc.tsv
 # (band vd vcm amp_v ivdd_a), OUTDIR/push.tsv (band vd vdd f_hz; all mode) and
 # OUTDIR/figures.txt (the tank's swing, the supply current and, in all mode, the supply
 # pushing); the tuning figures are pllmeasure's (benches/blocks.sh).
 # Under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST set) run_deck uses those and
 # ignores CORNER. Exit status non-zero when a run fails or a point does not oscillate.
-# Single-threaded at tt: about 11 minutes (lock: about 4).
+# Single-threaded, on a machine running three to six other benches: all 4.3-4.7 minutes
+# (29 points; 48 to 50 before), lock 2-3 minutes (7 to 8 points), kv 1.5 (5 to 6).
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
 meas=$root/build/bin/pllmeasure
 [ -x "$meas" ] || { echo "tuning.sh: $meas is not built (make)" >&2; exit 1; }
-out=${1:?usage: tuning.sh OUTDIR [CORNER [lock]]}
+out=${1:?usage: tuning.sh OUTDIR [CORNER [all|lock|kv]]}
 corner=${2:-tt}
 mode=${3:-all}
+case "$mode" in all|lock|kv) ;; *) echo "tuning.sh: unknown mode $mode (all, lock or kv)" >&2; exit 2;; esac
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3; found = 1 } END { if (!found) exit 1; print v }' "$2"; }
+
+target=7.5e9
+grid=(-0.7 -0.49 -0.28 -0.14 0 0.14 0.28 0.49 0.7)   # osc_tune.sp's nine rows (vdmax 0.7)
+w_end=(tset=2n tend=3.5n)     # the bands' ends
+w_row=(tset=6n tend=8n)       # the rows between them
+w_cnt=()                      # osc_tune.sp's own 8-11.6 ns
+if [ "$mode" = lock ]; then w_row=(); fi
 
 runs=()      # run folders whose tuning rows go into the table
 cmband=""    # band of the common-mode rows in the table
@@ -58,7 +82,7 @@ table() {  # the tables from the runs kept, with the common-mode rows of cmband
   echo "band vd vcm f_hz" > "$out/tuning.tsv"
   echo "band vd vcm amp_v ivdd_a" > "$out/osc.tsv"
   local r
-  for r in "${runs[@]}" "cm_lo$cmband" "cm_hi$cmband"; do
+  for r in "${runs[@]}" ${cmband:+"cm_lo$cmband" "cm_hi$cmband"}; do
     cat "$out/$r/tune.tsv" >> "$out/tuning.tsv"
     cat "$out/$r/osc.tsv" >> "$out/osc.tsv"
   done
@@ -69,43 +93,169 @@ lock() {  # lock: pllmeasure lock on the table; sets lb (band) and lv (vd)
   lb=$(fig lock_band "$out/lock.txt")
   lv=$(fig lock_vd "$out/lock.txt")
 }
-cm() {  # cm BAND: the common-mode points of BAND at vd = 0
-  run "cm_lo$1" "$1" dvcm=-0.05 vdmax=0
-  run "cm_hi$1" "$1" dvcm=0.05 vdmax=0
+cm() {  # cm BAND: the common-mode points of BAND at vd = 0 (each a run of its own, as before)
+  run "cm_lo$1" "$1" dvcm=-0.05 vdmax=0 "${w_cnt[@]}"
+  run "cm_hi$1" "$1" dvcm=0.05 vdmax=0 "${w_cnt[@]}"
   cmband=$1
 }
+# reach: from the rows so far at vdd/2 (the table's tuning rows; common-mode rows left out),
+# for each band with two rows or more "band vd" where it reaches 7.5 GHz nearest vd = 0
+# within +/-0.7 V, linear between rows (pllmeasure's rule), nearest first
+reach() {
+  table
+  awk -v t="$target" 'NR > 1 { n[$3]++; if (n[$3] > most) { most = n[$3]; v0 = $3 } r[NR] = $0 }
+    END {
+      for (i in r) { split(r[i], a, " "); if (a[3] != v0) continue
+        b = a[1]; k = ++m[b]; vd[b, k] = a[2]; f[b, k] = a[4] }
+      for (b in m) {
+        for (i = 2; i <= m[b]; i++) for (j = i; j > 1 && vd[b, j] < vd[b, j - 1]; j--) {
+          x = vd[b, j]; vd[b, j] = vd[b, j - 1]; vd[b, j - 1] = x
+          x = f[b, j]; f[b, j] = f[b, j - 1]; f[b, j - 1] = x }
+        best = ""
+        for (i = 1; i < m[b]; i++) {
+          f0 = f[b, i]; f1 = f[b, i + 1]
+          if ((t - f0) * (t - f1) > 0) continue
+          v = (f1 == f0) ? vd[b, i] : vd[b, i] + (t - f0) / (f1 - f0) * (vd[b, i + 1] - vd[b, i])
+          if (best == "" || (v < 0 ? -v : v) < (best < 0 ? -best : best)) best = v
+        }
+        if (best != "") printf "%d %.6f %.6f\n", b, best, (best < 0 ? -best : best)
+      }
+    }' "$out/tuning.tsv" | sort -k3,3g -k1,1n | cut -d' ' -f1,2
+}
 has() { local r; for r in "${runs[@]}"; do [ "$r" = "$1" ] && return 0; done; return 1; }
+f0of() {  # f0of BAND: the band's vd = 0 frequency (Hz) from its mid run
+  awk '$2 + 0 == 0 { print $4; exit }' "$out/mid$1/tune.tsv"
+}
+mask() {  # mask VD...: osc_tune.sp's rows= mask of these rows of the nine
+  local v m=0 i
+  for v in "$@"; do
+    for i in "${!grid[@]}"; do
+      awk -v a="$v" -v b="${grid[$i]}" 'BEGIN { exit !(a - b < 1e-9 && b - a < 1e-9) }' && m=$((m | (1 << i)))
+    done
+  done
+  echo "$m"
+}
 
-if [ "$mode" = lock ]; then
-  run band3 3; runs+=(band3); dense=" 3 "
-else
-  for b in 0 1 2 3 4 5 6 7; do run "band$b" "$b" pts=5; runs+=("band$b"); done
-  dense=" "
-fi
-cm 3
-if ! lock; then
-  # band 3 alone reaches no 7.5 GHz within the pump's range: its neighbours too
-  [ "$mode" = lock ] || { echo "tuning.sh: no band reaches 7.5 GHz" >&2; exit 1; }
-  for b in 2 4; do run "band$b" "$b" pts=5; runs+=("band$b"); done
-  lock || { echo "tuning.sh: bands 2-4 reach no 7.5 GHz" >&2; exit 1; }
-fi
-# The lock band gets all nine points; a neighbour towards 7.5 GHz not yet run might lock
-# nearer vd = 0 (pllmeasure's choice): run it, and choose again.
-while :; do
-  if [[ $dense != *" $lb "* ]]; then
-    run "dense$lb" "$lb" pts=4; runs+=("dense$lb"); dense="$dense$lb "
-    lock || { echo "tuning.sh: pllmeasure lock failed" >&2; exit 1; }; continue
-  fi
-  nb=$(awk -v b="$lb" -v v="$lv" 'BEGIN { print (v > 0) ? b - 1 : b + 1 }')
-  if [ "$nb" -ge 0 ] && [ "$nb" -le 7 ] && ! has "band$nb" && ! has "dense$nb"; then
-    run "band$nb" "$nb" pts=5; runs+=("band$nb")
-    lock || { echo "tuning.sh: pllmeasure lock failed" >&2; exit 1; }; continue
-  fi
-  break
-done
-if [ "$lb" != "$cmband" ]; then
+if [ "$mode" = all ]; then
+  # 1. every band's ends
+  run ends 0 bands=8 rows=257 "${w_end[@]}"; runs+=(ends)
+  mapfile -t cand < <(reach)
+  [ "${#cand[@]}" -gt 0 ] || { echo "tuning.sh: no band reaches 7.5 GHz within vd = +/-0.7 V" >&2; exit 1; }
+  # 2. vd = 0 of the bands whose ends reach 7.5 GHz within 0.1 V of the nearest (a near
+  #    tie: a band's ends and vd = 0 misjudge where it reaches a frequency by up to 0.065 V
+  #    against its five rows at the three corners, the ends alone by up to 0.1 V), then the
+  #    nearest band with its nine rows and its neighbours' vd = 0 (the model's band steps
+  #    around the lock band, and the band search's counts at vd = 0); once it has them, any
+  #    other band within 0.1 V of its |vd| (0.15 V by its ends alone) gets the same, and
+  #    the choice is made again
+  mids=" "; dense=" "
+  need_mid() {  # need_mid B...: vd = 0 of these bands (0..7) that have none yet, one run
+    local b todo=()
+    for b in "$@"; do
+      [ "$b" -ge 0 ] && [ "$b" -le 7 ] || continue
+      [[ $mids == *" $b "* ]] && continue
+      todo+=("$b"); mids="$mids$b "
+    done
+    [ "${#todo[@]}" -gt 0 ] || return 0
+    # consecutive bands in one run (osc_tune.sp's bands=), else a run each
+    if [ $((todo[-1] - todo[0] + 1)) -eq "${#todo[@]}" ]; then
+      run "mid${todo[0]}-${todo[-1]}" "${todo[0]}" bands="${#todo[@]}" rows=16 "${w_row[@]}"
+      runs+=("mid${todo[0]}-${todo[-1]}")
+    else
+      for b in "${todo[@]}"; do run "mid$b" "$b" rows=16 "${w_row[@]}"; runs+=("mid$b"); done
+    fi
+  }
+  l0=${cand[0]#* }
+  near=()
+  for c in "${cand[@]}"; do
+    awk -v v="${c#* }" -v l="$l0" 'BEGIN { v = v < 0 ? -v : v; l = l < 0 ? -l : l; exit !(v < l + 0.1) }' &&
+      near+=("${c%% *}")
+  done
+  mapfile -t near < <(printf '%s\n' "${near[@]}" | sort -n)
+  need_mid "${near[@]}"
+  while :; do
+    mapfile -t cand < <(reach)
+    [ "${#cand[@]}" -gt 0 ] || { echo "tuning.sh: no band reaches 7.5 GHz" >&2; exit 1; }
+    lb=${cand[0]%% *}; lv=${cand[0]#* }
+    # the nearest band first; once it has its nine rows, any other band within 0.1 V of it
+    todo=""
+    if [[ $dense != *" $lb "* ]]; then
+      todo=$lb
+    else
+      for c in "${cand[@]}"; do
+        b=${c%% *}; v=${c#* }
+        [[ $dense == *" $b "* ]] && continue
+        m=0.15; [[ $mids == *" $b "* ]] && m=0.1   # the ends alone misjudge by up to 0.1 V
+        awk -v v="$v" -v l="$lv" -v m="$m" 'BEGIN { v = v < 0 ? -v : v; l = l < 0 ? -l : l; exit !(v < l + m) }' &&
+          todo="$todo $b"
+      done
+    fi
+    [ -n "$todo" ] || break
+    for b in $todo; do
+      need_mid $((b - 1)) "$b" $((b + 1))
+      run "dense$b" "$b" rows=238 "${w_row[@]}"; runs+=("dense$b"); dense="$dense$b "
+    done
+  done
+  # 3. the common-mode points of the lock band, pllmeasure's lock point, the pushing
   cm "$lb"
   lock || { echo "tuning.sh: pllmeasure lock failed" >&2; exit 1; }
+  [ "$lb" = "$cmband" ] || { echo "tuning.sh: pllmeasure chose band $lb, the rows band $cmband" >&2; exit 1; }
+else
+  # lock, kv: the band by the vd = 0 points, from band 3 towards 7.5 GHz while nearer
+  run mid3 3 rows=16 "${w_row[@]}"; walked=" 3 "
+  b=3; fb=$(f0of 3)
+  for _ in 1 2 3; do
+    nb=$(awk -v f="$fb" -v t="$target" -v b="$b" 'BEGIN { print (f > t) ? b + 1 : b - 1 }')
+    [ "$nb" -ge 0 ] && [ "$nb" -le 7 ] || break
+    # (a band already run is not run again: from band 4 below 7.5 GHz back to band 3)
+    [[ $walked == *" $nb "* ]] || { run "mid$nb" "$nb" rows=16 "${w_row[@]}"; walked="$walked$nb "; }
+    fn=$(f0of "$nb")
+    awk -v a="$fn" -v b="$fb" -v t="$target" 'BEGIN { a -= t; b -= t; exit !((a < 0 ? -a : a) < (b < 0 ? -b : b)) }' || break
+    b=$nb; fb=$fn
+  done
+  lb=$b; runs+=("mid$lb")
+  # the rows either side of the lock point (estimated at 250 MHz/V from vd = 0 first, then
+  # pllmeasure's from the rows), and in lock mode one more each side; more rows until the
+  # lock point lies between two rows (and, in lock mode, a row beyond each of them)
+  cm "$lb"
+  lv=$(awk -v f="$fb" -v t="$target" 'BEGIN { printf "%.5f", (t - f) / 250e6 }')
+  extra=0; [ "$mode" = lock ] && extra=1
+  have=" 0 "; k=0; ok=0
+  while :; do
+    # the rows wanted: the two of the nine either side of lv, and extra more each side
+    mapfile -t want < <(awk -v v="$lv" -v e="$extra" -v g="${grid[*]}" 'BEGIN {
+        n = split(g, r, " "); if (v < r[1]) v = r[1]; if (v > r[n]) v = r[n]
+        for (i = 1; i < n && !(v >= r[i] && v <= r[i + 1]); i++) ;
+        lo = i - e; hi = i + 1 + e; if (lo < 1) lo = 1; if (hi > n) hi = n
+        for (j = lo; j <= hi; j++) print r[j] }')
+    new=()
+    for v in "${want[@]}"; do [[ $have == *" $v "* ]] || new+=("$v"); done
+    [ "${#new[@]}" -gt 0 ] || break
+    k=$((k + 1))
+    [ "$k" -le 4 ] || break
+    run "rows$lb-$k" "$lb" rows="$(mask "${new[@]}")" "${w_row[@]}"; runs+=("rows$lb-$k")
+    for v in "${new[@]}"; do have="$have$v "; done
+    if lock; then
+      ok=1
+      [ "$lb" = "$cmband" ] || { echo "tuning.sh: pllmeasure chose band $lb, the rows band $cmband" >&2; exit 1; }
+    else
+      # the rows so far do not reach 7.5 GHz: the next estimate by the secant of the two
+      # outermost rows on the side that falls short
+      ok=0
+      lv=$(awk -v t="$target" 'NR > 1 { vd[++n] = $2; f[n] = $4; c[n] = $3 }
+          END { for (i = 1; i <= n; i++) cnt[c[i]]++; for (x in cnt) if (cnt[x] > m) { m = cnt[x]; v0 = x }
+                k = 0; for (i = 1; i <= n; i++) if (c[i] == v0) { k++; a[k] = vd[i]; b[k] = f[i] }
+                for (i = 2; i <= k; i++) for (j = i; j > 1 && a[j] < a[j - 1]; j--) {
+                  x = a[j]; a[j] = a[j - 1]; a[j - 1] = x; x = b[j]; b[j] = b[j - 1]; b[j - 1] = x }
+                if (k < 2) exit 1
+                if (t > b[k]) v = a[k] + (t - b[k]) * (a[k] - a[k - 1]) / (b[k] - b[k - 1])
+                else v = a[1] - (b[1] - t) * (a[2] - a[1]) / (b[2] - b[1])
+                if (v > 0.7) v = 0.7; if (v < -0.7) v = -0.7
+                printf "%.5f", v }' "$out/tuning.tsv") ||
+        { echo "tuning.sh: band $lb: no estimate of its lock point" >&2; exit 1; }
+    fi
+  done
+  [ "$ok" = 1 ] || { echo "tuning.sh: band $lb reaches no 7.5 GHz within vd = +/-0.7 V ($out/tuning.tsv)" >&2; exit 1; }
 fi
 cp "$out/lock.txt" "$out/lock_figures.txt"
 # cm_lo, cm_hi: the lock band's common-mode runs under their plain names (the loop bench
@@ -116,11 +266,11 @@ ln -sfn "cm_hi$cmband" "$out/cm_hi"
 # Figures of the tank (swing, bench supply current) over every point, and the pushing.
 awk 'NR>1 { if(min==""||$4<min) min=$4; if($4>max) max=$4; s+=$5; c++ }
   END{ printf "amp_diff_min_v = %.3f\namp_diff_max_v = %.3f\nivdd_ma = %.3f\n", min, max, s/c*1e3 }' "$out/osc.tsv" > "$out/figures.txt"
-if [ "$mode" != lock ]; then
+if [ "$mode" = all ]; then
   # Supply pushing at the lock point: df/dVDD over vdd -/+ 30 mV with vd and band held
   # and the lines' common mode at VDD/2 (as the pump holds them at vcmc); as a share of
   # Kv at the lock point (pllmeasure's, per volt of vd).
-  run push "$lb" push=1 vdpt="$lv"
+  run push "$lb" push=1 vdpt="$lv" "${w_cnt[@]}"
   cp "$out/push/push.tsv" "$out/push.tsv"
   kv=$(fig kv_mhz_per_v "$out/lock.txt")
   awk -v kv="$kv" 'NR == 1 { v1 = $3; f1 = $4 } NR == 2 { v2 = $3; f2 = $4 }
