@@ -4,16 +4,14 @@ Review table
 Each finding of the design review of the plan (R1-R13, and L1-L5 on the locked rows), of
 the second review of the plan (S1-S3) and of the review of the first loop (D1-D7), with
 the test or run that covers it and its latest result. Figures are from the schematic (no
-block is drawn yet); "CI" is ``make test`` (``signoff run signoff/pll.toml``) on a clean
-clone at commit 58e7b1d, the circuit described in the datasheet; its logic-bench figures
-(R2, R5-R8, S2, S3) are from that run. The runs
-named **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before** and
-**crossings** are those of the datasheet's "Runs" table: ``signoff sim`` of the
-``blocks``, ``loop`` and ``pump`` benches at tt, ss_hot and ff_cold (the pump's ten
-mismatch samples at ss_hot), the pump bench by hand at tt, and ``make crossings`` at the
-four crossings, all on the circuit with Icp 24.2 uA and div15's fb buffer. Figures marked
-(model) come from the loop model fitted to the schematic benches of the same run. A
-finding whose part is not built says so.
+block is drawn yet). "CI" is ``.ci/run`` (``make test``, ``signoff run signoff/pll.toml``)
+on a clean clone at commit 17ae2f6; **loop-transistor** is the loop bench with its settling
+run on the whole transistor loop at tt (now ``make loop-transistor``). The runs named
+**blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before**, **crossings** and
+**CI-earlier** are the datasheet's earlier runs of the same circuits, with the benches
+before this version's changes to their point sets, the pump's search and the loop's
+settling run (datasheet, "Runs"). Figures marked (model) come from the loop model fitted
+to the schematic benches of the same run. A finding whose part is not built says so.
 
 .. list-table::
    :header-rows: 1
@@ -34,11 +32,11 @@ finding whose part is not built says so.
    * - R3
      - the transistor loop can't show the logic's count; clocks sample on the edge
      - ``loop`` bench's divider_count row; div2_ref toggles on ref's falling edge
-     - div2_ref on the falling edge (clk_logic 8.000 ns and div2_ref toggling at the four crossings, **crossings**); the logic co-simulated in the transistor loop (Icarus through d_cosim) reads SHORT = 8 at every valid read from 450 ns after the release (42 / 43 / 42 reads, no change): divider_count_error 0 at tt, ss_hot and ff_cold (**loop**)
+     - div2_ref on the falling edge (clk_logic 8.000 ns and div2_ref toggling at the four crossings, **crossings**); the logic co-simulated in the loop (Icarus through d_cosim) reads SHORT = 8 at every valid read from 450 ns after the release: divider_count_error 0 at tt, ss_hot and ff_cold (61 reads each, CI, the settling run on the behavioural oscillator and /30, counting fb_mon of the transistor /4); on the whole transistor loop at tt 0 (42 reads, **loop-transistor**); the transistor /30's count over ten cycles on transistors alone: tr10_count_error 0 at every corner (CI)
    * - R4
      - a PFD of kit flip-flops overlaps up and down 0.5-0.7 ns
      - ``pump`` bench: overlap and static phase error at every corner and over mismatch
-     - transistor PFD of resettable latches: overlap 156.1 / 209.5 / 112.4 ps at the lock vd (**blocks**); static phase error, worst of vd = -0.7 V, lock, +0.7 V with nominal devices: -2.2 / -5.1 / +2.3 ps at tt / ss_hot / ff_cold (CI); over ten mismatch samples -15.3 to +15.2 / -22.2 to +20.9 / -11.6 to +12.8 ps (CI): rows static_phase_error and static_phase_error_corners met
+     - transistor PFD of resettable latches: overlap 155.6 / 208.3 / 111.9 ps at the lock vd (CI, the pump bench); static phase error, worst of vd = -0.7 V, lock, +0.7 V with nominal devices: -2.35 / -5.10 / +2.34 ps at tt / ss_hot / ff_cold (CI); over ten mismatch samples -16.5 to +15.0 / -24.4 to +21.5 / -12.2 to +12.5 ps (CI): rows static_phase_error and static_phase_error_corners met
    * - R5
      - the monitor flags a locked loop after every lock
      - logic bench: lock from reset and re-calibration count false flags
@@ -73,8 +71,8 @@ finding whose part is not built says so.
      - least overlap 38.5 / 32.2 / 45.5 % (tt / ss_hot / ff_cold; **blocks**), 29.0-47.9 % at the four crossings (**crossings**): met; the bridge's least span is 240.8 / 232.0 / 253.8 MHz, 1.43 / 1.28 / 1.64 mean band steps (design target 1.6, not met at tt and ss_hot); the drawn bank is not built yet
    * - R13
      - the transistor loop run outgrows 30 minutes
-     - ``loop`` bench: seconds_per_us per corner, in the datasheet; loop starts from the tuning bench's lock values
-     - settling run 2665 / 2660 / 2742 s per us in CI and 2535 / 2507 / 2564 s per us in **loop** (tt / ss_hot / ff_cold, 8 cores shared): 36-39 minutes a corner for 850 ns, over 30 under that load; every corner's settling run was all transistors (settle_on_transistors 1) and the behavioural fallback was not run; the loop starts from lock_vd.sh's lock vd trimmed by the loop's own open-loop period
+     - ``loop`` bench: seconds_per_us per corner; the specification's two runs where the whole transistor loop passes 30 minutes
+     - the whole transistor loop costs 3446 s per us at tt (**loop-transistor**: 49 minutes for its 850 ns settling run, 61 for the bench), over 30 minutes; CI's loop bench therefore settles on the behavioural oscillator and /30 around the transistor detector, pump, filter, bias, bridge and clock dividers (298 / 263 / 284 s per us, the bench 13.9 / 14.5 / 13.5 minutes at tt / ss_hot / ff_cold, CI) with ten cycles on transistors alone; settle_on_transistors 0 (the stretch row) at every corner in CI, 1 in **loop-transistor**
    * - L1
      - divider_count had only max = 0
      - the locked row has min = max = 0
@@ -82,15 +80,15 @@ finding whose part is not built says so.
    * - L2
      - static phase error over mismatch ran at tt only; signed figures could pass by sign
      - ``pump`` bench at all three corners over 10 samples; symmetric rows
-     - signed figures, symmetric rows; ten samples at each corner: -15.3 to +15.2 ps at tt, -22.2 (sample 8, vd = +0.7 V) to +20.9 ps (sample 2, -0.7 V) at ss_hot, -11.6 to +12.8 ps at ff_cold (CI): met; the fb buffer's added devices change the random draw, so earlier samples are other draws
+     - signed figures, symmetric rows; ten samples at each corner: -16.5 (sample 8) to +15.0 ps at tt, -24.4 (sample 8) to +21.5 ps (sample 2) at ss_hot, -12.2 (sample 8) to +12.5 ps (sample 2) at ff_cold (CI): met
    * - L3
      - Kcm is zero by construction with nominal devices
      - ``ref_spur_mismatch``: ``blocks`` over 10 mismatch samples at tt (pump, varactors, rppd)
-     - Kcm is not zero even nominally (the varactors' bulk is the substrate): +4.1 / +5.1 / +1.6 MHz/V (**blocks**); over ten samples at tt Kcm 0 to +7.6 MHz/V and the spur -95.7 (sample 6) to -117.3 dBc (row ref_spur_mismatch, CI): met; nominal spur -103.2 / -96.2 / -99.2 dBc (CI)
+     - Kcm is not zero even nominally (the varactors' bulk is the substrate): +4.1 / +5.1 / +1.6 MHz/V (CI); over ten samples at tt the spur -95.6 (sample 6) to -111.1 dBc (sample 4) (row ref_spur_mismatch, CI): met; nominal spur -102.2 / -96.7 / -99.5 dBc (CI)
    * - L4
      - the two-run fallback had no rows
      - lock_tr10_count, lock_tr10_sign at every corner; settle_on_transistors
-     - the ten reference cycles after the logic's release on transistors, taken from the settling run at every corner (the tank settles in the lock band during the bias settle): tr10 count error 0, corrections the right way (least 11.3 / 9.8 / 11.2 mV) at tt / ss_hot / ff_cold; settle_on_transistors 1 at every corner (**loop**)
+     - the ten reference cycles on transistors alone (``benches/loop_tr10.sp``, started in lock a set phase off, 217-262 ps): tr10 count error 0, corrections the right way (least 8.6 / 7.4 / 9.8 mV) at tt / ss_hot / ff_cold (CI); settle_on_transistors 0 at every corner in CI (the settling run is the behavioural one), 1 at tt in **loop-transistor**
    * - L5
      - the drawn bank's overlap over the bridge's whole range
      - bank_overlap row on vd within +/-0.7 V
@@ -110,11 +108,11 @@ finding whose part is not built says so.
    * - D1
      - the range rows assume a control range (vd +/-0.7 V) that the pump can't hold (+/-0.26 V a line, 17 % mismatch)
      - ``pump`` bench: up/down mismatch at vd -0.7 V, the corner's lock vd and +0.7 V
-     - the steered pump (long sources always on, steered between line and dump, one amplifier a line): compliance >= 0.45 / 0.40 / >= 0.45 V a line at tt / ss_hot / ff_cold (``pump_cp.sp``, **blocks**); up/down mismatch at vd -0.7 V / lock / +0.7 V: -0.15 / +1.14 / +1.74 % at tt (**pump-tt**), -0.63 / +0.24 / +1.43 % at ss_hot (**pump-mc**), -1.06 / -0.43 / +1.43 % at ff_cold (CI), -1.6 to +2.8 % at ff_hot, ss_bcs and ff_wcs (**crossings**): within 4 % with nominal devices wherever run; over the ten mismatch samples -4.2 to +3.3 % at tt, -2.7 to +2.6 % at ss_hot and -5.5 to +5.7 % at ff_cold (CI)
+     - the steered pump (long sources always on, steered between line and dump, one amplifier a line): compliance >= 0.45 / 0.40 / >= 0.45 V a line at tt / ss_hot / ff_cold (``pump_cp.sp``, DC sweeps); up/down mismatch at vd -0.7 V / lock / +0.7 V by charge balance: +1.97 / +1.10 / -1.01 % at tt, -0.68 / +1.07 / -1.76 % at ss_hot, -3.28 / +2.17 / -0.83 % at ff_cold (CI): within 4 % with nominal devices; the charge balance reads the mismatch on the rounded corner of charge against offset and moved it by up to 3 % against the earlier search (-0.15 / +1.14 / +1.74 % at tt, **pump-tt**; -1.6 to +2.8 % at the crossings, **crossings**)
    * - D2
      - static phase error measured only at vd = 0, where the pump is matched by symmetry
      - ``pump`` bench: lines and C1 preset at vd -0.7 V, lock vd, +0.7 V, worst printed; the loop's settled mean against the bench at the lock vd (within 5 ps)
-     - static phase error at vd -0.7 V / lock / +0.7 V: +1.10 / -1.42 / -2.34 ps at tt (**pump-tt**; -9.82 / -12.35 / -13.27 ps before div15's fb buffer, **pump-tt-before**), +3.62 / +1.49 / -5.09 ps at ss_hot (**pump-mc**), +0.44 / +2.29 / -1.04 ps at ff_cold (CI); the loop's settled mean less the pump bench at the loop's lock vd (spe_loop_minus_pump_ps): +6.51 / -9.32 / -3.87 ps at tt / ss_hot / ff_cold (CI; +6.55 / -9.30 / -3.78 in **loop**): within 5 ps at ff_cold only, not at tt and ss_hot (row spe_agreement, +/-5 ps, missed and on ``signoff/pending``); the model from the same start still reads -12.8 / -18.8 / -12.8 ps on the same last 50 cycles, (-12.9 / -18.8 / -13.0 in CI), so the loop's mean there holds part of the step's slow tail
+     - static phase error by charge balance at vd -0.7 V / lock / +0.7 V: +1.15 / -1.43 / -2.35 ps at tt, +3.46 / +1.82 / -5.10 ps at ss_hot, +0.69 / +2.34 / -1.18 ps at ff_cold (CI; the earlier search read within 0.33 ps of these, **pump-tt**, **pump-mc**, **CI-earlier**); the settling run's mean less the pump bench at the loop's lock vd (spe_loop_minus_pump_ps): -6.90 / -4.29 / -10.21 ps at tt / ss_hot / ff_cold (CI, 1 us on the behavioural oscillator and /30; second attempt) and +6.51 / -9.32 / -3.87 ps (**CI-earlier**, 850 ns on the whole transistor loop; first attempt): row spe_agreement (+/-5 ps) missed and on ``signoff/pending``; the model from the same start still reads -10.1 / -16.1 / -12.4 ps on the same last 50 cycles (CI), so the mean there holds part of the step's slow tail; the whole transistor loop at tt settles to +5.2 ps where the behavioural-oscillator run reads -8.1 ps, not explained yet
    * - D3
      - bridge taps divided from the supply: supply pushing about 0.7 Kv
      - ``blocks`` bench: supply pushing at the lock point (VDD +/-30 mV), row pushing (<= 20 % of Kv)

@@ -11,6 +11,9 @@ that noise common to the two control lines cancels instead of becoming reference
 and loss of lock and monitors the frequency; a C++ model of the loop around the Verilated
 logic gives bandwidth, peaking and lock time.
 
+The project needs the **`signoff`** command (below): it is its sign-off, and only its last
+line `SIGNOFF PASS` means signed off.
+
 ## Block diagram
 
 ```
@@ -37,53 +40,101 @@ One block a file in `cells/`: `bias`, `refbuf`, `pfd`, `cp`, `lf`, `vco_core`, `
 
 Every figure is from the schematic (transistors on the kit's models, kit resistors and
 capacitors, estimated wire loads) or from the model on parameters taken from the schematic
-at the corner; nothing is drawn or extracted yet. Runs: **blocks** is `signoff sim
-signoff/pll.toml blocks --corner tt,ss_hot,ff_cold --samples 0`, **loop** the same for the
-loop bench, **CI** `make test` on a clean clone (below), all on the circuits of commit
-58e7b1d; CI runs the blocks and loop benches again (its figures for them are the same).
+at the corner; nothing is drawn or extracted yet. Run **CI** is `.ci/run` (`make test`) on a
+clean clone with an empty HOME at commit 17ae2f6, 8 cores; run **loop-transistor** is the
+loop bench with its settling run on the whole transistor loop (`signoff sim
+signoff/pll.toml loop --corner tt`, the bench as it was at commit 500e0b5, which is
+`make loop-transistor` now; the circuits are the same).
+
+The whole transistor loop costs about 2700-3400 s of simulation per us of loop here, so
+CI's loop bench settles on the specification's second way: a 1 us settling run with the
+oscillator and its /30 behavioural (fitted to the lock band's tuning table at the corner)
+around the transistor detector, pump, filter, bias, varactor bridge and clock dividers,
+with the logic co-simulated, and ten reference cycles on transistors alone started in lock
+a set phase off (page `doc/pages/behavioural.md`). The stretch row
+settle_on_transistors therefore prints 0.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| lowest frequency reached (top band, vd = -0.7 V), GHz | <= 7.35 | 6.773 | 6.645 | 6.901 | blocks |
-| highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.246 | 8.200 | 8.291 | blocks |
-| least adjacent-band overlap, % of a band's span | >= 20 | 38.5 | 32.2 | 45.5 | blocks |
-| lock band; Kv at the lock point, MHz/V of vtp - vtn | - | 3; 246 | 3; 173 | 4; 207 | blocks |
-| supply pushing at the lock point, % of Kv | -20..20 | +7.2 | +9.1 | -10.9 | blocks |
-| feedback chain's margin over f_high, % | >= 5 | 33.4 | 11.5 | 32.7 | blocks |
-| reference spur, dBc | <= -45 | -103.3 | -96.2 | -99.2 | blocks |
-| pump current a line (pump_cp.sp), uA | - | 24.35 | 20.13 | 29.32 | blocks |
-| closed-loop bandwidth, worst of lock point and window ends, MHz (model) | 2.1..3.9 | 3.49 | 2.23 | 3.65 | blocks (pllmodel response) |
-| closed-loop peaking, dB (model) | <= 1.5 | 0.97 | 0.90 | 1.05 | blocks (pllmodel response) |
-| lock time from reset through the band search, us (model) | <= 40 | 18.6 | 18.6 | 18.6 | blocks (pllmodel lock) |
-| static phase error at the loop's lock vd, nominal devices, ps | -30..30 | -1.4 | +1.5 | +2.2 | loop (its pump bench at the lock vd) |
-| static phase error, worst of vd -0.7 V / lock vd / +0.7 V, nominal devices, ps | -30..30 | -2.2 | -5.1 | +2.3 | CI pump |
-| static phase error over 10 mismatch samples a corner, ps | -30..30 | -15.3 .. +15.2 | -22.2 .. +20.9 | -11.5 .. +12.8 | CI pump, seeds 1-10 |
-| transistor loop: phase step it starts from, ps | >= 200 | 270.1 | 269.4 | 270.0 | loop |
-| transistor loop: largest phase error, last 50 reference cycles, ps | -30..30 | 6.2 | 8.8 | 2.3 | loop |
-| model against the transistor loop, largest gap, % of the step | -20..20 | -14.9 | +7.8 | -9.9 | loop |
-| the logic's SHORT count at lock less 8 (co-simulated logic) | 0 | 0 | 0 | 0 | loop |
-| loop's settled mean less the pump bench at its lock vd, ps | -5..5 | +6.6 | -9.3 | -3.8 | loop (missed: on pending) |
-| supply power of the loop at lock, mW | <= 36 | 14.5 | 12.1 | 16.8 | loop |
-| transistor loop run time, s per us of loop | - | 2535 | 2507 | 2564 | loop (8 cores shared) |
+| lowest frequency reached (top band, vd = -0.7 V), GHz | <= 7.35 | 6.773 | 6.646 | 6.902 | CI blocks |
+| highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.246 | 8.201 | 8.292 | CI blocks |
+| least adjacent-band overlap, % of a band's span | >= 20 | 38.3 | 32.0 | 45.5 | CI blocks |
+| lock band; Kv at the lock point, MHz/V of vtp - vtn | - | 3; 245 | 3; 172 | 4; 205 | CI blocks |
+| supply pushing at the lock point, % of Kv | -20..20 | +7.3 | +9.1 | -10.8 | CI blocks |
+| feedback chain's margin over f_high, % (a lower bound) | >= 5 | 33.4 | 10.1 | 32.7 | CI blocks |
+| reference spur, dBc | <= -45 | -102.2 | -96.7 | -99.5 | CI blocks |
+| reference spur over 10 mismatch samples at tt, dBc | <= -45 | -111.1 .. -95.6 | | | CI blocks, seeds 1-10 |
+| closed-loop bandwidth, worst of lock point and window ends, MHz (model) | 2.1..3.9 | 3.51 | 2.22 | 3.81 | CI blocks |
+| closed-loop peaking, dB (model) | <= 1.5 | 0.97 | 0.90 | 1.05 | CI blocks |
+| lock time from reset through the band search, us (model) | <= 40 | 18.6 | 18.6 | 18.6 | CI blocks |
+| static phase error, worst of vd -0.7 V / lock vd / +0.7 V, nominal devices, ps | -30..30 | -2.35 | -5.10 | +2.34 | CI pump |
+| static phase error over 10 mismatch samples a corner, ps | -30..30 | -16.5 .. +15.0 | -24.4 .. +21.5 | -12.2 .. +12.5 | CI pump, seeds 1-10 |
+| the whole loop held open at the oscillator bench's lock vd, less 7.5 GHz, MHz | -2..2 | -1.117 | -0.446 | -0.571 | CI loop |
+| ten cycles on transistors: oscillator cycles per feedback cycle less 30; corrections right | 0; 1 | 0; 1 | 0; 1 | 0; 1 | CI loop |
+| supply power of the transistor loop in lock, mW | <= 36 | 14.58 | 12.16 | 16.84 | CI loop (ten-cycle run) |
+| settling run: phase step it starts from, ps | >= 200 | 270.1 | 270.3 | 269.9 | CI loop |
+| settling run: largest phase error, last 50 reference cycles, ps | -30..30 | 9.4 | 4.0 | 9.7 | CI loop |
+| model against the settling run, largest gap, % of the step | -20..20 | +9.9 | +7.4 | +12.3 | CI loop |
+| the logic's SHORT count at lock less 8 (co-simulated logic, 61 reads) | 0 | 0 | 0 | 0 | CI loop |
+| settling run's mean less the pump bench at its lock vd, ps | -5..5 | -6.90 | -4.29 | -10.21 | CI loop (missed: on pending) |
+| settling run all transistors (stretch) | 1 | 0 | 0 | 0 | CI loop |
+| whole transistor loop: step; largest error, last 50 cycles; model gap; mean less pump bench | as above | 270.1 ps; 6.2 ps; -14.9 %; +6.51 ps | - | - | loop-transistor |
 | integrated jitter, ps rms (estimate) | <= 1.5 | not estimated | | | pending |
 
 The logic bench (the loop model around the Verilated logic over its own spread of
 oscillator, pump and filter parameters; CI) runs 62 cases with no failure; the monitor
 reads a locked loop with 0.0000 % error and raises no false flag, and the Icarus reset test
-leaves no unknown output (reset_unknown_outputs 0). CI at commit 58e7b1d gave the same
-loop figures as the loop run above to the printed digit (lock_error 6.20 / 8.79 / 2.25 ps,
-model_error_pct -14.95 / +7.79 / -9.99 %).
+leaves no unknown output (reset_unknown_outputs 0).
+
+At 1 us the settling run's error still creeps back from the undershoot on the loop's slow
+pole (about 0.6 us), so its mean over the last 50 cycles carries part of the step's tail:
+the model from the same start reads -10.1 / -16.1 / -12.4 ps there (CI). The whole
+transistor loop at tt settled to a mean of +5.2 ps over its last 50 cycles of 850 ns
+(loop-transistor) where the behavioural-oscillator run reads -8.1 ps at 1 us: the two
+settling runs differ in the oscillator and /30 alone, and that difference is not yet
+explained (it stands with spe_agreement on `signoff/pending`).
 
 Not met or not built (each a row of `signoff/pending`): the jitter estimate (no jitter
 figure is given), the logic's OpenROAD flow and its timing, area and power rows, the drawn
-bank with its varactor bridge, and the planted fault cp_up_mirror, which the steered pump's
-amplifiers absorb. The datasheet (`doc/datasheet.md`) has every figure with its run and
-view, and what was and wasn't run; `doc/design_review.rst` maps each finding of the design
-reviews to its test.
+bank with its varactor bridge, the row spe_agreement, and the planted fault cp_up_mirror,
+which the steered pump's amplifiers absorb. The datasheet (`doc/datasheet.md`) has every
+figure with its run and view, and what was and wasn't run; `doc/design_review.rst` maps
+each finding of the design reviews to its test.
+
+## CI time, bench by bench
+
+signoff starts a configuration's runs in the order of its rows (the locked rows stand
+longest first: the loop, then the blocks, the pump, the logic, the mismatch samples last),
+eight at once, one core each; every bench runs its decks one after another. The faults
+wait for every spec run, then rerun their rows' benches side by side. Each bench's
+`minutes` (its time-out) is at most twice its slowest run below. Minutes a run are the
+spans of the run folders under `build/signoff/pll/` in **CI** (eight runs sharing the
+cores):
+
+| bench | runs in a whole `signoff run` | minutes a run: tt / ss_hot / ff_cold (CI) | minutes (time-out) | phase |
+|---|---|---|---|---|
+| loop | 3 (one a corner) | 13.9 / 14.5 / 13.5 | 28 | spec (starts first) |
+| blocks | 3, and 10 spur mismatch samples at tt | 9.6 / 10.7 / 9.0; samples 2.6-4.0 | 18 | spec |
+| pump | 3, and 10 mismatch samples a corner (30) | 2.3 / 2.9 / 3.6; samples 2.4-3.7 | 8 | spec |
+| logic | 1 (no corners) | 0.04 (2.4 s; 4 s by hand beside eight busy cores) | 0.13 | spec |
+| blocks, fault filter_r_half | 3 | 8.8 / 10.8 / 6.5 | 18 | faults |
+| pump, faults cp_amp_line and cp_up_mirror | 6 | 4.5 / 4.6 / 4.0 and 3.0 / 3.4 / 2.5 | 8 | faults |
+| logic, fault band_search_direction (after `make model` in the copy) | 1 | 0.04 | 0.13 | faults |
+
+**CI** (`.ci/run` on a clean clone with an empty HOME, commit 17ae2f6, 8 cores) took
+**43.8 minutes** (2628 s) and ended `SIGNOFF OPEN`: set-up, the build (the model, the
+Verilated logic and the co-simulated logic once) and the C++ and logic tests 1.5 minutes;
+signoff's spec phase 26.8 minutes (1610 s; its runs' minutes added up come to about 202,
+25 a core, and its longest run is the loop at ss_hot, 14.5 minutes); its faults phase 15.4
+minutes (923 s: the fault runs went out in their entries' order and the third blocks run
+of filter_r_half started last, at 8.8 minutes; that fault now stands first). The budget
+this is held to: build and tests 6 minutes, the longest spec run 30, the spec runs' sum
+over 8 cores 30, the longest bench a fault reruns 12 (blocks at ss_hot, 10.8), the whole
+`.ci/run` 60.
 
 ## Set-up and the two commands
 
-The project needs the **`signoff`** command: it is the project's sign-off, which judges the
+The project needs the **`signoff`** command, a required tool on the machine's PATH: it is the project's sign-off, which judges the
 benches' figures against the locked limits (`signoff/pll.limits.toml`). Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed stands on `signoff/pending`. It also needs ngspice 45 with OSDI and the
@@ -91,25 +142,19 @@ XSPICE d_cosim shim for Icarus, Icarus Verilog, Verilator, Yosys with read_slang
 IHP SG13G2 kit under `$PDK_ROOT`, as this machine kind has them; g++, make and gawk are
 installed from Debian's packages where missing (`.ci/setup`). On a fresh machine:
 
-    make loop     # the main job: builds, then the whole transistor loop at the typical corner
+    make loop     # the main job: builds, then the loop bench at the typical corner (about
+                  # 14 minutes; make loop-transistor runs its settling run on the whole
+                  # transistor loop, about an hour)
     make test     # the tests: builds, the C++ tests, the logic's lint and synthesis, signoff
                   # run on each configuration in signoff/, then prints signoff/pending
                   # (CI runs this through .ci/run)
 
-`make test` ends `SIGNOFF OPEN` while rows stand on `signoff/pending`. On a clean clone
-with an empty HOME at commit 58e7b1d (`.ci/run`, 8 cores) it took 137 minutes (8233 s) and ended `SIGNOFF OPEN`: the build and
-C++ tests about 1 minute, signoff's spec checks 99 minutes, its planted faults 37.5
-minutes. signoff runs up to eight bench runs side by side, one bench after another: blocks
-at the three corners beside its ten spur samples (18:05-18:34), then pump at the three
-corners and its thirty mismatch samples (each sample three ngspice runs side by side,
-18:34-18:57), with the three loop corners and the logic bench beside them from 18:51; the
-loop is the critical path, 51-53 minutes a corner (2660-2742 s of simulation per us of
-loop for its 850 ns settling run, against 1537 before the steered pump and the bias's
-repair). This is over the 30 minutes CI aims at; a shorter loop run would not settle the
-step's tail (row spe_agreement).
+`make test` ends `SIGNOFF OPEN` while rows stand on `signoff/pending` (its time: the bench
+table above).
 Other targets: `make blocks`, `make pump` (one bench at tt), `make plots` (the PNGs in
 `doc/plots`, gnuplot), `make crossings` (each block's shortest bench at the crossings of
 the specification's ranges, outside CI), `make cpp-test`, `make rtl-check`.
+
 
 ## Tree
 
@@ -117,7 +162,8 @@ the specification's ranges, outside CI), `make cpp-test`, `make rtl-check`.
 cells/      one block a file; vco.spice and pll_top.spice are the levels above
 benches/    ngspice decks (one measurement a deck) and the command benches signoff runs:
             blocks.sh, pump.sh, loop.sh, logic.sh; run_deck runs one deck in a folder of its
-            own; cosim/ builds the logic for ngspice's d_cosim; crossings.sh (make crossings)
+            own; cosim/ builds the logic for ngspice's d_cosim (make); behav/ the settling
+            run's behavioural oscillator and /30; crossings.sh (make crossings)
 rtl/        the logic, one module a file (pll_logic.f lists them); tb/ the Icarus reset test
 model/      C++: pllmeasure (edges, phase error, tuning, spur, overlap, power, counts),
             loopcalc, loop/ (pllmodel, the event-driven loop around the Verilated logic),

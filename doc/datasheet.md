@@ -31,57 +31,51 @@ ff_wcs. Every figure below names one of these runs.
 
 | Name | What was run | Commit | View |
 |---|---|---|---|
-| **blocks** | `signoff sim signoff/pll.toml blocks --corner tt,ss_hot,ff_cold --samples 0` | b0df6f2 (the circuit described here: div15's fb buffer, Icp 24.2 uA) | schematic; *model* rows fitted to it |
-| **loop** | `signoff sim signoff/pll.toml loop --corner tt,ss_hot,ff_cold --samples 0` | 9718125 (the same circuit; the loop bench of 6debc46) | schematic, the logic co-simulated |
-| **pump-mc** | `signoff sim signoff/pll.toml pump --corner ss_hot --samples 10` | b0df6f2 | schematic: nominal devices and 10 fixed-seed mismatch samples |
-| **pump-tt** | `bash benches/pump.sh` by hand at tt, with benches/run_deck's corner header (not signoff's) | b0df6f2 | schematic, nominal |
-| **pump-tt-before** | the same on the circuit before div15's fb buffer | 77847ec | schematic, nominal |
-| **crossings** | `JOBS=2 bash benches/crossings.sh` (`make crossings`) at ss_cold, ff_hot, ss_bcs, ff_wcs | 9718125 | schematic |
-| **CI** | `make test` on a clean clone: the C++ tests, the logic's lint and synthesis, then `signoff run signoff/pll.toml` (blocks, pump and loop at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults) | 58e7b1d (the circuit of b0df6f2, the row spe_agreement added, the pump deck with rshunt) | schematic; *model* rows fitted to it |
+| **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, then `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults) | 17ae2f6 | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
+| **loop-transistor** | `signoff sim signoff/pll.toml loop --corner tt` with the loop bench as it was at commit 500e0b5 (its settling run, 850 ns, on the whole transistor loop; now `make loop-transistor`) | 500e0b5 (the circuits of 17ae2f6) | schematic, the logic co-simulated |
+| **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before**, **crossings**, **CI-earlier** | earlier runs of the same circuits (`cells/` as in 17ae2f6; **pump-tt-before** before div15's fb buffer) with the benches as they were before this version's changes to their point sets, the pump's search and the loop's settling run: `signoff sim` of blocks and loop at the three corners, the pump's ten mismatch samples at ss_hot, the pump bench by hand at tt, `make crossings` at the four crossings, and `make test` on a clean clone (137 minutes) | commits before 500e0b5's history (not in this repository) | schematic; *model* rows fitted to it |
 
-CI printed the transistor loop's figures exactly as **loop** did, and the blocks bench's as
-**blocks** did, except the figures of the pump deck's balance search (`pump.sp`: overlap,
-up/down mismatch, static phase error at the lock vd, the spur at that balance, and the
-model's step figures that take the mismatch), which differ between the two runs in the
-third or fourth digit (up/down mismatch at ff_cold -0.43 % in CI, -0.56 % in **blocks**)
-with the same inputs. The table of rows gives CI's
-figures; the sections below name the run each figure comes from.
+The figures of the blocks sections below are from those earlier runs unless they name
+**CI**; the bench changes since moved the tuning figures by under 1.5 MHz, the overlap by
+0.2 points, Kv at the lock point by up to 1 %, the divider margin's resolution from 55 to
+219 MHz (ss_hot 10.1 % against 11.5 %) and the pump's up/down mismatch by up to 3 %
+(page `pages/pump.md`); the table of rows gives **CI**'s figures.
 
 ## Figures against the specification
 
 One line a row: every row of the specification's locked limits (`signoff/pll.limits.toml`)
 and the project's own rows (`signoff/pll.toml`). Worst over tt, ss_hot and ff_cold unless
 the row names a corner. Status: **met**; **missed**; or **pending**, with its reason from
-`signoff/pending`. CI's verdict: `SIGNOFF OPEN` (every failed item stands on
+`signoff/pending`. **CI**'s verdict: `SIGNOFF OPEN` (every failed item stands on
 `signoff/pending`: the spec rows jitter, the flow's eight rows and spe_agreement, the goal
-power_total_mw, the fault cp_up_mirror; 26 of 36 spec items and 3 of 4 faults passed;
-the lock check was not applicable in the clean clone, which has no lock folder beside it).
-`make test` took 8233 s on the 8 cores.
+power_total_mw, the fault cp_up_mirror; 26 of 36 spec items passed; the lock check was
+not applicable in the clean clone, which has no lock folder beside it). Its time is in the
+README's bench table.
 
 | Row | Figure | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|---|
-| osc_low | lowest frequency reached (band 7, vd = -0.7 V), GHz | <= 7.35 | 6.901 | ff_cold | CI | met |
-| osc_high | highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.200 | ss_hot | CI | met |
-| band_overlap | least overlap of adjacent bands, % of a band's span | >= 20 | 32.2 | ss_hot | CI | met |
-| ref_spur | reference spur, dBc | <= -45 | -96.2 | ss_hot | CI | met |
-| ref_spur_stretch | reference spur (stretch), dBc | <= -50 | -96.2 | ss_hot | CI | met |
-| ref_spur_mismatch | reference spur over 10 fixed-seed mismatch samples at tt, dBc | <= -45 | -95.7 | tt, sample 6 | CI | met |
-| static_phase_error | static phase error over 10 fixed-seed mismatch samples at every corner, worst of vd = -0.7 V / lock / +0.7 V, ps | -30..30 | -22.2 | ss_hot, sample 8 (+0.7 V) | CI | met (tt -15.3..+15.2, ff_cold -11.6..+12.8) |
-| static_phase_error_corners | the same, nominal devices, ps | -30..30 | -5.1 | ss_hot (+0.7 V) | CI | met (tt -2.2, ff_cold +2.3) |
-| bandwidth | closed-loop bandwidth, least margin over the lock point and the window's ends, MHz (*model*) | 2.1..3.9 | 2.23 (lock point; the most 3.65, ff_cold) | ss_hot | CI | met |
-| peaking | closed-loop peaking, largest over the three points, dB (*model*) | 0..1.5 | 1.05 (window's high end) | ff_cold | CI | met |
+| osc_low | lowest frequency reached (band 7, vd = -0.7 V), GHz | <= 7.35 | 6.902 | ff_cold | CI | met (6.773 tt, 6.646 ss_hot) |
+| osc_high | highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.201 | ss_hot | CI | met (8.246 tt, 8.292 ff_cold) |
+| band_overlap | least overlap of adjacent bands, % of a band's span | >= 20 | 32.0 | ss_hot | CI | met (38.3 tt, 45.5 ff_cold) |
+| ref_spur | reference spur, dBc | <= -45 | -96.7 | ss_hot | CI | met (-102.2 tt, -99.5 ff_cold) |
+| ref_spur_stretch | reference spur (stretch), dBc | <= -50 | -96.7 | ss_hot | CI | met |
+| ref_spur_mismatch | reference spur over 10 fixed-seed mismatch samples at tt, dBc | <= -45 | -95.6 | tt, sample 6 | CI | met (least -111.1, sample 4) |
+| static_phase_error | static phase error over 10 fixed-seed mismatch samples at every corner, worst of vd = -0.7 V / lock / +0.7 V, ps | -30..30 | -24.4 | ss_hot, sample 8 | CI | met (tt -16.5..+15.0, ss_hot -24.4..+21.5, ff_cold -12.2..+12.5) |
+| static_phase_error_corners | the same, nominal devices, ps | -30..30 | -5.10 | ss_hot (+0.7 V) | CI | met (tt -2.35, ff_cold +2.34) |
+| bandwidth | closed-loop bandwidth, least margin over the lock point and the window's ends, MHz (*model*) | 2.1..3.9 | 3.81 (the most; the least 2.22, ss_hot) | ff_cold | CI | met (3.51 tt) |
+| peaking | closed-loop peaking, largest over the three points, dB (*model*) | 0..1.5 | 1.05 | ff_cold | CI | met (0.97 tt, 0.90 ss_hot) |
 | lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.59 | ss_hot | CI | met |
 | jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | - | - | - | pending: the jitter estimate (.noise and impulse sensitivity of the oscillator, pump and dividers, shaped in the model) is not built |
 | jitter_stretch | the same (stretch) | 0..1.2 | - | - | - | pending: as jitter |
-| lock_tt | transistor loop at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 6.20 | tt | CI | met |
-| lock | the same at every corner, ps | -30..30 | 8.79 | ss_hot | CI | met |
-| lock_step | phase step the settling run starts from, ps | >= 200 | 269.4 | ss_hot | CI | met |
-| model_agreement | largest gap between the model's and the transistor loop's step responses, % of the step | -20..20 | -14.9 | tt | CI | met |
-| divider_count | co-simulated logic's SHORT count less 8 | 0..0 | 0 | every corner | CI | met |
-| lock_tr10_count | oscillator cycles per feedback cycle less 30, worst of ten | 0..0 | 0 | every corner | CI | met |
-| lock_tr10_sign | every one of ten corrections the right way | >= 1 | 1 | every corner | CI | met |
-| settle_on_transistors | settling run all transistors (stretch) | >= 1 | 1 | every corner | CI | met |
-| power_analog | supply power of the transistor loop at lock, tt, mW | 0..36 | 14.54 | tt | CI | met |
+| lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 9.43 | tt | CI (behavioural oscillator and /30); 6.20 in loop-transistor | met |
+| lock | the same at every corner, ps | -30..30 | 9.72 | ff_cold | CI | met (4.03 ss_hot) |
+| lock_step | phase step the settling run starts from, ps | >= 200 | 269.9 | ff_cold | CI | met |
+| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +12.3 | ff_cold | CI; -14.9 against the whole transistor loop at tt (loop-transistor) | met (+9.9 tt, +7.4 ss_hot) |
+| divider_count | co-simulated logic's SHORT count less 8 (of fb_mon from the transistor /4) | 0..0 | 0 (61 reads a corner) | every corner | CI | met |
+| lock_tr10_count | ten cycles on transistors alone: oscillator cycles per feedback cycle less 30, worst of ten | 0..0 | 0 | every corner | CI | met |
+| lock_tr10_sign | every one of the ten corrections the right way | >= 1 | 1 | every corner | CI | met |
+| settle_on_transistors | settling run all transistors (stretch) | >= 1 | 0 | every corner | CI | missed (stretch, gates nothing): the settling run is on the behavioural oscillator and /30; 1 in loop-transistor |
+| power_analog | supply power of the transistor loop in lock (the ten-cycle run's last 20 ns), tt, mW | 0..36 | 14.58 | tt | CI | met (12.16 ss_hot, 16.84 ff_cold; 14.54 over the last 200 ns of loop-transistor) |
 | logic_failures | logic bench around the model: failed checks | 0..0 | 0 | (no corner) | CI | met |
 | logic_cases | logic bench: cases run | >= 4 | 62 | (no corner) | CI | met |
 | monitor_accuracy | monitor's largest reading error while locked, % | -0.1..0.1 | 0.0000 | (no corner) | CI | met |
@@ -92,10 +86,10 @@ the lock check was not applicable in the clean clone, which has no lock folder b
 | flow_derate | derate applied, % | >= 5 | - | - | - | pending: the logic's OpenROAD flow is not built |
 | power_logic | logic power at 125 MHz, mW | 0..36 | - | - | - | pending: the flow is not built, so its power is not measured |
 | goal power_total_mw | power_analog + power_logic, mW | 0..36 | - | - | - | pending: power_logic is not measured yet |
-| pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -10.9 | ff_cold | CI | met |
-| div_margin (own) | highest frequency dividing by exactly 30 over the corner's f_high, less one, % | >= 5 | 11.5 | ss_hot | CI | met |
-| open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, less 7.5 GHz, MHz | -2..2 | -1.117 | tt | CI | met |
-| spe_agreement (own) | the loop's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | -9.32 | ss_hot | CI | missed (+6.51 at tt, -3.87 at ff_cold); on `signoff/pending`: at 850 ns the loop's mean still carries the phase step's tail |
+| pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -10.8 | ff_cold | CI | met (+7.3 tt, +9.1 ss_hot) |
+| div_margin (own) | highest frequency dividing by exactly 30 over the corner's f_high, less one, % (a lower bound within the search's last step) | >= 5 | 10.1 | ss_hot | CI | met (33.4 tt, 32.7 ff_cold) |
+| open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, less 7.5 GHz, MHz | -2..2 | -1.117 | tt | CI | met (-0.446 ss_hot, -0.571 ff_cold) |
+| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | -10.21 | ff_cold | CI | missed (-6.90 tt, -4.29 ss_hot; +6.51 at tt in loop-transistor); on `signoff/pending`: at 1 us the mean still carries the phase step's slow tail |
 
 Parts of the specification not built (`signoff/pending`): the logic's OpenROAD flow; the
 bank with its varactor bridge drawn, extracted and put back into the loop (and with it the
@@ -111,18 +105,22 @@ clk_logic, fb_mon and the chip reset from pll_top and the register port from the
 drives pll_top's en, pfd_en, preset and band pins: in manual mode it puts out the lock
 band and releases the detector itself.
 
-**Co-simulation.** `benches/cosim/build.sh`, run by the bench, compiles the RTL with
-`iverilog -g2012` into the run folder (1 ns/1 ps for any module without a timescale); a
-missing tool, a missing part of ngspice's Icarus shim, a missing RTL file or a compile
-error fails the bench, and so does a line in the run's log saying that the logic did not
-load or that its ports do not match. The bridges (`benches/loop.sp`): clk_logic, fb_mon
+**Co-simulation.** `benches/cosim/build.sh`, run by `make`, compiles the RTL with
+`iverilog -g2012` into `build/cosim/pll_logic.vvp` (1 ns/1 ps for any module without a
+timescale), which the loop bench copies into each run folder; a missing tool, a missing
+part of ngspice's Icarus shim, a missing RTL file or a compile error fails the build, a
+missing build fails the bench, and so does a line in the run's log saying that the logic
+did not load or that its ports do not match. The bridges (`benches/loop_pins.inc`, shared
+by the settling run and the transistor decks): clk_logic, fb_mon
 and the reset reach the logic through adc_bridge at one threshold, VDD/2, 50 ps late; the
 logic's outputs change 300 ps after their clock edge (the kit flip-flop's clock to output
 and a buffer) and reach the pins through dac_bridge with 50 ps edges and 1 kohm into each
-pin's own load. The deck keeps ngspice's default truncation tolerance (`set xtrtol=7`;
-XSPICE would lower it to 1 for a deck with code models: design failures, "The
-co-simulated loop ran at 1.7 times the cost"), runs
-trap with 2.4 ps steps, and carries 10 Gohm from every node to ground (rshunt).
+pin's own load. The whole transistor deck (`benches/loop.sp`) keeps ngspice's default
+truncation tolerance (`set xtrtol=7`; XSPICE would lower it to 1 for a deck with code
+models: design failures, "The co-simulated loop ran at 1.7 times the cost") and runs trap
+with 2.4 ps steps; the settling run (`benches/loop_settle.sp`) has no 7.5 GHz node and runs
+steps of at most 20 ps at trtol 1 (page `pages/behavioural.md`). Both carry 10 Gohm from
+every node to ground (rshunt).
 
 **Start** (`benches/loop.sp`; Cn is the n-th rising edge of clk_logic, tref0 the
 reference's first rising edge at ref_in):
@@ -147,115 +145,110 @@ tref0 + 26 ns through a digital OR before the logic's driver; the bench checks t
 pin never falls. This is the only pin the bench touches; the band, the release and the
 preset are the logic's.
 
-**The bench** (`benches/loop.sh`, the `loop` bench of `signoff/pll.toml`):
+**The bench** (`benches/loop.sh`, the `loop` bench of `signoff/pll.toml`). The whole
+transistor loop costs about 2700-3400 s of simulation per us of loop here (schematic,
+2.4 ps steps, other runs sharing the 8 cores; 3446 s per us in **loop-transistor**), so a
+settling run of 0.85-1 us on it alone takes 45-60 minutes a corner, over the 30 minutes
+after which the specification ("Yamber-Tx specification", "The check") lets two runs serve
+in its place. The loop bench in CI uses them (page `pages/behavioural.md`):
 
-1. the logic: `benches/cosim/build.sh` compiles `rtl/` into the run folder;
-2. the lock values: `benches/lock_vd.sh` on the oscillator bench (`osc_tune.sp`: the same
+1. the lock values: `benches/lock_vd.sh` on the oscillator bench (`osc_tune.sp`: the same
    tank, loads, bias and real filter as the loop) finds the band nearest 7.5 GHz at vd = 0
-   and, by two secant steps on single points, the vd at which it runs at 7.5 GHz and Kv
-   there; beside the later steps `benches/tuning.sh` in its lock mode sweeps that band for
-   the model's tuning table;
-3. the open-loop run (`benches/loop_open.sp`, 18 ns of the whole loop at that band and vd,
-   detector held reset, reference low): its frequency less 7.5 GHz is
+   and, by secant steps on single points, the vd at which it runs at 7.5 GHz and Kv
+   there; `benches/tuning.sh` in its lock mode gives the lock band's table (the model's,
+   and the behavioural oscillator's lock vd, Kv and Kcm by `pllmeasure lock`);
+2. the open-loop run (`benches/loop_open.sp`, 18 ns of the whole transistor loop at that
+   band and vd, detector held reset, reference low): its frequency less 7.5 GHz is
    `preset_error_bench_mhz` (row open_loop_error), and its feedback period trims vd by one
-   secant step. The settling run starts from this trimmed vd (`lock_vd`). (The bench
-   before took a second secant step from the placing run's last feedback periods; those
-   read the band switch's decaying transient and moved the preset the wrong way: design
-   failures, "The transistor loop after the steered pump and the bias's repair".)
-4. the placing run: `benches/loop.sp` itself, with the settling run's preset, up to the
-   reference edge after the logic's release. Its feedback edges before the release do not
-   depend on the reference except through the band switch at C4, which moves with it:
-   moving the reference by d moves the later feedback edges by d k, k = 1 - T_lock /
-   T_band4 (`band_switch_shift_pct`). The bench moves the reference by the d (1 ps steps
-   within +/-2 ns) that puts the feedback edge after the first reference edge seen 270 ps
-   behind it, running the feedback edges on at the placing run's last period (the tank is
-   still settling from the band switch at the release: `band_before_release_period_ps`).
-   270 ps: over the 200 ps row by more than the placement's error, and no larger, since the
-   overdamped loop's undershoot grows with the step;
-5. the check run: the placing deck again with the reference placed, to the feedback edge
-   after the first reference edge seen; the step it shows (`place_check_step_ps`) trims
-   the reference once, by (step - 270 ps) / (1 - k);
-6. the ten reference cycles: the settling run's first ten after the release serve when the
-   placing run's feedback period before the release is within 0.2 % of 4 ns
-   (`tr10_in_settling_run` = 1); otherwise a separate run in the lock band from t = 0
-   (`benches/loop_tr10.sp`);
-7. the settling run: `benches/loop.sp` for 850 ns (0.79 us after the release);
-8. the figures (`pllmeasure`, page `pages/measure.md`): `phase_step_ps`, the error at the
+   secant step (`lock_vd`);
+3. `benches/pump_params.sh` at the lock band and that vd: Icp, the filter's half circuit,
+   the overlap and mismatch (the model's parameters), and the pump bench's static phase
+   error there (`pump_spe_at_lock_ps`);
+4. the ten reference cycles on transistors alone (`benches/loop_tr10.sp`): the whole
+   transistor loop in the lock band from t = 0 at the trimmed vd, the detector released
+   1 ns before a reference edge that leads the open-loop run's second feedback edge by
+   350 ps: `tr10_count_error` (the tank's cycles in each feedback cycle less 30),
+   `tr10_correction_ok` (in each cycle vd moves across the pump pulse the way that
+   cancels its error, with the sign of Kv) and `power_mw`, the supply power over its last
+   20 ns (row power_analog);
+5. the settling run (`benches/loop_settle.sp`, 1 us): detector, pump, filter, bias, the
+   bank's varactor bridge on the lines, div2_ref and div4_fb as transistors, the
+   oscillator and its /30 behavioural (`benches/behav/osc_div30.spice`: 7.5 GHz at the
+   table's lock vd, the table's Kv and Kcm there), the logic co-simulated as below; a
+   placing run of the same deck to the first reference edge the detector sees sets the
+   oscillator's start phase so that fb trails that edge by 270 ps (over the 200 ps row by
+   more than the placement's error, and no larger, since the overdamped loop's undershoot
+   grows with the step);
+6. the figures (`pllmeasure`, page `pages/measure.md`): `phase_step_ps`, the error at the
    first reference edge after the release; `lock_error_ps`, the largest |fb - ref| over
-   the last 50 reference cycles, and `final_error_ps`, their mean; `power_mw` over the
-   last 200 ns; `divider_count_error`, the logic's SHORT register minus 8, worst of every
-   valid read from 450 ns after the release (the run's VCD of the register port; these
-   windows opened after the release); `tr10_count_error`, the oscillator's cycles in each
-   of the ten feedback cycles minus 30; `tr10_correction_ok`, 1 when in each of the ten
-   cycles vd moves across the pump pulse the way that cancels its error, with the sign of
-   Kv (vd's means over whole tank cycles before and after the pulse);
-   `seconds_per_us`; `settle_on_transistors` = 1;
-9. beside steps 4-7, `benches/pump_params.sh` at the lock band and vd: Icp, the filter's
-   half circuit, the overlap and mismatch, and the pump bench's static phase error at the
-   lock vd (`pump_spe_at_lock_ps`); `spe_loop_minus_pump_ps` is the loop's settled mean
-   less it (design review D2 asks within 5 ps). Then the loop model from the settling run's
-   own start (the corner's parameters, the lock band's table, the first measured error as
-   its step): `model_error_pct`, the largest gap between the two phase-error sequences edge
-   by edge as a share of the step (row model_agreement), and the model's own figures
+   the last 50 reference cycles, and `final_error_ps`, their mean; `divider_count_error`,
+   the logic's SHORT register minus 8, worst of every valid read from 450 ns after the
+   release (the logic counts fb_mon of the transistor /4, driven here by the behavioural
+   /30; the transistor /30's count is tr10_count_error); `seconds_per_us`;
+   `settle_on_transistors` = 0 (the stretch row, printed, gating nothing);
+7. `spe_loop_minus_pump_ps`, the loop's settled mean less the pump bench at the lock vd
+   (design review D2 asks within 5 ps), and the loop model from the settling run's own
+   start (the corner's parameters, the lock band's table, the first measured error as its
+   step): `model_error_pct`, the largest gap between the two phase-error sequences edge by
+   edge as a share of the step (row model_agreement), and the model's own figures
    (`model_*`).
 
-**Figures** (**CI**; **loop** printed the same transistor-loop figures; schematic, the logic of
-`rtl/` co-simulated; model rows *model*):
+`LOOP_SETTLE=transistor` (`make loop-transistor`, outside CI) runs steps 5-6 on the whole
+transistor loop instead (`benches/loop.sp` with its placing and check runs, which allow
+for the logic's band switch moving with the reference), as the bench did before.
 
-| | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| lock band; vd at 7.5 GHz from the oscillator bench (lock_vd.sh), V; Kv there, MHz/V | 3; -0.0679; 244.8 | 3; +0.3237; 190.9 | 4; +0.2653; 202.2 |
-| the whole loop held open at that vd, less 7.5 GHz, MHz (row open_loop_error, +/-2) | -1.117 | -0.446 | -0.571 |
-| preset after the open-loop run's secant step (the settling run's vd), V | -0.0633 | +0.3260 | +0.2682 |
-| band switch's shift k, % of the reference's move | 2.04 | 1.72 | 0 (lock band 4: no switch) |
-| placing run's feedback period before the release, ps | 4007.4 | 4006.6 | 4001.6 |
-| check run's step, ps; the reference's first edge tref0 after its trim, ns | 278.8; 5.468 | 238.8; 2.199 | 269.8; 4.647 |
-| release (pfd_en at VDD/2), ns | 60.23 | 57.09 | 59.31 |
-| phase step at the first reference edge after the release, ps (row lock_step, >= 200) | 270.1 | 269.4 | 270.0 |
-| largest abs(fb - ref) over the last 50 reference cycles, ps (rows lock_tt, lock: +/-30) | **6.20** | **8.79** | **2.25** |
-| mean fb - ref over the last 50 reference cycles, ps | +5.20 | -7.82 | -1.57 |
-| pump bench at the lock vd (pump_spe_at_lock_ps), ps | -1.32 | +1.50 | +2.29 |
-| the loop's mean less the pump bench (row spe_agreement, +/-5 ps; design review D2), ps | **+6.51** (missed) | **-9.32** (missed) | **-3.87** |
-| supply power at lock, last 200 ns, mW (row power_analog at tt, <= 36) | **14.54** | 12.13 | 16.81 |
-| divider_count_error: SHORT - 8, worst of the valid reads from 450 ns after the release (reads) | 0 (42) | 0 (43) | 0 (42) |
-| the ten cycles taken from | the settling run | the settling run | the settling run |
-| tr10_count_error (oscillator cycles per feedback cycle - 30, worst of ten) | 0 | 0 | 0 |
-| tr10_correction_ok; least move of vd across a pulse the right way, mV | 1; 11.3 | 1; 9.8 | 1; 11.2 |
-| settle_on_transistors | 1 | 1 | 1 |
-| *model* from the same start: largest abs error over the last 50 cycles; mean, ps | 14.7; -12.9 | 21.4; -18.8 | 16.1; -13.0 |
-| model_error_pct (row model_agreement, +/-20 %); the gap there, ps (reference edge) | **-14.9**; -40.4 (66) | **+7.8**; +21.0 (41) | **-10.0**; -27.0 (80) |
-| settling run, s per us of loop (CI, its benches sharing the 8 cores) | 2665 | 2660 | 2742 |
+**Figures** (**CI**; schematic, the logic of `rtl/` co-simulated; the settling run on the
+behavioural oscillator and /30; model rows *model*), and the whole transistor loop at tt
+(**loop-transistor**):
 
-Every row of the transistor loop is met at the three corners but spe_agreement. The error
-(**loop**'s sequence) falls from 270 ps to its lowest 2.3 ps at 0.27 us at tt without
-crossing zero, and through zero to -25.6 ps at 0.31 us at ss_hot and -9.3 ps at 0.29 us
-at ff_cold; the model, from the same start, undershoots to -35.5 / -30.9 / -32.7 ps
-(**loop**) and is still -12.9 / -18.8 / -13.0 ps on the mean over the last 50 cycles
-(**CI**), on the slow pole near the filter's zero. Its own static offset from the overlap
-and mismatch (t_ov (Idn - Iup)/Iup) is under 2 ps at every corner, so by the model the
-step has not fully settled in the last 50 cycles, and the loop's mean there carries what
-is left of it as well as its static phase error: the comparison with the pump bench (D2,
-row spe_agreement, +/-5 ps) is within 5 ps at ff_cold only (+6.51 ps at tt, -9.32 ps at
-ss_hot): the row is missed and stands on `signoff/pending`.
+| | tt | ss_hot | ff_cold | tt, loop-transistor |
+|---|---|---|---|---|
+| lock band (oscillator bench, lock_vd.sh) | 3 | 3 | 4 | 3 |
+| vd at 7.5 GHz from the oscillator bench, V | -0.0678 | +0.3236 | +0.2653 | -0.0679 |
+| the whole loop held open at that vd, less 7.5 GHz, MHz (row open_loop_error, +/-2) | -1.117 | -0.446 | -0.571 | -1.117 |
+| preset after the open-loop run's secant step (the ten-cycle run's vd), V | -0.0633 | +0.3260 | +0.2682 | -0.0633 |
+| the behavioural oscillator: lock vd, V; Kv, Kcm, MHz/V (the lock band's table) | -0.0668; 245.1, 4.1 | +0.3276; 173.2, 5.1 | +0.2654; 207.2, 1.6 | - |
+| ten cycles on transistors: tr10_count_error; tr10_correction_ok; least move of vd the right way, mV | 0; 1; 8.6 | 0; 1; 7.4 | 0; 1; 9.8 | 0; 1; 11.3 (from the settling run's first ten) |
+| supply power in lock, mW (row power_analog at tt, <= 36): the ten-cycle run's last 20 ns | 14.58 | 12.16 | 16.84 | 14.54 (last 200 ns) |
+| phase step at the first reference edge after the release, ps (row lock_step, >= 200) | 270.1 | 270.3 | 269.9 | 270.1 |
+| largest abs(fb - ref) over the last 50 reference cycles, ps (rows lock_tt, lock: +/-30) | 9.43 | 4.03 | 9.72 | 6.20 |
+| mean fb - ref over the last 50 reference cycles, ps | -8.15 | -2.42 | -7.93 | +5.20 |
+| pump bench at the lock vd (pump_spe_at_lock_ps), ps | -1.25 | +1.87 | +2.28 | -1.32 |
+| the settling run's mean less the pump bench (row spe_agreement, +/-5 ps; design review D2), ps | -6.90 | -4.29 | -10.21 | +6.51 |
+| divider_count_error: SHORT - 8, worst of the valid reads from 450 ns after the release (reads) | 0 (61) | 0 (61) | 0 (61) | 0 (42) |
+| model_error_pct (row model_agreement, +/-20 %) | +9.9 | +7.4 | +12.3 | -14.9 |
+| *model* from the same start: mean over the last 50 cycles, ps | -10.1 | -16.1 | -12.4 | -12.9 |
+| settling run, s per us of loop (eight runs sharing the 8 cores) | 298 | 263 | 284 | 3446 |
 
-The ten-cycle rows came from the settling runs at every corner: since the logic puts out
-the manual band during the bias settle, the tank has settled in the lock band before the
-release (feedback period within 0.19 % of 4 ns). The logic's SHORT register read 8 at
-every valid read from 450 ns after the release (42-43 reads, no change).
+Every loop row is met at the three corners but spe_agreement. The settling run's error
+falls from 270 ps through zero at about 0.12 us after the release to an undershoot of
+about -33 ps at 0.2 us (tt), then creeps back on the loop's slow pole near the filter's
+zero (about 0.6 us): -13.5 ps at 0.54 us, -7.1 ps at 0.98 us at tt. The model from the same
+start follows it within 9.9 / 7.4 / 12.3 % of the step and still reads -10.1 / -16.1 /
+-12.4 ps on the last 50 cycles, so by the model the step has not settled at 1 us and the
+mean there carries what is left of it as well as the static phase error: the comparison
+with the pump bench (D2, row spe_agreement, +/-5 ps) is within 5 ps at ss_hot only (second
+attempt; the first, 850 ns on the whole transistor loop, was within 5 ps at ff_cold only).
+The whole transistor loop at tt (**loop-transistor**) settled instead to a mean of +5.2 ps
+over its last 50 cycles of 850 ns, 13 ps from the behavioural-oscillator run at 1 us; the
+two differ in the oscillator and /30 alone, and the cause is not yet known (the
+oscillator's own drift after the start and the tank's coupling into the lines through the
+varactors are candidates, neither checked).
 
-**Cost.** The settling run took 2665 / 2660 / 2742 s per us in CI (2265 / 2261 / 2331 s,
-38-39 minutes, for 850 ns), with CI's own benches sharing the 8 cores, and 2535 / 2507 /
-2564 s per us in **loop** (36 minutes), beside the blocks, pump-mc and crossings runs; the
-whole loop bench took about 51 minutes a corner in **loop** (the run folder's times).
-Under either load the settling run passes the 30 minutes a corner after which the
-specification ("Yamber-Tx specification", "The check") lets two runs serve in its place;
-it was nevertheless run all on transistors (settle_on_transistors = 1), and the
-behavioural fallback (`benches/loop_behav.sh`, page `pages/behavioural.md`) was not run.
+The logic's SHORT register read 8 at every valid read from 450 ns after the release (61
+reads a corner, no change), counting fb_mon of the transistor div4_fb driven by the
+behavioural /30; the transistor /30's count is tr10_count_error (0 at every corner),
+from the ten cycles on transistors alone.
+
+**Cost** (CI, eight runs sharing the cores): the loop bench took 13.9 / 14.5 / 13.5
+minutes at tt / ss_hot / ff_cold, the settling run 298 / 263 / 284 s per us of loop;
+**loop-transistor**'s settling run 3446 s per us (49 minutes for 850 ns; 61 minutes for
+the bench).
 
 ![lock transient](plots/lock_transient.png)
 
-The lock transient plot is from an earlier circuit and bench (CI at commit d78d89a, tt,
-pins from PWL sources, before the co-simulation); it has not been redrawn from this run.
+The lock transient plot is from an earlier circuit and bench (an earlier CI run, tt, pins
+from PWL sources, before the co-simulation); it has not been redrawn from these runs.
 
 ## Loop filter and the model's response
 
@@ -280,8 +273,8 @@ half a band step below and above its own vd = 0 frequency). The bandwidth row ta
 point with the least margin to 2.1-3.9 MHz, the peaking row the largest peaking (design
 review D4).
 
-Parameters at the lock point (**blocks**; CI printed the same but for the pump deck's
-overlap and mismatch, given as **blocks** / **CI**; schematic):
+Parameters at the lock point (**blocks**; CI-earlier printed the same but for the pump deck's
+overlap and mismatch, given as **blocks** / **CI-earlier**; schematic):
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -294,7 +287,7 @@ overlap and mismatch, given as **blocks** / **CI**; schematic):
 | up/down mismatch near the balance, % | +1.13 / +1.14 | +0.25 / +0.25 | -0.56 / -0.43 |
 | zero / third pole, MHz (model) | 0.233 / 5.26 | 0.189 / 4.55 | 0.291 / 6.86 |
 
-The model's response (**blocks** and **CI** alike, *model*):
+The model's response (**blocks** and **CI-earlier** alike, *model*):
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -348,7 +341,7 @@ and the bridge's common mode follows VDD/2.
 Tuning bench (`benches/tuning.sh`: `osc_tune.sp` with the real bias, the lines on the
 real loop filter preset through 1 Mohm, the tank loaded as pll_top loads it; all eight
 bands at vd = 0.7 V x (-1, -0.4, 0, 0.4, 1), the lock band at nine points, vcm +/- 50 mV,
-and VDD -/+ 30 mV at the lock point); **blocks**, schematic (CI printed the same):
+and VDD -/+ 30 mV at the lock point); **blocks**, schematic (CI-earlier printed the same):
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -384,7 +377,7 @@ design failures, "Static phase error from the feedback edge").
 
 The chain's margin (`benches/div_margin.sh`: the chain as pll_top builds it, the real bias,
 a sine of the tank's least swing at the corner through 50 ohm; 7.5 GHz, 11 GHz, then six
-bisection steps); **blocks**, schematic (CI printed the same):
+bisection steps); **blocks**, schematic (CI-earlier printed the same):
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -408,7 +401,7 @@ bisection steps); **blocks**, schematic (CI printed the same):
 - **lf**: above (loop filter).
 
 Pump statics at the lock vd (`benches/pump_cp.sp` in `pump_params.sh`); **blocks**,
-schematic (CI printed the same):
+schematic (CI-earlier printed the same):
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -431,11 +424,11 @@ of the three by magnitude). At tt, **pump-tt** and **pump-tt-before**, schematic
 | overlap (**pump-tt**), ps | 156.0 | 156.1 | 156.1 |
 
 The fb buffer moved the balance by +10.9 ps at each of the three points; the worst of the
-three went from -13.3 ps to -2.3 ps. CI's pump bench with nominal devices at the three
+three went from -13.3 ps to -2.3 ps. CI-earlier's pump bench with nominal devices at the three
 points: tt +1.10 / -1.37 / -2.22 ps, ss_hot +3.59 / +1.51 / -5.06 ps, ff_cold +0.44 /
 +2.29 / -1.04 ps; up/down mismatch within -1.06 and +1.80 % at every corner and point
-(**CI**). Pump power 0.223 / 0.173 / 0.284 mW and detector power 0.062 / 0.055 /
-0.071 mW at the lock vd (**CI**, `pump.sp` in `pump_params.sh`).
+(**CI-earlier**). Pump power 0.223 / 0.173 / 0.284 mW and detector power 0.062 / 0.055 /
+0.071 mW at the lock vd (**CI-earlier**, `pump.sp` in `pump_params.sh`).
 
 At ss_hot, **pump-mc** (schematic): nominal devices +3.62 / +1.49 / -5.09 ps at
 vd = -0.7 V / the lock vd (+0.324 V) / +0.7 V, up/down mismatch -0.63 / +0.24 / +1.43 %,
@@ -453,15 +446,15 @@ Worst -22.2 ps (sample 8 at +0.7 V) and +20.9 ps (sample 2 at -0.7 V), inside +/
 up/down mismatch over the samples and points -2.7 to +2.6 %. Adding devices (the fb
 buffer) changes the random draw, so these samples are not the same draws as the earlier
 designs' samples of the same number (the earlier circuit's sample 8 at ss_hot, -34.1 ps
-in the design failures, is another draw). CI's mismatch run over the same ten seeds at each
+in the design failures, is another draw). CI-earlier's mismatch run over the same ten seeds at each
 corner (worst of the three points a sample): tt -15.3 (sample 8) to +15.2 ps (sample 2),
 ss_hot -22.2 (sample 8) to +20.9 ps (sample 2), ff_cold -11.6 (sample 8) to +12.8 ps
-(sample 2) (**CI**); up/down mismatch over the samples and points -4.2 to +3.3 % at tt,
+(sample 2) (**CI-earlier**); up/down mismatch over the samples and points -4.2 to +3.3 % at tt,
 -2.7 to +2.6 % at ss_hot and -5.5 to +5.7 % at ff_cold.
 
 Reference spur (`benches/spur.sp`: the pump bench's circuit at the lock point, its sources
 at the balance that `pump.sp` finds there, 32 reference cycles after 10; `pllmeasure
-spur` with the corner's Kv and Kcm); **CI**, schematic (**blocks** within 0.07 dB):
+spur` with the corner's Kv and Kcm); **CI-earlier**, schematic (**blocks** within 0.07 dB):
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -470,7 +463,7 @@ spur` with the corner's Kv and Kcm); **CI**, schematic (**blocks** within 0.07 d
 
 Over ten fixed-seed mismatch samples at tt (pump, varactors and rppd; each sample its own
 lock point, Kv and Kcm): -95.7 (sample 6) to -117.3 dBc, Kcm 0 to +7.6 MHz/V, Kcm/Kv 0 to
-+3.2 % (**CI**, row ref_spur_mismatch).
++3.2 % (**CI-earlier**, row ref_spur_mismatch).
 
 ### Bias
 
@@ -493,14 +486,14 @@ crossings are under Crossings.
 
 | What | mW | Run |
 |---|---|---|
-| **whole transistor loop at lock** (supply current over the last 200 ns of the settling run at 1.2 V; the logic's own power is not in it, the logic being co-simulated) | **14.54** | CI (loop alike) |
+| **whole transistor loop at lock** (supply current over the last 200 ns of the settling run at 1.2 V; the logic's own power is not in it, the logic being co-simulated) | **14.54** | CI-earlier (loop alike) |
 | the oscillator bench's supply (bias, oscillator, /2 with cml2cmos and /15, obuf into 40 fF a side, filter), mean over its tuning table: 11.88 mA | 14.26 | blocks (tuning.sh) |
 | /2; cml2cmos (at 7.5 GHz, in the margin bench) | 3.43; 1.74 | blocks (div_margin.sh) |
-| pump; detector (at the lock vd) | 0.223; 0.062 | CI (pump.sp) |
+| pump; detector (at the lock vd) | 0.223; 0.062 | CI-earlier (pump.sp) |
 | the logic | not measured | the flow that would give it is not built |
 
 Limit 36 mW (row power_analog, tt): 14.54 mW. At ss_hot and ff_cold the loop draws 12.13
-and 16.81 mW (**CI**).
+and 16.81 mW (**CI-earlier**).
 
 ## Logic
 
@@ -539,7 +532,7 @@ Its cases, each named for what it proves:
 | registers, recalibration, manual_band | reset values and access; a recal while locked (R5: no false flag after it); manual mode |
 | lock_spread_NAME (33) | lock_from_reset's checks on each set of the spread |
 
-**Figures** (**CI**, *model* around the Verilated logic of the present `rtl/`): 62 cases,
+**Figures** (**CI-earlier**, *model* around the Verilated logic of the present `rtl/`): 62 cases,
 misses none, failures = 0, monitor_error_pct = 0.0000 (while locked), false_flags = 0,
 reset_unknown_outputs = 0 (the Icarus reset test).
 
@@ -559,7 +552,7 @@ reset_unknown_outputs = 0 (the Icarus reset test).
 | lock_spread (33 cases) | all lock in 18.58-18.61 us on bands 2, 3 or 4, MON 2048 (0.0000 %) |
 
 The model's lock command on the corners' own fitted parameters and tables in the blocks
-bench gives 18.578 / 18.594 / 18.578 us from reset at tt / ss_hot / ff_cold (**CI**,
+bench gives 18.578 / 18.594 / 18.578 us from reset at tt / ss_hot / ff_cold (**CI-earlier**,
 *model*; row lock_time).
 
 **In the transistor loop** the co-simulated logic holds the lock band, releases the
@@ -568,7 +561,7 @@ divider_count (Loop, above).
 
 **Lint and synthesis** (`make rtl-check` in `make test`): `verilator --lint-only -Wall`
 clean; Yosys synthesis with no latch or multiple-driver warning and no latch cell, 547 flops
-(40 of them on a falling edge) and 2325 generic cells (**CI**).
+(40 of them on a falling edge) and 2325 generic cells (**CI-earlier**).
 
 **Not built:** the logic's run through the kit's stock OpenROAD flow (routing, antenna,
 setup and hold slack at slow and fast with a 5 % derate, the logic's power): its rows stand
@@ -578,21 +571,21 @@ on `signoff/pending`.
 
 Each a slip a designer could make, as a patch in `tests/faults/` whose first lines say it
 is a deliberate test bug; signoff's fault check applies each [[fault]] entry of
-`signoff/pll.toml` to a copy in `signoff run` (CI) and requires its row to fail.
+`signoff/pll.toml` to a copy in `signoff run` (CI-earlier) and requires its row to fail.
 
 | Fault | Patch | Row it must fail | Result |
 |---|---|---|---|
-| cp_amp_line | the pump's amplifier B reads vtp instead of vtn: its dump node is held vd away from its line | static_phase_error_corners | **caught**: the planted copy reads +592.4 / +681.9 / +541.7 ps at tt / ss_hot / ff_cold (worst of the three points; -300.0 / -374.4 / -256.5 ps at vd = -0.7 V) against +/-30 ps (**CI**) |
-| cp_up_mirror | the pump's up-current source drawn at 1.4 x its twin | static_phase_error_corners | **not caught**: the planted copy reads -4.8 / -9.3 / -2.7 ps at tt / ss_hot / ff_cold against -2.2 / -5.1 / +2.3 ps without it (**CI**): the steered pump's amplifiers set each line's sink to its source at the line's voltage, so the up and down currents stay matched; on `signoff/pending` |
-| band_search_direction | each binary step of the band search keeps its bit when the trial is below the target | logic_failures (`make model` rebuilds the copy's model) | **caught**: the planted copy's logic bench reads failures = 128 against 0 (**CI**) |
-| filter_r_half | the filter resistor of each line at half its length (about 19 kohm) | peaking (the model takes R from the filter deck at the corner) | **caught**: the planted copy's model puts the peaking at 2.44 / 2.30 / 2.66 dB and the bandwidth at 1.39 / 1.19 / 1.55 MHz at tt / ss_hot / ff_cold against 1.5 dB (**CI**) |
+| filter_r_half | the filter resistor of each line at half its length (about 19 kohm) | peaking (the model takes R from the filter deck at the corner) | **caught**: the planted copy's model puts the peaking at 2.46 / 2.31 / 2.68 dB and the bandwidth at 1.38 / 1.19 / 1.54 MHz at tt / ss_hot / ff_cold against 1.5 dB (**CI**) |
+| cp_amp_line | the pump's amplifier B reads vtp instead of vtn: its dump node is held vd away from its line | static_phase_error_corners | **caught**: the planted copy reads +475.0 / +566.1 / +424.8 ps at tt / ss_hot / ff_cold (worst of the three points; -407.5 / -480.2 / -361.7 ps at vd = -0.7 V) against +/-30 ps (**CI**) |
+| cp_up_mirror | the pump's up-current source drawn at 1.4 x its twin | static_phase_error_corners | **not caught**: the planted copy reads -5.05 / -10.04 / -2.82 ps at tt / ss_hot / ff_cold against -2.35 / -5.10 / +2.34 ps without it (**CI**): the steered pump's amplifiers set each line's sink to its source at the line's voltage, so the up and down currents stay matched; on `signoff/pending` |
+| band_search_direction | each binary step of the band search keeps its bit when the trial is below the target | logic_failures (`make model` rebuilds the copy's model and co-simulated logic) | **caught**: the planted copy's logic bench reads failures = 128 against 0 (**CI**) |
 | a bank unit drawn without its via | - | LVS of the drawn bank | pending: comes with the layout |
 
 ## Crossings (design review D7)
 
 The specification's ranges also hold corners that tt, ss_hot and ff_cold don't reach: slow
 devices at -40 C, fast devices at 125 C and 1.14 V, device corners against the other
-passive corner. `make crossings` (`benches/crossings.sh`, outside CI) runs each block's
+passive corner. `make crossings` (`benches/crossings.sh`, outside CI-earlier) runs each block's
 shortest bench once at ss_cold (slow devices, wcs passives, -40 C, 1.14 V), ff_hot (fast,
 bcs, 125 C, 1.14 V), ss_bcs (slow, bcs, 125 C, 1.14 V) and ff_wcs (fast, wcs, -40 C,
 1.26 V): the bias (`pump_bias.sp`), refbuf and div2_ref (`div_refbuf.sp`), the oscillator's
@@ -640,21 +633,22 @@ was set at ss_hot; ff_hot has 2.84.
 
 ## What was run and what wasn't
 
-Run on this circuit (schematic): CI (`make test` on a clean clone, commit 58e7b1d): the
-C++ tests of the measurement code, the model and the logic bench (10 + 59 + 28 passed, 0
-failed), the logic's lint and synthesis, and `signoff run signoff/pll.toml`: the blocks
-bench, the pump bench and the transistor loop at tt, ss_hot and ff_cold, the spur over ten
-mismatch samples at tt, the pump bench over ten mismatch samples at every corner, the loop
-model at each corner fitted to that corner's block benches (bandwidth, peaking, lock time,
-the step response beside each transistor loop), the logic bench and the Icarus reset test,
-and the planted faults. Beside CI: the same blocks and loop benches (**blocks**, **loop**),
-the pump bench's mismatch run at ss_hot (**pump-mc**), the pump bench by hand at tt before
-and after div15's fb buffer (**pump-tt**, **pump-tt-before**), and each block's shortest
-bench at the four crossings (**crossings**).
+Run on this circuit (schematic): **CI** (`.ci/run` on a clean clone, commit 17ae2f6): the
+C++ tests of the measurement code, the model and the logic bench, the logic's lint and
+synthesis, and `signoff run signoff/pll.toml`: the loop, blocks and pump benches at tt,
+ss_hot and ff_cold, the spur over ten mismatch samples at tt, the pump bench over ten
+mismatch samples at every corner, the loop model at each corner fitted to that corner's
+block benches (bandwidth, peaking, lock time, the step response beside each settling
+run), the logic bench and the Icarus reset test, and the planted faults. Beside CI: the
+whole transistor loop at tt (**loop-transistor**), and the earlier runs of the same
+circuits with the benches before this version's changes (**blocks**, **loop**,
+**pump-mc**, **pump-tt**, **pump-tt-before**, **crossings**, **CI-earlier**).
 
-Not run on this circuit: the bias bench (`pump_bias.sp`) at tt, ss_hot and ff_cold; the
-behavioural settling run (`benches/loop_behav.sh`); the loop model and the transistor loop
-at the crossings.
+Not run: the whole transistor loop (settling on transistors) at ss_hot and ff_cold with
+these benches (its earlier figures at all three corners are **loop**'s and **CI-earlier**'s:
+lock_error 6.2 / 8.8 / 2.3 ps); the bias bench (`pump_bias.sp`) at tt, ss_hot and ff_cold;
+the loop model and the loop bench at the crossings; the crossings with this version's
+benches.
 
 Not built: the jitter estimate (no .noise, impulse-sensitivity or phase-noise run; no
 jitter or phase-noise figure is given); the logic's OpenROAD flow (timing, routing,
@@ -663,11 +657,11 @@ layout fault; the pump-current trim from the band search's count (by the model's
 bandwidth at the three corners it is not needed; the crossings' Kv suggests it may be, see
 Crossings).
 
-Open in the circuits and benches: the loop's settled mean against the pump bench at the
-lock vd (design review D2, row spe_agreement) is within 5 ps at ff_cold only; the
-bandwidth at the crossings ss_bcs and ff_hot, by the hand estimate above, may fall outside
-2.1-3.9 MHz (not run); the settling run took 36-39 minutes a corner on the shared machine, over the 30
-minutes the specification allows before the two-run fallback; the least bridge span is
+Open in the circuits and benches: the settling run's mean against the pump bench at the
+lock vd (design review D2, row spe_agreement) is within 5 ps at ss_hot only; the 13 ps
+between the whole transistor loop's settled mean and the behavioural-oscillator run's at
+tt is not explained; the bandwidth at the crossings ss_bcs and ff_hot, by the hand
+estimate above, may fall outside 2.1-3.9 MHz (not run); the least bridge span is
 1.28-1.43 band steps at ss_hot and tt against the 1.6 named in the plan (the overlap row
-holds at 32.2 %); the cp_up_mirror fault is not caught (`signoff/pending`). See the design
+holds at 32.0 %); the cp_up_mirror fault is not caught (`signoff/pending`). See the design
 failures for each design change and its cause.

@@ -22,7 +22,11 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   (`benches/loop_settle.sp`, 1 us in about 6 minutes at tt), and ten reference cycles on
   transistors alone started in lock (`benches/loop_tr10.sp`) for the count, the sign of
   the correction and the power; the whole transistor settling run stays a make target
-  (`make loop-transistor`). Every bench now runs its decks one after another on one core.
+  (`make loop-transistor`). Every bench now runs its decks one after another on one core:
+  the pump bench by charge balance, one transient a control voltage; the blocks bench with
+  the band ends in one run and the lock band's rows only where a row needs them. `.ci/run`
+  on a clean clone then took 43.8 minutes (2628 s, commit 17ae2f6): the loop 13.5-14.5
+  minutes a corner, the spec phase 26.8, the faults 15.4 (README, bench table).
 
 ## Loop gain twice the plan's with a differential pump at 52 uA a line
 - **What failed:** the plan's half circuit (Icp 52 uA, R 38 kohm, C1 18 pF, C2 0.6 pF,

@@ -121,8 +121,11 @@ table: 0.514 / 0.430 / 0.552 V a side at tt / ss_hot / ff_cold in the blocks run
 through 50 ohm a side; rstb rises at 1 ns. A run divides by 30 when fb's third and fourth periods (the first ends a
 partial count, the /5 enters its cycle during the second) are both 30 tank cycles within
 0.05. The search: 7.5 GHz (must divide; its ck3g75 duty and the powers are printed), then
-11 GHz (if it divides, 11 GHz is printed as a lower bound), then six steps of bisection
-(55 MHz, 0.7 %, at the end); div_fmax_ghz is the highest frequency that divided. blocks
+11 GHz (if it divides, 11 GHz is printed as a lower bound), then four steps of bisection
+(219 MHz at the end), and more while the bracket still lies either side of the row's
+limit, 1.05 f_high, so that a run on each side decides the row; div_fmax_ghz is the
+highest frequency that divided (a lower bound to within the last step). The table below
+is from the earlier six-step search (55 MHz). blocks
 prints div_margin_pct = 100 × (div_fmax / f_high − 1), f_high from its own tuning table.
 
 | corner | div_fmax GHz | f_high GHz | div_margin % | duty % (7.5 GHz) | /2 mW | cml2cmos mW | tank a side, V |

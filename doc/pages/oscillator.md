@@ -95,11 +95,15 @@ at 125 °C and fast devices at −40 °C move the threshold little. The taps' re
   `push=1`: two points at vd = vdpt with the supply 30 mV below and above the corner's,
   the lines' common mode at half of it. Prints `tune band vd vcm f_hz` (or `push band vd
   vdd f_hz`) and `osc band vd vcm amp ivdd`; no oscillation prints f 0.
-- `benches/tuning.sh OUTDIR [CORNER [lock]]`: all bands at five points (vd = 0.7 V ×
-  (−1, −0.4, 0, 0.4, 1)), the lock band at the other four of nine, its common-mode points
-  (vcm ± 50 mV at vd = 0) and the pushing at the lock point; `lock`: band 3 at nine points
-  and its common-mode points, then each neighbour towards 7.5 GHz while it could lock
-  nearer vd = 0 (the `loop` bench and the spur's mismatch samples use it). The lock band
+- `benches/tuning.sh OUTDIR [CORNER [lock|kv]]` (one ngspice run after another on one
+  core): all eight bands' ends (vd = +/-0.7 V) in one run (`bands=K`), counted at 2-3.5 ns
+  (+0.0 to +1.2 MHz against the 8-11.6 ns count at the three corners); vd = 0 of the bands
+  nearest 7.5 GHz, then the lock band's nine rows and its neighbours' vd = 0, counted at
+  6-8 ns (+0.2 to +0.9 MHz, Kv within 1 %); the common-mode and pushing points keep
+  8-11.6 ns (shorter windows moved them by 9 and 18 %); `lock` (the `loop` bench): the
+  band walk of lock_vd.sh, then the rows either side of the lock point and one more each
+  side, and the common-mode points, all at 8-11.6 ns; `kv` (the spur's mismatch samples):
+  the two rows either side of the lock point and the common-mode points. The lock band
   is `build/bin/pllmeasure lock`'s (common-mode rows are taken at band 3 first, since
   pllmeasure needs them, and again at the lock band if it is another). Writes tuning.tsv,
   osc.tsv, push.tsv, figures.txt (swing, supply current, pushing_mhz_per_v and

@@ -160,10 +160,25 @@ takes.
 
 Pump bench (`bash benches/pump.sh`, `signoff sim signoff/pll.toml pump`): lines and
 both C1 preset at vd = -0.7 V, the corner's lock vd (from the oscillator bench) and
-+0.7 V; static phase error is fb minus ref at pfd's inputs at zero net charge;
-updn_mismatch is 200 (gup - gdn)/(gup + gdn) from the slope's gain 20 ps either side of
-the balance. Schematic; runs as named in each cell (ff_cold's lock point is blocks'
-pump.sp run at blocks' lock vd; the others are the pump bench's own lock point).
++0.7 V, one after another on one core; static phase error is fb minus ref at pfd's
+inputs at zero net charge. The balance is found by charge balance (`benches/pump.sp`):
+run A (1.6 ns) finds the source offset at which the two inputs meet at pfd; one 31.5 ns
+transient then holds cycles E1, E2, E6, E7 at that offset, E3 and E5 with the reference
+20 ps earlier and E4 20 ps later (an order that cancels to first order the charge that
+follows a moved edge, the dividers' cycle-to-cycle alternation and a steady drift); each
+cycle's net differential charge is read by 0 V ammeters on the pump's outputs into a
+1 pF bench integrator (the vd slope would carry earlier cycles' charge through R into
+C1); the balance is the offset less the mean charge over the gain from the +/-20 ps
+cycles. A second full run is made when the balance lies over 5 ps away, then up to three
+short secant runs. updn_mismatch is 200 (gup - gdn)/(gup + gdn) from the charges 20 ps
+either side; it sits on the rounded corner of charge against offset (about 1.5 % a ps at
+tt, -0.7 V), and moved by up to 3 % at the three corners and 5 % on two mismatch samples
+against the earlier search, whose figures the table below gives (the static phase error
+moved by 0.33 ps at most at the three corners, 0.6-1.2 ps on the samples; datasheet,
+CI). Steps: chgtol 3e-16, trtol 2 (the charge at the inputs' meeting offset 0.068 fC,
+against 0.063 fC at 2 ps steps). Schematic; runs as named in each cell (ff_cold's lock
+point is blocks' pump.sp run at blocks' lock vd; the others are the pump bench's own lock
+point), all with the earlier search.
 
 | figure | tt (pump tt) | ss_hot (pump ss_hot) | ff_cold (pump ff_cold, blocks) |
 |---|---|---|---|
@@ -183,8 +198,9 @@ its limits, but the row itself has no run there among those named here. With the
 transistor loop after the steered pump and the bias's repair"). The attempts on the
 switches' mismatch are in Design failures, "Detector, pump and filter".
 
-The pump bench at tt (pump tt) ran its three points side by side in 4.3 minutes under the
-machine's load, after the oscillator bench's lock point.
+The pump bench at tt with the earlier search (pump tt) ran its three points side by side in
+4.3 minutes under the machine's load; with the charge balance a run takes about 2 minutes
+on one core (README, bench table).
 
 Faults (`tests/faults/`), from signoff's fault check in CI at commit 58e7b1d (this
 design): `cp_amp_line.patch` (amplifier B reading vtp) is caught: with it the row
@@ -215,8 +231,11 @@ off switches, the amplifiers' and the CMFB's input gates) and the 40 fF line wir
 
 ## spur (`benches/spur.sp`, through `benches/blocks.sh`)
 The pump bench's circuit at the lock point (lines and C1 preset at the lock vd, the bank at
-the lock band), its sources at the balance that benches/pump.sp finds there; 32 reference
-cycles after 10; pllmeasure spur with the oscillator bench's Kv and Kcm.
+the lock band), its sources at the balance that benches/pump.sp finds there; 4 reference
+cycles kept after 20 (the differential ripple still grows after 41 ns, so late cycles stand
+for lock better than many early ones; the spur moved by 0.2 dB at most against 31 cycles
+from 41 ns on the same waveforms); pllmeasure spur with the oscillator bench's Kv and Kcm.
+The table below is from the earlier record (31 cycles), before that change.
 
 | figure (blocks: spur.sp, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
