@@ -130,7 +130,9 @@ minutes (923 s: the fault runs went out in their entries' order and the third bl
 of filter_r_half started last, at 8.8 minutes; that fault now stands first). The budget
 this is held to: build and tests 6 minutes, the longest spec run 30, the spec runs' sum
 over 8 cores 30, the longest bench a fault reruns 12 (blocks at ss_hot, 10.8), the whole
-`.ci/run` 60.
+`.ci/run` 60. A second `.ci/run` on a clean clone at commit bb829c6 (these time-outs and
+the fault order; the machine otherwise idle) took 33.1 minutes (1987 s): spec 19.3,
+faults 13.0, with the same verdict and the same row figures.
 
 ## Set-up and the two commands
 
