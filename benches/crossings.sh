@@ -21,15 +21,22 @@
 #                                          Kv, Kcm, the supply pushing at the lock point, and
 #                                          the chain's margin at the table's least swing
 #   pump      pump.sh                      static phase error and mismatch over vd
+#   model     tuning.sh, pump_params.sh,   the blocks bench's loop-model steps: the tuning
+#             model_params.sh, pllmodel    table (all bands, the lock band's nine rows),
+#                                          the pump and filter at its lock point, then
+#                                          pllmodel response (bw_mhz, peaking_db: worst of
+#                                          the lock point and both window ends) and
+#                                          pllmodel lock (lock_time_us from reset)
 # Writes OUTDIR/CORNER/NAME/ (each run's folder) and OUTDIR/summary.txt: one line a figure,
-# "corner bench name = value", and "corner bench FAILED" for a run that did not complete.
-# JOBS runs side by side (default 4, one ngspice thread each). Exit status non-zero when
+# "corner bench name = value" (wall_s: the run's wall time, no row), and "corner bench
+# FAILED" for a run that did not complete.
+# JOBS runs side by side (default 3, one ngspice thread each). Exit status non-zero when
 # any run failed; the summary still lists every run.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 out=${1:-build/crossings}
-jobs=${JOBS:-4}
+jobs=${JOBS:-3}
 corners=${CORNERS:-"ss_cold ff_hot ss_bcs ff_wcs"}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
@@ -50,10 +57,35 @@ tuning() {  # tuning CORNER DIR: benches/blocks.sh's oscillator and divider step
   awk -v f="$(fig div_fmax_ghz "$d/div_margin.txt")" -v h="$(fig f_high_ghz "$d/tuning.txt")" \
     'BEGIN { if (h <= 0) exit 1; printf "div_margin_pct = %.2f\n", 100 * (f / h - 1) }'
 }
-export -f fig tuning
+model() {  # model CORNER DIR: the loop model's rows at CORNER, from the blocks bench's inputs
+  local c=$1 d=$2 band vd f v
+  # the tuning table in blocks mode: every band's ends, the lock band's nine rows and its
+  # neighbours' vd = 0 (the window ends, the band steps, the search from reset); the loop
+  # bench's lock-mode table holds the lock band alone, on which pllmodel response stops
+  bash benches/tuning.sh "$d/tuning" "$c" > "$d/tuning.out" 2>&1 ||
+    { echo "crossings: benches/tuning.sh failed (see $d/tuning.out)" >&2; return 1; }
+  build/bin/pllmeasure lock "$d/tuning/tuning.tsv" > "$d/lock_table.txt" || return 1
+  band=$(fig lock_band "$d/lock_table.txt") || return 1
+  vd=$(fig lock_vd "$d/lock_table.txt") || return 1
+  for f in lock_band lock_vd kv_mhz_per_v kcm_mhz_per_v; do
+    v=$(fig "$f" "$d/lock_table.txt") || return 1; echo "table_$f = $v"
+  done
+  # the pump and filter at the table's lock point, the model's parameters
+  bash benches/pump_params.sh "$d/params" "$c" "$band" "$vd" > "$d/params.txt" || return 1
+  cat "$d/params.txt"
+  bash benches/model_params.sh "$d/params.txt" "$d/model.params" || return 1
+  # the model: response at the lock point and both window ends, lock time from reset
+  build/bin/pllmodel response "$d/model.params" "$d/tuning/tuning.tsv" > "$d/response.txt" || return 1
+  build/bin/pllmodel lock "$d/model.params" "$d/tuning/tuning.tsv" > "$d/lock_time.txt" || return 1
+  sed 's/^/model_/' "$d/response.txt" "$d/lock_time.txt"
+  v=$(fig bw_mhz "$d/response.txt") || return 1; echo "bw_mhz = $v"
+  v=$(fig peaking_db "$d/response.txt") || return 1; echo "peaking_db = $v"
+  v=$(fig lock_time_us "$d/lock_time.txt") || return 1; echo "lock_time_us = $v"
+}
+export -f fig tuning model
 
 one() {  # one CORNER NAME: the bench NAME at CORNER into $out/CORNER/NAME
-  local c=$1 n=$2 d=$out/$1/$2 rc=0
+  local c=$1 n=$2 d=$out/$1/$2 rc=0 t0=$SECONDS
   mkdir -p "$d"
   case "$n" in
     bias)   benches/run_deck benches/pump_bias.sp -c "$c" -o "$d" > "$d/run.txt" 2>&1 || rc=$? ;;
@@ -66,6 +98,7 @@ one() {  # one CORNER NAME: the bench NAME at CORNER into $out/CORNER/NAME
     divmax) bash benches/div_margin.sh "$d/runs" "$c" > "$d/run.txt" 2>&1 || rc=$? ;;
     tuning) tuning "$c" "$d" > "$d/run.txt" 2>&1 || rc=$? ;;
     pump)   SIGNOFF_CORNER=$c SIGNOFF_DIR=$d/runs bash benches/pump.sh > "$d/run.txt" 2>&1 || rc=$? ;;
+    model)  model "$c" "$d" > "$d/run.txt" 2>&1 || rc=$? ;;
     *) echo "crossings: unknown bench $n" >&2; return 2 ;;
   esac
   # the figures: the deck's log (or the script's output), "name = number" lines
@@ -77,12 +110,14 @@ one() {  # one CORNER NAME: the bench NAME at CORNER into $out/CORNER/NAME
     awk -v c="$c" -v n="$n" 'NF == 3 && $2 == "=" && $3 ~ /^[-+0-9.eE]+$/ { print c, n, $1, "=", $3 }
       /^(tune|osc) / { print c, n, $0 }' "${logs[@]}" > "$d/figures.txt"
   fi
+  # the run's wall time (recorded, no row)
+  echo "$c $n wall_s = $((SECONDS - t0))" >> "$d/figures.txt"
   return $rc
 }
 export -f one
 export out
 
-benches=${BENCHES:-"bias refbuf osc_gm obuf chain tuning pump"}
+benches=${BENCHES:-"bias refbuf osc_gm obuf chain tuning pump model"}
 for c in $corners; do for n in $benches; do echo "$c $n"; done; done |
   xargs -P "$jobs" -L 1 bash -c 'one "$0" "$1"'
 status=$?

@@ -11,15 +11,17 @@
 #      1 mV of the table's lock vd (the curve is smooth over such a step).
 # Prints lock_band, lock_vd (V of vtp - vtn), kv_mhz_per_v (the slope of the last secant
 # step, Kv near the lock point), lock_f_error_mhz (the last point's frequency less 7.5 GHz)
-# and points (single-point runs made). Exit status non-zero when a run
-# fails, a point does not oscillate or the vd leaves +/-0.7 V. About 2 minutes at tt
-# single-threaded (4 to 6 single points, 8-11.6 ns each, osc_tune.sp's own window, the
-# loop's count), as tuning.sh's lock mode (7 to 8 points).
+# and points (single-point runs made), also into OUTDIR/lock_point.txt (where
+# benches/tuning.sh's lock mode takes the band and its vd = 0 point). Exit status non-zero
+# when a run fails, a point does not oscillate or the vd leaves +/-0.7 V. About 1-2
+# minutes at tt single-threaded (4 to 6 single points, 8-11.6 ns each, osc_tune.sp's own
+# window, the loop's count).
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 out=${1:?usage: lock_vd.sh OUTDIR [CORNER]}
 corner=${2:-tt}
 mkdir -p "$out"
+rm -f "$out/lock_point.txt"
 target=7.5e9
 point() {  # point BAND VD: prints the frequency (Hz) of one osc_tune.sp point (in OUTDIR/bBAND_VD)
   local d=$out/b$1_$2
@@ -66,8 +68,11 @@ for _ in 1 2; do
 done
 awk -v v="$vb" 'BEGIN { exit !(v >= -0.7 && v <= 0.7) }' ||
   { echo "lock_vd.sh: band $band needs vd = $vb V, outside +/-0.7 V" >&2; exit 1; }
-echo "lock_band = $band"
-echo "lock_vd = $vb"
-echo "kv_mhz_per_v = $kv"
-echo "lock_f_error_mhz = $(awk -v f="$fa" -v t="$target" 'BEGIN { printf "%.3f", (f - t) / 1e6 }')"
-echo "points = $(ls -d "$out"/b*_* | wc -l)"
+{
+  echo "lock_band = $band"
+  echo "lock_vd = $vb"
+  echo "kv_mhz_per_v = $kv"
+  echo "lock_f_error_mhz = $(awk -v f="$fa" -v t="$target" 'BEGIN { printf "%.3f", (f - t) / 1e6 }')"
+  echo "points = $(ls -d "$out"/b*_* | wc -l)"
+} > "$out/lock_point.txt"
+cat "$out/lock_point.txt"

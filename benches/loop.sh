@@ -11,13 +11,15 @@
 #   - ten reference cycles on transistors alone, benches/loop_tr10.sp, started in lock a
 #     set phase off, which give the count, the sign of the correction and the power.
 # LOOP_SETTLE=transistor (make loop-transistor, outside CI) runs the settling run on the
-# whole transistor loop (benches/loop.sp) instead, with its placing runs, as before.
+# whole transistor loop (benches/loop.sp) instead, with its placing runs, from the lock
+# point (no fast-mode start: its mean over the last cycles keeps the slow tail).
 # Steps:
 #   1. lock values from the oscillator bench (osc_tune.sp, the same tank, loads and filter
 #      as the loop): benches/lock_vd.sh finds the band nearest 7.5 GHz at vd = 0 and, by
 #      secant steps on single points, the vd at which it runs at 7.5 GHz, and Kv there;
-#      benches/tuning.sh in its lock mode gives the lock band's table for the model and for
-#      the behavioural oscillator (pllmeasure lock: lock vd, Kv and Kcm of the table);
+#      benches/tuning.sh in its lock mode, from that band and its vd = 0 point (no band
+#      walked twice), gives the lock band's table for the model and for the behavioural
+#      oscillator (pllmeasure lock: lock vd, Kv and Kcm of the table);
 #   2. the open-loop run: 18 ns of the whole transistor loop held open at that band and vd
 #      (benches/loop_open.sp: detector reset, reference low); its feedback period trims vd
 #      by one secant step (preset_error_bench_mhz: its frequency less 7.5 GHz);
@@ -28,19 +30,25 @@
 #      leads the open-loop run's second feedback edge by 350 ps; tr10_count_error (the
 #      tank's cycles per feedback cycle less 30) and tr10_correction_ok (vd moves the way
 #      that cancels the error) by pllmeasure tr10, and power_mw over its last 20 ns;
-#   5. the settling run (behavioural): a placing run to just after the detector's release
-#      gives the first reference edge the detector sees and the feedback edge after it;
-#      the oscillator's start phase ph0 then moves fb so that it trails that reference edge
-#      by the lead (270 ps), and the settling run runs to LOOP_TSTOP (1 us);
+#   5. the settling run (behavioural), started on the loop's fast modes: the lines and
+#      both C1 preset together dvp off the lock point (pllmodel fast-start, from the
+#      corner's parameters of step 3 and the table's Kv: about -7 mV a half circuit,
+#      -3.3 MHz, for the 270 ps step), the share of the step that the slow pole near the
+#      filter's zero (0.6 us) would carry past the run's end left out; a placing run to
+#      just after the detector's release gives the first reference edge the detector sees
+#      and the feedback edge after it; the oscillator's start phase ph0 then moves fb so
+#      that it trails that reference edge by the lead (270 ps), and the settling run runs
+#      to LOOP_TSTOP (1 us);
 #   6. figures (pllmeasure): phase_step_ps (the error at the first reference edge after the
 #      release), lock_error_ps (largest |fb - ref| over the last 50 reference cycles);
 #      divider_count_error, the logic's SHORT count minus 8, worst of every valid read from
 #      450 ns after the release (windows wholly after it); seconds_per_us (the settling
 #      run's wall time per us of loop, recorded, no row); settle_on_transistors (0 here);
 #   7. the pump bench at the lock vd (pump_spe_at_lock_ps) against the loop's settled mean
-#      (spe_loop_minus_pump_ps), and the loop model from the settling run's own start and
-#      step (model_error_pct: the largest gap between the two phase-error sequences, edge
-#      by edge, as a share of the step; the model's own figures printed as model_*).
+#      (spe_loop_minus_pump_ps), and the loop model from the settling run's own start
+#      (its preset offset too) and step (model_error_pct: the largest gap between the two
+#      phase-error sequences, edge by edge, as a share of the step; the model's own
+#      figures printed as model_*).
 # Run by hand: SIGNOFF_CORNER=tt bash benches/loop.sh (uses benches/run_deck's header).
 # The logic is build/cosim/pll_logic.vvp, which make builds (benches/cosim/build.sh).
 set -euo pipefail
@@ -87,7 +95,7 @@ vd0=$(fig lock_vd "$out/lock_point.txt")
 kv=$(fig kv_mhz_per_v "$out/lock_point.txt")
 vdd=$(awk -F= '/^\.param vdd=/ { print $2 }' "$out/lock_point/b${band}_0/header.spice")
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-bash benches/tuning.sh "$out/lock_tuning" "$corner" lock > "$out/lock_tuning.log" 2>&1 ||
+bash benches/tuning.sh "$out/lock_tuning" "$corner" lock "$out/lock_point" > "$out/lock_tuning.log" 2>&1 ||
   { cat "$out/lock_tuning.log" >&2; echo "loop: the lock band's tuning (benches/tuning.sh lock) failed" >&2; exit 1; }
 "$meas" lock "$out/lock_tuning/tuning.tsv" > "$out/lock_table.txt" ||
   { echo "loop: pllmeasure lock failed on $out/lock_tuning/tuning.tsv" >&2; exit 1; }
@@ -123,6 +131,7 @@ bash benches/pump_params.sh "$out/params" "$corner" "$band" "$vd1" > "$out/param
   exit 1
 }
 cat "$out/params.txt"
+bash benches/model_params.sh "$out/params.txt" "$out/model.params"
 
 # 4. the ten reference cycles on transistors alone, from the open-loop run's second
 #    feedback edge (the lock band from t = 0, so they start at the lock frequency)
@@ -140,22 +149,32 @@ benches/run_deck benches/loop_tr10.sp -c "$corner" -o "$out/tr10" -p band="$band
   --from "$(awk -v t="$t10_end" 'BEGIN { print t - 20e-9 }')"
 
 # 5. the settling run
+dvp=0
 if [ "$mode" = behavioural ]; then
+  # the fast-mode start: the preset offset for the lead's step at the table's lock point
+  build/bin/pllmodel fast-start "$out/model.params" "$out/lock_tuning/tuning.tsv" --step "$lead" \
+    > "$out/fast_start.txt" || { echo "loop: pllmodel fast-start failed" >&2; exit 1; }
+  dvp=$(fig preset_offset_v "$out/fast_start.txt")
+  fstart=$(awk -v d="$(fig f_offset_mhz "$out/fast_start.txt")" 'BEGIN { printf "%.6e", 7.5e9 + d * 1e6 }')
+  echo "fast_start_preset_mv = $(awk -v d="$dvp" 'BEGIN { printf "%.3f", d * 1e3 }')"
+  echo "fast_start_f_offset_mhz = $(fig f_offset_mhz "$out/fast_start.txt")"
+  echo "slow_pole_tau_us = $(fig slow_pole_tau_us "$out/fast_start.txt")"
   # the behavioural oscillator: 7.5 GHz at the table's lock vd, the table's Kv and Kcm there
   vdt=$(fig lock_vd "$out/lock_table.txt")
-  osc=(-p band="$band" -p vd0="$vdt" -p f0=7.5e9
+  osc=(-p band="$band" -p vd0="$vdt" -p f0=7.5e9 -p dvp="$dvp"
        -p kv="$(awk -v k="$(fig kv_mhz_per_v "$out/lock_table.txt")" 'BEGIN { print k * 1e6 }')"
        -p kcm="$(awk -v k="$(fig kcm_mhz_per_v "$out/lock_table.txt")" 'BEGIN { print k * 1e6 }')"
        -p tref0="$tref0_place" -p trst="$trst")
   # placing run: ph0 = 0 to 1 ns after the first reference edge seen; fb's edges are the
-  # oscillator's phase alone until the release, so moving them by s needs ph0 = -f0 s
+  # oscillator's phase alone until the release, so moving them by s needs ph0 = -f s, f the
+  # preset's frequency (7.5 GHz and the fast start's offset)
   run_cosim benches/loop_settle.sp place "${osc[@]}" -p ph0=0 \
     -p tstop="$(awk -v t="$tref0_place" 'BEGIN { print t + 57e-9 }')"
   release_and_ref "$out/place"
   "$meas" edges "$out/place/loop.txt" --col 'v(fb)' --level "$half" --from "$(awk -v t="$ref1" 'BEGIN { print t - 4e-9 }')" \
     > "$out/place/fb_edges.txt" || { echo "loop: no feedback edge in the placing run ($out/place)" >&2; exit 1; }
-  ph0=$(awk -v r="$ref1" -v l="$lead" '$1 == "edge" { f = $3; exit }
-    END { if (f == "") exit 1; s = r + l - f; while (s < 0) s += 4e-9; while (s >= 4e-9) s -= 4e-9; printf "%.5f", -7.5e9 * s }' \
+  ph0=$(awk -v r="$ref1" -v l="$lead" -v fo="$fstart" '$1 == "edge" { f = $3; exit }
+    END { if (f == "") exit 1; s = r + l - f; while (s < 0) s += 4e-9; while (s >= 4e-9) s -= 4e-9; printf "%.5f", -fo * s }' \
     "$out/place/fb_edges.txt") || { echo "loop: no feedback edge before the first reference edge in $out/place" >&2; exit 1; }
   echo "osc_ph0_cycles = $ph0"
   start=$(date +%s)
@@ -249,11 +268,10 @@ spe_bench=$(fig static_phase_error_ps "$out/params/pump/pump.log") ||
 spe_loop=$(fig final_error_ps "$out/phase.txt")
 echo "pump_spe_at_lock_ps = $spe_bench"
 awk -v l="$spe_loop" -v b="$spe_bench" 'BEGIN { printf "spe_loop_minus_pump_ps = %.2f\n", l - b }'
-bash benches/model_params.sh "$out/params.txt" "$out/model.params"
 e0=$(awk 'NR == 2 { print $2 }' "$out/phase_error.txt")
 [ -n "$e0" ] || { echo "loop: no first phase error in $out/phase_error.txt" >&2; exit 1; }
 build/bin/pllmodel step "$out/model.params" "$out/lock_tuning/tuning.tsv" \
-  --step "${e0}e-12" --tstop "$tstop" --dump "$out/model_phase_error.txt" > "$out/model_step.txt" ||
+  --step "${e0}e-12" --preset-offset "$dvp" --tstop "$tstop" --dump "$out/model_phase_error.txt" > "$out/model_step.txt" ||
   { echo "loop: the model's step run failed" >&2; exit 1; }
 sed 's/^/model_/' "$out/model_step.txt"
 build/bin/pllmodel agreement "$out/phase_error.txt" "$out/model_phase_error.txt" ||

@@ -1,11 +1,13 @@
 #!/usr/bin/env bash
-# tuning.sh OUTDIR [CORNER [all|lock|kv]]: the oscillator's tuning table at one corner.
+# tuning.sh OUTDIR [CORNER [all|lock|kv [POINTS]]]: the oscillator's tuning table at one
+# corner.
 #
 # Runs benches/osc_tune.sp (the oscillator with the real bias, its lines on the loop
 # filter, its tank loaded as in pll_top) through benches/run_deck, one run after another.
 # The lock band is the one that reaches 7.5 GHz with the smallest |vd| (build/bin/pllmeasure
-# lock's rule). The rows of a band are taken from the nine of osc_tune.sp
-# (vd = -0.7 -0.49 -0.28 -0.14 0 0.14 0.28 0.49 0.7 V); each row is there for a figure:
+# lock's rule; pllmeasure reach lists every band's reach by that rule, nearest first). The
+# rows of a band are taken from the nine of osc_tune.sp (vd = -0.7 -0.49 -0.28 -0.14 0 0.14
+# 0.28 0.49 0.7 V); each row is there for a figure:
 #   all (default; the blocks bench):
 #     1. every band 0..7 at its ends, vd = -/+0.7 V, in one run (range and overlap need
 #        only the ends: f_low_ghz, f_high_ghz, band_overlap_pct), counted at 2-3.5 ns;
@@ -23,7 +25,11 @@
 #     the next is nearer 7.5 GHz (benches/lock_vd.sh's rule), then the lock band's rows
 #     either side of its lock point and one more each side (the model's step starts there
 #     and the loop's vd stays within them), and its common-mode points; all counted at
-#     8-11.6 ns, the loop's own count, as before; no pushing;
+#     8-11.6 ns, the loop's own count, as before; no pushing. With POINTS (the OUTDIR of
+#     benches/lock_vd.sh at this corner, whose walk is this one on the same points) the
+#     band is lock_vd.sh's and its vd = 0 point of that band is taken as this mode's, once
+#     its deck, parameters, header and cells are those of this run's own (see adopt below);
+#     no band is walked again;
 #   kv (the spur's mismatch samples): as lock, with only the two rows either side of the
 #     lock point (Kv) and the common-mode points (Kcm), the rows counted at 6-8 ns as in
 #     all mode.
@@ -37,17 +43,24 @@
 # pushing); the tuning figures are pllmeasure's (benches/blocks.sh).
 # Under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST set) run_deck uses those and
 # ignores CORNER. Exit status non-zero when a run fails or a point does not oscillate.
-# Single-threaded, on a machine running three to six other benches: all 4.3-4.7 minutes
-# (29 points; 48 to 50 before), lock 2-3 minutes (7 to 8 points), kv 1.5 (5 to 6).
+# Single-threaded, on a machine running three to six other benches: all 3.9-4.7 minutes
+# (29 points; 48 to 50 before), lock 2-3 minutes (7 to 8 points; with POINTS 5 to 6, 1.3
+# minutes), kv 1.5 (5 to 6).
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
 meas=$root/build/bin/pllmeasure
 [ -x "$meas" ] || { echo "tuning.sh: $meas is not built (make)" >&2; exit 1; }
-out=${1:?usage: tuning.sh OUTDIR [CORNER [all|lock|kv]]}
+out=${1:?usage: tuning.sh OUTDIR [CORNER [all|lock|kv [POINTS]]]}
 corner=${2:-tt}
 mode=${3:-all}
+points=${4:-}
 case "$mode" in all|lock|kv) ;; *) echo "tuning.sh: unknown mode $mode (all, lock or kv)" >&2; exit 2;; esac
+if [ -n "$points" ]; then
+  [ "$mode" = lock ] || { echo "tuning.sh: POINTS (benches/lock_vd.sh's OUTDIR) serves the lock mode only" >&2; exit 2; }
+  [ -f "$points/lock_point.txt" ] || { echo "tuning.sh: $points/lock_point.txt (benches/lock_vd.sh's figures) is missing" >&2; exit 1; }
+  points=$(cd "$points" && pwd)
+fi
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3; found = 1 } END { if (!found) exit 1; print v }' "$2"; }
@@ -56,8 +69,7 @@ target=7.5e9
 grid=(-0.7 -0.49 -0.28 -0.14 0 0.14 0.28 0.49 0.7)   # osc_tune.sp's nine rows (vdmax 0.7)
 w_end=(tset=2n tend=3.5n)     # the bands' ends
 w_row=(tset=6n tend=8n)       # the rows between them
-w_cnt=()                      # osc_tune.sp's own 8-11.6 ns
-if [ "$mode" = lock ]; then w_row=(); fi
+if [ "$mode" = lock ]; then w_row=(); fi   # osc_tune.sp's own 8-11.6 ns
 
 runs=()      # run folders whose tuning rows go into the table
 cmband=""    # band of the common-mode rows in the table
@@ -69,7 +81,10 @@ run() {  # run NAME band [NAME=VALUE ...]: one osc_tune.sp run, its rows into NA
   if ! "$here/run_deck" "$here/osc_tune.sp" -c "$corner" -o "$d" -p band="$band" "${p[@]}"; then
     echo "tuning.sh: run $name failed" >&2; exit 1
   fi
-  local log=$d/osc_tune.log
+  points_of "$name"
+}
+points_of() {  # points_of NAME: NAME/osc_tune.log's points into NAME/*.tsv
+  local name=$1 d=$out/$1 log=$out/$1/osc_tune.log
   if grep -q '^osc_tune: no oscillation' "$log"; then
     grep '^osc_tune: no oscillation' "$log" >&2; exit 1
   fi
@@ -77,6 +92,28 @@ run() {  # run NAME band [NAME=VALUE ...]: one osc_tune.sp run, its rows into NA
   awk '/^tune /{print $2, $3, $4, $5}' "$log" > "$d/tune.tsv"
   awk '/^push /{print $2, $3, $4, $5}' "$log" > "$d/push.tsv"
   awk '/^osc /{print $2, $3, $4, $5, $6}' "$log" > "$d/osc.tsv"
+}
+# adopt NAME BAND: POINTS/bBAND_0, lock_vd.sh's point of BAND at vd = 0 (band=BAND vdmax=0
+# vdpt=0 in osc_tune.sp's own window: the point of this mode's run band=BAND rows=16), as
+# run NAME, once its deck less its -p parameters, its header (corner, vdd), cells and levels
+# are those of cm_loBAND, this run's own; its log and deck are copied into NAME
+deck_body() { awk '!(done && /^\.param /) { print } /^\.endc/ { done = 1 }' "$1"; }
+deck_params() { awk 'done && /^\.param / { print } /^\.endc/ { done = 1 }' "$1" | sort; }
+adopt() {
+  local name=$1 band=$2 src=$points/b$2_0 ref=$out/cm_lo$2 d=$out/$1 f
+  [ -f "$src/osc_tune.log" ] && [ -f "$ref/osc_tune.sp" ] ||
+    { echo "tuning.sh: no point of band $band at vd = 0 in $points" >&2; exit 1; }
+  [ "$(deck_params "$src/osc_tune.sp")" = "$(printf '.param %s\n' band="$band" vdmax=0 vdpt=0 | sort)" ] ||
+    { echo "tuning.sh: $src is not a point at vd = 0 in osc_tune.sp's own window" >&2; exit 1; }
+  cmp -s <(deck_body "$src/osc_tune.sp") <(deck_body "$ref/osc_tune.sp") ||
+    { echo "tuning.sh: $src was run on another osc_tune.sp" >&2; exit 1; }
+  for f in header.spice cells.spice levels.spice; do
+    cmp -s "$src/$f" "$ref/$f" || { echo "tuning.sh: $src has another $f than this run's" >&2; exit 1; }
+  done
+  mkdir -p "$d"
+  cp "$src/osc_tune.log" "$src/osc_tune.sp" "$d/"
+  echo "$src" > "$d/adopted_from"
+  points_of "$name"
 }
 table() {  # the tables from the runs kept, with the common-mode rows of cmband
   echo "band vd vcm f_hz" > "$out/tuning.tsv"
@@ -93,34 +130,20 @@ lock() {  # lock: pllmeasure lock on the table; sets lb (band) and lv (vd)
   lb=$(fig lock_band "$out/lock.txt")
   lv=$(fig lock_vd "$out/lock.txt")
 }
-cm() {  # cm BAND: the common-mode points of BAND at vd = 0 (each a run of its own, as before)
-  run "cm_lo$1" "$1" dvcm=-0.05 vdmax=0 "${w_cnt[@]}"
-  run "cm_hi$1" "$1" dvcm=0.05 vdmax=0 "${w_cnt[@]}"
+cm() {  # cm BAND: the common-mode points of BAND at vd = 0 (each a run of its own, as before;
+        # counted at osc_tune.sp's own 8-11.6 ns)
+  run "cm_lo$1" "$1" dvcm=-0.05 vdmax=0
+  run "cm_hi$1" "$1" dvcm=0.05 vdmax=0
   cmband=$1
 }
-# reach: from the rows so far at vdd/2 (the table's tuning rows; common-mode rows left out),
-# for each band with two rows or more "band vd" where it reaches 7.5 GHz nearest vd = 0
-# within +/-0.7 V, linear between rows (pllmeasure's rule), nearest first
+# reach: pllmeasure reach on the table so far (its common-mode rows left out by vcm):
+# "band vd" in cand for each band that reaches 7.5 GHz, nearest vd = 0 first; OUTDIR/reach.txt
+# keeps its figures (the secant estimates of the bands that fall short among them)
 reach() {
   table
-  awk -v t="$target" 'NR > 1 { n[$3]++; if (n[$3] > most) { most = n[$3]; v0 = $3 } r[NR] = $0 }
-    END {
-      for (i in r) { split(r[i], a, " "); if (a[3] != v0) continue
-        b = a[1]; k = ++m[b]; vd[b, k] = a[2]; f[b, k] = a[4] }
-      for (b in m) {
-        for (i = 2; i <= m[b]; i++) for (j = i; j > 1 && vd[b, j] < vd[b, j - 1]; j--) {
-          x = vd[b, j]; vd[b, j] = vd[b, j - 1]; vd[b, j - 1] = x
-          x = f[b, j]; f[b, j] = f[b, j - 1]; f[b, j - 1] = x }
-        best = ""
-        for (i = 1; i < m[b]; i++) {
-          f0 = f[b, i]; f1 = f[b, i + 1]
-          if ((t - f0) * (t - f1) > 0) continue
-          v = (f1 == f0) ? vd[b, i] : vd[b, i] + (t - f0) / (f1 - f0) * (vd[b, i + 1] - vd[b, i])
-          if (best == "" || (v < 0 ? -v : v) < (best < 0 ? -best : best)) best = v
-        }
-        if (best != "") printf "%d %.6f %.6f\n", b, best, (best < 0 ? -best : best)
-      }
-    }' "$out/tuning.tsv" | sort -k3,3g -k1,1n | cut -d' ' -f1,2
+  "$meas" reach "$out/tuning.tsv" > "$out/reach.txt" ||
+    { echo "tuning.sh: pllmeasure reach failed on $out/tuning.tsv" >&2; exit 1; }
+  mapfile -t cand < <(awk '$1 == "reach_band" { b = $3 } $1 == "reach_vd" { print b, $3 }' "$out/reach.txt")
 }
 has() { local r; for r in "${runs[@]}"; do [ "$r" = "$1" ] && return 0; done; return 1; }
 f0of() {  # f0of BAND: the band's vd = 0 frequency (Hz) from its mid run
@@ -139,7 +162,7 @@ mask() {  # mask VD...: osc_tune.sp's rows= mask of these rows of the nine
 if [ "$mode" = all ]; then
   # 1. every band's ends
   run ends 0 bands=8 rows=257 "${w_end[@]}"; runs+=(ends)
-  mapfile -t cand < <(reach)
+  reach
   [ "${#cand[@]}" -gt 0 ] || { echo "tuning.sh: no band reaches 7.5 GHz within vd = +/-0.7 V" >&2; exit 1; }
   # 2. vd = 0 of the bands whose ends reach 7.5 GHz within 0.1 V of the nearest (a near
   #    tie: a band's ends and vd = 0 misjudge where it reaches a frequency by up to 0.065 V
@@ -174,7 +197,7 @@ if [ "$mode" = all ]; then
   mapfile -t near < <(printf '%s\n' "${near[@]}" | sort -n)
   need_mid "${near[@]}"
   while :; do
-    mapfile -t cand < <(reach)
+    reach
     [ "${#cand[@]}" -gt 0 ] || { echo "tuning.sh: no band reaches 7.5 GHz" >&2; exit 1; }
     lb=${cand[0]%% *}; lv=${cand[0]#* }
     # the nearest band first; once it has its nine rows, any other band within 0.1 V of it
@@ -201,23 +224,34 @@ if [ "$mode" = all ]; then
   lock || { echo "tuning.sh: pllmeasure lock failed" >&2; exit 1; }
   [ "$lb" = "$cmband" ] || { echo "tuning.sh: pllmeasure chose band $lb, the rows band $cmband" >&2; exit 1; }
 else
-  # lock, kv: the band by the vd = 0 points, from band 3 towards 7.5 GHz while nearer
-  run mid3 3 rows=16 "${w_row[@]}"; walked=" 3 "
-  b=3; fb=$(f0of 3)
-  for _ in 1 2 3; do
-    nb=$(awk -v f="$fb" -v t="$target" -v b="$b" 'BEGIN { print (f > t) ? b + 1 : b - 1 }')
-    [ "$nb" -ge 0 ] && [ "$nb" -le 7 ] || break
-    # (a band already run is not run again: from band 4 below 7.5 GHz back to band 3)
-    [[ $walked == *" $nb "* ]] || { run "mid$nb" "$nb" rows=16 "${w_row[@]}"; walked="$walked$nb "; }
-    fn=$(f0of "$nb")
-    awk -v a="$fn" -v b="$fb" -v t="$target" 'BEGIN { a -= t; b -= t; exit !((a < 0 ? -a : a) < (b < 0 ? -b : b)) }' || break
-    b=$nb; fb=$fn
-  done
-  lb=$b; runs+=("mid$lb")
+  if [ -n "$points" ]; then
+    # lock with POINTS: lock_vd.sh's band (its walk, this rule on the same points) and its
+    # point of that band at vd = 0
+    lb=$(fig lock_band "$points/lock_point.txt") && [[ $lb =~ ^[0-7]$ ]] ||
+      { echo "tuning.sh: no lock_band 0..7 in $points/lock_point.txt" >&2; exit 1; }
+    cm "$lb"
+    adopt "mid$lb" "$lb"; runs+=("mid$lb")
+  else
+    # lock, kv: the band by the vd = 0 points, from band 3 towards 7.5 GHz while nearer
+    run mid3 3 rows=16 "${w_row[@]}"; walked=" 3 "
+    b=3; fb=$(f0of 3)
+    for _ in 1 2 3; do
+      nb=$(awk -v f="$fb" -v t="$target" -v b="$b" 'BEGIN { print (f > t) ? b + 1 : b - 1 }')
+      [ "$nb" -ge 0 ] && [ "$nb" -le 7 ] || break
+      # (a band already run is not run again: from band 4 below 7.5 GHz back to band 3)
+      [[ $walked == *" $nb "* ]] || { run "mid$nb" "$nb" rows=16 "${w_row[@]}"; walked="$walked$nb "; }
+      fn=$(f0of "$nb")
+      awk -v a="$fn" -v b="$fb" -v t="$target" 'BEGIN { a -= t; b -= t; exit !((a < 0 ? -a : a) < (b < 0 ? -b : b)) }' || break
+      b=$nb; fb=$fn
+    done
+    lb=$b; runs+=("mid$lb")
+    cm "$lb"
+  fi
+  fb=$(f0of "$lb")
   # the rows either side of the lock point (estimated at 250 MHz/V from vd = 0 first, then
-  # pllmeasure's from the rows), and in lock mode one more each side; more rows until the
-  # lock point lies between two rows (and, in lock mode, a row beyond each of them)
-  cm "$lb"
+  # pllmeasure lock's from the rows, or while they fall short of 7.5 GHz pllmeasure reach's
+  # secant estimate), and in lock mode one more each side; more rows until the lock point
+  # lies between two rows (and, in lock mode, a row beyond each of them)
   lv=$(awk -v f="$fb" -v t="$target" 'BEGIN { printf "%.5f", (t - f) / 250e6 }')
   extra=0; [ "$mode" = lock ] && extra=1
   have=" 0 "; k=0; ok=0
@@ -235,24 +269,18 @@ else
     [ "$k" -le 4 ] || break
     run "rows$lb-$k" "$lb" rows="$(mask "${new[@]}")" "${w_row[@]}"; runs+=("rows$lb-$k")
     for v in "${new[@]}"; do have="$have$v "; done
-    if lock; then
+    reach
+    if [ "${#cand[@]}" -gt 0 ]; then
       ok=1
+      lock || { echo "tuning.sh: pllmeasure lock failed on $out/tuning.tsv" >&2; exit 1; }
       [ "$lb" = "$cmband" ] || { echo "tuning.sh: pllmeasure chose band $lb, the rows band $cmband" >&2; exit 1; }
     else
       # the rows so far do not reach 7.5 GHz: the next estimate by the secant of the two
-      # outermost rows on the side that falls short
+      # outermost rows on the side that falls short (pllmeasure reach)
       ok=0
-      lv=$(awk -v t="$target" 'NR > 1 { vd[++n] = $2; f[n] = $4; c[n] = $3 }
-          END { for (i = 1; i <= n; i++) cnt[c[i]]++; for (x in cnt) if (cnt[x] > m) { m = cnt[x]; v0 = x }
-                k = 0; for (i = 1; i <= n; i++) if (c[i] == v0) { k++; a[k] = vd[i]; b[k] = f[i] }
-                for (i = 2; i <= k; i++) for (j = i; j > 1 && a[j] < a[j - 1]; j--) {
-                  x = a[j]; a[j] = a[j - 1]; a[j - 1] = x; x = b[j]; b[j] = b[j - 1]; b[j - 1] = x }
-                if (k < 2) exit 1
-                if (t > b[k]) v = a[k] + (t - b[k]) * (a[k] - a[k - 1]) / (b[k] - b[k - 1])
-                else v = a[1] - (b[1] - t) * (a[2] - a[1]) / (b[2] - b[1])
-                if (v > 0.7) v = 0.7; if (v < -0.7) v = -0.7
-                printf "%.5f", v }' "$out/tuning.tsv") ||
-        { echo "tuning.sh: band $lb: no estimate of its lock point" >&2; exit 1; }
+      lv=$(awk -v b="$lb" '$1 == "short_band" { s = $3 } $1 == "estimate_vd" && s == b { v = $3; n++ }
+          END { if (n != 1) exit 1; print v }' "$out/reach.txt") ||
+        { echo "tuning.sh: band $lb: no estimate of its lock point ($out/reach.txt)" >&2; exit 1; }
     fi
   done
   [ "$ok" = 1 ] || { echo "tuning.sh: band $lb reaches no 7.5 GHz within vd = +/-0.7 V ($out/tuning.tsv)" >&2; exit 1; }
@@ -270,7 +298,7 @@ if [ "$mode" = all ]; then
   # Supply pushing at the lock point: df/dVDD over vdd -/+ 30 mV with vd and band held
   # and the lines' common mode at VDD/2 (as the pump holds them at vcmc); as a share of
   # Kv at the lock point (pllmeasure's, per volt of vd).
-  run push "$lb" push=1 vdpt="$lv" "${w_cnt[@]}"
+  run push "$lb" push=1 vdpt="$lv"   # osc_tune.sp's own 8-11.6 ns
   cp "$out/push/push.tsv" "$out/push.tsv"
   kv=$(fig kv_mhz_per_v "$out/lock.txt")
   awk -v kv="$kv" 'NR == 1 { v1 = $3; f1 = $4 } NR == 2 { v2 = $3; f2 = $4 }

@@ -2,15 +2,16 @@ Review table
 ============
 
 Each finding of the design review of the plan (R1-R13, and L1-L5 on the locked rows), of
-the second review of the plan (S1-S3) and of the review of the first loop (D1-D7), with
+the second review of the plan (S1-S3), of the review of the first loop (D1-D7) and the
+hazards of the drawn bank's layout (B1-B3), with
 the test or run that covers it and its latest result. Figures are from the schematic (no
 block is drawn yet). "CI" is ``.ci/run`` (``make test``, ``signoff run signoff/pll.toml``)
 on a clean clone at commit 17ae2f6; **loop-transistor** is the loop bench with its settling
 run on the whole transistor loop at tt (now ``make loop-transistor``). The runs named
-**blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before**, **crossings** and
-**CI-earlier** are the datasheet's earlier runs of the same circuits, with the benches
-before this version's changes to their point sets, the pump's search and the loop's
-settling run (datasheet, "Runs"). Figures marked (model) come from the loop model fitted
+**blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before** and **CI-earlier** are
+the datasheet's earlier runs of the same circuits, with the benches before this version's
+changes to their point sets, the pump's search and the loop's settling run; **crossings**
+is ``make crossings`` with this version's benches (datasheet, "Runs"). Figures marked (model) come from the loop model fitted
 to the schematic benches of the same run. A finding whose part is not built says so.
 
 .. list-table::
@@ -56,7 +57,7 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - R9
      - the tuning range misses 7.35-7.65 GHz at ss_hot and ff_cold
      - rows osc_low and osc_high at every corner (``blocks``)
-     - f_low 6.773 / 6.645 / 6.901 GHz, f_high 8.246 / 8.200 / 8.291 GHz (tt / ss_hot / ff_cold; **blocks**): met at every corner, and at the four crossings (6.533-7.035 and 8.062-8.440 GHz, **crossings**); tt reaches the design target <= 6.84 GHz but not >= 8.25 GHz (8.246)
+     - f_low 6.773 / 6.645 / 6.901 GHz, f_high 8.246 / 8.200 / 8.291 GHz (tt / ss_hot / ff_cold; **blocks**): met at every corner, and at the four crossings (6.533-7.035 and 8.063-8.441 GHz, **crossings**); tt reaches the design target <= 6.84 GHz but not >= 8.25 GHz (8.246)
    * - R10
      - the third pole sat at 2.4 x the bandwidth; a floating C2 counts twice
      - filter sized from the third-order response; the model's bandwidth and peaking rows; ``loopcalc`` tested against the closed form
@@ -68,7 +69,7 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - R12
      - a bridge of 1.4 steps leaves no overlap margin
      - band_overlap row at every corner; bank_overlap on the drawn bank
-     - least overlap 38.5 / 32.2 / 45.5 % (tt / ss_hot / ff_cold; **blocks**), 29.0-47.9 % at the four crossings (**crossings**): met; the bridge's least span is 240.8 / 232.0 / 253.8 MHz, 1.43 / 1.28 / 1.64 mean band steps (design target 1.6, not met at tt and ss_hot); the drawn bank is not built yet
+     - least overlap 38.5 / 32.2 / 45.5 % (tt / ss_hot / ff_cold; **blocks**), 28.8-47.9 % at the four crossings (**crossings**): met; the bridge's least span is 240.8 / 232.0 / 253.8 MHz, 1.43 / 1.28 / 1.64 mean band steps (design target 1.6, not met at tt and ss_hot); the drawn bank is not built yet
    * - R13
      - the transistor loop run outgrows 30 minutes
      - ``loop`` bench: seconds_per_us per corner; the specification's two runs where the whole transistor loop passes 30 minutes
@@ -108,15 +109,15 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - D1
      - the range rows assume a control range (vd +/-0.7 V) that the pump can't hold (+/-0.26 V a line, 17 % mismatch)
      - ``pump`` bench: up/down mismatch at vd -0.7 V, the corner's lock vd and +0.7 V
-     - the steered pump (long sources always on, steered between line and dump, one amplifier a line): compliance >= 0.45 / 0.40 / >= 0.45 V a line at tt / ss_hot / ff_cold (``pump_cp.sp``, DC sweeps); up/down mismatch at vd -0.7 V / lock / +0.7 V by charge balance: +1.97 / +1.10 / -1.01 % at tt, -0.68 / +1.07 / -1.76 % at ss_hot, -3.28 / +2.17 / -0.83 % at ff_cold (CI): within 4 % with nominal devices; the charge balance reads the mismatch on the rounded corner of charge against offset and moved it by up to 3 % against the earlier search (-0.15 / +1.14 / +1.74 % at tt, **pump-tt**; -1.6 to +2.8 % at the crossings, **crossings**)
+     - the steered pump (long sources always on, steered between line and dump, one amplifier a line): compliance >= 0.45 / 0.40 / >= 0.45 V a line at tt / ss_hot / ff_cold (``pump_cp.sp``, DC sweeps); up/down mismatch at vd -0.7 V / lock / +0.7 V by charge balance: +1.97 / +1.10 / -1.01 % at tt, -0.68 / +1.07 / -1.76 % at ss_hot, -3.28 / +2.17 / -0.83 % at ff_cold (CI): within 4 % with nominal devices; the charge balance reads the mismatch on the rounded corner of charge against offset and moved it by up to 3 % against the earlier search (-0.15 / +1.14 / +1.74 % at tt, **pump-tt**; -3.9 to +1.9 % at the crossings, **crossings**)
    * - D2
      - static phase error measured only at vd = 0, where the pump is matched by symmetry
      - ``pump`` bench: lines and C1 preset at vd -0.7 V, lock vd, +0.7 V, worst printed; the loop's settled mean against the bench at the lock vd (within 5 ps)
-     - static phase error by charge balance at vd -0.7 V / lock / +0.7 V: +1.15 / -1.43 / -2.35 ps at tt, +3.46 / +1.82 / -5.10 ps at ss_hot, +0.69 / +2.34 / -1.18 ps at ff_cold (CI; the earlier search read within 0.33 ps of these, **pump-tt**, **pump-mc**, **CI-earlier**); the settling run's mean less the pump bench at the loop's lock vd (spe_loop_minus_pump_ps): -6.90 / -4.29 / -10.21 ps at tt / ss_hot / ff_cold (CI, 1 us on the behavioural oscillator and /30; second attempt) and +6.51 / -9.32 / -3.87 ps (**CI-earlier**, 850 ns on the whole transistor loop; first attempt): row spe_agreement (+/-5 ps) missed and on ``signoff/pending``; the model from the same start still reads -10.1 / -16.1 / -12.4 ps on the same last 50 cycles (CI), so the mean there holds part of the step's slow tail; the whole transistor loop at tt settles to +5.2 ps where the behavioural-oscillator run reads -8.1 ps, not explained yet
+     - static phase error by charge balance at vd -0.7 V / lock / +0.7 V: +1.15 / -1.43 / -2.35 ps at tt, +3.46 / +1.82 / -5.10 ps at ss_hot, +0.69 / +2.34 / -1.18 ps at ff_cold (CI; the earlier search read within 0.33 ps of these, **pump-tt**, **pump-mc**, **CI-earlier**); the settling run's mean less the pump bench at the loop's lock vd (spe_loop_minus_pump_ps): +0.59 / +7.57 / -2.52 ps at tt / ss_hot / ff_cold (CI, 1 us on the behavioural oscillator and /30 started on the loop's fast modes, so that no slow tail is left at the end; third attempt), -6.90 / -4.29 / -10.21 ps (CI at 17ae2f6, the same run from the lock point; second attempt) and +6.51 / -9.32 / -3.87 ps (**CI-earlier**, 850 ns on the whole transistor loop; first attempt): row spe_agreement (+/-5 ps) met at tt and ff_cold, missed at ss_hot, where the loop settles at +9.4 ps against the pump bench's +1.9 ps and the model's -1.1 ps (the time step and the lines' DC leakage ruled out; cause not found), on ``signoff/pending`` after three attempts; the whole transistor loop at tt settles 13 ps from the behavioural-oscillator run, not explained yet
    * - D3
      - bridge taps divided from the supply: supply pushing about 0.7 Kv
      - ``blocks`` bench: supply pushing at the lock point (VDD +/-30 mV), row pushing (<= 20 % of Kv)
-     - taps at vcmc +/- (Iv + vcmc/Rx) Rt: supply pushing at the lock point +7.2 / +9.1 / -10.9 % of Kv at tt / ss_hot / ff_cold (**blocks**), +9.7 / +2.7 / -11.1 / +6.8 % at ss_cold / ff_hot / ss_bcs / ff_wcs (**crossings**): row pushing met
+     - taps at vcmc +/- (Iv + vcmc/Rx) Rt: supply pushing at the lock point +7.2 / +9.1 / -10.9 % of Kv at tt / ss_hot / ff_cold (**blocks**), +9.6 / +2.7 / -11.2 / +6.8 % at ss_cold / ff_hot / ss_bcs / ff_wcs (**crossings**; ff_hot an analysis copy's, see D7): row pushing met
    * - D4
      - hand-calculated loop figures misstate the corners (Icp follows VDD; C2 leaves out the bridge and wire)
      - the model's bandwidth and peaking rows, worst over the lock point and both ends of the half-band window, with Icp from the bias bench and the lines' capacitance with the bridge
@@ -128,8 +129,20 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - D6
      - the divider chain's margin above 7.5 GHz is unmeasured
      - divider bench: highest input frequency dividing by exactly 30, row div_margin (>= 5 % over the corner's f_high)
-     - highest input frequency dividing by exactly 30: >= 11.0 / 9.141 / >= 11.0 GHz, div_margin >= 33.4 / 11.5 / >= 32.7 % over f_high at tt / ss_hot / ff_cold (**blocks**); 13.9 / 29.6 / 9.0 / >= 36.4 % at ss_cold / ff_hot / ss_bcs / ff_wcs (**crossings**): row met
+     - highest input frequency dividing by exactly 30: >= 11.0 / 9.141 / >= 11.0 GHz, div_margin >= 33.4 / 11.5 / >= 32.7 % over f_high at tt / ss_hot / ff_cold (**blocks**); 13.9 / 28.3 / 7.0 / >= 36.4 % at ss_cold / ff_hot / ss_bcs / ff_wcs (**crossings**; ff_hot an analysis copy's, see D7): row met
    * - D7
      - the crossings of the specification's ranges are not run
      - each block's shortest bench at the crossings, outside CI (``make crossings``), recorded in the datasheet and ``doc/crossings.md``
-     - ``make crossings`` at ss_cold, ff_hot, ss_bcs and ff_wcs (**crossings**; bias, refbuf and div2_ref, the oscillator's start-up margin, obuf, the chain, the tuning and divider margin, the pump bench): every figure that stands for a row is within its limit (f_low 6.53-7.04 GHz, f_high 8.06-8.44 GHz, overlap >= 29.0 %, pushing -11.1 to +9.7 %, div_margin >= 9.0 %, static phase error within +/-6.0 ps where measured); the pump bench at ss_cold first found no operating point at vd = -0.7 V and at the lock vd ("timestep too small" at vcmc); with rshunt in the pump deck (commit 58e7b1d) it ran: -0.43 / -2.56 / -1.08 ps (``CORNERS=ss_cold BENCHES=pump bash benches/crossings.sh``); by a hand estimate scaled from the model, the bandwidth at ss_bcs (Kv 159 MHz/V) and ff_hot (301 MHz/V) may fall just outside 2.1-3.9 MHz, not run; the loop model and the transistor loop were not run at the crossings; recorded in the datasheet
+     - ``make crossings`` (``JOBS=3``, commit 18a3d86 with the crossings bench's model step, schematic, nominal devices; **crossings**) at ss_cold, ff_hot, ss_bcs and ff_wcs: bias, refbuf and div2_ref, the oscillator's start-up margin, obuf, the chain, the tuning and divider margin, the pump bench, and the loop model on the blocks bench's inputs; 30 of 32 runs completed. At ff_hot the tuning and model benches stopped in ``tuning.sh``'s ends run (band 4 at vd = -0.7 V, "Timestep too small" on the last step, at 3.5 ns); their ff_hot figures come from a scratch copy counting the ends over 2-3.6 ns (an analysis, not the bench). Met wherever run: f_low 6.53-7.04 GHz, f_high 8.06-8.44 GHz, overlap >= 28.8 %, pushing -11.2 to +9.6 %, div_margin >= 7.0 %, static phase error within +/-6.3 ps, peaking <= 1.29 dB, lock time 18.6 us. Missed: the bandwidth (*model*), 1.97 MHz at ss_cold (window's high end, 0.13 under 2.1), 4.07 MHz at ff_hot (low end, 0.17 over 3.9; from the scratch table), 1.94 MHz at ss_bcs (lock point, 0.16 under), 4.10 MHz at ff_wcs (low end, 0.20 over). By the model with only Icp scaled (analysis), equal margin needs 24.7 / 22.8 / 30.2 / 20.0 uA (x 1.20 / 0.90 / 1.26 / 0.82 of the pump as built): no one scale serves the slow and fast crossings; the transistor loop was not run at the crossings; recorded in the datasheet and ``doc/crossings.md``
+   * - B1
+     - the drawn bank: asymmetry between the bridge's halves (wires, varactor placement, the rppd) turns a common-mode step of the lines into differential tuning, and the bridge's cancellation is lost
+     - the halves drawn symmetric about the block's axis, each half's varactors interleaved, the bridge rppd side by side (``layout/bank.py``); Kcm and Kcm/Kv on the extracted bank at every corner (blocks bench, ``tuning.sh``'s common-mode points), against the schematic's +1.7 / +2.1 / +0.7 %
+     - not run: the bank is not drawn yet (``signoff/pending``: layout)
+   * - B2
+     - the drawn bank: the switches' and wires' series resistance lowers the tank's Q (less swing, less start-up margin, more phase noise)
+     - wide, short tank wires and switch straps with several vias; the tank's swing and the oscillator's start-up margin on the extracted bank at every corner (blocks bench: amp_diff_min_v; ``osc_gm.sp``), the bank's own capacitance and loss at 7.5 GHz on the extracted block alone (the bank bench of ``signoff/bank.toml``)
+     - not run: the bank is not drawn yet
+   * - B3
+     - the drawn bank: wire capacitance shifts the bands (f_low, f_high) and the bridge's share of the tank, and with it the overlap of adjacent bands
+     - the rows osc_low, osc_high and band_overlap on the extracted bank at every corner (blocks bench), and bank_overlap on the extracted block alone (``signoff/bank.toml``, the least overlap of adjacent codes' capacitance ranges over vd = +/-0.7 V at 7.5 GHz); the extracted wiring capacitance (signoff's pex figure) against the schematic's estimated wire loads
+     - not run: the bank is not drawn yet

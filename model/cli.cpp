@@ -126,6 +126,21 @@ void cmd_lock(Args& a, Report& r) {
     add_lock(lock_point(table, a.number_or("--vdmax", 0.7), a.number_or("--target", 7.5e9)), r);
 }
 
+// Each band's reach, nearest vd = 0 first (reach_band, reach_vd a pair), then the bands
+// that do not reach, by band, with their secant estimates (short_band, estimate_vd).
+void cmd_reach(Args& a, Report& r) {
+    const auto table = read_tuning(a.file());
+    const auto f = band_reach(table, a.number_or("--vdmax", 0.7), a.number_or("--target", 7.5e9));
+    for (const auto& b : f.reach) {
+        r.add("reach_band", b.band);
+        r.add("reach_vd", b.vd);
+    }
+    for (const auto& b : f.estimate) {
+        r.add("short_band", b.band);
+        r.add("estimate_vd", b.vd);
+    }
+}
+
 void cmd_spur(Args& a, Report& r) {
     const Table w = read_wrdata(a.file());
     const auto& t = w.cols[0];
@@ -212,6 +227,8 @@ const char* kUsage =
     "  phase   FILE --ref C --fb C --level V [--hyst H] [--last N] [--dump F] [--from T] [--to T]\n"
     "  tuning  FILE [--vdmax 0.7] [--target 7.5e9] [--allow-dead]\n"
     "  lock    FILE [--vdmax 0.7] [--target 7.5e9]   (lock point, Kv, Kcm of the bands present)\n"
+    "  reach   FILE [--vdmax 0.7] [--target 7.5e9]   (each band's reach, nearest first; the\n"
+    "          secant estimates of the bands that fall short)\n"
     "  spur    FILE --p C --n C --kv HZ_PER_V --kcm HZ_PER_V --fref HZ [--from T]\n"
     "  overlap FILE --up C --dn C --level V [--hyst H]\n"
     "  power   FILE --col I [--minus C2] --vdd V [--from T] [--to T]\n"
@@ -240,9 +257,9 @@ int run(const std::string& prog, const std::function<void(Report&)>& body, std::
 int pllmeasure_main(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
     using Command = void (*)(Args&, Report&);
     static const std::map<std::string, Command> commands = {
-        {"edges", cmd_edges}, {"freq", cmd_freq},       {"phase", cmd_phase}, {"tuning", cmd_tuning}, {"lock", cmd_lock},
-        {"spur", cmd_spur},   {"overlap", cmd_overlap}, {"power", cmd_power}, {"mean", cmd_mean},
-        {"short", cmd_short}, {"tr10", cmd_tr10}};
+        {"edges", cmd_edges}, {"freq", cmd_freq},   {"phase", cmd_phase}, {"tuning", cmd_tuning},
+        {"lock", cmd_lock},   {"reach", cmd_reach}, {"spur", cmd_spur},   {"overlap", cmd_overlap},
+        {"power", cmd_power}, {"mean", cmd_mean},   {"short", cmd_short}, {"tr10", cmd_tr10}};
     if (args.empty() || !commands.count(args[0])) {
         err << (args.empty() ? "pllmeasure: no subcommand\n" : "pllmeasure: unknown subcommand " + args[0] + "\n")
             << kUsage;

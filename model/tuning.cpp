@@ -1,4 +1,5 @@
-// tuning: band range, overlap, step, lock point, Kv and Kcm from the tuning table.
+// tuning: band range, overlap, step, each band's reach, lock point, Kv and Kcm from the
+// tuning table.
 #include "tuning.hpp"
 #include "measure_error.hpp"
 #include "wrdata.hpp"
@@ -145,22 +146,41 @@ std::map<int, TuningCurve> tuning_curves(const std::vector<TuningPoint>& table, 
     return curve;
 }
 
+// The bands that reach the target within +/-vdmax and where, the smallest |vd| first
+// (ties by band).
+std::vector<BandVd> reaching(const std::map<int, TuningCurve>& curve, double vdmax, double target) {
+    std::vector<BandVd> out;
+    for (const auto& [b, c] : curve) {
+        double v = 0;
+        if (reach(c, vdmax, target, v)) out.push_back({b, v});
+    }
+    std::stable_sort(out.begin(), out.end(),
+                     [](const BandVd& x, const BandVd& y) { return std::fabs(x.vd) < std::fabs(y.vd); });
+    return out;
+}
+
+// A band that does not reach the target: the secant of its two outermost rows at the end
+// whose frequency is nearer the target, clipped to +/-vdmax.
+double short_estimate(int band, const TuningCurve& c, double vdmax, double target) {
+    const size_t n = c.vd.size();
+    const bool top = std::fabs(target - c.f[n - 1]) < std::fabs(target - c.f[0]);
+    const size_t i = top ? n - 2 : 0;   // the rows i and i + 1
+    const double slope = (c.f[i + 1] - c.f[i]) / (c.vd[i + 1] - c.vd[i]);
+    if (slope == 0)
+        throw MeasureError(band_name(band) + ": its two outermost rows at vd = " + num(c.vd[i]) + " and " +
+                           num(c.vd[i + 1]) + " V have one frequency: no estimate");
+    const double end_vd = top ? c.vd[n - 1] : c.vd[0], end_f = top ? c.f[n - 1] : c.f[0];
+    return std::min(vdmax, std::max(-vdmax, end_vd + (target - end_f) / slope));
+}
+
 // Lock point (the band reaching the target with the smallest |vd|), Kv there, and Kcm
 // from the rows at vd = 0 off the common vcm, over the bands present.
 LockFigures lock_figures(const std::map<int, TuningCurve>& curve,
                          const std::vector<TuningPoint>& table, double vcm0, double vdmax,
                          double target) {
     LockFigures fig{};
-    bool locked = false;
-    for (const auto& [b, c] : curve) {
-        double v = 0;
-        if (reach(c, vdmax, target, v) && (!locked || std::fabs(v) < std::fabs(fig.lock_vd))) {
-            fig.lock_band = b;
-            fig.lock_vd = v;
-            locked = true;
-        }
-    }
-    if (!locked) {
+    const auto reached = reaching(curve, vdmax, target);
+    if (reached.empty()) {
         double lo = 0, hi = 0;
         bool first = true;
         for (const auto& [b, c] : curve) {
@@ -173,6 +193,8 @@ LockFigures lock_figures(const std::map<int, TuningCurve>& curve,
         throw MeasureError("target " + num(target) + " Hz is reached by no band within |vd| <= " +
                            num(vdmax) + " V (" + num(lo) + " to " + num(hi) + " Hz)");
     }
+    fig.lock_band = reached.front().band;
+    fig.lock_vd = reached.front().vd;
     fig.kv = curve.at(fig.lock_band).slope(fig.lock_vd);
 
     std::map<int, std::pair<std::vector<double>, std::vector<double>>> cm;
@@ -200,6 +222,22 @@ LockFigures lock_figures(const std::map<int, TuningCurve>& curve,
 }
 
 }  // namespace
+
+BandReach band_reach(const std::vector<TuningPoint>& table, double vdmax, double target) {
+    if (table.empty()) throw MeasureError("tuning table has no rows");
+    if (!(vdmax > 0)) throw MeasureError("--vdmax must be > 0");
+    int dead = 0;
+    const auto curve = tuning_curves(table, common_vcm(table), false, dead);
+    if (curve.empty()) throw MeasureError("tuning table has no tuning curve");
+    BandReach out;
+    out.reach = reaching(curve, vdmax, target);
+    for (const auto& [b, c] : curve) {
+        bool reached = false;
+        for (const auto& r : out.reach) reached = reached || r.band == b;
+        if (!reached) out.estimate.push_back({b, short_estimate(b, c, vdmax, target)});
+    }
+    return out;
+}
 
 LockFigures lock_point(const std::vector<TuningPoint>& table, double vdmax, double target) {
     if (table.empty()) throw MeasureError("tuning table has no rows");

@@ -39,6 +39,21 @@ struct TuningFigures {
     int dead_points;             // rows with f = 0 (only with allow_dead)
 };
 
+// Where each band reaches the target, by lock_point's rule (linear between the rows at the
+// common vcm, the vd nearest 0 within +/-vdmax): the bands that reach it, nearest first
+// (ties by band: the first is lock_point's band), and for each band that does not, the
+// secant of its two outermost rows on the side that falls short (the end whose frequency
+// is nearer the target), clipped to +/-vdmax. No Kcm rows needed.
+struct BandVd {
+    int band;
+    double vd;                   // V
+};
+struct BandReach {
+    std::vector<BandVd> reach;      // nearest vd = 0 first
+    std::vector<BandVd> estimate;   // the bands that do not reach, by band
+};
+BandReach band_reach(const std::vector<TuningPoint>& table, double vdmax, double target);
+
 // Lock figures alone, from a table of any bands (e.g. the lock band and its vcm rows).
 LockFigures lock_point(const std::vector<TuningPoint>& table, double vdmax, double target);
 

@@ -2,6 +2,7 @@
 #include "loop/model_cli.hpp"
 #include "args.hpp"
 #include "loop/agreement.hpp"
+#include "loop/fast_start.hpp"
 #include "loop/params.hpp"
 #include "loop/response.hpp"
 #include "loop/runs.hpp"
@@ -75,6 +76,20 @@ void cmd_lock(Args& a, Report& r) {
     r.add("lock_vd_v", run.vd);
 }
 
+// --band and --vd0, or the table's lock point: the band reaching N fref with the smallest
+// |vd|, at that vd.
+void start_point(Args& a, const LoopParams& p, const Tuning& t, StepSetup& s) {
+    const double band = a.number_or("--band", -1);
+    if (band < 0) {
+        s.band = table_lock(t, p.N * p.fref, p.vdmax).band;
+    } else {
+        if (band != std::floor(band) || band > 7) throw MeasureError("--band must be a code 0..7");
+        s.band = static_cast<int>(band);
+    }
+    s.vd0 = a.number_or("--vd0", std::nan(""));
+    if (std::isnan(s.vd0)) s.vd0 = vd_at(t, s.band, p.N * p.fref, p.vdmax);
+}
+
 void cmd_step(Args& a, Report& r) {
     LoopParams p;
     Tuning t;
@@ -83,17 +98,10 @@ void cmd_step(Args& a, Report& r) {
     s.step = a.number("--step");
     s.step_is_lead = a.flag("--lead");
     s.t_stop = a.number_or("--tstop", 850e-9);
-    const double band = a.number_or("--band", -1);
+    s.preset_offset = a.number_or("--preset-offset", 0);
     const std::string dump = a.text("--dump");
     const long last = a.count_or("--last", 50);
-    if (band < 0) {   // the lock band: the one reaching N fref with the smallest |vd|
-        s.band = table_lock(t, p.N * p.fref, p.vdmax).band;
-    } else {
-        if (band != std::floor(band) || band > 7) throw MeasureError("--band must be a code 0..7");
-        s.band = static_cast<int>(band);
-    }
-    s.vd0 = a.number_or("--vd0", std::nan(""));
-    if (std::isnan(s.vd0)) s.vd0 = vd_at(t, s.band, p.N * p.fref, p.vdmax);
+    start_point(a, p, t, s);
     a.finish();
     const auto run = step_response(p, t, s);
     const auto fig = phase_figures(run.pairs, static_cast<size_t>(last));
@@ -105,6 +113,30 @@ void cmd_step(Args& a, Report& r) {
     r.add("band", s.band);
     r.add("vd0_v", s.vd0);
     r.add("lead_ps", run.lead * kPs);
+    r.add("preset_offset_v", s.preset_offset);
+}
+
+// The lines' and C1's preset offset that starts a step on the fast modes (fast_start.hpp),
+// with Kv the lock band's slope at the start point.
+void cmd_fast_start(Args& a, Report& r) {
+    LoopParams p;
+    Tuning t;
+    inputs(a, p, t);
+    StepSetup s;
+    const double step = a.number("--step");
+    start_point(a, p, t, s);
+    a.finish();
+    if (!(std::fabs(step) < 1e-9)) throw MeasureError("the step must lie within +/-1 ns");
+    const double kv = t.curve(s.band).slope(s.vd0);
+    const SlowMode m = slow_mode(p, kv);
+    const double dv = m.preset_per_s * step;
+    if (!(std::fabs(s.vd0 + 2 * dv) <= p.vdmax)) throw MeasureError("the preset offset takes vd outside +/-vdmax");
+    r.add("preset_offset_v", dv);
+    r.add("slow_pole_tau_us", -1 / m.pole * kUs);
+    r.add("kv_mhz_per_v", kv * kMHz);
+    r.add("f_offset_mhz", 2 * kv * dv * kMHz);
+    r.add("band", s.band);
+    r.add("vd0_v", s.vd0);
 }
 
 void cmd_agreement(Args& a, Report& r) {
@@ -121,7 +153,9 @@ const char* kUsage =
     "usage: pllmodel SUBCOMMAND ...\n"
     "  response  PARAMS TUNING [--bw-min 2.1e6] [--bw-max 3.9e6]\n"
     "  lock      PARAMS TUNING [--reset 20e-9] [--tmax 200e-6]\n"
-    "  step      PARAMS TUNING --step S [--lead] [--band B] [--vd0 V] [--tstop 850e-9] [--last 50] --dump FILE\n"
+    "  step      PARAMS TUNING --step S [--lead] [--band B] [--vd0 V] [--preset-offset DV] [--tstop 850e-9]\n"
+    "            [--last 50] --dump FILE\n"
+    "  fast-start PARAMS TUNING --step S [--band B] [--vd0 V]   (the preset offset DV for a fast-mode start)\n"
     "  agreement LOOP_DUMP MODEL_DUMP\n";
 
 }  // namespace
@@ -129,7 +163,8 @@ const char* kUsage =
 int pllmodel_main(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
     using Command = void (*)(Args&, Report&);
     static const std::map<std::string, Command> commands = {
-        {"response", cmd_response}, {"lock", cmd_lock}, {"step", cmd_step}, {"agreement", cmd_agreement}};
+        {"response", cmd_response}, {"lock", cmd_lock}, {"step", cmd_step}, {"fast-start", cmd_fast_start},
+        {"agreement", cmd_agreement}};
     if (args.empty() || !commands.count(args[0])) {
         err << (args.empty() ? "pllmodel: no subcommand\n" : "pllmodel: unknown subcommand " + args[0] + "\n") << kUsage;
         return 2;

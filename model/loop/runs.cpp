@@ -38,7 +38,7 @@ std::vector<PhasePair> run_from_preset(const LoopParams& p, const Tuning& t, con
     pins.en = true;
     pins.band = s.band;
     m.force_pins(pins);   // detector held, no preset
-    m.set_lines(s.vd0 / 2, s.vd0 / 2);
+    m.set_lines(s.vd0 / 2 + s.preset_offset, s.vd0 / 2 + s.preset_offset);
     m.set_reference_start(s.t_ref0);
     m.place_fb_edge(s.t_ref0 + lead);
     m.run_until(s.t_ref0 - 1e-9);
@@ -54,6 +54,8 @@ StepRun step_response(const LoopParams& p, const Tuning& t, const StepSetup& s) 
     check_params(p);
     if (!(std::fabs(s.step) < 1e-9)) throw MeasureError("the step must lie within +/-1 ns");
     if (!(std::fabs(s.vd0) <= p.vdmax)) throw MeasureError("vd0 lies outside +/-vdmax");
+    if (!(std::fabs(s.vd0 + 2 * s.preset_offset) <= p.vdmax))
+        throw MeasureError("vd0 with the preset offset lies outside +/-vdmax");
     if (!(s.t_stop > s.t_ref0 + 4 / p.fref)) throw MeasureError("the run must hold a few reference cycles");
     // to past the first pair's fb edge; the second ref edge's half period runs past the end
     const double t_first = s.t_ref0 + 1.25 / p.fref;

@@ -6,8 +6,9 @@
 //
 // Phase step from preset values: the logic's pins held as the transistor loop's bench holds
 // them (en, band, no preset; the detector released 1 ns before the first reference edge);
-// the lines and C1 at vd0/2 from vcmc; the reference's first rising edge at t_ref0, and the
-// VCO's next fb edge placed `lead` after it at the VCO's frequency f(band, vd0). With the
+// the lines and C1 at vd0/2 + preset_offset from vcmc (fast_start.hpp's dv: 0 unless the
+// run starts on the fast modes); the reference's first rising edge at t_ref0, and the
+// VCO's next fb edge placed `lead` after it at the VCO's frequency f(band, vd0 + 2 dv). With the
 // step given as the first phase error (the default), the lead is found by secant steps so
 // that the first error, fb - ref as measured at the detector, is the step: a lead of an
 // up pulse speeds the VCO before its fb edge arrives, so e0 < lead. Then every reference
@@ -32,6 +33,7 @@ struct StepSetup {
     double vd0;                 // V
     double step;                // s: the first phase error (or the lead, with step_is_lead)
     bool step_is_lead = false;
+    double preset_offset = 0;   // V, dv of each half's line and C1 from vd0/2 (sign of vtp's)
     double t_stop = 850e-9;     // s
     double t_ref0 = 2e-9;       // s, the reference's first rising edge
 };

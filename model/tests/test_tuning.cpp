@@ -1,5 +1,7 @@
 // Tuning table: a table with a known overlap, the least overlap found at either end of
-// the band list, a gap, the lock point, the sign of Kcm, dead points and missing Kcm rows.
+// the band list, a gap, the lock point, the sign of Kcm, dead points and missing Kcm rows;
+// each band's reach (its order, the secant estimates of the bands that fall short) and
+// the tables it refuses.
 #include "check.hpp"
 #include "measure_error.hpp"
 #include "signals.hpp"
@@ -31,6 +33,20 @@ std::vector<TuningPoint> linear_table(const std::vector<double>& step, const std
 }
 
 std::vector<double> same(double v) { return std::vector<double>(8, v); }
+
+// Rows of one band at vcm 0.6, f = f0 + kv * vd.
+void add_band(std::vector<TuningPoint>& t, int band, const std::vector<double>& vds, double f0, double kv) {
+    for (double vd : vds) t.push_back({band, vd, 0.6, f0 + kv * vd});
+}
+
+// The table as tuning.sh writes it (tab-separated, with its header).
+std::string tsv(const std::vector<TuningPoint>& t) {
+    std::string text = "band\tvd\tvcm\tf_hz\n";
+    for (const auto& p : t)
+        text += std::to_string(p.band) + "\t" + std::to_string(p.vd) + "\t" + std::to_string(p.vcm) + "\t" +
+                std::to_string(p.f) + "\n";
+    return text;
+}
 
 }  // namespace
 
@@ -177,5 +193,94 @@ TEST_CASE(lock_from_one_band) {
     CHECK(run_pllmeasure({"lock", work_path("lock3.tsv")}, out, err) == 0);
     CHECK_NEAR(figure(out, "lock_vd"), -0.495, 1e-6);
     CHECK(run_pllmeasure({"lock", work_path("lock0.tsv")}, out, err) == 2);
+    CHECK(out.empty());
+}
+
+// reach: the bands that reach 7.5 GHz nearest first whatever their codes, the same first
+// band and vd as lock; the bands that fall short with the secant of their two outermost
+// rows on the short side (either side, either sign, clipped to vdmax); rows off the
+// common vcm left out.
+TEST_CASE(reach_order_and_estimates) {
+    const std::vector<double> five = {-0.7, -0.35, 0, 0.35, 0.7};
+    std::vector<TuningPoint> t;
+    add_band(t, 0, {-0.7, 0, 0.7}, 8.1e9, 200 * kMHz);              // short below: -3.0 V, clipped
+    add_band(t, 2, {-0.28, -0.14, 0, 0.14, 0.28}, 7.45e9, 250 * kMHz);   // reaches at +0.2 V
+    // short above, curved: the secant of +0.14 V and 0 (10 MHz in 0.14 V): 0.14 + 0.42 V
+    for (auto [vd, f] : {std::pair{-0.28, 7.40e9}, {-0.14, 7.44e9}, {0.0, 7.46e9}, {0.14, 7.47e9}})
+        t.push_back({3, vd, 0.6, f});
+    add_band(t, 5, five, 7.575e9, 250 * kMHz);                       // reaches at -0.3 V
+    add_band(t, 6, {0, 0.14, 0.28}, 7.55e9, 250 * kMHz);             // short below: -0.2 V
+    t.push_back({2, 0, 0.55, 7.40e9});   // common-mode rows, one of them at 7.5 GHz
+    t.push_back({2, 0, 0.65, 7.50e9});
+    write_text(work_path("reach1.tsv"), tsv(t));
+    std::string out, err;
+    CHECK(run_pllmeasure({"reach", work_path("reach1.tsv")}, out, err) == 0);
+    const auto band = figures(out, "reach_band"), vd = figures(out, "reach_vd");
+    CHECK(band == (std::vector<double>{2, 5}));
+    CHECK(vd.size() == 2);
+    if (vd.size() == 2) {
+        CHECK_NEAR(vd[0], 0.2, 1e-9);
+        CHECK_NEAR(vd[1], -0.3, 1e-9);
+    }
+    const auto sb = figures(out, "short_band"), est = figures(out, "estimate_vd");
+    CHECK(sb == (std::vector<double>{0, 3, 6}));
+    CHECK(est.size() == 3);
+    if (est.size() == 3) {
+        CHECK_NEAR(est[0], -0.7, 1e-12);
+        CHECK_NEAR(est[1], 0.56, 1e-9);
+        CHECK_NEAR(est[2], -0.2, 1e-9);
+    }
+    CHECK(run_pllmeasure({"lock", work_path("reach1.tsv")}, out, err) == 0);
+    CHECK_NEAR(figure(out, "lock_band"), 2, 0);
+    CHECK_NEAR(figure(out, "lock_vd"), 0.2, 1e-9);
+    // a narrower vdmax clips the estimate there
+    const auto r = band_reach(t, 0.5, 7.5e9);
+    CHECK(r.estimate.size() == 3 && r.estimate[1].band == 3);
+    if (r.estimate.size() == 3) CHECK_NEAR(r.estimate[1].vd, 0.5, 1e-12);
+
+    // the other order: the higher band nearer vd = 0 comes first; none falls short
+    std::vector<TuningPoint> u;
+    add_band(u, 2, five, 7.40e9, 250 * kMHz);    // +0.4 V
+    add_band(u, 5, five, 7.525e9, 250 * kMHz);   // -0.1 V
+    write_text(work_path("reach2.tsv"), tsv(u));
+    CHECK(run_pllmeasure({"reach", work_path("reach2.tsv")}, out, err) == 0);
+    CHECK(figures(out, "reach_band") == (std::vector<double>{5, 2}));
+    const auto uvd = figures(out, "reach_vd");
+    CHECK(uvd.size() == 2);
+    if (uvd.size() == 2) {
+        CHECK_NEAR(uvd[0], -0.1, 1e-9);
+        CHECK_NEAR(uvd[1], 0.4, 1e-9);
+    }
+    CHECK(figures(out, "short_band").empty());
+
+    // a tie at |vd| = 0.5 V (a row at 7.5 GHz exactly, either sign): by band
+    std::vector<TuningPoint> w;
+    const std::vector<double> quarters = {-0.5, -0.25, 0, 0.25, 0.5};
+    add_band(w, 4, quarters, 7.375e9, 250 * kMHz);   // +0.5 V
+    add_band(w, 1, quarters, 7.625e9, 250 * kMHz);   // -0.5 V
+    const auto tie = band_reach(w, 0.7, 7.5e9);
+    CHECK(tie.reach.size() == 2);
+    if (tie.reach.size() == 2) {
+        CHECK(tie.reach[0].band == 1 && tie.reach[0].vd == -0.5);
+        CHECK(tie.reach[1].band == 4 && tie.reach[1].vd == 0.5);
+    }
+}
+
+// reach fails, printing nothing, on a missing file, a garbled row, a row short of a
+// field, and a band with one row.
+TEST_CASE(reach_bad_tables) {
+    std::string out, err;
+    CHECK(run_pllmeasure({"reach", work_path("reach_none.tsv")}, out, err) == 2);
+    CHECK(out.empty());
+    const std::string head = "band\tvd\tvcm\tf_hz\n3\t-0.14\t0.6\t7.48e9\n3\t0\t0.6\t7.51e9\n";
+    write_text(work_path("reach_garbled.tsv"), head + "3\t0.14\t0.6\t7.54e9x\n");
+    CHECK(run_pllmeasure({"reach", work_path("reach_garbled.tsv")}, out, err) == 2);
+    CHECK(out.empty());
+    CHECK(err.find("not a number") != std::string::npos);
+    write_text(work_path("reach_short_row.tsv"), head + "3\t0.14\t7.54e9\n");
+    CHECK(run_pllmeasure({"reach", work_path("reach_short_row.tsv")}, out, err) == 2);
+    CHECK(out.empty());
+    write_text(work_path("reach_one_row.tsv"), head + "4\t0\t0.6\t7.34e9\n");
+    CHECK(run_pllmeasure({"reach", work_path("reach_one_row.tsv")}, out, err) == 2);
     CHECK(out.empty());
 }

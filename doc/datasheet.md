@@ -33,7 +33,8 @@ ff_wcs. Every figure below names one of these runs.
 |---|---|---|---|
 | **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, then `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults) | 17ae2f6 | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
 | **loop-transistor** | `signoff sim signoff/pll.toml loop --corner tt` with the loop bench as it was at commit 500e0b5 (its settling run, 850 ns, on the whole transistor loop; now `make loop-transistor`) | 500e0b5 (the circuits of 17ae2f6) | schematic, the logic co-simulated |
-| **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before**, **crossings**, **CI-earlier** | earlier runs of the same circuits (`cells/` as in 17ae2f6; **pump-tt-before** before div15's fb buffer) with the benches as they were before this version's changes to their point sets, the pump's search and the loop's settling run: `signoff sim` of blocks and loop at the three corners, the pump's ten mismatch samples at ss_hot, the pump bench by hand at tt, `make crossings` at the four crossings, and `make test` on a clean clone (137 minutes) | commits before 500e0b5's history (not in this repository) | schematic; *model* rows fitted to it |
+| **crossings** | `JOBS=3 make crossings` (`benches/crossings.sh`): each block's shortest bench, the blocks bench's oscillator, divider and loop-model steps, at ss_cold, ff_hot, ss_bcs and ff_wcs | 18a3d86 with this version's crossings.sh (its model step) | schematic; *model* rows fitted to it |
+| **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before**, **CI-earlier** | earlier runs of the same circuits (`cells/` as in 17ae2f6; **pump-tt-before** before div15's fb buffer) with the benches as they were before this version's changes to their point sets, the pump's search and the loop's settling run: `signoff sim` of blocks and loop at the three corners, the pump's ten mismatch samples at ss_hot, the pump bench by hand at tt, and `make test` on a clean clone (137 minutes) | commits before 500e0b5's history (not in this repository) | schematic; *model* rows fitted to it |
 
 The figures of the blocks sections below are from those earlier runs unless they name
 **CI**; the bench changes since moved the tuning figures by under 1.5 MHz, the overlap by
@@ -67,10 +68,10 @@ README's bench table.
 | lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.59 | ss_hot | CI | met |
 | jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | - | - | - | pending: the jitter estimate (.noise and impulse sensitivity of the oscillator, pump and dividers, shaped in the model) is not built |
 | jitter_stretch | the same (stretch) | 0..1.2 | - | - | - | pending: as jitter |
-| lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 9.43 | tt | CI (behavioural oscillator and /30); 6.20 in loop-transistor | met |
-| lock | the same at every corner, ps | -30..30 | 9.72 | ff_cold | CI | met (4.03 ss_hot) |
+| lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 0.72 | tt | CI (behavioural oscillator and /30); 6.20 in loop-transistor | met |
+| lock | the same at every corner, ps | -30..30 | 9.56 | ss_hot | CI | met (0.72 tt, 0.34 ff_cold) |
 | lock_step | phase step the settling run starts from, ps | >= 200 | 269.9 | ff_cold | CI | met |
-| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +12.3 | ff_cold | CI; -14.9 against the whole transistor loop at tt (loop-transistor) | met (+9.9 tt, +7.4 ss_hot) |
+| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +12.0 | ff_cold | CI; -14.9 against the whole transistor loop at tt (loop-transistor) | met (+10.2 tt, +8.3 ss_hot) |
 | divider_count | co-simulated logic's SHORT count less 8 (of fb_mon from the transistor /4) | 0..0 | 0 (61 reads a corner) | every corner | CI | met |
 | lock_tr10_count | ten cycles on transistors alone: oscillator cycles per feedback cycle less 30, worst of ten | 0..0 | 0 | every corner | CI | met |
 | lock_tr10_sign | every one of the ten corrections the right way | >= 1 | 1 | every corner | CI | met |
@@ -89,7 +90,7 @@ README's bench table.
 | pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -10.8 | ff_cold | CI | met (+7.3 tt, +9.1 ss_hot) |
 | div_margin (own) | highest frequency dividing by exactly 30 over the corner's f_high, less one, % (a lower bound within the search's last step) | >= 5 | 10.1 | ss_hot | CI | met (33.4 tt, 32.7 ff_cold) |
 | open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, less 7.5 GHz, MHz | -2..2 | -1.117 | tt | CI | met (-0.446 ss_hot, -0.571 ff_cold) |
-| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | -10.21 | ff_cold | CI | missed (-6.90 tt, -4.29 ss_hot; +6.51 at tt in loop-transistor); on `signoff/pending`: at 1 us the mean still carries the phase step's slow tail |
+| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +7.57 | ss_hot | CI | missed at ss_hot (+0.59 tt, -2.52 ff_cold; +6.51 at tt in loop-transistor); on `signoff/pending` after three attempts: the loop settles at +9.4 ps at ss_hot against the pump bench's +1.9 ps, cause not found |
 
 Parts of the specification not built (`signoff/pending`): the logic's OpenROAD flow; the
 bank with its varactor bridge drawn, extracted and put back into the loop (and with it the
@@ -174,11 +175,16 @@ in its place. The loop bench in CI uses them (page `pages/behavioural.md`):
 5. the settling run (`benches/loop_settle.sp`, 1 us): detector, pump, filter, bias, the
    bank's varactor bridge on the lines, div2_ref and div4_fb as transistors, the
    oscillator and its /30 behavioural (`benches/behav/osc_div30.spice`: 7.5 GHz at the
-   table's lock vd, the table's Kv and Kcm there), the logic co-simulated as below; a
-   placing run of the same deck to the first reference edge the detector sees sets the
-   oscillator's start phase so that fb trails that edge by 270 ps (over the 200 ps row by
-   more than the placement's error, and no larger, since the overdamped loop's undershoot
-   grows with the step);
+   table's lock vd, the table's Kv and Kcm there), the logic co-simulated as below. It
+   starts on the loop's fast modes: the lines and both C1 are preset together dv off the
+   lock point, dv from the slow real pole's left eigenvector of the linearised loop
+   (`pllmodel fast-start`: -6.8 / -8.0 / -10.6 mV a half circuit, -3.3 / -2.8 / -4.4 MHz,
+   at tt / ss_hot / ff_cold for the 270 ps step; slow pole 0.61 / 0.73 / 0.46 us), so that
+   the step leaves no slow tail at the run's end and the last 50 cycles read the static
+   error. A placing run of the same deck to the first reference edge the detector sees
+   sets the oscillator's start phase so that fb trails that edge by 270 ps (over the
+   200 ps row by more than the placement's error, and no larger, since the overdamped
+   loop's undershoot grows with the step);
 6. the figures (`pllmeasure`, page `pages/measure.md`): `phase_step_ps`, the error at the
    first reference edge after the release; `lock_error_ps`, the largest |fb - ref| over
    the last 50 reference cycles, and `final_error_ps`, their mean; `divider_count_error`,
@@ -210,30 +216,36 @@ behavioural oscillator and /30; model rows *model*), and the whole transistor lo
 | the behavioural oscillator: lock vd, V; Kv, Kcm, MHz/V (the lock band's table) | -0.0668; 245.1, 4.1 | +0.3276; 173.2, 5.1 | +0.2654; 207.2, 1.6 | - |
 | ten cycles on transistors: tr10_count_error; tr10_correction_ok; least move of vd the right way, mV | 0; 1; 8.6 | 0; 1; 7.4 | 0; 1; 9.8 | 0; 1; 11.3 (from the settling run's first ten) |
 | supply power in lock, mW (row power_analog at tt, <= 36): the ten-cycle run's last 20 ns | 14.58 | 12.16 | 16.84 | 14.54 (last 200 ns) |
-| phase step at the first reference edge after the release, ps (row lock_step, >= 200) | 270.1 | 270.3 | 269.9 | 270.1 |
-| largest abs(fb - ref) over the last 50 reference cycles, ps (rows lock_tt, lock: +/-30) | 9.43 | 4.03 | 9.72 | 6.20 |
-| mean fb - ref over the last 50 reference cycles, ps | -8.15 | -2.42 | -7.93 | +5.20 |
+| phase step at the first reference edge after the release, ps (row lock_step, >= 200) | 269.9 | 270.2 | 269.9 | 270.1 |
+| largest abs(fb - ref) over the last 50 reference cycles, ps (rows lock_tt, lock: +/-30) | 0.72 | 9.56 | 0.34 | 6.20 |
+| mean fb - ref over the last 50 reference cycles, ps | -0.66 | +9.44 | -0.23 | +5.20 (with the slow tail: no fast start) |
 | pump bench at the lock vd (pump_spe_at_lock_ps), ps | -1.25 | +1.87 | +2.28 | -1.32 |
-| the settling run's mean less the pump bench (row spe_agreement, +/-5 ps; design review D2), ps | -6.90 | -4.29 | -10.21 | +6.51 |
+| the settling run's mean less the pump bench (row spe_agreement, +/-5 ps; design review D2), ps | +0.59 | **+7.57** | -2.52 | +6.51 |
 | divider_count_error: SHORT - 8, worst of the valid reads from 450 ns after the release (reads) | 0 (61) | 0 (61) | 0 (61) | 0 (42) |
-| model_error_pct (row model_agreement, +/-20 %) | +9.9 | +7.4 | +12.3 | -14.9 |
-| *model* from the same start: mean over the last 50 cycles, ps | -10.1 | -16.1 | -12.4 | -12.9 |
-| settling run, s per us of loop (eight runs sharing the 8 cores) | 298 | 263 | 284 | 3446 |
+| model_error_pct (row model_agreement, +/-20 %) | +10.2 | +8.3 | +12.0 | -14.9 |
+| *model* from the same start: mean over the last 50 cycles, ps | -1.48 | -1.12 | -3.25 | -12.9 |
+| settling run, s per us of loop (three to eight runs sharing the 8 cores) | 209 | 205 | 223 | 3446 |
 
-Every loop row is met at the three corners but spe_agreement. The settling run's error
-falls from 270 ps through zero at about 0.12 us after the release to an undershoot of
-about -33 ps at 0.2 us (tt), then creeps back on the loop's slow pole near the filter's
-zero (about 0.6 us): -13.5 ps at 0.54 us, -7.1 ps at 0.98 us at tt. The model from the same
-start follows it within 9.9 / 7.4 / 12.3 % of the step and still reads -10.1 / -16.1 /
--12.4 ps on the last 50 cycles, so by the model the step has not settled at 1 us and the
-mean there carries what is left of it as well as the static phase error: the comparison
-with the pump bench (D2, row spe_agreement, +/-5 ps) is within 5 ps at ss_hot only (second
-attempt; the first, 850 ns on the whole transistor loop, was within 5 ps at ff_cold only).
-The whole transistor loop at tt (**loop-transistor**) settled instead to a mean of +5.2 ps
-over its last 50 cycles of 850 ns, 13 ps from the behavioural-oscillator run at 1 us; the
-two differ in the oscillator and /30 alone, and the cause is not yet known (the
-oscillator's own drift after the start and the tank's coupling into the lines through the
-varactors are candidates, neither checked).
+Every loop row is met at the three corners but spe_agreement at ss_hot. From the fast-mode
+start the settling run's error falls from 270 ps to within a few ps of its settled value
+by about 0.3 us (tt: +102 ps at 0.14 us, -7.7 ps at 0.30 us, -0.2 to -0.7 ps from 0.45 us
+on) and stays there; the model from the same start follows it within 10.2 / 8.3 / 12.0 %
+of the step. (From the lock point, as CI ran it at 17ae2f6, the overdamped loop's slow
+pole carried the step's tail to the run's end: -6.90 / -4.29 / -10.21 ps against the pump
+bench, the model reading -10.1 / -16.1 / -12.4 ps on the same cycles.) The settled mean
+against the pump bench at the lock vd (D2, row spe_agreement, +/-5 ps) is +0.59 ps at tt
+and -2.52 ps at ff_cold; at ss_hot the loop settles at +9.44 ps where the pump bench reads
++1.87 ps and the model, which takes the bench's mismatch and overlap, -1.12 ps. Ruled
+out there: the time step (10 ps steps in place of 20 ps gave the same to 0.5 ps) and the
+lines' DC leakage into the bank (36 pA). Not yet checked: the behavioural fb edge against
+the pump bench's copy of div15's output stages, and the lines' common mode, which the loop
+holds 3-5 mV below vcmc after 1 us. This is the row's third attempt (design failures).
+The whole transistor loop at tt (**loop-transistor**, started from the lock point)
+settled to a mean of +5.2 ps over its last 50 cycles of 850 ns, which with the slow tail
+the model gives from that start (about -11 ps) puts its settled error near +16 ps, some
+17 ps from the behavioural-oscillator run; the two differ in the oscillator and /30
+alone, and the cause is not yet known (the tank's coupling into the lines through the
+varactors is a candidate, not checked).
 
 The logic's SHORT register read 8 at every valid read from 450 ns after the release (61
 reads a corner, no change), counting fb_mon of the transistor div4_fb driven by the
@@ -585,51 +597,64 @@ is a deliberate test bug; signoff's fault check applies each [[fault]] entry of
 
 The specification's ranges also hold corners that tt, ss_hot and ff_cold don't reach: slow
 devices at -40 C, fast devices at 125 C and 1.14 V, device corners against the other
-passive corner. `make crossings` (`benches/crossings.sh`, outside CI-earlier) runs each block's
+passive corner. `make crossings` (`benches/crossings.sh`, outside CI) runs each block's
 shortest bench once at ss_cold (slow devices, wcs passives, -40 C, 1.14 V), ff_hot (fast,
 bcs, 125 C, 1.14 V), ss_bcs (slow, bcs, 125 C, 1.14 V) and ff_wcs (fast, wcs, -40 C,
 1.26 V): the bias (`pump_bias.sp`), refbuf and div2_ref (`div_refbuf.sp`), the oscillator's
 start-up margin (`osc_gm.sp`), obuf (`div_obuf.sp`), the chain at 7.5 GHz (`div_chain.sp`),
-the blocks bench's oscillator and divider steps (`tuning.sh`, `div_margin.sh`) and the
-pump bench (`pump.sh`). **crossings**, schematic:
+the blocks bench's oscillator and divider steps (`tuning.sh`, `div_margin.sh`), the pump
+bench (`pump.sh`), and the blocks bench's loop-model steps (`tuning.sh`, `pump_params.sh`
+at the table's lock point, `model_params.sh`, `pllmodel response` and `pllmodel lock`).
+**crossings**: `JOBS=3 make crossings` on commit 18a3d86 with the crossings bench's model
+step, schematic, nominal devices; 30 of its 32 runs completed (18 min wall, three side by
+side). At ff_hot the tuning and model benches did not: in `tuning.sh`'s ends run
+(`osc_tune.sp` counted over 2-3.5 ns) the transient of band 4 at vd = -0.7 V stopped on
+its last step ("Timestep too small", time = 3.5 ns, its tstop). The ff_hot figures marked
+*(a)* are an analysis, not the bench's record: a scratch copy of `tuning.sh` counting the
+ends over 2-3.6 ns, the other steps as committed.
 
 | | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| f_low, GHz (osc_low <= 7.35) | 6.606 | 6.974 | 7.035 | 6.533 |
-| f_high, GHz (osc_high >= 7.65) | 8.118 | 8.403 | 8.440 | 8.062 |
-| least band overlap, % (>= 20) | 29.0 | 47.9 | 39.6 | 38.9 |
-| mean step; least bridge span, MHz | 177.5; 217.1 | 157.3; 270.4 | 159.9; 237.4 | 174.4; 248.0 |
-| lock band; vd, V; Kv there, MHz/V | 2; -0.204; 241.7 | 4; -0.113; 301.4 | 5; +0.323; 159.3 | 2; +0.089; 256.6 |
-| Kcm/Kv, % | +2.9 | +1.3 | +1.8 | +1.3 |
-| supply pushing / Kv at the lock point, % (pushing, +/-20) | +9.7 | +2.7 | -11.1 | +6.8 |
-| chain's highest frequency dividing by 30, GHz; over f_high, % (div_margin >= 5) | 9.25; 13.9 | 10.89; 29.6 | 9.195; 9.0 | >= 11.0; >= 36.4 |
+| f_low, GHz (osc_low <= 7.35) | 6.607 | 6.974 *(a)* | 7.035 | 6.533 |
+| f_high, GHz (osc_high >= 7.65) | 8.119 | 8.403 *(a)* | 8.441 | 8.063 |
+| least band overlap, % (>= 20) | 28.8 | 47.9 *(a)* | 39.6 | 38.7 |
+| mean step; least bridge span, MHz | 176.7; 216.7 | 156.2; 270.4 *(a)* | 159.1; 237.2 | 173.4; 247.5 |
+| lock band; vd, V; Kv there, MHz/V | 2; -0.207; 242.4 | 4; -0.115; 300.4 *(a)* | 5; +0.320; 158.4 | 2; +0.087; 256.6 |
+| Kcm/Kv, % | +2.9 | +1.3 *(a)* | +1.8 | +1.3 |
+| supply pushing / Kv at the lock point, % (pushing, +/-20) | +9.6 | +2.7 *(a)* | -11.2 | +6.8 |
+| chain's highest frequency dividing by 30, GHz; over f_high, % (div_margin >= 5) | 9.25; 13.9 | 10.78; 28.3 *(a)* | 9.03; 7.0 | >= 11.0; >= 36.4 |
 | chain at 7.5 GHz: ratio; ck3g75 duty, %; tank to fb delay, ps | 30.000; 49.1; 694 | 30.000; 51.8; 486 | 29.999; 50.1; 693 | 30.000; 49.8; 413 |
 | oscillator: tail, mA; gm Rp/2; power, mW | 4.25; 4.53; 5.12 | 2.95; 2.84; 3.55 | 4.12; 3.59; 4.96 | 3.56; 3.86; 4.72 |
 | obuf swing into 40 fF, V pk-pk differential; power, mW | 0.95; 2.31 | 0.81; 2.55 | 0.76; 2.30 | 1.03; 2.91 |
 | refbuf rise / fall delay, ps; div2_ref toggles (clk_logic 8.000 ns) | 96 / 110; yes | 69 / 74; yes | 99 / 110; yes | 58 / 63; yes |
-| bias: ibn_vco, uA; ibn_cp, uA | 244.5; 21.2 | 157.5; 25.4 | 233.3; 25.1 | 188.9; 23.6 |
+| bias: ibn_vco, uA; ibn_cp, uA | 244.4; 21.2 | 157.5; 25.4 | 233.3; 25.1 | 188.9; 23.6 |
 | bias: taps' distance from vcmc (vbp, vbn), mV; its supply slope, mV/V | 441, 445; +114, +84 | 290, 280; +99, +89 | 376, 373; +102, +83 | 378, 369; +107, +81 |
 | bias: settled after en (taps within 1 %, currents within 5 %), ns | 381 | 319 | 290 | 325 |
-| pump bench: static phase error at -0.7 V / lock / +0.7 V, ps | -0.43 / -2.56 / -1.08 (re-run, below) | +3.98 / -1.10 / -4.38 | +4.58 / +0.46 / -5.99 | -0.14 / +1.48 / -0.68 |
-| pump bench: up/down mismatch at -0.7 V / lock / +0.7 V, % | +0.12 / +0.80 / +0.67 (re-run) | -1.58 / +1.00 / +2.75 | -0.68 / +0.41 / +1.52 | -0.89 / -0.30 / +1.17 |
+| pump bench: static phase error at -0.7 V / lock / +0.7 V, ps (+/-30) | -0.27 / -2.49 / -0.99 | +4.09 / -1.19 / -4.58 | +4.68 / +0.73 / -6.28 | -0.08 / +1.55 / -0.54 |
+| pump bench: up/down mismatch at -0.7 V / lock / +0.7 V, % | +1.88 / -0.15 / -1.36 | -3.18 / -0.82 / -1.30 | +0.30 / -0.00 / -2.32 | -3.87 / +1.08 / -0.59 |
+| model: Icp a line, uA; R, kohm; C1, pF; C2h, pF | 20.65; 41.21; 19.83; 0.936 | 25.28; 34.76; 16.24; 0.799 *(a)* | 23.86; 34.79; 16.23; 0.731 | 24.31; 41.21; 19.83; 0.852 |
+| model: Kv at the window's low end / lock point / high end, MHz/V | 241.7 / 242.4 / 154.1 | 307.8 / 300.4 / 195.1 *(a)* | 223.1 / 158.4 / 158.4 | 279.0 / 256.6 / 206.5 |
+| model: bandwidth low end / lock point / high end, MHz (2.1..3.9) | 3.08 / 3.09 / **1.97** | **4.07** / **3.97** / 2.57 *(a)* | 2.77 / **1.94** / **1.94** | **4.10** / 3.81 / 3.11 |
+| model: peaking, largest of the three, dB (<= 1.5) | 1.02 | 1.10 *(a)* | 1.29 | 0.77 |
+| model: lock time from reset, us (<= 40) | 18.59 | 18.59 *(a)* | 18.59 | 18.59 |
 
-At the four crossings every figure that stands for a row is within that row's limit. In
-the first run (commit 9718125) the pump bench at ss_cold failed: its runs at vd = -0.7 V and
-at the lock vd (-0.204 V) found no operating point ("timestep too small", trouble at node
-vcmc, after gmin and source stepping failed); the +0.7 V point read -1.24 ps. The pump deck
-had no rshunt, which the chain and loop decks carry for the same kind of stop; with 10 Gohm
-from every node to ground (commit 58e7b1d) the ss_cold pump bench ran: -0.43 / -2.56 /
--1.08 ps at -0.7 V / lock / +0.7 V, up/down mismatch +0.80 % at the lock vd
-(`CORNERS=ss_cold BENCHES=pump JOBS=1 bash benches/crossings.sh`, schematic). The
-ss_cold column's pump rows above are the re-run's (doc/crossings.md: every
-crossing's figures).
-
-Not run at the crossings: the loop model and the transistor loop. The lock point's Kv
-there runs from 159 MHz/V (ss_bcs) to 301 MHz/V (ff_hot), beyond the 173-246 MHz/V of the
-three corners. Scaled by Icp R Kv from the model's figures at ss_hot and ff_cold (a hand
-estimate, not a run), ss_bcs's lock point comes to about 2.0 MHz, under the bandwidth row's
-2.1 MHz, and ff_hot's to about 4.0 MHz, over its 3.9 MHz. The design target of gm Rp/2 >= 3
-was set at ss_hot; ff_hot has 2.84.
+Met at every crossing where they ran: osc_low, osc_high, band_overlap, pushing,
+div_margin, static_phase_error_corners, peaking and lock_time. The bandwidth row is
+missed at all four (*model*): ss_cold 1.97 MHz at the window's high end, 0.13 MHz under
+2.1 MHz; ff_hot *(a)* 4.07 MHz at the low end, 0.17 MHz over 3.9 MHz (the lock point
+3.97 MHz, 0.07 over); ss_bcs 1.94 MHz at the lock point and the high end, 0.16 MHz under;
+ff_wcs 4.10 MHz at the low end, 0.20 MHz over. Kv over the window sets it: 154-242 MHz/V
+at ss_cold, 158-223 at ss_bcs, 195-308 at ff_hot, 206-279 at ff_wcs, against 173-254 MHz/V
+at the three corners. By the model on copies of each crossing's parameters with only Icp
+scaled (an analysis; the design is unchanged), all three points come inside 2.1-3.9 MHz
+with equal margin to both limits at 24.7 uA at ss_cold (x 1.20 of its 20.65 uA; 0.27 MHz
+margin), 22.8 uA at ff_hot (x 0.90; 0.22 MHz), 30.2 uA at ss_bcs (x 1.26; 0.37 MHz) and
+20.0 uA at ff_wcs (x 0.82; 0.46 MHz), peaking 0.84-1.18 dB. The slow crossings need at
+least x 1.08 of the pump current as built, the fast ones at most x 0.94, so no one scale
+serves all four: a pump current that follows the corner (the trim from the band search's
+count) is the lever; it is not in this design (doc/crossings.md: every figure, the ranges
+of Icp). The design target of gm Rp/2 >= 3 was set at ss_hot; ff_hot has 2.84. The
+transistor loop was not run at the crossings.
 
 ## What was run and what wasn't
 
@@ -642,26 +667,28 @@ block benches (bandwidth, peaking, lock time, the step response beside each sett
 run), the logic bench and the Icarus reset test, and the planted faults. Beside CI: the
 whole transistor loop at tt (**loop-transistor**), and the earlier runs of the same
 circuits with the benches before this version's changes (**blocks**, **loop**,
-**pump-mc**, **pump-tt**, **pump-tt-before**, **crossings**, **CI-earlier**).
+**pump-mc**, **pump-tt**, **pump-tt-before**, **CI-earlier**); the crossings with this
+version's benches and the loop model there (**crossings**; at ff_hot the tuning and model
+steps stopped, see Crossings).
 
 Not run: the whole transistor loop (settling on transistors) at ss_hot and ff_cold with
 these benches (its earlier figures at all three corners are **loop**'s and **CI-earlier**'s:
 lock_error 6.2 / 8.8 / 2.3 ps); the bias bench (`pump_bias.sp`) at tt, ss_hot and ff_cold;
-the loop model and the loop bench at the crossings; the crossings with this version's
-benches.
+the loop bench (settling run, ten cycles) at the crossings; the crossings' tuning and
+model steps at ff_hot as the bench runs them (its figures are an analysis copy's).
 
 Not built: the jitter estimate (no .noise, impulse-sensitivity or phase-noise run; no
 jitter or phase-noise figure is given); the logic's OpenROAD flow (timing, routing,
 antenna, the logic's power); the drawn bank, its extraction, its configuration and the
-layout fault; the pump-current trim from the band search's count (by the model's
-bandwidth at the three corners it is not needed; the crossings' Kv suggests it may be, see
-Crossings).
+layout fault; the pump-current trim that follows the corner (by the model's bandwidth at
+the three CI corners it is not needed; at the four crossings it is, see Crossings).
 
 Open in the circuits and benches: the settling run's mean against the pump bench at the
-lock vd (design review D2, row spe_agreement) is within 5 ps at ss_hot only; the 13 ps
-between the whole transistor loop's settled mean and the behavioural-oscillator run's at
-tt is not explained; the bandwidth at the crossings ss_bcs and ff_hot, by the hand
-estimate above, may fall outside 2.1-3.9 MHz (not run); the least bridge span is
+lock vd (design review D2, row spe_agreement) is 7.6 ps apart at ss_hot (within 5 ps at tt
+and ff_cold), after three attempts; the whole transistor loop's settled error at tt,
+about 17 ps from the behavioural-oscillator run's, is not explained; the bandwidth is outside 2.1-3.9 MHz at all four crossings by the
+model (1.94-1.97 MHz at the slow ones, 4.07-4.10 at the fast ones; **crossings**), and no
+single pump current as built serves all four; the least bridge span is
 1.28-1.43 band steps at ss_hot and tt against the 1.6 named in the plan (the overlap row
 holds at 32.0 %); the cp_up_mirror fault is not caught (`signoff/pending`). See the design
 failures for each design change and its cause.

@@ -98,7 +98,47 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
 - **Still open (D2):** the loop's mean over its last 50 cycles less the pump bench at its
   lock vd is +6.6 / -9.3 / -3.8 ps against the review's 5 ps: at 850 ns the error still
   carries the step's tail (at ss_hot -25 ps at 0.3 us, -6.9 ps at 0.83 us). Row
-  spe_agreement, on signoff/pending.
+  spe_agreement, on signoff/pending (first attempt; the second and third are under "The
+  settled error against the pump bench").
+
+## The settled error against the pump bench (D2, row spe_agreement)
+- **What failed (second attempt):** the 1 us settling run on the behavioural oscillator
+  read -6.90 / -4.29 / -10.21 ps against the pump bench at the lock vd (tt / ss_hot /
+  ff_cold, CI at bb829c6); the model from the same start read -10.1 / -16.1 / -12.4 ps on
+  the same cycles.
+- **Why:** the step excites the overdamped loop's slow real pole, near the filter's zero
+  (tau 0.61 / 0.73 / 0.46 us by the linearised loop), and its tail still carries 7-15 ps
+  at 1 us; the last 50 cycles' mean is that tail and the static error together.
+- **Change (third attempt):** the settling run starts on the loop's fast modes. The lines
+  and both C1 are preset together dv off the lock point (no current through R while the
+  detector is held, so the oscillator runs 2 Kv dv off 7.5 GHz), with dv from the slow
+  pole's left eigenvector of the linearised loop (`pllmodel fast-start`,
+  model/loop/fast_start.hpp): -6.8 / -8.0 / -10.6 mV a half circuit for the 270 ps step,
+  -3.3 / -2.8 / -4.4 MHz. The model from that start settles to its static error within
+  0.3 ps (model test fast_start_settles_to_the_static_error); the model's step run takes
+  the same preset.
+- **A trap on the way:** the first run with the offset changed nothing (-7.05 / ... at tt):
+  the behavioural oscillator's phase departure d sits on 1 pF with 10 Gohm (rshunt) to
+  ground, and the operating point put d where the leak cancels the offset's current, so
+  the oscillator ran at 7.5 GHz at the preset vd (fb periods 4000.0 ps before the release
+  where 4001.8 were due). `benches/loop_settle.sp` now sets d to 0 in its .ic.
+- **Result** (`signoff sim signoff/pll.toml loop --corner C --samples 0`, schematic): the
+  error now falls to its settled value by about 0.45 us and stays there: last-50 means
+  -0.66 / +9.44 / -0.23 ps against the pump bench's -1.25 / +1.87 / +2.28 ps, so
+  spe_loop_minus_pump_ps = +0.59 / +7.57 / -2.52 ps: met at tt and ff_cold, missed at
+  ss_hot by 2.6 ps. model_error_pct +10.2 / +8.3 / +12.0 % (row +/-20), lock_error 0.72 /
+  9.56 / 0.34 ps.
+- **Still open:** at ss_hot the loop settles at +9.4 ps where the pump bench and the model
+  (which takes the bench's mismatch and overlap) give +1.9 and -1.1 ps. Ruled out: the
+  time step (the same run with 10 ps steps in place of 20 ps read +8.6 ps over
+  456-600 ns against +8.6 to +9.8 with 20 ps); the lines' DC leakage into the bank (an
+  operating point of the bank alone at the lock vd: 36 pA at ss_hot, where 44 nA would be
+  needed). Not yet checked: the behavioural fb edge (a tanh through 200 ohm) against the
+  pump bench's copy of div15's output stages, and the lines' common mode, which the loop
+  holds 3-5 mV below vcmc after 1 us where the pump bench starts at vcmc. The whole
+  transistor loop at tt (850 ns, no fast start) settled 13 ps from the behavioural run,
+  also unexplained. Three attempts recorded; the row stays on signoff/pending with
+  +0.59 / +7.57 / -2.52 ps.
 
 ## Static phase error over mismatch at ss_hot
 - **What failed:** sample 8 read -34.1 ps (row +/-30;

@@ -48,7 +48,9 @@ and the corner's tuning table (`band vd vcm f_hz`, as `benches/tuning.sh` writes
 
     pllmodel response PARAMS TUNING [--bw-min 2.1e6] [--bw-max 3.9e6]
     pllmodel lock     PARAMS TUNING [--reset 20e-9] [--tmax 200e-6]
-    pllmodel step     PARAMS TUNING --step S [--lead] [--band B] [--vd0 V] [--tstop 850e-9] [--last 50] --dump FILE
+    pllmodel step     PARAMS TUNING --step S [--lead] [--band B] [--vd0 V] [--preset-offset DV] [--tstop 850e-9]
+                      [--last 50] --dump FILE
+    pllmodel fast-start PARAMS TUNING --step S [--band B] [--vd0 V]
     pllmodel agreement LOOP_DUMP MODEL_DUMP
 
 Each prints `name = number`; on any error (a missing or garbled file or parameter, a table
@@ -80,7 +82,20 @@ that no band reaches, no lock) it prints one message on stderr, no figure, and e
   it is the placement itself. Every reference edge is paired with the nearest fb edge as
   `pllmeasure phase` pairs them, and the sequence is written to `--dump` in that command's
   format (`t_ref_s e_ps`); `phase_step_ps`, `lock_error_ps`, `final_error_ps` are its
-  figures over the last `--last` pairs.
+  figures over the last `--last` pairs. `--preset-offset DV` presets the lines and C1 together DV (a half
+  circuit's, the sign of vtp's) off vd0/2, so the VCO starts 2 Kv DV off N fref.
+- **fast-start**: the DV that starts a step S on the loop's fast modes alone
+  (`fast_start.hpp`). The loop linearised about lock, state (e, v1, v2) with
+  de/dt = −2 Kv v2/f0, C1 dv1/dt = (v2 − v1)/R, C2h dv2/dt = Icp fref e − (v2 − v1)/R,
+  has det(sI − A) = s³ + (w1 + w2) s² + g q s + g q w1 (g = 2 Kv/f0, q = Icp fref/C2h,
+  w1 = 1/(R C1), w2 = 1/(R C2h)); in the overdamped loop one pole is real and slow, near
+  the zero. With l = (1, a, b) its left eigenvector, b = p C2h/(Icp fref) and
+  a = b/(R C2h (w1 + p)), the start (S, DV, DV) has no slow share when
+  DV = −S/(a + b). Prints `preset_offset_v`, `slow_pole_tau_us`, `kv_mhz_per_v` (the
+  table's slope at the start point), `f_offset_mhz` (2 Kv DV). Test: a 270 ps step at the
+  CI loop's tt parameters, against an eigen-decomposition made outside the model
+  (pole −1.6445e6 1/s, DV −6.7704 mV); from that start the model settles to its static
+  error within 0.3 ps at 1 us, where the plain start is 8-9 ps off.
 - **agreement**: d_k = e_model,k − e_loop,k for every reference edge k of the transistor
   loop's sequence (the first file); `model_error_pct` = 100 d_w/|e_loop,0| with w the edge
   of the largest |d_k|, its sign kept. The model's sequence must hold at least as many
