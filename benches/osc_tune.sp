@@ -109,6 +109,10 @@ set num_threads=1
 * lowers an LC tank's frequency by (w h)^2/12, about 0.1 %, alike in both benches).
 let tset = cs_tset
 let tend = cs_tend
+* the run goes 24 ps past the window's end and the count stops at tend: a run that ended
+* on tend stopped on a last step of 3e-24 s ("timestep too small", band 4 at vd -0.7 V,
+* the ends run at ff_hot, make crossings)
+let trun = tend + 24e-12
 * the rows of the nine that pts= or rows= chooses (bit i of the mask: row i)
 compose g values (-1) (-0.7) (-0.4) (-0.2) 0 0.2 0.4 0.7 1
 let m = cs_rows
@@ -167,10 +171,10 @@ while kb < cs_bands
     alter ven dc = $&vddv
     alter vsp dc = $&vtpv
     alter vsn dc = $&vtnv
-    tran 2.4p $&tend 0 2.4p
+    tran 2.4p $&trun 0 2.4p
     let vx = v(outp) - v(outn)
     let n = length(time)
-    let w = time ge tset
+    let w = (time ge tset) * (time le tend)
     let s = vx gt 0
     let t0 = time[0,n-2]
     let t1 = time[1,n-1]

@@ -168,6 +168,25 @@ void cmd_overlap(Args& a, Report& r) {
     r.add("cycles", static_cast<double>(f.cycles));
 }
 
+// The bank's adjacent codes: overlap of their capacitance ranges over the control range
+// (overlap.hpp), each code's range in fF and each pair's share.
+void cmd_cap_overlap(Args& a, Report& r) {
+    const auto table = read_cap_table(a.file());
+    const auto f = cap_overlap_figures(table, a.number_or("--vdmax", 0.7));
+    const double kFF = 1e15;
+    r.add("band_overlap_pct", f.band_overlap_pct);
+    r.add("worst_pair_low", f.worst_low);
+    r.add("worst_pair_high", f.worst_high);
+    for (size_t k = 0; k < f.range.size(); ++k) {
+        const std::string c = "code" + std::to_string(k);
+        r.add(c + "_c_min_ff", f.range[k].c_min * kFF);
+        r.add(c + "_c_max_ff", f.range[k].c_max * kFF);
+        r.add(c + "_span_ff", (f.range[k].c_max - f.range[k].c_min) * kFF);
+    }
+    for (size_t k = 0; k < f.pair_pct.size(); ++k)
+        r.add("overlap_" + std::to_string(k) + "_" + std::to_string(k + 1) + "_pct", f.pair_pct[k]);
+}
+
 double windowed_mean(Args& a, const Signal& s) {
     return time_mean(s, a.number_or("--from", s.t.front()), a.number_or("--to", s.t.back()));
 }
@@ -231,6 +250,7 @@ const char* kUsage =
     "          secant estimates of the bands that fall short)\n"
     "  spur    FILE --p C --n C --kv HZ_PER_V --kcm HZ_PER_V --fref HZ [--from T]\n"
     "  overlap FILE --up C --dn C --level V [--hyst H]\n"
+    "  cap-overlap FILE [--vdmax 0.7]   (the bank's table: code vd c_f)\n"
     "  power   FILE --col I [--minus C2] --vdd V [--from T] [--to T]\n"
     "  mean    FILE --col C [--minus C2] [--from T] [--to T]\n"
     "  short   VCD --clk W --valid W --bits W,W,... --from T [--expect 8]\n"
@@ -259,7 +279,8 @@ int pllmeasure_main(const std::vector<std::string>& args, std::ostream& out, std
     static const std::map<std::string, Command> commands = {
         {"edges", cmd_edges}, {"freq", cmd_freq},   {"phase", cmd_phase}, {"tuning", cmd_tuning},
         {"lock", cmd_lock},   {"reach", cmd_reach}, {"spur", cmd_spur},   {"overlap", cmd_overlap},
-        {"power", cmd_power}, {"mean", cmd_mean},   {"short", cmd_short}, {"tr10", cmd_tr10}};
+        {"power", cmd_power}, {"mean", cmd_mean},   {"short", cmd_short}, {"tr10", cmd_tr10},
+        {"cap-overlap", cmd_cap_overlap}};
     if (args.empty() || !commands.count(args[0])) {
         err << (args.empty() ? "pllmeasure: no subcommand\n" : "pllmeasure: unknown subcommand " + args[0] + "\n")
             << kUsage;

@@ -44,32 +44,26 @@ the bias, refbuf, osc_gm and obuf benches 0-4 each.
 transient of band 4 at vd = -0.7 V stopped on its last step: "Timestep too small;
 time = 3.5e-09, timestep = 3e-24: trouble with node vdd#branch", at the run's tstop
 (3.5 ns). ngspice printed "tran simulation(s) aborted", so run_deck failed the run and
-`tuning.sh` stopped, as it must. The deck and `tuning.sh` are not the crossings bench's
-files, so the committed bench has no ff_hot figures for f_low, f_high, overlap, Kv,
-pushing, the divider margin or the loop model. The fix belongs in `osc_tune.sp` or in
-`tuning.sh`'s window for the ends.
-
-As an analysis, not the bench's record: a scratch copy of `tuning.sh` whose ends count
-over 2-3.6 ns, with every other step as the model and tuning benches run them (its
-`pump_params.sh`, `model_params.sh`, `pllmodel` and `div_margin.sh` as committed), ran at
-ff_hot without a fault (404 s, load average 1.0-3.6). The ff_hot figures below marked *(a)* come from it. The
-lock band's window ends (vd -0.235 and +0.332 V) lie between rows that the 6-8 ns runs
-count, so that copy's ends change none of the model's inputs there.
+`tuning.sh` stopped, as it must. `osc_tune.sp` now runs 24 ps past the counting window's
+end and counts to tend (the ends at tt read the same to six figures, by hand), and the two
+ff_hot runs were made again with it: `CORNERS=ff_hot BENCHES="tuning model" JOBS=2 bash
+benches/crossings.sh` (the ff_hot figures below; they equal those of a scratch copy of
+`tuning.sh` whose ends counted over 2-3.6 ns, which had stood in for them).
 
 ## Figures against the rows (worst in bold where a row applies)
 
 | figure | row | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| lowest frequency reached, GHz | osc_low <= 7.35 | 6.607 | 6.974 *(a)* | **7.035** | 6.533 |
-| highest frequency reached, GHz | osc_high >= 7.65 | 8.119 | 8.403 *(a)* | 8.441 | **8.063** |
-| least adjacent-band overlap, % | band_overlap >= 20 | **28.8** | 47.9 *(a)* | 39.6 | 38.7 |
-| supply pushing at the lock point, % of Kv | pushing -20..20 | +9.62 | +2.66 *(a)* | **-11.15** | +6.75 |
-| feedback chain: highest input that divides by 30, GHz | - | 9.250 | 10.781 *(a)* | 9.031 | >= 11.0 |
-| feedback chain's margin over f_high, % | div_margin >= 5 | 13.93 | 28.30 *(a)* | **6.99** | >= 36.43 |
+| lowest frequency reached, GHz | osc_low <= 7.35 | 6.607 | 6.974 | **7.035** | 6.533 |
+| highest frequency reached, GHz | osc_high >= 7.65 | 8.119 | 8.403 | 8.441 | **8.063** |
+| least adjacent-band overlap, % | band_overlap >= 20 | **28.8** | 47.9 | 39.6 | 38.7 |
+| supply pushing at the lock point, % of Kv | pushing -20..20 | +9.62 | +2.66 | **-11.15** | +6.75 |
+| feedback chain: highest input that divides by 30, GHz | - | 9.250 | 10.781 | 9.031 | >= 11.0 |
+| feedback chain's margin over f_high, % | div_margin >= 5 | 13.93 | 28.30 | **6.99** | >= 36.43 |
 | static phase error, worst of vd -0.7 V / lock / +0.7 V, ps | static_phase_error_corners -30..30 | -2.49 | -4.58 | **-6.28** | +1.55 |
-| bandwidth, worst of the three points, MHz (*model*) | bandwidth 2.1..3.9 | 1.970 (high end) | 4.068 (low end) *(a)* | 1.945 (lock point) | **4.097** (low end) |
-| peaking, largest of the three points, dB (*model*) | peaking 0..1.5 | 1.02 | 1.10 *(a)* | **1.29** | 0.77 |
-| lock time from reset, us (*model*) | lock_time <= 40 | 18.59 | 18.59 *(a)* | 18.59 | 18.59 |
+| bandwidth, worst of the three points, MHz (*model*) | bandwidth 2.1..3.9 | 1.970 (high end) | 4.068 (low end) | 1.945 (lock point) | **4.097** (low end) |
+| peaking, largest of the three points, dB (*model*) | peaking 0..1.5 | 1.02 | 1.10 | **1.29** | 0.77 |
+| lock time from reset, us (*model*) | lock_time <= 40 | 18.59 | 18.59 | 18.59 | 18.59 |
 
 Met at every crossing where they ran: osc_low, osc_high, band_overlap, pushing,
 div_margin, static_phase_error_corners, peaking and lock_time. ss_bcs holds the least
@@ -80,7 +74,7 @@ The bandwidth row is missed at all four crossings:
 
 - ss_cold: 1.970 MHz at the window's high end, 0.130 MHz under 2.1 MHz (the lock point
   and the low end read 3.08-3.09 MHz);
-- ff_hot *(a)*: 4.068 MHz at the window's low end, 0.168 MHz over 3.9 MHz, and the lock
+- ff_hot: 4.068 MHz at the window's low end, 0.168 MHz over 3.9 MHz, and the lock
   point at 3.974 MHz, 0.074 MHz over;
 - ss_bcs: 1.945 MHz at the lock point and at the high end (both on the table's +0.28 to
   +0.49 V segment), 0.155 MHz under 2.1 MHz;
@@ -92,7 +86,7 @@ ff_hot) is borne out at those two; ss_cold and ff_wcs, which it did not name, mi
 
 ## The loop model at the crossings (*model*)
 
-| | ss_cold | ff_hot *(a)* | ss_bcs | ff_wcs |
+| | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|
 | Icp a line (pump_cp.sp), uA | 20.65 | 25.28 | 23.86 | 24.31 |
 | R, kohm; C1, pF; C2h, pF | 41.21; 19.83; 0.936 | 34.76; 16.24; 0.799 | 34.79; 16.23; 0.731 | 41.21; 19.83; 0.852 |
@@ -123,7 +117,7 @@ rest as the run gave them (the design is not changed):
 | crossing | Icp now, uA | all three points within 2.1-3.9 MHz, uA | equal margin to both limits | there: bandwidth, MHz; margin; peaking |
 |---|---|---|---|---|
 | ss_cold | 20.65 | 21.97-26.84 (x 1.064-1.300) | 24.7 uA (x 1.196) | 2.37-3.63; 0.27 MHz; 0.91 dB |
-| ff_hot *(a)* | 25.28 | 20.78-24.17 (x 0.822-0.956) | 22.8 uA (x 0.902) | 2.32-3.68; 0.22 MHz; 1.18 dB |
+| ff_hot | 25.28 | 20.78-24.17 (x 0.822-0.956) | 22.8 uA (x 0.902) | 2.32-3.68; 0.22 MHz; 1.18 dB |
 | ss_bcs | 23.86 | 25.77-33.31 (x 1.080-1.396) | 30.2 uA (x 1.264) | 2.47-3.53; 0.37 MHz; 1.10 dB |
 | ff_wcs | 24.31 | 16.53-22.95 (x 0.680-0.944) | 20.0 uA (x 0.822) | 2.56-3.44; 0.46 MHz; 0.84 dB |
 
@@ -144,7 +138,7 @@ is what the model asks for; neither is in this design.
 | oscillator tail reference (ibn_vco), uA | 244.4 | 157.5 | 233.3 | 188.9 | pump_bias.sp |
 | oscillator start-up: gm margin | 4.53 | **2.84** | 3.59 | 3.86 | osc_gm.sp |
 | oscillator tail: current, mA; Vds / Vdsat, V | 4.25; 0.372 / 0.203 | 2.95; 0.579 / 0.274 | 4.12; 0.429 / 0.318 | 3.56; 0.604 / 0.182 | osc_gm.sp |
-| the tank's least swing over the table, V diff | 1.125 | **0.784** *(a)* | 1.068 | 0.936 | tuning.sh |
+| the tank's least swing over the table, V diff | 1.125 | **0.784** | 1.068 | 0.936 | tuning.sh |
 | obuf swing into 40 fF a side, V pk-pk diff | 0.946 | 0.810 | **0.765** | 1.025 | div_obuf.sp |
 | chain at 7.5 GHz: ratio; fb / fb_mon | 30.000; 4.000 | 30.000; 4.000 | 29.999; 3.999 | 30.000; 4.000 | div_chain.sp |
 | ck3g75 duty (cml2cmos), % | 49.1 | 51.8 | 50.1 | 49.8 | div_chain.sp |

@@ -48,7 +48,7 @@ One line a row: every row of the specification's locked limits (`signoff/pll.lim
 and the project's own rows (`signoff/pll.toml`). Worst over tt, ss_hot and ff_cold unless
 the row names a corner. Status: **met**; **missed**; or **pending**, with its reason from
 `signoff/pending`. **CI**'s verdict: `SIGNOFF OPEN` (every failed item stands on
-`signoff/pending`: the spec rows jitter, the flow's eight rows and spe_agreement, the goal
+`signoff/pending`: the spec rows jitter and the flow's eight rows, the goal
 power_total_mw, the fault cp_up_mirror; 26 of 36 spec items passed; the lock check was
 not applicable in the clean clone, which has no lock folder beside it). Its time is in the
 README's bench table.
@@ -68,10 +68,10 @@ README's bench table.
 | lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.59 | ss_hot | CI | met |
 | jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | - | - | - | pending: the jitter estimate (.noise and impulse sensitivity of the oscillator, pump and dividers, shaped in the model) is not built |
 | jitter_stretch | the same (stretch) | 0..1.2 | - | - | - | pending: as jitter |
-| lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 0.72 | tt | CI (behavioural oscillator and /30); 6.20 in loop-transistor | met |
-| lock | the same at every corner, ps | -30..30 | 9.56 | ss_hot | CI | met (0.72 tt, 0.34 ff_cold) |
-| lock_step | phase step the settling run starts from, ps | >= 200 | 269.9 | ff_cold | CI | met |
-| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +12.0 | ff_cold | CI; -14.9 against the whole transistor loop at tt (loop-transistor) | met (+10.2 tt, +8.3 ss_hot) |
+| lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 1.73 | tt | CI (behavioural oscillator and /30); 6.20 in loop-transistor | met |
+| lock | the same at every corner, ps | -30..30 | 3.22 | ff_cold | CI | met (1.73 tt, 2.67 ss_hot) |
+| lock_step | phase step the settling run starts from, ps | >= 200 | 271.7 | ss_hot | CI | met |
+| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +11.5 | ff_cold | CI; -14.9 against the whole transistor loop at tt (loop-transistor) | met (+10.9 tt, +10.7 ss_hot) |
 | divider_count | co-simulated logic's SHORT count less 8 (of fb_mon from the transistor /4) | 0..0 | 0 (61 reads a corner) | every corner | CI | met |
 | lock_tr10_count | ten cycles on transistors alone: oscillator cycles per feedback cycle less 30, worst of ten | 0..0 | 0 | every corner | CI | met |
 | lock_tr10_sign | every one of the ten corrections the right way | >= 1 | 1 | every corner | CI | met |
@@ -90,7 +90,7 @@ README's bench table.
 | pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -10.8 | ff_cold | CI | met (+7.3 tt, +9.1 ss_hot) |
 | div_margin (own) | highest frequency dividing by exactly 30 over the corner's f_high, less one, % (a lower bound within the search's last step) | >= 5 | 10.1 | ss_hot | CI | met (33.4 tt, 32.7 ff_cold) |
 | open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, less 7.5 GHz, MHz | -2..2 | -1.117 | tt | CI | met (-0.446 ss_hot, -0.571 ff_cold) |
-| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +7.57 | ss_hot | CI | missed at ss_hot (+0.59 tt, -2.52 ff_cold; +6.51 at tt in loop-transistor); on `signoff/pending` after three attempts: the loop settles at +9.4 ps at ss_hot against the pump bench's +1.9 ps, cause not found |
+| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.72 | ss_hot | CI | met (-0.01 tt, +0.53 ff_cold; +6.51 at tt in loop-transistor, from the lock point with the slow tail) |
 
 Parts of the specification not built (`signoff/pending`): the logic's OpenROAD flow; the
 bank with its varactor bridge drawn, extracted and put back into the loop (and with it the
@@ -216,36 +216,33 @@ behavioural oscillator and /30; model rows *model*), and the whole transistor lo
 | the behavioural oscillator: lock vd, V; Kv, Kcm, MHz/V (the lock band's table) | -0.0668; 245.1, 4.1 | +0.3276; 173.2, 5.1 | +0.2654; 207.2, 1.6 | - |
 | ten cycles on transistors: tr10_count_error; tr10_correction_ok; least move of vd the right way, mV | 0; 1; 8.6 | 0; 1; 7.4 | 0; 1; 9.8 | 0; 1; 11.3 (from the settling run's first ten) |
 | supply power in lock, mW (row power_analog at tt, <= 36): the ten-cycle run's last 20 ns | 14.58 | 12.16 | 16.84 | 14.54 (last 200 ns) |
-| phase step at the first reference edge after the release, ps (row lock_step, >= 200) | 269.9 | 270.2 | 269.9 | 270.1 |
-| largest abs(fb - ref) over the last 50 reference cycles, ps (rows lock_tt, lock: +/-30) | 0.72 | 9.56 | 0.34 | 6.20 |
-| mean fb - ref over the last 50 reference cycles, ps | -0.66 | +9.44 | -0.23 | +5.20 (with the slow tail: no fast start) |
+| phase step at the first reference edge after the release, ps (row lock_step, >= 200) | 272.0 | 271.7 | 272.8 | 270.1 |
+| largest abs(fb - ref) over the last 50 reference cycles, ps (rows lock_tt, lock: +/-30) | 1.73 | 2.67 | 3.22 | 6.20 |
+| mean fb - ref over the last 50 reference cycles, ps | -1.26 | +2.59 | +2.81 | +5.20 (with the slow tail: no fast start) |
 | pump bench at the lock vd (pump_spe_at_lock_ps), ps | -1.25 | +1.87 | +2.28 | -1.32 |
-| the settling run's mean less the pump bench (row spe_agreement, +/-5 ps; design review D2), ps | +0.59 | **+7.57** | -2.52 | +6.51 |
+| the settling run's mean less the pump bench (row spe_agreement, +/-5 ps; design review D2), ps | -0.01 | +0.72 | +0.53 | +6.51 |
 | divider_count_error: SHORT - 8, worst of the valid reads from 450 ns after the release (reads) | 0 (61) | 0 (61) | 0 (61) | 0 (42) |
-| model_error_pct (row model_agreement, +/-20 %) | +10.2 | +8.3 | +12.0 | -14.9 |
-| *model* from the same start: mean over the last 50 cycles, ps | -1.48 | -1.12 | -3.25 | -12.9 |
-| settling run, s per us of loop (three to eight runs sharing the 8 cores) | 209 | 205 | 223 | 3446 |
+| model_error_pct (row model_agreement, +/-20 %) | +10.9 | +10.7 | +11.5 | -14.9 |
+| *model* from the same start: mean over the last 50 cycles, ps | -1.54 | -1.21 | -3.36 | -12.9 |
+| settling run, s per us of loop (three to eight runs sharing the 8 cores) | 275 | 250 | 298 | 3446 |
 
-Every loop row is met at the three corners but spe_agreement at ss_hot. From the fast-mode
-start the settling run's error falls from 270 ps to within a few ps of its settled value
-by about 0.3 us (tt: +102 ps at 0.14 us, -7.7 ps at 0.30 us, -0.2 to -0.7 ps from 0.45 us
-on) and stays there; the model from the same start follows it within 10.2 / 8.3 / 12.0 %
-of the step. (From the lock point, as CI ran it at 17ae2f6, the overdamped loop's slow
-pole carried the step's tail to the run's end: -6.90 / -4.29 / -10.21 ps against the pump
-bench, the model reading -10.1 / -16.1 / -12.4 ps on the same cycles.) The settled mean
-against the pump bench at the lock vd (D2, row spe_agreement, +/-5 ps) is +0.59 ps at tt
-and -2.52 ps at ff_cold; at ss_hot the loop settles at +9.44 ps where the pump bench reads
-+1.87 ps and the model, which takes the bench's mismatch and overlap, -1.12 ps. Ruled
-out there: the time step (10 ps steps in place of 20 ps gave the same to 0.5 ps) and the
-lines' DC leakage into the bank (36 pA). Not yet checked: the behavioural fb edge against
-the pump bench's copy of div15's output stages, and the lines' common mode, which the loop
-holds 3-5 mV below vcmc after 1 us. This is the row's third attempt (design failures).
-The whole transistor loop at tt (**loop-transistor**, started from the lock point)
-settled to a mean of +5.2 ps over its last 50 cycles of 850 ns, which with the slow tail
-the model gives from that start (about -11 ps) puts its settled error near +16 ps, some
-17 ps from the behavioural-oscillator run; the two differ in the oscillator and /30
-alone, and the cause is not yet known (the tank's coupling into the lines through the
-varactors is a candidate, not checked).
+Every loop row is met at the three corners. From the fast-mode start the settling run's
+error falls from 272 ps to within a few ps of its settled value by about 0.3 us and stays
+there; the model from the same start follows it within 10.9 / 10.7 / 11.5 % of the step.
+(From the lock point, as CI ran it at 17ae2f6, the overdamped loop's slow pole carried
+the step's tail to the run's end: -6.90 / -4.29 / -10.21 ps against the pump bench, the
+model reading -10.1 / -16.1 / -12.4 ps on the same cycles.) The settled mean against the
+pump bench at the lock vd (D2, row spe_agreement, +/-5 ps) is -0.01 / +0.72 / +0.53 ps.
+It held only once the behavioural /30 drove fb through div15's own output stages, as the
+pump bench does: with a tanh edge through 200 ohm at fb the loop settled at +9.4 ps at
+ss_hot against the bench's +1.9 ps, the detector answering to the edge's shape (design
+failures, "The settled error against the pump bench"). The whole transistor loop at tt
+(**loop-transistor**, started from the lock point) settled to a mean of +5.2 ps over its
+last 50 cycles of 850 ns, which with the slow tail the model gives from that start (about
+-11 ps) puts its settled error near +16 ps, some 17 ps from the behavioural-oscillator
+run; the two differ in the oscillator and the /30's divider stages, and the cause is not
+yet known (the tank's coupling into the lines through the varactors is a candidate, not
+checked).
 
 The logic's SHORT register read 8 at every valid read from 450 ns after the release (61
 reads a corner, no change), counting fb_mon of the transistor div4_fb driven by the
@@ -609,20 +606,21 @@ at the table's lock point, `model_params.sh`, `pllmodel response` and `pllmodel 
 step, schematic, nominal devices; 30 of its 32 runs completed (18 min wall, three side by
 side). At ff_hot the tuning and model benches did not: in `tuning.sh`'s ends run
 (`osc_tune.sp` counted over 2-3.5 ns) the transient of band 4 at vd = -0.7 V stopped on
-its last step ("Timestep too small", time = 3.5 ns, its tstop). The ff_hot figures marked
-*(a)* are an analysis, not the bench's record: a scratch copy of `tuning.sh` counting the
-ends over 2-3.6 ns, the other steps as committed.
+its last step ("Timestep too small", time = 3.5 ns, its tstop). `osc_tune.sp` now runs
+24 ps past its counting window and counts to its end (tt's ends read the same to six
+figures), and the two ff_hot runs were made again with it (`CORNERS=ff_hot
+BENCHES="tuning model" bash benches/crossings.sh`): the ff_hot figures below.
 
 | | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| f_low, GHz (osc_low <= 7.35) | 6.607 | 6.974 *(a)* | 7.035 | 6.533 |
-| f_high, GHz (osc_high >= 7.65) | 8.119 | 8.403 *(a)* | 8.441 | 8.063 |
-| least band overlap, % (>= 20) | 28.8 | 47.9 *(a)* | 39.6 | 38.7 |
-| mean step; least bridge span, MHz | 176.7; 216.7 | 156.2; 270.4 *(a)* | 159.1; 237.2 | 173.4; 247.5 |
-| lock band; vd, V; Kv there, MHz/V | 2; -0.207; 242.4 | 4; -0.115; 300.4 *(a)* | 5; +0.320; 158.4 | 2; +0.087; 256.6 |
-| Kcm/Kv, % | +2.9 | +1.3 *(a)* | +1.8 | +1.3 |
-| supply pushing / Kv at the lock point, % (pushing, +/-20) | +9.6 | +2.7 *(a)* | -11.2 | +6.8 |
-| chain's highest frequency dividing by 30, GHz; over f_high, % (div_margin >= 5) | 9.25; 13.9 | 10.78; 28.3 *(a)* | 9.03; 7.0 | >= 11.0; >= 36.4 |
+| f_low, GHz (osc_low <= 7.35) | 6.607 | 6.974 | 7.035 | 6.533 |
+| f_high, GHz (osc_high >= 7.65) | 8.119 | 8.403 | 8.441 | 8.063 |
+| least band overlap, % (>= 20) | 28.8 | 47.9 | 39.6 | 38.7 |
+| mean step; least bridge span, MHz | 176.7; 216.7 | 156.2; 270.4 | 159.1; 237.2 | 173.4; 247.5 |
+| lock band; vd, V; Kv there, MHz/V | 2; -0.207; 242.4 | 4; -0.115; 300.4 | 5; +0.320; 158.4 | 2; +0.087; 256.6 |
+| Kcm/Kv, % | +2.9 | +1.3 | +1.8 | +1.3 |
+| supply pushing / Kv at the lock point, % (pushing, +/-20) | +9.6 | +2.7 | -11.2 | +6.8 |
+| chain's highest frequency dividing by 30, GHz; over f_high, % (div_margin >= 5) | 9.25; 13.9 | 10.78; 28.3 | 9.03; 7.0 | >= 11.0; >= 36.4 |
 | chain at 7.5 GHz: ratio; ck3g75 duty, %; tank to fb delay, ps | 30.000; 49.1; 694 | 30.000; 51.8; 486 | 29.999; 50.1; 693 | 30.000; 49.8; 413 |
 | oscillator: tail, mA; gm Rp/2; power, mW | 4.25; 4.53; 5.12 | 2.95; 2.84; 3.55 | 4.12; 3.59; 4.96 | 3.56; 3.86; 4.72 |
 | obuf swing into 40 fF, V pk-pk differential; power, mW | 0.95; 2.31 | 0.81; 2.55 | 0.76; 2.30 | 1.03; 2.91 |
@@ -632,16 +630,16 @@ ends over 2-3.6 ns, the other steps as committed.
 | bias: settled after en (taps within 1 %, currents within 5 %), ns | 381 | 319 | 290 | 325 |
 | pump bench: static phase error at -0.7 V / lock / +0.7 V, ps (+/-30) | -0.27 / -2.49 / -0.99 | +4.09 / -1.19 / -4.58 | +4.68 / +0.73 / -6.28 | -0.08 / +1.55 / -0.54 |
 | pump bench: up/down mismatch at -0.7 V / lock / +0.7 V, % | +1.88 / -0.15 / -1.36 | -3.18 / -0.82 / -1.30 | +0.30 / -0.00 / -2.32 | -3.87 / +1.08 / -0.59 |
-| model: Icp a line, uA; R, kohm; C1, pF; C2h, pF | 20.65; 41.21; 19.83; 0.936 | 25.28; 34.76; 16.24; 0.799 *(a)* | 23.86; 34.79; 16.23; 0.731 | 24.31; 41.21; 19.83; 0.852 |
-| model: Kv at the window's low end / lock point / high end, MHz/V | 241.7 / 242.4 / 154.1 | 307.8 / 300.4 / 195.1 *(a)* | 223.1 / 158.4 / 158.4 | 279.0 / 256.6 / 206.5 |
-| model: bandwidth low end / lock point / high end, MHz (2.1..3.9) | 3.08 / 3.09 / **1.97** | **4.07** / **3.97** / 2.57 *(a)* | 2.77 / **1.94** / **1.94** | **4.10** / 3.81 / 3.11 |
-| model: peaking, largest of the three, dB (<= 1.5) | 1.02 | 1.10 *(a)* | 1.29 | 0.77 |
-| model: lock time from reset, us (<= 40) | 18.59 | 18.59 *(a)* | 18.59 | 18.59 |
+| model: Icp a line, uA; R, kohm; C1, pF; C2h, pF | 20.65; 41.21; 19.83; 0.936 | 25.28; 34.76; 16.24; 0.799 | 23.86; 34.79; 16.23; 0.731 | 24.31; 41.21; 19.83; 0.852 |
+| model: Kv at the window's low end / lock point / high end, MHz/V | 241.7 / 242.4 / 154.1 | 307.8 / 300.4 / 195.1 | 223.1 / 158.4 / 158.4 | 279.0 / 256.6 / 206.5 |
+| model: bandwidth low end / lock point / high end, MHz (2.1..3.9) | 3.08 / 3.09 / **1.97** | **4.07** / **3.97** / 2.57 | 2.77 / **1.94** / **1.94** | **4.10** / 3.81 / 3.11 |
+| model: peaking, largest of the three, dB (<= 1.5) | 1.02 | 1.10 | 1.29 | 0.77 |
+| model: lock time from reset, us (<= 40) | 18.59 | 18.59 | 18.59 | 18.59 |
 
 Met at every crossing where they ran: osc_low, osc_high, band_overlap, pushing,
 div_margin, static_phase_error_corners, peaking and lock_time. The bandwidth row is
 missed at all four (*model*): ss_cold 1.97 MHz at the window's high end, 0.13 MHz under
-2.1 MHz; ff_hot *(a)* 4.07 MHz at the low end, 0.17 MHz over 3.9 MHz (the lock point
+2.1 MHz; ff_hot 4.07 MHz at the low end, 0.17 MHz over 3.9 MHz (the lock point
 3.97 MHz, 0.07 over); ss_bcs 1.94 MHz at the lock point and the high end, 0.16 MHz under;
 ff_wcs 4.10 MHz at the low end, 0.20 MHz over. Kv over the window sets it: 154-242 MHz/V
 at ss_cold, 158-223 at ss_bcs, 195-308 at ff_hot, 206-279 at ff_wcs, against 173-254 MHz/V
@@ -674,8 +672,7 @@ steps stopped, see Crossings).
 Not run: the whole transistor loop (settling on transistors) at ss_hot and ff_cold with
 these benches (its earlier figures at all three corners are **loop**'s and **CI-earlier**'s:
 lock_error 6.2 / 8.8 / 2.3 ps); the bias bench (`pump_bias.sp`) at tt, ss_hot and ff_cold;
-the loop bench (settling run, ten cycles) at the crossings; the crossings' tuning and
-model steps at ff_hot as the bench runs them (its figures are an analysis copy's).
+the loop bench (settling run, ten cycles) at the crossings.
 
 Not built: the jitter estimate (no .noise, impulse-sensitivity or phase-noise run; no
 jitter or phase-noise figure is given); the logic's OpenROAD flow (timing, routing,
@@ -683,10 +680,8 @@ antenna, the logic's power); the drawn bank, its extraction, its configuration a
 layout fault; the pump-current trim that follows the corner (by the model's bandwidth at
 the three CI corners it is not needed; at the four crossings it is, see Crossings).
 
-Open in the circuits and benches: the settling run's mean against the pump bench at the
-lock vd (design review D2, row spe_agreement) is 7.6 ps apart at ss_hot (within 5 ps at tt
-and ff_cold), after three attempts; the whole transistor loop's settled error at tt,
-about 17 ps from the behavioural-oscillator run's, is not explained; the bandwidth is outside 2.1-3.9 MHz at all four crossings by the
+Open in the circuits and benches: the whole transistor loop's settled error at tt, about
+17 ps from the behavioural-oscillator run's, is not explained; the bandwidth is outside 2.1-3.9 MHz at all four crossings by the
 model (1.94-1.97 MHz at the slow ones, 4.07-4.10 at the fast ones; **crossings**), and no
 single pump current as built serves all four; the least bridge span is
 1.28-1.43 band steps at ss_hot and tt against the 1.6 named in the plan (the overlap row

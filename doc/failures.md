@@ -122,23 +122,30 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   ground, and the operating point put d where the leak cancels the offset's current, so
   the oscillator ran at 7.5 GHz at the preset vd (fb periods 4000.0 ps before the release
   where 4001.8 were due). `benches/loop_settle.sp` now sets d to 0 in its .ic.
-- **Result** (`signoff sim signoff/pll.toml loop --corner C --samples 0`, schematic): the
-  error now falls to its settled value by about 0.45 us and stays there: last-50 means
-  -0.66 / +9.44 / -0.23 ps against the pump bench's -1.25 / +1.87 / +2.28 ps, so
-  spe_loop_minus_pump_ps = +0.59 / +7.57 / -2.52 ps: met at tt and ff_cold, missed at
-  ss_hot by 2.6 ps. model_error_pct +10.2 / +8.3 / +12.0 % (row +/-20), lock_error 0.72 /
-  9.56 / 0.34 ps.
-- **Still open:** at ss_hot the loop settles at +9.4 ps where the pump bench and the model
-  (which takes the bench's mismatch and overlap) give +1.9 and -1.1 ps. Ruled out: the
-  time step (the same run with 10 ps steps in place of 20 ps read +8.6 ps over
-  456-600 ns against +8.6 to +9.8 with 20 ps); the lines' DC leakage into the bank (an
-  operating point of the bank alone at the lock vd: 36 pA at ss_hot, where 44 nA would be
-  needed). Not yet checked: the behavioural fb edge (a tanh through 200 ohm) against the
-  pump bench's copy of div15's output stages, and the lines' common mode, which the loop
-  holds 3-5 mV below vcmc after 1 us where the pump bench starts at vcmc. The whole
-  transistor loop at tt (850 ns, no fast start) settled 13 ps from the behavioural run,
-  also unexplained. Three attempts recorded; the row stays on signoff/pending with
-  +0.59 / +7.57 / -2.52 ps.
+- **Result of the fast start** (`signoff sim signoff/pll.toml loop --corner C --samples 0`,
+  schematic): the error fell to its settled value by about 0.45 us and stayed there:
+  last-50 means -0.66 / +9.44 / -0.23 ps against the pump bench's -1.25 / +1.87 /
+  +2.28 ps, spe_loop_minus_pump_ps +0.59 / +7.57 / -2.52 ps: met at tt and ff_cold,
+  missed at ss_hot, where the loop settled at +9.4 ps and the model (the bench's mismatch
+  and overlap) at -1.1 ps.
+- **Why ss_hot (found):** not the time step (10 ps steps read the same within 0.5 ps) nor
+  the lines' DC leakage into the bank (an operating point of the bank alone at the lock
+  vd: 36 pA, where 44 nA would be needed), but fb's edge. The behavioural /30 drove fb as
+  a tanh through 200 ohm; the pump bench drives it through a copy of div15's output
+  stages, and the detector's latches answer to the edge's shape (div15's fb buffer was
+  tapered for this). The same settling run with those stages after the tanh (a scratch
+  copy, ss_hot, 600 ns, the reference re-placed for their 0.3 ns): +1.9 to +3.0 ps.
+- **Change:** `benches/behav/osc_div30.spice` ends in div15's own output as transistors
+  (two inverters of the kit's inv_1 sizes to square the tanh, the flop C5's output stage
+  with its clock device held on, the three tapered inverters, div15's 1.5 fF at fb).
+  The loop bench then reads spe_loop_minus_pump_ps -0.01 / +0.72 / +0.53 ps (last-50 means
+  -1.26 / +2.59 / +2.81 ps), lock_error 1.73 / 2.67 / 3.22 ps, model_error_pct +10.9 /
+  +10.7 / +11.5 %, phase steps 272.0 / 271.7 / 272.8 ps: row spe_agreement met at every
+  corner, at the third attempt (same command).
+- **Still open:** the whole transistor loop at tt (850 ns from the lock point, no fast
+  start) settled about 17 ps from the behavioural run once the model's tail is taken off
+  (+5.2 ps read against a model tail of about -11 ps); not explained, not re-run with the
+  fast start (61 minutes a run).
 
 ## Static phase error over mismatch at ss_hot
 - **What failed:** sample 8 read -34.1 ps (row +/-30;
@@ -184,6 +191,13 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
 - **The tuning bench's operating point did not converge** with the filter and the real
   /15 on it (gmin and source stepping failed); 10 Gohm from every node to ground (rshunt,
   as in the loop bench) carries it.
+
+- **The tuning bench stopped at ff_hot:** in the band ends' run (`osc_tune.sp` over
+  2-3.5 ns, `make crossings`), band 4 at vd = -0.7 V ended on a last step of 3e-24 s
+  ("Timestep too small" at tstop, node vdd#branch), and with it the ff_hot tuning and
+  model benches. The deck now runs 24 ps past its counting window and counts to tend; the
+  ends at tt read the same to six figures, and ff_hot ran (`CORNERS=ff_hot
+  BENCHES="tuning model" bash benches/crossings.sh`).
 
 ## Dividers and buffers
 - **CML latches didn't hold:** a 6 um latch pair with 330 ohm loads (gm R near 1) and a

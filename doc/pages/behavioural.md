@@ -21,15 +21,26 @@ outside CI.
 
     vd = v(vtp) - v(vtn),   vcm = (v(vtp) + v(vtn))/2
     phi = f0 t + ph0 + d,   dd/dt = kv (vd - vd0) + kcm (vcm - vdd/2)        (cycles)
-    fb  = vdd/2 (1 + tanh(g sin(2 pi phi / 30)))  through rout = 200 ohm
-    g   = 2 x 1.0986 x 30 / (2 pi f0 tedge)       (10-90 % in tedge = 48 ps, div15's fb edge)
+    fbi = vdd/2 (1 + tanh(g sin(2 pi phi / 30)))  through rout = 50 ohm
+    g   = 2 x 1.0986 x 30 / (2 pi f0 tedge)        (10-90 % in tedge = 48 ps)
+    fb  = div15's own output, transistors: two inverters (the kit's inv_1 sizes), the flop
+          C5's output stage with its clock device held on, the three tapered inverters,
+          and div15's 1.5 fF at fb, as the pump bench drives fb
 
 f0 = 7.5 GHz at vd0, the lock vd of the lock band's tuning table at the corner
 (`benches/tuning.sh` lock mode, `pllmeasure lock`), with the table's Kv and Kcm there. The
 nominal part f0 t is the simulator's own time; the 1 pF node d carries only the departure
 from f0. fb rises at phi = 30 k, so ph0 moves fb's edges by -ph0/f0: the bench sets it
 from a placing run (below). A constant delay from the tank to fb only shifts the phase and
-does not enter the loop's response, so none is modelled.
+does not enter the loop's response; the output stages' own delay (about 0.3 ns at ss_hot)
+is such a shift, which the placing run takes up. The detector, though, answers to fb's
+edge as well as to its time: with a tanh edge through 200 ohm at fb in place of these
+stages the loop settled at +9.4 ps at ss_hot where the pump bench, which drives fb through
+the same stages, reads +1.9 ps (+1.9 to +3.0 ps with them; design failures).
+
+The .ic sets d to 0: left to the operating point, the 10 Gohm rshunt would hold d where its
+leak cancels the current of an offset preset (vd off vd0), and the oscillator would run at
+f0 at the preset vd.
 
 ## pll_top_behav
 
