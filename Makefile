@@ -6,12 +6,13 @@
 #   make loop-transistor  the loop bench with its settling run on the whole transistor
 #                 loop (about 50 minutes a corner; outside CI)
 #   make plots    the PNG plots of doc/plots (tuning curves, lock transient)
+#   make layout   the drawn bank's GDS, build/layout/bank.gds (layout/bank.py, the kit's PCells)
 SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup model test cpp-test rtl-check signoff loop loop-transistor blocks pump plots crossings clean
+.PHONY: all setup model test cpp-test rtl-check signoff loop loop-transistor blocks pump plots crossings layout clean
 export PDK_ROOT ?= /opt/pdk
 
 all: model
@@ -30,8 +31,8 @@ cpp-test: model
 	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
 
 # signoff run ends SIGNOFF OPEN while rows stand on signoff/pending; any other failure
-# fails the target.
-signoff: model
+# fails the target. signoff/bank.toml reads the GDS that the layout target writes.
+signoff: model layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c; \
@@ -63,6 +64,11 @@ plots: model
 
 crossings: model
 	bash benches/crossings.sh build/crossings
+
+# the drawn bank: KLayout runs layout/bank.py with the kit's PCell library
+# (doc/plots/bank_layout.png: $PYTHON_EXE layout/bank_png.py after this)
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bank.py
 
 clean:
 	rm -rf $(BUILD)

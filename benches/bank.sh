@@ -1,15 +1,15 @@
 #!/usr/bin/env bash
 # bank: the bank alone at one corner, the bench of signoff/bank.toml.
 #   benches/bank_cv.sp (through benches/run_deck): the differential capacitance across the
-#   tank at 7.5 GHz for every code 0..7 over vd = -0.7..+0.7 V, the bridge taps from the
-#   bias cell; then pllmeasure cap-overlap: band_overlap_pct (the least overlap of adjacent
-#   codes' C ranges over the control range, as a share of the smaller code's span), the
-#   worst pair's codes and each code's C range in fF.
+#   tank at 7.5 GHz for every code 0..7 at nine points of vd = -0.7..+0.7 V, the bridge
+#   taps from the bias cell; then pllmeasure cap-overlap: band_overlap_pct (the least
+#   overlap of adjacent codes' C ranges over the control range, as a share of the smaller
+#   code's span), the worst pair's codes and each code's C range in fF.
 # signoff's netlist holds the configuration's one cell, the bank (its extracted layout once
 # the layout key is set); the bias, which only sets the taps' DC, is added from its
 # schematic, cells/bias.spice. By hand (SIGNOFF_CORNER=tt bash benches/bank.sh) run_deck
 # writes its own header and takes every cell from cells/.
-# Fails when the run fails, when the table is short of its 232 rows, or when the taps are
+# Fails when the run fails, when the table is short of its 72 rows, or when the taps are
 # not where the running bias puts them (split vbp - vbn under 0.3 V, where a bias that did
 # not start in the op leaves it near 0; or moving by more than 1 mV from code to code).
 set -euo pipefail
@@ -27,7 +27,7 @@ fi
 benches/run_deck benches/bank_cv.sp -c "$corner" -o "$out/bank_cv"
 log=$out/bank_cv/bank_cv.log
 rows=$(fig bank_cv_rows "$log")
-[ "$rows" = 232 ] || { echo "bank: $rows rows written, expected 8 codes x 29 points" >&2; exit 1; }
+[ "$rows" = 72 ] || { echo "bank: $rows rows written, expected 8 codes x 9 points" >&2; exit 1; }
 smin=$(fig tap_split_min_v "$log")
 smax=$(fig tap_split_max_v "$log")
 awk -v a="$smin" -v b="$smax" 'BEGIN { exit !(a > 0.3 && b - a < 1e-3) }' ||

@@ -8,8 +8,11 @@ Bank: differential capacitance across the tank at 7.5 GHz over the codes and the
 * to vss from each side counts half, as it does in the tank. Taps and lines are virtual
 * grounds for the differential drive (their ac is 1e-17 V at tt), so the bias's and the
 * lines' impedance at 7.5 GHz does not enter.
-* Every code 0..7 at vd = -0.7 .. +0.7 V in 0.05 V steps (29 points a code), one
-* single-frequency ac a point and one op a code (the taps' DC). Writes bank_cv.tsv
+* Every code 0..7 at the oscillator bench's nine rows of vd (-0.7 -0.49 -0.28 -0.14 0
+* 0.14 0.28 0.49 0.7 V; the C-V falls monotonically over them, so the ends set each code's
+* range), one single-frequency ac a point and one op a code (the taps' DC). On the
+* extracted netlist (rc) an ac point takes about 4.5 s with its operating point, so the
+* 0.05 V grid of 29 points (17 minutes a corner there) is not used. Writes bank_cv.tsv
 * (code vd c_f) and echoes the least and greatest split of the taps (vbp - vbn) over the
 * codes and the number of rows written.
 Xbank outp outn vtp vtn band0 band1 band2 vbp vbn vdd 0 bank
@@ -36,6 +39,7 @@ Vvtn vtn 0 {vdd/2}
 set num_threads=1
 * loop vectors live in the const plot, before any analysis
 let w = 2*pi*7.5e9
+compose g values (-0.7) (-0.49) (-0.28) (-0.14) 0 0.14 0.28 0.49 0.7
 let vdd2 = cs_vdd/2
 let code = 0
 let k = 0
@@ -69,8 +73,8 @@ while code < 8
     let split_max = split
   end
   let k = 0
-  while k < 29
-    let vdv = -0.7 + 0.05*k
+  while k < 9
+    let vdv = g[k]
     let a = vdd2 + vdv/2
     let b = vdd2 - vdv/2
     alter vvtp dc = $&a

@@ -11,8 +11,8 @@
 #   - ten reference cycles on transistors alone, benches/loop_tr10.sp, started in lock a
 #     set phase off, which give the count, the sign of the correction and the power.
 # LOOP_SETTLE=transistor (make loop-transistor, outside CI) runs the settling run on the
-# whole transistor loop (benches/loop.sp) instead, with its placing runs, from the lock
-# point (no fast-mode start: its mean over the last cycles keeps the slow tail).
+# whole transistor loop (benches/loop.sp) instead, with its placing runs, from the same
+# fast-mode start (the preset offset on the open-loop run's trimmed vd).
 # Steps:
 #   1. lock values from the oscillator bench (osc_tune.sp, the same tank, loads and filter
 #      as the loop): benches/lock_vd.sh finds the band nearest 7.5 GHz at vd = 0 and, by
@@ -149,16 +149,15 @@ benches/run_deck benches/loop_tr10.sp -c "$corner" -o "$out/tr10" -p band="$band
   --from "$(awk -v t="$t10_end" 'BEGIN { print t - 20e-9 }')"
 
 # 5. the settling run
-dvp=0
+# the fast-mode start: the preset offset for the lead's step at the table's lock point
+build/bin/pllmodel fast-start "$out/model.params" "$out/lock_tuning/tuning.tsv" --step "$lead" \
+  > "$out/fast_start.txt" || { echo "loop: pllmodel fast-start failed" >&2; exit 1; }
+dvp=$(fig preset_offset_v "$out/fast_start.txt")
+echo "fast_start_preset_mv = $(awk -v d="$dvp" 'BEGIN { printf "%.3f", d * 1e3 }')"
+echo "fast_start_f_offset_mhz = $(fig f_offset_mhz "$out/fast_start.txt")"
+echo "slow_pole_tau_us = $(fig slow_pole_tau_us "$out/fast_start.txt")"
 if [ "$mode" = behavioural ]; then
-  # the fast-mode start: the preset offset for the lead's step at the table's lock point
-  build/bin/pllmodel fast-start "$out/model.params" "$out/lock_tuning/tuning.tsv" --step "$lead" \
-    > "$out/fast_start.txt" || { echo "loop: pllmodel fast-start failed" >&2; exit 1; }
-  dvp=$(fig preset_offset_v "$out/fast_start.txt")
   fstart=$(awk -v d="$(fig f_offset_mhz "$out/fast_start.txt")" 'BEGIN { printf "%.6e", 7.5e9 + d * 1e6 }')
-  echo "fast_start_preset_mv = $(awk -v d="$dvp" 'BEGIN { printf "%.3f", d * 1e3 }')"
-  echo "fast_start_f_offset_mhz = $(fig f_offset_mhz "$out/fast_start.txt")"
-  echo "slow_pole_tau_us = $(fig slow_pole_tau_us "$out/fast_start.txt")"
   # the behavioural oscillator: 7.5 GHz at the table's lock vd, the table's Kv and Kcm there
   vdt=$(fig lock_vd "$out/lock_table.txt")
   osc=(-p band="$band" -p vd0="$vdt" -p f0=7.5e9 -p dvp="$dvp"
@@ -190,7 +189,7 @@ else
   # +/-2 ns) whose first edge seen leads the feedback edge after it by the lead; a check
   # run to that edge trims tref0 once by the step it shows.
   place_run() {  # place_run NAME TREF0: sets rel and ref1 of that run
-    run_cosim benches/loop.sp "$1" -p band="$band" -p vd0="$vd1" -p tref0="$2" \
+    run_cosim benches/loop.sp "$1" -p band="$band" -p vd0="$vd1" -p dvp="$dvp" -p tref0="$2" \
       -p tstop="$(awk -v t="$2" 'BEGIN { print t + 57e-9 }')" -p trst="$trst" -p timing=4
     release_and_ref "$out/$1"
   }
@@ -233,7 +232,7 @@ else
     'BEGIN { printf "%.5e", t + (s * 1e-12 - l) / (1 - k / 100) }')
   echo "tref0_ns = $(awk -v t="$tref0" 'BEGIN { printf "%.4f", t * 1e9 }')"
   start=$(date +%s)
-  run_cosim benches/loop.sp settle -p band="$band" -p vd0="$vd1" -p tref0="$tref0" -p tstop="$tstop" \
+  run_cosim benches/loop.sp settle -p band="$band" -p vd0="$vd1" -p dvp="$dvp" -p tref0="$tref0" -p tstop="$tstop" \
     -p trst="$trst" -p timing=4
   end=$(date +%s)
   s=$out/settle

@@ -46,12 +46,13 @@ Yamber-Tx transistor loop with its logic co-simulated: settling from preset band
 *
 * Parameters (after the deck's body, by run_deck -p):
 *   band   lock band of the corner (0..7)        vd0    vtp - vtn that gives 7.5 GHz there
+*   dvp    the lines' and C1's preset offset a half circuit (V; pllmodel fast-start), 0 at lock
 *   tref0  first reference edge at ref_in (s)    tstop  end of the run (s)
 *   trst   release of the chip reset (s)         timing TIMING[7:0] written at C4 (cycles)
 * Writes loop.txt (the detector's inputs, the lines, the supply, the pins en and pfd_en),
 * logic.vcd (the logic's clock, release and SHORT register as read); benches/loop.sh
 * measures them with build/bin/pllmeasure.
-.param band=3 vd0=0 tref0=4n tstop=66n trst=1.5n timing=4
+.param band=3 vd0=0 dvp=0 tref0=4n tstop=66n trst=1.5n timing=4
 X1 ref_in rstb en pfd_en preset band0 band1 band2 ck7g5_p ck7g5_n ck3g75 fb clk_logic fb_mon
 + vdd 0 pll_top
 * Supply.
@@ -62,11 +63,11 @@ Rref ref_src ref_in 50
 * The chip reset, the outputs' loads and the co-simulated logic with its register writes.
 .include benches/loop_pins.inc
 
-* Preset control voltages: the lines and the filter's capacitors start at vcmc +/- vd0/2;
+* Preset control voltages: the lines and the filter's capacitors start at vcmc +/- (vd0/2 + dvp);
 * the tank is kicked so that it starts within a few cycles; the /2's slave latch starts
 * in a set state (a symmetric latch can otherwise sit balanced).
-.ic v(x1.vtp)={vdd/2+vd0/2} v(x1.vtn)={vdd/2-vd0/2}
-+ v(x1.xlf.zp)={vdd/2+vd0/2} v(x1.xlf.zn)={vdd/2-vd0/2}
+.ic v(x1.vtp)={vdd/2+vd0/2+dvp} v(x1.vtn)={vdd/2-vd0/2-dvp}
++ v(x1.xlf.zp)={vdd/2+vd0/2+dvp} v(x1.xlf.zn)={vdd/2-vd0/2-dvp}
 + v(x1.outp)={vdd+0.1} v(x1.outn)={vdd-0.1}
 + v(x1.q_p)={vdd} v(x1.q_n)={vdd-0.4}
 * 10 Gohm from every node to ground (rshunt): at ff_cold a dynamic node of the /15 stopped

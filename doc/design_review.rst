@@ -4,8 +4,9 @@ Review table
 Each finding of the design review of the plan (R1-R13, and L1-L5 on the locked rows), of
 the second review of the plan (S1-S3), of the review of the first loop (D1-D7) and the
 hazards of the drawn bank's layout (B1-B3), with
-the test or run that covers it and its latest result. Figures are from the schematic (no
-block is drawn yet). "CI" is ``.ci/run`` (``make test``, ``signoff run signoff/pll.toml``)
+the test or run that covers it and its latest result. Figures are from the schematic but
+where a row names the extracted bank (**bank**: ``signoff run signoff/bank.toml`` on the
+drawn bank alone; the loop and the oscillator still run on the bank's schematic). "CI" is ``.ci/run`` (``make test``, ``signoff run signoff/pll.toml``)
 on a clean clone at commit 17ae2f6; **loop-transistor** is the loop bench with its settling
 run on the whole transistor loop at tt (now ``make loop-transistor``). The runs named
 **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before** and **CI-earlier** are
@@ -137,12 +138,12 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - B1
      - the drawn bank: asymmetry between the bridge's halves (wires, varactor placement, the rppd) turns a common-mode step of the lines into differential tuning, and the bridge's cancellation is lost
      - the halves drawn symmetric about the block's axis, each half's varactors interleaved, the bridge rppd side by side (``layout/bank.py``); Kcm and Kcm/Kv on the extracted bank at every corner (blocks bench, ``tuning.sh``'s common-mode points), against the schematic's +1.7 / +2.1 / +0.7 %
-     - not run: the bank is not drawn yet (``signoff/pending``: layout)
+     - drawn: the bridge's section is exactly symmetric about the axis on every drawing layer (a mirror check of the shapes of ``layout/bank.py``'s GDS), the switched units not exactly (one fixed cap_cmim with its plate on outn, strips one pitch apart); Kcm on the extracted bank not run yet: ``signoff/pll.toml`` still simulates the bank's schematic (``signoff/pending``: layout)
    * - B2
      - the drawn bank: the switches' and wires' series resistance lowers the tank's Q (less swing, less start-up margin, more phase noise)
      - wide, short tank wires and switch straps with several vias; the tank's swing and the oscillator's start-up margin on the extracted bank at every corner (blocks bench: amp_diff_min_v; ``osc_gm.sp``), the bank's own capacitance and loss at 7.5 GHz on the extracted block alone (the bank bench of ``signoff/bank.toml``)
-     - not run: the bank is not drawn yet
+     - the bridge's buses widened after the first draw's 25-28 ohm feeds took the tank's Q at band 0 from 35.8 to 25.6 (design failures, Drawn bank); now 1.7 / 0.5 ohm and Q 36.3 / 32.3 at band 0 / 7, vd = 0, tt (an AC check of the extracted netlist outside the benches); the swing and start-up margin on the extracted bank not run yet
    * - B3
      - the drawn bank: wire capacitance shifts the bands (f_low, f_high) and the bridge's share of the tank, and with it the overlap of adjacent bands
      - the rows osc_low, osc_high and band_overlap on the extracted bank at every corner (blocks bench), and bank_overlap on the extracted block alone (``signoff/bank.toml``, the least overlap of adjacent codes' capacitance ranges over vd = +/-0.7 V at 7.5 GHz); the extracted wiring capacitance (signoff's pex figure) against the schematic's estimated wire loads
-     - not run: the bank is not drawn yet
+     - **bank** (``signoff run signoff/bank.toml``, extracted, rc): 446.1 fF of wiring; bank_overlap 50.0 / 41.8 / 56.8 % at tt / ss_hot / ff_cold against 47.7 / 39.9 / 54.2 % on the schematic: met; the step a code and the bridge's span both fall by about 18-20 % (16.6 against 20.6 fF and 34.7 against 42.1 fF at tt); the oscillator rows on the extracted bank not run yet (``signoff/pending``: layout)

@@ -170,7 +170,7 @@ module behav_loop_tb;
     $display("case band_edges: centre -> kept band (nearest), cal_fail");
     offset = 0.0;
     for (int k = -4; k <= 34; k++) begin
-      c = 0.25 * k - 0.9;            // target from band -0.9 to 7.6, never on a tie
+      c = 0.25 * k - 0.9;            // target from band -1.9 to 7.6, never on a tie
       centre = c;
       reset_dut();
       wait_state(ST_LOCK_WAIT, 30000.0, t);
@@ -281,7 +281,7 @@ module behav_loop_tb;
     expect_true(d[15] && d[1], "loss from the running difference, lol");
     wait_state(ST_FAILED, 200000.0, t);
     $display("  waited %0.2f us for FAILED, now %0.2f us", t / 1000.0, $realtime / 1000.0);
-    expect_true(cal_fail && !lock, "sticky cal_fail after two re-runs");
+    expect_true(cal_fail && !lock, "sticky cal_fail after the re-runs");
   endtask
 
   task automatic case_manual();

@@ -40,7 +40,7 @@ One block a file in `cells/`: `bias`, `refbuf`, `pfd`, `cp`, `lf`, `vco_core`, `
 
 Every figure is from the schematic (transistors on the kit's models, kit resistors and
 capacitors, estimated wire loads) or from the model on parameters taken from the schematic
-at the corner; nothing is drawn or extracted yet. Run **CI** is `.ci/run` (`make test`) on a
+at the corner; the bank's row bank_overlap is judged on the drawn bank's extraction alone (run **bank**), and the loop still runs on the bank's schematic. Run **CI** is `.ci/run` (`make test`) on a
 clean clone with an empty HOME at commit 17ae2f6, 8 cores; run **loop-transistor** is the
 loop bench with its settling run on the whole transistor loop (`signoff sim
 signoff/pll.toml loop --corner tt`, the bench as it was at commit 500e0b5, which is
@@ -79,6 +79,8 @@ settle_on_transistors therefore prints 0.
 | settling run's mean less the pump bench at its lock vd, ps | -5..5 | -6.90 | -4.29 | -10.21 | CI loop (missed: on pending) |
 | settling run all transistors (stretch) | 1 | 0 | 0 | 0 | CI loop |
 | whole transistor loop: step; largest error, last 50 cycles; model gap; mean less pump bench | as above | 270.1 ps; 6.2 ps; -14.9 %; +6.51 ps | - | - | loop-transistor |
+| the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.0 | 41.8 | 56.8 | bank |
+| the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 446.1 fF | | | bank |
 | integrated jitter, ps rms (estimate) | <= 1.5 | not estimated | | | pending |
 
 The logic bench (the loop model around the Verilated logic over its own spread of
@@ -120,6 +122,7 @@ cores):
 | blocks, fault filter_r_half | 3 | 8.8 / 10.8 / 6.5 | 18 | faults |
 | pump, faults cp_amp_line and cp_up_mirror | 6 | 4.5 / 4.6 / 4.0 and 3.0 / 3.4 / 2.5 | 8 | faults |
 | logic, fault band_search_direction (after `make model` in the copy) | 1 | 0.04 | 0.13 | faults |
+| bank (`signoff/bank.toml`, the extracted bank) | 3 | 2.1 / 2.1 / 2.6 (`signoff sim`, three at once) | 5 | its own `signoff run`, before pll.toml's |
 
 **CI** (`.ci/run` on a clean clone with an empty HOME, commit 17ae2f6, 8 cores) took
 **43.8 minutes** (2628 s) and ended `SIGNOFF OPEN`: set-up, the build (the model, the

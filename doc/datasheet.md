@@ -11,8 +11,10 @@ transistor loop; the loop model (`pllmodel`) and the measurement code (`pllmeasu
 `loopcalc`) are C++ (`model/`).
 
 **View of every figure: the schematic** (transistors on the kit's models, kit resistors
-and capacitors, junction areas and estimated wire loads). **Nothing is drawn or extracted
-yet.** Figures marked *model* come from the C++ loop model, fitted at the corner to the
+and capacitors, junction areas and estimated wire loads), but the section "Drawn bank",
+whose figures marked *extracted* come from the drawn bank alone (Magic's extraction of
+`layout/bank.py`'s GDS). The oscillator, the spur and the loop still run on the bank's
+schematic: the drawn bank is not back in the loop yet. Figures marked *model* come from the C++ loop model, fitted at the corner to the
 schematic block benches of the same run. **Jitter and phase noise are not estimated yet**:
 no .noise or impulse-sensitivity run has been made and the model carries no noise, so this
 datasheet gives no jitter or phase-noise figure.
@@ -589,6 +591,57 @@ is a deliberate test bug; signoff's fault check applies each [[fault]] entry of
 | cp_up_mirror | the pump's up-current source drawn at 1.4 x its twin | static_phase_error_corners | **not caught**: the planted copy reads -5.05 / -10.04 / -2.82 ps at tt / ss_hot / ff_cold against -2.35 / -5.10 / +2.34 ps without it (**CI**): the steered pump's amplifiers set each line's sink to its source at the line's voltage, so the up and down currents stay matched; on `signoff/pending` |
 | band_search_direction | each binary step of the band search keeps its bit when the trial is below the target | logic_failures (`make model` rebuilds the copy's model and co-simulated logic) | **caught**: the planted copy's logic bench reads failures = 128 against 0 (**CI**) |
 | a bank unit drawn without its via | - | LVS of the drawn bank | pending: comes with the layout |
+
+## Drawn bank
+
+The oscillator's bank with its varactor bridge is the one drawn block: `layout/bank.py`
+(klayout.db, the kit's PCells: cap_cmim, sg13_lv_nmos (the varactors with rfmode as
+simulated), sg13_lv_pmos, rppd; its wires and ports by hand) writes
+`build/layout/bank.gds` (`make layout`; never committed); the picture is
+`doc/plots/bank_layout.png` (`layout/bank_png.py`). The bridge's section is drawn
+symmetric about the block's axis (a mirror check of its shapes found it exact on every
+drawing layer), each half's varactor fingers alternate in rows, the four bridge rppd sit
+side by side on the axis, and the coupling caps sit over the rows with wide buses into each
+plate. The switched units are not exactly symmetric: the fixed cap is one cap_cmim with its
+bottom plate on outn, as the schematic has it, and the switches' strips and the bias
+tracks differ by one pitch side to side.
+
+**bank** (`signoff run signoff/bank.toml`: kind analog, the locked `signoff/bank.limits.toml`
+included; extracted view, Magic, parasitics "rc"): DRC no violation (the kit's deck;
+density and antenna rules not run), LVS "37 devices and 11 ports match", extraction
+446.1 fF of wiring and 2198 resistors, 75.20 x 110.66 um (8321.6 um2). The fault bank_via
+(`tests/faults/bank_via.patch`: bit 0's unit drawn without the Via1 cuts of its outn side's
+switch strips) fails LVS, as it must.
+
+The bench `bank` (`benches/bank.sh`, `benches/bank_cv.sp`): the bank alone, its tank nodes
+at vdd and driven differentially at 7.5 GHz, the taps from the bias cell's schematic, each
+code 0..7 at the nine rows of vd; `pllmeasure cap-overlap` gives the least overlap of
+adjacent codes' capacitance ranges as a share of the smaller code's span (row
+bank_overlap, >= 20 %). Schematic (`signoff sim`, with `layout = ""` in a scratch copy of the
+configuration, 29 points a code) against the extracted block (`signoff sim
+signoff/bank.toml bank`, nine points a code):
+
+| | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
+|---|---|---|---|---|---|---|
+| least overlap of adjacent codes, % (bank_overlap >= 20; *extracted* columns) | 47.7 | 50.0 | 39.9 | 41.8 | 54.2 | 56.8 |
+| worst pair | 3-4 | 3-4 | 3-4 | 3-4 | 3-4 | 1-2 |
+| code 0's C over vd = +0.7..-0.7 V, fF | 188.9-231.0 | 245.8-280.4 | 201.5-242.6 | 260.7-294.5 | 176.5-218.8 | 230.7-265.5 |
+| code 7's C, fF | 333.0-375.1 | 362.0-396.7 | 362.9-404.0 | 392.4-426.3 | 303.2-345.5 | 331.6-366.3 |
+| mean step a code, fF | 20.6 | 16.6 | 23.1 | 18.8 | 18.1 | 14.4 |
+| the bridge's span (each code's C range), fF | 42.1 | 34.7 | 41.0 | 33.8 | 42.3 | 34.8 |
+
+The extracted wiring adds about 57 fF at code 0 (switch nodes 23.7 fF, mostly the switch
+PCell's facing Metal1 strips; bridge nodes 20.8 fF; tank nodes 14.6 fF at tt, from the
+layout's AC check outside the benches) and cuts the step and the span by about 18-20 %,
+alike, so the overlap holds (it rises by 2 points). The tank's Q at 7.5 GHz on the
+extracted bank, vd = 0, tt (the same AC check, not a bench): 36.3 at band 0, 32.3 at
+band 7. Not run yet on the extracted bank: the oscillator (tuning range, Kv, Kcm,
+pushing), the spur and the loop. `signoff/pll.toml` still simulates the bank's schematic
+with its estimated wire loads; by a hand estimate from the figures above (not simulated)
+the extracted bank alone would pull the range to about 6.7-7.7 GHz at tt, and Kv down
+with the span:
+the tank's budget (the fixed cap, the units) is to be set again on the extracted bank
+before it goes into the loop (`signoff/pending`: layout).
 
 ## Crossings (design review D7)
 

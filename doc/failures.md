@@ -547,7 +547,7 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   12 us each before cal_fail, case dead_loop_near_target); the next entry mends it.
 - **A dead loop 0.2 % off 7.5 GHz showed lock:** with a dead pump and the kept band 0.2 %
   slow, lock rose three times, high 34.96 us in all, before the third loss ended in cal_fail
-  at 91.09 us after reset (logic bench, `bash benches/logic.sh` at commit 3f14634, case
+  at 91.09 us after reset (logic bench, `bash benches/logic.sh` on the logic before the change below, a commit not kept in this history; case
   cal_cannot_succeed_near); with the VCO held 0.3 % slow after a loss of lock, lock rose
   twice more (case slip_0p3pct). **Why:** over the three qualifying windows (3.3 us) a
   0.2 % error moves fb_mon's phase by 6.7 ns, and the running difference steps only per
@@ -576,3 +576,45 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   **Change:** an aborted window frees the channel 64 cycles after the abort if no handover
   came; the gate has then been low for 32 fb_mon periods, so a running fb_mon side has seen
   it close and no window runs into the next.
+
+## Drawn bank
+Figures from `signoff run signoff/bank.toml --only drc,lvs,pex` (Magic's extraction,
+parasitics "rc") and an AC check of the extracted netlist at 7.5 GHz, tt, outside the
+benches (tank driven differentially, taps held at vcm +/- 0.42 V, vd = vtp - vtn).
+- **The bridge's wires took a third of the tank's Q:** in the first draw the coupling caps
+  sat beside the varactor rows and fed them through a 0.3 um Metal3 line 10 um long (ap/an),
+  a 13 um Metal4 run (bp/bn_) and 0.4 um Metal2 buses 26 um long; the extracted resistance
+  from a coupling cap's bottom plate to its varactors was 25 ohm (ap) and 28 ohm (bp), and the
+  tank's Q at band 0, vd = 0, read 25.6, against 35.8 with the bridge nets' wire resistance
+  set to zero. **Why:** the bridge nodes carry the varactors' whole RF current; thin runs
+  there are in series with a varactor of Q 10-40. **Change:** the coupling caps sit right
+  over the rows, each bridge node's bus is 1.2 um Metal2+3+4 with Via4 into its own cap's
+  plate along the bus, and the upper row is flipped so both rows share the ap/an and vtn
+  buses. Now 1.7 ohm (ap, most of it the fingers' gate poly as Magic extracts it) and 0.5 ohm
+  (bp); Q 36.3 at band 0, 32.3 at band 7.
+- **The wiring's capacitance shrinks the bank's step and the bridge's span by about 18 %
+  (open):** over vd = -0.7..+0.7 V the extracted bank spans 246.0-281.1 fF at code 0 and
+  361.9-397.0 fF at code 7, against 188.6-231.2 and 333.2-375.7 fF for cells/bank.spice: step
+  16.6 fF against 20.7, bridge span 35.1 fF against 42.6 (least overlap of adjacent codes
+  50 % against 49 %). The extracted devices alone give 188.6-230.3 fF at code 0, so it is the
+  wires: at code 0 the switch nodes' 23.7 fF (x2p-x2n 27 fF, mostly the switch PCell's facing
+  Metal1 strips), the bridge nodes' 20.8 fF (bp-vtp 15.8, bp-vss 14.0 fF a side) and the tank
+  nodes' 14.6 fF (21 fF to vss a side). A Metal2 comb over the strips' whole length, tried for
+  the switches' resistance, added 17 fF at code 0 for +0.4 of Q and was dropped. The bridge's
+  buses were set 0.6 um apart (from 0.3), vtp/vtn on Metal2 alone and the bridge nodes'
+  Metal4 kept under their own plate: -7 fF at code 0 and +2.2 fF of span, for Q 39.1 -> 36.3
+  at band 0 (Metal3 back on vtp/vtn gave +0.9 of Q for +2.5 fF, not kept).
+  The tank's capacitance budget (fixed cap, unit sizes) has to take the extracted figures.
+- **DRC:** Cnt.d at the ends of the switches' poly gate bars (the end contacts sat 0.025 um
+  from the bar's end; the bars now run 0.05 um past the outer gates); M5.f, Metal5 wider than
+  5 um keeps 0.6 um over a 10 um run, so the coupling caps' bottom plates, first 0.3 um apart,
+  now are 0.6 (MIMs 1.8 um apart); M3.b, two gate lines 0.2 um apart (now 0.3).
+- **Kit notes met on the way:** the nmos PCell draws no gate contact (poly bars and pads
+  are drawn by hand); KLayout's rppd PCell carries EXTBlock itself; MIM.h asks that each
+  MIM have a via over it, and a TopVia1 outside the MIM is legal (the fixed cap's bottom
+  plate reaches outn through one); ports are text on the metal's text layer (x/25) with a
+  pin shape (x/2), and LVS matched all 11 on the first run. Magic puts each varactor
+  finger's gate poly (25-31 ohm, contact to mid-channel) into the rc netlist beside the rf
+  model's own gate resistance, and lumps a net's source/drain area on one device (as = 44 um2
+  on one vtp-half finger in the "c" netlist); the "c" and "rc" netlists give the same
+  capacitance within 0.6 fF but Q 32.6 and 36.3 at band 0.

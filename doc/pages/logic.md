@@ -151,10 +151,9 @@ kept.
 - **Limit**: a loop that can't lock but runs within about 0.1 % of 7.5 GHz (a dead pump on a
   band whose centre is that close) can pass the four windows with neither tracker moved and
   show lock until the running difference moves by two cycles. Before the phase tracker the
-  limit was about 0.5 % (a control stuck 0.2 % slow showed lock three times before
-  cal_fail); see the design failures (Logic) for both, and the logic bench below for the cases
-  cal_cannot_succeed_near and slip_0p3pct. No count of fb_mon over a few µs can tell a loop
-  that close from a locked one.
+  limit was about 0.5 %; see the design failures (Logic) for both, and the logic bench below
+  for the cases cal_cannot_succeed_near and slip_0p3pct. No count of fb_mon over a few µs
+  can tell a loop that close from a locked one.
 
 LOCKWIN[8:0] holds the latest window's count, LOCKWIN[15:12] the running difference since
 lock (signed), STATUS[15] whether the last loss of lock came from it.
@@ -194,8 +193,9 @@ fb_mon's rising edges in 16 clk_logic cycles, 8 at lock, counted in the fb_mon d
 (`fb_window_count` with rising edges only), windows back to back from reset, a new
 reading every 24 clk_logic cycles (192 ns). SHORT[4:0], SHORT[15] valid; the transistor
 loop bench reads it. A count that has not arrived 32 cycles after its window opened reads
-0 (a one-off simulation of the channel alone, not kept as a bench, had fb_mon at half its
-rate still report every 28 cycles).
+0 (a one-off simulation of the channel alone at commit ec9798d, not kept as a bench: at
+lock it reported 8 every 24 cycles; with fb_mon at half its rate it still reported, 4 every
+28 cycles, with no time-out).
 
 ## Registers (`pll_regs.sv`)
 
@@ -222,30 +222,31 @@ locked loop will lose lock and the sequencer responds as to any loss of lock.
 ## Lock time
 
 **Estimate** (hand calculation from the window lengths above and the pull-in estimate; not
-the model): bias settle 0.51 µs + preset 0.51 µs + search 12.9 µs (17.2 µs when the steps end
-at code 0) + release to lock 4.4 to 6.6 µs = **18.4 to 20.5 µs** from reset (22.7 to
-24.8 µs when code 0 is counted), against the 40 µs limit and the 20 µs design target. The
-failing path (a four-count search and the full time-out) reaches cal_fail by about 32 µs.
+the model): bias settle 0.77 µs (96 cycles) + preset 0.51 µs + search 12.9 µs (17.2 µs when
+the steps end at code 0) + release to lock 4.4 to 6.6 µs = **18.6 to 20.8 µs** from reset
+(22.9 to 25.1 µs when code 0 is counted), against the 40 µs limit and the 20 µs design
+target. The failing path (a four-count search and the full time-out) reaches cal_fail by
+about 32 µs.
 
 **Development bench** (`make -C rtl behav`, behavioural stand-in with a 1 µs linear
-pull-in, commit aa9bf73): lock 18.34 µs after reset, search ended at c = 3 and kept code 4
-(count 508, the stand-in 0.66 % slow there).
+pull-in, commit ec9798d): lock 18.59 µs after reset, search ended at c = 3 and kept code 4
+(count 509, the stand-in 0.66 % slow there); release to lock 4.37 µs
+(`+case=lock_from_reset +trace`: LOCK_WAIT at 14.24 µs, LOCKED at 18.61 µs).
 
-**Model** (the logic bench below, commit a7248c0): 18.33 µs from reset on the sample loop
-(band 3; release to lock 4.4 µs, the four lock windows), 18.31 to 22.66 µs over every case
-that locks from reset (the band edges, ±8 % and the spread; 22.6 µs where the binary steps
-end at code 0 and code 0 is counted too). Those runs had the bias settle at 64 cycles; it is
-96 cycles since the bias's new taps settle in up to 0.54 µs, which adds 0.256 µs to every
-lock from reset (`benches/logic.sh`: 18.58 µs on the sample loop, 22.90 µs the longest).
+**Model** (the logic bench below, commit ec9798d): 18.58 µs from reset on the sample loop
+(band 3; release to lock about 4.4 µs, the four lock windows, once the fixed bias settle,
+preset and search are taken off), 18.57 to 22.90 µs over every case that locks from reset
+(the band edges, ±8 % and the spread; 22.89 to 22.90 µs where the binary steps end at code 0
+and code 0 is counted too).
 
 ## Checks and results
 
 Make targets in `rtl/Makefile` (`make -C rtl check` runs the first three):
 
-| Target | What it runs | Result (commit a7248c0) |
+| Target | What it runs | Result (commit ec9798d) |
 |---|---|---|
 | `lint` | `verilator --lint-only -Wall`; fails on any warning | clean |
-| `synth` | `yosys -p "read_slang ...; synth -top pll_logic; stat"`; fails on a warning about latches or multiple drivers, or a latch cell | no such warning, no latch cell; 546 flops (39 on fb_mon's falling edge, 1 on clk_logic's), 2330 generic cells (at aa9bf73, before fb_phase_track: 522 flops, 2284 cells) |
+| `synth` | `yosys -p "read_slang ...; synth -top pll_logic; stat"`; fails on a warning about latches or multiple drivers, or a latch cell | no such warning, no latch cell; 547 flops (39 on fb_mon's falling edge, 1 on clk_logic's), 2325 generic cells (Yosys 0.69) |
 | `reset-test` | Icarus, `tb/reset_tb.sv` | `reset_unknown_outputs = 0` of 46 items |
 | `behav` | Icarus, `tb/behav_loop_tb.sv`, 11 cases | 0 failed checks; lock and cal_fail never both high; no monitor flag while locked |
 
@@ -256,23 +257,24 @@ after each assertion every output is checked on every clk_logic cycle, and rdata
 address in turn. An item (an output, or rdata at one address, of one copy: 46 in all) counts
 once if it was ever x or z. It prints `reset_unknown_outputs = N` and exits non-zero only if
 it can't run (no clock edges or no checks; a compile error or a missing result line fails
-the target). A copy with the band's reset removed read 4.
+the target). A copy at commit ec9798d with the sequencer's band left out of its reset (held,
+not set, in the reset branch; a one-off, not kept as a fault) read 4: band and rdata at
+address 1 (STATUS), in both copies.
 
 **Development bench** (`tb/behav_loop_tb.sv`, against the stand-in; `+case=NAME` runs one,
-`+trace` prints the states), figures at commit aa9bf73; at a7248c0 (fb_phase_track) the same
-except where the row says:
+`+trace` prints the states), figures at commit ec9798d:
 
 | Case | What it showed |
 |---|---|
-| lock_from_reset | lock 18.34 µs after reset on band 4; monitor 2048, not flagged; SHORT 8 |
-| band_edges | the target swept from band −0.9 to 7.6 in quarter bands: the nearest band kept every time; cal_fail beyond 1.95 %, none within; no fb_lost with band 7 at 0.80 of 7.5 GHz |
-| cal_cannot_lock | (control stuck, kept band 0.66 % off) no lock; cal_fail after the time-out with preset high, pfd_en low, band held; the monitor reports in FAILED |
+| lock_from_reset | lock 18.59 µs after reset on band 4; monitor 2048, not flagged; SHORT 8 |
+| band_edges | the target swept from band −1.9 to 7.6 in quarter bands (39 targets): the nearest band kept every time; cal_fail at the four targets 2.53 to 4.18 % off band 0 (centre −1.15 and below), none 1.98 % off or nearer; no fb_lost with band 7 at 0.80 of 7.5 GHz |
+| cal_cannot_lock | (control stuck, kept band 0.66 % off) no lock (STATUS 0x0d0c: cal_done, cal_fail, no lol, no re-run); cal_fail after the time-out with preset high, pfd_en low, band held; the monitor reports in FAILED |
 | no_band_in_reach | every band 5 % or more slow: search fails on band 0; monitor 1945 (7.123 GHz), flagged |
 | ref_stopped | lock cleared and preset high 165 ns after clk_logic stopped; ref_lost, lol, one re-run, lock again |
-| fb_stopped | lock cleared 80 ns after fb_mon stopped; re-run, search on time-outs, cal_fail; fb_lost; MON 0 flagged |
-| slow_slip | a lasting −0.3 % error while locked cleared lock after 10.06 µs (running difference, STATUS[15]); two re-runs, then sticky cal_fail; at a7248c0 the first re-run never locks and its time-out sets cal_fail 26.7 µs after the loss |
-| manual_mode | band 2, lock, preset never high (at a7248c0 the case clears the previous case's slip first) |
-| dead_loop_near_target | control stuck 0.2 % slow: lock rose three times (36.7 µs in all) before cal_fail; at a7248c0 lock never rose |
+| fb_stopped | lock cleared 80 ns after fb_mon stopped; re-run, search on time-outs, cal_fail; fb_lost; MON 0 flagged; SHORT 0xc000 (valid, no count) |
+| slow_slip | a lasting −0.3 % error while locked cleared lock after 10.06 µs (running difference, STATUS[15]); the first re-run never locks and its time-out sets cal_fail 26.73 µs after the loss |
+| manual_mode | band 2, lock, preset never high (the case clears the previous case's slip first) |
+| dead_loop_near_target | control stuck 0.2 % slow: lock never rose before cal_fail |
 | monitor_accuracy | readings 1884, 1987, 2054, 2212 at 0.92, 0.97, 1.0031, 1.08 of 7.5 GHz (2048 f: 1884.16, 1986.56, 2054.35, 2211.84); flagged except at 1.0031 |
 | recalibration | recal while locked: reading cleared, a new search, lock on band 4, no flag, no re-run counted |
 
@@ -323,28 +325,28 @@ before the reading is seen in rdata; the 9 is measured (the header of
 model/logic_bench/logic_run.hpp says how). Every reading must also flag exactly when it is
 more than 10 counts from 2048, the logic's rule.
 
-**Cases.** Figures from the model, `bash benches/logic.sh` at commit a7248c0: 62 cases,
+**Cases.** Figures from the model, `bash benches/logic.sh` at commit ec9798d: 62 cases,
 failures = 0, monitor_error_pct = 0.0000, false_flags = 0, reset_unknown_outputs = 0.
 A band is "right" when its frequency at vd = 0 (the preset) is the nearest to 7.5 GHz
 within two search counts (0.39 %: each of the two counts compared may be off by one).
 
-| Case | What it proves | Figures it checks | Result (model, a7248c0) |
+| Case | What it proves | Figures it checks | Result (model, ec9798d) |
 |---|---|---|---|
-| lock_from_reset | lock from reset through the search on the sample loop; STATUS at lock; lock holds through the first monitor window, which reads right without a flag; SHORT reads 8 | lock ≤ 40 µs (the lock-time row), the nearest band, monitor error | 18.33 µs, band 3 (vd −0.156 V), MON 2048 (error 0.0000 %), SHORT 8 |
-| band_edge_B_C_nearB, _nearC (14 cases) | R2: the table scaled so that 7.5 GHz sits 0.25 % (1.3 counts) inside each side of the edge between bands B and C = B + 1 (the midpoint of their frequencies at vd = 0): the nearer band is kept, within half a band of 7.5 GHz, and the loop locks | the band kept, lock time, monitor error | every case kept the nearer band and locked in 18.33 to 22.64 µs; vd at lock −0.29 to +0.32 V; MON 2048 |
-| band_edge_0_outer, band_edge_7_outer | R2 at the bank's ends: 7.5 GHz 0.25 % inside band 0's upper edge (half its step above its centre) and band 7's lower edge | as above | band 0 at 22.66 µs (vd +0.31 V), band 7 at 18.33 µs (vd −0.225 V) |
-| fast_8pct, slow_8pct | R6: the table 8 % fast and 8 % slow: the search finds the right band (no aliasing of fb_mon) and locks; then the VCO held 8 % off: lock is lost, the re-run's search fails, and the monitor in the failed state reads the 8 % error right and flags | band, lock, monitor error at lock and held | band 7 at 18.32 µs and band 0 at 22.64 µs; held: MON 2212 against 2211.84 (+0.0072 %) and 1884 against 1884.16 (−0.0085 %), both flagged |
-| cal_cannot_succeed | R8: a dead pump (1 fA) on the sample loop: the search passes (band 3, 0.55 % fast at vd = 0) but the loop can't lock: time-out, cal_fail, cal_done (the search passed), the defined state (pump preset, detector held, band held, lock low), still so 40 µs later; lock never rises; the monitor reports in the failed state | lock rises, cal_fail, the state | no lock; cal_fail 27.28 µs after reset; MON 2059 (−0.0164 %), flagged (11 counts) |
-| cal_cannot_succeed_near | the known limit: the same dead pump with the table scaled so the kept band runs 0.2 % slow; a PLL user expects lock never to rise on a loop that can't lock | as above | no lock (before commit a7248c0 lock rose three times, 34.96 µs in all: the design failures, Logic); cal_fail 27.27 µs; MON 2044 (+0.0047 %), not flagged |
-| no_band_in_reach | S2, R8: every band 5 % or more below 7.5 GHz at vd = 0: the search fails (cal_done low), band 0 held, pump preset; the monitor reads about 7.125 GHz and flags | cal_fail, the reading within 0.1 % of 7.125 GHz and of the model | MON 1946 (7.1265 GHz, +0.0206 % against the model), flagged |
-| ref_stopped | R7: the reference stopped 2 µs after lock: lock cleared and the pump preset by the fb_mon-domain watchdog; when it returns, ref_lost, lol and one re-run in STATUS, and lock again | time to clear lock (≤ 0.5 µs), STATUS, relock | lock cleared 185 ns after the stop; relock 16.81 µs after the reference returned |
-| fb_stopped | R7: the feedback stopped 2 µs after lock: lock cleared; the re-run's counts time out and the search fails; fb_lost and lol; the monitor reports 0 with no count and flags | time to clear lock (≤ 0.5 µs), cal_fail, MON | lock cleared 64 ns after the stop; cal_fail 33.9 µs after it; MON 0, flagged, no count |
+| lock_from_reset | lock from reset through the search on the sample loop; STATUS at lock; lock holds through the first monitor window, which reads right without a flag; SHORT reads 8 | lock ≤ 40 µs (the lock-time row), the nearest band, monitor error | 18.58 µs, band 3 (vd −0.156 V), MON 2048 (error 0.0000 %), SHORT 8 |
+| band_edge_B_C_nearB, _nearC (14 cases) | R2: the table scaled so that 7.5 GHz sits 0.25 % (1.3 counts) inside each side of the edge between bands B and C = B + 1 (the midpoint of their frequencies at vd = 0): the nearer band is kept, within half a band of 7.5 GHz, and the loop locks | the band kept, lock time, monitor error | every case kept the nearer band and locked in 18.59 to 22.90 µs; vd at lock −0.29 to +0.32 V; MON 2048 |
+| band_edge_0_outer, band_edge_7_outer | R2 at the bank's ends: 7.5 GHz 0.25 % inside band 0's upper edge (half its step above its centre) and band 7's lower edge | as above | band 0 at 22.89 µs (vd +0.31 V), band 7 at 18.57 µs (vd −0.225 V) |
+| fast_8pct, slow_8pct | R6: the table 8 % fast and 8 % slow: the search finds the right band (no aliasing of fb_mon) and locks; then the VCO held 8 % off: lock is lost, the re-run's search fails, and the monitor in the failed state reads the 8 % error right and flags | band, lock, monitor error at lock and held | band 7 at 18.58 µs and band 0 at 22.89 µs; held: MON 2212 against 2211.84 (+0.0072 %) and 1884 against 1884.16 (−0.0085 %), both flagged |
+| cal_cannot_succeed | R8: a dead pump (1 fA) on the sample loop: the search passes (band 3, 0.55 % fast at vd = 0) but the loop can't lock: time-out, cal_fail, cal_done (the search passed), the defined state (pump preset, detector held, band held, lock low), still so 40 µs later; lock never rises; the monitor reports in the failed state | lock rises, cal_fail, the state | no lock; cal_fail 27.52 µs after reset; MON 2060 (+0.0322 %), flagged (12 counts) |
+| cal_cannot_succeed_near | the known limit: the same dead pump with the table scaled so the kept band runs 0.2 % slow; a PLL user expects lock never to rise on a loop that can't lock | as above | no lock (the design failures, Logic, tell of the logic that showed lock here); cal_fail 27.53 µs; MON 2044 (+0.0047 %), not flagged |
+| no_band_in_reach | S2, R8: every band 5 % or more below 7.5 GHz at vd = 0: the search fails (cal_done low), band 0 held, pump preset; the monitor reads about 7.125 GHz and flags | cal_fail, the reading within 0.1 % of 7.125 GHz and of the model | MON 1945 (7.1228 GHz, −0.0308 % against the model), flagged |
+| ref_stopped | R7: the reference stopped 2 µs after lock: lock cleared and the pump preset by the fb_mon-domain watchdog; when it returns, ref_lost, lol and one re-run in STATUS, and lock again | time to clear lock (≤ 0.5 µs), STATUS, relock | lock cleared 181 ns after the stop; relock 16.81 µs after the reference returned |
+| fb_stopped | R7: the feedback stopped 2 µs after lock: lock cleared; the re-run's counts time out and the search fails; fb_lost and lol; the monitor reports 0 with no count and flags | time to clear lock (≤ 0.5 µs), cal_fail, MON | lock cleared 56 ns after the stop; cal_fail 33.9 µs after it; MON 0, flagged, no count |
 | loss_of_lock_recal | a lasting loss after lock (the VCO held 5 % fast until the logic clears lock, then given back) re-runs the calibration at most twice per enable: re-runs 1 and 2 lock again (STATUS counts them), the third loss ends in cal_fail with no third re-run, sticky for 60 µs | lock, STATUS re-runs, cal_fail | three locks, two re-runs, cal_fail sticky |
-| slip_0p3pct | S3: the VCO held 0.3 % slow 2 µs after lock: lock cleared by the running difference (STATUS[15], lol), the search runs again, lock does not rise again while the error lasts, cal_fail | time to clear lock (≤ 16 µs), lock rises after | cleared 8.70 µs after the slip began; no lock after it; cal_fail |
+| slip_0p3pct | S3: the VCO held 0.3 % slow 2 µs after lock: lock cleared by the running difference (STATUS[15], lol), the search runs again, lock does not rise again while the error lasts, cal_fail | time to clear lock (≤ 16 µs), lock rises after | cleared 7.37 µs after the slip began; no lock after it; cal_fail |
 | registers | every register's reset value (STATUS in BIAS_SETTLE with band 4); TIMING's 16 bits and CTRL's fields read back; CTRL's recal and [15:7] read 0; in IDLE, 0xFFFF written to every read-only and unused address changes nothing; one recal write runs one calibration (one preset) and locks; STATUS's lock, band and cal_fail are the pins' | values | 0 wrong reset values, 0 read-only registers moved, one calibration per recal |
 | recalibration | R5: CTRL.recal while locked: the monitor's reading cleared, a new search, lock again, and the first window after it reads right without a flag; no re-run counted, no lol | relock, monitor error, false flags | relock 17.81 µs after the write; MON 2048 (0.0000 %) |
-| manual_band | manual mode on the sample's band 3: lock with no preset and no search, the loop released only on that band | lock, monitor error | lock 4.90 µs after reset; MON 2048 |
-| lock_spread_NAME (33 cases) | lock_from_reset's checks on each set of the spread | as lock_from_reset | all 33 lock in 18.31 to 18.34 µs: band 2 (f × 0.98, vd −0.27 to −0.37 V), 3 (the sample) or 4 (f × 1.02, vd −0.12 to −0.16 V); MON 2048 (0.0000 %) in every case |
+| manual_band | manual mode on the sample's band 3: lock with no preset and no search, the loop released only on that band | lock, monitor error | lock 5.16 µs after reset; MON 2048 |
+| lock_spread_NAME (33 cases) | lock_from_reset's checks on each set of the spread | as lock_from_reset | all 33 lock in 18.58 to 18.61 µs: band 2 (f × 0.98, vd −0.270 to −0.374 V), 3 (the sample) or 4 (f × 1.02, vd −0.115 to −0.155 V); MON 2048 (0.0000 %) in every case |
 
 In the model the loop has settled long before the four lock windows end (Icp, R, C and Kv
 over the spread leave the lock time within 0.03 µs): the lock time is the logic's own
@@ -370,21 +372,24 @@ reading's against 1945.6).
 
 `tests/faults/band_search_direction.patch` makes each binary step keep its bit when the
 trial is below the target, as if more code meant a higher frequency. It applies with
-`patch -p1 --dry-run`. In the development bench with the patch applied to a copy, every
-one of the 39 targets of band_edges ended on band 7 or band 1 with cal_fail, and
-lock_from_reset never locked. The logic bench around the model catches it: with the patch
-applied to a copy of the tree at commit a7248c0 and `make model` run there, `bash
+`patch -p1 --dry-run`. In the development bench with the patch applied to a copy at commit
+ec9798d, every one of the 39 targets of band_edges ended with cal_fail, 24 on band 7 and 15
+on band 1, and lock_from_reset never locked (behav_failures = 53). The logic bench around
+the model catches it: with the patch applied to a copy of the tree at commit ec9798d and
+`make model` run there, `bash
 benches/logic.sh` printed failures = 128 (61 of the 62 cases failed; only manual_band, which
 skips the search, passed), against 0 without it. signoff/pll.toml's [[fault]] entry
 band_search_direction (fails = "spec:logic_failures", build = "make model") plants it.
 
 ## What was run and what wasn't
 
-Run: the four targets above at commit aa9bf73 and again at a7248c0; the logic bench around
-the model (`bash benches/logic.sh` and `signoff sim signoff/pll.toml logic --corner tt`)
-at a7248c0, and with the fault planted by hand. Not run or not built: the logic
+Run at commit ec9798d: the four targets above; the logic bench around the model (`bash
+benches/logic.sh`), and it and the development bench with the fault planted by hand; the
+tests of the bench's measurement code (`make -C model BUILD=$PWD/build test-logic-bench`,
+the logic bench's part of `make cpp-test`: 10 passed, 0 failed). Not run or not built: the
+bench through signoff (`signoff sim signoff/pll.toml logic --corner tt`), the logic
 co-simulated in the transistor loop (the short count there), the OpenROAD flow (timing of
 both clocks with the fb_mon crossings constrained, fb_phase_track's samples of clk_logic's
-toggles among them, power), signoff's own fault run. Every figure on this page is from RTL
-simulation against a behavioural stand-in, from the loop model (the logic bench), or a hand
-calculation, as each says.
+toggles among them, power), signoff's own fault run. Every figure on this page is from
+synthesis, from RTL simulation (with ideal clocks or against a behavioural stand-in), from
+the loop model (the logic bench), or a hand calculation, as each says.
