@@ -6,9 +6,11 @@ the second review of the plan (S1-S3), of the review of the first loop (D1-D7) a
 hazards of the drawn bank's layout (B1-B3), with
 the test or run that covers it and its latest result. Figures are from the schematic but
 where a row names the extracted bank (**bank**: ``signoff run signoff/bank.toml`` on the
-drawn bank alone; the loop and the oscillator still run on the bank's schematic). "CI" is ``.ci/run`` (``make test``, ``signoff run signoff/pll.toml``)
-on a clean clone at commit 17ae2f6; **loop-transistor** is the loop bench with its settling
-run on the whole transistor loop at tt (now ``make loop-transistor``). The runs named
+drawn bank alone; the loop and the oscillator still run on the bank's schematic). "CI" is
+``.ci/run`` (``make test``: ``signoff run`` of ``signoff/bank.toml`` and
+``signoff/pll.toml``) on a clean clone at commit c184d0f, where a figure names it without
+another commit; **loop-transistor** is ``make loop-transistor`` at tt at the same commit,
+the loop bench with its settling run on the whole transistor loop. The runs named
 **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before** and **CI-earlier** are
 the datasheet's earlier runs of the same circuits, with the benches before this version's
 changes to their point sets, the pump's search and the loop's settling run; **crossings**
@@ -114,7 +116,7 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - D2
      - static phase error measured only at vd = 0, where the pump is matched by symmetry
      - ``pump`` bench: lines and C1 preset at vd -0.7 V, lock vd, +0.7 V, worst printed; the loop's settled mean against the bench at the lock vd (within 5 ps)
-     - static phase error by charge balance at vd -0.7 V / lock / +0.7 V: +1.15 / -1.43 / -2.35 ps at tt, +3.46 / +1.82 / -5.10 ps at ss_hot, +0.69 / +2.34 / -1.18 ps at ff_cold (CI; the earlier search read within 0.33 ps of these, **pump-tt**, **pump-mc**, **CI-earlier**); the settling run's mean less the pump bench at the loop's lock vd (spe_loop_minus_pump_ps): -0.01 / +0.72 / +0.53 ps at tt / ss_hot / ff_cold (CI, 1 us on the behavioural oscillator and /30 started on the loop's fast modes, its fb driven through div15's own output stages as in the pump bench): row spe_agreement met, at the third attempt. Before: +0.59 / +7.57 / -2.52 ps with the fast start and a tanh fb edge through 200 ohm (the detector answering to the edge's shape at ss_hot), -6.90 / -4.29 / -10.21 ps from the lock point (CI at 17ae2f6; the slow pole's tail), +6.51 / -9.32 / -3.87 ps on the whole transistor loop (**CI-earlier**, 850 ns); the whole transistor loop at tt settles about 17 ps from the behavioural-oscillator run, not explained yet
+     - static phase error by charge balance at vd -0.7 V / lock / +0.7 V: +1.15 / -1.43 / -2.35 ps at tt, +3.46 / +1.82 / -5.10 ps at ss_hot, +0.69 / +2.34 / -1.18 ps at ff_cold (CI; the earlier search read within 0.33 ps of these, **pump-tt**, **pump-mc**, **CI-earlier**); the settling run's mean less the pump bench at the loop's lock vd (spe_loop_minus_pump_ps): -0.01 / +0.72 / +0.53 ps at tt / ss_hot / ff_cold (CI, 1 us on the behavioural oscillator and /30 started on the loop's fast modes, its fb driven through div15's own output stages as in the pump bench): row spe_agreement met, at the third attempt. Before: +0.59 / +7.57 / -2.52 ps with the fast start and a tanh fb edge through 200 ohm (the detector answering to the edge's shape at ss_hot), -6.90 / -4.29 / -10.21 ps from the lock point (CI at 17ae2f6; the slow pole's tail), +6.51 / -9.32 / -3.87 ps on the whole transistor loop (**CI-earlier**, 850 ns); the whole transistor loop at tt from the fast start (**loop-transistor**, 850 ns) had not settled, +14.4 ps on the slow pole at the end: its lines sat 40 mV above the preset after 0.3 us, the transistor oscillator running about 10 MHz slower at a given vd once settled than in its first 18 ns (cause of the drift not found)
    * - D3
      - bridge taps divided from the supply: supply pushing about 0.7 Kv
      - ``blocks`` bench: supply pushing at the lock point (VDD +/-30 mV), row pushing (<= 20 % of Kv)

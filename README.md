@@ -40,11 +40,12 @@ One block a file in `cells/`: `bias`, `refbuf`, `pfd`, `cp`, `lf`, `vco_core`, `
 
 Every figure is from the schematic (transistors on the kit's models, kit resistors and
 capacitors, estimated wire loads) or from the model on parameters taken from the schematic
-at the corner; the bank's row bank_overlap is judged on the drawn bank's extraction alone (run **bank**), and the loop still runs on the bank's schematic. Run **CI** is `.ci/run` (`make test`) on a
-clean clone with an empty HOME at commit 17ae2f6, 8 cores; run **loop-transistor** is the
-loop bench with its settling run on the whole transistor loop (`signoff sim
-signoff/pll.toml loop --corner tt`, the bench as it was at commit 500e0b5, which is
-`make loop-transistor` now; the circuits are the same).
+at the corner, but the drawn bank's own rows, which come from its extraction alone (run
+**CI bank**); the oscillator and the loop still simulate the bank's schematic. Run **CI**
+is `.ci/run` (`make test`) on a clean clone with an empty HOME at commit c184d0f, 8 cores:
+**CI bank** is its `signoff run signoff/bank.toml`, the rest its `signoff run
+signoff/pll.toml`; run **loop-transistor** is `make loop-transistor` at tt, the loop bench
+with its 850 ns settling run on the whole transistor loop, at the same commit.
 
 The whole transistor loop costs about 2700-3400 s of simulation per us of loop here, so
 CI's loop bench settles on the specification's second way: a 1 us settling run with the
@@ -72,15 +73,15 @@ settle_on_transistors therefore prints 0.
 | the whole loop held open at the oscillator bench's lock vd, less 7.5 GHz, MHz | -2..2 | -1.117 | -0.446 | -0.571 | CI loop |
 | ten cycles on transistors: oscillator cycles per feedback cycle less 30; corrections right | 0; 1 | 0; 1 | 0; 1 | 0; 1 | CI loop |
 | supply power of the transistor loop in lock, mW | <= 36 | 14.58 | 12.16 | 16.84 | CI loop (ten-cycle run) |
-| settling run: phase step it starts from, ps | >= 200 | 270.1 | 270.3 | 269.9 | CI loop |
-| settling run: largest phase error, last 50 reference cycles, ps | -30..30 | 9.4 | 4.0 | 9.7 | CI loop |
-| model against the settling run, largest gap, % of the step | -20..20 | +9.9 | +7.4 | +12.3 | CI loop |
+| settling run: phase step it starts from, ps | >= 200 | 272.0 | 271.7 | 272.8 | CI loop |
+| settling run: largest phase error, last 50 reference cycles, ps | -30..30 | 1.7 | 2.7 | 3.2 | CI loop |
+| model against the settling run, largest gap, % of the step | -20..20 | +10.9 | +10.7 | +11.5 | CI loop |
 | the logic's SHORT count at lock less 8 (co-simulated logic, 61 reads) | 0 | 0 | 0 | 0 | CI loop |
-| settling run's mean less the pump bench at its lock vd, ps | -5..5 | -6.90 | -4.29 | -10.21 | CI loop (missed: on pending) |
+| settling run's mean less the pump bench at its lock vd, ps | -5..5 | -0.01 | +0.72 | +0.53 | CI loop |
 | settling run all transistors (stretch) | 1 | 0 | 0 | 0 | CI loop |
-| whole transistor loop: step; largest error, last 50 cycles; model gap; mean less pump bench | as above | 270.1 ps; 6.2 ps; -14.9 %; +6.51 ps | - | - | loop-transistor |
-| the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.0 | 41.8 | 56.8 | bank |
-| the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 446.1 fF | | | bank |
+| whole transistor loop: step; largest error, last 50 cycles; model gap; mean less pump bench | as above | 270.1 ps; 17.0 ps; -12.4 %; +15.6 ps (not settled at 850 ns) | - | - | loop-transistor |
+| the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.0 | 41.8 | 56.8 | CI bank |
+| the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 446.1 fF | | | CI bank |
 | integrated jitter, ps rms (estimate) | <= 1.5 | not estimated | | | pending |
 
 The logic bench (the loop model around the Verilated logic over its own spread of
@@ -88,18 +89,23 @@ oscillator, pump and filter parameters; CI) runs 62 cases with no failure; the m
 reads a locked loop with 0.0000 % error and raises no false flag, and the Icarus reset test
 leaves no unknown output (reset_unknown_outputs 0).
 
-At 1 us the settling run's error still creeps back from the undershoot on the loop's slow
-pole (about 0.6 us), so its mean over the last 50 cycles carries part of the step's tail:
-the model from the same start reads -10.1 / -16.1 / -12.4 ps there (CI). The whole
-transistor loop at tt settled to a mean of +5.2 ps over its last 50 cycles of 850 ns
-(loop-transistor) where the behavioural-oscillator run reads -8.1 ps at 1 us: the two
-settling runs differ in the oscillator and /30 alone, and that difference is not yet
-explained (it stands with spe_agreement on `signoff/pending`).
+The settling run starts on the loop's fast modes: the lines and both C1 are preset a few mV
+off the lock point, by the slow pole's left eigenvector of the linearised loop (`pllmodel
+fast-start`), so that the 270 ps step leaves no slow tail and its last 50 cycles read the
+loop's static error; with fb driven through div15's own output stages, as in the pump
+bench, that error agrees with the pump bench's within 0.72 ps at every corner (CI). The
+whole transistor loop at tt from the same start (loop-transistor) had not settled at 850
+ns: its transistor oscillator, once settled, runs about 10 MHz slower at a given vd than
+the 18 ns open-loop run that set its preset, and the slow pole carries that (datasheet,
+Loop).
 
 Not met or not built (each a row of `signoff/pending`): the jitter estimate (no jitter
 figure is given), the logic's OpenROAD flow and its timing, area and power rows, the drawn
-bank with its varactor bridge, the row spe_agreement, and the planted fault cp_up_mirror,
-which the steered pump's amplifiers absorb. The datasheet (`doc/datasheet.md`) has every
+bank back in the loop (it is drawn and judged alone, `signoff/bank.toml`; the oscillator
+and the loop still simulate its schematic), the bandwidth at the four crossings of the
+specification's ranges (1.94-4.10 MHz by the model, outside 2.1-3.9 MHz: no pump-current
+trim yet), and the planted fault cp_up_mirror, which the steered pump's amplifiers
+absorb. The datasheet (`doc/datasheet.md`) has every
 figure with its run and view, and what was and wasn't run; `doc/design_review.rst` maps
 each finding of the design reviews to its test.
 
@@ -115,27 +121,29 @@ cores):
 
 | bench | runs in a whole `signoff run` | minutes a run: tt / ss_hot / ff_cold (CI) | minutes (time-out) | phase |
 |---|---|---|---|---|
-| loop | 3 (one a corner) | 13.9 / 14.5 / 13.5 | 28 | spec (starts first) |
-| blocks | 3, and 10 spur mismatch samples at tt | 9.6 / 10.7 / 9.0; samples 2.6-4.0 | 18 | spec |
-| pump | 3, and 10 mismatch samples a corner (30) | 2.3 / 2.9 / 3.6; samples 2.4-3.7 | 8 | spec |
+| bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.3 / 1.3 / 1.7 (2.1 / 2.1 / 2.6 by `signoff sim`, three at once beside other runs) | 5 | its own `signoff run`, before pll.toml's |
+| loop | 3 (one a corner) | 12.7 / 12.4 / 13.3 | 26 | spec (starts first) |
+| blocks | 3, and 10 spur mismatch samples at tt | 7.1 / 9.2 / 7.1; samples 2.8-3.2 | 18 | spec |
+| pump | 3, and 10 mismatch samples a corner (30) | 1.9 / 2.1 / 2.0; samples 2.3-3.4 | 8 | spec |
 | logic | 1 (no corners) | 0.04 (2.4 s; 4 s by hand beside eight busy cores) | 0.13 | spec |
-| blocks, fault filter_r_half | 3 | 8.8 / 10.8 / 6.5 | 18 | faults |
-| pump, faults cp_amp_line and cp_up_mirror | 6 | 4.5 / 4.6 / 4.0 and 3.0 / 3.4 / 2.5 | 8 | faults |
+| blocks, fault filter_r_half | 3 | 9.6 / 12.8 / 8.5 | 18 | faults |
+| pump, faults cp_amp_line and cp_up_mirror | 6 | 4.6 / 4.5 / 5.1 and 3.2 / 2.9 / 2.7 | 8 | faults |
 | logic, fault band_search_direction (after `make model` in the copy) | 1 | 0.04 | 0.13 | faults |
-| bank (`signoff/bank.toml`, the extracted bank) | 3 | 2.1 / 2.1 / 2.6 (`signoff sim`, three at once) | 5 | its own `signoff run`, before pll.toml's |
 
-**CI** (`.ci/run` on a clean clone with an empty HOME, commit 17ae2f6, 8 cores) took
-**43.8 minutes** (2628 s) and ended `SIGNOFF OPEN`: set-up, the build (the model, the
-Verilated logic and the co-simulated logic once) and the C++ and logic tests 1.5 minutes;
-signoff's spec phase 26.8 minutes (1610 s; its runs' minutes added up come to about 202,
-25 a core, and its longest run is the loop at ss_hot, 14.5 minutes); its faults phase 15.4
-minutes (923 s: the fault runs went out in their entries' order and the third blocks run
-of filter_r_half started last, at 8.8 minutes; that fault now stands first). The budget
-this is held to: build and tests 6 minutes, the longest spec run 30, the spec runs' sum
-over 8 cores 30, the longest bench a fault reruns 12 (blocks at ss_hot, 10.8), the whole
-`.ci/run` 60. A second `.ci/run` on a clean clone at commit bb829c6 (these time-outs and
-the fault order; the machine otherwise idle) took 33.1 minutes (1987 s): spec 19.3,
-faults 13.0, with the same verdict and the same row figures.
+**CI** (`.ci/run` on a clean clone with an empty HOME, commit c184d0f, 8 cores, with one
+more ngspice run, loop-transistor, on the machine beside it) took **45.6 minutes** (2737 s)
+and ended `SIGNOFF PASS` for the bank and `SIGNOFF OPEN` for the PLL: set-up, the build
+(the model, the Verilated logic, the co-simulated logic and the bank's GDS once), the C++
+and logic tests and the bank's whole `signoff run` (DRC, LVS, extraction, its bench at
+three corners, its fault) about 2.7 minutes together (the whole less the PLL's two
+phases); the PLL's spec phase 24.8 minutes
+(1488 s; its runs' minutes added up come to about 186, 23 a core, and its longest run is
+the loop at ff_cold, 13.3 minutes); its faults phase 18.1 minutes (1085 s; the longest,
+filter_r_half's blocks run at ss_hot, 12.8 minutes). The budget this is held to: build
+and tests 6 minutes, the longest spec run 30, the spec runs' sum over 8 cores 30, the
+whole `.ci/run` 60; the longest bench a fault reruns went over the 12 minutes it was held
+to before (12.8 against 10.8 at commit 17ae2f6, with the extra run on the machine).
+Earlier: 43.8 minutes at commit 17ae2f6 and 33.1 at bb829c6 (the machine otherwise idle).
 
 ## Set-up and the two commands
 

@@ -33,8 +33,8 @@ ff_wcs. Every figure below names one of these runs.
 
 | Name | What was run | Commit | View |
 |---|---|---|---|
-| **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, then `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults) | 17ae2f6 | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
-| **loop-transistor** | `signoff sim signoff/pll.toml loop --corner tt` with the loop bench as it was at commit 500e0b5 (its settling run, 850 ns, on the whole transistor loop; now `make loop-transistor`) | 500e0b5 (the circuits of 17ae2f6) | schematic, the logic co-simulated |
+| **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS, then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults) | c184d0f | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
+| **loop-transistor** | `make loop-transistor` (`LOOP_SETTLE=transistor`, the loop bench with its 850 ns settling run on the whole transistor loop, from the fast-mode start) at tt | c184d0f | schematic, the logic co-simulated |
 | **crossings** | `JOBS=3 make crossings` (`benches/crossings.sh`): each block's shortest bench, the blocks bench's oscillator, divider and loop-model steps, at ss_cold, ff_hot, ss_bcs and ff_wcs | 18a3d86 with this version's crossings.sh (its model step) | schematic; *model* rows fitted to it |
 | **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before**, **CI-earlier** | earlier runs of the same circuits (`cells/` as in 17ae2f6; **pump-tt-before** before div15's fb buffer) with the benches as they were before this version's changes to their point sets, the pump's search and the loop's settling run: `signoff sim` of blocks and loop at the three corners, the pump's ten mismatch samples at ss_hot, the pump bench by hand at tt, and `make test` on a clean clone (137 minutes) | commits before 500e0b5's history (not in this repository) | schematic; *model* rows fitted to it |
 
@@ -51,8 +51,9 @@ and the project's own rows (`signoff/pll.toml`). Worst over tt, ss_hot and ff_co
 the row names a corner. Status: **met**; **missed**; or **pending**, with its reason from
 `signoff/pending`. **CI**'s verdict: `SIGNOFF OPEN` (every failed item stands on
 `signoff/pending`: the spec rows jitter and the flow's eight rows, the goal
-power_total_mw, the fault cp_up_mirror; 26 of 36 spec items passed; the lock check was
-not applicable in the clean clone, which has no lock folder beside it). Its time is in the
+power_total_mw, the fault cp_up_mirror; 27 of 36 spec items passed; the lock check was
+not applicable in the clean clone, which has no lock folder beside it); for the bank,
+`SIGNOFF PASS` (**CI bank**). Its time is in the
 README's bench table.
 
 | Row | Figure | Limit | Worst | Corner | Run | Status |
@@ -70,15 +71,15 @@ README's bench table.
 | lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.59 | ss_hot | CI | met |
 | jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | - | - | - | pending: the jitter estimate (.noise and impulse sensitivity of the oscillator, pump and dividers, shaped in the model) is not built |
 | jitter_stretch | the same (stretch) | 0..1.2 | - | - | - | pending: as jitter |
-| lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 1.73 | tt | CI (behavioural oscillator and /30); 6.20 in loop-transistor | met |
+| lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 1.73 | tt | CI (behavioural oscillator and /30); 17.0 in loop-transistor, not settled at 850 ns | met |
 | lock | the same at every corner, ps | -30..30 | 3.22 | ff_cold | CI | met (1.73 tt, 2.67 ss_hot) |
 | lock_step | phase step the settling run starts from, ps | >= 200 | 271.7 | ss_hot | CI | met |
-| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +11.5 | ff_cold | CI; -14.9 against the whole transistor loop at tt (loop-transistor) | met (+10.9 tt, +10.7 ss_hot) |
+| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +11.5 | ff_cold | CI; -12.4 against the whole transistor loop at tt (loop-transistor) | met (+10.9 tt, +10.7 ss_hot) |
 | divider_count | co-simulated logic's SHORT count less 8 (of fb_mon from the transistor /4) | 0..0 | 0 (61 reads a corner) | every corner | CI | met |
 | lock_tr10_count | ten cycles on transistors alone: oscillator cycles per feedback cycle less 30, worst of ten | 0..0 | 0 | every corner | CI | met |
 | lock_tr10_sign | every one of the ten corrections the right way | >= 1 | 1 | every corner | CI | met |
 | settle_on_transistors | settling run all transistors (stretch) | >= 1 | 0 | every corner | CI | missed (stretch, gates nothing): the settling run is on the behavioural oscillator and /30; 1 in loop-transistor |
-| power_analog | supply power of the transistor loop in lock (the ten-cycle run's last 20 ns), tt, mW | 0..36 | 14.58 | tt | CI | met (12.16 ss_hot, 16.84 ff_cold; 14.54 over the last 200 ns of loop-transistor) |
+| power_analog | supply power of the transistor loop in lock (the ten-cycle run's last 20 ns), tt, mW | 0..36 | 14.58 | tt | CI | met (12.16 ss_hot, 16.84 ff_cold; 14.58 in loop-transistor's ten-cycle run) |
 | logic_failures | logic bench around the model: failed checks | 0..0 | 0 | (no corner) | CI | met |
 | logic_cases | logic bench: cases run | >= 4 | 62 | (no corner) | CI | met |
 | monitor_accuracy | monitor's largest reading error while locked, % | -0.1..0.1 | 0.0000 | (no corner) | CI | met |
@@ -92,7 +93,7 @@ README's bench table.
 | pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -10.8 | ff_cold | CI | met (+7.3 tt, +9.1 ss_hot) |
 | div_margin (own) | highest frequency dividing by exactly 30 over the corner's f_high, less one, % (a lower bound within the search's last step) | >= 5 | 10.1 | ss_hot | CI | met (33.4 tt, 32.7 ff_cold) |
 | open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, less 7.5 GHz, MHz | -2..2 | -1.117 | tt | CI | met (-0.446 ss_hot, -0.571 ff_cold) |
-| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.72 | ss_hot | CI | met (-0.01 tt, +0.53 ff_cold; +6.51 at tt in loop-transistor, from the lock point with the slow tail) |
+| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.72 | ss_hot | CI | met (-0.01 tt, +0.53 ff_cold; +15.61 at tt in loop-transistor, not settled at 850 ns: its preset about 10 MHz off, see Loop) |
 
 Parts of the specification not built (`signoff/pending`): the logic's OpenROAD flow; the
 bank with its varactor bridge drawn, extracted and put back into the loop (and with it the
@@ -150,7 +151,7 @@ preset are the logic's.
 
 **The bench** (`benches/loop.sh`, the `loop` bench of `signoff/pll.toml`). The whole
 transistor loop costs about 2700-3400 s of simulation per us of loop here (schematic,
-2.4 ps steps, other runs sharing the 8 cores; 3446 s per us in **loop-transistor**), so a
+2.4 ps steps, other runs sharing the 8 cores; 3474 s per us in **loop-transistor**), so a
 settling run of 0.85-1 us on it alone takes 45-60 minutes a corner, over the 30 minutes
 after which the specification ("Yamber-Tx specification", "The check") lets two runs serve
 in its place. The loop bench in CI uses them (page `pages/behavioural.md`):
@@ -216,17 +217,17 @@ behavioural oscillator and /30; model rows *model*), and the whole transistor lo
 | the whole loop held open at that vd, less 7.5 GHz, MHz (row open_loop_error, +/-2) | -1.117 | -0.446 | -0.571 | -1.117 |
 | preset after the open-loop run's secant step (the ten-cycle run's vd), V | -0.0633 | +0.3260 | +0.2682 | -0.0633 |
 | the behavioural oscillator: lock vd, V; Kv, Kcm, MHz/V (the lock band's table) | -0.0668; 245.1, 4.1 | +0.3276; 173.2, 5.1 | +0.2654; 207.2, 1.6 | - |
-| ten cycles on transistors: tr10_count_error; tr10_correction_ok; least move of vd the right way, mV | 0; 1; 8.6 | 0; 1; 7.4 | 0; 1; 9.8 | 0; 1; 11.3 (from the settling run's first ten) |
-| supply power in lock, mW (row power_analog at tt, <= 36): the ten-cycle run's last 20 ns | 14.58 | 12.16 | 16.84 | 14.54 (last 200 ns) |
+| ten cycles on transistors: tr10_count_error; tr10_correction_ok; least move of vd the right way, mV | 0; 1; 8.6 | 0; 1; 7.4 | 0; 1; 9.8 | 0; 1; 8.6 |
+| supply power in lock, mW (row power_analog at tt, <= 36): the ten-cycle run's last 20 ns | 14.58 | 12.16 | 16.84 | 14.58 |
 | phase step at the first reference edge after the release, ps (row lock_step, >= 200) | 272.0 | 271.7 | 272.8 | 270.1 |
-| largest abs(fb - ref) over the last 50 reference cycles, ps (rows lock_tt, lock: +/-30) | 1.73 | 2.67 | 3.22 | 6.20 |
-| mean fb - ref over the last 50 reference cycles, ps | -1.26 | +2.59 | +2.81 | +5.20 (with the slow tail: no fast start) |
-| pump bench at the lock vd (pump_spe_at_lock_ps), ps | -1.25 | +1.87 | +2.28 | -1.32 |
-| the settling run's mean less the pump bench (row spe_agreement, +/-5 ps; design review D2), ps | -0.01 | +0.72 | +0.53 | +6.51 |
+| largest abs(fb - ref) over the last 50 reference cycles, ps (rows lock_tt, lock: +/-30) | 1.73 | 2.67 | 3.22 | 17.03 |
+| mean fb - ref over the last 50 reference cycles, ps | -1.26 | +2.59 | +2.81 | +14.36 (still falling on the slow pole) |
+| pump bench at the lock vd (pump_spe_at_lock_ps), ps | -1.25 | +1.87 | +2.28 | -1.25 |
+| the settling run's mean less the pump bench (row spe_agreement, +/-5 ps; design review D2), ps | -0.01 | +0.72 | +0.53 | +15.61 |
 | divider_count_error: SHORT - 8, worst of the valid reads from 450 ns after the release (reads) | 0 (61) | 0 (61) | 0 (61) | 0 (42) |
-| model_error_pct (row model_agreement, +/-20 %) | +10.9 | +10.7 | +11.5 | -14.9 |
-| *model* from the same start: mean over the last 50 cycles, ps | -1.54 | -1.21 | -3.36 | -12.9 |
-| settling run, s per us of loop (three to eight runs sharing the 8 cores) | 275 | 250 | 298 | 3446 |
+| model_error_pct (row model_agreement, +/-20 %) | +10.9 | +10.7 | +11.5 | -12.4 |
+| *model* from the same start: mean over the last 50 cycles, ps | -1.54 | -1.21 | -3.36 | -1.50 |
+| settling run, s per us of loop (three to eight runs sharing the 8 cores) | 275 | 250 | 298 | 3474 |
 
 Every loop row is met at the three corners. From the fast-mode start the settling run's
 error falls from 272 ps to within a few ps of its settled value by about 0.3 us and stays
@@ -239,22 +240,28 @@ It held only once the behavioural /30 drove fb through div15's own output stages
 pump bench does: with a tanh edge through 200 ohm at fb the loop settled at +9.4 ps at
 ss_hot against the bench's +1.9 ps, the detector answering to the edge's shape (design
 failures, "The settled error against the pump bench"). The whole transistor loop at tt
-(**loop-transistor**, started from the lock point) settled to a mean of +5.2 ps over its
-last 50 cycles of 850 ns, which with the slow tail the model gives from that start (about
--11 ps) puts its settled error near +16 ps, some 17 ps from the behavioural-oscillator
-run; the two differ in the oscillator and the /30's divider stages, and the cause is not
-yet known (the tank's coupling into the lines through the varactors is a candidate, not
-checked).
+(**loop-transistor**, from the same fast-mode start on the open-loop run's trimmed vd)
+had not settled at 850 ns: its error fell to +25 ps by 0.3 us and then on the slow pole,
++21 / +18 / +15.7 / +13.6 ps at 0.54 / 0.62 / 0.70 / 0.78 us (a tail of tau about 0.6 us,
+towards about -1.5 ps), mean +14.4 ps over the last 50 cycles, where the model from the
+same start reads -1.5 ps. Its lines sat at vd = -0.020 to -0.025 V from 0.3 us on, 40 mV
+above the preset (-0.063 V, where the 18 ns open-loop run read 7.5 GHz): the transistor
+oscillator in the settled loop runs about 10 MHz (Kv x 40 mV) slower at the same vd than
+in its first 18 ns, so the fast start's preset is off by that much and the slow pole
+carries it. Why the oscillator drifts after its start (the bias settles over 0.3-0.4 us
+at the crossings) is not yet checked; the tuning table (counted at 8-11.6 ns) and the
+open-loop row read the oscillator before it. The earlier run of the bench from the lock
+point (commit 500e0b5) read +5.2 ps at 850 ns, with the step's slow tail in it too.
 
 The logic's SHORT register read 8 at every valid read from 450 ns after the release (61
 reads a corner, no change), counting fb_mon of the transistor div4_fb driven by the
 behavioural /30; the transistor /30's count is tr10_count_error (0 at every corner),
 from the ten cycles on transistors alone.
 
-**Cost** (CI, eight runs sharing the cores): the loop bench took 13.9 / 14.5 / 13.5
-minutes at tt / ss_hot / ff_cold, the settling run 298 / 263 / 284 s per us of loop;
-**loop-transistor**'s settling run 3446 s per us (49 minutes for 850 ns; 61 minutes for
-the bench).
+**Cost** (CI, eight runs sharing the cores): the loop bench took 12.7 / 12.4 / 13.3
+minutes at tt / ss_hot / ff_cold;
+**loop-transistor**'s settling run 3474 s per us (49 minutes for 850 ns; 63 minutes for
+the bench, one run beside CI's).
 
 ![lock transient](plots/lock_transient.png)
 
@@ -582,7 +589,8 @@ on `signoff/pending`.
 
 Each a slip a designer could make, as a patch in `tests/faults/` whose first lines say it
 is a deliberate test bug; signoff's fault check applies each [[fault]] entry of
-`signoff/pll.toml` to a copy in `signoff run` (CI-earlier) and requires its row to fail.
+`signoff/pll.toml` and `signoff/bank.toml` to a copy in `signoff run` (**CI**) and requires
+its row to fail.
 
 | Fault | Patch | Row it must fail | Result |
 |---|---|---|---|
@@ -590,7 +598,7 @@ is a deliberate test bug; signoff's fault check applies each [[fault]] entry of
 | cp_amp_line | the pump's amplifier B reads vtp instead of vtn: its dump node is held vd away from its line | static_phase_error_corners | **caught**: the planted copy reads +475.0 / +566.1 / +424.8 ps at tt / ss_hot / ff_cold (worst of the three points; -407.5 / -480.2 / -361.7 ps at vd = -0.7 V) against +/-30 ps (**CI**) |
 | cp_up_mirror | the pump's up-current source drawn at 1.4 x its twin | static_phase_error_corners | **not caught**: the planted copy reads -5.05 / -10.04 / -2.82 ps at tt / ss_hot / ff_cold against -2.35 / -5.10 / +2.34 ps without it (**CI**): the steered pump's amplifiers set each line's sink to its source at the line's voltage, so the up and down currents stay matched; on `signoff/pending` |
 | band_search_direction | each binary step of the band search keeps its bit when the trial is below the target | logic_failures (`make model` rebuilds the copy's model and co-simulated logic) | **caught**: the planted copy's logic bench reads failures = 128 against 0 (**CI**) |
-| a bank unit drawn without its via | - | LVS of the drawn bank | pending: comes with the layout |
+| bank_via (`signoff/bank.toml`) | bit 0's unit drawn without the Via1 cuts of its outn side's switch strips (`layout/bank.py`; `make layout` draws the copy's GDS) | lvs of the drawn bank | **caught**: LVS fails on the planted copy (**CI bank**) |
 
 ## Drawn bank
 
@@ -709,9 +717,11 @@ transistor loop was not run at the crossings.
 
 ## What was run and what wasn't
 
-Run on this circuit (schematic): **CI** (`.ci/run` on a clean clone, commit 17ae2f6): the
-C++ tests of the measurement code, the model and the logic bench, the logic's lint and
-synthesis, and `signoff run signoff/pll.toml`: the loop, blocks and pump benches at tt,
+Run on this circuit (schematic, and the drawn bank's extraction): **CI** (`.ci/run` on a
+clean clone, commit c184d0f): the C++ tests of the measurement code, the model and the
+logic bench, the logic's lint and synthesis, `signoff run signoff/bank.toml` (DRC, LVS,
+extraction and the bank bench on the drawn bank alone at three corners, the fault
+bank_via) and `signoff run signoff/pll.toml`: the loop, blocks and pump benches at tt,
 ss_hot and ff_cold, the spur over ten mismatch samples at tt, the pump bench over ten
 mismatch samples at every corner, the loop model at each corner fitted to that corner's
 block benches (bandwidth, peaking, lock time, the step response beside each settling
@@ -719,8 +729,8 @@ run), the logic bench and the Icarus reset test, and the planted faults. Beside 
 whole transistor loop at tt (**loop-transistor**), and the earlier runs of the same
 circuits with the benches before this version's changes (**blocks**, **loop**,
 **pump-mc**, **pump-tt**, **pump-tt-before**, **CI-earlier**); the crossings with this
-version's benches and the loop model there (**crossings**; at ff_hot the tuning and model
-steps stopped, see Crossings).
+version's benches and the loop model there (**crossings**; ff_hot's tuning and model
+steps made again after osc_tune.sp's fix, see Crossings).
 
 Not run: the whole transistor loop (settling on transistors) at ss_hot and ff_cold with
 these benches (its earlier figures at all three corners are **loop**'s and **CI-earlier**'s:
@@ -729,8 +739,9 @@ the loop bench (settling run, ten cycles) at the crossings.
 
 Not built: the jitter estimate (no .noise, impulse-sensitivity or phase-noise run; no
 jitter or phase-noise figure is given); the logic's OpenROAD flow (timing, routing,
-antenna, the logic's power); the drawn bank, its extraction, its configuration and the
-layout fault; the pump-current trim that follows the corner (by the model's bandwidth at
+antenna, the logic's power); the drawn bank back in the loop (the oscillator, spur and
+loop rows on its extraction, and the tank's budget set again for its wiring); the
+pump-current trim that follows the corner (by the model's bandwidth at
 the three CI corners it is not needed; at the four crossings it is, see Crossings).
 
 Open in the circuits and benches: the whole transistor loop's settled error at tt, about

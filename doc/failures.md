@@ -142,10 +142,15 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   -1.26 / +2.59 / +2.81 ps), lock_error 1.73 / 2.67 / 3.22 ps, model_error_pct +10.9 /
   +10.7 / +11.5 %, phase steps 272.0 / 271.7 / 272.8 ps: row spe_agreement met at every
   corner, at the third attempt (same command).
-- **Still open:** the whole transistor loop at tt (850 ns from the lock point, no fast
-  start) settled about 17 ps from the behavioural run once the model's tail is taken off
-  (+5.2 ps read against a model tail of about -11 ps); not explained, not re-run with the
-  fast start (61 minutes a run).
+- **Still open, the whole transistor loop:** from the same fast start (`make
+  loop-transistor` at tt, 850 ns, commit c184d0f) it had not settled: +25 ps at 0.3 us,
+  then falling on the slow pole (+13.6 ps at 0.78 us), mean +14.4 ps over the last 50
+  cycles against the model's -1.5 ps. Its lines sat 40 mV above the preset from 0.3 us on
+  (vd -0.020 to -0.025 V against -0.063 V): the transistor oscillator in the settled loop
+  runs about 10 MHz slower at a given vd than the 18 ns open-loop run (and the tuning
+  table, counted at 8-11.6 ns) read it, so the preset is off by that and the slow pole
+  carries it. The earlier "13 ps from the behavioural run" is this. Not yet found: why the
+  oscillator drifts after its start (the bias settles over 0.3-0.4 us at the crossings).
 
 ## Static phase error over mismatch at ss_hot
 - **What failed:** sample 8 read -34.1 ps (row +/-30;

@@ -41,6 +41,12 @@ four-point MOS varactor bridge driven by both control lines, vtp and vtn.
 - **vco** (`cells/vco.spice`): core, bank and coil, centre tap on vdd, 10 fF a side of
   estimated wire (Cw_outp, Cw_outn). `.include`d through levels.spice, never a cell.
 
+The bank is the project's drawn block: `layout/bank.py` draws it on the kit's PCells
+(`make layout`, `doc/plots/bank_layout.png`), and `signoff/bank.toml` judges it alone
+(DRC, LVS, extraction, the row bank_overlap on its extracted capacitance; datasheet,
+"Drawn bank"). The figures on this page are the schematic's: the oscillator's benches
+still simulate `cells/bank.spice` with its estimated wire loads.
+
 ## Sizes and the equations that set them
 
 | Quantity | Equation | Value |

@@ -202,11 +202,12 @@ The pump bench at tt with the earlier search (pump tt) ran its three points side
 4.3 minutes under the machine's load; with the charge balance a run takes about 2 minutes
 on one core (README, bench table).
 
-Faults (`tests/faults/`), from signoff's fault check in CI at commit 58e7b1d (this
-design): `cp_amp_line.patch` (amplifier B reading vtp) is caught: with it the row
-`static_phase_error_corners` fails, 592 / 682 / 542 ps at tt / ss_hot / ff_cold.
-`cp_up_mirror.patch` (the up current's source at 1.4 x its twin) is not caught: -4.8 /
--9.3 / -2.7 ps against -2.2 / -5.1 / +2.3 ps nominal, well inside +-30 ps. The steered
+Faults (`tests/faults/`), from signoff's fault check in CI at commit c184d0f (this
+design, the pump bench by charge balance): `cp_amp_line.patch` (amplifier B reading vtp)
+is caught: with it the row `static_phase_error_corners` fails, +475.0 / +566.1 / +424.8 ps
+at tt / ss_hot / ff_cold. `cp_up_mirror.patch` (the up current's source at 1.4 x its twin)
+is not caught: -5.05 / -10.04 / -2.82 ps against -2.35 / -5.10 / +2.34 ps nominal, well
+inside +-30 ps. The steered
 pump's amplifiers set each line's sink to its source at the line's voltage, so the up and
 down currents stay equal whatever one source's width; the fault stands among the faults
 not caught in signoff's pending list.
@@ -254,7 +255,7 @@ the lock vd (-1.4 / +1.5 / +2.2 ps) less the two input paths' skew (140.6 / 195.
 4.94 + 0.56 kHz at ff_cold (arithmetic on the printed figures): the common mode's share
 is as large as the differential one at tt. Rows `ref_spur` (<= -45 dBc) and
 `ref_spur_stretch` (<= -50 dBc) are met at the three corners, worst -96.2 dBc at ss_hot;
-`ref_spur_mismatch` (ten samples at tt): worst -95.7 dBc (CI at commit 58e7b1d, seeds 1-10).
+`ref_spur_mismatch` (ten samples at tt): worst -95.6 dBc, sample 6 (CI at commit c184d0f, seeds 1-10).
 
 ## Loop parameters for the model
 `bash benches/pump_params.sh OUTDIR CORNER LOCK_BAND LOCK_VD` prints, at the corner (under
@@ -267,9 +268,9 @@ argument only pump.sp runs. updn_mismatch_pct is the dynamic one near the balanc
 static In - Ip is held at the injection (+-1.4 uA at most) by the amplifiers.
 
 ## Open
-- The static phase error over mismatch: the ten samples at ss_hot lie within -22.2 ..
-  +20.9 ps on this design, -15.3 .. +15.2 at tt and -11.5 .. +12.8 at ff_cold (CI at
-  commit 58e7b1d); the row is met at every corner. What
+- The static phase error over mismatch: the ten samples at ss_hot lie within -24.4 ..
+  +21.5 ps on this design, -16.5 .. +15.0 at tt and -12.2 .. +12.5 at ff_cold (CI at
+  commit c184d0f, the pump bench by charge balance); the row is met at every corner. What
   remains is the detector's and the switches' timing and the saturated switches' node charge (Design
   failures, "Detector, pump and filter").
 - The pump and spur decks copy div15's output stages to drive fb: they must follow
