@@ -143,7 +143,11 @@ filter_r_half's blocks run at ss_hot, 12.8 minutes). The budget this is held to:
 and tests 6 minutes, the longest spec run 30, the spec runs' sum over 8 cores 30, the
 whole `.ci/run` 60; the longest bench a fault reruns went over the 12 minutes it was held
 to before (12.8 against 10.8 at commit 17ae2f6, with the extra run on the machine).
-Earlier: 43.8 minutes at commit 17ae2f6 and 33.1 at bb829c6 (the machine otherwise idle).
+A second `.ci/run` on a clean clone at commit ff875a3 (the loop's time-out at 26 minutes,
+the docs; the machine otherwise idle) took **43.2 minutes** (2589 s) with the same verdicts
+and the same row figures: the PLL's spec phase 24.5 minutes (loop 12.5 / 13.4 / 14.1,
+blocks 8.1 / 10.1 / 8.1, pump 1.9 / 2.5 / 2.0), its faults 15.2 (filter_r_half's blocks
+run at ss_hot 10.4). Earlier: 43.8 minutes at commit 17ae2f6 and 33.1 at bb829c6.
 
 ## Set-up and the two commands
 
