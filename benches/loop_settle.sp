@@ -21,6 +21,7 @@ Yamber-Tx loop settling run: transistor detector, pump, filter, bias and clock d
 *   trst   release of the chip reset (s)         timing TIMING[7:0] written at C4 (cycles)
 * Writes loop.txt (the detector's inputs, the lines, the supply, en and pfd_en) and
 * logic.vcd (the logic's clock, release and SHORT register); benches/loop.sh measures them.
+.include benches/div15_fb.spice
 .include benches/behav/osc_div30.spice
 .include benches/behav/pll_top_behav.spice
 .param band=3 vd0=0 f0=7.5e9 kv=200e6 kcm=0 ph0=0 dvp=0 tref0=4n tstop=1u trst=1.5n timing=4

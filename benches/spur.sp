@@ -33,22 +33,14 @@ Rref rs r0 50
 Rfb  fs f0 50
 XRB r0 ref vdd 0 refbuf
 XRD ref vdd clk_logic vdd 0 div2_ref
-* fb: div15's last stages as drawn there: the flop C5's output stage (PMOS 2.4u, two
-* stacked NMOS 1.2u, one of them the clock's, held on) and the three tapered output
-* inverters (1.6u/0.8u, 4u/2u, 8u/4u), with div15's 1.5 fF of internal wire; two kit
-* inverters bring the source's edge to the flop's input. Loads: pfd and the real div4_fb (its reset released).
+* fb: div15's last stages as drawn there (benches/div15_fb.spice: the flop C5's output
+* stage and the three tapered output inverters, with div15's 1.5 fF of internal wire); two
+* kit inverters bring the source's edge to the flop's input. Loads: pfd and the real
+* div4_fb (its reset released).
 Xf1 f1 f0 vdd 0 sg13g2_inv_1
 Xf2 f2 f1 vdd 0 sg13g2_inv_1
-XMc5p c5 f2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-XMc5c c5 vdd n_c5 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMc5n n_c5 f2 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMf1p fb1 c5 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
-XMf1n fb1 c5 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMf2p fb2 fb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMf2n fb2 fb1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XMfbp fb fb2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XMfbn fb fb2 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-Cw_fbi fb 0 1.5f
+XFB f2 fb vdd 0 div15_fb
+.include benches/div15_fb.spice
 XDF fb vdd fb_mon vdd 0 div4_fb
 * wires of ref and fb across the floorplan, as in pll_top
 Cw_ref ref 0 20f

@@ -30,16 +30,6 @@ XMi1p f1 fs0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 XMi1n f1 fs0 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
 XMi2p f2 f1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 XMi2n f2 f1 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
-* div15: the flop C5's output stage, its clock device held on, and fb = not(c5) through
-* the three tapered inverters, with div15's 1.5 fF of wire at fb
-XMc5p c5 f2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-XMc5c c5 vdd n_c5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMc5n n_c5 f2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMf1p fb1 c5 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
-XMf1n fb1 c5 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMf2p fb2 fb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMf2n fb2 fb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMfbp fb fb2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XMfbn fb fb2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-Cw_fbi fb vss 1.5f
+* div15's last stages (benches/div15_fb.spice, included by benches/loop_settle.sp)
+XFB f2 fb vdd vss div15_fb
 .ends osc_div30

@@ -273,5 +273,5 @@ static In - Ip is held at the injection (+-1.4 uA at most) by the amplifiers.
   commit c184d0f, the pump bench by charge balance); the row is met at every corner. What
   remains is the detector's and the switches' timing and the saturated switches' node charge (Design
   failures, "Detector, pump and filter").
-- The pump and spur decks copy div15's output stages to drive fb: they must follow
-  cells/div15.spice.
+- The pump and spur decks and the settling run's behavioural /30 drive fb through one
+  copy of div15's output stages, benches/div15_fb.spice: it must follow cells/div15.spice.
