@@ -147,7 +147,9 @@ A second `.ci/run` on a clean clone at commit ff875a3 (the loop's time-out at 26
 the docs; the machine otherwise idle) took **43.2 minutes** (2589 s) with the same verdicts
 and the same row figures: the PLL's spec phase 24.5 minutes (loop 12.5 / 13.4 / 14.1,
 blocks 8.1 / 10.1 / 8.1, pump 1.9 / 2.5 / 2.0), its faults 15.2 (filter_r_half's blocks
-run at ss_hot 10.4). Earlier: 43.8 minutes at commit 17ae2f6 and 33.1 at bb829c6.
+run at ss_hot 10.4). A third at commit ee7e8a2 (one shared copy of div15's output stages
+in the benches) took 41.9 minutes (2512 s), same verdicts and row figures. Earlier: 43.8
+minutes at commit 17ae2f6 and 33.1 at bb829c6.
 
 ## Set-up and the two commands
 
