@@ -7,12 +7,20 @@
 #                 loop (about 50 minutes a corner; outside CI)
 #   make plots    the PNG plots of doc/plots (tuning curves, lock transient)
 #   make layout   the drawn bank's GDS, build/layout/bank.gds (layout/bank.py, the kit's PCells)
+#   make bank-netlist  the extracted bank for the loop's benches: Magic's C-only
+#                 extraction of that GDS (signoff extract), fingers merged
+#                 (layout/bank_merge.py), build/layout/bank_merged.spice
+#   make blocks-extracted  the blocks bench at CORNER (default tt) with that netlist in
+#                 place of the bank's schematic (outside CI: the loop's rows do not hold
+#                 on it yet, doc/failures.md)
+#   make flow     the logic through the kit's stock OpenROAD flow (flow/run.sh): work in
+#                 build/flow, figures in build/flow/run
 SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup model test cpp-test rtl-check signoff loop loop-transistor blocks pump plots crossings layout clean
+.PHONY: all setup model test cpp-test rtl-check signoff loop loop-transistor blocks pump plots crossings layout bank-netlist blocks-extracted flow clean
 export PDK_ROOT ?= /opt/pdk
 
 all: model
@@ -69,6 +77,25 @@ crossings: model
 # (doc/plots/bank_layout.png: $PYTHON_EXE layout/bank_png.py after this)
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bank.py
+
+# the extracted bank for the loop's benches: build/pll_extracted.toml is signoff/pll.toml
+# with a [[cell]] that gives the bank its GDS; signoff extract on it with extracted empty
+# gives Magic's "c" netlist, and bank_merge.py merges each device's fingers
+XCFG := $(BUILD)/pll_extracted.toml
+bank-netlist: layout
+	mkdir -p $(BUILD)
+	{ cat signoff/pll.toml; printf '\n[[cell]]\nname = "bank"\nlayout = "%s"\nparasitics = "c"\nextracted = "$$bank_extracted"\n' \
+	  $(BUILD)/layout/bank.gds; } | sed 's|^include = .*|include = "signoff/pll.limits.toml"\n[vars]\nbank_extracted = ""|' > $(XCFG)
+	signoff extract $(XCFG) --to $(BUILD)/layout/magic --out $(BUILD)/signoff/extract bank
+	python3 layout/bank_merge.py $(BUILD)/layout/magic/bank.spice $(BUILD)/layout/bank_merged.spice
+
+blocks-extracted: model bank-netlist
+	signoff sim $(XCFG) blocks --corner $${CORNER:-tt} --samples 0 \
+	  -D bank_extracted=$(BUILD)/layout/bank_merged.spice --out $(BUILD)/sim_blocks_extracted_$${CORNER:-tt}
+
+# the logic's flow: routed, timed at slow and fast, its power at typical (two threads)
+flow: model
+	bash flow/run.sh
 
 clean:
 	rm -rf $(BUILD)

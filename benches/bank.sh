@@ -4,7 +4,8 @@
 #   tank at 7.5 GHz for every code 0..7 at nine points of vd = -0.7..+0.7 V, the bridge
 #   taps from the bias cell; then pllmeasure cap-overlap: band_overlap_pct (the least
 #   overlap of adjacent codes' C ranges over the control range, as a share of the smaller
-#   code's span), the worst pair's codes and each code's C range in fF.
+#   code's span), the worst pair's codes and each code's C range in fF; and the bank's Q
+#   across the tank at 7.5 GHz (bank_q_code0, bank_q_code7 at vd = 0, bank_q_min).
 # signoff's netlist holds the configuration's one cell, the bank (its extracted layout once
 # the layout key is set); the bias, which only sets the taps' DC, is added from its
 # schematic, cells/bias.spice. By hand (SIGNOFF_CORNER=tt bash benches/bank.sh) run_deck
@@ -33,6 +34,9 @@ smax=$(fig tap_split_max_v "$log")
 awk -v a="$smin" -v b="$smax" 'BEGIN { exit !(a > 0.3 && b - a < 1e-3) }' ||
   { echo "bank: tap split vbp - vbn $smin .. $smax V (the bias off, or the taps moving)" >&2; exit 1; }
 echo "tap_split_v = $smin"
+bad=$(fig bank_q_bad "$log")
+[ "$bad" = 0 ] || { echo "bank: $bad points with no loss across the tank (Re <= 0)" >&2; exit 1; }
+for n in bank_q_code0 bank_q_code7 bank_q_min; do echo "$n = $(fig $n "$log")"; done
 
 "$meas" cap-overlap "$out/bank_cv/bank_cv.tsv" --vdmax 0.7 > "$out/cap_overlap.txt"
 cat "$out/cap_overlap.txt"

@@ -14,7 +14,10 @@ Bank: differential capacitance across the tank at 7.5 GHz over the codes and the
 * extracted netlist (rc) an ac point takes about 4.5 s with its operating point, so the
 * 0.05 V grid of 29 points (17 minutes a corner there) is not used. Writes bank_cv.tsv
 * (code vd c_f) and echoes the least and greatest split of the taps (vbp - vbn) over the
-* codes and the number of rows written.
+* codes and the number of rows written; and the bank's Q across the tank, Im/Re of the same
+* current (its loss: switches, rppd, varactors and, extracted with "rc", the wires), at
+* vd = 0 for codes 0 and 7 and the least over every point; bank_q_bad counts points whose
+* real part is not a loss (bank.sh fails on any).
 Xbank outp outn vtp vtn band0 band1 band2 vbp vbn vdd 0 bank
 Vp outp 0 dc {vdd} ac 0.5
 Vn outn 0 dc {vdd} ac -0.5
@@ -54,6 +57,12 @@ let split = 0
 let split_min = 1e9
 let split_max = -1e9
 let rows = 0
+let yr = 0
+let q = 0
+let q0 = 0
+let q7 = 0
+let q_min = 1e9
+let q_bad = 0
 echo "code vd c_f" > bank_cv.tsv
 while code < 8
   let b0 = cs_vdd*(code % 2)
@@ -81,6 +90,23 @@ while code < 8
     alter vvtn dc = $&b
     ac lin 1 7.5e9 7.5e9
     let c = imag(i(vn) - i(vp))/(2*w)
+    let yr = real(i(vn) - i(vp))
+    if yr > 0
+      let q = imag(i(vn) - i(vp))/yr
+      if q < q_min
+        let q_min = q
+      end
+      if k = 4
+        if code = 0
+          let q0 = q
+        end
+        if code = 7
+          let q7 = q
+        end
+      end
+    else
+      let q_bad = q_bad + 1
+    end
     echo "$&code $&vdv $&c" >> bank_cv.tsv
     let rows = rows + 1
     destroy ac1
@@ -91,6 +117,10 @@ end
 echo "tap_split_min_v = $&split_min"
 echo "tap_split_max_v = $&split_max"
 echo "bank_cv_rows = $&rows"
+echo "bank_q_code0 = $&q0"
+echo "bank_q_code7 = $&q7"
+echo "bank_q_min = $&q_min"
+echo "bank_q_bad = $&q_bad"
 quit
 .endc
 .end

@@ -109,10 +109,12 @@ set num_threads=1
 * lowers an LC tank's frequency by (w h)^2/12, about 0.1 %, alike in both benches).
 let tset = cs_tset
 let tend = cs_tend
-* the run goes 24 ps past the window's end and the count stops at tend: a run that ended
+* the run goes 25.1 ps past the window's end and the count stops at tend: a run that ended
 * on tend stopped on a last step of 3e-24 s ("timestep too small", band 4 at vd -0.7 V,
-* the ends run at ff_hot, make crossings)
-let trun = tend + 24e-12
+* the ends run at ff_hot, make crossings), and on the extracted bank one that ended 24 ps
+* past it (10 steps of 2.4 ps; 12 of the 16 ends points at tt, every band after the first)
+* did the same; 25.1 ps, off the step's grid, ran all 16
+let trun = tend + 25.1e-12
 * the rows of the nine that pts= or rows= chooses (bit i of the mask: row i)
 compose g values (-1) (-0.7) (-0.4) (-0.2) 0 0.2 0.4 0.7 1
 let m = cs_rows

@@ -19,6 +19,8 @@ VOBJ := $(OBJ)/vlogic
 LIB_SRC  := wrdata.cpp crossings.cpp phase.cpp tuning.cpp spur.cpp overlap.cpp \
             loop_response.cpp args.cpp cli.cpp
 LIB_SRC  += loopcount.cpp
+# the logic flow's figures from its reports (flowreport)
+LIB_SRC  += flowreport.cpp
 TEST_SRC := $(wildcard tests/*.cpp)
 # the loop model: one file a block, the loop, its runs and the command
 LOOP_SRC := loop/params.cpp loop/filter.cpp loop/oscillator.cpp loop/logic_port.cpp \
@@ -40,13 +42,17 @@ VROOT      = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 VLDLIBS   := -pthread -latomic
 
 .PHONY: all test clean FORCE
-all: $(BIN)/pllmeasure $(BIN)/loopcalc $(BIN)/model_tests $(BIN)/pllmodel $(BIN)/pllmodel_tests
+all: $(BIN)/pllmeasure $(BIN)/loopcalc $(BIN)/model_tests $(BIN)/pllmodel $(BIN)/pllmodel_tests $(BIN)/flowreport
 
 $(BIN)/pllmeasure: $(OBJ)/pllmeasure.o $(LIB_OBJ)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
 $(BIN)/loopcalc: $(OBJ)/loopcalc.o $(LIB_OBJ)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+$(BIN)/flowreport: $(OBJ)/flowreport_main.o $(LIB_OBJ)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
@@ -123,7 +129,8 @@ test: $(BIN)/model_tests $(BIN)/pllmodel_tests
 
 clean:
 	rm -rf $(OBJ) $(BIN)/pllmeasure $(BIN)/loopcalc $(BIN)/model_tests $(BIN)/pllmodel \
-	  $(BIN)/pllmodel_tests $(WORK)
+	  $(BIN)/pllmodel_tests $(BIN)/flowreport $(WORK)
 
 -include $(LIB_OBJ:.o=.d) $(TEST_OBJ:.o=.d) $(LOOP_OBJ:.o=.d) $(LOOP_TEST_OBJ:.o=.d) \
-  $(OBJ)/pllmeasure.d $(OBJ)/loopcalc.d $(OBJ)/loop/pllmodel_main.d
+  $(OBJ)/pllmeasure.d $(OBJ)/loopcalc.d $(OBJ)/loop/pllmodel_main.d \
+  $(OBJ)/flowreport_main.d

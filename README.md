@@ -82,6 +82,8 @@ settle_on_transistors therefore prints 0.
 | whole transistor loop: step; largest error, last 50 cycles; model gap; mean less pump bench | as above | 270.1 ps; 17.0 ps; -12.4 %; +15.6 ps (not settled at 850 ns) | - | - | loop-transistor |
 | the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.0 | 41.8 | 56.8 | CI bank |
 | the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 446.1 fF | | | CI bank |
+| the logic's flow (OpenROAD, routed): routing and antenna violations; setup/hold slack at slow and fast with 5 % derate, ns; logic power at typical (an estimate), mW | 0; >= 0; <= 36 | 0 and 0; +1.326/+0.189 slow, +3.245/+0.103 fast; 6.275 | | | flow (`signoff sim signoff/pll.toml flow`) |
+| the whole IP's power at tt (loop + logic), mW | <= 36 | 20.86 | | | CI loop + flow |
 | integrated jitter, ps rms (estimate) | <= 1.5 | not estimated | | | pending |
 
 The logic bench (the loop model around the Verilated logic over its own spread of
@@ -100,9 +102,9 @@ the 18 ns open-loop run that set its preset, and the slow pole carries that (dat
 Loop).
 
 Not met or not built (each a row of `signoff/pending`): the jitter estimate (no jitter
-figure is given), the logic's OpenROAD flow and its timing, area and power rows, the drawn
-bank back in the loop (it is drawn and judged alone, `signoff/bank.toml`; the oscillator
-and the loop still simulate its schematic), the bandwidth at the four crossings of the
+figure is given), the drawn bank back in the loop (it is drawn and judged alone,
+`signoff/bank.toml`; the oscillator and the loop still simulate its schematic; one attempt
+on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.md), the bandwidth at the four crossings of the
 specification's ranges (1.94-4.10 MHz by the model, outside 2.1-3.9 MHz: no pump-current
 trim yet), and the planted fault cp_up_mirror, which the steered pump's amplifiers
 absorb. The datasheet (`doc/datasheet.md`) has every
@@ -125,6 +127,7 @@ cores):
 | loop | 3 (one a corner) | 12.7 / 12.4 / 13.3 | 26 | spec (starts first) |
 | blocks | 3, and 10 spur mismatch samples at tt | 7.1 / 9.2 / 7.1; samples 2.8-3.2 | 18 | spec |
 | pump | 3, and 10 mismatch samples a corner (30) | 1.9 / 2.1 / 2.0; samples 2.3-3.4 | 8 | spec |
+| flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 5.0 by `signoff sim` (296-304 s, four runs; not yet timed in CI) | 10 | spec |
 | logic | 1 (no corners) | 0.04 (2.4 s; 4 s by hand beside eight busy cores) | 0.13 | spec |
 | blocks, fault filter_r_half | 3 | 9.6 / 12.8 / 8.5 | 18 | faults |
 | pump, faults cp_amp_line and cp_up_mirror | 6 | 4.6 / 4.5 / 5.1 and 3.2 / 2.9 / 2.7 | 8 | faults |
@@ -157,8 +160,10 @@ The project needs the **`signoff`** command, a required tool on the machine's PA
 benches' figures against the locked limits (`signoff/pll.limits.toml`). Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed stands on `signoff/pending`. It also needs ngspice 45 with OSDI and the
-XSPICE d_cosim shim for Icarus, Icarus Verilog, Verilator, Yosys with read_slang, and the
-IHP SG13G2 kit under `$PDK_ROOT`, as this machine kind has them; g++, make and gawk are
+XSPICE d_cosim shim for Icarus, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD
+with the stock OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout,
+and the IHP SG13G2 kit under `$PDK_ROOT`, as this machine kind has them; g++, make, gawk
+and python3 are
 installed from Debian's packages where missing (`.ci/setup`). On a fresh machine:
 
     make loop     # the main job: builds, then the loop bench at the typical corner (about

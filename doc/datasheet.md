@@ -14,8 +14,11 @@ transistor loop; the loop model (`pllmodel`) and the measurement code (`pllmeasu
 and capacitors, junction areas and estimated wire loads), but the section "Drawn bank",
 whose figures marked *extracted* come from the drawn bank alone (Magic's extraction of
 `layout/bank.py`'s GDS). The oscillator, the spur and the loop still run on the bank's
-schematic: the drawn bank is not back in the loop yet. Figures marked *model* come from the C++ loop model, fitted at the corner to the
-schematic block benches of the same run. **Jitter and phase noise are not estimated yet**:
+schematic: the drawn bank is not back in the loop yet (one attempt on its extraction,
+**blocks-extracted-57**, missed the bandwidth; "Drawn bank"). Figures marked *model* come
+from the C++ loop model, fitted at the corner to the schematic block benches of the same
+run. The logic's flow figures come from the routed logic (OpenROAD, the kit's Liberty, its
+extracted wiring). **Jitter and phase noise are not estimated yet**:
 no .noise or impulse-sensitivity run has been made and the model carries no noise, so this
 datasheet gives no jitter or phase-noise figure.
 
@@ -35,6 +38,9 @@ ff_wcs. Every figure below names one of these runs.
 |---|---|---|---|
 | **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS, then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults) | c184d0f | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
 | **loop-transistor** | `make loop-transistor` (`LOOP_SETTLE=transistor`, the loop bench with its 850 ns settling run on the whole transistor loop, from the fast-mode start) at tt | c184d0f | schematic, the logic co-simulated |
+| **flow** | `signoff sim signoff/pll.toml flow` (`flow/run.sh`): the kit's stock OpenROAD flow on `rtl/`, two threads, then the slack at slow and at fast and the power at typical from the routed design | 3eff716 with this version's flow/ | routed logic, its extracted parasitics (OpenROAD's RCX); power an estimate at a mean activity |
+| **bank-q** | `signoff run signoff/bank.toml` (extracted, "rc") and `signoff sim signoff/bank.toml bank --schematic` at tt, ss_hot and ff_cold: the bank bench with its Q figures | 3eff716 with this version's bank bench | extracted bank alone; schematic bank alone |
+| **blocks-extracted-57** | `signoff sim signoff/pll.toml blocks -D bank_layout=build/layout/bank.gds` (`make blocks-extracted`) at tt, ss_hot and ff_cold, with the fixed cap at 57 fF (not this version's 95 fF) in the schematic and the drawn bank | 3eff716 with that cap | the oscillator, spur and model on the drawn bank's "c" extraction (fingers merged), the rest schematic |
 | **crossings** | `JOBS=3 make crossings` (`benches/crossings.sh`): each block's shortest bench, the blocks bench's oscillator, divider and loop-model steps, at ss_cold, ff_hot, ss_bcs and ff_wcs | 18a3d86 with this version's crossings.sh (its model step) | schematic; *model* rows fitted to it |
 | **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before**, **CI-earlier** | earlier runs of the same circuits (`cells/` as in 17ae2f6; **pump-tt-before** before div15's fb buffer) with the benches as they were before this version's changes to their point sets, the pump's search and the loop's settling run: `signoff sim` of blocks and loop at the three corners, the pump's ten mismatch samples at ss_hot, the pump bench by hand at tt, and `make test` on a clean clone (137 minutes) | commits before 500e0b5's history (not in this repository) | schematic; *model* rows fitted to it |
 
@@ -53,8 +59,8 @@ the row names a corner. Status: **met**; **missed**; or **pending**, with its re
 `signoff/pending`: the spec rows jitter and the flow's eight rows, the goal
 power_total_mw, the fault cp_up_mirror; 27 of 36 spec items passed; the lock check was
 not applicable in the clean clone, which has no lock folder beside it); for the bank,
-`SIGNOFF PASS` (**CI bank**). Its time is in the
-README's bench table.
+`SIGNOFF PASS` (**CI bank**). The flow's rows were built since and run in **flow** (all
+met); they are off `signoff/pending`. Times are in the README's bench table.
 
 | Row | Figure | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|---|
@@ -85,20 +91,19 @@ README's bench table.
 | monitor_accuracy | monitor's largest reading error while locked, % | -0.1..0.1 | 0.0000 | (no corner) | CI | met |
 | monitor_false_flags | monitor flags on a locked loop | 0..0 | 0 | (no corner) | CI | met |
 | reset_unknowns | outputs unknown after reset (Icarus) | 0..0 | 0 | (no corner) | CI | met |
-| flow_drc, flow_antenna | the logic's OpenROAD flow: routing and antenna violations | 0..0 | - | - | - | pending: the logic's OpenROAD flow is not built |
-| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | worst slack at slow and fast, 5 % derate, ns | >= 0 | - | - | - | pending: the logic's OpenROAD flow is not built |
-| flow_derate | derate applied, % | >= 5 | - | - | - | pending: the logic's OpenROAD flow is not built |
-| power_logic | logic power at 125 MHz, mW | 0..36 | - | - | - | pending: the flow is not built, so its power is not measured |
-| goal power_total_mw | power_analog + power_logic, mW | 0..36 | - | - | - | pending: power_logic is not measured yet |
+| flow_drc, flow_antenna | the logic's OpenROAD flow: routing violations (the detailed router's last count) and antenna violations (its last antenna check) | 0..0 | 0, 0 | (no corner) | flow | met |
+| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | worst slack at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty on the routed design, 5 % derate, ns | >= 0 | +1.326, +0.189, +3.245, +0.103 | (no corner) | flow | met |
+| flow_derate | derate applied, early and late, read from the flow's final SDC, % | >= 5 | 5 | (no corner) | flow | met |
+| power_logic | logic power, typical Liberty, clk_logic 125 MHz, fb_mon 62.5 MHz, every other net at the logic's mean activity in lock (0.0298 transitions a bit a cycle, an Icarus run of the logic in lock), mW (an estimate) | 0..36 | 6.275 | (no corner) | flow | met |
+| goal power_total_mw | power_analog + power_logic, mW | 0..36 | 20.86 | tt | CI (14.58) + flow (6.275) | met |
 | pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -10.8 | ff_cold | CI | met (+7.3 tt, +9.1 ss_hot) |
 | div_margin (own) | highest frequency dividing by exactly 30 over the corner's f_high, less one, % (a lower bound within the search's last step) | >= 5 | 10.1 | ss_hot | CI | met (33.4 tt, 32.7 ff_cold) |
 | open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, less 7.5 GHz, MHz | -2..2 | -1.117 | tt | CI | met (-0.446 ss_hot, -0.571 ff_cold) |
 | spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.72 | ss_hot | CI | met (-0.01 tt, +0.53 ff_cold; +15.61 at tt in loop-transistor, not settled at 850 ns: its preset about 10 MHz off, see Loop) |
 
-Parts of the specification not built (`signoff/pending`): the logic's OpenROAD flow; the
-bank with its varactor bridge drawn, extracted and put back into the loop (and with it the
-bank's configuration, its locked limits and the layout fault); the jitter estimate with its
-phase noise by source.
+Parts of the specification not built (`signoff/pending`): the drawn bank back in the loop
+(drawn, extracted and judged alone; one attempt in the loop, "Drawn bank"); the jitter
+estimate with its phase noise by source; the pump-current trim for the crossings.
 
 ## Loop
 
@@ -508,7 +513,7 @@ crossings are under Crossings.
 | the oscillator bench's supply (bias, oscillator, /2 with cml2cmos and /15, obuf into 40 fF a side, filter), mean over its tuning table: 11.88 mA | 14.26 | blocks (tuning.sh) |
 | /2; cml2cmos (at 7.5 GHz, in the margin bench) | 3.43; 1.74 | blocks (div_margin.sh) |
 | pump; detector (at the lock vd) | 0.223; 0.062 | CI-earlier (pump.sp) |
-| the logic | not measured | the flow that would give it is not built |
+| the logic (typical Liberty, routed, at its mean activity in lock; an estimate) | 6.275 | flow |
 
 Limit 36 mW (row power_analog, tt): 14.54 mW. At ss_hot and ff_cold the loop draws 12.13
 and 16.81 mW (**CI-earlier**).
@@ -581,9 +586,25 @@ divider_count (Loop, above).
 clean; Yosys synthesis with no latch or multiple-driver warning and no latch cell, 547 flops
 (40 of them on a falling edge) and 2325 generic cells (**CI-earlier**).
 
-**Not built:** the logic's run through the kit's stock OpenROAD flow (routing, antenna,
-setup and hold slack at slow and fast with a 5 % derate, the logic's power): its rows stand
-on `signoff/pending`.
+**Flow** (`flow/config.mk`, `flow/constraint.sdc`, `flow/run.sh`; the bench `flow`, run
+**flow**): the kit's stock OpenROAD-flow-scripts on `rtl/` (yosys with read_slang, top
+pll_logic), CORNERS = slow fast with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty, hold and setup repaired to 0.1 ns, clock-tree clusters of 8 (the Liberty's fanout
+limit), filler cells only, two threads; 3,174 cells after synthesis on a 419 um square
+die, 62 hold endpoints repaired with 59 buffers before routing. clk_logic (8 ns) and fb_mon
+are two asynchronous clock groups (design review R6: every count of fb_mon crosses by Gray
+code or handshake); fb_mon is timed at 14.4 ns, the band search's highest fb_mon (8.29 GHz /
+120 = 69.1 MHz) rather than lock's 62.5 MHz. 5 % derate on cells and nets, early and late;
+the register port's inputs and outputs at 3.2 ns of clk_logic each way. Results: 0 routing
+and 0 antenna violations, setup/hold slack +1.326/+0.189 ns at slow and +3.245/+0.103 ns at
+fast; `build/bin/flowreport` (`model/flowreport.cpp`, with tests) reads them from the
+router's log, the final SDC and one OpenSTA session a corner on the routed design and its
+extracted parasitics. Power 6.275 mW at typical Liberty, about half clock tree: an estimate,
+with every non-clock net at the mean activity of the RTL's nets in lock (0.0298 transitions
+a bit per clk_logic cycle over 20 us of an Icarus run of the logic's development bench
+`rtl/tb/behav_loop_tb.sv`, dumped by `flow/lock_vcd.sv`), not a gate-level activity. The
+flow's run takes about 5 minutes (296-304 s, four runs). Not run: the flow's own LVS (it
+fails as installed) and any gate-level simulation of the routed netlist.
 
 ## Faults
 

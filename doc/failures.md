@@ -623,3 +623,58 @@ benches (tank driven differentially, taps held at vcm +/- 0.42 V, vd = vtp - vtn
   model's own gate resistance, and lumps a net's source/drain area on one device (as = 44 um2
   on one vtp-half finger in the "c" netlist); the "c" and "rc" netlists give the same
   capacitance within 0.6 fF but Q 32.6 and 36.3 at band 0.
+
+
+### The drawn bank in the loop (open: attempt 1)
+Run **blocks-extracted-57** (12:31-12:39 on 23 Dec): `signoff sim signoff/pll.toml blocks` at
+tt, ss_hot and ff_cold with `-D bank_layout=build/layout/bank.gds` (`make blocks-extracted`):
+Magic's "c" extraction of the drawn bank, each device's fingers merged
+(`layout/bank_merge.py`), with the fixed cap cut from 95 to 57 fF (6.1 um, in both
+`cells/bank.spice` and `layout/bank.py`) to give back the 57 fF that the wiring adds at code
+0. The fixed cap is back at 95 fF in this version, since the loop's benches still run on
+the bank's schematic; at 57 fF the schematic alone tunes 7.020-8.709 GHz at tt, which would
+take the divider's margin at ss_hot under its 5 %.
+- **Met on the extracted bank** (tt / ss_hot / ff_cold): f_low 6.830 / 6.713 / 6.951 GHz,
+  f_high 7.979 / 7.941 / 8.020 GHz, band overlap 38.8 / 30.9 / 46.6 %, divider margin
+  37.9 / 13.7 / 37.2 %, pushing 5.6 / 3.9 / -5.7 % of Kv, lock time 18.6 us, reference spur
+  -87.9 / -88.0 / -92.9 dBc.
+- **Missed: bandwidth 2.06 / 1.05 / 2.25 MHz (2.1-3.9) and peaking 1.51 dB at ss_hot
+  (<= 1.5).** The model takes the worst over the half-band window that the band search can
+  leave; at its upper end the lock band's C-V has flattened: Kv 149 and 82 MHz/V at
+  vd = +0.44 and +0.51 V (tt, ss_hot) against 218 and 198 MHz/V at the lock point, so
+  bw 2.06 and 1.05 MHz there against 3.02 and 2.57 MHz at the lock point. The band's tuning
+  is lopsided: in band 2 at tt, vd = 0 -> +0.7 V gives +106 MHz and 0 -> -0.7 V gives
+  -138 MHz, and the half steps up and down (76, 66 MHz) reach +0.44 and -0.31 V.
+- **Kcm 28.2 / 31.8 / 23.1 MHz/V (13-16 % of Kv) against 3.9 on the schematic:** layout
+  hazard B1 met. The two halves of the bridge no longer carry alike: Magic's netlist puts
+  about 31 fF on each node of the vtn half (bp, bn_: 15.8 fF to vtp, 14.0 fF to vss,
+  1.6 fF to the tank) and about 21 fF on each node of the vtp half (ap, an: 9.0 fF to vtn,
+  7.9 fF to vss, 3.8 fF to vtp), with 4.9 fF between ap and bp; the larger load on bp
+  dilutes the vtn half's share of the tank's change of C, so a common step no longer
+  cancels and the band's C-V is no longer the sum of two mirror curves. The spur's 14 dB
+  loss against the schematic (-102 dBc) follows Kcm.
+- **Next:** draw the bridge nodes' buses so that both halves see the same capacitance (bp's
+  Metal4 away from the vtp bus, or the same neighbours for ap and bp), then set the fixed
+  cap and the pump current again on that extraction; these rows stay on the bank's
+  schematic until then (pending `layout`).
+- **Time:** on Magic's "rc" netlist (2,192 resistors) the tuning bench's ends run took 6 min
+  against 70 s on the schematic, on the unmerged "c" netlist (167 MOS instances) 3.6 min;
+  merged (37 instances, m = fingers), the blocks bench took 6.1 / 7.8 / 6.2 min against 6.0
+  min on the schematic at tt. Both unmerged runs also stopped 24 ps past the count's window
+  on a last step of 3e-24 s (12 of the 16 ends points); `benches/osc_tune.sp` now runs
+  25.1 ps past it, off the 2.4 ps grid, and ran all 16.
+
+## Logic flow
+- **No slack, routing or antenna failure met:** the first routed run of the stock flow
+  (flow/config.mk, flow/constraint.sdc as they stand) met every row: 0 routing and 0 antenna
+  violations, worst setup/hold slack +1.326/+0.189 ns at slow and +3.245/+0.103 ns at fast
+  with the 5 % derate (run **flow**, `signoff sim signoff/pll.toml flow`, the extracted
+  routed layout). The flow repaired 62 hold endpoints with 59 buffers, to its 0.1 ns margin,
+  before routing; no constraint or RTL was changed for timing.
+- **The activity reader stopped on the simulator's VCD:** `flowreport activity` refused the
+  Icarus VCD of the logic in lock ("$dumpall is not read"). **Why:** Icarus writes the
+  parameters' values in a `$dumpall` block before `$dumpvars`, and the reader took every
+  dump block other than `$dumpvars` for a gap in the record. **Change:** `$dumpall` is read
+  as values that stand, like `$dumpvars` (no transitions counted); `$dumpoff` and `$dumpon`
+  still fail, and parameters are not counted. The logic's mean activity in lock then read
+  0.0298 transitions per bit per clk_logic cycle (1001 bits, 2500 cycles).
