@@ -146,6 +146,11 @@ filter_r_half's blocks run at ss_hot, 12.8 minutes). The budget this is held to:
 and tests 6 minutes, the longest spec run 30, the spec runs' sum over 8 cores 30, the
 whole `.ci/run` 60; the longest bench a fault reruns went over the 12 minutes it was held
 to before (12.8 against 10.8 at commit 17ae2f6, with the extra run on the machine).
+A `.ci/run` on a clean clone with an empty HOME at commit 5800652 (the logic's flow added)
+took **34.7 minutes** (2081 s), exit 0: bank `SIGNOFF PASS`; pll `SIGNOFF OPEN` with spec 35
+of 36 items (only jitter open, 1196 s), goals 2 of 2 (power_total_mw 20.85), faults 3 of 4
+(cp_up_mirror open, 717 s); the flow's rows as in run **flow** (slack, violations and
+power to four figures).
 A second `.ci/run` on a clean clone at commit ff875a3 (the loop's time-out at 26 minutes,
 the docs; the machine otherwise idle) took **43.2 minutes** (2589 s) with the same verdicts
 and the same row figures: the PLL's spec phase 24.5 minutes (loop 12.5 / 13.4 / 14.1,

@@ -662,15 +662,42 @@ signoff/bank.toml bank`, nine points a code):
 The extracted wiring adds about 57 fF at code 0 (switch nodes 23.7 fF, mostly the switch
 PCell's facing Metal1 strips; bridge nodes 20.8 fF; tank nodes 14.6 fF at tt, from the
 layout's AC check outside the benches) and cuts the step and the span by about 18-20 %,
-alike, so the overlap holds (it rises by 2 points). The tank's Q at 7.5 GHz on the
-extracted bank, vd = 0, tt (the same AC check, not a bench): 36.3 at band 0, 32.3 at
-band 7. Not run yet on the extracted bank: the oscillator (tuning range, Kv, Kcm,
-pushing), the spur and the loop. `signoff/pll.toml` still simulates the bank's schematic
-with its estimated wire loads; by a hand estimate from the figures above (not simulated)
-the extracted bank alone would pull the range to about 6.7-7.7 GHz at tt, and Kv down
-with the span:
-the tank's budget (the fixed cap, the units) is to be set again on the extracted bank
-before it goes into the loop (`signoff/pending`: layout).
+alike, so the overlap holds (it rises by 2 points).
+
+The bank's Q across the tank at 7.5 GHz, vd = 0, from the bank bench (**bank-q**; the bank
+alone, its loss in switches, rppd, varactors and, extracted with "rc", the wires; the
+coil's Q of 11 sets most of the tank's):
+
+| | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
+|---|---|---|---|---|---|---|
+| code 0 | 26.2 | 38.0 | 27.8 | 39.6 | 23.0 | 34.0 |
+| code 7 | 32.4 | 33.0 | 28.4 | 28.3 | 31.5 | 33.5 |
+| least over every code and vd | 26.2 | 32.7 | 26.8 | 27.7 | 23.0 | 33.2 |
+
+**The drawn bank in the loop (not yet):** the loop's benches run on the bank's schematic.
+One attempt (**blocks-extracted-57**: the blocks bench on Magic's "c" extraction, each
+device's fingers merged by `layout/bank_merge.py`, with the fixed cap at 57 fF to give back
+the wiring's 57 fF) met the range, overlap, divider margin, pushing, lock time and spur rows
+at all three corners, and missed the bandwidth (2.06 / 1.05 / 2.25 MHz at tt / ss_hot /
+ff_cold) and, at ss_hot, the peaking (1.51 dB): schematic against extracted side by side at
+tt (fixed cap 57 fF in both; the extracted view with the spur and model on it):
+
+| | schematic (57 fF) | extracted (57 fF) |
+|---|---|---|
+| f_low / f_high, GHz | 7.020 / 8.709 | 6.830 / 7.979 |
+| band step / bridge span, MHz | 192.2 / 265.4 | 130.8 / 193.4 |
+| least band overlap, % | 37.3 | 38.8 |
+| Kv at the lock point, MHz/V | 226.1 | 217.8 |
+| Kcm, MHz/V | 3.9 | 28.2 |
+| bandwidth, MHz (*model*, worst of the window) | 3.50 | 2.06 |
+| reference spur, dBc | -106.5 | -87.9 |
+
+The extracted bridge's two halves no longer match (layout hazard B1): its vtn half's nodes
+carry about 10 fF more wiring capacitance than the vtp half's, so a common step no longer
+cancels (Kcm 13-16 % of Kv) and the lock band's C-V flattens above vd = +0.3 V, where the
+band search's window ends (Kv 149 and 82 MHz/V there at tt and ss_hot). Design failures,
+"The drawn bank in the loop", has the figures and what is to be drawn next; the pending row
+`layout` stands until the loop's rows hold on the extraction.
 
 ## Crossings (design review D7)
 
