@@ -57,6 +57,7 @@ let split = 0
 let split_min = 1e9
 let split_max = -1e9
 let rows = 0
+let y = 0
 let yr = 0
 let q = 0
 let q0 = 0
@@ -89,10 +90,11 @@ while code < 8
     alter vvtp dc = $&a
     alter vvtn dc = $&b
     ac lin 1 7.5e9 7.5e9
-    let c = imag(i(vn) - i(vp))/(2*w)
-    let yr = real(i(vn) - i(vp))
+    let y = i(vn) - i(vp)
+    let c = imag(y)/(2*w)
+    let yr = real(y)
     if yr > 0
-      let q = imag(i(vn) - i(vp))/yr
+      let q = imag(y)/yr
       if q < q_min
         let q_min = q
       end

@@ -41,7 +41,7 @@ def joined(lines):
 
 def main(src, dst):
     lines = joined(open(src).read().splitlines())
-    groups, order, body = {}, [], []
+    groups, body = {}, []
     for line in lines:
         f = line.split()
         if f and f[0][0] in "Xx" and len(f) >= 6 and f[5] in MOS:
@@ -61,7 +61,6 @@ def main(src, dst):
             key = (model, d, g, s, b, tuple(sorted(params.items())))
             if key not in groups:
                 groups[key] = [name, 0, {k: 0.0 for k in AREAS}]
-                order.append(key)
                 body.append(key)
             grp = groups[key]
             grp[1] += mult

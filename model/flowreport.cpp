@@ -31,19 +31,8 @@ std::vector<std::string> words_of(const std::string& line) {
     return words;
 }
 
-// The whole word as a finite number, or MeasureError naming what it is.
-double number_of(const std::string& word, const std::string& what) {
-    size_t used = 0;
-    double v = 0;
-    try {
-        v = std::stod(word, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != word.size() || !std::isfinite(v))
-        throw MeasureError(what + ": '" + word + "' is not a number");
-    return v;
-}
+// The whole word as a finite number, or MeasureError naming what it is (args.hpp).
+double number_of(const std::string& word, const std::string& what) { return parse_number(what, word); }
 
 int count_of(const std::string& word, const std::string& what) {
     const double v = number_of(word, what);
