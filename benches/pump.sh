@@ -12,6 +12,10 @@
 #      zero charge there), which lies within a few ps of theirs.
 # Prints each point's figures with the suffix _m07, _lock, _p07, and
 # static_phase_error_ps: the worst of the three by magnitude, its sign kept.
+# A mismatch sample (SIGNOFF_SEED set; its row is the static phase error alone) runs
+# pump.sp with fullmax=1: where the balance lies more than 5 ps from the first full run's
+# offset, a short run (11.5 ns) finds it in place of a second full run (31.5 ns), and the
+# sample prints no up/down mismatch (benches/pump.sp).
 # Exit status non-zero when a run fails or a point's balance was not found.
 # Run by hand: SIGNOFF_CORNER=tt bash benches/pump.sh (uses benches/run_deck's header).
 set -euo pipefail
@@ -26,9 +30,11 @@ echo "lock_vd = $vdl"
 
 # 2. the three points, one after another: the lock vd first, then the other two from its
 #    balance
+sample=${SIGNOFF_SEED:+1}
 run_point() {  # run_point NAME VD [d0_ps]
   local extra=()
   [ -n "${3:-}" ] && extra=(-p d0_ps="$3")
+  [ -n "$sample" ] && extra+=(-p fullmax=1)
   benches/run_deck benches/pump.sp -c "$corner" -o "$out/$1" -p vd0="$2" -p band="$band" "${extra[@]}" \
     > "$out/$1.run.log" 2>&1 || { echo "pump: the pump.sp run at $1 failed (see $out/$1.run.log)" >&2; exit 1; }
 }
@@ -43,7 +49,9 @@ worst=""
 for point in $points; do
   name=${point%%:*}
   log=$out/$name/pump.log
-  for f in static_phase_error_ps updn_mismatch_pct overlap_ps cm_error_mv pump_power_mw pfd_power_mw; do
+  figs="static_phase_error_ps updn_mismatch_pct overlap_ps cm_error_mv pump_power_mw pfd_power_mw"
+  [ -n "$sample" ] && figs=${figs/updn_mismatch_pct /}
+  for f in $figs; do
     v=$(fig "$f" "$log") || { echo "pump: $name printed no $f" >&2; exit 1; }
     # a failed measure or a balance the runs did not reach prints 1e6 (benches/pump.sp); a
     # mismatch that could not be taken (a gain not positive) is printed as it is

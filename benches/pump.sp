@@ -12,6 +12,10 @@ Pump: static phase error by charge balance, up/dn overlap and up/down mismatch a
 *   band   the bank's band code (default 3)
 *   d0_ps  the first run's source offset (ps, fb minus ref); default: run A's
 *          (benches/pump.sh passes the lock vd's balance to the other two points)
+*   fullmax  the most full runs (default 2); 1 where only the balance is wanted (the
+*          mismatch samples, benches/pump.sh and pump_params.sh under SIGNOFF_SEED): a
+*          balance more than 5 ps from the first full run's offset is then found by
+*          short runs, and the mismatch is taken only where it lies within 5 ps of it
 * A run presets the lines and C1 at vcmc +/- vd0/2 (initial conditions, pump not preset)
 * and holds the detector reset (en low) until 2 ns; the reference edges E0, E1, ... come
 * at 1, 5, 9, ... ns, E0 inside the reset.
@@ -36,7 +40,8 @@ Pump: static phase error by charge balance, up/dn overlap and up/down mismatch a
 *     mean), E4 with it 20 ps later (d0 - 20 ps; qb); g = (qa - qb)/40 fC/ps. The
 *     balance: est = d0 - ((q1 + q2)/2)/g, from the cycles before any moved edge. A
 *     second full run at d0 = est only if est lies more than 5 ps from the first's d0
-*     (15 ps off, the first run's estimate was 0.7 ps out, tt);
+*     (15 ps off, the first run's estimate was 0.7 ps out, tt); with fullmax = 1 a short
+*     run in its place;
 *   short runs (11.5 ns, E1 and E2 only, every edge at d0 = the last estimate; at most
 *     three, for a pump far off, as with a fault) while the estimate still moves by more
 *     than 5 ps: the next estimate on the secant through the last two runs.
@@ -59,7 +64,7 @@ Pump: static phase error by charge balance, up/dn overlap and up/down mismatch a
 * tt), 100 ps at most between edges. Against 2 ps steps, tt, Q at the meeting point:
 * 0.068 against 0.063 fC (the old 5 ps steps: 0.072), scatter 0.001 fC a cycle.
 * Run time, one thread: ~15-20 s a full run, ~6 s a short one.
-.param dt_ps=0 vd0=0 band=3 d0_ps=1e6 ea=20 eb=-20
+.param dt_ps=0 vd0=0 band=3 d0_ps=1e6 ea=20 eb=-20 fullmax=2
 .param tref=4n
 Vdd vdd 0 {vdd}
 Vdp vddp 0 {vdd}
@@ -136,6 +141,7 @@ XLO ibn_ob ibn_ob 0 0 sg13_lv_nmos w=8u l=1u ng=4
 .options method=trap rshunt=1e10 chgtol=3e-16 trtol=2
 .csparam cs_vd0={vd0}
 .csparam cs_d0={d0_ps}
+.csparam cs_fullmax={fullmax}
 .control
 set noaskquit
 set num_threads=1
@@ -161,6 +167,8 @@ set d0 = $&d0
 * E1, E2, E6, E7 at d0, E3 and E5 at d0 + 20 ps (qa), E4 at d0 - 20 ps (qb)
 set nrun = 0
 set more = 1
+let fm = cs_fullmax
+set fm = $&fm
 while $more gt 0
   alterparam dt_ps = $d0
   reset
@@ -255,12 +263,13 @@ while $more gt 0
   set est = $&est
   set qe = $&qe
   set dlast = $d0
+  set dfull = $d0
   let ni = $nrun + 1
   set nrun = $&ni
   let far = abs($est - $d0)
   set more = 0
   if far gt 5
-    if $nrun lt 2
+    if $nrun lt $fm
       set more = 1
       set d0 = $est
     end
@@ -334,6 +343,12 @@ if okf lt 0.5
   echo pump: a measure failed or the balance lies outside the last run's reach
   let static_phase_error_ps = 1e6
   let overlap_ps = 1e6
+  let updn_mismatch_pct = 1e6
+end
+* with fullmax = 1 the mismatch is taken only from a full run within 5 ps of the balance
+let nearf = (abs(balance_ps - $dfull) le 5) + (cs_fullmax ge 2)
+if nearf lt 0.5
+  echo pump: no full run within 5 ps of the balance (fullmax = 1): no mismatch
   let updn_mismatch_pct = 1e6
 end
 if $okm lt 0.5

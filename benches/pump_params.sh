@@ -12,8 +12,12 @@
 #                        sources' offset at zero net charge a cycle (pump.sp's charge
 #                        balance), for benches/spur.sp.
 # Run times, one thread, tt: pump_cp.sp ~4 s (DC sweeps), lf_params.sp ~2 s, pump.sp
-# ~20 s (40 s where the balance lies more than 5 ps from where the inputs meet).
-# With "balance" only pump.sp runs (the spur's mismatch row needs only its balance).
+# ~20 s (40 s where the balance lies more than 5 ps from where the inputs meet; 21-22 s
+# with "balance", the spur's samples at tt, seeds 1 and 2, on a machine running other
+# benches).
+# With "balance" only pump.sp runs (the spur's mismatch row needs only its balance), with
+# fullmax=1 (a short run, not a second full run, where the balance lies more than 5 ps
+# from the first full run's offset); in that mode it prints no updn_mismatch_pct.
 # BAND and VD are the corner's lock band and lock vd (pllmeasure lock or tuning).
 # Under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST set) run_deck uses those and ignores
 # CORNER. Prints "name = number"; exit status non-zero when a run fails.
@@ -40,9 +44,11 @@ if [ "$mode" != balance ]; then
   awk -v e="$fe" 'BEGIN { exit !(e < 1 && e > -1) }' ||
     { echo "pump_params.sh: the filter fit is off by $fe % at 1 kHz" >&2; exit 1; }
 fi
-"$here/run_deck" "$here/pump.sp" -c "$corner" -o "$out/pump" -p vd0="$vd" -p band="$band"
+extra=(); figs="overlap_ps updn_mismatch_pct"
+[ "$mode" = balance ] && { extra=(-p fullmax=1); figs=overlap_ps; }
+"$here/run_deck" "$here/pump.sp" -c "$corner" -o "$out/pump" -p vd0="$vd" -p band="$band" "${extra[@]}"
 log=$out/pump/pump.log
-for f in overlap_ps updn_mismatch_pct; do sane "$f" "$(fig "$f" "$log")"; done
+for f in $figs; do sane "$f" "$(fig "$f" "$log")"; done
 spe=$(fig static_phase_error_ps "$log"); skew=$(fig input_skew_ps "$log")
 sane static_phase_error_ps "$spe" > /dev/null
 awk -v a="$spe" -v b="$skew" 'BEGIN { printf "spur_offset_ps = %.3f\n", a - b }'

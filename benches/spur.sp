@@ -17,6 +17,19 @@ Spur: control-line ripple at lock from detector, pump and filter (bias, pfd, cp,
 * This deck kept 32 cycles from 41 ns before (31 periods taken): -103.25 / -96.17 /
 * -99.25 dBc at tt / ss_hot / ff_cold; the same runs' 4 periods from 81 ns read -103.20 /
 * -96.29 / -99.22, from 57 ns -103.34 / -96.66 / -99.34.
+* Steps: benches/pump.sp's control (chgtol 3e-16, trtol 2, 100 ps at most between edges),
+* the kept cycles resampled every 5 ps (linearize), 37-44 s a run on one thread, against
+* 59-84 s with the 5 ps ceiling over the whole run that this deck had before (20,000 steps;
+* 7,600-9,000 now). Spur, dBc, 5 ps ceiling / now / 2 ps ceiling, schematic, each the same
+* inputs: the pump bench's lock point by hand (benches/run_deck, the datasheet's Kv and
+* Kcm): tt -102.62 / -103.26 / -103.31, ss_hot -96.67 / -96.67, ff_cold -99.24 / -99.26 /
+* -99.31; the blocks bench at tt (signoff sim, and its decks by hand with 2 ps): -102.41 /
+* -102.79 / -103.16; its spur samples at tt, seed 1: -104.32 / -104.29, seed 2: -103.59 /
+* -104.22 / -101.68 (commit a5249d3 and this deck). At tt the differential ripple at fref
+* is 4-9 uV, which the steps resolve to about 4 uV: there the figure's own resolution is
+* 1-2.5 dB; at ss_hot (the worst corner) and ff_cold the two decks agree within 0.02 dB.
+* With the default chgtol and a 20 ps ceiling it read -92.2 dBc at ff_cold (the steps
+* passed over the pump's edges).
 .param dt_ps=0 vd0=0 band=3
 .param tref=4n tkeep=81n ncyc=4
 .csparam cs_tref={tref}
@@ -76,15 +89,16 @@ XLB ibn_buf ibn_buf 0 0 sg13_lv_nmos w=8u l=1u ng=4
 XLO ibn_ob ibn_ob 0 0 sg13_lv_nmos w=8u l=1u ng=4
 * ---- preset of the control voltage: lines and both C1 at vcmc +/- vd0/2
 .ic v(vtp)={vdd/2+vd0/2} v(vtn)={vdd/2-vd0/2} v(xf.zp)={vdd/2+vd0/2} v(xf.zn)={vdd/2-vd0/2}
-.options method=trap
+.options method=trap chgtol=3e-16 trtol=2
 .control
 set noaskquit
 set num_threads=1
-* save from tkeep to ncyc whole reference cycles after it (the last sample at the end)
+* save from tkeep to ncyc whole reference cycles after it (the last sample at the end);
+* linearize puts them on the 5 ps grid of the spur tool
 let tk = cs_tkeep
 let tstop = cs_tkeep + cs_ncyc*cs_tref
 let tlast = tstop - cs_tref
-tran 5p $&tstop $&tk 5p
+tran 5p $&tstop $&tk 100p
 linearize v(vtp) v(vtn)
 wrdata spur.txt v(vtp) v(vtn)
 * sentinels: a failed measure leaves 1e3 V and the check below catches it

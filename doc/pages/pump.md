@@ -170,9 +170,13 @@ cycle's net differential charge is read by 0 V ammeters on the pump's outputs in
 1 pF bench integrator (the vd slope would carry earlier cycles' charge through R into
 C1); the balance is the offset less the mean charge over the gain from the +/-20 ps
 cycles. A second full run is made when the balance lies over 5 ps away, then up to three
-short secant runs. updn_mismatch is 200 (gup - gdn)/(gup + gdn) from the charges 20 ps
-either side; it sits on the rounded corner of charge against offset (about 1.5 % a ps at
-tt, -0.7 V), and moved by up to 3 % at the three corners and 5 % on two mismatch samples
+short secant runs; a mismatch sample (the pump bench's and the spur's, SIGNOFF_SEED set)
+makes a short run (11.5 ns) in place of the second full run (31.5 ns) and prints no
+up/down mismatch, its row being the static phase error alone (pump.sp's fullmax = 1; on
+seeds 1 and 2 at tt and ss_hot the points' static phase errors moved by 0.21 ps at most,
+runs `signoff sim signoff/pll.toml pump --samples 2` before and after that change).
+updn_mismatch is 200 (gup - gdn)/(gup + gdn) from the charges 20 ps either side; it sits
+on the rounded corner of charge against offset (about 1.5 % a ps at tt, -0.7 V), and moved by up to 3 % at the three corners and 5 % on two mismatch samples
 against the earlier search, whose figures the table below gives (the static phase error
 moved by 0.33 ps at most at the three corners, 0.6-1.2 ps on the samples; datasheet,
 CI). Steps: chgtol 3e-16, trtol 2 (the charge at the inputs' meeting offset 0.068 fC,
@@ -236,7 +240,12 @@ the lock band), its sources at the balance that benches/pump.sp finds there; 4 r
 cycles kept after 20 (the differential ripple still grows after 41 ns, so late cycles stand
 for lock better than many early ones; the spur moved by 0.2 dB at most against 31 cycles
 from 41 ns on the same waveforms); pllmeasure spur with the oscillator bench's Kv and Kcm.
-The table below is from the earlier record (31 cycles), before that change.
+The table below is from the earlier record (31 cycles), before that change. Steps:
+pump.sp's control (chgtol 3e-16, trtol 2, 100 ps at most between edges), the kept cycles
+resampled every 5 ps; a 5 ps ceiling over the whole run, as before, took 1.5-2.7 times as
+long. The two agree within 0.02 dB at ss_hot and ff_cold; at tt, where the differential
+ripple at fref is 4-9 uV and the steps resolve it to about 4 uV, they differ by 0.03-0.63
+dB and each lies 0.05-2.5 dB from a run with 2 ps steps (the deck's header gives the runs).
 
 | figure (blocks: spur.sp, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
