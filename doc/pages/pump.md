@@ -173,7 +173,7 @@ cycles. A second full run is made when the balance lies over 5 ps away, then up 
 short secant runs; a mismatch sample (the pump bench's and the spur's, SIGNOFF_SEED set)
 makes a short run (11.5 ns) in place of the second full run (31.5 ns) and prints no
 up/down mismatch, its row being the static phase error alone (pump.sp's fullmax = 1; on
-seeds 1 and 2 at tt and ss_hot the points' static phase errors moved by 0.21 ps at most,
+seeds 1 and 2 at tt, ss_hot and ff_cold the points' static phase errors moved by 0.21 ps at most,
 runs `signoff sim signoff/pll.toml pump --samples 2` before and after that change).
 updn_mismatch is 200 (gup - gdn)/(gup + gdn) from the charges 20 ps either side; it sits
 on the rounded corner of charge against offset (about 1.5 % a ps at tt, -0.7 V), and moved by up to 3 % at the three corners and 5 % on two mismatch samples
