@@ -8,6 +8,9 @@
 #      the rows there are: kv0 is the mean slope at vd = 0 over the lock band's nine rows
 #      and the other bands' ends); tuning.sh gives pushing_mhz_per_v and
 #      pushing_over_kv_pct (pushing / Kv at the lock point x 100);
+#      the settled check: the oscillator preset at the table's lock vd for 150 ns, counted
+#      over its last 10 ns with the lines' mean there, less the table at that vd
+#      (settled_error_mhz, settled_vd);
 #   2. the feedback chain's margin (benches/div_margin.sh: the highest input frequency that
 #      still divides by exactly 30, driven at the least swing of the tuning table, by
 #      bisection that goes on until the row's 5 % is decided): div_fmax_ghz, div_duty_pct
@@ -40,6 +43,17 @@ kv=$(fig kv_mhz_per_v "$out/tuning.txt")
 kcm=$(fig kcm_mhz_per_v "$out/tuning.txt")
 
 if [ -z "${SIGNOFF_SEED:-}" ]; then
+  # the settled check: osc_tune.sp preset at the table's lock vd for 150 ns, counted over
+  # its last 10 ns with the lines' mean over the same 10 ns (settled to within about 0.3 mV
+  # of vd); its frequency less the table's at that vd (pllmeasure settled)
+  sband=$(fig lock_band "$out/tuning.txt")
+  benches/run_deck benches/osc_tune.sp -c "$corner" -o "$out/settled" -p band="$sband" -p vdmax=0 \
+    -p vdpt="$(fig lock_vd "$out/tuning.txt")" -p tset=140n -p tend=150n ||
+    { echo "blocks: the settled point (benches/osc_tune.sp, $out/settled) failed" >&2; exit 1; }
+  spt=$(awk '/^tune / && NF == 9 { p = $5 " " $6 } END { if (p == "") exit 1; print p }' "$out/settled/osc_tune.log") ||
+    { echo "blocks: the settled point printed no tune line with the lines' mean" >&2; exit 1; }
+  "$meas" settled "$out/tuning/tuning.tsv" --band "$sband" --vd "${spt#* }" --f "${spt% *}" > "$out/settled.txt"
+  cat "$out/settled.txt"
   # supply pushing at the lock point
   echo "pushing_mhz_per_v = $(fig pushing_mhz_per_v "$out/tuning/figures.txt")"
   echo "pushing_over_kv_pct = $(fig pushing_over_kv_pct "$out/tuning/figures.txt")"

@@ -19,29 +19,42 @@ Oscillator tuning: frequency of one band at a list of control voltages, lines on
 *   push=1       supply pushing at vd = vdpt: two points with the supply 30 mV below and
 *                above the corner's vdd, the lines' common mode at half of it (as the
 *                pump holds them at vcmc), everything else as the tuning points
-* Prints per point:  tune <band> <vd> <vcm> <freq_hz>   (freq 0: no oscillation)
-*                    osc <band> <vd> <vcm> <amp_diff_v> <ivdd_a>
-*                    push <band> <vd> <vdd> <freq_hz>  (push=1 only, in place of tune)
-* (ivdd_a: the whole bench's supply current, bias and loads included)
+* Prints per point:  tune <band> <vd_set> <vcm> <freq_hz> <vd> <vcm_meas> <vbp> <vbn>
+*                    osc <band> <vd_set> <vcm> <amp_diff_v> <ivdd_a>
+*                    push <band> <vd_set> <vdd> <freq_hz> <vd> <vcm_meas> <vbp> <vbn>
+*                    (push=1 only, in place of tune)
+* (vd_set and vcm: the preset and the nominal common mode; vd = v(vtp) - v(vtn),
+* vcm_meas, vbp and vbn: the lines' and the bridge taps' means over the counting window;
+* freq 0: no oscillation; ivdd_a: the whole bench's supply current, bias and loads
+* included)
 *
 * The control lines carry the loop filter (cells/lf.spice) and pll_top's 40 fF of wire, as
 * in the loop; no source holds them. Each point's operating point puts them at their
-* preset, vcm +/- vd/2, through 1 Mohm rhigh from a source (18 us with C1, so they float
-* during the 11.6 ns run, as the loop's preset lines do once the loop bench releases them).
-* When the tank starts, the varactors' mean charge changes and lands on the lines' 0.6 pF
-* (vd moves about +30 mV at tt) and then leaks through R into C1 over some 30 ns; the
-* frequency is counted over 8-11.6 ns, whose mean matches the loop bench's open-loop count
-* (second to last feedback edge in 18 ns, about 6-18 ns): the whole loop held open at this
-* table's lock vd runs -0.9 / +0.4 / -0.6 MHz from 7.5 GHz at tt / ss_hot / ff_cold (the
-* loop bench's steps 1-2). vd in the table is the preset. That default window is the one
-* for absolute frequency against the loop and for the small differences of the supply and
-* common-mode points (benches/lock_vd.sh, tuning.sh's lock mode, Kcm, pushing): the drift
-* depends on vdd and vcm, so pushing and Kcm counted at 6-8 ns read 18 % and 9 % off (tt).
-* Shorter windows that tuning.sh's blocks mode passes (tset, tend) read slightly high, by
-* the drift left at their time; against 8-11.6 ns over the three corners' tables: 2-3.5 ns
-* +0.0 to +1.2 MHz at vd = +/-0.7 V (the varactors near their ends, the jump small; at
-* vd = 0 it would be +2.6 at tt), 6-8 ns +0.2 to +0.9 MHz over |vd| <= 0.49 V, the
-* slopes between those rows (Kv) within 1 %.
+* preset, vcm +/- vd_set/2, through 1 Mohm rhigh from a source (18 us with C1, so they
+* float during the run, as the loop's preset lines do once the loop bench releases them).
+* When the tank starts, the varactors' mean charge lands on the lines' 0.6 pF and on the
+* bridge taps: vd jumps some 25-30 mV above the preset and drains into C1 through R over
+* about 100 ns, and vbp - vbn drops about 6 mV and comes back as slowly (tt, band 3, preset
+* -66.8 mV, one 150 ns run of this deck on the schematic: vd -34.8 / -41.0 / -60.2 /
+* -65.0 mV and f 7.50295 / 7.50026 / 7.49465 / 7.49338 GHz over 2-3.5 / 8-11.6 / 52-60 /
+* 140-150 ns). So a point stands at the vd its lines hold over its count (their measured
+* mean, printed with the taps' and the common mode's), never at its preset: the tuning
+* table (benches/tuning.sh) is written on that vd. On the measured vd alone an early count
+* still reads the settled oscillator high, by what the taps and the tank have yet to move:
+* against the 140-150 ns count of the same run, at each corner's lock point (band 3 at
+* tt and ss_hot, band 4 at ff_cold) and with the corner's Kv, 8-11.6 ns reads +1.0 / +0.1
+* / +0.2 MHz (tt / ss_hot / ff_cold) and 6-8 ns +1.1 MHz at tt, 52-60 ns +0.1 / -0.2 /
+* -0.3 MHz. The table's lock point must read the settled oscillator within 1 MHz
+* (blocks.sh's settled check, a 150 ns run counted over 140-150 ns), so tuning.sh counts
+* the lock band's two rows either side of its lock point over 52-60 ns, and one more row
+* at the lock point itself (the table's straight line between rows 0.21 V apart misses the
+* bent curve by up to 1 MHz: ss_hot), 60 ns runs, five times an 11.6 ns one, three a
+* table; benches/lock_vd.sh counts its last point there too;
+* every other row keeps a short window, where an offset of 1-2 MHz moves no row near its
+* limit: the bands' ends 2-3.5 ns (range and overlap), the rows between 6-8 ns (the
+* curves away from the lock point), the common-mode and supply points 8-11.6 ns (the
+* default below: Kcm and pushing, small differences whose drift depends on vcm and vdd,
+* read 9 % and 18 % off at 6-8 ns, tt).
 *
 .param band=3 bands=1 dvcm=0 vdmax=0.7 vdpt=0 push=0 pts=9 rows=0 tset=8n tend=11.6n
 .csparam cs_tset={tset}
@@ -143,8 +156,9 @@ end
 if cs_push = 1
   let npt = 2
 end
-* only what the count needs is kept (the tank's nodes and the supply current)
-save outp outn vdd#branch
+* only what the count and the means need are kept (the tank's nodes, the supply current,
+* the control lines and the bridge taps)
+save outp outn vdd#branch vtp vtn vbp vbn
 let nfail = 0
 let kb = 0
 while kb < cs_bands
@@ -193,6 +207,18 @@ while kb < cs_bands
     let iv = -i(vdd)
     let iw = (iv[0,n-2] + iv[1,n-1])/2*(t1-t0)*w[0,n-2]
     let ivdd = mean(iw)*(n-1)/(tend-tset)
+    * the lines' and taps' means over the same window (trapezoid): vd, common mode, vbp, vbn
+    let vtpw = v(vtp)
+    let vtnw = v(vtn)
+    let vbpw = v(vbp)
+    let vbnw = v(vbn)
+    let dtw = (t1-t0)*w[0,n-2]/(tend-tset)
+    let mtp = mean((vtpw[0,n-2] + vtpw[1,n-1])/2*dtw)*(n-1)
+    let mtn = mean((vtnw[0,n-2] + vtnw[1,n-1])/2*dtw)*(n-1)
+    let vdm = mtp - mtn
+    let vcmm = (mtp + mtn)/2
+    let vbpm = mean((vbpw[0,n-2] + vbpw[1,n-1])/2*dtw)*(n-1)
+    let vbnm = mean((vbnw[0,n-2] + vbnw[1,n-1])/2*dtw)*(n-1)
     let fosc = 0
     if nr >= 6
       if tlast > tfirst
@@ -207,9 +233,9 @@ while kb < cs_bands
       echo "osc_tune: no oscillation at band $&bnd vd $&vdv"
     end
     if cs_push = 1
-      echo "push $&bnd $&vdv $&vddv $&fosc"
+      echo "push $&bnd $&vdv $&vddv $&fosc $&vdm $&vcmm $&vbpm $&vbnm"
     else
-      echo "tune $&bnd $&vdv $&vcmv $&fosc"
+      echo "tune $&bnd $&vdv $&vcmv $&fosc $&vdm $&vcmm $&vbpm $&vbnm"
     end
     echo "osc $&bnd $&vdv $&vcmv $&amp $&ivdd"
     destroy all

@@ -18,27 +18,39 @@
 #        (their slopes come from the rows either side: without +/-0.49 V the window end at
 #        tt reads its Kv 10 % low and the bandwidth 2.28 MHz in place of 3.49); counted at
 #        6-8 ns; a band that could lock within 0.1 V of the lock band's |vd| gets the same
-#        and is chosen between;
+#        and is chosen between; then the two rows either side of its lock point counted
+#        late, and a row at the lock point (below);
 #     3. the lock band at vd = 0 with the common mode 50 mV above and below vdd/2 (Kcm),
 #        and the supply pushing at the lock point (vdd -/+ 30 mV), counted at 8-11.6 ns;
 #   lock (the loop bench): from band 3, the vd = 0 point of each band towards 7.5 GHz while
 #     the next is nearer 7.5 GHz (benches/lock_vd.sh's rule), then the lock band's rows
 #     either side of its lock point and one more each side (the model's step starts there
 #     and the loop's vd stays within them), and its common-mode points; all counted at
-#     8-11.6 ns, the loop's own count, as before; no pushing. With POINTS (the OUTDIR of
+#     8-11.6 ns, but the two rows either side of the lock point, counted late, and a late
+#     row at the lock point (below); no pushing. With POINTS (the OUTDIR of
 #     benches/lock_vd.sh at this corner, whose walk is this one on the same points) the
 #     band is lock_vd.sh's and its vd = 0 point of that band is taken as this mode's, once
 #     its deck, parameters, header and cells are those of this run's own (see adopt below);
 #     no band is walked again;
 #   kv (the spur's mismatch samples): as lock, with only the two rows either side of the
 #     lock point (Kv) and the common-mode points (Kcm), the rows counted at 6-8 ns as in
-#     all mode.
-# The counting windows are osc_tune.sp's (its header gives what each reads against the
-# loop's 8-11.6 ns: the ends up to 1.2 MHz high, the rows up to 0.9 MHz, Kv within 1 %);
-# the common-mode and supply points, small differences of frequency whose drift depends on
-# vcm and vdd, keep the loop's window (Kcm and pushing at 6-8 ns read 9 % and 18 % off).
-# Writes OUTDIR/tuning.tsv (header: band vd vcm f_hz), OUTDIR/osc.tsv
-# (band vd vcm amp_v ivdd_a), OUTDIR/push.tsv (band vd vdd f_hz; all mode) and
+#     all mode and none late (the spur needs Kv and Kcm, not the lock point's 1 MHz).
+# Every row stands at the vd its lines hold over its count (osc_tune.sp's measured mean,
+# some 25 mV above its preset early on), not at the preset. In all and lock modes the lock
+# band's two rows either side of its lock point (by that vd) are then counted again over
+# 52-60 ns (w_late), in place of their early counts, and again with the next row while the
+# lock point leaves them, and one row more is counted there at the lock point itself: the
+# early windows read the settled oscillator up to 1.1 MHz high even on the measured vd,
+# the late one within 0.3 MHz, and the straight line between rows 0.21 V apart misses the
+# bent curve by up to 1 MHz (osc_tune.sp's header, and blocks.sh's settled check). The other windows are osc_tune.sp's: the ends 2-3.5 ns, the
+# rows between 6-8 ns; the common-mode and supply points, small differences of frequency
+# whose drift depends on vcm and vdd, keep 8-11.6 ns (Kcm and pushing at 6-8 ns read 9 % and
+# 18 % off); Kcm takes each common-mode row against its band's curve at the row's own vd.
+# Writes OUTDIR/tuning.tsv (header: band vd vcm f_hz vd_set vcm_meas vbp vbn: vd the lines'
+# measured mean, vcm the nominal common mode that groups the rows, vd_set the preset,
+# vcm_meas, vbp and vbn the measured means of the common mode and the taps; read by column
+# name), OUTDIR/rows.tsv (its rows at the nominal vcm, no header), OUTDIR/osc.tsv
+# (band vd vcm amp_v ivdd_a), OUTDIR/push.tsv (band vd vdd f_hz vd_meas; all mode) and
 # OUTDIR/figures.txt (the tank's swing, the supply current and, in all mode, the supply
 # pushing); the tuning figures are pllmeasure's (benches/blocks.sh).
 # Under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST set) run_deck uses those and
@@ -69,9 +81,11 @@ target=7.5e9
 grid=(-0.7 -0.49 -0.28 -0.14 0 0.14 0.28 0.49 0.7)   # osc_tune.sp's nine rows (vdmax 0.7)
 w_end=(tset=2n tend=3.5n)     # the bands' ends
 w_row=(tset=6n tend=8n)       # the rows between them
+w_late=(tset=52n tend=60n)    # the rows either side of the lock point (lines and taps settled)
 if [ "$mode" = lock ]; then w_row=(); fi   # osc_tune.sp's own 8-11.6 ns
 
 runs=()      # run folders whose tuning rows go into the table
+late=()      # late runs: rows counted again in w_late, which take the place of their early counts
 cmband=""    # band of the common-mode rows in the table
 
 run() {  # run NAME band [NAME=VALUE ...]: one osc_tune.sp run, its rows into NAME/*.tsv
@@ -89,8 +103,11 @@ points_of() {  # points_of NAME: NAME/osc_tune.log's points into NAME/*.tsv
     grep '^osc_tune: no oscillation' "$log" >&2; exit 1
   fi
   grep -qE '^(tune|push) ' "$log" || { echo "tuning.sh: run $name printed no point" >&2; exit 1; }
-  awk '/^tune /{print $2, $3, $4, $5}' "$log" > "$d/tune.tsv"
-  awk '/^push /{print $2, $3, $4, $5}' "$log" > "$d/push.tsv"
+  # tune.tsv: band, the lines' measured vd, the nominal vcm, f, the preset vd, the lines'
+  # measured common mode and the taps' means (osc_tune.sp's tune lines, reordered)
+  awk '/^tune / { if (NF != 9) { bad = 1; exit } print $2, $6, $4, $5, $3, $7, $8, $9 } END { exit bad }' \
+    "$log" > "$d/tune.tsv" || { echo "tuning.sh: run $name printed a tune line without the lines' means" >&2; exit 1; }
+  awk '/^push /{print $2, $3, $4, $5, $6}' "$log" > "$d/push.tsv"
   awk '/^osc /{print $2, $3, $4, $5, $6}' "$log" > "$d/osc.tsv"
 }
 # adopt NAME BAND: POINTS/bBAND_0, lock_vd.sh's point of BAND at vd = 0 (band=BAND vdmax=0
@@ -115,14 +132,68 @@ adopt() {
   echo "$src" > "$d/adopted_from"
   points_of "$name"
 }
-table() {  # the tables from the runs kept, with the common-mode rows of cmband
-  echo "band vd vcm f_hz" > "$out/tuning.tsv"
-  echo "band vd vcm amp_v ivdd_a" > "$out/osc.tsv"
+table() {  # the tables from the runs kept, with the common-mode rows of cmband; a row that a
+          # late run counted again (same band and preset vd) is taken from the late run
   local r
-  for r in "${runs[@]}" ${cmband:+"cm_lo$cmband" "cm_hi$cmband"}; do
-    cat "$out/$r/tune.tsv" >> "$out/tuning.tsv"
+  for r in "${late[@]+"${late[@]}"}"; do cat "$out/$r/tune.tsv"; done > "$out/late_rows.tsv"
+  for r in "${runs[@]}"; do cat "$out/$r/tune.tsv"; done |
+    awk 'FILENAME == ARGV[1] { late[$1 " " sprintf("%.6f", $5)] = 1; next }
+         !(($1 " " sprintf("%.6f", $5)) in late)' "$out/late_rows.tsv" - > "$out/rows.tsv"
+  cat "$out/late_rows.tsv" >> "$out/rows.tsv"
+  echo "band vd vcm f_hz vd_set vcm_meas vbp vbn" > "$out/tuning.tsv"
+  cat "$out/rows.tsv" >> "$out/tuning.tsv"
+  echo "band vd vcm amp_v ivdd_a" > "$out/osc.tsv"
+  for r in "${runs[@]}" "${late[@]+"${late[@]}"}" ${cmband:+"cm_lo$cmband" "cm_hi$cmband"}; do
     cat "$out/$r/osc.tsv" >> "$out/osc.tsv"
   done
+  for r in ${cmband:+"cm_lo$cmband" "cm_hi$cmband"}; do cat "$out/$r/tune.tsv" >> "$out/tuning.tsv"; done
+}
+# offset BAND: the mean of the lines' measured vd less the preset over BAND's rows so far
+# (the tank's charge on the lines), so that a measured vd becomes a preset: about +25 mV
+# at 6-11.6 ns
+offset() {
+  awk -v b="$1" '$1 == b { s += $2 - $5; n++ } END { printf "%.5f", n ? s / n : 0 }' "$out/rows.tsv"
+}
+# late BAND: BAND's two rows either side of its lock point (pllmeasure reach on the table,
+# by the lines' measured vd) counted again in the late window w_late, in place of their
+# early counts; then again until the lock point lies between two late rows (at most three
+# late runs); then one more late row at the lock point
+late() {
+  local b=$1 k=0 pair new v
+  while :; do
+    reach
+    [ "${#cand[@]}" -gt 0 ] || { echo "tuning.sh: no band reaches 7.5 GHz ($out/tuning.tsv)" >&2; exit 1; }
+    lb=${cand[0]%% *}; lv=${cand[0]#* }
+    [ "$lb" = "$b" ] || { echo "tuning.sh: pllmeasure reach chose band $lb, the late rows band $b" >&2; exit 1; }
+    # the preset vd of the rows either side of lv, by measured vd, and whether each is late
+    pair=$(awk -v b="$b" 'FILENAME == ARGV[1] { if ($1 == b) late[sprintf("%.6f", $5)] = 1; next }
+        $1 == b { print $2, $5, (sprintf("%.6f", $5) in late) }' "$out/late_rows.tsv" "$out/rows.tsv" | sort -g |
+      awk -v v="$lv" '{ vd[NR] = $1; set[NR] = $2; lt[NR] = $3 }
+        END { for (i = 1; i < NR; i++) if (vd[i] <= v && v <= vd[i + 1]) {
+                if (!lt[i]) print set[i]; if (!lt[i + 1]) print set[i + 1]; found = 1; break }
+              if (!found) exit 1 }') ||
+      { echo "tuning.sh: band $b: lock vd $lv lies outside its rows ($out/rows.tsv)" >&2; exit 1; }
+    new=()
+    for v in $pair; do new+=("$v"); done
+    [ "${#new[@]}" -gt 0 ] || break
+    k=$((k + 1))
+    [ "$k" -le 3 ] || { echo "tuning.sh: band $b: the lock point left the late rows three times" >&2; exit 1; }
+    run "late$b-$k" "$b" rows="$(mask "${new[@]}")" "${w_late[@]}"; late+=("late$b-$k")
+  done
+  # and a row at the lock point itself, counted late (preset at lv less the late rows'
+  # offset): over rows 0.14-0.21 V apart the table's straight line misses the bent curve by
+  # up to 1 MHz (ss_hot, band 3 between +0.28 and +0.49 V: settled_error_mhz +1.17 without
+  # it); none when lv lies within 20 mV of a late row (at most about 0.4 MHz there, and a
+  # shorter segment would make Kv a difference of nearly equal counts)
+  if awk -v v="$lv" -v b="$b" '$1 == b { d = $2 - v; if (d * d < 4e-4) near = 1 } END { exit !near }' \
+       "$out/late_rows.tsv"; then
+    return 0
+  fi
+  local pre
+  pre=$(awk -v v="$lv" -v b="$b" '$1 == b { s += $2 - $5; n++ } END { if (!n) exit 1; printf "%.5f", v - s / n }' \
+    "$out/late_rows.tsv") || { echo "tuning.sh: band $b has no late rows" >&2; exit 1; }
+  run "late$b-at" "$b" vdmax=0 vdpt="$pre" "${w_late[@]}"; late+=("late$b-at")
+  table
 }
 lock() {  # lock: pllmeasure lock on the table; sets lb (band) and lv (vd)
   table
@@ -219,7 +290,9 @@ if [ "$mode" = all ]; then
       run "dense$b" "$b" rows=238 "${w_row[@]}"; runs+=("dense$b"); dense="$dense$b "
     done
   done
-  # 3. the common-mode points of the lock band, pllmeasure's lock point, the pushing
+  # 3. the lock band's rows either side of its lock point counted late, then its
+  #    common-mode points, pllmeasure's lock point, the pushing
+  late "$lb"
   cm "$lb"
   lock || { echo "tuning.sh: pllmeasure lock failed" >&2; exit 1; }
   [ "$lb" = "$cmband" ] || { echo "tuning.sh: pllmeasure chose band $lb, the rows band $cmband" >&2; exit 1; }
@@ -256,8 +329,11 @@ else
   extra=0; [ "$mode" = lock ] && extra=1
   have=" 0 "; k=0; ok=0
   while :; do
-    # the rows wanted: the two of the nine either side of lv, and extra more each side
-    mapfile -t want < <(awk -v v="$lv" -v e="$extra" -v g="${grid[*]}" 'BEGIN {
+    # the rows wanted: the two of the nine either side of lv, and extra more each side (lv
+    # by the lines' measured vd, the nine by their presets: lv less the band's offset)
+    table
+    lvs=$(awk -v v="$lv" -v o="$(offset "$lb")" 'BEGIN { printf "%.5f", v - o }')
+    mapfile -t want < <(awk -v v="$lvs" -v e="$extra" -v g="${grid[*]}" 'BEGIN {
         n = split(g, r, " "); if (v < r[1]) v = r[1]; if (v > r[n]) v = r[n]
         for (i = 1; i < n && !(v >= r[i] && v <= r[i + 1]); i++) ;
         lo = i - e; hi = i + 1 + e; if (lo < 1) lo = 1; if (hi > n) hi = n
@@ -284,6 +360,9 @@ else
     fi
   done
   [ "$ok" = 1 ] || { echo "tuning.sh: band $lb reaches no 7.5 GHz within vd = +/-0.7 V ($out/tuning.tsv)" >&2; exit 1; }
+  # lock: the rows either side of the lock point counted late (the behavioural oscillator's
+  # lock point); kv keeps the early counts (Kv and Kcm for the spur alone)
+  if [ "$mode" = lock ]; then late "$lb"; lock; fi
 fi
 cp "$out/lock.txt" "$out/lock_figures.txt"
 # cm_lo, cm_hi: the lock band's common-mode runs under their plain names (the loop bench

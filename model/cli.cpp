@@ -126,6 +126,22 @@ void cmd_lock(Args& a, Report& r) {
     add_lock(lock_point(table, a.number_or("--vdmax", 0.7), a.number_or("--target", 7.5e9)), r);
 }
 
+// The settled check: a point counted on settled lines (its frequency and the lines' mean vd
+// over the same window) less what the table gives for its band at that vd.
+void cmd_settled(Args& a, Report& r) {
+    const auto table = read_tuning(a.file());
+    const double b = a.number("--band");
+    if (b != std::floor(b) || b < 0 || b > 7) throw MeasureError("--band " + num(b) + " is not a code 0..7");
+    const double vd = a.number("--vd");
+    const double f = a.number("--f");
+    if (!(f > 0)) throw MeasureError("--f " + num(f) + " Hz: the settled point does not oscillate");
+    const double ft = table_frequency(table, static_cast<int>(b), vd);
+    r.add("settled_vd", vd);
+    r.add("settled_f_ghz", f * kGHz);
+    r.add("table_f_ghz", ft * kGHz);
+    r.add("settled_error_mhz", (f - ft) * kMHz);
+}
+
 // Each band's reach, nearest vd = 0 first (reach_band, reach_vd a pair), then the bands
 // that do not reach, by band, with their secant estimates (short_band, estimate_vd).
 void cmd_reach(Args& a, Report& r) {
@@ -248,6 +264,7 @@ const char* kUsage =
     "  lock    FILE [--vdmax 0.7] [--target 7.5e9]   (lock point, Kv, Kcm of the bands present)\n"
     "  reach   FILE [--vdmax 0.7] [--target 7.5e9]   (each band's reach, nearest first; the\n"
     "          secant estimates of the bands that fall short)\n"
+    "  settled FILE --band B --vd V --f HZ   (a settled point's f less the table's at its vd)\n"
     "  spur    FILE --p C --n C --kv HZ_PER_V --kcm HZ_PER_V --fref HZ [--from T]\n"
     "  overlap FILE --up C --dn C --level V [--hyst H]\n"
     "  cap-overlap FILE [--vdmax 0.7]   (the bank's table: code vd c_f)\n"
@@ -280,7 +297,7 @@ int pllmeasure_main(const std::vector<std::string>& args, std::ostream& out, std
         {"edges", cmd_edges}, {"freq", cmd_freq},   {"phase", cmd_phase}, {"tuning", cmd_tuning},
         {"lock", cmd_lock},   {"reach", cmd_reach}, {"spur", cmd_spur},   {"overlap", cmd_overlap},
         {"power", cmd_power}, {"mean", cmd_mean},   {"short", cmd_short}, {"tr10", cmd_tr10},
-        {"cap-overlap", cmd_cap_overlap}};
+        {"cap-overlap", cmd_cap_overlap}, {"settled", cmd_settled}};
     if (args.empty() || !commands.count(args[0])) {
         err << (args.empty() ? "pllmeasure: no subcommand\n" : "pllmeasure: unknown subcommand " + args[0] + "\n")
             << kUsage;

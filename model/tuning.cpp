@@ -173,6 +173,19 @@ double short_estimate(int band, const TuningCurve& c, double vdmax, double targe
     return std::min(vdmax, std::max(-vdmax, end_vd + (target - end_f) / slope));
 }
 
+// The common-mode rows are taken near vd = 0: within this of it (the lines' measured vd
+// sits some 25 mV from the preset 0 at 8-11.6 ns).
+const double kKcmVdMax = 0.1;   // V
+
+// f of a curve at v, carried on by the end segment's slope up to kKcmVdMax beyond its rows
+// (a common-mode row's measured vd may lie a little past the band's outermost row).
+double curve_near(const TuningCurve& c, double v) {
+    const double a = std::max(c.vd.front(), std::min(c.vd.back(), v));
+    if (std::fabs(v - a) > kKcmVdMax)
+        throw MeasureError("vd = " + num(v) + " V lies beyond the tuning rows");
+    return c.at(a) + c.slope(a) * (v - a);
+}
+
 // Lock point (the band reaching the target with the smallest |vd|), Kv there, and Kcm
 // from the rows at vd = 0 off the common vcm, over the bands present.
 LockFigures lock_figures(const std::map<int, TuningCurve>& curve,
@@ -197,17 +210,23 @@ LockFigures lock_figures(const std::map<int, TuningCurve>& curve,
     fig.lock_vd = reached.front().vd;
     fig.kv = curve.at(fig.lock_band).slope(fig.lock_vd);
 
+    // Kcm: each row off the common vcm less its band's curve at the row's own vd (the lines'
+    // measured vd lies near, not at, the preset 0), against vcm, with the curve itself at
+    // vcm0 (0 by definition); least squares.
     std::map<int, std::pair<std::vector<double>, std::vector<double>>> cm;
     for (const auto& p : table)
-        if (p.f > 0 && volt_key(p.vcm) != volt_key(vcm0) && volt_key(p.vd) == 0 && curve.count(p.band)) {
+        if (p.f > 0 && volt_key(p.vcm) != volt_key(vcm0) && curve.count(p.band)) {
+            if (std::fabs(p.vd) > kKcmVdMax)
+                throw MeasureError(band_name(p.band) + ": a row off the common vcm at vd = " + num(p.vd) +
+                                   " V, beyond " + num(kKcmVdMax) + " V of vd = 0");
             cm[p.band].first.push_back(p.vcm);
-            cm[p.band].second.push_back(p.f);
+            cm[p.band].second.push_back(p.f - curve_near(curve.at(p.band), p.vd));
         }
-    if (cm.empty()) throw MeasureError("tuning table has no rows at vd = 0 off the common vcm: no Kcm");
+    if (cm.empty()) throw MeasureError("tuning table has no rows near vd = 0 off the common vcm: no Kcm");
     bool have_kcm = false;
     for (auto& [b, xy] : cm) {
         xy.first.push_back(vcm0);
-        xy.second.push_back(curve.at(b).at(0));
+        xy.second.push_back(0);
         const double k = ls_slope(xy.first, xy.second);
         if (!have_kcm || std::fabs(k) > std::fabs(fig.kcm)) {
             fig.kcm = k;
@@ -215,7 +234,8 @@ LockFigures lock_figures(const std::map<int, TuningCurve>& curve,
             have_kcm = true;
         }
     }
-    const double kv_band = curve.at(fig.kcm_band).slope(0);
+    const auto& kc = curve.at(fig.kcm_band);   // at vd = 0, or the band's row nearest it
+    const double kv_band = kc.slope(std::max(kc.vd.front(), std::min(kc.vd.back(), 0.0)));
     if (kv_band == 0) throw MeasureError(band_name(fig.kcm_band) + ": df/dvd = 0 at vd = 0");
     fig.kcm_over_kv = fig.kcm / kv_band;
     return fig;
@@ -237,6 +257,14 @@ BandReach band_reach(const std::vector<TuningPoint>& table, double vdmax, double
         if (!reached) out.estimate.push_back({b, short_estimate(b, c, vdmax, target)});
     }
     return out;
+}
+
+double table_frequency(const std::vector<TuningPoint>& table, int band, double vd) {
+    if (table.empty()) throw MeasureError("tuning table has no rows");
+    int dead = 0;
+    const auto curve = tuning_curves(table, common_vcm(table), false, dead);
+    if (!curve.count(band)) throw MeasureError("tuning table has no rows of " + band_name(band));
+    return curve.at(band).at(vd);
 }
 
 LockFigures lock_point(const std::vector<TuningPoint>& table, double vdmax, double target) {

@@ -1,6 +1,9 @@
-// tuning: the oscillator's tuning table (band, vd, vcm, f_hz). Rows at the table's most
-// common vcm are the tuning curves f_b(vd), piecewise linear between rows; rows at other
-// vcm (vd = 0) give the common-mode gain Kcm.
+// tuning: the oscillator's tuning table (band, vd, vcm, f_hz; read by column name, so the
+// bench's other columns - the preset vd, the measured common mode, the taps - ride along).
+// vd is the control lines' measured mean over each point's count, vcm the nominal common
+// mode that groups the rows: rows at the table's most common vcm are the tuning curves
+// f_b(vd), piecewise linear between rows; rows at other vcm (near vd = 0) give the
+// common-mode gain Kcm, each against its band's curve at its own vd.
 #pragma once
 #include <string>
 #include <vector>
@@ -53,6 +56,10 @@ struct BandReach {
     std::vector<BandVd> estimate;   // the bands that do not reach, by band
 };
 BandReach band_reach(const std::vector<TuningPoint>& table, double vdmax, double target);
+
+// f of one band at vd from the table's rows at the common vcm, linear between them (never
+// extrapolated): what the table gives at a point measured elsewhere (the settled check).
+double table_frequency(const std::vector<TuningPoint>& table, int band, double vd);
 
 // Lock figures alone, from a table of any bands (e.g. the lock band and its vcm rows).
 LockFigures lock_point(const std::vector<TuningPoint>& table, double vdmax, double target);

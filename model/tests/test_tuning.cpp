@@ -284,3 +284,76 @@ TEST_CASE(reach_bad_tables) {
     CHECK(run_pllmeasure({"reach", work_path("reach_one_row.tsv")}, out, err) == 2);
     CHECK(out.empty());
 }
+
+// Kcm on the lines' measured vd: the common-mode rows lie at vd = +0.025 V (the tank's
+// charge on the lines), not at 0; each is taken against its band's curve at that vd. Band 4
+// at 200 MHz/V and Kcm -12 MHz/V: the rows alone at f(0) would read Kcm 5 MHz/V / 0.1 V off
+// the true value, and a row beyond 0.1 V of vd = 0 is refused.
+TEST_CASE(kcm_on_measured_vd) {
+    auto t = linear_table(same(167 * kMHz), same(200 * kMHz), -12 * kMHz);
+    for (auto& p : t)
+        if (p.band == 4 && p.vcm != 0.6) {
+            p.vd = 0.025;
+            p.f += 200 * kMHz * 0.025;
+        }
+    auto f = tuning_figures(t, 0.7, 7.5e9, false);
+    CHECK(f.lock.kcm_band == 4);
+    CHECK_NEAR(f.lock.kcm, -12 * kMHz, 1);
+    CHECK_NEAR(f.lock.kcm_over_kv, -12.0 / 200, 1e-9);
+    for (auto& p : t)
+        if (p.band == 4 && p.vcm > 0.65) p.vd = 0.15;
+    CHECK_THROWS(tuning_figures(t, 0.7, 7.5e9, false));
+}
+
+// settled: a point's frequency less the table's at the lines' measured vd, on a curved
+// band (linear between rows, not the curve); the sign kept; the extra columns the bench
+// writes (vd_set, vcm_meas, vbp, vbn) are read past by name; missing or garbled input fails.
+TEST_CASE(settled_known_answer) {
+    std::string text = "band\tvd\tvcm\tf_hz\tvd_set\tvcm_meas\tvbp\tvbn\n";
+    // band 3 at -0.115, +0.025, +0.165 V (presets -0.14, 0, 0.14): 7.47, 7.51, 7.54 GHz
+    text += "3\t-0.115\t0.6\t7.47e9\t-0.14\t0.599\t0.98\t0.22\n";
+    text += "3\t0.025\t0.6\t7.51e9\t0\t0.599\t0.98\t0.22\n";
+    text += "3\t0.165\t0.6\t7.54e9\t0.14\t0.599\t0.98\t0.22\n";
+    text += "2\t-0.115\t0.6\t7.6e9\t-0.14\t0.599\t0.98\t0.22\n";
+    text += "2\t0.165\t0.6\t7.7e9\t0.14\t0.599\t0.98\t0.22\n";
+    text += "3\t0.02\t0.55\t7.5e9\t0\t0.549\t0.98\t0.22\n";
+    const std::string path = work_path("settled.tsv");
+    write_text(path, text);
+    std::string out, err;
+    // at vd = -0.045 V the table gives 7.47 + 0.04 * 0.07 / 0.14 = 7.49 GHz
+    CHECK(run_pllmeasure({"settled", path, "--band", "3", "--vd", "-0.045", "--f", "7.4894e9"}, out, err) == 0);
+    CHECK_NEAR(figure(out, "table_f_ghz"), 7.49, 1e-9);
+    CHECK_NEAR(figure(out, "settled_error_mhz"), -0.6, 1e-6);
+    CHECK_NEAR(figure(out, "settled_vd"), -0.045, 1e-12);
+    CHECK_NEAR(figure(out, "settled_f_ghz"), 7.4894, 1e-9);
+    // above the row at +0.025 V: 7.51 + 0.03 * 0.1 / 0.14 GHz; 0.8 MHz fast
+    const double ft = 7.51e9 + 0.03e9 * 0.1 / 0.14;
+    CHECK(run_pllmeasure({"settled", path, "--band", "3", "--vd", "0.125", "--f", std::to_string(ft + 0.8e6)},
+                         out, err) == 0);
+    CHECK_NEAR(figure(out, "settled_error_mhz"), 0.8, 1e-3);
+    // band 2 at its own rows
+    CHECK(run_pllmeasure({"settled", path, "--band", "2", "--vd", "0.025", "--f", "7.65e9"}, out, err) == 0);
+    CHECK_NEAR(figure(out, "settled_error_mhz"), 0, 1e-3);
+    // refused: vd outside the band's rows, a band the table lacks, a band no code, no
+    // oscillation, a missing option, a garbled number, a missing or garbled table
+    const std::vector<std::vector<std::string>> bad = {
+        {"settled", path, "--band", "3", "--vd", "0.2", "--f", "7.5e9"},
+        {"settled", path, "--band", "5", "--vd", "0", "--f", "7.5e9"},
+        {"settled", path, "--band", "3.5", "--vd", "0", "--f", "7.5e9"},
+        {"settled", path, "--band", "3", "--vd", "0", "--f", "0"},
+        {"settled", path, "--band", "3", "--f", "7.5e9"},
+        {"settled", path, "--band", "3", "--vd", "0", "--f", "7.5GHz"},
+        {"settled", path, "--band", "3", "--vd", "0"},
+        {"settled", work_path("settled_none.tsv"), "--band", "3", "--vd", "0", "--f", "7.5e9"},
+        {"settled", "--band", "3", "--vd", "0", "--f", "7.5e9"}};
+    for (const auto& args : bad) {
+        CHECK(run_pllmeasure(args, out, err) == 2);
+        CHECK(out.empty());
+    }
+    write_text(work_path("settled_garbled.tsv"), "band\tvd\tvcm\tf_hz\n3\t0\t0.6\tx\n3\t0.1\t0.6\t7.5e9\n");
+    CHECK(run_pllmeasure({"settled", work_path("settled_garbled.tsv"), "--band", "3", "--vd", "0.05", "--f", "7.5e9"},
+                         out, err) == 2);
+    write_text(work_path("settled_nof.tsv"), "band\tvd\tvcm\n3\t0\t0.6\n3\t0.1\t0.6\n");
+    CHECK(run_pllmeasure({"settled", work_path("settled_nof.tsv"), "--band", "3", "--vd", "0.05", "--f", "7.5e9"},
+                         out, err) == 2);
+}

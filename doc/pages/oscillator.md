@@ -95,26 +95,41 @@ at 125 °C and fast devices at −40 °C move the threshold little. The taps' re
   through 1 MΩ rhigh (18 µs with C1: they float during the run, as the loop's preset
   lines do); tank kicked by .ic, the /2's slave set; trap, 2.4 ps steps (the loop
   bench's); frequency from interpolated rising zero crossings of v(outp,outn) over
-  8–11.6 ns. When the tank starts, the varactors' mean charge moves vd by about +30 mV on
-  the lines' 0.6 pF, leaking into C1 over some 30 ns; the 8–11.6 ns count matches the
-  loop bench's open-loop count (6–18 ns) within 0.5 MHz at tt (18 ns runs of both).
-  `push=1`: two points at vd = vdpt with the supply 30 mV below and above the corner's,
-  the lines' common mode at half of it. Prints `tune band vd vcm f_hz` (or `push band vd
-  vdd f_hz`) and `osc band vd vcm amp ivdd`; no oscillation prints f 0.
+  the counting window (tset, tend; default 8–11.6 ns), with the means of vd, of the
+  lines' common mode and of the bridge taps vbp, vbn over the same window. When the tank
+  starts, the varactors' mean charge lands on the lines (vd some 25–30 mV above the
+  preset) and on the taps (vbp − vbn about 6 mV down), and both drain over some 100 ns
+  (tt, band 3, preset −66.8 mV, one 150 ns run of the deck on the schematic: vd −41.0 mV
+  and 7.50026 GHz over 8–11.6 ns, −65.0 mV and 7.49338 GHz over 140–150 ns). A point
+  therefore stands at the vd its lines hold over its count (the measured mean), never at
+  its preset; on that vd an early count still reads the settled oscillator high (8–11.6
+  ns: +1.0 / +0.1 / +0.2 MHz at tt / ss_hot / ff_cold's lock points; 52–60 ns: +0.1 /
+  −0.2 / −0.3 MHz; the deck's header). `push=1`: two points at vd = vdpt with the supply
+  30 mV below and above the corner's, the lines' common mode at half of it. Prints `tune
+  band vd_set vcm f_hz vd vcm_meas vbp vbn` (or `push band vd_set vdd f_hz vd vcm_meas vbp
+  vbn`) and `osc band vd vcm amp ivdd`; no oscillation prints f 0.
 - `benches/tuning.sh OUTDIR [CORNER [lock|kv]]` (one ngspice run after another on one
-  core): all eight bands' ends (vd = +/-0.7 V) in one run (`bands=K`), counted at 2-3.5 ns
-  (+0.0 to +1.2 MHz against the 8-11.6 ns count at the three corners); vd = 0 of the bands
-  nearest 7.5 GHz, then the lock band's nine rows and its neighbours' vd = 0, counted at
-  6-8 ns (+0.2 to +0.9 MHz, Kv within 1 %); the common-mode and pushing points keep
-  8-11.6 ns (shorter windows moved them by 9 and 18 %); `lock` (the `loop` bench): the
-  band walk of lock_vd.sh, then the rows either side of the lock point and one more each
-  side, and the common-mode points, all at 8-11.6 ns; `kv` (the spur's mismatch samples):
-  the two rows either side of the lock point and the common-mode points. The lock band
-  is `build/bin/pllmeasure lock`'s (common-mode rows are taken at band 3 first, since
-  pllmeasure needs them, and again at the lock band if it is another). Writes tuning.tsv,
-  osc.tsv, push.tsv, figures.txt (swing, supply current, pushing_mhz_per_v and
-  pushing_over_kv_pct = pushing / Kv at the lock point × 100). About 11 minutes at tt
-  single-threaded (lock: about 4).
+  core): all eight bands' ends (vd = +/-0.7 V presets) in one run (`bands=K`), counted at
+  2-3.5 ns; vd = 0 of the bands nearest 7.5 GHz, then the lock band's nine rows and its
+  neighbours' vd = 0, counted at 6-8 ns; then the lock band's two rows either side of its
+  lock point counted again at 52-60 ns in place of their early counts (the table's lock
+  point reads the settled oscillator: `blocks.settled_error_mhz`, a 150 ns run preset at
+  the table's lock vd, counted over its last 10 ns against the table at the vd its lines
+  hold there); the common-mode and pushing points keep 8-11.6 ns (shorter windows moved
+  them by 9 and 18 %), and Kcm takes each common-mode row against the curve at its own
+  measured vd; `lock` (the `loop` bench): the band walk of lock_vd.sh, then the rows
+  either side of the lock point and one more each side, and the common-mode points, at
+  8-11.6 ns, the two rows either side of the lock point then at 52-60 ns; `kv` (the
+  spur's mismatch samples): the two rows either side of the lock point and the
+  common-mode points, none late. Every row's vd is the lines' measured mean (tuning.tsv:
+  band vd vcm f_hz vd_set vcm_meas vbp vbn, read by column name; vcm is the nominal
+  common mode that groups the rows). The lock band is `build/bin/pllmeasure lock`'s.
+  Writes tuning.tsv, osc.tsv, push.tsv, figures.txt (swing, supply current,
+  pushing_mhz_per_v and pushing_over_kv_pct = pushing / Kv at the lock point × 100).
+- `benches/lock_vd.sh OUTDIR [CORNER]` (the pump and loop benches): the band walk on vd = 0
+  points, two secant steps on the lines' measured vd at 8-11.6 ns, then one point at
+  52-60 ns and a last step from it on the secant's slope: lock_vd is the settled lines' vd
+  at which the band runs at 7.5 GHz.
 - `benches/bridge_cv.sp`: C of each half and total vs vd and vs vcm at 7.5 GHz
   (currents read across the cmim's internal 55 mΩ), taps from the real bias.
 - `benches/osc_gm.sp` (param band): gm, tail, power; Rp = 1/Re(Y) with the core's en low
