@@ -21,8 +21,10 @@
 # point's frequency less 7.5 GHz), late_vd (its lines' mean) and points (single-point runs
 # made), also into OUTDIR/lock_point.txt (where benches/tuning.sh's lock mode takes the
 # band and its vd = 0 point). Exit status non-zero when a run fails, a point does not
-# oscillate or the vd leaves +/-0.7 V. About 2-3 minutes at tt single-threaded (4 to 6
-# single points of 11.6 ns and one of 60 ns).
+# oscillate or the vd leaves +/-0.7 V. Single-threaded, 4 to 6 points of 11.6 ns and one
+# of 60 ns (about five times as long): 6.1 minutes at tt beside some 30 other ngspice runs
+# on 8 cores (a run by hand: 45 s an early point, 3.5 minutes the late one); the pump
+# bench's own time is in its log.
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 out=${1:?usage: lock_vd.sh OUTDIR [CORNER]}

@@ -204,6 +204,36 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   ends at tt read the same to six figures, and ff_hot ran (`CORNERS=ff_hot
   BENCHES="tuning model" bash benches/crossings.sh`).
 
+- **The tuning table read the oscillator before its lines settled:** `osc_tune.sp`
+  counted each point over 8-11.6 ns (the rows between the band ends over 6-8 ns) and the
+  table stood at the point's preset vd. When the tank starts, the varactors' mean charge
+  lands on the lines (vd some 25-30 mV above the preset) and on the bridge taps (vbp - vbn
+  about 6 mV down), and both drain over some 100 ns. At tt, band 3, preset at the table's
+  lock vd of -66.8 mV: 7.50026 GHz over 8-11.6 ns with the lines really at -41.0 mV,
+  7.49338 GHz over 140-150 ns at -65.0 mV (one 150 ns run of the deck, schematic): the
+  settled oscillator ran 6.6 MHz slow at the table's lock vd, and the lock vd of
+  `lock_vd.sh`, the pump bench's middle point, the loop model and the loop bench's
+  behavioural oscillator and preset all inherited it. **Why:** the window was chosen to
+  match the loop bench's 18 ns open-loop count, not the locked loop, whose lines and taps
+  have long settled, and the table wrote the preset, not the vd the lines held.
+  **Change:** each point stands at the lines' measured mean vd over its count, with the
+  common mode's and the taps' means beside it (tuning.tsv: vd, vd_set, vcm_meas, vbp,
+  vbn). On the measured vd alone the early counts still read the settled oscillator high
+  (tt: +1.0 MHz at 8-11.6 ns, +1.1 at 6-8 ns, the taps and the tank still moving), so the
+  lock band's two rows either side of the lock point are counted again over 52-60 ns.
+  With those alone the settled check (`blocks.settled_error_mhz`: a 150 ns run preset at
+  the table's lock vd, counted over 140-150 ns, less the table at the vd its lines hold
+  there) read -0.00 / +1.17 / +0.36 MHz at tt / ss_hot / ff_cold (`signoff sim` blocks,
+  schematic): at ss_hot the lock point (+0.34 V) lies between rows 0.21 V apart where the
+  curve bends (chords 211, 181, 128 MHz/V over +0.16..+0.70 V), and the straight line
+  between them reads 0.9 MHz low there. A third late row, at the lock point itself (none
+  within 20 mV of a late row), mends it: -0.09 / +0.25 / +0.36 MHz. `lock_vd.sh` runs its
+  secant on the measured vd and ends on a 52-60 ns point: lock vd -38.5 mV at tt (was
+  -66.8). Kcm now takes each common-mode row against the curve at its own measured vd
+  (the rows at vcm -/+ 50 mV hold vd 2 mV apart): 9.4 / 9.1 / 7.3 MHz/V. The blocks bench
+  runs about 18-20 minutes a corner on this machine beside other benches (its time-out
+  36 minutes).
+
 ## Dividers and buffers
 - **CML latches didn't hold:** a 6 um latch pair with 330 ohm loads (gm R near 1) and a
   2 um / 0.5 um mirror at 100 uA (tails in triode). Now 8 um latch pairs, 475 ohm loads,

@@ -112,14 +112,16 @@ at 125 °C and fast devices at −40 °C move the threshold little. The taps' re
   core): all eight bands' ends (vd = +/-0.7 V presets) in one run (`bands=K`), counted at
   2-3.5 ns; vd = 0 of the bands nearest 7.5 GHz, then the lock band's nine rows and its
   neighbours' vd = 0, counted at 6-8 ns; then the lock band's two rows either side of its
-  lock point counted again at 52-60 ns in place of their early counts (the table's lock
-  point reads the settled oscillator: `blocks.settled_error_mhz`, a 150 ns run preset at
+  lock point counted again at 52-60 ns in place of their early counts, and one more row
+  at the lock point (the straight line between rows 0.21 V apart missed the bent curve by
+  0.9 MHz at ss_hot), so that the table's lock point reads the settled oscillator
+  (settled error -0.09 / +0.25 / +0.36 MHz at tt / ss_hot / ff_cold, `signoff sim` blocks; `blocks.settled_error_mhz`, a 150 ns run preset at
   the table's lock vd, counted over its last 10 ns against the table at the vd its lines
   hold there); the common-mode and pushing points keep 8-11.6 ns (shorter windows moved
   them by 9 and 18 %), and Kcm takes each common-mode row against the curve at its own
   measured vd; `lock` (the `loop` bench): the band walk of lock_vd.sh, then the rows
   either side of the lock point and one more each side, and the common-mode points, at
-  8-11.6 ns, the two rows either side of the lock point then at 52-60 ns; `kv` (the
+  8-11.6 ns, the two rows either side of the lock point and one at it then at 52-60 ns; `kv` (the
   spur's mismatch samples): the two rows either side of the lock point and the
   common-mode points, none late. Every row's vd is the lines' measured mean (tuning.tsv:
   band vd vcm f_hz vd_set vcm_meas vbp vbn, read by column name; vcm is the nominal
