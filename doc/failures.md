@@ -231,8 +231,8 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   secant on the measured vd and ends on a 52-60 ns point: lock vd -38.5 mV at tt (was
   -66.8). Kcm now takes each common-mode row against the curve at its own measured vd
   (the rows at vcm -/+ 50 mV hold vd 2 mV apart): 9.4 / 9.1 / 7.3 MHz/V. The blocks bench
-  runs about 18-20 minutes a corner on this machine beside other benches (its time-out
-  36 minutes).
+  took 19.0 / 23.8 / 21.4 minutes at tt / ss_hot / ff_cold (`signoff sim`, three at once
+  beside other benches; its time-out now 36 minutes), and every blocks row held.
 
 ## Dividers and buffers
 - **CML latches didn't hold:** a 6 um latch pair with 330 ohm loads (gm R near 1) and a
