@@ -20,14 +20,20 @@
 #      benches/tuning.sh in its lock mode, from that band and its vd = 0 point (no band
 #      walked twice), gives the lock band's table for the model and for the behavioural
 #      oscillator (pllmeasure lock: lock vd, Kv and Kcm of the table);
-#   2. the open-loop run: 18 ns of the whole transistor loop held open at that band and vd
-#      (benches/loop_open.sp: detector reset, reference low); its feedback period trims vd
-#      by one secant step (preset_error_bench_mhz: its frequency less 7.5 GHz);
+#   2. the open-loop run on settled lines, the whole transistor loop held open at that band
+#      (benches/loop_open.sp: detector reset, reference low): a 14 ns kick run from the
+#      lines and C1 at that vd gives the start-up kicks of the lines, the bridge taps and
+#      the tail source's gate; a 22 ns settled run, each of those nodes preset its kick
+#      short of its place, is counted from its second feedback edge to its last (three or
+#      four whole periods),
+#      the lines' mean vd and drift over that window printed; its frequency brought to
+#      the lock vd by Kv (preset_error_bench_mhz, less 7.5 GHz) trims vd by one secant
+#      step;
 #   3. the pump and filter at the loop's lock point (benches/pump_params.sh): the model's
 #      parameters and the pump bench's static phase error there;
 #   4. the ten reference cycles on transistors (benches/loop_tr10.sp): the lock band from
 #      t = 0 at the trimmed vd, the detector released 1 ns before a reference edge that
-#      leads the open-loop run's second feedback edge by 350 ps; tr10_count_error (the
+#      leads the kick run's second feedback edge by 350 ps (the kick run starts as it does); tr10_count_error (the
 #      tank's cycles per feedback cycle less 30) and tr10_correction_ok (vd moves the way
 #      that cancels the error) by pllmeasure tr10, and power_mw over its last 20 ns;
 #   5. the settling run (behavioural), started on the loop's fast modes: the lines and
@@ -58,6 +64,7 @@ mode=${LOOP_SETTLE:-behavioural}
 case "$mode" in behavioural|transistor) ;; *) echo "loop: LOOP_SETTLE is behavioural or transistor, not $mode" >&2; exit 2;; esac
 tstop=${LOOP_TSTOP:-1e-6}       # the settling run's length (s)
 trst=1.5e-9                     # chip reset released (dividers and logic)
+topen=22e-9                     # the settled open-loop run's length: three whole feedback periods
 tref0_place=4e-9                # the placing run's first reference edge
 lead=270e-12                    # reference ahead of the feedback edge at the first edge seen
 vvp=${LOOP_VVP:-$root/build/cosim/pll_logic.vvp}
@@ -106,21 +113,104 @@ echo "table_lock_vd = $(fig lock_vd "$out/lock_table.txt")"
 echo "table_kv_mhz_per_v = $(fig kv_mhz_per_v "$out/lock_table.txt")"
 echo "table_kcm_mhz_per_v = $(fig kcm_mhz_per_v "$out/lock_table.txt")"
 
-# 2. the open-loop run: the feedback period at vd0 trims it by one secant step
-benches/run_deck benches/loop_open.sp -c "$corner" -o "$out/open_loop" -p band="$band" -p vd0="$vd0" \
-  -p tstop=18e-9 -p trst="$trst" ||
+# 2. the open-loop run on settled lines: the feedback period at vd0 trims it by one secant
+#    step. mean_of FILE COL [MINUS] FROM TO prints the column's time mean over the window.
+mean_of() {
+  local f=$1 c=$2 m=$3 from=$4 to=$5 r
+  r=$("$meas" mean "$f" --col "$c" ${m:+--minus "$m"} --from "$from" --to "$to") ||
+    { echo "loop: pllmeasure mean failed on $f ($c)" >&2; exit 1; }
+  awk '$1 == "mean" && $2 == "=" { print $3 }' <<< "$r"
+}
+# 2a. the kick run: 14 ns from the start the ten-cycle run keeps (the lines and C1 at vd0,
+#     the taps and the tail source's gate bt at their operating point). The kicks, each
+#     the mean of a node's departure (the lines' vd and common mode from C1's, the taps
+#     and bt from their operating point at t = 0) over 3-6 ns and 9-14 ns, extrapolated to
+#     t = 0 on the exponential through the two windows' centres (a departure that does not
+#     shrink between them: the first window's).
+ko=$out/open_kick
+benches/run_deck benches/loop_open.sp -c "$corner" -o "$ko" -p band="$band" -p vd0="$vd0" \
+  -p tstop=14e-9 -p trst="$trst" ||
+  { echo "loop: the kick run (benches/loop_open.sp) failed at $corner; see $ko/loop_open.log" >&2; exit 1; }
+kf=$ko/loop_open.txt
+bias_nodes=('v(x1.vbp)' 'v(x1.vbn)' 'v(x1.xvco.xcore.bt)')
+read -r vbp0 vbn0 bt0 < <(awk -v names="${bias_nodes[*]}" 'NR == 1 { k = split(names, nm, " ")
+  for (j = 1; j <= k; j++) for (i = 1; i <= NF; i++) if ($i == nm[j]) c[j] = i
+  for (j = 1; j <= k; j++) if (!c[j]) exit 1; next }
+  NR == 2 { for (j = 1; j <= k; j++) printf "%s ", $c[j]; print ""; exit }' "$kf") ||
+  { echo "loop: no taps or bt in the kick run ($kf)" >&2; exit 1; }
+[ -n "$bt0" ] || { echo "loop: no operating point in the kick run ($kf)" >&2; exit 1; }
+kicks=()
+for w in "3e-9 6e-9" "9e-9 14e-9"; do
+  read -r wa wb <<< "$w"
+  tp=$(mean_of "$kf" 'v(x1.vtp)' '' "$wa" "$wb"); tn=$(mean_of "$kf" 'v(x1.vtn)' '' "$wa" "$wb")
+  zp=$(mean_of "$kf" 'v(x1.xlf.zp)' '' "$wa" "$wb"); zn=$(mean_of "$kf" 'v(x1.xlf.zn)' '' "$wa" "$wb")
+  bp=$(mean_of "$kf" 'v(x1.vbp)' '' "$wa" "$wb"); bn=$(mean_of "$kf" 'v(x1.vbn)' '' "$wa" "$wb")
+  bg=$(mean_of "$kf" 'v(x1.xvco.xcore.bt)' '' "$wa" "$wb")
+  kicks+=("$(awk -v tp="$tp" -v tn="$tn" -v zp="$zp" -v zn="$zn" -v bp="$bp" -v bn="$bn" -v bg="$bg" \
+    -v p0="$vbp0" -v n0="$vbn0" -v g0="$bt0" \
+    'BEGIN { printf "%.6e %.6e %.6e %.6e %.6e", (tp - tn) - (zp - zn), (tp + tn - zp - zn) / 2, bp - p0, bn - n0, bg - g0 }')")
+done
+read -r kd kc kbp kbn kbt < <(awk -v a="${kicks[0]}" -v b="${kicks[1]}" 'BEGIN {
+  n = split(a, q1); split(b, q2)
+  for (i = 1; i <= n; i++) {
+    k = q1[i]
+    if (q1[i] * q2[i] > 0 && q1[i] * q1[i] > q2[i] * q2[i]) k = q1[i] * exp(log(q1[i] / q2[i]) * 4.5 / 7)
+    printf "%.6e ", k
+  }
+  print "" }')
+awk -v d="$kd" -v c="$kc" -v p="$kbp" -v n="$kbn" -v g="$kbt" \
+  'BEGIN { exit !(d * d < 0.01 && c * c < 4e-4 && p * p < 4e-4 && n * n < 4e-4 && g * g < 4e-4) }' ||
+  { echo "loop: the kicks of the kick run are out of range (vd $kd, cm $kc, taps $kbp $kbn, bt $kbt V; $ko)" >&2; exit 1; }
+echo "open_loop_kick_vd_mv = $(awk -v k="$kd" 'BEGIN { printf "%.3f", k * 1e3 }')"
+echo "open_loop_kick_cm_mv = $(awk -v k="$kc" 'BEGIN { printf "%.3f", k * 1e3 }')"
+echo "open_loop_kick_vbp_mv = $(awk -v k="$kbp" 'BEGIN { printf "%.3f", k * 1e3 }')"
+echo "open_loop_kick_vbn_mv = $(awk -v k="$kbn" 'BEGIN { printf "%.3f", k * 1e3 }')"
+echo "open_loop_kick_bt_mv = $(awk -v k="$kbt" 'BEGIN { printf "%.3f", k * 1e3 }')"
+# 2b. the settled run (22 ns, topen), each kicked node preset its kick short of its place (C1 at
+#     vd0), counted from the second feedback edge to the last; the lines' mean vd over those
+#     whole periods and its drift (the last period's mean less the first's), the taps'
+#     spread and bt against their operating point; the figure is the count brought to vd0
+#     by step 1's Kv (the lines' mean within about 2 mV of vd0: the pump, held in reset,
+#     leaves a few tens of nA through R at ff_cold).
+settled=(-p band="$band" -p vd0="$vd0" -p kd="$kd" -p kc="$kc" -p biasic=1
+  -p vbp_ic="$(awk -v v="$vbp0" -v k="$kbp" 'BEGIN { printf "%.6f", v - k }')"
+  -p vbn_ic="$(awk -v v="$vbn0" -v k="$kbn" 'BEGIN { printf "%.6f", v - k }')"
+  -p bt_ic="$(awk -v v="$bt0" -v k="$kbt" 'BEGIN { printf "%.6f", v - k }')")
+mkdir -p "$out/open_loop"
+echo "${settled[*]}" > "$out/open_loop/presets.txt"   # the start, for a longer run by hand
+benches/run_deck benches/loop_open.sp -c "$corner" -o "$out/open_loop" "${settled[@]}" \
+  -p tstop="$topen" -p trst="$trst" ||
   { echo "loop: the open-loop run (benches/loop_open.sp) failed at $corner; see $out/open_loop/loop_open.log" >&2; exit 1; }
-"$meas" edges "$out/open_loop/loop_open.txt" --col 'v(fb)' --level "$half" --from "$trst" > "$out/open_loop/fb_edges.txt" ||
+of=$out/open_loop/loop_open.txt
+"$meas" edges "$of" --col 'v(fb)' --level "$half" --from "$trst" > "$out/open_loop/fb_edges.txt" ||
   { echo "loop: no feedback edge in the open-loop run ($out/open_loop)" >&2; exit 1; }
-# 30 / (mean feedback period from the second edge on; reset to the first is a partial count)
-f1=$(awk '$1 == "edge" && ++n >= 2 { t[++m] = $3 } END { if (m < 3) exit 1; printf "%.6e", 30 * (m - 1) / (t[m] - t[1]) }' \
+# the counted edges: the second on (reset to the first is a partial count)
+read -r ea eb el ez < <(awk '$1 == "edge" && ++n >= 2 { t[++m] = $3 } END { if (m < 3) exit 1; print t[1], t[2], t[m - 1], t[m] }' \
   "$out/open_loop/fb_edges.txt") ||
   { echo "loop: fewer than four feedback edges in the open-loop run ($out/open_loop/fb_edges.txt)" >&2; exit 1; }
-vd1=$(awk -v v="$vd0" -v f="$f1" -v k="$kv" 'BEGIN { printf "%.5f", v - (f - 7.5e9) / (k * 1e6) }')
+"$meas" freq "$of" --col 'v(fb)' --level "$half" \
+  --from "$(awk -v t="$ea" 'BEGIN { print t - 1e-12 }')" --to "$(awk -v t="$ez" 'BEGIN { print t + 1e-12 }')" \
+  > "$out/open_loop/freq.txt" || { echo "loop: pllmeasure freq failed on $of" >&2; exit 1; }
+f1=$(awk -v f="$(fig freq_hz "$out/open_loop/freq.txt")" 'BEGIN { printf "%.6e", 30 * f }')
+vdm=$(mean_of "$of" 'v(x1.vtp)' 'v(x1.vtn)' "$ea" "$ez")
+vdd1=$(mean_of "$of" 'v(x1.vtp)' 'v(x1.vtn)' "$ea" "$eb")
+vdd2=$(mean_of "$of" 'v(x1.vtp)' 'v(x1.vtn)' "$el" "$ez")
+spr=$(mean_of "$of" 'v(x1.vbp)' 'v(x1.vbn)' "$ea" "$ez")
+btm=$(mean_of "$of" 'v(x1.xvco.xcore.bt)' '' "$ea" "$ez")
+fe=$(awk -v f="$f1" -v k="$kv" -v v="$vd0" -v m="$vdm" 'BEGIN { printf "%.6e", f - 7.5e9 + k * 1e6 * (v - m) }')
+vd1=$(awk -v v="$vd0" -v e="$fe" -v k="$kv" 'BEGIN { printf "%.5f", v - e / (k * 1e6) }')
+echo "open_loop_window_from_ns = $(awk -v t="$ea" 'BEGIN { printf "%.3f", t * 1e9 }')"
+echo "open_loop_window_to_ns = $(awk -v t="$ez" 'BEGIN { printf "%.3f", t * 1e9 }')"
+echo "open_loop_count_mhz = $(awk -v f="$f1" 'BEGIN { printf "%.3f", (f - 7.5e9) / 1e6 }')"
+echo "open_loop_vd_mean_mv = $(awk -v m="$vdm" 'BEGIN { printf "%.3f", m * 1e3 }')"
+echo "open_loop_vd_off_mv = $(awk -v m="$vdm" -v v="$vd0" 'BEGIN { printf "%.3f", (m - v) * 1e3 }')"
+echo "open_loop_vd_drift_mv = $(awk -v a="$vdd1" -v b="$vdd2" 'BEGIN { printf "%.3f", (b - a) * 1e3 }')"
+echo "open_loop_taps_off_mv = $(awk -v s="$spr" -v p="$vbp0" -v n="$vbn0" 'BEGIN { printf "%.3f", (s - (p - n)) * 1e3 }')"
+echo "open_loop_bt_off_mv = $(awk -v m="$btm" -v g="$bt0" 'BEGIN { printf "%.3f", (m - g) * 1e3 }')"
 echo "lock_band = $band"
 echo "lock_vd_bench = $vd0"
 echo "lock_vd = $vd1"
-echo "preset_error_bench_mhz = $(awk -v f="$f1" 'BEGIN { printf "%.3f", (f - 7.5e9) / 1e6 }')"
+echo "preset_error_bench_mhz = $(awk -v f="$fe" 'BEGIN { printf "%.3f", f / 1e6 }')"
 
 # 3. the pump and filter at the loop's lock point (Icp, the filter's half circuit with the
 #    bank and wires on the lines, overlap, up/down mismatch, the pump bench's static phase
@@ -133,9 +223,12 @@ bash benches/pump_params.sh "$out/params" "$corner" "$band" "$vd1" > "$out/param
 cat "$out/params.txt"
 bash benches/model_params.sh "$out/params.txt" "$out/model.params"
 
-# 4. the ten reference cycles on transistors alone, from the open-loop run's second
-#    feedback edge (the lock band from t = 0, so they start at the lock frequency)
-fb2=$(awk '$1 == "edge" && ++n == 2 { print $3 }' "$out/open_loop/fb_edges.txt")
+# 4. the ten reference cycles on transistors alone, from the kick run's second feedback
+#    edge (the kick run starts as they do; the lock band from t = 0)
+"$meas" edges "$kf" --col 'v(fb)' --level "$half" --from "$trst" > "$ko/fb_edges.txt" ||
+  { echo "loop: no feedback edge in the kick run ($ko)" >&2; exit 1; }
+fb2=$(awk '$1 == "edge" && ++n == 2 { print $3 }' "$ko/fb_edges.txt")
+[ -n "$fb2" ] || { echo "loop: no second feedback edge in the kick run ($ko/fb_edges.txt)" >&2; exit 1; }
 t10_ref=$(awk -v t="$fb2" 'BEGIN { printf "%.4e", t - 350e-12 }')
 t10_pen=$(awk -v t="$t10_ref" 'BEGIN { printf "%.4e", t - 1e-9 }')
 t10_end=$(awk -v t="$t10_ref" 'BEGIN { printf "%.4e", t + 45e-9 }')
