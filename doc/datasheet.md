@@ -166,17 +166,24 @@ in its place. The loop bench in CI uses them (page `pages/behavioural.md`):
    and, by secant steps on single points, the vd at which it runs at 7.5 GHz and Kv
    there; `benches/tuning.sh` in its lock mode gives the lock band's table (the model's,
    and the behavioural oscillator's lock vd, Kv and Kcm by `pllmeasure lock`);
-2. the open-loop run (`benches/loop_open.sp`, 18 ns of the whole transistor loop at that
-   band and vd, detector held reset, reference low): its frequency less 7.5 GHz is
-   `preset_error_bench_mhz` (row open_loop_error), and its feedback period trims vd by one
-   secant step (`lock_vd`);
+2. the open-loop run on settled lines (`benches/loop_open.sp`, the whole transistor loop
+   at that band, detector held reset, reference low). As the tank starts, the varactors'
+   charge lands on the lines (+33 mV of vd at tt) and on the bridge taps (3-4 mV), and the
+   tail's swing lifts the tail source's gate (+1.6 mV); they drain over some 35, 50 and
+   150 ns, so a count in the first 18 ns read the oscillator some 7 MHz fast at tt. A
+   14 ns kick run from the lines and C1 at that vd gives each kick; the counted run (22
+   ns) presets each of those nodes its kick short of its place (C1 at that vd), and is
+   counted from its second feedback edge to its last, with the lines' mean vd and drift
+   over that window printed (`open_loop_vd_mean_mv`, `open_loop_vd_drift_mv`). Its
+   frequency brought to that vd by Kv, less 7.5 GHz, is `preset_error_bench_mhz` (row
+   open_loop_error), and trims vd by one secant step (`lock_vd`);
 3. `benches/pump_params.sh` at the lock band and that vd: Icp, the filter's half circuit,
    the overlap and mismatch (the model's parameters), and the pump bench's static phase
    error there (`pump_spe_at_lock_ps`);
 4. the ten reference cycles on transistors alone (`benches/loop_tr10.sp`): the whole
    transistor loop in the lock band from t = 0 at the trimmed vd, the detector released
-   1 ns before a reference edge that leads the open-loop run's second feedback edge by
-   350 ps: `tr10_count_error` (the tank's cycles in each feedback cycle less 30),
+   1 ns before a reference edge that leads the kick run's second feedback edge by 350 ps
+   (the kick run starts as it does): `tr10_count_error` (the tank's cycles in each feedback cycle less 30),
    `tr10_correction_ok` (in each cycle vd moves across the pump pulse the way that
    cancels its error, with the sign of Kv) and `power_mw`, the supply power over its last
    20 ns (row power_analog);

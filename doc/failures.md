@@ -454,6 +454,20 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   +8.5 MHz at tt and +10.1 MHz at ff_cold (0.12 %), enough to leave 40 ps of slow tail at
   0.85 us. The loop bench now trims the preset vd by one secant step from an 18 ns
   open-loop run of the whole loop (detector held reset), which leaves -0.09 / +0.35 MHz.
+- **The open-loop count read the oscillator before its lines settled:** the 18 ns
+  open-loop run counted from about 6 ns with the lines and C1 preset at the lock vd; as
+  the tank starts, the varactors' charge lands on the lines (+33 mV of vd at tt, +13 mV at
+  ss_hot, +26 mV at ff_cold) and the taps (vbp -3.7, vbn +3.3 mV at tt), and the tail's
+  swing lifts the tail source's gate bt by 1.6 mV through its gate-drain capacitance; the
+  lines drain into C1 in some 35 ns, the taps in some 50 ns, bt through its 100 ns filter
+  in some 150 ns. Held open from that start (tt, band 3, vd -67.85 mV, schematic), the
+  whole loop read -1.1 MHz over 5-20 ns, -7.60 MHz at the lock vd over 138-146 ns and
+  -7.35 MHz over 290-298 ns, still drifting with bt. The bench now runs a 14 ns kick run
+  from that start, and counts a 22 ns run with each kicked node preset its kick short of
+  its place (C1 at the lock vd): -7.32 MHz at the lock vd over 6-22 ns, the lines'
+  drift 0.6 mV; held open 150 ns from that start it reads -7.18 MHz over its last 10 ns
+  (benches/loop_open.sp at tt, runs by hand). With bt alone left free it read -8.18 MHz
+  over 6-22 ns against -7.65 MHz over 138-150 ns.
 - **A lone feedback edge slipped the loop at ff_cold:** with the detector enabled from the
   start, the divider's first (partial-count) edge came 3 ns before the reference's first
   edge and latched DN; the reference's edge only cleared it, the next feedback edge came
