@@ -3,9 +3,10 @@
 # netlist. The whole transistor loop costs about 2700-4000 s of simulation per us of loop
 # on these machines (schematic, eight runs side by side; step 2's kick and open-loop runs,
 # 14 and 22 ns, took 44 and 88 s at tt beside other runs), so a settling run of 0.85-1 us
-# on it alone (40-60 minutes) does not fit CI's 30 minutes a corner. The bench took 15.1
-# minutes at tt by signoff sim beside other runs (12.7 in CI when step 2 was one 18 ns
-# run; its two runs now add about 1.2 minutes). As the specification
+# on it alone (40-60 minutes) does not fit CI's 30 minutes a corner. The bench took
+# 15.1 / 16.1 / 17.9 minutes at tt / ss_hot / ff_cold by signoff sim beside other runs
+# (12.7 / 12.4 / 13.3 in CI when step 2 was one 18 ns run; its two runs now add about 1.2
+# minutes). As the specification
 # allows, two runs serve in its place (LOOP_SETTLE=behavioural, the default, signoff's):
 #   - the settling run, benches/loop_settle.sp: detector, pump, filter, bias, the bank's
 #     bridge on the lines and the clock dividers as transistors, the oscillator and its /30
