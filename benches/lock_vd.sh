@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# lock_vd.sh OUTDIR [CORNER]: the oscillator's lock point at one corner from single points
+# lock_vd.sh OUTDIR [CORNER [late|early]]: the oscillator's lock point at one corner from single points
 # of benches/osc_tune.sp (the oscillator with the real bias, its lines on the loop filter,
 # its tank loaded as in pll_top), for the benches that need only where the loop locks (the
 # pump bench's middle point), not the whole tuning table. Every vd here is the lines'
@@ -25,10 +25,21 @@
 # of 60 ns (about five times as long): 6.1 minutes at tt beside some 30 other ngspice runs
 # on 8 cores (a run by hand: 45 s an early point, 3.5 minutes the late one); the pump
 # bench's own time is in its log.
+# With a third argument `early` step 3 is left out and the second secant step's vd is
+# printed (the count at 8-11.6 ns on the lines' measured vd, which reads the settled
+# oscillator about 1 MHz high at tt: osc_tune.sp's header; some 5 mV of vd at 200 MHz/V):
+# the pump bench takes it (at tt -41.9 mV early against -38.5 mV late). Its static phase
+# error moves about 19 ps per volt of vd between the lock point and +0.7 V at ss_hot (pump
+# bench, nominal: +1.82 ps at +0.335 V, -5.03 ps at +0.7 V), so 5 mV moves its figure by
+# about 0.1 ps, for about 1.5-2 minutes less a run (at ss_hot the pump bench took 248 s
+# with the late point, two samples without it 136 and 149 s, three at once). No late_vd is
+# printed then.
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
-out=${1:?usage: lock_vd.sh OUTDIR [CORNER]}
+out=${1:?usage: lock_vd.sh OUTDIR [CORNER [late|early]]}
 corner=${2:-tt}
+window=${3:-late}
+case "$window" in late|early) ;; *) echo "lock_vd.sh: the third argument is late or early, not $window" >&2; exit 2;; esac
 mkdir -p "$out"
 rm -f "$out/lock_point.txt"
 target=7.5e9
@@ -85,17 +96,23 @@ for _ in 1 2; do
   va=$vm; fa=$fb; vb=$vc
 done
 
-# 3. the late point, preset at the early lock vd, and one step on the slope kv
+# 3. the late point, preset at the early lock vd, and one step on the slope kv (early: the
+#    early lock vd itself)
 inside "$vb"
-pl=$(point "$band" "$vb" late); fl=${pl% *}; vl=${pl#* }
-lock=$(awk -v v="$vl" -v f="$fl" -v k="$kv" -v t="$target" 'BEGIN { printf "%.5f", v + (t - f) / (k * 1e6) }')
+if [ "$window" = late ]; then
+  pl=$(point "$band" "$vb" late); fl=${pl% *}; vl=${pl#* }
+  lock=$(awk -v v="$vl" -v f="$fl" -v k="$kv" -v t="$target" 'BEGIN { printf "%.5f", v + (t - f) / (k * 1e6) }')
+else
+  fl=$fa; vl=$va; lock=$vb
+fi
 inside "$lock"
 {
   echo "lock_band = $band"
   echo "lock_vd = $lock"
   echo "kv_mhz_per_v = $kv"
   echo "lock_f_error_mhz = $(awk -v f="$fl" -v t="$target" 'BEGIN { printf "%.3f", (f - t) / 1e6 }')"
-  echo "late_vd = $(awk -v v="$vl" 'BEGIN { printf "%.5f", v }')"
-  echo "points = $(ls -d "$out"/b*_* "$out"/late*_* | wc -l)"
+  echo "lock_window = $window"
+  if [ "$window" = late ]; then echo "late_vd = $(awk -v v="$vl" 'BEGIN { printf "%.5f", v }')"; fi
+  echo "points = $(ls -d "$out"/b*_* "$out"/late*_* 2>/dev/null | wc -l)"
 } > "$out/lock_point.txt"
 cat "$out/lock_point.txt"

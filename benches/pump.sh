@@ -21,8 +21,11 @@
 set -euo pipefail
 source benches/command_env.sh pump
 
-# 1. the corner's lock point
-bash benches/lock_vd.sh "$out/lock_point" "$corner" > "$out/lock.txt"
+# 1. the corner's lock point: lock_vd.sh's early point (its count at 8-11.6 ns on the
+#    lines' measured vd, some 3-5 mV from the settled lock vd, which moves the static phase
+#    error by about 0.1 ps: lock_vd.sh's header; its late point would add 1.5-2 minutes to
+#    each of the bench's 39 runs in CI, samples and faults)
+bash benches/lock_vd.sh "$out/lock_point" "$corner" early > "$out/lock.txt"
 band=$(fig lock_band "$out/lock.txt")
 vdl=$(fig lock_vd "$out/lock.txt")
 echo "lock_band = $band"
