@@ -2,8 +2,9 @@ Review table
 ============
 
 Each finding of the design review of the plan (R1-R13, and L1-L5 on the locked rows), of
-the second review of the plan (S1-S3), of the review of the first loop (D1-D7) and the
-hazards of the drawn bank's layout (B1-B3), with
+the second review of the plan (S1-S3), of the review of the first loop (D1-D7), the
+hazards of the drawn bank's layout (B1-B3) and the review of the logic, the model and the
+corners (E1-E7), with
 the test or run that covers it and its latest result. Figures are from the schematic but
 where a row names the extracted bank (**bank**: ``signoff run signoff/bank.toml`` on the
 drawn bank alone; the loop and the oscillator still run on the bank's schematic). "CI" is
@@ -149,3 +150,31 @@ to the schematic benches of the same run. A finding whose part is not built says
      - the drawn bank: wire capacitance shifts the bands (f_low, f_high) and the bridge's share of the tank, and with it the overlap of adjacent bands
      - the rows osc_low, osc_high and band_overlap on the extracted bank at every corner (blocks bench), and bank_overlap on the extracted block alone (``signoff/bank.toml``, the least overlap of adjacent codes' capacitance ranges over vd = +/-0.7 V at 7.5 GHz); the extracted wiring capacitance (signoff's pex figure) against the schematic's estimated wire loads
      - **bank** (``signoff run signoff/bank.toml``, extracted, rc): 446.1 fF of wiring; bank_overlap 50.0 / 41.8 / 56.8 % at tt / ss_hot / ff_cold against 47.7 / 39.9 / 54.2 % on the schematic: met; the step a code and the bridge's span both fall by about 18-20 % (16.6 against 20.6 fF and 34.7 against 42.1 fF at tt); the oscillator rows on the extracted bank not run yet (``signoff/pending``: layout)
+   * - E1
+     - the tuning table read the oscillator before its lines settled: the varactors' start-up charge lands on the lines (+25-33 mV of vd) and the bridge taps, and the tail source's gate moves too; the settled oscillator ran 6.6 MHz slow at the table's lock vd (tt), and the lock vd, the pump bench's middle point, the model, the behavioural oscillator and the open-loop preset carried it
+     - each table point at the lines' measured mean vd over its count (tuning.tsv: vd, vd_set, vcm_meas, vbp, vbn), the lock band's rows either side of the lock point and one at it counted again over 52-60 ns, ``lock_vd.sh`` ending on a 52-60 ns point; row settled_error (own): a 150 ns run preset at the table's lock vd, counted over its last 10 ns, less the table at the vd its lines hold there, +/-1 MHz at every corner; row open_loop_error counted on settled lines (a kick run, then a run with each kicked node preset its kick short of its place); the settling run's rows on the corrected table; ``make loop-transistor`` at tt, ss_hot and ff_cold
+     - settled_error -0.09 / +0.25 / +0.36 MHz at tt / ss_hot / ff_cold (CI at c1ff5bd): met; lock vd -38.6 / +334.6 / +286.5 mV (was -66.8 / +323.6 / +265.3); open_loop_error -0.047 / +0.626 / +0.572 MHz on lines 0.6 / 0.4 / 1.9 mV from the lock vd, drifting 0.5 / 0.0 / 0.1 mV over the count (was -1.117 / -0.446 / -0.571 on unsettled lines, CI at c184d0f); the settling run's rows met at every corner (spe_agreement +0.17 / +0.60 / +0.78 ps, model_agreement 11.3 / 16.4 / 7.5 %); the whole transistor loop from the same fast start at tt / ss_hot / ff_cold (**loop-transistor** at c1ff5bd, 850 ns): 270.1 / 269.4 / 270.0 ps step; largest error over the last 50 cycles 2.65 / 0.63 / 2.11 ps; mean less the pump bench -1.42 / -2.39 / -0.27 ps (+/-5); model gap 10.0 / 12.0 / 8.0 % (+/-20); SHORT - 8 = 0: met at every corner (at c184d0f, tt: +15.6 ps, not settled)
+   * - E2
+     - the model reads Kv between table rows as a chord: at ss_hot's window end (+0.47 V) 172.5 MHz/V where the curve's slope is about 153, and the bandwidth there falls under 2.1 MHz
+     - Kv from a monotone cubic through the rows (Fritsch-Carlson) in pllmeasure and the model's oscillator alike, with tests (a curve whose slope the chord misses by 16 % read within 2 %; too few rows refused); the bandwidth and peaking rows at the lock point and both window ends with it; a pump-current trim set by the logic where they miss; ``make crossings`` again
+     - built and tested, not merged: on CI's tables (blocks, schematic, before the table's correction) the smooth Kv puts the bandwidth at 3.60 / 1.95 / 3.75 MHz worst (tt / ss_hot / ff_cold, *model*), so ss_hot's window end misses; a 2-bit pump-current trim set at the release from the band search's kept count ((8 + code)/9 of the pump's reference; cells, logic, model and logic bench, 72 cases) holds 2.17-3.84 MHz at the lock point and both window ends at the seven corners and crossings (*model*), but is not yet wired into the loop benches, rows and faults; the chord stays in CI (bandwidth 3.44 / 2.24 / 3.50 MHz, CI at c1ff5bd); ``signoff/pending``: kv_smooth_bandwidth, crossings_bandwidth
+   * - E3
+     - the pump's common-mode feedback acts only during the up/down overlap: in lock the lines' common mode drifts under vcmc (about 40 mV at ff_cold, time constant near 12 us), and the pump, spur and compliance benches hold it at vcmc
+     - rows of the project's own at every corner: the resting common mode within +/-15 mV of vcmc, the common-mode loop's time constant <= 1 us, compliance and static phase error at the resting common mode; the settling run's common-mode drift over its last 200 ns
+     - not built: the common-mode correction and its rows are on ``signoff/pending`` (common_mode_authority)
+   * - E4
+     - the automatic band search writes the kept code one edge before the sequencer releases the detector, so a band change lands on the release
+     - the band held a settling time before pfd_en rises in every mode; logic bench checks of every release against the last band change; a short transistor run through an automatic band change and release counting 30 tank cycles a feedback cycle
+     - not built: ``signoff/pending`` (band_settle_before_release)
+   * - E5
+     - the re-run budget never refills: three losses of lock however far apart end in cal_fail
+     - the budget refilled after a sustained lock; logic bench cases with spaced losses (all re-lock) and losses in quick succession (cal_fail)
+     - not built: ``signoff/pending`` (rerun_budget_refill)
+   * - E6
+     - the monitor flags at 11 counts of 2048 (0.537 %), so errors just beyond 0.5 % raise no flag
+     - a threshold that flags every error beyond 0.5 % and never a locked loop; logic bench cases at +/-0.52 % and +/-0.45 %
+     - not built: ``signoff/pending`` (monitor_threshold)
+   * - E7
+     - the flow bench's time-out against its CI run; the datasheet's list of what was run names older states
+     - the flow's minutes from its CI run (at most twice it); the datasheet's lists from the landing's CI run
+     - the flow bench's time-out 14 minutes, under twice its 442 s CI run (it was 10); the datasheet's lists of what was run from this landing's CI run ("What was run and what wasn't")

@@ -42,10 +42,11 @@ Every figure is from the schematic (transistors on the kit's models, kit resisto
 capacitors, estimated wire loads) or from the model on parameters taken from the schematic
 at the corner, but the drawn bank's own rows, which come from its extraction alone (run
 **CI bank**); the oscillator and the loop still simulate the bank's schematic. Run **CI**
-is `.ci/run` (`make test`) on a clean clone with an empty HOME at commit c184d0f, 8 cores:
+is `.ci/run` (`make test`) on a clean clone with an empty HOME at commit c1ff5bd, 8 cores:
 **CI bank** is its `signoff run signoff/bank.toml`, the rest its `signoff run
-signoff/pll.toml`; run **loop-transistor** is `make loop-transistor` at tt, the loop bench
-with its 850 ns settling run on the whole transistor loop, at the same commit.
+signoff/pll.toml`; run **loop-transistor** is `make loop-transistor` at tt, ss_hot and
+ff_cold, the loop bench with its 850 ns settling run on the whole transistor loop, at the
+same commit (three runs side by side, one core each, about 60 minutes each, 2753-2882 s per us of loop).
 
 The whole transistor loop costs about 2700-3400 s of simulation per us of loop here, so
 CI's loop bench settles on the specification's second way: a 1 us settling run with the
@@ -58,28 +59,29 @@ settle_on_transistors therefore prints 0.
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | lowest frequency reached (top band, vd = -0.7 V), GHz | <= 7.35 | 6.773 | 6.646 | 6.902 | CI blocks |
-| highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.246 | 8.201 | 8.292 | CI blocks |
-| least adjacent-band overlap, % of a band's span | >= 20 | 38.3 | 32.0 | 45.5 | CI blocks |
-| lock band; Kv at the lock point, MHz/V of vtp - vtn | - | 3; 245 | 3; 172 | 4; 205 | CI blocks |
-| supply pushing at the lock point, % of Kv | -20..20 | +7.3 | +9.1 | -10.8 | CI blocks |
+| highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.244 | 8.200 | 8.290 | CI blocks |
+| least adjacent-band overlap, % of a band's span | >= 20 | 38.1 | 31.9 | 45.3 | CI blocks |
+| lock band; lock vd on settled lines, mV; Kv there, MHz/V of vtp - vtn | - | 3; -38.6; 248 | 3; +334.6; 197 | 4; +286.5; 195 | CI blocks |
+| settled check: a 150 ns run at the lock vd, its last 10 ns, less the table at the vd its lines hold, MHz | -1..1 | -0.09 | +0.25 | +0.36 | CI blocks |
+| supply pushing at the lock point, % of Kv | -20..20 | +6.7 | +8.0 | -11.7 | CI blocks |
 | feedback chain's margin over f_high, % (a lower bound) | >= 5 | 33.4 | 10.1 | 32.7 | CI blocks |
-| reference spur, dBc | <= -45 | -102.2 | -96.7 | -99.5 | CI blocks |
-| reference spur over 10 mismatch samples at tt, dBc | <= -45 | -111.1 .. -95.6 | | | CI blocks, seeds 1-10 |
-| closed-loop bandwidth, worst of lock point and window ends, MHz (model) | 2.1..3.9 | 3.51 | 2.22 | 3.81 | CI blocks |
-| closed-loop peaking, dB (model) | <= 1.5 | 0.97 | 0.90 | 1.05 | CI blocks |
+| reference spur, dBc | <= -45 | -100.5 | -93.7 | -96.3 | CI blocks |
+| reference spur over 10 mismatch samples at tt, dBc | <= -45 | -103.3 .. -94.3 | | | CI blocks, seeds 1-10 |
+| closed-loop bandwidth, worst of lock point and window ends, MHz (model, Kv as the chord between table rows) | 2.1..3.9 | 3.44 | 2.24 | 3.50 | CI blocks |
+| closed-loop peaking, dB (model) | <= 1.5 | 0.94 | 0.89 | 1.01 | CI blocks |
 | lock time from reset through the band search, us (model) | <= 40 | 18.6 | 18.6 | 18.6 | CI blocks |
-| static phase error, worst of vd -0.7 V / lock vd / +0.7 V, nominal devices, ps | -30..30 | -2.35 | -5.10 | +2.34 | CI pump |
-| static phase error over 10 mismatch samples a corner, ps | -30..30 | -16.5 .. +15.0 | -24.4 .. +21.5 | -12.2 .. +12.5 | CI pump, seeds 1-10 |
-| the whole loop held open at the oscillator bench's lock vd, less 7.5 GHz, MHz | -2..2 | -1.117 | -0.446 | -0.571 | CI loop |
+| static phase error, worst of vd -0.7 V / lock vd / +0.7 V, nominal devices, ps | -30..30 | -2.18 | -5.13 | +2.31 | CI pump |
+| static phase error over 10 mismatch samples a corner, ps | -30..30 | -16.5 .. +15.4 | -24.4 .. +21.3 | -12.1 .. +12.4 | CI pump, seeds 1-10 |
+| the whole loop held open at the oscillator bench's lock vd, counted on settled lines, less 7.5 GHz, MHz | -2..2 | -0.047 | +0.626 | +0.572 | CI loop |
 | ten cycles on transistors: oscillator cycles per feedback cycle less 30; corrections right | 0; 1 | 0; 1 | 0; 1 | 0; 1 | CI loop |
 | supply power of the transistor loop in lock, mW | <= 36 | 14.58 | 12.16 | 16.84 | CI loop (ten-cycle run) |
-| settling run: phase step it starts from, ps | >= 200 | 272.0 | 271.7 | 272.8 | CI loop |
-| settling run: largest phase error, last 50 reference cycles, ps | -30..30 | 1.7 | 2.7 | 3.2 | CI loop |
-| model against the settling run, largest gap, % of the step | -20..20 | +10.9 | +10.7 | +11.5 | CI loop |
+| settling run: phase step it starts from, ps | >= 200 | 272.0 | 272.1 | 272.7 | CI loop |
+| settling run: largest phase error, last 50 reference cycles, ps | -30..30 | 1.3 | 2.5 | 4.0 | CI loop |
+| model against the settling run, largest gap, % of the step | -20..20 | +11.3 | +16.4 | +7.5 | CI loop |
 | the logic's SHORT count at lock less 8 (co-simulated logic, 61 reads) | 0 | 0 | 0 | 0 | CI loop |
-| settling run's mean less the pump bench at its lock vd, ps | -5..5 | -0.01 | +0.72 | +0.53 | CI loop |
+| settling run's mean less the pump bench at its lock vd, ps | -5..5 | +0.17 | +0.60 | +0.78 | CI loop |
 | settling run all transistors (stretch) | 1 | 0 | 0 | 0 | CI loop |
-| whole transistor loop: step; largest error, last 50 cycles; model gap; mean less pump bench | as above | 270.1 ps; 17.0 ps; -12.4 %; +15.6 ps (not settled at 850 ns) | - | - | loop-transistor |
+| whole transistor loop (850 ns): step, ps; largest error, last 50 cycles, ps; model gap, %; mean less pump bench, ps | as above | 270.1; 2.65; +10.0; -1.42 | 269.4; 0.63; +12.0; -2.39 | 270.0; 2.11; +8.0; -0.27 | loop-transistor |
 | the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.0 | 41.8 | 56.8 | CI bank |
 | the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 446.1 fF | | | CI bank |
 | the logic's flow (OpenROAD, routed): routing and antenna violations; setup/hold slack at slow and fast with 5 % derate, ns; logic power at typical (an estimate), mW | 0; >= 0; <= 36 | 0 and 0; +1.326/+0.189 slow, +3.245/+0.103 fast; 6.275 | | | flow (`signoff sim signoff/pll.toml flow`) |
@@ -91,23 +93,39 @@ oscillator, pump and filter parameters; CI) runs 62 cases with no failure; the m
 reads a locked loop with 0.0000 % error and raises no false flag, and the Icarus reset test
 leaves no unknown output (reset_unknown_outputs 0).
 
+The oscillator is characterised where the loop runs it: the tuning table stands at the vd
+the lines hold over each count (their measured mean, with the taps' and the common mode's
+beside it), the lock band's rows either side of the lock point and one at it are counted
+again over 52-60 ns, once the varactors' start-up charge has left the lines and the bridge
+taps, and a 150 ns run at the table's lock vd reads within 0.36 MHz of the table at every
+corner (row settled_error, CI). Read before the lines settled, the table had put the lock
+vd 28 mV off at tt, where the settled oscillator ran 6.6 MHz slow (doc/failures.md,
+Oscillator). The whole loop held open is counted on settled lines the same way (a kick
+run, then each kicked node preset its kick short of its place), within 0.63 MHz of
+7.5 GHz at the table's lock vd.
+
 The settling run starts on the loop's fast modes: the lines and both C1 are preset a few mV
 off the lock point, by the slow pole's left eigenvector of the linearised loop (`pllmodel
 fast-start`), so that the 270 ps step leaves no slow tail and its last 50 cycles read the
 loop's static error; with fb driven through div15's own output stages, as in the pump
-bench, that error agrees with the pump bench's within 0.72 ps at every corner (CI). The
-whole transistor loop at tt from the same start (loop-transistor) had not settled at 850
-ns: its transistor oscillator, once settled, runs about 10 MHz slower at a given vd than
-the 18 ns open-loop run that set its preset, and the slow pole carries that (datasheet,
-Loop).
+bench, that error agrees with the pump bench's within 0.78 ps at every corner (CI).
+The whole transistor loop from the same start (loop-transistor, 850 ns, at all three
+corners) now settles too: its mean over the last 50 cycles lies -1.42 / -2.39 / -0.27 ps
+from the pump bench and the model follows it within 10.0 / 12.0 / 8.0 % of the step; read
+on unsettled lines (commit c184d0f) it had stood +15.6 ps off at tt.
 
 Not met or not built (each a row of `signoff/pending`): the jitter estimate (no jitter
-figure is given), the drawn bank back in the loop (it is drawn and judged alone,
+figure is given); the drawn bank back in the loop (it is drawn and judged alone,
 `signoff/bank.toml`; the oscillator and the loop still simulate its schematic; one attempt
-on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.md), the bandwidth at the four crossings of the
-specification's ranges (1.94-4.10 MHz by the model, outside 2.1-3.9 MHz: no pump-current
-trim yet), and the planted fault cp_up_mirror, which the steered pump's amplifiers
-absorb. The datasheet (`doc/datasheet.md`) has every
+on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.md); Kv read
+from a smooth fit of the table, under which ss_hot's window end falls to 1.95 MHz (model),
+and the pump-current trim that holds it, neither yet in the benches (the bandwidth above
+is the model's with Kv as the chord between rows); the bandwidth at the four crossings of
+the specification's ranges (1.94-4.10 MHz by the model, outside 2.1-3.9 MHz); the pump's
+common mode in lock, the band's settling before the detector's release, the logic's re-run
+budget and the monitor's 0.5 % threshold (design review E3-E6); CI's time and CPU
+minutes (above the budget: below); and the planted fault cp_up_mirror, which the steered
+pump's amplifiers absorb. The datasheet (`doc/datasheet.md`) has every
 figure with its run and view, and what was and wasn't run; `doc/design_review.rst` maps
 each finding of the design reviews to its test.
 
@@ -124,40 +142,30 @@ cores):
 | bench | runs in a whole `signoff run` | minutes a run: tt / ss_hot / ff_cold (CI) | minutes (time-out) | phase |
 |---|---|---|---|---|
 | bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.3 / 1.3 / 1.7 (2.1 / 2.1 / 2.6 by `signoff sim`, three at once beside other runs) | 5 | its own `signoff run`, before pll.toml's |
-| loop | 3 (one a corner) | 12.7 / 12.4 / 13.3 | 26 | spec (starts first) |
-| blocks | 3, and 10 spur mismatch samples at tt | 7.1 / 9.2 / 7.1; samples 2.8-3.2 | 18 | spec |
-| pump | 3, and 10 mismatch samples a corner (30) | 1.9 / 2.1 / 2.0; samples 2.3-3.4 | 8 | spec |
-| flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 5.0 by `signoff sim` (296-304 s, four runs; not yet timed in CI) | 10 | spec |
-| logic | 1 (no corners) | 0.04 (2.4 s; 4 s by hand beside eight busy cores) | 0.13 | spec |
-| blocks, fault filter_r_half | 3 | 9.6 / 12.8 / 8.5 | 18 | faults |
-| pump, faults cp_amp_line and cp_up_mirror | 6 | 4.6 / 4.5 / 5.1 and 3.2 / 2.9 / 2.7 | 8 | faults |
+| loop | 3 (one a corner) | 22.3 / 21.1 / 22.1 | 44 | spec (starts first) |
+| blocks | 3, and 10 spur mismatch samples at tt | 17.5 / 18.9 / 17.3; samples 2.9-3.5 | 36 | spec |
+| pump | 3, and 10 mismatch samples a corner (30) | 2.4 / 2.5 / 2.8; samples 2.2-3.1 | 8 | spec |
+| flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 8.3 (5.0 alone by `signoff sim`, 296-304 s in four runs) | 14 | spec |
+| logic | 1 (no corners) | 0.1 (2.4-3.2 s by hand) | 0.13 | spec |
+| blocks, fault filter_r_half | 3 | 13.2 / 15.2 / 14.4 | 36 | faults |
+| pump, faults cp_amp_line and cp_up_mirror | 6 | 3.2 / 3.3 / 3.4 and 2.1 / 2.2 / 1.9 | 8 | faults |
 | logic, fault band_search_direction (after `make model` in the copy) | 1 | 0.04 | 0.13 | faults |
 
-**CI** (`.ci/run` on a clean clone with an empty HOME, commit c184d0f, 8 cores, with one
-more ngspice run, loop-transistor, on the machine beside it) took **45.6 minutes** (2737 s)
-and ended `SIGNOFF PASS` for the bank and `SIGNOFF OPEN` for the PLL: set-up, the build
-(the model, the Verilated logic, the co-simulated logic and the bank's GDS once), the C++
-and logic tests and the bank's whole `signoff run` (DRC, LVS, extraction, its bench at
-three corners, its fault) about 2.7 minutes together (the whole less the PLL's two
-phases); the PLL's spec phase 24.8 minutes
-(1488 s; its runs' minutes added up come to about 186, 23 a core, and its longest run is
-the loop at ff_cold, 13.3 minutes); its faults phase 18.1 minutes (1085 s; the longest,
-filter_r_half's blocks run at ss_hot, 12.8 minutes). The budget this is held to: build
-and tests 6 minutes, the longest spec run 30, the spec runs' sum over 8 cores 30, the
-whole `.ci/run` 60; the longest bench a fault reruns went over the 12 minutes it was held
-to before (12.8 against 10.8 at commit 17ae2f6, with the extra run on the machine).
-A `.ci/run` on a clean clone with an empty HOME at commit 5800652 (the logic's flow added)
-took **34.7 minutes** (2081 s), exit 0: bank `SIGNOFF PASS`; pll `SIGNOFF OPEN` with spec 35
-of 36 items (only jitter open, 1196 s), goals 2 of 2 (power_total_mw 20.85), faults 3 of 4
-(cp_up_mirror open, 717 s); the flow's rows as in run **flow** (slack, violations and
-power to four figures).
-A second `.ci/run` on a clean clone at commit ff875a3 (the loop's time-out at 26 minutes,
-the docs; the machine otherwise idle) took **43.2 minutes** (2589 s) with the same verdicts
-and the same row figures: the PLL's spec phase 24.5 minutes (loop 12.5 / 13.4 / 14.1,
-blocks 8.1 / 10.1 / 8.1, pump 1.9 / 2.5 / 2.0), its faults 15.2 (filter_r_half's blocks
-run at ss_hot 10.4). A third at commit ee7e8a2 (one shared copy of div15's output stages
-in the benches) took 41.9 minutes (2512 s), same verdicts and row figures. Earlier: 43.8
-minutes at commit 17ae2f6 and 33.1 at bb829c6.
+**CI** (`.ci/run` on a clean clone with an empty HOME, commit c1ff5bd, 8 cores, with the
+three runs of `make loop-transistor` at nice 10 on the machine beside it for its last 26
+minutes) took **63.0 minutes** (3781 s) and **314 CPU minutes** (user and system time of
+the whole run, `/usr/bin/time -v`), exit 0: bank `SIGNOFF PASS`; pll `SIGNOFF OPEN` with
+spec 36 of 37 items (only jitter open, 1895 s), goals 2 of 2, faults 3 of 4 (cp_up_mirror
+open, 1659 s). **Both are over the budget this is held to**: the hour by 3 minutes and the
+200 CPU minutes by about 114 (`signoff/pending`: ci_cpu_budget). What grew: the table's
+late rows and the 150 ns settled check took the blocks bench from 7-9 to 17-19 minutes a
+run (six runs with the fault's), and the loop's late rows and its kick and settled
+open-loop runs took the loop bench from 12-13 to 21-22; the pump and spur decks' step
+control and the pump bench's early lock point took about 35 CPU minutes back. The next
+cut is in the oscillator bench (the late rows' runs and the settled check share no work)
+and in the pump bench's lock point, which 39 runs make afresh.
+Earlier: 34.7 minutes at commit 5800652, 41.9 at ee7e8a2, 43.2 at ff875a3, 45.6 at
+c184d0f (a loop-transistor run beside it), 43.8 at 17ae2f6 and 33.1 at bb829c6.
 
 ## Set-up and the two commands
 

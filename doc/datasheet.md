@@ -36,8 +36,9 @@ ff_wcs. Every figure below names one of these runs.
 
 | Name | What was run | Commit | View |
 |---|---|---|---|
-| **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS, then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults) | c184d0f | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
-| **loop-transistor** | `make loop-transistor` (`LOOP_SETTLE=transistor`, the loop bench with its 850 ns settling run on the whole transistor loop, from the fast-mode start) at tt | c184d0f | schematic, the logic co-simulated |
+| **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS, then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults) | c1ff5bd | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
+| **loop-transistor** | `make loop-transistor` (`LOOP_SETTLE=transistor`, the loop bench with its 850 ns settling run on the whole transistor loop, from the fast-mode start) at tt, ss_hot and ff_cold, three side by side | c1ff5bd | schematic, the logic co-simulated |
+| **CI-c184d0f**, **loop-transistor-c184d0f** | the same two at commit c184d0f (loop-transistor at tt only), before the tuning table and the open-loop count were read on settled lines | c184d0f | as above |
 | **flow** | `signoff sim signoff/pll.toml flow` (`flow/run.sh`): the kit's stock OpenROAD flow on `rtl/`, two threads, then the slack at slow and at fast and the power at typical from the routed design | 3eff716 with this version's flow/ | routed logic, its extracted parasitics (OpenROAD's RCX); power an estimate at a mean activity |
 | **bank-q** | `signoff run signoff/bank.toml` (extracted, "rc") and `signoff sim signoff/bank.toml bank --schematic` at tt, ss_hot and ff_cold: the bank bench with its Q figures | 3eff716 with this version's bank bench | extracted bank alone; schematic bank alone |
 | **blocks-extracted-57** | `signoff sim signoff/pll.toml blocks -D bank_layout=build/layout/bank.gds` (`make blocks-extracted`) at tt, ss_hot and ff_cold, with the fixed cap at 57 fF (not this version's 95 fF) in the schematic and the drawn bank | 3eff716 with that cap | the oscillator, spur and model on the drawn bank's "c" extraction (fingers merged), the rest schematic |
@@ -48,7 +49,12 @@ The figures of the blocks sections below are from those earlier runs unless they
 **CI**; the bench changes since moved the tuning figures by under 1.5 MHz, the overlap by
 0.2 points, Kv at the lock point by up to 1 %, the divider margin's resolution from 55 to
 219 MHz (ss_hot 10.1 % against 11.5 %) and the pump's up/down mismatch by up to 3 %
-(page `pages/pump.md`); the table of rows gives **CI**'s figures.
+(page `pages/pump.md`); the table of rows gives **CI**'s figures. The Loop section's table
+is **CI** at c1ff5bd; figures elsewhere that name **CI** without a commit (Blocks, Power,
+Faults, Drawn bank) are from **CI-c184d0f** where they differ: the tuning table's
+correction moved the lock vd by 28 / 11 / 21 mV at tt / ss_hot / ff_cold, Kv at the lock
+point to 248 / 197 / 195 MHz/V, the spur by up to 3.1 dB (to -100.5 / -93.7 / -96.3 dBc)
+and the bandwidth to 3.44 / 2.24 / 3.50 MHz (row table).
 
 ## Figures against the specification
 
@@ -56,31 +62,30 @@ One line a row: every row of the specification's locked limits (`signoff/pll.lim
 and the project's own rows (`signoff/pll.toml`). Worst over tt, ss_hot and ff_cold unless
 the row names a corner. Status: **met**; **missed**; or **pending**, with its reason from
 `signoff/pending`. **CI**'s verdict: `SIGNOFF OPEN` (every failed item stands on
-`signoff/pending`: the spec rows jitter and the flow's eight rows, the goal
-power_total_mw, the fault cp_up_mirror; 27 of 36 spec items passed; the lock check was
-not applicable in the clean clone, which has no lock folder beside it); for the bank,
-`SIGNOFF PASS` (**CI bank**). The flow's rows were built since and run in **flow** (all
-met); they are off `signoff/pending`. Times are in the README's bench table.
+`signoff/pending`: the spec row jitter and the fault cp_up_mirror; 36 of 37 spec items
+passed, goals 2 of 2, faults 3 of 4; the lock check was not applicable in the clean clone,
+which has no lock folder beside it); for the bank, `SIGNOFF PASS` (**CI bank**). **CI** is
+`.ci/run` at commit c1ff5bd. Times are in the README's bench table.
 
 | Row | Figure | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|---|
 | osc_low | lowest frequency reached (band 7, vd = -0.7 V), GHz | <= 7.35 | 6.902 | ff_cold | CI | met (6.773 tt, 6.646 ss_hot) |
-| osc_high | highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.201 | ss_hot | CI | met (8.246 tt, 8.292 ff_cold) |
-| band_overlap | least overlap of adjacent bands, % of a band's span | >= 20 | 32.0 | ss_hot | CI | met (38.3 tt, 45.5 ff_cold) |
-| ref_spur | reference spur, dBc | <= -45 | -96.7 | ss_hot | CI | met (-102.2 tt, -99.5 ff_cold) |
-| ref_spur_stretch | reference spur (stretch), dBc | <= -50 | -96.7 | ss_hot | CI | met |
-| ref_spur_mismatch | reference spur over 10 fixed-seed mismatch samples at tt, dBc | <= -45 | -95.6 | tt, sample 6 | CI | met (least -111.1, sample 4) |
-| static_phase_error | static phase error over 10 fixed-seed mismatch samples at every corner, worst of vd = -0.7 V / lock / +0.7 V, ps | -30..30 | -24.4 | ss_hot, sample 8 | CI | met (tt -16.5..+15.0, ss_hot -24.4..+21.5, ff_cold -12.2..+12.5) |
-| static_phase_error_corners | the same, nominal devices, ps | -30..30 | -5.10 | ss_hot (+0.7 V) | CI | met (tt -2.35, ff_cold +2.34) |
-| bandwidth | closed-loop bandwidth, least margin over the lock point and the window's ends, MHz (*model*) | 2.1..3.9 | 3.81 (the most; the least 2.22, ss_hot) | ff_cold | CI | met (3.51 tt) |
-| peaking | closed-loop peaking, largest over the three points, dB (*model*) | 0..1.5 | 1.05 | ff_cold | CI | met (0.97 tt, 0.90 ss_hot) |
+| osc_high | highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.200 | ss_hot | CI | met (8.244 tt, 8.290 ff_cold) |
+| band_overlap | least overlap of adjacent bands, % of a band's span | >= 20 | 31.9 | ss_hot | CI | met (38.1 tt, 45.3 ff_cold) |
+| ref_spur | reference spur, dBc | <= -45 | -93.7 | ss_hot | CI | met (-100.5 tt, -96.3 ff_cold) |
+| ref_spur_stretch | reference spur (stretch), dBc | <= -50 | -93.7 | ss_hot | CI | met |
+| ref_spur_mismatch | reference spur over 10 fixed-seed mismatch samples at tt, dBc | <= -45 | -94.3 | tt | CI | met (least -103.3) |
+| static_phase_error | static phase error over 10 fixed-seed mismatch samples at every corner, worst of vd = -0.7 V / lock / +0.7 V, ps | -30..30 | -24.4 | ss_hot | CI | met (tt -16.5..+15.4, ss_hot -24.4..+21.3, ff_cold -12.1..+12.4) |
+| static_phase_error_corners | the same, nominal devices, ps | -30..30 | -5.13 | ss_hot (+0.7 V) | CI | met (tt -2.18, ff_cold +2.31) |
+| bandwidth | closed-loop bandwidth, least margin over the lock point and the window's ends, MHz (*model*, Kv the chord between table rows) | 2.1..3.9 | 2.24 (the least; the most 3.50, ff_cold) | ss_hot | CI | met (3.44 tt); with Kv from a smooth fit of the rows 1.95 at ss_hot (design review E2; pending kv_smooth_bandwidth) |
+| peaking | closed-loop peaking, largest over the three points, dB (*model*) | 0..1.5 | 1.01 | ff_cold | CI | met (0.94 tt, 0.89 ss_hot) |
 | lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.59 | ss_hot | CI | met |
 | jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | - | - | - | pending: the jitter estimate (.noise and impulse sensitivity of the oscillator, pump and dividers, shaped in the model) is not built |
 | jitter_stretch | the same (stretch) | 0..1.2 | - | - | - | pending: as jitter |
-| lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 1.73 | tt | CI (behavioural oscillator and /30); 17.0 in loop-transistor, not settled at 850 ns | met |
-| lock | the same at every corner, ps | -30..30 | 3.22 | ff_cold | CI | met (1.73 tt, 2.67 ss_hot) |
-| lock_step | phase step the settling run starts from, ps | >= 200 | 271.7 | ss_hot | CI | met |
-| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +11.5 | ff_cold | CI; -12.4 against the whole transistor loop at tt (loop-transistor) | met (+10.9 tt, +10.7 ss_hot) |
+| lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 1.29 | tt | CI (behavioural oscillator and /30); 2.65 in loop-transistor (2.65 / 0.63 / 2.11 at tt / ss_hot / ff_cold) | met |
+| lock | the same at every corner, ps | -30..30 | 4.01 | ff_cold | CI | met (1.29 tt, 2.52 ss_hot) |
+| lock_step | phase step the settling run starts from, ps | >= 200 | 272.0 | tt | CI | met (272.1 ss_hot, 272.7 ff_cold) |
+| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +16.4 | ss_hot | CI; +10.0 / +12.0 / +8.0 against the whole transistor loop (loop-transistor) | met (+11.3 tt, +7.5 ff_cold) |
 | divider_count | co-simulated logic's SHORT count less 8 (of fb_mon from the transistor /4) | 0..0 | 0 (61 reads a corner) | every corner | CI | met |
 | lock_tr10_count | ten cycles on transistors alone: oscillator cycles per feedback cycle less 30, worst of ten | 0..0 | 0 | every corner | CI | met |
 | lock_tr10_sign | every one of the ten corrections the right way | >= 1 | 1 | every corner | CI | met |
@@ -96,10 +101,11 @@ met); they are off `signoff/pending`. Times are in the README's bench table.
 | flow_derate | derate applied, early and late, read from the flow's final SDC, % | >= 5 | 5 | (no corner) | flow | met |
 | power_logic | logic power, typical Liberty, clk_logic 125 MHz, fb_mon 62.5 MHz, every other net at the logic's mean activity in lock (0.0298 transitions a bit a cycle, an Icarus run of the logic in lock), mW (an estimate) | 0..36 | 6.275 | (no corner) | flow | met |
 | goal power_total_mw | power_analog + power_logic, mW | 0..36 | 20.86 | tt | CI (14.58) + flow (6.275) | met |
-| pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -10.8 | ff_cold | CI | met (+7.3 tt, +9.1 ss_hot) |
+| pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -11.7 | ff_cold | CI | met (+6.7 tt, +8.0 ss_hot) |
 | div_margin (own) | highest frequency dividing by exactly 30 over the corner's f_high, less one, % (a lower bound within the search's last step) | >= 5 | 10.1 | ss_hot | CI | met (33.4 tt, 32.7 ff_cold) |
-| open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, less 7.5 GHz, MHz | -2..2 | -1.117 | tt | CI | met (-0.446 ss_hot, -0.571 ff_cold) |
-| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.72 | ss_hot | CI | met (-0.01 tt, +0.53 ff_cold; +15.61 at tt in loop-transistor, not settled at 850 ns: its preset about 10 MHz off, see Loop) |
+| settled_error (own) | a 150 ns run preset at the tuning table's lock vd, counted over its last 10 ns, less the table's frequency at the vd its lines hold there, MHz (design review E1) | -1..1 | +0.36 | ff_cold | CI | met (-0.09 tt, +0.25 ss_hot) |
+| open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, counted on settled lines (the kicked nodes preset), less 7.5 GHz, MHz | -2..2 | +0.626 | ss_hot | CI | met (-0.047 tt, +0.572 ff_cold; -1.117 / -0.446 / -0.571 at c184d0f on unsettled lines) |
+| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.78 | ff_cold | CI | met (+0.17 tt, +0.60 ss_hot; -1.42 / -2.39 / -0.27 in loop-transistor) |
 
 Parts of the specification not built (`signoff/pending`): the drawn bank back in the loop
 (drawn, extracted and judged alone; one attempt in the loop, "Drawn bank"); the jitter
@@ -218,62 +224,70 @@ in its place. The loop bench in CI uses them (page `pages/behavioural.md`):
 transistor loop instead (`benches/loop.sp` with its placing and check runs, which allow
 for the logic's band switch moving with the reference), as the bench did before.
 
-**Figures** (**CI**; schematic, the logic of `rtl/` co-simulated; the settling run on the
-behavioural oscillator and /30; model rows *model*), and the whole transistor loop at tt
-(**loop-transistor**):
+**Figures** (**CI** at c1ff5bd; schematic, the logic of `rtl/` co-simulated; the settling
+run on the behavioural oscillator and /30; model rows *model*; **CI-c184d0f** beside them
+where the table's correction moved a figure):
 
-| | tt | ss_hot | ff_cold | tt, loop-transistor |
+| | tt | ss_hot | ff_cold | CI-c184d0f, tt / ss_hot / ff_cold |
 |---|---|---|---|---|
-| lock band (oscillator bench, lock_vd.sh) | 3 | 3 | 4 | 3 |
-| vd at 7.5 GHz from the oscillator bench, V | -0.0678 | +0.3236 | +0.2653 | -0.0679 |
-| the whole loop held open at that vd, less 7.5 GHz, MHz (row open_loop_error, +/-2) | -1.117 | -0.446 | -0.571 | -1.117 |
-| preset after the open-loop run's secant step (the ten-cycle run's vd), V | -0.0633 | +0.3260 | +0.2682 | -0.0633 |
-| the behavioural oscillator: lock vd, V; Kv, Kcm, MHz/V (the lock band's table) | -0.0668; 245.1, 4.1 | +0.3276; 173.2, 5.1 | +0.2654; 207.2, 1.6 | - |
-| ten cycles on transistors: tr10_count_error; tr10_correction_ok; least move of vd the right way, mV | 0; 1; 8.6 | 0; 1; 7.4 | 0; 1; 9.8 | 0; 1; 8.6 |
-| supply power in lock, mW (row power_analog at tt, <= 36): the ten-cycle run's last 20 ns | 14.58 | 12.16 | 16.84 | 14.58 |
-| phase step at the first reference edge after the release, ps (row lock_step, >= 200) | 272.0 | 271.7 | 272.8 | 270.1 |
-| largest abs(fb - ref) over the last 50 reference cycles, ps (rows lock_tt, lock: +/-30) | 1.73 | 2.67 | 3.22 | 17.03 |
-| mean fb - ref over the last 50 reference cycles, ps | -1.26 | +2.59 | +2.81 | +14.36 (still falling on the slow pole) |
-| pump bench at the lock vd (pump_spe_at_lock_ps), ps | -1.25 | +1.87 | +2.28 | -1.25 |
-| the settling run's mean less the pump bench (row spe_agreement, +/-5 ps; design review D2), ps | -0.01 | +0.72 | +0.53 | +15.61 |
-| divider_count_error: SHORT - 8, worst of the valid reads from 450 ns after the release (reads) | 0 (61) | 0 (61) | 0 (61) | 0 (42) |
-| model_error_pct (row model_agreement, +/-20 %) | +10.9 | +10.7 | +11.5 | -12.4 |
-| *model* from the same start: mean over the last 50 cycles, ps | -1.54 | -1.21 | -3.36 | -1.50 |
-| settling run, s per us of loop (three to eight runs sharing the 8 cores) | 275 | 250 | 298 | 3474 |
+| lock band (oscillator bench, lock_vd.sh) | 3 | 3 | 4 | 3 / 3 / 4 |
+| vd at 7.5 GHz from the oscillator bench, on settled lines, V | -0.0385 | +0.3345 | +0.2863 | -0.0678 / +0.3236 / +0.2653 (counted before the lines settled) |
+| open-loop run: the lines' start-up kick of vd, mV; their mean less that vd, and drift, over the count, mV | 32.7; 0.57, 0.54 | 12.8; 0.37, -0.03 | 25.1; 1.85, 0.12 | - |
+| the whole loop held open at that vd, less 7.5 GHz, MHz (row open_loop_error, +/-2) | -0.047 | +0.626 | +0.572 | -1.117 / -0.446 / -0.571 |
+| preset after the open-loop run's secant step (the ten-cycle run's vd), V | -0.0383 | +0.3313 | +0.2836 | -0.0633 / +0.3260 / +0.2682 |
+| the behavioural oscillator: lock vd, V; Kv, Kcm, MHz/V (the lock band's table) | -0.0386; 247.8, 9.4 | +0.3346; 197.2, 8.8 | +0.2865; 194.9, 6.9 | Kcm 4.1 / 5.1 / 1.6 (before each common-mode row was taken at its own vd) |
+| ten cycles on transistors: tr10_count_error; tr10_correction_ok; least move of vd the right way, mV | 0; 1; 7.0 | 0; 1; 7.2 | 0; 1; 9.4 | least move 8.6 / 7.4 / 9.8 |
+| supply power in lock, mW (row power_analog at tt, <= 36): the ten-cycle run's last 20 ns | 14.58 | 12.16 | 16.84 | the same |
+| phase step at the first reference edge after the release, ps (row lock_step, >= 200) | 272.0 | 272.1 | 272.7 | 272.0 / 271.7 / 272.8 |
+| largest abs(fb - ref) over the last 50 reference cycles, ps (rows lock_tt, lock: +/-30) | 1.29 | 2.52 | 4.01 | 1.73 / 2.67 / 3.22 |
+| pump bench at the lock vd (pump_spe_at_lock_ps), ps | -0.93 | +1.88 | +2.29 | -1.25 / +1.87 / +2.28 |
+| the settling run's mean less the pump bench (row spe_agreement, +/-5 ps; design review D2), ps | +0.17 | +0.60 | +0.78 | -0.01 / +0.72 / +0.53 |
+| divider_count_error: SHORT - 8, worst of the valid reads from 450 ns after the release | 0 | 0 | 0 | 0 |
+| model_error_pct (row model_agreement, +/-20 %) | +11.3 | +16.4 | +7.5 | +10.9 / +10.7 / +11.5 |
+| settling run, s per us of loop (eight runs sharing the 8 cores) | 356 | 330 | 356 | 275 / 250 / 298 |
 
-Every loop row is met at the three corners. From the fast-mode start the settling run's
-error falls from 272 ps to within a few ps of its settled value by about 0.3 us and stays
-there; the model from the same start follows it within 10.9 / 10.7 / 11.5 % of the step.
-(From the lock point, as CI ran it at 17ae2f6, the overdamped loop's slow pole carried
-the step's tail to the run's end: -6.90 / -4.29 / -10.21 ps against the pump bench, the
-model reading -10.1 / -16.1 / -12.4 ps on the same cycles.) The settled mean against the
-pump bench at the lock vd (D2, row spe_agreement, +/-5 ps) is -0.01 / +0.72 / +0.53 ps.
-It held only once the behavioural /30 drove fb through div15's own output stages, as the
-pump bench does: with a tanh edge through 200 ohm at fb the loop settled at +9.4 ps at
-ss_hot against the bench's +1.9 ps, the detector answering to the edge's shape (design
-failures, "The settled error against the pump bench"). The whole transistor loop at tt
-(**loop-transistor**, from the same fast-mode start on the open-loop run's trimmed vd)
-had not settled at 850 ns: its error fell to +25 ps by 0.3 us and then on the slow pole,
-+21 / +18 / +15.7 / +13.6 ps at 0.54 / 0.62 / 0.70 / 0.78 us (a tail of tau about 0.6 us,
-towards about -1.5 ps), mean +14.4 ps over the last 50 cycles, where the model from the
-same start reads -1.5 ps. Its lines sat at vd = -0.020 to -0.025 V from 0.3 us on, 40 mV
-above the preset (-0.063 V, where the 18 ns open-loop run read 7.5 GHz): the transistor
-oscillator in the settled loop runs about 10 MHz (Kv x 40 mV) slower at the same vd than
-in its first 18 ns, so the fast start's preset is off by that much and the slow pole
-carries it. Why the oscillator drifts after its start (the bias settles over 0.3-0.4 us
-at the crossings) is not yet checked; the tuning table (counted at 8-11.6 ns) and the
-open-loop row read the oscillator before it. The earlier run of the bench from the lock
-point (commit 500e0b5) read +5.2 ps at 850 ns, with the step's slow tail in it too.
+**The whole transistor loop** (**loop-transistor** at c1ff5bd: `make loop-transistor`,
+850 ns, from the same fast-mode start on the settled open-loop run's trimmed vd; three runs
+side by side, one core each, about 60 minutes each):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| phase step, ps (>= 200) | 270.1 | 269.4 | 270.0 |
+| largest abs(fb - ref) over the last 50 reference cycles, ps (+/-30) | 2.65 | 0.63 | 2.11 |
+| mean less the pump bench at the lock vd, ps (+/-5) | -1.42 | -2.39 | -0.27 |
+| largest gap to the model, % of the step (+/-20) | +10.0 | +12.0 | +8.0 |
+| divider_count_error (co-simulated logic) | 0 | 0 | 0 |
+| s per us of loop | 2753 | 2787 | 2882 |
+
+Every figure is inside the limits the settling run is held to: with the table and the
+open-loop preset on settled lines the whole transistor loop settles where the pump bench
+says, at every corner (at c184d0f, tt, it stood +15.6 ps off and still falling).
+
+Every loop row is met at the three corners (**CI** at c1ff5bd). From the fast-mode start
+the settling run's error falls from 272 ps to within a few ps of its settled value by
+about 0.3 us and stays there; the model from the same start follows it within 11.3 /
+16.4 / 7.5 % of the step. The settled mean against the pump bench at the lock vd (D2, row
+spe_agreement, +/-5 ps) is +0.17 / +0.60 / +0.78 ps. It held only once the behavioural /30
+drove fb through div15's own output stages, as the pump bench does (design failures, "The
+settled error against the pump bench"). The oscillator the behavioural stand-in is fitted
+to is now the settled one: the table stands at the lines' measured vd with its rows about
+the lock point counted over 52-60 ns, and the open-loop row counts the whole loop with its
+kicked nodes (the lines, the bridge taps and the tail source's gate) preset so that they
+sit settled over the count (design review E1; design failures, Oscillator and Transistor
+loop). At **loop-transistor-c184d0f** (tt), before that, the whole transistor loop had not
+settled at 850 ns (+15.6 ps against the pump bench): its lines sat 40 mV above a preset
+that an 18 ns open-loop count on unsettled lines had set, and the slow pole carried the
+difference.
 
 The logic's SHORT register read 8 at every valid read from 450 ns after the release (61
 reads a corner, no change), counting fb_mon of the transistor div4_fb driven by the
 behavioural /30; the transistor /30's count is tr10_count_error (0 at every corner),
 from the ten cycles on transistors alone.
 
-**Cost** (CI, eight runs sharing the cores): the loop bench took 12.7 / 12.4 / 13.3
+**Cost** (CI at c1ff5bd, eight runs sharing the cores): the loop bench took 22.3 / 21.1 / 22.1
 minutes at tt / ss_hot / ff_cold;
-**loop-transistor**'s settling run 3474 s per us (49 minutes for 850 ns; 63 minutes for
-the bench, one run beside CI's).
+**loop-transistor**'s settling run 2753-2882 s per us (about 40 minutes for 850 ns;
+about 60 minutes for the bench, three runs side by side, beside CI's last 26 minutes).
 
 ![lock transient](plots/lock_transient.png)
 
@@ -773,36 +787,38 @@ transistor loop was not run at the crossings.
 ## What was run and what wasn't
 
 Run on this circuit (schematic, and the drawn bank's extraction): **CI** (`.ci/run` on a
-clean clone, commit c184d0f): the C++ tests of the measurement code, the model and the
-logic bench, the logic's lint and synthesis, `signoff run signoff/bank.toml` (DRC, LVS,
-extraction and the bank bench on the drawn bank alone at three corners, the fault
-bank_via) and `signoff run signoff/pll.toml`: the loop, blocks and pump benches at tt,
-ss_hot and ff_cold, the spur over ten mismatch samples at tt, the pump bench over ten
-mismatch samples at every corner, the loop model at each corner fitted to that corner's
-block benches (bandwidth, peaking, lock time, the step response beside each settling
-run), the logic bench and the Icarus reset test, and the planted faults. Beside CI: the
-whole transistor loop at tt (**loop-transistor**), and the earlier runs of the same
-circuits with the benches before this version's changes (**blocks**, **loop**,
-**pump-mc**, **pump-tt**, **pump-tt-before**, **CI-earlier**); the crossings with this
-version's benches and the loop model there (**crossings**; ff_hot's tuning and model
-steps made again after osc_tune.sp's fix, see Crossings).
+clean clone, commit c1ff5bd, 63.0 minutes and 314 CPU minutes): the C++ tests of the
+measurement code, the model and the logic bench, the logic's lint and synthesis,
+`signoff run signoff/bank.toml` (DRC, LVS, extraction and the bank bench on the drawn bank
+alone at three corners, the fault bank_via) and `signoff run signoff/pll.toml`: the loop,
+blocks and pump benches at tt, ss_hot and ff_cold (the blocks bench with its settled
+check), the spur over ten mismatch samples at tt, the pump bench over ten mismatch samples
+at every corner, the loop model at each corner fitted to that corner's block benches
+(bandwidth, peaking, lock time, the step response beside each settling run), the logic's
+OpenROAD flow (routed, slack at slow and fast, power at typical), the logic bench and the
+Icarus reset test, and the planted faults. Beside CI: the whole transistor loop at tt,
+ss_hot and ff_cold (**loop-transistor**); the earlier runs named in Runs; the crossings
+with the benches of 18a3d86 (**crossings**: not run again since the tuning table was read
+on settled lines).
 
-Not run: the whole transistor loop (settling on transistors) at ss_hot and ff_cold with
-these benches (its earlier figures at all three corners are **loop**'s and **CI-earlier**'s:
-lock_error 6.2 / 8.8 / 2.3 ps); the bias bench (`pump_bias.sp`) at tt, ss_hot and ff_cold;
-the loop bench (settling run, ten cycles) at the crossings.
+Not run: the crossings with this version's tuning table; the bias bench (`pump_bias.sp`)
+at tt, ss_hot and ff_cold; the loop bench (settling run, ten cycles) at the crossings.
 
 Not built: the jitter estimate (no .noise, impulse-sensitivity or phase-noise run; no
-jitter or phase-noise figure is given); the logic's OpenROAD flow (timing, routing,
-antenna, the logic's power); the drawn bank back in the loop (the oscillator, spur and
-loop rows on its extraction, and the tank's budget set again for its wiring); the
-pump-current trim that follows the corner (by the model's bandwidth at
-the three CI corners it is not needed; at the four crossings it is, see Crossings).
+jitter or phase-noise figure is given); the drawn bank back in the loop (the oscillator,
+spur and loop rows on its extraction, and the tank's budget set again for its wiring); Kv
+from a smooth fit of the tuning table in the benches and the model (built and tested
+outside this version: it puts ss_hot's window end at 1.95 MHz, under 2.1), and the 2-bit
+pump-current trim that the logic sets from the band search's kept count (built outside
+this version in the pump, the logic, the model and the logic bench; not in the loop
+benches, rows or faults); the pump's common-mode correction that acts all the time, the
+band held a settling time before the detector's release, the re-run budget's refill and
+the monitor's 0.5 % threshold (design review E3-E6).
 
-Open in the circuits and benches: the whole transistor loop's settled error at tt, about
-17 ps from the behavioural-oscillator run's, is not explained; the bandwidth is outside 2.1-3.9 MHz at all four crossings by the
-model (1.94-1.97 MHz at the slow ones, 4.07-4.10 at the fast ones; **crossings**), and no
-single pump current as built serves all four; the least bridge span is
-1.28-1.43 band steps at ss_hot and tt against the 1.6 named in the plan (the overlap row
-holds at 32.0 %); the cp_up_mirror fault is not caught (`signoff/pending`). See the design
-failures for each design change and its cause.
+Open in the circuits and benches: the bandwidth is outside 2.1-3.9 MHz at all four
+crossings by the model (1.94-1.97 MHz at the slow ones, 4.07-4.10 at the fast ones;
+**crossings**), and no single pump current as built serves all four; the least bridge
+span is 1.28-1.43 band steps at ss_hot and tt against the 1.6 named in the plan (the
+overlap row holds at 31.9 %); the cp_up_mirror fault is not caught (`signoff/pending`);
+CI runs over its hour and its 200 CPU minutes (README). See the design failures for each
+design change and its cause.
