@@ -69,6 +69,24 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   run has been made with 24.2 uA yet. The pump-current trim from the band search's count
   is not built; by this model estimate it would not be needed at these corners.
 
+## Bandwidth under 2.1 MHz at ss_hot's window end with a smooth Kv (open)
+- **What failed:** with Kv read as the slope of the monotone cubic through the lock band's
+  tuning rows instead of the chord of the two rows about the point, the loop model gives
+  1.95 MHz at ss_hot's upper window end (vd +0.468 V, Kv 152.7 MHz/V against the chord's
+  172.5) and 2.39 MHz at its lock point (vd +0.323 V, Kv 185.4 against 172.5): under the
+  2.1 MHz of the bandwidth row. tt and ff_cold stay inside (2.47-3.60 and 2.69-3.75 MHz).
+  Run: blocks bench at tt, ss_hot and ff_cold (schematic, nominal devices, commit a5249d3),
+  then `pllmodel response` on the same tables and parameters with the smooth Kv (model).
+- **Why:** Kv peaks near vd = -0.3 V (about 255-264 MHz/V at every corner) and falls by about a
+  third from +0.28 to +0.49 V; the chord of those rows reads the segment's middle, so at
+  a point near +0.49 V it was 13 % high. The pump's current as built follows the corner
+  (20.1 uA at ss_hot, 29.3 at ff_cold), which the slow corner's falling Kv does not offset.
+- **Change:** none yet. By the model, no single scale of the pump current as built holds
+  all three corners (ss_hot needs x 1.072-1.177, ff_cold x 0.788-1.041); a pump-current
+  trim of 3 bits of 8 % chosen from the band search's kept count would hold 2.39-3.59 MHz
+  at every point of the three windows, with the count read within one (model, same
+  tables and parameters; not built).
+
 ## The transistor loop after the steered pump and the bias's repair
 - **What failed:** the loop bench at tt, ss_hot and ff_cold (`signoff sim signoff/pll.toml
   loop --corner tt,ss_hot,ff_cold --samples 0`, schematic, Icp 22.4 uA) after the steered
