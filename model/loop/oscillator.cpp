@@ -167,11 +167,27 @@ double Oscillator::time_to_cycles(int band, const LineWave& w, double h, double 
             done += here;
             continue;
         }
-        // cycles grow monotonically on the piece (f >= 0): bisection on the closed form
+        // cycles grow monotonically on the piece (f >= 0): Newton steps (the derivative is
+        // f itself) kept inside a shrinking bracket, bisection where a step leaves it
+        const double vm = 2 * w.at(tm);
+        const bool end_row = vm <= c.vd.front() || vm >= c.vd.back();
+        const size_t j = end_row ? 0 : c.segment(vm);
+        const std::vector<double>& d = slopes_.at(band);
+        auto f_at = [&](double t) {
+            if (end_row) return scale_ * (vm <= c.vd.front() ? c.f.front() : c.f.back());
+            return scale_ * c.on_segment(d, j, 2 * w.at(t));
+        };
         double lo = ta, hi = tb;
+        double t = ta + (here > 0 ? (n - done) / here : 0.5) * (tb - ta);
         for (int k = 0; k < 200 && hi - lo > 1e-18; ++k) {
-            const double mid = 0.5 * (lo + hi);
-            (done + piece_cycles(band, c, w, ta, mid, tm) < n ? lo : hi) = mid;
+            const double g = done + piece_cycles(band, c, w, ta, t, tm) - n;
+            if (g == 0) return t;
+            (g < 0 ? lo : hi) = t;
+            const double fr = f_at(t);
+            double next = (fr > 0) ? t - g / fr : 0.5 * (lo + hi);
+            if (!(next > lo && next < hi)) next = 0.5 * (lo + hi);
+            if (std::fabs(next - t) <= 1e-18) return next;
+            t = next;
         }
         return hi;
     }
