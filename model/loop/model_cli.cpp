@@ -6,6 +6,7 @@
 #include "loop/params.hpp"
 #include "loop/response.hpp"
 #include "loop/runs.hpp"
+#include "loop/trim.hpp"
 #include "measure_error.hpp"
 
 #include <cmath>
@@ -13,6 +14,7 @@
 #include <iomanip>
 #include <map>
 #include <sstream>
+#include <tuple>
 
 namespace {
 
@@ -64,6 +66,58 @@ void cmd_response(Args& a, Report& r) {
     r.add("step_up_mhz", f.step_up * kMHz);
     r.add("fz_mhz", f.lock.fig.fz * kMHz);
     r.add("fp3_mhz", f.lock.fig.fp3 * kMHz);
+}
+
+// The trim code at each point of the window and the loop there with it (trim.hpp): per point
+// the residual count, the codes of the counts within one of it, and the bandwidth and
+// peaking at the worst of those codes; then the least and most bandwidth and the largest
+// peaking over every point and code.
+void cmd_trim(Args& a, Report& r) {
+    const bool rows = a.flag("--rows");
+    LoopParams p;
+    Tuning t;
+    inputs(a, p, t);
+    TrimRule rule;
+    rule.r0 = static_cast<int>(a.number_or("--r0", rule.r0));
+    rule.r1 = static_cast<int>(a.number_or("--r1", rule.r1));
+    rule.r2 = static_cast<int>(a.number_or("--r2", rule.r2));
+    const double bw_min = a.number_or("--bw-min", 2.1e6), bw_max = a.number_or("--bw-max", 3.9e6);
+    const TrimFigures f = trim_figures(p, t, rule, bw_min, bw_max, static_cast<int>(a.number_or("--scan", 41)));
+    r.add("lock_band", f.untrimmed.lock_band);
+    for (const auto& [name, tp, un] : {std::tuple{"lo", &f.lo, &f.untrimmed.lo}, std::tuple{"lock", &f.lock, &f.untrimmed.lock},
+                                       std::tuple{"hi", &f.hi, &f.untrimmed.hi}}) {
+        const std::string n = name;
+        r.add("vd_" + n + "_v", tp->vd);
+        r.add("kv_" + n + "_mhz_per_v", tp->kv * kMHz);
+        r.add("residual_" + n + "_counts", tp->residual);
+        r.add("code_min_" + n, tp->code_min);
+        r.add("code_max_" + n, tp->code_max);
+        r.add("bw_untrimmed_" + n + "_mhz", un->fig.bw * kMHz);
+        r.add("bw_" + n + "_mhz", tp->worst_bw.bw * kMHz);
+        r.add("peaking_" + n + "_db", tp->worst_peaking.peaking);
+    }
+    r.add("bw_least_mhz", f.bw_min_seen * kMHz);
+    r.add("bw_most_mhz", f.bw_max_seen * kMHz);
+    r.add("bw_margin_mhz", std::min(f.bw_min_seen - bw_min, bw_max - f.bw_max_seen) * kMHz);
+    r.add("peaking_db", f.peaking_max);
+    r.add("scan_bw_least_mhz", f.scan_bw_min * kMHz);
+    r.add("scan_bw_least_vd_v", f.scan_vd_min);
+    r.add("scan_bw_most_mhz", f.scan_bw_max * kMHz);
+    r.add("scan_bw_most_vd_v", f.scan_vd_max);
+    r.add("scan_bw_margin_mhz", std::min(f.scan_bw_min - bw_min, bw_max - f.scan_bw_max) * kMHz);
+    r.add("scan_peaking_db", f.scan_peaking_max);
+    if (rows)
+        for (size_t k = 0; k < f.scan_rows.size(); ++k) {
+            const auto& w = f.scan_rows[k];
+            const std::string n = "scan" + std::to_string(k) + "_";
+            r.add(n + "vd_v", w.vd);
+            r.add(n + "kv_mhz_per_v", w.kv * kMHz);
+            r.add(n + "residual_counts", w.residual);
+            r.add(n + "code_min", w.code_min);
+            r.add(n + "code_max", w.code_max);
+            r.add(n + "bw_least_mhz", w.bw_min * kMHz);
+            r.add(n + "bw_most_mhz", w.bw_max * kMHz);
+        }
 }
 
 void cmd_lock(Args& a, Report& r) {
@@ -152,6 +206,8 @@ void cmd_agreement(Args& a, Report& r) {
 const char* kUsage =
     "usage: pllmodel SUBCOMMAND ...\n"
     "  response  PARAMS TUNING [--bw-min 2.1e6] [--bw-max 3.9e6]\n"
+    "  trim      PARAMS TUNING [--r0 -1] [--r1 -3] [--r2 -6] [--scan 41] [--rows]\n"
+    "            [--bw-min 2.1e6] [--bw-max 3.9e6]\n"
     "  lock      PARAMS TUNING [--reset 20e-9] [--tmax 200e-6]\n"
     "  step      PARAMS TUNING --step S [--lead] [--band B] [--vd0 V] [--preset-offset DV] [--tstop 850e-9]\n"
     "            [--last 50] --dump FILE\n"
@@ -163,7 +219,7 @@ const char* kUsage =
 int pllmodel_main(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
     using Command = void (*)(Args&, Report&);
     static const std::map<std::string, Command> commands = {
-        {"response", cmd_response}, {"lock", cmd_lock}, {"step", cmd_step}, {"fast-start", cmd_fast_start},
+        {"response", cmd_response}, {"trim", cmd_trim}, {"lock", cmd_lock}, {"step", cmd_step}, {"fast-start", cmd_fast_start},
         {"agreement", cmd_agreement}};
     if (args.empty() || !commands.count(args[0])) {
         err << (args.empty() ? "pllmodel: no subcommand\n" : "pllmodel: unknown subcommand " + args[0] + "\n") << kUsage;
@@ -171,7 +227,7 @@ int pllmodel_main(const std::vector<std::string>& args, std::ostream& out, std::
     }
     try {
         Report r;
-        Args a({args.begin() + 1, args.end()}, {"--lead"});
+        Args a({args.begin() + 1, args.end()}, {"--lead", "--rows"});
         commands.at(args[0])(a, r);
         a.finish();
         out << r.text();

@@ -105,8 +105,11 @@ Not met or not built (each a row of `signoff/pending`): the jitter estimate (no 
 figure is given), the drawn bank back in the loop (it is drawn and judged alone,
 `signoff/bank.toml`; the oscillator and the loop still simulate its schematic; one attempt
 on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.md), the bandwidth at the four crossings of the
-specification's ranges (1.94-4.10 MHz by the model, outside 2.1-3.9 MHz: no pump-current
-trim yet), and the planted fault cp_up_mirror, which the steered pump's amplifiers
+specification's ranges (1.94-4.10 MHz by the model, outside 2.1-3.9 MHz, with the pump as
+built: a 2-bit pump-current trim that the sequencer sets from the band search's count is
+designed and built in the pump, the logic and the model, and by the model brings the lock
+point and both window ends inside at all seven corners, but the loop's benches do not
+drive it yet; page "Pump-current trim"), and the planted fault cp_up_mirror, which the steered pump's amplifiers
 absorb. The datasheet (`doc/datasheet.md`) has every
 figure with its run and view, and what was and wasn't run; `doc/design_review.rst` maps
 each finding of the design reviews to its test.

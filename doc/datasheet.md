@@ -103,7 +103,9 @@ met); they are off `signoff/pending`. Times are in the README's bench table.
 
 Parts of the specification not built (`signoff/pending`): the drawn bank back in the loop
 (drawn, extracted and judged alone; one attempt in the loop, "Drawn bank"); the jitter
-estimate with its phase noise by source; the pump-current trim for the crossings.
+estimate with its phase noise by source; the pump-current trim for the crossings in the
+loop's benches (the trim is built in the pump, the logic and the model; page
+"Pump-current trim" has its design and its model figures at the seven corners).
 
 ## Loop
 
@@ -789,8 +791,10 @@ Not built: the jitter estimate (no .noise, impulse-sensitivity or phase-noise ru
 jitter or phase-noise figure is given); the logic's OpenROAD flow (timing, routing,
 antenna, the logic's power); the drawn bank back in the loop (the oscillator, spur and
 loop rows on its extraction, and the tank's budget set again for its wiring); the
-pump-current trim that follows the corner (by the model's bandwidth at
-the three CI corners it is not needed; at the four crossings it is, see Crossings).
+pump-current trim that follows the corner in the loop's benches (by the model's bandwidth
+at the three CI corners with Kv read as a chord it is not needed; at the four crossings,
+and with Kv read smoothly, it is, see Crossings; the trim itself, its logic and its model
+are built, page "Pump-current trim").
 
 Open in the circuits and benches: the whole transistor loop's settled error at tt, about
 17 ps from the behavioural-oscillator run's, is not explained; the bandwidth is outside 2.1-3.9 MHz at all four crossings by the

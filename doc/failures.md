@@ -67,7 +67,28 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   the most bandwidth equally far inside the limits: 2.25 and 3.67 MHz by the model on the
   same tables and parameters with Icp scaled (peaking 0.89-1.05 dB); no blocks or loop
   run has been made with 24.2 uA yet. The pump-current trim from the band search's count
-  is not built; by this model estimate it would not be needed at these corners.
+  was not built then; by this model estimate it would not be needed at these corners (it
+  is now, with Kv read smoothly and at the crossings: the entry "Bandwidth over the window
+  with Kv read smoothly").
+
+## Bandwidth over the window with Kv read smoothly, and at the crossings (pump-current trim)
+- **What failed:** with Kv read as the tuning curve's local slope instead of a chord, the
+  loop model puts ss_hot's window high end at 1.96 MHz (vd +0.468 V, Kv 153 MHz/V), and the
+  four crossings run 1.95-4.25 MHz over their windows: no single pump current serves the
+  seven corners (page "Pump-current trim", runs blocks-trim and crossings-trim, model).
+- **Why:** Kv falls from about 255-293 MHz/V near vd = -0.2 V to 150-210 MHz/V at the
+  window's high end at every corner, so the window alone spreads the bandwidth by 1.3-1.6 x,
+  and the corners' Kv and Icp R (VDD/2 over a ratio of rppd) add to it; the row allows
+  1.86 x.
+- **Change:** a 2-bit trim of the pump's mirror ((8 + code)/9 of the reference), set by the
+  sequencer at the release from the kept band's search count against 512 (where in vd the
+  loop will lock). By the model the lock point and both window ends then run 2.17-3.84 MHz
+  at all seven corners, chord or smooth Kv (least margin 0.057 MHz). Still open: a die
+  locking inside the window at ss_bcs (+0.14-0.29 V) or ff_wcs (+0.19 V) runs up to
+  0.14 MHz (chord) or 0.02 MHz (smooth) outside, because at the same count the two
+  corners' Kv differ by 1.3-1.6 x, which the count does not see; a two-point Kv count was
+  weighed and set aside for its resolution (+-16-28 % with the search's window) and its
+  lock time (about 52 us with a window long enough).
 
 ## The transistor loop after the steered pump and the bias's repair
 - **What failed:** the loop bench at tt, ss_hot and ff_cold (`signoff sim signoff/pll.toml
