@@ -104,6 +104,11 @@ Pump bench at the range's ends, tt, band 3 (`benches/run_deck benches/pump.sp -c
 | 2 | +1.45 / -2.56 | +1.99 / -0.21 |
 | 3 | +1.67 / -2.79 | +2.51 / -0.54 |
 
+The spur deck at code 1 (`benches/run_deck benches/spur.sp -c tt -p dt_ps=-141.896
+-p vd0=-0.0697 -p band=3`, blocks-trim tt's balance and lock point, then `pllmeasure spur`;
+run **spur trim**): -102.411 dBc, as blocks-trim tt's -102.411 dBc on the pump before the
+trim.
+
 Code 1 reproduces the pump page's tt figures for the static phase error (+1.1 / -2.3 ps);
 the static phase error moves by under 0.9 ps a code over the range's ends, and the
 static_phase_error_corners row (+-30 ps) keeps its margin at tt.
@@ -159,7 +164,9 @@ to give.
 | ff_wcs | smooth | 4.25 / 3.77 / 2.97 | same | 3.29-3.84 (0.06) | 3.29-**3.91** (**-0.01**) | 0.74 |
 
 (Residual, code: the residual in counts at that point and the codes of the counts within
-one of it.) Runs: **blocks-trim** at tt and ss_hot, **blocks-trim ff_cold** (the table)
+one of it.) Lock time from reset through the search (`pllmodel lock`, the logic setting the
+trim): 18.586-18.594 us at all seven corners with either Kv reading, as before the trim
+(the code costs no count). Runs: **blocks-trim** at tt and ss_hot, **blocks-trim ff_cold** (the table)
 with **params ff_cold** (the pump and filter), **crossings-trim** at ss_cold, ff_hot,
 ss_bcs and ff_wcs (below). At code 1 these reproduce the CI figures (tt 3.51 MHz and 0.97
 dB, ss_hot 2.22 MHz, ff_cold 3.81 MHz and 1.06 dB) and, at the crossings, Crossings of the
@@ -184,14 +191,16 @@ All on the branch's schematic, nominal devices, one ngspice thread each, outside
 folders outside the repository.
 
 - **blocks-trim**: `signoff sim signoff/pll.toml blocks --corner C --samples 0 -j 1` at tt
-  and ss_hot (the pump at code 1).
+  and ss_hot, on the pump as it was before the trim entered the cell (the current of
+  code 1).
 - **blocks-trim ff_cold**: the same at ff_cold; its tuning table is used, its pump step
   failed (the pump's ports changed during the run); **params ff_cold** is
   `benches/pump_params.sh` at its lock band 4 and lock vd +0.2625 V, `model_params.sh`
   and `pllmodel response`, by hand.
 - **crossings-trim**: `CORNERS="ss_bcs ss_cold" BENCHES=model bash benches/crossings.sh`
-  and the same for ff_wcs and ff_hot (the blocks bench's model steps at the crossings).
-- **pump_cp trim**, **pump trim**: the decks named with their tables.
+  and the same for ff_wcs and ff_hot (the blocks bench's model steps at the crossings; the
+  pump at code 1).
+- **pump_cp trim**, **pump trim**, **spur trim**: the decks named with their tables.
 - Logic: `make rtl-check`; `bash benches/logic.sh` (72 cases, none failing;
   reset_unknown_outputs 0); `make cpp-test` (the model's tests with `test_trim.cpp`).
 
