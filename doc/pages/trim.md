@@ -39,6 +39,22 @@ with Kv read smoothly, then with Kv read as a chord (below). One count is 0.06-0
 Kv 150-260 MHz/V); the logic's count is within one of n, so a die whose residual lies
 within one count of a threshold may take either code, and the model takes both.
 
+### Range and step: why 2 bits
+
+The range, 0.889-1.222 of the reference, covers what the seven corners ask at the window's
+ends (x 0.82-0.94 at the fast crossings' low ends, x 1.07-1.25 at the slow ones' high ends;
+Crossings of the specification's ranges). A finer step would not close what the scan below
+leaves open: the limit is how far apart the corners' bandwidths lie among the dies that
+can read the same count. For each count read, the untrimmed bandwidth of every die of the
+seven corners whose count can read so (the window scanned at 81 points, counts within one;
+`pllmodel trim` with every count on code 1) spans at most 1.83 x with Kv read smoothly
+(count -4: ss_bcs 1.95 MHz to ff_wcs 3.56 MHz) and 1.94 x read as a chord (count -3: ss_bcs
+1.96 to ff_wcs 3.80 MHz), against the 3.9/2.1 = 1.86 x the row allows. So no trim keyed on
+the count alone, however fine, holds the chord reading, and the smooth one only with about
++-0.8 % of room, a step of under 2 % (six bits or so). Two bits, with the margin at the
+window's three points below, is the build; the rest needs a reading of the corner's Kv
+(next section).
+
 ### The two-point Kv count, and why it is not the first build
 
 The architecture names a two-point Kv count: after the search, preset the lines to
