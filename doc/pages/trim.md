@@ -41,9 +41,10 @@ within one count of a threshold may take either code, and the model takes both.
 
 ### Range and step: why 2 bits
 
-The range, 0.889-1.222 of the reference, covers what the seven corners ask at the window's
-ends (x 0.82-0.94 at the fast crossings' low ends, x 1.07-1.25 at the slow ones' high ends;
-Crossings of the specification's ranges). A finer step would not close what the scan below
+The range, 0.889-1.222 of the reference, spans what the crossings ask of a single pump
+current (at most x 0.94-0.96 at the fast ones, at least x 1.06-1.08 at the slow ones, equal
+margin at x 0.82-1.26; Crossings of the specification's ranges), with the window's ends
+now taking their own codes. A finer step would not close what the scan below
 leaves open: the limit is how far apart the corners' bandwidths lie among the dies that
 can read the same count. For each count read, the untrimmed bandwidth of every die of the
 seven corners whose count can read so (the window scanned at 81 points, counts within one;
