@@ -103,9 +103,17 @@ The same deck at ss_hot and ff_cold (run **pump_cp trim**, codes 0, 1, 3):
 |---|---|---|---|
 | ss_hot | 18.030 / 20.216 / 24.553 | 0.8919 / 1 / 1.2145 | 0.425 / 0.400 / 0.375 |
 | ff_cold | 26.211 / 29.392 / 35.712 | 0.8918 / 1 / 1.2150 | 0.45 / 0.45 / 0.45 |
+| ss_cold (crossing) | - / 20.596 / 24.992 | - / 1 / 1.2134 | - / 0.45 / 0.425 |
+| ss_bcs (crossing) | - / 24.075 / 29.189 | - / 1 / 1.2124 | - / 0.400 / **0.350** |
 
-At code 3 the sources' headroom shrinks with their Vsg: at ss_hot the compliance falls to
-0.375 V, still past the 0.35 V a line swings at vd = +-0.7 V.
+At code 3 the sources' headroom shrinks with their Vsg: the compliance falls to 0.375 V at
+ss_hot and to 0.350 V at ss_bcs (the deck's 25 mV steps), where a line swings 0.35 V at
+vd = +-0.7 V: at ss_bcs code 3 meets the range's end with nothing to spare. The rule gives
+ss_bcs code 2 at most over its window (residual -4.9 at the high end), so code 3 is not
+asked there by the model; the pump bench at ss_hot with code 3 at vd = +0.7 V (run **pump
+trim ss_hot**: `benches/run_deck benches/pump.sp -c ss_hot -p vd0=0.7 -p band=3 -p trim=3`)
+gives -5.87 ps of static phase error (-5.1 ps at code 1, pump page) and -4.6 % up/down
+mismatch (+1.4 % at code 1), the sources nearing their edge.
 
 Code 1 reads 24.353 uA against 24.348 uA for the pump before the trim (run **blocks-trim
 tt**'s pump_cp.sp, the same deck at vd = -0.070 V). The model takes the design ratio
@@ -217,13 +225,15 @@ folders outside the repository.
 - **crossings-trim**: `CORNERS="ss_bcs ss_cold" BENCHES=model bash benches/crossings.sh`
   and the same for ff_wcs and ff_hot (the blocks bench's model steps at the crossings; the
   pump at code 1).
-- **pump_cp trim**, **pump trim**, **spur trim**: the decks named with their tables.
+- **pump_cp trim**, **pump trim**, **pump trim ss_hot**, **spur trim**: the decks named
+  with their tables (run_deck's own header, the corners as signoff writes them).
 - Logic: `make rtl-check`; `bash benches/logic.sh` (72 cases, none failing;
   reset_unknown_outputs 0); `make cpp-test` (the model's tests with `test_trim.cpp`).
 
 Not run: the loop bench (its decks do not drive the trim pins yet), the pump bench's
-mismatch samples at any code but 1, the pump bench at any corner but tt for codes 0, 2
-and 3, any bench at the crossings with a code other than 1.
+mismatch samples at any code but 1, the pump bench off tt but at ss_hot +0.7 V with code
+3, the other benches at the crossings with a code other than 1 (pump_cp at ss_cold and
+ss_bcs with code 3 is run).
 
 ## What is left
 
@@ -235,9 +245,12 @@ and 3, any bench at the crossings with a code other than 1.
 - The blocks bench's model step: `pllmodel response` reads the pump at code 1; the rows
   with the trim are `pllmodel trim`'s, which the bench does not print yet (a change to
   `benches/blocks.sh`), and the crossings bench likewise.
-- The pump bench at codes 0, 2 and 3 at ss_hot and ff_cold (only tt is run), and its
-  mismatch samples at any code but 1; the pump_cp deck at code 2 at ss_hot and ff_cold and
-  at the crossings (ss_cold, where the sources' headroom is least, in particular).
+- The pump bench at codes 0 and 2 at ss_hot and ff_cold, code 3 at ff_cold and at ss_hot's
+  other points (tt is run at both ends for every code), and its mismatch samples at any
+  code but 1; the pump_cp deck at code 2 off tt, and at ff_hot and ff_wcs. The sources'
+  headroom at code 3 with slow devices (ss_bcs 0.350 V) wants a look before code 3 is
+  relied on there: wider sources, or a range that stops at code 2's 1.111 where the
+  model allows.
 - The scan's misses at ss_bcs and ff_wcs (above): a Kv reading of the corner besides the
   residual (a two-point count: with 1024-cycle windows +-8-14 % for about 17 us more lock
   time, 36 us in all), or a tuning curve whose Kv spreads less over the window.
