@@ -115,8 +115,8 @@ trim ss_hot**: `benches/run_deck benches/pump.sp -c ss_hot -p vd0=0.7 -p band=3 
 gives -5.87 ps of static phase error (-5.1 ps at code 1, pump page) and -4.6 % up/down
 mismatch (+1.4 % at code 1), the sources nearing their edge.
 
-Code 1 reads 24.353 uA against 24.348 uA for the pump before the trim (run **blocks-trim
-tt**'s pump_cp.sp, the same deck at vd = -0.070 V). The model takes the design ratio
+Code 1 reads 24.353 uA at vd = 0 against 24.348 uA for the pump before the trim at the
+lock point, vd = -0.070 V (run **blocks-trim tt**'s pump_cp.sp, the same deck). The model takes the design ratio
 (8 + k)/9, within 0.6 % of these.
 
 Pump bench at the range's ends, tt, band 3 (`benches/run_deck benches/pump.sp -c tt
@@ -171,7 +171,7 @@ high end at +0.468 V, Kv 153 MHz/V, 1.96 MHz untrimmed. The copies were made out
 repository and are not committed benches; the smooth fit itself is the tuning table's
 to give.
 
-| corner | Kv | untrimmed lo / lock / hi, MHz | trimmed: residual, code lo / lock / hi | trimmed, three points, MHz (least margin) | scan of the window, MHz (least margin) | peaking, largest, dB |
+| corner | Kv | untrimmed lo / lock / hi, MHz | trimmed: residual, code lo / lock / hi | trimmed, three points, MHz (least margin) | scan of the window, MHz (least margin) | peaking, largest over the scan, dB |
 |---|---|---|---|---|---|---|
 | tt | chord | 3.51 / 3.40 / 2.53 | +6.1, 0 / +1.2, 0 / -5.8, 2 | 2.81-3.13 (0.71) | 2.79-3.19 (0.69) | 0.91 |
 | tt | smooth | 3.60 / 3.41 / 2.46 | same | 2.75-3.21 (0.65) | 2.71-3.23 (0.61) | 0.93 |
