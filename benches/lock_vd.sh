@@ -33,7 +33,8 @@
 # bench, nominal: +1.82 ps at +0.335 V, -5.03 ps at +0.7 V), so 5 mV moves its figure by
 # about 0.1 ps, for about 1.5-2 minutes less a run (at ss_hot the pump bench took 248 s
 # with the late point, two samples without it 136 and 149 s, three at once). No late_vd is
-# printed then.
+# printed then, and lock_f_error_mhz is the last early point's, from which the second
+# secant step is taken (not the error at the printed vd, which is not run).
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 out=${1:?usage: lock_vd.sh OUTDIR [CORNER [late|early]]}
