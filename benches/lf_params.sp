@@ -15,7 +15,7 @@ Loop filter as the loop sees it: the half circuit's R, C1 and C2h from the lines
 * C2h holds 2 x the floating C2, the C to vss a line, the bridge, the pump's output and the
 * wires, as the differential loop's half circuit does.
 * Figures: r_kohm, c1_pf, c2h_pf, fit_error_pct.
-.param vd0=0 band=3
+.param vd0=0 band=3 trim=1
 .csparam cs_f1=1e3
 .csparam cs_f2=2e5
 .csparam cs_f3=1e7
@@ -32,7 +32,10 @@ Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 Vpre preset 0 0
-XC up upb dn dnb ibp_cp ibn_cp vcmc preset vtp vtn vdd 0 cp
+* pump-current trim code (0-3, static logic levels; 1 is the pump's current before the trim)
+Vt0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+Vt1 trim1 0 {vdd*floor(trim/2)}
+XC up upb dn dnb ibp_cp ibn_cp vcmc preset trim1 trim0 vtp vtn vdd 0 cp
 XF vtp vtn vdd 0 lf
 * the oscillator's bank at the band's code, tank nodes on the coil
 XK tkp tkn vtp vtn b0 b1 b2 vbp vbn vdd 0 bank

@@ -64,7 +64,7 @@ Pump: static phase error by charge balance, up/dn overlap and up/down mismatch a
 * tt), 100 ps at most between edges. Against 2 ps steps, tt, Q at the meeting point:
 * 0.068 against 0.063 fC (the old 5 ps steps: 0.072), scatter 0.001 fC a cycle.
 * Run time, one thread: ~15-20 s a full run, ~6 s a short one.
-.param dt_ps=0 vd0=0 band=3 d0_ps=1e6 ea=20 eb=-20 fullmax=2
+.param dt_ps=0 vd0=0 band=3 d0_ps=1e6 ea=20 eb=-20 fullmax=2 trim=1
 .param tref=4n
 Vdd vdd 0 {vdd}
 Vdp vddp 0 {vdd}
@@ -107,7 +107,10 @@ Xp1 preset p0 vdd 0 sg13g2_inv_1
 * ---- the blocks
 XB vddb ibn_vco ibn_cml ibn_buf ibn_ob ibp_cp ibn_cp vbp vbn vcmc vddb 0 bias
 XD ref fb en up upb dn dnb vddp 0 pfd
-XC up upb dn dnb ibp_cp ibn_cp vcmc preset vtpc vtnc vddc 0 cp
+* pump-current trim code (0-3, static logic levels; 1 is the pump's current before the trim)
+Vt0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+Vt1 trim1 0 {vdd*floor(trim/2)}
+XC up upb dn dnb ibp_cp ibn_cp vcmc preset trim1 trim0 vtpc vtnc vddc 0 cp
 XF vtp vtn vddc 0 lf
 * ---- the pump's charge: 0 V ammeters into the lines and a bench integrator on them
 * (v(nq) = the charge into vtp less that into vtn, 1 V a pC; it loads nothing)

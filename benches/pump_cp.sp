@@ -12,6 +12,8 @@ Pump statics: Icp per line, compliance and the dump amplifiers' tracking, cp wit
 * with In_X = Ip_X at each line they are equal. The dynamic up/down mismatch, with the
 * switching, is benches/pump.sp's.
 * Figures:
+*   trim          the pump-current trim code (parameter, default 1: the current before the
+*                 trim; 0-3 scale it by (8 + trim)/9)
 *   icp_ua        (Ip_A at VDD/2 + vd0/2 + Ip_B at VDD/2 - vd0/2)/2: the pump's current a
 *                 line at the control voltage vd0 (parameter, default 0)
 *   ip_a_ua, ip_b_ua  the two sources at vd = vd0
@@ -21,7 +23,7 @@ Pump statics: Icp per line, compliance and the dump amplifiers' tracking, cp wit
 *   track_max_mv  the largest |dX - X| within +-0.35 V
 * and a line 'point x = ...' a step with the currents, the tracking and the gates.
 *   pump_static_ua  the pump's supply current, idle, x = 0
-.param x=0 su=0 sd=0 vd0=0
+.param x=0 su=0 sd=0 vd0=0 trim=1
 .csparam cs_vd0={vd0}
 .csparam cs_vdd={vdd}
 Vdd vdd 0 {vdd}
@@ -36,7 +38,10 @@ Vupb upb 0 {(1-su)*vdd}
 Vdn dn 0 {sd*vdd}
 Vdnb dnb 0 {(1-sd)*vdd}
 Vpre preset 0 0
-XC up upb dn dnb ibp_cp ibn_cp vcmc preset vtp vtn vdd 0 cp
+* pump-current trim code (0-3, static logic levels; 1 is the pump's current before the trim)
+Vt0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+Vt1 trim1 0 {vdd*floor(trim/2)}
+XC up upb dn dnb ibp_cp ibn_cp vcmc preset trim1 trim0 vtp vtn vdd 0 cp
 Vmp vtp 0 {vdd/2+x}
 Vmn vtn nmn 0
 Bmn nmn 0 V = {vdd} - v(vtp)

@@ -30,7 +30,7 @@ Spur: control-line ripple at lock from detector, pump and filter (bias, pfd, cp,
 * 1-2.5 dB; at ss_hot (the worst corner) and ff_cold the two decks agree within 0.02 dB.
 * With the default chgtol and a 20 ps ceiling it read -92.2 dBc at ff_cold (the steps
 * passed over the pump's edges).
-.param dt_ps=0 vd0=0 band=3
+.param dt_ps=0 vd0=0 band=3 trim=1
 .param tref=4n tkeep=81n ncyc=4
 .csparam cs_tref={tref}
 .csparam cs_tkeep={tkeep}
@@ -69,7 +69,10 @@ Xp1 preset p0 vdd 0 sg13g2_inv_1
 * ---- the blocks
 XB vddb ibn_vco ibn_cml ibn_buf ibn_ob ibp_cp ibn_cp vbp vbn vcmc vddb 0 bias
 XD ref fb en up upb dn dnb vddp 0 pfd
-XC up upb dn dnb ibp_cp ibn_cp vcmc preset vtp vtn vddc 0 cp
+* pump-current trim code (0-3, static logic levels; 1 is the pump's current before the trim)
+Vt0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+Vt1 trim1 0 {vdd*floor(trim/2)}
+XC up upb dn dnb ibp_cp ibn_cp vcmc preset trim1 trim0 vtp vtn vddc 0 cp
 XF vtp vtn vddc 0 lf
 * ---- the lines' load: the oscillator's bank at the band's code (static logic levels),
 * its tank nodes on the coil with the centre tap at VDD (the oscillator core is left out:

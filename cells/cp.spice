@@ -1,5 +1,6 @@
-* cp: differential steered-current charge pump, 24.2 uA per line (the bias's ibn_cp sets
-* it), one matching amplifier per line, CMFB to vcmc, preset switches.
+* cp: differential steered-current charge pump, 24.2 uA per line at trim code 1 (the bias's
+* ibn_cp sets it; the code trim1:trim0 scales it by (8 + code)/9: 0.889, 1, 1.111, 1.222),
+* one matching amplifier per line, CMFB to vcmc, preset switches.
 *  Each line X (A = vtp, B = vtn) has a PMOS source MPX and an NMOS sink MNX that are always
 *  on; their drains are steered between the line and the line's dump node dX:
 *   UP (up high, upb low):  MPA -> vtp and MNB <- vtn (vd rises);
@@ -19,14 +20,30 @@
 *  the two injections match. (Moving any pump current common to line and dump states
 *  would be undone by the amplifiers.)
 *  preset high shorts both lines to vcmc (band search, start-up).
-.subckt cp up upb dn dnb ibp_cp ibn_cp vcmc preset vtp vtn vdd vss
+*  trim1, trim0 (static logic levels from the sequencer, set after the band search while
+*  the lines are still preset): the pump-current trim, page "Pump-current trim".
+.subckt cp up upb dn dnb ibp_cp ibn_cp vcmc preset trim1 trim0 vtp vtn vdd vss
 *
-* ---- reference: ibn_cp (bias: (VDD/2)/R_ref) -> NMOS diode MND -> copy MNC -> PMOS diode MPD.
-* MND/MNC 4u/8u: strong inversion and long L, so the copy, whose drain sits at the PMOS
-* diode (VDD - 0.5 V), differs from the diode (Vgs 0.6-0.84 V) by < 2 % over the corners;
+* ---- reference: ibn_cp (bias: (VDD/2)/R_ref) -> NMOS diode MND -> copy MNC and the trim
+* legs -> PMOS diode MPD. Unit 0.5u/8u (one finger): MND is 9 units, MNC 8 units always on,
+* leg MNT0 1 unit (trim0) and leg MNT1 2 units (trim1), so Icp = ibn_cp (8 + code)/9:
+* 0.889, 1, 1.111, 1.222 of ibn_cp at codes 0-3 (code 1 is the pump as it was, one 4u/8u
+* diode and one 4u/8u copy). Binary legs of one finger size match the diode finger for
+* finger. L = 8 um and strong inversion (5.4 uA/um, Vgs 0.6-0.84 V over the corners), so a
+* copy, whose drain sits at the PMOS diode (VDD - 0.5 V), differs from the diode by < 2 %;
 * Vgs near vcmc also keeps the bias's output device at its reference's Vsd.
-XMND ibn_cp ibn_cp vss vss sg13_lv_nmos w=4u l=8u ng=1
-XMNC pc ibn_cp vss vss sg13_lv_nmos w=4u l=8u ng=1
+XMND ibn_cp ibn_cp vss vss sg13_lv_nmos w=4.5u l=8u ng=9
+XMNC pc ibn_cp vss vss sg13_lv_nmos w=4u l=8u ng=8
+* Trim legs: each leg's drain reaches pc through an NMOS switch (1u/0.13u, gate at VDD):
+* with pc at VDD - 0.4..0.5 V the switch runs as its leg's cascode, and the leg's drain
+* settles where the leg's 2.7 or 5.4 uA flows, well above the 8 um leg's saturation voltage
+* (about 0.15 V), so the leg copies as MNC does (benches/pump_cp.sp at tt: every code within
+* 0.6 % of (8 + code)/9). The switch, not the leg's gate, is switched, so the legs share
+* MND's gate line and its settling. Off, a leg's drain falls to vss and carries nothing.
+XMNT0 pt0 ibn_cp vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+XST0 pc trim0 pt0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNT1 pt1 ibn_cp vss vss sg13_lv_nmos w=1u l=8u ng=2
+XST1 pc trim1 pt1 vss sg13_lv_nmos w=1u l=0.13u ng=1
 * MPD and the sources 80u/1u (ng = 16): Vsg 0.38-0.41 V, so a source keeps its current to
 * within 4 % with its line at vcmc + 0.35 V (Vsd ~0.2 V after the switch's drop). 40u/2u
 * sources behind 1u switches sat at the edge of saturation there at ss_hot, and the

@@ -1,16 +1,17 @@
 * pll_top: the Yamber-Tx loop, the level above the leaf blocks (included by decks, never
-* a listed cell). Logic pins: en, rstb, pfd_en, preset, band0..2 in; clk_logic, fb_mon out.
+* a listed cell). Logic pins: en, rstb, pfd_en, preset, band0..2, trim0..1 (the pump-current
+* trim, page "Pump-current trim") in; clk_logic, fb_mon out.
 * pfd_en is the sequencer's release of the loop: the detector is held reset until the
 * reference and the dividers run, so that no lone edge latched before release pumps
 * charge into the filter (a lone feedback edge held DN on for 3 ns at a release).
 * Outputs: ck7g5_p/n (CML 7.5 GHz to the transmitter's 2:1 multiplexer), ck3g75 (CMOS
 * 3.75 GHz to the serialiser), fb (250 MHz feedback, for test).
-.subckt pll_top ref_in rstb en pfd_en preset band0 band1 band2 ck7g5_p ck7g5_n ck3g75 fb
+.subckt pll_top ref_in rstb en pfd_en preset band0 band1 band2 trim0 trim1 ck7g5_p ck7g5_n ck3g75 fb
 + clk_logic fb_mon vdd vss
 Xbias   en ibn_vco ibn_cml ibn_buf ibn_ob ibp_cp ibn_cp vbp vbn vcmc vdd vss bias
 Xrefbuf ref_in ref vdd vss refbuf
 Xpfd    ref fb pfd_en up upb dn dnb vdd vss pfd
-Xcp     up upb dn dnb ibp_cp ibn_cp vcmc preset vtp vtn vdd vss cp
+Xcp     up upb dn dnb ibp_cp ibn_cp vcmc preset trim1 trim0 vtp vtn vdd vss cp
 Xlf     vtp vtn vdd vss lf
 Xvco    vtp vtn band0 band1 band2 vbp vbn ibn_vco en outp outn vdd vss vco
 Xobuf   outp outn ibn_ob ck7g5_p ck7g5_n vdd vss obuf

@@ -1,5 +1,5 @@
 // tuning: band range, overlap, step, each band's reach, lock point, Kv and Kcm from the
-// tuning table.
+// tuning table, on the monotone cubic through each band's rows (tuning.hpp).
 #include "tuning.hpp"
 #include "measure_error.hpp"
 #include "wrdata.hpp"
@@ -44,6 +44,7 @@ void range_within(const TuningCurve& c, double vdmax, double& fmin, double& fmax
 }
 
 // The vd nearest 0 within [-vdmax, vdmax] where the curve reaches target; false if none.
+// Each segment's cubic is monotone, so a segment holds at most one crossing.
 bool reach(const TuningCurve& c, double vdmax, double target, double& vd_out) {
     bool found = false;
     for (size_t i = 0; i + 1 < c.vd.size(); ++i) {
@@ -51,7 +52,7 @@ bool reach(const TuningCurve& c, double vdmax, double target, double& vd_out) {
         if (v0 > v1) continue;
         const double f0 = c.at(v0), f1 = c.at(v1);
         if ((target - f0) * (target - f1) > 0) continue;
-        const double v = (f1 == f0) ? v0 : v0 + (target - f0) / (f1 - f0) * (v1 - v0);
+        const double v = (f1 == f0) ? v0 : c.solve(target, v0, v1);
         if (!found || std::fabs(v) < std::fabs(vd_out)) vd_out = v;
         found = true;
     }
@@ -91,25 +92,96 @@ std::vector<TuningPoint> read_tuning(const std::string& path) {
     return out;
 }
 
-double TuningCurve::at(double v) const {
-    if (v < vd.front() - kVoltTol || v > vd.back() + kVoltTol)
+namespace {
+
+void check_rows(const TuningCurve& c) {
+    if (c.vd.size() < 2 || c.f.size() != c.vd.size())
+        throw MeasureError("a band has fewer than two tuning rows");
+}
+
+void check_within(const TuningCurve& c, double v) {
+    if (v < c.vd.front() - kVoltTol || v > c.vd.back() + kVoltTol)
         throw MeasureError("vd = " + num(v) + " V lies outside the tuning rows");
+}
+
+}  // namespace
+
+std::vector<double> TuningCurve::row_slopes() const {
+    check_rows(*this);
+    const size_t n = vd.size();
+    std::vector<double> h(n - 1), chord(n - 1), d(n);
+    for (size_t i = 0; i + 1 < n; ++i) {
+        h[i] = vd[i + 1] - vd[i];
+        if (!(h[i] > 0)) throw MeasureError("tuning rows are not in rising vd");
+        chord[i] = (f[i + 1] - f[i]) / h[i];
+    }
+    if (n == 2) return {chord[0], chord[0]};
+    // interior rows: weighted harmonic mean of the two chords, 0 at a turn
+    for (size_t i = 1; i + 1 < n; ++i) {
+        if (chord[i - 1] * chord[i] <= 0) { d[i] = 0; continue; }
+        const double w1 = 2 * h[i] + h[i - 1], w2 = h[i] + 2 * h[i - 1];
+        d[i] = (w1 + w2) / (w1 / chord[i - 1] + w2 / chord[i]);
+    }
+    // end rows: the one-sided three-row estimate, kept monotone
+    auto end = [](double h0, double h1, double c0, double c1) {
+        double e = ((2 * h0 + h1) * c0 - h0 * c1) / (h0 + h1);
+        if (e * c0 <= 0) return 0.0;
+        if (c0 * c1 <= 0 && std::fabs(e) > 3 * std::fabs(c0)) return 3 * c0;
+        return e;
+    };
+    d[0] = end(h[0], h[1], chord[0], chord[1]);
+    d[n - 1] = end(h[n - 2], h[n - 3], chord[n - 2], chord[n - 3]);
+    return d;
+}
+
+size_t TuningCurve::segment(double v) const {
+    check_rows(*this);
+    check_within(*this, v);
+    size_t i = static_cast<size_t>(std::upper_bound(vd.begin(), vd.end(), v) - vd.begin());
+    return std::min(std::max<size_t>(i, 1), vd.size() - 1) - 1;
+}
+
+double TuningCurve::on_segment(const std::vector<double>& d, size_t i, double v) const {
+    const double h = vd[i + 1] - vd[i], s = (v - vd[i]) / h;
+    const double s2 = s * s, s3 = s2 * s;
+    return f[i] * (2 * s3 - 3 * s2 + 1) + h * d[i] * (s3 - 2 * s2 + s) + f[i + 1] * (3 * s2 - 2 * s3) +
+           h * d[i + 1] * (s3 - s2);
+}
+
+double TuningCurve::slope_on_segment(const std::vector<double>& d, size_t i, double v) const {
+    const double h = vd[i + 1] - vd[i], s = (v - vd[i]) / h;
+    const double s2 = s * s;
+    return f[i] * (6 * s2 - 6 * s) / h + d[i] * (3 * s2 - 4 * s + 1) + f[i + 1] * (6 * s - 6 * s2) / h +
+           d[i + 1] * (3 * s2 - 2 * s);
+}
+
+double TuningCurve::at(double v) const {
+    check_rows(*this);
+    check_within(*this, v);
     if (v <= vd.front()) return f.front();
     if (v >= vd.back()) return f.back();
-    size_t i = static_cast<size_t>(std::upper_bound(vd.begin(), vd.end(), v) - vd.begin());
-    return f[i - 1] + (f[i] - f[i - 1]) * (v - vd[i - 1]) / (vd[i] - vd[i - 1]);
+    return on_segment(row_slopes(), segment(v), v);
 }
 
 double TuningCurve::slope(double v) const {
-    if (vd.size() < 2) throw MeasureError("a band has fewer than two tuning rows");
-    if (v < vd.front() - kVoltTol || v > vd.back() + kVoltTol)
-        throw MeasureError("vd = " + num(v) + " V lies outside the tuning rows");
-    auto seg = [&](size_t i) { return (f[i + 1] - f[i]) / (vd[i + 1] - vd[i]); };
-    for (size_t i = 1; i + 1 < vd.size(); ++i)
-        if (std::fabs(v - vd[i]) <= kVoltTol) return 0.5 * (seg(i - 1) + seg(i));
-    size_t i = static_cast<size_t>(std::upper_bound(vd.begin(), vd.end(), v) - vd.begin());
-    i = std::min(std::max<size_t>(i, 1), vd.size() - 1);
-    return seg(i - 1);
+    check_rows(*this);
+    check_within(*this, v);
+    const double x = std::min(std::max(v, vd.front()), vd.back());
+    return slope_on_segment(row_slopes(), segment(x), x);
+}
+
+double TuningCurve::solve(double target, double v0, double v1) const {
+    const auto d = row_slopes();
+    const size_t i = segment(0.5 * (v0 + v1));
+    double lo = v0, hi = v1;
+    const double flo = on_segment(d, i, lo);
+    if (flo == target) return lo;
+    if (on_segment(d, i, hi) == target) return hi;
+    for (int k = 0; k < 100 && hi - lo > 1e-12; ++k) {
+        const double m = 0.5 * (lo + hi);
+        ((on_segment(d, i, m) - target) * (flo - target) > 0 ? lo : hi) = m;
+    }
+    return 0.5 * (lo + hi);
 }
 
 namespace {

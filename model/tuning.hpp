@@ -2,7 +2,7 @@
 // bench's other columns - the preset vd, the measured common mode, the taps - ride along).
 // vd is the control lines' measured mean over each point's count, vcm the nominal common
 // mode that groups the rows: rows at the table's most common vcm are the tuning curves
-// f_b(vd), piecewise linear between rows; rows at other vcm (near vd = 0) give the
+// f_b(vd), a monotone cubic through the rows; rows at other vcm (near vd = 0) give the
 // common-mode gain Kcm, each against its band's curve at its own vd.
 #pragma once
 #include <string>
@@ -15,11 +15,29 @@ struct TuningPoint {
 
 std::vector<TuningPoint> read_tuning(const std::string& path);
 
-// f(vd) of one band: linear between the table's rows; never extrapolated.
+// f(vd) of one band: the monotone piecewise cubic through the table's rows (Fritsch and
+// Carlson), never extrapolated. Between rows i and i + 1 (h = vd[i+1] - vd[i], s = (v - vd[i]) / h)
+//
+//   f(v) = f[i] H00(s) + h d[i] H10(s) + f[i+1] H01(s) + h d[i+1] H11(s)   (cubic Hermite)
+//
+// with the row slopes d (row_slopes): at an interior row the weighted harmonic mean of its
+// two chords, 0 where they differ in sign (Fritsch and Butland's weights, which keep each piece
+// within Fritsch and Carlson's monotone region); at an end row the three-row one-sided
+// estimate, clipped to 0 or 3 chords where it would overshoot. Two rows give the chord. The
+// curve is continuous in f and df/dvd, so Kv = slope(v) is the derivative of at(v): the loop
+// model's oscillator integrates the same f(v) (loop/oscillator.hpp).
 struct TuningCurve {
     std::vector<double> vd, f;
-    double at(double v) const;
-    double slope(double v) const;   // df/dvd; at an interior row, the mean of its two segments
+    double at(double v) const;      // Hz
+    double slope(double v) const;   // df/dvd, Hz/V
+    std::vector<double> row_slopes() const;   // d, one a row; throws with fewer than two rows
+    size_t segment(double v) const;           // i with vd[i] <= v <= vd[i+1] (v within the rows)
+    // The cubic of segment i with row slopes d, at v (not clipped to the segment) and its slope.
+    double on_segment(const std::vector<double>& d, size_t i, double v) const;
+    double slope_on_segment(const std::vector<double>& d, size_t i, double v) const;
+    // The v in [v0, v1], one segment's part, at which f(v) = target (bisection: the cubic is
+    // monotone on a segment); the caller has checked that f(v0) and f(v1) bracket it.
+    double solve(double target, double v0, double v1) const;
 };
 
 // The lock point and the gains there, from whichever bands the table holds.
@@ -42,7 +60,7 @@ struct TuningFigures {
     int dead_points;             // rows with f = 0 (only with allow_dead)
 };
 
-// Where each band reaches the target, by lock_point's rule (linear between the rows at the
+// Where each band reaches the target, by lock_point's rule (on the curve through the rows at the
 // common vcm, the vd nearest 0 within +/-vdmax): the bands that reach it, nearest first
 // (ties by band: the first is lock_point's band), and for each band that does not, the
 // secant of its two outermost rows on the side that falls short (the end whose frequency

@@ -34,7 +34,8 @@ module pll_logic
   output logic [2:0]  band,       // to pll_top band2..band0; more code = more C = lower f
   output logic        lock,       // status pins (also in the status register)
   output logic        cal_fail,
-  output logic        mon_flag
+  output logic        mon_flag,
+  output logic [1:0]  trim        // to pll_top trim1..trim0: the pump-current trim code
 );
   // ---------------------------------------------------------------- resets
   logic rst_clk_n, rst_fb_n;
@@ -42,7 +43,8 @@ module pll_logic
   reset_sync u_rst_fb  (.clk(fb_mon),    .rst_n, .rst_n_sync(rst_fb_n));
 
   // ---------------------------------------------------------------- registers
-  logic       run, manual, force_preset, recal;
+  logic       run, manual, force_preset, recal, trim_hold;
+  logic [1:0] trim_value;
   logic [2:0] manual_band;
   logic [7:0] settle_cycles, lock_timeout;
 
@@ -57,10 +59,14 @@ module pll_logic
   logic       ref_lost_f, ref_lost_event;
   logic       mon_timeout, short_timeout;
 
-  sequencer u_seq (
+  localparam int SCW = $clog2(SEARCH_WINDOW) + 2;
+  logic [SCW-1:0] search_count;
+
+  sequencer #(.SCW(SCW)) u_seq (
     .clk_logic, .rst_clk_n,
     .run, .manual, .manual_band, .recal, .settle_cycles, .lock_timeout,
-    .search_start, .search_abort, .search_band, .search_done, .search_fail,
+    .search_start, .search_abort, .search_band, .search_done, .search_fail, .search_count,
+    .trim_value, .trim_hold, .trim,
     .lock_ok, .lock_loss,
     .ref_lost_event,
     .fb_timeout(search_timeout || lock_timeout_ev || mon_timeout || short_timeout),
@@ -76,8 +82,6 @@ module pll_logic
   assign in_failed    = (state == ST_FAILED);
 
   // ---------------------------------------------------------------- band search
-  localparam int SCW = $clog2(SEARCH_WINDOW) + 2;
-  logic [SCW-1:0] search_count;
   logic [2:0]     search_binary_code;
   logic           search_neighbour;
 
@@ -173,14 +177,16 @@ module pll_logic
   // ---------------------------------------------------------------- register port
   pll_regs u_regs (
     .clk_logic, .rst_clk_n, .addr, .wdata, .we, .rdata,
-    .run, .manual, .manual_band, .force_preset, .recal, .settle_cycles, .lock_timeout,
+    .run, .manual, .manual_band, .force_preset, .recal, .trim_value, .trim_hold,
+    .settle_cycles, .lock_timeout,
     .st_lock(status_lock), .st_lol(lol), .st_cal_done(cal_done), .st_cal_fail(cal_fail),
     .st_ref_lost(ref_lost), .st_fb_lost(fb_lost), .st_band(band), .st_state(state),
     .st_reruns(reruns), .st_slip_loss(slip_was_last),
     .short_count, .short_no_count, .short_valid,
     .mon_reading, .mon_flag, .mon_valid, .mon_no_count,
     .search_count(12'(search_count)), .search_binary_code, .search_neighbour,
-    .lock_count(9'(lock_count)), .lock_slip_moved(slip_moved)
+    .lock_count(9'(lock_count)), .lock_slip_moved(slip_moved),
+    .st_trim(trim)
   );
 
   logic unused_short_busy;

@@ -77,6 +77,23 @@ package pll_logic_pkg;
   // four-window search and the time-out) reaches cal_fail in about 32 us.
   localparam logic [7:0] LOCK_TIMEOUT_RESET = 8'd13;
 
+  // Pump-current trim (page "Pump-current trim"): the pump's current is (8 + code)/9 of
+  // its reference (0.889, 1, 1.111, 1.222). The code is taken when the search passes, from
+  // the kept band's residual r = kept count - 512 (the band's frequency at vd = 0 against
+  // 7.5 GHz, 0.195 % a count): r > 0 puts the lock point at negative vd, where Kv peaks
+  // (less current), r < 0 at positive vd, where Kv falls (more current):
+  //   r >= TRIM_R0: code 0;  TRIM_R1 <= r < TRIM_R0: 1;  TRIM_R2 <= r < TRIM_R1: 2;  else 3.
+  // Thresholds from the loop model (pllmodel trim) over tt, ss_hot, ff_cold and the four
+  // crossings, at the lock point and both ends of the half-band window, each count read
+  // within one (the page's table): the best of the rules tried. One count is 0.06-0.1 V of
+  // vd at the lock point.
+  localparam int TRIM_R0 = -1;
+  localparam int TRIM_R1 = -3;
+  localparam int TRIM_R2 = -6;
+  // Out of reset, in manual mode and while no search has passed: code 1, the pump's current
+  // before the trim.
+  localparam logic [1:0] TRIM_RESET = 2'd1;
+
   // The first trial of the search, set during preset; also the band out of reset.
   localparam logic [2:0] FIRST_TRIAL = 3'b100;
 

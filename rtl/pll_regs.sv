@@ -6,7 +6,10 @@
 // addr  name     access  fields (reset value)
 // 0     CTRL     rw      [0] run (1: the sequencer starts from reset); [1] manual (0);
 //                        [4:2] manual band (0); [5] force preset (0);
-//                        [6] recal: write 1 to re-run the calibration (self-clearing, reads 0)
+//                        [6] recal: write 1 to re-run the calibration (self-clearing, reads 0);
+//                        [8:7] trim value (1): the pump-current trim code of a manual release,
+//                        or of every release with [9]; [9] trim hold (0): keep [8:7] instead
+//                        of the search's code
 // 1     STATUS   ro      [0] lock; [1] lol; [2] cal_done; [3] cal_fail; [4] ref_lost;
 //                        [5] fb_lost; [8:6] band; [12:9] sequencer state; [14:13] re-runs
 //                        used since the enable (0-2); [15] the last loss of lock came from
@@ -26,7 +29,9 @@
 //                        [15] the slower neighbour (that code + 1) was kept
 // 7     LOCKWIN  ro      [8:0] the latest lock-detector window's count (128 at lock);
 //                        [15:12] the running difference since lock, fb_mon cycles (signed)
-// 8-15  -        -       read 0
+// 8     TRIM     ro      [1:0] the pump-current trim code on the pins (trim1..trim0); the
+//                        search's code is (8 + code)/9 of the pump's reference current
+// 9-15  -        -       read 0
 //
 // Status bits lol, ref_lost, fb_lost and cal_fail are sticky until a calibration starts from
 // an enable (CTRL.run 0 -> 1) or a recal.
@@ -45,6 +50,8 @@ module pll_regs
   output logic [2:0]        manual_band,
   output logic              force_preset,
   output logic              recal,           // one cycle
+  output logic [1:0]        trim_value,
+  output logic              trim_hold,
   output logic [7:0]        settle_cycles,
   output logic [7:0]        lock_timeout,
   // STATUS
@@ -73,7 +80,9 @@ module pll_regs
   input  logic              search_neighbour,
   // LOCKWIN
   input  logic [8:0]        lock_count,
-  input  logic signed [3:0] lock_slip_moved
+  input  logic signed [3:0] lock_slip_moved,
+  // TRIM
+  input  logic [1:0]        st_trim
 );
   localparam logic [3:0] A_CTRL    = 4'd0;
   localparam logic [3:0] A_STATUS  = 4'd1;
@@ -83,6 +92,7 @@ module pll_regs
   localparam logic [3:0] A_TIMING  = 4'd5;
   localparam logic [3:0] A_SEARCH  = 4'd6;
   localparam logic [3:0] A_LOCKWIN = 4'd7;
+  localparam logic [3:0] A_TRIM    = 4'd8;
 
   always_ff @(posedge clk_logic or negedge rst_clk_n)
     if (!rst_clk_n) begin
@@ -91,6 +101,8 @@ module pll_regs
       manual_band   <= 3'd0;
       force_preset  <= 1'b0;
       recal         <= 1'b0;
+      trim_value    <= TRIM_RESET;
+      trim_hold     <= 1'b0;
       settle_cycles <= SETTLE_RESET;
       lock_timeout  <= LOCK_TIMEOUT_RESET;
     end else begin
@@ -101,6 +113,8 @@ module pll_regs
         manual_band  <= wdata[4:2];
         force_preset <= wdata[5];
         recal        <= wdata[6];
+        trim_value   <= wdata[8:7];
+        trim_hold    <= wdata[9];
       end
       if (we && addr == A_TIMING) begin
         settle_cycles <= wdata[7:0];
@@ -111,7 +125,7 @@ module pll_regs
   logic [15:0] rmux;
   always_comb begin
     case (addr)
-      A_CTRL:    rmux = {9'd0, 1'b0, force_preset, manual_band, manual, run};
+      A_CTRL:    rmux = {6'd0, trim_hold, trim_value, 1'b0, force_preset, manual_band, manual, run};
       A_STATUS:  rmux = {st_slip_loss, st_reruns, st_state, st_band, st_fb_lost, st_ref_lost,
                          st_cal_fail, st_cal_done, st_lol, st_lock};
       A_SHORT:   rmux = {short_valid, short_no_count, 9'd0, short_count};
@@ -120,6 +134,7 @@ module pll_regs
       A_TIMING:  rmux = {lock_timeout, settle_cycles};
       A_SEARCH:  rmux = {search_neighbour, search_binary_code, search_count};
       A_LOCKWIN: rmux = {lock_slip_moved, 3'd0, lock_count};
+      A_TRIM:    rmux = {14'd0, st_trim};
       default:   rmux = 16'd0;
     endcase
   end

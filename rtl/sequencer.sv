@@ -29,9 +29,17 @@
 // start: lock and cal_fail are never both high.
 //
 // Lock time-out: TIMING[15:8] lock windows of 128 cycles (1.024 us) from release.
+//
+// Pump-current trim (trim, to pll_top trim1..trim0): taken when the search passes, on the
+// edge that releases the loop, from the kept band's count (trim_code below, thresholds in
+// pll_logic_pkg); CTRL.trim_hold keeps CTRL's trim code instead, as does every entry to
+// LOCK_WAIT that is not a search's pass (the manual release). Held otherwise (through a re-run's preset and search, where the pump's current
+// does not reach the preset lines); TRIM_RESET out of reset.
 module sequencer
   import pll_logic_pkg::*;
-(
+#(
+  parameter int SCW = $clog2(SEARCH_WINDOW) + 2
+) (
   input  logic       clk_logic,
   input  logic       rst_clk_n,
   // CTRL and TIMING
@@ -47,6 +55,11 @@ module sequencer
   input  logic [2:0] search_band,
   input  logic       search_done,
   input  logic       search_fail,
+  input  logic [SCW-1:0] search_count,   // the kept code's count, with search_done
+  // pump-current trim (CTRL)
+  input  logic [1:0] trim_value,
+  input  logic       trim_hold,          // 1: trim_value after a search too
+  output logic [1:0] trim,
   // lock detector
   input  logic       lock_ok,
   input  logic       lock_loss,          // one cycle
@@ -131,6 +144,17 @@ module sequencer
     end
   end
 
+  // the trim code from the kept band's residual r = count - SEARCH_WINDOW
+  logic signed [SCW:0] residual;
+  logic [1:0]          trim_code;
+  assign residual = $signed({1'b0, search_count}) - $signed((SCW+1)'(SEARCH_WINDOW));
+  always_comb begin
+    if (residual >= signed'((SCW+1)'(TRIM_R0)))      trim_code = 2'd0;
+    else if (residual >= signed'((SCW+1)'(TRIM_R1))) trim_code = 2'd1;
+    else if (residual >= signed'((SCW+1)'(TRIM_R2))) trim_code = 2'd2;
+    else                                    trim_code = 2'd3;
+  end
+
   assign trans        = (nxt != state) || rerun || start_recal;
   assign search_start = trans && (nxt == ST_SEARCH);
   assign search_abort = trans && (state == ST_SEARCH);
@@ -146,6 +170,7 @@ module sequencer
       pfd_en   <= 1'b0;
       preset   <= 1'b0;
       band     <= FIRST_TRIAL;
+      trim     <= TRIM_RESET;
       lock     <= 1'b0;
       cal_fail <= 1'b0;
       cal_done <= 1'b0;
@@ -183,6 +208,11 @@ module sequencer
       else if (state == ST_SEARCH)                                          band <= search_band;
       else if (manual_nxt && (nxt == ST_LOCK_WAIT || nxt == ST_LOCKED))     band <= manual_band;
       else if (state == ST_BIAS_SETTLE && nxt == ST_BIAS_SETTLE && manual)  band <= manual_band;
+
+      // trim: the search's code on the edge that releases the loop (the lines are still
+      // preset until then), CTRL's code with trim_hold or on a manual release
+      if (trans && nxt == ST_LOCK_WAIT)
+        trim <= (state == ST_SEARCH && !manual_nxt && !trim_hold) ? trim_code : trim_value;
 
       // status
       if (cal_clear) begin

@@ -5,12 +5,12 @@
 * oscillating, as in benches/pump.sp and lf_params.sp), div2_ref and div4_fb (the logic's
 * clocks). The bias's outputs to the oscillator, the /2, cml2cmos and obuf end in diodes
 * like their consumers' mirror diodes. ck7g5_p/n and ck3g75 are not driven here.
-.subckt pll_top_behav ref_in rstb en pfd_en preset band0 band1 band2 ck7g5_p ck7g5_n ck3g75 fb
+.subckt pll_top_behav ref_in rstb en pfd_en preset band0 band1 band2 trim0 trim1 ck7g5_p ck7g5_n ck3g75 fb
 + clk_logic fb_mon vdd vss f0=7.5e9 kv=200e6 kcm=0 vd0=0 ph0=0
 Xbias   en ibn_vco ibn_cml ibn_buf ibn_ob ibp_cp ibn_cp vbp vbn vcmc vdd vss bias
 Xrefbuf ref_in ref vdd vss refbuf
 Xpfd    ref fb pfd_en up upb dn dnb vdd vss pfd
-Xcp     up upb dn dnb ibp_cp ibn_cp vcmc preset vtp vtn vdd vss cp
+Xcp     up upb dn dnb ibp_cp ibn_cp vcmc preset trim1 trim0 vtp vtn vdd vss cp
 Xlf     vtp vtn vdd vss lf
 Xbank   tkp tkn vtp vtn band0 band1 band2 vbp vbn vdd vss bank
 Xcoil   tkp tkn vdd vdd vss coil

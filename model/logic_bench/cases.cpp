@@ -11,6 +11,7 @@
 // nearest to 7.5 GHz within two counts (each of the two counts compared may be off by one).
 #include "logic_bench/cases.hpp"
 #include "logic_bench/logic_run.hpp"
+#include "loop/trim.hpp"
 #include "measure_error.hpp"
 
 #include <algorithm>
@@ -431,7 +432,8 @@ CaseResult registers(const BenchInputs& in) {
     r.run_to(r.t_reset() + 3 * 8e-9);   // the port leaves reset on clk_logic's second edge
     // reset values, in address order; STATUS: BIAS_SETTLE (run's reset value 1 starts the
     // sequencer), band 4 (the first trial); SHORT before its first window ends
-    const uint16_t reset_value[16] = {0x0001, 0x0300, 0, 0, 0, 0x0D60, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+    // CTRL's trim value 1; TRIM: code 1
+    const uint16_t reset_value[16] = {0x0081, 0x0300, 0, 0, 0, 0x0D60, 0, 0, 0x0001, 0, 0, 0, 0, 0, 0, 0};
     int wrong = 0;
     for (unsigned a = 0; a < 16; ++a) {
         const uint16_t v = r.read(a);
@@ -472,13 +474,14 @@ CaseResult registers(const BenchInputs& in) {
         }
     }
     L.fig("read_only_moved", moved, 0);
-    // CTRL read-write: run, manual, manual band, force preset; recal and [15:7] read 0
-    for (uint16_t v : {uint16_t(0x003E), uint16_t(0x0014), uint16_t(0x002A)}) {
+    // CTRL read-write: run, manual, manual band, force preset, trim value and hold; recal and
+    // [15:10] read 0
+    for (uint16_t v : {uint16_t(0x003E), uint16_t(0x0014), uint16_t(0x002A), uint16_t(0x0380), uint16_t(0x0100)}) {
         r.write(kCtrl, v);
         L.check(r.read(kCtrl) == v, "CTRL reads back " + std::to_string(v));
     }
-    r.write(kCtrl, 0xFFC0);   // run low, recal and the unused bits set
-    L.check(r.read(kCtrl) == 0x0000, "CTRL's recal and [15:7] read 0");
+    r.write(kCtrl, 0xFFC0);   // run low, recal, the trim fields and the unused bits set
+    L.check(r.read(kCtrl) == 0x0380, "CTRL's recal and [15:10] read 0");
     // an enable, then recal: one calibration a write
     r.write(kCtrl, 0x0001);
     r.run_until(lock_or_fail, r.time() + 100 * kUs);
@@ -548,6 +551,68 @@ CaseResult manual_band(const BenchInputs& in) {
     return L.closing(r);
 }
 
+// Pump-current trim (page "Pump-current trim"): the code out of the kept band's count r =
+// SEARCH - 512 by the rule of pll_logic_pkg, which the model's TrimRule holds (r >= -1: 0;
+// r >= -3: 1; r >= -6: 2; else 3).
+int expected_trim(unsigned count) { return TrimRule{}.code(static_cast<int>(count) - 512); }
+
+// The trim with the bench's Kv scaled by kv about vd = 0, and 7.5 GHz placed in the kept band's
+// half-band window at `where`: -1 the low end (0.9 of half the step below the band's vd = 0
+// frequency: the loop locks at negative vd, r about +5), 0 the centre, +1 the high end. The
+// code at release is the rule's for the kept count (0 at the low end and the centre, 2 at the
+// high end, where r is about -5 and the count may be off by one), the pins and TRIM agree
+// (the model's pump takes the pins' code), and it holds through lock.
+CaseResult trim_code(const BenchInputs& in, const std::string& name, double kv, int where) {
+    CaseLog L(name);
+    const double ft = target(in.params);
+    const Tuning t1 = scaled_tuning(in.tuning, kv, 1);
+    const int b = nearest_band(t1, ft);
+    double k = ft / f0(t1, b);
+    if (where < 0 && t1.band.count(b + 1)) k = ft / (f0(t1, b) - 0.45 * (f0(t1, b) - f0(t1, b + 1)));
+    if (where > 0 && t1.band.count(b - 1)) k = ft / (f0(t1, b) + 0.45 * (f0(t1, b - 1) - f0(t1, b)));
+    const Tuning t = scaled_tuning(t1, 1, k);
+    L.fig("scale", k, 5);
+    LogicRun r(in.params, t);
+    if (lock_from_reset_checks(r, L, t, false)) {
+        const unsigned count = r.read(kSearch) & 0xFFFu;
+        const int code = r.pins().trim;
+        const int want = expected_trim(count);
+        L.fig("search_count", count, 0);
+        L.fig("trim", code, 0);
+        L.check(code == want, "the trim code " + std::to_string(code) + " is the rule's for count " +
+                                  std::to_string(count) + " (" + std::to_string(want) + ")");
+        L.check((r.read(kTrim) & 3u) == static_cast<unsigned>(code), "TRIM reads the pins' code");
+        const bool side = where > 0 ? code == 2 : code == 0;
+        L.check(side, std::string("the code at the window's ") +
+                          (where < 0 ? "low end is 0" : where > 0 ? "high end is 2" : "centre is 0"));
+        bool held = true;
+        for (const auto& c : r.changes())
+            if (c.pins.pfd_en && c.pins.trim != code) held = false;
+        L.check(held, "the code is set before the release and held while the loop runs");
+    }
+    return L.closing(r);
+}
+
+// CTRL.trim_hold: the search's code is not taken; CTRL's trim value is, from the release on.
+CaseResult trim_hold(const BenchInputs& in) {
+    CaseLog L("trim_hold");
+    LogicRun r(in.params, in.tuning);
+    r.run_to(r.t_reset() + 3 * 8e-9);
+    r.write(kCtrl, static_cast<uint16_t>(0x0001 | (2u << 7) | (1u << 9)));
+    if (lock_from_reset_checks(r, L, in.tuning, false)) {
+        L.check(r.pins().trim == 2 && (r.read(kTrim) & 3u) == 2, "trim code 2 from CTRL on the pins and in TRIM");
+        const double t_release = r.rises(&LogicPins::pfd_en).front();
+        bool before = true;
+        for (const auto& c : r.changes())
+            if (c.t >= r.t_reset() && c.t < t_release && c.pins.trim != 1) {
+                before = false;
+                L.fig("trim_before_release_us", (c.t - r.t_reset()) / kUs, 3);
+            }
+        L.check(before, "code 1 from the reset's release to the loop's");
+    }
+    return L.closing(r);
+}
+
 // Lock from reset on one set of the spread.
 CaseResult spread_lock(const BenchInputs& in, const SpreadSet& s) {
     CaseLog L("lock_spread_" + s.name);
@@ -570,8 +635,10 @@ std::vector<std::string> case_names(const BenchInputs& in) {
     n.push_back("band_edge_7_outer");
     for (const char* c : {"fast_8pct", "slow_8pct", "cal_cannot_succeed", "cal_cannot_succeed_near",
                           "no_band_in_reach", "ref_stopped", "fb_stopped", "loss_of_lock_recal", "slip_0p3pct",
-                          "registers", "recalibration", "manual_band"})
+                          "registers", "recalibration", "manual_band", "trim_hold"})
         n.push_back(c);
+    for (const char* kv : {"0.85", "1.00", "1.15"})
+        for (const char* w : {"low", "centre", "high"}) n.push_back(std::string("trim_kv") + kv + "_" + w);
     for (const auto& s : in.spread) n.push_back("lock_spread_" + s.name);
     return n;
 }
@@ -596,6 +663,12 @@ CaseResult run_case(const BenchInputs& in, const std::string& name) {
     if (name == "registers") return registers(in);
     if (name == "recalibration") return recalibration(in);
     if (name == "manual_band") return manual_band(in);
+    if (name == "trim_hold") return trim_hold(in);
+    for (const char* kv : {"0.85", "1.00", "1.15"})
+        for (int w : {-1, 0, 1}) {
+            const std::string n = std::string("trim_kv") + kv + "_" + (w < 0 ? "low" : w > 0 ? "high" : "centre");
+            if (name == n) return trim_code(in, name, std::stod(kv), w);
+        }
     for (const auto& s : in.spread)
         if (name == "lock_spread_" + s.name) return spread_lock(in, s);
     throw MeasureError("no case named " + name);

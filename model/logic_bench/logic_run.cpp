@@ -20,7 +20,7 @@ Status decode_status(uint16_t v) {
 namespace {
 bool same(const LogicPins& a, const LogicPins& b) {
     return a.en == b.en && a.pfd_en == b.pfd_en && a.preset == b.preset && a.band == b.band && a.lock == b.lock &&
-           a.cal_fail == b.cal_fail && a.mon_flag == b.mon_flag;
+           a.cal_fail == b.cal_fail && a.mon_flag == b.mon_flag && a.trim == b.trim;
 }
 }  // namespace
 

@@ -4,7 +4,7 @@
 // Every run starts with the chip reset asserted (rst_n low) and releases it at t_reset.
 // After every event of the model (a reference or feedback edge, the detector's reset, a
 // register access), the watch takes the logic's own pins and:
-//   - records every change of en, pfd_en, preset, band, lock, cal_fail, mon_flag with its time;
+//   - records every change of en, pfd_en, preset, band, trim, lock, cal_fail, mon_flag with its time;
 //   - counts the times lock and cal_fail are high together (never allowed);
 //   - counts false flags: episodes of mon_flag high while lock is high (FlagCounter);
 //   - records the VCO's cycle count at every clk_logic rising edge (ClockRecord), from which
@@ -36,7 +36,7 @@
 #include <vector>
 
 // Register addresses (pll_regs.sv's table)
-enum Reg : unsigned { kCtrl = 0, kStatus = 1, kShort = 2, kMon = 3, kMonSt = 4, kTiming = 5, kSearch = 6, kLockWin = 7 };
+enum Reg : unsigned { kCtrl = 0, kStatus = 1, kShort = 2, kMon = 3, kMonSt = 4, kTiming = 5, kSearch = 6, kLockWin = 7, kTrim = 8 };
 // Sequencer states (STATUS[12:9], pll_logic_pkg.sv)
 enum SeqState : int { kIdle = 0, kBiasSettle = 1, kPreset = 2, kSearchSt = 3, kLockWait = 4, kLocked = 5, kFailed = 6 };
 

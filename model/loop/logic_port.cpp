@@ -51,6 +51,7 @@ LogicPins LogicPort::pins() const {
     p.pfd_en = top.pfd_en;
     p.preset = top.preset;
     p.band = top.band & 7;
+    p.trim = top.trim & 3;
     p.lock = top.lock;
     p.cal_fail = top.cal_fail;
     p.mon_flag = top.mon_flag;

@@ -8,6 +8,7 @@
 struct LogicPins {
     bool en = false, pfd_en = false, preset = false;
     int band = 0;
+    int trim = 1;          // the pump-current trim code (0-3)
     bool lock = false, cal_fail = false, mon_flag = false;
     uint16_t rdata = 0;
 };

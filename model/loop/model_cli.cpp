@@ -4,8 +4,10 @@
 #include "loop/agreement.hpp"
 #include "loop/fast_start.hpp"
 #include "loop/params.hpp"
+#include "loop/pump.hpp"
 #include "loop/response.hpp"
 #include "loop/runs.hpp"
+#include "loop/trim.hpp"
 #include "measure_error.hpp"
 
 #include <cmath>
@@ -13,6 +15,7 @@
 #include <iomanip>
 #include <map>
 #include <sstream>
+#include <tuple>
 
 namespace {
 
@@ -66,6 +69,90 @@ void cmd_response(Args& a, Report& r) {
     r.add("fp3_mhz", f.lock.fig.fp3 * kMHz);
 }
 
+// The trim code at each point of the window and the loop there with it (trim.hpp): per point
+// the residual count, the codes of the counts within one of it, and the bandwidth and
+// peaking at the worst of those codes; then the least and most bandwidth and the largest
+// peaking over every point and code.
+void cmd_trim(Args& a, Report& r) {
+    const bool rows = a.flag("--rows");
+    LoopParams p;
+    Tuning t;
+    inputs(a, p, t);
+    TrimRule rule;
+    rule.r0 = static_cast<int>(a.number_or("--r0", rule.r0));
+    rule.r1 = static_cast<int>(a.number_or("--r1", rule.r1));
+    rule.r2 = static_cast<int>(a.number_or("--r2", rule.r2));
+    const double bw_min = a.number_or("--bw-min", 2.1e6), bw_max = a.number_or("--bw-max", 3.9e6);
+    const TrimFigures f = trim_figures(p, t, rule, bw_min, bw_max, static_cast<int>(a.number_or("--scan", 41)));
+    r.add("lock_band", f.untrimmed.lock_band);
+    for (const auto& [name, tp, un] : {std::tuple{"lo", &f.lo, &f.untrimmed.lo}, std::tuple{"lock", &f.lock, &f.untrimmed.lock},
+                                       std::tuple{"hi", &f.hi, &f.untrimmed.hi}}) {
+        const std::string n = name;
+        r.add("vd_" + n + "_v", tp->vd);
+        r.add("kv_" + n + "_mhz_per_v", tp->kv * kMHz);
+        r.add("residual_" + n + "_counts", tp->residual);
+        r.add("code_" + n, trim_codes(rule, tp->residual + 512).nearest);
+        r.add("code_min_" + n, tp->code_min);
+        r.add("code_max_" + n, tp->code_max);
+        r.add("bw_untrimmed_" + n + "_mhz", un->fig.bw * kMHz);
+        r.add("bw_" + n + "_mhz", tp->worst_bw.bw * kMHz);
+        r.add("peaking_" + n + "_db", tp->worst_peaking.peaking);
+    }
+    r.add("bw_least_mhz", f.bw_min_seen * kMHz);
+    r.add("bw_most_mhz", f.bw_max_seen * kMHz);
+    r.add("bw_margin_mhz", std::min(f.bw_min_seen - bw_min, bw_max - f.bw_max_seen) * kMHz);
+    // the one of the two nearer its limit (the row's figure: the worst of the three points,
+    // every code within one count of each)
+    r.add("bw_worst_mhz", (f.bw_min_seen - bw_min <= bw_max - f.bw_max_seen ? f.bw_min_seen : f.bw_max_seen) * kMHz);
+    r.add("peaking_db", f.peaking_max);
+    r.add("scan_bw_least_mhz", f.scan_bw_min * kMHz);
+    r.add("scan_bw_least_vd_v", f.scan_vd_min);
+    r.add("scan_bw_most_mhz", f.scan_bw_max * kMHz);
+    r.add("scan_bw_most_vd_v", f.scan_vd_max);
+    r.add("scan_bw_margin_mhz", std::min(f.scan_bw_min - bw_min, bw_max - f.scan_bw_max) * kMHz);
+    r.add("scan_peaking_db", f.scan_peaking_max);
+    if (rows)
+        for (size_t k = 0; k < f.scan_rows.size(); ++k) {
+            const auto& w = f.scan_rows[k];
+            const std::string n = "scan" + std::to_string(k) + "_";
+            r.add(n + "vd_v", w.vd);
+            r.add(n + "kv_mhz_per_v", w.kv * kMHz);
+            r.add(n + "residual_counts", w.residual);
+            r.add(n + "code_min", w.code_min);
+            r.add(n + "code_max", w.code_max);
+            r.add(n + "bw_least_mhz", w.bw_min * kMHz);
+            r.add(n + "bw_most_mhz", w.bw_max * kMHz);
+        }
+}
+
+// The trim code for one kept band's count: the count n = 512 f_b(0) / f (trim.hpp) from the
+// band's frequency at vd = 0, the code of the count n rounds to, and the codes of the counts
+// within one of n.
+void cmd_trim_code(Args& a, Report& r) {
+    const double fb0 = a.number("--fb0"), f = a.number_or("--f", 7.5e9);
+    TrimRule rule;
+    rule.r0 = static_cast<int>(a.number_or("--r0", rule.r0));
+    rule.r1 = static_cast<int>(a.number_or("--r1", rule.r1));
+    rule.r2 = static_cast<int>(a.number_or("--r2", rule.r2));
+    if (!a.positional().empty()) throw MeasureError("trim-code takes no files");
+    a.finish();
+    if (!(fb0 > 0)) throw MeasureError("--fb0 must be a frequency > 0");
+    const TrimCodes c = trim_codes(rule, search_count(fb0, f));
+    r.add("search_count", c.residual + 512);
+    r.add("residual_counts", c.residual);
+    r.add("trim_code", c.nearest);
+    r.add("trim_code_min", c.min);
+    r.add("trim_code_max", c.max);
+}
+
+// --trim K: the pump-current trim code the logic holds in a run from preset values (0-3;
+// default 1, the code out of reset)
+int trim_option(Args& a) {
+    const double k = a.number_or("--trim", kTrimReset);
+    if (!(k >= 0 && k <= 3 && k == std::floor(k))) throw MeasureError("--trim must be a code 0..3");
+    return static_cast<int>(k);
+}
+
 void cmd_lock(Args& a, Report& r) {
     LoopParams p;
     Tuning t;
@@ -99,6 +186,7 @@ void cmd_step(Args& a, Report& r) {
     s.step_is_lead = a.flag("--lead");
     s.t_stop = a.number_or("--tstop", 850e-9);
     s.preset_offset = a.number_or("--preset-offset", 0);
+    s.trim = trim_option(a);
     const std::string dump = a.text("--dump");
     const long last = a.count_or("--last", 50);
     start_point(a, p, t, s);
@@ -114,6 +202,7 @@ void cmd_step(Args& a, Report& r) {
     r.add("vd0_v", s.vd0);
     r.add("lead_ps", run.lead * kPs);
     r.add("preset_offset_v", s.preset_offset);
+    r.add("trim_code", s.trim);
 }
 
 // The lines' and C1's preset offset that starts a step on the fast modes (fast_start.hpp),
@@ -125,10 +214,13 @@ void cmd_fast_start(Args& a, Report& r) {
     StepSetup s;
     const double step = a.number("--step");
     start_point(a, p, t, s);
+    s.trim = trim_option(a);
     a.finish();
     if (!(std::fabs(step) < 1e-9)) throw MeasureError("the step must lie within +/-1 ns");
     const double kv = t.curve(s.band).slope(s.vd0);
-    const SlowMode m = slow_mode(p, kv);
+    LoopParams q = p;   // the pump at the run's code
+    q.Icp = p.Icp * trim_scale(s.trim);
+    const SlowMode m = slow_mode(q, kv);
     const double dv = m.preset_per_s * step;
     if (!(std::fabs(s.vd0 + 2 * dv) <= p.vdmax)) throw MeasureError("the preset offset takes vd outside +/-vdmax");
     r.add("preset_offset_v", dv);
@@ -137,6 +229,7 @@ void cmd_fast_start(Args& a, Report& r) {
     r.add("f_offset_mhz", 2 * kv * dv * kMHz);
     r.add("band", s.band);
     r.add("vd0_v", s.vd0);
+    r.add("trim_code", s.trim);
 }
 
 void cmd_agreement(Args& a, Report& r) {
@@ -152,10 +245,13 @@ void cmd_agreement(Args& a, Report& r) {
 const char* kUsage =
     "usage: pllmodel SUBCOMMAND ...\n"
     "  response  PARAMS TUNING [--bw-min 2.1e6] [--bw-max 3.9e6]\n"
+    "  trim      PARAMS TUNING [--r0 -1] [--r1 -3] [--r2 -6] [--scan 41] [--rows]\n"
+    "            [--bw-min 2.1e6] [--bw-max 3.9e6]\n"
+    "  trim-code --fb0 F [--f 7.5e9] [--r0 -1] [--r1 -3] [--r2 -6]   (the code for a kept band's f(0))\n"
     "  lock      PARAMS TUNING [--reset 20e-9] [--tmax 200e-6]\n"
-    "  step      PARAMS TUNING --step S [--lead] [--band B] [--vd0 V] [--preset-offset DV] [--tstop 850e-9]\n"
-    "            [--last 50] --dump FILE\n"
-    "  fast-start PARAMS TUNING --step S [--band B] [--vd0 V]   (the preset offset DV for a fast-mode start)\n"
+    "  step      PARAMS TUNING --step S [--lead] [--band B] [--vd0 V] [--preset-offset DV] [--trim K]\n"
+    "            [--tstop 850e-9] [--last 50] --dump FILE\n"
+    "  fast-start PARAMS TUNING --step S [--band B] [--vd0 V] [--trim K]   (the preset offset DV for a fast-mode start)\n"
     "  agreement LOOP_DUMP MODEL_DUMP\n";
 
 }  // namespace
@@ -163,7 +259,7 @@ const char* kUsage =
 int pllmodel_main(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
     using Command = void (*)(Args&, Report&);
     static const std::map<std::string, Command> commands = {
-        {"response", cmd_response}, {"lock", cmd_lock}, {"step", cmd_step}, {"fast-start", cmd_fast_start},
+        {"response", cmd_response}, {"trim", cmd_trim}, {"trim-code", cmd_trim_code}, {"lock", cmd_lock}, {"step", cmd_step}, {"fast-start", cmd_fast_start},
         {"agreement", cmd_agreement}};
     if (args.empty() || !commands.count(args[0])) {
         err << (args.empty() ? "pllmodel: no subcommand\n" : "pllmodel: unknown subcommand " + args[0] + "\n") << kUsage;
@@ -171,7 +267,7 @@ int pllmodel_main(const std::vector<std::string>& args, std::ostream& out, std::
     }
     try {
         Report r;
-        Args a({args.begin() + 1, args.end()}, {"--lead"});
+        Args a({args.begin() + 1, args.end()}, {"--lead", "--rows"});
         commands.at(args[0])(a, r);
         a.finish();
         out << r.text();

@@ -1,4 +1,4 @@
-// oscillator: tuning curves and the exact phase integral over a closed-form line wave.
+// oscillator: tuning curves and the phase integral over a closed-form line wave.
 #include "loop/oscillator.hpp"
 #include "measure_error.hpp"
 
@@ -50,6 +50,8 @@ Tuning tuning_curves(const std::vector<TuningPoint>& table) {
 
 Tuning read_tuning_curves(const std::string& path) { return tuning_curves(read_tuning(path)); }
 
+// Each part between rows (or reach ends) is one segment of the monotone cubic: at most one
+// crossing, found by TuningCurve::solve.
 std::vector<double> vd_crossings(const TuningCurve& c, double f, double vdmax) {
     const double lo = std::max(c.vd.front(), -vdmax), hi = std::min(c.vd.back(), vdmax);
     std::vector<double> x{lo}, v;
@@ -59,7 +61,7 @@ std::vector<double> vd_crossings(const TuningCurve& c, double f, double vdmax) {
     for (size_t i = 0; i + 1 < x.size(); ++i) {
         const double f0 = c.at(x[i]), f1 = c.at(x[i + 1]);
         if ((f - f0) * (f - f1) > 0 || f0 == f1) continue;
-        v.push_back(x[i] + (f - f0) / (f1 - f0) * (x[i + 1] - x[i]));
+        v.push_back(c.solve(f, x[i], x[i + 1]));
     }
     return v;
 }
@@ -74,8 +76,14 @@ TableLock table_lock(const Tuning& t, double f, double vdmax) {
     return best;
 }
 
-Oscillator::Oscillator(Tuning tuning) : tuning_(std::move(tuning)) {
-    if (tuning_.band.empty()) throw MeasureError("oscillator: no tuning curve");
+Oscillator::Oscillator(Tuning tuning) { set_tuning(std::move(tuning)); }
+
+void Oscillator::set_tuning(Tuning t) {
+    if (t.band.empty()) throw MeasureError("oscillator: no tuning curve");
+    std::map<int, std::vector<double>> d;
+    for (const auto& [b, c] : t.band) d[b] = c.row_slopes();
+    tuning_ = std::move(t);
+    slopes_ = std::move(d);
 }
 
 double Oscillator::f(int band, double vd) const {
@@ -109,14 +117,29 @@ std::vector<double> Oscillator::pieces(const TuningCurve& c, const LineWave& w, 
     return out;
 }
 
-// Cycles over [t0, t1], on which vd stays on the segment holding vd(tm).
-double Oscillator::piece_cycles(const TuningCurve& c, const LineWave& w, double t0, double t1, double tm) const {
+// Cycles over [t0, t1], on which vd stays on the segment holding vd(tm): the segment's
+// cubic integrated by Gauss-Legendre quadrature on parts no longer than the wave's tau.
+double Oscillator::piece_cycles(int band, const TuningCurve& c, const LineWave& w, double t0, double t1,
+                                double tm) const {
     const double vm = 2 * w.at(tm);
     if (vm <= c.vd.front()) return scale_ * c.f.front() * (t1 - t0);
     if (vm >= c.vd.back()) return scale_ * c.f.back() * (t1 - t0);
-    size_t j = static_cast<size_t>(std::upper_bound(c.vd.begin(), c.vd.end(), vm) - c.vd.begin()) - 1;
-    const double k = (c.f[j + 1] - c.f[j]) / (c.vd[j + 1] - c.vd[j]);
-    return scale_ * ((c.f[j] - k * c.vd[j]) * (t1 - t0) + 2 * k * w.integral(t0, t1));
+    const size_t j = c.segment(vm);
+    const std::vector<double>& d = slopes_.at(band);
+    // 8-point Gauss-Legendre nodes and weights on [-1, 1]
+    static const double x[4] = {0.1834346424956498, 0.5255324099163290, 0.7966664774136267, 0.9602898564975363};
+    static const double g[4] = {0.3626837833783620, 0.3137066458778873, 0.2223810344533745, 0.1012285362903763};
+    const double span = t1 - t0;
+    const double parts = (w.c == 0) ? 1 : std::min(1e4, std::max(1.0, std::ceil(span / w.tau)));
+    const double step = span / parts;
+    double sum = 0;
+    for (int p = 0; p < static_cast<int>(parts); ++p) {
+        const double mid = t0 + (p + 0.5) * step, half = 0.5 * step;
+        for (int k = 0; k < 4; ++k)
+            sum += g[k] * half * (c.on_segment(d, j, 2 * w.at(mid - half * x[k])) +
+                                  c.on_segment(d, j, 2 * w.at(mid + half * x[k])));
+    }
+    return scale_ * sum;
 }
 
 double Oscillator::cycles(int band, const LineWave& w, double h) const {
@@ -125,7 +148,7 @@ double Oscillator::cycles(int band, const LineWave& w, double h) const {
     const auto cut = pieces(c, w, h);
     double n = 0;
     for (size_t p = 0; p + 1 < cut.size(); ++p)
-        n += piece_cycles(c, w, cut[p], cut[p + 1], 0.5 * (cut[p] + cut[p + 1]));
+        n += piece_cycles(band, c, w, cut[p], cut[p + 1], 0.5 * (cut[p] + cut[p + 1]));
     return n;
 }
 
@@ -139,16 +162,32 @@ double Oscillator::time_to_cycles(int band, const LineWave& w, double h, double 
     double done = 0;
     for (size_t p = 0; p + 1 < cut.size(); ++p) {
         const double ta = cut[p], tb = cut[p + 1], tm = 0.5 * (ta + tb);
-        const double here = piece_cycles(c, w, ta, tb, tm);
+        const double here = piece_cycles(band, c, w, ta, tb, tm);
         if (done + here < n) {
             done += here;
             continue;
         }
-        // cycles grow monotonically on the piece (f >= 0): bisection on the closed form
+        // cycles grow monotonically on the piece (f >= 0): Newton steps (the derivative is
+        // f itself) kept inside a shrinking bracket, bisection where a step leaves it
+        const double vm = 2 * w.at(tm);
+        const bool end_row = vm <= c.vd.front() || vm >= c.vd.back();
+        const size_t j = end_row ? 0 : c.segment(vm);
+        const std::vector<double>& d = slopes_.at(band);
+        auto f_at = [&](double t) {
+            if (end_row) return scale_ * (vm <= c.vd.front() ? c.f.front() : c.f.back());
+            return scale_ * c.on_segment(d, j, 2 * w.at(t));
+        };
         double lo = ta, hi = tb;
+        double t = ta + (here > 0 ? (n - done) / here : 0.5) * (tb - ta);
         for (int k = 0; k < 200 && hi - lo > 1e-18; ++k) {
-            const double mid = 0.5 * (lo + hi);
-            (done + piece_cycles(c, w, ta, mid, tm) < n ? lo : hi) = mid;
+            const double g = done + piece_cycles(band, c, w, ta, t, tm) - n;
+            if (g == 0) return t;
+            (g < 0 ? lo : hi) = t;
+            const double fr = f_at(t);
+            double next = (fr > 0) ? t - g / fr : 0.5 * (lo + hi);
+            if (!(next > lo && next < hi)) next = 0.5 * (lo + hi);
+            if (std::fabs(next - t) <= 1e-18) return next;
+            t = next;
         }
         return hi;
     }

@@ -1,11 +1,14 @@
 // oscillator: the VCO's frequency f(band, vd) from the corner's tuning table, and its phase.
 //
-//   f(band, vd) = scale * f_band(vd),  f_band piecewise linear between the table's rows
-//                 (tuning.hpp's TuningCurve), held at the end rows beyond them: never extrapolated.
+//   f(band, vd) = scale * f_band(vd),  f_band the monotone cubic through the table's rows
+//                 (tuning.hpp's TuningCurve, whose slope is the Kv of the loop's figures), held
+//                 at the end rows beyond them: never extrapolated.
 //   phase (VCO cycles) over an interval = integral of f(band, 2 v2(t)) dt, with v2(t) the line's
 //   closed-form wave (filter.hpp). The interval is cut where vd crosses a row or v2 turns, so
-//   that f is linear in v2 on each piece and the integral is exact:
-//     integral f dt = (f_j - k_j vd_j) (t1 - t0) + 2 k_j integral v2 dt,   k_j = df/dvd of row j's segment
+//   that f is one segment's cubic in v2 on each piece, and each piece is cut again into parts
+//   no longer than the wave's time constant; on each part the integrand (a cubic of
+//   a + b t + c exp(-t / tau)) is smooth and Gauss-Legendre quadrature of 8 points integrates
+//   it to rounding (the polynomial part exactly).
 #pragma once
 #include "loop/filter.hpp"
 #include "tuning.hpp"
@@ -49,13 +52,14 @@ public:
     double scale() const { return scale_; }
     void hold_frequency(double f_hz) { held_ = f_hz; }
     const Tuning& tuning() const { return tuning_; }
-    void set_tuning(Tuning t) { tuning_ = std::move(t); }
+    void set_tuning(Tuning t);
 
 private:
     Tuning tuning_;
+    std::map<int, std::vector<double>> slopes_;   // each band's row slopes (TuningCurve::row_slopes)
     double scale_ = 1;
     double held_ = 0;
     // Cut times (0 and h included) between which vd stays on one segment of the curve.
     std::vector<double> pieces(const TuningCurve& c, const LineWave& w, double h) const;
-    double piece_cycles(const TuningCurve& c, const LineWave& w, double t0, double t1, double tm) const;
+    double piece_cycles(int band, const TuningCurve& c, const LineWave& w, double t0, double t1, double tm) const;
 };

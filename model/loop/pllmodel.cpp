@@ -125,7 +125,7 @@ void PllModel::run_past_clk_rise() {
 }
 
 void PllModel::step(double t_end) {
-    const double i = pump_.current(pfd_.up(), pfd_.dn(), pins_.en);
+    const double i = pump_.current(pfd_.up(), pfd_.dn(), pins_.en, pins_.trim);
     filter_.settle_hold(i);
     const double t_sched = std::min({next_ref_time(), pfd_.reset_time(), t_end,
                                      fb_stop_ > t_ ? fb_stop_ : kNever});

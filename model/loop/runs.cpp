@@ -37,6 +37,7 @@ std::vector<PhasePair> run_from_preset(const LoopParams& p, const Tuning& t, con
     LogicPins pins;
     pins.en = true;
     pins.band = s.band;
+    pins.trim = s.trim;
     m.force_pins(pins);   // detector held, no preset
     m.set_lines(s.vd0 / 2 + s.preset_offset, s.vd0 / 2 + s.preset_offset);
     m.set_reference_start(s.t_ref0);

@@ -5,7 +5,7 @@
 // cal_fail, or no lock within t_max of reset, is an error (no figure).
 //
 // Phase step from preset values: the logic's pins held as the transistor loop's bench holds
-// them (en, band, no preset; the detector released 1 ns before the first reference edge);
+// them (en, band, the trim code, no preset; the detector released 1 ns before the first reference edge);
 // the lines and C1 at vd0/2 + preset_offset from vcmc (fast_start.hpp's dv: 0 unless the
 // run starts on the fast modes); the reference's first rising edge at t_ref0, and the
 // VCO's next fb edge placed `lead` after it at the VCO's frequency f(band, vd0 + 2 dv). With the
@@ -36,6 +36,7 @@ struct StepSetup {
     double preset_offset = 0;   // V, dv of each half's line and C1 from vd0/2 (sign of vtp's)
     double t_stop = 850e-9;     // s
     double t_ref0 = 2e-9;       // s, the reference's first rising edge
+    int trim = 1;               // the pump-current trim code the logic holds (pump.hpp)
 };
 
 struct StepRun {

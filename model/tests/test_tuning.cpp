@@ -116,7 +116,9 @@ TEST_CASE(tuning_kcm_sign) {
     }
 }
 
-// A curved band: lock vd by linear interpolation between rows, Kv the slope of that segment.
+// A curved band (f = f0 + 250 MHz/V vd - 100 MHz/V^2 vd^2, rows 0.35 V apart): the lock vd and
+// Kv are the curve's own, read on the monotone cubic through the rows, not the chord's
+// (-0.1754 V and 285 MHz/V between the rows at -0.35 V and 0).
 TEST_CASE(tuning_lock_on_curved_band) {
     std::vector<TuningPoint> t;
     const double vds[] = {-0.7, -0.35, 0, 0.35, 0.7};
@@ -126,13 +128,13 @@ TEST_CASE(tuning_lock_on_curved_band) {
             t.push_back({b, vd, 0.6, f});
         }
     t.push_back({0, 0.0, 0.5, 7.55e9 + 1e6});
-    // band 0 reaches 7.5 GHz between its rows at -0.35 V and 0 (the curve itself at -0.186 V)
-    const double f_m = 7.55e9 - 87.5e6 - 12.25e6, f_0 = 7.55e9;
-    const double vd_band0 = -0.35 + (7.5e9 - f_m) / (f_0 - f_m) * 0.35;
+    // band 0 reaches 7.5 GHz where 100 vd^2 - 250 vd - 50 = 0 (MHz), at -0.18614 V
+    const double vd_band0 = (250 - std::sqrt(250.0 * 250 + 4 * 100 * 50)) / 200;
+    const double kv_band0 = 250e6 - 200e6 * vd_band0;   // 287.2 MHz/V
     const auto f = tuning_figures(t, 0.7, 7.5e9, false);
     CHECK(f.lock.lock_band == 0);   // band 1 would need +1.0 V
-    CHECK_NEAR(f.lock.lock_vd, vd_band0, 1e-9);
-    CHECK_NEAR(f.lock.kv, (f_0 - f_m) / 0.35, 1);
+    CHECK_NEAR(f.lock.lock_vd, vd_band0, 0.5e-3);
+    CHECK_NEAR(f.lock.kv, kv_band0, 0.02 * kv_band0);
     CHECK_NEAR(f.lock.kcm, -10e6, 1);   // 1 MHz higher at 0.1 V lower vcm
 }
 
@@ -306,8 +308,9 @@ TEST_CASE(kcm_on_measured_vd) {
 }
 
 // settled: a point's frequency less the table's at the lines' measured vd, on a curved
-// band (linear between rows, not the curve); the sign kept; the extra columns the bench
-// writes (vd_set, vcm_meas, vbp, vbn) are read past by name; missing or garbled input fails.
+// band (the table's monotone cubic through the rows, not the chord); the sign kept; the
+// extra columns the bench writes (vd_set, vcm_meas, vbp, vbn) are read past by name;
+// missing or garbled input fails.
 TEST_CASE(settled_known_answer) {
     std::string text = "band\tvd\tvcm\tf_hz\tvd_set\tvcm_meas\tvbp\tvbn\n";
     // band 3 at -0.115, +0.025, +0.165 V (presets -0.14, 0, 0.14): 7.47, 7.51, 7.54 GHz
@@ -320,14 +323,19 @@ TEST_CASE(settled_known_answer) {
     const std::string path = work_path("settled.tsv");
     write_text(path, text);
     std::string out, err;
-    // at vd = -0.045 V the table gives 7.47 + 0.04 * 0.07 / 0.14 = 7.49 GHz
+    // By hand: chords 285.714 and 214.286 MHz/V (rows 0.14 V apart); slopes at the rows
+    // 321.429 (end: (3 x 285.714 - 214.286) / 2), 244.898 (their harmonic mean) and
+    // 178.571 MHz/V. At vd = -0.045 V, halfway along the first segment, the Hermite cubic
+    // gives (7.47 + 7.51) / 2 GHz + 0.14 V x (321.429 - 244.898) MHz/V / 8 = 7.4913393 GHz
+    // (the chord would give 7.49); a point at 7.4894 GHz is 1.939 MHz slow.
     CHECK(run_pllmeasure({"settled", path, "--band", "3", "--vd", "-0.045", "--f", "7.4894e9"}, out, err) == 0);
-    CHECK_NEAR(figure(out, "table_f_ghz"), 7.49, 1e-9);
-    CHECK_NEAR(figure(out, "settled_error_mhz"), -0.6, 1e-6);
+    CHECK_NEAR(figure(out, "table_f_ghz"), 7.4913393, 1e-6);
+    CHECK_NEAR(figure(out, "settled_error_mhz"), -1.9393, 1e-3);
     CHECK_NEAR(figure(out, "settled_vd"), -0.045, 1e-12);
     CHECK_NEAR(figure(out, "settled_f_ghz"), 7.4894, 1e-9);
-    // above the row at +0.025 V: 7.51 + 0.03 * 0.1 / 0.14 GHz; 0.8 MHz fast
-    const double ft = 7.51e9 + 0.03e9 * 0.1 / 0.14;
+    // at vd = +0.125 V, 5/7 along the second segment: 7.5324073 GHz by the same cubic; a
+    // point 0.8 MHz above it reads +0.8
+    const double ft = 7.5324073e9;
     CHECK(run_pllmeasure({"settled", path, "--band", "3", "--vd", "0.125", "--f", std::to_string(ft + 0.8e6)},
                          out, err) == 0);
     CHECK_NEAR(figure(out, "settled_error_mhz"), 0.8, 1e-3);
@@ -356,4 +364,87 @@ TEST_CASE(settled_known_answer) {
     write_text(work_path("settled_nof.tsv"), "band\tvd\tvcm\n3\t0\t0.6\n3\t0.1\t0.6\n");
     CHECK(run_pllmeasure({"settled", work_path("settled_nof.tsv"), "--band", "3", "--vd", "0.05", "--f", "7.5e9"},
                          out, err) == 2);
+}
+
+namespace {
+
+// A band shaped as the oscillator's (Kv peaked at vd = -0.2 V, 258 MHz/V, falling either side):
+// f = f0 + K0 w atan((vd + 0.2) / w), df/dvd = K0 / (1 + ((vd + 0.2) / w)^2), on the nine
+// rows of the tuning bench (-0.7 -0.49 -0.28 -0.14 0 0.14 0.28 0.49 0.7 V).
+const double kPeakKv = 258e6, kWidth = 0.6, kPeakVd = -0.2;
+double atan_f(double f0, double vd) { return f0 + kPeakKv * kWidth * std::atan((vd - kPeakVd) / kWidth); }
+double atan_kv(double vd) { const double x = (vd - kPeakVd) / kWidth; return kPeakKv / (1 + x * x); }
+const std::vector<double> kNineRows = {-0.7, -0.49, -0.28, -0.14, 0, 0.14, 0.28, 0.49, 0.7};
+
+}  // namespace
+
+// Kv on the falling slope: at vd = +0.471 V the chord of the rows at 0.28 and 0.49 V reads
+// 132.9 MHz/V, 16 % above the curve's 114.6; the cubic through the rows reads it within 2 %,
+// and its value within 0.25 MHz of the curve's. A factor of 2 or a sign is far outside.
+TEST_CASE(tuning_smooth_kv_known_shape) {
+    TuningCurve c;
+    for (double vd : kNineRows) {
+        c.vd.push_back(vd);
+        c.f.push_back(atan_f(7.5e9, vd));
+    }
+    const double chord = (c.f[7] - c.f[6]) / (c.vd[7] - c.vd[6]);
+    CHECK(std::fabs(chord / atan_kv(0.471) - 1) > 0.10);   // the chord misses it
+    for (double vd : {0.471, 0.35, 0.2, 0.0, -0.2, -0.3, 0.6}) {
+        CHECK_NEAR(c.slope(vd), atan_kv(vd), 0.02 * atan_kv(vd));
+        CHECK_NEAR(c.at(vd), atan_f(7.5e9, vd), 0.25e6);
+    }
+    // rows are met exactly, and the slope is the derivative of the value
+    for (size_t i = 0; i < c.vd.size(); ++i) CHECK_NEAR(c.at(c.vd[i]), c.f[i], 1e-3);
+    for (double vd : {-0.6, -0.1, 0.14, 0.471}) {
+        const double e = 1e-5;
+        CHECK_NEAR((c.at(vd + e) - c.at(vd - e)) / (2 * e), c.slope(vd), 1e-4 * c.slope(vd));
+    }
+    // the same through the table: a band locking at +0.471 V, Kv there
+    std::vector<TuningPoint> t;
+    const double f0 = 7.5e9 - (atan_f(0, 0.471));
+    for (int b = 0; b < 2; ++b)
+        for (double vd : kNineRows) t.push_back({b, vd, 0.6, atan_f(f0 - 180e6 * b, vd)});
+    t.push_back({0, 0.0, 0.65, atan_f(f0, 0) - 1e6});
+    const auto fig = tuning_figures(t, 0.7, 7.5e9, false);
+    CHECK(fig.lock.lock_band == 0);
+    CHECK_NEAR(fig.lock.lock_vd, 0.471, 1e-3);
+    CHECK_NEAR(fig.lock.kv, atan_kv(0.471), 0.02 * atan_kv(0.471));
+    // a falling curve: the slope is negative, not its magnitude
+    TuningCurve down;
+    for (size_t i = 0; i < c.vd.size(); ++i) {
+        down.vd.push_back(c.vd[i]);
+        down.f.push_back(2 * 7.5e9 - c.f[i]);
+    }
+    CHECK_NEAR(down.slope(0.471), -atan_kv(0.471), 0.02 * atan_kv(0.471));
+}
+
+// Too few rows: a curve of one row or none has no value or slope; rows out of order or at
+// one voltage are refused; a point outside the rows is refused; two rows give the chord.
+TEST_CASE(tuning_smooth_kv_too_few_rows) {
+    TuningCurve none;
+    CHECK_THROWS(none.slope(0));
+    CHECK_THROWS(none.at(0));
+    TuningCurve one;
+    one.vd = {0.0};
+    one.f = {7.5e9};
+    CHECK_THROWS(one.slope(0));
+    CHECK_THROWS(one.at(0));
+    CHECK_THROWS(one.row_slopes());
+    TuningCurve garbled;
+    garbled.vd = {0.0, 0.3, 0.2};
+    garbled.f = {7.5e9, 7.56e9, 7.54e9};
+    CHECK_THROWS(garbled.slope(0.1));
+    TuningCurve two;
+    two.vd = {-0.7, 0.7};
+    two.f = {7.3e9, 7.58e9};
+    CHECK_NEAR(two.slope(0.3), 200e6, 1e-3);
+    CHECK_NEAR(two.at(0.35), 7.3e9 + 200e6 * 1.05, 1e-3);
+    CHECK_THROWS(two.slope(0.8));
+    // a table whose band has one row at the common vcm: no curve, no lock point
+    std::vector<TuningPoint> t;
+    for (double vd : kNineRows) t.push_back({0, vd, 0.6, atan_f(7.5e9, vd)});
+    t.push_back({1, 0.0, 0.6, 7.32e9});
+    t.push_back({0, 0.0, 0.65, 7.5e9});
+    CHECK_THROWS(tuning_figures(t, 0.7, 7.5e9, false));
+    CHECK_THROWS(lock_point(t, 0.7, 7.5e9));
 }

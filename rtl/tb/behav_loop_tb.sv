@@ -24,6 +24,7 @@ module behav_loop_tb;
   logic [15:0] rdata;
   logic        en, pfd_en, preset, lock, cal_fail, mon_flag;
   logic [2:0]  band;
+  logic [1:0]  trim;
 
   pll_logic dut (.*);
 

@@ -11,7 +11,7 @@
 // the test can't run (no clock edges, or no checks made).
 module reset_tb;
   localparam real TCLK      = 8.0;    // clk_logic 125 MHz
-  localparam int  N_OUT     = 7;      // en, pfd_en, preset, band, lock, cal_fail, mon_flag
+  localparam int  N_OUT     = 8;      // en, pfd_en, preset, band, lock, cal_fail, mon_flag, trim
   localparam int  N_ITEMS   = N_OUT + 16;
   localparam real T_RESET_1 = 3.0;
   localparam real T_RESET_2 = 40000.0 + 3.0;
@@ -37,16 +37,17 @@ module reset_tb;
   logic [15:0] rdata [2];
   logic        en [2], pfd_en [2], preset [2], lock [2], cal_fail [2], mon_flag [2];
   logic [2:0]  band [2];
+  logic [1:0]  trim [2];
 
   pll_logic dut_running (
     .clk_logic, .fb_mon, .rst_n, .addr, .wdata, .we, .rdata(rdata[0]),
     .en(en[0]), .pfd_en(pfd_en[0]), .preset(preset[0]), .band(band[0]), .lock(lock[0]),
-    .cal_fail(cal_fail[0]), .mon_flag(mon_flag[0])
+    .cal_fail(cal_fail[0]), .mon_flag(mon_flag[0]), .trim(trim[0])
   );
   pll_logic dut_fb_stopped (
     .clk_logic, .fb_mon(1'b0), .rst_n, .addr, .wdata, .we, .rdata(rdata[1]),
     .en(en[1]), .pfd_en(pfd_en[1]), .preset(preset[1]), .band(band[1]), .lock(lock[1]),
-    .cal_fail(cal_fail[1]), .mon_flag(mon_flag[1])
+    .cal_fail(cal_fail[1]), .mon_flag(mon_flag[1]), .trim(trim[1])
   );
 
   // reset: asserted between clock edges, held 10 cycles
@@ -60,7 +61,7 @@ module reset_tb;
   // the read address steps every cycle, between edges
   always @(negedge clk_logic) addr <= addr + 4'd1;
 
-  string names [N_OUT] = '{"en", "pfd_en", "preset", "band", "lock", "cal_fail", "mon_flag"};
+  string names [N_OUT] = '{"en", "pfd_en", "preset", "band", "lock", "cal_fail", "mon_flag", "trim"};
   string copies [2]    = '{"clocks_running", "fb_mon_stopped"};
   bit    bad [2][N_ITEMS];
   int    checks = 0;
@@ -81,7 +82,7 @@ module reset_tb;
   always @(negedge clk_logic) if (checking) begin
     for (int c = 0; c < 2; c++) begin
       logic [N_OUT-1:0] unk;
-      unk = {$isunknown(mon_flag[c]), $isunknown(cal_fail[c]), $isunknown(lock[c]),
+      unk = {$isunknown(trim[c]), $isunknown(mon_flag[c]), $isunknown(cal_fail[c]), $isunknown(lock[c]),
              $isunknown(band[c]), $isunknown(preset[c]), $isunknown(pfd_en[c]),
              $isunknown(en[c])};
       for (int i = 0; i < N_OUT; i++) if (unk[i]) bad[c][i] = 1'b1;

@@ -1,5 +1,6 @@
-// Oscillator: f(band, vd) piecewise linear and held at the table's ends; the phase integral
-// over a line wave that crosses rows and turns, against a fine trapezoid sum.
+// Oscillator: f(band, vd) the monotone cubic through the rows and held at the table's ends,
+// its slope the Kv of the loop's figures; the phase integral over a line wave that crosses
+// rows and turns, against a fine trapezoid sum.
 #include "../check.hpp"
 #include "loop/oscillator.hpp"
 #include "measure_error.hpp"
@@ -32,8 +33,13 @@ double fine_cycles(const Oscillator& o, int band, const LineWave& w, double h) {
 TEST_CASE(oscillator_tuning_curve) {
     Oscillator o(shaped());
     CHECK_NEAR(o.f(3, -0.2), 7.45e9, 1e-3);
-    CHECK_NEAR(o.f(3, 0.0), 7.45e9 + 0.2 * 300e6, 1e-3);   // the vcm row is not used
-    CHECK_NEAR(o.f(3, 0.4), 7.54e9 + 0.3 * 150e6, 1e-3);
+    CHECK_NEAR(o.f(3, 0.1), 7.54e9, 1e-3);   // the vcm row (7.51 GHz at vd = 0) is not used
+    // between rows the cubic: within its two rows, the chord's value within a fifth of the
+    // rows' difference (the chord: 7.51 and 7.585 GHz)
+    CHECK(o.f(3, 0.0) > 7.45e9 && o.f(3, 0.0) < 7.54e9);
+    CHECK_NEAR(o.f(3, 0.0), 7.45e9 + 0.2 * 300e6, 0.2 * 90e6);
+    CHECK(o.f(3, 0.4) > 7.54e9 && o.f(3, 0.4) < 7.63e9);
+    CHECK_NEAR(o.f(3, 0.4), 7.54e9 + 0.3 * 150e6, 0.2 * 90e6);
     // held at the end rows beyond them, never extrapolated
     CHECK_NEAR(o.f(3, 0.9), 7.63e9, 1e-3);
     CHECK_NEAR(o.f(3, -1.2), 7.40e9, 1e-3);
@@ -70,6 +76,20 @@ TEST_CASE(oscillator_phase_over_rows) {
     LineWave flat;
     flat.a = 0.05;   // vd 0.1: 7.54 GHz
     CHECK_NEAR(o.time_to_cycles(3, flat, 10e-9, 30), 30 / 7.54e9, 2e-18);
+}
+
+// The model's frequency and its Kv agree: the oscillator's df/dvd (by differences) is the
+// curve's slope, the Kv that the loop's response figures take (response.hpp).
+TEST_CASE(oscillator_f_and_kv_agree) {
+    const Tuning t = shaped();
+    Oscillator o(t);
+    for (double vd : {-0.5, -0.2, -0.05, 0.1, 0.3, 0.65}) {
+        const double e = 1e-5;
+        const double kv = (o.f(3, vd + e) - o.f(3, vd - e)) / (2 * e);
+        CHECK_NEAR(kv, t.curve(3).slope(vd), 1e-4 * t.curve(3).slope(vd));
+    }
+    // continuous slope across a row (the chord would jump from 300 to 150 MHz/V at 0.1 V)
+    CHECK_NEAR(t.curve(3).slope(0.1 - 1e-6), t.curve(3).slope(0.1 + 1e-6), 1e5);
 }
 
 TEST_CASE(oscillator_table_errors) {

@@ -42,9 +42,11 @@ TEST_CASE(response_half_resistor) {
     CHECK(f.peaking() > 1.5);
 }
 
-// The window's ends reach the curve's other segments: Kv 150 MHz/V below vd -0.2 V,
-// 250 around the lock point, 350 above +0.2 V (and the mirror image). The bandwidth's worst
-// is the point nearest an edge of 2.1-3.9 MHz, whichever end it is at.
+// The window's ends reach the curve's other segments: rows whose chords are 150 MHz/V below
+// vd -0.2 V, 250 around the lock point, 350 above +0.2 V (and the mirror image). Kv at each
+// point is the slope of the monotone cubic through the rows there (160, 260 and 314 MHz/V
+// here), within 15 % of the chords'. The bandwidth's worst is the point nearest an edge of
+// 2.1-3.9 MHz, whichever end it is at.
 TEST_CASE(response_worst_of_three_points) {
     const std::vector<double> vd = {-0.7, -0.2, 0.2, 0.7};
     const double f0 = 7.5e9;
@@ -53,9 +55,10 @@ TEST_CASE(response_worst_of_three_points) {
     const Tuning a = read_tuning_curves(write_shaped_table(
         "resp_a.tsv", vd, {f0 - 50e6 - 0.5 * 150e6, f0 - 50e6, f0 + 50e6, f0 + 50e6 + 0.5 * 350e6}, 167e6));
     const auto fa = response_figures(p, a, 2.1e6, 3.9e6);
-    CHECK_NEAR(fa.lo.kv, 150e6, 1);
-    CHECK_NEAR(fa.lock.kv, 250e6, 1);
-    CHECK_NEAR(fa.hi.kv, 350e6, 1);
+    for (const ResponsePoint* q : {&fa.lo, &fa.lock, &fa.hi}) CHECK_NEAR(q->kv, a.curve(fa.lock_band).slope(q->vd), 1);
+    CHECK_NEAR(fa.lo.kv, 150e6, 0.15 * 150e6);
+    CHECK_NEAR(fa.lock.kv, 250e6, 0.15 * 250e6);
+    CHECK_NEAR(fa.hi.kv, 350e6, 0.15 * 350e6);
     CHECK(fa.lo.fig.bw < fa.lock.fig.bw && fa.lock.fig.bw < fa.hi.fig.bw);
     // which end is worst follows the margins to 2.1 and 3.9 MHz
     const double margin_lo = fa.lo.fig.bw - 2.1e6, margin_hi = 3.9e6 - fa.hi.fig.bw;
@@ -66,8 +69,8 @@ TEST_CASE(response_worst_of_three_points) {
     const Tuning b = read_tuning_curves(write_shaped_table(
         "resp_b.tsv", vd, {f0 - 50e6 - 0.5 * 350e6, f0 - 50e6, f0 + 50e6, f0 + 50e6 + 0.5 * 150e6}, 167e6));
     const auto fb = response_figures(p, b, 2.1e6, 3.9e6);
-    CHECK_NEAR(fb.lo.kv, 350e6, 1);
-    CHECK_NEAR(fb.hi.kv, 150e6, 1);
+    CHECK_NEAR(fb.lo.kv, fa.hi.kv, 1);
+    CHECK_NEAR(fb.hi.kv, fa.lo.kv, 1);
     CHECK(fb.bw_worst == (margin_lo < margin_hi ? 1 : -1));
     CHECK(fb.peaking_worst == 1);
     CHECK_NEAR(fb.bw(), fa.bw(), 1e-3);

@@ -109,7 +109,9 @@ which has no lock folder beside it); for the bank, `SIGNOFF PASS` (**CI bank**).
 
 Parts of the specification not built (`signoff/pending`): the drawn bank back in the loop
 (drawn, extracted and judged alone; one attempt in the loop, "Drawn bank"); the jitter
-estimate with its phase noise by source; the pump-current trim for the crossings.
+estimate with its phase noise by source; the pump-current trim for the crossings in the
+loop's benches (the trim is built in the pump, the logic and the model; page
+"Pump-current trim" has its design and its model figures at the seven corners).
 
 ## Loop
 

@@ -67,7 +67,46 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   the most bandwidth equally far inside the limits: 2.25 and 3.67 MHz by the model on the
   same tables and parameters with Icp scaled (peaking 0.89-1.05 dB); no blocks or loop
   run has been made with 24.2 uA yet. The pump-current trim from the band search's count
-  is not built; by this model estimate it would not be needed at these corners.
+  was not built then; by this model estimate it would not be needed at these corners (it
+  is now, with Kv read smoothly and at the crossings: the entry "Bandwidth over the window
+  with Kv read smoothly").
+
+## Bandwidth over the window with Kv read smoothly, and at the crossings (pump-current trim)
+- **What failed:** with Kv read as the tuning curve's local slope instead of a chord, the
+  loop model puts ss_hot's window high end at 1.96 MHz (vd +0.468 V, Kv 153 MHz/V), and the
+  four crossings run 1.95-4.25 MHz over their windows: no single pump current serves the
+  seven corners (page "Pump-current trim", runs blocks-trim and crossings-trim, model).
+- **Why:** Kv falls from about 255-293 MHz/V near vd = -0.2 V to 150-210 MHz/V at the
+  window's high end at every corner, so the window alone spreads the bandwidth by 1.3-1.6 x,
+  and the corners' Kv and Icp R (VDD/2 over a ratio of rppd) add to it; the row allows
+  1.86 x.
+- **Change:** a 2-bit trim of the pump's mirror ((8 + code)/9 of the reference), set by the
+  sequencer at the release from the kept band's search count against 512 (where in vd the
+  loop will lock). By the model the lock point and both window ends then run 2.17-3.84 MHz
+  at all seven corners, chord or smooth Kv (least margin 0.057 MHz). Still open: a die
+  locking inside the window at ss_bcs (+0.14-0.29 V) or ff_wcs (+0.19 V) runs up to
+  0.14 MHz (chord) or 0.02 MHz (smooth) outside, because at the same count the two
+  corners' Kv differ by 1.3-1.6 x, which the count does not see; a two-point Kv count was
+  weighed and set aside for its resolution (+-16-28 % with the search's window) and its
+  lock time (about 52 us with a window long enough).
+
+## Bandwidth under 2.1 MHz at ss_hot's window end with a smooth Kv (open)
+- **What failed:** with Kv read as the slope of the monotone cubic through the lock band's
+  tuning rows instead of the chord of the two rows about the point, the loop model gives
+  1.95 MHz at ss_hot's upper window end (vd +0.468 V, Kv 152.7 MHz/V against the chord's
+  172.5) and 2.39 MHz at its lock point (vd +0.323 V, Kv 185.4 against 172.5): under the
+  2.1 MHz of the bandwidth row. tt and ff_cold stay inside (2.47-3.60 and 2.69-3.75 MHz).
+  Run: blocks bench at tt, ss_hot and ff_cold (schematic, nominal devices, commit a5249d3),
+  then `pllmodel response` on the same tables and parameters with the smooth Kv (model).
+- **Why:** Kv peaks near vd = -0.3 V (about 255-264 MHz/V at every corner) and falls by about a
+  third from +0.28 to +0.49 V; the chord of those rows reads the segment's middle, so at
+  a point near +0.49 V it was 13 % high. The pump's current as built follows the corner
+  (20.1 uA at ss_hot, 29.3 at ff_cold), which the slow corner's falling Kv does not offset.
+- **Change:** none yet. By the model, no single scale of the pump current as built holds
+  all three corners (ss_hot needs x 1.072-1.177, ff_cold x 0.788-1.041); a pump-current
+  trim of 3 bits of 8 % chosen from the band search's kept count would hold 2.39-3.59 MHz
+  at every point of the three windows, with the count read within one (model, same
+  tables and parameters; not built).
 
 ## The transistor loop after the steered pump and the bias's repair
 - **What failed:** the loop bench at tt, ss_hot and ff_cold (`signoff sim signoff/pll.toml

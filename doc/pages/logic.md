@@ -76,6 +76,10 @@ domain is frozen, so only the fb_mon domain can act.
   then release with the manual band (pfd_en high, preset low), then the wait for lock; no
   preset and no search, so a bench that presets the control lines itself keeps them. While
   the calibration runs in manual mode, band follows CTRL[4:2].
+- The pump-current trim (page "Pump-current trim"): on the edge that releases the loop
+  after a passed search the trim register takes the code for the kept count's residual
+  (kept count - 512: >= -1 code 0, -2..-3 code 1, -4..-6 code 2, below code 3); a manual
+  release, or any release with CTRL.trim_hold, takes CTRL's trim value; 1 out of reset.
 - CTRL.recal (written with run set; self-clearing): a calibration from the preset (or the
   manual release) with cal_fail, cal_done, lol, ref_lost, fb_lost and the re-run budget
   cleared, as at an enable.
@@ -206,7 +210,7 @@ recal.
 
 | addr | name | access | fields (reset) |
 |---|---|---|---|
-| 0 | CTRL | rw | [0] run (1); [1] manual (0); [4:2] manual band (0); [5] force preset (0); [6] recal (write 1: re-run the calibration; self-clearing, reads 0) |
+| 0 | CTRL | rw | [0] run (1); [1] manual (0); [4:2] manual band (0); [5] force preset (0); [6] recal (write 1: re-run the calibration; self-clearing, reads 0); [8:7] trim value (1): the pump-current trim code of a manual release, or of every release with [9]; [9] trim hold (0) |
 | 1 | STATUS | ro | [0] lock; [1] lol; [2] cal_done; [3] cal_fail; [4] ref_lost; [5] fb_lost; [8:6] band; [12:9] sequencer state; [14:13] re-runs used (0-2); [15] the last loss of lock came from the running difference |
 | 2 | SHORT | ro | [4:0] fb_mon rising edges in 16 clk_logic cycles (8 at lock); [14] no count from fb_mon (reads 0); [15] valid |
 | 3 | MON | ro | [15:0] fb_mon edges (both) in 2048 clk_logic cycles (2048 at lock); 0 with no count |
@@ -214,7 +218,8 @@ recal.
 | 5 | TIMING | rw | [7:0] bias-settle cycles (96: 768 ns, 1.4 x the bias's slowest start-up, en to the bridge taps settled, 0.36-0.54 us); [15:8] lock time-out in lock windows of 1.024 µs, from the release (13: 13.3 µs) |
 | 6 | SEARCH | ro | [11:0] count of the kept code (512 at 7.5 GHz); [14:12] the code where the binary steps ended; [15] the slower neighbour was kept |
 | 7 | LOCKWIN | ro | [8:0] latest lock window's count (128 at lock); [15:12] running difference since lock, fb_mon cycles (signed) |
-| 8-15 | - | - | read 0 |
+| 8 | TRIM | ro | [1:0] the pump-current trim code on the pins (page "Pump-current trim") |
+| 9-15 | - | - | read 0 |
 
 CTRL.force preset holds the pump lines at vcmc whatever the state; the loop opens, so a
 locked loop will lose lock and the sequencer responds as to any loss of lock.
@@ -327,6 +332,10 @@ more than 10 counts from 2048, the logic's rule.
 
 **Cases.** Figures from the model, `bash benches/logic.sh` at commit ec9798d: 62 cases,
 failures = 0, monitor_error_pct = 0.0000, false_flags = 0, reset_unknown_outputs = 0.
+With the pump-current trim the bench runs 72 cases (the ten trim cases added, their
+figures from `bash benches/logic.sh` on the trim's first build): failures = 0,
+monitor_error_pct = 0.0000, false_flags = 0, lock_time_max_us 22.90,
+reset_unknown_outputs = 0; the other cases' figures as below.
 A band is "right" when its frequency at vd = 0 (the preset) is the nearest to 7.5 GHz
 within two search counts (0.39 %: each of the two counts compared may be off by one).
 
@@ -343,10 +352,12 @@ within two search counts (0.39 %: each of the two counts compared may be off by 
 | fb_stopped | R7: the feedback stopped 2 µs after lock: lock cleared; the re-run's counts time out and the search fails; fb_lost and lol; the monitor reports 0 with no count and flags | time to clear lock (≤ 0.5 µs), cal_fail, MON | lock cleared 56 ns after the stop; cal_fail 33.9 µs after it; MON 0, flagged, no count |
 | loss_of_lock_recal | a lasting loss after lock (the VCO held 5 % fast until the logic clears lock, then given back) re-runs the calibration at most twice per enable: re-runs 1 and 2 lock again (STATUS counts them), the third loss ends in cal_fail with no third re-run, sticky for 60 µs | lock, STATUS re-runs, cal_fail | three locks, two re-runs, cal_fail sticky |
 | slip_0p3pct | S3: the VCO held 0.3 % slow 2 µs after lock: lock cleared by the running difference (STATUS[15], lol), the search runs again, lock does not rise again while the error lasts, cal_fail | time to clear lock (≤ 16 µs), lock rises after | cleared 7.37 µs after the slip began; no lock after it; cal_fail |
-| registers | every register's reset value (STATUS in BIAS_SETTLE with band 4); TIMING's 16 bits and CTRL's fields read back; CTRL's recal and [15:7] read 0; in IDLE, 0xFFFF written to every read-only and unused address changes nothing; one recal write runs one calibration (one preset) and locks; STATUS's lock, band and cal_fail are the pins' | values | 0 wrong reset values, 0 read-only registers moved, one calibration per recal |
+| registers | every register's reset value (STATUS in BIAS_SETTLE with band 4); TIMING's 16 bits and CTRL's fields read back (the trim fields too); CTRL's recal and [15:10] read 0; in IDLE, 0xFFFF written to every read-only and unused address changes nothing; one recal write runs one calibration (one preset) and locks; STATUS's lock, band and cal_fail are the pins' | values | 0 wrong reset values, 0 read-only registers moved, one calibration per recal |
 | recalibration | R5: CTRL.recal while locked: the monitor's reading cleared, a new search, lock again, and the first window after it reads right without a flag; no re-run counted, no lol | relock, monitor error, false flags | relock 17.81 µs after the write; MON 2048 (0.0000 %) |
 | manual_band | manual mode on the sample's band 3: lock with no preset and no search, the loop released only on that band | lock, monitor error | lock 5.16 µs after reset; MON 2048 |
 | lock_spread_NAME (33 cases) | lock_from_reset's checks on each set of the spread | as lock_from_reset | all 33 lock in 18.58 to 18.61 µs: band 2 (f × 0.98, vd −0.270 to −0.374 V), 3 (the sample) or 4 (f × 1.02, vd −0.115 to −0.155 V); MON 2048 (0.0000 %) in every case |
+| trim_kvK_low, _centre, _high (9 cases) | the pump-current trim: Kv scaled by K = 0.85, 1.00, 1.15 about vd = 0, 7.5 GHz placed at 0.9 of half a step below the kept band's vd = 0 frequency (low), on it (centre) or above it (high); the code on the pins at release is the rule's for the kept count, TRIM agrees, the code holds while the loop runs; 0 at the low end and the centre, 2 at the high end | lock, SEARCH, trim | all nine lock in 18.59-18.61 µs on band 3; counts 517 / 512 / 506, codes 0 / 0 / 2; vd at lock −0.23 to −0.31 V (low), +0.31 to +0.44 V (high) |
+| trim_hold | CTRL.trim_hold with trim value 2: the search's code is not taken, 2 from the release on, 1 before it | trim, TRIM | locks in 18.58 µs; trim 2 |
 
 In the model the loop has settled long before the four lock windows end (Icp, R, C and Kv
 over the spread leave the lock time within 0.03 µs): the lock time is the logic's own

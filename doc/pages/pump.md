@@ -108,6 +108,9 @@ at -0.7 V / the lock vd / +0.7 V with the single inverter (pump tt, single fb in
 
 ## cp (`cells/cp.spice`)
 Differential steered-current pump; a line X is vtp (A) or vtn (B).
+- **Trim**: the NMOS mirror MND/MNC is cut into 0.5u/8u units with two switched legs, so
+  Icp = ibn_cp (8 + code)/9 for the 2-bit code trim1:trim0 from the sequencer; code 1 is the
+  pump described here (page "Pump-current trim").
 - **Sources** MPA, MPB: PMOS 80u/1u (ng 16), copies of diode MPD, always on. Icp is
   ibn_cp (the bias's (VDD/2)/R_ref) through NMOS mirror MND/MNC 4u/8u (strong inversion,
   long: < 2 % between the diode at Vgs 0.6-0.84 V and the copy at VDD - 0.4 V) and MPD:
