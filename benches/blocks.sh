@@ -77,14 +77,20 @@ fi
 # point
 band=$(fig lock_band "$out/tuning.txt")
 vdl=$(fig lock_vd "$out/tuning.txt")
+# the pump-current trim code the logic sets at this lock point: from the lock band's count at
+# vd = 0 (pllmodel trim-code on the table; page "Pump-current trim"), the count it rounds to
+build/bin/pllmodel trim-code "$out/tuning/tuning.tsv" > "$out/trim_code.txt" ||
+  { echo "blocks: pllmodel trim-code failed on $out/tuning/tuning.tsv" >&2; exit 1; }
+trim=$(fig trim_code "$out/trim_code.txt")
+sed 's/^/lock_/' "$out/trim_code.txt" | grep -v '^lock_lock_band'
 if [ -n "${SIGNOFF_SEED:-}" ]; then
-  bash benches/pump_params.sh "$out/params" "$corner" "$band" "$vdl" balance > "$out/params.txt"
+  bash benches/pump_params.sh "$out/params" "$corner" "$band" "$vdl" "$trim" balance > "$out/params.txt"
 else
-  bash benches/pump_params.sh "$out/params" "$corner" "$band" "$vdl" > "$out/params.txt"
+  bash benches/pump_params.sh "$out/params" "$corner" "$band" "$vdl" "$trim" > "$out/params.txt"
 fi
 cat "$out/params.txt"
 dt=$(fig spur_offset_ps "$out/params.txt")
-benches/run_deck benches/spur.sp -c "$corner" -o "$out/spur" -p dt_ps="$dt" -p vd0="$vdl" -p band="$band"
+benches/run_deck benches/spur.sp -c "$corner" -o "$out/spur" -p dt_ps="$dt" -p vd0="$vdl" -p band="$band" -p trim="$trim"
 "$meas" spur "$out/spur/spur.txt" --p 'v(vtp)' --n 'v(vtn)' \
   --kv "$(awk -v k="$kv" 'BEGIN { print k * 1e6 }')" \
   --kcm "$(awk -v k="$kcm" 'BEGIN { print k * 1e6 }')" --fref 250e6
@@ -92,15 +98,22 @@ benches/run_deck benches/spur.sp -c "$corner" -o "$out/spur" -p dt_ps="$dt" -p v
 # 4. the loop model at this corner (build/bin/pllmodel around the Verilated logic): its
 #    parameters from step 3 (benches/model_params.sh) and the tuning table of step 1.
 #    bw_mhz and peaking_db: the third-order closed-loop response at the lock point and at
-#    both ends of the half-band window the band search can leave (the worst of the three);
-#    lock_time_us: from reset, through the logic's band search, to the lock flag. The
-#    model's other figures are printed as model_*.
+#    both ends of the half-band window the band search can leave, Kv the slope of the
+#    table's monotone cubic there, each point with the pump at every trim code that the
+#    logic's count can read there (pllmodel trim: the counts within one of the point's
+#    own): bw_mhz the one of the least and the most bandwidth over those that lies nearer
+#    its limit, peaking_db the largest; the same over a scan of the whole window (41 dies
+#    evenly in vd, each with its codes) and the untrimmed figures (code 1) are printed as
+#    model_trim_* and model_*; lock_time_us: from reset, through the logic's band search
+#    and its trim, to the lock flag.
 if [ -z "${SIGNOFF_SEED:-}" ]; then
   bash benches/model_params.sh "$out/params.txt" "$out/model.params"
   build/bin/pllmodel response "$out/model.params" "$out/tuning/tuning.tsv" > "$out/response.txt"
+  build/bin/pllmodel trim "$out/model.params" "$out/tuning/tuning.tsv" > "$out/trim.txt"
   build/bin/pllmodel lock "$out/model.params" "$out/tuning/tuning.tsv" > "$out/lock_time.txt"
   sed 's/^/model_/' "$out/response.txt" "$out/lock_time.txt"
-  echo "bw_mhz = $(fig bw_mhz "$out/response.txt")"
-  echo "peaking_db = $(fig peaking_db "$out/response.txt")"
+  sed 's/^/model_trim_/' "$out/trim.txt"
+  echo "bw_mhz = $(fig bw_worst_mhz "$out/trim.txt")"
+  echo "peaking_db = $(fig peaking_db "$out/trim.txt")"
   echo "lock_time_us = $(fig lock_time_us "$out/lock_time.txt")"
 fi

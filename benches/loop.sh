@@ -116,6 +116,15 @@ tband=$(fig lock_band "$out/lock_table.txt")
 echo "table_lock_vd = $(fig lock_vd "$out/lock_table.txt")"
 echo "table_kv_mhz_per_v = $(fig kv_mhz_per_v "$out/lock_table.txt")"
 echo "table_kcm_mhz_per_v = $(fig kcm_mhz_per_v "$out/lock_table.txt")"
+# the pump-current trim code the logic sets at this lock point (the lock band's count at
+# vd = 0, pllmodel trim-code on the table; page "Pump-current trim"): every run below holds
+# it on the pump's trim pins, the co-simulated logic through CTRL's trim value, which its
+# manual release takes
+build/bin/pllmodel trim-code "$out/lock_tuning/tuning.tsv" > "$out/trim_code.txt" ||
+  { echo "loop: pllmodel trim-code failed on $out/lock_tuning/tuning.tsv" >&2; exit 1; }
+trim=$(fig trim_code "$out/trim_code.txt")
+echo "trim_code = $trim"
+echo "trim_residual_counts = $(fig residual_counts "$out/trim_code.txt")"
 
 # 2. the open-loop run on settled lines: the feedback period at vd0 trims it by one secant
 #    step. mean_of FILE COL [MINUS] FROM TO prints the column's time mean over the window.
@@ -132,7 +141,7 @@ mean_of() {
 #     t = 0 on the exponential through the two windows' centres (a departure that does not
 #     shrink between them: the first window's).
 ko=$out/open_kick
-benches/run_deck benches/loop_open.sp -c "$corner" -o "$ko" -p band="$band" -p vd0="$vd0" \
+benches/run_deck benches/loop_open.sp -c "$corner" -o "$ko" -p band="$band" -p trim="$trim" -p vd0="$vd0" \
   -p tstop=14e-9 -p trst="$trst" ||
   { echo "loop: the kick run (benches/loop_open.sp) failed at $corner; see $ko/loop_open.log" >&2; exit 1; }
 kf=$ko/loop_open.txt
@@ -176,7 +185,7 @@ echo "open_loop_kick_bt_mv = $(awk -v k="$kbt" 'BEGIN { printf "%.3f", k * 1e3 }
 #     spread and bt against their operating point; the figure is the count brought to vd0
 #     by step 1's Kv (the lines' mean within about 2 mV of vd0: the pump, held in reset,
 #     leaves a few tens of nA through R at ff_cold).
-settled=(-p band="$band" -p vd0="$vd0" -p kd="$kd" -p kc="$kc" -p biasic=1
+settled=(-p band="$band" -p trim="$trim" -p vd0="$vd0" -p kd="$kd" -p kc="$kc" -p biasic=1
   -p vbp_ic="$(awk -v v="$vbp0" -v k="$kbp" 'BEGIN { printf "%.6f", v - k }')"
   -p vbn_ic="$(awk -v v="$vbn0" -v k="$kbn" 'BEGIN { printf "%.6f", v - k }')"
   -p bt_ic="$(awk -v v="$bt0" -v k="$kbt" 'BEGIN { printf "%.6f", v - k }')")
@@ -219,7 +228,7 @@ echo "preset_error_bench_mhz = $(awk -v f="$fe" 'BEGIN { printf "%.3f", f / 1e6 
 # 3. the pump and filter at the loop's lock point (Icp, the filter's half circuit with the
 #    bank and wires on the lines, overlap, up/down mismatch, the pump bench's static phase
 #    error there)
-bash benches/pump_params.sh "$out/params" "$corner" "$band" "$vd1" > "$out/params.txt" 2> "$out/params.err" || {
+bash benches/pump_params.sh "$out/params" "$corner" "$band" "$vd1" "$trim" > "$out/params.txt" 2> "$out/params.err" || {
   cat "$out/params.err" >&2
   echo "loop: the pump and filter decks at the lock point failed (benches/pump_params.sh, $out/params)" >&2
   exit 1
@@ -236,7 +245,7 @@ fb2=$(awk '$1 == "edge" && ++n == 2 { print $3 }' "$ko/fb_edges.txt")
 t10_ref=$(awk -v t="$fb2" 'BEGIN { printf "%.4e", t - 350e-12 }')
 t10_pen=$(awk -v t="$t10_ref" 'BEGIN { printf "%.4e", t - 1e-9 }')
 t10_end=$(awk -v t="$t10_ref" 'BEGIN { printf "%.4e", t + 45e-9 }')
-benches/run_deck benches/loop_tr10.sp -c "$corner" -o "$out/tr10" -p band="$band" -p vd0="$vd1" \
+benches/run_deck benches/loop_tr10.sp -c "$corner" -o "$out/tr10" -p band="$band" -p trim="$trim" -p vd0="$vd1" \
   -p tref0="$t10_ref" -p tpen="$t10_pen" -p trst="$trst" -p tstop="$t10_end" ||
   { echo "loop: the ten-cycle run (benches/loop_tr10.sp) failed at $corner; see $out/tr10/loop_tr10.log" >&2; exit 1; }
 "$meas" tr10 "$out/tr10/tr10.txt" --ref 'v(x1.ref)' --fb 'v(fb)' --level "$half" \
@@ -247,7 +256,7 @@ benches/run_deck benches/loop_tr10.sp -c "$corner" -o "$out/tr10" -p band="$band
 
 # 5. the settling run
 # the fast-mode start: the preset offset for the lead's step at the table's lock point
-build/bin/pllmodel fast-start "$out/model.params" "$out/lock_tuning/tuning.tsv" --step "$lead" \
+build/bin/pllmodel fast-start "$out/model.params" "$out/lock_tuning/tuning.tsv" --step "$lead" --trim "$trim" \
   > "$out/fast_start.txt" || { echo "loop: pllmodel fast-start failed" >&2; exit 1; }
 dvp=$(fig preset_offset_v "$out/fast_start.txt")
 echo "fast_start_preset_mv = $(awk -v d="$dvp" 'BEGIN { printf "%.3f", d * 1e3 }')"
@@ -257,7 +266,7 @@ if [ "$mode" = behavioural ]; then
   fstart=$(awk -v d="$(fig f_offset_mhz "$out/fast_start.txt")" 'BEGIN { printf "%.6e", 7.5e9 + d * 1e6 }')
   # the behavioural oscillator: 7.5 GHz at the table's lock vd, the table's Kv and Kcm there
   vdt=$(fig lock_vd "$out/lock_table.txt")
-  osc=(-p band="$band" -p vd0="$vdt" -p f0=7.5e9 -p dvp="$dvp"
+  osc=(-p band="$band" -p trim="$trim" -p vd0="$vdt" -p f0=7.5e9 -p dvp="$dvp"
        -p kv="$(awk -v k="$(fig kv_mhz_per_v "$out/lock_table.txt")" 'BEGIN { print k * 1e6 }')"
        -p kcm="$(awk -v k="$(fig kcm_mhz_per_v "$out/lock_table.txt")" 'BEGIN { print k * 1e6 }')"
        -p tref0="$tref0_place" -p trst="$trst")
@@ -286,7 +295,7 @@ else
   # +/-2 ns) whose first edge seen leads the feedback edge after it by the lead; a check
   # run to that edge trims tref0 once by the step it shows.
   place_run() {  # place_run NAME TREF0: sets rel and ref1 of that run
-    run_cosim benches/loop.sp "$1" -p band="$band" -p vd0="$vd1" -p dvp="$dvp" -p tref0="$2" \
+    run_cosim benches/loop.sp "$1" -p band="$band" -p trim="$trim" -p vd0="$vd1" -p dvp="$dvp" -p tref0="$2" \
       -p tstop="$(awk -v t="$2" 'BEGIN { print t + 57e-9 }')" -p trst="$trst" -p timing=4
     release_and_ref "$out/$1"
   }
@@ -329,7 +338,7 @@ else
     'BEGIN { printf "%.5e", t + (s * 1e-12 - l) / (1 - k / 100) }')
   echo "tref0_ns = $(awk -v t="$tref0" 'BEGIN { printf "%.4f", t * 1e9 }')"
   start=$(date +%s)
-  run_cosim benches/loop.sp settle -p band="$band" -p vd0="$vd1" -p dvp="$dvp" -p tref0="$tref0" -p tstop="$tstop" \
+  run_cosim benches/loop.sp settle -p band="$band" -p trim="$trim" -p vd0="$vd1" -p dvp="$dvp" -p tref0="$tref0" -p tstop="$tstop" \
     -p trst="$trst" -p timing=4
   end=$(date +%s)
   s=$out/settle
@@ -343,6 +352,16 @@ awk -v v="$vdd" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(en)") c = i; i
 release_and_ref "$s"
 t_rel=$rel
 echo "release_ns = $(awk -v t="$t_rel" 'BEGIN { printf "%.3f", t * 1e9 }')"
+# the trim pins from 1 ns after the release to the end: the code the logic's manual release
+# took from CTRL (a pin off its level by more than 10 % of vdd, or no such column, fails)
+awk -v v="$vdd" -v k="$trim" -v t0="$(awk -v t="$t_rel" 'BEGIN { print t + 1e-9 }')" '
+  NR == 1 { for (i = 1; i <= NF; i++) { if ($i == "v(trim0)") c0 = i; if ($i == "v(trim1)") c1 = i }
+            if (!c0 || !c1) exit 2; w0 = v * (k % 2); w1 = v * int(k / 2); next }
+  $1 >= t0 { n++; if ((($c0 - w0) ^ 2) ^ 0.5 > 0.1 * v || (($c1 - w1) ^ 2) ^ 0.5 > 0.1 * v) {
+    printf "loop: the trim pins read %.3f / %.3f V at %.4g s, not code %d\n", $c0, $c1, $1, k > "/dev/stderr"; exit 1 } }
+  END { if (!n) exit 3 }' "$s/loop.txt" ||
+  { echo "loop: the trim pins after the release are not code $trim ($s/loop.txt)" >&2; exit 1; }
+echo "trim_pins_code = $trim"
 "$meas" phase "$s/loop.txt" --ref 'v(x1.ref)' --fb 'v(fb)' --level "$half" --from "$t_rel" \
   --last 50 --dump "$out/phase_error.txt" > "$out/phase.txt"
 cat "$out/phase.txt"
@@ -367,7 +386,7 @@ awk -v l="$spe_loop" -v b="$spe_bench" 'BEGIN { printf "spe_loop_minus_pump_ps =
 e0=$(awk 'NR == 2 { print $2 }' "$out/phase_error.txt")
 [ -n "$e0" ] || { echo "loop: no first phase error in $out/phase_error.txt" >&2; exit 1; }
 build/bin/pllmodel step "$out/model.params" "$out/lock_tuning/tuning.tsv" \
-  --step "${e0}e-12" --preset-offset "$dvp" --tstop "$tstop" --dump "$out/model_phase_error.txt" > "$out/model_step.txt" ||
+  --step "${e0}e-12" --trim "$trim" --preset-offset "$dvp" --tstop "$tstop" --dump "$out/model_phase_error.txt" > "$out/model_step.txt" ||
   { echo "loop: the model's step run failed" >&2; exit 1; }
 sed 's/^/model_/' "$out/model_step.txt"
 build/bin/pllmodel agreement "$out/phase_error.txt" "$out/model_phase_error.txt" ||

@@ -46,14 +46,15 @@ Yamber-Tx transistor loop with its logic co-simulated: settling from preset band
 *
 * Parameters (after the deck's body, by run_deck -p):
 *   band   lock band of the corner (0..7)        vd0    vtp - vtn that gives 7.5 GHz there
+*   trim   the pump-current trim code the logic's manual release takes (CTRL[8:7]; 0-3)
 *   dvp    the lines' and C1's preset offset a half circuit (V; pllmodel fast-start), 0 at lock
 *   tref0  first reference edge at ref_in (s)    tstop  end of the run (s)
 *   trst   release of the chip reset (s)         timing TIMING[7:0] written at C4 (cycles)
 * Writes loop.txt (the detector's inputs, the lines, the supply, the pins en and pfd_en),
 * logic.vcd (the logic's clock, release and SHORT register as read); benches/loop.sh
 * measures them with build/bin/pllmeasure.
-.param band=3 vd0=0 dvp=0 tref0=4n tstop=66n trst=1.5n timing=4
-X1 ref_in rstb en pfd_en preset band0 band1 band2 ck7g5_p ck7g5_n ck3g75 fb clk_logic fb_mon
+.param band=3 trim=1 vd0=0 dvp=0 tref0=4n tstop=66n trst=1.5n timing=4
+X1 ref_in rstb en pfd_en preset band0 band1 band2 trim0 trim1 ck7g5_p ck7g5_n ck3g75 fb clk_logic fb_mon
 + vdd 0 pll_top
 * Supply.
 Vdd vdd 0 {vdd}
@@ -74,7 +75,7 @@ Rref ref_src ref_in 50
 * the run with 'timestep too small' without it; it adds 0.1 nA at 1 V.
 .options method=trap rshunt=1e10
 .csparam cs_tstop={tstop}
-.save v(x1.ref) v(fb) v(x1.vtp) v(x1.vtn) i(vdd) v(en) v(pfd_en)
+.save v(x1.ref) v(fb) v(x1.vtp) v(x1.vtn) i(vdd) v(en) v(pfd_en) v(trim0) v(trim1)
 .control
 set num_threads=1
 * XSPICE lowers trtol to 1 when it finds code models; keep the default 7, as the decks
@@ -82,7 +83,7 @@ set num_threads=1
 set xtrtol=7
 * 2.4 ps steps, as the tuning bench: 50 a cycle up to 8.3 GHz.
 tran 2.4p $&cs_tstop 0 2.4p
-wrdata loop.txt v(x1.ref) v(fb) v(x1.vtp) v(x1.vtn) i(vdd) v(en) v(pfd_en)
+wrdata loop.txt v(x1.ref) v(fb) v(x1.vtp) v(x1.vtn) i(vdd) v(en) v(pfd_en) v(trim0) v(trim1)
 eprvcd d_clk d_pfden d_en d_we d_a3 d_a2 d_a1 d_a0 d_r15 d_r4 d_r3 d_r2 d_r1 d_r0 > logic.vcd
 rusage all
 quit

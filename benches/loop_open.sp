@@ -22,13 +22,14 @@ Yamber-Tx transistor loop held open: the feedback divider's period at a preset b
 *     lines' mean and drift over the counting window.
 * Parameters (after the deck's body, by run_deck -p):
 *   band   lock band of the corner (0..7)        vd0    vtp - vtn the lines are to sit at
+*   trim   the pump-current trim code (0-3)
 *   kd     the lines' differential kick (V)      kc     their common-mode kick (V)
 *   biasic 1: the taps and bt preset at vbp_ic, vbn_ic, bt_ic (V); 0: at their operating
 *          point
 *   trst   release of the dividers' reset (s)    tstop  end of the run (s)
 * Writes loop_open.txt (fb, the lines, C1's nodes, the taps, bt); benches/loop.sh measures it
 * with build/bin/pllmeasure.
-X1 ref_in rstb en pfd_en preset band0 band1 band2 ck7g5_p ck7g5_n ck3g75 fb clk_logic fb_mon
+X1 ref_in rstb en pfd_en preset band0 band1 band2 trim0 trim1 ck7g5_p ck7g5_n ck3g75 fb clk_logic fb_mon
 + vdd 0 pll_top
 * Supply.
 Vdd vdd 0 {vdd}
@@ -51,6 +52,11 @@ Vb2 b2_src 0 {vdd*floor(band/4)}
 Rb0 b0_src band0 1k
 Rb1 b1_src band1 1k
 Rb2 b2_src band2 1k
+* the pump-current trim code the logic holds at the corner (trim, 0-3; benches/loop.sh)
+Vt0 t0_src 0 {vdd*(trim-2*floor(trim/2))}
+Vt1 t1_src 0 {vdd*floor(trim/2)}
+Rt0 t0_src trim0 1k
+Rt1 t1_src trim1 1k
 * Loads as in the settling run (benches/loop.sp).
 Cmux_p ck7g5_p 0 40f
 Cmux_n ck7g5_n 0 40f

@@ -13,6 +13,7 @@ Yamber-Tx loop settling run: transistor detector, pump, filter, bias and clock d
 * edges come at phi = 30 k, so ph0 sets the phase step at that first edge seen.
 * Parameters (after the deck's body, by run_deck -p):
 *   band   lock band (the bank's code, held by the logic)    vd0   lock vd of the table
+*   trim   the pump-current trim code the logic's manual release takes (CTRL[8:7]; 0-3)
 *   f0 kv kcm                                              the oscillator's fit
 *   ph0    phase of the behavioural oscillator at t = 0 (cycles)
 *   dvp    the lines' and C1's preset offset a half circuit (V): the step's start on the
@@ -24,8 +25,8 @@ Yamber-Tx loop settling run: transistor detector, pump, filter, bias and clock d
 .include benches/div15_fb.spice
 .include benches/behav/osc_div30.spice
 .include benches/behav/pll_top_behav.spice
-.param band=3 vd0=0 f0=7.5e9 kv=200e6 kcm=0 ph0=0 dvp=0 tref0=4n tstop=1u trst=1.5n timing=4
-X1 ref_in rstb en pfd_en preset band0 band1 band2 ck7g5_p ck7g5_n ck3g75 fb clk_logic fb_mon
+.param band=3 trim=1 vd0=0 f0=7.5e9 kv=200e6 kcm=0 ph0=0 dvp=0 tref0=4n tstop=1u trst=1.5n timing=4
+X1 ref_in rstb en pfd_en preset band0 band1 band2 trim0 trim1 ck7g5_p ck7g5_n ck3g75 fb clk_logic fb_mon
 + vdd 0 pll_top_behav f0={f0} kv={kv} kcm={kcm} vd0={vd0} ph0={ph0}
 * Supply.
 Vdd vdd 0 {vdd}
@@ -46,7 +47,7 @@ Rref ref_src ref_in 50
 * 10 Gohm from every node to ground, as the transistor loop's deck.
 .options method=trap rshunt=1e10
 .csparam cs_tstop={tstop}
-.save v(x1.ref) v(fb) v(x1.vtp) v(x1.vtn) i(vdd) v(en) v(pfd_en)
+.save v(x1.ref) v(fb) v(x1.vtp) v(x1.vtn) i(vdd) v(en) v(pfd_en) v(trim0) v(trim1)
 .control
 set num_threads=1
 * No 7.5 GHz node here: steps of at most 20 ps, the detector's and pump's edges setting
@@ -55,7 +56,7 @@ set num_threads=1
 * 40 ps steps by 5 ps.
 set xtrtol=1
 tran 5p $&cs_tstop 0 20p
-wrdata loop.txt v(x1.ref) v(fb) v(x1.vtp) v(x1.vtn) i(vdd) v(en) v(pfd_en)
+wrdata loop.txt v(x1.ref) v(fb) v(x1.vtp) v(x1.vtn) i(vdd) v(en) v(pfd_en) v(trim0) v(trim1)
 eprvcd d_clk d_pfden d_en d_we d_a3 d_a2 d_a1 d_a0 d_r15 d_r4 d_r3 d_r2 d_r1 d_r0 > logic.vcd
 rusage all
 quit

@@ -8,11 +8,12 @@ Yamber-Tx transistor loop: ten reference cycles on transistors alone, started in
 * benches/loop.sh places tref0 from the open-loop run's feedback edges.
 * Parameters (after the deck's body, by run_deck -p):
 *   band   lock band of the corner (0..7)        vd0    vtp - vtn that gives 7.5 GHz there
+*   trim   the pump-current trim code (0-3)
 *   tref0  first reference edge at ref_in (s)    tstop  end of the run (s)
 *   trst   release of the dividers' reset (s)    tpen   release of the detector (s)
 * Writes tr10.txt (the detector's inputs, the lines, the tank, the supply current);
 * benches/loop.sh measures it with build/bin/pllmeasure tr10 and power.
-X1 ref_in rstb en pfd_en preset band0 band1 band2 ck7g5_p ck7g5_n ck3g75 fb clk_logic fb_mon
+X1 ref_in rstb en pfd_en preset band0 band1 band2 trim0 trim1 ck7g5_p ck7g5_n ck3g75 fb clk_logic fb_mon
 + vdd 0 pll_top
 * Supply.
 Vdd vdd 0 {vdd}
@@ -35,6 +36,11 @@ Vb2 b2_src 0 {vdd*floor(band/4)}
 Rb0 b0_src band0 1k
 Rb1 b1_src band1 1k
 Rb2 b2_src band2 1k
+* the pump-current trim code the logic holds at the corner (trim, 0-3; benches/loop.sh)
+Vt0 t0_src 0 {vdd*(trim-2*floor(trim/2))}
+Vt1 t1_src 0 {vdd*floor(trim/2)}
+Rt0 t0_src trim0 1k
+Rt1 t1_src trim1 1k
 * Loads as in the settling run (benches/loop.sp).
 Cmux_p ck7g5_p 0 40f
 Cmux_n ck7g5_n 0 40f

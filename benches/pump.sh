@@ -5,7 +5,10 @@
 #      (benches/lock_vd.sh: the band nearest 7.5 GHz and the vd at which it runs at
 #      7.5 GHz; benches share no results, so it is run here);
 #   2. benches/pump.sp at vd = -0.7 V, at the lock vd and at +0.7 V, with the lines and
-#      both C1 preset there and the bank at the lock band on the lines, one after another
+#      both C1 preset there, the bank at the lock band on the lines and the pump at the
+#      trim code the logic sets for that band (pllmodel trim-code on the band's frequency
+#      at vd = 0; static phase error is judged without any trim of it: this code sets the
+#      pump's current, not its balance), one after another
 #      on one thread (signoff runs up to eight benches side by side, a core each): the
 #      lock vd first, whose run A finds the source offset at which the inputs meet at
 #      pfd; the other two start from the lock vd's balance (d0_ps: the source offset at
@@ -30,6 +33,20 @@ band=$(fig lock_band "$out/lock.txt")
 vdl=$(fig lock_vd "$out/lock.txt")
 echo "lock_band = $band"
 echo "lock_vd = $vdl"
+# the pump-current trim code the logic sets for this band: from the band's count at vd = 0
+# (pllmodel trim-code), its frequency there taken from lock_vd.sh's vd = 0 point of the band,
+# whose lines hold some 25 mV above the preset, carried to vd = 0 on lock_vd.sh's Kv
+p0=$(awk '/^tune / && NF == 9 { p = $5 " " $6 } END { if (p == "") exit 1; print p }' \
+  "$out/lock_point/b${band}_0/osc_tune.log") ||
+  { echo "pump: no vd = 0 point of band $band in $out/lock_point" >&2; exit 1; }
+fb0=$(awk -v f="${p0% *}" -v v="${p0#* }" -v k="$(fig kv_mhz_per_v "$out/lock.txt")" \
+  'BEGIN { if (v > 0.05 || v < -0.05) exit 1; printf "%.6e", f - k * 1e6 * v }') ||
+  { echo "pump: band $band's vd = 0 point holds its lines at ${p0#* } V, too far from 0" >&2; exit 1; }
+build/bin/pllmodel trim-code --fb0 "$fb0" > "$out/trim_code.txt" ||
+  { echo "pump: pllmodel trim-code failed (f(0) = $fb0 Hz)" >&2; exit 1; }
+trim=$(fig trim_code "$out/trim_code.txt")
+echo "trim_code = $trim"
+echo "trim_residual_counts = $(fig residual_counts "$out/trim_code.txt")"
 
 # 2. the three points, one after another: the lock vd first, then the other two from its
 #    balance
@@ -38,7 +55,7 @@ run_point() {  # run_point NAME VD [d0_ps]
   local extra=()
   [ -n "${3:-}" ] && extra=(-p d0_ps="$3")
   [ -n "$sample" ] && extra+=(-p fullmax=1)
-  benches/run_deck benches/pump.sp -c "$corner" -o "$out/$1" -p vd0="$2" -p band="$band" "${extra[@]}" \
+  benches/run_deck benches/pump.sp -c "$corner" -o "$out/$1" -p vd0="$2" -p band="$band" -p trim="$trim" "${extra[@]}" \
     > "$out/$1.run.log" 2>&1 || { echo "pump: the pump.sp run at $1 failed (see $out/$1.run.log)" >&2; exit 1; }
 }
 points="m07:-0.7 lock:$vdl p07:0.7"

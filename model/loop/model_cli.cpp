@@ -126,17 +126,34 @@ void cmd_trim(Args& a, Report& r) {
 }
 
 // The trim code for one kept band's count: the count n = 512 f_b(0) / f (trim.hpp) from the
-// band's frequency at vd = 0, the code of the count n rounds to, and the codes of the counts
-// within one of n.
+// band's frequency at vd = 0 (--fb0, or TUNING: its lock band for f, that band's curve at
+// vd = 0), the code of the count n rounds to, and the codes of the counts within one of n.
+// The search counts with the lines preset at vd = 0, but a table's row preset there holds
+// its lines some 25 mV above (the tank's charge on the floating lines): where vd = 0 lies
+// outside the band's rows by at most 0.05 V, the curve is carried on at its end row's slope;
+// further out, no code.
 void cmd_trim_code(Args& a, Report& r) {
-    const double fb0 = a.number("--fb0"), f = a.number_or("--f", 7.5e9);
+    const double f = a.number_or("--f", 7.5e9);
+    double fb0 = a.number_or("--fb0", -1);
+    if (a.positional().size() == 1 && fb0 < 0) {
+        const Tuning t = read_tuning_curves(a.positional()[0]);
+        const int band = table_lock(t, f, a.number_or("--vdmax", 0.7)).band;   // the control range
+        const TuningCurve& c = t.curve(band);
+        const double v0 = std::min(std::max(0.0, c.vd.front()), c.vd.back());
+        if (std::fabs(v0) > 0.05)
+            throw MeasureError("the lock band's rows lie " + num(v0) + " V from vd = 0, too far to read its count");
+        fb0 = c.at(v0) + c.slope(v0) * (0 - v0);
+        r.add("lock_band", band);
+        r.add("fb0_hz", fb0);
+    } else if (!a.positional().empty()) {
+        throw MeasureError("trim-code takes --fb0 or one tuning table, not both");
+    }
     TrimRule rule;
     rule.r0 = static_cast<int>(a.number_or("--r0", rule.r0));
     rule.r1 = static_cast<int>(a.number_or("--r1", rule.r1));
     rule.r2 = static_cast<int>(a.number_or("--r2", rule.r2));
-    if (!a.positional().empty()) throw MeasureError("trim-code takes no files");
     a.finish();
-    if (!(fb0 > 0)) throw MeasureError("--fb0 must be a frequency > 0");
+    if (!(fb0 > 0)) throw MeasureError("--fb0 (a frequency > 0) or a tuning table is needed");
     const TrimCodes c = trim_codes(rule, search_count(fb0, f));
     r.add("search_count", c.residual + 512);
     r.add("residual_counts", c.residual);
@@ -247,7 +264,7 @@ const char* kUsage =
     "  response  PARAMS TUNING [--bw-min 2.1e6] [--bw-max 3.9e6]\n"
     "  trim      PARAMS TUNING [--r0 -1] [--r1 -3] [--r2 -6] [--scan 41] [--rows]\n"
     "            [--bw-min 2.1e6] [--bw-max 3.9e6]\n"
-    "  trim-code --fb0 F [--f 7.5e9] [--r0 -1] [--r1 -3] [--r2 -6]   (the code for a kept band's f(0))\n"
+    "  trim-code --fb0 F | TUNING [--vdmax 0.7] [--f 7.5e9] [--r0 -1] [--r1 -3] [--r2 -6]   (the code for a kept band's f(0))\n"
     "  lock      PARAMS TUNING [--reset 20e-9] [--tmax 200e-6]\n"
     "  step      PARAMS TUNING --step S [--lead] [--band B] [--vd0 V] [--preset-offset DV] [--trim K]\n"
     "            [--tstop 850e-9] [--last 50] --dump FILE\n"

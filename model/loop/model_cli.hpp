@@ -5,7 +5,7 @@
 //   pllmodel response PARAMS TUNING [--bw-min 2.1e6] [--bw-max 3.9e6]
 //   pllmodel trim     PARAMS TUNING [--r0 -1] [--r1 -3] [--r2 -6] [--scan 41] [--rows] [--bw-min 2.1e6]
 //                     [--bw-max 3.9e6]
-//   pllmodel trim-code --fb0 F [--f 7.5e9] [--r0 -1] [--r1 -3] [--r2 -6]
+//   pllmodel trim-code --fb0 F | TUNING [--f 7.5e9] [--r0 -1] [--r1 -3] [--r2 -6]
 //   pllmodel lock     PARAMS TUNING [--reset 20e-9] [--tmax 200e-6]
 //   pllmodel step     PARAMS TUNING --step S [--lead] [--band B] [--vd0 V] [--preset-offset DV]
 //                     [--trim K] [--tstop 850e-9] [--last 50] --dump FILE

@@ -86,7 +86,23 @@ TEST_CASE(trim_code_command) {
     CHECK(out.empty());
     CHECK(run_main(pllmodel_main, {"trim-code", "--fb0", "7.5GHz"}, out, err) == 2);
     CHECK(run_main(pllmodel_main, {"trim-code", "--fb0", "0"}, out, err) == 2);
-    CHECK(run_main(pllmodel_main, {"trim-code", "--fb0", "7.5e9", "table.tsv"}, out, err) == 2);
+    CHECK(run_main(pllmodel_main, {"trim-code", "--fb0", "7.5e9", work_path("none.tsv")}, out, err) == 2);
+    CHECK(run_main(pllmodel_main, {"trim-code", work_path("none.tsv")}, out, err) == 2);
+    // from a table: straight lines, band 3 at 7.5 GHz - 40 MHz at vd = 0 (2.73 counts slow):
+    // its lock band 3, code 1 (nearest 509, r = -3)
+    const std::string table = write_linear_table("trim_code.tsv", 7.5e9 - 40e6, 167e6, 264e6);
+    CHECK(run_main(pllmodel_main, {"trim-code", table}, out, err) == 0);
+    CHECK(figure(out, "lock_band") == 3);
+    CHECK_NEAR(figure(out, "fb0_hz"), 7.46e9, 1);
+    CHECK_NEAR(figure(out, "residual_counts"), 512 * 7.46 / 7.5 - 512, 1e-6);
+    CHECK(figure(out, "trim_code") == 1);
+    // rows from +0.025 V up (a lock-mode table): carried to vd = 0 on the end row's slope;
+    // rows from +0.1 V up: refused
+    const std::string t25 = write_linear_table("trim_code25.tsv", 7.5e9 - 40e6, 167e6, 264e6, {0.025, 0.2, 0.4});
+    CHECK(run_main(pllmodel_main, {"trim-code", t25}, out, err) == 0);
+    CHECK_NEAR(figure(out, "fb0_hz"), 7.46e9, 1);
+    const std::string t10 = write_linear_table("trim_code10.tsv", 7.5e9 - 40e6, 167e6, 264e6, {0.1, 0.2, 0.4});
+    CHECK(run_main(pllmodel_main, {"trim-code", t10}, out, err) == 2);
     CHECK(run_main(pllmodel_main, {"trim-code", "--fb0", "7.5e9", "--r1", "-1"}, out, err) == 2);
 }
 
