@@ -16,12 +16,15 @@
 #      bisection that goes on until the row's 5 % is decided): div_fmax_ghz, div_duty_pct
 #      (ck3g75 at 7.5 GHz) and div_margin_pct = 100 x (div_fmax / f_high - 1), f_high from
 #      step 1 of this run;
-#   3. detector, pump and filter at the lock point (benches/pump_params.sh: the pump's
+#   3. the pump-current trim code the logic sets at the lock point (pllmodel trim-code on
+#      the table: the lock band's count at vd = 0); detector, pump and filter at the lock
+#      point at that code (benches/pump_params.sh: the pump's
 #      current, the filter's half circuit fitted with the bank and wires on the lines, the
 #      overlap and up/down mismatch, the balance offset), then benches/spur.sp at that
 #      balance; pllmeasure spur turns the control lines' ripple into the reference spur
 #      with that Kv and Kcm;
-#   4. the loop model at this corner (bw_mhz, peaking_db, lock_time_us; below).
+#   4. the loop model at this corner (bw_mhz, bw_window_mhz, peaking_db, lock_time_us;
+#      below).
 # With SIGNOFF_SEED set (the spur's mismatch row) it runs only the decks the spur
 # needs: the lock band's rows either side of its lock point with its common-mode points
 # (tuning.sh kv), the pump's balance and the spur deck.
@@ -102,10 +105,11 @@ benches/run_deck benches/spur.sp -c "$corner" -o "$out/spur" -p dt_ps="$dt" -p v
 #    table's monotone cubic there, each point with the pump at every trim code that the
 #    logic's count can read there (pllmodel trim: the counts within one of the point's
 #    own): bw_mhz the one of the least and the most bandwidth over those that lies nearer
-#    its limit, peaking_db the largest; the same over a scan of the whole window (41 dies
-#    evenly in vd, each with its codes) and the untrimmed figures (code 1) are printed as
-#    model_trim_* and model_*; lock_time_us: from reset, through the logic's band search
-#    and its trim, to the lock flag.
+#    its limit, peaking_db the largest; bw_window_mhz the same over a scan of the whole
+#    window (41 dies evenly in vd between its ends, each at every code its count can
+#    read: the code steps inside the window); the trim's other figures and the untrimmed
+#    response (code 1) are printed as model_trim_* and model_*; lock_time_us: from reset,
+#    through the logic's band search and its trim, to the lock flag.
 if [ -z "${SIGNOFF_SEED:-}" ]; then
   bash benches/model_params.sh "$out/params.txt" "$out/model.params"
   build/bin/pllmodel response "$out/model.params" "$out/tuning/tuning.tsv" > "$out/response.txt"
@@ -114,6 +118,7 @@ if [ -z "${SIGNOFF_SEED:-}" ]; then
   sed 's/^/model_/' "$out/response.txt" "$out/lock_time.txt"
   sed 's/^/model_trim_/' "$out/trim.txt"
   echo "bw_mhz = $(fig bw_worst_mhz "$out/trim.txt")"
+  echo "bw_window_mhz = $(fig scan_bw_worst_mhz "$out/trim.txt")"
   echo "peaking_db = $(fig peaking_db "$out/trim.txt")"
   echo "lock_time_us = $(fig lock_time_us "$out/lock_time.txt")"
 fi

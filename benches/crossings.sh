@@ -23,9 +23,11 @@
 #   pump      pump.sh                      static phase error and mismatch over vd
 #   model     tuning.sh, pump_params.sh,   the blocks bench's loop-model steps: the tuning
 #             model_params.sh, pllmodel    table (all bands, the lock band's nine rows),
-#                                          the pump and filter at its lock point, then
-#                                          pllmodel response (bw_mhz, peaking_db: worst of
-#                                          the lock point and both window ends) and
+#                                          the pump and filter at its lock point at the
+#                                          trim code there, then pllmodel trim (bw_mhz,
+#                                          peaking_db: worst of the lock point and both
+#                                          window ends, each at every code its count can
+#                                          read; the window's scan beside) and
 #                                          pllmodel lock (lock_time_us from reset)
 # Writes OUTDIR/CORNER/NAME/ (each run's folder) and OUTDIR/summary.txt: one line a figure,
 # "corner bench name = value" (wall_s: the run's wall time, no row), and "corner bench
@@ -70,16 +72,25 @@ model() {  # model CORNER DIR: the loop model's rows at CORNER, from the blocks 
   for f in lock_band lock_vd kv_mhz_per_v kcm_mhz_per_v; do
     v=$(fig "$f" "$d/lock_table.txt") || return 1; echo "table_$f = $v"
   done
-  # the pump and filter at the table's lock point, the model's parameters
-  bash benches/pump_params.sh "$d/params" "$c" "$band" "$vd" > "$d/params.txt" || return 1
+  # the trim code the logic sets at the lock point, then the pump and filter there at that
+  # code, the model's parameters
+  build/bin/pllmodel trim-code "$d/tuning/tuning.tsv" > "$d/trim_code.txt" || return 1
+  local trim
+  trim=$(fig trim_code "$d/trim_code.txt") || return 1
+  sed 's/^/lock_/' "$d/trim_code.txt" | grep -v '^lock_lock_band'
+  bash benches/pump_params.sh "$d/params" "$c" "$band" "$vd" "$trim" > "$d/params.txt" || return 1
   cat "$d/params.txt"
   bash benches/model_params.sh "$d/params.txt" "$d/model.params" || return 1
-  # the model: response at the lock point and both window ends, lock time from reset
+  # the model as the blocks bench takes it: the untrimmed response (model_*), the trim's
+  # figures (model_trim_*: the lock point and both window ends at every code the count can
+  # read, and the scan of the window), lock time from reset
   build/bin/pllmodel response "$d/model.params" "$d/tuning/tuning.tsv" > "$d/response.txt" || return 1
+  build/bin/pllmodel trim "$d/model.params" "$d/tuning/tuning.tsv" > "$d/trim.txt" || return 1
   build/bin/pllmodel lock "$d/model.params" "$d/tuning/tuning.tsv" > "$d/lock_time.txt" || return 1
   sed 's/^/model_/' "$d/response.txt" "$d/lock_time.txt"
-  v=$(fig bw_mhz "$d/response.txt") || return 1; echo "bw_mhz = $v"
-  v=$(fig peaking_db "$d/response.txt") || return 1; echo "peaking_db = $v"
+  sed 's/^/model_trim_/' "$d/trim.txt"
+  v=$(fig bw_worst_mhz "$d/trim.txt") || return 1; echo "bw_mhz = $v"
+  v=$(fig peaking_db "$d/trim.txt") || return 1; echo "peaking_db = $v"
   v=$(fig lock_time_us "$d/lock_time.txt") || return 1; echo "lock_time_us = $v"
 }
 export -f fig tuning model

@@ -50,7 +50,6 @@ if [ "$mode" != balance ]; then
     sane compliance_v "$(fig compliance_v "$out/cp_trim/pump_cp.log")"
     sane icp_trimmed_ua "$(fig icp_ua "$out/cp_trim/pump_cp.log")"
   fi
-  echo "trim_code = $trim"
   "$here/run_deck" "$here/lf_params.sp" -c "$corner" -o "$out/lf" -p vd0="$vd" -p band="$band" -p trim="$trim"
   for f in r_kohm c1_pf c2h_pf fit_error_pct; do sane "$f" "$(fig "$f" "$out/lf/lf_params.log")"; done
   fe=$(fig fit_error_pct "$out/lf/lf_params.log")

@@ -110,6 +110,8 @@ void cmd_trim(Args& a, Report& r) {
     r.add("scan_bw_most_mhz", f.scan_bw_max * kMHz);
     r.add("scan_bw_most_vd_v", f.scan_vd_max);
     r.add("scan_bw_margin_mhz", std::min(f.scan_bw_min - bw_min, bw_max - f.scan_bw_max) * kMHz);
+    r.add("scan_bw_worst_mhz",
+          (f.scan_bw_min - bw_min <= bw_max - f.scan_bw_max ? f.scan_bw_min : f.scan_bw_max) * kMHz);
     r.add("scan_peaking_db", f.scan_peaking_max);
     if (rows)
         for (size_t k = 0; k < f.scan_rows.size(); ++k) {

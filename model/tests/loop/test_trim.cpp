@@ -50,6 +50,15 @@ TEST_CASE(trim_on_straight_lines) {
     CHECK(figure(out, "bw_lo_mhz") < figure(out, "bw_untrimmed_lo_mhz"));
     CHECK(figure(out, "bw_hi_mhz") > figure(out, "bw_untrimmed_hi_mhz"));
     CHECK(figure(out, "scan_bw_least_mhz") <= figure(out, "bw_least_mhz") + 1e-9);
+    // the worst of each pair is the one nearer its limit: here the least (2.1 MHz side)
+    const double least = figure(out, "bw_least_mhz"), most = figure(out, "bw_most_mhz");
+    CHECK(figure(out, "bw_worst_mhz") == (least - 2.1 <= 3.9 - most ? least : most));
+    const double sl = figure(out, "scan_bw_least_mhz"), sm = figure(out, "scan_bw_most_mhz");
+    CHECK(figure(out, "scan_bw_worst_mhz") == (sl - 2.1 <= 3.9 - sm ? sl : sm));
+    // with the band's limits moved so the most lies nearer its limit, the most is taken
+    CHECK(run_main(pllmodel_main, {"trim", params, table, "--scan", "11", "--bw-min", "1.0e6", "--bw-max",
+                                   std::to_string((most + 0.05) * 1e6)}, out, err) == 0);
+    CHECK_NEAR(figure(out, "bw_worst_mhz"), most, 1e-9);
     CHECK(run_main(pllmodel_main, {"trim", params, table, "--scan", "1"}, out, err) == 2);
 }
 
