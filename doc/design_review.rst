@@ -156,8 +156,8 @@ to the schematic benches of the same run. A finding whose part is not built says
      - settled_error -0.09 / +0.25 / +0.36 MHz at tt / ss_hot / ff_cold (CI at c1ff5bd): met; lock vd -38.6 / +334.6 / +286.5 mV (was -66.8 / +323.6 / +265.3); open_loop_error -0.047 / +0.626 / +0.572 MHz on lines 0.6 / 0.4 / 1.9 mV from the lock vd, drifting 0.5 / 0.0 / 0.1 mV over the count (was -1.117 / -0.446 / -0.571 on unsettled lines, CI at c184d0f); the settling run's rows met at every corner (spe_agreement +0.17 / +0.60 / +0.78 ps, model_agreement 11.3 / 16.4 / 7.5 %); the whole transistor loop from the same fast start at tt / ss_hot / ff_cold (**loop-transistor** at c1ff5bd, 850 ns): 270.1 / 269.4 / 270.0 ps step; largest error over the last 50 cycles 2.65 / 0.63 / 2.11 ps; mean less the pump bench -1.42 / -2.39 / -0.27 ps (+/-5); model gap 10.0 / 12.0 / 8.0 % (+/-20); SHORT - 8 = 0: met at every corner (at c184d0f, tt: +15.6 ps, not settled)
    * - E2
      - the model reads Kv between table rows as a chord: at ss_hot's window end (+0.47 V) 172.5 MHz/V where the curve's slope is about 153, and the bandwidth there falls under 2.1 MHz
-     - Kv from a monotone cubic through the rows (Fritsch-Carlson) in pllmeasure and the model's oscillator alike, with tests (a curve whose slope the chord misses by 16 % read within 2 %; too few rows refused); the bandwidth and peaking rows at the lock point and both window ends with it; a pump-current trim set by the logic where they miss; ``make crossings`` again
-     - built and tested, not merged: on CI's tables (blocks, schematic, before the table's correction) the smooth Kv puts the bandwidth at 3.60 / 1.95 / 3.75 MHz worst (tt / ss_hot / ff_cold, *model*), so ss_hot's window end misses; a 2-bit pump-current trim set at the release from the band search's kept count ((8 + code)/9 of the pump's reference; cells, logic, model and logic bench, 72 cases) holds 2.17-3.84 MHz at the lock point and both window ends at the seven corners and crossings (*model*), but is not yet wired into the loop benches, rows and faults; the chord stays in CI (bandwidth 3.44 / 2.24 / 3.50 MHz, CI at c1ff5bd); ``signoff/pending``: kv_smooth_bandwidth, crossings_bandwidth
+     - Kv from a monotone cubic through the rows (Fritsch-Carlson) in pllmeasure and the model's oscillator alike, with tests (a curve whose slope the chord misses by 16 % read within 2 %; too few rows refused); a 2-bit pump-current trim ((8 + code)/9 of the pump's reference) that the sequencer sets at the release from the band search's kept count, in the pump, the logic, the model, the logic bench (72 cases) and every bench that runs the pump (``pllmodel trim-code``; the loop bench holds the code on the pins, checked after the release); the bandwidth and peaking rows at the lock point and both window ends at every code the count can read; rows of the project's own bandwidth_window (41 dies over the window) and pump_compliance (at the code in use); fault trim_bits_swapped (logic bench); ``make crossings`` again
+     - **e2-sim** (``signoff sim`` at tt / ss_hot / ff_cold, schematic, *model* for the bandwidth): codes 0 / 2 / 2 at the lock points; bandwidth 3.07 / 2.42 / 3.43 MHz (untrimmed with the smooth Kv 3.45 / 2.17 / 3.61), over the window 2.94-3.43 / 2.42-3.06 / 2.89-3.70 MHz, peaking 0.88 / 0.85 / 0.94 dB, compliance 0.450 / 0.375 / 0.450 V: met; the loop bench at the code: lock 1.32 / 1.88 / 2.48 ps, model_agreement 10.8 / 12.0 / 8.3 %, spe_agreement +0.18 / +0.54 / +0.49 ps: met; fault trim_bits_swapped: 6 failed checks on a patched copy by hand. **e2-crossings**: ss_cold and ss_bcs inside; ff_wcs 3.93 MHz at its three points and 4.20 over its window, ff_hot 3.94 over its window: open (``signoff/pending``: crossings_bandwidth; page "Pump-current trim")
    * - E3
      - the pump's common-mode feedback acts only during the up/down overlap: in lock the lines' common mode drifts under vcmc (about 40 mV at ff_cold, time constant near 12 us), and the pump, spur and compliance benches hold it at vcmc
      - rows of the project's own at every corner: the resting common mode within +/-15 mV of vcmc, the common-mode loop's time constant <= 1 us, compliance and static phase error at the resting common mode; the settling run's common-mode drift over its last 200 ns

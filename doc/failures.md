@@ -90,7 +90,7 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   weighed and set aside for its resolution (+-16-28 % with the search's window) and its
   lock time (about 52 us with a window long enough).
 
-## Bandwidth under 2.1 MHz at ss_hot's window end with a smooth Kv (open)
+## Bandwidth under 2.1 MHz at ss_hot's window end with a smooth Kv
 - **What failed:** with Kv read as the slope of the monotone cubic through the lock band's
   tuning rows instead of the chord of the two rows about the point, the loop model gives
   1.95 MHz at ss_hot's upper window end (vd +0.468 V, Kv 152.7 MHz/V against the chord's
@@ -102,11 +102,18 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   third from +0.28 to +0.49 V; the chord of those rows reads the segment's middle, so at
   a point near +0.49 V it was 13 % high. The pump's current as built follows the corner
   (20.1 uA at ss_hot, 29.3 at ff_cold), which the slow corner's falling Kv does not offset.
-- **Change:** none yet. By the model, no single scale of the pump current as built holds
-  all three corners (ss_hot needs x 1.072-1.177, ff_cold x 0.788-1.041); a pump-current
-  trim of 3 bits of 8 % chosen from the band search's kept count would hold 2.39-3.59 MHz
-  at every point of the three windows, with the count read within one (model, same
-  tables and parameters; not built).
+- **Change:** by the model, no single scale of the pump current as built holds all three
+  corners (ss_hot needs x 1.072-1.177, ff_cold x 0.788-1.041). The 2-bit pump-current trim
+  of the next entry, set by the logic from the band search's kept count, is now in the
+  pump, the logic, the model and every bench that runs the pump (pump, blocks, loop), and
+  the smooth Kv is the model's and pllmeasure's one reading of the table. On the settled
+  tables (`signoff sim` of the blocks bench at tt, ss_hot and ff_cold, schematic, model):
+  untrimmed (code 1) the worst of the three points would read 3.45 / 2.17 / 3.61 MHz; with
+  the codes the count gives (0 / 2 / 2 at the lock points) the bandwidth row reads 3.07 /
+  2.42 / 3.43 MHz and the window's scan (the new row bandwidth_window) 2.94-3.43 /
+  2.42-3.06 / 2.89-3.70 MHz; peaking at most 0.88 / 0.85 / 0.94 dB. A 3-bit trim of 8 %
+  steps was weighed (2.39-3.59 MHz by the model on the earlier tables) against the sources'
+  headroom at the higher currents and not built.
 
 ## The transistor loop after the steered pump and the bias's repair
 - **What failed:** the loop bench at tt, ss_hot and ff_cold (`signoff sim signoff/pll.toml

@@ -1,9 +1,13 @@
 # Pump-current trim
 
 A 2-bit trim of the pump's current that the sequencer sets once a calibration, when the band
-search has passed, from the kept band's count. Design branch: the circuit, the logic, the
-model and the logic bench are built; the loop's benches do not yet drive the new pins
-(below, "What is left").
+search has passed, from the kept band's count. It is in the pump, the logic, the model, the
+logic bench and every bench that runs the pump: the pump bench and the blocks bench run the
+pump at the code of their lock band's count (`pllmodel trim-code`), the loop bench holds that
+code on every deck's trim pins (the co-simulated logic through CTRL's trim value, checked on
+the pins after the release), and the bandwidth rows are the model's at every code the count
+can read ("In the benches", below). The sections from "Why" to "Runs" are the design and
+its first figures, made on the tuning tables before they were read on settled lines.
 
 ## Why
 
@@ -161,7 +165,48 @@ residual, the codes of the counts within one of n, and the bandwidth and peaking
 worst of them; and a scan of the window at 41 points evenly in vd (each a die locking
 there; the code steps inside the window), every code within one count of each.
 
-## Figures (model)
+## In the benches
+
+Runs **e2-sim**: `signoff sim signoff/pll.toml BENCH --corner C --samples 0 -j 1` of the
+blocks, pump and loop benches at tt, ss_hot and ff_cold on the settled tables, schematic,
+nominal devices, one thread each (the commit that wires the trim into the benches); and
+**e2-crossings**: `CORNERS="ss_cold ff_hot ss_bcs ff_wcs" BENCHES=model bash
+benches/crossings.sh` on the same commit (the blocks bench's model steps at the crossings).
+Kv is the slope of the table's monotone cubic at every point (the model's one reading).
+
+| corner | lock band, vd (V) | residual at the lock point, counts; code | untrimmed worst of the three points, MHz | bandwidth row (three points, every code the count can read), MHz | bandwidth_window (41 dies over the window), MHz | peaking, dB | compliance at the code, V |
+|---|---|---|---|---|---|---|---|
+| tt | 3, -0.039 | +0.65; 0 | 3.45 | 3.07 (2.97-3.07) | 3.43 (2.94-3.43) | 0.88 | 0.450 |
+| ss_hot | 3, +0.334 | -5.03; 2 | 2.17 | 2.42 (2.42-2.90) | 2.42 (2.42-3.06) | 0.85 | 0.375 |
+| ff_cold | 4, +0.286 | -4.36; 2 | 3.61 | 3.43 (3.20-3.43) | 3.70 (2.89-3.70) | 0.94 | 0.450 |
+| ss_cold | 2, -0.171 | +2.77; 0 | 2.16 | 2.40 | 2.40 (2.40-2.96) | 0.90 | 0.450 |
+| ff_hot | 4, -0.096 | +1.95; 0 | 4.00 | 3.56 | **3.94** (3.31-3.94) | 0.94 | 0.425 |
+| ss_bcs | 5, +0.335 | -4.43; 2 | 2.10 | 2.34 | 2.19 (2.19-2.56) | 1.14 | 0.375 |
+| ff_wcs | 2, +0.114 | -2.11; 1 | 4.08 | **3.93** | **4.20** (3.55-4.20) | 0.73 | 0.450 |
+
+(e2-sim at the three CI corners, e2-crossings at the four crossings; *model* on the
+schematic benches' tables and parameters.) At the three CI corners every point of the
+window is inside with 0.20 MHz or more to spare; the pump bench at the same code reads a
+static phase error of -1.92 / -5.47 / +1.87 ps (e2-sim, worst of -0.7 V, the lock vd and
++0.7 V; -2.18 / -5.13 / +2.31 at code 1, CI at c1ff5bd) and its residual agrees with the
+blocks bench's within 0.05 counts (+0.69 / -4.98 / -4.33). The fast crossings still run
+high: ff_wcs by 0.03 MHz at its three points and 0.30 MHz over its window, ff_hot by 0.04
+over its window. A sweep of the rule's thresholds (R0 -3..3, R1 -6..1, R2 -9..-2) over the
+seven tables finds no rule that holds every window: the best, (-2, -5, -7), leaves 0.04 MHz
+over at ff_hot and ff_wcs, the rule as built 0.30 (`pllmodel trim --r0 --r1 --r2` on
+e2-sim's and e2-crossings' parameters and tables). The count sees where in vd the die
+locks, not the corner's Kv at that place ("Range and step", above); the crossings stay on
+`signoff/pending` (crossings_bandwidth).
+
+The loop bench with the code held (e2-sim; the settling run with the behavioural oscillator
+and the ten cycles on transistors): codes 0 / 2 / 2 on the pins after the release at tt /
+ss_hot / ff_cold; largest error over the last 50 reference cycles 1.32 / 1.88 / 2.48 ps;
+model against the settling run 10.8 / 12.0 / 8.3 % of the step (the model's step run at the
+same code); the settling run's mean less the pump bench at its lock vd +0.18 / +0.54 /
++0.49 ps; ten cycles 30 tank cycles each, corrections right; SHORT - 8 = 0 (CI at c1ff5bd,
+code 1: 1.3 / 2.5 / 4.0 ps, 11.3 / 16.4 / 7.5 %, +0.17 / +0.60 / +0.78 ps).
+
+## Figures (model, before the settled tables)
 
 `pllmodel trim` with the rule above on each corner's parameters and table. Chord: the
 table as the benches write it (Kv the slope between rows). Smooth: a study copy of the same
@@ -230,30 +275,17 @@ folders outside the repository.
 - Logic: `make rtl-check`; `bash benches/logic.sh` (72 cases, none failing;
   reset_unknown_outputs 0); `make cpp-test` (the model's tests with `test_trim.cpp`).
 
-Not run: the loop bench (its decks do not drive the trim pins yet), the pump bench's
-mismatch samples at any code but 1, the pump bench off tt but at ss_hot +0.7 V with code
-3, the other benches at the crossings with a code other than 1 (pump_cp at ss_cold and
-ss_bcs with code 3 is run).
+These runs were made before the loop's benches drove the trim pins (the loop bench was
+not run on them); the runs of the benches with the trim are e2-sim and e2-crossings
+("In the benches").
 
 ## What is left
 
-- The loop's decks: `benches/loop.sp`, `loop_open.sp`, `loop_tr10.sp` and
-  `loop_settle.sp` instantiate pll_top and pll_top_behav, which now have two more pins
-  (trim0, trim1 after band2), and the co-simulated logic has one more output (trim[1:0],
-  the last port); they must connect the logic's trim to the pins (or hold code 1 for the
-  open-loop and ten-cycle runs). Until then the loop bench does not run on this branch.
-- The blocks bench's model step: `pllmodel response` reads the pump at code 1; the rows
-  with the trim are `pllmodel trim`'s, which the bench does not print yet (a change to
-  `benches/blocks.sh`), and the crossings bench likewise.
-- The pump bench at codes 0 and 2 at ss_hot and ff_cold, code 3 at ff_cold and at ss_hot's
-  other points (tt is run at both ends for every code), and its mismatch samples at any
-  code but 1; the pump_cp deck at code 2 off tt, and at ff_hot and ff_wcs. The sources'
-  headroom at code 3 with slow devices (ss_bcs 0.350 V) wants a look before code 3 is
-  relied on there: wider sources, or a range that stops at code 2's 1.111 where the
-  model allows.
-- The scan's misses at ss_bcs and ff_wcs (above): a Kv reading of the corner besides the
-  residual (a two-point count: with 1024-cycle windows +-8-14 % for about 17 us more lock
-  time, 36 us in all), or a tuning curve whose Kv spreads less over the window.
-- The planted fault `tests/faults/trim_bits_swapped.patch` (the code's bits swapped at the
-  release; the logic bench's three high-end trim cases fail on it, by hand) is not in
-  `signoff/pll.toml`'s faults yet.
+- The fast crossings' bandwidth (above): a reading of the corner's Kv besides the count
+  (a two-point count: with 1024-cycle windows +-8-14 % for about 17 us more lock time,
+  36 us in all), or a tuning curve whose Kv spreads less over the window.
+- The pump bench at codes 0 and 3 away from tt's range ends, and its mismatch samples at
+  codes other than the corner's own (CI runs the samples at their own count's code).
+- The sources' headroom at code 3 with slow devices (0.375 V at ss_hot and 0.350 V at
+  ss_bcs on pump_cp.sp, against the 0.35 V a line swings at vd = +-0.7 V); the row
+  pump_compliance holds the code each CI corner runs at.
