@@ -16,11 +16,17 @@ double parse_number(const std::string& name, const std::string& text) {
     return v;
 }
 
-Args::Args(const std::vector<std::string>& args, const std::set<std::string>& flags) {
+Args::Args(const std::vector<std::string>& args, const std::set<std::string>& flags,
+           const std::set<std::string>& repeated) {
     for (size_t i = 0; i < args.size(); ++i) {
         const std::string& a = args[i];
         if (a.rfind("--", 0) != 0) {
             positional_.push_back(a);
+            continue;
+        }
+        if (repeated.count(a)) {
+            if (i + 1 >= args.size()) throw MeasureError(a + " needs a value");
+            repeated_[a].push_back(args[++i]);
             continue;
         }
         if (values_.count(a) || flags_set_.count(a)) throw MeasureError(a + " given twice");
@@ -63,6 +69,12 @@ long Args::count_or(const std::string& name, long fallback) {
     return static_cast<long>(v);
 }
 
+std::vector<std::string> Args::texts(const std::string& name) {
+    read_.insert(name);
+    auto it = repeated_.find(name);
+    return it == repeated_.end() ? std::vector<std::string>{} : it->second;
+}
+
 bool Args::flag(const std::string& name) {
     read_.insert(name);
     return flags_set_.count(name) > 0;
@@ -72,5 +84,7 @@ void Args::finish() const {
     for (const auto& [name, value] : values_)
         if (!read_.count(name)) throw MeasureError("unknown option " + name);
     for (const auto& name : flags_set_)
+        if (!read_.count(name)) throw MeasureError("unknown option " + name);
+    for (const auto& [name, values] : repeated_)
         if (!read_.count(name)) throw MeasureError("unknown option " + name);
 }
