@@ -3,6 +3,7 @@
 #include "args.hpp"
 #include "loop/agreement.hpp"
 #include "loop/fast_start.hpp"
+#include "loop/noise.hpp"
 #include "loop/params.hpp"
 #include "loop/pump.hpp"
 #include "loop/response.hpp"
@@ -11,6 +12,7 @@
 #include "measure_error.hpp"
 
 #include <cmath>
+#include <fstream>
 #include <functional>
 #include <iomanip>
 #include <map>
@@ -261,6 +263,75 @@ void cmd_agreement(Args& a, Report& r) {
     r.add("edges", static_cast<double>(f.edges));
 }
 
+// The jitter ESTIMATE at the table's lock point (the lock point and Kv of `response`), the
+// pump at trim code --trim (default 1, `response`'s): each --source KIND:FILE (noise.hpp:
+// a density file `f_hz psd`, KIND vco, ref, div, pump or res, each kind once) shaped to the
+// output phase and integrated over [--f1, --f2]. --pump-duty D scales a pump density taken
+// in the pump's on state to the cycle's average (D = overlap / T_ref; default 1: the file
+// is the average already). --dump FILE writes the output densities by source, 20 points a
+// decade over [f1, f2]: a header `f_hz total KIND...`, rad^2/Hz one-sided.
+void cmd_jitter(Args& a, Report& r) {
+    LoopParams p;
+    Tuning t;
+    inputs(a, p, t);
+    const double f1 = a.number_or("--f1", 1e4), f2 = a.number_or("--f2", 1e8);
+    const double duty = a.number_or("--pump-duty", 1);
+    const int trim = trim_option(a);
+    const std::string dump = a.text_or("--dump", "");
+    const auto specs = a.texts("--source");
+    a.finish();
+    if (!(duty > 0 && duty <= 1)) throw MeasureError("--pump-duty must lie in (0, 1]");
+    if (specs.empty()) throw MeasureError("needs at least one --source KIND:FILE");
+    std::vector<NoiseSource> sources;
+    for (const auto& spec : specs) {
+        const auto colon = spec.find(':');
+        if (colon == std::string::npos || colon + 1 >= spec.size())
+            throw MeasureError("--source takes KIND:FILE, not '" + spec + "'");
+        const NoiseKind k = noise_kind(spec.substr(0, colon));
+        for (const auto& s : sources)
+            if (s.kind == k) throw MeasureError("the " + kind_name(k) + " source is given twice");
+        Spectrum d = read_spectrum(spec.substr(colon + 1));
+        if (k == NoiseKind::pump)
+            for (double& v : d.psd) v *= duty;
+        sources.push_back({k, d});
+    }
+    // the loop at the lock point, as `response` finds it
+    const ResponseFigures resp = response_figures(p, t, 2.1e6, 3.9e6);
+    LoopParams q = p;
+    q.Icp = p.Icp * trim_scale(trim);
+    const Loop loop = loop_at(q, resp.lock.kv);
+    const JitterEstimate e = jitter_estimate(loop, p.fref, sources, f1, f2);
+    r.add("jitter_estimate_ps", e.jitter() * kPs);
+    for (size_t k = 0; k < sources.size(); ++k)
+        r.add("jitter_estimate_" + kind_name(sources[k].kind) + "_ps", e.jitter_source(k) * kPs);
+    r.add("phase_estimate_mrad", e.sigma * 1e3);
+    r.add("phase_noise_estimate_1mhz_dbc", dbc_of_sphi(total_output_psd(loop, sources, 1e6)));
+    r.add("phase_noise_estimate_10mhz_dbc", dbc_of_sphi(total_output_psd(loop, sources, 1e7)));
+    r.add("lock_band", resp.lock_band);
+    r.add("vd_lock_v", resp.lock.vd);
+    r.add("kv_lock_mhz_per_v", resp.lock.kv * kMHz);
+    r.add("bw_lock_mhz", loop_figures(loop).bw * kMHz);
+    r.add("trim_code", trim);
+    r.add("pump_duty", duty);
+    r.add("f1_hz", f1);
+    r.add("f2_hz", f2);
+    if (!dump.empty()) {
+        std::ofstream out(dump);
+        if (!out) throw MeasureError("cannot write " + dump);
+        out << "f_hz total";
+        for (const auto& s : sources) out << " " << kind_name(s.kind);
+        out << "\n" << std::setprecision(8);
+        const int n = std::max(1, static_cast<int>(std::ceil(std::log10(f2 / f1) * 20)));
+        for (int i = 0; i <= n; ++i) {
+            const double f = i == n ? f2 : f1 * std::pow(f2 / f1, static_cast<double>(i) / n);
+            out << f << " " << total_output_psd(loop, sources, f);
+            for (const auto& s : sources) out << " " << output_psd(loop, s, f);
+            out << "\n";
+        }
+        if (!out) throw MeasureError("cannot write " + dump);
+    }
+}
+
 const char* kUsage =
     "usage: pllmodel SUBCOMMAND ...\n"
     "  response  PARAMS TUNING [--bw-min 2.1e6] [--bw-max 3.9e6]\n"
@@ -271,7 +342,9 @@ const char* kUsage =
     "  step      PARAMS TUNING --step S [--lead] [--band B] [--vd0 V] [--preset-offset DV] [--trim K]\n"
     "            [--tstop 850e-9] [--last 50] --dump FILE\n"
     "  fast-start PARAMS TUNING --step S [--band B] [--vd0 V] [--trim K]   (the preset offset DV for a fast-mode start)\n"
-    "  agreement LOOP_DUMP MODEL_DUMP\n";
+    "  agreement LOOP_DUMP MODEL_DUMP\n"
+    "  jitter    PARAMS TUNING --source KIND:FILE [--source ...] [--f1 1e4] [--f2 1e8] [--trim K]\n"
+    "            [--pump-duty D] [--dump FILE]   (the random jitter ESTIMATE; KIND vco ref div pump res)\n";
 
 }  // namespace
 
@@ -279,14 +352,14 @@ int pllmodel_main(const std::vector<std::string>& args, std::ostream& out, std::
     using Command = void (*)(Args&, Report&);
     static const std::map<std::string, Command> commands = {
         {"response", cmd_response}, {"trim", cmd_trim}, {"trim-code", cmd_trim_code}, {"lock", cmd_lock}, {"step", cmd_step}, {"fast-start", cmd_fast_start},
-        {"agreement", cmd_agreement}};
+        {"agreement", cmd_agreement}, {"jitter", cmd_jitter}};
     if (args.empty() || !commands.count(args[0])) {
         err << (args.empty() ? "pllmodel: no subcommand\n" : "pllmodel: unknown subcommand " + args[0] + "\n") << kUsage;
         return 2;
     }
     try {
         Report r;
-        Args a({args.begin() + 1, args.end()}, {"--lead", "--rows"});
+        Args a({args.begin() + 1, args.end()}, {"--lead", "--rows"}, {"--source"});
         commands.at(args[0])(a, r);
         a.finish();
         out << r.text();

@@ -11,6 +11,8 @@
 //                     [--trim K] [--tstop 850e-9] [--last 50] --dump FILE
 //   pllmodel fast-start PARAMS TUNING --step S [--band B] [--vd0 V] [--trim K]
 //   pllmodel agreement LOOP_DUMP MODEL_DUMP
+//   pllmodel jitter   PARAMS TUNING --source KIND:FILE [--source ...] [--f1 1e4] [--f2 1e8]
+//                     [--trim K] [--pump-duty D] [--dump FILE]   (an ESTIMATE: loop/noise.hpp)
 #pragma once
 #include <ostream>
 #include <string>
