@@ -37,9 +37,9 @@ Pump and filter noise at the lock point (.noise): the pump's differential curren
 * Run 2, between overlaps: the pump idle (every device on its dump) on lf, with the
 * oscillator's bank at band `band` on its coil and the lines' 40 fF runs, as
 * benches/lf_params.sp loads them. The lines' DC points are held at the lock point
-* through 1e15 ohm noiseless bench resistors (the pump's leakage moves a line by a few
-* mV through lf_params.sp's 100 Mohm; 1e15 ohm adds no noise and, at 10 kHz, 1e-8 of the
-* lines' admittance). Output: v(vtp, vtn), the noise at vd of the filter's rppd and of
+* through 100 Mohm noiseless bench resistors, as benches/lf_params.sp holds them (the idle
+* pump's leakage moved vd by 85 mV at ss_hot through 1 Gohm; 100 Mohm adds no noise and
+* 1 % to the lines' admittance at 10 kHz, on its real part). Output: v(vtp, vtn), the noise at vd of the filter's rppd and of
 * everything else on the lines with the pump off; the filter's two rppd resistors' share
 * (R per line) is taken from their per-device spectra.
 *
@@ -55,7 +55,7 @@ Pump and filter noise at the lock point (.noise): the pump's differential curren
 * on-state density: the duty is applied by the page's command, not here).
 * Parameters: vd0 (V, the lock vd), band, trim (the pump-current trim code at lock).
 * KLU is off (Sparse): KLU breaks .noise.
-.options sparse itl1=1000
+.options sparse
 .param vd0=0 band=3 trim=1
 .csparam cs_vdd={vdd}
 .csparam cs_vd0={vd0}
@@ -110,8 +110,8 @@ Cw_fvtp fvtp 0 40f
 Cw_fvtn fvtn 0 40f
 Vhp fhp 0 dc {vdd/2+vd0/2} ac 1
 Vhn fhn 0 {vdd/2-vd0/2}
-Rhp fhp fvtp 1e9 noisy=0
-Rhn fhn fvtn 1e9 noisy=0
+Rhp fhp fvtp 1e8 noisy=0
+Rhn fhn fvtn 1e8 noisy=0
 .control
 set noaskquit
 set num_threads=1

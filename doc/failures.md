@@ -510,6 +510,17 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   Kept: 3 with 2u PMOS switches. Doubling every device of the detector and the switch
   drivers did not help sample 4 (-20.5 to -24.0 ps).
 
+- **Pump noise deck, its first operating points (benches/pump_noise.sp, tt, by hand):**
+  the lines of the idle pump on the filter, held at the lock point through 1e15 ohm, rested
+  167 mV of vd away from it and the `.noise` runs stopped on "Too many iterations without
+  convergence": the idle pump's sub-pA leakage sets floating lines' DC. 1 Gohm still left
+  vd 85 mV off at ss_hot; the holds are now 100 Mohm and noiseless, as the filter's fit
+  deck holds the lines (vd within 10 mV of the lock point at tt and ss_hot). With up and dn
+  held high and nothing else changed, each matching amplifier drove its sink's gate to
+  7 mV (its sink sits on the line, not the dump: the amplifier's loop is open at DC), the
+  sinks were off and 24 uA ran into each line, a state the pump never reaches in its
+  overlap; the deck now holds both gates at their idle-state values.
+
 ## Measurement code
 - **Spur read 0.4 % low on sharp pulses:** 1024 samples a period rounded a 200 ps pulse
   to whole samples; the resampling now takes at least 8 x the data's own density.
