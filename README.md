@@ -114,8 +114,9 @@ corners) now settles too: its mean over the last 50 cycles lies -1.42 / -2.39 / 
 from the pump bench and the model follows it within 10.0 / 12.0 / 8.0 % of the step; read
 on unsettled lines (commit c184d0f) it had stood +15.6 ps off at tt.
 
-Not met or not built (each a row of `signoff/pending`): the jitter estimate (no jitter
-figure is given); the drawn bank back in the loop (it is drawn and judged alone,
+Not met or not built (each a row of `signoff/pending`): the jitter estimate (the pump's and
+filter's share alone is estimated, page "Jitter estimate"; the oscillator's, reference
+buffer's and dividers' are not, and no jitter figure is given); the drawn bank back in the loop (it is drawn and judged alone,
 `signoff/bank.toml`; the oscillator and the loop still simulate its schematic; one attempt
 on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.md); Kv read
 from a smooth fit of the table, under which ss_hot's window end falls to 1.95 MHz (model),

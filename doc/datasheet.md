@@ -18,9 +18,11 @@ schematic: the drawn bank is not back in the loop yet (one attempt on its extrac
 **blocks-extracted-57**, missed the bandwidth; "Drawn bank"). Figures marked *model* come
 from the C++ loop model, fitted at the corner to the schematic block benches of the same
 run. The logic's flow figures come from the routed logic (OpenROAD, the kit's Liberty, its
-extracted wiring). **Jitter and phase noise are not estimated yet**:
-no .noise or impulse-sensitivity run has been made and the model carries no noise, so this
-datasheet gives no jitter or phase-noise figure.
+extracted wiring). **Jitter and phase noise are not estimated yet** for the row: the
+model's shaping and integral (`pllmodel jitter`) and the pump's and filter's .noise
+(`benches/pump_noise.sp`) are built, and page "Jitter estimate" gives their share alone,
+as an estimate; the oscillator's impulse sensitivity and .noise and the reference
+buffer's and dividers' .noise are not, so this datasheet gives no jitter figure for the row.
 
 Design review findings are cited by their labels, as the review table
 (`design_review.rst`) lists them: R1-R13 and L1-L5 from the "Yamber-Tx design review of
@@ -80,7 +82,7 @@ which has no lock folder beside it); for the bank, `SIGNOFF PASS` (**CI bank**).
 | bandwidth | closed-loop bandwidth, least margin over the lock point and the window's ends, MHz (*model*, Kv the chord between table rows) | 2.1..3.9 | 2.24 (the least; the most 3.50, ff_cold) | ss_hot | CI | met (3.44 tt); with Kv from a smooth fit of the rows 1.95 at ss_hot (design review E2; pending kv_smooth_bandwidth) |
 | peaking | closed-loop peaking, largest over the three points, dB (*model*) | 0..1.5 | 1.01 | ff_cold | CI | met (0.94 tt, 0.89 ss_hot) |
 | lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.59 | ss_hot | CI | met |
-| jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | - | - | - | pending: the jitter estimate (.noise and impulse sensitivity of the oscillator, pump and dividers, shaped in the model) is not built |
+| jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | - | - | - | pending: the jitter estimate is not complete (built: the model's shaping and the pump's and filter's .noise, page "Jitter estimate"; not built: the oscillator's impulse sensitivity and .noise, the reference buffer's and dividers' .noise) |
 | jitter_stretch | the same (stretch) | 0..1.2 | - | - | - | pending: as jitter |
 | lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 1.29 | tt | CI (behavioural oscillator and /30); 2.65 in loop-transistor (2.65 / 0.63 / 2.11 at tt / ss_hot / ff_cold) | met |
 | lock | the same at every corner, ps | -30..30 | 4.01 | ff_cold | CI | met (1.29 tt, 2.52 ss_hot) |
@@ -806,8 +808,9 @@ on settled lines).
 Not run: the crossings with this version's tuning table; the bias bench (`pump_bias.sp`)
 at tt, ss_hot and ff_cold; the loop bench (settling run, ten cycles) at the crossings.
 
-Not built: the jitter estimate (no .noise, impulse-sensitivity or phase-noise run; no
-jitter or phase-noise figure is given); the drawn bank back in the loop (the oscillator,
+Not built: the jitter estimate's oscillator, reference-buffer and divider sources (no
+impulse-sensitivity run, no .noise of those blocks; the pump's and filter's share alone is
+on page "Jitter estimate", an estimate; no jitter figure is given for the row); the drawn bank back in the loop (the oscillator,
 spur and loop rows on its extraction, and the tank's budget set again for its wiring); Kv
 from a smooth fit of the tuning table in the benches and the model (built and tested
 outside this version: it puts ss_hot's window end at 1.95 MHz, under 2.1), and the 2-bit
