@@ -52,6 +52,8 @@ and the corner's tuning table (`band vd vcm f_hz`, as `benches/tuning.sh` writes
                       [--last 50] --dump FILE
     pllmodel fast-start PARAMS TUNING --step S [--band B] [--vd0 V]
     pllmodel agreement LOOP_DUMP MODEL_DUMP
+    pllmodel jitter   PARAMS TUNING --source KIND:FILE [--source ...] [--f1 1e4] [--f2 1e8]
+                      [--trim K] [--pump-duty D] [--dump FILE]
 
 Each prints `name = number`; on any error (a missing or garbled file or parameter, a table
 that no band reaches, no lock) it prints one message on stderr, no figure, and exits 2.
@@ -96,6 +98,10 @@ that no band reaches, no lock) it prints one message on stderr, no figure, and e
   CI loop's tt parameters, against an eigen-decomposition made outside the model
   (pole −1.6445e6 1/s, DV −6.7704 mV); from that start the model settles to its static
   error within 0.3 ps at 1 us, where the plain start is 8-9 ps off.
+- **jitter**: the random jitter and phase noise ESTIMATE at the lock point of `response`:
+  each source's density (oscillator, reference, divider, pump, filter at vd) shaped to the
+  output phase through G(s) above and integrated in log f (`noise.hpp`; page "Jitter
+  estimate"). Its figures are named `jitter_estimate_*` and `phase_noise_estimate_*`.
 - **agreement**: d_k = e_model,k − e_loop,k for every reference edge k of the transistor
   loop's sequence (the first file); `model_error_pct` = 100 d_w/|e_loop,0| with w the edge
   of the largest |d_k|, its sign kept. The model's sequence must hold at least as many
@@ -160,6 +166,15 @@ the sample's by 26.9 % of the step (`pllmodel agreement`, both model runs).
   a VCO 4 MHz slow or fast settles at ±(N − f0 T)/df = ±200 ps; a negative step; the step
   given as the first error;
 - static phase error: 4 % mismatch over a 200 ps overlap settles at t_ov (Idn − Iup)/Iup;
+- noise (the jitter estimate): a flat −100 dBc/Hz through no loop, 3.0009 ps over 10 kHz
+  to 100 MHz within 5 fs (one-sided against two-sided, rad against cycles, L against S_φ
+  all fail it); a 1/f² power law's integral within 1e-4; a 1/f² oscillator below its open
+  loop by |T|² at 10 kHz and equal to it at 100 MHz within 1 %; reference and divider
+  ×N² in band; the pump's in-band figure (2π/(2 Icp))² N² S by hand and its 1/Icp² in
+  both orders; the pump against the same noise given at vd through Z within 0.5 %;
+  sources adding in power in both orders; the command's duty, trim and dump; f1 ≥ f2, a
+  band a density does not cover, no source, an empty, negative, falling, missing,
+  headless, garbled, short or one-row density, an unknown or repeated kind must fail;
 - agreement: known gaps in both orders and signs, arguments swapped, a negative step; a
   missing, garbled, short, stepless, single-edge, mistimed or gapped sequence must fail;
 - parameters: every name missing in turn, unknown, twice, a unit, a word, no value, no `=`,
