@@ -137,32 +137,34 @@ ESTIMATE. The runs, by hand, one ngspice thread each:
 
 | Corner | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock band, vd, trim code (blocks) | 3, −0.039 V, 0 | 3, +0.334 V, 2 | FF_LOCK |
-| Kv at lock, bandwidth at that code (jitter) | 246 MHz/V, 3.04 MHz | 188 MHz/V, 2.70 MHz | FF_KV |
-| overlap, duty d (blocks) | 155.6 ps, 0.0389 | 208.3 ps, 0.0521 | FF_OV |
-| pump on, i_d at 1 MHz (pump_noise) | 6.04 pA/√Hz | 6.19 pA/√Hz | FF_ID1 |
-| pump on, i_d at 10 kHz (pump_noise) | 33.7 pA/√Hz | 33.6 pA/√Hz | FF_ID10 |
-| pump averaged, √d · i_d at 1 MHz | 1.19 pA/√Hz | 1.41 pA/√Hz | FF_IDAV |
-| lines between overlaps, vd at 1 MHz (pump_noise) | 33.3 nV/√Hz | 40.6 nV/√Hz | FF_VD |
-| of which the filter's rppd | 33.2 nV/√Hz | 40.5 nV/√Hz | FF_VDLF |
-| jitter, pump alone at d (upper) | 0.233 ps | 0.255 ps | FF_JP |
-| jitter, pump alone at d² (flicker's lower bound) | 0.046 ps | 0.058 ps | FF_JP2 |
-| jitter, res alone (vd_idle) | 0.161 ps | 0.158 ps | FF_JR |
-| jitter, res, the filter's rppd alone | 0.158 ps | 0.158 ps | FF_JRLF |
-| jitter, pump (d) and res | 0.283 ps | 0.300 ps | FF_JT |
-| L at 1 MHz, pump (d) and res, closed loop | −106.0 dBc/Hz | −105.2 dBc/Hz | FF_L1 |
-| L at 10 MHz, pump (d) and res, closed loop | −126.8 dBc/Hz | −128.3 dBc/Hz | FF_L10 |
+| lock band, vd, trim code (blocks) | 3, −0.039 V, 0 | 3, +0.334 V, 2 | 4, +0.286 V, 2 |
+| Kv at lock, bandwidth at that code (jitter) | 246 MHz/V, 3.04 MHz | 188 MHz/V, 2.70 MHz | 208 MHz/V, 3.43 MHz |
+| overlap, duty d (blocks) | 155.6 ps, 0.0389 | 208.3 ps, 0.0521 | 111.9 ps, 0.0280 |
+| pump on, i_d at 1 MHz (pump_noise) | 6.04 pA/√Hz | 6.19 pA/√Hz | 7.22 pA/√Hz |
+| pump on, i_d at 10 kHz (pump_noise) | 33.7 pA/√Hz | 33.6 pA/√Hz | 45.5 pA/√Hz |
+| pump averaged, √d · i_d at 1 MHz | 1.19 pA/√Hz | 1.41 pA/√Hz | 1.21 pA/√Hz |
+| lines between overlaps, vd at 1 MHz (pump_noise) | 33.3 nV/√Hz | 40.6 nV/√Hz | 28.0 nV/√Hz |
+| of which the filter's rppd | 33.2 nV/√Hz | 40.5 nV/√Hz | 27.9 nV/√Hz |
+| jitter, pump alone at d (upper) | 0.233 ps | 0.255 ps | 0.167 ps |
+| jitter, pump alone at d² (flicker's lower bound) | 0.046 ps | 0.058 ps | 0.028 ps |
+| jitter, res alone (vd_idle) | 0.161 ps | 0.158 ps | 0.106 ps |
+| jitter, res, the filter's rppd alone | 0.158 ps | 0.158 ps | 0.105 ps |
+| jitter, pump (d) and res | 0.283 ps | 0.300 ps | 0.198 ps |
+| L at 1 MHz, pump (d) and res, closed loop | −106.0 dBc/Hz | −105.2 dBc/Hz | −109.6 dBc/Hz |
+| L at 10 MHz, pump (d) and res, closed loop | −126.8 dBc/Hz | −128.3 dBc/Hz | −128.0 dBc/Hz |
 
 Reading them (estimates): the filter's rppd are 2 · 4kTR at vd below its third pole
-(38 kohm at tt: 2 · 4kT · 37.8 kohm = 1.25e-15 V²/Hz, 35.4 nV/√Hz; the bench's 33.3 at
+(38 kohm at tt: 2 · 4kT · 37.8 kohm = 1.25e-15 V²/Hz, 35.3 nV/√Hz; the bench's 33.3 at
 1 MHz is that over |1 + s R C2h + C2h/C1|); the pump's on-state density is the four current
 devices' (each near 2qI, weak to moderate inversion: 4 · 2q · 22 uA ≈ 2.8e-23 A²/Hz, 5.3 pA/√Hz at
-100 MHz), with a flicker part that rises below about 300 kHz. The pump's share spans 0.05
-to 0.25 ps between the two time averages; the upper one, with the gates held, is the
+100 MHz), with a flicker part that rises below about 300 kHz. The pump's share spans 0.03
+to 0.25 ps between the two time averages over the corners; the upper one, with the gates held, is the
 figure carried until the oscillator's part can say how much of the budget is left. Against
 the architecture's budget (jitter estimate at most 0.8 ps; in-band at most −105 dBc/Hz),
-pump and filter together take 0.28-0.30 ps at tt and ss_hot, and their L at 1 MHz lies at
-−105 to −106 dBc/Hz (the oscillator's share is not in yet; near the bandwidth it adds).
+pump and filter together take 0.20 to 0.30 ps over the three corners, the most at ss_hot
+(the widest overlap, 208 ps), and their L at 1 MHz lies at
+−105.2 to −109.6 dBc/Hz (the oscillator's share is not in yet; near the bandwidth it adds).
+ff_cold's filter is the quietest (R 33.7 kohm at −40 °C: 28 nV/√Hz at vd).
 
 ## Not built yet
 
