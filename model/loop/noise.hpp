@@ -35,6 +35,8 @@
 #pragma once
 #include "loop_response.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <string>
 #include <vector>
 
@@ -97,7 +99,6 @@ JitterEstimate jitter_estimate(const Loop& l, double fref, const std::vector<Noi
 double total_output_psd(const Loop& l, const std::vector<NoiseSource>& sources, double f);
 
 // ---- template definition
-#include <cmath>
 template <class F>
 double integrate_log(F s, double f1, double f2) {
     const double decades = std::log10(f2 / f1);
