@@ -31,7 +31,12 @@
 #     benches/lock_vd.sh at this corner, whose walk is this one on the same points) the
 #     band is lock_vd.sh's and its vd = 0 point of that band is taken as this mode's, once
 #     its deck, parameters, header and cells are those of this run's own (see adopt below);
-#     no band is walked again;
+#     no band is walked again; and the table's row at the lock point is lock_vd.sh's late
+#     point (its band's point preset at its early lock vd and counted over 52-60 ns, the
+#     run just before this one: the same band, deck and window as this mode's own row
+#     there), once the vd its lines held lies within 10 mV of the table's lock vd (see
+#     adopt_late below), so that the loop bench makes one late run at the lock point, not
+#     two; beyond 10 mV the row is run here, preset as in all mode;
 #   kv (the spur's mismatch samples): as lock, with only the two rows either side of the
 #     lock point (Kv) and the common-mode points (Kcm), the rows counted at 6-8 ns as in
 #     all mode and none late (the spur needs Kv and Kcm, not the lock point's 1 MHz).
@@ -189,11 +194,44 @@ late() {
        "$out/late_rows.tsv"; then
     return 0
   fi
+  # with POINTS, lock_vd.sh's late point (counted in the same window, just before this
+  # run) is that row when it lies within 10 mV of lv (adopt_late)
+  if [ -n "$points" ] && adopt_late "late$b-at" "$b" "$lv"; then
+    late+=("late$b-at"); table; return 0
+  fi
   local pre
   pre=$(awk -v v="$lv" -v b="$b" '$1 == b { s += $2 - $5; n++ } END { if (!n) exit 1; printf "%.5f", v - s / n }' \
     "$out/late_rows.tsv") || { echo "tuning.sh: band $b has no late rows" >&2; exit 1; }
   run "late$b-at" "$b" vdmax=0 vdpt="$pre" "${w_late[@]}"; late+=("late$b-at")
   table
+}
+# adopt_late NAME BAND LV: POINTS/lateBAND_*, lock_vd.sh's late point of BAND (band=BAND
+# vdmax=0 vdpt=its preset, counted in w_late), as run NAME, the table's row at the lock
+# point LV, once its deck less its -p parameters, header, cells and levels are those of
+# cm_loBAND, this run's own (else the run fails, as adopt's), and the vd its lines held
+# lies within 10 mV of LV (else it returns 1 and the row is run here: a note on stderr)
+adopt_late() {
+  local name=$1 band=$2 v=$3 src ref=$out/cm_lo$2 d=$out/$1 f vl
+  src=$(ls -d "$points/late${band}_"* 2>/dev/null) && [ "$(wc -l <<< "$src")" = 1 ] &&
+    [ -f "$src/osc_tune.log" ] && [ -f "$ref/osc_tune.sp" ] ||
+    { echo "tuning.sh: note: no single late point of band $band in $points; the lock point's row is run here" >&2; return 1; }
+  [ "$(deck_params "$src/osc_tune.sp" | grep -v '^\.param vdpt=')" = \
+    "$(printf '.param %s\n' band="$band" vdmax=0 "${w_late[@]}" | sort)" ] &&
+    [ "$(deck_params "$src/osc_tune.sp" | grep -c '^\.param vdpt=')" = 1 ] ||
+    { echo "tuning.sh: $src is not a single point in the late window (${w_late[*]})" >&2; exit 1; }
+  cmp -s <(deck_body "$src/osc_tune.sp") <(deck_body "$ref/osc_tune.sp") ||
+    { echo "tuning.sh: $src was run on another osc_tune.sp" >&2; exit 1; }
+  for f in header.spice cells.spice levels.spice; do
+    cmp -s "$src/$f" "$ref/$f" || { echo "tuning.sh: $src has another $f than this run's" >&2; exit 1; }
+  done
+  vl=$(awk '/^tune / && NF == 9 { p = $6 } END { if (p == "") exit 1; print p }' "$src/osc_tune.log") ||
+    { echo "tuning.sh: $src printed no tune line with the lines' mean" >&2; exit 1; }
+  awk -v a="$vl" -v b="$v" 'BEGIN { d = a - b; exit !(d * d < 1e-4) }' ||
+    { echo "tuning.sh: note: lock_vd.sh's late point holds vd $vl V, more than 10 mV from the lock vd $v V; the lock point's row is run here" >&2; return 1; }
+  mkdir -p "$d"
+  cp "$src/osc_tune.log" "$src/osc_tune.sp" "$d/"
+  echo "$src" > "$d/adopted_from"
+  points_of "$name"
 }
 lock() {  # lock: pllmeasure lock on the table; sets lb (band) and lv (vd)
   table
