@@ -8,9 +8,21 @@
 #      the rows there are: kv0 is the mean slope at vd = 0 over the lock band's nine rows
 #      and the other bands' ends); tuning.sh gives pushing_mhz_per_v and
 #      pushing_over_kv_pct (pushing / Kv at the lock point x 100);
-#      the settled check: the oscillator preset at the table's lock vd for 150 ns, counted
-#      over its last 10 ns with the lines' mean there, less the table at that vd
-#      (settled_error_mhz, settled_vd);
+#      the settled check: the run of the table's row at the lock point (tuning.sh's
+#      late<band>-at, preset at the lock vd less the late rows' offset) goes on to 150 ns
+#      and is counted again over its last 10 ns with the lines' mean there; that count less
+#      the table at that vd (settled_error_mhz, settled_vd). The table's row at the lock
+#      point is the same run's 52-60 ns count, so the check compares the run's settled
+#      frequency with its own 52-60 ns count carried along the table's slope to the vd the
+#      lines hold at 140-150 ns (4.8 mV lower at tt in osc_tune.sp's header run): it checks
+#      that the 52-60 ns window reads the settled oscillator (the lines, the bridge taps
+#      and the tail's gate bt settled), which is what the table relies on at the lock
+#      point. That is not circular: the 140-150 ns count is no input of the table, and a
+#      drift left in the late window shows in it in full. A second 150 ns run preset at the
+#      table's lock vd itself (as before) added only another start, some 6 mV of preset
+#      away on the same deck and band, for a 60 ns run more (107 s at tt in CI). When
+#      tuning.sh ran no row at the lock point (a late row within 20 mV of it) the check
+#      runs a 150 ns point of its own there, counted alike;
 #   2. the feedback chain's margin (benches/div_margin.sh: the highest input frequency that
 #      still divides by exactly 30, driven at the least swing of the tuning table, by
 #      bisection that goes on until the row's 5 % is decided): div_fmax_ghz, div_duty_pct
@@ -43,15 +55,25 @@ kv=$(fig kv_mhz_per_v "$out/tuning.txt")
 kcm=$(fig kcm_mhz_per_v "$out/tuning.txt")
 
 if [ -z "${SIGNOFF_SEED:-}" ]; then
-  # the settled check: osc_tune.sp preset at the table's lock vd for 150 ns, counted over
-  # its last 10 ns with the lines' mean over the same 10 ns (settled to within about 0.3 mV
-  # of vd); its frequency less the table's at that vd (pllmeasure settled)
+  # the settled check: a point of the lock band counted over 140-150 ns with the lines' mean
+  # over the same 10 ns (settled to within about 0.3 mV of vd), less the table at that vd
+  # (pllmeasure settled). The point is the run of the table's row at the lock point
+  # (tuning.sh's late<band>-at: counted over 52-60 ns for the table, and on to 150 ns for
+  # this), else, when tuning.sh ran no such row (a late row within 20 mV of the lock vd),
+  # a 150 ns osc_tune.sp run of its own preset at the table's lock vd, counted alike
   sband=$(fig lock_band "$out/tuning.txt")
-  benches/run_deck benches/osc_tune.sp -c "$corner" -o "$out/settled" -p band="$sband" -p vdmax=0 \
-    -p vdpt="$(fig lock_vd "$out/tuning.txt")" -p tset=140n -p tend=150n ||
-    { echo "blocks: the settled point (benches/osc_tune.sp, $out/settled) failed" >&2; exit 1; }
-  spt=$(awk '/^tune / && NF == 9 { p = $5 " " $6 } END { if (p == "") exit 1; print p }' "$out/settled/osc_tune.log") ||
-    { echo "blocks: the settled point printed no tune line with the lines' mean" >&2; exit 1; }
+  sdir=$out/tuning/late$sband-at
+  if [ -f "$sdir/osc_tune.sp" ]; then
+    grep -qx '\.param tset2=140n' "$sdir/osc_tune.sp" && grep -qx '\.param tend2=150n' "$sdir/osc_tune.sp" ||
+      { echo "blocks: $sdir was not counted over 140-150 ns" >&2; exit 1; }
+  else
+    sdir=$out/settled
+    benches/run_deck benches/osc_tune.sp -c "$corner" -o "$sdir" -p band="$sband" -p vdmax=0 \
+      -p vdpt="$(fig lock_vd "$out/tuning.txt")" -p tset=52n -p tend=60n -p tset2=140n -p tend2=150n ||
+      { echo "blocks: the settled point (benches/osc_tune.sp, $sdir) failed" >&2; exit 1; }
+  fi
+  spt=$(awk '/^tune2 / && NF == 9 { p = $5 " " $6 } END { if (p == "") exit 1; print p }' "$sdir/osc_tune.log") ||
+    { echo "blocks: the settled point ($sdir) printed no tune2 line with the lines' mean" >&2; exit 1; }
   "$meas" settled "$out/tuning/tuning.tsv" --band "$sband" --vd "${spt#* }" --f "${spt% *}" > "$out/settled.txt"
   cat "$out/settled.txt"
   # supply pushing at the lock point

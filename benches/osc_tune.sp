@@ -16,6 +16,9 @@ Oscillator tuning: frequency of one band at a list of control voltages, lines on
 *                vdmax=0 runs the single point vd = vdpt
 *   vdpt=V       the single point's vd (default 0)
 *   tset, tend   the counting window (default 8 ns to 11.6 ns, below)
+*   tset2, tend2 a second counting window in the same run, when tend2 > 0 (default 0: none);
+*                the run goes on to the later window's end, and each point prints its
+*                second window's figures as tune2, osc2 (push2), as the first's below
 *   push=1       supply pushing at vd = vdpt: two points with the supply 30 mV below and
 *                above the corner's vdd, the lines' common mode at half of it (as the
 *                pump holds them at vcmc), everything else as the tuning points
@@ -56,9 +59,11 @@ Oscillator tuning: frequency of one band at a list of control voltages, lines on
 * default below: Kcm and pushing, small differences whose drift depends on vcm and vdd,
 * read 9 % and 18 % off at 6-8 ns, tt).
 *
-.param band=3 bands=1 dvcm=0 vdmax=0.7 vdpt=0 push=0 pts=9 rows=0 tset=8n tend=11.6n
+.param band=3 bands=1 dvcm=0 vdmax=0.7 vdpt=0 push=0 pts=9 rows=0 tset=8n tend=11.6n tset2=0 tend2=0
 .csparam cs_tset={tset}
 .csparam cs_tend={tend}
+.csparam cs_tset2={tset2}
+.csparam cs_tend2={tend2}
 .csparam cs_pts={pts}
 .csparam cs_band={band}
 .csparam cs_bands={bands}
@@ -122,12 +127,22 @@ set num_threads=1
 * lowers an LC tank's frequency by (w h)^2/12, about 0.1 %, alike in both benches).
 let tset = cs_tset
 let tend = cs_tend
+let tset2 = cs_tset2
+let tend2 = cs_tend2
+let nwin = 1
+let tlen = tend
+if tend2 > 0
+  let nwin = 2
+  if tend2 > tend
+    let tlen = tend2
+  end
+end
 * the run goes 25.1 ps past the window's end and the count stops at tend: a run that ended
 * on tend stopped on a last step of 3e-24 s ("timestep too small", band 4 at vd -0.7 V,
 * the ends run at ff_hot, make crossings), and on the extracted bank one that ended 24 ps
 * past it (10 steps of 2.4 ps; 12 of the 16 ends points at tt, every band after the first)
 * did the same; 25.1 ps, off the step's grid, ran all 16
-let trun = tend + 25.1e-12
+let trun = tlen + 25.1e-12
 * the rows of the nine that pts= or rows= chooses (bit i of the mask: row i)
 compose g values (-1) (-0.7) (-0.4) (-0.2) 0 0.2 0.4 0.7 1
 let m = cs_rows
@@ -190,54 +205,74 @@ while kb < cs_bands
     tran 2.4p $&trun 0 2.4p
     let vx = v(outp) - v(outn)
     let n = length(time)
-    let w = (time ge tset) * (time le tend)
     let s = vx gt 0
     let t0 = time[0,n-2]
     let t1 = time[1,n-1]
     let x0 = vx[0,n-2]
     let x1 = vx[1,n-1]
-    * rising zero crossings inside the window, linearly interpolated
-    let rw = ((s[1,n-1] - s[0,n-2]) gt 0.5) * w[0,n-2]
-    let nr = mean(rw)*(n-1)
     let tc = t0 - x0*(t1-t0)/(x1-x0+1e-30)
-    let tfirst = vecmin(tc*rw + 1*(1-rw))
-    let tlast = vecmax(tc*rw)
-    let amp = (vecmax(vx*w) - vecmin(vx*w))/2
-    * mean supply current over the window (trapezoid)
     let iv = -i(vdd)
-    let iw = (iv[0,n-2] + iv[1,n-1])/2*(t1-t0)*w[0,n-2]
-    let ivdd = mean(iw)*(n-1)/(tend-tset)
-    * the lines' and taps' means over the same window (trapezoid): vd, common mode, vbp, vbn
     let vtpw = v(vtp)
     let vtnw = v(vtn)
     let vbpw = v(vbp)
     let vbnw = v(vbn)
-    let dtw = (t1-t0)*w[0,n-2]/(tend-tset)
-    let mtp = mean((vtpw[0,n-2] + vtpw[1,n-1])/2*dtw)*(n-1)
-    let mtn = mean((vtnw[0,n-2] + vtnw[1,n-1])/2*dtw)*(n-1)
-    let vdm = mtp - mtn
-    let vcmm = (mtp + mtn)/2
-    let vbpm = mean((vbpw[0,n-2] + vbpw[1,n-1])/2*dtw)*(n-1)
-    let vbnm = mean((vbnw[0,n-2] + vbnw[1,n-1])/2*dtw)*(n-1)
-    let fosc = 0
-    if nr >= 6
-      if tlast > tfirst
-        let fosc = (nr-1)/(tlast-tfirst)
+    * each window (tset-tend, then tset2-tend2 when tend2 > 0) counted and averaged alike
+    let jw = 0
+    while jw < nwin
+      let ta = tset
+      let tb = tend
+      if jw = 1
+        let ta = tset2
+        let tb = tend2
       end
-    end
-    if amp < 0.05
+      let w = (time ge ta) * (time le tb)
+      * rising zero crossings inside the window, linearly interpolated
+      let rw = ((s[1,n-1] - s[0,n-2]) gt 0.5) * w[0,n-2]
+      let nr = mean(rw)*(n-1)
+      let tfirst = vecmin(tc*rw + 1*(1-rw))
+      let tlast = vecmax(tc*rw)
+      let amp = (vecmax(vx*w) - vecmin(vx*w))/2
+      * mean supply current over the window (trapezoid)
+      let iw = (iv[0,n-2] + iv[1,n-1])/2*(t1-t0)*w[0,n-2]
+      let ivdd = mean(iw)*(n-1)/(tb-ta)
+      * the lines' and taps' means over the same window (trapezoid): vd, common mode, vbp, vbn
+      let dtw = (t1-t0)*w[0,n-2]/(tb-ta)
+      let mtp = mean((vtpw[0,n-2] + vtpw[1,n-1])/2*dtw)*(n-1)
+      let mtn = mean((vtnw[0,n-2] + vtnw[1,n-1])/2*dtw)*(n-1)
+      let vdm = mtp - mtn
+      let vcmm = (mtp + mtn)/2
+      let vbpm = mean((vbpw[0,n-2] + vbpw[1,n-1])/2*dtw)*(n-1)
+      let vbnm = mean((vbnw[0,n-2] + vbnw[1,n-1])/2*dtw)*(n-1)
       let fosc = 0
+      if nr >= 6
+        if tlast > tfirst
+          let fosc = (nr-1)/(tlast-tfirst)
+        end
+      end
+      if amp < 0.05
+        let fosc = 0
+      end
+      if fosc = 0
+        let nfail = nfail + 1
+        echo "osc_tune: no oscillation at band $&bnd vd $&vdv (window $&ta to $&tb s)"
+      end
+      if jw = 0
+        if cs_push = 1
+          echo "push $&bnd $&vdv $&vddv $&fosc $&vdm $&vcmm $&vbpm $&vbnm"
+        else
+          echo "tune $&bnd $&vdv $&vcmv $&fosc $&vdm $&vcmm $&vbpm $&vbnm"
+        end
+        echo "osc $&bnd $&vdv $&vcmv $&amp $&ivdd"
+      else
+        if cs_push = 1
+          echo "push2 $&bnd $&vdv $&vddv $&fosc $&vdm $&vcmm $&vbpm $&vbnm"
+        else
+          echo "tune2 $&bnd $&vdv $&vcmv $&fosc $&vdm $&vcmm $&vbpm $&vbnm"
+        end
+        echo "osc2 $&bnd $&vdv $&vcmv $&amp $&ivdd"
+      end
+      let jw = jw + 1
     end
-    if fosc = 0
-      let nfail = nfail + 1
-      echo "osc_tune: no oscillation at band $&bnd vd $&vdv"
-    end
-    if cs_push = 1
-      echo "push $&bnd $&vdv $&vddv $&fosc $&vdm $&vcmm $&vbpm $&vbnm"
-    else
-      echo "tune $&bnd $&vdv $&vcmv $&fosc $&vdm $&vcmm $&vbpm $&vbnm"
-    end
-    echo "osc $&bnd $&vdv $&vcmv $&amp $&ivdd"
     destroy all
     let k = k + 1
   end

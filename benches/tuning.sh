@@ -19,7 +19,8 @@
 #        tt reads its Kv 10 % low and the bandwidth 2.28 MHz in place of 3.49); counted at
 #        6-8 ns; a band that could lock within 0.1 V of the lock band's |vd| gets the same
 #        and is chosen between; then the two rows either side of its lock point counted
-#        late, and a row at the lock point (below);
+#        late, and a row at the lock point (below), whose run goes on to 150 ns for
+#        blocks.sh's settled check (counted again over 140-150 ns: its tune2 line);
 #     3. the lock band at vd = 0 with the common mode 50 mV above and below vdd/2 (Kcm),
 #        and the supply pushing at the lock point (vdd -/+ 30 mV), counted at 8-11.6 ns;
 #   lock (the loop bench): from band 3, the vd = 0 point of each band towards 7.5 GHz while
@@ -87,7 +88,10 @@ grid=(-0.7 -0.49 -0.28 -0.14 0 0.14 0.28 0.49 0.7)   # osc_tune.sp's nine rows (
 w_end=(tset=2n tend=3.5n)     # the bands' ends
 w_row=(tset=6n tend=8n)       # the rows between them
 w_late=(tset=52n tend=60n)    # the rows either side of the lock point (lines and taps settled)
-if [ "$mode" = lock ]; then w_row=(); fi   # osc_tune.sp's own 8-11.6 ns
+# all mode: the row at the lock point runs on to 150 ns and is counted again over 140-150 ns
+# (osc_tune.sp's second window: blocks.sh's settled check)
+w_settled=(tset2=140n tend2=150n)
+if [ "$mode" = lock ]; then w_row=(); w_settled=(); fi   # osc_tune.sp's own 8-11.6 ns
 
 runs=()      # run folders whose tuning rows go into the table
 late=()      # late runs: rows counted again in w_late, which take the place of their early counts
@@ -202,7 +206,7 @@ late() {
   local pre
   pre=$(awk -v v="$lv" -v b="$b" '$1 == b { s += $2 - $5; n++ } END { if (!n) exit 1; printf "%.5f", v - s / n }' \
     "$out/late_rows.tsv") || { echo "tuning.sh: band $b has no late rows" >&2; exit 1; }
-  run "late$b-at" "$b" vdmax=0 vdpt="$pre" "${w_late[@]}"; late+=("late$b-at")
+  run "late$b-at" "$b" vdmax=0 vdpt="$pre" "${w_late[@]}" "${w_settled[@]+"${w_settled[@]}"}"; late+=("late$b-at")
   table
 }
 # adopt_late NAME BAND LV: POINTS/lateBAND_*, lock_vd.sh's late point of BAND (band=BAND
