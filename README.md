@@ -97,8 +97,12 @@ The oscillator is characterised where the loop runs it: the tuning table stands 
 the lines hold over each count (their measured mean, with the taps' and the common mode's
 beside it), the lock band's rows either side of the lock point and one at it are counted
 again over 52-60 ns, once the varactors' start-up charge has left the lines and the bridge
-taps, and a 150 ns run at the table's lock vd reads within 0.36 MHz of the table at every
-corner (row settled_error, CI). Read before the lines settled, the table had put the lock
+taps, and the lock-point row's run carried on to 150 ns (a 150 ns run at the lock vd where
+the table has no such row) reads within 0.36 MHz of the table at every corner (row
+settled_error; `signoff sim`, and CI with a run of its own). Counted 150 ns in, the
+oscillator has not quite settled: the tail source's gate still holds part of its start-up
+kick, and a 300 ns run at tt read 0.27 MHz higher over 290-300 ns at the same vd
+(doc/failures.md, Oscillator). Read before the lines settled, the table had put the lock
 vd 28 mV off at tt, where the settled oscillator ran 6.6 MHz slow (doc/failures.md,
 Oscillator). The whole loop held open is counted on settled lines the same way (a kick
 run, then each kicked node preset its kick short of its place), within 0.63 MHz of

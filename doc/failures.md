@@ -234,6 +234,42 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   took 19.0 / 23.8 / 21.4 minutes at tt / ss_hot / ff_cold (`signoff sim`, three at once
   beside other benches; its time-out now 36 minutes), and every blocks row held.
 
+- **Kick-preset short counts in place of the late rows read 0.6-0.7 MHz above the settled
+  check (not taken):** the late rows (60 ns runs) and the 150 ns check are most of the
+  blocks and loop benches' oscillator time, so the loop bench's open-loop way was tried on
+  `osc_tune.sp`: one plain point at the lock point, counted over 3-6 and 9-14 ns, gave
+  the start-up kicks (the lines' vd and common mode against C1's, the taps vbp and vbn
+  and the tail's gate bt against their operating point, extrapolated to t = 0 as loop.sh
+  does; tt, band 3: +35.2, -0.57, -3.50, +3.33, +1.70 mV), then 22 ns points with each
+  of those nodes preset its kick short of its place (.ic, C1 at the preset), counted over
+  6-14 ns (14-22 ns read the same within 0.05 MHz). Against the lock band's table (late
+  rows, 52-60 ns) at the vd the lines held, the lock-point count read +0.54 / +0.89 /
+  +1.08 MHz at tt / ss_hot / ff_cold (band 3 / 3 / 4, preset -38.5 / +334.5 / +286.5
+  mV), where the settled check reads -0.09 / +0.23 / +0.36 MHz: the short counts stand
+  0.63 / 0.66 / 0.72 MHz above the check's count, so a table of them would read the
+  check at about -0.6 / -0.7 / -0.7 MHz, some 0.3 MHz of its 1 MHz left, and put the lock vd
+  some 2 / 4.5 / 5.5 mV lower. At tt the rows at -0.14 V and 0 read +0.33 and +0.58 MHz
+  against the table (Kv within about 1 %). (Points by hand with benches/run_deck on the
+  schematic, a deck with those presets not kept; the table and the check from
+  `signoff sim` blocks at 25d0fb5.) **Why:** the 150 ns count is not the settled
+  oscillator. The tail's gate bt sits behind the mirror's 20 kohm and 5 pF (100 ns) and
+  keeps part of its start-up kick: one 300 ns plain point at tt (band 3, preset -44.6 mV)
+  read 7.49885 GHz at vd -42.82 mV over 140-150 ns and 7.49905 GHz at -43.08 mV over
+  290-300 ns, 0.27 MHz higher at the same vd (Kv 248 MHz/V), while bt fell from 0.51255
+  to 0.51228 V towards the 0.51206-0.51208 V that its source ibn_vco holds (a 60 ns point's
+  means over 3-60 ns) and the bench's supply current from 11.881 to 11.858 mA; the
+  kick-preset point drew 11.857 mA. At ss_hot likewise (band 3, preset +337.1 mV):
+  7.50078 GHz at +337.37 mV over 140-150 ns, 7.50108 GHz at +337.18 mV over 290-300 ns,
+  0.34 MHz higher at the same vd; 10.431 and 10.424 mA, the kick-preset point 10.420 mA.
+  By that current the preset points stand where the
+  oscillator ends (bt at its source's level), which the 150 ns count has not reached (an
+  inference: no point was run past 300 ns, where the preset point still reads 0.36 MHz
+  higher at the same vd); the late rows agree with the check because both carry the same
+  unsettled bt. **Change:** none in the benches: the method would have to hold against
+  the check with margin at every corner, and it does not, so the late rows and the 150 ns
+  check stay. Open: a proof that follows bt to its end (a longer run, not run here) is
+  needed before either the late rows or kick-preset counts can be judged to 0.3 MHz.
+
 ## Dividers and buffers
 - **CML latches didn't hold:** a 6 um latch pair with 330 ohm loads (gm R near 1) and a
   2 um / 0.5 um mirror at 100 uA (tails in triode). Now 8 um latch pairs, 475 ohm loads,
