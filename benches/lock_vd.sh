@@ -22,9 +22,11 @@
 # made), also into OUTDIR/lock_point.txt (where benches/tuning.sh's lock mode takes the
 # band and its vd = 0 point). Exit status non-zero when a run fails, a point does not
 # oscillate or the vd leaves +/-0.7 V. Single-threaded, 4 to 6 points of 11.6 ns and one
-# of 60 ns (about five times as long): 6.1 minutes at tt beside some 30 other ngspice runs
-# on 8 cores (a run by hand: 45 s an early point, 3.5 minutes the late one); the pump
-# bench's own time is in its log.
+# of 60 ns (about five times as long): 2.8 / 3.3 / 3.7 minutes at tt / ss_hot / ff_cold
+# in the loop bench by signoff sim beside six other runs on 8 cores (18-30 s an early
+# point, 88-118 s the late one); 6.1 minutes at tt beside some 30 other ngspice runs; the
+# pump bench's own time is in its log. benches/tuning.sh's lock mode takes the late point
+# as its table's row at the lock point.
 # With a third argument `early` step 3 is left out and the second secant step's vd is
 # printed (the count at 8-11.6 ns on the lines' measured vd, which reads the settled
 # oscillator about 1 MHz high at tt: osc_tune.sp's header; some 5 mV of vd at 200 MHz/V):

@@ -4,9 +4,11 @@
 # on these machines (schematic, eight runs side by side; step 2's kick and open-loop runs,
 # 14 and 22 ns, took 44 and 88 s at tt beside other runs), so a settling run of 0.85-1 us
 # on it alone (40-60 minutes) does not fit CI's 30 minutes a corner. The bench took
-# 15.1 / 16.1 / 17.9 minutes at tt / ss_hot / ff_cold by signoff sim beside other runs
-# (12.7 / 12.4 / 13.3 in CI when step 2 was one 18 ns run; its two runs now add about 1.2
-# minutes). As the specification
+# 17.2 / 21.1 / 23.7 minutes at tt / ss_hot / ff_cold by signoff sim, three at once beside
+# four other runs on 8 cores, with step 1's table taking lock_vd.sh's late point as its
+# row at the lock point (18.2 / 18.1 / 19.0 the same way when the table ran its own: one
+# 60 ns oscillator run more at tt and ss_hot, the same runs at ff_cold, whose 4.7 minutes
+# apart are the load's); 22.3 / 21.1 / 22.1 in CI before that. As the specification
 # allows, two runs serve in its place (LOOP_SETTLE=behavioural, the default, signoff's):
 #   - the settling run, benches/loop_settle.sp: detector, pump, filter, bias, the bank's
 #     bridge on the lines and the clock dividers as transistors, the oscillator and its /30
@@ -22,8 +24,9 @@
 #      as the loop): benches/lock_vd.sh finds the band nearest 7.5 GHz at vd = 0 and, by
 #      secant steps on single points, the vd at which it runs at 7.5 GHz, and Kv there;
 #      benches/tuning.sh in its lock mode, from that band and its vd = 0 point (no band
-#      walked twice), gives the lock band's table for the model and for the behavioural
-#      oscillator (pllmeasure lock: lock vd, Kv and Kcm of the table);
+#      walked twice) and with lock_vd.sh's late point as its row at the lock point (one
+#      late run there, not two), gives the lock band's table for the model and for the
+#      behavioural oscillator (pllmeasure lock: lock vd, Kv and Kcm of the table);
 #   2. the open-loop run on settled lines, the whole transistor loop held open at that band
 #      (benches/loop_open.sp: detector reset, reference low): a 14 ns kick run from the
 #      lines and C1 at that vd gives the start-up kicks of the lines, the bridge taps and

@@ -61,9 +61,17 @@
 # pushing); the tuning figures are pllmeasure's (benches/blocks.sh).
 # Under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST set) run_deck uses those and
 # ignores CORNER. Exit status non-zero when a run fails or a point does not oscillate.
-# Single-threaded, on a machine running three to six other benches: all 3.9-4.7 minutes
-# (29 points; 48 to 50 before), lock 2-3 minutes (7 to 8 points; with POINTS 5 to 6, 1.3
-# minutes), kv 1.5 (5 to 6).
+# Single-threaded. By signoff sim (blocks and loop benches at tt / ss_hot / ff_cold, three
+# at once beside four other runs on 8 cores): all 12.7 / 11.5 / 8.9 minutes with the
+# lock-point row's run carried on to 150 ns for the settled check (at ff_cold no such row:
+# a late row lay within 20 mV of the lock point, and blocks.sh runs the check after), to
+# the check's end 12.7 / 11.5 / 12.5 minutes against 12.4 / 11.7 / 12.6 with a 60 ns row
+# and a 150 ns check of its own (the load moved the runs more than the 80 s it saves: the
+# 150 ns run took 240 / 189 s against 80 + 196 / 81 + 188 s); lock with POINTS 5.5 / 5.2 /
+# 7.0 minutes (329 / 309 / 420 s) with lock_vd.sh's late point as the lock-point row (at
+# ff_cold none taken: a late row within 20 mV), 6.7 / 5.8 / 5.7 minutes (399 / 350 / 343
+# s) when it ran its own (at ff_cold the same runs: the difference is the load's); kv 1.5
+# minutes (5 to 6 points; an earlier figure, not run again).
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)

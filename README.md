@@ -62,7 +62,7 @@ settle_on_transistors therefore prints 0.
 | highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.244 | 8.200 | 8.290 | CI blocks |
 | least adjacent-band overlap, % of a band's span | >= 20 | 38.1 | 31.9 | 45.3 | CI blocks |
 | lock band; lock vd on settled lines, mV; Kv there, MHz/V of vtp - vtn | - | 3; -38.6; 248 | 3; +334.6; 197 | 4; +286.5; 195 | CI blocks |
-| settled check: a 150 ns run at the lock vd, its last 10 ns, less the table at the vd its lines hold, MHz | -1..1 | -0.09 | +0.25 | +0.36 | CI blocks |
+| settled check: the lock-point row's run carried on to 150 ns (or a 150 ns run at the lock vd where the table has no such row), its last 10 ns, less the table at the vd its lines hold, MHz | -1..1 | -0.09 | +0.23 | +0.36 | `signoff sim` blocks (CI, a 150 ns run of its own at each corner: -0.09 / +0.25 / +0.36) |
 | supply pushing at the lock point, % of Kv | -20..20 | +6.7 | +8.0 | -11.7 | CI blocks |
 | feedback chain's margin over f_high, % (a lower bound) | >= 5 | 33.4 | 10.1 | 32.7 | CI blocks |
 | reference spur, dBc | <= -45 | -100.5 | -93.7 | -96.3 | CI blocks |
@@ -146,8 +146,8 @@ cores):
 | bench | runs in a whole `signoff run` | minutes a run: tt / ss_hot / ff_cold (CI) | minutes (time-out) | phase |
 |---|---|---|---|---|
 | bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.3 / 1.3 / 1.7 (2.1 / 2.1 / 2.6 by `signoff sim`, three at once beside other runs) | 5 | its own `signoff run`, before pll.toml's |
-| loop | 3 (one a corner) | 22.3 / 21.1 / 22.1 | 44 | spec (starts first) |
-| blocks | 3, and 10 spur mismatch samples at tt | 17.5 / 18.9 / 17.3; samples 2.9-3.5 | 36 | spec |
+| loop | 3 (one a corner) | 22.3 / 21.1 / 22.1 (by `signoff sim`, three at once beside four other runs: 17.2 / 21.1 / 23.7 with the table's lock-point row from lock_vd.sh, 18.2 / 18.1 / 19.0 before; the load moves them more than the 80-90 s run it saves: at ff_cold, with no lock-point row to take, both ran the same decks 4.7 minutes apart) | 44 | spec (starts first) |
+| blocks | 3, and 10 spur mismatch samples at tt | 17.5 / 18.9 / 17.3; samples 2.9-3.5 (by `signoff sim`, three at once beside four other runs: 15.9 / 16.1 / 14.7 with the settled check on the lock-point row's run, 14.5 / 16.4 / 14.9 before; that run took 240 / 189 s at tt / ss_hot against 80 + 196 / 81 + 188 s for the two it replaces, ff_cold runs the same) | 36 | spec |
 | pump | 3, and 10 mismatch samples a corner (30) | 2.4 / 2.5 / 2.8; samples 2.2-3.1 | 8 | spec |
 | flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 8.3 (5.0 alone by `signoff sim`, 296-304 s in four runs) | 14 | spec |
 | logic | 1 (no corners) | 0.1 (2.4-3.2 s by hand) | 0.13 | spec |
@@ -165,9 +165,15 @@ open, 1659 s). **Both are over the budget this is held to**: the hour by 3 minut
 late rows and the 150 ns settled check took the blocks bench from 7-9 to 17-19 minutes a
 run (six runs with the fault's), and the loop's late rows and its kick and settled
 open-loop runs took the loop bench from 12-13 to 21-22; the pump and spur decks' step
-control and the pump bench's early lock point took about 35 CPU minutes back. The next
-cut is in the oscillator bench (the late rows' runs and the settled check share no work)
-and in the pump bench's lock point, which 39 runs make afresh.
+control and the pump bench's early lock point took about 35 CPU minutes back. Since then
+the settled check counts the lock-point row's own run on to 150 ns, and the loop bench's
+table takes lock_vd.sh's late point as its lock-point row: one 60 ns oscillator run less
+in each blocks and loop run whose table has a lock-point row (tt and ss_hot; ff_cold's
+lock point lies within 20 mV of a late row), not yet measured in CI. Counting the late
+rows in short runs with the start-up kicks preset away, as the loop's open-loop count
+does, was tried and not taken: those counts read 0.63-0.72 MHz above the settled check
+(doc/failures.md, Oscillator). The pump bench's lock point, which 39 runs make afresh, is
+still the next cut.
 Earlier: 34.7 minutes at commit 5800652, 41.9 at ee7e8a2, 43.2 at ff875a3, 45.6 at
 c184d0f (a loop-transistor run beside it), 43.8 at 17ae2f6 and 33.1 at bb829c6.
 

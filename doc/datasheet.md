@@ -38,6 +38,7 @@ ff_wcs. Every figure below names one of these runs.
 |---|---|---|---|
 | **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS, then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults) | c1ff5bd | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
 | **loop-transistor** | `make loop-transistor` (`LOOP_SETTLE=transistor`, the loop bench with its 850 ns settling run on the whole transistor loop, from the fast-mode start) at tt, ss_hot and ff_cold, three side by side | c1ff5bd | schematic, the logic co-simulated |
+| **blocks-sim**, **loop-sim** | `signoff sim signoff/pll.toml blocks` and `... loop` (`--samples 0 -j 1`) at tt, ss_hot and ff_cold, three at once beside four other runs on 8 cores: the blocks bench with its settled check on the lock-point row's own run, the loop bench with its table's lock-point row taken from lock_vd.sh's late point | 25d0fb5 (blocks), fda5062 (loop) | schematic, as CI |
 | **CI-c184d0f**, **loop-transistor-c184d0f** | the same two at commit c184d0f (loop-transistor at tt only), before the tuning table and the open-loop count were read on settled lines | c184d0f | as above |
 | **flow** | `signoff sim signoff/pll.toml flow` (`flow/run.sh`): the kit's stock OpenROAD flow on `rtl/`, two threads, then the slack at slow and at fast and the power at typical from the routed design | 3eff716 with this version's flow/ | routed logic, its extracted parasitics (OpenROAD's RCX); power an estimate at a mean activity |
 | **bank-q** | `signoff run signoff/bank.toml` (extracted, "rc") and `signoff sim signoff/bank.toml bank --schematic` at tt, ss_hot and ff_cold: the bank bench with its Q figures | 3eff716 with this version's bank bench | extracted bank alone; schematic bank alone |
@@ -103,7 +104,7 @@ which has no lock folder beside it); for the bank, `SIGNOFF PASS` (**CI bank**).
 | goal power_total_mw | power_analog + power_logic, mW | 0..36 | 20.86 | tt | CI (14.58) + flow (6.275) | met |
 | pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -11.7 | ff_cold | CI | met (+6.7 tt, +8.0 ss_hot) |
 | div_margin (own) | highest frequency dividing by exactly 30 over the corner's f_high, less one, % (a lower bound within the search's last step) | >= 5 | 10.1 | ss_hot | CI | met (33.4 tt, 32.7 ff_cold) |
-| settled_error (own) | a 150 ns run preset at the tuning table's lock vd, counted over its last 10 ns, less the table's frequency at the vd its lines hold there, MHz (design review E1) | -1..1 | +0.36 | ff_cold | CI | met (-0.09 tt, +0.25 ss_hot) |
+| settled_error (own) | the run of the tuning table's row at the lock point carried on to 150 ns (where the table has no such row, a late row lying within 20 mV of the lock vd, a 150 ns run of its own preset at the lock vd), counted over its last 10 ns, less the table's frequency at the vd its lines hold there, MHz (design review E1) | -1..1 | +0.36 | ff_cold | **blocks-sim** | met (-0.09 tt, +0.23 ss_hot; CI with a 150 ns run of its own at every corner: -0.09 / +0.25 / +0.36) |
 | open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, counted on settled lines (the kicked nodes preset), less 7.5 GHz, MHz | -2..2 | +0.626 | ss_hot | CI | met (-0.047 tt, +0.572 ff_cold; -1.117 / -0.446 / -0.571 at c184d0f on unsettled lines) |
 | spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.78 | ff_cold | CI | met (+0.17 tt, +0.60 ss_hot; -1.42 / -2.39 / -0.27 in loop-transistor) |
 

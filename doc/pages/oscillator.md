@@ -96,7 +96,8 @@ at 125 °C and fast devices at −40 °C move the threshold little. The taps' re
   lines do); tank kicked by .ic, the /2's slave set; trap, 2.4 ps steps (the loop
   bench's); frequency from interpolated rising zero crossings of v(outp,outn) over
   the counting window (tset, tend; default 8–11.6 ns), with the means of vd, of the
-  lines' common mode and of the bridge taps vbp, vbn over the same window. When the tank
+  lines' common mode and of the bridge taps vbp, vbn over the same window, and alike over
+  a second window (tset2, tend2) when tend2 > 0, printed as `tune2`, `osc2` (`push2`). When the tank
   starts, the varactors' mean charge lands on the lines (vd some 25–30 mV above the
   preset) and on the taps (vbp − vbn about 6 mV down), and both drain over some 100 ns
   (tt, band 3, preset −66.8 mV, one 150 ns run of the deck on the schematic: vd −41.0 mV
@@ -115,13 +116,16 @@ at 125 °C and fast devices at −40 °C move the threshold little. The taps' re
   lock point counted again at 52-60 ns in place of their early counts, and one more row
   at the lock point (the straight line between rows 0.21 V apart missed the bent curve by
   0.9 MHz at ss_hot), so that the table's lock point reads the settled oscillator
-  (settled error -0.09 / +0.25 / +0.36 MHz at tt / ss_hot / ff_cold, `signoff sim` blocks; `blocks.settled_error_mhz`, a 150 ns run preset at
-  the table's lock vd, counted over its last 10 ns against the table at the vd its lines
-  hold there); the common-mode and pushing points keep 8-11.6 ns (shorter windows moved
+  (settled error -0.09 / +0.23 / +0.36 MHz at tt / ss_hot / ff_cold, `signoff sim` blocks;
+  `blocks.settled_error_mhz`: the lock-point row's run carried on to 150 ns, or where the
+  table has no such row a 150 ns run of its own preset at the lock vd, counted over its
+  last 10 ns against the table at the vd its lines hold there); the common-mode and pushing points keep 8-11.6 ns (shorter windows moved
   them by 9 and 18 %), and Kcm takes each common-mode row against the curve at its own
   measured vd; `lock` (the `loop` bench): the band walk of lock_vd.sh, then the rows
   either side of the lock point and one more each side, and the common-mode points, at
-  8-11.6 ns, the two rows either side of the lock point and one at it then at 52-60 ns; `kv` (the
+  8-11.6 ns, the two rows either side of the lock point and one at it then at 52-60 ns
+  (the one at it lock_vd.sh's late point, once its lines held a vd within 10 mV of the
+  table's lock vd); `kv` (the
   spur's mismatch samples): the two rows either side of the lock point and the
   common-mode points, none late. Every row's vd is the lines' measured mean (tuning.tsv:
   band vd vcm f_hz vd_set vcm_meas vbp vbn, read by column name; vcm is the nominal
