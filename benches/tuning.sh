@@ -19,7 +19,8 @@
 #        tt reads its Kv 10 % low and the bandwidth 2.28 MHz in place of 3.49); counted at
 #        6-8 ns; a band that could lock within 0.1 V of the lock band's |vd| gets the same
 #        and is chosen between; then the two rows either side of its lock point counted
-#        late, and a row at the lock point (below);
+#        late, and a row at the lock point (below), whose run goes on to 150 ns for
+#        blocks.sh's settled check (counted again over 140-150 ns: its tune2 line);
 #     3. the lock band at vd = 0 with the common mode 50 mV above and below vdd/2 (Kcm),
 #        and the supply pushing at the lock point (vdd -/+ 30 mV), counted at 8-11.6 ns;
 #   lock (the loop bench): from band 3, the vd = 0 point of each band towards 7.5 GHz while
@@ -31,7 +32,12 @@
 #     benches/lock_vd.sh at this corner, whose walk is this one on the same points) the
 #     band is lock_vd.sh's and its vd = 0 point of that band is taken as this mode's, once
 #     its deck, parameters, header and cells are those of this run's own (see adopt below);
-#     no band is walked again;
+#     no band is walked again; and the table's row at the lock point is lock_vd.sh's late
+#     point (its band's point preset at its early lock vd and counted over 52-60 ns, the
+#     run just before this one: the same band, deck and window as this mode's own row
+#     there), once the vd its lines held lies within 10 mV of the table's lock vd (see
+#     adopt_late below), so that the loop bench makes one late run at the lock point, not
+#     two; beyond 10 mV the row is run here, preset as in all mode;
 #   kv (the spur's mismatch samples): as lock, with only the two rows either side of the
 #     lock point (Kv) and the common-mode points (Kcm), the rows counted at 6-8 ns as in
 #     all mode and none late (the spur needs Kv and Kcm, not the lock point's 1 MHz).
@@ -55,9 +61,17 @@
 # pushing); the tuning figures are pllmeasure's (benches/blocks.sh).
 # Under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST set) run_deck uses those and
 # ignores CORNER. Exit status non-zero when a run fails or a point does not oscillate.
-# Single-threaded, on a machine running three to six other benches: all 3.9-4.7 minutes
-# (29 points; 48 to 50 before), lock 2-3 minutes (7 to 8 points; with POINTS 5 to 6, 1.3
-# minutes), kv 1.5 (5 to 6).
+# Single-threaded. By signoff sim (blocks and loop benches at tt / ss_hot / ff_cold, three
+# at once beside four other runs on 8 cores): all 12.7 / 11.5 / 8.9 minutes with the
+# lock-point row's run carried on to 150 ns for the settled check (at ff_cold no such row:
+# a late row lay within 20 mV of the lock point, and blocks.sh runs the check after), to
+# the check's end 12.7 / 11.5 / 12.5 minutes against 12.4 / 11.7 / 12.6 with a 60 ns row
+# and a 150 ns check of its own (the load moved the runs more than the 80 s it saves: the
+# 150 ns run took 240 / 189 s against 80 + 196 / 81 + 188 s); lock with POINTS 5.5 / 5.2 /
+# 7.0 minutes (329 / 309 / 420 s) with lock_vd.sh's late point as the lock-point row (at
+# ff_cold none taken: a late row within 20 mV), 6.7 / 5.8 / 5.7 minutes (399 / 350 / 343
+# s) when it ran its own (at ff_cold the same runs: the difference is the load's); kv 1.5
+# minutes (5 to 6 points; an earlier figure, not run again).
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
@@ -82,7 +96,10 @@ grid=(-0.7 -0.49 -0.28 -0.14 0 0.14 0.28 0.49 0.7)   # osc_tune.sp's nine rows (
 w_end=(tset=2n tend=3.5n)     # the bands' ends
 w_row=(tset=6n tend=8n)       # the rows between them
 w_late=(tset=52n tend=60n)    # the rows either side of the lock point (lines and taps settled)
-if [ "$mode" = lock ]; then w_row=(); fi   # osc_tune.sp's own 8-11.6 ns
+# all mode: the row at the lock point runs on to 150 ns and is counted again over 140-150 ns
+# (osc_tune.sp's second window: blocks.sh's settled check)
+w_settled=(tset2=140n tend2=150n)
+if [ "$mode" = lock ]; then w_row=(); w_settled=(); fi   # osc_tune.sp's own 8-11.6 ns
 
 runs=()      # run folders whose tuning rows go into the table
 late=()      # late runs: rows counted again in w_late, which take the place of their early counts
@@ -189,11 +206,44 @@ late() {
        "$out/late_rows.tsv"; then
     return 0
   fi
+  # with POINTS, lock_vd.sh's late point (counted in the same window, just before this
+  # run) is that row when it lies within 10 mV of lv (adopt_late)
+  if [ -n "$points" ] && adopt_late "late$b-at" "$b" "$lv"; then
+    late+=("late$b-at"); table; return 0
+  fi
   local pre
   pre=$(awk -v v="$lv" -v b="$b" '$1 == b { s += $2 - $5; n++ } END { if (!n) exit 1; printf "%.5f", v - s / n }' \
     "$out/late_rows.tsv") || { echo "tuning.sh: band $b has no late rows" >&2; exit 1; }
-  run "late$b-at" "$b" vdmax=0 vdpt="$pre" "${w_late[@]}"; late+=("late$b-at")
+  run "late$b-at" "$b" vdmax=0 vdpt="$pre" "${w_late[@]}" "${w_settled[@]+"${w_settled[@]}"}"; late+=("late$b-at")
   table
+}
+# adopt_late NAME BAND LV: POINTS/lateBAND_*, lock_vd.sh's late point of BAND (band=BAND
+# vdmax=0 vdpt=its preset, counted in w_late), as run NAME, the table's row at the lock
+# point LV, once its deck less its -p parameters, header, cells and levels are those of
+# cm_loBAND, this run's own (else the run fails, as adopt's), and the vd its lines held
+# lies within 10 mV of LV (else it returns 1 and the row is run here: a note on stderr)
+adopt_late() {
+  local name=$1 band=$2 v=$3 src ref=$out/cm_lo$2 d=$out/$1 f vl
+  src=$(ls -d "$points/late${band}_"* 2>/dev/null) && [ "$(wc -l <<< "$src")" = 1 ] &&
+    [ -f "$src/osc_tune.log" ] && [ -f "$ref/osc_tune.sp" ] ||
+    { echo "tuning.sh: note: no single late point of band $band in $points; the lock point's row is run here" >&2; return 1; }
+  [ "$(deck_params "$src/osc_tune.sp" | grep -v '^\.param vdpt=')" = \
+    "$(printf '.param %s\n' band="$band" vdmax=0 "${w_late[@]}" | sort)" ] &&
+    [ "$(deck_params "$src/osc_tune.sp" | grep -c '^\.param vdpt=')" = 1 ] ||
+    { echo "tuning.sh: $src is not a single point in the late window (${w_late[*]})" >&2; exit 1; }
+  cmp -s <(deck_body "$src/osc_tune.sp") <(deck_body "$ref/osc_tune.sp") ||
+    { echo "tuning.sh: $src was run on another osc_tune.sp" >&2; exit 1; }
+  for f in header.spice cells.spice levels.spice; do
+    cmp -s "$src/$f" "$ref/$f" || { echo "tuning.sh: $src has another $f than this run's" >&2; exit 1; }
+  done
+  vl=$(awk '/^tune / && NF == 9 { p = $6 } END { if (p == "") exit 1; print p }' "$src/osc_tune.log") ||
+    { echo "tuning.sh: $src printed no tune line with the lines' mean" >&2; exit 1; }
+  awk -v a="$vl" -v b="$v" 'BEGIN { d = a - b; exit !(d * d < 1e-4) }' ||
+    { echo "tuning.sh: note: lock_vd.sh's late point holds vd $vl V, more than 10 mV from the lock vd $v V; the lock point's row is run here" >&2; return 1; }
+  mkdir -p "$d"
+  cp "$src/osc_tune.log" "$src/osc_tune.sp" "$d/"
+  echo "$src" > "$d/adopted_from"
+  points_of "$name"
 }
 lock() {  # lock: pllmeasure lock on the table; sets lb (band) and lv (vd)
   table
