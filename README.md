@@ -146,7 +146,7 @@ cores):
 | bench | runs in a whole `signoff run` | minutes a run: tt / ss_hot / ff_cold (CI) | minutes (time-out) | phase |
 |---|---|---|---|---|
 | bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.3 / 1.3 / 1.7 (2.1 / 2.1 / 2.6 by `signoff sim`, three at once beside other runs) | 5 | its own `signoff run`, before pll.toml's |
-| loop | 3 (one a corner) | 22.3 / 21.1 / 22.1 (by `signoff sim`, three at once beside four other runs: 17.2 / 21.1 / 23.7 with the table's lock-point row from lock_vd.sh, 18.2 / 18.1 / 19.0 before; the load moves them more than the 80-90 s run it saves: at ff_cold, with no lock-point row to take, both ran the same decks 4.7 minutes apart) | 44 | spec (starts first) |
+| loop | 3 (one a corner) | 22.3 / 21.1 / 22.1 (by `signoff sim`, three at once beside four other runs: 17.2-17.7 / 16.8-21.1 / 19.0-23.7 in two runs a corner with the table's lock-point row from lock_vd.sh, 18.2 / 18.1 / 19.0 before; the load moves them more than the 80-90 s run it saves: at ff_cold, with no lock-point row to take, both ran the same decks 4.7 minutes apart) | 44 | spec (starts first) |
 | blocks | 3, and 10 spur mismatch samples at tt | 17.5 / 18.9 / 17.3; samples 2.9-3.5 (by `signoff sim`, three at once beside four other runs: 15.9 / 16.1 / 14.7 with the settled check on the lock-point row's run, 14.5 / 16.4 / 14.9 before; that run took 240 / 189 s at tt / ss_hot against 80 + 196 / 81 + 188 s for the two it replaces, ff_cold runs the same) | 36 | spec |
 | pump | 3, and 10 mismatch samples a corner (30) | 2.4 / 2.5 / 2.8; samples 2.2-3.1 | 8 | spec |
 | flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 8.3 (5.0 alone by `signoff sim`, 296-304 s in four runs) | 14 | spec |
