@@ -9,8 +9,8 @@ the test or run that covers it and its latest result. Figures are from the schem
 where a row names the extracted bank (**bank**: ``signoff run signoff/bank.toml`` on the
 drawn bank alone; the loop and the oscillator still run on the bank's schematic). "CI" is
 ``.ci/run`` (``make test``: ``signoff run`` of ``signoff/bank.toml`` and
-``signoff/pll.toml``) on a clean clone at commit c184d0f, where a figure names it without
-another commit; **loop-transistor** is ``make loop-transistor`` at tt at the same commit,
+``signoff/pll.toml``) on a clean clone at commit 99bc501 where a figure names it without
+another commit (earlier rows name c1ff5bd or c184d0f); **loop-transistor** is ``make loop-transistor`` at tt at the same commit,
 the loop bench with its settling run on the whole transistor loop. The runs named
 **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before** and **CI-earlier** are
 the datasheet's earlier runs of the same circuits, with the benches before this version's
@@ -157,7 +157,7 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - E2
      - the model reads Kv between table rows as a chord: at ss_hot's window end (+0.47 V) 172.5 MHz/V where the curve's slope is about 153, and the bandwidth there falls under 2.1 MHz
      - Kv from a monotone cubic through the rows (Fritsch-Carlson) in pllmeasure and the model's oscillator alike, with tests (a curve whose slope the chord misses by 16 % read within 2 %; too few rows refused); a 2-bit pump-current trim ((8 + code)/9 of the pump's reference) that the sequencer sets at the release from the band search's kept count, in the pump, the logic, the model, the logic bench (72 cases) and every bench that runs the pump (``pllmodel trim-code``; the loop bench holds the code on the pins, checked after the release); the bandwidth and peaking rows at the lock point and both window ends at every code the count can read; rows of the project's own bandwidth_window (41 dies over the window) and pump_compliance (at the code in use); fault trim_bits_swapped (logic bench); ``make crossings`` again
-     - **e2-sim** (``signoff sim`` at tt / ss_hot / ff_cold, schematic, *model* for the bandwidth): codes 0 / 2 / 2 at the lock points; bandwidth 3.07 / 2.42 / 3.43 MHz (untrimmed with the smooth Kv 3.45 / 2.17 / 3.61), over the window 2.94-3.43 / 2.42-3.06 / 2.89-3.70 MHz, peaking 0.88 / 0.85 / 0.94 dB, compliance 0.450 / 0.375 / 0.450 V: met; the loop bench at the code: lock 1.32 / 1.88 / 2.48 ps, model_agreement 10.8 / 12.0 / 8.3 %, spe_agreement +0.18 / +0.54 / +0.49 ps: met; fault trim_bits_swapped: 6 failed checks on a patched copy by hand. **e2-crossings**: ss_cold and ss_bcs inside; ff_wcs 3.93 MHz at its three points and 4.20 over its window, ff_hot 3.94 over its window: open (``signoff/pending``: crossings_bandwidth; page "Pump-current trim")
+     - **CI** at 99bc501 (schematic, *model* for the bandwidth, figures as e2-sim's): met at every corner; fault trim_bits_swapped caught (then out of ``signoff/pll.toml``: trim_fault_in_ci); **loop-transistor** at 26b2fb5 with the code held: mean less the pump bench -1.61 / -1.75 / -1.19 ps, model gap 9.9 / 9.6 / 5.9 %, largest error 2.97 / 0.68 / 0.83 ps: met. **e2-sim** (``signoff sim`` at tt / ss_hot / ff_cold, schematic, *model* for the bandwidth): codes 0 / 2 / 2 at the lock points; bandwidth 3.07 / 2.42 / 3.43 MHz (untrimmed with the smooth Kv 3.45 / 2.17 / 3.61), over the window 2.94-3.43 / 2.42-3.06 / 2.89-3.70 MHz, peaking 0.88 / 0.85 / 0.94 dB, compliance 0.450 / 0.375 / 0.450 V: met; the loop bench at the code: lock 1.32 / 1.88 / 2.48 ps, model_agreement 10.8 / 12.0 / 8.3 %, spe_agreement +0.18 / +0.54 / +0.49 ps: met; fault trim_bits_swapped: 6 failed checks on a patched copy by hand. **e2-crossings**: ss_cold and ss_bcs inside; ff_wcs 3.93 MHz at its three points and 4.20 over its window, ff_hot 3.94 over its window: open (``signoff/pending``: crossings_bandwidth; page "Pump-current trim")
    * - E3
      - the pump's common-mode feedback acts only during the up/down overlap: in lock the lines' common mode drifts under vcmc (about 40 mV at ff_cold, time constant near 12 us), and the pump, spur and compliance benches hold it at vcmc
      - rows of the project's own at every corner: the resting common mode within +/-15 mV of vcmc, the common-mode loop's time constant <= 1 us, compliance and static phase error at the resting common mode; the settling run's common-mode drift over its last 200 ns

@@ -8,8 +8,10 @@ subcircuit on the kit's sg13_lv devices, rppd and cap_cmim. The oscillator is an
 tuned differentially by a four-point bridge of MOS varactors on rppd taps about VDD/2, so
 that noise common to the two control lines cancels instead of becoming reference spur; a
 3-bit bank sets its band. Its SystemVerilog logic starts it, searches the band, detects lock
-and loss of lock and monitors the frequency; a C++ model of the loop around the Verilated
-logic gives bandwidth, peaking and lock time.
+and loss of lock and monitors the frequency, and sets a 2-bit trim of the pump's current
+from the band search's count, so that the loop's bandwidth holds where the varactors' gain
+falls; a C++ model of the loop around the Verilated logic gives bandwidth, peaking and lock
+time.
 
 The project needs the **`signoff`** command (below): it is its sign-off, and only its last
 line `SIGNOFF PASS` means signed off.
@@ -25,9 +27,9 @@ ref_in ─► refbuf ─►┬─► PFD ─► up/dn ─► steered diff pump �
                    │    └──┼── 3 inverters ◄── TSPC ÷15 ◄── CML→CMOS ◄─────────────────────┘
                    │       │                        └─► ck3g75 (CMOS 3.75 GHz, to the serialiser)
                    ├─► ÷2 (falling edge) ─► clk_logic 125 MHz ─┐
-          fb ─► ÷4 ─► fb_mon 62.5 MHz ─────────────────────────┴─► logic (rtl/) ─► en, pfd_en, preset, band[2:0];
+          fb ─► ÷4 ─► fb_mon 62.5 MHz ─────────────────────────┴─► logic (rtl/) ─► en, pfd_en, preset, band[2:0], trim[1:0];
                                                                    registers, lock, cal_fail, mon_flag
-beta-multiplier bias ─► VCO tail, CML, buffers; (VDD/2)/R_ref ─► pump (24.2 uA a line); rppd string ─► vbp, vbn, vcmc = VDD/2
+beta-multiplier bias ─► VCO tail, CML, buffers; (VDD/2)/R_ref ─► pump (24.2 uA a line at trim 1, x (8 + trim)/9); rppd string ─► vbp, vbn, vcmc = VDD/2
 ```
 
 One block a file in `cells/`: `bias`, `refbuf`, `pfd`, `cp`, `lf`, `vco_core`, `bank`, `coil`,
@@ -42,11 +44,13 @@ Every figure is from the schematic (transistors on the kit's models, kit resisto
 capacitors, estimated wire loads) or from the model on parameters taken from the schematic
 at the corner, but the drawn bank's own rows, which come from its extraction alone (run
 **CI bank**); the oscillator and the loop still simulate the bank's schematic. Run **CI**
-is `.ci/run` (`make test`) on a clean clone with an empty HOME at commit c1ff5bd, 8 cores:
+is `.ci/run` (`make test`) on a clean clone with an empty HOME at commit 99bc501, 8 cores:
 **CI bank** is its `signoff run signoff/bank.toml`, the rest its `signoff run
 signoff/pll.toml`; run **loop-transistor** is `make loop-transistor` at tt, ss_hot and
-ff_cold, the loop bench with its 850 ns settling run on the whole transistor loop, at the
-same commit (three runs side by side, one core each, about 60 minutes each, 2753-2882 s per us of loop).
+ff_cold, the loop bench with its 850 ns settling run on the whole transistor loop, at
+commit 26b2fb5 (the circuits, benches and model of 99bc501 but the two oscillator-run
+cuts, which change no table at these corners; three runs side by side at nice 10, one core
+each, 2997-3088 s per us of loop).
 
 The whole transistor loop costs about 2700-3400 s of simulation per us of loop here, so
 CI's loop bench settles on the specification's second way: a 1 us settling run with the
@@ -61,35 +65,38 @@ settle_on_transistors therefore prints 0.
 | lowest frequency reached (top band, vd = -0.7 V), GHz | <= 7.35 | 6.773 | 6.646 | 6.902 | CI blocks |
 | highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.244 | 8.200 | 8.290 | CI blocks |
 | least adjacent-band overlap, % of a band's span | >= 20 | 38.1 | 31.9 | 45.3 | CI blocks |
-| lock band; lock vd on settled lines, mV; Kv there, MHz/V of vtp - vtn | - | 3; -38.6; 248 | 3; +334.6; 197 | 4; +286.5; 195 | CI blocks |
-| settled check: the lock-point row's run carried on to 150 ns (or a 150 ns run at the lock vd where the table has no such row), its last 10 ns, less the table at the vd its lines hold, MHz | -1..1 | -0.09 | +0.23 | +0.36 | `signoff sim` blocks (CI, a 150 ns run of its own at each corner: -0.09 / +0.25 / +0.36) |
-| supply pushing at the lock point, % of Kv | -20..20 | +6.7 | +8.0 | -11.7 | CI blocks |
+| lock band; lock vd on settled lines, mV; Kv there (the slope of the table's monotone cubic), MHz/V of vtp - vtn | - | 3; -38.6; 246 | 3; +334.5; 188 | 4; +286.3; 208 | CI blocks |
+| settled check: the lock-point row's run carried on to 150 ns (or a 150 ns run at the lock vd where the table has no such row), its last 10 ns, less the table at the vd its lines hold, MHz | -1..1 | -0.09 | +0.22 | +0.31 | CI blocks |
+| supply pushing at the lock point, % of Kv | -20..20 | +6.7 | +8.3 | -10.9 | CI blocks |
 | feedback chain's margin over f_high, % (a lower bound) | >= 5 | 33.4 | 10.1 | 32.7 | CI blocks |
-| reference spur, dBc | <= -45 | -100.5 | -93.7 | -96.3 | CI blocks |
-| reference spur over 10 mismatch samples at tt, dBc | <= -45 | -103.3 .. -94.3 | | | CI blocks, seeds 1-10 |
-| closed-loop bandwidth, worst of lock point and window ends, MHz (model, Kv as the chord between table rows) | 2.1..3.9 | 3.44 | 2.24 | 3.50 | CI blocks |
-| closed-loop peaking, dB (model) | <= 1.5 | 0.94 | 0.89 | 1.01 | CI blocks |
+| pump-current trim code at the lock point (the band search's count less 512: its residual) | - | 0 (+0.65) | 2 (-5.03) | 2 (-4.36) | CI blocks |
+| pump compliance at that code, V | >= 0.35 | 0.450 | 0.375 | 0.450 | CI blocks |
+| reference spur, dBc | <= -45 | -100.8 | -93.5 | -96.2 | CI blocks |
+| reference spur over 10 mismatch samples at tt, dBc | <= -45 | -104.4 .. -96.0 | | | CI blocks, seeds 1-10 |
+| closed-loop bandwidth, worst of lock point and window ends, each at every trim code its count can read, MHz (model, Kv the slope of the table's monotone cubic) | 2.1..3.9 | 3.07 | 2.42 | 3.43 | CI blocks |
+| closed-loop bandwidth over the whole window (41 dies, each at its codes), worst, MHz (model) | 2.1..3.9 | 3.43 (2.94-3.43) | 2.42 (2.42-3.06) | 3.70 (2.89-3.70) | CI blocks |
+| closed-loop peaking, dB (model) | <= 1.5 | 0.88 | 0.85 | 0.94 | CI blocks |
 | lock time from reset through the band search, us (model) | <= 40 | 18.6 | 18.6 | 18.6 | CI blocks |
-| static phase error, worst of vd -0.7 V / lock vd / +0.7 V, nominal devices, ps | -30..30 | -2.18 | -5.13 | +2.31 | CI pump |
-| static phase error over 10 mismatch samples a corner, ps | -30..30 | -16.5 .. +15.4 | -24.4 .. +21.3 | -12.1 .. +12.4 | CI pump, seeds 1-10 |
+| static phase error, worst of vd -0.7 V / lock vd / +0.7 V, nominal devices, the pump at the corner's trim code, ps | -30..30 | -1.92 | -5.47 | +1.87 | CI pump |
+| static phase error over 10 mismatch samples a corner, ps | -30..30 | -13.7 .. +15.9 | -20.1 .. +21.8 | -8.9 .. +10.6 | CI pump, seeds 1-10 |
 | the whole loop held open at the oscillator bench's lock vd, counted on settled lines, less 7.5 GHz, MHz | -2..2 | -0.047 | +0.626 | +0.572 | CI loop |
 | ten cycles on transistors: oscillator cycles per feedback cycle less 30; corrections right | 0; 1 | 0; 1 | 0; 1 | 0; 1 | CI loop |
 | supply power of the transistor loop in lock, mW | <= 36 | 14.58 | 12.16 | 16.84 | CI loop (ten-cycle run) |
-| settling run: phase step it starts from, ps | >= 200 | 272.0 | 272.1 | 272.7 | CI loop |
-| settling run: largest phase error, last 50 reference cycles, ps | -30..30 | 1.3 | 2.5 | 4.0 | CI loop |
-| model against the settling run, largest gap, % of the step | -20..20 | +11.3 | +16.4 | +7.5 | CI loop |
+| settling run: phase step it starts from, ps | >= 200 | 272.0 | 272.0 | 272.4 | CI loop |
+| settling run: largest phase error, last 50 reference cycles, ps | -30..30 | 1.3 | 1.9 | 2.5 | CI loop |
+| model against the settling run, largest gap, % of the step | -20..20 | +10.8 | +12.1 | +8.3 | CI loop |
 | the logic's SHORT count at lock less 8 (co-simulated logic, 61 reads) | 0 | 0 | 0 | 0 | CI loop |
-| settling run's mean less the pump bench at its lock vd, ps | -5..5 | +0.17 | +0.60 | +0.78 | CI loop |
+| settling run's mean less the pump bench at its lock vd, ps | -5..5 | +0.20 | +0.54 | +0.49 | CI loop |
 | settling run all transistors (stretch) | 1 | 0 | 0 | 0 | CI loop |
-| whole transistor loop (850 ns): step, ps; largest error, last 50 cycles, ps; model gap, %; mean less pump bench, ps | as above | 270.1; 2.65; +10.0; -1.42 | 269.4; 0.63; +12.0; -2.39 | 270.0; 2.11; +8.0; -0.27 | loop-transistor |
+| whole transistor loop (850 ns), the trim code held: step, ps; largest error, last 50 cycles, ps; model gap, %; mean less pump bench, ps | as above | 270.1; 2.97; +9.9; -1.61 | 269.5; 0.68; +9.6; -1.75 | 270.0; 0.83; +5.9; -1.19 | loop-transistor |
 | the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.0 | 41.8 | 56.8 | CI bank |
 | the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 446.1 fF | | | CI bank |
-| the logic's flow (OpenROAD, routed): routing and antenna violations; setup/hold slack at slow and fast with 5 % derate, ns; logic power at typical (an estimate), mW | 0; >= 0; <= 36 | 0 and 0; +1.326/+0.189 slow, +3.245/+0.103 fast; 6.275 | | | flow (`signoff sim signoff/pll.toml flow`) |
-| the whole IP's power at tt (loop + logic), mW | <= 36 | 20.86 | | | CI loop + flow |
+| the logic's flow (OpenROAD, routed): routing and antenna violations; setup/hold slack at slow and fast with 5 % derate, ns; logic power at typical (an estimate), mW | 0; >= 0; <= 36 | 0 and 0; +1.736/+0.158 slow, +3.427/+0.104 fast; 6.282 | | | CI flow |
+| the whole IP's power at tt (loop + logic), mW | <= 36 | 20.85 | | | CI loop + flow |
 | integrated jitter, ps rms (estimate) | <= 1.5 | not estimated | | | pending |
 
 The logic bench (the loop model around the Verilated logic over its own spread of
-oscillator, pump and filter parameters; CI) runs 62 cases with no failure; the monitor
+oscillator, pump and filter parameters; CI) runs 72 cases with no failure; the monitor
 reads a locked loop with 0.0000 % error and raises no false flag, and the Icarus reset test
 leaves no unknown output (reset_unknown_outputs 0).
 
@@ -98,8 +105,8 @@ the lines hold over each count (their measured mean, with the taps' and the comm
 beside it), the lock band's rows either side of the lock point and one at it are counted
 again over 52-60 ns, once the varactors' start-up charge has left the lines and the bridge
 taps, and the lock-point row's run carried on to 150 ns (a 150 ns run at the lock vd where
-the table has no such row) reads within 0.36 MHz of the table at every corner (row
-settled_error; `signoff sim`, and CI with a run of its own). Counted 150 ns in, the
+the table has no such row) reads within 0.31 MHz of the table at every corner (row
+settled_error, CI). Counted 150 ns in, the
 oscillator has not quite settled: the tail source's gate still holds part of its start-up
 kick, and a 300 ns run at tt read 0.27 MHz higher over 290-300 ns at the same vd
 (doc/failures.md, Oscillator). Read before the lines settled, the table had put the lock
@@ -114,19 +121,29 @@ fast-start`), so that the 270 ps step leaves no slow tail and its last 50 cycles
 loop's static error; with fb driven through div15's own output stages, as in the pump
 bench, that error agrees with the pump bench's within 0.78 ps at every corner (CI).
 The whole transistor loop from the same start (loop-transistor, 850 ns, at all three
-corners) now settles too: its mean over the last 50 cycles lies -1.42 / -2.39 / -0.27 ps
-from the pump bench and the model follows it within 10.0 / 12.0 / 8.0 % of the step; read
-on unsettled lines (commit c184d0f) it had stood +15.6 ps off at tt.
+corners, the trim code held) settles too: its mean over the last 50 cycles lies -1.61 /
+-1.75 / -1.19 ps from the pump bench and the model follows it within 9.9 / 9.6 / 5.9 % of
+the step (at c1ff5bd, before the trim, -1.42 / -2.39 / -0.27 ps and 10.0 / 12.0 / 8.0 %);
+read on unsettled lines (commit c184d0f) it had stood +15.6 ps off at tt.
+
+The loop holds its bandwidth with a pump-current trim that calibrates its own gain: the
+varactors' Kv peaks near vd = -0.2 V and falls by up to a third towards the window's high
+end, so the sequencer, when the band search has passed, sets the pump's current to
+(8 + code)/9 of its reference from the kept band's count less 512 (where in vd the loop
+will lock; page "Pump-current trim"). With Kv read as the slope of the table's monotone
+cubic, the pump at code 1 would give 2.17 MHz at ss_hot; with the codes the count gives
+(0 / 2 / 2 at tt / ss_hot / ff_cold) the bandwidth holds 2.42-3.70 MHz over every die's
+place in the window (CI, model).
 
 Not met or not built (each a row of `signoff/pending`): the jitter estimate (the pump's and
 filter's share alone is estimated, page "Jitter estimate"; the oscillator's, reference
 buffer's and dividers' are not, and no jitter figure is given); the drawn bank back in the loop (it is drawn and judged alone,
 `signoff/bank.toml`; the oscillator and the loop still simulate its schematic; one attempt
-on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.md); Kv read
-from a smooth fit of the table, under which ss_hot's window end falls to 1.95 MHz (model),
-and the pump-current trim that holds it, neither yet in the benches (the bandwidth above
-is the model's with Kv as the chord between rows); the bandwidth at the four crossings of
-the specification's ranges (1.94-4.10 MHz by the model, outside 2.1-3.9 MHz); the pump's
+on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.md); the
+bandwidth at the fast crossings of the specification's ranges with the trim (ff_wcs 3.93 MHz
+at its lock point and window ends, 4.20 over its window; ff_hot 3.94 over its window; by
+the model, against 2.1-3.9 MHz: the count does not see the corner's Kv); the settled check's
+length (the tail's gate not followed to its end); the pump's
 common mode in lock, the band's settling before the detector's release, the logic's re-run
 budget and the monitor's 0.5 % threshold (design review E3-E6); CI's time and CPU
 minutes (above the budget: below); and the planted fault cp_up_mirror, which the steered
@@ -147,36 +164,37 @@ cores):
 | bench | runs in a whole `signoff run` | minutes a run: tt / ss_hot / ff_cold (CI) | minutes (time-out) | phase |
 |---|---|---|---|---|
 | bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.3 / 1.3 / 1.7 (2.1 / 2.1 / 2.6 by `signoff sim`, three at once beside other runs) | 5 | its own `signoff run`, before pll.toml's |
-| loop | 3 (one a corner) | 22.3 / 21.1 / 22.1 (by `signoff sim`, three at once beside four other runs: 17.2-17.7 / 16.8-21.1 / 19.0-23.7 in two runs a corner with the table's lock-point row from lock_vd.sh, 18.2 / 18.1 / 19.0 before; the load moves them more than the 80-90 s run it saves: at ff_cold, with no lock-point row to take, both ran the same decks 4.7 minutes apart) | 44 | spec (starts first) |
-| blocks | 3, and 10 spur mismatch samples at tt | 17.5 / 18.9 / 17.3; samples 2.9-3.5 (by `signoff sim`, three at once beside four other runs: 15.9 / 16.1 / 14.7 with the settled check on the lock-point row's run, 14.5 / 16.4 / 14.9 before; that run took 240 / 189 s at tt / ss_hot against 80 + 196 / 81 + 188 s for the two it replaces, ff_cold runs the same) | 36 | spec |
-| pump | 3, and 10 mismatch samples a corner (30) | 2.4 / 2.5 / 2.8; samples 2.2-3.1 | 8 | spec |
-| flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 8.3 (5.0 alone by `signoff sim`, 296-304 s in four runs) | 14 | spec |
+| loop | 3 (one a corner) | 19.0 / 17.7 / 20.5 (22.3 / 21.1 / 22.1 at c1ff5bd) | 44 | spec (starts first) |
+| blocks | 3, and 10 spur mismatch samples at tt | 14.5 / 16.3 / 16.2; samples 2.5-3.1 (17.5 / 18.9 / 17.3 at c1ff5bd, before the settled check took the lock-point row's run) | 36 | spec |
+| pump | 3, and 10 mismatch samples a corner (30) | 2.5 / 3.2 / 2.4; samples 1.8-2.3 | 8 | spec |
+| flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 8.0 (5.0 alone by `signoff sim`, 296-304 s in four runs) | 14 | spec |
 | logic | 1 (no corners) | 0.1 (2.4-3.2 s by hand) | 0.13 | spec |
-| blocks, fault filter_r_half | 3 | 13.2 / 15.2 / 14.4 | 36 | faults |
-| pump, faults cp_amp_line and cp_up_mirror | 6 | 3.2 / 3.3 / 3.4 and 2.1 / 2.2 / 1.9 | 8 | faults |
-| logic, fault band_search_direction (after `make model` in the copy) | 1 | 0.04 | 0.13 | faults |
+| blocks, fault filter_r_half | 3 | 11.0 / 12.8 / 12.5 (the bench's own time; with five faults signoff gave each fault one job, and the three ran one after another: 36.5 minutes) | 36 | faults |
+| pump, faults cp_amp_line and cp_up_mirror | 6 | spans 3.2 / 6.0 / 6.0 and 1.8 / 3.8 / 3.7 (one job each fault: a run's span holds its wait) | 8 | faults |
+| logic, faults band_search_direction and trim_bits_swapped (after `make model` in the copy) | 1 each | 0.02-0.05 | 0.13 | faults |
 
-**CI** (`.ci/run` on a clean clone with an empty HOME, commit c1ff5bd, 8 cores, with the
-three runs of `make loop-transistor` at nice 10 on the machine beside it for its last 26
-minutes) took **63.0 minutes** (3781 s) and **314 CPU minutes** (user and system time of
-the whole run, `/usr/bin/time -v`), exit 0: bank `SIGNOFF PASS`; pll `SIGNOFF OPEN` with
-spec 36 of 37 items (only jitter open, 1895 s), goals 2 of 2, faults 3 of 4 (cp_up_mirror
-open, 1659 s). **Both are over the budget this is held to**: the hour by 3 minutes and the
-200 CPU minutes by about 114 (`signoff/pending`: ci_cpu_budget). What grew: the table's
-late rows and the 150 ns settled check took the blocks bench from 7-9 to 17-19 minutes a
-run (six runs with the fault's), and the loop's late rows and its kick and settled
-open-loop runs took the loop bench from 12-13 to 21-22; the pump and spur decks' step
-control and the pump bench's early lock point took about 35 CPU minutes back. Since then
-the settled check counts the lock-point row's own run on to 150 ns, and the loop bench's
-table takes lock_vd.sh's late point as its lock-point row: one 60 ns oscillator run less
-in each blocks and loop run whose table has a lock-point row (tt and ss_hot; ff_cold's
-lock point lies within 20 mV of a late row), not yet measured in CI. Counting the late
-rows in short runs with the start-up kicks preset away, as the loop's open-loop count
-does, was tried and not taken: those counts read 0.63-0.72 MHz above the settled check
-(doc/failures.md, Oscillator). The pump bench's lock point, which 39 runs make afresh, is
-still the next cut.
-Earlier: 34.7 minutes at commit 5800652, 41.9 at ee7e8a2, 43.2 at ff875a3, 45.6 at
-c184d0f (a loop-transistor run beside it), 43.8 at 17ae2f6 and 33.1 at bb829c6.
+**CI** (`.ci/run` on a clean clone with an empty HOME, commit 99bc501, 8 cores, nothing
+else on the machine) took **67.1 minutes** (4025 s) and **267 CPU minutes** (user and
+system time of the whole run, `/usr/bin/time -v`), exit 0: bank `SIGNOFF PASS`; pll
+`SIGNOFF OPEN` with spec 38 of 39 items (only jitter open, 1614 s), goals 2 of 2, faults 4
+of 5 (cp_up_mirror open, 2189 s). **Both are over the budget this is held to**, the hour by
+7 minutes and the 200 CPU minutes by 67 (`signoff/pending`: ci_cpu_budget). The spec phase
+fell from 31.6 to 26.9 minutes (the settled check on the lock-point row's run, the loop's
+table on lock_vd.sh's late point, a lighter machine); the faults phase grew from 27.6 to
+36.5 minutes: with a fifth fault (trim_bits_swapped, caught) signoff gave each fault one job
+instead of two, and filter_r_half's three blocks runs went one after another. That fault is
+therefore out of `signoff/pll.toml` after this run (`signoff/pending`: trim_fault_in_ci;
+its patch stays in tests/faults and is caught by the logic bench): with four faults at two
+jobs each, the faults phase is two blocks runs long, about 26 minutes by this run's bench
+times, so CI about 57 minutes (an estimate, not run). Counting the late rows in short runs
+with the start-up kicks preset away, as the loop's open-loop count does, was tried and not
+taken: those counts read 0.63-0.72 MHz above the settled check (doc/failures.md,
+Oscillator). The next cuts: the blocks bench (its three 60 ns late runs and the 150 ns
+check, some 6 of its 15 minutes) and the pump bench's lock point, which 39 runs make afresh
+(about 75 s of a 2-2.5 minute run).
+Earlier: 63.0 minutes at c1ff5bd (314 CPU minutes), 34.7 at commit 5800652, 41.9 at
+ee7e8a2, 43.2 at ff875a3, 45.6 at c184d0f (a loop-transistor run beside it), 43.8 at 17ae2f6
+and 33.1 at bb829c6.
 
 ## Set-up and the two commands
 

@@ -38,8 +38,10 @@ ff_wcs. Every figure below names one of these runs.
 
 | Name | What was run | Commit | View |
 |---|---|---|---|
-| **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS, then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults) | c1ff5bd | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
-| **loop-transistor** | `make loop-transistor` (`LOOP_SETTLE=transistor`, the loop bench with its 850 ns settling run on the whole transistor loop, from the fast-mode start) at tt, ss_hot and ff_cold, three side by side | c1ff5bd | schematic, the logic co-simulated |
+| **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS, then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults, five in this run) | 99bc501 | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
+| **loop-transistor** | `make loop-transistor` (`LOOP_SETTLE=transistor`, the loop bench with its 850 ns settling run on the whole transistor loop, from the fast-mode start, the trim code held) at tt, ss_hot and ff_cold, three side by side at nice 10 | 26b2fb5 (99bc501's circuits, model and loop bench but the two oscillator-run cuts) | schematic, the logic co-simulated |
+| **loop-transistor-c1ff5bd**, **CI-c1ff5bd** | the same two at commit c1ff5bd, before the pump-current trim and the smooth Kv | c1ff5bd | as above |
+| **e2-sim**, **e2-crossings** | `signoff sim` of blocks, pump and loop at tt, ss_hot and ff_cold, and the model step of `benches/crossings.sh` at the four crossings, with the trim (page "Pump-current trim") | 232d445-26b2fb5 | schematic; *model* rows fitted to it |
 | **blocks-sim**, **loop-sim** | `signoff sim signoff/pll.toml blocks` and `... loop` (`--samples 0 -j 1`) at tt, ss_hot and ff_cold, three at once beside four other runs on 8 cores: the blocks bench with its settled check on the lock-point row's own run, the loop bench with its table's lock-point row taken from lock_vd.sh's late point | 25d0fb5 (blocks), fda5062 (loop) | schematic, as CI |
 | **CI-c184d0f**, **loop-transistor-c184d0f** | the same two at commit c184d0f (loop-transistor at tt only), before the tuning table and the open-loop count were read on settled lines | c184d0f | as above |
 | **flow** | `signoff sim signoff/pll.toml flow` (`flow/run.sh`): the kit's stock OpenROAD flow on `rtl/`, two threads, then the slack at slow and at fast and the power at typical from the routed design | 3eff716 with this version's flow/ | routed logic, its extracted parasitics (OpenROAD's RCX); power an estimate at a mean activity |
@@ -65,50 +67,52 @@ One line a row: every row of the specification's locked limits (`signoff/pll.lim
 and the project's own rows (`signoff/pll.toml`). Worst over tt, ss_hot and ff_cold unless
 the row names a corner. Status: **met**; **missed**; or **pending**, with its reason from
 `signoff/pending`. **CI**'s verdict: `SIGNOFF OPEN` (every failed item stands on
-`signoff/pending`: the spec row jitter and the fault cp_up_mirror; 36 of 37 spec items
-passed, goals 2 of 2, faults 3 of 4; the lock check was not applicable in the clean clone,
+`signoff/pending`: the spec row jitter and the fault cp_up_mirror; 38 of 39 spec items
+passed, goals 2 of 2, faults 4 of 5; the lock check was not applicable in the clean clone,
 which has no lock folder beside it); for the bank, `SIGNOFF PASS` (**CI bank**). **CI** is
-`.ci/run` at commit c1ff5bd. Times are in the README's bench table.
+`.ci/run` at commit 99bc501. Times are in the README's bench table.
 
 | Row | Figure | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|---|
 | osc_low | lowest frequency reached (band 7, vd = -0.7 V), GHz | <= 7.35 | 6.902 | ff_cold | CI | met (6.773 tt, 6.646 ss_hot) |
 | osc_high | highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.200 | ss_hot | CI | met (8.244 tt, 8.290 ff_cold) |
 | band_overlap | least overlap of adjacent bands, % of a band's span | >= 20 | 31.9 | ss_hot | CI | met (38.1 tt, 45.3 ff_cold) |
-| ref_spur | reference spur, dBc | <= -45 | -93.7 | ss_hot | CI | met (-100.5 tt, -96.3 ff_cold) |
-| ref_spur_stretch | reference spur (stretch), dBc | <= -50 | -93.7 | ss_hot | CI | met |
-| ref_spur_mismatch | reference spur over 10 fixed-seed mismatch samples at tt, dBc | <= -45 | -94.3 | tt | CI | met (least -103.3) |
-| static_phase_error | static phase error over 10 fixed-seed mismatch samples at every corner, worst of vd = -0.7 V / lock / +0.7 V, ps | -30..30 | -24.4 | ss_hot | CI | met (tt -16.5..+15.4, ss_hot -24.4..+21.3, ff_cold -12.1..+12.4) |
-| static_phase_error_corners | the same, nominal devices, ps | -30..30 | -5.13 | ss_hot (+0.7 V) | CI | met (tt -2.18, ff_cold +2.31) |
-| bandwidth | closed-loop bandwidth, least margin over the lock point and the window's ends, MHz (*model*, Kv the chord between table rows) | 2.1..3.9 | 2.24 (the least; the most 3.50, ff_cold) | ss_hot | CI | met (3.44 tt); with Kv from a smooth fit of the rows 1.95 at ss_hot (design review E2; pending kv_smooth_bandwidth) |
-| peaking | closed-loop peaking, largest over the three points, dB (*model*) | 0..1.5 | 1.01 | ff_cold | CI | met (0.94 tt, 0.89 ss_hot) |
+| ref_spur | reference spur, the pump at the corner's trim code, dBc | <= -45 | -93.5 | ss_hot | CI | met (-100.8 tt, -96.2 ff_cold) |
+| ref_spur_stretch | reference spur (stretch), dBc | <= -50 | -93.5 | ss_hot | CI | met |
+| ref_spur_mismatch | reference spur over 10 fixed-seed mismatch samples at tt, dBc | <= -45 | -96.0 | tt | CI | met (least -104.4) |
+| static_phase_error | static phase error over 10 fixed-seed mismatch samples at every corner, worst of vd = -0.7 V / lock / +0.7 V, the pump at the corner's trim code, ps | -30..30 | +21.8 | ss_hot | CI | met (tt -13.7..+15.9, ss_hot -20.1..+21.8, ff_cold -8.9..+10.6) |
+| static_phase_error_corners | the same, nominal devices, ps | -30..30 | -5.47 | ss_hot (+0.7 V) | CI | met (tt -1.92, ff_cold +1.87) |
+| bandwidth | closed-loop bandwidth, least margin over the lock point and the window's ends, each at every trim code its count can read, MHz (*model*, Kv the slope of the table's monotone cubic) | 2.1..3.9 | 2.42 (the least; the most 3.43, ff_cold) | ss_hot | CI | met (3.07 tt; untrimmed 3.45 / 2.17 / 3.61) |
+| bandwidth_window (own) | the same over the whole window, 41 dies each at its codes, MHz (*model*) | 2.1..3.9 | 2.42 (the least; the most 3.70, ff_cold) | ss_hot | CI | met (2.94-3.43 tt, 2.42-3.06 ss_hot, 2.89-3.70 ff_cold) |
+| pump_compliance (own) | the pump's compliance at the trim code it runs at (0 / 2 / 2), V | >= 0.35 | 0.375 | ss_hot | CI | met (0.450 tt, 0.450 ff_cold) |
+| peaking | closed-loop peaking, largest over the three points and their codes, dB (*model*) | 0..1.5 | 0.94 | ff_cold | CI | met (0.88 tt, 0.85 ss_hot) |
 | lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.59 | ss_hot | CI | met |
 | jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | - | - | - | pending: the jitter estimate is not complete (built: the model's shaping and the pump's and filter's .noise, page "Jitter estimate"; not built: the oscillator's impulse sensitivity and .noise, the reference buffer's and dividers' .noise) |
 | jitter_stretch | the same (stretch) | 0..1.2 | - | - | - | pending: as jitter |
-| lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 1.29 | tt | CI (behavioural oscillator and /30); 2.65 in loop-transistor (2.65 / 0.63 / 2.11 at tt / ss_hot / ff_cold) | met |
-| lock | the same at every corner, ps | -30..30 | 4.01 | ff_cold | CI | met (1.29 tt, 2.52 ss_hot) |
-| lock_step | phase step the settling run starts from, ps | >= 200 | 272.0 | tt | CI | met (272.1 ss_hot, 272.7 ff_cold) |
-| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +16.4 | ss_hot | CI; +10.0 / +12.0 / +8.0 against the whole transistor loop (loop-transistor) | met (+11.3 tt, +7.5 ff_cold) |
+| lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 1.30 | tt | CI (behavioural oscillator and /30); 2.97 in loop-transistor (2.97 / 0.68 / 0.83 at tt / ss_hot / ff_cold) | met |
+| lock | the same at every corner, ps | -30..30 | 2.48 | ff_cold | CI | met (1.30 tt, 1.88 ss_hot) |
+| lock_step | phase step the settling run starts from, ps | >= 200 | 272.0 | tt | CI | met (272.0 ss_hot, 272.4 ff_cold) |
+| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +12.1 | ss_hot | CI; +9.9 / +9.6 / +5.9 against the whole transistor loop (loop-transistor) | met (+10.8 tt, +8.3 ff_cold) |
 | divider_count | co-simulated logic's SHORT count less 8 (of fb_mon from the transistor /4) | 0..0 | 0 (61 reads a corner) | every corner | CI | met |
 | lock_tr10_count | ten cycles on transistors alone: oscillator cycles per feedback cycle less 30, worst of ten | 0..0 | 0 | every corner | CI | met |
 | lock_tr10_sign | every one of the ten corrections the right way | >= 1 | 1 | every corner | CI | met |
 | settle_on_transistors | settling run all transistors (stretch) | >= 1 | 0 | every corner | CI | missed (stretch, gates nothing): the settling run is on the behavioural oscillator and /30; 1 in loop-transistor |
 | power_analog | supply power of the transistor loop in lock (the ten-cycle run's last 20 ns), tt, mW | 0..36 | 14.58 | tt | CI | met (12.16 ss_hot, 16.84 ff_cold; 14.58 in loop-transistor's ten-cycle run) |
 | logic_failures | logic bench around the model: failed checks | 0..0 | 0 | (no corner) | CI | met |
-| logic_cases | logic bench: cases run | >= 4 | 62 | (no corner) | CI | met |
+| logic_cases | logic bench: cases run | >= 4 | 72 | (no corner) | CI | met |
 | monitor_accuracy | monitor's largest reading error while locked, % | -0.1..0.1 | 0.0000 | (no corner) | CI | met |
 | monitor_false_flags | monitor flags on a locked loop | 0..0 | 0 | (no corner) | CI | met |
 | reset_unknowns | outputs unknown after reset (Icarus) | 0..0 | 0 | (no corner) | CI | met |
-| flow_drc, flow_antenna | the logic's OpenROAD flow: routing violations (the detailed router's last count) and antenna violations (its last antenna check) | 0..0 | 0, 0 | (no corner) | flow | met |
-| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | worst slack at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty on the routed design, 5 % derate, ns | >= 0 | +1.326, +0.189, +3.245, +0.103 | (no corner) | flow | met |
+| flow_drc, flow_antenna | the logic's OpenROAD flow: routing violations (the detailed router's last count) and antenna violations (its last antenna check) | 0..0 | 0, 0 | (no corner) | CI | met |
+| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | worst slack at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty on the routed design, 5 % derate, ns | >= 0 | +1.736, +0.158, +3.427, +0.104 | (no corner) | CI | met |
 | flow_derate | derate applied, early and late, read from the flow's final SDC, % | >= 5 | 5 | (no corner) | flow | met |
-| power_logic | logic power, typical Liberty, clk_logic 125 MHz, fb_mon 62.5 MHz, every other net at the logic's mean activity in lock (0.0298 transitions a bit a cycle, an Icarus run of the logic in lock), mW (an estimate) | 0..36 | 6.275 | (no corner) | flow | met |
-| goal power_total_mw | power_analog + power_logic, mW | 0..36 | 20.86 | tt | CI (14.58) + flow (6.275) | met |
-| pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -11.7 | ff_cold | CI | met (+6.7 tt, +8.0 ss_hot) |
+| power_logic | logic power, typical Liberty, clk_logic 125 MHz, fb_mon 62.5 MHz, every other net at the logic's mean activity in lock (0.0298 transitions a bit a cycle, an Icarus run of the logic in lock), mW (an estimate) | 0..36 | 6.282 | (no corner) | CI | met |
+| goal power_total_mw | power_analog + power_logic, mW | 0..36 | 20.85 | tt | CI (14.57 + 6.28) | met |
+| pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -10.9 | ff_cold | CI | met (+6.7 tt, +8.3 ss_hot) |
 | div_margin (own) | highest frequency dividing by exactly 30 over the corner's f_high, less one, % (a lower bound within the search's last step) | >= 5 | 10.1 | ss_hot | CI | met (33.4 tt, 32.7 ff_cold) |
-| settled_error (own) | the run of the tuning table's row at the lock point carried on to 150 ns (where the table has no such row, a late row lying within 20 mV of the lock vd, a 150 ns run of its own preset at the lock vd), counted over its last 10 ns, less the table's frequency at the vd its lines hold there, MHz (design review E1) | -1..1 | +0.36 | ff_cold | **blocks-sim** | met (-0.09 tt, +0.23 ss_hot; CI with a 150 ns run of its own at every corner: -0.09 / +0.25 / +0.36) |
+| settled_error (own) | the tuning table's lock-point row's run carried on to 150 ns (a 150 ns run at the lock vd where the table has none), counted over its last 10 ns, less the table's frequency at the vd its lines hold there, MHz (design review E1) | -1..1 | +0.31 | ff_cold | CI | met (-0.09 tt, +0.22 ss_hot); the tail's gate not yet settled at 150 ns (pending settled_check_length) |
 | open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, counted on settled lines (the kicked nodes preset), less 7.5 GHz, MHz | -2..2 | +0.626 | ss_hot | CI | met (-0.047 tt, +0.572 ff_cold; -1.117 / -0.446 / -0.571 at c184d0f on unsettled lines) |
-| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.78 | ff_cold | CI | met (+0.17 tt, +0.60 ss_hot; -1.42 / -2.39 / -0.27 in loop-transistor) |
+| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.54 | ss_hot | CI | met (+0.20 tt, +0.49 ff_cold; -1.61 / -1.75 / -1.19 in loop-transistor) |
 
 Parts of the specification not built (`signoff/pending`): the drawn bank back in the loop
 (drawn, extracted and judged alone; one attempt in the loop, "Drawn bank"); the jitter
@@ -641,10 +645,11 @@ its row to fail.
 
 | Fault | Patch | Row it must fail | Result |
 |---|---|---|---|
-| filter_r_half | the filter resistor of each line at half its length (about 19 kohm) | peaking (the model takes R from the filter deck at the corner) | **caught**: the planted copy's model puts the peaking at 2.46 / 2.31 / 2.68 dB and the bandwidth at 1.38 / 1.19 / 1.54 MHz at tt / ss_hot / ff_cold against 1.5 dB (**CI**) |
+| filter_r_half | the filter resistor of each line at half its length (about 19 kohm) | peaking (the model takes R from the filter deck at the corner) | **caught**: the planted copy's model puts the peaking at 2.22 / 2.19 / 2.43 dB and the bandwidth at 1.56 / 1.26 / 1.73 MHz at tt / ss_hot / ff_cold against 1.5 dB (**CI**) |
 | cp_amp_line | the pump's amplifier B reads vtp instead of vtn: its dump node is held vd away from its line | static_phase_error_corners | **caught**: the planted copy reads +475.0 / +566.1 / +424.8 ps at tt / ss_hot / ff_cold (worst of the three points; -407.5 / -480.2 / -361.7 ps at vd = -0.7 V) against +/-30 ps (**CI**) |
 | cp_up_mirror | the pump's up-current source drawn at 1.4 x its twin | static_phase_error_corners | **not caught**: the planted copy reads -5.05 / -10.04 / -2.82 ps at tt / ss_hot / ff_cold against -2.35 / -5.10 / +2.34 ps without it (**CI**): the steered pump's amplifiers set each line's sink to its source at the line's voltage, so the up and down currents stay matched; on `signoff/pending` |
 | band_search_direction | each binary step of the band search keeps its bit when the trial is below the target | logic_failures (`make model` rebuilds the copy's model and co-simulated logic) | **caught**: the planted copy's logic bench reads failures = 128 against 0 (**CI**) |
+| trim_bits_swapped | the pump-current trim code's two bits swapped where the sequencer takes the search's code at the release (codes 1 and 2 change places) | logic_failures (the logic bench's trim cases at the window's high end) | **caught** in **CI** (99bc501: 6 failed checks); then taken out of `signoff/pll.toml`, because with five faults signoff ran each at one job and CI took 67.1 minutes (`signoff/pending`: trim_fault_in_ci) |
 | bank_via (`signoff/bank.toml`) | bit 0's unit drawn without the Via1 cuts of its outn side's switch strips (`layout/bank.py`; `make layout` draws the copy's GDS) | lvs of the drawn bank | **caught**: LVS fails on the planted copy (**CI bank**) |
 
 ## Drawn bank
