@@ -143,7 +143,8 @@ on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.m
 bandwidth at the fast crossings of the specification's ranges with the trim (ff_wcs 3.93 MHz
 at its lock point and window ends, 4.20 over its window; ff_hot 3.94 over its window; by
 the model, against 2.1-3.9 MHz: the count does not see the corner's Kv); the settled check's
-length (the tail's gate not followed to its end); the pump's
+length (the tail's gate not followed to its end); the trim's planted fault in CI (caught
+at 99bc501, then taken out to keep the faults at two jobs each); the pump's
 common mode in lock, the band's settling before the detector's release, the logic's re-run
 budget and the monitor's 0.5 % threshold (design review E3-E6); CI's time and CPU
 minutes (above the budget: below); and the planted fault cp_up_mirror, which the steered

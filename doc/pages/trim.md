@@ -281,6 +281,9 @@ not run on them); the runs of the benches with the trim are e2-sim and e2-crossi
 
 ## What is left
 
+- The planted fault `tests/faults/trim_bits_swapped.patch` in CI: caught by the logic bench
+  in CI at 99bc501 (6 failed checks), then taken out of `signoff/pll.toml` because a fifth
+  fault put each fault at one job and CI over its hour (`signoff/pending`: trim_fault_in_ci).
 - The fast crossings' bandwidth (above): a reading of the corner's Kv besides the count
   (a two-point count: with 1024-cycle windows +-8-14 % for about 17 us more lock time,
   36 us in all), or a tuning curve whose Kv spreads less over the window.
