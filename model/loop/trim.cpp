@@ -15,12 +15,10 @@ TrimPoint trim_point(const LoopParams& p, const TrimRule& rule, const ResponsePo
     TrimPoint tp{};
     tp.vd = at.vd;
     tp.kv = at.kv;
-    const double n = search_count(f_b0, f);
-    tp.residual = n - kWindow;
-    // the integers within one count of n
-    const int lo = static_cast<int>(std::ceil(n - 1 - 1e-9)), hi = static_cast<int>(std::floor(n + 1 + 1e-9));
-    tp.code_min = rule.code(hi - static_cast<int>(kWindow));   // more count, less code
-    tp.code_max = rule.code(lo - static_cast<int>(kWindow));
+    const TrimCodes codes = trim_codes(rule, search_count(f_b0, f));
+    tp.residual = codes.residual;
+    tp.code_min = codes.min;
+    tp.code_max = codes.max;
     double least = 0, most = -1;
     for (int c = tp.code_min; c <= tp.code_max; ++c) {
         LoopParams q = p;
@@ -43,6 +41,7 @@ int TrimRule::code(int r) const {
 TrimCodes trim_codes(const TrimRule& rule, double n) {
     if (!(n > 0 && std::isfinite(n))) throw MeasureError("the search's count must be positive");
     const int w = static_cast<int>(kWindow);
+    // the integers within one count of n; more count, less code
     const int lo = static_cast<int>(std::ceil(n - 1 - 1e-9)), hi = static_cast<int>(std::floor(n + 1 + 1e-9));
     return {n - kWindow, rule.code(static_cast<int>(std::lround(n)) - w), rule.code(hi - w), rule.code(lo - w)};
 }
@@ -82,9 +81,8 @@ TrimFigures trim_figures(const LoopParams& p, const Tuning& t, const TrimRule& r
         const double vd = r.untrimmed.lo.vd + (r.untrimmed.hi.vd - r.untrimmed.lo.vd) * k / (scan - 1);
         const double kv = c.slope(vd);
         if (!(kv > 0)) throw MeasureError("Kv = " + num(kv) + " Hz/V at vd = " + num(vd) + " V in the window");
-        const double n = search_count(f_b0, c.at(vd));
-        const int lo = static_cast<int>(std::ceil(n - 1 - 1e-9)), hi = static_cast<int>(std::floor(n + 1 + 1e-9));
-        TrimFigures::ScanRow row{vd, kv, n - kWindow, rule.code(hi - 512), rule.code(lo - 512), -1, -1};
+        const TrimCodes codes = trim_codes(rule, search_count(f_b0, c.at(vd)));
+        TrimFigures::ScanRow row{vd, kv, codes.residual, codes.min, codes.max, -1, -1};
         for (int code = row.code_min; code <= row.code_max; ++code) {
             LoopParams q = p;
             q.Icp = p.Icp * trim_scale(code);
