@@ -133,17 +133,21 @@ points_of() {  # points_of NAME: NAME/osc_tune.log's points into NAME/*.tsv
 # are those of cm_loBAND, this run's own; its log and deck are copied into NAME
 deck_body() { awk '!(done && /^\.param /) { print } /^\.endc/ { done = 1 }' "$1"; }
 deck_params() { awk 'done && /^\.param / { print } /^\.endc/ { done = 1 }' "$1" | sort; }
+same_run() {  # same_run SRC REF: SRC's deck less its -p parameters, header, cells and levels are REF's
+  local f
+  cmp -s <(deck_body "$1/osc_tune.sp") <(deck_body "$2/osc_tune.sp") ||
+    { echo "tuning.sh: $1 was run on another osc_tune.sp" >&2; exit 1; }
+  for f in header.spice cells.spice levels.spice; do
+    cmp -s "$1/$f" "$2/$f" || { echo "tuning.sh: $1 has another $f than this run's" >&2; exit 1; }
+  done
+}
 adopt() {
-  local name=$1 band=$2 src=$points/b$2_0 ref=$out/cm_lo$2 d=$out/$1 f
+  local name=$1 band=$2 src=$points/b$2_0 ref=$out/cm_lo$2 d=$out/$1
   [ -f "$src/osc_tune.log" ] && [ -f "$ref/osc_tune.sp" ] ||
     { echo "tuning.sh: no point of band $band at vd = 0 in $points" >&2; exit 1; }
   [ "$(deck_params "$src/osc_tune.sp")" = "$(printf '.param %s\n' band="$band" vdmax=0 vdpt=0 | sort)" ] ||
     { echo "tuning.sh: $src is not a point at vd = 0 in osc_tune.sp's own window" >&2; exit 1; }
-  cmp -s <(deck_body "$src/osc_tune.sp") <(deck_body "$ref/osc_tune.sp") ||
-    { echo "tuning.sh: $src was run on another osc_tune.sp" >&2; exit 1; }
-  for f in header.spice cells.spice levels.spice; do
-    cmp -s "$src/$f" "$ref/$f" || { echo "tuning.sh: $src has another $f than this run's" >&2; exit 1; }
-  done
+  same_run "$src" "$ref"
   mkdir -p "$d"
   cp "$src/osc_tune.log" "$src/osc_tune.sp" "$d/"
   echo "$src" > "$d/adopted_from"
@@ -223,7 +227,7 @@ late() {
 # cm_loBAND, this run's own (else the run fails, as adopt's), and the vd its lines held
 # lies within 10 mV of LV (else it returns 1 and the row is run here: a note on stderr)
 adopt_late() {
-  local name=$1 band=$2 v=$3 src ref=$out/cm_lo$2 d=$out/$1 f vl
+  local name=$1 band=$2 v=$3 src ref=$out/cm_lo$2 d=$out/$1 vl
   src=$(ls -d "$points/late${band}_"* 2>/dev/null) && [ "$(wc -l <<< "$src")" = 1 ] &&
     [ -f "$src/osc_tune.log" ] && [ -f "$ref/osc_tune.sp" ] ||
     { echo "tuning.sh: note: no single late point of band $band in $points; the lock point's row is run here" >&2; return 1; }
@@ -231,11 +235,7 @@ adopt_late() {
     "$(printf '.param %s\n' band="$band" vdmax=0 "${w_late[@]}" | sort)" ] &&
     [ "$(deck_params "$src/osc_tune.sp" | grep -c '^\.param vdpt=')" = 1 ] ||
     { echo "tuning.sh: $src is not a single point in the late window (${w_late[*]})" >&2; exit 1; }
-  cmp -s <(deck_body "$src/osc_tune.sp") <(deck_body "$ref/osc_tune.sp") ||
-    { echo "tuning.sh: $src was run on another osc_tune.sp" >&2; exit 1; }
-  for f in header.spice cells.spice levels.spice; do
-    cmp -s "$src/$f" "$ref/$f" || { echo "tuning.sh: $src has another $f than this run's" >&2; exit 1; }
-  done
+  same_run "$src" "$ref"
   vl=$(awk '/^tune / && NF == 9 { p = $6 } END { if (p == "") exit 1; print p }' "$src/osc_tune.log") ||
     { echo "tuning.sh: $src printed no tune line with the lines' mean" >&2; exit 1; }
   awk -v a="$vl" -v b="$v" 'BEGIN { d = a - b; exit !(d * d < 1e-4) }' ||
