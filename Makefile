@@ -13,6 +13,9 @@
 #   make blocks-extracted  the blocks bench at CORNER (default tt) with that netlist in
 #                 place of the bank's schematic (outside CI: the loop's rows do not hold
 #                 on it yet, doc/failures.md)
+#   make osc-tables  the oscillator's tuning tables that the pump and loop benches read,
+#                 benches/osc/*.tsv, from the blocks bench at CI's corners (about 16 minutes;
+#                 after a change that the blocks bench's osc_table rows flag)
 #   make flow     the logic through the kit's stock OpenROAD flow (flow/run.sh): work in
 #                 build/flow, figures in build/flow/run
 SHELL := /bin/bash
@@ -20,7 +23,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup model test cpp-test rtl-check signoff loop loop-transistor blocks pump plots crossings layout bank-netlist blocks-extracted flow clean
+.PHONY: all setup model test cpp-test rtl-check signoff loop loop-transistor blocks pump plots crossings osc-tables layout bank-netlist blocks-extracted flow clean
 export PDK_ROOT ?= /opt/pdk
 
 all: model
@@ -72,6 +75,12 @@ plots: model
 
 crossings: model
 	bash benches/crossings.sh build/crossings
+
+# the oscillator's tuning tables that the pump and loop benches read (benches/osc/*.tsv):
+# the blocks bench at CI's three corners, side by side (about 16 minutes); run it after a
+# change that the blocks bench's osc_table rows flag, and commit the tables
+osc-tables: model
+	bash benches/osc_tables.sh
 
 # the drawn bank: KLayout runs layout/bank.py with the kit's PCell library
 # (doc/plots/bank_layout.png: $PYTHON_EXE layout/bank_png.py after this)

@@ -108,7 +108,11 @@ one() {  # one CORNER NAME: the bench NAME at CORNER into $out/CORNER/NAME
     chain)  benches/run_deck benches/div_chain.sp -c "$c" -o "$d" > "$d/run.txt" 2>&1 || rc=$? ;;
     divmax) bash benches/div_margin.sh "$d/runs" "$c" > "$d/run.txt" 2>&1 || rc=$? ;;
     tuning) tuning "$c" "$d" > "$d/run.txt" 2>&1 || rc=$? ;;
-    pump)   SIGNOFF_CORNER=$c SIGNOFF_DIR=$d/runs bash benches/pump.sh > "$d/run.txt" 2>&1 || rc=$? ;;
+    pump)   # the pump bench reads the corner's tuning table (CI's corners keep theirs in
+            # benches/osc/): made here first, as the blocks bench makes it
+            { bash benches/tuning.sh "$d/tuning" "$c" > "$d/tuning.out" 2>&1 &&
+              OSC_TABLE=$d/tuning/tuning.tsv SIGNOFF_CORNER=$c SIGNOFF_DIR=$d/runs bash benches/pump.sh; } \
+              > "$d/run.txt" 2>&1 || rc=$? ;;
     model)  model "$c" "$d" > "$d/run.txt" 2>&1 || rc=$? ;;
     *) echo "crossings: unknown bench $n" >&2; return 2 ;;
   esac

@@ -21,13 +21,13 @@
 # whole transistor loop (benches/loop.sp) instead, with its placing runs, from the same
 # fast-mode start (the preset offset on the open-loop run's trimmed vd).
 # Steps:
-#   1. lock values from the oscillator bench (osc_tune.sp, the same tank, loads and filter
-#      as the loop): benches/lock_vd.sh finds the band nearest 7.5 GHz at vd = 0 and, by
-#      secant steps on single points, the vd at which it runs at 7.5 GHz, and Kv there;
-#      benches/tuning.sh in its lock mode, from that band and its vd = 0 point (no band
-#      walked twice) and with lock_vd.sh's late point as its row at the lock point (one
-#      late run there, not two), gives the lock band's table for the model and for the
-#      behavioural oscillator (pllmeasure lock: lock vd, Kv and Kcm of the table);
+#   1. lock values from the oscillator's tuning table at this corner, benches/osc/CORNER.tsv
+#      (the blocks bench's own table, osc_tune.sp on the same tank, loads and filter as the
+#      loop, kept by benches/osc_tables.sh; signoff's rebuilt check holds it equal to the
+#      one the blocks bench writes in the same CI run): pllmeasure lock
+#      gives the lock band, the lock vd (the lines' settled mean: the table's late rows and
+#      its row at the lock point) and Kv and Kcm there, for the model, the behavioural
+#      oscillator and the open-loop step; OSC_TABLE names another table;
 #   2. the open-loop run on settled lines, the whole transistor loop held open at that band
 #      (benches/loop_open.sp: detector reset, reference low): a 14 ns kick run from the
 #      lines and C1 at that vd gives the start-up kicks of the lines, the bridge taps and
@@ -102,23 +102,19 @@ release_and_ref() {
   ref1=$(awk '$1 == "edge" { print $3; exit }' "$1/ref_edges.txt")
 }
 
-# 1. lock values from the oscillator bench's single points, and the lock band's table
-bash benches/lock_vd.sh "$out/lock_point" "$corner" > "$out/lock_point.txt"
-cat "$out/lock_point.txt"
-band=$(fig lock_band "$out/lock_point.txt")
-vd0=$(fig lock_vd "$out/lock_point.txt")
-kv=$(fig kv_mhz_per_v "$out/lock_point.txt")
-vdd=$(awk -F= '/^\.param vdd=/ { print $2 }' "$out/lock_point/b${band}_0/header.spice")
-half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-bash benches/tuning.sh "$out/lock_tuning" "$corner" lock "$out/lock_point" > "$out/lock_tuning.log" 2>&1 ||
-  { cat "$out/lock_tuning.log" >&2; echo "loop: the lock band's tuning (benches/tuning.sh lock) failed" >&2; exit 1; }
+# 1. lock values from the oscillator's tuning table at this corner
+table=${OSC_TABLE:-benches/osc/$corner.tsv}
+[ -f "$table" ] || { echo "loop: no tuning table for corner $corner ($table; make osc-tables, or OSC_TABLE)" >&2; exit 1; }
+mkdir -p "$out/lock_tuning"
+cp "$table" "$out/lock_tuning/tuning.tsv"
 "$meas" lock "$out/lock_tuning/tuning.tsv" > "$out/lock_table.txt" ||
-  { echo "loop: pllmeasure lock failed on $out/lock_tuning/tuning.tsv" >&2; exit 1; }
-tband=$(fig lock_band "$out/lock_table.txt")
-[ "$tband" = "$band" ] ||
-  { echo "loop: the tuning table's lock band $tband is not the single points' band $band" >&2; exit 1; }
-echo "table_lock_vd = $(fig lock_vd "$out/lock_table.txt")"
-echo "table_kv_mhz_per_v = $(fig kv_mhz_per_v "$out/lock_table.txt")"
+  { echo "loop: pllmeasure lock failed on $table" >&2; exit 1; }
+band=$(fig lock_band "$out/lock_table.txt")
+vd0=$(fig lock_vd "$out/lock_table.txt")
+kv=$(fig kv_mhz_per_v "$out/lock_table.txt")
+echo "lock_band = $band"
+echo "table_lock_vd = $vd0"
+echo "table_kv_mhz_per_v = $kv"
 echo "table_kcm_mhz_per_v = $(fig kcm_mhz_per_v "$out/lock_table.txt")"
 # the pump-current trim code the logic sets at this lock point (the lock band's count at
 # vd = 0, pllmodel trim-code on the table; page "Pump-current trim"): every run below holds
@@ -149,6 +145,10 @@ benches/run_deck benches/loop_open.sp -c "$corner" -o "$ko" -p band="$band" -p t
   -p tstop=14e-9 -p trst="$trst" ||
   { echo "loop: the kick run (benches/loop_open.sp) failed at $corner; see $ko/loop_open.log" >&2; exit 1; }
 kf=$ko/loop_open.txt
+# the corner's supply, from the run's header (signoff's, or run_deck's by hand)
+vdd=$(awk -F= '/^\.param vdd=/ { print $2 }' "$ko/header.spice")
+half=$(awk -v v="$vdd" 'BEGIN { if (!(v > 0)) exit 1; print v / 2 }') ||
+  { echo "loop: no vdd in $ko/header.spice" >&2; exit 1; }
 bias_nodes=('v(x1.vbp)' 'v(x1.vbn)' 'v(x1.xvco.xcore.bt)')
 read -r vbp0 vbn0 bt0 < <(awk -v names="${bias_nodes[*]}" 'NR == 1 { k = split(names, nm, " ")
   for (j = 1; j <= k; j++) for (i = 1; i <= NF; i++) if ($i == nm[j]) c[j] = i

@@ -52,7 +52,7 @@ Oscillator tuning: frequency of one band at a list of control voltages, lines on
 * the lock band's two rows either side of its lock point over 52-60 ns, and one more row
 * at the lock point itself (the table's straight line between rows 0.21 V apart misses the
 * bent curve by up to 1 MHz: ss_hot), 60 ns runs, five times an 11.6 ns one, three a
-* table; benches/lock_vd.sh counts its last point there too;
+* table;
 * every other row keeps a short window, where an offset of 1-2 MHz moves no row near its
 * limit: the bands' ends 2-3.5 ns (range and overlap), the rows between 6-8 ns (the
 * curves away from the lock point), the common-mode and supply points 8-11.6 ns (the

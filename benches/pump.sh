@@ -1,49 +1,46 @@
 #!/usr/bin/env bash
 # pump: static phase error, up/down mismatch and overlap of detector, pump and filter at
 # three control voltages of the corner, through signoff's header and netlist.
-#   1. the corner's lock point from the oscillator bench's single points
-#      (benches/lock_vd.sh: the band nearest 7.5 GHz and the vd at which it runs at
-#      7.5 GHz; benches share no results, so it is run here);
+#   1. the corner's lock point and trim code from the oscillator's tuning table at this
+#      corner, benches/osc/CORNER.tsv (the blocks bench's own table, kept by
+#      benches/osc_tables.sh; signoff's rebuilt check holds it equal to the one the blocks
+#      bench writes in the same CI run): pllmeasure lock gives the lock band and the lock vd (the lines' settled mean,
+#      the table's late rows), pllmodel trim-code the pump-current trim code the logic
+#      sets for that band (the band's count at vd = 0), as the blocks and loop benches take
+#      them; OSC_TABLE names another table (benches/crossings.sh, at corners with none kept);
 #   2. benches/pump.sp at vd = -0.7 V, at the lock vd and at +0.7 V, with the lines and
-#      both C1 preset there, the bank at the lock band on the lines and the pump at the
-#      trim code the logic sets for that band (pllmodel trim-code on the band's frequency
-#      at vd = 0; static phase error is judged without any trim of it: this code sets the
-#      pump's current, not its balance), one after another
-#      on one thread (signoff runs up to eight benches side by side, a core each): the
-#      lock vd first, whose run A finds the source offset at which the inputs meet at
-#      pfd; the other two start from the lock vd's balance (d0_ps: the source offset at
-#      zero charge there), which lies within a few ps of theirs.
+#      both C1 preset there, the bank at the lock band on the lines and the pump at that
+#      trim code (static phase error is judged without any trim of it: the code sets the
+#      pump's current, not its balance), one after another on one thread (signoff runs up
+#      to eight benches side by side, a core each): the lock vd first, whose run A finds
+#      the source offset at which the inputs meet at pfd; the other two start from the lock
+#      vd's balance (d0_ps: the source offset at zero charge there), which lies within a few
+#      ps of theirs.
 # Prints each point's figures with the suffix _m07, _lock, _p07, and
 # static_phase_error_ps: the worst of the three by magnitude, its sign kept.
-# A mismatch sample (SIGNOFF_SEED set; its row is the static phase error alone) runs
+# A mismatch sample (SIGNOFF_SEED set; its row is the static phase error alone) takes the
+# nominal table's lock point (the samples' own oscillators locked within -37..+24 mV of it
+# in CI at 99bc501, which moves the static phase error by up to about 0.7 ps at 0.019 ps a
+# mV, pump bench at ss_hot; the points at -/+0.7 V are the same for every sample), and runs
 # pump.sp with fullmax=1: where the balance lies more than 5 ps from the first full run's
 # offset, a short run (11.5 ns) finds it in place of a second full run (31.5 ns), and the
 # sample prints no up/down mismatch (benches/pump.sp).
-# Exit status non-zero when a run fails or a point's balance was not found.
+# Exit status non-zero when the table is missing, a run fails or a point's balance was not
+# found.
 # Run by hand: SIGNOFF_CORNER=tt bash benches/pump.sh (uses benches/run_deck's header).
 set -euo pipefail
 source benches/command_env.sh pump
 
-# 1. the corner's lock point: lock_vd.sh's early point (its count at 8-11.6 ns on the
-#    lines' measured vd, some 3-5 mV from the settled lock vd, which moves the static phase
-#    error by about 0.1 ps: lock_vd.sh's header; its late point would add 1.5-2 minutes to
-#    each of the bench's 39 runs in CI, samples and faults)
-bash benches/lock_vd.sh "$out/lock_point" "$corner" early > "$out/lock.txt"
+# 1. the corner's lock point and trim code from its tuning table
+table=${OSC_TABLE:-benches/osc/$corner.tsv}
+[ -f "$table" ] || { echo "pump: no tuning table for corner $corner ($table; make osc-tables, or OSC_TABLE)" >&2; exit 1; }
+"$meas" lock "$table" > "$out/lock.txt" || { echo "pump: pllmeasure lock failed on $table" >&2; exit 1; }
 band=$(fig lock_band "$out/lock.txt")
 vdl=$(fig lock_vd "$out/lock.txt")
 echo "lock_band = $band"
 echo "lock_vd = $vdl"
-# the pump-current trim code the logic sets for this band: from the band's count at vd = 0
-# (pllmodel trim-code), its frequency there taken from lock_vd.sh's vd = 0 point of the band,
-# whose lines hold some 25 mV above the preset, carried to vd = 0 on lock_vd.sh's Kv
-p0=$(awk '/^tune / && NF == 9 { p = $5 " " $6 } END { if (p == "") exit 1; print p }' \
-  "$out/lock_point/b${band}_0/osc_tune.log") ||
-  { echo "pump: no vd = 0 point of band $band in $out/lock_point" >&2; exit 1; }
-fb0=$(awk -v f="${p0% *}" -v v="${p0#* }" -v k="$(fig kv_mhz_per_v "$out/lock.txt")" \
-  'BEGIN { if (v > 0.05 || v < -0.05) exit 1; printf "%.6e", f - k * 1e6 * v }') ||
-  { echo "pump: band $band's vd = 0 point holds its lines at ${p0#* } V, too far from 0" >&2; exit 1; }
-build/bin/pllmodel trim-code --fb0 "$fb0" > "$out/trim_code.txt" ||
-  { echo "pump: pllmodel trim-code failed (f(0) = $fb0 Hz)" >&2; exit 1; }
+build/bin/pllmodel trim-code "$table" > "$out/trim_code.txt" ||
+  { echo "pump: pllmodel trim-code failed on $table" >&2; exit 1; }
 trim=$(fig trim_code "$out/trim_code.txt")
 echo "trim_code = $trim"
 echo "trim_residual_counts = $(fig residual_counts "$out/trim_code.txt")"

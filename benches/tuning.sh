@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# tuning.sh OUTDIR [CORNER [all|lock|kv [POINTS]]]: the oscillator's tuning table at one
-# corner.
+# tuning.sh OUTDIR [CORNER [all|kv]]: the oscillator's tuning table at one corner.
 #
 # Runs benches/osc_tune.sp (the oscillator with the real bias, its lines on the loop
 # filter, its tank loaded as in pll_top) through benches/run_deck, one run after another.
@@ -23,26 +22,14 @@
 #        blocks.sh's settled check (counted again over 140-150 ns: its tune2 line);
 #     3. the lock band at vd = 0 with the common mode 50 mV above and below vdd/2 (Kcm),
 #        and the supply pushing at the lock point (vdd -/+ 30 mV), counted at 8-11.6 ns;
-#   lock (the loop bench): from band 3, the vd = 0 point of each band towards 7.5 GHz while
-#     the next is nearer 7.5 GHz (benches/lock_vd.sh's rule), then the lock band's rows
-#     either side of its lock point and one more each side (the model's step starts there
-#     and the loop's vd stays within them), and its common-mode points; all counted at
-#     8-11.6 ns, but the two rows either side of the lock point, counted late, and a late
-#     row at the lock point (below); no pushing. With POINTS (the OUTDIR of
-#     benches/lock_vd.sh at this corner, whose walk is this one on the same points) the
-#     band is lock_vd.sh's and its vd = 0 point of that band is taken as this mode's, once
-#     its deck, parameters, header and cells are those of this run's own (see adopt below);
-#     no band is walked again; and the table's row at the lock point is lock_vd.sh's late
-#     point (its band's point preset at its early lock vd and counted over 52-60 ns, the
-#     run just before this one: the same band, deck and window as this mode's own row
-#     there), once the vd its lines held lies within 10 mV of the table's lock vd (see
-#     adopt_late below), so that the loop bench makes one late run at the lock point, not
-#     two; beyond 10 mV the row is run here, preset as in all mode;
-#   kv (the spur's mismatch samples): as lock, with only the two rows either side of the
-#     lock point (Kv) and the common-mode points (Kcm), the rows counted at 6-8 ns as in
-#     all mode and none late (the spur needs Kv and Kcm, not the lock point's 1 MHz).
+#   kv (the spur's mismatch samples): from band 3, the vd = 0 point of each band towards
+#     7.5 GHz while the next is nearer 7.5 GHz (the band search's rule), then the lock
+#     band's two rows either side of its lock point (Kv) and its common-mode points (Kcm),
+#     the rows counted at 6-8 ns as in all mode and none late (the spur needs Kv and Kcm,
+#     not the lock point's 1 MHz). The pump and loop benches read the blocks bench's all
+#     mode table, kept in benches/osc/ (benches/osc_tables.sh).
 # Every row stands at the vd its lines hold over its count (osc_tune.sp's measured mean,
-# some 25 mV above its preset early on), not at the preset. In all and lock modes the lock
+# some 25 mV above its preset early on), not at the preset. In all mode the lock
 # band's two rows either side of its lock point (by that vd) are then counted again over
 # 52-60 ns (w_late), in place of their early counts, and again with the next row while the
 # lock point leaves them, and one row more is counted there at the lock point itself: the
@@ -61,32 +48,23 @@
 # pushing); the tuning figures are pllmeasure's (benches/blocks.sh).
 # Under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST set) run_deck uses those and
 # ignores CORNER. Exit status non-zero when a run fails or a point does not oscillate.
-# Single-threaded. By signoff sim (blocks and loop benches at tt / ss_hot / ff_cold, three
+# Single-threaded. By signoff sim (blocks at tt / ss_hot / ff_cold, three
 # at once beside four other runs on 8 cores): all 12.7 / 11.5 / 8.9 minutes with the
 # lock-point row's run carried on to 150 ns for the settled check (at ff_cold no such row:
 # a late row lay within 20 mV of the lock point, and blocks.sh runs the check after), to
 # the check's end 12.7 / 11.5 / 12.5 minutes against 12.4 / 11.7 / 12.6 with a 60 ns row
 # and a 150 ns check of its own (the load moved the runs more than the 80 s it saves: the
-# 150 ns run took 240 / 189 s against 80 + 196 / 81 + 188 s); lock with POINTS 5.5 / 5.2 /
-# 7.0 minutes (329 / 309 / 420 s) with lock_vd.sh's late point as the lock-point row (at
-# ff_cold none taken: a late row within 20 mV), 6.7 / 5.8 / 5.7 minutes (399 / 350 / 343
-# s) when it ran its own (at ff_cold the same runs: the difference is the load's); kv 1.5
-# minutes (5 to 6 points; an earlier figure, not run again).
+# 150 ns run took 240 / 189 s against 80 + 196 / 81 + 188 s); kv 1.5-1.7 minutes (5 to 6
+# points; CI's spur samples at 99bc501).
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
 meas=$root/build/bin/pllmeasure
 [ -x "$meas" ] || { echo "tuning.sh: $meas is not built (make)" >&2; exit 1; }
-out=${1:?usage: tuning.sh OUTDIR [CORNER [all|lock|kv [POINTS]]]}
+out=${1:?usage: tuning.sh OUTDIR [CORNER [all|kv]]}
 corner=${2:-tt}
 mode=${3:-all}
-points=${4:-}
-case "$mode" in all|lock|kv) ;; *) echo "tuning.sh: unknown mode $mode (all, lock or kv)" >&2; exit 2;; esac
-if [ -n "$points" ]; then
-  [ "$mode" = lock ] || { echo "tuning.sh: POINTS (benches/lock_vd.sh's OUTDIR) serves the lock mode only" >&2; exit 2; }
-  [ -f "$points/lock_point.txt" ] || { echo "tuning.sh: $points/lock_point.txt (benches/lock_vd.sh's figures) is missing" >&2; exit 1; }
-  points=$(cd "$points" && pwd)
-fi
+case "$mode" in all|kv) ;; *) echo "tuning.sh: unknown mode $mode (all or kv)" >&2; exit 2;; esac
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3; found = 1 } END { if (!found) exit 1; print v }' "$2"; }
@@ -99,7 +77,6 @@ w_late=(tset=52n tend=60n)    # the rows either side of the lock point (lines an
 # all mode: the row at the lock point runs on to 150 ns and is counted again over 140-150 ns
 # (osc_tune.sp's second window: blocks.sh's settled check)
 w_settled=(tset2=140n tend2=150n)
-if [ "$mode" = lock ]; then w_row=(); w_settled=(); fi   # osc_tune.sp's own 8-11.6 ns
 
 runs=()      # run folders whose tuning rows go into the table
 late=()      # late runs: rows counted again in w_late, which take the place of their early counts
@@ -126,32 +103,6 @@ points_of() {  # points_of NAME: NAME/osc_tune.log's points into NAME/*.tsv
     "$log" > "$d/tune.tsv" || { echo "tuning.sh: run $name printed a tune line without the lines' means" >&2; exit 1; }
   awk '/^push /{print $2, $3, $4, $5, $6}' "$log" > "$d/push.tsv"
   awk '/^osc /{print $2, $3, $4, $5, $6}' "$log" > "$d/osc.tsv"
-}
-# adopt NAME BAND: POINTS/bBAND_0, lock_vd.sh's point of BAND at vd = 0 (band=BAND vdmax=0
-# vdpt=0 in osc_tune.sp's own window: the point of this mode's run band=BAND rows=16), as
-# run NAME, once its deck less its -p parameters, its header (corner, vdd), cells and levels
-# are those of cm_loBAND, this run's own; its log and deck are copied into NAME
-deck_body() { awk '!(done && /^\.param /) { print } /^\.endc/ { done = 1 }' "$1"; }
-deck_params() { awk 'done && /^\.param / { print } /^\.endc/ { done = 1 }' "$1" | sort; }
-same_run() {  # same_run SRC REF: SRC's deck less its -p parameters, header, cells and levels are REF's
-  local f
-  cmp -s <(deck_body "$1/osc_tune.sp") <(deck_body "$2/osc_tune.sp") ||
-    { echo "tuning.sh: $1 was run on another osc_tune.sp" >&2; exit 1; }
-  for f in header.spice cells.spice levels.spice; do
-    cmp -s "$1/$f" "$2/$f" || { echo "tuning.sh: $1 has another $f than this run's" >&2; exit 1; }
-  done
-}
-adopt() {
-  local name=$1 band=$2 src=$points/b$2_0 ref=$out/cm_lo$2 d=$out/$1
-  [ -f "$src/osc_tune.log" ] && [ -f "$ref/osc_tune.sp" ] ||
-    { echo "tuning.sh: no point of band $band at vd = 0 in $points" >&2; exit 1; }
-  [ "$(deck_params "$src/osc_tune.sp")" = "$(printf '.param %s\n' band="$band" vdmax=0 vdpt=0 | sort)" ] ||
-    { echo "tuning.sh: $src is not a point at vd = 0 in osc_tune.sp's own window" >&2; exit 1; }
-  same_run "$src" "$ref"
-  mkdir -p "$d"
-  cp "$src/osc_tune.log" "$src/osc_tune.sp" "$d/"
-  echo "$src" > "$d/adopted_from"
-  points_of "$name"
 }
 table() {  # the tables from the runs kept, with the common-mode rows of cmband; a row that a
           # late run counted again (same band and preset vd) is taken from the late run
@@ -210,40 +161,11 @@ late() {
        "$out/late_rows.tsv"; then
     return 0
   fi
-  # with POINTS, lock_vd.sh's late point (counted in the same window, just before this
-  # run) is that row when it lies within 10 mV of lv (adopt_late)
-  if [ -n "$points" ] && adopt_late "late$b-at" "$b" "$lv"; then
-    late+=("late$b-at"); table; return 0
-  fi
   local pre
   pre=$(awk -v v="$lv" -v b="$b" '$1 == b { s += $2 - $5; n++ } END { if (!n) exit 1; printf "%.5f", v - s / n }' \
     "$out/late_rows.tsv") || { echo "tuning.sh: band $b has no late rows" >&2; exit 1; }
   run "late$b-at" "$b" vdmax=0 vdpt="$pre" "${w_late[@]}" "${w_settled[@]+"${w_settled[@]}"}"; late+=("late$b-at")
   table
-}
-# adopt_late NAME BAND LV: POINTS/lateBAND_*, lock_vd.sh's late point of BAND (band=BAND
-# vdmax=0 vdpt=its preset, counted in w_late), as run NAME, the table's row at the lock
-# point LV, once its deck less its -p parameters, header, cells and levels are those of
-# cm_loBAND, this run's own (else the run fails, as adopt's), and the vd its lines held
-# lies within 10 mV of LV (else it returns 1 and the row is run here: a note on stderr)
-adopt_late() {
-  local name=$1 band=$2 v=$3 src ref=$out/cm_lo$2 d=$out/$1 vl
-  src=$(ls -d "$points/late${band}_"* 2>/dev/null) && [ "$(wc -l <<< "$src")" = 1 ] &&
-    [ -f "$src/osc_tune.log" ] && [ -f "$ref/osc_tune.sp" ] ||
-    { echo "tuning.sh: note: no single late point of band $band in $points; the lock point's row is run here" >&2; return 1; }
-  [ "$(deck_params "$src/osc_tune.sp" | grep -v '^\.param vdpt=')" = \
-    "$(printf '.param %s\n' band="$band" vdmax=0 "${w_late[@]}" | sort)" ] &&
-    [ "$(deck_params "$src/osc_tune.sp" | grep -c '^\.param vdpt=')" = 1 ] ||
-    { echo "tuning.sh: $src is not a single point in the late window (${w_late[*]})" >&2; exit 1; }
-  same_run "$src" "$ref"
-  vl=$(awk '/^tune / && NF == 9 { p = $6 } END { if (p == "") exit 1; print p }' "$src/osc_tune.log") ||
-    { echo "tuning.sh: $src printed no tune line with the lines' mean" >&2; exit 1; }
-  awk -v a="$vl" -v b="$v" 'BEGIN { d = a - b; exit !(d * d < 1e-4) }' ||
-    { echo "tuning.sh: note: lock_vd.sh's late point holds vd $vl V, more than 10 mV from the lock vd $v V; the lock point's row is run here" >&2; return 1; }
-  mkdir -p "$d"
-  cp "$src/osc_tune.log" "$src/osc_tune.sp" "$d/"
-  echo "$src" > "$d/adopted_from"
-  points_of "$name"
 }
 lock() {  # lock: pllmeasure lock on the table; sets lb (band) and lv (vd)
   table
@@ -347,36 +269,26 @@ if [ "$mode" = all ]; then
   lock || { echo "tuning.sh: pllmeasure lock failed" >&2; exit 1; }
   [ "$lb" = "$cmband" ] || { echo "tuning.sh: pllmeasure chose band $lb, the rows band $cmband" >&2; exit 1; }
 else
-  if [ -n "$points" ]; then
-    # lock with POINTS: lock_vd.sh's band (its walk, this rule on the same points) and its
-    # point of that band at vd = 0
-    lb=$(fig lock_band "$points/lock_point.txt") && [[ $lb =~ ^[0-7]$ ]] ||
-      { echo "tuning.sh: no lock_band 0..7 in $points/lock_point.txt" >&2; exit 1; }
-    cm "$lb"
-    adopt "mid$lb" "$lb"; runs+=("mid$lb")
-  else
-    # lock, kv: the band by the vd = 0 points, from band 3 towards 7.5 GHz while nearer
-    run mid3 3 rows=16 "${w_row[@]}"; walked=" 3 "
-    b=3; fb=$(f0of 3)
-    for _ in 1 2 3; do
-      nb=$(awk -v f="$fb" -v t="$target" -v b="$b" 'BEGIN { print (f > t) ? b + 1 : b - 1 }')
-      [ "$nb" -ge 0 ] && [ "$nb" -le 7 ] || break
-      # (a band already run is not run again: from band 4 below 7.5 GHz back to band 3)
-      [[ $walked == *" $nb "* ]] || { run "mid$nb" "$nb" rows=16 "${w_row[@]}"; walked="$walked$nb "; }
-      fn=$(f0of "$nb")
-      awk -v a="$fn" -v b="$fb" -v t="$target" 'BEGIN { a -= t; b -= t; exit !((a < 0 ? -a : a) < (b < 0 ? -b : b)) }' || break
-      b=$nb; fb=$fn
-    done
-    lb=$b; runs+=("mid$lb")
-    cm "$lb"
-  fi
+  # kv: the band by the vd = 0 points, from band 3 towards 7.5 GHz while nearer
+  run mid3 3 rows=16 "${w_row[@]}"; walked=" 3 "
+  b=3; fb=$(f0of 3)
+  for _ in 1 2 3; do
+    nb=$(awk -v f="$fb" -v t="$target" -v b="$b" 'BEGIN { print (f > t) ? b + 1 : b - 1 }')
+    [ "$nb" -ge 0 ] && [ "$nb" -le 7 ] || break
+    # (a band already run is not run again: from band 4 below 7.5 GHz back to band 3)
+    [[ $walked == *" $nb "* ]] || { run "mid$nb" "$nb" rows=16 "${w_row[@]}"; walked="$walked$nb "; }
+    fn=$(f0of "$nb")
+    awk -v a="$fn" -v b="$fb" -v t="$target" 'BEGIN { a -= t; b -= t; exit !((a < 0 ? -a : a) < (b < 0 ? -b : b)) }' || break
+    b=$nb; fb=$fn
+  done
+  lb=$b; runs+=("mid$lb")
+  cm "$lb"
   fb=$(f0of "$lb")
   # the rows either side of the lock point (estimated at 250 MHz/V from vd = 0 first, then
   # pllmeasure lock's from the rows, or while they fall short of 7.5 GHz pllmeasure reach's
-  # secant estimate), and in lock mode one more each side; more rows until the lock point
-  # lies between two rows (and, in lock mode, a row beyond each of them)
+  # secant estimate); more rows until the lock point lies between two rows
   lv=$(awk -v f="$fb" -v t="$target" 'BEGIN { printf "%.5f", (t - f) / 250e6 }')
-  extra=0; [ "$mode" = lock ] && extra=1
+  extra=0
   have=" 0 "; k=0; ok=0
   while :; do
     # the rows wanted: the two of the nine either side of lv, and extra more each side (lv
@@ -410,13 +322,10 @@ else
     fi
   done
   [ "$ok" = 1 ] || { echo "tuning.sh: band $lb reaches no 7.5 GHz within vd = +/-0.7 V ($out/tuning.tsv)" >&2; exit 1; }
-  # lock: the rows either side of the lock point counted late (the behavioural oscillator's
-  # lock point); kv keeps the early counts (Kv and Kcm for the spur alone)
-  if [ "$mode" = lock ]; then late "$lb"; lock; fi
+  # kv keeps the early counts (Kv and Kcm for the spur alone)
 fi
 cp "$out/lock.txt" "$out/lock_figures.txt"
-# cm_lo, cm_hi: the lock band's common-mode runs under their plain names (the loop bench
-# reads the corner's vdd from cm_hi's header)
+# cm_lo, cm_hi: the lock band's common-mode runs under their plain names
 ln -sfn "cm_lo$cmband" "$out/cm_lo"
 ln -sfn "cm_hi$cmband" "$out/cm_hi"
 

@@ -62,7 +62,7 @@ Table read_table(const std::string& path) {
         ++line_no;
         if (!line.empty() && line.back() == '\r') line.pop_back();
         const auto tokens = split_blanks(line);
-        if (tokens.empty()) continue;
+        if (tokens.empty() || tokens[0][0] == '#') continue;   // blank, or a comment line
         if (table.names.empty()) {
             double dummy;
             if (parse_number(tokens[0], dummy))

@@ -1,6 +1,7 @@
 // wrdata: ngspice `wrdata` files written with wr_singlescale and wr_vecnames, and the
 // project's TSV tables. Both are one header line of column names, then rows of numbers
-// in SI units, separated by blanks or tabs.
+// in SI units, separated by blanks or tabs; blank lines and lines whose first field starts
+// with # (a generated table's note of where it came from) are skipped.
 #pragma once
 #include <string>
 #include <vector>

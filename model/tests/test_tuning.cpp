@@ -448,3 +448,25 @@ TEST_CASE(tuning_smooth_kv_too_few_rows) {
     CHECK_THROWS(tuning_figures(t, 0.7, 7.5e9, false));
     CHECK_THROWS(lock_point(t, 0.7, 7.5e9));
 }
+
+// A kept table (benches/osc/CORNER.tsv) opens with comment lines that name its generator:
+// they and blank lines are skipped, so it reads as the table itself; a comment after the
+// header does not hide a garbled row.
+TEST_CASE(tuning_table_with_comment_lines) {
+    const std::string plain = work_path("plain.tsv"), noted = work_path("noted.tsv");
+    const std::string rows =
+        "band vd vcm f_hz\n3 -0.1 0.6 7.48e9\n3 0.1 0.6 7.52e9\n3 0 0.55 7.4995e9\n3 0 0.65 7.5005e9\n";
+    write_text(plain, rows);
+    write_text(noted, "# GENERATED: a note\n#of two lines\n\n" + rows);
+    std::string a, b, err;
+    CHECK(run_pllmeasure({"lock", plain}, a, err) == 0);
+    CHECK(run_pllmeasure({"lock", noted}, b, err) == 0);
+    CHECK(a == b);
+    CHECK_NEAR(figure(b, "lock_vd"), 0, 1e-9);
+    CHECK_NEAR(figure(b, "kv_mhz_per_v"), 200, 1e-6);
+    CHECK_NEAR(figure(b, "kcm_mhz_per_v"), 10, 1e-6);
+    write_text(noted, "# a note\n" + rows + "# late note\n3 0.2 x 7.6e9\n");
+    b.clear();
+    CHECK(run_pllmeasure({"lock", noted}, b, err) == 2);
+    CHECK(b.empty());
+}
