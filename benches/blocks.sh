@@ -41,7 +41,8 @@
 #      benches read (below).
 # With SIGNOFF_SEED set (the spur's mismatch row) it runs only the decks the spur
 # needs: the lock band's rows either side of its lock point with its common-mode points
-# (tuning.sh kv), the pump's balance and the spur deck.
+# (tuning.sh kv, from the corner's kept table: its band and first estimate of the lock
+# point), the pump's balance and the spur deck.
 # Every deck runs after the one before (one core: signoff runs benches side by side).
 # Run by hand: SIGNOFF_CORNER=tt bash benches/blocks.sh (uses benches/run_deck's header).
 set -euo pipefail
@@ -49,7 +50,7 @@ source benches/command_env.sh blocks
 
 if [ -n "${SIGNOFF_SEED:-}" ]; then
   # one band: its lock point, Kv and Kcm (with this sample's varactors and rppd)
-  bash benches/tuning.sh "$out/tuning" "$corner" kv
+  bash benches/tuning.sh "$out/tuning" "$corner" kv "benches/osc/$corner.tsv"
   "$meas" lock "$out/tuning/tuning.tsv" > "$out/tuning.txt"
 else
   bash benches/tuning.sh "$out/tuning" "$corner"

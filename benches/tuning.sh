@@ -26,8 +26,11 @@
 #     7.5 GHz while the next is nearer 7.5 GHz (the band search's rule), then the lock
 #     band's two rows either side of its lock point (Kv) and its common-mode points (Kcm),
 #     the rows counted at 6-8 ns as in all mode and none late (the spur needs Kv and Kcm,
-#     not the lock point's 1 MHz). The pump and loop benches read the blocks bench's all
-#     mode table, kept in benches/osc/ (benches/osc_tables.sh).
+#     not the lock point's 1 MHz). With KEPT, the corner's kept all-mode table
+#     (benches/osc/CORNER.tsv, which the blocks bench's samples pass), the band is KEPT's
+#     lock band with no walk, and KEPT's lock vd is the first estimate of the lock point
+#     (two or three runs fewer; a mismatch sample locks within some 40 mV of the nominal
+#     die, well inside the band). The pump and loop benches read KEPT itself.
 # Every row stands at the vd its lines hold over its count (osc_tune.sp's measured mean,
 # some 25 mV above its preset early on), not at the preset. In all mode the lock
 # band's two rows either side of its lock point (by that vd) are then counted again over
@@ -61,10 +64,16 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
 meas=$root/build/bin/pllmeasure
 [ -x "$meas" ] || { echo "tuning.sh: $meas is not built (make)" >&2; exit 1; }
-out=${1:?usage: tuning.sh OUTDIR [CORNER [all|kv]]}
+out=${1:?usage: tuning.sh OUTDIR [CORNER [all|kv [KEPT]]]}
 corner=${2:-tt}
 mode=${3:-all}
+kept=${4:-}
 case "$mode" in all|kv) ;; *) echo "tuning.sh: unknown mode $mode (all or kv)" >&2; exit 2;; esac
+if [ -n "$kept" ]; then
+  [ "$mode" = kv ] || { echo "tuning.sh: a kept table (KEPT) serves the kv mode only" >&2; exit 2; }
+  [ -f "$kept" ] || { echo "tuning.sh: no kept table $kept" >&2; exit 1; }
+  kept=$(cd "$(dirname "$kept")" && pwd)/$(basename "$kept")
+fi
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3; found = 1 } END { if (!found) exit 1; print v }' "$2"; }
@@ -269,25 +278,34 @@ if [ "$mode" = all ]; then
   lock || { echo "tuning.sh: pllmeasure lock failed" >&2; exit 1; }
   [ "$lb" = "$cmband" ] || { echo "tuning.sh: pllmeasure chose band $lb, the rows band $cmband" >&2; exit 1; }
 else
-  # kv: the band by the vd = 0 points, from band 3 towards 7.5 GHz while nearer
-  run mid3 3 rows=16 "${w_row[@]}"; walked=" 3 "
-  b=3; fb=$(f0of 3)
-  for _ in 1 2 3; do
-    nb=$(awk -v f="$fb" -v t="$target" -v b="$b" 'BEGIN { print (f > t) ? b + 1 : b - 1 }')
-    [ "$nb" -ge 0 ] && [ "$nb" -le 7 ] || break
-    # (a band already run is not run again: from band 4 below 7.5 GHz back to band 3)
-    [[ $walked == *" $nb "* ]] || { run "mid$nb" "$nb" rows=16 "${w_row[@]}"; walked="$walked$nb "; }
-    fn=$(f0of "$nb")
-    awk -v a="$fn" -v b="$fb" -v t="$target" 'BEGIN { a -= t; b -= t; exit !((a < 0 ? -a : a) < (b < 0 ? -b : b)) }' || break
-    b=$nb; fb=$fn
-  done
+  if [ -n "$kept" ]; then
+    # kv with the corner's kept table (the spur's mismatch samples): its lock band, no walk,
+    # and its lock vd as the first estimate of this sample's
+    "$meas" lock "$kept" > "$out/kept_lock.txt" || { echo "tuning.sh: pllmeasure lock failed on $kept" >&2; exit 1; }
+    b=$(fig lock_band "$out/kept_lock.txt"); lv0=$(fig lock_vd "$out/kept_lock.txt")
+    run "mid$b" "$b" rows=16 "${w_row[@]}"
+  else
+    # kv: the band by the vd = 0 points, from band 3 towards 7.5 GHz while nearer
+    run mid3 3 rows=16 "${w_row[@]}"; walked=" 3 "
+    b=3; fb=$(f0of 3)
+    for _ in 1 2 3; do
+      nb=$(awk -v f="$fb" -v t="$target" -v b="$b" 'BEGIN { print (f > t) ? b + 1 : b - 1 }')
+      [ "$nb" -ge 0 ] && [ "$nb" -le 7 ] || break
+      # (a band already run is not run again: from band 4 below 7.5 GHz back to band 3)
+      [[ $walked == *" $nb "* ]] || { run "mid$nb" "$nb" rows=16 "${w_row[@]}"; walked="$walked$nb "; }
+      fn=$(f0of "$nb")
+      awk -v a="$fn" -v b="$fb" -v t="$target" 'BEGIN { a -= t; b -= t; exit !((a < 0 ? -a : a) < (b < 0 ? -b : b)) }' || break
+      b=$nb; fb=$fn
+    done
+  fi
   lb=$b; runs+=("mid$lb")
   cm "$lb"
   fb=$(f0of "$lb")
-  # the rows either side of the lock point (estimated at 250 MHz/V from vd = 0 first, then
-  # pllmeasure lock's from the rows, or while they fall short of 7.5 GHz pllmeasure reach's
-  # secant estimate); more rows until the lock point lies between two rows
-  lv=$(awk -v f="$fb" -v t="$target" 'BEGIN { printf "%.5f", (t - f) / 250e6 }')
+  # the rows either side of the lock point (first at the kept table's lock vd, or at an
+  # estimate at 250 MHz/V from vd = 0; then at pllmeasure lock's from the rows, or while
+  # they fall short of 7.5 GHz at pllmeasure reach's secant estimate); more rows until the
+  # lock point lies between two rows
+  lv=${lv0:-$(awk -v f="$fb" -v t="$target" 'BEGIN { printf "%.5f", (t - f) / 250e6 }')}
   extra=0
   have=" 0 "; k=0; ok=0
   while :; do
