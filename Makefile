@@ -67,8 +67,9 @@ blocks: model
 pump: model
 	signoff sim signoff/pll.toml pump --corner tt
 
+# PN_DUMP: benches/jitter.sh's pn_by_source.tsv for the phase-noise plot (make_plots.sh)
 plots: model
-	bash doc/plots/make_plots.sh
+	PN_DUMP=$(PN_DUMP) bash doc/plots/make_plots.sh
 
 crossings: model
 	bash benches/crossings.sh build/crossings

@@ -25,7 +25,7 @@ TEST_SRC := $(wildcard tests/*.cpp)
 # the loop model: one file a block, the loop, its runs and the command
 LOOP_SRC := loop/params.cpp loop/filter.cpp loop/oscillator.cpp loop/logic_port.cpp \
             loop/pllmodel.cpp loop/response.cpp loop/runs.cpp loop/fast_start.cpp loop/agreement.cpp \
-            loop/model_cli.cpp loop/trim.cpp loop/noise.cpp
+            loop/model_cli.cpp loop/trim.cpp loop/noise.cpp loop/edge_noise.cpp
 LOOP_TEST_SRC := $(wildcard tests/loop/*.cpp) tests/model_tests.cpp tests/signals.cpp
 
 LIB_OBJ       := $(LIB_SRC:%.cpp=$(OBJ)/%.o)

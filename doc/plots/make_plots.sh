@@ -4,6 +4,10 @@
 #       benches/bridge_cv.sp are run here if build/plots has no table yet)
 #   doc/plots/lock_transient.png  phase error per reference edge and vd = vtp - vtn of the
 #       transistor loop at tt, from the loop bench's folder (make loop, or bash benches/loop.sh)
+#   doc/plots/phase_noise_by_source.png  the loop's phase noise by source, an ESTIMATE, from
+#       benches/jitter.sh's dump: PN_DUMP (make plots PN_DUMP=FILE), else
+#       build/jitter/tt/pn_by_source.tsv; drawn only when the dump's oscillator density
+#       (vco_source.txt beside it) is not a stand-in of tests/cases
 # Generated files; this script is their generator.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
@@ -14,6 +18,18 @@ bcv=build/plots/bridge_cv
 [ -s "$tun/tuning.tsv" ] || bash benches/tuning.sh "$tun" tt
 [ -s "$bcv/bridge_cv_vd.tsv" ] || benches/run_deck benches/bridge_cv.sp -c tt -o "$bcv"
 bash benches/osc_plot.sh "$tun" "$bcv" "$dst"
+
+pn=${PN_DUMP:-build/jitter/tt/pn_by_source.tsv}
+if [ -s "$pn" ] && [ -s "$(dirname "$pn")/vco_source.txt" ]; then
+  if grep -q '/tests/cases/' "$(dirname "$pn")/vco_source.txt"; then
+    echo "make_plots: $pn was made with a stand-in oscillator density; phase_noise_by_source.png not drawn" >&2
+  else
+    bash benches/pn_plot.sh "$pn" "$dst/phase_noise_by_source.png" "$(cat "$(dirname "$pn")/corner.txt" 2>/dev/null || echo tt), schematic"
+    echo "make_plots: wrote $dst/phase_noise_by_source.png from $pn"
+  fi
+else
+  echo "make_plots: no phase-noise dump at $pn (bash benches/jitter.sh build/jitter/tt ...); phase_noise_by_source.png not drawn" >&2
+fi
 
 loop=${1:-}
 if [ -z "$loop" ]; then

@@ -2,6 +2,7 @@
 #include "loop/model_cli.hpp"
 #include "args.hpp"
 #include "loop/agreement.hpp"
+#include "loop/edge_noise.hpp"
 #include "loop/fast_start.hpp"
 #include "loop/noise.hpp"
 #include "loop/params.hpp"
@@ -332,6 +333,40 @@ void cmd_jitter(Args& a, Report& r) {
     }
 }
 
+// The timing noise of a chain of switching stages (edge_noise.hpp) from the stage table
+// of benches/ref_noise.sp or benches/div_noise.sp: writes its phase density at fref
+// (`pllmodel jitter`'s ref or div source, rad^2/Hz) to --out from --fa to --fb, and prints
+// NAME_pn_estimate_1mhz_dbc and _10mhz_dbc (L at fref), NAME_pn_estimate_floor_dbc (the
+// folded white floor), NAME_edge_jitter_estimate_fs (the output edge's rms timing noise
+// above --fa) and, a stage at a time, its share, its load C = I / slew and its window. All
+// ESTIMATES.
+void cmd_edge_noise(Args& a, Report& r) {
+    if (a.positional().size() != 1) throw MeasureError("needs one file: STAGES");
+    const std::string table = a.positional()[0];
+    const std::string name = a.text("--name");
+    const std::string out = a.text("--out");
+    const double fref = a.number("--fref");
+    const double fa = a.number_or("--fa", 1e3), fb = a.number_or("--fb", 1e9);
+    a.finish();
+    if (name.empty() || name.find_first_not_of("abcdefghijklmnopqrstuvwxyz0123456789_") != std::string::npos)
+        throw MeasureError("--name takes a lower-case word, not '" + name + "'");
+    const EdgeChain c = read_stage_table(table, fref);
+    const double kFs = 1e15, kFf = 1e15;
+    const double w = 2 * 3.14159265358979323846 * fref;
+    r.add(name + "_pn_estimate_1mhz_dbc", dbc_of_sphi(chain_phase_psd(c, 1e6)));
+    r.add(name + "_pn_estimate_10mhz_dbc", dbc_of_sphi(chain_phase_psd(c, 1e7)));
+    r.add(name + "_pn_estimate_floor_dbc", dbc_of_sphi(w * w * folded_floor(c)));
+    r.add(name + "_edge_jitter_estimate_fs", chain_edge_jitter(c, fa) * kFs);
+    for (const auto& s : c.stages) {
+        r.add(name + "_" + s.name + "_edge_jitter_estimate_fs", stage_edge_jitter(s, fa) * kFs);
+        r.add(name + "_" + s.name + "_cload_ff", edge_cap(s) * kFf);
+        r.add(name + "_" + s.name + "_window_ps", edge_window(s) * kPs);
+    }
+    r.add(name + "_stages", static_cast<double>(c.stages.size()));
+    r.add(name + "_fref_hz", fref);
+    write_phase_psd(c, out, fa, fb);
+}
+
 const char* kUsage =
     "usage: pllmodel SUBCOMMAND ...\n"
     "  response  PARAMS TUNING [--bw-min 2.1e6] [--bw-max 3.9e6]\n"
@@ -344,7 +379,9 @@ const char* kUsage =
     "  fast-start PARAMS TUNING --step S [--band B] [--vd0 V] [--trim K]   (the preset offset DV for a fast-mode start)\n"
     "  agreement LOOP_DUMP MODEL_DUMP\n"
     "  jitter    PARAMS TUNING --source KIND:FILE [--source ...] [--f1 1e4] [--f2 1e8] [--trim K]\n"
-    "            [--pump-duty D] [--dump FILE]   (the random jitter ESTIMATE; KIND vco ref div pump res)\n";
+    "            [--pump-duty D] [--dump FILE]   (the random jitter ESTIMATE; KIND vco ref div pump res)\n"
+    "  edge-noise STAGES --name NAME --out FILE --fref HZ [--fa 1e3] [--fb 1e9]\n"
+    "            (a chain of stages' phase noise ESTIMATE at fref, the ref or div source)\n";
 
 }  // namespace
 
@@ -352,7 +389,7 @@ int pllmodel_main(const std::vector<std::string>& args, std::ostream& out, std::
     using Command = void (*)(Args&, Report&);
     static const std::map<std::string, Command> commands = {
         {"response", cmd_response}, {"trim", cmd_trim}, {"trim-code", cmd_trim_code}, {"lock", cmd_lock}, {"step", cmd_step}, {"fast-start", cmd_fast_start},
-        {"agreement", cmd_agreement}, {"jitter", cmd_jitter}};
+        {"agreement", cmd_agreement}, {"jitter", cmd_jitter}, {"edge-noise", cmd_edge_noise}};
     if (args.empty() || !commands.count(args[0])) {
         err << (args.empty() ? "pllmodel: no subcommand\n" : "pllmodel: unknown subcommand " + args[0] + "\n") << kUsage;
         return 2;

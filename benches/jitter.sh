@@ -1,0 +1,97 @@
+#!/usr/bin/env bash
+# jitter.sh OUTDIR CORNER PARAMS TUNING TRIM VCO_PSD: the loop's random jitter ESTIMATE at
+# one corner from its five noise sources (page "Jitter estimate").
+#   PARAMS, TUNING  the corner's model.params and tuning.tsv (a blocks run); TUNING's folder
+#                   may hold osc.tsv, the tank's amplitude by band and vd
+#   TRIM            the pump-current trim code at the lock point (blocks: lock_trim_code)
+#   VCO_PSD         the free-running oscillator's S_phi, rad^2/Hz (`f_hz psd`), required:
+#                   without it the script fails and prints nothing
+# Steps, ngspice one thread a run and at most two runs at once:
+#   1. the lock point (pllmodel response: lock band, lock vd) and the pump's duty
+#      d = overlap_s x fref_hz (model.params);
+#   2. benches/pump_noise.sp at that point (OUTDIR/pump_noise) beside benches/div_noise.sp
+#      (OUTDIR/div_noise, the tank at its amplitude at the lock point, osc.tsv's amp_v / 2
+#      a side of the lock band's row nearest the lock vd, else 0.4 V), then
+#      benches/ref_noise.sp (OUTDIR/ref_noise);
+#   3. pllmodel edge-noise on the ref and div stage tables: OUTDIR/ref.psd, OUTDIR/div.psd;
+#   4. pllmodel jitter with vco, ref, div, pump (pump_on.tsv at --pump-duty d) and res
+#      (vd_idle.tsv), the trim code, --dump OUTDIR/pn_by_source.tsv.
+# Prints every figure (name = value) and, last, jitter_ps: the integrated 10 kHz to 100 MHz
+# jitter of the five sources together. jitter_ps is an ESTIMATE like every figure here
+# (small-signal densities shaped by the loop model); it is printed only when all five
+# sources are in. Figures also go to OUTDIR/jitter.txt.
+# Run by hand from the project's top: bash benches/jitter.sh OUTDIR tt PARAMS TUNING 0 VCO
+# (about 45 s at tt on an idle machine; ngspice's runs dominate).
+set -euo pipefail
+usage="usage: jitter.sh OUTDIR CORNER PARAMS TUNING TRIM VCO_PSD"
+[ $# -eq 6 ] || { echo "$usage" >&2; exit 2; }
+out=$1; corner=$2; params=$3; tuning=$4; trim=$5; vco=$6
+root=$(cd "$(dirname "$0")/.." && pwd)
+bin=$root/build/bin
+for f in "$params" "$tuning"; do
+  [ -f "$f" ] || { echo "jitter.sh: no file $f" >&2; exit 2; }
+done
+[ -f "$vco" ] || { echo "jitter.sh: no oscillator density $vco: the estimate needs all five sources" >&2; exit 2; }
+[[ "$trim" =~ ^[0-3]$ ]] || { echo "jitter.sh: TRIM is a code 0-3, not '$trim'" >&2; exit 2; }
+[ -x "$bin/pllmodel" ] || { echo "jitter.sh: no $bin/pllmodel (make model)" >&2; exit 2; }
+mkdir -p "$out"
+params=$(cd "$(dirname "$params")" && pwd)/$(basename "$params")
+tuning=$(cd "$(dirname "$tuning")" && pwd)/$(basename "$tuning")
+vco=$(cd "$(dirname "$vco")" && pwd)/$(basename "$vco")
+out=$(cd "$out" && pwd)
+# the oscillator density this estimate used, and the corner (the plot generator reads them)
+echo "$vco" > "$out/vco_source.txt"
+echo "$corner" > "$out/corner.txt"
+
+# one figure of a `name = value` file
+fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$2"; }
+param() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$params"; }
+
+# ---- 1. lock point and duty
+"$bin/pllmodel" response "$params" "$tuning" > "$out/response.txt"
+band=$(fig lock_band "$out/response.txt")
+vd0=$(fig vd_lock_v "$out/response.txt")
+fref=$(param fref_hz)
+duty=$(awk -v o="$(param overlap_s)" -v f="$fref" 'BEGIN { printf "%.6g", o * f }')
+amp=0.4
+osc=$(dirname "$tuning")/osc.tsv
+if [ -f "$osc" ]; then
+  amp=$(awk -v b="$band" -v v="$vd0" 'NR > 1 && $1 == b { d = ($2 - v) < 0 ? v - $2 : $2 - v
+       if (best == "" || d < best) { best = d; a = $4 } }
+       END { if (a == "") exit 1; printf "%.4f", a / 2 }' "$osc") || amp=0.4
+fi
+
+# ---- 2. the decks: pump beside the dividers, then the reference buffer
+run() { "$root/benches/run_deck" "$root/benches/$1.sp" -c "$corner" -o "$out/$1" "${@:2}"; }
+run pump_noise -p "vd0=$vd0" -p "band=$band" -p "trim=$trim" & pump_pid=$!
+run div_noise -p "amp=$amp" & div_pid=$!
+wait "$pump_pid"
+wait "$div_pid"
+run ref_noise
+for d in ref_noise div_noise; do
+  ok=$(awk -v k="${d}_ok" '$1 == k && $2 == "=" { v = $3 } END { print v + 0 }' "$out/$d/$d.log")
+  [ "$ok" = 1 ] || { echo "jitter.sh: $d found no consistent edges at $corner; see $out/$d/$d.log" >&2; exit 1; }
+done
+
+# ---- 3. the reference buffer's and the dividers' phase densities at fref
+"$bin/pllmodel" edge-noise "$out/ref_noise/ref_stages.tsv" --name ref --out "$out/ref.psd" --fref "$fref" > "$out/ref.txt"
+"$bin/pllmodel" edge-noise "$out/div_noise/div_stages.tsv" --name div --out "$out/div.psd" --fref "$fref" > "$out/div.txt"
+
+# ---- 4. the loop: all five sources
+"$bin/pllmodel" jitter "$params" "$tuning" --trim "$trim" \
+  --source "vco:$vco" --source "ref:$out/ref.psd" --source "div:$out/div.psd" \
+  --source "pump:$out/pump_noise/pump_on.tsv" --pump-duty "$duty" \
+  --source "res:$out/pump_noise/vd_idle.tsv" \
+  --dump "$out/pn_by_source.tsv" > "$out/loop_jitter.txt"
+for k in vco ref div pump res; do
+  fig "jitter_estimate_${k}_ps" "$out/loop_jitter.txt" > /dev/null ||
+    { echo "jitter.sh: the $k source is missing from the estimate" >&2; exit 1; }
+done
+total=$(fig jitter_estimate_ps "$out/loop_jitter.txt")
+{
+  cat "$out/ref.txt" "$out/div.txt" "$out/loop_jitter.txt"
+  echo "div_tank_amp_v = $amp"
+  # the locked row's figure: the ESTIMATE with all five sources, 10 kHz to 100 MHz
+  echo "jitter_ps = $total"
+} > "$out/jitter.txt"
+cat "$out/jitter.txt"
