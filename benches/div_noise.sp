@@ -32,7 +32,7 @@ div_noise: the feedback dividers' noise at the edges that make fb rise (.noise a
 * edge's timing noise is the current noise integrated on the output over the edge's
 * window (model/loop/edge_noise.hpp); pllmodel edge-noise reads the table this deck writes.
 * Parameters: amp (V a side, the tank's amplitude; benches/jitter.sh passes the lock
-* point's), fin. Run: 40-60 s a corner (one thread; the 8 ns transient about half).
+* point's), fin. Run: 43 s at tt (one thread; the 8 ns transient about half).
 * Files: div_<stage>.tsv (f_hz psd: the output current's noise, A^2/Hz, one-sided, 1 kHz
 * to 100 GHz at five points a decade) and div_stages.tsv (stage, file, I, slew, swing).
 * Figures: div_<stage>_i_ua, _slew_v_per_ns, _swing_v, _t_ns (the edge's time),

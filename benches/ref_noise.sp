@@ -20,7 +20,7 @@ ref_noise: the reference buffer's noise at the edge the detector uses (.noise at
 * to 100 GHz at five points a decade) and ref_stages.tsv (stage, file, I, slew, swing),
 * which pllmodel edge-noise reads. Figures: ref_<stage>_t_ns, _slew_v_per_ns, _swing_v,
 * _i_ua; ref_noise_ok (1 when both edges were found in order and each current runs with
-* its edge). Run: a few seconds at tt (one thread).
+* its edge). Run: 4.5 s at tt (one thread).
 * KLU is off (Sparse): KLU breaks .noise.
 .options sparse
 .csparam vddv={vdd}

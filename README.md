@@ -136,8 +136,8 @@ cubic, the pump at code 1 would give 2.17 MHz at ss_hot; with the codes the coun
 place in the window (CI, model).
 
 Not met or not built (each a row of `signoff/pending`): the jitter estimate (the pump's and
-filter's share alone is estimated, page "Jitter estimate"; the oscillator's, reference
-buffer's and dividers' are not, and no jitter figure is given); the drawn bank back in the loop (it is drawn and judged alone,
+filter's, the reference buffer's and the dividers' shares are estimated, page "Jitter
+estimate"; the oscillator's is not, and no jitter figure is given); the drawn bank back in the loop (it is drawn and judged alone,
 `signoff/bank.toml`; the oscillator and the loop still simulate its schematic; one attempt
 on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.md); the
 bandwidth at the fast crossings of the specification's ranges with the trim (ff_wcs 3.93 MHz

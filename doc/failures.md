@@ -815,3 +815,22 @@ take the divider's margin at ss_hot under its 5 %.
   as values that stand, like `$dumpvars` (no transitions counted); `$dumpoff` and `$dumpon`
   still fail, and parameters are not counted. The logic's mean activity in lock then read
   0.0298 transitions per bit per clk_logic cycle (1001 bits, 2500 cycles).
+
+## Jitter estimate: reference buffer and dividers
+- **What failed:** the first `benches/div_noise.sp` found no edge: `meas ... when ...
+  rise=last from=... to=...` with the window's end on fb's own crossing and its start one
+  fb period earlier (on the previous fb crossing) reported "out of interval" for every
+  stage. Its CMOS swings, max - min over the period, read 1.29 to 1.57 V at tt (1.2 V
+  supply): the clock's feed-through over- and undershoots past the rails at the flops'
+  outputs, which put the mid-swing crossing 0.05-0.19 V off vdd/2. ngspice's control
+  language took `dirs[k]` (a vector indexed by a vector) as another element than k's, so the
+  rising/falling choice was wrong. At ss_hot fb's 2nd rise came after the 6.5 ns transient
+  (the /15's longer delay).
+- **Why:** a crossing on the window's edge is not inside it; the flops' dynamic outputs
+  are not clean rail-to-rail waveforms; the index; the transient's length set from tt.
+- **Change:** the window ends 10 ps past fb's crossing and starts 1.5 ns before it (the
+  path's edges lie within 0.52-0.71 ns); CMOS stages cross at vdd/2 over a vdd swing, only
+  cml2cmos's y and the /2's I output at mid-swing; the edges' direction alternates along
+  the path (a variable flipped each stage); the transient runs to 8 ns. A first version
+  traced fb's 3rd rise over a 13 ns transient: 87 s at tt; the 2nd rise over 8 ns and five
+  noise points a decade, about 45 s.

@@ -7,11 +7,13 @@ read from a simulation of the loop: it is estimated from small-signal noise dens
 the output phase by the loop model's linear transfer functions and integrated from 10 kHz
 to 100 MHz. The jitter of a noiseless transient is never given as random jitter.
 
-This page is the estimate's first part: the shaping and the integral in the model
-(`pllmodel jitter`, model/loop/noise.hpp), and the pump's and the filter's densities from
-`benches/pump_noise.sp`. The row the specification sets (integrated jitter at most
-1.5 ps rms at the worst corner) stays pending until every source is in; see "Not built
-yet" below.
+This page holds the shaping and the integral in the model (`pllmodel jitter`,
+model/loop/noise.hpp), the pump's and the filter's densities from `benches/pump_noise.sp`,
+the reference buffer's and the dividers' from `benches/ref_noise.sp` and
+`benches/div_noise.sp` (`pllmodel edge-noise`, model/loop/edge_noise.hpp), and the
+assembly of all five sources (`benches/jitter.sh`). The row the specification sets
+(integrated jitter at most 1.5 ps rms at the worst corner) stays pending until the
+oscillator's density is in; see "Not built yet" below.
 
 ## The loop and the transfers
 
@@ -166,6 +168,142 @@ pump and filter together take 0.20 to 0.30 ps over the three corners, the most a
 −105.2 to −109.6 dBc/Hz (the oscillator's share is not in yet; near the bandwidth it adds).
 ff_cold's filter is the quietest (R 33.7 kohm at −40 °C: 28 nV/√Hz at vd).
 
+## Reference buffer and dividers: `benches/ref_noise.sp`, `benches/div_noise.sp`
+
+Every figure in this section is an ESTIMATE. ngspice has no periodic noise analysis, so
+each gate on the path of the edge that matters is taken at the one operating point it has
+as its output crosses mid-swing, and its noise there is turned into the edge's timing
+noise.
+
+The edges. The detector acts on ref's and fb's rising edges. On the reference path:
+ref_in rises, refbuf's inv_2 output refb falls, its inv_8 output ref rises (2 stages). On
+the feedback path (page "Dividers, buffers and the reference path"): the tank's edge,
+div2_cml's I output (i_p − i_n) rises, cml2cmos's y falls, z rises, w falls, ck3g75 rises;
+in div15 y_a3 falls (A3 clocked by ck3g75), a3 rises, a3c falls, ck5 rises, c5 falls (C5
+clocked by ck5), fb1 rises, fb2 falls, fb rises (13 stages). The /15's flops retime to
+their clocks, whose data inputs settle well before the clock edge, so of the /15 only the
+clock-to-fb path counts; nothing retimes to the tank, so the /2's and cml2cmos's edges
+count too, and the 13 stages' timing noise adds at fb's edge. div2_ref and div4_fb
+(the logic's clocks) are outside the loop and are not counted.
+
+One deck a path, one ngspice run each, all its stages in the run's control loop:
+
+1. A transient (no noise) of the path as pll_top builds it: refbuf driven through the
+   source's 50 ohm with 50 ps edges at 250 MHz (as `benches/div_refbuf.sp`), loaded by the
+   detector (its input buffers), div2_ref and 20 fF of wire; the dividers from a
+   differential sine at the tank's amplitude at the lock point (osc.tsv's row, passed by
+   `jitter.sh`) through 50 ohm a side, with the real bias cell, fb loaded by the detector,
+   div4_fb and 30 fF of wire, ck3g75 by 40 fF. It finds ref's or fb's 2nd rising edge
+   and, traced back, the edge of each stage that launched it.
+2. At each edge every node on the path (and the gates' other inputs) is frozen at its
+   transient value by a bench source through a noiseless 1 ohm resistor (1e12 ohm in the
+   transient). The holds are bench stimuli that set the operating point.
+3. `.noise` of the current that the stage's output hold takes, S_i(f) in A²/Hz (1 kHz to
+   100 GHz, five points a decade): the channel noise of every device that drives or
+   touches the output, the inputs quiet (their noise is the stage before's). Its DC value
+   is the current I that charges the output at the edge (C = I/slew is printed as a
+   check).
+
+Why the current and not the output voltage: with the output free, `.noise` at a frozen
+switching point gives S_i |Z_out|², whose plateau below the output pole (S_i/g_out²)
+belongs to a gate that sits at its switching point forever, not for the tens of ps of an
+edge. The edge integrates the noise current on C over its window, the time from the
+rail to the crossing, t_w = (swing/2)/slew (model/loop/edge_noise.hpp):
+
+    S_v(f) = S_i(f) (t_w / C)² sinc²(π f t_w),  C = I / slew     the crossing's voltage noise
+    S_t(f) = S_v(f) / slew²                                        the edge's timing noise
+
+Noise slow against t_w moves the edge by i_n t_w / I (the delay modulated by the drive
+current's noise: the flicker part); white noise gives the variance S_i t_w / (2 I²).
+Stages add in power. The output edge is used once a reference period, so its timing is a
+sequence sampled at fref: the density above fref/2 folds onto [0, fref/2] as a flat floor
+F = (2/fref) ∫ S_t above fref/2, and the phase at fref is
+
+    S_φ(f) = (2π fref)² (S_t(f) + F)                              rad²/Hz at fref
+
+the unit of `pllmodel jitter`'s `ref` and `div` sources (`pllmodel edge-noise`, which
+writes them from 1 kHz to 1 GHz, 20 points a decade; above fref/2 the file holds its
+value at fref/2, beyond the loop's 100 MHz). The tests hold a white stage to
+S_φ = 8π² fref σ_t² within 1 %, a flicker stage to S_i (t_w / C)² / slew² at 10 kHz, and a
+zero or negative slew, current or swing, a missing column or density to a failure
+(test_edge_noise.cpp).
+
+The reference. The reference source is outside the IP; neither the specification nor the
+architecture gives its phase noise, so the `ref` source is the buffer alone and the
+source's 50 ohm is noiseless in the deck. A reference's own phase noise would add to
+`ref` as it is (same transfer, same unit).
+
+Limits of the estimate: the frozen point holds internal stack nodes at their DC, not their
+transient, values; where C = I/slew exceeds the node's own capacitance (y_a3: 36 fF at tt,
+against roughly 10 fF of gates and drains by the devices' widths) the frozen current is
+above the transient's and that stage's share reads low by that ratio. t_w takes the edge as a ramp at its crossing
+slew. The detector's own timing noise (its input buffers and latches) is in no source yet.
+
+### Figures (estimates)
+
+Runs, by hand, one ngspice thread each: **jitter C**: `bash benches/jitter.sh OUT C
+model.params tuning.tsv K VCO` on the blocks run of CI at 99bc501 at corner C (its
+model.params, tuning.tsv with osc.tsv beside it, and its lock trim code K: 0 at tt, 2 at
+ss_hot and ff_cold), with a stand-in oscillator density (tests/cases/jitter_vco_standin.tsv,
+for the script's test only). The `ref` and `div` figures below do not depend on the
+oscillator's density; the pump's and the filter's shares the script printed equal the
+table above (0.233 / 0.161 ps at tt, 0.255 / 0.158 at ss_hot, 0.167 / 0.106 at ff_cold).
+The total printed with the stand-in is no figure of this design and is not given.
+
+| Corner | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tank amplitude a side at lock (osc.tsv) | 0.553 V | 0.492 V | 0.576 V |
+| ref: L at fref, 1 MHz / 10 MHz (`ref_pn_estimate_*_dbc`) | −163.9 / −165.9 dBc/Hz | −159.2 / −161.0 dBc/Hz | −168.0 / −170.0 dBc/Hz |
+| ref: folded white floor at fref | −166.2 dBc/Hz | −161.3 dBc/Hz | −170.3 dBc/Hz |
+| ref: edge timing noise above 1 kHz, refb / ref / both | 39 / 33 / 51 fs | 70 / 55 / 89 fs | 24 / 21 / 32 fs |
+| div: L at fref, 1 MHz / 10 MHz (`div_pn_estimate_*_dbc`) | −151.6 / −154.0 dBc/Hz | −147.6 / −150.0 dBc/Hz | −154.9 / −157.3 dBc/Hz |
+| div: folded white floor at fref | −154.6 dBc/Hz | −150.4 dBc/Hz | −158.0 dBc/Hz |
+| div: edge timing noise above 1 kHz, all 13 stages | 198 fs | 318 fs | 135 fs |
+| div: largest stages (fb1, ck5, a3c) | 82, 74, 73 fs | 137, 122, 117 fs | 51, 46, 42 fs |
+| div: the /2 and cml2cmos (div2, y, z, w, ck3g75) | 48, 63, 50, 20, 21 fs | 58, 70, 91, 38, 36 fs | 43, 62, 33, 12, 12 fs |
+| L at the output, 10 kHz, ref / div shares | −118.3 / −105.3 dBc/Hz | −113.8 / −101.4 dBc/Hz | −122.3 / −108.8 dBc/Hz |
+| L at the output, 1 MHz, ref / div shares | −133.6 / −121.3 dBc/Hz | −129.1 / −117.5 dBc/Hz | −137.6 / −124.5 dBc/Hz |
+| jitter, ref alone (`jitter_estimate_ref_ps`) | 0.012 ps | 0.021 ps | 0.008 ps |
+| jitter, div alone (`jitter_estimate_div_ps`) | 0.052 ps | 0.080 ps | 0.037 ps |
+
+Reading them (estimates): in band each source reaches the output times N² (29.5 dB). The
+dividers' share is mostly the flicker of the drive currents of the /15's small gates (fb1,
+1.6/0.8 um, and the /3's and /5's clock-to-output path): at fref their L falls about 8 dB
+a decade from 10 kHz and meets the white floor near 10 MHz. At the output the dividers'
+share lies 9-13 dB under the pump's (at d) at 10 kHz and 1 MHz (−105.3 against −93.8
+dBc/Hz at tt and 10 kHz, −101.4 against −92.8 at ss_hot), the buffer's 11.5-13.5 dB under
+the dividers'. ss_hot is the noisiest (slow edges, least drive). Their shares, 0.04-0.08 ps
+(div) and 0.01-0.02 ps (ref), raise the pump's and filter's 0.20-0.30 ps by 0.004-0.011 ps
+in quadrature.
+
+Run times (jitter C, pump_noise.sp and div_noise.sp side by side, then ref_noise.sp):
+39 s at tt, 45 s at ss_hot, 61 s at ff_cold on a shared machine (load 5-6 on 8 cores);
+ref_noise.sp alone 4.5 s at tt, div_noise.sp alone 43 s at tt (its 8 ns transient about
+half, the 13 operating points and `.noise` runs the rest).
+
+## The assembly: `benches/jitter.sh`
+
+    bash benches/jitter.sh OUTDIR CORNER PARAMS TUNING TRIM VCO_PSD
+
+takes the lock point from `pllmodel response` (lock band and vd) and the pump's duty
+d = overlap_s · fref from PARAMS, runs `pump_noise.sp` at the lock point beside
+`div_noise.sp`, then `ref_noise.sp`, writes `ref.psd` and `div.psd` (`pllmodel
+edge-noise`), and runs `pllmodel jitter` with `vco:VCO_PSD`, `ref`, `div`,
+`pump:pump_on.tsv --pump-duty d`, `res:vd_idle.tsv` and `--trim TRIM`, dumping the
+densities by source to `OUTDIR/pn_by_source.tsv`. It prints every figure and last
+`jitter_ps`, the integrated 10 kHz to 100 MHz jitter with all five sources, an ESTIMATE;
+without VCO_PSD, or with any source missing from the result, it fails and prints nothing.
+The blocks bench does not call it yet: it has no oscillator density to give it.
+
+## Phase-noise plot by source
+
+`benches/pn_plot.sh DUMP PNG [LABEL]` (gnuplot) draws L(f) in dBc/Hz of each source's
+share at the output and of the total from a `--dump` file, labelled an estimate.
+`make plots PN_DUMP=OUTDIR/pn_by_source.tsv` (doc/plots/make_plots.sh; default
+build/jitter/tt/pn_by_source.tsv) writes doc/plots/phase_noise_by_source.png, and skips it
+when the dump's oscillator density (OUTDIR/vco_source.txt, written by jitter.sh) is a
+stand-in of tests/cases. No such plot is committed until the oscillator's density is in.
+
 ## Not built yet
 
 - The oscillator's phase noise: its impulse-sensitivity function from 20 to 50 small
@@ -177,7 +315,9 @@ ff_cold's filter is the quietest (R 33.7 kohm at −40 °C: 28 nV/√Hz at vd).
   phase noise, as the mechanism its long tail device and tail capacitor address: the
   oscillator's part must show that source separately. That thesis's oscillator reaches
   −103 dBc/Hz at 1 MHz, the architecture's budget for this one −105 dBc/Hz.
-- The reference buffer's and the dividers' `.noise` (the `ref` and `div` sources).
-- The locked row `jitter_ps`: no bench prints it until every source above is in; the
-  command's figures are named `jitter_estimate_*` for that reason.
-- The phase-noise plot by source (from `--dump`).
+- The locked row `jitter_ps`: `benches/jitter.sh` prints it once the oscillator's density
+  is given; no bench prints it until then, and the command's figures are named
+  `jitter_estimate_*` for that reason.
+- The phase-noise plot (doc/plots/phase_noise_by_source.png): its generator is in, the
+  plot waits for the oscillator's density.
+- The detector's own timing noise (its input buffers and latches): in no source yet.
