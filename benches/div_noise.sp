@@ -1,6 +1,7 @@
-div_noise: the feedback dividers' noise at the edges that make fb rise (.noise at frozen switching points)
+div_noise: the feedback dividers' and the detector's fb input buffer's noise at the edge the detector's latch uses (.noise at frozen switching points)
 * The feedback path as pll_top builds it: tank -> div2_cml -> cml2cmos -> div15 -> fb, the
-* real bias cell, fb loaded by the detector (pfd, its input buffers), div4_fb and 150 um of
+* real bias cell, fb into the detector's input buffer (fbn, fbi: on the path; its latch,
+* held in reset, loads fbi with the same gates as in lock), div4_fb and 150 um of
 * wire, ck3g75 by the serialiser's 20 fF and 20 fF of wire, the /2's Q outputs by 12 fF.
 * The oscillator is stood in for by a differential sine (amp a side, 7.5 GHz, DC vdd)
 * through 50 ohm a side, as in benches/div_chain.sp; its own noise is the vco source's.
@@ -9,14 +10,16 @@ div_noise: the feedback dividers' noise at the edges that make fb rise (.noise a
 * at the operating point it has at the moment its output crosses mid-swing.
 *
 * Method, one gate (a "stage") at a time:
-*  1. A transient (no noise) finds fb's 2nd rising edge (the first after a whole count)
-*     and, traced back edge by edge, the edge of each stage that launched it: fb rises,
+*  1. A transient (no noise) finds fbi's 2nd rising edge (fb's first after a whole count,
+*     buffered in the detector) and, traced back edge by edge, the edge of each stage
+*     that launched it: fbi rises, fbn falls, fb rises,
 *     fb2 falls, fb1 rises, c5 falls (C5 clocked by ck5), ck5 rises, a3c falls, a3 rises,
 *     y_a3 falls (A3 clocked by ck), ck3g75 rises, w falls, z rises, y falls, the /2's I
 *     output (i_p - i_n) rises on the tank's edge. The /15's flops retime to their clocks
 *     (their data inputs settle well before the clock edge), so of the /15 only the
-*     clock-to-fb path counts; nothing retimes to the tank, so each of these 13 edges'
-*     timing noise reaches fb's edge.
+*     clock-to-fb path counts; nothing retimes to the tank, so each of these 15 edges'
+*     timing noise reaches the latch's input. The detector's latches are not in (their
+*     timing noise is in no source yet).
 *  2. At that moment every node on the path (and the gates' other inputs: the /2's clock
 *     gates and Q outputs, x_a3, y_c5) is frozen: a bench source holds it at its
 *     transient value through a noiseless 1 ohm resistor (Rh_*, 1e12 ohm during the
@@ -26,13 +29,15 @@ div_noise: the feedback dividers' noise at the edges that make fb rise (.noise a
 *     source gives it as a voltage, 1 V an ampere; the /2's is i(i_p) - i(i_n)): the
 *     channel noise of every device that drives or touches the output, with the stage's
 *     inputs quiet (their noise is the stage before's). Its DC value is the current that
-*     charges the output at the edge, C_load x slew.
+*     charges the output at the edge, C_load x slew. Held out with the /2's clock gates:
+*     their 10 kohm bias resistors' noise, kT/C on about 140 fF a gate (0.17 mV rms, below
+*     114 MHz), about 7 fs rms at the tank's 3.6e10 V/s differential clock slope at tt.
 * From the transient, each stage's slew at the crossing (V/s, over +-1 step) and its
 * swing (vdd for the CMOS stages; max - min over 1.5 ns for y and the /2's I output). The
 * edge's timing noise is the current noise integrated on the output over the edge's
 * window (model/loop/edge_noise.hpp); pllmodel edge-noise reads the table this deck writes.
 * Parameters: amp (V a side, the tank's amplitude; benches/jitter.sh passes the lock
-* point's), fin. Run: 43 s at tt (one thread; the 8 ns transient about half).
+* point's), fin. Run: about 50 s at tt (one thread; the 8 ns transient about half).
 * Files: div_<stage>.tsv (f_hz psd: the output current's noise, A^2/Hz, one-sided, 1 kHz
 * to 100 GHz at five points a decade) and div_stages.tsv (stage, file, I, slew, swing).
 * Figures: div_<stage>_i_ua, _slew_v_per_ns, _swing_v, _t_ns (the edge's time),
@@ -68,7 +73,7 @@ Cw_ck ck3g75 0 20f
 Cser ck3g75 0 20f
 Xd15 ck3g75 rstb fb vdd 0 div15
 Cw_fb fb 0 30f
-* the detector as fb's load (ref low, held in reset: its input buffers load fb as in lock)
+* the detector (ref low, held in reset): its fb input buffer is on the path
 Vrl refl 0 0
 Vpe pfd_en 0 0
 Xpfd refl fb pfd_en up upb dn dnb vdd 0 pfd
@@ -121,6 +126,10 @@ Rh_fb2 xd15.fb2 hh_fb2 1e12 noisy=0
 Vh_fb2 hh_fb2 0 0
 Rh_fb fb hh_fb 1e12 noisy=0
 Vh_fb hh_fb 0 0
+Rh_fbn xpfd.fbn hh_fbn 1e12 noisy=0
+Vh_fbn hh_fbn 0 0
+Rh_fbi xpfd.fbi hh_fbi 1e12 noisy=0
+Vh_fbi hh_fbi 0 0
 * each stage's output current as a voltage, 1 V an ampere (current-controlled, noiseless)
 Hz_div2p nz_div2p 0 Vh_ip 1
 Hz_div2 nz_div2 nz_div2p Vh_in -1
@@ -136,6 +145,8 @@ Hz_c5 nz_c5 0 Vh_c5 1
 Hz_fb1 nz_fb1 0 Vh_fb1 1
 Hz_fb2 nz_fb2 0 Vh_fb2 1
 Hz_fb nz_fb 0 Vh_fb 1
+Hz_fbn nz_fbn 0 Vh_fbn 1
+Hz_fbi nz_fbi 0 Vh_fbi 1
 .control
 set noaskquit
 set num_threads=1
@@ -168,6 +179,8 @@ let h_c5 = v(xd15.c5)
 let h_fb1 = v(xd15.fb1)
 let h_fb2 = v(xd15.fb2)
 let h_fb = v(fb)
+let h_fbn = v(xpfd.fbn)
+let h_fbi = v(xpfd.fbi)
 let e_div2 = v(i_p) - v(i_n)
 let e_y = h_y
 let e_z = h_z
@@ -181,10 +194,12 @@ let e_c5 = h_c5
 let e_fb1 = h_fb1
 let e_fb2 = h_fb2
 let e_fb = h_fb
-* the stages from fb back to the /2; their edges alternate, fb's rising (dir 1)
+let e_fbn = h_fbn
+let e_fbi = h_fbi
+* the stages from fbi back to the /2; their edges alternate, fbi's rising (dir 1)
 let vh = vddv/2
 let tfb = -1
-meas tran tfb when v(fb)=$&vh rise=2
+meas tran tfb when v(xpfd.fbi)=$&vh rise=2
 let ok = tfb gt 0
 * the path's edges lie within 1 ns before fb's (div_chain: 0.52 ns at tt, 0.71 at ss_hot)
 let tw0 = tfb - 1.5n
@@ -193,21 +208,21 @@ let k = 0
 let dir = 1
 let nplot = 0
 * the bench's holds on (their values follow for each stage)
-foreach h ckp ckn qp qn ip in y x z w ck xa3 ya3 a3 a3c ck5 yc5 c5 fb1 fb2 fb
+foreach h ckp ckn qp qn ip in y x z w ck xa3 ya3 a3 a3c ck5 yc5 c5 fb1 fb2 fb fbn fbi
   alter Rh_$h resistance = 1
 end
 echo stage file i_a slew_v_per_s swing_v > div_stages.tsv
-foreach s fb fb2 fb1 c5 ck5 a3c a3 ya3 ck w z y div2
+foreach s fbi fbn fb fb2 fb1 c5 ck5 a3c a3 ya3 ck w z y div2
   setplot tran1
   let mx = 0
   let mn = 0
   meas tran mx max e_$s from=$&tw0 to=$&tfb
   meas tran mn min e_$s from=$&tw0 to=$&tfb
-  * CMOS stages (the first eleven) cross at vdd/2 over a vdd swing, cml2cmos's y and the
+  * CMOS stages (the first thirteen) cross at vdd/2 over a vdd swing, cml2cmos's y and the
   * /2's I output at mid-swing
   let lvl = (mx + mn)/2
   let swing = mx - mn
-  if k lt 11
+  if k lt 13
     let lvl = vh
     let swing = vddv
   end
@@ -227,7 +242,7 @@ foreach s fb fb2 fb1 c5 ck5 a3c a3 ya3 ck w z y div2
   let slew = (vb - va)/(2*ts)
   let ok = ok * (dir*slew gt 0)
   * freeze every held node at its value at this edge
-  foreach h ckp ckn qp qn ip in y x z w ck xa3 ya3 a3 a3c ck5 yc5 c5 fb1 fb2 fb
+  foreach h ckp ckn qp qn ip in y x z w ck xa3 ya3 a3 a3c ck5 yc5 c5 fb1 fb2 fb fbn fbi
     let hv = 0
     meas tran hv find h_$h at=$&te
     alter Vh_$h dc = $&hv

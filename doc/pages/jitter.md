@@ -175,26 +175,30 @@ each gate on the path of the edge that matters is taken at the one operating poi
 as its output crosses mid-swing, and its noise there is turned into the edge's timing
 noise.
 
-The edges. The detector acts on ref's and fb's rising edges. On the reference path:
-ref_in rises, refbuf's inv_2 output refb falls, its inv_8 output ref rises (2 stages). On
-the feedback path (page "Dividers, buffers and the reference path"): the tank's edge,
-div2_cml's I output (i_p − i_n) rises, cml2cmos's y falls, z rises, w falls, ck3g75 rises;
-in div15 y_a3 falls (A3 clocked by ck3g75), a3 rises, a3c falls, ck5 rises, c5 falls (C5
-clocked by ck5), fb1 rises, fb2 falls, fb rises (13 stages). The /15's flops retime to
-their clocks, whose data inputs settle well before the clock edge, so of the /15 only the
-clock-to-fb path counts; nothing retimes to the tank, so the /2's and cml2cmos's edges
-count too, and the 13 stages' timing noise adds at fb's edge. div2_ref and div4_fb
-(the logic's clocks) are outside the loop and are not counted.
+The edges. The detector's latches act on ref's and fb's rising edges, each buffered by two
+of the detector's inverters (refn, refi; fbn, fbi). On the reference path: ref_in rises,
+refbuf's inv_2 output refb falls, its inv_8 output ref rises, refn falls, refi rises
+(4 stages). On the feedback path (page "Dividers, buffers and the reference path"): the
+tank's edge, div2_cml's I output (i_p − i_n) rises, cml2cmos's y falls, z rises, w falls,
+ck3g75 rises; in div15 y_a3 falls (A3 clocked by ck3g75), a3 rises, a3c falls, ck5 rises,
+c5 falls (C5 clocked by ck5), fb1 rises, fb2 falls, fb rises; fbn falls, fbi rises
+(15 stages). The /15's flops retime to their clocks, whose data inputs settle well before
+the clock edge, so of the /15 only the clock-to-fb path counts; nothing retimes to the
+tank, so the /2's and cml2cmos's edges count too, and the 15 stages' timing noise adds at
+the latch's input. div2_ref and div4_fb (the logic's clocks) are outside the loop and are
+not counted. The detector's input buffers are in the `ref` and `div` sources (same
+transfer H); its latches and reset are in no source yet.
 
 One deck a path, one ngspice run each, all its stages in the run's control loop:
 
 1. A transient (no noise) of the path as pll_top builds it: refbuf driven through the
    source's 50 ohm with 50 ps edges at 250 MHz (as `benches/div_refbuf.sp`), loaded by the
-   detector (its input buffers), div2_ref and 20 fF of wire; the dividers from a
-   differential sine at the tank's amplitude at the lock point (osc.tsv's row, passed by
-   `jitter.sh`) through 50 ohm a side, with the real bias cell, fb loaded by the detector,
-   div4_fb and 30 fF of wire, ck3g75 by 40 fF. It finds ref's or fb's 2nd rising edge
-   and, traced back, the edge of each stage that launched it.
+   detector (its input buffers on the path, its latch held in reset as their load),
+   div2_ref and 20 fF of wire; the dividers from a differential sine at the tank's
+   amplitude at the lock point (osc.tsv's row, passed by `jitter.sh`) through 50 ohm a
+   side, with the real bias cell, fb into the detector's buffer, div4_fb and 30 fF of
+   wire, ck3g75 by 40 fF. It finds refi's or fbi's 2nd
+   rising edge and, traced back, the edge of each stage that launched it.
 2. At each edge every node on the path (and the gates' other inputs) is frozen at its
    transient value by a bench source through a noiseless 1 ohm resistor (1e12 ohm in the
    transient). The holds are bench stimuli that set the operating point.
@@ -229,15 +233,19 @@ zero or negative slew, current or swing, a missing column or density to a failur
 (test_edge_noise.cpp).
 
 The reference. The reference source is outside the IP; neither the specification nor the
-architecture gives its phase noise, so the `ref` source is the buffer alone and the
-source's 50 ohm is noiseless in the deck. A reference's own phase noise would add to
-`ref` as it is (same transfer, same unit).
+architecture gives its phase noise, so the `ref` source is the IP's reference path alone
+(refbuf and the detector's ref input buffer) and the source's 50 ohm is noiseless in the
+deck. A reference's own phase noise would add to `ref` as it is (same transfer, same
+unit).
 
 Limits of the estimate: the frozen point holds internal stack nodes at their DC, not their
 transient, values; where C = I/slew exceeds the node's own capacitance (y_a3: 36 fF at tt,
 against roughly 10 fF of gates and drains by the devices' widths) the frozen current is
-above the transient's and that stage's share reads low by that ratio. t_w takes the edge as a ramp at its crossing
-slew. The detector's own timing noise (its input buffers and latches) is in no source yet.
+above the transient's and that stage's share reads low by that ratio. t_w takes the edge
+as a ramp at its crossing slew. The /2's clock gates are held, so their 10 kohm bias
+resistors' noise is left out (kT/C on about 140 fF a gate, 0.17 mV rms below 114 MHz:
+about 7 fs rms at the clock's 3.6e10 V/s differential slope at tt, against the dividers'
+208 fs). The detector's latches and reset are in no source yet.
 
 ### Figures (estimates)
 
@@ -253,33 +261,36 @@ The total printed with the stand-in is no figure of this design and is not given
 | Corner | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | tank amplitude a side at lock (osc.tsv) | 0.553 V | 0.492 V | 0.576 V |
-| ref: L at fref, 1 MHz / 10 MHz (`ref_pn_estimate_*_dbc`) | −163.9 / −165.9 dBc/Hz | −159.2 / −161.0 dBc/Hz | −168.0 / −170.0 dBc/Hz |
-| ref: folded white floor at fref | −166.2 dBc/Hz | −161.3 dBc/Hz | −170.3 dBc/Hz |
-| ref: edge timing noise above 1 kHz, refb / ref / both | 39 / 33 / 51 fs | 70 / 55 / 89 fs | 24 / 21 / 32 fs |
-| div: L at fref, 1 MHz / 10 MHz (`div_pn_estimate_*_dbc`) | −151.6 / −154.0 dBc/Hz | −147.6 / −150.0 dBc/Hz | −154.9 / −157.3 dBc/Hz |
-| div: folded white floor at fref | −154.6 dBc/Hz | −150.4 dBc/Hz | −158.0 dBc/Hz |
-| div: edge timing noise above 1 kHz, all 13 stages | 198 fs | 318 fs | 135 fs |
+| ref: L at fref, 1 MHz / 10 MHz (`ref_pn_estimate_*_dbc`) | −160.0 / −161.7 dBc/Hz | −155.3 / −156.9 dBc/Hz | −164.1 / −166.0 dBc/Hz |
+| ref: folded white floor at fref | −162.0 dBc/Hz | −157.2 dBc/Hz | −166.2 dBc/Hz |
+| ref: edge timing noise above 1 kHz, refb / ref / refn / refi / all 4 | 39 / 33 / 39 / 52 / 82 fs | 70 / 55 / 68 / 89 / 143 fs | 24 / 20 / 24 / 32 / 51 fs |
+| div: L at fref, 1 MHz / 10 MHz (`div_pn_estimate_*_dbc`) | −151.2 / −153.6 dBc/Hz | −147.2 / −149.5 dBc/Hz | −154.6 / −156.9 dBc/Hz |
+| div: folded white floor at fref | −154.1 dBc/Hz | −149.9 dBc/Hz | −157.6 dBc/Hz |
+| div: edge timing noise above 1 kHz, all 15 stages | 208 fs | 337 fs | 141 fs |
 | div: largest stages (fb1, ck5, a3c) | 82, 74, 73 fs | 137, 122, 117 fs | 51, 46, 42 fs |
-| div: the /2 and cml2cmos (div2, y, z, w, ck3g75) | 48, 63, 50, 20, 21 fs | 58, 70, 91, 38, 36 fs | 43, 62, 33, 12, 12 fs |
-| L at the output, 10 kHz, ref / div shares | −118.3 / −105.3 dBc/Hz | −113.8 / −101.4 dBc/Hz | −122.3 / −108.8 dBc/Hz |
-| L at the output, 1 MHz, ref / div shares | −133.6 / −121.3 dBc/Hz | −129.1 / −117.5 dBc/Hz | −137.6 / −124.5 dBc/Hz |
-| jitter, ref alone (`jitter_estimate_ref_ps`) | 0.012 ps | 0.021 ps | 0.008 ps |
-| jitter, div alone (`jitter_estimate_div_ps`) | 0.052 ps | 0.080 ps | 0.037 ps |
+| div: the /2 and cml2cmos (div2, y, z, w, ck3g75) | 47, 63, 50, 20, 21 fs | 58, 70, 91, 38, 36 fs | 43, 62, 33, 12, 12 fs |
+| div: the detector's fb buffer (fbn, fbi) | 39, 52 fs | 69, 89 fs | 24, 32 fs |
+| L at the output, 10 kHz, ref / div / pump (at d) shares | −114.7 / −105.1 / −93.8 dBc/Hz | −110.2 / −101.1 / −92.8 dBc/Hz | −118.6 / −108.5 / −96.1 dBc/Hz |
+| L at the output, 1 MHz, ref / div / pump (at d) shares | −129.7 / −120.9 / −108.0 dBc/Hz | −125.1 / −117.1 / −106.9 dBc/Hz | −133.8 / −124.2 / −111.3 dBc/Hz |
+| jitter, ref alone (`jitter_estimate_ref_ps`) | 0.019 ps | 0.032 ps | 0.013 ps |
+| jitter, div alone (`jitter_estimate_div_ps`) | 0.054 ps | 0.084 ps | 0.038 ps |
 
 Reading them (estimates): in band each source reaches the output times N² (29.5 dB). The
 dividers' share is mostly the flicker of the drive currents of the /15's small gates (fb1,
 1.6/0.8 um, and the /3's and /5's clock-to-output path): at fref their L falls about 8 dB
 a decade from 10 kHz and meets the white floor near 10 MHz. At the output the dividers'
-share lies 9-13 dB under the pump's (at d) at 10 kHz and 1 MHz (−105.3 against −93.8
-dBc/Hz at tt and 10 kHz, −101.4 against −92.8 at ss_hot), the buffer's 11.5-13.5 dB under
-the dividers'. ss_hot is the noisiest (slow edges, least drive). Their shares, 0.04-0.08 ps
-(div) and 0.01-0.02 ps (ref), raise the pump's and filter's 0.20-0.30 ps by 0.004-0.011 ps
-in quadrature.
+share lies 8-13 dB under the pump's (at d) at 10 kHz and 1 MHz, least at ss_hot and
+10 kHz (−101.1 against −92.8 dBc/Hz), and the reference path's 8-10 dB under the
+dividers'; the detector's two input inverters are about half of the reference path's
+share (52 and 39 fs against refbuf's 33 and 39 fs at tt: 1.5 um / 1 um devices against
+inv_8's drive). ss_hot is the noisiest (slow edges, least drive). Their shares,
+0.04-0.08 ps (div) and 0.01-0.03 ps (ref), raise the pump's and filter's 0.20-0.30 ps by
+0.004-0.013 ps in quadrature.
 
 Run times (jitter C, pump_noise.sp and div_noise.sp side by side, then ref_noise.sp):
-39 s at tt, 45 s at ss_hot, 61 s at ff_cold on a shared machine (load 5-6 on 8 cores);
-ref_noise.sp alone 4.5 s at tt, div_noise.sp alone 43 s at tt (its 8 ns transient about
-half, the 13 operating points and `.noise` runs the rest).
+48 s at tt, 58 s at ss_hot, 62 s at ff_cold on a shared machine (load 5-6 on 8 cores);
+ref_noise.sp alone 4.9 s at tt, div_noise.sp 51 s at tt beside ref_noise.sp (its 8 ns
+transient about half, the 15 operating points and `.noise` runs the rest).
 
 ## The assembly: `benches/jitter.sh`
 
@@ -320,4 +331,5 @@ stand-in of tests/cases. No such plot is committed until the oscillator's densit
   `jitter_estimate_*` for that reason.
 - The phase-noise plot (doc/plots/phase_noise_by_source.png): its generator is in, the
   plot waits for the oscillator's density.
-- The detector's own timing noise (its input buffers and latches): in no source yet.
+- The detector's latches' and reset's timing noise: in no source yet (its input buffers
+  are in `ref` and `div`).
