@@ -16,8 +16,9 @@
 #   3. pllmodel edge-noise on the ref and div stage tables: OUTDIR/ref.psd, OUTDIR/div.psd;
 #   4. pllmodel jitter with vco, ref, div, pump (pump_on.tsv at --pump-duty d) and res
 #      (vd_idle.tsv), the trim code, --dump OUTDIR/pn_by_source.tsv.
-# Prints every figure (name = value) and, last, jitter_ps: the integrated 10 kHz to 100 MHz
-# jitter of the five sources together. jitter_ps is an ESTIMATE like every figure here
+# Prints every figure (name = value: the decks' own, then pllmodel edge-noise's and
+# jitter's) and, last, jitter_ps: the integrated 10 kHz to 100 MHz jitter of the five
+# sources together. jitter_ps is an ESTIMATE like every figure here
 # (small-signal densities shaped by the loop model); it is printed only when all five
 # sources are in. Figures also go to OUTDIR/jitter.txt.
 # Run by hand from the project's top: bash benches/jitter.sh OUTDIR tt PARAMS TUNING 0 VCO
@@ -88,7 +89,12 @@ for k in vco ref div pump res; do
     { echo "jitter.sh: the $k source is missing from the estimate" >&2; exit 1; }
 done
 total=$(fig jitter_estimate_ps "$out/loop_jitter.txt")
+# the decks' own figures (their print lines, `name = value`)
+deckfigs() { awk -v p="$2" '$2 == "=" && NF == 3 && $1 ~ p { print $1 " = " $3 }' "$1"; }
 {
+  deckfigs "$out/pump_noise/pump_noise.log" '^(pump_on_|vd_noise_|idle_)'
+  deckfigs "$out/ref_noise/ref_noise.log" '^ref_'
+  deckfigs "$out/div_noise/div_noise.log" '^div_'
   cat "$out/ref.txt" "$out/div.txt" "$out/loop_jitter.txt"
   echo "div_tank_amp_v = $amp"
   # the locked row's figure: the ESTIMATE with all five sources, 10 kHz to 100 MHz
