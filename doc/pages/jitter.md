@@ -287,6 +287,11 @@ inv_8's drive). ss_hot is the noisiest (slow edges, least drive). Their shares,
 0.04-0.08 ps (div) and 0.01-0.03 ps (ref), raise the pump's and filter's 0.20-0.30 ps by
 0.004-0.013 ps in quadrature.
 
+A hand check on fb's stage at tt: its current noise is white near 1e-22 A²/Hz from 1 to
+10 GHz (div_fb.tsv), I = 1.17 mA, slew 25 V/ns, t_w = 24 ps, so its white part is
+√(S_i t_w / 2) / I = 30 fs of the 32 fs printed (the rest is flicker above 1 kHz), 2.5
+times √(kT/C)/slew = 12 fs on its 47 fF.
+
 Run times (jitter C, pump_noise.sp and div_noise.sp side by side, then ref_noise.sp):
 48 s at tt, 58 s at ss_hot, 62 s at ff_cold on a shared machine (load 5-6 on 8 cores);
 ref_noise.sp alone 4.9 s at tt, div_noise.sp 51 s at tt beside ref_noise.sp (its 8 ns
