@@ -4,12 +4,10 @@
 # on these machines (schematic, eight runs side by side; step 2's kick and open-loop runs,
 # 14 and 22 ns, took 44 and 88 s at tt beside other runs), so a settling run of 0.85-1 us
 # on it alone (40-60 minutes) does not fit CI's 30 minutes a corner. The bench took
-# 17.2-17.7 / 16.8-21.1 / 19.0-23.7 minutes at tt / ss_hot / ff_cold by signoff sim (two
-# runs a corner, three at once beside four other runs on 8 cores), with step 1's table
-# taking lock_vd.sh's late point as its row at the lock point; 18.2 / 18.1 / 19.0 the same
-# way when the table ran its own (one 60 ns oscillator run more at tt and ss_hot; at
-# ff_cold the same runs, so the spread there is the load's); 22.3 / 21.1 / 22.1 in CI
-# before that. As the specification
+# 11.7 / 11.5 / 12.5 minutes at tt / ss_hot / ff_cold by signoff sim (three at once beside
+# the pump bench and four other ngspice runs on 8 cores) with step 1 reading the kept
+# table; 17.7-20.5 minutes in CI at 99bc501 when it made the lock point and the lock
+# band's table itself (8.5-10.6 minutes of each run). As the specification
 # allows, two runs serve in its place (LOOP_SETTLE=behavioural, the default, signoff's):
 #   - the settling run, benches/loop_settle.sp: detector, pump, filter, bias, the bank's
 #     bridge on the lines and the clock dividers as transistors, the oscillator and its /30

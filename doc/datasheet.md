@@ -177,11 +177,14 @@ settling run of 0.85-1 us on it alone takes 45-60 minutes a corner, over the 30 
 after which the specification ("Yamber-Tx specification", "The check") lets two runs serve
 in its place. The loop bench in CI uses them (page `pages/behavioural.md`):
 
-1. the lock values: `benches/lock_vd.sh` on the oscillator bench (`osc_tune.sp`: the same
-   tank, loads, bias and real filter as the loop) finds the band nearest 7.5 GHz at vd = 0
-   and, by secant steps on single points, the vd at which it runs at 7.5 GHz and Kv
-   there; `benches/tuning.sh` in its lock mode gives the lock band's table (the model's,
-   and the behavioural oscillator's lock vd, Kv and Kcm by `pllmeasure lock`);
+1. the lock values: the oscillator bench's tuning table at the corner (`osc_tune.sp`: the
+   same tank, loads, bias and real filter as the loop), the blocks bench's own, kept in
+   `benches/osc/` by `benches/osc_tables.sh` and held equal to the blocks bench's fresh
+   one in every CI run by signoff's rebuilt check: `pllmeasure lock` gives the lock band,
+   the lock vd on settled lines, and Kv and Kcm there (the model's table, and the
+   behavioural oscillator's lock vd, Kv and Kcm). Up to CI at 99bc501 the loop bench made
+   them itself (single points and a table of the lock band, 8.5-10.6 minutes of each run;
+   lock vd within 0.1 mV of the blocks bench's table at every corner);
 2. the open-loop run on settled lines (`benches/loop_open.sp`, the whole transistor loop
    at that band, detector held reset, reference low). As the tank starts, the varactors'
    charge lands on the lines (+33 mV of vd at tt) and on the bridge taps (3-4 mV), and the
@@ -240,7 +243,7 @@ where the table's correction moved a figure):
 
 | | tt | ss_hot | ff_cold | CI-c184d0f, tt / ss_hot / ff_cold |
 |---|---|---|---|---|
-| lock band (oscillator bench, lock_vd.sh) | 3 | 3 | 4 | 3 / 3 / 4 |
+| lock band (oscillator bench's table) | 3 | 3 | 4 | 3 / 3 / 4 |
 | vd at 7.5 GHz from the oscillator bench, on settled lines, V | -0.0385 | +0.3345 | +0.2863 | -0.0678 / +0.3236 / +0.2653 (counted before the lines settled) |
 | open-loop run: the lines' start-up kick of vd, mV; their mean less that vd, and drift, over the count, mV | 32.7; 0.57, 0.54 | 12.8; 0.37, -0.03 | 25.1; 1.85, 0.12 | - |
 | the whole loop held open at that vd, less 7.5 GHz, MHz (row open_loop_error, +/-2) | -0.047 | +0.626 | +0.572 | -1.117 / -0.446 / -0.571 |
