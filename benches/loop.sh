@@ -21,8 +21,8 @@
 # Steps:
 #   1. lock values from the oscillator's tuning table at this corner, benches/osc/CORNER.tsv
 #      (the blocks bench's own table, osc_tune.sp on the same tank, loads and filter as the
-#      loop, kept by benches/osc_tables.sh; signoff's rebuilt check holds it equal to the
-#      one the blocks bench writes in the same CI run): pllmeasure lock
+#      loop, kept by benches/osc_tables.sh; the blocks bench's rows osc_table_rows and
+#      osc_table_df hold it equal to the one it makes in the same CI run): pllmeasure lock
 #      gives the lock band, the lock vd (the lines' settled mean: the table's late rows and
 #      its row at the lock point) and Kv and Kcm there, for the model, the behavioural
 #      oscillator and the open-loop step; OSC_TABLE names another table;

@@ -15,10 +15,10 @@
 # Why committed: the pump bench made the lock point afresh in each of its 39 CI runs
 # (benches/lock_vd.sh, 64-87 s of a 2-2.5 minute run) and the loop bench its lock band's
 # table in each of its three (8.5-10.6 of its 18-20 minutes), about 72 of CI's 267 CPU
-# minutes at 99bc501, all of it the same oscillator runs as the blocks bench's. signoff's
-# rebuilt check ([[rebuilt]] in signoff/pll.toml) holds each committed table equal to the
-# one the blocks bench writes in the same CI run, so a change to the oscillator, its bias,
-# its loads, the filter or a deck they share fails CI until this is run again and the
+# minutes at 99bc501, all of it the same oscillator runs as the blocks bench's. The blocks
+# bench compares each committed table with the one it makes in the same CI run (pllmeasure
+# same-table; its rows osc_table_rows and osc_table_df), so a change to the oscillator, its
+# bias, its loads, the filter or a deck they share fails CI until this is run again and the
 # tables are committed with the change.
 set -euo pipefail
 cd "$(dirname "$0")/.."

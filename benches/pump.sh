@@ -3,8 +3,8 @@
 # three control voltages of the corner, through signoff's header and netlist.
 #   1. the corner's lock point and trim code from the oscillator's tuning table at this
 #      corner, benches/osc/CORNER.tsv (the blocks bench's own table, kept by
-#      benches/osc_tables.sh; signoff's rebuilt check holds it equal to the one the blocks
-#      bench writes in the same CI run): pllmeasure lock gives the lock band and the lock vd (the lines' settled mean,
+#      benches/osc_tables.sh; the blocks bench's rows osc_table_rows and osc_table_df hold
+#      it equal to the one it makes in the same CI run): pllmeasure lock gives the lock band and the lock vd (the lines' settled mean,
 #      the table's late rows), pllmodel trim-code the pump-current trim code the logic
 #      sets for that band (the band's count at vd = 0), as the blocks and loop benches take
 #      them; OSC_TABLE names another table (benches/crossings.sh, at corners with none kept);

@@ -142,6 +142,15 @@ void cmd_settled(Args& a, Report& r) {
     r.add("settled_error_mhz", (f - ft) * kMHz);
 }
 
+// A fresh tuning table against its kept copy (tuning.hpp, compare_tables).
+void cmd_same_table(Args& a, Report& r) {
+    const auto m = compare_tables(a.file(), a.text("--kept"));
+    r.add("same_table_rows", m.rows);
+    r.add("same_table_rows_missing", m.missing);
+    r.add("same_table_df_mhz", m.df_max * kMHz);
+    r.add("same_table_dvd_mv", m.dvd_max * kMV);
+}
+
 // Each band's reach, nearest vd = 0 first (reach_band, reach_vd a pair), then the bands
 // that do not reach, by band, with their secant estimates (short_band, estimate_vd).
 void cmd_reach(Args& a, Report& r) {
@@ -265,6 +274,7 @@ const char* kUsage =
     "  reach   FILE [--vdmax 0.7] [--target 7.5e9]   (each band's reach, nearest first; the\n"
     "          secant estimates of the bands that fall short)\n"
     "  settled FILE --band B --vd V --f HZ   (a settled point's f less the table's at its vd)\n"
+    "  same-table FILE --kept FILE   (a fresh tuning table against its kept copy, row by row)\n"
     "  spur    FILE --p C --n C --kv HZ_PER_V --kcm HZ_PER_V --fref HZ [--from T]\n"
     "  overlap FILE --up C --dn C --level V [--hyst H]\n"
     "  cap-overlap FILE [--vdmax 0.7]   (the bank's table: code vd c_f)\n"
@@ -297,7 +307,8 @@ int pllmeasure_main(const std::vector<std::string>& args, std::ostream& out, std
         {"edges", cmd_edges}, {"freq", cmd_freq},   {"phase", cmd_phase}, {"tuning", cmd_tuning},
         {"lock", cmd_lock},   {"reach", cmd_reach}, {"spur", cmd_spur},   {"overlap", cmd_overlap},
         {"power", cmd_power}, {"mean", cmd_mean},   {"short", cmd_short}, {"tr10", cmd_tr10},
-        {"cap-overlap", cmd_cap_overlap}, {"settled", cmd_settled}};
+        {"cap-overlap", cmd_cap_overlap}, {"settled", cmd_settled},
+        {"same-table", cmd_same_table}};
     if (args.empty() || !commands.count(args[0])) {
         err << (args.empty() ? "pllmeasure: no subcommand\n" : "pllmeasure: unknown subcommand " + args[0] + "\n")
             << kUsage;

@@ -394,3 +394,26 @@ TuningFigures tuning_figures(const std::vector<TuningPoint>& table, double vdmax
     fig.lock = lock_figures(bands, table, vcm0, vdmax, target);
     return fig;
 }
+
+TableMatch compare_tables(const std::string& fresh, const std::string& kept) {
+    const Table a = read_table(fresh), b = read_table(kept);
+    const char* keys[] = {"band", "vcm", "vd_set"};
+    auto same_key = [&](size_t i, size_t j) {
+        for (const char* k : keys)
+            if (std::fabs(a.column(k)[i] - b.column(k)[j]) > 1e-6) return false;
+        return true;
+    };
+    TableMatch m;
+    m.rows = static_cast<int>(a.rows());
+    std::vector<bool> used(b.rows(), false);
+    for (size_t i = 0; i < a.rows(); ++i) {
+        size_t j = 0;
+        while (j < b.rows() && (used[j] || !same_key(i, j))) ++j;
+        if (j == b.rows()) { ++m.missing; continue; }
+        used[j] = true;
+        m.df_max = std::max(m.df_max, std::fabs(a.column("f_hz")[i] - b.column("f_hz")[j]));
+        m.dvd_max = std::max(m.dvd_max, std::fabs(a.column("vd")[i] - b.column("vd")[j]));
+    }
+    for (bool u : used) if (!u) ++m.missing;
+    return m;
+}

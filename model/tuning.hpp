@@ -84,3 +84,16 @@ LockFigures lock_point(const std::vector<TuningPoint>& table, double vdmax, doub
 
 TuningFigures tuning_figures(const std::vector<TuningPoint>& table, double vdmax, double target,
                              bool allow_dead);
+
+// Two tables of the same oscillator runs, a fresh one and a kept copy (benches/osc/CORNER.tsv,
+// which the pump and loop benches read in place of making it): rows matched by band, nominal
+// vcm and preset vd (vd_set), each key within 1 uV; a row of either with no partner in the
+// other is missing. df_max and dvd_max: the largest |f| and |vd| difference over the matched
+// rows (Hz, V). Throws on an unreadable table or one without those columns.
+struct TableMatch {
+    int rows = 0;        // rows of the fresh table
+    int missing = 0;     // rows of either table with no partner
+    double df_max = 0;   // Hz
+    double dvd_max = 0;  // V
+};
+TableMatch compare_tables(const std::string& fresh, const std::string& kept);

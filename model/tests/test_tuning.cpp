@@ -470,3 +470,70 @@ TEST_CASE(tuning_table_with_comment_lines) {
     CHECK(run_pllmeasure({"lock", noted}, b, err) == 2);
     CHECK(b.empty());
 }
+
+namespace {
+
+// A table as tuning.sh writes it, with its preset column: band vd vcm f_hz vd_set.
+std::string table_text(const std::vector<std::vector<double>>& rows, const std::string& note = "") {
+    std::string text = note + "band vd vcm f_hz vd_set\n";
+    for (const auto& r : rows) {
+        for (size_t c = 0; c < r.size(); ++c) text += (c ? " " : "") + std::to_string(r[c]);
+        text += "\n";
+    }
+    return text;
+}
+
+const std::vector<std::vector<double>> kRows = {
+    {3, -0.045, 0.6, 7.49e9, -0.07}, {3, 0.025, 0.6, 7.51e9, 0.0}, {3, 0.025, 0.55, 7.512e9, 0.0},
+    {4, 0.026, 0.6, 7.36e9, 0.0}};
+
+}  // namespace
+
+// A kept table with a comment header reads as the same table; a row 0.2 MHz off and 0.3 mV
+// off is found in either order, with its size; a row missing from either side is counted;
+// a table without vd_set, or no table, fails.
+TEST_CASE(same_table_rows_and_differences) {
+    const std::string fresh = work_path("same_fresh.tsv"), kept = work_path("same_kept.tsv");
+    write_text(fresh, table_text(kRows));
+    write_text(kept, table_text(kRows, "# GENERATED: a note\n# of two lines\n"));
+    std::string out, err;
+    CHECK(run_pllmeasure({"same-table", fresh, "--kept", kept}, out, err) == 0);
+    CHECK_NEAR(figure(out, "same_table_rows"), 4, 0);
+    CHECK_NEAR(figure(out, "same_table_rows_missing"), 0, 0);
+    CHECK_NEAR(figure(out, "same_table_df_mhz"), 0, 0);
+    CHECK_NEAR(figure(out, "same_table_dvd_mv"), 0, 0);
+
+    auto moved = kRows;
+    moved[2][3] += 0.2e6;    // the common-mode row: matched by its vcm, not by band and vd_set alone
+    moved[1][1] -= 0.3e-3;
+    write_text(kept, table_text(moved));
+    for (int order = 0; order < 2; ++order) {
+        const std::string& x = order ? kept : fresh;
+        const std::string& y = order ? fresh : kept;
+        CHECK(run_pllmeasure({"same-table", x, "--kept", y}, out, err) == 0);
+        CHECK_NEAR(figure(out, "same_table_df_mhz"), 0.2, 1e-6);
+        CHECK_NEAR(figure(out, "same_table_dvd_mv"), 0.3, 1e-6);
+        CHECK_NEAR(figure(out, "same_table_rows_missing"), 0, 0);
+    }
+
+    auto fewer = kRows;
+    fewer.pop_back();
+    write_text(kept, table_text(fewer));
+    CHECK(run_pllmeasure({"same-table", fresh, "--kept", kept}, out, err) == 0);
+    CHECK_NEAR(figure(out, "same_table_rows_missing"), 1, 0);
+    CHECK(run_pllmeasure({"same-table", kept, "--kept", fresh}, out, err) == 0);
+    CHECK_NEAR(figure(out, "same_table_rows_missing"), 1, 0);
+    CHECK_NEAR(figure(out, "same_table_rows"), 3, 0);
+    auto shifted = kRows;
+    shifted[0][4] = -0.08;   // another preset: no partner either way
+    write_text(kept, table_text(shifted));
+    CHECK(run_pllmeasure({"same-table", fresh, "--kept", kept}, out, err) == 0);
+    CHECK_NEAR(figure(out, "same_table_rows_missing"), 2, 0);
+
+    write_text(kept, "band vd vcm f_hz\n3 0 0.6 7.5e9\n");
+    out.clear();
+    CHECK(run_pllmeasure({"same-table", fresh, "--kept", kept}, out, err) == 2);
+    CHECK(out.empty());
+    CHECK(run_pllmeasure({"same-table", fresh, "--kept", work_path("no_such.tsv")}, out, err) == 2);
+    CHECK(run_pllmeasure({"same-table", fresh}, out, err) == 2);
+}

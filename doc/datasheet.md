@@ -180,7 +180,8 @@ in its place. The loop bench in CI uses them (page `pages/behavioural.md`):
 1. the lock values: the oscillator bench's tuning table at the corner (`osc_tune.sp`: the
    same tank, loads, bias and real filter as the loop), the blocks bench's own, kept in
    `benches/osc/` by `benches/osc_tables.sh` and held equal to the blocks bench's fresh
-   one in every CI run by signoff's rebuilt check: `pllmeasure lock` gives the lock band,
+   one in every CI run by the blocks bench's rows osc_table_rows and osc_table_df:
+   `pllmeasure lock` gives the lock band,
    the lock vd on settled lines, and Kv and Kcm there (the model's table, and the
    behavioural oscillator's lock vd, Kv and Kcm). Up to CI at 99bc501 the loop bench made
    them itself (single points and a table of the lock band, 8.5-10.6 minutes of each run;

@@ -135,10 +135,13 @@ at 125 °C and fast devices at −40 °C move the threshold little. The taps' re
   point, Kv and Kcm, its behavioural oscillator's fit and its model's table. Up to CI at
   99bc501 each made its own from single points (benches/lock_vd.sh, since removed) and a
   table of the lock band, the same oscillator runs as the blocks bench's: about 72 of
-  that CI run's 267 CPU minutes. The blocks bench writes its table as build/osc/CORNER.tsv in every run, and
-  signoff's rebuilt check (`[[rebuilt]]` in signoff/pll.toml) holds each committed copy
-  equal to it, so a change to the oscillator, its bias, its loads, the filter or a shared
-  deck fails CI until the tables are written again.
+  that CI run's 267 CPU minutes. The blocks bench writes its table as build/osc/CORNER.tsv in every run and
+  compares the committed copy with it (`pllmeasure same-table`, rows matched by band,
+  nominal common mode and preset vd): its rows osc_table_rows (no row without a partner)
+  and osc_table_df (at most 0.05 MHz apart) fail when the oscillator, its bias, its
+  loads, the filter or a shared deck has changed and the tables were not written again.
+  signoff's own `[[rebuilt]]` check compares views built before its checks run, and found
+  no table there (CI at 474b0d3), so it cannot judge a table that a bench makes.
 - `benches/bridge_cv.sp`: C of each half and total vs vd and vs vcm at 7.5 GHz
   (currents read across the cmim's internal 55 mΩ), taps from the real bias.
 - `benches/osc_gm.sp` (param band): gm, tail, power; Rp = 1/Re(Y) with the core's en low
