@@ -19,6 +19,8 @@ VOBJ := $(OBJ)/vlogic
 LIB_SRC  := wrdata.cpp crossings.cpp phase.cpp tuning.cpp spur.cpp overlap.cpp \
             loop_response.cpp args.cpp cli.cpp
 LIB_SRC  += loopcount.cpp
+# the oscillator's ISF and its phase noise from the frozen points' .noise
+LIB_SRC  += isf.cpp osc_noise.cpp
 # the logic flow's figures from its reports (flowreport)
 LIB_SRC  += flowreport.cpp
 TEST_SRC := $(wildcard tests/*.cpp)

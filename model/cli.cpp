@@ -2,6 +2,8 @@
 #include "cli.hpp"
 #include "args.hpp"
 #include "crossings.hpp"
+#include "isf.hpp"
+#include "osc_noise.hpp"
 #include "loop_response.hpp"
 #include "loopcount.hpp"
 #include "measure_error.hpp"
@@ -11,6 +13,7 @@
 #include "tuning.hpp"
 #include "wrdata.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <functional>
@@ -96,6 +99,120 @@ void cmd_phase(Args& a, Report& r) {
     r.add("lock_error_ps", fig.lock_error * kPs);
     r.add("final_error_ps", fig.final_error * kPs);
     r.add("pairs", static_cast<double>(fig.pairs));
+}
+
+// The ISF options every command that reads kicks takes.
+IsfOptions isf_options(Args& a) {
+    IsfOptions o;
+    o.ldiff = a.number("--ldiff");
+    o.settle = a.number_or("--settle", o.settle);
+    o.harmonics = static_cast<int>(a.count_or("--harmonics", o.harmonics));
+    return o;
+}
+
+Isf read_isf(Args& a, const std::string& wave, const std::string& kicks) {
+    const IsfOptions o = isf_options(a);
+    return isf_from_kicks(read_isf_wave(wave), read_kicks(kicks), o);
+}
+
+void add_isf(const Isf& f, Report& r) {
+    r.add("isf_rms", f.rms);
+    r.add("isf_dc", f.dc);
+    r.add("isf_kicks", static_cast<double>(f.kicks.size()));
+    r.add("isf_fit_residual", f.residual);
+    r.add("isf_f0_ghz", f.f0 * kGHz);
+    r.add("isf_amp_v", f.amp);
+    r.add("isf_ctank_ff", f.ctank * 1e15);
+    r.add("isf_qmax_fc", f.qmax * 1e15);
+    double dmax = 0;
+    for (const auto& k : f.kicks) dmax = std::max(dmax, std::fabs(k.dphi));
+    r.add("isf_dphi_max_mrad", dmax * 1e3);
+}
+
+// pllmeasure isf WAVE --kicks FILE --ldiff H [--settle S] [--harmonics N] [--dump FILE]
+void cmd_isf(Args& a, Report& r) {
+    const std::string wave = a.file();
+    const Isf f = read_isf(a, wave, a.text("--kicks"));
+    const std::string dump = a.text_or("--dump", "");
+    add_isf(f, r);
+    if (!dump.empty()) write_isf(dump, f);
+}
+
+double dbc(double sphi) { return 10 * std::log10(sphi / 2); }
+
+// Writes `f_hz psd` rows (pllmodel jitter's source format), rad^2/Hz.
+void write_psd(const std::string& path, const std::vector<double>& f, const std::vector<double>& s) {
+    std::ofstream d(path);
+    d << std::setprecision(9) << "f_hz psd\n";
+    for (size_t i = 0; i < f.size(); ++i) d << f[i] << " " << s[i] << "\n";
+    if (!d) throw MeasureError(path + ": cannot write");
+}
+
+// The frequency where a part first falls below the rest (a 1/f corner), scanning up: the
+// crossing of ln(part / rest) interpolated in ln f; the grid's ends when it never crosses.
+double corner(const std::vector<double>& f, const std::vector<double>& part, const std::vector<double>& rest) {
+    double prev = 0;
+    for (size_t i = 0; i < f.size(); ++i) {
+        const double r = std::log(std::max(part[i], 1e-300) / std::max(rest[i], 1e-300));
+        if (r < 0) {
+            if (i == 0) return f[0];
+            return f[i - 1] * std::pow(f[i] / f[i - 1], prev / (prev - r));
+        }
+        prev = r;
+    }
+    return f.back();
+}
+
+// pllmeasure osc-pn NOISEDIR --wave W --kicks K --points P --ldiff H --power-w P [--out DIR]
+//   NOISEDIR/osc_noise_<m>.raw for the points of P (benches/osc_noise.sp); W, K and P from
+//   the settled run (benches/osc_tune.sp with kicks). Writes DIR/vco.psd (the total) and
+//   DIR/vco_<group>.psd, DIR/vco_flicker.psd when --out is given.
+void cmd_osc_pn(Args& a, Report& r) {
+    const std::string dir = a.file();
+    const Isf isf = read_isf(a, a.text("--wave"), a.text("--kicks"));
+    const auto pts = read_frozen_points(a.text("--points"));
+    const double power = a.number("--power-w");
+    if (!(power > 0)) throw MeasureError("--power-w must be > 0");
+    const std::string out = a.text_or("--out", "");
+    OscPnOptions o;
+    std::vector<PointNoise> noise;
+    for (size_t m = 0; m < pts.size(); ++m)
+        noise.push_back(point_noise(read_raw(dir + "/osc_noise_" + std::to_string(m) + ".raw")));
+    const OscPn pn = osc_phase_noise(isf, pts, noise, o);
+    add_isf(isf, r);
+    r.add("osc_pn_estimate_1mhz_dbc", dbc(sphi_at(pn.f, pn.total, 1e6)));
+    r.add("osc_pn_estimate_10mhz_dbc", dbc(sphi_at(pn.f, pn.total, 1e7)));
+    r.add("osc_pn_estimate_100khz_dbc", dbc(sphi_at(pn.f, pn.total, 1e5)));
+    for (const auto& [g, s] : pn.group) r.add("osc_pn_estimate_1mhz_" + g + "_dbc", dbc(sphi_at(pn.f, s, 1e6)));
+    for (const auto& [g, s] : pn.flicker)
+        if (g == "tail" || g == "bias") {
+            r.add("osc_pn_estimate_1mhz_" + g + "_flicker_dbc", dbc(sphi_at(pn.f, s, 1e6)));
+            r.add("osc_pn_estimate_100khz_" + g + "_flicker_dbc", dbc(sphi_at(pn.f, s, 1e5)));
+        }
+    r.add("osc_pn_estimate_1mhz_flicker_dbc", dbc(sphi_at(pn.f, pn.flicker_total, 1e6)));
+    std::vector<double> rest;
+    for (size_t i = 0; i < pn.f.size(); ++i) rest.push_back(pn.total[i] - pn.flicker_total[i]);
+    r.add("osc_pn_flicker_corner_estimate_hz", corner(pn.f, pn.flicker_total, rest));
+    r.add("tail_flicker_corner_estimate_hz", corner(pn.f_tail, pn.tail_flicker, pn.tail_white));
+    r.add("tail_gamma_eff_dc", pn.tail_gamma_eff_dc);
+    r.add("tail_gamma_eff_rms", pn.tail_gamma_eff_rms);
+    // FoM = -L(df) + 20 log10(f0 / df) - 10 log10(P / 1 mW), at df = 1 MHz
+    const double l1 = dbc(sphi_at(pn.f, pn.total, 1e6));
+    r.add("osc_core_power_mw", power * 1e3);
+    r.add("osc_fom_estimate_dbc", -l1 + 20 * std::log10(isf.f0 / 1e6) - 10 * std::log10(power / 1e-3));
+    if (!out.empty()) {
+        write_psd(out + "/vco.psd", pn.f, pn.total);
+        for (const auto& [g, s] : pn.group) write_psd(out + "/vco_" + g + ".psd", pn.f, s);
+        write_psd(out + "/vco_flicker.psd", pn.f, pn.flicker_total);
+        // each device's L at 1 MHz, largest first
+        std::vector<std::pair<double, std::string>> dev;
+        for (const auto& [d, s] : pn.device_1mhz) dev.emplace_back(s, d);
+        std::sort(dev.rbegin(), dev.rend());
+        std::ofstream d(out + "/vco_devices.txt");
+        d << "device group l_1mhz_dbc\n" << std::setprecision(5);
+        for (const auto& [s, n] : dev) d << n << " " << noise_group(n) << " " << (s > 0 ? dbc(s) : -400) << "\n";
+        if (!d) throw MeasureError(out + "/vco_devices.txt: cannot write");
+    }
 }
 
 void add_lock(const LockFigures& f, Report& r) {
@@ -271,6 +388,10 @@ const char* kUsage =
     "  power   FILE --col I [--minus C2] --vdd V [--from T] [--to T]\n"
     "  mean    FILE --col C [--minus C2] [--from T] [--to T]\n"
     "  short   VCD --clk W --valid W --bits W,W,... --from T [--expect 8]\n"
+    "  isf     WAVE --kicks FILE --ldiff H [--settle 1e-9] [--harmonics 6] [--dump F]\n"
+    "          (the oscillator's ISF from charge kicks: osc_tune.sp's isf_wave.tsv, isf_kicks.tsv)\n"
+    "  osc-pn  NOISEDIR --wave W --kicks K --points P --ldiff H --power-w P [--out DIR]\n"
+    "          (the oscillator's phase noise, ESTIMATE: ISF and benches/osc_noise.sp's points)\n"
     "  tr10    FILE --ref C --fb C --level V --tank C --tank-minus C --vd C --vd-minus C --from T\n"
     "          --kv HZ_PER_V [--cycles 10] [--n 30] [--guard 0.2e-9] [--settle 0.5e-9]\n"
     "          [--window 0.8e-9] [--min-error 20e-12] [--hyst H] [--tank-hyst 0.05]\n";
@@ -297,7 +418,8 @@ int pllmeasure_main(const std::vector<std::string>& args, std::ostream& out, std
         {"edges", cmd_edges}, {"freq", cmd_freq},   {"phase", cmd_phase}, {"tuning", cmd_tuning},
         {"lock", cmd_lock},   {"reach", cmd_reach}, {"spur", cmd_spur},   {"overlap", cmd_overlap},
         {"power", cmd_power}, {"mean", cmd_mean},   {"short", cmd_short}, {"tr10", cmd_tr10},
-        {"cap-overlap", cmd_cap_overlap}, {"settled", cmd_settled}};
+        {"cap-overlap", cmd_cap_overlap}, {"settled", cmd_settled}, {"isf", cmd_isf},
+        {"osc-pn", cmd_osc_pn}};
     if (args.empty() || !commands.count(args[0])) {
         err << (args.empty() ? "pllmeasure: no subcommand\n" : "pllmeasure: unknown subcommand " + args[0] + "\n")
             << kUsage;
