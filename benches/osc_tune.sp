@@ -19,6 +19,12 @@ Oscillator tuning: frequency of one band at a list of control voltages, lines on
 *   tset2, tend2 a second counting window in the same run, when tend2 > 0 (default 0: none);
 *                the run goes on to the later window's end, and each point prints its
 *                second window's figures as tune2, osc2 (push2), as the first's below
+*   kicks=N      with a second window (tend2 > 0): N small charge kicks into the tank between
+*                the windows, for the oscillator's impulse sensitivity function (ISF; default
+*                0: none; tuning.sh's lock-point row and blocks.sh's settled point take 32);
+*                qkick=C each (default 10 fC), the first at tkick (default 66 ns), kcyc + 1/N
+*                nominal 7.5 GHz cycles apart (kcyc default 16), so the kicks step across the
+*                cycle by 1/N of it; mfroz=M frozen points of one cycle (default 32). Below.
 *   push=1       supply pushing at vd = vdpt: two points with the supply 30 mV below and
 *                above the corner's vdd, the lines' common mode at half of it (as the
 *                pump holds them at vcmc), everything else as the tuning points
@@ -59,7 +65,37 @@ Oscillator tuning: frequency of one band at a list of control voltages, lines on
 * default below: Kcm and pushing, small differences whose drift depends on vcm and vdd,
 * read 9 % and 18 % off at 6-8 ns, tt).
 *
+* The kicks (kicks=N, the ISF; "A general theory of phase noise in electrical oscillators",
+* A. Hajimiri and T. H. Lee, IEEE JSSC 1998, the section on the impulse sensitivity
+* function): a bench stimulus, a current source from outn into outp that gives N pulses of
+* 3.33 mA for 3 ps (10 fC, 1 ps edges). A kick at the swing's peak moves the amplitude,
+* which relaxes with a time constant of 0.26 ns (its excess read at successive peaks 7.9,
+* 4.9, 2.8, 1.7, 1.0 mV, a ratio of 0.6 a cycle; 2Q/w0 = 0.36 ns with the tank's Rp = 400
+* ohm), so the kicks are 16 + 1/32 cycles (2.14 ns, 8 time constants) apart and pllmeasure
+* isf reads each kick's phase step from the crossings 1 ns after it (4 time constants) to
+* the next. 32 kicks: 66-132 ns, 6 ns after the first window and 8 ns before the second, and
+* the cycle sampled at 1/32 (0.2 rad, the pulse's own width) for a 6th-order series with 19
+* degrees of freedom left. Linear in q: 10 fC gives at most 21 mrad, 20 fC 43 mrad; Gamma's
+* rms 0.712 / 0.714 and its series within 0.023 of each other, 2 % of its peak (0.032 in the
+* cycle's one gap between kicks, 1.9-2.5 rad) (tt, band 3, preset -44.83 mV, the lock
+* point's row of CI at 99bc501). Neither count moves: over 52-60 ns the count is identical
+* with and without kicks (7.5 GHz + 59664.6 Hz, both), over 140-150 ns 4.5 kHz apart (7.5
+* GHz less 1.19414 MHz without, 1.19862 MHz with 10 fC, 1.20302 MHz with 20 fC): the kicks
+* leave 26 uV on the lines (vd -43.0143 / -43.0407 mV), 6.5 kHz at Kv; at the lines' vd, as
+* the settled check reads it, 2 kHz. At ss_hot (band 3, preset +332.92 mV): 52-60 ns
+* identical (+203033 Hz), 140-150 ns 3.7 kHz apart (-23917.5 / -27588.5 Hz). Files, with kicks (in the run folder): isf_wave.tsv
+* (t_s vdiff_v: v(outp,outn) from 3 ns before the first kick to a spacing after the last),
+* isf_kicks.tsv (t_s q_c: each kick's centroid and charge), osc_points.raw / .tsv (the
+* frozen points: u and fz_<node>, the nodes that benches/osc_noise.sp holds), and the line
+* osc_core_power_w (vdd times the coil centre tap's mean current over 61-65 ns: the tail's).
+*
 .param band=3 bands=1 dvcm=0 vdmax=0.7 vdpt=0 push=0 pts=9 rows=0 tset=8n tend=11.6n tset2=0 tend2=0
+.param kicks=0 qkick=10f tkick=66n kcyc=16 mfroz=32
+.csparam cs_kicks={kicks}
+.csparam cs_qkick={qkick}
+.csparam cs_tkick={tkick}
+.csparam cs_kcyc={kcyc}
+.csparam cs_mfroz={mfroz}
 .csparam cs_tset={tset}
 .csparam cs_tend={tend}
 .csparam cs_tset2={tset2}
@@ -117,6 +153,12 @@ Cl_ckp ck_p 0 40f
 Cl_ckn ck_n 0 40f
 Cw_outp outp 0 8f
 Cw_outn outn 0 8f
+* ISF probe (bench stimulus, kicks > 0 only; see the head): a train of `kicks` current
+* pulses into outp and out of outn, qkick each (1 ps rise, 2 ps flat, 1 ps fall: 3 ps of
+* full current, centroid 2 ps after each start), kcyc + 1/kicks nominal cycles apart
+* (7.5 GHz), from tkick on. kicks = 0: no pulse within any run.
+Ikick outn outp pulse(0 {kicks > 0 ? qkick/3p : 0} {kicks > 0 ? tkick : 1} 1p 1p 2p
++ {(kcyc + 1/max(kicks,1))/7.5e9} {max(kicks,1)})
 * Kick the tank differentially so it starts within a few cycles; the /2's slave latch
 * starts set (a symmetric latch can otherwise sit balanced), as in the loop bench.
 .ic v(outp)={vdd+0.1} v(outn)={vdd-0.1} v(q_p)={vdd} v(q_n)={vdd-0.4}
@@ -174,6 +216,18 @@ end
 * only what the count and the means need are kept (the tank's nodes, the supply current,
 * the control lines and the bridge taps)
 save outp outn vdd#branch vtp vtn vbp vbn
+* with kicks, the oscillator's inner nodes too, for the frozen points (benches/osc_noise.sp)
+let kon = 0
+if cs_kicks > 0
+  if nwin = 2
+    let kon = 1
+    save xosc.xcore.tail xosc.xcore.bt xosc.xcore.st
+    save xosc.xbank.ap xosc.xbank.an xosc.xbank.bp xosc.xbank.bn_
+    save xosc.xbank.x0p xosc.xbank.x0n xosc.xbank.x1p xosc.xbank.x1n xosc.xbank.x2p xosc.xbank.x2n
+    save xosc.xbank.g0 xosc.xbank.g1 xosc.xbank.g2
+    save l.xosc.xcoil.la#branch l.xosc.xcoil.lb#branch
+  end
+end
 let nfail = 0
 let kb = 0
 while kb < cs_bands
@@ -256,6 +310,13 @@ while kb < cs_bands
         let nfail = nfail + 1
         echo "osc_tune: no oscillation at band $&bnd vd $&vdv (window $&ta to $&tb s)"
       end
+      * with two windows, each count again to the hertz (its offset from 7.5 GHz: the tune
+      * lines keep six digits, 10 kHz), for the check that the kicks move neither count
+      if nwin = 2
+        let fwo = fosc - 7.5e9
+        let jw1 = jw + 1
+        echo "fwin $&jw1 $&fwo"
+      end
       if jw = 0
         if cs_push = 1
           echo "push $&bnd $&vdv $&vddv $&fosc $&vdm $&vcmm $&vbpm $&vbnm"
@@ -273,6 +334,109 @@ while kb < cs_bands
       end
       let jw = jw + 1
     end
+    if kon = 1
+      * ---- ISF and frozen points (first point of the run only)
+      * the cycle: rising crossings over tend + 1 ns to tkick - 1 ns (relaxed, before the kicks)
+      let ta = tend + 1e-9
+      let tb = cs_tkick - 1e-9
+      let w = (time ge ta) * (time le tb)
+      let rw = ((s[1,n-1] - s[0,n-2]) gt 0.5) * w[0,n-2]
+      let nr = mean(rw)*(n-1)
+      let tfirst = vecmin(tc*rw + 1*(1-rw))
+      let tlast = vecmax(tc*rw)
+      let tcyc = (tlast - tfirst)/(nr - 1)
+      * the core's supply current over the same window: what the coil's centre tap gives the
+      * tank (La written from outp inward, Lb inward to outn: the circulating current
+      * cancels in i(Lb) - i(La)), the tail's current; core power = vdd times it
+      let icc = i(l.xosc.xcoil.lb) - i(l.xosc.xcoil.la)
+      let icw = (icc[0,n-2] + icc[1,n-1])/2*(t1-t0)*w[0,n-2]
+      let icore = mean(icw)*(n-1)/(tb-ta)
+      let pcore = icore*cs_vdd
+      * mfroz points of the cycle that starts at the window's first rising crossing, at
+      * u = m/mfroz of it (the phase x = 2 pi (u + 3/4): 3 pi/2 at the rising crossing of
+      * v(outp,outn), as cos x); each node linearly interpolated between time points
+      let mf = cs_mfroz
+      let fu = vector(mf)/mf
+      let fj = vector(mf)
+      let fa = vector(mf)
+      let m = 0
+      while m < mf
+        let tm = tfirst + fu[m]*tcyc
+        let jj = floor(mean(time lt tm)*n + 0.5) - 1
+        let fj[m] = jj
+        let fa[m] = (tm - time[jj])/(time[jj+1] - time[jj])
+        let m = m + 1
+      end
+      * fz_<node>, named by the node within its cell (the same interpolation, three cells)
+      foreach nd outp outn vtp vtn vbp vbn
+        let src = v($nd)
+        let fz = vector(mf)
+        let m = 0
+        while m < mf
+          let jj = fj[m]
+          let fz[m] = src[jj] + fa[m]*(src[jj+1] - src[jj])
+          let m = m + 1
+        end
+        let fz_$nd = fz
+      end
+      foreach nd tail bt st
+        let src = v(xosc.xcore.$nd)
+        let fz = vector(mf)
+        let m = 0
+        while m < mf
+          let jj = fj[m]
+          let fz[m] = src[jj] + fa[m]*(src[jj+1] - src[jj])
+          let m = m + 1
+        end
+        let fz_$nd = fz
+      end
+      foreach nd ap an bp bn_ x0p x0n x1p x1n x2p x2n g0 g1 g2
+        let src = v(xosc.xbank.$nd)
+        let fz = vector(mf)
+        let m = 0
+        while m < mf
+          let jj = fj[m]
+          let fz[m] = src[jj] + fa[m]*(src[jj+1] - src[jj])
+          let m = m + 1
+        end
+        let fz_$nd = fz
+      end
+      * the kick span's tank voltage, 3 ns before the first kick to a spacing after the last
+      let tkp = (cs_kcyc + 1/cs_kicks)/7.5e9
+      let tw0 = cs_tkick - 3e-9
+      let tw1 = cs_tkick + cs_kicks*tkp
+      let i0 = floor(mean(time lt tw0)*n + 0.5)
+      let i1 = floor(mean(time lt tw1)*n + 0.5)
+      let kt = time[i0,i1]
+      let kv = vx[i0,i1]
+      let kn = vector(cs_kicks)
+      let tk = cs_tkick + 2e-12 + kn*tkp
+      let qk = kn*0 + cs_qkick
+      set tp = $curplot
+      setplot new
+      * frozen points: osc_points.raw (ascii, for benches/osc_noise.sp) and osc_points.tsv
+      let u = {$tp}.fu
+      foreach nd outp outn vtp vtn vbp vbn tail bt st ap an bp bn_ x0p x0n x1p x1n x2p x2n g0 g1 g2
+        let fz_$nd = {$tp}.fz_$nd
+      end
+      set filetype=ascii
+      write osc_points.raw
+      wrdata osc_points.tsv fz_outp fz_outn fz_tail
+      setplot new
+      * the kicks: centroid time (s) and charge (C), one a row
+      let t_s = {$tp}.tk
+      let q_c = {$tp}.qk
+      wrdata isf_kicks.tsv q_c
+      setplot new
+      * the differential tank voltage over the kick span, every time point
+      let t_s = {$tp}.kt
+      let vdiff_v = {$tp}.kv
+      wrdata isf_wave.tsv vdiff_v
+      setplot $tp
+      echo "isf_files kicks $&cs_kicks qkick $&cs_qkick period $&tcyc"
+      echo "osc_core_power_w = $&pcore"
+    end
+    let kon = 0
     destroy all
     let k = k + 1
   end
