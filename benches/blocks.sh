@@ -72,13 +72,21 @@ if [ -z "${SIGNOFF_SEED:-}" ]; then
   else
     sdir=$out/settled
     benches/run_deck benches/osc_tune.sp -c "$corner" -o "$sdir" -p band="$sband" -p vdmax=0 \
-      -p vdpt="$(fig lock_vd "$out/tuning.txt")" -p tset=52n -p tend=60n -p tset2=140n -p tend2=150n ||
+      -p vdpt="$(fig lock_vd "$out/tuning.txt")" -p tset=52n -p tend=60n -p tset2=140n -p tend2=150n -p kicks=32 ||
       { echo "blocks: the settled point (benches/osc_tune.sp, $sdir) failed" >&2; exit 1; }
   fi
   spt=$(awk '/^tune2 / && NF == 9 { p = $5 " " $6 } END { if (p == "") exit 1; print p }' "$sdir/osc_tune.log") ||
     { echo "blocks: the settled point ($sdir) printed no tune2 line with the lines' mean" >&2; exit 1; }
   "$meas" settled "$out/tuning/tuning.tsv" --band "$sband" --vd "${spt#* }" --f "${spt% *}" > "$out/settled.txt"
   cat "$out/settled.txt"
+  # ---- the oscillator's phase noise, an ESTIMATE (benches/osc_noise.sh): the settled run's
+  # 32 charge kicks give the ISF, its frozen points the devices' .noise (benches/osc_noise.sp,
+  # one run); osc_pn_estimate_* and isf_* figures, and osc_noise/vco.psd for pllmodel
+  # jitter's `vco` source
+  bash benches/osc_noise.sh "$sdir" "$out/osc_noise" "$corner" > "$out/osc_noise.txt" ||
+    { echo "blocks: the oscillator's phase noise (benches/osc_noise.sh on $sdir) failed" >&2; exit 1; }
+  cat "$out/osc_noise.txt"
+  # ---- end of the oscillator's phase noise
   # supply pushing at the lock point
   echo "pushing_mhz_per_v = $(fig pushing_mhz_per_v "$out/tuning/figures.txt")"
   echo "pushing_over_kv_pct = $(fig pushing_over_kv_pct "$out/tuning/figures.txt")"

@@ -11,7 +11,8 @@
 # Prints the figures as `name = value` (osc_pn_estimate_1mhz_dbc, ..._10mhz_dbc, per source
 # at 1 MHz, osc_fom_estimate_dbc, isf_rms, isf_dc, ...) and writes OUTDIR/vco.psd (S_phi of
 # the free-running oscillator, rad^2/Hz, 1 kHz to 1 GHz: pllmodel jitter's `vco` source),
-# OUTDIR/vco_<source>.psd and OUTDIR/osc_pn.txt. Exit status non-zero on a missing file, a
+# OUTDIR/vco_<source>.psd, OUTDIR/vco_devices.txt (each device's L at 1 MHz) and
+# OUTDIR/osc_pn.txt; the points' spectra files are removed once read. Exit status non-zero on a missing file, a
 # failed run or a figure that does not parse; nothing on stdout then.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -46,4 +47,6 @@ echo "osc_noise_seconds = $secs" >> "$out/osc_pn.txt"
 awk 'NF != 3 || $2 != "=" || $3 !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ { bad = 1 } END { exit bad }' "$out/osc_pn.txt" ||
   { echo "osc_noise.sh: $out/osc_pn.txt has a line that does not parse" >&2; exit 1; }
 [ -s "$out/vco.psd" ] || { echo "osc_noise.sh: no $out/vco.psd" >&2; exit 1; }
+# the points' spectra (0.55 MB each, 18 MB a corner) are read; their log and deck stay
+rm -f "$out"/noise/osc_noise_*.raw
 cat "$out/osc_pn.txt"

@@ -97,8 +97,9 @@ w_end=(tset=2n tend=3.5n)     # the bands' ends
 w_row=(tset=6n tend=8n)       # the rows between them
 w_late=(tset=52n tend=60n)    # the rows either side of the lock point (lines and taps settled)
 # all mode: the row at the lock point runs on to 150 ns and is counted again over 140-150 ns
-# (osc_tune.sp's second window: blocks.sh's settled check)
-w_settled=(tset2=140n tend2=150n)
+# (osc_tune.sp's second window: blocks.sh's settled check; its 32 charge kicks between the
+# windows give the oscillator's ISF and frozen points, benches/osc_noise.sh, and move neither count)
+w_settled=(tset2=140n tend2=150n kicks=32)
 if [ "$mode" = lock ]; then w_row=(); w_settled=(); fi   # osc_tune.sp's own 8-11.6 ns
 
 runs=()      # run folders whose tuning rows go into the table
