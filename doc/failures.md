@@ -316,6 +316,36 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   check stay. Open: a proof that follows bt to its end (a longer run, not run here) is
   needed before either the late rows or kick-preset counts can be judged to 0.3 MHz.
 
+- **Phase noise over the budget (ESTIMATE):** the free-running oscillator's L at 1 MHz reads
+  −102.1 / −99.9 / −98.3 dBc/Hz at tt / ss_hot / ff_cold against the architecture's
+  −105 dBc/Hz (page "Jitter estimate", "The oscillator"; hand runs of osc_tune.sp with kicks
+  and benches/osc_noise.sh). **Why:** the tail mirror copies the noise on its gate bt with
+  the tail's gm, and the 20 kΩ / 5 pF gate filter passes it below 1.6 MHz: the filter's own
+  rppd (−106.7 dBc/Hz at tt) and the bias's Iv branch (−106.8) make 93 % of the total. The
+  pair steers that low-frequency current into the tank as a square wave, and the loaded
+  tank's ISF is not symmetric about the voltage's peaks (zero 0.1 rad before them), so
+  Γ_eff = Γ α keeps a dc value (0.15 to 0.22 of α's rms) and carries it to the offset.
+  **Next:** the tail gate's pole well under 1 MHz (100 kHz takes 19 dB off these two terms
+  at 1 MHz; a larger C than 5 pF of cmim or a MOS capacitor), or a degenerated tail (less gm
+  for the same current); not changed here.
+- **The ISF's tail path reads 0.69 of the tail's pushing:** 0.2 mA more tail current moves
+  the oscillator by −6.39 MHz in a transient, the differential ISF with the frozen points'
+  α predicts −4.39 MHz (tt). **Why:** the tail current also enters both tank nodes in common
+  mode, and a differential kick does not measure the phase's response to common-mode
+  charge: 32 common-mode kicks (Γ_cm rms 0.23, dc 0.016) add −0.53 MHz, 0.77 of the
+  pushing; the rest is not identified. **Next:** common-mode kicks and common-mode Norton
+  currents in the product; until then the tail's and bias's low-offset terms are low by up
+  to 3.3 dB.
+- **A DC probe read no tail share:** the first check of the steering sign drew a DC current
+  from the tail node at each frozen point and read no change in the tank's current: the
+  frozen points hold the inner nodes at DC (through 1e9 H), which took the probe's current.
+  An AC probe at 10 kHz, where the holds are open, reads α = ±0.49.
+- **ngspice `.noise` gave only the total:** without its points-per-summary argument the
+  spectra plot holds onoise_spectrum alone; with it, every device's spectrum and each
+  mechanism (flicker, thermal) as its own vector. After `load` the first spectra plot is
+  noise2, not noise1: benches/osc_noise.sp reads the number off the plot `.noise` leaves
+  current.
+
 ## Dividers and buffers
 - **CML latches didn't hold:** a 6 um latch pair with 330 ohm loads (gm R near 1) and a
   2 um / 0.5 um mirror at 100 uA (tails in triode). Now 8 um latch pairs, 475 ohm loads,

@@ -8,8 +8,9 @@ the output phase by the loop model's linear transfer functions and integrated fr
 to 100 MHz. The jitter of a noiseless transient is never given as random jitter.
 
 This page is the estimate's first part: the shaping and the integral in the model
-(`pllmodel jitter`, model/loop/noise.hpp), and the pump's and the filter's densities from
-`benches/pump_noise.sp`. The row the specification sets (integrated jitter at most
+(`pllmodel jitter`, model/loop/noise.hpp), the pump's and the filter's densities from
+`benches/pump_noise.sp`, and the free-running oscillator's S_φ from its impulse sensitivity
+and `.noise` ("The oscillator", below). The row the specification sets (integrated jitter at most
 1.5 ps rms at the worst corner) stays pending until every source is in; see "Not built
 yet" below.
 
@@ -166,18 +167,160 @@ pump and filter together take 0.20 to 0.30 ps over the three corners, the most a
 −105.2 to −109.6 dBc/Hz (the oscillator's share is not in yet; near the bandwidth it adds).
 ff_cold's filter is the quietest (R 33.7 kohm at −40 °C: 28 nV/√Hz at vd).
 
+## The oscillator
+
+The `vco` source: S_φ of the free-running oscillator, an ESTIMATE from the schematic and the
+model, as in "A general theory of phase noise in electrical oscillators" (A. Hajimiri and
+T. H. Lee, IEEE Journal of Solid-State Circuits, 1998; the sections on the impulse
+sensitivity function, on cyclostationary noise sources and on the up-conversion of 1/f
+noise). Three steps, all on the settled run at the lock point that blocks.sh's settled check
+already makes (no simulation time added to it):
+
+1. **ISF from charge kicks** (`benches/osc_tune.sp`, `kicks=32`): 32 pulses of 10 fC into
+   outp and out of outn (a bench stimulus, 3 ps each), 16 + 1/32 cycles (2.14 ns) apart from
+   66 to 132 ns, between the first count window (52-60 ns) and the second (140-150 ns), so
+   that their phases step across the cycle by 1/32. A kick at the swing's peak moves the
+   amplitude, which relaxes with 0.26 ns (measured: 0.6 of the excess left after each cycle;
+   2Q/ω0 = 0.36 ns), so 2.14 ns is 8 time constants and each kick's phase step is read from
+   1 ns after it. `pllmeasure isf` fits the rising zero crossings of v(outp,outn) in a window
+   before and one after each kick with one drift shared by both, t_n = a + b n + c n² + d
+   [after], and takes dφ = −2π d / T; Γ(x) = dφ q_max / q, with x = 2π (u + 3/4) (u the
+   fraction of the cycle after the rising crossing: v(outp,outn) = A cos x, and an ideal LC
+   tank has Γ = −sin x), q_max = C A, C = 1/(ω0² L) with L = 1.00 nH (the coil), A the
+   differential peak amplitude. Only dφ/dq enters S_φ; q_max scales Γ alone. A 6th-order
+   Fourier series of the 32 readings gives Γ's rms and dc value c0 (`isf_rms`, `isf_dc`).
+   Linear in q: at 20 fC (43 mrad at most) Γ's rms reads 0.714 against 0.712 at 10 fC, the
+   series within 0.023 (2 % of the peak). Neither count moves: 52-60 ns identical with and
+   without kicks, 140-150 ns 4.5 kHz apart at tt (the kicks leave 26 µV on the lines; 2 kHz
+   at the lines' vd), and at ss_hot identical and 3.7 kHz apart (the deck's header).
+2. **The devices' noise at the cycle's frozen points** (`benches/osc_noise.sp`, one ngspice
+   run): the same run writes the voltages of the tank, the lines, the taps and the
+   oscillator's inner nodes (tail, tail gate, the tail switch's node, the four bridge nodes,
+   the bank's switch nodes and gates) at 32 points of one cycle (the first after 61 ns); for
+   each point the deck holds the tank nodes with DC sources (their currents: the Norton noise into the tank,
+   differential, (I(Vfp) − I(Vfn))/2), the lines with DC sources (their noise is the `res`
+   source), and the inner nodes at DC only through noiseless 1e9 H inductors (open at every
+   analysed frequency, so the tail's noise still reaches the tank through the pair), and runs
+   `.noise` from 1 kHz to 100 GHz at 5 points a decade with each device's spectrum
+   (19 to 22 s a corner for all 32 points). The bias block, the vco and the band bits are the
+   real ones; the tank's loads (the /2, the output buffer) are left out, as with the tank
+   held they reach it only through their gate capacitance.
+3. **The combination** (`pllmeasure osc-pn`, model/osc_noise.hpp): each device's density
+   D_m(f) at point m gives G(x, f) = Γ(x) s(x) √D(x, f) (the cyclostationary source's
+   Γ_eff = Γ α), and with G_n its Fourier coefficients over the cycle
+
+       S_φ(Δf) = ( |G_0(Δf)|² + 2 Σ_{n=1..8} |G_n(n f0)|² ) / ( q_max² (2π Δf)² )   rad²/Hz, one-sided
+
+   (white noise: S_i Γ_rms² / (q_max² Δω²), L = S_φ/2, the paper's white-noise result; a
+   source's 1/f noise rises through Γ_eff's dc value, 1/f³). s(x) is the sign of the share:
+   the tail current is steered by the pair (into outn while v(outp,outn) > 0 and into outp
+   below), so every device whose noise reaches the tank through the tail current (the tail,
+   its switch, its mirror diode and gate filter: `tail`; the bias block: `bias`) has
+   s = sign(v(outp,outn)); the others keep their direction, s = +1. Checked at tt with an AC
+   current into the tail node at each frozen point: α = +0.49 over the half cycle after the
+   rising crossing, −0.49 over the other half, 0 at the crossings. Sources are grouped by
+   instance (`pair`, `tail`, `bias`, `coil`, `varactor`, the bridge's rppd and coupling
+   cmim `bridge`, the switched bank `bank`); each device's flicker mechanisms are also
+   taken alone (`flicker`).
+
+`benches/osc_noise.sh RUNDIR OUTDIR` runs steps 2 and 3 on a settled run and prints the
+figures; blocks.sh calls it at its settled step, and OUTDIR/vco.psd (1 kHz to 1 GHz, 20 points
+a decade, `f_hz psd`) is `pllmodel jitter`'s `vco` source. Figures, all ESTIMATES:
+`osc_pn_estimate_1mhz_dbc`, `osc_pn_estimate_10mhz_dbc`, `osc_pn_estimate_100khz_dbc`,
+`osc_pn_estimate_1mhz_<group>_dbc`, `osc_pn_estimate_1mhz_tail_flicker_dbc` and `_bias_`,
+`osc_pn_estimate_1mhz_flicker_dbc`, `osc_pn_flicker_corner_estimate_hz` (the 1/f³ corner),
+`tail_flicker_corner_estimate_hz` (the tail current's own 1/f corner, cycle mean),
+`tail_gamma_eff_dc` and `tail_gamma_eff_rms` (the tail device's Γ_eff over α's rms),
+`osc_fom_estimate_dbc` (−L(1 MHz) + 20 log10(f0/1 MHz) − 10 log10(P/1 mW), P = vdd times the
+coil centre tap's mean current, the core's), `isf_rms`, `isf_dc`; OUTDIR/vco_devices.txt lists
+each device's L at 1 MHz.
+
+### Figures (estimates)
+
+Schematic view. The runs, by hand, one ngspice thread each, on this worktree's decks: the
+settled point of each corner's lock (CI at 99bc501: tt band 3 preset −44.83 mV, the
+table's lock-point row; ss_hot band 3 preset +332.92 mV, the same; ff_cold band 4 at the
+lock vd +286.3 mV, blocks.sh's own settled point) as **osc C**: `benches/run_deck
+benches/osc_tune.sp -c C -p band=B -p vdmax=0 -p vdpt=V -p tset=52n -p tend=60n -p tset2=140n
+-p tend2=150n -p kicks=32` (150 ns, 4 to 8 minutes on a shared machine), then **pn C**:
+`bash benches/osc_noise.sh osc C's folder OUT` (19-22 s for the 32 points' `.noise`, 2 s for
+the C++). **jitter C**: `pllmodel jitter` on CI's blocks C `model.params` and `tuning.tsv`
+with its trim code and `--source vco:OUT/vco.psd` alone. **blocks tt**: `signoff sim
+signoff/pll.toml blocks --corner tt --samples 0 -j 1` on this worktree (15 minutes, every row
+met): its tuning table, pump and filter parameters and trim identical to CI's at 99bc501,
+`settled_error_mhz` −0.0945 against CI's −0.0910 (the kicks, 3.5 kHz), and the oscillator's
+figures identical to pn tt's (osc_noise.sp 18 s).
+
+| Corner | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Γ rms, dc c0 (pn) | 0.712, 0.011 | 0.715, 0.011 | 0.729, 0.017 |
+| amplitude, q_max (pn) | 1.106 V, 498 fC | 0.984 V, 443 fC | 1.149 V, 517 fC |
+| core power (osc) | 4.83 mW | 3.85 mW | 5.66 mW |
+| L at 1 MHz, free-running (pn) | −102.1 dBc/Hz | −99.9 dBc/Hz | −98.3 dBc/Hz |
+| L at 10 MHz, free-running (pn) | −132.3 dBc/Hz | −131.3 dBc/Hz | −131.2 dBc/Hz |
+| at 1 MHz: bias | −104.6 | −101.7 | −101.1 |
+| at 1 MHz: tail (of which its flicker) | −106.3 (−120.0) | −105.5 (−118.8) | −101.9 (−115.8) |
+| at 1 MHz: pair | −114.6 | −113.7 | −115.2 |
+| at 1 MHz: coil | −120.5 | −118.2 | −121.6 |
+| at 1 MHz: varactor, bridge, bank | −129.7, −132.7, −133.6 | −128.2, −130.3, −129.5 | −131.0, −133.3, −134.2 |
+| at 1 MHz: all flicker | −114.0 | −111.3 | −110.2 |
+| 1/f³ corner; tail current's 1/f corner | 72 kHz; 74 kHz | 81 kHz; 83 kHz | 70 kHz; 71 kHz |
+| tail Γ_eff: dc, rms (over α's rms) | 0.148, 0.515 | 0.192, 0.517 | 0.221, 0.561 |
+| FoM at 1 MHz | 172.7 dB | 171.6 dB | 168.3 dB |
+| jitter, vco alone, closed loop (jitter) | 0.185 ps | 0.268 ps | 0.242 ps |
+| L at 1 MHz, vco alone, closed loop (jitter) | −107.6 dBc/Hz | −104.5 dBc/Hz | −105.1 dBc/Hz |
+
+![phase noise by source, tt](../plots/osc_phase_noise.png)
+
+(doc/plots/osc_phase_noise.png: pn tt, `benches/osc_pn_plot.sh`.)
+
+Reading them (estimates). Hand analysis: Leeson's L = 10 log10(2 F kT / P_s · (f0 / (2 Q
+Δf))²) with the tank's own loss (Rp = 400 Ω with the loads, `benches/osc_gm.sp`; Q = Rp /
+(ω0 Ldiff) = 8.5), P_s = A²/(2 Rp) = 1.53 mW and F = 1 gives −119.8 dBc/Hz at 1 MHz (tt);
+the bench's tank losses (coil, varactors, bridge, bank) sum to −119.6 dBc/Hz, and with the
+pair's channel noise the white sources reach −113.4 dBc/Hz (F = 6.4 dB). The total at
+1 MHz, −102.1 dBc/Hz at tt and −98.3 to −99.9 at the other corners, misses the
+architecture's budget of −105 dBc/Hz by 3 to 7 dB: 90 % of it at tt is the tail current's
+low-frequency noise carried to the offset by Γ_eff's dc value, and most of that is the tail
+gate's own filter resistor (XRF, 20 kΩ: −106.7 dBc/Hz) and the bias's Iv branch (XMVA:
+−106.8 dBc/Hz), both multiplied by the tail's gm below the filter's 1.6 MHz pole; the tail's
+devices' 1/f noise alone is −120 dBc/Hz at 1 MHz (the long tail device and tail capacitor
+that "On-chip voltage controlled oscillator for clock data recovery systems" (S. Jayaraman,
+M.S. thesis, 2009), section 3.5, describes do their part; its filter does not). Γ_eff's dc
+value comes from the ISF's asymmetry: the loaded tank's Γ crosses zero 0.1 rad before the
+voltage's peaks and reaches ±1.06 some 0.2 to 0.3 rad before the crossings, so Γ times the
+steered square wave α does not average out (doc/failures.md, "Oscillator phase noise over the budget"). In the
+closed loop (3.0 MHz bandwidth at tt) the oscillator's share is 0.19 to 0.27 ps, and with
+the pump's and the filter's (0.20 to 0.30 ps, above) an RSS of 0.34 / 0.40 / 0.31 ps at
+tt / ss_hot / ff_cold, inside the 0.8 ps budget; the reference buffer and the dividers are
+not in yet.
+
+A check of the tail path (tt, one 60 ns run of osc_tune.sp with a bench DC current of
+0.2 mA drawn from the tail node, counted over 52-60 ns): the oscillator moves by −6.39 MHz
+(−6.34 MHz counted, +0.19 mV on the lines, +0.05 MHz at Kv), where the ISF with the frozen
+points' α predicts −4.39 MHz (mean of Γ α over the cycle, −0.069, times 0.2 mA over q_max):
+the differential ISF reads 0.69 of the tail's quasi-static pushing. Part of the rest is the
+common-mode path: the tail current also leaves both tank nodes alike (α_cm = −0.49 at every
+point, the same AC probe), and a common-mode charge moves the phase too. One run of the deck
+with 32 common-mode kicks (10 fC into each tank node, the same times) gives Γ_cm with rms 0.23
+and dc value 0.016, which adds −0.53 MHz: −4.92 MHz, 0.77 of the measured pushing. The rest
+(2.3 dB in power) is not identified; a slow mode that the 2.14 ns spacing cuts short (the
+bridge nodes' bias settles with 5 kΩ and 350 fF, 1.75 ns) is a candidate. So the tail's and
+the bias's low-offset terms are ESTIMATES low by up to (6.39/4.39)² = 2.1 (3.3 dB; 1.0 dB of
+it the common-mode path): scaled to the measured pushing, L at 1 MHz would read about
+−99.0 dBc/Hz at tt. The common-mode path is not in the product's figures (below).
+
 ## Not built yet
 
-- The oscillator's phase noise: its impulse-sensitivity function from 20 to 50 small
-  charge kicks in one transient, and `.noise` of its devices at the cycle's bias points,
-  combined as in "A general theory of phase noise in electrical oscillators" (A. Hajimiri
-  and T. H. Lee, IEEE Journal of Solid-State Circuits, 1998). The oscillator follows "On-chip
-  voltage controlled oscillator for clock data recovery systems" (S. Jayaraman, M.S.
-  thesis, 2009), whose section 3.5 names the tail's flicker noise, up-converted to close-in
-  phase noise, as the mechanism its long tail device and tail capacitor address: the
-  oscillator's part must show that source separately. That thesis's oscillator reaches
-  −103 dBc/Hz at 1 MHz, the architecture's budget for this one −105 dBc/Hz.
+- The oscillator's common-mode ISF in the product: common-mode kicks in the settled run and
+  the devices' common-mode Norton currents at the frozen points (measured once at tt by hand,
+  above: 1.0 dB on the tail's and the bias's terms), and the rest of the gap to the tail's
+  measured pushing (2.3 dB). Until then those terms read up to 3.3 dB low.
+- The oscillator's phase noise in CI: blocks.sh runs benches/osc_noise.sh at its settled step
+  and prints its figures, but no row of signoff/pll.limits.toml reads them, and the figures
+  above are from hand runs, not from a CI run.
 - The reference buffer's and the dividers' `.noise` (the `ref` and `div` sources).
 - The locked row `jitter_ps`: no bench prints it until every source above is in; the
   command's figures are named `jitter_estimate_*` for that reason.
-- The phase-noise plot by source (from `--dump`).
+- The loop's phase-noise plot by source (from `--dump`); the free-running oscillator's by
+  source is doc/plots/osc_phase_noise.png.

@@ -109,6 +109,13 @@ at 125 °C and fast devices at −40 °C move the threshold little. The taps' re
   30 mV below and above the corner's, the lines' common mode at half of it. Prints `tune
   band vd_set vcm f_hz vd vcm_meas vbp vbn` (or `push band vd_set vdd f_hz vd vcm_meas vbp
   vbn`) and `osc band vd vcm amp ivdd`; no oscillation prints f 0.
+- `benches/osc_tune.sp` with `kicks=N` (and a second window): N charge kicks of `qkick`
+  (10 fC) into the tank between the windows, stepped across the cycle, for the impulse
+  sensitivity function, and the frozen points of one cycle (osc_points.raw) for
+  `benches/osc_noise.sp`; neither count moves (the deck's header). tuning.sh's lock-point
+  row and blocks.sh's settled point take 32. `benches/osc_noise.sh RUNDIR OUTDIR`: the
+  free-running oscillator's phase noise by source from them, an ESTIMATE (page "Jitter
+  estimate", "The oscillator").
 - `benches/tuning.sh OUTDIR [CORNER [lock|kv]]` (one ngspice run after another on one
   core): all eight bands' ends (vd = +/-0.7 V presets) in one run (`bands=K`), counted at
   2-3.5 ns; vd = 0 of the bands nearest 7.5 GHz, then the lock band's nine rows and its
