@@ -179,6 +179,7 @@ void cmd_osc_pn(Args& a, Report& r) {
     for (size_t m = 0; m < pts.size(); ++m)
         noise.push_back(point_noise(read_raw(dir + "/osc_noise_" + std::to_string(m) + ".raw")));
     const OscPn pn = osc_phase_noise(isf, pts, noise, o);
+    if (!pn.has_tail) throw MeasureError(dir + ": no tail device (xosc.xcore.xmt) among the points' devices");
     add_isf(isf, r);
     r.add("osc_pn_estimate_1mhz_dbc", dbc(sphi_at(pn.f, pn.total, 1e6)));
     r.add("osc_pn_estimate_10mhz_dbc", dbc(sphi_at(pn.f, pn.total, 1e7)));

@@ -268,8 +268,11 @@ OscPn osc_phase_noise(const Isf& isf, const std::vector<FrozenPoint>& pts, const
         }
     // the tail device's own Gamma_eff (alpha normalised to rms 1): dc at the lowest
     // frequency, rms over the harmonics at n f0
-    const std::string tail_dev = "n.xosc.xcore.xmt.nsg13_lv_nmos";
-    if (noise[0].total.count(tail_dev)) {
+    std::string tail_dev;
+    for (const auto& [dev, v] : noise[0].total)
+        if (starts_with(dev, "n.xosc.xcore.xmt.")) tail_dev = dev;
+    r.has_tail = !tail_dev.empty();
+    if (r.has_tail) {
         auto a_at = [&](size_t m, double fq) {
             const auto& d = noise[m].total.at(tail_dev);
             std::vector<double> sq(F.size());

@@ -74,8 +74,9 @@ struct OscPn {
     // the tail's Norton current over the cycle (groups tail and bias): mean of D over the
     // points, white part (the total less the flicker mechanisms) and flicker part, at f_tail
     std::vector<double> f_tail, tail_white, tail_flicker;
-    double tail_gamma_eff_dc = 0;    // |G_0| / rms(alpha) of the tail group at the lowest f
-    double tail_gamma_eff_rms = 0;   // sqrt(sum |G_n|^2) / rms(alpha), white (n f0)
+    bool has_tail = false;           // the tail device (xosc.xcore.xmt) is among the devices
+    double tail_gamma_eff_dc = 0;    // its |G_0| / rms(alpha) at the lowest frequency
+    double tail_gamma_eff_rms = 0;   // its rms of Gamma alpha / rms(alpha) at f0
 };
 
 OscPn osc_phase_noise(const Isf& isf, const std::vector<FrozenPoint>& pts,

@@ -87,6 +87,8 @@ TEST_CASE(osc_pn_steered_sign) {
     CHECK_NEAR(c0, 2 / kPi, 0.002);
     const double low = c0 * c0 * 1e-16 / 1e4 / (kQmax * kQmax * w * w);
     CHECK_NEAR(sphi_at(in_phase.f, in_phase.total, 1e4) / low, 1, 0.01);
+    CHECK(in_phase.has_tail);
+    CHECK_NEAR(in_phase.tail_gamma_eff_dc, c0, 0.002);   // alpha's rms is 1 here
     const auto quad = osc_phase_noise(isf_of(0, 0, -1), pts, noise_of(32, "n.xosc.xcore.xmt.x", one_over_f),
                                       OscPnOptions{});
     CHECK(sphi_at(quad.f, quad.total, 1e4) < 1e-3 * low);
