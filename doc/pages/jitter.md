@@ -213,7 +213,7 @@ already makes (no simulation time added to it):
 
    (white noise: S_i Γ_rms² / (q_max² Δω²), L = S_φ/2, the paper's white-noise result; a
    source's 1/f noise rises through Γ_eff's dc value, 1/f³). s(x) is the sign of the share:
-   the tail current is steered by the pair (into outn while v(outp,outn) > 0 and into outp
+   the tail current is steered by the pair (drawn from outn while v(outp,outn) > 0, from outp
    below), so every device whose noise reaches the tank through the tail current (the tail,
    its switch, its mirror diode and gate filter: `tail`; the bias block: `bias`) has
    s = sign(v(outp,outn)); the others keep their direction, s = +1. Checked at tt with an AC
