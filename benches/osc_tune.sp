@@ -83,7 +83,9 @@ Oscillator tuning: frequency of one band at a list of control voltages, lines on
 * GHz less 1.19414 MHz without, 1.19862 MHz with 10 fC, 1.20302 MHz with 20 fC): the kicks
 * leave 26 uV on the lines (vd -43.0143 / -43.0407 mV), 6.5 kHz at Kv; at the lines' vd, as
 * the settled check reads it, 2 kHz. At ss_hot (band 3, preset +332.92 mV): 52-60 ns
-* identical (+203033 Hz), 140-150 ns 3.7 kHz apart (-23917.5 / -27588.5 Hz). Time: the
+* identical (+203033 Hz), 140-150 ns 3.7 kHz apart (-23917.5 / -27588.5 Hz). At ff_cold
+* (band 4, preset +286.3 mV, blocks.sh's own settled point): 52-60 ns identical, 140-150 ns
+* the same six digits, the lines 66 uV higher (settled error 13.7 kHz lower). Time: the
 * kicks add only their pulses' breakpoints and the files' writing, 235 s against 227 s
 * without at tt (both runs side by side on a shared machine, within its spread). Files, with kicks (in the run folder): isf_wave.tsv
 * (t_s vdiff_v: v(outp,outn) from 3 ns before the first kick to a spacing after the last),

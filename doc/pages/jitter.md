@@ -249,7 +249,11 @@ with its trim code and `--source vco:OUT/vco.psd` alone. **blocks tt**: `signoff
 signoff/pll.toml blocks --corner tt --samples 0 -j 1` on this worktree (15 minutes, every row
 met): its tuning table, pump and filter parameters and trim identical to CI's at 99bc501,
 `settled_error_mhz` −0.0945 against CI's −0.0910 (the kicks, 3.5 kHz), and the oscillator's
-figures identical to pn tt's (osc_noise.sp 18 s).
+figures identical to pn tt's (osc_noise.sp 18 s). **blocks ff_cold**, alike (blocks.sh's own
+settled point, with its kicks; every row met): tuning table, parameters and trim identical to
+CI's, the 52-60 ns count identical, the 140-150 ns count the same to its six digits, the lines
+66 µV higher there, so `settled_error_mhz` 0.2915 against CI's 0.3052 (13.7 kHz at Kv); the
+oscillator's figures identical to pn ff_cold's (17 s).
 
 | Corner | tt | ss_hot | ff_cold |
 |---|---|---|---|
