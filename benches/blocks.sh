@@ -36,7 +36,9 @@
 #      balance; pllmeasure spur turns the control lines' ripple into the reference spur
 #      with that Kv and Kcm;
 #   4. the loop model at this corner (bw_mhz, bw_window_mhz, peaking_db, lock_time_us;
-#      below);
+#      below), then the loop's jitter estimate from the oscillator's phase noise (step 1's
+#      settled run) and the pump's, filter's, reference buffer's and dividers' .noise
+#      (jitter_ps, an estimate; below);
 #   5. step 1's table as build/osc/CORNER.tsv, and the committed copy that the pump and
 #      loop benches read (benches/osc/CORNER.tsv) against it (below).
 # With SIGNOFF_SEED set (the spur's mismatch row) it runs only the decks the spur
@@ -75,13 +77,21 @@ if [ -z "${SIGNOFF_SEED:-}" ]; then
   else
     sdir=$out/settled
     benches/run_deck benches/osc_tune.sp -c "$corner" -o "$sdir" -p band="$sband" -p vdmax=0 \
-      -p vdpt="$(fig lock_vd "$out/tuning.txt")" -p tset=52n -p tend=60n -p tset2=140n -p tend2=150n ||
+      -p vdpt="$(fig lock_vd "$out/tuning.txt")" -p tset=52n -p tend=60n -p tset2=140n -p tend2=150n -p kicks=32 ||
       { echo "blocks: the settled point (benches/osc_tune.sp, $sdir) failed" >&2; exit 1; }
   fi
   spt=$(awk '/^tune2 / && NF == 9 { p = $5 " " $6 } END { if (p == "") exit 1; print p }' "$sdir/osc_tune.log") ||
     { echo "blocks: the settled point ($sdir) printed no tune2 line with the lines' mean" >&2; exit 1; }
   "$meas" settled "$out/tuning/tuning.tsv" --band "$sband" --vd "${spt#* }" --f "${spt% *}" > "$out/settled.txt"
   cat "$out/settled.txt"
+  # ---- the oscillator's phase noise, an ESTIMATE (benches/osc_noise.sh): the settled run's
+  # 32 charge kicks give the ISF, its frozen points the devices' .noise (benches/osc_noise.sp,
+  # one run); osc_pn_estimate_* and isf_* figures, and osc_noise/vco.psd for pllmodel
+  # jitter's `vco` source
+  bash benches/osc_noise.sh "$sdir" "$out/osc_noise" "$corner" > "$out/osc_noise.txt" ||
+    { echo "blocks: the oscillator's phase noise (benches/osc_noise.sh on $sdir) failed" >&2; exit 1; }
+  cat "$out/osc_noise.txt"
+  # ---- end of the oscillator's phase noise
   # supply pushing at the lock point
   echo "pushing_mhz_per_v = $(fig pushing_mhz_per_v "$out/tuning/figures.txt")"
   echo "pushing_over_kv_pct = $(fig pushing_over_kv_pct "$out/tuning/figures.txt")"
@@ -146,6 +156,21 @@ if [ -z "${SIGNOFF_SEED:-}" ]; then
   echo "bw_window_mhz = $(fig scan_bw_worst_mhz "$out/trim.txt")"
   echo "peaking_db = $(fig peaking_db "$out/trim.txt")"
   echo "lock_time_us = $(fig lock_time_us "$out/lock_time.txt")"
+
+  # 6. the loop's jitter, an ESTIMATE (benches/jitter.sh, page "Jitter estimate"): the
+  #    free-running oscillator's phase noise from step 1's settled run (osc_noise/vco.psd:
+  #    its ISF and .noise at its frozen points), the pump's and filter's, the reference
+  #    buffer's and the dividers' .noise at the lock point, each shaped by the loop model
+  #    at this corner (the parameters of step 4, the trim code of step 3) and integrated
+  #    from 10 kHz to 100 MHz: jitter_ps, and each source's share and the output's phase
+  #    noise (jitter_estimate_*, phase_noise_estimate_*); the decks one after another
+  JITTER_JOBS=1 bash benches/jitter.sh "$out/jitter" "$corner" "$out/model.params" "$out/tuning/tuning.tsv" \
+    "$trim" "$out/osc_noise/vco.psd" > "$out/jitter.txt" ||
+    { echo "blocks: the jitter estimate (benches/jitter.sh) failed; see $out/jitter" >&2; exit 1; }
+  for f in jitter_estimate_vco_ps jitter_estimate_ref_ps jitter_estimate_div_ps jitter_estimate_pump_ps \
+           jitter_estimate_res_ps phase_noise_estimate_1mhz_dbc phase_noise_estimate_10mhz_dbc jitter_ps; do
+    echo "$f = $(fig "$f" "$out/jitter.txt")"
+  done
 fi
 
 # 5. this corner's tuning table for the benches that read it (the pump bench's lock point and

@@ -2,7 +2,7 @@
 # jitter.sh OUTDIR CORNER PARAMS TUNING TRIM VCO_PSD: the loop's random jitter ESTIMATE at
 # one corner from its five noise sources (page "Jitter estimate").
 #   PARAMS, TUNING  the corner's model.params and tuning.tsv (a blocks run); TUNING's folder
-#                   may hold osc.tsv, the tank's amplitude by band and vd
+#                   must hold osc.tsv, the tank's amplitude by band and vd
 #   TRIM            the pump-current trim code at the lock point (blocks: lock_trim_code)
 #   VCO_PSD         the free-running oscillator's S_phi, rad^2/Hz (`f_hz psd`), required:
 #                   without it the script fails and prints nothing
@@ -11,7 +11,8 @@
 #      d = overlap_s x fref_hz (model.params);
 #   2. benches/pump_noise.sp at that point (OUTDIR/pump_noise) beside benches/div_noise.sp
 #      (OUTDIR/div_noise, the tank at its amplitude at the lock point, osc.tsv's amp_v / 2
-#      a side of the lock band's row nearest the lock vd, else 0.4 V), then
+#      a side of the lock band's row nearest the lock vd; one after another with
+#      JITTER_JOBS=1, as the blocks bench runs them), then
 #      benches/ref_noise.sp (OUTDIR/ref_noise);
 #   3. pllmodel edge-noise on the ref and div stage tables: OUTDIR/ref.psd, OUTDIR/div.psd;
 #   4. pllmodel jitter with vco, ref, div, pump (pump_on.tsv at --pump-duty d) and res
@@ -54,20 +55,25 @@ band=$(fig lock_band "$out/response.txt")
 vd0=$(fig vd_lock_v "$out/response.txt")
 fref=$(param fref_hz)
 duty=$(awk -v o="$(param overlap_s)" -v f="$fref" 'BEGIN { printf "%.6g", o * f }')
-amp=0.4
 osc=$(dirname "$tuning")/osc.tsv
-if [ -f "$osc" ]; then
-  amp=$(awk -v b="$band" -v v="$vd0" 'NR > 1 && $1 == b { d = ($2 - v) < 0 ? v - $2 : $2 - v
-       if (best == "" || d < best) { best = d; a = $4 } }
-       END { if (a == "") exit 1; printf "%.4f", a / 2 }' "$osc") || amp=0.4
-fi
+[ -f "$osc" ] || { echo "jitter.sh: no $osc beside the tuning table (the tank's amplitude)" >&2; exit 2; }
+amp=$(awk -v b="$band" -v v="$vd0" 'NR > 1 && $1 == b { d = ($2 - v) < 0 ? v - $2 : $2 - v
+     if (best == "" || d < best) { best = d; a = $4 } }
+     END { if (a == "") exit 1; printf "%.4f", a / 2 }' "$osc") ||
+  { echo "jitter.sh: no row of band $band in $osc" >&2; exit 2; }
 
 # ---- 2. the decks: pump beside the dividers, then the reference buffer
 run() { "$root/benches/run_deck" "$root/benches/$1.sp" -c "$corner" -o "$out/$1" "${@:2}"; }
-run pump_noise -p "vd0=$vd0" -p "band=$band" -p "trim=$trim" & pump_pid=$!
-run div_noise -p "amp=$amp" & div_pid=$!
-wait "$pump_pid"
-wait "$div_pid"
+if [ "${JITTER_JOBS:-2}" = 1 ]; then
+  # one after another (the blocks bench: a signoff bench has one core)
+  run pump_noise -p "vd0=$vd0" -p "band=$band" -p "trim=$trim"
+  run div_noise -p "amp=$amp"
+else
+  run pump_noise -p "vd0=$vd0" -p "band=$band" -p "trim=$trim" & pump_pid=$!
+  run div_noise -p "amp=$amp" & div_pid=$!
+  wait "$pump_pid"
+  wait "$div_pid"
+fi
 run ref_noise
 for d in ref_noise div_noise; do
   ok=$(awk -v k="${d}_ok" '$1 == k && $2 == "=" { v = $3 } END { print v + 0 }' "$out/$d/$d.log")
