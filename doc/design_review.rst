@@ -172,8 +172,8 @@ to the schematic benches of the same run. A finding whose part is not built says
      - not built: ``signoff/pending`` (rerun_budget_refill)
    * - E6
      - the monitor flags at 11 counts of 2048 (0.537 %), so errors just beyond 0.5 % raise no flag
-     - a threshold that flags every error beyond 0.5 % and never a locked loop; logic bench cases at +/-0.52 % and +/-0.45 %
-     - not built: ``signoff/pending`` (monitor_threshold)
+     - a threshold that flags every error beyond 0.5 % and never a locked loop: a reading 10 or more counts from 2048 (``pll_logic_pkg``: with the count's +/-1, always flagged beyond 0.488 %, never within 0.439 %, by the window's phase between); logic bench cases monitor_fast_0p52pct, monitor_slow_0p52pct (must flag) and monitor_fast_0p45pct, monitor_slow_0p45pct (the reading within 0.1 %, the flag printed)
+     - ``bash benches/logic.sh`` (*model* around the Verilated logic, 76 cases, failures = 0, false_flags = 0): held +/-0.52 %, MON 2059 / 2038 against 2058.65 / 2037.35, both flagged (2038 is 10 counts off, unflagged by the former threshold of 11); held +/-0.45 %, MON 2057 / 2039 (-0.0105 / +0.0106 % against the model), not flagged; not yet in CI
    * - E7
      - the flow bench's time-out against its CI run; the datasheet's list of what was run names older states
      - the flow's minutes from its CI run (at most twice it); the datasheet's lists from the landing's CI run

@@ -11,8 +11,8 @@
 // never a window of the bias settle, the preset, the search or the wait for lock. A window
 // with no count from fb_mon within two windows reads 0, flagged, with no_count set.
 module freq_monitor #(
-  parameter int W   = 2048,
-  parameter int TOL = 10
+  parameter int W    = 2048,
+  parameter int FLAG = 10     // counts off 2048 at which the window is flagged
 ) (
   input  logic        clk_logic,
   input  logic        rst_clk_n,
@@ -24,7 +24,7 @@ module freq_monitor #(
   input  logic        clear,       // one cycle: a calibration from the start (reading cleared)
   output logic [15:0] reading,     // MON
   output logic        valid,       // MONST[1]: reading is a complete window
-  output logic        flag,        // MONST[0]: that window was off by more than TOL
+  output logic        flag,        // MONST[0]: that window was FLAG or more counts off
   output logic        no_count,    // MONST[2]: that window had no count from fb_mon
   output logic        fb_timeout   // one cycle: a reported window had no count from fb_mon
 );
@@ -57,7 +57,7 @@ module freq_monitor #(
     end else if (ch_done && report_ok) begin
       reading  <= 16'(ch_count);
       valid    <= 1'b1;
-      flag     <= (err > CW'(TOL)) || ch_timeout;
+      flag     <= (err >= CW'(FLAG)) || ch_timeout;
       no_count <= ch_timeout;
     end
 

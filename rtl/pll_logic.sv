@@ -122,7 +122,7 @@ module pll_logic
   logic [15:0] mon_reading;
   logic        mon_valid, mon_no_count;
 
-  freq_monitor #(.W(MON_WINDOW), .TOL(MON_TOL)) u_mon (
+  freq_monitor #(.W(MON_WINDOW), .FLAG(MON_FLAG_COUNTS)) u_mon (
     .clk_logic, .rst_clk_n, .fb_mon, .rst_fb_n,
     .active(!in_idle), .restart(trans), .report_ok(in_locked || in_failed), .clear(cal_clear),
     .reading(mon_reading), .valid(mon_valid), .flag(mon_flag), .no_count(mon_no_count),

@@ -51,9 +51,18 @@ package pll_logic_pkg;
   localparam int unsigned SLIP_LIMIT = 2;
 
   // Monitor: 2048 clk_logic cycles = 4096 reference cycles (16.4 us), both edges: 2048 counts
-  // at lock. Flag beyond 0.5 % = 10.24 counts, so a reading more than 10 counts off.
-  localparam int unsigned MON_WINDOW = 2048;
-  localparam int unsigned MON_TOL    = 10;
+  // at lock. The specification flags any error beyond 0.5 % = 10.24 counts. A reading is the
+  // true count x = 2048 (1 + e) within +/-1 (floor or ceiling of x), so the flag is set at a
+  // reading 10 or more counts from 2048:
+  //   |e| > 0.488 % (x more than 10 off): the reading is 10 or more off: always flagged,
+  //     every error beyond 0.5 % among them (0.52 % is 10.6 counts: reads 10 or 11);
+  //   0.439 % < |e| <= 0.488 % (9 to 10 counts): reads 9 or 10: flagged or not by the
+  //     window's phase (0.45 % is 9.2 counts);
+  //   |e| <= 0.439 % (9 counts or less): reads 9 or less: never flagged;
+  //   a locked loop reads 2048 +/- 1: never flagged.
+  // Flagging at 11 counts (more than 10) missed errors up to 0.537 %.
+  localparam int unsigned MON_WINDOW      = 2048;
+  localparam int unsigned MON_FLAG_COUNTS = 10;
 
   // Short count: rising edges of fb_mon in 16 clk_logic cycles, 8 at lock (SHORT[4:0]).
   localparam int unsigned SHORT_WINDOW = 16;

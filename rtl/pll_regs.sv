@@ -19,7 +19,8 @@
 //                        fb_mon (time-out: [4:0] = 0); [15] valid (a window has completed)
 // 3     MON      ro      [15:0] monitor: fb_mon edges (both) in 2048 clk_logic cycles (2048
 //                        at lock); 0 when no count came from fb_mon
-// 4     MONST    ro      [0] flag (the window is off by more than 0.5 %, or had no count);
+// 4     MONST    ro      [0] flag (the window reads 10 or more counts from 2048: every error
+//                        beyond 0.5 % and none within 0.439 %; or it had no count);
 //                        [1] valid (a complete window is reported); [2] no count from fb_mon
 // 5     TIMING   rw      [7:0] bias-settle cycles of clk_logic before the preset (96: 768 ns);
 //                        [15:8] lock time-out in lock windows of 128 cycles (1.024 us),

@@ -51,7 +51,7 @@ public:
     void fig(const std::string& name, const std::string& value) { r_.figures.push_back(name + " " + value); }
     void fig(const std::string& name, double v, int prec = 3) { fig(name, fmt(v, prec)); }
     // A monitor reading: it must be there, valid, within the row's 0.1 % of the model's true
-    // mean over its window, and flagged exactly when the logic's rule says (more than 10
+    // mean over its window, and flagged exactly when the logic's rule says (10 or more
     // counts from 2048).
     void monitor(const std::optional<MonitorReading>& m, const std::string& where) {
         check(m.has_value(), "a monitor reading " + where);
@@ -65,8 +65,8 @@ public:
                   "the monitor " + where + " reads within 0.1 % of the model (" + fmt_signed(*m->error_pct) + " %)");
             (m->lock_at_seen ? r_.monitor_locked_pct : r_.monitor_unlocked_pct).push_back(*m->error_pct);
         }
-        const bool off = std::abs(static_cast<int>(m->value) - 2048) > 10;
-        check(m->flag == off, "the monitor " + where + " flags exactly when it reads more than 10 counts from 2048");
+        const bool off = std::abs(static_cast<int>(m->value) - 2048) >= 10;
+        check(m->flag == off, "the monitor " + where + " flags exactly when it reads 10 or more counts from 2048");
     }
     // The checks made in every case.
     CaseResult closing(const LogicRun& run) {
@@ -211,6 +211,30 @@ CaseResult off_8pct(const BenchInputs& in, const std::string& name, double k) {
         const auto m = r.next_reading(true, r.time() + 40 * kUs);
         L.monitor(m, "held");
         if (m) L.fig("mon_expected", 2048 * k, 2);
+    }
+    return L.closing(r);
+}
+
+// The monitor's threshold: the VCO held off by e after lock (e = +/-0.52 %, beyond the
+// specification's 0.5 %, or +/-0.45 %, within it): lock is lost, the re-run's lock wait
+// times out, and in the failed state the monitor reads 2048 (1 + e) within 0.1 % of the
+// model. Beyond 0.5 % it must flag; at 0.45 % (9.2 counts, read 9 or 10) the flag is the
+// rule's for the reading and is printed.
+CaseResult monitor_threshold(const BenchInputs& in, const std::string& name, double e) {
+    CaseLog L(name);
+    LogicRun r(in.params, in.tuning);
+    if (lock_from_reset_checks(r, L, in.tuning, false)) {
+        r.run_to(r.time() + 2 * kUs);
+        r.model().hold_frequency_error(e);
+        r.run_until([](const PllModel& m) { return m.pins().cal_fail; }, r.time() + 150 * kUs);
+        L.check(r.pins().cal_fail && !r.pins().lock, "held off: lock lost, then cal_fail");
+        const auto m = r.next_reading(true, r.time() + 40 * kUs);
+        L.monitor(m, "held");
+        L.fig("mon_expected", 2048 * (1 + e), 2);
+        if (m) {
+            L.fig("flag", m->flag ? 1 : 0, 0);
+            if (std::fabs(e) > 0.005) L.check(m->flag, "an error beyond 0.5 % is flagged");
+        }
     }
     return L.closing(r);
 }
@@ -637,6 +661,9 @@ std::vector<std::string> case_names(const BenchInputs& in) {
                           "no_band_in_reach", "ref_stopped", "fb_stopped", "loss_of_lock_recal", "slip_0p3pct",
                           "registers", "recalibration", "manual_band", "trim_hold"})
         n.push_back(c);
+    for (const char* c : {"monitor_fast_0p52pct", "monitor_slow_0p52pct", "monitor_fast_0p45pct",
+                          "monitor_slow_0p45pct"})
+        n.push_back(c);
     for (const char* kv : {"0.85", "1.00", "1.15"})
         for (const char* w : {"low", "centre", "high"}) n.push_back(std::string("trim_kv") + kv + "_" + w);
     for (const auto& s : in.spread) n.push_back("lock_spread_" + s.name);
@@ -664,6 +691,10 @@ CaseResult run_case(const BenchInputs& in, const std::string& name) {
     if (name == "recalibration") return recalibration(in);
     if (name == "manual_band") return manual_band(in);
     if (name == "trim_hold") return trim_hold(in);
+    if (name == "monitor_fast_0p52pct") return monitor_threshold(in, name, 0.0052);
+    if (name == "monitor_slow_0p52pct") return monitor_threshold(in, name, -0.0052);
+    if (name == "monitor_fast_0p45pct") return monitor_threshold(in, name, 0.0045);
+    if (name == "monitor_slow_0p45pct") return monitor_threshold(in, name, -0.0045);
     for (const char* kv : {"0.85", "1.00", "1.15"})
         for (int w : {-1, 0, 1}) {
             const std::string n = std::string("trim_kv") + kv + "_" + (w < 0 ? "low" : w > 0 ? "high" : "centre");

@@ -718,6 +718,14 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   **Change:** an aborted window frees the channel 64 cycles after the abort if no handover
   came; the gate has then been low for 32 fb_mon periods, so a running fb_mon side has seen
   it close and no window runs into the next.
+- **The monitor missed errors just beyond 0.5 %:** it flagged a reading more than 10 counts
+  from 2048 (11 and up, 0.537 %), so an oscillator held 0.52 % fast could read 2058 and
+  raise no flag, while held 0.52 % slow it read 2037 and flagged (design review E6).
+  **Why:** 0.5 % is 10.24 counts, and a reading is the true count within +/-1: a true
+  10.6 reads 10 or 11. **Change:** the flag is set at 10 counts or more
+  (`MON_FLAG_COUNTS`): every error beyond 0.488 % is flagged, a locked loop (+/-1) never;
+  an error of 0.439-0.488 % flags by the window's phase. Logic bench: held +/-0.52 %, MON
+  2059 and 2038, both flagged; held +/-0.45 %, 2057 and 2039, not flagged.
 
 ## Drawn bank
 Figures from `signoff run signoff/bank.toml --only drc,lvs,pex` (Magic's extraction,

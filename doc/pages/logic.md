@@ -188,8 +188,22 @@ change (lock included) ends the window under way unreported and starts the next,
 complete window lies within one state. A complete window is reported (MON, MONST.valid) in
 LOCKED and FAILED, so after cal_fail and after a loss of lock that ends in cal_fail, and
 never in BIAS_SETTLE, PRESET, SEARCH or LOCK_WAIT. The flag (MONST[0], the mon_flag pin)
-is set when the reading is more than 10 counts from 2048 (0.5 % is 10.24 counts) or had no
-count. An enable or a recal clears the reading.
+is set when the reading is 10 or more counts from 2048, or had no count. An enable or a
+recal clears the reading.
+
+**Threshold.** The specification flags any error beyond 0.5 %, 10.24 counts. A reading is
+the true count x = 2048 (1 + e) within ±1 (x's floor or ceiling, by the window's phase), so
+at a flag from 10 counts on:
+
+| Error |e| | x − 2048 | Reading's offset | Flag |
+|---|---|---|---|---|
+| above 0.488 % (every error beyond 0.5 %) | above 10 | 10 or more | always |
+| 0.439 to 0.488 % | 9 to 10 | 9 or 10 | by the window's phase |
+| 0.439 % and below | 9 or less | 9 or less | never |
+| a locked loop | 0 | ±1 | never |
+
+The flag at more than 10 counts (11 and up) flagged errors only beyond 0.537 %: an
+oscillator held 0.52 % fast could read 2058 and raise no flag (the design failures, Logic).
 
 ## Short count (R3)
 
@@ -328,14 +342,18 @@ locked row allows ±0.1 %; the readings in the failed state are held to 0.1 % in
 cases and printed apart). The window is the 2048 clk_logic cycles that end 9 rising edges
 before the reading is seen in rdata; the 9 is measured (the header of
 model/logic_bench/logic_run.hpp says how). Every reading must also flag exactly when it is
-more than 10 counts from 2048, the logic's rule.
+10 or more counts from 2048, the logic's rule.
 
 **Cases.** Figures from the model, `bash benches/logic.sh` at commit ec9798d: 62 cases,
 failures = 0, monitor_error_pct = 0.0000, false_flags = 0, reset_unknown_outputs = 0.
 With the pump-current trim the bench runs 72 cases (the ten trim cases added, their
 figures from `bash benches/logic.sh` on the trim's first build): failures = 0,
 monitor_error_pct = 0.0000, false_flags = 0, lock_time_max_us 22.90,
-reset_unknown_outputs = 0; the other cases' figures as below.
+reset_unknown_outputs = 0; the other cases' figures as below. With the monitor's
+threshold at 10 counts the bench runs 76 cases (the four monitor_*_0pNNpct cases added,
+`bash benches/logic.sh` on the threshold's first build): failures = 0,
+monitor_error_pct = 0.0000, monitor_error_unlocked_pct = 0.0322, false_flags = 0,
+lock_time_max_us 22.90, reset_unknown_outputs = 0; the other cases' figures unchanged.
 A band is "right" when its frequency at vd = 0 (the preset) is the nearest to 7.5 GHz
 within two search counts (0.39 %: each of the two counts compared may be off by one).
 
@@ -357,6 +375,8 @@ within two search counts (0.39 %: each of the two counts compared may be off by 
 | manual_band | manual mode on the sample's band 3: lock with no preset and no search, the loop released only on that band | lock, monitor error | lock 5.16 µs after reset; MON 2048 |
 | lock_spread_NAME (33 cases) | lock_from_reset's checks on each set of the spread | as lock_from_reset | all 33 lock in 18.58 to 18.61 µs: band 2 (f × 0.98, vd −0.270 to −0.374 V), 3 (the sample) or 4 (f × 1.02, vd −0.115 to −0.155 V); MON 2048 (0.0000 %) in every case |
 | trim_kvK_low, _centre, _high (9 cases) | the pump-current trim: Kv scaled by K = 0.85, 1.00, 1.15 about vd = 0, 7.5 GHz placed at 0.9 of half a step below the kept band's vd = 0 frequency (low), on it (centre) or above it (high); the code on the pins at release is the rule's for the kept count, TRIM agrees, the code holds while the loop runs; 0 at the low end and the centre, 2 at the high end | lock, SEARCH, trim | all nine lock in 18.59-18.61 µs on band 3; counts 517 / 512 / 506, codes 0 / 0 / 2; vd at lock −0.23 to −0.31 V (low), +0.31 to +0.44 V (high) |
+| monitor_fast_0p52pct, monitor_slow_0p52pct | the monitor's threshold: the VCO held 0.52 % fast or slow 2 µs after lock (beyond the specification's 0.5 %): lock is lost, the re-run's lock wait times out, and in the failed state the monitor reads 2048 (1 ± 0.0052) within 0.1 % of the model and flags | cal_fail, MON, the flag | MON 2059 (+0.0170 %) and 2038 (+0.0319 %) against 2058.65 and 2037.35, both flagged (2038 is 10 counts off, which the threshold of 11 counts left unflagged) |
+| monitor_fast_0p45pct, monitor_slow_0p45pct | the same at ±0.45 % (9.2 counts, within 0.5 %): the reading within 0.1 % of the model; the flag the rule's for the reading, printed | MON, the flag (printed) | MON 2057 (−0.0105 %) and 2039 (+0.0106 %) against 2057.22 and 2038.78, 9 counts off: not flagged |
 | trim_hold | CTRL.trim_hold with trim value 2: the search's code is not taken, 2 from the release on, 1 before it | trim, TRIM | locks in 18.58 µs; trim 2 |
 
 In the model the loop has settled long before the four lock windows end (Icp, R, C and Kv
