@@ -168,8 +168,8 @@ to the schematic benches of the same run. A finding whose part is not built says
      - not built: ``signoff/pending`` (band_settle_before_release)
    * - E5
      - the re-run budget never refills: three losses of lock however far apart end in cal_fail
-     - the budget refilled after a sustained lock; logic bench cases with spaced losses (all re-lock) and losses in quick succession (cal_fail)
-     - not built: ``signoff/pending`` (rerun_budget_refill)
+     - the budget refilled after a lock held 2^16 clk_logic cycles (524 us; ``pll_logic_pkg`` gives why: a loop that can't hold lock slips out sooner); logic bench cases rerun_refill_spaced (three reference stops of 2 us, 1 ms apart: all re-lock, no cal_fail) and rerun_budget_within_span (three stops each 100 us after the re-lock: cal_fail), with loss_of_lock_recal (three losses 5 us after each lock: cal_fail)
+     - ``bash benches/logic.sh`` (*model* around the Verilated logic, 78 cases, failures = 0): spaced stops re-lock 19.81-19.82 us after each, no cal_fail, the budget full 2 us after the span and not at 0.99 of it; within the span the third stop ends in cal_fail with the pump preset and the detector held; the logic before the refill failed rerun_refill_spaced (cal_fail at the third stop); not yet in CI
    * - E6
      - the monitor flags at 11 counts of 2048 (0.537 %), so errors just beyond 0.5 % raise no flag
      - a threshold that flags every error beyond 0.5 % and never a locked loop: a reading 10 or more counts from 2048 (``pll_logic_pkg``: with the count's +/-1, always flagged beyond 0.488 %, never within 0.439 %, by the window's phase between); logic bench cases monitor_fast_0p52pct, monitor_slow_0p52pct (must flag) and monitor_fast_0p45pct, monitor_slow_0p45pct (the reading within 0.1 %, the flag printed)

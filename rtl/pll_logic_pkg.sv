@@ -70,8 +70,16 @@ package pll_logic_pkg;
   // Reference watchdog: no clk_logic toggle seen for 8 fb_mon cycles (128 ns at lock).
   localparam int unsigned REF_WATCHDOG = 8;
 
-  // Loss of lock re-runs the calibration at most twice per enable.
+  // Loss of lock re-runs the calibration at most twice; a third loss ends in cal_fail. The
+  // budget is refilled by an enable, a recal, or a lock held RERUN_REFILL cycles.
   localparam int unsigned MAX_RERUNS = 2;
+  // Refill: 2^16 clk_logic cycles (524 us, 32 monitor windows) in LOCKED. A loop that can't
+  // hold lock (a lasting error e) slips the running difference's two fb_mon cycles (32 ns)
+  // in 32 ns / e: 27 us at the 0.12 % the lock qualification still lets through, 524 us at
+  // e = 0.006 %; so a loop with any lasting error above 0.006 % loses lock again within the
+  // span and still ends in cal_fail after its second re-run. Losses from outside (reference
+  // glitches) a millisecond or more apart each find the budget full again.
+  localparam int unsigned RERUN_REFILL = 65536;
 
   // TIMING reset values.
   // Bias settle: 96 cycles (768 ns), 1.4 x the bias's slowest start-up (en to the bridge

@@ -12,8 +12,9 @@
 //                        of the search's code
 // 1     STATUS   ro      [0] lock; [1] lol; [2] cal_done; [3] cal_fail; [4] ref_lost;
 //                        [5] fb_lost; [8:6] band; [12:9] sequencer state; [14:13] re-runs
-//                        used since the enable (0-2); [15] the last loss of lock came from
-//                        the running difference (a slow slip) rather than a window
+//                        used since the enable, the recal or the last lock held 524 us
+//                        (0-2); [15] the last loss of lock came from the running
+//                        difference (a slow slip) rather than a window
 // 2     SHORT    ro      [4:0] fb_mon rising edges in 16 clk_logic cycles (8 at lock),
 //                        counted in the fb_mon domain; [14] that window had no count from
 //                        fb_mon (time-out: [4:0] = 0); [15] valid (a window has completed)

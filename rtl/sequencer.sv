@@ -7,8 +7,11 @@
 //        manual band, no preset and no search.
 //   SEARCH -(no code in its window)-> FAILED;  LOCK_WAIT -(time-out)-> FAILED.
 //   LOCKED -(loss of lock)-> re-run (PRESET, or LOCK_WAIT in manual mode), at most
-//        MAX_RERUNS times per enable, then FAILED. A reference stop seen by the watchdog in
+//        MAX_RERUNS times, then FAILED. A reference stop seen by the watchdog in
 //        PRESET, SEARCH or LOCK_WAIT re-runs the same way (its counts are spoiled).
+//   The re-run budget is full again after an enable, a recal, or RERUN_REFILL cycles
+//        (524 us) in LOCKED: losses that far apart each get their re-run, while a loop
+//        that keeps losing lock sooner still ends in FAILED (pll_logic_pkg gives the span).
 //   FAILED holds: cal_fail high, pump preset, detector held, band held; it is left only by
 //        CTRL.run low (to IDLE) or CTRL.recal.
 //   CTRL.recal (not in IDLE): a calibration from the preset (or the manual release), with
@@ -81,13 +84,16 @@ module sequencer
   output logic       lol,
   output logic       ref_lost,
   output logic       fb_lost,
-  output logic [1:0] reruns
+  output logic [1:0] reruns              // re-runs since the budget was last full
 );
   seq_state_t nxt;
   logic [7:0] cnt;          // cycles in BIAS_SETTLE or PRESET
   logic [6:0] win_pre;      // cycles within a lock window (128)
   logic [7:0] win_cnt;      // lock windows spent in LOCK_WAIT
   logic       manual_q;     // mode of the calibration under way
+  localparam int HW = $clog2(RERUN_REFILL);
+  logic [HW-1:0] held;      // cycles in LOCKED since its entry, up to RERUN_REFILL - 1
+  logic       refill;       // lock held RERUN_REFILL cycles: the re-run budget is full again
 
   // calibration starts
   logic start_fresh;        // IDLE -> BIAS_SETTLE
@@ -107,7 +113,8 @@ module sequencer
       default:                           lost = 1'b0;
     endcase
   end
-  assign rerun = run && !start_recal && lost && (reruns < 2'(MAX_RERUNS));
+  assign refill = (state == ST_LOCKED) && (held == HW'(RERUN_REFILL - 1));
+  assign rerun  = run && !start_recal && lost && (refill || reruns < 2'(MAX_RERUNS));
 
   always_comb begin
     nxt        = state;
@@ -166,6 +173,7 @@ module sequencer
       win_pre  <= '0;
       win_cnt  <= '0;
       manual_q <= 1'b0;
+      held     <= '0;
       en       <= 1'b0;
       pfd_en   <= 1'b0;
       preset   <= 1'b0;
@@ -192,6 +200,8 @@ module sequencer
         win_pre <= win_pre + 1'b1;
         if (win_pre == 7'h7f && win_cnt != 8'hff) win_cnt <= win_cnt + 1'b1;
       end
+      if (trans || state != ST_LOCKED) held <= '0;
+      else if (!refill)                held <= held + 1'b1;
 
       // pins
       en     <= (nxt != ST_IDLE);
@@ -224,7 +234,8 @@ module sequencer
         reruns   <= '0;
       end else begin
         if (trans && nxt == ST_FAILED) cal_fail <= 1'b1;
-        if (rerun)                     reruns   <= reruns + 1'b1;
+        if (rerun)                     reruns   <= (refill ? 2'd0 : reruns) + 1'b1;
+        else if (refill)               reruns   <= '0;
         if (state == ST_LOCKED && lost) lol     <= 1'b1;
         if (ref_lost_event)            ref_lost <= 1'b1;
         if (fb_timeout && state != ST_IDLE && state != ST_BIAS_SETTLE) fb_lost <= 1'b1;

@@ -342,6 +342,90 @@ CaseResult ref_stopped(const BenchInputs& in) {
     return L.closing(r);
 }
 
+// A reference stop of 2 us while locked (the watchdog clears lock; the calibration re-runs
+// when the reference returns). Returns whether the loop then locks again within 60 us.
+bool reference_glitch(LogicRun& r, double t_stop) {
+    r.run_to(t_stop);
+    r.model().stop_reference(r.time());
+    r.run_to(r.time() + 2 * kUs);
+    r.model().resume_reference();
+    r.run_until(lock_or_fail, r.time() + 60 * kUs);
+    return r.pins().lock;
+}
+
+// The re-run budget refills after a sustained lock (pll_logic_pkg: 2^16 clk_logic cycles,
+// 524.288 us, in LOCKED): three reference stops of 2 us, 1 ms apart, each re-run locks again
+// and cal_fail never rises; one re-run is counted after each stop, still so 0.99 of the span
+// after the first re-lock and cleared 2 us after the span.
+CaseResult rerun_refill_spaced(const BenchInputs& in) {
+    CaseLog L("rerun_refill_spaced");
+    constexpr double kSpan = 65536 * 8e-9;
+    LogicRun r(in.params, in.tuning);
+    if (lock_from_reset_checks(r, L, in.tuning, false)) {
+        const double t0 = r.time() + 2 * kUs;
+        for (int k = 1; k <= 3; ++k) {
+            const std::string n = std::to_string(k);
+            const double t_stop = t0 + (k - 1) * 1e-3;
+            if (k > 1) {
+                r.run_to(t_stop - 1 * kUs);
+                const Status s = r.status();
+                L.check(s.lock && s.reruns == 0, "before stop " + n + ": locked, the budget full (" +
+                                                     std::to_string(s.reruns) + " re-runs)");
+            }
+            const bool relocked = reference_glitch(r, t_stop);
+            L.check(relocked && !r.pins().cal_fail, "stop " + n + ": locks again, no cal_fail");
+            if (!relocked) break;
+            const double t_lock = r.time();
+            L.fig("relock" + n + "_us", (t_lock - t_stop) / kUs, 2);
+            const Status s = r.status();
+            L.check(s.reruns == 1 && s.ref_lost && s.lol, "stop " + n + ": STATUS one re-run, ref_lost, lol");
+            if (k == 1) {
+                r.run_to(t_lock + 0.99 * kSpan);
+                const Status a = r.status();
+                L.check(a.lock && a.reruns == 1, "one re-run still counted 0.99 of the span after the re-lock");
+                r.run_to(t_lock + kSpan + 2 * kUs);
+                const Status b = r.status();
+                L.check(b.lock && b.reruns == 0, "the budget full 2 us after the span");
+            }
+        }
+        L.fig("cal_fail_rises", r.rises(&LogicPins::cal_fail).size(), 0);
+        L.fig("lock_rises", r.rises(&LogicPins::lock).size(), 0);
+        L.check(r.rises(&LogicPins::cal_fail).empty() && !r.pins().cal_fail, "cal_fail never rises");
+    }
+    return L.closing(r);
+}
+
+// Within the span the budget holds: three reference stops of 2 us, each 100 us after the
+// loop locked again: the first two re-run and lock, the third ends in cal_fail with the pump
+// preset, the detector held and lock low, still so 60 us later.
+CaseResult rerun_budget_within_span(const BenchInputs& in) {
+    CaseLog L("rerun_budget_within_span");
+    LogicRun r(in.params, in.tuning);
+    if (lock_from_reset_checks(r, L, in.tuning, false)) {
+        for (int k = 1; k <= 3; ++k) {
+            const std::string n = std::to_string(k);
+            const bool relocked = reference_glitch(r, r.time() + 100 * kUs);
+            if (k < 3) {
+                L.check(relocked, "stop " + n + ": locks again");
+                const Status s = r.status();
+                L.check(s.reruns == k, "stop " + n + ": STATUS " + n + " re-run(s)");
+                if (!relocked) break;
+            } else {
+                L.check(!relocked && r.pins().cal_fail, "stop 3 ends in cal_fail, with no third re-run");
+                const double t_fail = r.time();
+                const Status s = r.status();
+                L.check(s.state == kFailed && s.reruns == 2, "STATUS: FAILED, two re-runs");
+                r.run_to(t_fail + 60 * kUs);
+                bool held = r.pins().cal_fail;
+                for (const auto& c : r.changes())
+                    if (c.t >= t_fail) held = held && c.pins.cal_fail && c.pins.preset && !c.pins.pfd_en && !c.pins.lock;
+                L.check(held, "cal_fail, pump preset, detector held, lock low for 60 us");
+            }
+        }
+    }
+    return L.closing(r);
+}
+
 // R7: fb_mon stops while locked: lock cleared; the re-run's counts time out, the search fails
 // (cal_fail); fb_lost and lol set; the monitor reports 0, no count, and flags.
 CaseResult fb_stopped(const BenchInputs& in) {
@@ -666,6 +750,7 @@ std::vector<std::string> case_names(const BenchInputs& in) {
         n.push_back(c);
     for (const char* kv : {"0.85", "1.00", "1.15"})
         for (const char* w : {"low", "centre", "high"}) n.push_back(std::string("trim_kv") + kv + "_" + w);
+    for (const char* c : {"rerun_refill_spaced", "rerun_budget_within_span"}) n.push_back(c);
     for (const auto& s : in.spread) n.push_back("lock_spread_" + s.name);
     return n;
 }
@@ -687,6 +772,8 @@ CaseResult run_case(const BenchInputs& in, const std::string& name) {
     if (name == "fb_stopped") return fb_stopped(in);
     if (name == "loss_of_lock_recal") return loss_of_lock_recal(in);
     if (name == "slip_0p3pct") return slip_0p3pct(in);
+    if (name == "rerun_refill_spaced") return rerun_refill_spaced(in);
+    if (name == "rerun_budget_within_span") return rerun_budget_within_span(in);
     if (name == "registers") return registers(in);
     if (name == "recalibration") return recalibration(in);
     if (name == "manual_band") return manual_band(in);

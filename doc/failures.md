@@ -709,6 +709,15 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   from a locked loop. The development bench's
   manual_mode case kept a 0.3 % slip from the case before it and had locked only because the
   logic missed that error; it now clears the stand-in's slip first.
+- **The re-run budget never refilled:** it cleared only at an enable or a recal, so three
+  losses of lock however far apart ended in cal_fail. Around the model, three reference
+  stops of 2 us, 1 ms apart: the first two re-locked, the third ended in cal_fail with the
+  pump preset and the detector held (design review E5; logic bench, rerun_refill_spaced, on
+  the logic before the change); on a chip three glitches over days would stop the loop
+  until software acts. **Change:** the budget is full again after a lock held 2^16
+  clk_logic cycles (524 us), longer than a loop with a lasting error above 0.006 % stays
+  locked (the running difference slips out in 32 ns / e); the three stops now each
+  re-lock, and three stops 100 us apart still end in cal_fail.
 - **The monitor's next window waited four windows with fb_mon stopped:** a state change
   aborts the window under way, and the aborted window waited for its own two-window time-out
   (32.8 us) before the next could start, so with fb_mon stopped the first report after a

@@ -68,7 +68,7 @@ domain is frozen, so only the fb_mon domain can act.
 | 2 PRESET | 1 | 0 | 1 | 0 | SEARCH after 64 cycles; band = 4, the first trial |
 | 3 SEARCH | 1 | 0 | 1 | 0 | LOCK_WAIT with the kept band; FAILED when no code is within its window |
 | 4 LOCK_WAIT | 1 | 1 | 0 | 0 | LOCKED on lock; FAILED after TIMING[15:8] lock windows |
-| 5 LOCKED | 1 | 1 | 0 | 1 | on a loss of lock: a re-run (PRESET, or LOCK_WAIT in manual mode) at most twice per enable, then FAILED |
+| 5 LOCKED | 1 | 1 | 0 | 1 | on a loss of lock: a re-run (PRESET, or LOCK_WAIT in manual mode) while the budget has one (two), then FAILED |
 | 6 FAILED | 1 | 0 | 1 | 0 | held (cal_fail, pump preset, detector held, band held) until CTRL.run is 0 or CTRL.recal |
 
 - CTRL.run low sends the sequencer to IDLE from any state.
@@ -83,6 +83,14 @@ domain is frozen, so only the fb_mon domain can act.
 - CTRL.recal (written with run set; self-clearing): a calibration from the preset (or the
   manual release) with cal_fail, cal_done, lol, ref_lost, fb_lost and the re-run budget
   cleared, as at an enable.
+- **Re-run budget**: two re-runs; a loss of lock with none left ends in FAILED. The budget
+  is full again after an enable, a recal, or a lock held 2^16 clk_logic cycles (524 µs,
+  32 monitor windows). A loop that can't hold lock (a lasting error e) slips the running
+  difference's two fb_mon cycles (32 ns) in 32 ns / e: 27 µs at the 0.12 % the lock
+  qualification still lets through, 524 µs at e = 0.006 %; so a loop with any lasting error
+  above 0.006 % loses lock again within the span and still ends in cal_fail after its
+  second re-run. Losses from outside (reference glitches) a millisecond or more apart each
+  find the budget full. STATUS[14:13] counts the re-runs since the budget was last full.
 - A reference stop seen by the watchdog while in PRESET, SEARCH or LOCK_WAIT re-runs the
   calibration the same way as a loss of lock (its counts are spoiled).
 - cal_fail is set on entering FAILED and cleared only when a calibration starts from an
@@ -225,7 +233,7 @@ recal.
 | addr | name | access | fields (reset) |
 |---|---|---|---|
 | 0 | CTRL | rw | [0] run (1); [1] manual (0); [4:2] manual band (0); [5] force preset (0); [6] recal (write 1: re-run the calibration; self-clearing, reads 0); [8:7] trim value (1): the pump-current trim code of a manual release, or of every release with [9]; [9] trim hold (0) |
-| 1 | STATUS | ro | [0] lock; [1] lol; [2] cal_done; [3] cal_fail; [4] ref_lost; [5] fb_lost; [8:6] band; [12:9] sequencer state; [14:13] re-runs used (0-2); [15] the last loss of lock came from the running difference |
+| 1 | STATUS | ro | [0] lock; [1] lol; [2] cal_done; [3] cal_fail; [4] ref_lost; [5] fb_lost; [8:6] band; [12:9] sequencer state; [14:13] re-runs used since the enable, the recal or the last lock held 524 µs (0-2); [15] the last loss of lock came from the running difference |
 | 2 | SHORT | ro | [4:0] fb_mon rising edges in 16 clk_logic cycles (8 at lock); [14] no count from fb_mon (reads 0); [15] valid |
 | 3 | MON | ro | [15:0] fb_mon edges (both) in 2048 clk_logic cycles (2048 at lock); 0 with no count |
 | 4 | MONST | ro | [0] flag; [1] valid (a complete window reported); [2] no count from fb_mon |
@@ -354,6 +362,10 @@ threshold at 10 counts the bench runs 76 cases (the four monitor_*_0pNNpct cases
 `bash benches/logic.sh` on the threshold's first build): failures = 0,
 monitor_error_pct = 0.0000, monitor_error_unlocked_pct = 0.0322, false_flags = 0,
 lock_time_max_us 22.90, reset_unknown_outputs = 0; the other cases' figures unchanged.
+With the re-run budget's refill the bench runs 78 cases (rerun_refill_spaced and
+rerun_budget_within_span added, `bash benches/logic.sh` on the refill's first build):
+failures = 0, monitor_error_pct = 0.0000, false_flags = 0, lock_time_max_us 22.90,
+reset_unknown_outputs = 0; the other cases' figures unchanged.
 A band is "right" when its frequency at vd = 0 (the preset) is the nearest to 7.5 GHz
 within two search counts (0.39 %: each of the two counts compared may be off by one).
 
@@ -368,7 +380,9 @@ within two search counts (0.39 %: each of the two counts compared may be off by 
 | no_band_in_reach | S2, R8: every band 5 % or more below 7.5 GHz at vd = 0: the search fails (cal_done low), band 0 held, pump preset; the monitor reads about 7.125 GHz and flags | cal_fail, the reading within 0.1 % of 7.125 GHz and of the model | MON 1945 (7.1228 GHz, −0.0308 % against the model), flagged |
 | ref_stopped | R7: the reference stopped 2 µs after lock: lock cleared and the pump preset by the fb_mon-domain watchdog; when it returns, ref_lost, lol and one re-run in STATUS, and lock again | time to clear lock (≤ 0.5 µs), STATUS, relock | lock cleared 181 ns after the stop; relock 16.81 µs after the reference returned |
 | fb_stopped | R7: the feedback stopped 2 µs after lock: lock cleared; the re-run's counts time out and the search fails; fb_lost and lol; the monitor reports 0 with no count and flags | time to clear lock (≤ 0.5 µs), cal_fail, MON | lock cleared 56 ns after the stop; cal_fail 33.9 µs after it; MON 0, flagged, no count |
-| loss_of_lock_recal | a lasting loss after lock (the VCO held 5 % fast until the logic clears lock, then given back) re-runs the calibration at most twice per enable: re-runs 1 and 2 lock again (STATUS counts them), the third loss ends in cal_fail with no third re-run, sticky for 60 µs | lock, STATUS re-runs, cal_fail | three locks, two re-runs, cal_fail sticky |
+| loss_of_lock_recal | a lasting loss after lock (the VCO held 5 % fast until the logic clears lock, then given back) re-runs the calibration at most twice while the losses come within the budget's span (each 5 µs after the re-lock): re-runs 1 and 2 lock again (STATUS counts them), the third loss ends in cal_fail with no third re-run, sticky for 60 µs | lock, STATUS re-runs, cal_fail | three locks, two re-runs, cal_fail sticky |
+| rerun_refill_spaced | the re-run budget refills: three reference stops of 2 µs, 1 ms apart (the first 2 µs after lock): each re-run locks again, cal_fail never rises, STATUS counts one re-run after each; after the first, one re-run still counted 0.99 of the span (524.288 µs) after the re-lock and none 2 µs after the span | relock, STATUS re-runs, cal_fail | relock 19.82 / 19.82 / 19.81 µs after each stop began; no cal_fail; lock rose 4 times (reset and three re-runs). The logic before the refill failed it: cal_fail at the third stop |
+| rerun_budget_within_span | within the span the budget holds: three reference stops of 2 µs, each 100 µs after the loop locked: re-runs 1 and 2 lock again, the third stop ends in cal_fail with the pump preset, the detector held and lock low for 60 µs; STATUS FAILED, two re-runs | lock, STATUS, cal_fail | two re-locks, then cal_fail, held |
 | slip_0p3pct | S3: the VCO held 0.3 % slow 2 µs after lock: lock cleared by the running difference (STATUS[15], lol), the search runs again, lock does not rise again while the error lasts, cal_fail | time to clear lock (≤ 16 µs), lock rises after | cleared 7.37 µs after the slip began; no lock after it; cal_fail |
 | registers | every register's reset value (STATUS in BIAS_SETTLE with band 4); TIMING's 16 bits and CTRL's fields read back (the trim fields too); CTRL's recal and [15:10] read 0; in IDLE, 0xFFFF written to every read-only and unused address changes nothing; one recal write runs one calibration (one preset) and locks; STATUS's lock, band and cal_fail are the pins' | values | 0 wrong reset values, 0 read-only registers moved, one calibration per recal |
 | recalibration | R5: CTRL.recal while locked: the monitor's reading cleared, a new search, lock again, and the first window after it reads right without a flag; no re-run counted, no lol | relock, monitor error, false flags | relock 17.81 µs after the write; MON 2048 (0.0000 %) |
