@@ -164,8 +164,8 @@ to the schematic benches of the same run. A finding whose part is not built says
      - not built: the common-mode correction and its rows are on ``signoff/pending`` (common_mode_authority)
    * - E4
      - the automatic band search writes the kept code one edge before the sequencer releases the detector, so a band change lands on the release
-     - the band held a settling time before pfd_en rises in every mode; logic bench checks of every release against the last band change; a short transistor run through an automatic band change and release counting 30 tank cycles a feedback cycle
-     - not built: ``signoff/pending`` (band_settle_before_release)
+     - the band held a settling time before pfd_en rises in every mode (``RELEASE_SETTLE``, 3 clk_logic cycles, 24 ns: the tank settles 4-7 ns after a switch from band 4 to 3 at tt and ss_hot and 12 ns after 011 -> 100 at ff_cold; state RELEASE); logic bench: every rise of pfd_en at least 24 ns after the band's last change, in every case, and cases release_after_band_change (ff_cold's 011 -> 100) and manual_short_settle; a short transistor run through an automatic band change and release counting 30 tank cycles a feedback cycle
+     - ``bash benches/logic.sh`` (*model* around the Verilated logic, 80 cases, failures = 0): release_band_hold_min_ns 24.0; the search kept 4 after counting 3 and released 24.0 ns after the switch; the logic before the change failed 43 of the 80 cases on that check (0 ns); the manual release of the loop benches unchanged (band at the 4th clk_logic edge, pfd_en at the 7th, before and after the change, by a one-off Icarus run of the logic, not kept); the transistor run through an automatic release at ff_cold (``benches/loop_band_release.sp``, by hand, schematic): band 3 at 7.597 GHz switched to band 4 at 20 ns, released 24 ns later; the tank ran up to 8.04 GHz 3.5-5.5 ns after the switch and was within 0.15 % of band 4's 7.438 GHz 12 ns after it; 30 tank cycles in each of 13 feedback cycles counted from half a tank period before each fb edge (no cycle lost), while ``pllmeasure tr10``, counting from the fb edge, read one 29 (the edge 4 ps after a tank crossing): its count, the loop bench's step and the row are not built (``signoff/pending``: band_settle_before_release); not yet in CI
    * - E5
      - the re-run budget never refills: three losses of lock however far apart end in cal_fail
      - the budget refilled after a lock held 2^16 clk_logic cycles (524 us; ``pll_logic_pkg`` gives why: a loop that can't hold lock slips out sooner); logic bench cases rerun_refill_spaced (three reference stops of 2 us, 1 ms apart: all re-lock, no cal_fail) and rerun_budget_within_span (three stops each 100 us after the re-lock: cal_fail), with loss_of_lock_recal (three losses 5 us after each lock: cal_fail)

@@ -14,7 +14,9 @@ package pll_logic_pkg;
     ST_SEARCH      = 4'd3,  // binary band search with the neighbour check, lines still preset
     ST_LOCK_WAIT   = 4'd4,  // loop released (pfd_en high, preset low), lock detector counting
     ST_LOCKED      = 4'd5,  // lock high
-    ST_FAILED      = 4'd6   // cal_fail: pump preset, detector held, band held
+    ST_FAILED      = 4'd6,  // cal_fail: pump preset, detector held, band held
+    ST_RELEASE     = 4'd7   // the band settles before the release: detector held, lines preset
+                            // (automatic) or free (manual)
   } seq_state_t;
 
   // Band search window: 512 clk_logic cycles (4.096 us), both edges of fb_mon counted:
@@ -30,6 +32,20 @@ package pll_logic_pkg;
   // After a band switch the tank settles in a few ns (Q = 11: 2Q/w = 0.5 ns) and the
   // dividers follow in one output period; 16 cycles (128 ns) before each count.
   localparam int unsigned BAND_SETTLE = 16;
+
+  // Release: the band holds RELEASE_SETTLE clk_logic cycles before pfd_en rises, in every
+  // mode. Measured settling after a code change (co-simulated transistor loop, the design
+  // failures, section Transistor loop, the entry on the band switched at the release): from
+  // band 4 to 3 the tank overshoots to 7.85 GHz at tt and 8.00 GHz at ss_hot within 1.5 ns
+  // and is back at 7.5 GHz 4 and 7 ns after the switch; released inside that, the dividers
+  // dropped six tank cycles at ss_hot. At ff_cold, from band 3 to 4 (011 -> 100, all three
+  // bits; benches/loop_band_release.sp by hand), the tank runs up to 8.04 GHz 3.5-5.5 ns
+  // after the switch and is within 0.15 % of band 4 12 ns after it, and the dividers keep
+  // 30 tank cycles a feedback cycle throughout. 3 cycles (24 ns) is twice the slowest, and
+  // the span the manual release already gives the tank in the loop benches (band out at
+  // the bias settle's first cycle, TIMING[7:0] = 4; their placing runs end 57 ns after the
+  // reference's first edge and would miss a later release).
+  localparam int unsigned RELEASE_SETTLE = 3;
 
   // Preset before the search: the switches hold the lines at vcmc within a few ns; C1 follows
   // through R (R C1 = 0.68 us) during the search, which lasts 13-17 us, so it is at vcmc by

@@ -2,9 +2,14 @@
 // sequencer: start-up, calibration, lock and its loss, in the clk_logic domain.
 //
 //   IDLE -run-> BIAS_SETTLE -(TIMING[7:0] cycles, at least 1)-> PRESET -(64 cycles)-> SEARCH
-//        -(band found)-> LOCK_WAIT -(lock_ok)-> LOCKED
-//   Manual (CTRL.manual, read when the bias has settled): BIAS_SETTLE -> LOCK_WAIT with the
-//        manual band, no preset and no search.
+//        -(band found)-> [RELEASE] -> LOCK_WAIT -(lock_ok)-> LOCKED
+//   Manual (CTRL.manual, read when the bias has settled): BIAS_SETTLE -> [RELEASE] ->
+//        LOCK_WAIT with the manual band, no preset and no search.
+//   Release: pfd_en rises only when the band it releases has held RELEASE_SETTLE cycles
+//        (the tank's settling after a code change, pll_logic_pkg). Every entry to LOCK_WAIT
+//        whose band has not held that long (the search kept a code other than the last one
+//        counted; a manual band set on the release's edge) waits in RELEASE with the
+//        detector held until it has; one that has goes straight on.
 //   SEARCH -(no code in its window)-> FAILED;  LOCK_WAIT -(time-out)-> FAILED.
 //   LOCKED -(loss of lock)-> re-run (PRESET, or LOCK_WAIT in manual mode), at most
 //        MAX_RERUNS times, then FAILED. A reference stop seen by the watchdog in
@@ -27,6 +32,7 @@
 //   LOCK_WAIT     1    1     0     0
 //   LOCKED        1    1     0     1
 //   FAILED        1    0     1     0
+//   RELEASE       1    0    1/0    0     (preset: 1 in automatic mode, the lines still preset; 0 manual)
 // cal_fail is set on entering FAILED and cleared only when a calibration starts from an
 // enable or a recal; lock is high only in LOCKED, which no path reaches without such a
 // start: lock and cal_fail are never both high.
@@ -102,15 +108,26 @@ module sequencer
   logic manual_nxt;         // the mode from this cycle on
   logic lost;
 
+  // the band's settling before a release
+  localparam int BHW = $clog2(RELEASE_SETTLE + 1);
+  logic [BHW-1:0] band_held; // cycles since the band last changed, up to RELEASE_SETTLE - 1
+  logic [2:0] band_nxt;
+  logic       settled_search, settled_manual, settled_rel;
+  // a release on this band may take place on the next edge: it is the band now and has
+  // held RELEASE_SETTLE cycles by then
+  assign settled_search = (search_band == band) && (band_held == BHW'(RELEASE_SETTLE - 1));
+  assign settled_manual = (manual_band == band) && (band_held == BHW'(RELEASE_SETTLE - 1));
+  assign settled_rel    = manual_q ? settled_manual : (band_held == BHW'(RELEASE_SETTLE - 1));
+
   assign start_fresh = run && (state == ST_IDLE);
   assign start_recal = run && recal && (state != ST_IDLE);
   assign cal_clear   = start_fresh || start_recal;
 
   always_comb begin
     case (state)
-      ST_LOCKED:                         lost = lock_loss || ref_lost_event;
-      ST_PRESET, ST_SEARCH, ST_LOCK_WAIT: lost = ref_lost_event;
-      default:                           lost = 1'b0;
+      ST_LOCKED:                                     lost = lock_loss || ref_lost_event;
+      ST_PRESET, ST_SEARCH, ST_RELEASE, ST_LOCK_WAIT: lost = ref_lost_event;
+      default:                                       lost = 1'b0;
     endcase
   end
   assign refill = (state == ST_LOCKED) && (held == HW'(RERUN_REFILL - 1));
@@ -123,25 +140,30 @@ module sequencer
       nxt = ST_IDLE;
     end else if (start_recal) begin
       manual_nxt = manual;
-      if (manual) nxt = ST_LOCK_WAIT;
-      else        nxt = ST_PRESET;
+      if (!manual)             nxt = ST_PRESET;
+      else if (settled_manual) nxt = ST_LOCK_WAIT;
+      else                     nxt = ST_RELEASE;
     end else if (lost) begin
-      if (!rerun)        nxt = ST_FAILED;
-      else if (manual_q) nxt = ST_LOCK_WAIT;
-      else               nxt = ST_PRESET;
+      if (!rerun)              nxt = ST_FAILED;
+      else if (!manual_q)      nxt = ST_PRESET;
+      else if (settled_manual) nxt = ST_LOCK_WAIT;
+      else                     nxt = ST_RELEASE;
     end else begin
       case (state)
         ST_IDLE:        nxt = ST_BIAS_SETTLE;
         ST_BIAS_SETTLE: if ({1'b0, cnt} + 9'd1 >= {1'b0, settle_cycles}) begin   // TIMING[7:0] cycles, at least 1
                           manual_nxt = manual;
-                          if (manual) nxt = ST_LOCK_WAIT;
-                          else        nxt = ST_PRESET;
+                          if (!manual)             nxt = ST_PRESET;
+                          else if (settled_manual) nxt = ST_LOCK_WAIT;
+                          else                     nxt = ST_RELEASE;
                         end
         ST_PRESET:      if (cnt >= 8'(PRESET_CYCLES - 1)) nxt = ST_SEARCH;
         ST_SEARCH:      if (search_done) begin
-                          if (search_fail) nxt = ST_FAILED;
-                          else             nxt = ST_LOCK_WAIT;
+                          if (search_fail)         nxt = ST_FAILED;
+                          else if (settled_search) nxt = ST_LOCK_WAIT;
+                          else                     nxt = ST_RELEASE;
                         end
+        ST_RELEASE:     if (settled_rel) nxt = ST_LOCK_WAIT;
         ST_LOCK_WAIT:   if (lock_ok) nxt = ST_LOCKED;
                         else if (win_cnt >= lock_timeout) nxt = ST_FAILED;
         ST_LOCKED:      ;
@@ -162,6 +184,20 @@ module sequencer
     else                                    trim_code = 2'd3;
   end
 
+  // band: the first trial during preset, the search's code while it runs (its kept code
+  // when it ends, held through RELEASE), the manual band while running in manual mode, and
+  // the manual band during the bias settle whenever CTRL.manual is set, so that the tank
+  // settles in it during the bias settle (the manual release on a band switched on its own
+  // edge lost six tank cycles at ss_hot in the co-simulated loop); otherwise held. A
+  // release waits in RELEASE until the band it carries has held RELEASE_SETTLE cycles.
+  always_comb begin
+    band_nxt = band;
+    if (trans && nxt == ST_PRESET)                                                         band_nxt = FIRST_TRIAL;
+    else if (state == ST_SEARCH)                                                           band_nxt = search_band;
+    else if (manual_nxt && (nxt == ST_RELEASE || nxt == ST_LOCK_WAIT || nxt == ST_LOCKED)) band_nxt = manual_band;
+    else if (state == ST_BIAS_SETTLE && nxt == ST_BIAS_SETTLE && manual)                  band_nxt = manual_band;
+  end
+
   assign trans        = (nxt != state) || rerun || start_recal;
   assign search_start = trans && (nxt == ST_SEARCH);
   assign search_abort = trans && (state == ST_SEARCH);
@@ -178,6 +214,7 @@ module sequencer
       pfd_en   <= 1'b0;
       preset   <= 1'b0;
       band     <= FIRST_TRIAL;
+      band_held <= '0;
       trim     <= TRIM_RESET;
       lock     <= 1'b0;
       cal_fail <= 1'b0;
@@ -206,23 +243,18 @@ module sequencer
       // pins
       en     <= (nxt != ST_IDLE);
       pfd_en <= (nxt == ST_LOCK_WAIT) || (nxt == ST_LOCKED);
-      preset <= (nxt == ST_PRESET) || (nxt == ST_SEARCH) || (nxt == ST_FAILED);
+      preset <= (nxt == ST_PRESET) || (nxt == ST_SEARCH) || (nxt == ST_FAILED) ||
+                ((nxt == ST_RELEASE) && !manual_nxt);
       lock   <= (nxt == ST_LOCKED);
 
-      // band: the first trial during preset, the search's code while it runs (its kept code
-      // when it ends), the manual band while running in manual mode, and the manual band
-      // during the bias settle whenever CTRL.manual is set, so that the tank has settled in
-      // it before the release (switched at the release, the tank overshot to 8.0 GHz at
-      // ss_hot and the dividers dropped six cycles in the co-simulated loop); otherwise held
-      if (trans && nxt == ST_PRESET)                                        band <= FIRST_TRIAL;
-      else if (state == ST_SEARCH)                                          band <= search_band;
-      else if (manual_nxt && (nxt == ST_LOCK_WAIT || nxt == ST_LOCKED))     band <= manual_band;
-      else if (state == ST_BIAS_SETTLE && nxt == ST_BIAS_SETTLE && manual)  band <= manual_band;
+      band      <= band_nxt;
+      if (band_nxt != band)                           band_held <= '0;
+      else if (band_held != BHW'(RELEASE_SETTLE - 1)) band_held <= band_held + 1'b1;
 
       // trim: the search's code on the edge that releases the loop (the lines are still
       // preset until then), CTRL's code with trim_hold or on a manual release
       if (trans && nxt == ST_LOCK_WAIT)
-        trim <= (state == ST_SEARCH && !manual_nxt && !trim_hold) ? trim_code : trim_value;
+        trim <= ((state == ST_SEARCH || state == ST_RELEASE) && !manual_nxt && !trim_hold) ? trim_code : trim_value;
 
       // status
       if (cal_clear) begin

@@ -2,9 +2,11 @@
 //
 // Every case builds its own run (LogicRun: the model with the Verilated logic, reset released
 // at 20 ns), acts on it through the bench's API (pllmodel.hpp) and the register port, and
-// checks what a PLL user would expect. Two checks close every case (`closing`): lock and
-// cal_fail are never high together, and the monitor never flags while lock is high (each
-// such flag also counts in false_flags).
+// checks what a PLL user would expect. Three checks close every case (`closing`): lock and
+// cal_fail are never high together, the monitor never flags while lock is high (each such
+// flag also counts in false_flags), and every rise of pfd_en comes at least the logic's
+// release settle (3 clk_logic cycles, 24 ns: pll_logic_pkg's RELEASE_SETTLE) after the last
+// change of the band (or after the run's start, when the band has not changed).
 //
 // Targets: N fref = 7.5 GHz. A search count is 512 edges at 7.5 GHz, so one count is
 // 1/512 = 0.195 %; a kept band is right when its frequency at vd = 0 (the preset) is the
@@ -28,6 +30,22 @@ constexpr double kLockLimit = 40e-6;        // the lock-time row (model): 40 us 
 constexpr double kMonLimitPct = 0.1;        // the monitor-accuracy row
 constexpr double kEdgeOffset = 0.0025;      // targets 0.25 % (1.3 counts) inside a band's edge
 constexpr double kDeadIcp = 1e-15;          // a dead pump: 1 fA a line
+constexpr double kReleaseSettle = 3 * 8e-9; // the band's hold before a release (RELEASE_SETTLE)
+
+// The least time from the band's last change (or the run's start) to a rise of pfd_en, over
+// every rise in the run; negative when pfd_en never rose.
+double release_band_hold(const LogicRun& r) {
+    const auto& c = r.changes();
+    double least = -1, t_band = c.empty() ? 0 : c.front().t;
+    for (size_t i = 1; i < c.size(); ++i) {
+        if (c[i].pins.band != c[i - 1].pins.band) t_band = c[i].t;
+        if (c[i].pins.pfd_en && !c[i - 1].pins.pfd_en) {
+            const double gap = c[i].t - t_band;
+            if (least < 0 || gap < least) least = gap;
+        }
+    }
+    return least;
+}
 
 std::string fmt(double v, int prec = 3) {
     char b[48];
@@ -74,6 +92,10 @@ public:
                                                  std::to_string(run.lock_with_cal_fail()) + " times)");
         r_.false_flags = run.false_flags();
         check(run.false_flags() == 0, "no monitor flag while lock is high (" + std::to_string(run.false_flags()) + ")");
+        const double hold = release_band_hold(run);
+        r_.release_hold_ns = hold < 0 ? -1 : hold * 1e9;
+        check(hold < 0 || hold >= kReleaseSettle - 1e-12,
+              "every rise of pfd_en at least 24 ns after the band's last change (least " + fmt(hold * 1e9, 1) + " ns)");
         return r_;
     }
     CaseResult& result() { return r_; }
@@ -721,6 +743,69 @@ CaseResult trim_hold(const BenchInputs& in) {
     return L.closing(r);
 }
 
+// The band settles before the release (design review E4): the table scaled so that 7.5 GHz
+// sits between bands 3 and 4 as at ff_cold (band 3 at 7.606 GHz, band 4 at 7.444 GHz at
+// vd = 0: 7.5 GHz 0.346 of the step above band 4). The search ends on code 3 (SEARCH[14:12]),
+// the last code counted, and keeps its slower neighbour 4 (SEARCH[15]): 011 -> 100. The band
+// must change to 4 at least 24 ns before pfd_en rises and hold through the release; the loop
+// locks on band 4.
+CaseResult release_after_band_change(const BenchInputs& in) {
+    CaseLog L("release_after_band_change");
+    const Tuning& t0 = in.tuning;
+    const double ft = target(in.params);
+    const double k = ft / (f0(t0, 4) + (7.5 - 7.444) / (7.606 - 7.444) * (f0(t0, 3) - f0(t0, 4)));
+    const Tuning t = scaled_tuning(t0, 1, k);
+    L.fig("scale", k, 5);
+    LogicRun r(in.params, t);
+    if (lock_from_reset_checks(r, L, t, false)) {
+        const uint16_t sr = r.read(kSearch);
+        const int c = (sr >> 12) & 7, nb = (sr >> 15) & 1;
+        L.fig("binary_code", c, 0);
+        L.fig("neighbour_kept", nb, 0);
+        L.check(c == 3 && nb == 1 && r.pins().band == 4, "the search ends on code 3 and keeps 4");
+        const auto rises = r.rises(&LogicPins::pfd_en);
+        L.check(rises.size() == 1, "one release");
+        if (!rises.empty()) {
+            double t_change = -1;
+            for (size_t i = 1; i < r.changes().size(); ++i) {
+                const auto& a = r.changes()[i - 1];
+                const auto& b = r.changes()[i];
+                if (b.t <= rises.front() && b.pins.band != a.pins.band) t_change = b.t;
+            }
+            const int at_release = r.changes().back().pins.band;
+            L.fig("band_before_release_ns", (rises.front() - t_change) * 1e9, 1);
+            L.check(t_change >= 0 && rises.front() - t_change >= kReleaseSettle - 1e-12 && at_release == 4,
+                    "band 4 set at least 24 ns before the release and held through it");
+        }
+    }
+    return L.closing(r);
+}
+
+// The same in manual mode: the bias settle cut to one cycle (TIMING[7:0] = 1) and CTRL written
+// with the manual band (the sample's nearest, 3, where the band stood at 4) as the sequencer
+// starts from IDLE, so the bias settle ends on the edge that would set the band. The band must
+// change at least 24 ns before pfd_en rises; preset never high; lock on the manual band.
+CaseResult manual_short_settle(const BenchInputs& in) {
+    CaseLog L("manual_short_settle");
+    const int b = nearest_band(in.tuning, target(in.params));
+    LogicRun r(in.params, in.tuning);
+    r.run_to(r.t_reset() + 3 * 8e-9);
+    r.write(kCtrl, 0x0000);                        // IDLE
+    r.write(kTiming, 0x0D01);                      // bias settle 1 cycle, lock time-out 13
+    const double t_start = r.time();
+    r.write(kCtrl, static_cast<uint16_t>(0x0003 | (b << 2)));
+    r.run_until(lock_or_fail, t_start + 60 * kUs);
+    L.check(r.pins().lock && r.pins().band == b, "locks on the manual band " + std::to_string(b));
+    bool preset = false;
+    for (const auto& c : r.changes())
+        if (c.t > t_start && c.pins.preset) preset = true;
+    L.check(!preset, "preset never high in manual mode");
+    const auto rises = r.rises(&LogicPins::pfd_en);
+    L.check(!rises.empty(), "the detector is released");
+    if (!rises.empty()) L.fig("release_after_start_ns", (rises.front() - t_start) * 1e9, 1);
+    return L.closing(r);
+}
+
 // Lock from reset on one set of the spread.
 CaseResult spread_lock(const BenchInputs& in, const SpreadSet& s) {
     CaseLog L("lock_spread_" + s.name);
@@ -741,6 +826,7 @@ std::vector<std::string> case_names(const BenchInputs& in) {
         n.push_back("band_edge_" + std::to_string(b) + "_" + std::to_string(b + 1) + "_near" + std::to_string(b + 1));
     }
     n.push_back("band_edge_7_outer");
+    for (const char* c : {"release_after_band_change", "manual_short_settle"}) n.push_back(c);
     for (const char* c : {"fast_8pct", "slow_8pct", "cal_cannot_succeed", "cal_cannot_succeed_near",
                           "no_band_in_reach", "ref_stopped", "fb_stopped", "loss_of_lock_recal", "slip_0p3pct",
                           "registers", "recalibration", "manual_band", "trim_hold"})
@@ -768,6 +854,8 @@ CaseResult run_case(const BenchInputs& in, const std::string& name) {
     if (name == "cal_cannot_succeed") return cal_cannot_succeed(in);
     if (name == "cal_cannot_succeed_near") return cal_cannot_succeed_near(in);
     if (name == "no_band_in_reach") return no_band_in_reach(in);
+    if (name == "release_after_band_change") return release_after_band_change(in);
+    if (name == "manual_short_settle") return manual_short_settle(in);
     if (name == "ref_stopped") return ref_stopped(in);
     if (name == "fb_stopped") return fb_stopped(in);
     if (name == "loss_of_lock_recal") return loss_of_lock_recal(in);

@@ -23,6 +23,7 @@ struct CaseResult {
     std::vector<double> monitor_locked_pct;      // readings of windows in lock, error against the model
     std::vector<double> monitor_unlocked_pct;    // readings outside lock (failed state), the same
     double lock_time_us = -1;                    // from reset, where the case locks from reset
+    double release_hold_ns = -1;                 // least time from the band's last change to a rise of pfd_en
     bool passed() const { return failed.empty(); }
 };
 

@@ -19,6 +19,8 @@
 //                              band in reach, a loop that can't lock)
 //   false_flags                monitor flags raised while lock was high, over every case
 //   lock_time_max_us           the longest lock from reset among the cases that lock from reset
+//   release_band_hold_min_ns   the least time from the band's last change to a rise of pfd_en,
+//                              over every release in every case (each case checks >= 24 ns)
 // A worst over no reading is not printed (the row that judges it then fails). The status is
 // 0 when every case ran, whatever its checks, and 2 with one message on stderr when the bench
 // can't run (a missing or garbled input, a case that can't run).
@@ -41,7 +43,7 @@ int main(int argc, char** argv) {
 
         int failures = 0, false_flags = 0;
         Worst mon_locked, mon_unlocked;
-        double lock_max = -1;
+        double lock_max = -1, hold_min = -1;
         std::vector<std::string> misses;
         for (const auto& name : names) {
             const CaseResult r = run_case(in, name);
@@ -58,6 +60,7 @@ int main(int argc, char** argv) {
             for (double e : r.monitor_locked_pct) mon_locked.add(e);
             for (double e : r.monitor_unlocked_pct) mon_unlocked.add(e);
             if (r.lock_time_us > lock_max) lock_max = r.lock_time_us;
+            if (r.release_hold_ns >= 0 && (hold_min < 0 || r.release_hold_ns < hold_min)) hold_min = r.release_hold_ns;
         }
         std::string miss_line = "misses:";
         for (const auto& m : misses) miss_line += " " + m;
@@ -79,6 +82,10 @@ int main(int argc, char** argv) {
         if (lock_max >= 0) {
             std::snprintf(b, sizeof b, "%.2f", lock_max);
             std::cout << "lock_time_max_us = " << b << "\n";
+        }
+        if (hold_min >= 0) {
+            std::snprintf(b, sizeof b, "%.1f", hold_min);
+            std::cout << "release_band_hold_min_ns = " << b << "\n";
         }
         return 0;
     } catch (const std::exception& e) {

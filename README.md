@@ -96,9 +96,9 @@ settle_on_transistors therefore prints 0.
 | integrated jitter, ps rms (estimate) | <= 1.5 | not estimated | | | pending |
 
 The logic bench (the loop model around the Verilated logic over its own spread of
-oscillator, pump and filter parameters; CI) runs 72 cases with no failure (78 with the
-monitor's threshold and the re-run budget's cases, by hand with `bash benches/logic.sh`: no
-failure); the monitor
+oscillator, pump and filter parameters; CI) runs 72 cases with no failure (80 with the
+monitor's threshold, the re-run budget's and the release's cases, by hand with `bash
+benches/logic.sh`: no failure); the monitor
 reads a locked loop with 0.0000 % error and raises no false flag, and the Icarus reset test
 leaves no unknown output (reset_unknown_outputs 0).
 

@@ -677,6 +677,29 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   RTL folder, `*_pkg.sv` first.
 
 ## Logic
+- **The automatic search's band change landed on the release:** `band_search` wrote the
+  kept code and done on one edge and the sequencer put out the band with pfd_en high and
+  preset low on the next, so when the search kept the neighbour of the last code it counted
+  the band switched on the release's own edge: at ff_cold (band 3 at 7.606 GHz, band 4 at
+  7.444 GHz, vd = 0) it counts 3 and keeps 4, all three bits at once (design review E4).
+  The same event in manual mode lost six tank cycles at ss_hot (the Transistor loop entry
+  above), and its fix covered manual mode only. **Change:** in every mode pfd_en rises only
+  on a band that has held 3 clk_logic cycles (24 ns; the tank settles 4-7 ns after a switch
+  from band 4 to 3 and 12 ns after 011 -> 100 at ff_cold); a release whose band has not
+  waits in a state of its own (RELEASE). The logic bench now checks every release in
+  every case: the logic before the change failed 43 of its 80 cases there (0 ns), every
+  one after a search that kept a neighbour.
+- **The count across the band's change read 29:** the transistor run through an automatic
+  release at ff_cold (`benches/loop_band_release.sp` by hand: run_deck, schematic, one
+  thread, 175 s; band 3 to 4 at 20 ns, release at 44 ns) read tr10_count_error = -1 by
+  `pllmeasure tr10`: one feedback cycle of 29 tank cycles, 9 ns after the switch. **Why:**
+  tr10 counts the tank's crossings from each fb edge to the next, and here the fb edge sat
+  4 ps after a tank crossing; as the tank slowed from 8.04 to 7.44 GHz the chain's latency
+  moved the edge 10 ps, across that crossing, so one window lost a crossing and none was
+  dropped (the windows' total, 389 in 13 rather than 390, is that one crossing changing
+  sides of the fb edge). **Change:** counted from half a tank period before each fb edge,
+  every one of the 13 cycles holds 30 (a count by hand over the run's edges); that count
+  is not yet in pllmeasure.
 - **A loop that could not lock showed lock:** with the control stuck and the kept band
   0.66 % slow, four lock windows in a row read within +/-1 of 128 counts and lock rose,
   three times for 3.3 to 4.1 us each, before the running difference cleared it and the third

@@ -64,14 +64,38 @@ domain is frozen, so only the fb_mon domain can act.
 | State (STATUS[12:9]) | en | pfd_en | preset | lock | leaves for |
 |---|---|---|---|---|---|
 | 0 IDLE | 0 | 0 | 0 | 0 | BIAS_SETTLE when CTRL.run is 1 (its reset value) |
-| 1 BIAS_SETTLE | 1 | 0 | 0 | 0 | after TIMING[7:0] cycles (at least 1): PRESET, or LOCK_WAIT in manual mode |
+| 1 BIAS_SETTLE | 1 | 0 | 0 | 0 | after TIMING[7:0] cycles (at least 1): PRESET, or the release (LOCK_WAIT, through RELEASE when the band is not settled) in manual mode |
 | 2 PRESET | 1 | 0 | 1 | 0 | SEARCH after 64 cycles; band = 4, the first trial |
-| 3 SEARCH | 1 | 0 | 1 | 0 | LOCK_WAIT with the kept band; FAILED when no code is within its window |
+| 3 SEARCH | 1 | 0 | 1 | 0 | LOCK_WAIT with the kept band when it is the last code counted, else RELEASE; FAILED when no code is within its window |
+| 7 RELEASE | 1 | 0 | 1 (0 in manual mode) | 0 | LOCK_WAIT once the band has held 3 cycles (24 ns) |
 | 4 LOCK_WAIT | 1 | 1 | 0 | 0 | LOCKED on lock; FAILED after TIMING[15:8] lock windows |
 | 5 LOCKED | 1 | 1 | 0 | 1 | on a loss of lock: a re-run (PRESET, or LOCK_WAIT in manual mode) while the budget has one (two), then FAILED |
 | 6 FAILED | 1 | 0 | 1 | 0 | held (cal_fail, pump preset, detector held, band held) until CTRL.run is 0 or CTRL.recal |
 
 - CTRL.run low sends the sequencer to IDLE from any state.
+- **Release** (design review E4): pfd_en rises only on a band that has held for 3 clk_logic
+  cycles (24 ns, `RELEASE_SETTLE`), in every mode. A release whose band has not (the search
+  kept the slower or faster neighbour of the last code it counted, as at ff_cold, where it
+  counts code 3 last and keeps 4: 011 → 100; a manual band set on the release's own
+  edge, by a bias settle that ends on the edge that sets it, or a recal or re-run with a
+  new band) waits in RELEASE, detector held and, in automatic mode, the lines still
+  preset; one whose band has held goes straight to LOCK_WAIT, so the manual release of the
+  loop benches (band out
+  at the bias settle's first cycle, TIMING[7:0] = 4, release 24 ns later) is unchanged (a
+  one-off Icarus run of the logic with the benches' two register writes, not kept: band at
+  clk_logic's 4th edge and pfd_en at its 7th, before the change and after it).
+  The 24 ns against the tank's measured settling after a code change: in the co-simulated
+  transistor loop, from band 4 to 3, the tank overshoots to 7.85 GHz (tt) and 8.00 GHz
+  (ss_hot) within 1.5 ns and is back at 7.5 GHz 4 and 7 ns after the switch; a release on
+  the switch's own edge lost six tank cycles at ss_hot (the design failures, Transistor
+  loop). At ff_cold, from band 3 to 4 (011 → 100, the pins through the kit driver's 1 kΩ;
+  `benches/loop_band_release.sp` by hand: run_deck, schematic, one thread, 175 s), the
+  tank runs up to 8.04 GHz 3.5-5.5 ns after the switch and is within 0.15 % of band 4's
+  7.438 GHz 12 ns after it, half the hold; the dividers kept 30 tank cycles in every
+  feedback cycle through the switch and the release (counted from half a tank period
+  before each fb edge; the design failures, Logic). A longer hold would move the manual
+  release of the loop benches, whose placing run ends 57 ns after the reference's first
+  edge. A release through RELEASE comes 3 cycles later than before.
 - Manual mode (CTRL.manual, read when the bias has settled and at a recal): bias settle,
   then release with the manual band (pfd_en high, preset low), then the wait for lock; no
   preset and no search, so a bench that presets the control lines itself keeps them. While
@@ -130,8 +154,10 @@ clk_logic cycles (4.096 µs), both edges of fb_mon: 512 counts at 7.5 GHz.
   0.84 to 1.49 % over the corners (about 1.1 % nominal), so one count is 0.13 to 0.23 of
   half a band (0.18 nominal).
 - **Timing**: each count follows 16 cycles (128 ns) of band settling (the tank settles in
-  2Q/ω ≈ 0.5 ns, the dividers in an output period) and ends with the handover; a step is
-  539 cycles (4.31 µs), three steps 12.9 µs, four (when code 0 is counted) 17.2 µs.
+  2Q/ω ≈ 0.5 ns, the dividers in an output period; measured in the transistor loop, 4-7 ns
+  after a switch) and ends with the handover; a step is 539 cycles (4.31 µs), three steps
+  12.9 µs, four (when code 0 is counted) 17.2 µs. When the kept code is not the last one
+  counted, the sequencer holds it 3 cycles before the release (RELEASE, above).
 
 SEARCH[11:0] holds the kept code's count, SEARCH[14:12] c and SEARCH[15] whether c + 1 was
 kept.
@@ -321,7 +347,7 @@ which then runs `make -C rtl reset-test` into the run's folder:
 It prints a line a case, `PASS name: figures` or `FAIL name: figures; failed: checks`, a
 `misses:` line naming the failed cases, then `failures` (failed checks over every case),
 `cases`, `monitor_error_pct`, `false_flags` (and `monitor_error_unlocked_pct`,
-`lock_time_max_us`, which no row judges); `benches/logic.sh` adds `reset_unknown_outputs`.
+`lock_time_max_us`, `release_band_hold_min_ns`, which no row judges); `benches/logic.sh` adds `reset_unknown_outputs`.
 A failed case stays in and counts in `failures`. It exits 2 with one message when it can't
 run (a missing or garbled input, a case that can't run); `benches/logic.sh` then fails.
 
@@ -338,8 +364,10 @@ logic_spread.sh beside it: every corner of five factors, 32 sets, and the sample
 | Kv (every band's slope about vd = 0) | × 0.85, 1.15 | Kv at lock within ±15 % |
 | the tuning table | × 0.98, 1.02 | the oscillator's frequency over the corners (ss_hot's and ff_cold's ranges lie within 2.1 % of tt's) |
 
-**Checked in every case.** Lock and cal_fail are never high together, and the monitor
-never flags while lock is high; the bench looks at the logic's pins after every event of the
+**Checked in every case.** Lock and cal_fail are never high together, the monitor
+never flags while lock is high, and every rise of pfd_en comes at least 24 ns (the
+logic's release settle) after the band's last change, or after the run's start where the
+band has not changed (`release_band_hold_min_ns` prints the least over every case); the bench looks at the logic's pins after every event of the
 model (every clock edge is one, so no change is missed). Each flag raised while lock is high
 counts in `false_flags` (an episode counts once). Each monitor reading a case takes is held
 against the model's true mean frequency over the same window: the monitor counts fb_mon's
@@ -365,7 +393,17 @@ lock_time_max_us 22.90, reset_unknown_outputs = 0; the other cases' figures unch
 With the re-run budget's refill the bench runs 78 cases (rerun_refill_spaced and
 rerun_budget_within_span added, `bash benches/logic.sh` on the refill's first build):
 failures = 0, monitor_error_pct = 0.0000, false_flags = 0, lock_time_max_us 22.90,
-reset_unknown_outputs = 0; the other cases' figures unchanged.
+reset_unknown_outputs = 0; the other cases' figures unchanged. With the band's settling
+before the release the bench runs 80 cases (release_after_band_change and
+manual_short_settle added, and the release's check in every case; `bash benches/logic.sh`
+on the release settle's first build): failures = 0, monitor_error_pct = 0.0000,
+false_flags = 0, lock_time_max_us 22.91 (22.90 before: a release through RELEASE comes
+24 ns later), release_band_hold_min_ns 24.0, reset_unknown_outputs = 0. The same bench on
+the logic before the change (the bench's cases and check, the earlier sequencer) failed
+43 checks in 43 of the 80 cases: every release after a search that kept a code other than
+the last one counted (seven band-edge cases, 32 of the spread's 33 sets, the re-run of
+monitor_slow_0p52pct, release_after_band_change) and manual_short_settle came 0 ns after
+the band's change.
 A band is "right" when its frequency at vd = 0 (the preset) is the nearest to 7.5 GHz
 within two search counts (0.39 %: each of the two counts compared may be off by one).
 
@@ -387,6 +425,8 @@ within two search counts (0.39 %: each of the two counts compared may be off by 
 | registers | every register's reset value (STATUS in BIAS_SETTLE with band 4); TIMING's 16 bits and CTRL's fields read back (the trim fields too); CTRL's recal and [15:10] read 0; in IDLE, 0xFFFF written to every read-only and unused address changes nothing; one recal write runs one calibration (one preset) and locks; STATUS's lock, band and cal_fail are the pins' | values | 0 wrong reset values, 0 read-only registers moved, one calibration per recal |
 | recalibration | R5: CTRL.recal while locked: the monitor's reading cleared, a new search, lock again, and the first window after it reads right without a flag; no re-run counted, no lol | relock, monitor error, false flags | relock 17.81 µs after the write; MON 2048 (0.0000 %) |
 | manual_band | manual mode on the sample's band 3: lock with no preset and no search, the loop released only on that band | lock, monitor error | lock 5.16 µs after reset; MON 2048 |
+| release_after_band_change | E4: the table scaled so that 7.5 GHz lies between bands 3 and 4 as at ff_cold (0.346 of the step above band 4): the search ends on code 3, the last code counted, and keeps 4 (011 → 100); band 4 is set at least 24 ns before pfd_en rises and held through it; lock | SEARCH[15:12], the band's hold before the release | code 3, neighbour kept, band 4 set 24.0 ns before the release; lock at 18.59 µs (vd +0.214 V) |
+| manual_short_settle | E4 in manual mode: from IDLE with the bias settle cut to one cycle (TIMING 0x0D01) and the manual band 3 where the band stood at 4, so the bias settle ends on the edge that sets the band: the release waits in RELEASE; preset never high; lock on band 3 | the release's hold, preset, lock | pfd_en rose 48 ns after the CTRL write, at least 24 ns after the band's change (the check of every case); lock on band 3 |
 | lock_spread_NAME (33 cases) | lock_from_reset's checks on each set of the spread | as lock_from_reset | all 33 lock in 18.58 to 18.61 µs: band 2 (f × 0.98, vd −0.270 to −0.374 V), 3 (the sample) or 4 (f × 1.02, vd −0.115 to −0.155 V); MON 2048 (0.0000 %) in every case |
 | trim_kvK_low, _centre, _high (9 cases) | the pump-current trim: Kv scaled by K = 0.85, 1.00, 1.15 about vd = 0, 7.5 GHz placed at 0.9 of half a step below the kept band's vd = 0 frequency (low), on it (centre) or above it (high); the code on the pins at release is the rule's for the kept count, TRIM agrees, the code holds while the loop runs; 0 at the low end and the centre, 2 at the high end | lock, SEARCH, trim | all nine lock in 18.59-18.61 µs on band 3; counts 517 / 512 / 506, codes 0 / 0 / 2; vd at lock −0.23 to −0.31 V (low), +0.31 to +0.44 V (high) |
 | monitor_fast_0p52pct, monitor_slow_0p52pct | the monitor's threshold: the VCO held 0.52 % fast or slow 2 µs after lock (beyond the specification's 0.5 %): lock is lost, the re-run's lock wait times out, and in the failed state the monitor reads 2048 (1 ± 0.0052) within 0.1 % of the model and flags | cal_fail, MON, the flag | MON 2059 (+0.0170 %) and 2038 (+0.0319 %) against 2058.65 and 2037.35, both flagged (2038 is 10 counts off, which the threshold of 11 counts left unflagged) |
