@@ -164,16 +164,16 @@ to the schematic benches of the same run. A finding whose part is not built says
      - not built: the common-mode correction and its rows are on ``signoff/pending`` (common_mode_authority)
    * - E4
      - the automatic band search writes the kept code one edge before the sequencer releases the detector, so a band change lands on the release
-     - the band held a settling time before pfd_en rises in every mode; logic bench checks of every release against the last band change; a short transistor run through an automatic band change and release counting 30 tank cycles a feedback cycle
-     - not built: ``signoff/pending`` (band_settle_before_release)
+     - the band held a settling time before pfd_en rises in every mode (``RELEASE_SETTLE``, 3 clk_logic cycles, 24 ns: the tank settles 4-7 ns after a switch from band 4 to 3 at tt and ss_hot and 12 ns after 011 -> 100 at ff_cold; state RELEASE); logic bench: every rise of pfd_en at least 24 ns after the band's last change, in every case, and cases release_after_band_change (ff_cold's 011 -> 100) and manual_short_settle; a short transistor run through an automatic band change and release counting 30 tank cycles a feedback cycle
+     - ``bash benches/logic.sh`` (*model* around the Verilated logic, 80 cases, failures = 0): release_band_hold_min_ns 24.0; the search kept 4 after counting 3 and released 24.0 ns after the switch; the logic before the change failed 43 of the 80 cases on that check (0 ns); the manual release of the loop benches unchanged (band at the 4th clk_logic edge, pfd_en at the 7th, before and after the change, by a one-off Icarus run of the logic, not kept); the transistor run through an automatic release at ff_cold (``benches/loop_band_release.sp``, by hand, schematic): band 3 at 7.597 GHz switched to band 4 at 20 ns, released 24 ns later; the tank ran up to 8.04 GHz 3.5-5.5 ns after the switch and was within 0.15 % of band 4's 7.438 GHz 12 ns after it; 30 tank cycles in each of 13 feedback cycles counted from half a tank period before each fb edge (no cycle lost), while ``pllmeasure tr10``, counting from the fb edge, read one 29 (the edge 4 ps after a tank crossing): its count, the loop bench's step and the row are not built (``signoff/pending``: band_settle_before_release); not yet in CI
    * - E5
      - the re-run budget never refills: three losses of lock however far apart end in cal_fail
-     - the budget refilled after a sustained lock; logic bench cases with spaced losses (all re-lock) and losses in quick succession (cal_fail)
-     - not built: ``signoff/pending`` (rerun_budget_refill)
+     - the budget refilled after a lock held 2^16 clk_logic cycles (524 us; ``pll_logic_pkg`` gives why: a loop that can't hold lock slips out sooner); logic bench cases rerun_refill_spaced (three reference stops of 2 us, 1 ms apart: all re-lock, no cal_fail) and rerun_budget_within_span (three stops each 100 us after the re-lock: cal_fail), with loss_of_lock_recal (three losses 5 us after each lock: cal_fail)
+     - ``bash benches/logic.sh`` (*model* around the Verilated logic, 78 cases, failures = 0): spaced stops re-lock 19.81-19.82 us after each, no cal_fail, the budget full 2 us after the span and not at 0.99 of it; within the span the third stop ends in cal_fail with the pump preset and the detector held; the logic before the refill failed rerun_refill_spaced (cal_fail at the third stop); not yet in CI
    * - E6
      - the monitor flags at 11 counts of 2048 (0.537 %), so errors just beyond 0.5 % raise no flag
-     - a threshold that flags every error beyond 0.5 % and never a locked loop; logic bench cases at +/-0.52 % and +/-0.45 %
-     - not built: ``signoff/pending`` (monitor_threshold)
+     - a threshold that flags every error beyond 0.5 % and never a locked loop: a reading 10 or more counts from 2048 (``pll_logic_pkg``: with the count's +/-1, always flagged beyond 0.488 %, never within 0.439 %, by the window's phase between); logic bench cases monitor_fast_0p52pct, monitor_slow_0p52pct (must flag) and monitor_fast_0p45pct, monitor_slow_0p45pct (the reading within 0.1 %, the flag printed)
+     - ``bash benches/logic.sh`` (*model* around the Verilated logic, 76 cases, failures = 0, false_flags = 0): held +/-0.52 %, MON 2059 / 2038 against 2058.65 / 2037.35, both flagged (2038 is 10 counts off, unflagged by the former threshold of 11); held +/-0.45 %, MON 2057 / 2039 (-0.0105 / +0.0106 % against the model), not flagged; not yet in CI
    * - E7
      - the flow bench's time-out against its CI run; the datasheet's list of what was run names older states
      - the flow's minutes from its CI run (at most twice it); the datasheet's lists from the landing's CI run

@@ -14,7 +14,9 @@ package pll_logic_pkg;
     ST_SEARCH      = 4'd3,  // binary band search with the neighbour check, lines still preset
     ST_LOCK_WAIT   = 4'd4,  // loop released (pfd_en high, preset low), lock detector counting
     ST_LOCKED      = 4'd5,  // lock high
-    ST_FAILED      = 4'd6   // cal_fail: pump preset, detector held, band held
+    ST_FAILED      = 4'd6,  // cal_fail: pump preset, detector held, band held
+    ST_RELEASE     = 4'd7   // the band settles before the release: detector held, lines preset
+                            // (automatic) or free (manual)
   } seq_state_t;
 
   // Band search window: 512 clk_logic cycles (4.096 us), both edges of fb_mon counted:
@@ -30,6 +32,20 @@ package pll_logic_pkg;
   // After a band switch the tank settles in a few ns (Q = 11: 2Q/w = 0.5 ns) and the
   // dividers follow in one output period; 16 cycles (128 ns) before each count.
   localparam int unsigned BAND_SETTLE = 16;
+
+  // Release: the band holds RELEASE_SETTLE clk_logic cycles before pfd_en rises, in every
+  // mode. Measured settling after a code change (co-simulated transistor loop, the design
+  // failures, section Transistor loop, the entry on the band switched at the release): from
+  // band 4 to 3 the tank overshoots to 7.85 GHz at tt and 8.00 GHz at ss_hot within 1.5 ns
+  // and is back at 7.5 GHz 4 and 7 ns after the switch; released inside that, the dividers
+  // dropped six tank cycles at ss_hot. At ff_cold, from band 3 to 4 (011 -> 100, all three
+  // bits; benches/loop_band_release.sp by hand), the tank runs up to 8.04 GHz 3.5-5.5 ns
+  // after the switch and is within 0.15 % of band 4 12 ns after it, and the dividers keep
+  // 30 tank cycles a feedback cycle throughout. 3 cycles (24 ns) is twice the slowest, and
+  // the span the manual release already gives the tank in the loop benches (band out at
+  // the bias settle's first cycle, TIMING[7:0] = 4; their placing runs end 57 ns after the
+  // reference's first edge and would miss a later release).
+  localparam int unsigned RELEASE_SETTLE = 3;
 
   // Preset before the search: the switches hold the lines at vcmc within a few ns; C1 follows
   // through R (R C1 = 0.68 us) during the search, which lasts 13-17 us, so it is at vcmc by
@@ -51,9 +67,18 @@ package pll_logic_pkg;
   localparam int unsigned SLIP_LIMIT = 2;
 
   // Monitor: 2048 clk_logic cycles = 4096 reference cycles (16.4 us), both edges: 2048 counts
-  // at lock. Flag beyond 0.5 % = 10.24 counts, so a reading more than 10 counts off.
-  localparam int unsigned MON_WINDOW = 2048;
-  localparam int unsigned MON_TOL    = 10;
+  // at lock. The specification flags any error beyond 0.5 % = 10.24 counts. A reading is the
+  // true count x = 2048 (1 + e) within +/-1 (floor or ceiling of x), so the flag is set at a
+  // reading 10 or more counts from 2048:
+  //   |e| > 0.488 % (x more than 10 off): the reading is 10 or more off: always flagged,
+  //     every error beyond 0.5 % among them (0.52 % is 10.6 counts: reads 10 or 11);
+  //   0.439 % < |e| <= 0.488 % (9 to 10 counts): reads 9 or 10: flagged or not by the
+  //     window's phase (0.45 % is 9.2 counts);
+  //   |e| <= 0.439 % (9 counts or less): reads 9 or less: never flagged;
+  //   a locked loop reads 2048 +/- 1: never flagged.
+  // Flagging at 11 counts (more than 10) missed errors up to 0.537 %.
+  localparam int unsigned MON_WINDOW      = 2048;
+  localparam int unsigned MON_FLAG_COUNTS = 10;
 
   // Short count: rising edges of fb_mon in 16 clk_logic cycles, 8 at lock (SHORT[4:0]).
   localparam int unsigned SHORT_WINDOW = 16;
@@ -61,8 +86,16 @@ package pll_logic_pkg;
   // Reference watchdog: no clk_logic toggle seen for 8 fb_mon cycles (128 ns at lock).
   localparam int unsigned REF_WATCHDOG = 8;
 
-  // Loss of lock re-runs the calibration at most twice per enable.
+  // Loss of lock re-runs the calibration at most twice; a third loss ends in cal_fail. The
+  // budget is refilled by an enable, a recal, or a lock held RERUN_REFILL cycles.
   localparam int unsigned MAX_RERUNS = 2;
+  // Refill: 2^16 clk_logic cycles (524 us, 32 monitor windows) in LOCKED. A loop that can't
+  // hold lock (a lasting error e) slips the running difference's two fb_mon cycles (32 ns)
+  // in 32 ns / e: 27 us at the 0.12 % the lock qualification still lets through, 524 us at
+  // e = 0.006 %; so a loop with any lasting error above 0.006 % loses lock again within the
+  // span and still ends in cal_fail after its second re-run. Losses from outside (reference
+  // glitches) a millisecond or more apart each find the budget full again.
+  localparam int unsigned RERUN_REFILL = 65536;
 
   // TIMING reset values.
   // Bias settle: 96 cycles (768 ns), 1.4 x the bias's slowest start-up (en to the bridge

@@ -12,14 +12,16 @@
 //                        of the search's code
 // 1     STATUS   ro      [0] lock; [1] lol; [2] cal_done; [3] cal_fail; [4] ref_lost;
 //                        [5] fb_lost; [8:6] band; [12:9] sequencer state; [14:13] re-runs
-//                        used since the enable (0-2); [15] the last loss of lock came from
-//                        the running difference (a slow slip) rather than a window
+//                        used since the enable, the recal or the last lock held 524 us
+//                        (0-2); [15] the last loss of lock came from the running
+//                        difference (a slow slip) rather than a window
 // 2     SHORT    ro      [4:0] fb_mon rising edges in 16 clk_logic cycles (8 at lock),
 //                        counted in the fb_mon domain; [14] that window had no count from
 //                        fb_mon (time-out: [4:0] = 0); [15] valid (a window has completed)
 // 3     MON      ro      [15:0] monitor: fb_mon edges (both) in 2048 clk_logic cycles (2048
 //                        at lock); 0 when no count came from fb_mon
-// 4     MONST    ro      [0] flag (the window is off by more than 0.5 %, or had no count);
+// 4     MONST    ro      [0] flag (the window reads 10 or more counts from 2048: every error
+//                        beyond 0.5 % and none within 0.439 %; or it had no count);
 //                        [1] valid (a complete window is reported); [2] no count from fb_mon
 // 5     TIMING   rw      [7:0] bias-settle cycles of clk_logic before the preset (96: 768 ns);
 //                        [15:8] lock time-out in lock windows of 128 cycles (1.024 us),

@@ -2,9 +2,11 @@
 //
 // Every case builds its own run (LogicRun: the model with the Verilated logic, reset released
 // at 20 ns), acts on it through the bench's API (pllmodel.hpp) and the register port, and
-// checks what a PLL user would expect. Two checks close every case (`closing`): lock and
-// cal_fail are never high together, and the monitor never flags while lock is high (each
-// such flag also counts in false_flags).
+// checks what a PLL user would expect. Three checks close every case (`closing`): lock and
+// cal_fail are never high together, the monitor never flags while lock is high (each such
+// flag also counts in false_flags), and every rise of pfd_en comes at least the logic's
+// release settle (3 clk_logic cycles, 24 ns: pll_logic_pkg's RELEASE_SETTLE) after the last
+// change of the band (or after the run's start, when the band has not changed).
 //
 // Targets: N fref = 7.5 GHz. A search count is 512 edges at 7.5 GHz, so one count is
 // 1/512 = 0.195 %; a kept band is right when its frequency at vd = 0 (the preset) is the
@@ -28,6 +30,22 @@ constexpr double kLockLimit = 40e-6;        // the lock-time row (model): 40 us 
 constexpr double kMonLimitPct = 0.1;        // the monitor-accuracy row
 constexpr double kEdgeOffset = 0.0025;      // targets 0.25 % (1.3 counts) inside a band's edge
 constexpr double kDeadIcp = 1e-15;          // a dead pump: 1 fA a line
+constexpr double kReleaseSettle = 3 * 8e-9; // the band's hold before a release (RELEASE_SETTLE)
+
+// The least time from the band's last change (or the run's start) to a rise of pfd_en, over
+// every rise in the run; negative when pfd_en never rose.
+double release_band_hold(const LogicRun& r) {
+    const auto& c = r.changes();
+    double least = -1, t_band = c.empty() ? 0 : c.front().t;
+    for (size_t i = 1; i < c.size(); ++i) {
+        if (c[i].pins.band != c[i - 1].pins.band) t_band = c[i].t;
+        if (c[i].pins.pfd_en && !c[i - 1].pins.pfd_en) {
+            const double gap = c[i].t - t_band;
+            if (least < 0 || gap < least) least = gap;
+        }
+    }
+    return least;
+}
 
 std::string fmt(double v, int prec = 3) {
     char b[48];
@@ -51,7 +69,7 @@ public:
     void fig(const std::string& name, const std::string& value) { r_.figures.push_back(name + " " + value); }
     void fig(const std::string& name, double v, int prec = 3) { fig(name, fmt(v, prec)); }
     // A monitor reading: it must be there, valid, within the row's 0.1 % of the model's true
-    // mean over its window, and flagged exactly when the logic's rule says (more than 10
+    // mean over its window, and flagged exactly when the logic's rule says (10 or more
     // counts from 2048).
     void monitor(const std::optional<MonitorReading>& m, const std::string& where) {
         check(m.has_value(), "a monitor reading " + where);
@@ -65,8 +83,8 @@ public:
                   "the monitor " + where + " reads within 0.1 % of the model (" + fmt_signed(*m->error_pct) + " %)");
             (m->lock_at_seen ? r_.monitor_locked_pct : r_.monitor_unlocked_pct).push_back(*m->error_pct);
         }
-        const bool off = std::abs(static_cast<int>(m->value) - 2048) > 10;
-        check(m->flag == off, "the monitor " + where + " flags exactly when it reads more than 10 counts from 2048");
+        const bool off = std::abs(static_cast<int>(m->value) - 2048) >= 10;
+        check(m->flag == off, "the monitor " + where + " flags exactly when it reads 10 or more counts from 2048");
     }
     // The checks made in every case.
     CaseResult closing(const LogicRun& run) {
@@ -74,6 +92,10 @@ public:
                                                  std::to_string(run.lock_with_cal_fail()) + " times)");
         r_.false_flags = run.false_flags();
         check(run.false_flags() == 0, "no monitor flag while lock is high (" + std::to_string(run.false_flags()) + ")");
+        const double hold = release_band_hold(run);
+        r_.release_hold_ns = hold < 0 ? -1 : hold * 1e9;
+        check(hold < 0 || hold >= kReleaseSettle - 1e-12,
+              "every rise of pfd_en at least 24 ns after the band's last change (least " + fmt(hold * 1e9, 1) + " ns)");
         return r_;
     }
     CaseResult& result() { return r_; }
@@ -215,6 +237,30 @@ CaseResult off_8pct(const BenchInputs& in, const std::string& name, double k) {
     return L.closing(r);
 }
 
+// The monitor's threshold: the VCO held off by e after lock (e = +/-0.52 %, beyond the
+// specification's 0.5 %, or +/-0.45 %, within it): lock is lost, the re-run's lock wait
+// times out, and in the failed state the monitor reads 2048 (1 + e) within 0.1 % of the
+// model. Beyond 0.5 % it must flag; at 0.45 % (9.2 counts, read 9 or 10) the flag is the
+// rule's for the reading and is printed.
+CaseResult monitor_threshold(const BenchInputs& in, const std::string& name, double e) {
+    CaseLog L(name);
+    LogicRun r(in.params, in.tuning);
+    if (lock_from_reset_checks(r, L, in.tuning, false)) {
+        r.run_to(r.time() + 2 * kUs);
+        r.model().hold_frequency_error(e);
+        r.run_until([](const PllModel& m) { return m.pins().cal_fail; }, r.time() + 150 * kUs);
+        L.check(r.pins().cal_fail && !r.pins().lock, "held off: lock lost, then cal_fail");
+        const auto m = r.next_reading(true, r.time() + 40 * kUs);
+        L.monitor(m, "held");
+        L.fig("mon_expected", 2048 * (1 + e), 2);
+        if (m) {
+            L.fig("flag", m->flag ? 1 : 0, 0);
+            if (std::fabs(e) > 0.005) L.check(m->flag, "an error beyond 0.5 % is flagged");
+        }
+    }
+    return L.closing(r);
+}
+
 // R8: the search passes but the loop can't lock. The failed state is checked: cal_fail,
 // pump preset, detector held, band held, lock low, the search's pass kept in cal_done, and
 // all of it still so 40 us later; lock never rose.
@@ -314,6 +360,90 @@ CaseResult ref_stopped(const BenchInputs& in) {
         r.run_until(lock_or_fail, t_back + 60 * kUs);
         L.check(r.pins().lock, "locks again after the reference returns");
         if (r.pins().lock) L.fig("relock_us", (r.time() - t_back) / kUs, 2);
+    }
+    return L.closing(r);
+}
+
+// A reference stop of 2 us while locked (the watchdog clears lock; the calibration re-runs
+// when the reference returns). Returns whether the loop then locks again within 60 us.
+bool reference_glitch(LogicRun& r, double t_stop) {
+    r.run_to(t_stop);
+    r.model().stop_reference(r.time());
+    r.run_to(r.time() + 2 * kUs);
+    r.model().resume_reference();
+    r.run_until(lock_or_fail, r.time() + 60 * kUs);
+    return r.pins().lock;
+}
+
+// The re-run budget refills after a sustained lock (pll_logic_pkg: 2^16 clk_logic cycles,
+// 524.288 us, in LOCKED): three reference stops of 2 us, 1 ms apart, each re-run locks again
+// and cal_fail never rises; one re-run is counted after each stop, still so 0.99 of the span
+// after the first re-lock and cleared 2 us after the span.
+CaseResult rerun_refill_spaced(const BenchInputs& in) {
+    CaseLog L("rerun_refill_spaced");
+    constexpr double kSpan = 65536 * 8e-9;
+    LogicRun r(in.params, in.tuning);
+    if (lock_from_reset_checks(r, L, in.tuning, false)) {
+        const double t0 = r.time() + 2 * kUs;
+        for (int k = 1; k <= 3; ++k) {
+            const std::string n = std::to_string(k);
+            const double t_stop = t0 + (k - 1) * 1e-3;
+            if (k > 1) {
+                r.run_to(t_stop - 1 * kUs);
+                const Status s = r.status();
+                L.check(s.lock && s.reruns == 0, "before stop " + n + ": locked, the budget full (" +
+                                                     std::to_string(s.reruns) + " re-runs)");
+            }
+            const bool relocked = reference_glitch(r, t_stop);
+            L.check(relocked && !r.pins().cal_fail, "stop " + n + ": locks again, no cal_fail");
+            if (!relocked) break;
+            const double t_lock = r.time();
+            L.fig("relock" + n + "_us", (t_lock - t_stop) / kUs, 2);
+            const Status s = r.status();
+            L.check(s.reruns == 1 && s.ref_lost && s.lol, "stop " + n + ": STATUS one re-run, ref_lost, lol");
+            if (k == 1) {
+                r.run_to(t_lock + 0.99 * kSpan);
+                const Status a = r.status();
+                L.check(a.lock && a.reruns == 1, "one re-run still counted 0.99 of the span after the re-lock");
+                r.run_to(t_lock + kSpan + 2 * kUs);
+                const Status b = r.status();
+                L.check(b.lock && b.reruns == 0, "the budget full 2 us after the span");
+            }
+        }
+        L.fig("cal_fail_rises", r.rises(&LogicPins::cal_fail).size(), 0);
+        L.fig("lock_rises", r.rises(&LogicPins::lock).size(), 0);
+        L.check(r.rises(&LogicPins::cal_fail).empty() && !r.pins().cal_fail, "cal_fail never rises");
+    }
+    return L.closing(r);
+}
+
+// Within the span the budget holds: three reference stops of 2 us, each 100 us after the
+// loop locked again: the first two re-run and lock, the third ends in cal_fail with the pump
+// preset, the detector held and lock low, still so 60 us later.
+CaseResult rerun_budget_within_span(const BenchInputs& in) {
+    CaseLog L("rerun_budget_within_span");
+    LogicRun r(in.params, in.tuning);
+    if (lock_from_reset_checks(r, L, in.tuning, false)) {
+        for (int k = 1; k <= 3; ++k) {
+            const std::string n = std::to_string(k);
+            const bool relocked = reference_glitch(r, r.time() + 100 * kUs);
+            if (k < 3) {
+                L.check(relocked, "stop " + n + ": locks again");
+                const Status s = r.status();
+                L.check(s.reruns == k, "stop " + n + ": STATUS " + n + " re-run(s)");
+                if (!relocked) break;
+            } else {
+                L.check(!relocked && r.pins().cal_fail, "stop 3 ends in cal_fail, with no third re-run");
+                const double t_fail = r.time();
+                const Status s = r.status();
+                L.check(s.state == kFailed && s.reruns == 2, "STATUS: FAILED, two re-runs");
+                r.run_to(t_fail + 60 * kUs);
+                bool held = r.pins().cal_fail;
+                for (const auto& c : r.changes())
+                    if (c.t >= t_fail) held = held && c.pins.cal_fail && c.pins.preset && !c.pins.pfd_en && !c.pins.lock;
+                L.check(held, "cal_fail, pump preset, detector held, lock low for 60 us");
+            }
+        }
     }
     return L.closing(r);
 }
@@ -613,6 +743,69 @@ CaseResult trim_hold(const BenchInputs& in) {
     return L.closing(r);
 }
 
+// The band settles before the release (design review E4): the table scaled so that 7.5 GHz
+// sits between bands 3 and 4 as at ff_cold (band 3 at 7.606 GHz, band 4 at 7.444 GHz at
+// vd = 0: 7.5 GHz 0.346 of the step above band 4). The search ends on code 3 (SEARCH[14:12]),
+// the last code counted, and keeps its slower neighbour 4 (SEARCH[15]): 011 -> 100. The band
+// must change to 4 at least 24 ns before pfd_en rises and hold through the release; the loop
+// locks on band 4.
+CaseResult release_after_band_change(const BenchInputs& in) {
+    CaseLog L("release_after_band_change");
+    const Tuning& t0 = in.tuning;
+    const double ft = target(in.params);
+    const double k = ft / (f0(t0, 4) + (7.5 - 7.444) / (7.606 - 7.444) * (f0(t0, 3) - f0(t0, 4)));
+    const Tuning t = scaled_tuning(t0, 1, k);
+    L.fig("scale", k, 5);
+    LogicRun r(in.params, t);
+    if (lock_from_reset_checks(r, L, t, false)) {
+        const uint16_t sr = r.read(kSearch);
+        const int c = (sr >> 12) & 7, nb = (sr >> 15) & 1;
+        L.fig("binary_code", c, 0);
+        L.fig("neighbour_kept", nb, 0);
+        L.check(c == 3 && nb == 1 && r.pins().band == 4, "the search ends on code 3 and keeps 4");
+        const auto rises = r.rises(&LogicPins::pfd_en);
+        L.check(rises.size() == 1, "one release");
+        if (!rises.empty()) {
+            double t_change = -1;
+            for (size_t i = 1; i < r.changes().size(); ++i) {
+                const auto& a = r.changes()[i - 1];
+                const auto& b = r.changes()[i];
+                if (b.t <= rises.front() && b.pins.band != a.pins.band) t_change = b.t;
+            }
+            const int at_release = r.changes().back().pins.band;
+            L.fig("band_before_release_ns", (rises.front() - t_change) * 1e9, 1);
+            L.check(t_change >= 0 && rises.front() - t_change >= kReleaseSettle - 1e-12 && at_release == 4,
+                    "band 4 set at least 24 ns before the release and held through it");
+        }
+    }
+    return L.closing(r);
+}
+
+// The same in manual mode: the bias settle cut to one cycle (TIMING[7:0] = 1) and CTRL written
+// with the manual band (the sample's nearest, 3, where the band stood at 4) as the sequencer
+// starts from IDLE, so the bias settle ends on the edge that would set the band. The band must
+// change at least 24 ns before pfd_en rises; preset never high; lock on the manual band.
+CaseResult manual_short_settle(const BenchInputs& in) {
+    CaseLog L("manual_short_settle");
+    const int b = nearest_band(in.tuning, target(in.params));
+    LogicRun r(in.params, in.tuning);
+    r.run_to(r.t_reset() + 3 * 8e-9);
+    r.write(kCtrl, 0x0000);                        // IDLE
+    r.write(kTiming, 0x0D01);                      // bias settle 1 cycle, lock time-out 13
+    const double t_start = r.time();
+    r.write(kCtrl, static_cast<uint16_t>(0x0003 | (b << 2)));
+    r.run_until(lock_or_fail, t_start + 60 * kUs);
+    L.check(r.pins().lock && r.pins().band == b, "locks on the manual band " + std::to_string(b));
+    bool preset = false;
+    for (const auto& c : r.changes())
+        if (c.t > t_start && c.pins.preset) preset = true;
+    L.check(!preset, "preset never high in manual mode");
+    const auto rises = r.rises(&LogicPins::pfd_en);
+    L.check(!rises.empty(), "the detector is released");
+    if (!rises.empty()) L.fig("release_after_start_ns", (rises.front() - t_start) * 1e9, 1);
+    return L.closing(r);
+}
+
 // Lock from reset on one set of the spread.
 CaseResult spread_lock(const BenchInputs& in, const SpreadSet& s) {
     CaseLog L("lock_spread_" + s.name);
@@ -633,12 +826,17 @@ std::vector<std::string> case_names(const BenchInputs& in) {
         n.push_back("band_edge_" + std::to_string(b) + "_" + std::to_string(b + 1) + "_near" + std::to_string(b + 1));
     }
     n.push_back("band_edge_7_outer");
+    for (const char* c : {"release_after_band_change", "manual_short_settle"}) n.push_back(c);
     for (const char* c : {"fast_8pct", "slow_8pct", "cal_cannot_succeed", "cal_cannot_succeed_near",
                           "no_band_in_reach", "ref_stopped", "fb_stopped", "loss_of_lock_recal", "slip_0p3pct",
                           "registers", "recalibration", "manual_band", "trim_hold"})
         n.push_back(c);
+    for (const char* c : {"monitor_fast_0p52pct", "monitor_slow_0p52pct", "monitor_fast_0p45pct",
+                          "monitor_slow_0p45pct"})
+        n.push_back(c);
     for (const char* kv : {"0.85", "1.00", "1.15"})
         for (const char* w : {"low", "centre", "high"}) n.push_back(std::string("trim_kv") + kv + "_" + w);
+    for (const char* c : {"rerun_refill_spaced", "rerun_budget_within_span"}) n.push_back(c);
     for (const auto& s : in.spread) n.push_back("lock_spread_" + s.name);
     return n;
 }
@@ -656,14 +854,22 @@ CaseResult run_case(const BenchInputs& in, const std::string& name) {
     if (name == "cal_cannot_succeed") return cal_cannot_succeed(in);
     if (name == "cal_cannot_succeed_near") return cal_cannot_succeed_near(in);
     if (name == "no_band_in_reach") return no_band_in_reach(in);
+    if (name == "release_after_band_change") return release_after_band_change(in);
+    if (name == "manual_short_settle") return manual_short_settle(in);
     if (name == "ref_stopped") return ref_stopped(in);
     if (name == "fb_stopped") return fb_stopped(in);
     if (name == "loss_of_lock_recal") return loss_of_lock_recal(in);
     if (name == "slip_0p3pct") return slip_0p3pct(in);
+    if (name == "rerun_refill_spaced") return rerun_refill_spaced(in);
+    if (name == "rerun_budget_within_span") return rerun_budget_within_span(in);
     if (name == "registers") return registers(in);
     if (name == "recalibration") return recalibration(in);
     if (name == "manual_band") return manual_band(in);
     if (name == "trim_hold") return trim_hold(in);
+    if (name == "monitor_fast_0p52pct") return monitor_threshold(in, name, 0.0052);
+    if (name == "monitor_slow_0p52pct") return monitor_threshold(in, name, -0.0052);
+    if (name == "monitor_fast_0p45pct") return monitor_threshold(in, name, 0.0045);
+    if (name == "monitor_slow_0p45pct") return monitor_threshold(in, name, -0.0045);
     for (const char* kv : {"0.85", "1.00", "1.15"})
         for (int w : {-1, 0, 1}) {
             const std::string n = std::string("trim_kv") + kv + "_" + (w < 0 ? "low" : w > 0 ? "high" : "centre");

@@ -707,6 +707,29 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   RTL folder, `*_pkg.sv` first.
 
 ## Logic
+- **The automatic search's band change landed on the release:** `band_search` wrote the
+  kept code and done on one edge and the sequencer put out the band with pfd_en high and
+  preset low on the next, so when the search kept the neighbour of the last code it counted
+  the band switched on the release's own edge: at ff_cold (band 3 at 7.606 GHz, band 4 at
+  7.444 GHz, vd = 0) it counts 3 and keeps 4, all three bits at once (design review E4).
+  The same event in manual mode lost six tank cycles at ss_hot (the Transistor loop entry
+  above), and its fix covered manual mode only. **Change:** in every mode pfd_en rises only
+  on a band that has held 3 clk_logic cycles (24 ns; the tank settles 4-7 ns after a switch
+  from band 4 to 3 and 12 ns after 011 -> 100 at ff_cold); a release whose band has not
+  waits in a state of its own (RELEASE). The logic bench now checks every release in
+  every case: the logic before the change failed 43 of its 80 cases there (0 ns), every
+  one after a search that kept a neighbour.
+- **The count across the band's change read 29:** the transistor run through an automatic
+  release at ff_cold (`benches/loop_band_release.sp` by hand: run_deck, schematic, one
+  thread, 175 s; band 3 to 4 at 20 ns, release at 44 ns) read tr10_count_error = -1 by
+  `pllmeasure tr10`: one feedback cycle of 29 tank cycles, 9 ns after the switch. **Why:**
+  tr10 counts the tank's crossings from each fb edge to the next, and here the fb edge sat
+  4 ps after a tank crossing; as the tank slowed from 8.04 to 7.44 GHz the chain's latency
+  moved the edge 10 ps, across that crossing, so one window lost a crossing and none was
+  dropped (the windows' total, 389 in 13 rather than 390, is that one crossing changing
+  sides of the fb edge). **Change:** counted from half a tank period before each fb edge,
+  every one of the 13 cycles holds 30 (a count by hand over the run's edges); that count
+  is not yet in pllmeasure.
 - **A loop that could not lock showed lock:** with the control stuck and the kept band
   0.66 % slow, four lock windows in a row read within +/-1 of 128 counts and lock rose,
   three times for 3.3 to 4.1 us each, before the running difference cleared it and the third
@@ -739,6 +762,15 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   from a locked loop. The development bench's
   manual_mode case kept a 0.3 % slip from the case before it and had locked only because the
   logic missed that error; it now clears the stand-in's slip first.
+- **The re-run budget never refilled:** it cleared only at an enable or a recal, so three
+  losses of lock however far apart ended in cal_fail. Around the model, three reference
+  stops of 2 us, 1 ms apart: the first two re-locked, the third ended in cal_fail with the
+  pump preset and the detector held (design review E5; logic bench, rerun_refill_spaced, on
+  the logic before the change); on a chip three glitches over days would stop the loop
+  until software acts. **Change:** the budget is full again after a lock held 2^16
+  clk_logic cycles (524 us), longer than a loop with a lasting error above 0.006 % stays
+  locked (the running difference slips out in 32 ns / e); the three stops now each
+  re-lock, and three stops 100 us apart still end in cal_fail.
 - **The monitor's next window waited four windows with fb_mon stopped:** a state change
   aborts the window under way, and the aborted window waited for its own two-window time-out
   (32.8 us) before the next could start, so with fb_mon stopped the first report after a
@@ -748,6 +780,14 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   **Change:** an aborted window frees the channel 64 cycles after the abort if no handover
   came; the gate has then been low for 32 fb_mon periods, so a running fb_mon side has seen
   it close and no window runs into the next.
+- **The monitor missed errors just beyond 0.5 %:** it flagged a reading more than 10 counts
+  from 2048 (11 and up, 0.537 %), so an oscillator held 0.52 % fast could read 2058 and
+  raise no flag, while held 0.52 % slow it read 2037 and flagged (design review E6).
+  **Why:** 0.5 % is 10.24 counts, and a reading is the true count within +/-1: a true
+  10.6 reads 10 or 11. **Change:** the flag is set at 10 counts or more
+  (`MON_FLAG_COUNTS`): every error beyond 0.488 % is flagged, a locked loop (+/-1) never;
+  an error of 0.439-0.488 % flags by the window's phase. Logic bench: held +/-0.52 %, MON
+  2059 and 2038, both flagged; held +/-0.45 %, 2057 and 2039, not flagged.
 
 ## Drawn bank
 Figures from `signoff run signoff/bank.toml --only drc,lvs,pex` (Magic's extraction,

@@ -64,14 +64,38 @@ domain is frozen, so only the fb_mon domain can act.
 | State (STATUS[12:9]) | en | pfd_en | preset | lock | leaves for |
 |---|---|---|---|---|---|
 | 0 IDLE | 0 | 0 | 0 | 0 | BIAS_SETTLE when CTRL.run is 1 (its reset value) |
-| 1 BIAS_SETTLE | 1 | 0 | 0 | 0 | after TIMING[7:0] cycles (at least 1): PRESET, or LOCK_WAIT in manual mode |
+| 1 BIAS_SETTLE | 1 | 0 | 0 | 0 | after TIMING[7:0] cycles (at least 1): PRESET, or the release (LOCK_WAIT, through RELEASE when the band is not settled) in manual mode |
 | 2 PRESET | 1 | 0 | 1 | 0 | SEARCH after 64 cycles; band = 4, the first trial |
-| 3 SEARCH | 1 | 0 | 1 | 0 | LOCK_WAIT with the kept band; FAILED when no code is within its window |
+| 3 SEARCH | 1 | 0 | 1 | 0 | LOCK_WAIT with the kept band when it is the last code counted, else RELEASE; FAILED when no code is within its window |
+| 7 RELEASE | 1 | 0 | 1 (0 in manual mode) | 0 | LOCK_WAIT once the band has held 3 cycles (24 ns) |
 | 4 LOCK_WAIT | 1 | 1 | 0 | 0 | LOCKED on lock; FAILED after TIMING[15:8] lock windows |
-| 5 LOCKED | 1 | 1 | 0 | 1 | on a loss of lock: a re-run (PRESET, or LOCK_WAIT in manual mode) at most twice per enable, then FAILED |
+| 5 LOCKED | 1 | 1 | 0 | 1 | on a loss of lock: a re-run (PRESET, or LOCK_WAIT in manual mode) while the budget has one (two), then FAILED |
 | 6 FAILED | 1 | 0 | 1 | 0 | held (cal_fail, pump preset, detector held, band held) until CTRL.run is 0 or CTRL.recal |
 
 - CTRL.run low sends the sequencer to IDLE from any state.
+- **Release** (design review E4): pfd_en rises only on a band that has held for 3 clk_logic
+  cycles (24 ns, `RELEASE_SETTLE`), in every mode. A release whose band has not (the search
+  kept the slower or faster neighbour of the last code it counted, as at ff_cold, where it
+  counts code 3 last and keeps 4: 011 → 100; a manual band set on the release's own
+  edge, by a bias settle that ends on the edge that sets it, or a recal or re-run with a
+  new band) waits in RELEASE, detector held and, in automatic mode, the lines still
+  preset; one whose band has held goes straight to LOCK_WAIT, so the manual release of the
+  loop benches (band out
+  at the bias settle's first cycle, TIMING[7:0] = 4, release 24 ns later) is unchanged (a
+  one-off Icarus run of the logic with the benches' two register writes, not kept: band at
+  clk_logic's 4th edge and pfd_en at its 7th, before the change and after it).
+  The 24 ns against the tank's measured settling after a code change: in the co-simulated
+  transistor loop, from band 4 to 3, the tank overshoots to 7.85 GHz (tt) and 8.00 GHz
+  (ss_hot) within 1.5 ns and is back at 7.5 GHz 4 and 7 ns after the switch; a release on
+  the switch's own edge lost six tank cycles at ss_hot (the design failures, Transistor
+  loop). At ff_cold, from band 3 to 4 (011 → 100, the pins through the kit driver's 1 kΩ;
+  `benches/loop_band_release.sp` by hand: run_deck, schematic, one thread, 175 s), the
+  tank runs up to 8.04 GHz 3.5-5.5 ns after the switch and is within 0.15 % of band 4's
+  7.438 GHz 12 ns after it, half the hold; the dividers kept 30 tank cycles in every
+  feedback cycle through the switch and the release (counted from half a tank period
+  before each fb edge; the design failures, Logic). A longer hold would move the manual
+  release of the loop benches, whose placing run ends 57 ns after the reference's first
+  edge. A release through RELEASE comes 3 cycles later than before.
 - Manual mode (CTRL.manual, read when the bias has settled and at a recal): bias settle,
   then release with the manual band (pfd_en high, preset low), then the wait for lock; no
   preset and no search, so a bench that presets the control lines itself keeps them. While
@@ -83,6 +107,14 @@ domain is frozen, so only the fb_mon domain can act.
 - CTRL.recal (written with run set; self-clearing): a calibration from the preset (or the
   manual release) with cal_fail, cal_done, lol, ref_lost, fb_lost and the re-run budget
   cleared, as at an enable.
+- **Re-run budget**: two re-runs; a loss of lock with none left ends in FAILED. The budget
+  is full again after an enable, a recal, or a lock held 2^16 clk_logic cycles (524 µs,
+  32 monitor windows). A loop that can't hold lock (a lasting error e) slips the running
+  difference's two fb_mon cycles (32 ns) in 32 ns / e: 27 µs at the 0.12 % the lock
+  qualification still lets through, 524 µs at e = 0.006 %; so a loop with any lasting error
+  above 0.006 % loses lock again within the span and still ends in cal_fail after its
+  second re-run. Losses from outside (reference glitches) a millisecond or more apart each
+  find the budget full. STATUS[14:13] counts the re-runs since the budget was last full.
 - A reference stop seen by the watchdog while in PRESET, SEARCH or LOCK_WAIT re-runs the
   calibration the same way as a loss of lock (its counts are spoiled).
 - cal_fail is set on entering FAILED and cleared only when a calibration starts from an
@@ -122,8 +154,10 @@ clk_logic cycles (4.096 µs), both edges of fb_mon: 512 counts at 7.5 GHz.
   0.84 to 1.49 % over the corners (about 1.1 % nominal), so one count is 0.13 to 0.23 of
   half a band (0.18 nominal).
 - **Timing**: each count follows 16 cycles (128 ns) of band settling (the tank settles in
-  2Q/ω ≈ 0.5 ns, the dividers in an output period) and ends with the handover; a step is
-  539 cycles (4.31 µs), three steps 12.9 µs, four (when code 0 is counted) 17.2 µs.
+  2Q/ω ≈ 0.5 ns, the dividers in an output period; measured in the transistor loop, 4-7 ns
+  after a switch) and ends with the handover; a step is 539 cycles (4.31 µs), three steps
+  12.9 µs, four (when code 0 is counted) 17.2 µs. When the kept code is not the last one
+  counted, the sequencer holds it 3 cycles before the release (RELEASE, above).
 
 SEARCH[11:0] holds the kept code's count, SEARCH[14:12] c and SEARCH[15] whether c + 1 was
 kept.
@@ -188,8 +222,22 @@ change (lock included) ends the window under way unreported and starts the next,
 complete window lies within one state. A complete window is reported (MON, MONST.valid) in
 LOCKED and FAILED, so after cal_fail and after a loss of lock that ends in cal_fail, and
 never in BIAS_SETTLE, PRESET, SEARCH or LOCK_WAIT. The flag (MONST[0], the mon_flag pin)
-is set when the reading is more than 10 counts from 2048 (0.5 % is 10.24 counts) or had no
-count. An enable or a recal clears the reading.
+is set when the reading is 10 or more counts from 2048, or had no count. An enable or a
+recal clears the reading.
+
+**Threshold.** The specification flags any error beyond 0.5 %, 10.24 counts. A reading is
+the true count x = 2048 (1 + e) within ±1 (x's floor or ceiling, by the window's phase), so
+at a flag from 10 counts on:
+
+| Error |e| | x − 2048 | Reading's offset | Flag |
+|---|---|---|---|---|
+| above 0.488 % (every error beyond 0.5 %) | above 10 | 10 or more | always |
+| 0.439 to 0.488 % | 9 to 10 | 9 or 10 | by the window's phase |
+| 0.439 % and below | 9 or less | 9 or less | never |
+| a locked loop | 0 | ±1 | never |
+
+The flag at more than 10 counts (11 and up) flagged errors only beyond 0.537 %: an
+oscillator held 0.52 % fast could read 2058 and raise no flag (the design failures, Logic).
 
 ## Short count (R3)
 
@@ -211,7 +259,7 @@ recal.
 | addr | name | access | fields (reset) |
 |---|---|---|---|
 | 0 | CTRL | rw | [0] run (1); [1] manual (0); [4:2] manual band (0); [5] force preset (0); [6] recal (write 1: re-run the calibration; self-clearing, reads 0); [8:7] trim value (1): the pump-current trim code of a manual release, or of every release with [9]; [9] trim hold (0) |
-| 1 | STATUS | ro | [0] lock; [1] lol; [2] cal_done; [3] cal_fail; [4] ref_lost; [5] fb_lost; [8:6] band; [12:9] sequencer state; [14:13] re-runs used (0-2); [15] the last loss of lock came from the running difference |
+| 1 | STATUS | ro | [0] lock; [1] lol; [2] cal_done; [3] cal_fail; [4] ref_lost; [5] fb_lost; [8:6] band; [12:9] sequencer state; [14:13] re-runs used since the enable, the recal or the last lock held 524 µs (0-2); [15] the last loss of lock came from the running difference |
 | 2 | SHORT | ro | [4:0] fb_mon rising edges in 16 clk_logic cycles (8 at lock); [14] no count from fb_mon (reads 0); [15] valid |
 | 3 | MON | ro | [15:0] fb_mon edges (both) in 2048 clk_logic cycles (2048 at lock); 0 with no count |
 | 4 | MONST | ro | [0] flag; [1] valid (a complete window reported); [2] no count from fb_mon |
@@ -299,7 +347,7 @@ which then runs `make -C rtl reset-test` into the run's folder:
 It prints a line a case, `PASS name: figures` or `FAIL name: figures; failed: checks`, a
 `misses:` line naming the failed cases, then `failures` (failed checks over every case),
 `cases`, `monitor_error_pct`, `false_flags` (and `monitor_error_unlocked_pct`,
-`lock_time_max_us`, which no row judges); `benches/logic.sh` adds `reset_unknown_outputs`.
+`lock_time_max_us`, `release_band_hold_min_ns`, which no row judges); `benches/logic.sh` adds `reset_unknown_outputs`.
 A failed case stays in and counts in `failures`. It exits 2 with one message when it can't
 run (a missing or garbled input, a case that can't run); `benches/logic.sh` then fails.
 
@@ -316,8 +364,10 @@ logic_spread.sh beside it: every corner of five factors, 32 sets, and the sample
 | Kv (every band's slope about vd = 0) | × 0.85, 1.15 | Kv at lock within ±15 % |
 | the tuning table | × 0.98, 1.02 | the oscillator's frequency over the corners (ss_hot's and ff_cold's ranges lie within 2.1 % of tt's) |
 
-**Checked in every case.** Lock and cal_fail are never high together, and the monitor
-never flags while lock is high; the bench looks at the logic's pins after every event of the
+**Checked in every case.** Lock and cal_fail are never high together, the monitor
+never flags while lock is high, and every rise of pfd_en comes at least 24 ns (the
+logic's release settle) after the band's last change, or after the run's start where the
+band has not changed (`release_band_hold_min_ns` prints the least over every case); the bench looks at the logic's pins after every event of the
 model (every clock edge is one, so no change is missed). Each flag raised while lock is high
 counts in `false_flags` (an episode counts once). Each monitor reading a case takes is held
 against the model's true mean frequency over the same window: the monitor counts fb_mon's
@@ -328,14 +378,32 @@ locked row allows ±0.1 %; the readings in the failed state are held to 0.1 % in
 cases and printed apart). The window is the 2048 clk_logic cycles that end 9 rising edges
 before the reading is seen in rdata; the 9 is measured (the header of
 model/logic_bench/logic_run.hpp says how). Every reading must also flag exactly when it is
-more than 10 counts from 2048, the logic's rule.
+10 or more counts from 2048, the logic's rule.
 
 **Cases.** Figures from the model, `bash benches/logic.sh` at commit ec9798d: 62 cases,
 failures = 0, monitor_error_pct = 0.0000, false_flags = 0, reset_unknown_outputs = 0.
 With the pump-current trim the bench runs 72 cases (the ten trim cases added, their
 figures from `bash benches/logic.sh` on the trim's first build): failures = 0,
 monitor_error_pct = 0.0000, false_flags = 0, lock_time_max_us 22.90,
-reset_unknown_outputs = 0; the other cases' figures as below.
+reset_unknown_outputs = 0; the other cases' figures as below. With the monitor's
+threshold at 10 counts the bench runs 76 cases (the four monitor_*_0pNNpct cases added,
+`bash benches/logic.sh` on the threshold's first build): failures = 0,
+monitor_error_pct = 0.0000, monitor_error_unlocked_pct = 0.0322, false_flags = 0,
+lock_time_max_us 22.90, reset_unknown_outputs = 0; the other cases' figures unchanged.
+With the re-run budget's refill the bench runs 78 cases (rerun_refill_spaced and
+rerun_budget_within_span added, `bash benches/logic.sh` on the refill's first build):
+failures = 0, monitor_error_pct = 0.0000, false_flags = 0, lock_time_max_us 22.90,
+reset_unknown_outputs = 0; the other cases' figures unchanged. With the band's settling
+before the release the bench runs 80 cases (release_after_band_change and
+manual_short_settle added, and the release's check in every case; `bash benches/logic.sh`
+on the release settle's first build): failures = 0, monitor_error_pct = 0.0000,
+false_flags = 0, lock_time_max_us 22.91 (22.90 before: a release through RELEASE comes
+24 ns later), release_band_hold_min_ns 24.0, reset_unknown_outputs = 0. The same bench on
+the logic before the change (the bench's cases and check, the earlier sequencer) failed
+43 checks in 43 of the 80 cases: every release after a search that kept a code other than
+the last one counted (seven band-edge cases, 32 of the spread's 33 sets, the re-run of
+monitor_slow_0p52pct, release_after_band_change) and manual_short_settle came 0 ns after
+the band's change.
 A band is "right" when its frequency at vd = 0 (the preset) is the nearest to 7.5 GHz
 within two search counts (0.39 %: each of the two counts compared may be off by one).
 
@@ -350,13 +418,19 @@ within two search counts (0.39 %: each of the two counts compared may be off by 
 | no_band_in_reach | S2, R8: every band 5 % or more below 7.5 GHz at vd = 0: the search fails (cal_done low), band 0 held, pump preset; the monitor reads about 7.125 GHz and flags | cal_fail, the reading within 0.1 % of 7.125 GHz and of the model | MON 1945 (7.1228 GHz, −0.0308 % against the model), flagged |
 | ref_stopped | R7: the reference stopped 2 µs after lock: lock cleared and the pump preset by the fb_mon-domain watchdog; when it returns, ref_lost, lol and one re-run in STATUS, and lock again | time to clear lock (≤ 0.5 µs), STATUS, relock | lock cleared 181 ns after the stop; relock 16.81 µs after the reference returned |
 | fb_stopped | R7: the feedback stopped 2 µs after lock: lock cleared; the re-run's counts time out and the search fails; fb_lost and lol; the monitor reports 0 with no count and flags | time to clear lock (≤ 0.5 µs), cal_fail, MON | lock cleared 56 ns after the stop; cal_fail 33.9 µs after it; MON 0, flagged, no count |
-| loss_of_lock_recal | a lasting loss after lock (the VCO held 5 % fast until the logic clears lock, then given back) re-runs the calibration at most twice per enable: re-runs 1 and 2 lock again (STATUS counts them), the third loss ends in cal_fail with no third re-run, sticky for 60 µs | lock, STATUS re-runs, cal_fail | three locks, two re-runs, cal_fail sticky |
+| loss_of_lock_recal | a lasting loss after lock (the VCO held 5 % fast until the logic clears lock, then given back) re-runs the calibration at most twice while the losses come within the budget's span (each 5 µs after the re-lock): re-runs 1 and 2 lock again (STATUS counts them), the third loss ends in cal_fail with no third re-run, sticky for 60 µs | lock, STATUS re-runs, cal_fail | three locks, two re-runs, cal_fail sticky |
+| rerun_refill_spaced | the re-run budget refills: three reference stops of 2 µs, 1 ms apart (the first 2 µs after lock): each re-run locks again, cal_fail never rises, STATUS counts one re-run after each; after the first, one re-run still counted 0.99 of the span (524.288 µs) after the re-lock and none 2 µs after the span | relock, STATUS re-runs, cal_fail | relock 19.82 / 19.82 / 19.81 µs after each stop began; no cal_fail; lock rose 4 times (reset and three re-runs). The logic before the refill failed it: cal_fail at the third stop |
+| rerun_budget_within_span | within the span the budget holds: three reference stops of 2 µs, each 100 µs after the loop locked: re-runs 1 and 2 lock again, the third stop ends in cal_fail with the pump preset, the detector held and lock low for 60 µs; STATUS FAILED, two re-runs | lock, STATUS, cal_fail | two re-locks, then cal_fail, held |
 | slip_0p3pct | S3: the VCO held 0.3 % slow 2 µs after lock: lock cleared by the running difference (STATUS[15], lol), the search runs again, lock does not rise again while the error lasts, cal_fail | time to clear lock (≤ 16 µs), lock rises after | cleared 7.37 µs after the slip began; no lock after it; cal_fail |
 | registers | every register's reset value (STATUS in BIAS_SETTLE with band 4); TIMING's 16 bits and CTRL's fields read back (the trim fields too); CTRL's recal and [15:10] read 0; in IDLE, 0xFFFF written to every read-only and unused address changes nothing; one recal write runs one calibration (one preset) and locks; STATUS's lock, band and cal_fail are the pins' | values | 0 wrong reset values, 0 read-only registers moved, one calibration per recal |
 | recalibration | R5: CTRL.recal while locked: the monitor's reading cleared, a new search, lock again, and the first window after it reads right without a flag; no re-run counted, no lol | relock, monitor error, false flags | relock 17.81 µs after the write; MON 2048 (0.0000 %) |
 | manual_band | manual mode on the sample's band 3: lock with no preset and no search, the loop released only on that band | lock, monitor error | lock 5.16 µs after reset; MON 2048 |
+| release_after_band_change | E4: the table scaled so that 7.5 GHz lies between bands 3 and 4 as at ff_cold (0.346 of the step above band 4): the search ends on code 3, the last code counted, and keeps 4 (011 → 100); band 4 is set at least 24 ns before pfd_en rises and held through it; lock | SEARCH[15:12], the band's hold before the release | code 3, neighbour kept, band 4 set 24.0 ns before the release; lock at 18.59 µs (vd +0.214 V) |
+| manual_short_settle | E4 in manual mode: from IDLE with the bias settle cut to one cycle (TIMING 0x0D01) and the manual band 3 where the band stood at 4, so the bias settle ends on the edge that sets the band: the release waits in RELEASE; preset never high; lock on band 3 | the release's hold, preset, lock | pfd_en rose 48 ns after the CTRL write, at least 24 ns after the band's change (the check of every case); lock on band 3 |
 | lock_spread_NAME (33 cases) | lock_from_reset's checks on each set of the spread | as lock_from_reset | all 33 lock in 18.58 to 18.61 µs: band 2 (f × 0.98, vd −0.270 to −0.374 V), 3 (the sample) or 4 (f × 1.02, vd −0.115 to −0.155 V); MON 2048 (0.0000 %) in every case |
 | trim_kvK_low, _centre, _high (9 cases) | the pump-current trim: Kv scaled by K = 0.85, 1.00, 1.15 about vd = 0, 7.5 GHz placed at 0.9 of half a step below the kept band's vd = 0 frequency (low), on it (centre) or above it (high); the code on the pins at release is the rule's for the kept count, TRIM agrees, the code holds while the loop runs; 0 at the low end and the centre, 2 at the high end | lock, SEARCH, trim | all nine lock in 18.59-18.61 µs on band 3; counts 517 / 512 / 506, codes 0 / 0 / 2; vd at lock −0.23 to −0.31 V (low), +0.31 to +0.44 V (high) |
+| monitor_fast_0p52pct, monitor_slow_0p52pct | the monitor's threshold: the VCO held 0.52 % fast or slow 2 µs after lock (beyond the specification's 0.5 %): lock is lost, the re-run's lock wait times out, and in the failed state the monitor reads 2048 (1 ± 0.0052) within 0.1 % of the model and flags | cal_fail, MON, the flag | MON 2059 (+0.0170 %) and 2038 (+0.0319 %) against 2058.65 and 2037.35, both flagged (2038 is 10 counts off, which the threshold of 11 counts left unflagged) |
+| monitor_fast_0p45pct, monitor_slow_0p45pct | the same at ±0.45 % (9.2 counts, within 0.5 %): the reading within 0.1 % of the model; the flag the rule's for the reading, printed | MON, the flag (printed) | MON 2057 (−0.0105 %) and 2039 (+0.0106 %) against 2057.22 and 2038.78, 9 counts off: not flagged |
 | trim_hold | CTRL.trim_hold with trim value 2: the search's code is not taken, 2 from the release on, 1 before it | trim, TRIM | locks in 18.58 µs; trim 2 |
 
 In the model the loop has settled long before the four lock windows end (Icp, R, C and Kv
