@@ -137,16 +137,9 @@ cubic, the pump at code 1 would give 2.17 MHz at ss_hot; with the codes the coun
 (0 / 2 / 2 at tt / ss_hot / ff_cold) the bandwidth holds 2.42-3.70 MHz over every die's
 place in the window (CI, model).
 
-<<<<<<< HEAD
-Not met or not built (each a row of `signoff/pending`): the jitter estimate (the pump's and
-filter's, the reference buffer's and the dividers' shares are estimated, page "Jitter
-estimate"; the oscillator's is not, and no jitter figure is given); the drawn bank back in the loop (it is drawn and judged alone,
-=======
-Not met or not built (each a row of `signoff/pending`): the jitter estimate (the pump's, the
-filter's and the free-running oscillator's shares are estimated alone, page "Jitter
-estimate"; the reference buffer's and dividers' are not, nor the oscillator's common-mode
-path, and no jitter figure is given); the drawn bank back in the loop (it is drawn and judged alone,
->>>>>>> jitter-osc
+Not met or not built (each a row of `signoff/pending`): the oscillator's phase noise at
+1 MHz and the loop's in band, against the architecture's -105 dBc/Hz (estimates; the
+integrated jitter, also an estimate, meets its row: page "Jitter estimate"); the drawn bank back in the loop (it is drawn and judged alone,
 `signoff/bank.toml`; the oscillator and the loop still simulate its schematic; one attempt
 on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.md); the
 bandwidth at the fast crossings of the specification's ranges with the trim (ff_wcs 3.93 MHz

@@ -18,19 +18,14 @@ schematic: the drawn bank is not back in the loop yet (one attempt on its extrac
 **blocks-extracted-57**, missed the bandwidth; "Drawn bank"). Figures marked *model* come
 from the C++ loop model, fitted at the corner to the schematic block benches of the same
 run. The logic's flow figures come from the routed logic (OpenROAD, the kit's Liberty, its
-extracted wiring). **Jitter and phase noise are not estimated yet** for the row: the
-model's shaping and integral (`pllmodel jitter`) and the pump's and filter's .noise
-<<<<<<< HEAD
-(`benches/pump_noise.sp`), the reference buffer's and dividers' (`benches/ref_noise.sp`,
-`benches/div_noise.sp`) and the assembly of all five sources (`benches/jitter.sh`) are
-built, and page "Jitter estimate" gives their shares, as estimates; the oscillator's
-impulse sensitivity and .noise are not, so this datasheet gives no jitter figure for the row.
-=======
-(`benches/pump_noise.sp`) and the free-running oscillator's phase noise from its impulse
-sensitivity and .noise (`benches/osc_noise.sh`; the differential path only) are built, and
-page "Jitter estimate" gives their shares alone, as estimates; the reference buffer's and
-dividers' .noise are not, so this datasheet gives no jitter figure for the row.
->>>>>>> jitter-osc
+extracted wiring). **Jitter and phase noise are estimates** (ngspice has no periodic noise
+analysis): the model's shaping and integral (`pllmodel jitter`), the pump's and filter's
+.noise (`benches/pump_noise.sp`), the free-running oscillator's phase noise from its impulse
+sensitivity and .noise (`benches/osc_noise.sh`; the differential path only), the reference
+buffer's and dividers' (`benches/ref_noise.sp`, `benches/div_noise.sp`) and their assembly
+(`benches/jitter.sh`, which the blocks bench runs at every corner) are built; page "Jitter
+estimate" gives the method and the shares. Every jitter and phase-noise figure here is an
+ESTIMATE.
 
 Design review findings are cited by their labels, as the review table
 (`design_review.rst`) lists them: R1-R13 and L1-L5 from the "Yamber-Tx design review of
@@ -95,11 +90,7 @@ which has no lock folder beside it); for the bank, `SIGNOFF PASS` (**CI bank**).
 | pump_compliance (own) | the pump's compliance at the trim code it runs at (0 / 2 / 2), V | >= 0.35 | 0.375 | ss_hot | CI | met (0.450 tt, 0.450 ff_cold) |
 | peaking | closed-loop peaking, largest over the three points and their codes, dB (*model*) | 0..1.5 | 0.94 | ff_cold | CI | met (0.88 tt, 0.85 ss_hot) |
 | lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.59 | ss_hot | CI | met |
-<<<<<<< HEAD
-| jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | - | - | - | pending: the jitter estimate is not complete (built: the model's shaping, the pump's and filter's, the reference buffer's and the dividers' .noise, and benches/jitter.sh, page "Jitter estimate"; not built: the oscillator's impulse sensitivity and .noise) |
-=======
-| jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | - | - | - | pending: the jitter estimate is not complete (built: the model's shaping, the pump's and filter's .noise, the oscillator's ISF and .noise, page "Jitter estimate"; not built: the reference buffer's and dividers' .noise, the oscillator's common-mode ISF) |
->>>>>>> jitter-osc
+| jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | JIT_TT | JIT_SS | JIT_FF | CI blocks (benches/jitter.sh) |
 | jitter_stretch | the same (stretch) | 0..1.2 | - | - | - | pending: as jitter |
 | lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 1.30 | tt | CI (behavioural oscillator and /30); 2.97 in loop-transistor (2.97 / 0.68 / 0.83 at tt / ss_hot / ff_cold) | met |
 | lock | the same at every corner, ps | -30..30 | 2.48 | ff_cold | CI | met (1.30 tt, 1.88 ss_hot) |
@@ -830,16 +821,8 @@ on settled lines).
 Not run: the crossings with this version's tuning table; the bias bench (`pump_bias.sp`)
 at tt, ss_hot and ff_cold; the loop bench (settling run, ten cycles) at the crossings.
 
-<<<<<<< HEAD
-Not built: the jitter estimate's oscillator source (no impulse-sensitivity run, no .noise
-of the oscillator; the pump's, filter's, reference buffer's and dividers' shares are on
-page "Jitter estimate", estimates; no jitter figure is given for the row); the drawn bank back in the loop (the oscillator,
-=======
-Not built: the jitter estimate's reference-buffer and divider sources (no .noise of those
-blocks) and the oscillator's common-mode impulse sensitivity (the pump's, filter's and
-oscillator's shares alone are on page "Jitter estimate", estimates; no jitter figure is
-given for the row); the drawn bank back in the loop (the oscillator,
->>>>>>> jitter-osc
+Not built: the oscillator's common-mode impulse sensitivity in the jitter estimate (its
+tail and bias terms may read up to 3.3 dB low: page "Jitter estimate"); the drawn bank back in the loop (the oscillator,
 spur and loop rows on its extraction, and the tank's budget set again for its wiring); Kv
 from a smooth fit of the tuning table in the benches and the model (built and tested
 outside this version: it puts ss_hot's window end at 1.95 MHz, under 2.1), and the 2-bit
