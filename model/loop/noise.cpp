@@ -1,6 +1,7 @@
 // noise: the output phase noise of the locked loop by source, and the jitter estimate.
 #include "loop/noise.hpp"
 #include "measure_error.hpp"
+#include "wrdata.hpp"
 
 #include <algorithm>
 #include <cstdlib>
@@ -62,34 +63,12 @@ double Spectrum::at(double freq) const {
 }
 
 Spectrum read_spectrum(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw MeasureError("cannot read the density " + path);
+    const Table t = read_table(path);   // a header, then rows of numbers; blank and # lines skipped
+    if (t.names != std::vector<std::string>{"f_hz", "psd"})
+        throw MeasureError(path + ": the first line must be the header 'f_hz psd'");
     Spectrum s;
-    std::string line;
-    bool header = false;
-    int lineno = 0;
-    while (std::getline(in, line)) {
-        ++lineno;
-        std::istringstream w(line);
-        std::string a, b, extra;
-        if (!(w >> a)) continue;   // blank
-        if (a[0] == '#') continue;
-        if (!(w >> b) || (w >> extra))
-            throw MeasureError(path + ":" + std::to_string(lineno) + ": a row is two columns, f and density");
-        if (!header) {
-            if (a != "f_hz" || b != "psd") throw MeasureError(path + ": the first line must be the header 'f_hz psd'");
-            header = true;
-            continue;
-        }
-        char* end = nullptr;
-        const double f = std::strtod(a.c_str(), &end);
-        if (*end != '\0') throw MeasureError(path + ":" + std::to_string(lineno) + ": '" + a + "' is not a number");
-        const double p = std::strtod(b.c_str(), &end);
-        if (*end != '\0') throw MeasureError(path + ":" + std::to_string(lineno) + ": '" + b + "' is not a number");
-        s.f.push_back(f);
-        s.psd.push_back(p);
-    }
-    if (!header) throw MeasureError(path + ": empty (no header 'f_hz psd')");
+    s.f = t.cols[0];
+    s.psd = t.cols[1];
     check_spectrum(s, path);
     return s;
 }
