@@ -17,7 +17,7 @@ mkdir -p "$(dirname "$png")"
 gnuplot <<GP
 set terminal pngcairo size 800,560 font ",11"
 set output "$png"
-set title "Phase noise at the 7.5 GHz output by source, ESTIMATE${label:+ ($label)}"
+set title "Phase noise at the 7.5 GHz output by source, ESTIMATE${label:+ ($label)}" noenhanced
 set logscale x
 set format x "10^{%L}"
 set xlabel "offset (Hz)"; set ylabel "L(f) (dBc/Hz), estimate"

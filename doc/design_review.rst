@@ -152,12 +152,12 @@ to the schematic benches of the same run. A finding whose part is not built says
      - **bank** (``signoff run signoff/bank.toml``, extracted, rc): 446.1 fF of wiring; bank_overlap 50.0 / 41.8 / 56.8 % at tt / ss_hot / ff_cold against 47.7 / 39.9 / 54.2 % on the schematic: met; the step a code and the bridge's span both fall by about 18-20 % (16.6 against 20.6 fF and 34.7 against 42.1 fF at tt); the oscillator rows on the extracted bank not run yet (``signoff/pending``: layout)
    * - E1
      - the tuning table read the oscillator before its lines settled: the varactors' start-up charge lands on the lines (+25-33 mV of vd) and the bridge taps, and the tail source's gate moves too; the settled oscillator ran 6.6 MHz slow at the table's lock vd (tt), and the lock vd, the pump bench's middle point, the model, the behavioural oscillator and the open-loop preset carried it
-     - each table point at the lines' measured mean vd over its count (tuning.tsv: vd, vd_set, vcm_meas, vbp, vbn), the lock band's rows either side of the lock point and one at it counted again over 52-60 ns, ``lock_vd.sh`` ending on a 52-60 ns point; row settled_error (own): a 150 ns run preset at the table's lock vd, counted over its last 10 ns, less the table at the vd its lines hold there, +/-1 MHz at every corner; row open_loop_error counted on settled lines (a kick run, then a run with each kicked node preset its kick short of its place); the settling run's rows on the corrected table; ``make loop-transistor`` at tt, ss_hot and ff_cold
-     - settled_error -0.09 / +0.25 / +0.36 MHz at tt / ss_hot / ff_cold (CI at c1ff5bd): met; lock vd -38.6 / +334.6 / +286.5 mV (was -66.8 / +323.6 / +265.3); open_loop_error -0.047 / +0.626 / +0.572 MHz on lines 0.6 / 0.4 / 1.9 mV from the lock vd, drifting 0.5 / 0.0 / 0.1 mV over the count (was -1.117 / -0.446 / -0.571 on unsettled lines, CI at c184d0f); the settling run's rows met at every corner (spe_agreement +0.17 / +0.60 / +0.78 ps, model_agreement 11.3 / 16.4 / 7.5 %); the whole transistor loop from the same fast start at tt / ss_hot / ff_cold (**loop-transistor** at c1ff5bd, 850 ns): 270.1 / 269.4 / 270.0 ps step; largest error over the last 50 cycles 2.65 / 0.63 / 2.11 ps; mean less the pump bench -1.42 / -2.39 / -0.27 ps (+/-5); model gap 10.0 / 12.0 / 8.0 % (+/-20); SHORT - 8 = 0: met at every corner (at c184d0f, tt: +15.6 ps, not settled)
+     - each table point at the lines' measured mean vd over its count (tuning.tsv: vd, vd_set, vcm_meas, vbp, vbn), the lock band's rows either side of the lock point and one at it counted again over 52-60 ns, ``lock_vd.sh`` ending on a 52-60 ns point (since CI at 5ead340 the pump and loop benches read the blocks bench's own table at the corner instead, ``benches/osc/CORNER.tsv``, kept by ``benches/osc_tables.sh`` and compared with the fresh one in every CI run: rows osc_table_rows and osc_table_df); row settled_error (own): a 150 ns run preset at the table's lock vd, counted over its last 10 ns, less the table at the vd its lines hold there, +/-1 MHz at every corner; row open_loop_error counted on settled lines (a kick run, then a run with each kicked node preset its kick short of its place); the settling run's rows on the corrected table; ``make loop-transistor`` at tt, ss_hot and ff_cold
+     - settled_error -0.09 / +0.25 / +0.36 MHz at tt / ss_hot / ff_cold (CI at c1ff5bd): met; lock vd -38.6 / +334.6 / +286.5 mV (was -66.8 / +323.6 / +265.3); open_loop_error -0.047 / +0.626 / +0.572 MHz on lines 0.6 / 0.4 / 1.9 mV from the lock vd, drifting 0.5 / 0.0 / 0.1 mV over the count (was -1.117 / -0.446 / -0.571 on unsettled lines, CI at c184d0f); the settling run's rows met at every corner (spe_agreement +0.17 / +0.60 / +0.78 ps, model_agreement 11.3 / 16.4 / 7.5 %); the whole transistor loop from the same fast start at tt / ss_hot / ff_cold (**loop-transistor** at c1ff5bd, 850 ns): 270.1 / 269.4 / 270.0 ps step; largest error over the last 50 cycles 2.65 / 0.63 / 2.11 ps; mean less the pump bench -1.42 / -2.39 / -0.27 ps (+/-5); model gap 10.0 / 12.0 / 8.0 % (+/-20); SHORT - 8 = 0: met at every corner (at c184d0f, tt: +15.6 ps, not settled); **CI** at d21d5aa, the pump and loop benches on the kept tables: settled_error -0.09 / +0.21 / +0.29 MHz, open_loop_error -0.057 / +0.617 / +0.582 MHz, spe_agreement +0.29 / +0.53 / +0.57 ps, model_agreement 11.0 / 12.1 / 8.5 %, osc_table_rows 0 and osc_table_df 0 MHz at every corner: met; CI 57.1 minutes
    * - E2
      - the model reads Kv between table rows as a chord: at ss_hot's window end (+0.47 V) 172.5 MHz/V where the curve's slope is about 153, and the bandwidth there falls under 2.1 MHz
      - Kv from a monotone cubic through the rows (Fritsch-Carlson) in pllmeasure and the model's oscillator alike, with tests (a curve whose slope the chord misses by 16 % read within 2 %; too few rows refused); a 2-bit pump-current trim ((8 + code)/9 of the pump's reference) that the sequencer sets at the release from the band search's kept count, in the pump, the logic, the model, the logic bench (72 cases) and every bench that runs the pump (``pllmodel trim-code``; the loop bench holds the code on the pins, checked after the release); the bandwidth and peaking rows at the lock point and both window ends at every code the count can read; rows of the project's own bandwidth_window (41 dies over the window) and pump_compliance (at the code in use); fault trim_bits_swapped (logic bench); ``make crossings`` again
-     - **CI** at 99bc501 (schematic, *model* for the bandwidth, figures as e2-sim's): met at every corner; fault trim_bits_swapped caught (then out of ``signoff/pll.toml``: trim_fault_in_ci); **loop-transistor** at 26b2fb5 with the code held: mean less the pump bench -1.61 / -1.75 / -1.19 ps, model gap 9.9 / 9.6 / 5.9 %, largest error 2.97 / 0.68 / 0.83 ps: met. **e2-sim** (``signoff sim`` at tt / ss_hot / ff_cold, schematic, *model* for the bandwidth): codes 0 / 2 / 2 at the lock points; bandwidth 3.07 / 2.42 / 3.43 MHz (untrimmed with the smooth Kv 3.45 / 2.17 / 3.61), over the window 2.94-3.43 / 2.42-3.06 / 2.89-3.70 MHz, peaking 0.88 / 0.85 / 0.94 dB, compliance 0.450 / 0.375 / 0.450 V: met; the loop bench at the code: lock 1.32 / 1.88 / 2.48 ps, model_agreement 10.8 / 12.0 / 8.3 %, spe_agreement +0.18 / +0.54 / +0.49 ps: met; fault trim_bits_swapped: 6 failed checks on a patched copy by hand. **e2-crossings**: ss_cold and ss_bcs inside; ff_wcs 3.93 MHz at its three points and 4.20 over its window, ff_hot 3.94 over its window: open (``signoff/pending``: crossings_bandwidth; page "Pump-current trim")
+     - **CI** at 99bc501 (schematic, *model* for the bandwidth, figures as e2-sim's): met at every corner; fault trim_bits_swapped caught (then out of ``signoff/pll.toml``: trim_fault_in_ci); **loop-transistor** at 26b2fb5 with the code held: mean less the pump bench -1.61 / -1.75 / -1.19 ps, model gap 9.9 / 9.6 / 5.9 %, largest error 2.97 / 0.68 / 0.83 ps: met. **e2-sim** (``signoff sim`` at tt / ss_hot / ff_cold, schematic, *model* for the bandwidth): codes 0 / 2 / 2 at the lock points; bandwidth 3.07 / 2.42 / 3.43 MHz (untrimmed with the smooth Kv 3.45 / 2.17 / 3.61), over the window 2.94-3.43 / 2.42-3.06 / 2.89-3.70 MHz, peaking 0.88 / 0.85 / 0.94 dB, compliance 0.450 / 0.375 / 0.450 V: met; the loop bench at the code: lock 1.32 / 1.88 / 2.48 ps, model_agreement 10.8 / 12.0 / 8.3 %, spe_agreement +0.18 / +0.54 / +0.49 ps: met; fault trim_bits_swapped: 6 failed checks on a patched copy by hand. **e2-crossings**: ss_cold and ss_bcs inside; ff_wcs 3.93 MHz at its three points and 4.20 over its window, ff_hot 3.94 over its window: open (``signoff/pending``: crossings_bandwidth; page "Pump-current trim"); **CI** at d21d5aa: bandwidth 3.07 / 2.42 / 3.43 MHz, over the window 2.94-3.43 / 2.42-3.06 / 2.89-3.70, peaking 0.88 / 0.85 / 0.94 dB: met
    * - E3
      - the pump's common-mode feedback acts only during the up/down overlap: in lock the lines' common mode drifts under vcmc (about 40 mV at ff_cold, time constant near 12 us), and the pump, spur and compliance benches hold it at vcmc
      - rows of the project's own at every corner: the resting common mode within +/-15 mV of vcmc, the common-mode loop's time constant <= 1 us, compliance and static phase error at the resting common mode; the settling run's common-mode drift over its last 200 ns
@@ -165,16 +165,16 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - E4
      - the automatic band search writes the kept code one edge before the sequencer releases the detector, so a band change lands on the release
      - the band held a settling time before pfd_en rises in every mode (``RELEASE_SETTLE``, 3 clk_logic cycles, 24 ns: the tank settles 4-7 ns after a switch from band 4 to 3 at tt and ss_hot and 12 ns after 011 -> 100 at ff_cold; state RELEASE); logic bench: every rise of pfd_en at least 24 ns after the band's last change, in every case, and cases release_after_band_change (ff_cold's 011 -> 100) and manual_short_settle; a short transistor run through an automatic band change and release counting 30 tank cycles a feedback cycle
-     - ``bash benches/logic.sh`` (*model* around the Verilated logic, 80 cases, failures = 0): release_band_hold_min_ns 24.0; the search kept 4 after counting 3 and released 24.0 ns after the switch; the logic before the change failed 43 of the 80 cases on that check (0 ns); the manual release of the loop benches unchanged (band at the 4th clk_logic edge, pfd_en at the 7th, before and after the change, by a one-off Icarus run of the logic, not kept); the transistor run through an automatic release at ff_cold (``benches/loop_band_release.sp``, by hand, schematic): band 3 at 7.597 GHz switched to band 4 at 20 ns, released 24 ns later; the tank ran up to 8.04 GHz 3.5-5.5 ns after the switch and was within 0.15 % of band 4's 7.438 GHz 12 ns after it; 30 tank cycles in each of 13 feedback cycles counted from half a tank period before each fb edge (no cycle lost), while ``pllmeasure tr10``, counting from the fb edge, read one 29 (the edge 4 ps after a tank crossing): its count, the loop bench's step and the row are not built (``signoff/pending``: band_settle_before_release); not yet in CI
+     - ``bash benches/logic.sh`` (*model* around the Verilated logic, 80 cases, failures = 0): release_band_hold_min_ns 24.0; the search kept 4 after counting 3 and released 24.0 ns after the switch; the logic before the change failed 43 of the 80 cases on that check (0 ns); the manual release of the loop benches unchanged (band at the 4th clk_logic edge, pfd_en at the 7th, before and after the change, by a one-off Icarus run of the logic, not kept); the transistor run through an automatic release at ff_cold (``benches/loop_band_release.sp``, by hand, schematic): band 3 at 7.597 GHz switched to band 4 at 20 ns, released 24 ns later; the tank ran up to 8.04 GHz 3.5-5.5 ns after the switch and was within 0.15 % of band 4's 7.438 GHz 12 ns after it; 30 tank cycles in each of 13 feedback cycles counted from half a tank period before each fb edge (no cycle lost), while ``pllmeasure tr10``, counting from the fb edge, read one 29 (the edge 4 ps after a tank crossing): its count, the loop bench's step and the row are not built (``signoff/pending``: band_settle_before_release); **CI** at d21d5aa: the logic bench 80 cases, failures 0, release_band_hold_min_ns 24.0, false_flags 0, reset_unknown_outputs 0: met
    * - E5
      - the re-run budget never refills: three losses of lock however far apart end in cal_fail
      - the budget refilled after a lock held 2^16 clk_logic cycles (524 us; ``pll_logic_pkg`` gives why: a loop that can't hold lock slips out sooner); logic bench cases rerun_refill_spaced (three reference stops of 2 us, 1 ms apart: all re-lock, no cal_fail) and rerun_budget_within_span (three stops each 100 us after the re-lock: cal_fail), with loss_of_lock_recal (three losses 5 us after each lock: cal_fail)
-     - ``bash benches/logic.sh`` (*model* around the Verilated logic, 78 cases, failures = 0): spaced stops re-lock 19.81-19.82 us after each, no cal_fail, the budget full 2 us after the span and not at 0.99 of it; within the span the third stop ends in cal_fail with the pump preset and the detector held; the logic before the refill failed rerun_refill_spaced (cal_fail at the third stop); not yet in CI
+     - ``bash benches/logic.sh`` (*model* around the Verilated logic, 78 cases, failures = 0): spaced stops re-lock 19.81-19.82 us after each, no cal_fail, the budget full 2 us after the span and not at 0.99 of it; within the span the third stop ends in cal_fail with the pump preset and the detector held; the logic before the refill failed rerun_refill_spaced (cal_fail at the third stop); **CI** at d21d5aa: the logic bench 80 cases, failures 0, release_band_hold_min_ns 24.0, false_flags 0, reset_unknown_outputs 0: met
    * - E6
      - the monitor flags at 11 counts of 2048 (0.537 %), so errors just beyond 0.5 % raise no flag
      - a threshold that flags every error beyond 0.5 % and never a locked loop: a reading 10 or more counts from 2048 (``pll_logic_pkg``: with the count's +/-1, always flagged beyond 0.488 %, never within 0.439 %, by the window's phase between); logic bench cases monitor_fast_0p52pct, monitor_slow_0p52pct (must flag) and monitor_fast_0p45pct, monitor_slow_0p45pct (the reading within 0.1 %, the flag printed)
-     - ``bash benches/logic.sh`` (*model* around the Verilated logic, 76 cases, failures = 0, false_flags = 0): held +/-0.52 %, MON 2059 / 2038 against 2058.65 / 2037.35, both flagged (2038 is 10 counts off, unflagged by the former threshold of 11); held +/-0.45 %, MON 2057 / 2039 (-0.0105 / +0.0106 % against the model), not flagged; not yet in CI
+     - ``bash benches/logic.sh`` (*model* around the Verilated logic, 76 cases, failures = 0, false_flags = 0): held +/-0.52 %, MON 2059 / 2038 against 2058.65 / 2037.35, both flagged (2038 is 10 counts off, unflagged by the former threshold of 11); held +/-0.45 %, MON 2057 / 2039 (-0.0105 / +0.0106 % against the model), not flagged; **CI** at d21d5aa: the logic bench 80 cases, failures 0, release_band_hold_min_ns 24.0, false_flags 0, reset_unknown_outputs 0: met
    * - E7
      - the flow bench's time-out against its CI run; the datasheet's list of what was run names older states
      - the flow's minutes from its CI run (at most twice it); the datasheet's lists from the landing's CI run
-     - the flow bench's time-out 14 minutes, under twice its 442 s CI run (it was 10); the datasheet's lists of what was run from this landing's CI run ("What was run and what wasn't")
+     - the flow bench's time-out 14 minutes, under twice its CI run (7.8 minutes at d21d5aa, 7.1 at 5ead340); the datasheet's lists of what was run from this landing's CI run at d21d5aa ("What was run and what wasn't")

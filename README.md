@@ -44,13 +44,15 @@ Every figure is from the schematic (transistors on the kit's models, kit resisto
 capacitors, estimated wire loads) or from the model on parameters taken from the schematic
 at the corner, but the drawn bank's own rows, which come from its extraction alone (run
 **CI bank**); the oscillator and the loop still simulate the bank's schematic. Run **CI**
-is `.ci/run` (`make test`) on a clean clone with an empty HOME at commit 99bc501, 8 cores:
+is `.ci/run` (`make test`) on a clean clone with an empty HOME at commit d21d5aa, 8 cores:
 **CI bank** is its `signoff run signoff/bank.toml`, the rest its `signoff run
 signoff/pll.toml`; run **loop-transistor** is `make loop-transistor` at tt, ss_hot and
 ff_cold, the loop bench with its 850 ns settling run on the whole transistor loop, at
-commit 26b2fb5 (the circuits, benches and model of 99bc501 but the two oscillator-run
-cuts, which change no table at these corners; three runs side by side at nice 10, one core
-each, 2997-3088 s per us of loop).
+commit 26b2fb5 (the circuits and model of 99bc501; its lock values from the oscillator's
+single points, within 0.1 mV of the blocks bench's table that the loop bench reads since;
+three runs side by side at nice 10, one core each, 2997-3088 s per us of loop). Jitter and
+phase noise are estimates (page "Jitter estimate"): small-signal densities of the
+schematic's devices shaped by the loop model at the corner.
 
 The whole transistor loop costs about 2700-3400 s of simulation per us of loop here, so
 CI's loop bench settles on the specification's second way: a 1 us settling run with the
@@ -66,39 +68,40 @@ settle_on_transistors therefore prints 0.
 | highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.244 | 8.200 | 8.290 | CI blocks |
 | least adjacent-band overlap, % of a band's span | >= 20 | 38.1 | 31.9 | 45.3 | CI blocks |
 | lock band; lock vd on settled lines, mV; Kv there (the slope of the table's monotone cubic), MHz/V of vtp - vtn | - | 3; -38.6; 246 | 3; +334.5; 188 | 4; +286.3; 208 | CI blocks |
-| settled check: the lock-point row's run carried on to 150 ns (or a 150 ns run at the lock vd where the table has no such row), its last 10 ns, less the table at the vd its lines hold, MHz | -1..1 | -0.09 | +0.22 | +0.31 | CI blocks |
+| settled check: the lock-point row's run carried on to 150 ns (or a 150 ns run at the lock vd where the table has no such row), its last 10 ns, less the table at the vd its lines hold, MHz | -1..1 | -0.09 | +0.21 | +0.29 | CI blocks |
 | supply pushing at the lock point, % of Kv | -20..20 | +6.7 | +8.3 | -10.9 | CI blocks |
 | feedback chain's margin over f_high, % (a lower bound) | >= 5 | 33.4 | 10.1 | 32.7 | CI blocks |
 | pump-current trim code at the lock point (the band search's count less 512: its residual) | - | 0 (+0.65) | 2 (-5.03) | 2 (-4.36) | CI blocks |
 | pump compliance at that code, V | >= 0.35 | 0.450 | 0.375 | 0.450 | CI blocks |
 | reference spur, dBc | <= -45 | -100.8 | -93.5 | -96.2 | CI blocks |
-| reference spur over 10 mismatch samples at tt, dBc | <= -45 | -104.4 .. -96.0 | | | CI blocks, seeds 1-10 |
+| reference spur over 10 mismatch samples at tt, dBc | <= -45 | -103.9 .. -96.0 | | | CI blocks, seeds 1-10 |
 | closed-loop bandwidth, worst of lock point and window ends, each at every trim code its count can read, MHz (model, Kv the slope of the table's monotone cubic) | 2.1..3.9 | 3.07 | 2.42 | 3.43 | CI blocks |
 | closed-loop bandwidth over the whole window (41 dies, each at its codes), worst, MHz (model) | 2.1..3.9 | 3.43 (2.94-3.43) | 2.42 (2.42-3.06) | 3.70 (2.89-3.70) | CI blocks |
 | closed-loop peaking, dB (model) | <= 1.5 | 0.88 | 0.85 | 0.94 | CI blocks |
 | lock time from reset through the band search, us (model) | <= 40 | 18.6 | 18.6 | 18.6 | CI blocks |
-| static phase error, worst of vd -0.7 V / lock vd / +0.7 V, nominal devices, the pump at the corner's trim code, ps | -30..30 | -1.92 | -5.47 | +1.87 | CI pump |
-| static phase error over 10 mismatch samples a corner, ps | -30..30 | -13.7 .. +15.9 | -20.1 .. +21.8 | -8.9 .. +10.6 | CI pump, seeds 1-10 |
-| the whole loop held open at the oscillator bench's lock vd, counted on settled lines, less 7.5 GHz, MHz | -2..2 | -0.047 | +0.626 | +0.572 | CI loop |
+| static phase error, worst of vd -0.7 V / lock vd / +0.7 V, nominal devices, the pump at the corner's trim code, ps | -30..30 | -1.97 | -5.58 | +1.93 | CI pump |
+| static phase error over 10 mismatch samples a corner, ps | -30..30 | -13.8 .. +15.8 | -20.1 .. +21.8 | -8.9 .. +10.6 | CI pump, seeds 1-10 |
+| the whole loop held open at the oscillator bench's lock vd, counted on settled lines, less 7.5 GHz, MHz | -2..2 | -0.057 | +0.617 | +0.582 | CI loop |
 | ten cycles on transistors: oscillator cycles per feedback cycle less 30; corrections right | 0; 1 | 0; 1 | 0; 1 | 0; 1 | CI loop |
-| supply power of the transistor loop in lock, mW | <= 36 | 14.58 | 12.16 | 16.84 | CI loop (ten-cycle run) |
+| supply power of the transistor loop in lock, mW | <= 36 | 14.57 | 12.16 | 16.85 | CI loop (ten-cycle run) |
 | settling run: phase step it starts from, ps | >= 200 | 272.0 | 272.0 | 272.4 | CI loop |
 | settling run: largest phase error, last 50 reference cycles, ps | -30..30 | 1.3 | 1.9 | 2.5 | CI loop |
-| model against the settling run, largest gap, % of the step | -20..20 | +10.8 | +12.1 | +8.3 | CI loop |
+| model against the settling run, largest gap, % of the step | -20..20 | +11.0 | +12.1 | +8.5 | CI loop |
 | the logic's SHORT count at lock less 8 (co-simulated logic, 61 reads) | 0 | 0 | 0 | 0 | CI loop |
-| settling run's mean less the pump bench at its lock vd, ps | -5..5 | +0.20 | +0.54 | +0.49 | CI loop |
+| settling run's mean less the pump bench at its lock vd, ps | -5..5 | +0.29 | +0.53 | +0.57 | CI loop |
 | settling run all transistors (stretch) | 1 | 0 | 0 | 0 | CI loop |
 | whole transistor loop (850 ns), the trim code held: step, ps; largest error, last 50 cycles, ps; model gap, %; mean less pump bench, ps | as above | 270.1; 2.97; +9.9; -1.61 | 269.5; 0.68; +9.6; -1.75 | 270.0; 0.83; +5.9; -1.19 | loop-transistor |
 | the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.0 | 41.8 | 56.8 | CI bank |
 | the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 446.1 fF | | | CI bank |
-| the logic's flow (OpenROAD, routed): routing and antenna violations; setup/hold slack at slow and fast with 5 % derate, ns; logic power at typical (an estimate), mW | 0; >= 0; <= 36 | 0 and 0; +1.736/+0.158 slow, +3.427/+0.104 fast; 6.282 | | | CI flow |
-| the whole IP's power at tt (loop + logic), mW | <= 36 | 20.85 | | | CI loop + flow |
-| integrated jitter, ps rms (estimate) | <= 1.5 | not estimated | | | pending |
+| the logic's flow (OpenROAD, routed): routing and antenna violations; setup/hold slack at slow and fast with 5 % derate, ns; logic power at typical (an estimate), mW | 0; >= 0; <= 36 | 0 and 0; +1.541/+0.339 slow, +3.514/+0.109 fast; 6.353 | | | CI flow |
+| the whole IP's power at tt (loop + logic), mW | <= 36 | 20.92 | | | CI loop + flow |
+| integrated jitter 10 kHz-100 MHz, ps rms, all five sources (estimate) | <= 1.5 (stretch 1.2; architecture 0.8) | 0.343 | 0.412 | 0.315 | CI blocks (benches/jitter.sh) |
+| phase noise at 1 MHz: the free-running oscillator; the loop's output, in band, dBc/Hz (estimates) | <= -105 (architecture) | -102.1; -103.6 | -99.9; -101.6 | -98.3; -103.7 | CI blocks; not met (`signoff/pending`) |
 
 The logic bench (the loop model around the Verilated logic over its own spread of
-oscillator, pump and filter parameters; CI) runs 72 cases with no failure (80 with the
-monitor's threshold, the re-run budget's and the release's cases, by hand with `bash
-benches/logic.sh`: no failure); the monitor
+oscillator, pump and filter parameters; CI) runs 80 cases with no failure, among them the
+monitor's threshold at +/-0.52 % and +/-0.45 %, the re-run budget's refill and the band's
+hold before the release (design review E4-E6); the monitor
 reads a locked loop with 0.0000 % error and raises no false flag, and the Icarus reset test
 leaves no unknown output (reset_unknown_outputs 0).
 
@@ -107,14 +110,14 @@ the lines hold over each count (their measured mean, with the taps' and the comm
 beside it), the lock band's rows either side of the lock point and one at it are counted
 again over 52-60 ns, once the varactors' start-up charge has left the lines and the bridge
 taps, and the lock-point row's run carried on to 150 ns (a 150 ns run at the lock vd where
-the table has no such row) reads within 0.31 MHz of the table at every corner (row
+the table has no such row) reads within 0.30 MHz of the table at every corner (row
 settled_error, CI). Counted 150 ns in, the
 oscillator has not quite settled: the tail source's gate still holds part of its start-up
 kick, and a 300 ns run at tt read 0.27 MHz higher over 290-300 ns at the same vd
 (doc/failures.md, Oscillator). Read before the lines settled, the table had put the lock
 vd 28 mV off at tt, where the settled oscillator ran 6.6 MHz slow (doc/failures.md,
 Oscillator). The whole loop held open is counted on settled lines the same way (a kick
-run, then each kicked node preset its kick short of its place), within 0.63 MHz of
+run, then each kicked node preset its kick short of its place), within 0.62 MHz of
 7.5 GHz at the table's lock vd.
 
 The settling run starts on the loop's fast modes: the lines and both C1 are preset a few mV
@@ -138,21 +141,25 @@ cubic, the pump at code 1 would give 2.17 MHz at ss_hot; with the codes the coun
 place in the window (CI, model).
 
 Not met or not built (each a row of `signoff/pending`): the oscillator's phase noise at
-1 MHz and the loop's in band, against the architecture's -105 dBc/Hz (estimates; the
-integrated jitter, also an estimate, meets its row: page "Jitter estimate"); the drawn bank back in the loop (it is drawn and judged alone,
+1 MHz and the loop's in band, against the architecture's -105 dBc/Hz (estimates; the tail
+gate filter's resistor and the bias's noise, copied by the tail mirror, lead it; the
+integrated jitter, also an estimate, meets its row and the architecture's 0.8 ps: page
+"Jitter estimate"); the drawn bank back in the loop (it is drawn and judged alone,
 `signoff/bank.toml`; the oscillator and the loop still simulate its schematic; one attempt
 on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.md); the
 bandwidth at the fast crossings of the specification's ranges with the trim (ff_wcs 3.93 MHz
 at its lock point and window ends, 4.20 over its window; ff_hot 3.94 over its window; by
 the model, against 2.1-3.9 MHz: the count does not see the corner's Kv); the settled check's
 length (the tail's gate not followed to its end); the trim's planted fault in CI (caught
-at 99bc501, then taken out to keep the faults at two jobs each); the pump's
-common mode in lock, the band's settling before the detector's release, the logic's re-run
-budget and the monitor's 0.5 % threshold (design review E3-E6); CI's time and CPU
-minutes (above the budget: below); and the planted fault cp_up_mirror, which the steered
-pump's amplifiers absorb. The datasheet (`doc/datasheet.md`) has every
-figure with its run and view, and what was and wasn't run; `doc/design_review.rst` maps
-each finding of the design reviews to its test.
+at 99bc501, then taken out to keep the faults at two jobs each); the pump's common mode in
+lock (design review E3); the transistor run through an automatic release at ff_cold (E4:
+its deck is built and was run once by hand; the logic's hold before the release is in CI);
+and the planted fault cp_up_mirror, which the steered pump's amplifiers absorb. The
+datasheet (`doc/datasheet.md`) has every figure with its run and view, and what was and
+wasn't run; `doc/design_review.rst` maps each finding of the design reviews to its test.
+The plots in `doc/plots/` include the phase noise by source at the worst corner
+(phase_noise_by_source.png, ss_hot, CI, an estimate) and the free-running oscillator's by
+source (osc_phase_noise.png, hand runs).
 
 ## CI time, bench by bench
 
@@ -166,38 +173,37 @@ cores):
 
 | bench | runs in a whole `signoff run` | minutes a run: tt / ss_hot / ff_cold (CI) | minutes (time-out) | phase |
 |---|---|---|---|---|
-| bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.3 / 1.3 / 1.7 (2.1 / 2.1 / 2.6 by `signoff sim`, three at once beside other runs) | 5 | its own `signoff run`, before pll.toml's |
-| loop | 3 (one a corner) | 19.0 / 17.7 / 20.5 (22.3 / 21.1 / 22.1 at c1ff5bd) | 44 | spec (starts first) |
-| blocks | 3, and 10 spur mismatch samples at tt | 14.5 / 16.3 / 16.2; samples 2.5-3.1 (17.5 / 18.9 / 17.3 at c1ff5bd, before the settled check took the lock-point row's run) | 36 | spec |
-| pump | 3, and 10 mismatch samples a corner (30) | 2.5 / 3.2 / 2.4; samples 1.8-2.3 | 8 | spec |
-| flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 8.0 (5.0 alone by `signoff sim`, 296-304 s in four runs) | 14 | spec |
+| bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.6 / 1.7 / 2.1 (2.1 / 2.1 / 2.6 by `signoff sim`, three at once beside other runs) | 5 | its own `signoff run`, before pll.toml's |
+| loop | 3 (one a corner) | 11.5 / 11.3 / 12.2 (11.0 / 10.4 / 11.6 at 5ead340; 19.0 / 17.7 / 20.5 at 99bc501, when it made its own lock point and table) | 23 | spec (starts first) |
+| blocks | 3, and 10 spur mismatch samples at tt | 16.0 / 18.4 / 18.9, the jitter estimate some 2.2 minutes of each (14.1 / 15.8 / 16.0 at 5ead340, without it); samples 2.0-2.8 | 32 | spec |
+| pump | 3, and 10 mismatch samples a corner (30) | 1.0 / 1.4 / 1.0; samples 0.8-1.5 (2.4-3.2 at 99bc501, when each run made its own lock point) | 3 | spec |
+| flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 7.8 (462 s of stock flow; 5.0 alone by `signoff sim`) | 14 | spec |
 | logic | 1 (no corners) | 0.1 (2.4-3.2 s by hand) | 0.13 | spec |
-| blocks, fault filter_r_half | 3 | 11.0 / 12.8 / 12.5 (the bench's own time; with five faults signoff gave each fault one job, and the three ran one after another: 36.5 minutes) | 36 | faults |
-| pump, faults cp_amp_line and cp_up_mirror | 6 | spans 3.2 / 6.0 / 6.0 and 1.8 / 3.8 / 3.7 (one job each fault: a run's span holds its wait) | 8 | faults |
-| logic, faults band_search_direction and trim_bits_swapped (after `make model` in the copy) | 1 each | 0.02-0.05 | 0.13 | faults |
+| blocks, fault filter_r_half | 3 | spans 16-18 (two at once, then the third: 32 minutes of the faults phase) | 32 | faults |
+| pump, faults cp_amp_line and cp_up_mirror | 6 | spans 0.9-2.6 | 3 | faults |
+| logic, fault band_search_direction (after `make model` in the copy) | 1 | 0.02 | 0.13 | faults |
 
-**CI** (`.ci/run` on a clean clone with an empty HOME, commit 99bc501, 8 cores, nothing
-else on the machine) took **67.1 minutes** (4025 s) and **267 CPU minutes** (user and
+**CI** (`.ci/run` on a clean clone with an empty HOME, commit d21d5aa, 8 cores, nothing
+else on the machine) took **57.1 minutes** (3428 s) and **230 CPU minutes** (user and
 system time of the whole run, `/usr/bin/time -v`), exit 0: bank `SIGNOFF PASS`; pll
-`SIGNOFF OPEN` with spec 38 of 39 items (only jitter open, 1614 s), goals 2 of 2, faults 4
-of 5 (cp_up_mirror open, 2189 s). **Both are over the budget this is held to**, the hour by
-7 minutes and the 200 CPU minutes by 67 (`signoff/pending`: ci_cpu_budget). The spec phase
-fell from 31.6 to 26.9 minutes (the settled check on the lock-point row's run, the loop's
-table on lock_vd.sh's late point, a lighter machine); the faults phase grew from 27.6 to
-36.5 minutes: with a fifth fault (trim_bits_swapped, caught) signoff gave each fault one job
-instead of two, and filter_r_half's three blocks runs went one after another. That fault is
-therefore out of `signoff/pll.toml` after this run (`signoff/pending`: trim_fault_in_ci;
-its patch stays in tests/faults and is caught by the logic bench): with four faults at two
-jobs each, the faults phase is two blocks runs long, about 26 minutes by this run's bench
-times, so CI about 57 minutes (an estimate, not run). Counting the late rows in short runs
-with the start-up kicks preset away, as the loop's open-loop count does, was tried and not
-taken: those counts read 0.63-0.72 MHz above the settled check (doc/failures.md,
-Oscillator). The next cuts: the blocks bench (its three 60 ns late runs and the 150 ns
-check, some 6 of its 15 minutes) and the pump bench's lock point, which 39 runs make afresh
-(about 75 s of a 2-2.5 minute run).
-Earlier: 63.0 minutes at c1ff5bd (314 CPU minutes), 34.7 at commit 5800652, 41.9 at
-ee7e8a2, 43.2 at ff875a3, 45.6 at c184d0f (a loop-transistor run beside it), 43.8 at 17ae2f6
-and 33.1 at bb829c6.
+`SIGNOFF OPEN` with spec 42 of 44 items (the architecture's phase-noise rows
+osc_phase_noise and inband_phase_noise open, 1242 s), goals 2 of 2, faults 3 of 4
+(cp_up_mirror open). It is inside the hour, and **over the 200 CPU minutes** it is held to
+(`signoff/pending`: ci_cpu_budget). The run before it, **CI at 5ead340** (the kept tuning
+tables, before the jitter estimate and the logic's E4-E6 changes), took 49.7 minutes and
+194 CPU minutes: the pump bench reads the corner's lock point and the loop bench its lock
+band's table from the blocks bench's own table kept in `benches/osc/` (page "Oscillator",
+doc/failures.md), which took 72 CPU minutes off 99bc501's 267. The jitter estimate added
+about 2.2 minutes to each of the six blocks runs (the settled run's charge kicks about 40 s,
+benches/osc_noise.sh 22 s, benches/jitter.sh 68 s at ss_hot), some 13 CPU minutes; the rest
+of the difference is the machine: the same pump samples took 20 % longer in this run than
+at 5ead340, the loop 6 %, the flow 10 %. The next cuts: the blocks bench's late rows (its
+two 60 ns runs and the 150 ns settled run, 6.5-7 of its 16-19 minutes, six times a CI run
+with the fault's), the divider margin's bisection at ss_hot (six runs, 4 minutes), and the
+jitter decks' transients.
+Earlier: 67.1 minutes at 99bc501 (267 CPU minutes), 63.0 at c1ff5bd (314), 34.7 at commit
+5800652, 41.9 at ee7e8a2, 43.2 at ff875a3, 45.6 at c184d0f (a loop-transistor run beside
+it), 43.8 at 17ae2f6 and 33.1 at bb829c6.
 
 ## Set-up and the two commands
 

@@ -41,7 +41,7 @@ ff_wcs. Every figure below names one of these runs.
 
 | Name | What was run | Commit | View |
 |---|---|---|---|
-| **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS, then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults, five in this run) | 99bc501 | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
+| **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS, then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults, four in this run; the blocks bench with its jitter estimate) | d21d5aa (**CI at 5ead340**: the same before the jitter estimate and the logic's E4-E6 changes) | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
 | **loop-transistor** | `make loop-transistor` (`LOOP_SETTLE=transistor`, the loop bench with its 850 ns settling run on the whole transistor loop, from the fast-mode start, the trim code held) at tt, ss_hot and ff_cold, three side by side at nice 10 | 26b2fb5 (99bc501's circuits, model and loop bench but the two oscillator-run cuts) | schematic, the logic co-simulated |
 | **loop-transistor-c1ff5bd**, **CI-c1ff5bd** | the same two at commit c1ff5bd, before the pump-current trim and the smooth Kv | c1ff5bd | as above |
 | **e2-sim**, **e2-crossings** | `signoff sim` of blocks, pump and loop at tt, ss_hot and ff_cold, and the model step of `benches/crossings.sh` at the four crossings, with the trim (page "Pump-current trim") | 232d445-26b2fb5 | schematic; *model* rows fitted to it |
@@ -70,10 +70,11 @@ One line a row: every row of the specification's locked limits (`signoff/pll.lim
 and the project's own rows (`signoff/pll.toml`). Worst over tt, ss_hot and ff_cold unless
 the row names a corner. Status: **met**; **missed**; or **pending**, with its reason from
 `signoff/pending`. **CI**'s verdict: `SIGNOFF OPEN` (every failed item stands on
-`signoff/pending`: the spec row jitter and the fault cp_up_mirror; 38 of 39 spec items
-passed, goals 2 of 2, faults 4 of 5; the lock check was not applicable in the clean clone,
-which has no lock folder beside it); for the bank, `SIGNOFF PASS` (**CI bank**). **CI** is
-`.ci/run` at commit 99bc501. Times are in the README's bench table.
+`signoff/pending`: the own rows osc_phase_noise and inband_phase_noise and the fault
+cp_up_mirror; 42 of 44 spec items passed, goals 2 of 2, faults 3 of 4; the lock check was
+not applicable in the clean clone, which has no lock folder beside it); for the bank,
+`SIGNOFF PASS` (**CI bank**). **CI** is `.ci/run` at commit d21d5aa (57.1 minutes, 230 CPU
+minutes). Times are in the README's bench table.
 
 | Row | Figure | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|---|
@@ -82,44 +83,47 @@ which has no lock folder beside it); for the bank, `SIGNOFF PASS` (**CI bank**).
 | band_overlap | least overlap of adjacent bands, % of a band's span | >= 20 | 31.9 | ss_hot | CI | met (38.1 tt, 45.3 ff_cold) |
 | ref_spur | reference spur, the pump at the corner's trim code, dBc | <= -45 | -93.5 | ss_hot | CI | met (-100.8 tt, -96.2 ff_cold) |
 | ref_spur_stretch | reference spur (stretch), dBc | <= -50 | -93.5 | ss_hot | CI | met |
-| ref_spur_mismatch | reference spur over 10 fixed-seed mismatch samples at tt, dBc | <= -45 | -96.0 | tt | CI | met (least -104.4) |
-| static_phase_error | static phase error over 10 fixed-seed mismatch samples at every corner, worst of vd = -0.7 V / lock / +0.7 V, the pump at the corner's trim code, ps | -30..30 | +21.8 | ss_hot | CI | met (tt -13.7..+15.9, ss_hot -20.1..+21.8, ff_cold -8.9..+10.6) |
-| static_phase_error_corners | the same, nominal devices, ps | -30..30 | -5.47 | ss_hot (+0.7 V) | CI | met (tt -1.92, ff_cold +1.87) |
+| ref_spur_mismatch | reference spur over 10 fixed-seed mismatch samples at tt, dBc | <= -45 | -96.0 | tt | CI | met (least -103.9) |
+| static_phase_error | static phase error over 10 fixed-seed mismatch samples at every corner, worst of vd = -0.7 V / lock / +0.7 V, the pump at the corner's trim code, ps | -30..30 | +21.8 | ss_hot | CI | met (tt -13.8..+15.8, ss_hot -20.1..+21.8, ff_cold -8.9..+10.6) |
+| static_phase_error_corners | the same, nominal devices, ps | -30..30 | -5.58 | ss_hot (+0.7 V) | CI | met (tt -1.97, ff_cold +1.93) |
 | bandwidth | closed-loop bandwidth, least margin over the lock point and the window's ends, each at every trim code its count can read, MHz (*model*, Kv the slope of the table's monotone cubic) | 2.1..3.9 | 2.42 (the least; the most 3.43, ff_cold) | ss_hot | CI | met (3.07 tt; untrimmed 3.45 / 2.17 / 3.61) |
 | bandwidth_window (own) | the same over the whole window, 41 dies each at its codes, MHz (*model*) | 2.1..3.9 | 2.42 (the least; the most 3.70, ff_cold) | ss_hot | CI | met (2.94-3.43 tt, 2.42-3.06 ss_hot, 2.89-3.70 ff_cold) |
 | pump_compliance (own) | the pump's compliance at the trim code it runs at (0 / 2 / 2), V | >= 0.35 | 0.375 | ss_hot | CI | met (0.450 tt, 0.450 ff_cold) |
 | peaking | closed-loop peaking, largest over the three points and their codes, dB (*model*) | 0..1.5 | 0.94 | ff_cold | CI | met (0.88 tt, 0.85 ss_hot) |
-| lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.59 | ss_hot | CI | met |
-| jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | JIT_TT | JIT_SS | JIT_FF | CI blocks (benches/jitter.sh) |
-| jitter_stretch | the same (stretch) | 0..1.2 | - | - | - | pending: as jitter |
+| lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.60 | ff_cold | CI | met (18.59 tt, ss_hot) |
+| jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | 0.412 | ss_hot | CI (blocks: benches/osc_noise.sh and benches/jitter.sh; schematic and *model*) | met, an ESTIMATE (0.343 tt, 0.315 ff_cold; page "Jitter estimate") |
+| jitter_stretch | the same (stretch) | 0..1.2 | 0.412 | ss_hot | CI | met (stretch) |
 | lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 1.30 | tt | CI (behavioural oscillator and /30); 2.97 in loop-transistor (2.97 / 0.68 / 0.83 at tt / ss_hot / ff_cold) | met |
 | lock | the same at every corner, ps | -30..30 | 2.48 | ff_cold | CI | met (1.30 tt, 1.88 ss_hot) |
 | lock_step | phase step the settling run starts from, ps | >= 200 | 272.0 | tt | CI | met (272.0 ss_hot, 272.4 ff_cold) |
-| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +12.1 | ss_hot | CI; +9.9 / +9.6 / +5.9 against the whole transistor loop (loop-transistor) | met (+10.8 tt, +8.3 ff_cold) |
+| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +12.1 | ss_hot | CI; +9.9 / +9.6 / +5.9 against the whole transistor loop (loop-transistor) | met (+11.0 tt, +8.5 ff_cold) |
 | divider_count | co-simulated logic's SHORT count less 8 (of fb_mon from the transistor /4) | 0..0 | 0 (61 reads a corner) | every corner | CI | met |
 | lock_tr10_count | ten cycles on transistors alone: oscillator cycles per feedback cycle less 30, worst of ten | 0..0 | 0 | every corner | CI | met |
 | lock_tr10_sign | every one of the ten corrections the right way | >= 1 | 1 | every corner | CI | met |
 | settle_on_transistors | settling run all transistors (stretch) | >= 1 | 0 | every corner | CI | missed (stretch, gates nothing): the settling run is on the behavioural oscillator and /30; 1 in loop-transistor |
-| power_analog | supply power of the transistor loop in lock (the ten-cycle run's last 20 ns), tt, mW | 0..36 | 14.58 | tt | CI | met (12.16 ss_hot, 16.84 ff_cold; 14.58 in loop-transistor's ten-cycle run) |
+| power_analog | supply power of the transistor loop in lock (the ten-cycle run's last 20 ns), tt, mW | 0..36 | 14.57 | tt | CI | met (12.16 ss_hot, 16.85 ff_cold; 14.58 in loop-transistor's ten-cycle run) |
 | logic_failures | logic bench around the model: failed checks | 0..0 | 0 | (no corner) | CI | met |
-| logic_cases | logic bench: cases run | >= 4 | 72 | (no corner) | CI | met |
+| logic_cases | logic bench: cases run | >= 4 | 80 | (no corner) | CI | met |
 | monitor_accuracy | monitor's largest reading error while locked, % | -0.1..0.1 | 0.0000 | (no corner) | CI | met |
 | monitor_false_flags | monitor flags on a locked loop | 0..0 | 0 | (no corner) | CI | met |
 | reset_unknowns | outputs unknown after reset (Icarus) | 0..0 | 0 | (no corner) | CI | met |
 | flow_drc, flow_antenna | the logic's OpenROAD flow: routing violations (the detailed router's last count) and antenna violations (its last antenna check) | 0..0 | 0, 0 | (no corner) | CI | met |
-| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | worst slack at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty on the routed design, 5 % derate, ns | >= 0 | +1.736, +0.158, +3.427, +0.104 | (no corner) | CI | met |
+| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | worst slack at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty on the routed design, 5 % derate, ns | >= 0 | +1.541, +0.339, +3.514, +0.109 | (no corner) | CI | met |
 | flow_derate | derate applied, early and late, read from the flow's final SDC, % | >= 5 | 5 | (no corner) | flow | met |
-| power_logic | logic power, typical Liberty, clk_logic 125 MHz, fb_mon 62.5 MHz, every other net at the logic's mean activity in lock (0.0298 transitions a bit a cycle, an Icarus run of the logic in lock), mW (an estimate) | 0..36 | 6.282 | (no corner) | CI | met |
-| goal power_total_mw | power_analog + power_logic, mW | 0..36 | 20.85 | tt | CI (14.57 + 6.28) | met |
+| power_logic | logic power, typical Liberty, clk_logic 125 MHz, fb_mon 62.5 MHz, every other net at the logic's mean activity in lock (0.0298 transitions a bit a cycle, an Icarus run of the logic in lock), mW (an estimate) | 0..36 | 6.353 | (no corner) | CI | met |
+| goal power_total_mw | power_analog + power_logic, mW | 0..36 | 20.92 | tt | CI (14.57 + 6.35) | met |
 | pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -10.9 | ff_cold | CI | met (+6.7 tt, +8.3 ss_hot) |
 | div_margin (own) | highest frequency dividing by exactly 30 over the corner's f_high, less one, % (a lower bound within the search's last step) | >= 5 | 10.1 | ss_hot | CI | met (33.4 tt, 32.7 ff_cold) |
-| settled_error (own) | the tuning table's lock-point row's run carried on to 150 ns (a 150 ns run at the lock vd where the table has none), counted over its last 10 ns, less the table's frequency at the vd its lines hold there, MHz (design review E1) | -1..1 | +0.31 | ff_cold | CI | met (-0.09 tt, +0.22 ss_hot); the tail's gate not yet settled at 150 ns (pending settled_check_length) |
-| open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, counted on settled lines (the kicked nodes preset), less 7.5 GHz, MHz | -2..2 | +0.626 | ss_hot | CI | met (-0.047 tt, +0.572 ff_cold; -1.117 / -0.446 / -0.571 at c184d0f on unsettled lines) |
-| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.54 | ss_hot | CI | met (+0.20 tt, +0.49 ff_cold; -1.61 / -1.75 / -1.19 in loop-transistor) |
+| settled_error (own) | the tuning table's lock-point row's run carried on to 150 ns (a 150 ns run at the lock vd where the table has none), counted over its last 10 ns, less the table's frequency at the vd its lines hold there, MHz (design review E1) | -1..1 | +0.29 | ff_cold | CI | met (-0.09 tt, +0.21 ss_hot) |
+| open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, counted on settled lines (the kicked nodes preset), less 7.5 GHz, MHz | -2..2 | +0.617 | ss_hot | CI | met (-0.057 tt, +0.582 ff_cold; -1.117 / -0.446 / -0.571 at c184d0f on unsettled lines) |
+| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.57 | ff_cold | CI | met (+0.29 tt, +0.53 ss_hot; -1.61 / -1.75 / -1.19 against the whole transistor loop, loop-transistor) |
+| osc_table_rows, osc_table_df (own) | the committed tuning table that the pump and loop benches read (benches/osc/CORNER.tsv) against the blocks bench's fresh one: rows with no partner; largest frequency difference, MHz | 0; <= 0.05 | 0; 0 | every corner | CI | met |
+| jitter_budget (own) | integrated jitter against the architecture's 0.8 ps, an estimate | 0..0.8 | 0.412 | ss_hot | CI | met |
+| osc_phase_noise (own) | the free-running oscillator's phase noise at 1 MHz, dBc/Hz, an estimate (ISF from 32 charge kicks in the settled run, .noise at 32 frozen points; differential path) | <= -105 | -98.3 | ff_cold | CI | pending: missed at every corner (-102.1 tt, -99.9 ss_hot); the tail gate filter's resistor and the bias's Iv branch lead it (page "Jitter estimate") |
+| inband_phase_noise (own) | the loop's output phase noise at 1 MHz, in band, all five sources, dBc/Hz, an estimate | <= -105 | -101.6 | ss_hot | CI | pending: missed at every corner (-103.6 tt, -103.7 ff_cold) |
 
 Parts of the specification not built (`signoff/pending`): the drawn bank back in the loop
-(drawn, extracted and judged alone; one attempt in the loop, "Drawn bank"); the jitter
-estimate with its phase noise by source; the pump-current trim for the crossings in the
+(drawn, extracted and judged alone; one attempt in the loop, "Drawn bank"); the pump-current trim for the crossings in the
 loop's benches (the trim is built in the pump, the logic and the model; page
 "Pump-current trim" has its design and its model figures at the seven corners).
 
@@ -804,38 +808,40 @@ transistor loop was not run at the crossings.
 ## What was run and what wasn't
 
 Run on this circuit (schematic, and the drawn bank's extraction): **CI** (`.ci/run` on a
-clean clone, commit c1ff5bd, 63.0 minutes and 314 CPU minutes): the C++ tests of the
+clean clone, commit d21d5aa, 57.1 minutes and 230 CPU minutes): the C++ tests of the
 measurement code, the model and the logic bench, the logic's lint and synthesis,
 `signoff run signoff/bank.toml` (DRC, LVS, extraction and the bank bench on the drawn bank
-alone at three corners, the fault bank_via) and `signoff run signoff/pll.toml`: the loop,
-blocks and pump benches at tt, ss_hot and ff_cold (the blocks bench with its settled
-check), the spur over ten mismatch samples at tt, the pump bench over ten mismatch samples
-at every corner, the loop model at each corner fitted to that corner's block benches
-(bandwidth, peaking, lock time, the step response beside each settling run), the logic's
-OpenROAD flow (routed, slack at slow and fast, power at typical), the logic bench and the
-Icarus reset test, and the planted faults. Beside CI: the whole transistor loop at tt,
-ss_hot and ff_cold (**loop-transistor**); the earlier runs named in Runs; the crossings
-with the benches of 18a3d86 (**crossings**: not run again since the tuning table was read
-on settled lines).
+alone at three corners, the fault bank_via) and `signoff run signoff/pll.toml`: the blocks
+bench at tt, ss_hot and ff_cold (the tuning table with its settled check and its comparison
+with the committed tables, the divider margin, the pump and filter at the lock point, the
+spur, the loop model's bandwidth, peaking and lock time, the oscillator's impulse
+sensitivity and .noise, and the loop's jitter estimate from all five sources), the spur
+over ten mismatch samples at tt, the pump bench at every corner and over ten mismatch
+samples at each, the loop bench at every corner (the open-loop count, ten cycles on
+transistors, the settling run on the behavioural oscillator with the logic co-simulated,
+the model beside it), the logic's OpenROAD flow (routed, slack at slow and fast, power at
+typical), the logic bench (80 cases) and the Icarus reset test, and the four planted faults
+(three caught). **CI at 5ead340** ran the same before the jitter estimate and the logic's
+E4-E6 changes (49.7 minutes, 194 CPU minutes). Beside CI: the whole transistor loop at tt,
+ss_hot and ff_cold (**loop-transistor**, at 26b2fb5); the crossings' model step
+(**e2-crossings**); the E4 deck `benches/loop_band_release.sp` once by hand at ff_cold (page
+"Logic"); the earlier runs named in Runs.
 
-Not run: the crossings with this version's tuning table; the bias bench (`pump_bias.sp`)
-at tt, ss_hot and ff_cold; the loop bench (settling run, ten cycles) at the crossings.
+Not run: the loop bench (settling run, ten cycles) and the jitter estimate at the
+crossings; the bias bench (`pump_bias.sp`) at tt, ss_hot and ff_cold; loop-transistor
+since the pump and loop benches read the committed tables (the lock values it would take
+lie within 0.1 mV of those it took).
 
 Not built: the oscillator's common-mode impulse sensitivity in the jitter estimate (its
-tail and bias terms may read up to 3.3 dB low: page "Jitter estimate"); the drawn bank back in the loop (the oscillator,
-spur and loop rows on its extraction, and the tank's budget set again for its wiring); Kv
-from a smooth fit of the tuning table in the benches and the model (built and tested
-outside this version: it puts ss_hot's window end at 1.95 MHz, under 2.1), and the 2-bit
-pump-current trim that the logic sets from the band search's kept count (built outside
-this version in the pump, the logic, the model and the logic bench; not in the loop
-benches, rows or faults); the pump's common-mode correction that acts all the time, the
-band held a settling time before the detector's release, the re-run budget's refill and
-the monitor's 0.5 % threshold (design review E3-E6).
+tail and bias terms may read up to 3.3 dB low: page "Jitter estimate"); the drawn bank back
+in the loop (the oscillator, spur and loop rows on its extraction, and the tank's budget
+set again for its wiring); the pump's common-mode correction that acts all the time (design
+review E3); the E4 transistor run as a step of the loop bench with its row; a reading of the
+corner's Kv for the trim at the crossings.
 
-Open in the circuits and benches: the bandwidth is outside 2.1-3.9 MHz at all four
-crossings by the model (1.94-1.97 MHz at the slow ones, 4.07-4.10 at the fast ones;
-**crossings**), and no single pump current as built serves all four; the least bridge
-span is 1.28-1.43 band steps at ss_hot and tt against the 1.6 named in the plan (the
-overlap row holds at 31.9 %); the cp_up_mirror fault is not caught (`signoff/pending`);
-CI runs over its hour and its 200 CPU minutes (README). See the design failures for each
-design change and its cause.
+Open in the circuits and benches: the oscillator's phase noise at 1 MHz (-98.3 to -102.1
+dBc/Hz) and the loop's in band (-101.6 to -103.7) against the architecture's -105, estimates
+(`signoff/pending`); the bandwidth at the fast crossings by the model (ff_wcs 3.93 MHz,
+4.20 over its window; ff_hot 3.94 over its window; `signoff/pending`: crossings_bandwidth);
+the cp_up_mirror fault is not caught (`signoff/pending`); CI runs over its 200 CPU minutes
+(README, CI time). See the design failures for each design change and its cause.

@@ -42,7 +42,9 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   vd (no band walk). The blocks bench compares the committed table with its fresh one in
   every run (own rows osc_table_rows and osc_table_df), so a change that moves the table
   fails CI until the tables are written again. **CI at 5ead340:** 49.7 minutes, 194 CPU
-  minutes, exit 0 (the pump bench 0.8-1.5 minutes a run, the loop 10.4-11.6).
+  minutes, exit 0 (the pump bench 0.8-1.5 minutes a run, the loop 10.4-11.6). **CI at
+  d21d5aa**, with the jitter estimate in the blocks bench: 57.1 minutes, 230 CPU minutes,
+  over the CPU budget again (open: ci_cpu_budget; README, CI time).
 - **Tried first, not kept:** signoff's own `[[rebuilt]]` entry (committed benches/osc/*.tsv
   against build/osc/*.tsv, which the blocks bench wrote): signoff judges rebuilt views
   before it runs the benches, so it found no built table ("there is no file

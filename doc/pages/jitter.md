@@ -460,6 +460,27 @@ The blocks bench calls it at every corner after its model step, with the oscilla
 density from its settled run (`benches/osc_noise.sh`), and prints `jitter_ps`; there
 JITTER_JOBS=1 runs the decks one after another (a bench has one core).
 
+In CI (**CI** at d21d5aa: `.ci/run`, the blocks bench at each corner; schematic and model;
+every figure an ESTIMATE):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| jitter_ps, 10 kHz-100 MHz, all five sources | 0.343 | 0.412 | 0.315 |
+| oscillator's share (vco) | 0.185 | 0.268 | 0.242 |
+| pump's share | 0.233 | 0.255 | 0.167 |
+| filter resistors' share (res) | 0.161 | 0.158 | 0.106 |
+| dividers' share (div) | 0.054 | 0.084 | 0.038 |
+| reference path's share (ref) | 0.019 | 0.032 | 0.013 |
+| output phase noise at 1 MHz (in band), dBc/Hz | -103.6 | -101.6 | -103.7 |
+| free-running oscillator at 1 MHz, dBc/Hz | -102.1 | -99.9 | -98.3 |
+
+The row jitter (at most 1.5 ps) and its stretch (1.2 ps) are met at every corner, and the
+architecture's budget of 0.8 ps (own row jitter_budget); the architecture's -105 dBc/Hz for
+the oscillator at 1 MHz and for the output in band are missed at every corner (own rows
+osc_phase_noise and inband_phase_noise, on `signoff/pending`): the oscillator's tail gate
+filter is the cause ("The oscillator", and doc/failures.md). The blocks bench's jitter steps
+(osc_noise.sh and jitter.sh) took about 75 s of CPU a corner.
+
 ## Phase-noise plot by source
 
 `benches/pn_plot.sh DUMP PNG [LABEL]` (gnuplot) draws L(f) in dBc/Hz of each source's
@@ -467,7 +488,8 @@ share at the output and of the total from a `--dump` file, labelled an estimate.
 `make plots PN_DUMP=OUTDIR/pn_by_source.tsv` (doc/plots/make_plots.sh; default
 build/jitter/tt/pn_by_source.tsv) writes doc/plots/phase_noise_by_source.png, and skips it
 when the dump's oscillator density (OUTDIR/vco_source.txt, written by jitter.sh) is a
-stand-in of tests/cases. No such plot is committed until the oscillator's density is in.
+stand-in of tests/cases. The committed plot is the worst corner's, ss_hot, from the blocks
+bench of CI at d21d5aa (its jitter/pn_by_source.tsv).
 
 ## Not built yet
 
