@@ -249,118 +249,157 @@ box("m5", AF / 2 + 0.6, YF - 0.6, 7.6, YF + AF + 0.6)
 vias("tv1", 6.12, YF - 0.18, 7.5, YF + AF + 0.18, enc=0.0, metals=False)
 box("tm1", 5.7, YF - 0.6, XT_IN, YF + AF + 0.6)
 
-# ---- bridge rppd (5 kohm), side by side on the axis under the varactors: bp/bn_ outer,
-# ap/an inner; top ends on the bridge nodes, bottom ends on the taps
-YPB = 85.0                       # substrate tie under them
-pcell("ptap1", -XVSS - 0.3, YPB, w="%.2fu" % (2 * XVSS + 0.6), l="0.8u")
-box("m1", -XVSS - 0.3, YPB + 0.1, XVSS + 0.3, YPB + 0.7)
-YRB = 86.9
-RX = {"bp": -2.1, "ap": -0.7, "an": 0.7, "bn_": 2.1}
-for net, xr in RX.items():
-    pcell("rppd", xr - 0.25, YRB, w="0.5u", l="9.5u", b=0)
-    if net in ("bp", "bn_"):
-        via1pt(xr, YRB - 0.28)
-box("m1", -0.93, YRB - 0.43, 0.93, YRB - 0.13)
-port("vbp", "m1", -0.3, YRB - 0.43, 0.3, YRB - 0.13)
-box("m2", -2.25, YRB - 0.43, 2.25, YRB - 0.13)
-port("vbn", "m2", -0.3, YRB - 0.43, 0.3, YRB - 0.13)
-
-# ---- varactor bridge: two rows a side of 20 single fingers (1 um x 0.25 um), the vtp
-# half's (A: gate = ap/an, source/drain = vtp) and the vtn half's (B: gate = vtn,
-# source/drain = bp/bn_) alternating; the upper row is flipped (gates down), shifted by
-# half a pitch and starts with the other kind. Both rows' gates share the ap/an and vtn
-# buses between them; each row has its own vtp and bp/bn_ buses outside.
-# Buses: Metal2 1.2 um, 0.6 um apart; the bridge nodes' (ap/an, bp/bn_) with Metal3 and
-# Metal4 on top and Via4 into the coupling cap's bottom plate right above.
+# ---- varactor bridge. The bridge's cancellation asks that its two halves weigh alike on
+# the tank, so the vtp half's nodes (ap/an) and the vtn half's (bp/bn_) are drawn as mirror
+# images of each other about the rows' middle line YM, the vtp half's buses standing where
+# the vtn half's stand mirrored, and vtp where vtn: the same layers, widths, lengths and
+# neighbours.
+# Rows: two a side of 20 single fingers (1 um x 0.25 um), the vtp half's (A: gate = ap/an,
+# source/drain = vtp) and the vtn half's (B: gate = vtn, source/drain = bp/bn_)
+# alternating, the upper row starting with the other kind (checkerboard). Both rows are
+# drawn alike (gates up), each with four buses of its own, 1.2 um Metal2 0.6 um apart:
+# below the row its source/drain buses (vtp near, bp/bn_ far), above it its gate buses
+# (vtn near, ap/an far), each pair the mirror of the other about the row's activ. Stack
+# from the bottom: bp0 vtp0 |row 0| vtn0 ap0  bp1 vtp1 |row 1| vtn1 ap1, which mirrors
+# about YM with ap<->bp and vtp<->vtn. A finger's net reaches its bus by Metal1 stubs
+# from a Metal1 bar (the gate's over its contact, the source/drain's joining its two
+# strips, the bars mirrored), so ap's gate stubs cross vtn as bp's source/drain stubs
+# cross vtp. A gate has one stub, a source/drain two: the vtp half weighs about 6 % more
+# on the tank per fF on its nodes, and the axis (ap-an) and ap-bp couplings count against
+# it too, so bp carries 4 fF more than ap for the two halves to weigh alike (two gate
+# stubs: equal fF, 43.8 each, and a common-mode ratio 0.032 off the devices'; design
+# failures, Drawn bank). The first bridge shared the ap and vtn buses between flipped
+# rows: 37.7 fF of wiring on bp against 28.5 on ap.
+# The bridge nodes' buses carry Metal3 over the Metal2 and, under their own coupling
+# cap's plate only, Metal4 (13.0 um each) with Via4 into the plate.
 P, XIN, NF = 1.3, 3.6, 20
 AC = 12.8                        # coupling cmim side
-XB = 0.9 + AC + 1.8              # |x| of the outer pair's inner MIM edge (plates 0.6 apart)
-Y0 = 98.9                        # lower row's activ bottom
-YM = Y0 + 3.25                   # the rows mirror about this line
+XA = 1.5                         # |x| of the inner pair's MIM edge: ap's and an's plates
+                                 # 1.8 um apart across the axis (0.6 coupled them by 1.6 fF)
+XB = XA + AC + 1.8               # |x| of the outer pair's inner MIM edge (plates 0.6 apart)
 XO = XIN + NF * P                # |x| of the rows' outer end
+YB0 = 97.1                       # stack bottom (bp0), 0.27 over the ap rppd's head pads
+RP = 8.0                         # row pitch: 7.4 um of row and buses, 0.6 to the next
+YR = [YB0 + 3.2, YB0 + 3.2 + RP]           # activ bottoms
+YM = YR[0] + 0.5 + RP / 2                  # the stack's mirror line
+XBN = 1.3                        # bridge buses' inner end |x| (vtp/vtn cross the axis)
+XM4 = {"ap": (XBN, XA + AC + 0.6), "bp": (XB - 0.6, XB - 0.6 + XA + AC + 0.6 - XBN)}
+# buses relative to a row's activ bottom: the near pair mirrors about the activ's centre
+REL = {"bp": (-3.2, -2.0), "vtp": (-1.4, -0.2), "vtn": (1.2, 2.4), "ap": (3.0, 4.2)}
+BUS = {"%s%d" % (n, r): (YR[r] + lo, YR[r] + hi) for r in (0, 1) for n, (lo, hi) in REL.items()}
+GSTUBS = (0.465,)               # a gate's one stub, at its centre (x0 + 0.465)
+TARGET = {("A", "g"): "ap", ("A", "d"): "vtp", ("B", "g"): "vtn", ("B", "d"): "bp"}
 
 
-def ym(y, row):
-    return y if row == 0 else 2 * YM - y
+def stubs(s, x0, y_bar, net, row, up):
+    """The Metal1 stubs of one finger's gate (up: one, GSTUBS) or source/drain (two), from
+    its bar to the far edge of its bus, with two Via1 on each at the bus's centre."""
+    b1, b2 = BUS[net + str(row)]
+    yend = b2 if up else b1
+    yc = (b1 + b2) / 2
+    for xs in (GSTUBS if up else (0.15, 0.78)):
+        xs += x0
+        box("m1", S(s, xs - 0.13), y_bar, S(s, xs + 0.13), yend)
+        for k in (-1, 1):
+            box("v1", S(s, xs) - 0.095, yc + 0.25 * k - 0.095, S(s, xs) + 0.095, yc + 0.25 * k + 0.095)
 
 
-BUS = {"ap": (Y0 + 1.75, Y0 + 2.95), "vtn": (Y0 + 3.55, Y0 + 4.75),
-       "vtp0": (Y0 - 1.4, Y0 - 0.2), "bp0": (Y0 - 3.2, Y0 - 2.0),
-       "vtp1": (2 * YM - Y0 + 0.2, 2 * YM - Y0 + 1.4), "bp1": (2 * YM - Y0 + 2.0, 2 * YM - Y0 + 3.2)}
 for row in (0, 1):
-    yv = Y0 if row == 0 else 2 * YM - Y0 - 1.0          # activ bottom
+    yv = YR[row]
     for s in (-1, 1):
         for i in range(NF):
             kind = "A" if (i + row) % 2 == 0 else "B"
-            x0 = XIN + P * i + (P - 0.93) / 2 + 0.65 * row
+            x0 = XIN + P * i + (P - 0.93) / 2
             if s < 0:
                 pcell("nmos", -x0, yv, mirror=True, rot=180, w="1u", l="0.25u", ng=1)
             else:
                 pcell("nmos", x0, yv, w="1u", l="0.25u", ng=1)
             # right-hand frame: activ [x0, x0 + 0.93], gate centre x0 + 0.465
             xg = x0 + 0.465
-            box("poly", S(s, xg - 0.2), ym(Y0 + 1.10, row), S(s, xg + 0.2), ym(Y0 + 1.50, row))
-            box("cont", S(s, xg - 0.08), ym(Y0 + 1.24, row), S(s, xg + 0.08), ym(Y0 + 1.40, row))
-            g = BUS["ap"] if kind == "A" else BUS["vtn"]
-            yend = max(g) if (row == 0) else min(g)
-            box("m1", S(s, xg - 0.13), ym(Y0 + 1.19, row), S(s, xg + 0.13), yend)
-            yc = sum(g) / 2
-            box("v1", S(s, xg) - 0.095, yc - 0.095, S(s, xg) + 0.095, yc + 0.095)
-            d = BUS[("vtp" if kind == "A" else "bp") + str(row)]
-            yend = min(d) if row == 0 else max(d)
-            yc = sum(d) / 2
-            for xs in (x0 + 0.15, x0 + 0.78):
-                box("m1", S(s, xs - 0.13), yend, S(s, xs + 0.13), ym(Y0 + 0.3, row))
-                for k in (-1, 1):
-                    box("v1", S(s, xs) - 0.095, yc + 0.25 * k - 0.095,
-                        S(s, xs) + 0.095, yc + 0.25 * k + 0.095)
+            box("poly", S(s, xg - 0.2), yv + 1.10, S(s, xg + 0.2), yv + 1.50)
+            box("cont", S(s, xg - 0.08), yv + 1.24, S(s, xg + 0.08), yv + 1.40)
+            # gate bar over the contact, and the source/drain bar its mirror under the activ
+            box("m1", S(s, x0 + 0.02), yv + 1.19, S(s, x0 + 0.91), yv + 1.45)
+            box("m1", S(s, x0 + 0.02), yv - 0.45, S(s, x0 + 0.91), yv - 0.19)
+            stubs(s, x0, yv + 1.19, TARGET[(kind, "g")], row, True)
+            stubs(s, x0, yv + 0.3, TARGET[(kind, "d")], row, False)
 for name, (b1, b2) in BUS.items():
-    if name.startswith("vt"):
-        spans = [(-XO - 1.6, XO + 1.6)]
-    else:
-        xi = 0.45 if name == "ap" else 1.85
-        spans = [(-XO - 0.75, -xi), (xi, XO + 0.75)]
-    for xa, xb in spans:
-        box("m2", xa, b1, xb, b2)
-        if not name.startswith("vt"):
-            vias("v2", xa, b1, xb, b2)
-            # Metal4 only under the node's own coupling cap (none under the other's plate)
-            s = 1 if xa > 0 else -1
-            xc = (0.45, 0.9 + AC + 0.6) if name == "ap" else (XB - 0.6, XO + 0.75)
-            vias("v3", S(s, max(xc[0], abs(xi))), b1, S(s, xc[1]), b2)
-port("vtn", "m2", -0.3, BUS["vtn"][0], 0.3, BUS["vtn"][1])
+    net = name[:-1]
+    if net.startswith("vt"):
+        box("m2", -XO - 2.3, b1, XO + 2.3, b2)
+        continue
+    for s in (-1, 1):
+        box("m2", S(s, XBN), b1, S(s, XO + 0.75), b2)
+        vias("v2", S(s, XBN), b1, S(s, XO + 0.75), b2)
+        # Metal4 only under the node's own coupling cap (none under the other's plate)
+        vias("v3", S(s, XM4[net][0]), b1, S(s, XM4[net][1]), b2)
 port("vtp", "m2", -0.3, BUS["vtp0"][0], 0.3, BUS["vtp0"][1])
-# vtp: the two rows' lines tied on the axis and at both outer ends (Metal4)
-for xt in (-XO - 1.3, 0.0, XO + 1.3):
-    box("m4", xt - 0.15, BUS["vtp0"][0], xt + 0.15, BUS["vtp1"][1])
-    for b in ("vtp0", "vtp1"):
-        stack(xt - 0.15, BUS[b][0], xt + 0.15, BUS[b][1], "m2", "m4")
-# bridge rppd top ends: bp/bn_ straight into the lower bp/bn_ line, ap/an by Metal4
+port("vtn", "m2", -0.3, BUS["vtn1"][0], 0.3, BUS["vtn1"][1])
+# each line's two buses tied at both outer ends (Metal4), vtp's from vtp0 across vtn0,
+# vtn's from vtn1 across vtp1: the mirror of each other
+for s in (-1, 1):
+    for net, xt in (("vtp", XO + 1.3), ("vtn", XO + 2.0)):
+        b0, b1 = BUS[net + "0"], BUS[net + "1"]
+        box("m4", S(s, xt) - 0.15, b0[0], S(s, xt) + 0.15, b1[1])
+        for b in (b0, b1):
+            stack(S(s, xt) - 0.15, b[0], S(s, xt) + 0.15, b[1], "m2", "m4")
+
+# ---- bridge rppd (5 kohm), side by side on the axis under the stack: bp/bn_ inner,
+# ap/an outer; top ends on the bridge nodes (bp/bn_ by Metal1 into bp0, ap/an by Metal4 up
+# to ap0 across bp0, vtp0 and vtn0, 4.2 um apart), bottom ends on the taps
+YPB = 85.0                       # substrate tie under them
+pcell("ptap1", -XVSS - 0.3, YPB, w="%.2fu" % (2 * XVSS + 0.6), l="0.8u")
+box("m1", -XVSS - 0.3, YPB + 0.1, XVSS + 0.3, YPB + 0.7)
+YRB = 86.9
+RX = {"ap": -2.1, "bp": -0.7, "bn_": 0.7, "an": 2.1}
 for net, xr in RX.items():
+    pcell("rppd", xr - 0.25, YRB, w="0.5u", l="9.5u", b=0)
     if net in ("bp", "bn_"):
-        box("v1", xr - 0.095, YRB + 9.685, xr + 0.095, YRB + 9.875)
+        # Metal1 up the rppd's end and over to Via1 under bp0's inner end
+        via1pt(xr, YRB - 0.28)
+        b1, b2 = BUS["bp0"]
+        sx = 1 if xr > 0 else -1
+        box("m1", xr - 0.13, YRB + 9.63, xr + 0.13, b2 - 0.35)
+        box("m1", xr - 0.13, b2 - 0.85, S(sx, XBN + 0.4), b2 - 0.35)
+        vias("v1", S(sx, XBN + 0.05), b2 - 0.85, S(sx, XBN + 0.35), b2 - 0.35, enc=0.0,
+             metals=False)
     else:
         stack(xr - 0.225, YRB + 9.53, xr + 0.225, YRB + 9.93, "m1", "m4")
-        box("m4", xr - 0.225, YRB + 9.53, xr + 0.225, BUS["ap"][1])
-# substrate tie over the rows, vss rails up to it
-YPT = BUS["bp1"][1] + 1.2
+        box("m4", xr - 0.225, YRB + 9.53, xr + 0.225, BUS["ap0"][1])
+# taps: vbn on Metal2 over the inner pair's ends, vbp on Metal1 under them from the outer's
+box("m2", -0.93, YRB - 0.43, 0.93, YRB - 0.13)
+port("vbn", "m2", -0.3, YRB - 0.43, 0.3, YRB - 0.13)
+for xr in (-2.1, 2.1):
+    box("m1", xr - 0.23, YRB - 0.95, xr + 0.23, YRB - 0.13)
+box("m1", -2.33, YRB - 0.95, 2.33, YRB - 0.65)
+port("vbp", "m1", -0.3, YRB - 0.95, 0.3, YRB - 0.65)
+
+# substrate tie over the rows and, its mirror under them, a vss Metal1 line beside the
+# bridge rppd; vss rails up to the tie
+YPT = BUS["ap1"][1] + 1.2
 pcell("ptap1", -XVSS - 0.3, YPT, w="%.2fu" % (2 * XVSS + 0.6), l="0.8u")
 box("m1", -XVSS - 0.3, YPT + 0.1, XVSS + 0.3, YPT + 0.7)
 for s in (-1, 1):
+    box("m1", S(s, 2.8), BUS["bp0"][0] - 1.9, S(s, XVSS + 0.3), BUS["bp0"][0] - 1.3)
     box("m1", S(s, XVSS - 0.3), 0.1, S(s, XVSS + 0.3), YPT + 0.7)
 
-# coupling caps (12.8 um) right over the rows: inner pair ap/an, outer pair bp/bn_, top
-# plates on the tank; Via4 from each bridge node's Metal4 lines into its own plate only
+# coupling caps (12.8 um) right over the rows, centred on YM: inner pair ap/an, outer pair
+# bp/bn_, top plates on the tank. Via4 from each bridge node's Metal4 into its own plate
+# only; the outer buses (bp0 under, ap1 over) lie past the MIM, so each plate's Metal5 runs
+# on over its own outer bus (bp's down, ap's up: mirrors again)
 YCM = YM - AC / 2                # MIM bottom
 for s in (-1, 1):
-    xa = S(s, 0.9) if s > 0 else -0.9 - AC
+    xa = S(s, XA) if s > 0 else -XA - AC
     xb = S(s, XB) if s > 0 else -XB - AC
     pcell("cmim", xa, YCM, w="%.2fu" % AC, l="%.2fu" % AC)
     pcell("cmim", xb, YCM, w="%.2fu" % AC, l="%.2fu" % AC)
-    box("tm1", S(s, 0.9 + AC / 2), YM - 2.0, S(s, XT_IN), YM + 2.0)
-    vias("v4", S(s, 0.9), BUS["ap"][0], S(s, 0.9 + AC), BUS["ap"][1], metals=False)
-    for b in ("bp0", "bp1"):
-        vias("v4", S(s, XB), BUS[b][0], S(s, XB + AC), BUS[b][1], metals=False)
+    box("tm1", S(s, XA + AC / 2), YM - 2.0, S(s, XT_IN), YM + 2.0)
+    box("m5", S(s, XA - 0.6), YCM + AC, S(s, XA + AC + 0.6), BUS["ap1"][1])
+    box("m5", S(s, XB - 0.6), BUS["bp0"][0], S(s, XB + AC + 0.6), YCM)
+    for net, mim in (("ap", XA), ("bp", XB)):
+        xv = (max(mim, XM4[net][0]), min(mim + AC, XM4[net][1]))
+        for b in (net + "0", net + "1"):
+            vias("v4", S(s, xv[0]), BUS[b][0], S(s, xv[1]), BUS[b][1], metals=False)
 
 # ---- tank buses (TopMetal1) and their ports
 for s, name in ((-1, "outp"), (1, "outn")):

@@ -6,10 +6,15 @@ varactor finger as its own PSP instance (167 MOS instances against the schematic
 the oscillator's transients on it run three times as long. With "c" the fingers of one
 device share their four nets, so they are parallel: this writes each group of instances
 with the same model, nets (drain and source taken in either order), w, l and other
-parameters as one instance with m = the group's count and the group's mean junction areas
-and perimeters (ad, as, pd, ps), which the junction model scales linearly, so the group's
-junction capacitance and leakage are kept. Every other line (the wiring's capacitors, the
-rppd and cap_cmim, the subcircuit lines) is copied as it is.
+parameters, junction areas and perimeters (ad, as, pd, ps) included, as one instance with
+m = the group's count, so the merged netlist simulates as the unmerged one does. The areas
+are not averaged across a group: Magic gives a net's whole source/drain area to one finger
+(as = 43.7 um2 on one of bp's 20 fingers) and as = 0 to the others, which the kit's model
+reads as "take the finger's own default" (0.34 um2 a side); a mean (2.2 um2 on all 20) is
+no longer 0, overrides that default on every finger and put 3x the drawn diffusion on the
+bridge's vtn half (the extracted bank's capacitance common-mode ratio +0.049 against
+-0.122 unmerged; design failures, Drawn bank). Every other line (the wiring's capacitors,
+the rppd and cap_cmim, the subcircuit lines) is copied as it is.
 
 Usage: bank_merge.py IN.spice OUT.spice. Fails on a MOS line it cannot read or a file with
 no MOS instance.
@@ -58,7 +63,8 @@ def main(src, dst):
                 d, s = s, d
                 areas["ad"], areas["as"] = areas["as"], areas["ad"]
                 areas["pd"], areas["ps"] = areas["ps"], areas["pd"]
-            key = (model, d, g, s, b, tuple(sorted(params.items())))
+            key = (model, d, g, s, b, tuple(sorted(params.items())),
+                   tuple(round(areas[k] * 1e18) for k in AREAS))
             if key not in groups:
                 groups[key] = [name, 0, {k: 0.0 for k in AREAS}]
                 body.append(key)
@@ -75,7 +81,7 @@ def main(src, dst):
         for item in body:
             if isinstance(item, tuple):
                 name, count, area = groups[item]
-                model, d, g, s, b, params = item
+                model, d, g, s, b, params = item[:6]
                 extra = " ".join("%s=%s" % kv for kv in params)
                 geo = " ".join("%s=%.6g" % (k, area[k] / count) for k in AREAS)
                 out.write("%s %s %s %s %s %s %s %s m=%d\n" % (name, d, g, s, b, model, geo, extra, count))
