@@ -141,7 +141,7 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - B1
      - the drawn bank: asymmetry between the bridge's halves (wires, varactor placement, the rppd) turns a common-mode step of the lines into differential tuning, and the bridge's cancellation is lost
      - the halves drawn symmetric about the block's axis, each half's varactors interleaved, the bridge rppd side by side (``layout/bank.py``); Kcm and Kcm/Kv on the extracted bank at every corner (blocks bench, ``tuning.sh``'s common-mode points), against the schematic's +1.7 / +2.1 / +0.7 %
-     - drawn: the bridge's section is exactly symmetric about the axis on every drawing layer (a mirror check of the shapes of ``layout/bank.py``'s GDS), the switched units not exactly (one fixed cap_cmim with its plate on outn, strips one pitch apart); Kcm on the extracted bank not run yet: ``signoff/pll.toml`` still simulates the bank's schematic (``signoff/pending``: layout)
+     - drawn: the bridge's section is exactly symmetric about the axis on every drawing layer (a mirror check of the shapes of ``layout/bank.py``'s GDS), and its two halves are mirror images of each other about the rows' middle line (ap<->bp, vtp<->vtn: both rows alike, four buses each; a gate's one stub against a source/drain's two, so the halves weigh alike on the tank); the switched units not exactly (one fixed cap_cmim with its plate on outn, strips one pitch apart). On the extracted bank alone (``benches/bank_cm.sh``, tt, code 0): the wiring's share of the common-mode ratio dC/dvcm over dC/dvd at vd = 0 is -0.002 (rc) / -0.003 (merged c) against +0.026 / +0.025 in the first draw; bridge nodes' wiring ap 39.3 / bp 43.4 fF (28.5 / 37.7) (design failures, Drawn bank, attempts 2a-2d). Kcm in the loop on this drawing not run yet; ``signoff/pll.toml`` still simulates the bank's schematic (``signoff/pending``: layout)
    * - B2
      - the drawn bank: the switches' and wires' series resistance lowers the tank's Q (less swing, less start-up margin, more phase noise)
      - wide, short tank wires and switch straps with several vias; the tank's swing and the oscillator's start-up margin on the extracted bank at every corner (blocks bench: amp_diff_min_v; ``osc_gm.sp``), the bank's own capacitance and loss at 7.5 GHz on the extracted block alone (the bank bench of ``signoff/bank.toml``)
@@ -149,7 +149,7 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - B3
      - the drawn bank: wire capacitance shifts the bands (f_low, f_high) and the bridge's share of the tank, and with it the overlap of adjacent bands
      - the rows osc_low, osc_high and band_overlap on the extracted bank at every corner (blocks bench), and bank_overlap on the extracted block alone (``signoff/bank.toml``, the least overlap of adjacent codes' capacitance ranges over vd = +/-0.7 V at 7.5 GHz); the extracted wiring capacitance (signoff's pex figure) against the schematic's estimated wire loads
-     - **bank** (``signoff run signoff/bank.toml``, extracted, rc): 446.1 fF of wiring; bank_overlap 50.0 / 41.8 / 56.8 % at tt / ss_hot / ff_cold against 47.7 / 39.9 / 54.2 % on the schematic: met; the step a code and the bridge's span both fall by about 18-20 % (16.6 against 20.6 fF and 34.7 against 42.1 fF at tt); the oscillator rows on the extracted bank not run yet (``signoff/pending``: layout)
+     - **bank-sym** (``signoff run signoff/bank.toml``, extracted, rc, the bridge redrawn for B1): 476.7 fF of wiring; bank_overlap 49.2 / 40.9 / 56.1 % at tt / ss_hot / ff_cold against 47.7 / 39.9 / 54.2 % on the schematic: met; the step a code and the bridge's span fall by about 19 % (16.6 against 20.6 fF and 34.1 against 42.1 fF at tt); the oscillator rows on the extracted bank not run yet (``signoff/pending``: layout)
    * - E1
      - the tuning table read the oscillator before its lines settled: the varactors' start-up charge lands on the lines (+25-33 mV of vd) and the bridge taps, and the tail source's gate moves too; the settled oscillator ran 6.6 MHz slow at the table's lock vd (tt), and the lock vd, the pump bench's middle point, the model, the behavioural oscillator and the open-loop preset carried it
      - each table point at the lines' measured mean vd over its count (tuning.tsv: vd, vd_set, vcm_meas, vbp, vbn), the lock band's rows either side of the lock point and one at it counted again over 52-60 ns, ``lock_vd.sh`` ending on a 52-60 ns point; row settled_error (own): a 150 ns run preset at the table's lock vd, counted over its last 10 ns, less the table at the vd its lines hold there, +/-1 MHz at every corner; row open_loop_error counted on settled lines (a kick run, then a run with each kicked node preset its kick short of its place); the settling run's rows on the corrected table; ``make loop-transistor`` at tt, ss_hot and ff_cold

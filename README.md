@@ -43,7 +43,9 @@ One block a file in `cells/`: `bias`, `refbuf`, `pfd`, `cp`, `lf`, `vco_core`, `
 Every figure is from the schematic (transistors on the kit's models, kit resistors and
 capacitors, estimated wire loads) or from the model on parameters taken from the schematic
 at the corner, but the drawn bank's own rows, which come from its extraction alone (run
-**CI bank**); the oscillator and the loop still simulate the bank's schematic. Run **CI**
+**bank-sym**: `signoff run signoff/bank.toml -j 1` at 065cc3d, the bridge redrawn
+symmetric; before it **CI bank**); the oscillator and the loop still simulate the bank's
+schematic. Run **CI**
 is `.ci/run` (`make test`) on a clean clone with an empty HOME at commit 99bc501, 8 cores:
 **CI bank** is its `signoff run signoff/bank.toml`, the rest its `signoff run
 signoff/pll.toml`; run **loop-transistor** is `make loop-transistor` at tt, ss_hot and
@@ -89,8 +91,8 @@ settle_on_transistors therefore prints 0.
 | settling run's mean less the pump bench at its lock vd, ps | -5..5 | +0.20 | +0.54 | +0.49 | CI loop |
 | settling run all transistors (stretch) | 1 | 0 | 0 | 0 | CI loop |
 | whole transistor loop (850 ns), the trim code held: step, ps; largest error, last 50 cycles, ps; model gap, %; mean less pump bench, ps | as above | 270.1; 2.97; +9.9; -1.61 | 269.5; 0.68; +9.6; -1.75 | 270.0; 0.83; +5.9; -1.19 | loop-transistor |
-| the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.0 | 41.8 | 56.8 | CI bank |
-| the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 446.1 fF | | | CI bank |
+| the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 49.2 | 40.9 | 56.1 | bank-sym |
+| the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 476.7 fF | | | bank-sym |
 | the logic's flow (OpenROAD, routed): routing and antenna violations; setup/hold slack at slow and fast with 5 % derate, ns; logic power at typical (an estimate), mW | 0; >= 0; <= 36 | 0 and 0; +1.736/+0.158 slow, +3.427/+0.104 fast; 6.282 | | | CI flow |
 | the whole IP's power at tt (loop + logic), mW | <= 36 | 20.85 | | | CI loop + flow |
 | integrated jitter, ps rms (estimate) | <= 1.5 | not estimated | | | pending |

@@ -46,6 +46,7 @@ ff_wcs. Every figure below names one of these runs.
 | **CI-c184d0f**, **loop-transistor-c184d0f** | the same two at commit c184d0f (loop-transistor at tt only), before the tuning table and the open-loop count were read on settled lines | c184d0f | as above |
 | **flow** | `signoff sim signoff/pll.toml flow` (`flow/run.sh`): the kit's stock OpenROAD flow on `rtl/`, two threads, then the slack at slow and at fast and the power at typical from the routed design | 3eff716 with this version's flow/ | routed logic, its extracted parasitics (OpenROAD's RCX); power an estimate at a mean activity |
 | **bank-q** | `signoff run signoff/bank.toml` (extracted, "rc") and `signoff sim signoff/bank.toml bank --schematic` at tt, ss_hot and ff_cold: the bank bench with its Q figures | 3eff716 with this version's bank bench | extracted bank alone; schematic bank alone |
+| **bank-sym** | `signoff run signoff/bank.toml -j 1` (DRC, LVS, extraction "rc", the bank bench at tt, ss_hot and ff_cold, the fault bank_via) with the bridge redrawn symmetric (design review B1), and `benches/bank_cm.sh` on its netlist and on `make bank-netlist`'s (tt) | 065cc3d | extracted bank alone; schematic bank alone (bank_cm.sh) |
 | **blocks-extracted-57** | `signoff sim signoff/pll.toml blocks -D bank_layout=build/layout/bank.gds` (`make blocks-extracted`) at tt, ss_hot and ff_cold, with the fixed cap at 57 fF (not this version's 95 fF) in the schematic and the drawn bank | 3eff716 with that cap | the oscillator, spur and model on the drawn bank's "c" extraction (fingers merged), the rest schematic |
 | **crossings** | `JOBS=3 make crossings` (`benches/crossings.sh`): each block's shortest bench, the blocks bench's oscillator, divider and loop-model steps, at ss_cold, ff_hot, ss_bcs and ff_wcs | 18a3d86 with this version's crossings.sh (its model step) | schematic; *model* rows fitted to it |
 | **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before**, **CI-earlier** | earlier runs of the same circuits (`cells/` as in 17ae2f6; **pump-tt-before** before div15's fb buffer) with the benches as they were before this version's changes to their point sets, the pump's search and the loop's settling run: `signoff sim` of blocks and loop at the three corners, the pump's ten mismatch samples at ss_hot, the pump bench by hand at tt, and `make test` on a clean clone (137 minutes) | commits before 500e0b5's history (not in this repository) | schematic; *model* rows fitted to it |
@@ -662,14 +663,18 @@ simulated), sg13_lv_pmos, rppd; its wires and ports by hand) writes
 symmetric about the block's axis (a mirror check of its shapes found it exact on every
 drawing layer), each half's varactor fingers alternate in rows, the four bridge rppd sit
 side by side on the axis, and the coupling caps sit over the rows with wide buses into each
-plate. The switched units are not exactly symmetric: the fixed cap is one cap_cmim with its
+plate. Its two halves are mirror images of each other about the rows' middle line (the
+vtp half's buses where the vtn half's stand, vtp where vtn), with one stub to a gate
+against two to a source/drain, so that both halves weigh alike on the tank: on the
+extracted bank alone the wiring moves the common-mode ratio dC/dvcm over dC/dvd by
+-0.002 (first draw +0.026; **bank-sym**, `benches/bank_cm.sh`, tt, code 0). The switched units are not exactly symmetric: the fixed cap is one cap_cmim with its
 bottom plate on outn, as the schematic has it, and the switches' strips and the bias
 tracks differ by one pitch side to side.
 
 **bank** (`signoff run signoff/bank.toml`: kind analog, the locked `signoff/bank.limits.toml`
 included; extracted view, Magic, parasitics "rc"): DRC no violation (the kit's deck;
 density and antenna rules not run), LVS "37 devices and 11 ports match", extraction
-446.1 fF of wiring and 2198 resistors, 75.20 x 110.66 um (8321.6 um2). The fault bank_via
+476.7 fF of wiring and 2177 resistors, 75.20 x 114.56 um (8614.9 um2) (**bank-sym**). The fault bank_via
 (`tests/faults/bank_via.patch`: bit 0's unit drawn without the Via1 cuts of its outn side's
 switch strips) fails LVS, as it must.
 
@@ -679,31 +684,33 @@ code 0..7 at the nine rows of vd; `pllmeasure cap-overlap` gives the least overl
 adjacent codes' capacitance ranges as a share of the smaller code's span (row
 bank_overlap, >= 20 %). Schematic (`signoff sim`, with `layout = ""` in a scratch copy of the
 configuration, 29 points a code) against the extracted block (`signoff sim
-signoff/bank.toml bank`, nine points a code):
+signoff/bank.toml bank`, nine points a code; the extracted columns from **bank-sym**):
 
 | | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
 |---|---|---|---|---|---|---|
-| least overlap of adjacent codes, % (bank_overlap >= 20; *extracted* columns) | 47.7 | 50.0 | 39.9 | 41.8 | 54.2 | 56.8 |
+| least overlap of adjacent codes, % (bank_overlap >= 20; *extracted* columns) | 47.7 | 49.2 | 39.9 | 40.9 | 54.2 | 56.1 |
 | worst pair | 3-4 | 3-4 | 3-4 | 3-4 | 3-4 | 1-2 |
-| code 0's C over vd = +0.7..-0.7 V, fF | 188.9-231.0 | 245.8-280.4 | 201.5-242.6 | 260.7-294.5 | 176.5-218.8 | 230.7-265.5 |
-| code 7's C, fF | 333.0-375.1 | 362.0-396.7 | 362.9-404.0 | 392.4-426.3 | 303.2-345.5 | 331.6-366.3 |
+| code 0's C over vd = +0.7..-0.7 V, fF | 188.9-231.0 | 247.5-281.6 | 201.5-242.6 | 262.5-295.8 | 176.5-218.8 | 232.3-266.5 |
+| code 7's C, fF | 333.0-375.1 | 363.7-397.8 | 362.9-404.0 | 394.2-427.5 | 303.2-345.5 | 333.2-367.3 |
 | mean step a code, fF | 20.6 | 16.6 | 23.1 | 18.8 | 18.1 | 14.4 |
-| the bridge's span (each code's C range), fF | 42.1 | 34.7 | 41.0 | 33.8 | 42.3 | 34.8 |
+| the bridge's span (each code's C range), fF | 42.1 | 34.1 | 41.0 | 33.3 | 42.3 | 34.2 |
 
-The extracted wiring adds about 57 fF at code 0 (switch nodes 23.7 fF, mostly the switch
-PCell's facing Metal1 strips; bridge nodes 20.8 fF; tank nodes 14.6 fF at tt, from the
-layout's AC check outside the benches) and cuts the step and the span by about 18-20 %,
-alike, so the overlap holds (it rises by 2 points).
+The extracted wiring adds about 59 fF at code 0 (in the first draw 57 fF: switch nodes
+23.7 fF, mostly the switch PCell's facing Metal1 strips; bridge nodes 20.8 fF; tank nodes
+14.6 fF at tt, from the layout's AC check outside the benches; the redrawn bridge adds
+1.2-1.7 fF across the tank to code 0's range) and cuts the step and the span by about 19 %, alike, so the
+overlap holds (it rises by 1.5 points).
 
-The bank's Q across the tank at 7.5 GHz, vd = 0, from the bank bench (**bank-q**; the bank
+The bank's Q across the tank at 7.5 GHz, vd = 0, from the bank bench (**bank-q**, the
+extracted columns **bank-sym**; the bank
 alone, its loss in switches, rppd, varactors and, extracted with "rc", the wires; the
 coil's Q of 11 sets most of the tank's):
 
 | | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
 |---|---|---|---|---|---|---|
-| code 0 | 26.2 | 38.0 | 27.8 | 39.6 | 23.0 | 34.0 |
-| code 7 | 32.4 | 33.0 | 28.4 | 28.3 | 31.5 | 33.5 |
-| least over every code and vd | 26.2 | 32.7 | 26.8 | 27.7 | 23.0 | 33.2 |
+| code 0 | 26.2 | 38.8 | 27.8 | 40.4 | 23.0 | 34.8 |
+| code 7 | 32.4 | 33.4 | 28.4 | 28.6 | 31.5 | 34.0 |
+| least over every code and vd | 26.2 | 33.2 | 26.8 | 28.0 | 23.0 | 33.8 |
 
 **The drawn bank in the loop (not yet):** the loop's benches run on the bank's schematic.
 One attempt (**blocks-extracted-57**: the blocks bench on Magic's "c" extraction, each

@@ -760,6 +760,58 @@ benches (tank driven differentially, taps held at vcm +/- 0.42 V, vd = vtp - vtn
   model's own gate resistance, and lumps a net's source/drain area on one device (as = 44 um2
   on one vtp-half finger in the "c" netlist); the "c" and "rc" netlists give the same
   capacitance within 0.6 fF but Q 32.6 and 36.3 at band 0.
+- **The bridge's halves weighed unlike on the tank (B1; attempts 2a-2d):** in the first draw
+  the ap/an and vtn buses were shared by two flipped rows while bp/bn_ had a bus per row
+  and their source/drain stubs crossed vtp's bus. Wiring per node (Magic's "rc" netlist of
+  `signoff run signoff/bank.toml --only drc,lvs,pex`, read net to net by
+  `layout/bank_caps.py`; the "c" netlist gives the same figures): ap 28.5 fF (vtn 9.0, vss
+  7.9, vtp 3.9, tank 1.4, bp 4.9, an 1.4), bp 37.7 fF (vtp 15.8, vss 14.0, vtn 1.4, tank
+  1.6, bp-bn_ 0). Measure (`benches/bank_cm.sh`, `benches/bank_cm.sp`, tt, code 0, the bank
+  alone): dC/dvcm over dC/dvd at vd = 0 (+/-50 mV each), on the whole extracted netlist
+  against the same netlist with its wiring capacitors dropped; the difference is the
+  wiring's share. First draw: -0.128 against -0.154 (rc; -0.161 on the schematic), share
+  +0.026; on the "c" netlist +0.025. **Why:** a bridge node's capacitance to AC ground
+  dilutes its half's share of the tank's change of C; per fF on both sides' nodes the ratio
+  moves by -0.0054 (ap/an) and +0.0051 (bp/bn_), twice that for a fF across the axis (ap-an,
+  bp-bn_: the differential swing), +0.0015 / -0.0018 for a fF to the tank, -0.0005 for ap-bp
+  (perturbations of the extracted netlist, tt). In the oscillating tank Kcm/Kv moves about
+  half as far as this ratio (schematic -0.161 with Kcm/Kv +1.7 %; attempt 1's merged netlist
+  +0.049, see the merge below, with 13-16 %), so the first draw's share alone is worth about
+  +1.4 % of Kv.
+  - 2a: both rows drawn alike (gates up), four buses each, the stack mirrored about the rows'
+    middle line with ap<->bp and vtp<->vtn, every finger's gate and source/drain reaching its
+    far bus by two Metal1 stubs. Totals equal (ap 43.8, bp 43.8 fF), but -0.186 (share
+    -0.032): ap and an faced each other across the axis (the inner coupling caps' plates
+    0.6 um apart, the ap/an rppd's Metal4 risers 1 um apart: 2.1 fF, which weighs twice),
+    and ap0 now lay beside bp1 (ap-bp 10.1 fF). **Change:** 2b, the ap/an rppd outer (risers
+    4.2 um apart), the bridge buses from |x| = 1.3: ap-an 1.6 fF, -0.182; 2c, the inner MIMs
+    from |x| = 1.5 (plates 1.8 um apart): ap-an 0.7 fF, -0.171. **Why still short:** the
+    vtp half weighs about 6 % more per fF, and ap carried 1.7 fF more to vss than bp (13.2
+    against 11.5).
+  - **Kept (2d):** each gate reaches its far bus by one Metal1 stub at its centre, each
+    source/drain by two. ap/an 39.3 fF (vss 12.9, vtn 10.5, vtp 3.9, tank 1.5, bp 9.8, an
+    0.7), bp/bn_ 43.4 fF (vtp 16.1, vss 11.6, vtn 3.9, tank 1.8, ap 9.8, bn_ 0.15); ratio
+    -0.156 against -0.154 devices alone (share -0.002) on "rc", -0.150 against -0.147
+    (share -0.003) on the merged "c" netlist; dC/dvd -81.9 fF/V (-83.2 first draw). The
+    halves' capacitances are not equal: what the bridge needs equal is their weight on the
+    tank, and bp carries 4 fF more to balance the vtp half's larger weight per fF. The rows'
+    stack is 15.4 um tall against the coupling caps' 12.8, so each plate's Metal5 runs on
+    over its outer bus (bp's down, ap's up); the block is 75.20 x 114.56 um (110.66 before),
+    wiring 476.7 fF (446.1). Bank bench: bank_overlap 49.2 / 40.9 / 56.1 % at tt / ss_hot /
+    ff_cold (50.0 / 41.8 / 56.8 before), code 0 247.5-281.6 fF and code 7 363.7-397.8 fF at
+    tt, bridge span 34.1 fF (34.7), Q at vd = 0 38.8 / 33.4 (codes 0 / 7, tt; 38.0 / 33.0)
+    (run **bank-sym**: `signoff run signoff/bank.toml -j 1`, extracted, rc: SIGNOFF PASS).
+- **`layout/bank_merge.py` spread Magic's lumped source/drain area over a device's
+  fingers:** Magic's "c" netlist gives the net's whole source/drain area to one finger
+  (as = 43.7 um2 on one of bp's 20 fingers, 3x the drawn diffusion) and as = 0 to the
+  others, which the kit's model reads as "compute this finger's own" (0.34 um2 a side); the
+  merge wrote the group's mean, 2.2 um2 on all 20, no longer 0, so the model took it on every
+  finger. On the first draw's merged netlist the ratio read +0.049 against -0.122 unmerged
+  (and -0.128 on "rc"): the merge's share, +0.171, is six times the wiring's (+0.026), so
+  most of attempt 1's Kcm in the loop (28.2 MHz/V, 13-16 % of Kv) was the merge's, not the
+  drawing's. **Change:** only fingers with the same areas merge (19 groups for 170
+  instances, 13 before), so the merged netlist simulates as the unmerged one does (-0.1215
+  both).
 
 
 ### The drawn bank in the loop (open: attempt 1)
