@@ -10,6 +10,9 @@
 #   make bank-netlist  the extracted bank for the loop's benches: Magic's C-only
 #                 extraction of that GDS (signoff extract), fingers merged
 #                 (layout/bank_merge.py), build/layout/bank_merged.spice
+#   make bank-cm  the bridge's common-mode balance on that netlist at CORNER (default tt):
+#                 benches/bank_cm.sh (schematic, extracted devices alone, extracted), and
+#                 each bridge node's wiring capacitance net to net (layout/bank_caps.py)
 #   make blocks-extracted  the blocks bench at CORNER (default tt) with that netlist in
 #                 place of the bank's schematic (outside CI: the loop's rows do not hold
 #                 on it yet, doc/failures.md)
@@ -20,7 +23,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup model test cpp-test rtl-check signoff loop loop-transistor blocks pump plots crossings layout bank-netlist blocks-extracted flow clean
+.PHONY: all setup model test cpp-test rtl-check signoff loop loop-transistor blocks pump plots crossings layout bank-netlist bank-cm blocks-extracted flow clean
 export PDK_ROOT ?= /opt/pdk
 
 all: model
@@ -88,6 +91,10 @@ bank-netlist: layout
 	  $(BUILD)/layout/bank.gds; } | sed 's|^include = .*|include = "signoff/pll.limits.toml"\n[vars]\nbank_extracted = ""|' > $(XCFG)
 	signoff extract $(XCFG) --to $(BUILD)/layout/magic --out $(BUILD)/signoff/extract bank
 	python3 layout/bank_merge.py $(BUILD)/layout/magic/bank.spice $(BUILD)/layout/bank_merged.spice
+
+bank-cm: bank-netlist
+	benches/bank_cm.sh $(BUILD)/layout/bank_merged.spice -c $${CORNER:-tt} -o $(BUILD)/bank_cm/$${CORNER:-tt}
+	python3 layout/bank_caps.py $(BUILD)/layout/bank_merged.spice
 
 blocks-extracted: model bank-netlist
 	signoff sim $(XCFG) blocks --corner $${CORNER:-tt} --samples 0 \
