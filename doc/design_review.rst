@@ -141,7 +141,7 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - B1
      - the drawn bank: asymmetry between the bridge's halves (wires, varactor placement, the rppd) turns a common-mode step of the lines into differential tuning, and the bridge's cancellation is lost
      - the halves drawn symmetric about the block's axis, each half's varactors interleaved, the bridge rppd side by side (``layout/bank.py``); Kcm and Kcm/Kv on the extracted bank at every corner (blocks bench, ``tuning.sh``'s common-mode points), against the schematic's +1.7 / +2.1 / +0.7 %
-     - drawn: the bridge's section is exactly symmetric about the axis on every drawing layer (a mirror check of the shapes of ``layout/bank.py``'s GDS), and its two halves are mirror images of each other about the rows' middle line (ap<->bp, vtp<->vtn: both rows alike, four buses each; a gate's one stub against a source/drain's two, so the halves weigh alike on the tank); the switched units not exactly (one fixed cap_cmim with its plate on outn, strips one pitch apart). On the extracted bank alone (``benches/bank_cm.sh``, tt, code 0): the wiring's share of the common-mode ratio dC/dvcm over dC/dvd at vd = 0 is -0.002 (rc) / -0.003 (merged c) against +0.026 / +0.025 in the first draw; bridge nodes' wiring ap 39.3 / bp 43.4 fF (28.5 / 37.7) (design failures, Drawn bank, attempts 2a-2d). Kcm in the loop on this drawing not run yet; ``signoff/pll.toml`` still simulates the bank's schematic (``signoff/pending``: layout)
+     - drawn: the bridge's section is exactly symmetric about the axis on every drawing layer (a mirror check of the shapes of ``layout/bank.py``'s GDS), and its two halves are mirror images of each other about the rows' middle line (ap<->bp, vtp<->vtn: both rows alike, four buses each; a gate's one stub against a source/drain's two, so the halves weigh alike on the tank); the switched units not exactly (one fixed cap_cmim with its plate on outn, strips one pitch apart). On the extracted bank alone (``benches/bank_cm.sh``, tt, code 0): the wiring's share of the common-mode ratio dC/dvcm over dC/dvd at vd = 0 is -0.002 (rc) / -0.003 (merged c) against +0.026 / +0.025 in the first draw; bridge nodes' wiring ap 39.3 / bp 43.4 fF (28.5 / 37.7) (design failures, Drawn bank, attempts 2a-2d). Kcm in the loop on this drawing (**blocks-extracted-sym**, tt only, fixed cap 95 fF): 9.23 MHz/V, 4.3 % of Kv (attempt 1, fixed cap 57 fF: 28.2 MHz/V, 13 %; schematic +1.7 %), bandwidth 2.57 MHz (2.37 over the window), every row of the blocks bench met at tt; ss_hot and ff_cold not run; ``signoff/pll.toml`` still simulates the bank's schematic (``signoff/pending``: layout)
    * - B2
      - the drawn bank: the switches' and wires' series resistance lowers the tank's Q (less swing, less start-up margin, more phase noise)
      - wide, short tank wires and switch straps with several vias; the tank's swing and the oscillator's start-up margin on the extracted bank at every corner (blocks bench: amp_diff_min_v; ``osc_gm.sp``), the bank's own capacitance and loss at 7.5 GHz on the extracted block alone (the bank bench of ``signoff/bank.toml``)

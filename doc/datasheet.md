@@ -48,6 +48,7 @@ ff_wcs. Every figure below names one of these runs.
 | **bank-q** | `signoff run signoff/bank.toml` (extracted, "rc") and `signoff sim signoff/bank.toml bank --schematic` at tt, ss_hot and ff_cold: the bank bench with its Q figures | 3eff716 with this version's bank bench | extracted bank alone; schematic bank alone |
 | **bank-sym** | `signoff run signoff/bank.toml -j 1` (DRC, LVS, extraction "rc", the bank bench at tt, ss_hot and ff_cold, the fault bank_via) with the bridge redrawn symmetric (design review B1), and `benches/bank_cm.sh` on its netlist and on `make bank-netlist`'s (tt) | 065cc3d | extracted bank alone; schematic bank alone (bank_cm.sh) |
 | **blocks-extracted-57** | `signoff sim signoff/pll.toml blocks -D bank_layout=build/layout/bank.gds` (`make blocks-extracted`) at tt, ss_hot and ff_cold, with the fixed cap at 57 fF (not this version's 95 fF) in the schematic and the drawn bank | 3eff716 with that cap | the oscillator, spur and model on the drawn bank's "c" extraction (fingers merged), the rest schematic |
+| **blocks-extracted-sym** | `make blocks-extracted` at tt only: the blocks bench on Magic's "c" extraction of the redrawn bank (fingers merged by area), fixed cap 95 fF | 5bb39a7 | the oscillator, spur and model on the extracted bank; the rest schematic |
 | **crossings** | `JOBS=3 make crossings` (`benches/crossings.sh`): each block's shortest bench, the blocks bench's oscillator, divider and loop-model steps, at ss_cold, ff_hot, ss_bcs and ff_wcs | 18a3d86 with this version's crossings.sh (its model step) | schematic; *model* rows fitted to it |
 | **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before**, **CI-earlier** | earlier runs of the same circuits (`cells/` as in 17ae2f6; **pump-tt-before** before div15's fb buffer) with the benches as they were before this version's changes to their point sets, the pump's search and the loop's settling run: `signoff sim` of blocks and loop at the three corners, the pump's ten mismatch samples at ss_hot, the pump bench by hand at tt, and `make test` on a clean clone (137 minutes) | commits before 500e0b5's history (not in this repository) | schematic; *model* rows fitted to it |
 
@@ -730,12 +731,18 @@ tt (fixed cap 57 fF in both; the extracted view with the spur and model on it):
 | bandwidth, MHz (*model*, worst of the window) | 3.50 | 2.06 |
 | reference spur, dBc | -106.5 | -87.9 |
 
-The extracted bridge's two halves no longer match (layout hazard B1): its vtn half's nodes
-carry about 10 fF more wiring capacitance than the vtp half's, so a common step no longer
-cancels (Kcm 13-16 % of Kv) and the lock band's C-V flattens above vd = +0.3 V, where the
-band search's window ends (Kv 149 and 82 MHz/V there at tt and ss_hot). Design failures,
-"The drawn bank in the loop", has the figures and what is to be drawn next; the pending row
-`layout` stands until the loop's rows hold on the extraction.
+In that attempt the extracted bridge's two halves no longer matched (layout hazard B1): its
+vtn half's nodes carried about 10 fF more wiring capacitance than the vtp half's, and the
+merge of the fingers put 3x the drawn source/drain area on the same half (the larger part
+of it), so a common step no longer cancelled (Kcm 13-16 % of Kv) and the lock band's C-V
+flattened above vd = +0.3 V, where the band search's window ends (Kv 149 and 82 MHz/V there
+at tt and ss_hot). With the bridge redrawn and the merge fixed (**blocks-extracted-sym**, tt
+only, fixed cap 95 fF): Kcm 9.23 MHz/V, 4.3 % of Kv (212.6 MHz/V, band 0), f_low / f_high
+6.630 / 7.672 GHz, step / span 119.3 / 186.8 MHz, overlap 41.8 %, bandwidth 2.57 MHz (2.37
+at worst over the window), peaking 1.00 dB, spur -91.7 dBc: every row of the blocks bench met
+at tt; ss_hot and ff_cold not run. Design failures, "The drawn bank in the loop", has the
+figures and what is open; the pending row `layout` stands until the loop's rows hold on the
+extraction at every corner.
 
 ## Crossings (design review D7)
 

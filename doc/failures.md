@@ -846,6 +846,22 @@ take the divider's margin at ss_hot under its 5 %.
   Metal4 away from the vtp bus, or the same neighbours for ap and bp), then set the fixed
   cap and the pump current again on that extraction; these rows stay on the bank's
   schematic until then (pending `layout`).
+- **Attempt 2, tt only (run blocks-extracted-sym, 05:50-06:07 on 24 Dec, `make
+  blocks-extracted`, commit 5bb39a7):** the bridge redrawn symmetric (Drawn bank, 2d), the
+  merge fixed, the fixed cap at this version's 95 fF (not attempt 1's 57 fF, so the two are
+  not like for like): Kcm 9.23 MHz/V, 4.3 % of Kv (Kv 212.6 MHz/V at the lock point, band 0,
+  vd = -0.265 V) against 28.2 MHz/V (13 %) in attempt 1 and +4.1 (+1.7 %) on the schematic;
+  f_low 6.630 GHz, f_high 7.672 GHz (row osc_high, >= 7.65: met by 22 MHz), band step 119.3
+  MHz, bridge span 186.8 MHz, band overlap 41.8 %, bandwidth 2.57 MHz at the lock point and
+  2.37 MHz at worst over the window (2.1-3.9: met), peaking 1.00 dB, reference spur -91.7
+  dBc, pushing 9.25 % of Kv, divider margin 43.4 %, lock time 22.9 us, settled error
+  +0.02 MHz: every row the blocks bench judges met at tt (the jitter rows print nothing on
+  this bench, so the make target exits 1). **Still open:** Kcm is 2.6 points of Kv over the
+  schematic's though the wiring's small-signal share is -0.003; the extracted devices alone
+  already read +0.014 over the schematic (-0.147 against -0.161, Magic's one lumped
+  source/drain area a net, kept by the merge), and the swing's weighting of the halves is
+  not what the small-signal ratio reads. ss_hot and ff_cold not run on this drawing; the
+  fixed cap and pump current not set again on the extraction.
 - **Time:** on Magic's "rc" netlist (2,192 resistors) the tuning bench's ends run took 6 min
   against 70 s on the schematic, on the unmerged "c" netlist (167 MOS instances) 3.6 min;
   merged (37 instances, m = fingers), the blocks bench took 6.1 / 7.8 / 6.2 min against 6.0
