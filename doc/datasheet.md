@@ -14,8 +14,9 @@ transistor loop; the loop model (`pllmodel`) and the measurement code (`pllmeasu
 and capacitors, junction areas and estimated wire loads), but the section "Drawn bank",
 whose figures marked *extracted* come from the drawn bank alone (Magic's extraction of
 `layout/bank.py`'s GDS). The oscillator, the spur and the loop still run on the bank's
-schematic: the drawn bank is not back in the loop yet (one attempt on its extraction,
-**blocks-extracted-57**, missed the bandwidth; "Drawn bank"). Figures marked *model* come
+schematic: the drawn bank is not back in the loop yet (a first attempt on its extraction,
+**blocks-extracted-57**, missed the bandwidth; the redrawn bank, **blocks-extracted-sym**,
+met the blocks bench's rows at tt, the other corners not run; "Drawn bank"). Figures marked *model* come
 from the C++ loop model, fitted at the corner to the schematic block benches of the same
 run. The logic's flow figures come from the routed logic (OpenROAD, the kit's Liberty, its
 extracted wiring). **Jitter and phase noise are not estimated yet** for the row: the
