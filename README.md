@@ -91,8 +91,8 @@ settle_on_transistors therefore prints 0.
 | settling run's mean less the pump bench at its lock vd, ps | -5..5 | +0.29 | +0.53 | +0.57 | CI loop |
 | settling run all transistors (stretch) | 1 | 0 | 0 | 0 | CI loop |
 | whole transistor loop (850 ns), the trim code held: step, ps; largest error, last 50 cycles, ps; model gap, %; mean less pump bench, ps | as above | 270.1; 2.97; +9.9; -1.61 | 269.5; 0.68; +9.6; -1.75 | 270.0; 0.83; +5.9; -1.19 | loop-transistor |
-| the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.0 | 41.8 | 56.8 | CI bank |
-| the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 446.1 fF | | | CI bank |
+| the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 49.2 | 40.9 | 56.1 | CI bank |
+| the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 476.7 fF | | | CI bank |
 | the logic's flow (OpenROAD, routed): routing and antenna violations; setup/hold slack at slow and fast with 5 % derate, ns; logic power at typical (an estimate), mW | 0; >= 0; <= 36 | 0 and 0; +1.541/+0.339 slow, +3.514/+0.109 fast; 6.353 | | | CI flow |
 | the whole IP's power at tt (loop + logic), mW | <= 36 | 20.92 | | | CI loop + flow |
 | integrated jitter 10 kHz-100 MHz, ps rms, all five sources (estimate) | <= 1.5 (stretch 1.2; architecture 0.8) | 0.343 | 0.412 | 0.315 | CI blocks (benches/jitter.sh) |
