@@ -153,9 +153,9 @@ at 125 °C and fast devices at −40 °C move the threshold little. The taps' re
   (currents read across the cmim's internal 55 mΩ), taps from the real bias.
 - `benches/osc_gm.sp` (param band): gm, tail, power; Rp = 1/Re(Y) with the core's en low
   (bias and loads on), margins gm·Rp/2 and −G_pair/G_rest.
-- `benches/osc_plot.sh TUNING_DIR BRIDGE_DIR PLOTDIR`: the two plots (gnuplot). gnuplot
-  is not on this machine, so the plots below were not regenerated: they show the earlier
-  table (ideal sources on the lines, string taps).
+- `benches/osc_plot.sh TUNING_DIR BRIDGE_DIR PLOTDIR`: the two plots (gnuplot, which
+  `make plots` needs and CI does not). The plots below were not regenerated: they show the
+  earlier table (ideal sources on the lines, string taps).
 - `benches/pump_bias.sp`: the bias's currents, the taps' distance from vcmc and its
   slope against the supply (vdd ± 30 mV), start-up and tap settling.
 
@@ -239,8 +239,8 @@ Commands: `benches/tuning.sh build/osc/tune_CORNER CORNER`;
 ![tuning](../plots/osc_tuning.png)
 ![bridge C-V](../plots/osc_bridge_cv.png)
 
-(Both plots are from the earlier runs, ideal sources on the lines and the string's taps;
-gnuplot is not on this machine.)
+(Both plots are from the earlier runs, ideal sources on the lines and the string's taps,
+not made again since.)
 
 ## Short of target
 
