@@ -178,10 +178,10 @@ cores):
 | blocks | 3, and 10 spur mismatch samples at tt | 16.0 / 18.4 / 18.9, the jitter estimate some 2.2 minutes of each (14.1 / 15.8 / 16.0 at 5ead340, without it); samples 2.0-2.8 | 32 | spec |
 | pump | 3, and 10 mismatch samples a corner (30) | 1.0 / 1.4 / 1.0; samples 0.8-1.5 (2.4-3.2 at 99bc501, when each run made its own lock point) | 3 | spec |
 | flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 7.8 (462 s of stock flow; 5.0 alone by `signoff sim`) | 14 | spec |
-| logic | 1 (no corners) | 0.1 (2.4-3.2 s by hand) | 0.13 | spec |
+| logic | 1 (no corners) | 0.12 (7 s; 4.9-5.3 s by hand with its 80 cases; at 0d58cff it ran past 0.13 minutes and failed CI) | 0.25 | spec |
 | blocks, fault filter_r_half | 3 | spans 16-18 (two at once, then the third: 32 minutes of the faults phase) | 32 | faults |
 | pump, faults cp_amp_line and cp_up_mirror | 6 | spans 0.9-2.6 | 3 | faults |
-| logic, fault band_search_direction (after `make model` in the copy) | 1 | 0.02 | 0.13 | faults |
+| logic, fault band_search_direction (after `make model` in the copy) | 1 | 0.02 | 0.25 | faults |
 
 **CI** (`.ci/run` on a clean clone with an empty HOME, commit d21d5aa, 8 cores, nothing
 else on the machine) took **57.1 minutes** (3428 s) and **230 CPU minutes** (user and
