@@ -201,6 +201,12 @@ at 5ead340, the loop 6 %, the flow 10 %. The next cuts: the blocks bench's late 
 two 60 ns runs and the 150 ns settled run, 6.5-7 of its 16-19 minutes, six times a CI run
 with the fault's), the divider margin's bisection at ss_hot (six runs, 4 minutes), and the
 jitter decks' transients.
+**CI at 0d58cff** (the same with the drawn bank's symmetric bridge and a clean-up of the
+noise densities' reader) took 48.2 minutes and 199.5 CPU minutes, with every figure equal to
+d21d5aa's, but exited 2: the logic bench (80 cases now, 7 s at d21d5aa) ran past its 0.13
+minutes beside the other runs, so its rows gave no value and the fault band_search_direction
+could not be judged; its minutes are 0.25 since. The two runs of the same benches took 230
+and 199.5 CPU minutes: the machine's speed moves the figure by that much.
 Earlier: 67.1 minutes at 99bc501 (267 CPU minutes), 63.0 at c1ff5bd (314), 34.7 at commit
 5800652, 41.9 at ee7e8a2, 43.2 at ff875a3, 45.6 at c184d0f (a loop-transistor run beside
 it), 43.8 at 17ae2f6 and 33.1 at bb829c6.
