@@ -205,8 +205,11 @@ jitter decks' transients.
 noise densities' reader) took 48.2 minutes and 199.5 CPU minutes, with every figure equal to
 d21d5aa's, but exited 2: the logic bench (80 cases now, 7 s at d21d5aa) ran past its 0.13
 minutes beside the other runs, so its rows gave no value and the fault band_search_direction
-could not be judged; its minutes are 0.25 since. The two runs of the same benches took 230
-and 199.5 CPU minutes: the machine's speed moves the figure by that much.
+could not be judged; its minutes are 0.25 since. **CI at 6598310** (that change on top, the
+landing's run): **50.0 minutes, 209 CPU minutes**, exit 0, bank `SIGNOFF PASS`, pll
+`SIGNOFF OPEN` with spec 42 of 44 (the two phase-noise rows, pending) and faults 3 of 4
+(cp_up_mirror, pending). Three runs of the same benches took 230, 199.5 and 209 CPU
+minutes: the machine's speed moves the figure by that much, and the budget stays open.
 Earlier: 67.1 minutes at 99bc501 (267 CPU minutes), 63.0 at c1ff5bd (314), 34.7 at commit
 5800652, 41.9 at ee7e8a2, 43.2 at ff875a3, 45.6 at c184d0f (a loop-transistor run beside
 it), 43.8 at 17ae2f6 and 33.1 at bb829c6.
