@@ -5,6 +5,9 @@
 #   make loop     the main job: the loop bench at the typical corner (CI's loop bench)
 #   make loop-transistor  the loop bench with its settling run on the whole transistor
 #                 loop (about 50 minutes a corner; outside CI)
+#   make model-bench  the model bench at the typical corner: the pump and filter decks at
+#                 the kept table's lock point, then the model's bandwidth, window, peaking
+#                 and lock time (about a minute; the rows model_* of signoff/pll.toml)
 #   make plots    the PNG plots of doc/plots (tuning curves, lock transient)
 #   make layout   the drawn bank's GDS, build/layout/bank.gds (layout/bank.py, the kit's PCells)
 #   make bank-netlist  the extracted bank for the loop's benches: Magic's C-only
@@ -25,8 +28,10 @@ SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# the C++ builds on every core of the machine (compilers only; the benches take signoff's)
+NPROC := $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: all setup model test cpp-test rtl-check signoff loop loop-transistor blocks pump plots crossings osc-tables layout bank-netlist bank-cm blocks-extracted flow clean
+.PHONY: all setup model test cpp-test rtl-check signoff loop loop-transistor blocks pump model-bench plots crossings osc-tables layout bank-netlist bank-cm blocks-extracted flow clean
 export PDK_ROOT ?= /opt/pdk
 
 all: model
@@ -38,7 +43,7 @@ setup:
 # the measurement code, the loop model around the Verilated logic, and the logic for the
 # loop's co-simulation (Icarus, build/cosim/pll_logic.vvp)
 model: setup
-	$(MAKE) -C model BUILD=$(abspath $(BUILD))
+	$(MAKE) -j$(NPROC) -C model BUILD=$(abspath $(BUILD))
 	bash benches/cosim/build.sh rtl $(BUILD)/cosim
 
 cpp-test: model
@@ -72,6 +77,9 @@ blocks: model
 
 pump: model
 	signoff sim signoff/pll.toml pump --corner tt
+
+model-bench: model
+	signoff sim signoff/pll.toml model --corner tt
 
 # PN_DUMP: benches/jitter.sh's pn_by_source.tsv for the phase-noise plot (make_plots.sh)
 plots: model

@@ -44,6 +44,26 @@ and the corner's tuning table (`band vd vcm f_hz`, as `benches/tuning.sh` writes
 | vdmax_v | the pump's control range, vd within ±vdmax | 0.7 |
 | tuning table | f(band, vd) | the oscillator bench (benches/tuning.sh) |
 
+Two benches run the model at each corner on the same parameters:
+
+- the **blocks** bench (`benches/blocks.sh`, steps 3 and 4) makes the tuning table afresh,
+  then runs `benches/pump_params.sh` at its lock point and trim code and `pllmodel
+  response`, `trim` and `lock` on them: the locked rows bandwidth, peaking and lock_time,
+  and the own row bandwidth_window; about 17 minutes a corner, most of it the oscillator;
+- the **model** bench (`benches/model.sh`) takes the corner's kept table
+  (`benches/osc/CORNER.tsv`, which the blocks bench's rows osc_table_rows and osc_table_df
+  hold equal to its fresh one in the same run), its lock point (`pllmeasure lock`) and trim
+  code (`pllmodel trim-code`), runs the same `pump_params.sh` there and the same three
+  commands: the own rows model_bandwidth, model_bandwidth_window, model_peaking and
+  model_lock_time, with the locked rows' limits. About 41 s a corner on one core (tt, by
+  `signoff sim signoff/pll.toml model --corner tt`, at a522eb5: 3.072652 MHz, 3.429877 MHz,
+  0.8751983 dB, 18.586 us, the blocks bench's figures at tt in CI at d21d5aa).
+
+The same decks on the same table give the same numbers, so the two benches print the same
+figures in one run; a fault in the pump or the filter is judged on the model bench (the
+fault filter_r_half: its row model_peaking), which CI reruns in about a minute a corner in
+place of the blocks bench's quarter hour.
+
 ## Commands
 
     pllmodel response PARAMS TUNING [--bw-min 2.1e6] [--bw-max 3.9e6]
@@ -138,7 +158,10 @@ The lock time is not given here: this tree's rtl/ holds no logic yet, and with a
 logic that neither searches nor locks the lock command fails, as it must.
 
 The fault `tests/faults/filter_r_half.patch` (the filter resistor at half its length)
-reaches the model through the filter deck's R. By hand, the sample with R = 19 kohm
+reaches the model through the filter deck's R. On the model bench at tt (`signoff sim
+signoff/pll.toml model --corner tt` on a copy with the patch applied, at a522eb5):
+model_peaking 2.219946 dB, model_bandwidth 1.557853 MHz, model_bandwidth_window
+1.545798 MHz, all three missed; the lock time 18.586 us is unchanged. By hand, the sample with R = 19 kohm
 (`tests/cases/model_tt_r_half.params`, model, `pllmodel response`): 2.14 dB and 1.60 MHz
 (both at the lo end), past the 1.5 dB peaking row; the step response with it differs from
 the sample's by 26.9 % of the step (`pllmodel agreement`, both model runs).
