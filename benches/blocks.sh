@@ -37,8 +37,8 @@
 #      with that Kv and Kcm;
 #   4. the loop model at this corner (bw_mhz, bw_window_mhz, peaking_db, lock_time_us;
 #      below), then the loop's jitter estimate from the oscillator's phase noise (step 1's
-#      settled run) and the pump's, filter's, reference buffer's and dividers' .noise
-#      (jitter_ps, an estimate; below);
+#      settled run) and the pump's, filter's, reference buffer's, dividers' and bridge
+#      taps' .noise (jitter_ps, an estimate; below);
 #   5. step 1's table as build/osc/CORNER.tsv, and the committed copy that the pump and
 #      loop benches read (benches/osc/CORNER.tsv) against it (below).
 # With SIGNOFF_SEED set (the spur's mismatch row) it runs only the decks the spur
@@ -160,15 +160,18 @@ if [ -z "${SIGNOFF_SEED:-}" ]; then
   # 6. the loop's jitter, an ESTIMATE (benches/jitter.sh, page "Jitter estimate"): the
   #    free-running oscillator's phase noise from step 1's settled run (osc_noise/vco.psd:
   #    its ISF and .noise at its frozen points), the pump's and filter's, the reference
-  #    buffer's and the dividers' .noise at the lock point, each shaped by the loop model
+  #    buffer's, the dividers' and the bridge taps' (v(vbp, vbn), which tunes the
+  #    oscillator as -vd does) .noise at the lock point, each shaped by the loop model
   #    at this corner (the parameters of step 4, the trim code of step 3) and integrated
   #    from 10 kHz to 100 MHz: jitter_ps, and each source's share and the output's phase
-  #    noise (jitter_estimate_*, phase_noise_estimate_*); the decks one after another
+  #    noise (jitter_estimate_*, phase_noise_estimate_*), and the taps' density at 1 MHz
+  #    (taps_noise_v_rthz_1mhz); the decks one after another
   JITTER_JOBS=1 bash benches/jitter.sh "$out/jitter" "$corner" "$out/model.params" "$out/tuning/tuning.tsv" \
     "$trim" "$out/osc_noise/vco.psd" > "$out/jitter.txt" ||
     { echo "blocks: the jitter estimate (benches/jitter.sh) failed; see $out/jitter" >&2; exit 1; }
   for f in jitter_estimate_vco_ps jitter_estimate_ref_ps jitter_estimate_div_ps jitter_estimate_pump_ps \
-           jitter_estimate_res_ps phase_noise_estimate_1mhz_dbc phase_noise_estimate_10mhz_dbc jitter_ps; do
+           jitter_estimate_res_ps jitter_estimate_taps_ps taps_noise_v_rthz_1mhz \
+           phase_noise_estimate_1mhz_dbc phase_noise_estimate_10mhz_dbc jitter_ps; do
     echo "$f = $(fig "$f" "$out/jitter.txt")"
   done
 fi

@@ -266,8 +266,10 @@ void cmd_agreement(Args& a, Report& r) {
 
 // The jitter ESTIMATE at the table's lock point (the lock point and Kv of `response`), the
 // pump at trim code --trim (default 1, `response`'s): each --source KIND:FILE (noise.hpp:
-// a density file `f_hz psd`, KIND vco, ref, div, pump or res, each kind once) shaped to the
-// output phase and integrated over [--f1, --f2]. --pump-duty D scales a pump density taken
+// a density file `f_hz psd`, KIND vco, ref, div, pump, res or taps, each kind once) shaped
+// to the output phase and integrated over [--f1, --f2]. --require K1,K2,...: the command
+// fails unless every kind listed is among the sources (an estimate with a source left out
+// prints nothing). --pump-duty D scales a pump density taken
 // in the pump's on state to the cycle's average (D = overlap / T_ref; default 1: the file
 // is the average already). --dump FILE writes the output densities by source, 20 points a
 // decade over [f1, f2]: a header `f_hz total KIND...`, rad^2/Hz one-sided.
@@ -280,6 +282,7 @@ void cmd_jitter(Args& a, Report& r) {
     const int trim = trim_option(a);
     const std::string dump = a.text_or("--dump", "");
     const auto specs = a.texts("--source");
+    const std::string require = a.text_or("--require", "");
     a.finish();
     if (!(duty > 0 && duty <= 1)) throw MeasureError("--pump-duty must lie in (0, 1]");
     if (specs.empty()) throw MeasureError("needs at least one --source KIND:FILE");
@@ -295,6 +298,16 @@ void cmd_jitter(Args& a, Report& r) {
         if (k == NoiseKind::pump)
             for (double& v : d.psd) v *= duty;
         sources.push_back({k, d});
+    }
+    if (!require.empty()) {
+        std::istringstream list(require);
+        std::string name;
+        while (std::getline(list, name, ',')) {
+            const NoiseKind k = noise_kind(name);
+            bool given = false;
+            for (const auto& s : sources) given = given || s.kind == k;
+            if (!given) throw MeasureError("the " + kind_name(k) + " source is required and not given");
+        }
     }
     // the loop at the lock point, as `response` finds it
     const ResponseFigures resp = response_figures(p, t, 2.1e6, 3.9e6);
@@ -379,7 +392,8 @@ const char* kUsage =
     "  fast-start PARAMS TUNING --step S [--band B] [--vd0 V] [--trim K]   (the preset offset DV for a fast-mode start)\n"
     "  agreement LOOP_DUMP MODEL_DUMP\n"
     "  jitter    PARAMS TUNING --source KIND:FILE [--source ...] [--f1 1e4] [--f2 1e8] [--trim K]\n"
-    "            [--pump-duty D] [--dump FILE]   (the random jitter ESTIMATE; KIND vco ref div pump res)\n"
+    "            [--pump-duty D] [--require K1,K2,...] [--dump FILE]\n"
+    "            (the random jitter ESTIMATE; KIND vco ref div pump res taps)\n"
     "  edge-noise STAGES --name NAME --out FILE --fref HZ [--fa 1e3] [--fb 1e9]\n"
     "            (a chain of stages' phase noise ESTIMATE at fref, the ref or div source)\n";
 

@@ -22,7 +22,8 @@ NoiseKind noise_kind(const std::string& name) {
     if (name == "div") return NoiseKind::div;
     if (name == "pump") return NoiseKind::pump;
     if (name == "res") return NoiseKind::res;
-    throw MeasureError("unknown noise source kind '" + name + "' (vco, ref, div, pump, res)");
+    if (name == "taps") return NoiseKind::taps;
+    throw MeasureError("unknown noise source kind '" + name + "' (vco, ref, div, pump, res, taps)");
 }
 
 std::string kind_name(NoiseKind k) {
@@ -32,6 +33,7 @@ std::string kind_name(NoiseKind k) {
     case NoiseKind::div: return "div";
     case NoiseKind::pump: return "pump";
     case NoiseKind::res: return "res";
+    case NoiseKind::taps: return "taps";
     }
     return "?";
 }
@@ -82,6 +84,7 @@ double noise_transfer(const Loop& l, NoiseKind k, double f) {
     case NoiseKind::div: return std::norm(l.H(s));
     case NoiseKind::pump: return std::norm(2 * kPi / (l.diff * l.Icp) * l.H(s));
     case NoiseKind::res: return std::norm(2 * kPi * l.Kv / s / one_plus_T);
+    case NoiseKind::taps: return std::norm(kTapsGain * 2 * kPi * l.Kv / s / one_plus_T);
     }
     throw MeasureError("unknown noise source kind");
 }

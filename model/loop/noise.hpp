@@ -20,12 +20,17 @@
 //   pump  the pump's differential output current noise i_d, A^2/Hz, as the lines see it on
 //         average over the reference cycle (the on-state density times the duty)
 //   res   the open-circuit noise voltage at vd with the pump off (filter resistors), V^2/Hz
+//   taps  the bridge taps' differential noise voltage v(vbp, vbn), V^2/Hz: both taps come
+//         from one current (vbp, vbn = vcmc +/- It Rt), so its noise moves them apart, the
+//         one direction the bridge does not cancel, and v(vbp, vbn) tunes the oscillator
+//         as -vd does (gain kTapsGain = -1)
 // and their transfers |X(j 2 pi f)|^2 to the output phase:
 //   vco   |1 / (1 + T)|^2
 //   ref   |H|^2                        (N^2 |T / (1 + T)|^2)
 //   div   |H|^2
 //   pump  |(2 pi / (diff Icp)) H|^2    (= |2 pi Kv Z / s / (1 + T)|^2)
 //   res   |(2 pi Kv / s) / (1 + T)|^2  (vd moves the oscillator's phase by 2 pi Kv / s)
+//   taps  |kTapsGain (2 pi Kv / s) / (1 + T)|^2   (res's path, the taps acting as -vd)
 // Sources are independent: the total is the sum of the shaped densities.
 //
 // Integral: sigma^2 = int_f1^f2 S_out(f) df by the trapezoid rule in ln f, S_out(f) f d ln f,
@@ -40,9 +45,15 @@
 #include <string>
 #include <vector>
 
-enum class NoiseKind { vco, ref, div, pump, res };
+enum class NoiseKind { vco, ref, div, pump, res, taps };
 
-// "vco", "ref", "div", "pump", "res"; any other name throws MeasureError.
+// v(vbp, vbn) on the oscillator's tuning, in units of vd: a rise of vbp lifts the vtp half's
+// gates (as vtp falling does), a fall of vbn lifts the vtn half's Vgs (as vtn rising does),
+// so the taps' difference acts as -vd, by the bridge's symmetry with the gain of one (the
+// varactors' body bias left out; not measured on transistors).
+constexpr double kTapsGain = -1.0;
+
+// "vco", "ref", "div", "pump", "res", "taps"; any other name throws MeasureError.
 NoiseKind noise_kind(const std::string& name);
 std::string kind_name(NoiseKind k);
 

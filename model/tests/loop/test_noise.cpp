@@ -276,3 +276,117 @@ TEST_CASE(noise_jitter_command) {
         CHECK(out.empty());
     }
 }
+
+// The bridge taps: v(vbp, vbn) acts as -vd, so a taps density reaches the output phase
+// through res's path, |(2 pi Kv / s) / (1 + T)|^2, at every frequency. With no loop to speak
+// of (a pump of 1 fA) a flat S_t = (100 nV)^2/Hz gives S_phi = S_t (Kv / f)^2, and over
+// 10 kHz to 100 MHz sigma^2 = S_t Kv^2 (1/f1 - 1/f2) = 1e-14 (264e6)^2 (1e-4 - 1e-8) =
+// 0.069689 rad^2: sigma = 0.26399 rad, 5.6020 ps at 7.5 GHz. A gain of 2 (vbp and vbn each
+// counted as a whole vd) would read 11.2 ps, a density taken as rms sqrt 2 off; L at 1 MHz is
+// S_t (Kv / 1 MHz)^2 / 2, -94.58 dBc/Hz.
+TEST_CASE(noise_taps_known_integral) {
+    CHECK(noise_kind("taps") == NoiseKind::taps);
+    CHECK(kind_name(NoiseKind::taps) == "taps");
+    CHECK_NEAR(kTapsGain, -1, 0);
+    const Loop l = tt_loop();
+    for (double f : {1e4, 3.1e5, 1e6, 2.6e6, 1e7, 1e8})
+        CHECK_NEAR(noise_transfer(l, NoiseKind::taps, f) / noise_transfer(l, NoiseKind::res, f), 1, 1e-12);
+    // in band the loop takes it down by |T|^2, out of band it is the open path (Kv / f)^2
+    const double t10k = std::abs(l.T(cplx(0, 2 * kPi * 1e4)));
+    CHECK_NEAR(noise_transfer(l, NoiseKind::taps, 1e4) * t10k * t10k / std::pow(264e6 / 1e4, 2), 1, 0.01);
+    CHECK_NEAR(noise_transfer(l, NoiseKind::taps, 1e8) / std::pow(264e6 / 1e8, 2), 1, 0.01);
+
+    const double st = 1e-14, kv = 264e6;
+    const double var = st * kv * kv * (1 / 1e4 - 1 / 1e8);
+    CHECK_NEAR(var, 0.069689, 1e-5);
+    const double ps = std::sqrt(var) / (2 * kPi * 7.5e9) * 1e12;
+    CHECK_NEAR(ps, 5.6020, 5e-4);
+    LoopParams p = tt_params();
+    p.Icp = 1e-15;
+    const Loop open = loop_at(p, kv);
+    const Spectrum flat = grid(1e3, 1e9, 5, [&](double) { return st; });
+    const JitterEstimate e = jitter_estimate(open, 250e6, {{NoiseKind::taps, flat}}, 1e4, 1e8);
+    CHECK_NEAR(e.sigma * e.sigma, var, 1e-4 * var);
+    CHECK_NEAR(e.jitter() * 1e12, ps, 1e-3 * ps);
+
+    // the command: the taps' share by name, its L at 1 MHz, and its column in the dump
+    const std::string table = write_linear_table("nz_taps_264.tsv", 7.5e9, 167e6, kv);
+    const std::string weak = write_params("nz_taps_weak.params", p);
+    const std::string taps = write_density("nz_taps_flat.tsv", flat);
+    const std::string dump = work_path("nz_taps_dump.tsv");
+    std::string out, err;
+    CHECK(run_main(pllmodel_main, {"jitter", weak, table, "--source", "taps:" + taps, "--dump", dump}, out, err) == 0);
+    CHECK_NEAR(figure(out, "jitter_estimate_taps_ps"), ps, 1e-3 * ps);
+    CHECK_NEAR(figure(out, "jitter_estimate_ps"), ps, 1e-3 * ps);
+    CHECK_NEAR(figure(out, "phase_noise_estimate_1mhz_dbc"), dbc_of_sphi(st * std::pow(kv / 1e6, 2)), 0.01);
+    CHECK_NEAR(figure(out, "phase_noise_estimate_1mhz_dbc"), -94.58, 0.01);
+    std::ifstream d(dump);
+    std::string head;
+    std::getline(d, head);
+    CHECK(head == "f_hz total taps");
+
+    // beside the filter's resistors, the same density as res: each share equal, the total
+    // sqrt 2 of either (independent sources add in power)
+    const std::string params = write_params("nz_taps_tt.params", tt_params());
+    CHECK(run_main(pllmodel_main, {"jitter", params, table, "--source", "res:" + taps, "--source", "taps:" + taps}, out, err) == 0);
+    const double jr = figure(out, "jitter_estimate_res_ps"), jt = figure(out, "jitter_estimate_taps_ps");
+    CHECK(jt > 0);
+    CHECK_NEAR(jt / jr, 1, 1e-12);
+    CHECK_NEAR(figure(out, "jitter_estimate_ps"), std::sqrt(2) * jt, 1e-9 * jt);
+}
+
+// An estimate with a source left out prints nothing: --require names the kinds that must be
+// given (benches/jitter.sh requires all six), and a garbled taps file fails the command.
+TEST_CASE(noise_require_and_garbled_taps) {
+    const std::string table = write_linear_table("nz_req_264.tsv", 7.5e9, 167e6, 264e6);
+    const std::string params = write_params("nz_req_tt.params", tt_params());
+    const Spectrum flat = grid(1e3, 1e9, 5, [](double) { return 1e-14; });
+    const std::string f = write_density("nz_req_flat.tsv", flat);
+    std::vector<std::string> five = {"jitter", params, table};
+    for (const char* k : {"vco", "ref", "div", "pump", "res"}) {
+        five.push_back("--source");
+        five.push_back(std::string(k) + ":" + f);
+    }
+    std::vector<std::string> six = five;
+    six.push_back("--source");
+    six.push_back("taps:" + f);
+    const std::string all = "vco,ref,div,pump,res,taps";
+    std::string out, err;
+    CHECK(run_main(pllmodel_main, [&] { auto a = six; a.push_back("--require"); a.push_back(all); return a; }(), out, err) == 0);
+    CHECK(figure(out, "jitter_estimate_taps_ps") > 0);
+    CHECK(figure(out, "jitter_estimate_ps") > 0);
+    // five of six, each left out in turn: exit 2, nothing on out
+    for (size_t drop = 0; drop < 6; ++drop) {
+        std::vector<std::string> a = {"jitter", params, table};
+        for (size_t k = 0; k < 6; ++k)
+            if (k != drop) {
+                a.push_back(six[3 + 2 * k]);
+                a.push_back(six[4 + 2 * k]);
+            }
+        a.push_back("--require");
+        a.push_back(all);
+        out.clear();
+        CHECK(run_main(pllmodel_main, a, out, err) == 2);
+        CHECK(out.empty());
+    }
+    // an unknown kind in the list fails too
+    out.clear();
+    CHECK(run_main(pllmodel_main, [&] { auto a = six; a.push_back("--require"); a.push_back("vco,tap"); return a; }(), out, err) == 2);
+    CHECK(out.empty());
+    // garbled, headless, short and missing taps files
+    write_text(work_path("nz_taps_garbled.tsv"), "f_hz psd\n1e3 1e-14\n1e6 1.2e-1q\n1e9 1e-14\n");
+    write_text(work_path("nz_taps_nohead.tsv"), "1e3 1e-14\n1e9 1e-14\n");
+    write_text(work_path("nz_taps_short.tsv"), "f_hz psd\n1e3 1e-14\n1e6\n1e9 1e-14\n");
+    write_text(work_path("nz_taps_narrow.tsv"), "f_hz psd\n1e5 1e-14\n1e9 1e-14\n");
+    for (const char* bad : {"nz_taps_garbled.tsv", "nz_taps_nohead.tsv", "nz_taps_short.tsv", "nz_taps_narrow.tsv",
+                            "nz_taps_none.tsv"}) {
+        auto a = five;
+        a.push_back("--source");
+        a.push_back("taps:" + work_path(bad));
+        a.push_back("--require");
+        a.push_back(all);
+        out.clear();
+        CHECK(run_main(pllmodel_main, a, out, err) == 2);
+        CHECK(out.empty());
+    }
+}
