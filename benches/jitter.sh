@@ -26,7 +26,8 @@
 # (small-signal densities shaped by the loop model); it is printed only when all six
 # sources are in. Figures also go to OUTDIR/jitter.txt.
 # Run by hand from the project's top: bash benches/jitter.sh OUTDIR tt PARAMS TUNING 0 VCO
-# (48 s at tt, 58 s at ss_hot, 62 s at ff_cold on a shared machine; ngspice's runs dominate).
+# (48 s at tt, 58 s at ss_hot, 62 s at ff_cold on a shared machine; ngspice's runs dominate;
+# the taps deck takes about 1 s of it).
 set -euo pipefail
 usage="usage: jitter.sh OUTDIR CORNER PARAMS TUNING TRIM VCO_PSD"
 [ $# -eq 6 ] || { echo "$usage" >&2; exit 2; }

@@ -14,10 +14,9 @@ Bridge taps' noise at the lock point (.noise): the differential density of v(vbp
 * benches/osc_noise.sp loads them). Bench fixtures, none of them part of the IP:
 *  - the lines vtp, vtn held at the lock point, VDD/2 +/- vd0/2 (as benches/pump_noise.sp
 *    presets them), by DC sources: their noise is the `res` source (benches/pump_noise.sp),
-*    not counted twice here. The lines' own impedance to ground, under 40 kohm below
-*    100 MHz with the filter on them, is small against the varactors' (about 1.6 Mohm at
-*    1 MHz for 100 fF), so holding them moves the bridge nodes' load on the taps by a few
-*    percent;
+*    not counted twice here. A line reaches a tap only through its two varactors, at most
+*    0.2 pF of the 3.7 pF a tap carries, so held lines and lines on the filter load the
+*    taps alike within about 5 %;
 *  - the tank is the oscillator's at DC: the coil's centre tap holds outp, outn at vdd
 *    (a few ohms below 100 MHz), so the bridge nodes load each tap with their 350 fF behind
 *    5 kohm, beside the tap filter's 3 pF;

@@ -3,8 +3,9 @@ Review table
 
 Each finding of the design review of the plan (R1-R13, and L1-L5 on the locked rows), of
 the second review of the plan (S1-S3), of the review of the first loop (D1-D7), the
-hazards of the drawn bank's layout (B1-B3) and the review of the logic, the model and the
-corners (E1-E7), with
+hazards of the drawn bank's layout (B1-B3), the review of the logic, the model and the
+corners (E1-E7) and the review of the jitter estimate, the trim and the drawn bank's return
+(F1), with
 the test or run that covers it and its latest result. Figures are from the schematic but
 where a row names the extracted bank (**bank**: ``signoff run signoff/bank.toml`` on the
 drawn bank alone; the loop and the oscillator still run on the bank's schematic). "CI" is
@@ -178,3 +179,7 @@ to the schematic benches of the same run. A finding whose part is not built says
      - the flow bench's time-out against its CI run; the datasheet's list of what was run names older states
      - the flow's minutes from its CI run (at most twice it); the datasheet's lists from the landing's CI run
      - the flow bench's time-out 14 minutes, under twice its CI run (7.8 minutes at d21d5aa, 7.1 at 5ead340); the datasheet's lists of what was run from this landing's CI run at d21d5aa ("What was run and what wasn't")
+   * - F1
+     - the bridge taps' noise is in no source of the jitter estimate, and it is the largest: vbp, vbn = vcmc +/- It*Rt from one current, so It's noise and its mirrors' move the taps apart, which tunes the tank as -vd does
+     - a sixth source ``taps`` (``benches/taps_noise.sp``: ``.noise`` of v(vbp, vbn) on the bias cell with the oscillator on its taps and ibn_vco, the bank at the lock band, the lines held at the lock point; ``pllmodel jitter`` takes it through the control-voltage transfer as -vd, gain one), run by ``benches/jitter.sh`` at every corner, which fails with any of the six sources left out (``--require``); its share printed (jitter_estimate_taps_ps) and in the dump; the model's tests: a flat taps density through a weak loop against its integral (5.602 ps, a factor 2 caught), the taps against res at every frequency, each source left out in turn and garbled taps files failing with nothing printed; the phase-noise rows against the architecture's budget with it
+     - **blocks-taps** (``signoff sim`` at 3fa0d94, tt / ss_hot / ff_cold, schematic and *model*, estimates): v(vbp, vbn) 132 / 155 / 114 nV/rtHz at 1 MHz, led by XMVW, XMVA and XMVX (27 / 20 / 16 % at tt); taps' share 0.605 / 0.568 / 0.410 ps; jitter 0.695 / 0.702 / 0.517 ps: jitter (1.5 ps), its stretch and jitter_budget (0.8 ps) met; in band -97.2 / -96.6 / -99.9 dBc/Hz, the taps 77 / 69 / 58 % of it: inband_phase_noise missed (``signoff/pending``); every other figure of the run equal to CI's at d21d5aa. Not covered yet: the taps' gain of one checked on transistors (a short oscillator run with a small differential tap step), the taps and the oscillator's tail made quieter, and the taps' parametric path in the free-running oscillator's own figure (osc_phase_noise stays the frozen-point estimate; the taps alone would read -92.8 / -93.7 / -95.5 dBc/Hz free-running)

@@ -50,7 +50,10 @@ signoff/pll.toml`; run **loop-transistor** is `make loop-transistor` at tt, ss_h
 ff_cold, the loop bench with its 850 ns settling run on the whole transistor loop, at
 commit 26b2fb5 (the circuits and model of 99bc501; its lock values from the oscillator's
 single points, within 0.1 mV of the blocks bench's table that the loop bench reads since;
-three runs side by side at nice 10, one core each, 2997-3088 s per us of loop). Jitter and
+three runs side by side at nice 10, one core each, 2997-3088 s per us of loop); run
+**blocks-taps** is `signoff sim signoff/pll.toml blocks --corner tt,ss_hot,ff_cold --samples
+0 -j 3` at commit 3fa0d94, the blocks bench with the bridge taps' noise as the jitter
+estimate's sixth source, every other figure of it equal to CI's. Jitter and
 phase noise are estimates (page "Jitter estimate"): small-signal densities of the
 schematic's devices shaped by the loop model at the corner.
 
@@ -95,8 +98,8 @@ settle_on_transistors therefore prints 0.
 | the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 476.7 fF | | | CI bank |
 | the logic's flow (OpenROAD, routed): routing and antenna violations; setup/hold slack at slow and fast with 5 % derate, ns; logic power at typical (an estimate), mW | 0; >= 0; <= 36 | 0 and 0; +1.541/+0.339 slow, +3.514/+0.109 fast; 6.353 | | | CI flow |
 | the whole IP's power at tt (loop + logic), mW | <= 36 | 20.92 | | | CI loop + flow |
-| integrated jitter 10 kHz-100 MHz, ps rms, all five sources (estimate) | <= 1.5 (stretch 1.2; architecture 0.8) | 0.343 | 0.412 | 0.315 | CI blocks (benches/jitter.sh) |
-| phase noise at 1 MHz: the free-running oscillator; the loop's output, in band, dBc/Hz (estimates) | <= -105 (architecture) | -102.1; -103.6 | -99.9; -101.6 | -98.3; -103.7 | CI blocks; not met (`signoff/pending`) |
+| integrated jitter 10 kHz-100 MHz, ps rms, all six sources (estimate; the bridge taps' share) | <= 1.5 (stretch 1.2; architecture 0.8) | 0.695 (0.605) | 0.702 (0.568) | 0.517 (0.410) | blocks-taps (benches/jitter.sh; CI blocks without the taps: 0.343 / 0.412 / 0.315) |
+| phase noise at 1 MHz: the free-running oscillator (frozen points, no taps); the loop's output, in band, all six sources, dBc/Hz (estimates) | <= -105 (architecture) | -102.1; -97.2 | -99.9; -96.6 | -98.3; -99.9 | CI blocks and blocks-taps (the oscillator); blocks-taps (in band); not met (`signoff/pending`) |
 
 The logic bench (the loop model around the Verilated logic over its own spread of
 oscillator, pump and filter parameters; CI) runs 80 cases with no failure, among them the
@@ -141,10 +144,12 @@ cubic, the pump at code 1 would give 2.17 MHz at ss_hot; with the codes the coun
 place in the window (CI, model).
 
 Not met or not built (each a row of `signoff/pending`): the oscillator's phase noise at
-1 MHz and the loop's in band, against the architecture's -105 dBc/Hz (estimates; the tail
-gate filter's resistor and the bias's noise, copied by the tail mirror, lead it; the
-integrated jitter, also an estimate, meets its row and the architecture's 0.8 ps: page
-"Jitter estimate"); the drawn bank back in the loop (it is drawn and judged alone,
+1 MHz and the loop's in band, against the architecture's -105 dBc/Hz (estimates; the
+bridge taps' differential noise leads the loop's output, 58-77 % of its density at 1 MHz,
+and the tail gate filter's resistor and the bias's Iv branch, copied by the tail mirror,
+lead the oscillator's frozen-point figure, beside which the taps' parametric path alone
+would read -92.8 dBc/Hz at tt; the integrated jitter, also an estimate, meets its row and
+the architecture's 0.8 ps, 0.702 ps at ss_hot with the taps: page "Jitter estimate"); the drawn bank back in the loop (it is drawn and judged alone,
 `signoff/bank.toml`; the oscillator and the loop still simulate its schematic; one attempt
 on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.md); the
 bandwidth at the fast crossings of the specification's ranges with the trim (ff_wcs 3.93 MHz

@@ -23,7 +23,8 @@ extracted wiring). **Jitter and phase noise are estimates** (ngspice has no peri
 analysis): the model's shaping and integral (`pllmodel jitter`), the pump's and filter's
 .noise (`benches/pump_noise.sp`), the free-running oscillator's phase noise from its impulse
 sensitivity and .noise (`benches/osc_noise.sh`; the differential path only), the reference
-buffer's and dividers' (`benches/ref_noise.sp`, `benches/div_noise.sp`) and their assembly
+buffer's and dividers' (`benches/ref_noise.sp`, `benches/div_noise.sp`), the bridge taps'
+differential noise (`benches/taps_noise.sp`, taken as −vd) and their assembly
 (`benches/jitter.sh`, which the blocks bench runs at every corner) are built; page "Jitter
 estimate" gives the method and the shares. Every jitter and phase-noise figure here is an
 ESTIMATE.
@@ -43,6 +44,7 @@ ff_wcs. Every figure below names one of these runs.
 | Name | What was run | Commit | View |
 |---|---|---|---|
 | **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS, then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults, four in this run; the blocks bench with its jitter estimate) | d21d5aa (**CI at 5ead340**: the same before the jitter estimate and the logic's E4-E6 changes) | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
+| **blocks-taps** | `signoff sim signoff/pll.toml blocks --corner tt,ss_hot,ff_cold --samples 0 -j 3 --out build/sim_taps_3fa0d94`: the blocks bench with the bridge taps' noise as the jitter estimate's sixth source (`benches/taps_noise.sp`); every other figure equal to CI's at d21d5aa | 3fa0d94 | schematic; *model* for the jitter estimate's shaping and integral |
 | **loop-transistor** | `make loop-transistor` (`LOOP_SETTLE=transistor`, the loop bench with its 850 ns settling run on the whole transistor loop, from the fast-mode start, the trim code held) at tt, ss_hot and ff_cold, three side by side at nice 10 | 26b2fb5 (99bc501's circuits, model and loop bench but the two oscillator-run cuts) | schematic, the logic co-simulated |
 | **loop-transistor-c1ff5bd**, **CI-c1ff5bd** | the same two at commit c1ff5bd, before the pump-current trim and the smooth Kv | c1ff5bd | as above |
 | **e2-sim**, **e2-crossings** | `signoff sim` of blocks, pump and loop at tt, ss_hot and ff_cold, and the model step of `benches/crossings.sh` at the four crossings, with the trim (page "Pump-current trim") | 232d445-26b2fb5 | schematic; *model* rows fitted to it |
@@ -94,8 +96,8 @@ minutes). Times are in the README's bench table.
 | pump_compliance (own) | the pump's compliance at the trim code it runs at (0 / 2 / 2), V | >= 0.35 | 0.375 | ss_hot | CI | met (0.450 tt, 0.450 ff_cold) |
 | peaking | closed-loop peaking, largest over the three points and their codes, dB (*model*) | 0..1.5 | 0.94 | ff_cold | CI | met (0.88 tt, 0.85 ss_hot) |
 | lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.60 | ff_cold | CI | met (18.59 tt, ss_hot) |
-| jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate) | 0..1.5 | 0.412 | ss_hot | CI (blocks: benches/osc_noise.sh and benches/jitter.sh; schematic and *model*) | met, an ESTIMATE (0.343 tt, 0.315 ff_cold; page "Jitter estimate") |
-| jitter_stretch | the same (stretch) | 0..1.2 | 0.412 | ss_hot | CI | met (stretch) |
+| jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate), all six sources | 0..1.5 | 0.702 | ss_hot | blocks-taps (blocks: benches/osc_noise.sh and benches/jitter.sh; schematic and *model*) | met, an ESTIMATE (0.695 tt, 0.517 ff_cold; the bridge taps' share 0.605 / 0.568 / 0.410; CI at d21d5aa, five sources without the taps: 0.343 / 0.412 / 0.315; page "Jitter estimate") |
+| jitter_stretch | the same (stretch) | 0..1.2 | 0.702 | ss_hot | blocks-taps | met (stretch) |
 | lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 1.30 | tt | CI (behavioural oscillator and /30); 2.97 in loop-transistor (2.97 / 0.68 / 0.83 at tt / ss_hot / ff_cold) | met |
 | lock | the same at every corner, ps | -30..30 | 2.48 | ff_cold | CI | met (1.30 tt, 1.88 ss_hot) |
 | lock_step | phase step the settling run starts from, ps | >= 200 | 272.0 | tt | CI | met (272.0 ss_hot, 272.4 ff_cold) |
@@ -121,9 +123,9 @@ minutes). Times are in the README's bench table.
 | open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, counted on settled lines (the kicked nodes preset), less 7.5 GHz, MHz | -2..2 | +0.617 | ss_hot | CI | met (-0.057 tt, +0.582 ff_cold; -1.117 / -0.446 / -0.571 at c184d0f on unsettled lines) |
 | spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.57 | ff_cold | CI | met (+0.29 tt, +0.53 ss_hot; -1.61 / -1.75 / -1.19 against the whole transistor loop, loop-transistor) |
 | osc_table_rows, osc_table_df (own) | the committed tuning table that the pump and loop benches read (benches/osc/CORNER.tsv) against the blocks bench's fresh one: rows with no partner; largest frequency difference, MHz | 0; <= 0.05 | 0; 0 | every corner | CI | met |
-| jitter_budget (own) | integrated jitter against the architecture's 0.8 ps, an estimate | 0..0.8 | 0.412 | ss_hot | CI | met |
-| osc_phase_noise (own) | the free-running oscillator's phase noise at 1 MHz, dBc/Hz, an estimate (ISF from 32 charge kicks in the settled run, .noise at 32 frozen points; differential path) | <= -105 | -98.3 | ff_cold | CI | pending: missed at every corner (-102.1 tt, -99.9 ss_hot); the tail gate filter's resistor and the bias's Iv branch lead it (page "Jitter estimate") |
-| inband_phase_noise (own) | the loop's output phase noise at 1 MHz, in band, all five sources, dBc/Hz, an estimate | <= -105 | -101.6 | ss_hot | CI | pending: missed at every corner (-103.6 tt, -103.7 ff_cold) |
+| jitter_budget (own) | integrated jitter against the architecture's 0.8 ps, an estimate, all six sources | 0..0.8 | 0.702 | ss_hot | blocks-taps | met, 0.10 ps left (0.695 tt, 0.517 ff_cold) |
+| osc_phase_noise (own) | the free-running oscillator's phase noise at 1 MHz, dBc/Hz, an estimate (ISF from 32 charge kicks in the settled run, .noise at 32 frozen points; differential path) | <= -105 | -98.3 | ff_cold | CI, blocks-taps (the same figures) | pending: missed at every corner (-102.1 tt, -99.9 ss_hot); the tail gate filter's resistor and the bias's Iv branch lead it; the bridge taps' parametric path, not in this figure, alone reads -92.8 / -93.7 / -95.5 dBc/Hz free-running (blocks-taps' taps density times (Kv / 1 MHz)², model arithmetic; page "Jitter estimate") |
+| inband_phase_noise (own) | the loop's output phase noise at 1 MHz, in band, all six sources, dBc/Hz, an estimate | <= -105 | -96.6 | ss_hot | blocks-taps | pending: missed at every corner (-97.2 tt, -99.9 ff_cold; the bridge taps 77 / 69 / 58 % of the density; five sources in CI at d21d5aa: -103.6 / -101.6 / -103.7) |
 
 Parts of the specification not built (`signoff/pending`): the drawn bank back in the loop
 (drawn, extracted and judged alone; one attempt in the loop, "Drawn bank"); the pump-current trim for the crossings in the
@@ -830,7 +832,8 @@ alone at three corners, the fault bank_via) and `signoff run signoff/pll.toml`: 
 bench at tt, ss_hot and ff_cold (the tuning table with its settled check and its comparison
 with the committed tables, the divider margin, the pump and filter at the lock point, the
 spur, the loop model's bandwidth, peaking and lock time, the oscillator's impulse
-sensitivity and .noise, and the loop's jitter estimate from all five sources), the spur
+sensitivity and .noise, and the loop's jitter estimate from five sources, the bridge taps
+not yet among them), the spur
 over ten mismatch samples at tt, the pump bench at every corner and over ten mismatch
 samples at each, the loop bench at every corner (the open-loop count, ten cycles on
 transistors, the settling run on the behavioural oscillator with the logic co-simulated,
@@ -838,7 +841,9 @@ the model beside it), the logic's OpenROAD flow (routed, slack at slow and fast,
 typical), the logic bench (80 cases) and the Icarus reset test, and the four planted faults
 (three caught). **CI at 5ead340** ran the same before the jitter estimate and the logic's
 E4-E6 changes (49.7 minutes, 194 CPU minutes). Beside CI: the whole transistor loop at tt,
-ss_hot and ff_cold (**loop-transistor**, at 26b2fb5); the crossings' model step
+ss_hot and ff_cold (**loop-transistor**, at 26b2fb5); the blocks bench at tt, ss_hot and
+ff_cold with the bridge taps as the jitter estimate's sixth source (**blocks-taps**, at
+3fa0d94: every figure but the jitter and in-band phase noise equal to CI's); the crossings' model step
 (**e2-crossings**); the E4 deck `benches/loop_band_release.sp` once by hand at ff_cold (page
 "Logic"); the earlier runs named in Runs.
 
@@ -848,15 +853,18 @@ since the pump and loop benches read the committed tables (the lock values it wo
 lie within 0.1 mV of those it took).
 
 Not built: the oscillator's common-mode impulse sensitivity in the jitter estimate (its
-tail and bias terms may read up to 3.3 dB low: page "Jitter estimate"); the drawn bank back
+tail and bias terms may read up to 3.3 dB low: page "Jitter estimate"); the transistor check
+of the bridge taps' gain of one as −vd (a short oscillator run with a small differential tap
+step), and quieter taps; the drawn bank back
 in the loop (the oscillator, spur and loop rows on its extraction, and the tank's budget
 set again for its wiring); the pump's common-mode correction that acts all the time (design
 review E3); the E4 transistor run as a step of the loop bench with its row; a reading of the
 corner's Kv for the trim at the crossings.
 
 Open in the circuits and benches: the oscillator's phase noise at 1 MHz (-98.3 to -102.1
-dBc/Hz) and the loop's in band (-101.6 to -103.7) against the architecture's -105, estimates
-(`signoff/pending`); the bandwidth at the fast crossings by the model (ff_wcs 3.93 MHz,
+dBc/Hz, frozen points) and the loop's in band (-96.6 to -99.9 with the bridge taps,
+blocks-taps) against the architecture's -105, estimates (`signoff/pending`; the taps' noise
+leads the loop's, and their gain as −vd is not checked on transistors); the bandwidth at the fast crossings by the model (ff_wcs 3.93 MHz,
 4.20 over its window; ff_hot 3.94 over its window; `signoff/pending`: crossings_bandwidth);
 the cp_up_mirror fault is not caught (`signoff/pending`); CI runs over its 200 CPU minutes
 (README, CI time). See the design failures for each design change and its cause.

@@ -994,3 +994,32 @@ take the divider's margin at ss_hot under its 5 %.
   the path (a variable flipped each stage); the transient runs to 8 ns. A first version
   traced fb's 3rd rise over a 13 ns transient: 87 s at tt; the 2nd rise over 8 ns and five
   noise points a decade, about 45 s.
+
+## Jitter estimate: the bridge taps left out
+- **What failed:** the jitter estimate of five sources (CI at d21d5aa: 0.343 / 0.412 /
+  0.315 ps, in band −103.6 / −101.6 / −103.7 dBc/Hz at 1 MHz, tt / ss_hot / ff_cold) had no
+  path for the noise of the bridge taps vbp and vbn, and that noise is the largest source.
+  The taps are vcmc ± It·Rt from one current (`cells/bias.spice`), so the noise of It and of
+  the mirrors that make it moves vbp up and vbn down together, the one direction the bridge
+  does not cancel: v(vbp, vbn) tunes the tank as −vd does. At 1 MHz its density is 132 /
+  155 / 114 nV/√Hz, about four times the filter resistors' at vd (33.3 / 40.6 / 28.0); with
+  it the estimate reads 0.695 / 0.702 / 0.517 ps and −97.2 / −96.6 / −99.9 dBc/Hz in band
+  (run blocks-taps, `signoff sim` at 3fa0d94, schematic and model; page "Jitter estimate").
+  The phase-noise rows' diagnosis, the tail gate filter first, was wrong for the loop's
+  output: the taps are 58-77 % of its density at 1 MHz.
+- **Why:** the sources were taken where the loop's own signals run (the lines, the tank, the
+  dividers, the reference path), and the taps as bias nodes whose noise the bridge cancels:
+  it cancels only their common part. `benches/osc_noise.sp` holds the lines and sees the
+  taps only as current through the coupling caps at a frozen point of the cycle (a
+  parametric path is no noise current into the tank), and `benches/pump_noise.sp` reads
+  the lines' difference alone.
+- **Change:** a sixth source, `taps`: `benches/taps_noise.sp` (`.noise` of v(vbp, vbn) on
+  the bias cell with the oscillator on its taps and ibn_vco, the bank at the lock band, the
+  lines held at the lock point), through the control-voltage transfer as −vd in `pllmodel
+  jitter`, run by `benches/jitter.sh` at every corner, which now fails with any of the six
+  left out (`--require`). Not changed: the circuit. The taps' noise itself is open: its
+  leading devices are the chain that makes np's half of It (XMVW, a quarter of Iv, into the
+  diode XMVX, copied 3.88 times by XMVP: 27 % and 16 % at tt) and Iv's source XMVA (20 %),
+  whose noise moves both halves of It alike; the cure is the taps' difference filtered far
+  below the loop's bandwidth or taps derived so that It's noise is common to both, and the
+  gain of one wants a transistor check (page "Jitter estimate", Not built yet).

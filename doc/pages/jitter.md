@@ -11,9 +11,10 @@ This page holds the shaping and the integral in the model (`pllmodel jitter`,
 model/loop/noise.hpp), the pump's and the filter's densities from `benches/pump_noise.sp`,
 the free-running oscillator's S_φ from its impulse sensitivity and `.noise` ("The
 oscillator", below), the reference buffer's and the dividers' from `benches/ref_noise.sp`
-and `benches/div_noise.sp` (`pllmodel edge-noise`, model/loop/edge_noise.hpp), and the
-assembly of all five sources (`benches/jitter.sh`), which the blocks bench runs at every
-corner for the row the specification sets (integrated jitter at most 1.5 ps rms).
+and `benches/div_noise.sp` (`pllmodel edge-noise`, model/loop/edge_noise.hpp), the
+bridge taps' differential density from `benches/taps_noise.sp` ("The bridge taps", below),
+and the assembly of all six sources (`benches/jitter.sh`), which the blocks bench runs at
+every corner for the row the specification sets (integrated jitter at most 1.5 ps rms).
 
 ## The loop and the transfers
 
@@ -41,11 +42,20 @@ Each source, a one-sided density S_x(f), reaches the output phase through |X(j2�
 | `div` | feedback divider's phase, rad²/Hz at its output (fref) | H | N | G |
 | `pump` | pump's i_d, A²/Hz, averaged over the reference cycle | (2π / (2 Icp)) H | 2π N / (2 Icp) | 2π Kv Z / s |
 | `res` | open-circuit noise at vd with the pump off, V²/Hz | (2π Kv / s) / (1 + T) | 2π Kv / (s T) | 2π Kv / s |
+| `taps` | the bridge taps' difference v(vbp, vbn), V²/Hz | −(2π Kv / s) / (1 + T) | 2π Kv / (s T) | 2π Kv / s |
 
 `pump` and `res` are one path: (2π/(2 Icp)) H = 2π Kv Z/(s (1 + T)), and a current density
 S_id gives the open-circuit vd the density S_id |Z|²; the tests hold the two within 0.5 %
 of each other at every frequency (test_noise.cpp, noise_pump_and_res_agree_through_z).
-Sources are taken as independent: S_out = Σ S_x |X|².
+`taps` takes `res`'s path with the sign of −vd (kTapsGain = −1 in noise.hpp): a rise of
+vbp lifts the vtp half's varactor gates as a fall of vtp does, a fall of vbn lifts the vtn
+half's Vgs as a rise of vtn does, so v(vbp, vbn) tunes the oscillator as −vd does, with the
+gain of one that the bridge's symmetry gives (the varactors' body bias differs between the
+two ways of moving a Vgs and is left out; the gain is not measured on transistors). The sign
+does not enter |X|²; the tests hold `taps` to `res` at every frequency and a flat density
+through a loop of 1 fA to its integral S_t Kv² (1/f1 − 1/f2) (test_noise.cpp,
+noise_taps_known_integral: 5.602 ps for (100 nV)²/Hz at 264 MHz/V, where a gain of 2 reads
+11.2 ps). Sources are taken as independent: S_out = Σ S_x |X|².
 
 L(f) and S_φ: the single-sideband L(f) in dBc/Hz is S_φ/2 for small phase, so
 S_φ = 2 · 10^(L/10) (sphi_of_dbc and dbc_of_sphi, the one conversion); a `vco` file holds
@@ -64,7 +74,7 @@ all fail.
 ## `pllmodel jitter`
 
     pllmodel jitter PARAMS TUNING --source KIND:FILE [--source ...] [--f1 1e4] [--f2 1e8]
-                    [--trim K] [--pump-duty D] [--dump FILE]
+                    [--trim K] [--pump-duty D] [--require K1,K2,...] [--dump FILE]
 
 PARAMS and TUNING are the corner's `model.params` and `tuning.tsv` (as `pllmodel
 response` takes them). Each kind at most once. A source file is text: a header line
@@ -72,7 +82,8 @@ response` takes them). Each kind at most once. A source file is text: a header l
 in the kind's unit (table above); blank lines and lines starting with `#` are skipped. A
 missing file, a wrong header, a garbled or short row, fewer than two rows, a density that
 does not cover [f1, f2] (and 1 and 10 MHz, where the phase noise is printed), f1 ≥ f2, an
-unknown kind or a kind given twice: the command prints nothing on stdout and exits 2.
+unknown kind, a kind given twice or a kind that `--require` lists and no `--source` gives:
+the command prints nothing on stdout and exits 2 (`benches/jitter.sh` requires all six).
 `--pump-duty D` multiplies a pump density taken in the pump's on state by D (below);
 default 1, a file already averaged.
 
@@ -444,42 +455,130 @@ Run times (jitter C, pump_noise.sp and div_noise.sp side by side, then ref_noise
 ref_noise.sp alone 4.9 s at tt, div_noise.sp 51 s at tt beside ref_noise.sp (its 8 ns
 transient about half, the 15 operating points and `.noise` runs the rest).
 
+## The bridge taps: `benches/taps_noise.sp`
+
+The varactor bridge's four nodes sit on the taps vbp and vbn through 5 kΩ rppd (page
+"Oscillator", the bank), and the taps are vbp, vbn = vcmc ± It·Rt from one current It
+(`cells/bias.spice`: It = Iv + vcmc/Rx, sunk from np and sourced into nn, each through
+Rt = 14.1 kΩ, np and nn held at vcmc by an amplifier, then 10 kΩ and 3 pF to the tap, a pole
+at 5.3 MHz). Noise common
+to the two taps cancels in the bridge like the lines' common mode; but the noise of It and
+of the mirrors that make it (Iv's source and its copies into np and nn) moves vbp up and vbn
+down together, and that difference tunes the tank as −vd does, with the full Kv (the sign
+and gain in "The loop and the transfers"). Neither older deck sees it: `osc_noise.sp` holds
+the lines and sees the taps only as current through the coupling caps at a frozen point of
+the cycle (no parametric path), and `pump_noise.sp` reads v(fvtp, fvtn) alone.
+
+    benches/run_deck benches/taps_noise.sp -c CORNER -o DIR -p vd0=VD -p band=B
+
+Plain ngspice, Sparse solver, one thread, about 1 s: the real `bias` with the `vco` (core,
+bank at the lock band, coil) on its taps and on ibn_vco, en high, the bias's other outputs
+into diode stand-ins (as `osc_noise.sp` loads them), the lines held by bench sources at the
+lock point VDD/2 ± vd0/2 (their noise is `res`; a line reaches a tap only through its two
+varactors, at most 0.2 pF of the 3.7 pF a tap carries, so held lines and lines on the filter
+load the taps alike within about 5 %), the tank at its DC point (the
+coil holds it at vdd, a few ohms below 100 MHz), so each tap carries its two bridge nodes'
+350 fF behind 5 kΩ beside its 3 pF. `.noise` of v(vbp, vbn) from 10 kHz to 100 MHz at ten
+points a decade gives `taps.tsv` (`f_hz psd`, V²/Hz one-sided, the unit and grid of
+`res`'s vd_idle.tsv), and a second `.noise` at 1 MHz alone each device's share
+(`taps_1mhz.raw`, ranked by `jitter.sh` into `taps_devices.tsv`: device, V²/Hz, %). Figures:
+`taps_noise_v_rthz_1mhz` (and `_10khz`, `_10mhz`), the taps' DC points, and from jitter.sh
+`taps_noise_bias_share_pct` (the bias cell's devices' share at 1 MHz). It is an ESTIMATE:
+small-signal about the lock's DC point, without the tank's swing on the bridge nodes.
+
+### Figures (estimates)
+
+Run **blocks-taps**: `signoff sim signoff/pll.toml blocks --corner tt,ss_hot,ff_cold
+--samples 0 -j 3 --out build/sim_taps_3fa0d94` at commit 3fa0d94 (this source in; three
+runs side by side, 18.4 / 20.8 / 21.1 minutes beside other work on the machine), schematic,
+the shaping and integral by the model. Every other figure of that run equals CI's at d21d5aa
+(README's results: the tuning, spur, bandwidth, peaking, lock time, pushing, divider
+margin, trim, compliance, settled check and the oscillator's phase noise, the five older
+shares below to their printed digits; osc_table_df 0 MHz at every corner).
+
+| Corner | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock band, vd; Kv; bandwidth at the trim code (jitter) | 3, −0.039 V; 246 MHz/V; 3.04 MHz | 3, +0.334 V; 188 MHz/V; 2.70 MHz | 4, +0.286 V; 208 MHz/V; 3.43 MHz |
+| taps' DC points vbp, vbn (vcmc) | 0.984, 0.220 V (0.600) | 0.937, 0.207 V (0.570) | 1.014, 0.254 V (0.631) |
+| v(vbp, vbn) at 10 kHz | 356 nV/√Hz | 413 nV/√Hz | 313 nV/√Hz |
+| v(vbp, vbn) at 1 MHz | 132 nV/√Hz | 155 nV/√Hz | 114 nV/√Hz |
+| v(vbp, vbn) at 10 MHz | 43.3 nV/√Hz | 32.5 nV/√Hz | 51.0 nV/√Hz |
+| against the filter's at vd, 1 MHz (res, 33.3 / 40.6 / 28.0 nV/√Hz) | 4.0 × | 3.8 × | 4.1 × |
+| leading devices at 1 MHz, % of the density | XMVW 27.0, XMVA 19.7, XMVX 16.2, XRV 4.2, XMVN 4.1 | XMVW 26.8, XMVA 18.2, XMVX 14.1, XRV 4.5 | XMVW 27.3, XMVA 20.3, XMVX 17.7, XMVN 4.2 |
+| the bias cell's devices, % at 1 MHz (bank, core: the rest) | 99.999 | 99.998 | 99.999 |
+| jitter, taps alone, closed loop (`jitter_estimate_taps_ps`) | 0.605 ps | 0.568 ps | 0.410 ps |
+| taps' share of the output density at 1 MHz (pn_by_source) | 77 % | 69 % | 58 % |
+| L at 1 MHz from the taps alone, free-running: S_t (Kv / 1 MHz)² / 2 | −92.8 dBc/Hz | −93.7 dBc/Hz | −95.5 dBc/Hz |
+
+Reading them (estimates). The leading three are the chain that makes np's half of It: XMVW
+(16u/8u PMOS, a quarter of Iv from pv) into the diode XMVX (2u/4u), whose copy XMVP (W/L 3.88
+times XMVX's) sinks Iv from np: the quarter branch's channel noise reaches np multiplied by
+3.88 and flows through Rt. At 1 MHz it is mostly channel thermal noise: of XMVW's
+4.7e-15 V²/Hz at tt, 81 % its drain's thermal part, 18 % its induced gate noise, 1 %
+flicker; of XMVX's 2.8e-15, 74 %, 17 % and 10 % (run **taps-tt**: `benches/run_deck
+benches/taps_noise.sp -c tt -p vd0=-0.0386 -p band=3` by hand, its per-mechanism vectors;
+its total density equals blocks-taps' at tt to seven digits). XMVA, Iv's source, and XRV move pv, and with it
+both copies, into nn (XMVN) and into np (through XMVW, XMVX, XMVP), so It rises on both
+sides at once: the F1 direction. Above the tap filter's pole the density falls (43 / 33 /
+51 nV/√Hz at 10 MHz), so the taps' share sits inside and near the loop's bandwidth, where
+the loop passes a vd-like source as 2π Kv/(s T) and then in full. The L from the taps alone
+(last row) is the free-running oscillator's phase noise that this path adds beside the
+frozen-point figure (−102.1 / −99.9 / −98.3 dBc/Hz): together −92.3 / −92.8 / −93.7 dBc/Hz
+at 1 MHz (model arithmetic on blocks-taps' figures; the row osc_phase_noise reads
+`osc_noise.sh`'s figure alone, which has no parametric path). The gain of one is the
+bridge's symmetry, not a measurement: a short oscillator run with a small differential tap
+step, to confirm it on transistors, is not built.
+
 ## The assembly: `benches/jitter.sh`
 
     bash benches/jitter.sh OUTDIR CORNER PARAMS TUNING TRIM VCO_PSD
 
 takes the lock point from `pllmodel response` (lock band and vd) and the pump's duty
 d = overlap_s · fref from PARAMS, runs `pump_noise.sp` at the lock point beside
-`div_noise.sp`, then `ref_noise.sp`, writes `ref.psd` and `div.psd` (`pllmodel
-edge-noise`), and runs `pllmodel jitter` with `vco:VCO_PSD`, `ref`, `div`,
-`pump:pump_on.tsv --pump-duty d`, `res:vd_idle.tsv` and `--trim TRIM`, dumping the
-densities by source to `OUTDIR/pn_by_source.tsv`. It prints every figure and last
-`jitter_ps`, the integrated 10 kHz to 100 MHz jitter with all five sources, an ESTIMATE;
-without VCO_PSD, or with any source missing from the result, it fails and prints nothing.
+`div_noise.sp`, then `ref_noise.sp` and `taps_noise.sp` (at the lock band and vd), writes
+`ref.psd` and `div.psd` (`pllmodel edge-noise`) and the taps' device shares at 1 MHz
+(`taps_noise/taps_devices.tsv`), and runs `pllmodel jitter` with `vco:VCO_PSD`, `ref`,
+`div`, `pump:pump_on.tsv --pump-duty d`, `res:vd_idle.tsv`, `taps:taps.tsv`, `--require
+vco,ref,div,pump,res,taps` and `--trim TRIM`, dumping the densities by source to
+`OUTDIR/pn_by_source.tsv`. It prints every figure and last `jitter_ps`, the integrated
+10 kHz to 100 MHz jitter with all six sources, an ESTIMATE; without VCO_PSD, or with any
+source missing from the result, it fails and prints nothing (checked by hand at tt on
+blocks-taps' outputs with copies of the taps deck that write a garbled `taps.tsv` and none:
+exit 2, nothing on stdout, `pllmodel jitter` naming the file).
 The blocks bench calls it at every corner after its model step, with the oscillator's
 density from its settled run (`benches/osc_noise.sh`), and prints `jitter_ps`; there
 JITTER_JOBS=1 runs the decks one after another (a bench has one core).
 
-In CI (**CI** at d21d5aa: `.ci/run`, the blocks bench at each corner; schematic and model;
-every figure an ESTIMATE):
+With all six sources (**blocks-taps**: `signoff sim signoff/pll.toml blocks --corner
+tt,ss_hot,ff_cold --samples 0 -j 3` at commit 3fa0d94; schematic and model; every figure an
+ESTIMATE), and beside it **CI** at d21d5aa (`.ci/run`, the same bench before the taps were a
+source: five sources):
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| jitter_ps, 10 kHz-100 MHz, all five sources | 0.343 | 0.412 | 0.315 |
-| oscillator's share (vco) | 0.185 | 0.268 | 0.242 |
-| pump's share | 0.233 | 0.255 | 0.167 |
-| filter resistors' share (res) | 0.161 | 0.158 | 0.106 |
-| dividers' share (div) | 0.054 | 0.084 | 0.038 |
-| reference path's share (ref) | 0.019 | 0.032 | 0.013 |
-| output phase noise at 1 MHz (in band), dBc/Hz | -103.6 | -101.6 | -103.7 |
-| free-running oscillator at 1 MHz, dBc/Hz | -102.1 | -99.9 | -98.3 |
+| jitter_ps, 10 kHz-100 MHz, all six sources (blocks-taps) | 0.695 | 0.702 | 0.517 |
+| bridge taps' share (taps; blocks-taps) | 0.605 | 0.568 | 0.410 |
+| oscillator's share (vco; both runs) | 0.185 | 0.268 | 0.242 |
+| pump's share (both runs) | 0.233 | 0.255 | 0.167 |
+| filter resistors' share (res; both runs) | 0.161 | 0.158 | 0.106 |
+| dividers' share (div; both runs) | 0.054 | 0.084 | 0.038 |
+| reference path's share (ref; both runs) | 0.019 | 0.032 | 0.013 |
+| jitter_ps, five sources (CI at d21d5aa) | 0.343 | 0.412 | 0.315 |
+| output phase noise at 1 MHz (in band), dBc/Hz (blocks-taps) | -97.2 | -96.6 | -99.9 |
+| the same, five sources (CI at d21d5aa) | -103.6 | -101.6 | -103.7 |
+| free-running oscillator at 1 MHz, dBc/Hz (`osc_noise.sh`, both runs) | -102.1 | -99.9 | -98.3 |
 
 The row jitter (at most 1.5 ps) and its stretch (1.2 ps) are met at every corner, and the
-architecture's budget of 0.8 ps (own row jitter_budget); the architecture's -105 dBc/Hz for
-the oscillator at 1 MHz and for the output in band are missed at every corner (own rows
-osc_phase_noise and inband_phase_noise, on `signoff/pending`): the oscillator's tail gate
-filter is the cause ("The oscillator", and doc/failures.md). The blocks bench's jitter steps
-(osc_noise.sh and jitter.sh) took about 75 s of CPU a corner.
+architecture's budget of 0.8 ps (own row jitter_budget) with 0.10 ps left at ss_hot (0.702
+ps); the architecture's -105 dBc/Hz for the oscillator at 1 MHz and for the output in band
+are missed at every corner (own rows osc_phase_noise and inband_phase_noise, on
+`signoff/pending`). The bridge taps lead both the jitter and the in-band phase noise at
+every corner (77 / 69 / 58 % of the output density at 1 MHz); the oscillator's tail gate
+filter leads the frozen-point figure of the free-running oscillator ("The oscillator", and
+doc/failures.md), which the taps' parametric path (−92.8 / −93.7 / −95.5 dBc/Hz free-running,
+above) would pass. The blocks bench's jitter steps (osc_noise.sh and jitter.sh) took about
+75 s of CPU a corner in CI; in blocks-taps jitter.sh took 55 / 57 / 66 s, the taps deck
+about 1 s of it.
 
 ## Phase-noise plot by source
 
@@ -489,9 +588,21 @@ share at the output and of the total from a `--dump` file, labelled an estimate.
 build/jitter/tt/pn_by_source.tsv) writes doc/plots/phase_noise_by_source.png, and skips it
 when the dump's oscillator density (OUTDIR/vco_source.txt, written by jitter.sh) is a
 stand-in of tests/cases. The committed plot is the worst corner's, ss_hot, from the blocks
-bench of CI at d21d5aa (its jitter/pn_by_source.tsv).
+bench of CI at d21d5aa (its jitter/pn_by_source.tsv): five sources, without the bridge
+taps, which lead it since (blocks-taps); it has not been drawn again from blocks-taps'
+ss_hot dump (gnuplot, which `make plots` needs, is not on the machine that ran it).
 
 ## Not built yet
+
+- The bridge taps' gain on transistors: `taps` takes v(vbp, vbn) as −vd with the gain of
+  one that the bridge's symmetry gives; a short oscillator run with a small differential
+  tap step (against the same step on vd) would confirm it, body bias and all.
+- The taps made quieter (their differential noise filtered far below the loop's bandwidth,
+  or the taps derived so that It's noise is common to both) and the oscillator's tail gate
+  filter: no circuit has changed with the sixth source.
+- The taps' parametric path in the free-running oscillator's own figure (`osc_noise.sh`,
+  the row osc_phase_noise): it stays the frozen-point estimate; the taps' share of it is
+  the arithmetic above.
 
 - The oscillator's common-mode ISF in the product: common-mode kicks in the settled run and
   the devices' common-mode Norton currents at the frozen points (measured once at tt by hand,
