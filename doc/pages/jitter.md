@@ -575,10 +575,10 @@ are missed at every corner (own rows osc_phase_noise and inband_phase_noise, on
 `signoff/pending`). The bridge taps lead both the jitter and the in-band phase noise at
 every corner (77 / 69 / 58 % of the output density at 1 MHz); the oscillator's tail gate
 filter leads the frozen-point figure of the free-running oscillator ("The oscillator", and
-doc/failures.md), which the taps' parametric path (−92.8 / −93.7 / −95.5 dBc/Hz free-running,
-above) would pass. The blocks bench's jitter steps (osc_noise.sh and jitter.sh) took about
-75 s of CPU a corner in CI; in blocks-taps jitter.sh took 55 / 57 / 66 s, the taps deck
-about 1 s of it.
+the design failures, "Oscillator", phase noise over the budget), which the taps' parametric
+path (−92.8 / −93.7 / −95.5 dBc/Hz free-running, above) would pass. The blocks bench's
+jitter steps (osc_noise.sh and jitter.sh) took about 75 s of CPU a corner in CI; in
+blocks-taps jitter.sh took 55 / 57 / 66 s, the taps deck about 1 s of it.
 
 ## Phase-noise plot by source
 
