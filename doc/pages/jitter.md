@@ -461,9 +461,8 @@ The varactor bridge's four nodes sit on the taps vbp and vbn through 5 kΩ rppd 
 "Oscillator", the bank), and the taps are vbp, vbn = vcmc ± It·Rt from one current It
 (`cells/bias.spice`: It = Iv + vcmc/Rx, sunk from np and sourced into nn, each through
 Rt = 14.1 kΩ, np and nn held at vcmc by an amplifier, then 10 kΩ and 3 pF to the tap, a pole
-at 5.3 MHz). Noise common
-to the two taps cancels in the bridge like the lines' common mode; but the noise of It and
-of the mirrors that make it (Iv's source and its copies into np and nn) moves vbp up and vbn
+at 5.3 MHz). Noise common to the two taps cancels in the bridge like the lines' common
+mode; but the noise of It and of the mirrors that make it (Iv's source and its copies into np and nn) moves vbp up and vbn
 down together, and that difference tunes the tank as −vd does, with the full Kv (the sign
 and gain in "The loop and the transfers"). Neither older deck sees it: `osc_noise.sp` holds
 the lines and sees the taps only as current through the coupling caps at a frozen point of
@@ -476,8 +475,8 @@ bank at the lock band, coil) on its taps and on ibn_vco, en high, the bias's oth
 into diode stand-ins (as `osc_noise.sp` loads them), the lines held by bench sources at the
 lock point VDD/2 ± vd0/2 (their noise is `res`; a line reaches a tap only through its two
 varactors, at most 0.2 pF of the 3.7 pF a tap carries, so held lines and lines on the filter
-load the taps alike within about 5 %), the tank at its DC point (the
-coil holds it at vdd, a few ohms below 100 MHz), so each tap carries its two bridge nodes'
+load the taps alike within about 5 %), the tank at its DC point (the coil holds it at vdd,
+a few ohms below 100 MHz), so each tap carries its two bridge nodes'
 350 fF behind 5 kΩ beside its 3 pF. `.noise` of v(vbp, vbn) from 10 kHz to 100 MHz at ten
 points a decade gives `taps.tsv` (`f_hz psd`, V²/Hz one-sided, the unit and grid of
 `res`'s vd_idle.tsv), and a second `.noise` at 1 MHz alone each device's share
@@ -517,9 +516,9 @@ times XMVX's) sinks Iv from np: the quarter branch's channel noise reaches np mu
 4.7e-15 V²/Hz at tt, 81 % its drain's thermal part, 18 % its induced gate noise, 1 %
 flicker; of XMVX's 2.8e-15, 74 %, 17 % and 10 % (run **taps-tt**: `benches/run_deck
 benches/taps_noise.sp -c tt -p vd0=-0.0386 -p band=3` by hand, its per-mechanism vectors;
-its total density equals blocks-taps' at tt to seven digits). XMVA, Iv's source, and XRV move pv, and with it
-both copies, into nn (XMVN) and into np (through XMVW, XMVX, XMVP), so It rises on both
-sides at once: the F1 direction. Above the tap filter's pole the density falls (43 / 33 /
+its total density equals blocks-taps' at tt to seven digits). XMVA, Iv's source, and XRV
+move pv, and with it both copies, into nn (XMVN) and into np (through XMVW, XMVX, XMVP), so
+It rises on both sides at once: the direction the bridge does not cancel. Above the tap filter's pole the density falls (43 / 33 /
 51 nV/√Hz at 10 MHz), so the taps' share sits inside and near the loop's bandwidth, where
 the loop passes a vd-like source as 2π Kv/(s T) and then in full. The L from the taps alone
 (last row) is the free-running oscillator's phase noise that this path adds beside the
