@@ -149,8 +149,8 @@ bridge taps' differential noise leads the loop's output, 58-77 % of its density 
 and the tail gate filter's resistor and the bias's Iv branch, copied by the tail mirror,
 lead the oscillator's frozen-point figure, beside which the taps' parametric path alone
 would read -92.8 dBc/Hz at tt; the integrated jitter, also an estimate, meets its row and
-the architecture's 0.8 ps, 0.702 ps at ss_hot with the taps: page "Jitter estimate"); the drawn bank back in the loop (it is drawn and judged alone,
-`signoff/bank.toml`; the oscillator and the loop still simulate its schematic; one attempt
+the architecture's 0.8 ps, 0.702 ps at ss_hot with the taps: page "Jitter estimate"); the
+drawn bank back in the loop (it is drawn and judged alone, `signoff/bank.toml`; the oscillator and the loop still simulate its schematic; one attempt
 on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.md); the
 bandwidth at the fast crossings of the specification's ranges with the trim (ff_wcs 3.93 MHz
 at its lock point and window ends, 4.20 over its window; ff_hot 3.94 over its window; by
