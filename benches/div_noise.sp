@@ -37,7 +37,11 @@ div_noise: the feedback dividers' and the detector's fb input buffer's noise at 
 * edge's timing noise is the current noise integrated on the output over the edge's
 * window (model/loop/edge_noise.hpp); pllmodel edge-noise reads the table this deck writes.
 * Parameters: amp (V a side, the tank's amplitude; benches/jitter.sh passes the lock
-* point's), fin. Run: about 50 s at tt (one thread; the 8 ns transient about half).
+* point's), fin. Run: 29 s at tt (one thread, a shared machine: the 8 ns transient 16 s,
+* the 16 stages' .noise 12 s). Each .noise keeps only its total (onoise_spectrum, all this
+* deck reads): with its per-device spectra (pts_per_summary 1) the 16 plots held thousands
+* of vectors that nothing read and every later measure, alter and let slowed with them,
+* 52 s a run; the densities and every figure are the same to the last digit without them.
 * Files: div_<stage>.tsv (f_hz psd: the output current's noise, A^2/Hz, one-sided, 1 kHz
 * to 100 GHz at five points a decade) and div_stages.tsv (stage, file, I, slew, swing).
 * Figures: div_<stage>_i_ua, _slew_v_per_ns, _swing_v, _t_ns (the edge's time),
@@ -266,7 +270,7 @@ foreach s fbi fbn fb fb2 fb1 c5 ck5 a3c a3 ya3 ck w z y div2
   let nplot = nplot + 2
   let np = nplot - 1
   set spec = noise$&np
-  noise v(nz_$s) Vh_ckp dec 5 1e3 1e11 1
+  noise v(nz_$s) Vh_ckp dec 5 1e3 1e11
   setplot $spec
   let s_i = onoise_spectrum^2
   echo f_hz psd > div_{$s}.tsv

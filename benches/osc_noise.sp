@@ -168,7 +168,12 @@ while m < mf
   set mi = "$&m"
   setplot noise{$kps}
   write osc_noise_{$mi}.raw
+  * the point's spectra plot goes once written: kept, the 32 plots' per-device vectors
+  * slowed every later alter and let. Its small totals plot stays: ngspice numbers a new
+  * plot past the highest one left, so noise{k0 + 2m} still names each point's spectra
+  * (with the totals destroyed too, the numbers were taken again and the run failed)
   setplot $pp
+  destroy noise{$kps}
   let m = m + 1
 end
 echo "osc_noise_points = $&mf"

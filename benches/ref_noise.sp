@@ -24,7 +24,8 @@ ref_noise: the reference buffer's and the detector's ref input buffer's noise at
 * to 100 GHz at five points a decade) and ref_stages.tsv (stage, file, I, slew, swing),
 * which pllmodel edge-noise reads. Figures: ref_<stage>_t_ns, _slew_v_per_ns, _swing_v,
 * _i_ua; ref_noise_ok (1 when the four edges were found in order and each current runs with
-* its edge). Run: 4.9 s at tt (one thread).
+* its edge). Run: 4.9 s at tt (one thread). Each .noise keeps only its total
+* (onoise_spectrum, all this deck reads; benches/div_noise.sp's note).
 * KLU is off (Sparse): KLU breaks .noise.
 .options sparse
 .csparam vddv={vdd}
@@ -132,7 +133,7 @@ foreach s refi refn ref refb
   let nplot = nplot + 2
   let np = nplot - 1
   set spec = noise$&np
-  noise v(nz_$s) Vh_src dec 5 1e3 1e11 1
+  noise v(nz_$s) Vh_src dec 5 1e3 1e11
   setplot $spec
   let s_i = onoise_spectrum^2
   echo f_hz psd > ref_{$s}.tsv
