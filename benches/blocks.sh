@@ -46,6 +46,20 @@
 # (tuning.sh kv, from the corner's kept table: its band and first estimate of the lock
 # point), the pump's balance and the spur deck.
 # Every deck runs after the one before (one core: signoff runs benches side by side).
+# Time, signoff sim at 8973918, one core beside other runs, tt / ss_hot / ff_cold: 15.6 /
+# 19.0 / 18.9 minutes. The tuning 12.0 / 11.3 / 13.9 (ff_cold with blocks.sh's own settled
+# point), of it the lock band's late rows 6.5 / 6.8 / 9.3: the two rows over 52-60 ns 3.1 /
+# 2.8 / 2.9, the lock-point row's run on to 150 ns 3.4 / 4.0, at ff_cold a third late row
+# 1.6 and the settled point 4.8; the divider margin 1.2 / 4.6 / 1.5 (two runs, six at
+# ss_hot); the pump's parameters 0.5-0.7; the spur deck 0.8-1.3; the jitter decks 0.8-1.1
+# and the oscillator's .noise 0.2-0.3. ngspice's own times (rusage): the kit's models and
+# the cells are read in 0.5-0.9 s a run (21-24 runs); the rest is analysis, nine tenths
+# of it the devices' evaluation at the transients' fixed steps, so that only fewer or
+# shorter transients would cut more, and each of those moves a figure that a row reads.
+# The noise decks keep only what they read (f2a3b9c; benches/div_noise.sp's head): the
+# jitter decks 39 / 45 / 38 s and the oscillator's .noise 9 / 12 / 13 s against 45 / 63 /
+# 68 and 14 / 16 / 16 s at 8973918, every figure and file the same; the whole bench 17.0 /
+# 20.0 / 20.7 minutes then, its other decks 8-13 % slower on the machine.
 # Run by hand: SIGNOFF_CORNER=tt bash benches/blocks.sh (uses benches/run_deck's header).
 set -euo pipefail
 source benches/command_env.sh blocks

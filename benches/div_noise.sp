@@ -37,11 +37,13 @@ div_noise: the feedback dividers' and the detector's fb input buffer's noise at 
 * edge's timing noise is the current noise integrated on the output over the edge's
 * window (model/loop/edge_noise.hpp); pllmodel edge-noise reads the table this deck writes.
 * Parameters: amp (V a side, the tank's amplitude; benches/jitter.sh passes the lock
-* point's), fin. Run: 29 s at tt (one thread, a shared machine: the 8 ns transient 16 s,
-* the 16 stages' .noise 12 s). Each .noise keeps only its total (onoise_spectrum, all this
-* deck reads): with its per-device spectra (pts_per_summary 1) the 16 plots held thousands
-* of vectors that nothing read and every later measure, alter and let slowed with them,
-* 52 s a run; the densities and every figure are the same to the last digit without them.
+* point's), fin. Run: 29 s at tt (one thread, by hand in the blocks bench's run folder
+* beside another run: the 8 ns transient 16 s, the 16 stages' .noise 12 s). Each .noise
+* keeps only its total (onoise_spectrum, all this deck reads): with its per-device spectra
+* (pts_per_summary 1) the 16 plots held thousands of vectors that nothing read, and every
+* later measure, alter and let slowed with them: 52 s a run side by side, 36 / 53 / 56 s at
+* tt / ss_hot / ff_cold in the blocks bench at 8973918 against 30 / 36 / 29 s without
+* (signoff sim), the densities and every figure the same to the last digit.
 * Files: div_<stage>.tsv (f_hz psd: the output current's noise, A^2/Hz, one-sided, 1 kHz
 * to 100 GHz at five points a decade) and div_stages.tsv (stage, file, I, slew, swing).
 * Figures: div_<stage>_i_ua, _slew_v_per_ns, _swing_v, _t_ns (the edge's time),

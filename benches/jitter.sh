@@ -24,6 +24,8 @@
 # sources are in. Figures also go to OUTDIR/jitter.txt.
 # Run by hand from the project's top: bash benches/jitter.sh OUTDIR tt PARAMS TUNING 0 VCO
 # (48 s at tt, 58 s at ss_hot, 62 s at ff_cold on a shared machine; ngspice's runs dominate).
+# In the blocks bench (JITTER_JOBS=1, signoff sim, one core): 39 / 45 / 38 s at f2a3b9c, the
+# noise decks keeping only the totals they read, against 45 / 63 / 68 s at 8973918.
 set -euo pipefail
 usage="usage: jitter.sh OUTDIR CORNER PARAMS TUNING TRIM VCO_PSD"
 [ $# -eq 6 ] || { echo "$usage" >&2; exit 2; }

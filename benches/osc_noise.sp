@@ -31,7 +31,9 @@ Oscillator noise at the cycle's frozen points (.noise): each device's noise curr
 * (onoise_<device>_flicker, ..._thermal), in A/sqrt(Hz) of the tank's differential current,
 * 5 points a decade from 1 kHz to 100 GHz (the offsets and the carrier's harmonics up to the
 * eighth). pllmeasure osc-pn combines them with the ISF. KLU is off (Sparse): KLU breaks
-* .noise. The 32 points took 19 / 21 / 22 s at tt / ss_hot / ff_cold (one thread). Checked
+* .noise. The 32 points took 19 / 21 / 22 s at tt / ss_hot / ff_cold (one thread); in the
+* blocks bench (signoff sim) 14 / 16 / 16 s at 8973918 and, each point's spectra plot
+* destroyed once written (below), 9 / 12 / 13 s, the same files. Checked
 * at tt: an AC current of 1 A into the tail node at 10 kHz gives (I(Vfp) - I(Vfn))/2 =
 * +0.49 A over the half cycle after the rising crossing, -0.49 A over the other, 0 at the
 * crossings (the pair steers the tail current; the sign osc-pn gives the tail's noise).

@@ -175,7 +175,7 @@ cores):
 |---|---|---|---|---|
 | bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.6 / 1.7 / 2.1 (2.1 / 2.1 / 2.6 by `signoff sim`, three at once beside other runs) | 5 | its own `signoff run`, before pll.toml's |
 | loop | 3 (one a corner) | 11.5 / 11.3 / 12.2 (11.0 / 10.4 / 11.6 at 5ead340; 19.0 / 17.7 / 20.5 at 99bc501, when it made its own lock point and table) | 23 | spec (starts first) |
-| blocks | 3, and 10 spur mismatch samples at tt | 16.0 / 18.4 / 18.9, the jitter estimate some 2.2 minutes of each (14.1 / 15.8 / 16.0 at 5ead340, without it); samples 2.0-2.8 | 32 | spec |
+| blocks | 3, and 10 spur mismatch samples at tt | 16.0 / 18.4 / 18.9, the jitter estimate some 2.2 minutes of each (14.1 / 15.8 / 16.0 at 5ead340, without it); samples 2.0-2.8; by `signoff sim` (one core beside other runs, not CI): 15.6 / 19.0 / 18.9 at 8973918, 17.0 / 20.0 / 20.7 at f2a3b9c (the noise decks keep only what they read: 11-30 s less a corner in them, every figure the same; the other decks ran 8-13 % slower on the machine then) | 32 | spec |
 | pump | 3, and 10 mismatch samples a corner (30) | 1.0 / 1.4 / 1.0; samples 0.8-1.5 (2.4-3.2 at 99bc501, when each run made its own lock point) | 3 | spec |
 | flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 7.8 (462 s of stock flow; 5.0 alone by `signoff sim`) | 14 | spec |
 | logic | 1 (no corners) | 0.12 (7 s; 4.9-5.3 s by hand with its 80 cases; at 0d58cff it ran past 0.13 minutes and failed CI) | 0.25 | spec |

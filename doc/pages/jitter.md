@@ -443,6 +443,14 @@ Run times (jitter C, pump_noise.sp and div_noise.sp side by side, then ref_noise
 48 s at tt, 58 s at ss_hot, 62 s at ff_cold on a shared machine (load 5-6 on 8 cores);
 ref_noise.sp alone 4.9 s at tt, div_noise.sp 51 s at tt beside ref_noise.sp (its 8 ns
 transient about half, the 15 operating points and `.noise` runs the rest).
+Since f2a3b9c the noise decks keep only what they read: div_noise.sp and ref_noise.sp each
+`.noise` without its per-device spectra (none was read), osc_noise.sp each point's spectra
+plot destroyed once written. Held, those vectors slowed every later measure, alter and let
+of the run (div_noise.sp at tt, by hand in the blocks bench's run folder, side by side: 52 s
+against 29 s). In the blocks bench (`signoff sim`, one core beside other runs; schematic)
+the three jitter decks took 45 / 63 / 68 s at tt / ss_hot / ff_cold at 8973918 and 39 / 45
+/ 38 s at f2a3b9c, osc_noise.sp 14 / 16 / 16 s and 9 / 12 / 13 s, with every figure and
+every density file the same.
 
 ## The assembly: `benches/jitter.sh`
 
