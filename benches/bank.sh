@@ -36,7 +36,10 @@ awk -v a="$smin" -v b="$smax" 'BEGIN { exit !(a > 0.3 && b - a < 1e-3) }' ||
 echo "tap_split_v = $smin"
 bad=$(fig bank_q_bad "$log")
 [ "$bad" = 0 ] || { echo "bank: $bad points with no loss across the tank (Re <= 0)" >&2; exit 1; }
-for n in bank_q_code0 bank_q_code7 bank_q_min; do echo "$n = $(fig $n "$log")"; done
+for n in bank_q_code0 bank_q_code7 bank_q_min; do
+  v=$(fig "$n" "$log") || { echo "bank: no figure $n in $log" >&2; exit 1; }
+  echo "$n = $v"
+done
 
 "$meas" cap-overlap "$out/bank_cv/bank_cv.tsv" --vdmax 0.7 > "$out/cap_overlap.txt"
 cat "$out/cap_overlap.txt"

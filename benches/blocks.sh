@@ -107,17 +107,17 @@ if [ -z "${SIGNOFF_SEED:-}" ]; then
   cat "$out/osc_noise.txt"
   # ---- end of the oscillator's phase noise
   # supply pushing at the lock point
-  echo "pushing_mhz_per_v = $(fig pushing_mhz_per_v "$out/tuning/figures.txt")"
-  echo "pushing_over_kv_pct = $(fig pushing_over_kv_pct "$out/tuning/figures.txt")"
+  show pushing_mhz_per_v pushing_mhz_per_v "$out/tuning/figures.txt"
+  show pushing_over_kv_pct pushing_over_kv_pct "$out/tuning/figures.txt"
   # the divider chain's margin over this corner's highest frequency, at the least swing
   amp=$(awk -v a="$(fig amp_diff_min_v "$out/tuning/figures.txt")" 'BEGIN { printf "%.3f", a / 2 }')
   fhigh=$(awk -v h="$(fig f_high_ghz "$out/tuning.txt")" 'BEGIN { printf "%.6e", h * 1e9 }')
   bash benches/div_margin.sh "$out/div_margin" "$corner" "$amp" "$fhigh" > "$out/div_margin.txt"
   fmax=$(fig div_fmax_ghz "$out/div_margin.txt")
   echo "div_fmax_ghz = $fmax"
-  echo "div_duty_pct = $(fig div_duty_pct "$out/div_margin.txt")"
-  echo "div2_power_mw = $(fig div2_power_mw "$out/div_margin.txt")"
-  echo "cml2cmos_power_mw = $(fig cml2cmos_power_mw "$out/div_margin.txt")"
+  show div_duty_pct div_duty_pct "$out/div_margin.txt"
+  show div2_power_mw div2_power_mw "$out/div_margin.txt"
+  show cml2cmos_power_mw cml2cmos_power_mw "$out/div_margin.txt"
   awk -v f="$fmax" -v h="$(fig f_high_ghz "$out/tuning.txt")" \
     'BEGIN { if (h <= 0) exit 1; printf "div_margin_pct = %.2f\n", 100 * (f / h - 1) }'
 fi
@@ -166,10 +166,10 @@ if [ -z "${SIGNOFF_SEED:-}" ]; then
   build/bin/pllmodel lock "$out/model.params" "$out/tuning/tuning.tsv" > "$out/lock_time.txt"
   sed 's/^/model_/' "$out/response.txt" "$out/lock_time.txt"
   sed 's/^/model_trim_/' "$out/trim.txt"
-  echo "bw_mhz = $(fig bw_worst_mhz "$out/trim.txt")"
-  echo "bw_window_mhz = $(fig scan_bw_worst_mhz "$out/trim.txt")"
-  echo "peaking_db = $(fig peaking_db "$out/trim.txt")"
-  echo "lock_time_us = $(fig lock_time_us "$out/lock_time.txt")"
+  show bw_mhz bw_worst_mhz "$out/trim.txt"
+  show bw_window_mhz scan_bw_worst_mhz "$out/trim.txt"
+  show peaking_db peaking_db "$out/trim.txt"
+  show lock_time_us lock_time_us "$out/lock_time.txt"
 
   # 6. the loop's jitter, an ESTIMATE (benches/jitter.sh, page "Jitter estimate"): the
   #    free-running oscillator's phase noise from step 1's settled run (osc_noise/vco.psd:
@@ -186,7 +186,7 @@ if [ -z "${SIGNOFF_SEED:-}" ]; then
   for f in jitter_estimate_vco_ps jitter_estimate_ref_ps jitter_estimate_div_ps jitter_estimate_pump_ps \
            jitter_estimate_res_ps jitter_estimate_taps_ps taps_noise_v_rthz_1mhz \
            phase_noise_estimate_1mhz_dbc phase_noise_estimate_10mhz_dbc jitter_ps; do
-    echo "$f = $(fig "$f" "$out/jitter.txt")"
+    show "$f" "$f" "$out/jitter.txt"
   done
 fi
 
@@ -213,7 +213,7 @@ if [ -z "${SIGNOFF_SEED:-}" ]; then
   [ -f "$kept" ] || { echo "blocks: no committed tuning table $kept (make osc-tables)" >&2; exit 1; }
   "$meas" same-table "$out/tuning/tuning.tsv" --kept "$kept" > "$out/same_table.txt" ||
     { echo "blocks: pllmeasure same-table failed on $kept" >&2; exit 1; }
-  echo "osc_table_rows_missing = $(fig same_table_rows_missing "$out/same_table.txt")"
-  echo "osc_table_df_mhz = $(fig same_table_df_mhz "$out/same_table.txt")"
-  echo "osc_table_dvd_mv = $(fig same_table_dvd_mv "$out/same_table.txt")"
+  show osc_table_rows_missing same_table_rows_missing "$out/same_table.txt"
+  show osc_table_df_mhz same_table_df_mhz "$out/same_table.txt"
+  show osc_table_dvd_mv same_table_dvd_mv "$out/same_table.txt"
 fi

@@ -44,15 +44,17 @@ mkdir -p "$out"
 out=$(cd "$out" && pwd)
 
 fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3; found = 1 } END { if (!found) exit 1; print v }' "$2"; }
+# show NAME KEY FILE: "NAME = value" of FILE's figure KEY; a missing figure ends the script
+show() { local v; v=$(fig "$2" "$3") || { echo "crossings: no figure $2 in $3" >&2; exit 1; }; echo "$1 = $v"; }
 tuning() {  # tuning CORNER DIR: benches/blocks.sh's oscillator and divider steps at CORNER
   local c=$1 d=$2 amp
   bash benches/tuning.sh "$d/tuning" "$c" || return 1
   build/bin/pllmeasure tuning "$d/tuning/tuning.tsv" > "$d/tuning.txt" || return 1
   cat "$d/tuning.txt"
-  echo "pushing_mhz_per_v = $(fig pushing_mhz_per_v "$d/tuning/figures.txt")"
-  echo "pushing_over_kv_pct = $(fig pushing_over_kv_pct "$d/tuning/figures.txt")"
-  echo "amp_diff_min_v = $(fig amp_diff_min_v "$d/tuning/figures.txt")"
-  echo "amp_diff_max_v = $(fig amp_diff_max_v "$d/tuning/figures.txt")"
+  show pushing_mhz_per_v pushing_mhz_per_v "$d/tuning/figures.txt"
+  show pushing_over_kv_pct pushing_over_kv_pct "$d/tuning/figures.txt"
+  show amp_diff_min_v amp_diff_min_v "$d/tuning/figures.txt"
+  show amp_diff_max_v amp_diff_max_v "$d/tuning/figures.txt"
   amp=$(awk -v a="$(fig amp_diff_min_v "$d/tuning/figures.txt")" 'BEGIN { printf "%.3f", a / 2 }')
   bash benches/div_margin.sh "$d/div_margin" "$c" "$amp" > "$d/div_margin.txt" || return 1
   cat "$d/div_margin.txt"

@@ -23,6 +23,8 @@ amp=${3:-0.53}
 fhigh=${4:-0}
 mkdir -p "$out"
 fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3; found = 1 } END { if (!found) exit 1; print v }' "$2"; }
+# show NAME KEY FILE: "NAME = value" of FILE's figure KEY; a missing figure ends the script
+show() { local v; v=$(fig "$2" "$3") || { echo "div_margin: no figure $2 in $3" >&2; exit 1; }; echo "$1 = $v"; }
 
 n=0
 divides() {  # divides FIN: 0 when the chain divides by exactly 30 at FIN (Hz)
@@ -38,9 +40,9 @@ divides() {  # divides FIN: 0 when the chain divides by exactly 30 at FIN (Hz)
 
 if divides 7.5e9; then
   d=$out/run1
-  echo "div_duty_pct = $(fig ck_duty_pct "$d/div_margin.log")"
-  echo "div2_power_mw = $(fig div2_power_mw "$d/div_margin.log")"
-  echo "cml2cmos_power_mw = $(fig cml2cmos_power_mw "$d/div_margin.log")"
+  show div_duty_pct ck_duty_pct "$d/div_margin.log"
+  show div2_power_mw div2_power_mw "$d/div_margin.log"
+  show cml2cmos_power_mw cml2cmos_power_mw "$d/div_margin.log"
   lo=7.5e9; hi=11e9
   if divides "$hi"; then lo=$hi; fi
 else

@@ -113,7 +113,7 @@ kv=$(fig kv_mhz_per_v "$out/lock_table.txt")
 echo "lock_band = $band"
 echo "table_lock_vd = $vd0"
 echo "table_kv_mhz_per_v = $kv"
-echo "table_kcm_mhz_per_v = $(fig kcm_mhz_per_v "$out/lock_table.txt")"
+show table_kcm_mhz_per_v kcm_mhz_per_v "$out/lock_table.txt"
 # the pump-current trim code the logic sets at this lock point (the lock band's count at
 # vd = 0, pllmodel trim-code on the table; page "Pump-current trim"): every run below holds
 # it on the pump's trim pins, the co-simulated logic through CTRL's trim value, which its
@@ -122,7 +122,7 @@ build/bin/pllmodel trim-code "$out/lock_tuning/tuning.tsv" > "$out/trim_code.txt
   { echo "loop: pllmodel trim-code failed on $out/lock_tuning/tuning.tsv" >&2; exit 1; }
 trim=$(fig trim_code "$out/trim_code.txt")
 echo "trim_code = $trim"
-echo "trim_residual_counts = $(fig residual_counts "$out/trim_code.txt")"
+show trim_residual_counts residual_counts "$out/trim_code.txt"
 
 # 2. the open-loop run on settled lines: the feedback period at vd0 trims it by one secant
 #    step. mean_of FILE COL [MINUS] FROM TO prints the column's time mean over the window.
@@ -262,8 +262,8 @@ build/bin/pllmodel fast-start "$out/model.params" "$out/lock_tuning/tuning.tsv" 
   > "$out/fast_start.txt" || { echo "loop: pllmodel fast-start failed" >&2; exit 1; }
 dvp=$(fig preset_offset_v "$out/fast_start.txt")
 echo "fast_start_preset_mv = $(awk -v d="$dvp" 'BEGIN { printf "%.3f", d * 1e3 }')"
-echo "fast_start_f_offset_mhz = $(fig f_offset_mhz "$out/fast_start.txt")"
-echo "slow_pole_tau_us = $(fig slow_pole_tau_us "$out/fast_start.txt")"
+show fast_start_f_offset_mhz f_offset_mhz "$out/fast_start.txt"
+show slow_pole_tau_us slow_pole_tau_us "$out/fast_start.txt"
 if [ "$mode" = behavioural ]; then
   fstart=$(awk -v d="$(fig f_offset_mhz "$out/fast_start.txt")" 'BEGIN { printf "%.6e", 7.5e9 + d * 1e6 }')
   # the behavioural oscillator: 7.5 GHz at the table's lock vd, the table's Kv and Kcm there

@@ -53,7 +53,7 @@ build/bin/pllmodel lock "$out/model.params" "$table" > "$out/lock_time.txt" ||
   { echo "model: pllmodel lock failed" >&2; exit 1; }
 sed 's/^/model_/' "$out/response.txt" "$out/lock_time.txt"
 sed 's/^/model_trim_/' "$out/trim.txt"
-echo "bw_mhz = $(fig bw_worst_mhz "$out/trim.txt")"
-echo "bw_window_mhz = $(fig scan_bw_worst_mhz "$out/trim.txt")"
-echo "peaking_db = $(fig peaking_db "$out/trim.txt")"
-echo "lock_time_us = $(fig lock_time_us "$out/lock_time.txt")"
+show bw_mhz bw_worst_mhz "$out/trim.txt"
+show bw_window_mhz scan_bw_worst_mhz "$out/trim.txt"
+show peaking_db peaking_db "$out/trim.txt"
+show lock_time_us lock_time_us "$out/lock_time.txt"

@@ -43,7 +43,7 @@ build/bin/pllmodel trim-code "$table" > "$out/trim_code.txt" ||
   { echo "pump: pllmodel trim-code failed on $table" >&2; exit 1; }
 trim=$(fig trim_code "$out/trim_code.txt")
 echo "trim_code = $trim"
-echo "trim_residual_counts = $(fig residual_counts "$out/trim_code.txt")"
+show trim_residual_counts residual_counts "$out/trim_code.txt"
 
 # 2. the three points, one after another: the lock vd first, then the other two from its
 #    balance
