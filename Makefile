@@ -11,8 +11,9 @@
 #                 extraction of that GDS (signoff extract), fingers merged
 #                 (layout/bank_merge.py), build/layout/bank_merged.spice
 #   make bank-cm  the bridge's common-mode balance on that netlist at CORNER (default tt):
-#                 benches/bank_cm.sh (schematic, extracted devices alone, extracted), and
-#                 each bridge node's wiring capacitance net to net (layout/bank_caps.py)
+#                 benches/bank_cm.sh (schematic, extracted devices alone, extracted, and
+#                 each node class's share of the wiring in the tank's C), and each bridge
+#                 node's and node class's wiring capacitance net to net (layout/bank_caps.py)
 #   make blocks-extracted  the blocks bench at CORNER (default tt) with that netlist in
 #                 place of the bank's schematic (outside CI: the loop's rows do not hold
 #                 on it yet, doc/failures.md)

@@ -98,7 +98,12 @@ def S(s, x):
 # ---------------------------------------------------------------------------------------
 # Vertical plan (y, um): inverters 0-6, bias rppd rows 7-20, bank units bit 0, 1, 2,
 # the fixed cap, the bridge rppd, the varactor rows under the coupling caps.
-XT_IN, XT_W = 32.6, 5.0          # tank TopMetal1 buses: |x| in [32.6, 37.6]
+XT_IN, XT_W = 30.5, 5.0          # tank TopMetal1 buses: |x| in [30.5, 35.5], 0.6 um
+                                 # from the outer coupling caps' MIM (MIM.e) and 1.6 from
+                                 # their TopMetal1 (TM1.b); at [32.6, 37.6] the longer
+                                 # straps carried 1.3 fF more to vss (TopMetal1's fringe:
+                                 # 3 um buses and 2.5 um straps cut 0.7 fF more at tt and
+                                 # cost 1.0 of the bank's Q at code 0, and were not kept)
 XVSS = 31.8                      # vss Metal1 rails at |x| in [31.5, 32.1]
 TRK0, TRKP = 20.3, 0.7           # bias tracks (Metal3) at |x| = 20.3 + 0.7 t
 
@@ -182,7 +187,8 @@ for k in range(3):
 UNITS = [  # (bit, cmim side, switch width, fingers, unit base y)
     (0, 6.19, 48, 12, 24.5), (1, 8.78, 96, 24, 34.0), (2, 12.46, 192, 48, 49.0)]
 YG = [20.9, 21.5, 22.1]          # Metal4 runs of g_k to their left tracks
-XG = [-3.0, -3.6, 3.0]           # g_k Metal3 lines down beside the switches
+XG = [-3.2, -3.8, 3.2]           # g_k Metal3 lines down beside the switches (0.25 um
+                                 # from the switch's Metal3 bar)
 for bit, a, wsw, ng, y0 in UNITS:
     lx = ng * 0.51 + 0.3
     yc = y0 + lx / 2
@@ -197,30 +203,38 @@ for bit, a, wsw, ng, y0 in UNITS:
             yg = y0 + 0.34 + 0.51 * i + 0.065
             box("cont", S(s, 2.26), yg - 0.08, S(s, 2.42), yg + 0.08)
         box("m1", S(s, 2.21), y0 - 0.55, S(s, 2.47), y0 + lx - 0.25)
-        # strips of this side's net: widened under four vias over this half, a Metal2
-        # finger on each (none over the other net's strips) and a stack of Via2-Via4
-        # fingers up to a Metal5 sheet over the half that is the cap's bottom plate
+        # strips of this side's net: widened under three Via1 towards this side's end, a
+        # Metal2 finger on each (none over the other net's strips) into a 0.8 um Metal2
+        # bar past the strips' ends, and two columns of Via2-Via4 along the bar up to the
+        # Metal5 sheet that runs from the bar out to the cap's bottom plate. The PCell's
+        # facing Metal1 strips (0.35 um apart over the switch's whole width: about 19 fF
+        # across bit 2's switch in Magic's extraction) are the device's. With four Via1,
+        # Metal2 fingers over half of each strip, Via2-Via4 fingers on them and the
+        # Metal5 sheet over the switch, x2p-x2n was 27.1 fF; with this 24.4. Two Via1 and
+        # a 0.4 um bar with one column gave 23.7 fF but cost 1.9 of the bank's Q at code 7
+        # (Via1 is 9 ohm a cut in the extraction)
         for j in range(ng + 1):
             if (j % 2 == 0) != (s < 0):
                 continue
             ys = y0 + 0.15 + 0.51 * j
-            box("m1", S(s, 1.9), ys - 0.105, S(s, 0.3), ys + 0.105)
-            for xv in (0.45, 0.86, 1.27, 1.68):
+            box("m1", S(s, 1.9), ys - 0.105, S(s, 0.7), ys + 0.105)
+            for xv in (0.86, 1.27, 1.68):
                 box("v1", S(s, xv) - 0.095, ys - 0.095, S(s, xv) + 0.095, ys + 0.095)
-            box("m2", S(s, 0.3), ys - 0.125, S(s, 2.0), ys + 0.125)
-            for v in ("v2", "v3", "v4"):
-                vias(v, S(s, 0.3), ys - 0.125, S(s, 1.9), ys + 0.125)
-        box("m2", S(s, 1.9), y0 + 0.045, S(s, 2.3), y0 + lx - 0.045)
-        box("m5", S(s, 0.3), y0 + 0.045, S(s, 4.8 + 0.6), y0 + lx - 0.045)
+            box("m2", S(s, 0.7), ys - 0.125, S(s, 2.0), ys + 0.125)
+        box("m2", S(s, 1.9), y0 + 0.045, S(s, 2.7), y0 + lx - 0.045)
+        for v in ("v2", "v3", "v4"):
+            vias(v, S(s, 1.9), y0 + 0.045, S(s, 2.7), y0 + lx - 0.045)
+        box("m5", S(s, 1.9), y0 + 0.045, S(s, 4.8 + 0.6), y0 + lx - 0.045)
         # the unit's cap: bottom plate (Metal5) = x_k, top plate (TopMetal1) = outp / outn
         xm = S(s, 4.8) if s > 0 else -4.8 - a
         pcell("cmim", xm, yc - a / 2, w="%.2fu" % a, l="%.2fu" % a)
         box("tm1", S(s, 4.8 + a / 2), yc - a / 2 - 0.055, S(s, XT_IN), yc + a / 2 + 0.055)
-        # x_k to its bias rppd: Metal4 from the Metal5 sheet out to the track
+        # x_k to its bias rppd: Metal4 from the Metal5 sheet (past the bar's Via4) out to
+        # the track
         net = "x%d%s" % (bit, "p" if s < 0 else "n")
         xt = trk(s, (TRK_L if s < 0 else TRK_R)[net])
-        vias("v4", S(s, 2.25), yc - 0.2, S(s, 2.75), yc + 0.2)
-        box("m4", S(s, 2.25), yc - 0.2, xt, yc + 0.2)
+        vias("v4", S(s, 3.0), yc - 0.2, S(s, 3.5), yc + 0.2)
+        box("m4", S(s, 3.0), yc - 0.2, xt, yc + 0.2)
         vias("v3", xt - 0.15, yc - 0.15, xt + 0.15, yc + 0.15, enc=0.0)
         span[(s, net)].append(yc)
     # gate strap under the switch, and g_k down beside the switches to its Metal4 run
@@ -257,19 +271,21 @@ box("tm1", 5.7, YF - 0.6, XT_IN, YF + AF + 0.6)
 # Rows: two a side of 20 single fingers (1 um x 0.25 um), the vtp half's (A: gate = ap/an,
 # source/drain = vtp) and the vtn half's (B: gate = vtn, source/drain = bp/bn_)
 # alternating, the upper row starting with the other kind (checkerboard). Both rows are
-# drawn alike (gates up), each with four buses of its own, 1.2 um Metal2 0.6 um apart:
+# drawn alike (gates up), each with four buses of its own, 0.6 um Metal2 (BW, BG below):
 # below the row its source/drain buses (vtp near, bp/bn_ far), above it its gate buses
 # (vtn near, ap/an far), each pair the mirror of the other about the row's activ. Stack
 # from the bottom: bp0 vtp0 |row 0| vtn0 ap0  bp1 vtp1 |row 1| vtn1 ap1, which mirrors
-# about YM with ap<->bp and vtp<->vtn. A finger's net reaches its bus by Metal1 stubs
-# from a Metal1 bar (the gate's over its contact, the source/drain's joining its two
-# strips, the bars mirrored), so ap's gate stubs cross vtn as bp's source/drain stubs
-# cross vtp. A gate has one stub, a source/drain two: the vtp half weighs about 6 % more
-# on the tank per fF on its nodes, and the axis (ap-an) and ap-bp couplings count against
-# it too, so bp carries 4 fF more than ap for the two halves to weigh alike (two gate
-# stubs: equal fF, 43.8 each, and a common-mode ratio 0.032 off the devices'; design
-# failures, Drawn bank). The first bridge shared the ap and vtn buses between flipped
-# rows: 37.7 fF of wiring on bp against 28.5 on ap.
+# about YM with ap<->bp and vtp<->vtn. A finger's net reaches its bus by Metal1 stubs,
+# the gate's from the Metal1 over its contact, the source/drain's from a bar joining its
+# two strips, so ap's gate stubs cross vtn as bp's source/drain stubs cross vtp. A gate
+# has one stub, a source/drain two: the vtp half weighs about 6 % more on the tank per fF
+# on its nodes, and the axis (ap-an) and ap-bp couplings count against it too, so bp
+# carries about 4 fF more than ap for the two halves to weigh alike (two gate stubs:
+# equal fF, 43.8 each, and a common-mode ratio 0.032 off the devices'; design failures,
+# Drawn bank). The first bridge shared the ap and vtn buses between flipped rows: 37.7 fF
+# of wiring on bp against 28.5 on ap. The gate's Metal1 is a pad over its contact, not a
+# bar across the finger (the bar mirrored the source/drain's and put 1.2 fF more on ap
+# and on vtn for nothing).
 # The bridge nodes' buses carry Metal3 over the Metal2 and, under their own coupling
 # cap's plate only, Metal4 (13.0 um each) with Via4 into the plate.
 P, XIN, NF = 1.3, 3.6, 20
@@ -279,13 +295,22 @@ XA = 1.5                         # |x| of the inner pair's MIM edge: ap's and an
 XB = XA + AC + 1.8               # |x| of the outer pair's inner MIM edge (plates 0.6 apart)
 XO = XIN + NF * P                # |x| of the rows' outer end
 YB0 = 97.1                       # stack bottom (bp0), 0.27 over the ap rppd's head pads
-RP = 8.0                         # row pitch: 7.4 um of row and buses, 0.6 to the next
-YR = [YB0 + 3.2, YB0 + 3.2 + RP]           # activ bottoms
+# buses: BW wide, the near pair's inner edge on the activ's edge, BG between near and far.
+# 1.2 um buses 0.6 apart (0.2 off the activ) carried 16.1 fF of bp-vtp and 10.5 of ap-vtn;
+# 0.6 um buses 1.2 apart 9.7 and 5.6: the far net's stubs cross the near bus on half the
+# width, and the buses face at twice the space (Magic's "c" extraction, tt). The narrower
+# buses and one Via1 a stub cost about 2.2 of the bank's Q at code 0 (tt, "rc"); 0.7 um
+# buses with two Via1 a stub gave 0.5 of it back for 0.3 fF less span, not kept
+BW, BG = 0.6, 1.2
+RP = 1 + 4 * BW + 2 * BG + 0.6  # row pitch: 5.8 um of row and buses, 0.6 to the next
+                                 # (the stack, 12.2 um, lies under the 12.8 um plates)
+YR = [YB0 + 2 * BW + BG, YB0 + 2 * BW + BG + RP]           # activ bottoms
 YM = YR[0] + 0.5 + RP / 2                  # the stack's mirror line
 XBN = 1.3                        # bridge buses' inner end |x| (vtp/vtn cross the axis)
 XM4 = {"ap": (XBN, XA + AC + 0.6), "bp": (XB - 0.6, XB - 0.6 + XA + AC + 0.6 - XBN)}
 # buses relative to a row's activ bottom: the near pair mirrors about the activ's centre
-REL = {"bp": (-3.2, -2.0), "vtp": (-1.4, -0.2), "vtn": (1.2, 2.4), "ap": (3.0, 4.2)}
+REL = {"bp": (-2 * BW - BG, -BW - BG), "vtp": (-BW, 0.0),
+       "vtn": (1.0, 1 + BW), "ap": (1 + BW + BG, 1 + 2 * BW + BG)}
 BUS = {"%s%d" % (n, r): (YR[r] + lo, YR[r] + hi) for r in (0, 1) for n, (lo, hi) in REL.items()}
 GSTUBS = (0.465,)               # a gate's one stub, at its centre (x0 + 0.465)
 TARGET = {("A", "g"): "ap", ("A", "d"): "vtp", ("B", "g"): "vtn", ("B", "d"): "bp"}
@@ -293,15 +318,14 @@ TARGET = {("A", "g"): "ap", ("A", "d"): "vtp", ("B", "g"): "vtn", ("B", "d"): "b
 
 def stubs(s, x0, y_bar, net, row, up):
     """The Metal1 stubs of one finger's gate (up: one, GSTUBS) or source/drain (two), from
-    its bar to the far edge of its bus, with two Via1 on each at the bus's centre."""
+    its bar to the far edge of its bus, with one Via1 on each at the bus's centre."""
     b1, b2 = BUS[net + str(row)]
     yend = b2 if up else b1
     yc = (b1 + b2) / 2
     for xs in (GSTUBS if up else (0.15, 0.78)):
         xs += x0
         box("m1", S(s, xs - 0.13), y_bar, S(s, xs + 0.13), yend)
-        for k in (-1, 1):
-            box("v1", S(s, xs) - 0.095, yc + 0.25 * k - 0.095, S(s, xs) + 0.095, yc + 0.25 * k + 0.095)
+        box("v1", S(s, xs) - 0.095, yc - 0.095, S(s, xs) + 0.095, yc + 0.095)
 
 
 for row in (0, 1):
@@ -318,8 +342,9 @@ for row in (0, 1):
             xg = x0 + 0.465
             box("poly", S(s, xg - 0.2), yv + 1.10, S(s, xg + 0.2), yv + 1.50)
             box("cont", S(s, xg - 0.08), yv + 1.24, S(s, xg + 0.08), yv + 1.40)
-            # gate bar over the contact, and the source/drain bar its mirror under the activ
-            box("m1", S(s, x0 + 0.02), yv + 1.19, S(s, x0 + 0.91), yv + 1.45)
+            # the gate's Metal1 over its contact (its stub's foot), and the source/drain bar
+            # joining the two strips under the activ
+            box("m1", S(s, xg - 0.17), yv + 1.19, S(s, xg + 0.17), yv + 1.45)
             box("m1", S(s, x0 + 0.02), yv - 0.45, S(s, x0 + 0.91), yv - 0.19)
             stubs(s, x0, yv + 1.19, TARGET[(kind, "g")], row, True)
             stubs(s, x0, yv + 0.3, TARGET[(kind, "d")], row, False)
@@ -359,9 +384,10 @@ for net, xr in RX.items():
         via1pt(xr, YRB - 0.28)
         b1, b2 = BUS["bp0"]
         sx = 1 if xr > 0 else -1
-        box("m1", xr - 0.13, YRB + 9.63, xr + 0.13, b2 - 0.35)
-        box("m1", xr - 0.13, b2 - 0.85, S(sx, XBN + 0.4), b2 - 0.35)
-        vias("v1", S(sx, XBN + 0.05), b2 - 0.85, S(sx, XBN + 0.35), b2 - 0.35, enc=0.0,
+        yb = (b1 + b2) / 2
+        box("m1", xr - 0.13, YRB + 9.63, xr + 0.13, yb + 0.15)
+        box("m1", xr - 0.13, yb - 0.15, S(sx, XBN + 0.4), yb + 0.15)
+        vias("v1", S(sx, XBN + 0.05), yb - 0.15, S(sx, XBN + 0.35), yb + 0.15, enc=0.0,
              metals=False)
     else:
         stack(xr - 0.225, YRB + 9.53, xr + 0.225, YRB + 9.93, "m1", "m4")
@@ -385,8 +411,8 @@ for s in (-1, 1):
 
 # coupling caps (12.8 um) right over the rows, centred on YM: inner pair ap/an, outer pair
 # bp/bn_, top plates on the tank. Via4 from each bridge node's Metal4 into its own plate
-# only; the outer buses (bp0 under, ap1 over) lie past the MIM, so each plate's Metal5 runs
-# on over its own outer bus (bp's down, ap's up: mirrors again)
+# only; the whole stack lies under the plates (with 1.2 um buses it stood 1.3 um past
+# them and each plate's Metal5 ran on over its own outer bus)
 YCM = YM - AC / 2                # MIM bottom
 for s in (-1, 1):
     xa = S(s, XA) if s > 0 else -XA - AC
@@ -394,8 +420,7 @@ for s in (-1, 1):
     pcell("cmim", xa, YCM, w="%.2fu" % AC, l="%.2fu" % AC)
     pcell("cmim", xb, YCM, w="%.2fu" % AC, l="%.2fu" % AC)
     box("tm1", S(s, XA + AC / 2), YM - 2.0, S(s, XT_IN), YM + 2.0)
-    box("m5", S(s, XA - 0.6), YCM + AC, S(s, XA + AC + 0.6), BUS["ap1"][1])
-    box("m5", S(s, XB - 0.6), BUS["bp0"][0], S(s, XB + AC + 0.6), YCM)
+    assert YCM <= BUS["bp0"][0] and BUS["ap1"][1] <= YCM + AC, "the stack outgrew the plates"
     for net, mim in (("ap", XA), ("bp", XB)):
         xv = (max(mim, XM4[net][0]), min(mim + AC, XM4[net][1]))
         for b in (net + "0", net + "1"):
