@@ -101,9 +101,10 @@ def S(s, x):
 XT_IN, XT_W = 30.5, 5.0          # tank TopMetal1 buses: |x| in [30.5, 35.5], 0.6 um
                                  # from the outer coupling caps' MIM (MIM.e) and 1.6 from
                                  # their TopMetal1 (TM1.b); at [32.6, 37.6] the longer
-                                 # straps carried 1.3 fF more to vss (TopMetal1's fringe:
-                                 # 3 um buses and 2.5 um straps cut 0.7 fF more at tt and
-                                 # cost 1.0 of the bank's Q at code 0, and were not kept)
+                                 # straps carried 2.2 fF more to vss (TopMetal1's fringe:
+                                 # 3 um buses and 2.5 um straps cut 0.3 fF more at code 0
+                                 # and 1.0 at code 7, tt, cost 1.0 of the bank's Q at code
+                                 # 0, and were not kept)
 XVSS = 31.8                      # vss Metal1 rails at |x| in [31.5, 32.1]
 TRK0, TRKP = 20.3, 0.7           # bias tracks (Metal3) at |x| = 20.3 + 0.7 t
 

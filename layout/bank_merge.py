@@ -14,7 +14,10 @@ reads as "take the finger's own default" (0.34 um2 a side); a mean (2.2 um2 on a
 no longer 0, overrides that default on every finger and put 3x the drawn diffusion on the
 bridge's vtn half (the extracted bank's capacitance common-mode ratio +0.049 against
 -0.122 unmerged; design failures, Drawn bank). Every other line (the wiring's capacitors,
-the rppd and cap_cmim, the subcircuit lines) is copied as it is.
+the rppd and cap_cmim, the subcircuit lines) is copied as it is, but for one name: Magic
+writes the schematic's bridge node bn_ as bn, and the oscillator benches' charge kicks and
+noise probes name xbank.bn_, so every bn is written bn_ again (the merge fails if the
+netlist has both).
 
 Usage: bank_merge.py IN.spice OUT.spice. Fails on a MOS line it cannot read or a file with
 no MOS instance.
@@ -44,8 +47,23 @@ def joined(lines):
     return out
 
 
+RENAME = {"bn": "bn_"}       # Magic's name -> the schematic's (cells/bank.spice)
+
+
+def renamed(line):
+    f = line.split()
+    if not f or f[0].startswith("*"):
+        return line
+    return " ".join(RENAME.get(t, t) for t in f)
+
+
 def main(src, dst):
     lines = joined(open(src).read().splitlines())
+    names = {t for line in lines if not line.startswith("*") for t in line.split()}
+    for a, b in RENAME.items():
+        if a in names and b in names:
+            raise ValueError("both %s and %s in %s" % (a, b, src))
+    lines = [renamed(line) for line in lines]
     groups, body = {}, []
     for line in lines:
         f = line.split()
