@@ -141,15 +141,15 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - B1
      - the drawn bank: asymmetry between the bridge's halves (wires, varactor placement, the rppd) turns a common-mode step of the lines into differential tuning, and the bridge's cancellation is lost
      - the halves drawn symmetric about the block's axis, each half's varactors interleaved, the bridge rppd side by side (``layout/bank.py``); Kcm and Kcm/Kv on the extracted bank at every corner (blocks bench, ``tuning.sh``'s common-mode points), against the schematic's +1.7 / +2.1 / +0.7 %
-     - drawn: the bridge's section is exactly symmetric about the axis on every drawing layer (a mirror check of the shapes of ``layout/bank.py``'s GDS), and its two halves are mirror images of each other about the rows' middle line (ap<->bp, vtp<->vtn: both rows alike, four buses each; a gate's one stub against a source/drain's two, so the halves weigh alike on the tank); the switched units not exactly (one fixed cap_cmim with its plate on outn, strips one pitch apart). On the extracted bank alone (``benches/bank_cm.sh``, tt, code 0): the wiring's share of the common-mode ratio dC/dvcm over dC/dvd at vd = 0 is -0.002 (rc) / -0.003 (merged c) against +0.026 / +0.025 in the first draw; bridge nodes' wiring ap 39.3 / bp 43.4 fF (28.5 / 37.7) (design failures, Drawn bank, attempts 2a-2d). Kcm in the loop on this drawing (**blocks-extracted-sym**, tt only, fixed cap 95 fF): 9.23 MHz/V, 4.3 % of Kv (attempt 1, fixed cap 57 fF: 28.2 MHz/V, 13 %; schematic +1.7 %), bandwidth 2.57 MHz (2.37 over the window), every row of the blocks bench met at tt; ss_hot and ff_cold not run; ``signoff/pll.toml`` still simulates the bank's schematic (``signoff/pending``: layout)
+     - drawn: the bridge's section is exactly symmetric about the axis on every drawing layer (a mirror check of the shapes of ``layout/bank.py``'s GDS), and its two halves are mirror images of each other about the rows' middle line (ap<->bp, vtp<->vtn: both rows alike, four buses each; a gate's one stub against a source/drain's two, so the halves weigh alike on the tank); the switched units not exactly (one fixed cap_cmim with its plate on outn, strips one pitch apart). On the extracted bank alone (``benches/bank_cm.sh``, tt, code 0): the wiring's share of the common-mode ratio dC/dvcm over dC/dvd at vd = 0 is -0.002 (rc) / -0.003 (merged c) against +0.026 / +0.025 in the first draw; bridge nodes' wiring ap 39.3 / bp 43.4 fF (28.5 / 37.7) (design failures, Drawn bank, attempts 2a-2d). Kcm in the loop on this drawing (**blocks-extracted-sym**, tt only, fixed cap 95 fF): 9.23 MHz/V, 4.3 % of Kv (attempt 1, fixed cap 57 fF: 28.2 MHz/V, 13 %; schematic +1.7 %), bandwidth 2.57 MHz (2.37 over the window), every row of the blocks bench met at tt; ss_hot and ff_cold not run. Redrawn for less wiring (**bank-wiring**, ``make bank-cm``): the wiring's share of the common-mode ratio +0.001 / +0.002 / +0.001 at tt / ss_hot / ff_cold; in the loop (**blocks-extracted-wiring**, every corner): Kcm 9.68 / 10.38 / 6.48 MHz/V (4.6 / 4.7 / 2.9 % of Kv), bandwidth 2.51 / 2.36 / 2.86 MHz (2.49 / 2.31 / 3.33 over the window), every design row of the blocks bench met at every corner; ``signoff/pll.toml`` still simulates the bank's schematic (``signoff/pending``: layout)
    * - B2
      - the drawn bank: the switches' and wires' series resistance lowers the tank's Q (less swing, less start-up margin, more phase noise)
      - wide, short tank wires and switch straps with several vias; the tank's swing and the oscillator's start-up margin on the extracted bank at every corner (blocks bench: amp_diff_min_v; ``osc_gm.sp``), the bank's own capacitance and loss at 7.5 GHz on the extracted block alone (the bank bench of ``signoff/bank.toml``)
-     - the bridge's buses widened after the first draw's 25-28 ohm feeds took the tank's Q at band 0 from 35.8 to 25.6 (design failures, Drawn bank); now 1.7 / 0.5 ohm and Q 36.3 / 32.3 at band 0 / 7, vd = 0, tt (an AC check of the extracted netlist outside the benches); the swing and start-up margin on the extracted bank not run yet
+     - the bridge's buses widened after the first draw's 25-28 ohm feeds took the tank's Q at band 0 from 35.8 to 25.6 (design failures, Drawn bank); now 1.7 / 0.5 ohm and Q 36.3 / 32.3 at band 0 / 7, vd = 0, tt (an AC check of the extracted netlist outside the benches); redrawn for less wiring (**bank-wiring**, the bank bench, rc): Q 36.1 / 32.4 at codes 0 / 7, vd = 0, tt, against 38.8 / 33.4 before (the bridge's narrower buses and single Via1 a stub); the swing and start-up margin on the extracted bank not run yet
    * - B3
      - the drawn bank: wire capacitance shifts the bands (f_low, f_high) and the bridge's share of the tank, and with it the overlap of adjacent bands
      - the rows osc_low, osc_high and band_overlap on the extracted bank at every corner (blocks bench), and bank_overlap on the extracted block alone (``signoff/bank.toml``, the least overlap of adjacent codes' capacitance ranges over vd = +/-0.7 V at 7.5 GHz); the extracted wiring capacitance (signoff's pex figure) against the schematic's estimated wire loads
-     - **bank-sym** (``signoff run signoff/bank.toml``, extracted, rc, the bridge redrawn for B1): 476.7 fF of wiring; bank_overlap 49.2 / 40.9 / 56.1 % at tt / ss_hot / ff_cold against 47.7 / 39.9 / 54.2 % on the schematic: met; the step a code and the bridge's span fall by about 19 % (16.6 against 20.6 fF and 34.1 against 42.1 fF at tt); the oscillator rows on the extracted bank not run yet (``signoff/pending``: layout)
+     - **bank-sym** (``signoff run signoff/bank.toml``, extracted, rc, the bridge redrawn for B1): 476.7 fF of wiring; bank_overlap 49.2 / 40.9 / 56.1 % at tt / ss_hot / ff_cold against 47.7 / 39.9 / 54.2 % on the schematic: met; the step a code and the bridge's span fall by about 19 % (16.6 against 20.6 fF and 34.1 against 42.1 fF at tt). Redrawn for less wiring (**bank-wiring**, commit d4d8a24): 432.5 fF of wiring; bank_overlap 50.95 / 42.80 / 57.80 %: met; the wiring in the tank's C at code 0, tt, 49.7 fF from 56.8 (switch nodes 22.3, bridge nodes 14.4, tank nodes 13.0), the step falls by 18-20 %, the span by 15 % (16.8 and 35.9 fF at tt); the oscillator rows on the extracted bank not run yet on CI (``signoff/pending``: layout)
    * - E1
      - the tuning table read the oscillator before its lines settled: the varactors' start-up charge lands on the lines (+25-33 mV of vd) and the bridge taps, and the tail source's gate moves too; the settled oscillator ran 6.6 MHz slow at the table's lock vd (tt), and the lock vd, the pump bench's middle point, the model, the behavioural oscillator and the open-loop preset carried it
      - each table point at the lines' measured mean vd over its count (tuning.tsv: vd, vd_set, vcm_meas, vbp, vbn), the lock band's rows either side of the lock point and one at it counted again over 52-60 ns, ``lock_vd.sh`` ending on a 52-60 ns point (since CI at 5ead340 the pump and loop benches read the blocks bench's own table at the corner instead, ``benches/osc/CORNER.tsv``, kept by ``benches/osc_tables.sh`` and compared with the fresh one in every CI run: rows osc_table_rows and osc_table_df); row settled_error (own): a 150 ns run preset at the table's lock vd, counted over its last 10 ns, less the table at the vd its lines hold there, +/-1 MHz at every corner; row open_loop_error counted on settled lines (a kick run, then a run with each kicked node preset its kick short of its place); the settling run's rows on the corrected table; ``make loop-transistor`` at tt, ss_hot and ff_cold

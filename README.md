@@ -43,7 +43,10 @@ One block a file in `cells/`: `bias`, `refbuf`, `pfd`, `cp`, `lf`, `vco_core`, `
 Every figure is from the schematic (transistors on the kit's models, kit resistors and
 capacitors, estimated wire loads) or from the model on parameters taken from the schematic
 at the corner, but the drawn bank's own rows, which come from its extraction alone (run
-**CI bank**); the oscillator and the loop still simulate the bank's schematic. Run **CI**
+**CI bank**, and run **bank-wiring** on the bank redrawn for less wiring: `signoff run
+signoff/bank.toml -j 3` and `make bank-cm` at tt, ss_hot and ff_cold at commit d4d8a24,
+SIGNOFF PASS, not yet in a CI run); the oscillator and the loop still simulate the bank's
+schematic. Run **CI**
 is `.ci/run` (`make test`) on a clean clone with an empty HOME at commit d21d5aa, 8 cores:
 **CI bank** is its `signoff run signoff/bank.toml`, the rest its `signoff run
 signoff/pll.toml`; run **loop-transistor** is `make loop-transistor` at tt, ss_hot and
@@ -91,8 +94,9 @@ settle_on_transistors therefore prints 0.
 | settling run's mean less the pump bench at its lock vd, ps | -5..5 | +0.29 | +0.53 | +0.57 | CI loop |
 | settling run all transistors (stretch) | 1 | 0 | 0 | 0 | CI loop |
 | whole transistor loop (850 ns), the trim code held: step, ps; largest error, last 50 cycles, ps; model gap, %; mean less pump bench, ps | as above | 270.1; 2.97; +9.9; -1.61 | 269.5; 0.68; +9.6; -1.75 | 270.0; 0.83; +5.9; -1.19 | loop-transistor |
-| the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 49.2 | 40.9 | 56.1 | CI bank |
-| the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 476.7 fF | | | CI bank |
+| the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.95 | 42.80 | 57.80 | bank-wiring (49.2 / 40.9 / 56.1 in CI bank, before the redraw) |
+| the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 432.5 fF (476.7 in CI bank) | | | bank-wiring |
+| the drawn bank's wiring in the tank's C at code 0 (code 7), extracted, fF: all; switch nodes; bridge nodes; tank nodes | - | 49.72 (30.34); 22.32; 14.39; 12.98 | 51.52; 23.52; 14.99; 12.98 | 47.29; 20.96; 13.32; 12.98 | bank-wiring (tt before the redraw: 56.81 (36.23); 23.58; 19.65; 13.56) |
 | the logic's flow (OpenROAD, routed): routing and antenna violations; setup/hold slack at slow and fast with 5 % derate, ns; logic power at typical (an estimate), mW | 0; >= 0; <= 36 | 0 and 0; +1.541/+0.339 slow, +3.514/+0.109 fast; 6.353 | | | CI flow |
 | the whole IP's power at tt (loop + logic), mW | <= 36 | 20.92 | | | CI loop + flow |
 | integrated jitter 10 kHz-100 MHz, ps rms, all five sources (estimate) | <= 1.5 (stretch 1.2; architecture 0.8) | 0.343 | 0.412 | 0.315 | CI blocks (benches/jitter.sh) |
@@ -145,8 +149,10 @@ Not met or not built (each a row of `signoff/pending`): the oscillator's phase n
 gate filter's resistor and the bias's noise, copied by the tail mirror, lead it; the
 integrated jitter, also an estimate, meets its row and the architecture's 0.8 ps: page
 "Jitter estimate"); the drawn bank back in the loop (it is drawn and judged alone,
-`signoff/bank.toml`; the oscillator and the loop still simulate its schematic; one attempt
-on its extraction, `make blocks-extracted`, missed the bandwidth: doc/failures.md); the
+`signoff/bank.toml`; the oscillator and the loop still simulate its schematic; the first attempt
+on its extraction, `make blocks-extracted`, missed the bandwidth; on the bank redrawn for
+less wiring the blocks bench meets its design rows at tt, ss_hot and ff_cold, run
+blocks-extracted-wiring at e7e37b1: doc/failures.md); the
 bandwidth at the fast crossings of the specification's ranges with the trim (ff_wcs 3.93 MHz
 at its lock point and window ends, 4.20 over its window; ff_hot 3.94 over its window; by
 the model, against 2.1-3.9 MHz: the count does not see the corner's Kv); the settled check's
@@ -173,7 +179,7 @@ cores):
 
 | bench | runs in a whole `signoff run` | minutes a run: tt / ss_hot / ff_cold (CI) | minutes (time-out) | phase |
 |---|---|---|---|---|
-| bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.6 / 1.7 / 2.1 (2.1 / 2.1 / 2.6 by `signoff sim`, three at once beside other runs) | 5 | its own `signoff run`, before pll.toml's |
+| bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.6 / 1.7 / 2.1 (2.1 / 2.1 / 2.6 by `signoff sim`, three at once beside other runs; 1.8 / 2.0 / 2.4 in bank-wiring, `signoff run -j 3` at d4d8a24 beside other runs) | 5 | its own `signoff run`, before pll.toml's |
 | loop | 3 (one a corner) | 11.5 / 11.3 / 12.2 (11.0 / 10.4 / 11.6 at 5ead340; 19.0 / 17.7 / 20.5 at 99bc501, when it made its own lock point and table) | 23 | spec (starts first) |
 | blocks | 3, and 10 spur mismatch samples at tt | 16.0 / 18.4 / 18.9, the jitter estimate some 2.2 minutes of each (14.1 / 15.8 / 16.0 at 5ead340, without it); samples 2.0-2.8 | 32 | spec |
 | pump | 3, and 10 mismatch samples a corner (30) | 1.0 / 1.4 / 1.0; samples 0.8-1.5 (2.4-3.2 at 99bc501, when each run made its own lock point) | 3 | spec |

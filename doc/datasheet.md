@@ -16,7 +16,8 @@ whose figures marked *extracted* come from the drawn bank alone (Magic's extract
 `layout/bank.py`'s GDS). The oscillator, the spur and the loop still run on the bank's
 schematic: the drawn bank is not back in the loop yet (a first attempt on its extraction,
 **blocks-extracted-57**, missed the bandwidth; the redrawn bank, **blocks-extracted-sym**,
-met the blocks bench's rows at tt, the other corners not run; "Drawn bank"). Figures marked *model* come
+met the blocks bench's rows at tt, the other corners not run; the bank redrawn for less
+wiring, **blocks-extracted-wiring**, met them at tt, ss_hot and ff_cold; "Drawn bank"). Figures marked *model* come
 from the C++ loop model, fitted at the corner to the schematic block benches of the same
 run. The logic's flow figures come from the routed logic (OpenROAD, the kit's Liberty, its
 extracted wiring). **Jitter and phase noise are estimates** (ngspice has no periodic noise
@@ -52,6 +53,8 @@ ff_wcs. Every figure below names one of these runs.
 | **bank-q** | `signoff run signoff/bank.toml` (extracted, "rc") and `signoff sim signoff/bank.toml bank --schematic` at tt, ss_hot and ff_cold: the bank bench with its Q figures | 3eff716 with this version's bank bench | extracted bank alone; schematic bank alone |
 | **bank-sym** | `signoff run signoff/bank.toml -j 1` (DRC, LVS, extraction "rc", the bank bench at tt, ss_hot and ff_cold, the fault bank_via) with the bridge redrawn symmetric (design review B1), and `benches/bank_cm.sh` on its netlist and on `make bank-netlist`'s (tt) | 065cc3d | extracted bank alone; schematic bank alone (bank_cm.sh) |
 | **blocks-extracted-57** | `signoff sim signoff/pll.toml blocks -D bank_layout=build/layout/bank.gds` (`make blocks-extracted`) at tt, ss_hot and ff_cold, with the fixed cap at 57 fF (not this version's 95 fF) in the schematic and the drawn bank | 3eff716 with that cap | the oscillator, spur and model on the drawn bank's "c" extraction (fingers merged), the rest schematic |
+| **bank-wiring** | `signoff run signoff/bank.toml -j 3` (DRC, LVS, extraction "rc", the bank bench at tt, ss_hot and ff_cold side by side, the fault bank_via) with the bank redrawn for less wiring on the tank's path, and `make bank-netlist`, then `benches/bank_cm.sh` on its merged "c" netlist at tt, ss_hot and ff_cold (`make bank-cm`: the common-mode ratio and each node class's share of the wiring in the tank's C) and `layout/bank_caps.py` (each node class's wiring net to net) | d4d8a24 | extracted bank alone; schematic bank alone (bank_cm.sh) |
+| **blocks-extracted-wiring** | `make blocks-extracted`'s command (`signoff sim build/pll_extracted.toml blocks --samples 0 -j 1 -D bank_extracted=build/layout/bank_merged.spice`) at tt, ss_hot and ff_cold side by side after one `make bank-netlist`: the blocks bench on Magic's merged "c" extraction of the bank redrawn for less wiring, fixed cap 95 fF | e7e37b1 (d4d8a24's drawing; the merge writes Magic's bn as bn_ again) | the oscillator, spur and model on the extracted bank; the rest schematic |
 | **blocks-extracted-sym** | `make blocks-extracted` at tt only: the blocks bench on Magic's "c" extraction of the redrawn bank (fingers merged by area), fixed cap 95 fF | 5bb39a7 | the oscillator, spur and model on the extracted bank; the rest schematic |
 | **crossings** | `JOBS=3 make crossings` (`benches/crossings.sh`): each block's shortest bench, the blocks bench's oscillator, divider and loop-model steps, at ss_cold, ff_hot, ss_bcs and ff_wcs | 18a3d86 with this version's crossings.sh (its model step) | schematic; *model* rows fitted to it |
 | **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before**, **CI-earlier** | earlier runs of the same circuits (`cells/` as in 17ae2f6; **pump-tt-before** before div15's fb buffer) with the benches as they were before this version's changes to their point sets, the pump's search and the loop's settling run: `signoff sim` of blocks and loop at the three corners, the pump's ten mismatch samples at ss_hot, the pump bench by hand at tt, and `make test` on a clean clone (137 minutes) | commits before 500e0b5's history (not in this repository) | schematic; *model* rows fitted to it |
@@ -680,16 +683,20 @@ plate. Its two halves are mirror images of each other about the rows' middle lin
 vtp half's buses where the vtn half's stand, vtp where vtn), with one stub to a gate
 against two to a source/drain, so that both halves weigh alike on the tank: on the
 extracted bank alone the wiring moves the common-mode ratio dC/dvcm over dC/dvd by
--0.002 (first draw +0.026; **bank-sym**, `benches/bank_cm.sh`, tt, code 0). The switched units are not exactly symmetric: the fixed cap is one cap_cmim with its
++0.001 at tt, +0.002 at ss_hot, +0.001 at ff_cold (**bank-wiring**, `make bank-cm`, the
+merged "c" netlist, code 0; -0.002 at tt on "rc" and -0.003 on "c" in **bank-sym**, first
+draw +0.026). A mirror check of the bridge section's shapes (y above 84.5 um) about the
+axis found it exact on every drawing layer again in **bank-wiring**. The switched units are not exactly symmetric: the fixed cap is one cap_cmim with its
 bottom plate on outn, as the schematic has it, and the switches' strips and the bias
 tracks differ by one pitch side to side.
 
 **bank** (`signoff run signoff/bank.toml`: kind analog, the locked `signoff/bank.limits.toml`
 included; extracted view, Magic, parasitics "rc"): DRC no violation (the kit's deck;
 density and antenna rules not run), LVS "37 devices and 11 ports match", extraction
-476.7 fF of wiring and 2177 resistors, 75.20 x 114.56 um (8614.9 um2) (**bank-sym**). The fault bank_via
-(`tests/faults/bank_via.patch`: bit 0's unit drawn without the Via1 cuts of its outn side's
-switch strips) fails LVS, as it must.
+432.5 fF of wiring and 2489 resistors, 71.00 x 111.36 um (7906.6 um2), `SIGNOFF PASS`
+(**bank-wiring**; 476.7 fF, 2177 resistors and 75.20 x 114.56 um in **bank-sym**). The
+fault bank_via (`tests/faults/bank_via.patch`: bit 0's unit drawn without the Via1 cuts of
+its outn side's switch strips) fails LVS, as it must ("caught by lvs:bank", **bank-wiring**).
 
 The bench `bank` (`benches/bank.sh`, `benches/bank_cv.sp`): the bank alone, its tank nodes
 at vdd and driven differentially at 7.5 GHz, the taps from the bias cell's schematic, each
@@ -697,33 +704,45 @@ code 0..7 at the nine rows of vd; `pllmeasure cap-overlap` gives the least overl
 adjacent codes' capacitance ranges as a share of the smaller code's span (row
 bank_overlap, >= 20 %). Schematic (`signoff sim`, with `layout = ""` in a scratch copy of the
 configuration, 29 points a code) against the extracted block (`signoff sim
-signoff/bank.toml bank`, nine points a code; the extracted columns from **bank-sym**):
+signoff/bank.toml bank`, nine points a code; the extracted columns from **bank-wiring**,
+in brackets **bank-sym**'s, the drawing before it):
 
 | | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
 |---|---|---|---|---|---|---|
-| least overlap of adjacent codes, % (bank_overlap >= 20; *extracted* columns) | 47.7 | 49.2 | 39.9 | 40.9 | 54.2 | 56.1 |
-| worst pair | 3-4 | 3-4 | 3-4 | 3-4 | 3-4 | 1-2 |
-| code 0's C over vd = +0.7..-0.7 V, fF | 188.9-231.0 | 247.5-281.6 | 201.5-242.6 | 262.5-295.8 | 176.5-218.8 | 232.3-266.5 |
-| code 7's C, fF | 333.0-375.1 | 363.7-397.8 | 362.9-404.0 | 394.2-427.5 | 303.2-345.5 | 333.2-367.3 |
-| mean step a code, fF | 20.6 | 16.6 | 23.1 | 18.8 | 18.1 | 14.4 |
-| the bridge's span (each code's C range), fF | 42.1 | 34.1 | 41.0 | 33.3 | 42.3 | 34.2 |
+| least overlap of adjacent codes, % (bank_overlap >= 20; *extracted* columns) | 47.7 | 50.95 (49.2) | 39.9 | 42.80 (40.9) | 54.2 | 57.80 (56.1) |
+| worst pair | 3-4 | 3-4 (3-4) | 3-4 | 3-4 (3-4) | 3-4 | 3-4 (1-2) |
+| code 0's C over vd = +0.7..-0.7 V, fF | 188.9-231.0 | 239.7-275.7 (247.5-281.6) | 201.5-242.6 | 254.5-289.5 (262.5-295.8) | 176.5-218.8 | 224.9-261.0 (232.3-266.5) |
+| code 7's C, fF | 333.0-375.1 | 357.2-393.1 (363.7-397.8) | 362.9-404.0 | 387.5-422.5 (394.2-427.5) | 303.2-345.5 | 326.9-363.0 (333.2-367.3) |
+| mean step a code, fF | 20.6 | 16.8 (16.6) | 23.1 | 19.0 (18.8) | 18.1 | 14.6 (14.4) |
+| the bridge's span (each code's C range), fF | 42.1 | 35.9 (34.1) | 41.0 | 35.0 (33.3) | 42.3 | 36.1 (34.2) |
 
-The extracted wiring adds about 59 fF at code 0 (in the first draw 57 fF: switch nodes
-23.7 fF, mostly the switch PCell's facing Metal1 strips; bridge nodes 20.8 fF; tank nodes
-14.6 fF at tt, from the layout's AC check outside the benches; the redrawn bridge adds
-1.2-1.7 fF across the tank to code 0's range) and cuts the step and the span by about 19 %, alike, so the
-overlap holds (it rises by 1.5 points).
+The extracted wiring adds 50.8 / 53.0 / 48.4 fF across the tank to code 0 at vd = +0.7 V
+at tt / ss_hot / ff_cold (58.6 / 61.0 / 55.8 in **bank-sym**), cuts the step by 18-20 %
+(19-20 % before) and the bridge's span by 15 % (19 % before), so the overlap rises by 1.7-1.9
+points. By node class at tt (**bank-wiring**, `make bank-cm`: the bank alone at 7.5 GHz,
+vd = 0, the merged "c" netlist less one class's capacitors against the whole; before, the
+same on **bank-sym**'s drawing at commit 8973918): at code 0 the switch nodes carry 22.32 fF
+of the tank's C (23.58 before; 12.47 of it bit 2's, mostly the switch PCell's own facing
+Metal1 strips), the bridge nodes 14.39 (19.65), the tank nodes 12.98 (13.56), 49.72 in all
+(56.81); at code 7 30.34 (36.23); the bridge's wiring cuts dC/dvd at code 0 by 12.89 fF/V
+(17.40 before), 13 % of the extracted devices' -98.96 fF/V. Net to net, each class and
+node, and what was cut: page "Oscillator", "The tank's budget on the drawn bank (as
+extracted)". The bank's schematic (cells/bank.spice) is unchanged.
 
 The bank's Q across the tank at 7.5 GHz, vd = 0, from the bank bench (**bank-q**, the
-extracted columns **bank-sym**; the bank
+extracted columns **bank-wiring**, in brackets **bank-sym**; the bank
 alone, its loss in switches, rppd, varactors and, extracted with "rc", the wires; the
 coil's Q of 11 sets most of the tank's):
 
 | | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
 |---|---|---|---|---|---|---|
-| code 0 | 26.2 | 38.8 | 27.8 | 40.4 | 23.0 | 34.8 |
-| code 7 | 32.4 | 33.4 | 28.4 | 28.6 | 31.5 | 34.0 |
-| least over every code and vd | 26.2 | 33.2 | 26.8 | 28.0 | 23.0 | 33.8 |
+| code 0 | 26.2 | 36.1 (38.8) | 27.8 | 37.7 (40.4) | 23.0 | 32.1 (34.8) |
+| code 7 | 32.4 | 32.4 (33.4) | 28.4 | 28.0 (28.6) | 31.5 | 32.7 (34.0) |
+| least over every code and vd | 26.2 | 32.1 (33.2) | 26.8 | 27.3 (28.0) | 23.0 | 32.1 (33.8) |
+
+The redrawn bridge's narrower buses and one Via1 a stub cost about 2.2 of the Q at code 0
+(tt); the first cut of the switches' and tank's wiring cost more and was drawn again
+(design failures, Drawn bank).
 
 **The drawn bank in the loop (not yet):** the loop's benches run on the bank's schematic.
 One attempt (**blocks-extracted-57**: the blocks bench on Magic's "c" extraction, each
@@ -752,7 +771,29 @@ at tt and ss_hot). With the bridge redrawn and the merge fixed (**blocks-extract
 only, fixed cap 95 fF): Kcm 9.23 MHz/V, 4.3 % of Kv (212.6 MHz/V, band 0), f_low / f_high
 6.630 / 7.672 GHz, step / span 119.3 / 186.8 MHz, overlap 41.8 %, bandwidth 2.57 MHz (2.37
 at worst over the window), peaking 1.00 dB, spur -91.7 dBc: every row of the blocks bench met
-at tt; ss_hot and ff_cold not run. Design failures, "The drawn bank in the loop", has the
+at tt; ss_hot and ff_cold not run. With the bank redrawn for less wiring
+(**blocks-extracted-wiring**, fixed cap 95 fF, every corner; the extracted view):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| f_low / f_high, GHz (osc_low <= 7.35, osc_high >= 7.65) | 6.658 / 7.738 | 6.535 / 7.684 | 6.785 / 7.796 |
+| band step / bridge span, MHz | 122.9 / 197.7 | 134.3 / 189.2 | 111.3 / 208.5 |
+| least band overlap, % (>= 20) | 43.5 | 36.6 | 50.7 |
+| lock band; Kv at the lock point, MHz/V | 1; 203.9 | 0; 226.2 | 1; 222.4 |
+| Kcm, MHz/V (% of Kv) | 9.68 (4.6) | 10.38 (4.7) | 6.48 (2.9) |
+| bandwidth at the lock point and window ends; over the window, MHz (*model*, 2.1..3.9) | 2.51; 2.49 | 2.36; 2.31 | 2.86; 3.33 |
+| peaking, dB (<= 1.5) | 0.97 | 0.91 | 1.07 |
+| reference spur, dBc (<= -45) | -98.5 | -89.3 | -94.4 |
+| pushing, % of Kv; divider margin, %; settled error, MHz | -0.65; 42.15; +0.13 | +12.45; 17.53; -0.04 | +1.12; 41.09; +0.06 |
+| trim code; pump compliance, V; lock time, us | 1; 0.450; 22.9 | 0; 0.425; 22.9 | 0; 0.450; 18.6 |
+| jitter, ps (estimate); oscillator / in-band phase noise at 1 MHz, dBc/Hz (estimates) | 0.338; -101.2 / -103.3 | 0.388; -105.2 / -102.4 | 0.290; -101.9 / -104.6 |
+
+Every row of the blocks bench is met at every corner but the phase-noise rows (pending, as
+on the schematic; the oscillator's reads -105.2 at ss_hot, met there) and osc_table_rows / osc_table_df, which compare the fresh table with the
+committed one of the schematic (22-23 rows without a partner, 495-517 MHz): they flag the
+bank's extraction, not a fault. f_high at ss_hot stands 34 MHz over its row (the design
+review's F3 put it at 7.608 GHz on the drawing before); the crossings were not run on the
+extraction. Design failures, "The drawn bank in the loop", has the
 figures and what is open; the pending row `layout` stands until the loop's rows hold on the
 extraction at every corner.
 
@@ -840,7 +881,11 @@ typical), the logic bench (80 cases) and the Icarus reset test, and the four pla
 E4-E6 changes (49.7 minutes, 194 CPU minutes). Beside CI: the whole transistor loop at tt,
 ss_hot and ff_cold (**loop-transistor**, at 26b2fb5); the crossings' model step
 (**e2-crossings**); the E4 deck `benches/loop_band_release.sp` once by hand at ff_cold (page
-"Logic"); the earlier runs named in Runs.
+"Logic"); the earlier runs named in Runs. On the bank redrawn for less wiring (commit
+d4d8a24, not yet in a CI run): **bank-wiring** (`signoff run signoff/bank.toml`, SIGNOFF
+PASS; `make bank-cm` at tt, ss_hot and ff_cold) and **blocks-extracted-wiring** (the blocks
+bench on its extraction at tt, ss_hot and ff_cold). Not run on it: the pump and loop benches,
+the crossings, CI.
 
 Not run: the loop bench (settling run, ten cycles) and the jitter estimate at the
 crossings; the bias bench (`pump_bias.sp`) at tt, ss_hot and ff_cold; loop-transistor

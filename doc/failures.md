@@ -839,6 +839,26 @@ benches (tank driven differentially, taps held at vcm +/- 0.42 V, vd = vtp - vtn
   Metal4 kept under their own plate: -7 fF at code 0 and +2.2 fF of span, for Q 39.1 -> 36.3
   at band 0 (Metal3 back on vtp/vtn gave +0.9 of Q for +2.5 fF, not kept).
   The tank's capacitance budget (fixed cap, unit sizes) has to take the extracted figures.
+  Since redrawn (run **bank-wiring**, commit d4d8a24; page "Oscillator", "The tank's budget
+  on the drawn bank"): 49.7 fF of the tank's C at code 0, tt, from 56.8 (switch nodes 22.3
+  from 23.6, bridge nodes 14.4 from 19.7, tank nodes 13.0 from 13.6), the step cut 18-20 %
+  (19-20 %), the span 15 % (19 %). Still open: the switch nodes' share is the switch PCell's
+  own facing Metal1 strips.
+- **The first cut of the wiring cost the bank's Q (bank-wiring, attempt 1):** the bridge's
+  buses at 0.6 um with one Via1 a stub, the switches' strips on two Via1 into a 0.4 um
+  Metal2 bar with one column of Via2-Via4, 3 um tank buses and 2.5 um straps: the bank's Q at vd = 0 fell from 38.8 / 33.4 to 35.1 /
+  29.5 at codes 0 / 7 (tt, "rc"; code 0's C 238.9-274.8 fF on the bank bench). **Why:** Magic's "rc" extraction gives a Via1 9 ohm a cut
+  and TopMetal1 18 mohm a square; one drawing at a time back to the old one (signoff sim of
+  the bank bench at tt) put 1.9 of code 7's loss on the switches' fewer cuts, 1.0 / 0.9 on
+  the tank's narrower TopMetal1 and about 2.6 / 1.5 on the bridge's buses and stubs. The
+  tank's TopMetal1 fringe, not its area, carries most of its capacitance: the narrow buses
+  and straps had saved 0.3 fF at code 0 and 1.0 at code 7. **Change:** three Via1 a strip and a 0.8 um bar with two
+  columns (the gates' Metal3 lines 0.2 um further out, M3.b), tank buses and straps at their
+  old widths, the bridge as it was: code 0's C 239.7-275.7 fF, Q 36.1 / 32.4. 0.7 um bridge buses with two
+  Via1 a stub gave Q 36.6 / 32.7 for 0.3 fF less span, and were not kept. DRC on the way:
+  V1.c1 (a Via1 on the 0.26 um gate pad under the near bus: the pad is 0.34 um wide), MIM.e
+  and TM1.b (tank buses 0.6 um from the outer MIM and 1.64 from its TopMetal1: |x| >= 30.5),
+  V4.b (the bias tap's Via4 0.56 um from the bar's).
 - **DRC:** Cnt.d at the ends of the switches' poly gate bars (the end contacts sat 0.025 um
   from the bar's end; the bars now run 0.05 um past the outer gates); M5.f, Metal5 wider than
   5 um keeps 0.6 um over a 10 um run, so the coupling caps' bottom plates, first 0.3 um apart,
@@ -954,6 +974,22 @@ take the divider's margin at ss_hot under its 5 %.
   source/drain area a net, kept by the merge), and the swing's weighting of the halves is
   not what the small-signal ratio reads. ss_hot and ff_cold not run on this drawing; the
   fixed cap and pump current not set again on the extraction.
+- **Attempt 3, every corner (run blocks-extracted-wiring, 16:15-16:39 on 24 Dec, commit
+  e7e37b1, the bank redrawn for less wiring, fixed cap 95 fF):** f_high 7.738 / 7.684 /
+  7.796 GHz, f_low 6.658 / 6.535 / 6.785, step / span 122.9 / 197.7, 134.3 / 189.2, 111.3 /
+  208.5 MHz, overlap 43.5 / 36.6 / 50.7 %, Kcm 9.68 / 10.38 / 6.48 MHz/V (4.6 / 4.7 / 2.9 % of
+  Kv), bandwidth 2.51 / 2.36 / 2.86 MHz (2.49 / 2.31 / 3.33 over the window), peaking 0.97 /
+  0.91 / 1.07 dB, spur -98.5 / -89.3 / -94.4 dBc: every design row met at tt, ss_hot and
+  ff_cold (datasheet, "Drawn bank"); the rows that compare with the committed tuning tables
+  (the schematic's) flag the extraction. **Still open:** the pump and loop benches, the
+  crossings and CI on the extracted bank; Kcm at tt 4.6 % of Kv against +1.7 % on the
+  schematic (attempt 2's comparison), as in attempt 2 (4.3 %).
+  **Its first run failed (16:00):** tuning.sh's settled run stopped at every corner on
+  `v(xosc.xbank.bn_)` (the charge kicks and noise probes of the jitter estimate name the
+  bridge node), which the extracted netlist calls bn: Magic drops the name's trailing
+  underscore. **Change:** `layout/bank_merge.py` writes bn as bn_ again (the same C to
+  0.001 fF in `make bank-cm`); attempt 2's jitter rows printed nothing, likely for the same
+  reason (not checked).
 - **Time:** on Magic's "rc" netlist (2,192 resistors) the tuning bench's ends run took 6 min
   against 70 s on the schematic, on the unmerged "c" netlist (167 MOS instances) 3.6 min;
   merged (37 instances, m = fingers), the blocks bench took 6.1 / 7.8 / 6.2 min against 6.0

@@ -242,6 +242,73 @@ Commands: `benches/tuning.sh build/osc/tune_CORNER CORNER`;
 (Both plots are from the earlier runs, ideal sources on the lines and the string's taps,
 not made again since.)
 
+## The tank's budget on the drawn bank (as extracted)
+
+What the drawn bank's wiring adds to the tank, node class by node class: Magic's "c"
+extraction of `layout/bank.py`'s GDS (`make bank-netlist`, each device's fingers merged),
+read net to net by `layout/bank_caps.py` (each capacitor counted once, in the first class
+of switch, bridge, taps, tank that one of its nets belongs to) and in the tank's C by
+`benches/bank_cm.sh` (`make bank-cm`: the bank alone at 7.5 GHz, vd = 0, the netlist less
+one class's capacitors against the whole). Before: the drawing of commit 8973918; after:
+commit d4d8a24 (run **bank-wiring**, datasheet "Runs"). Extracted view, tt; the capacitances
+net to net come from the extraction alone and are the same at every corner.
+
+| node class | wiring, fF (to vss / across its pair / to the tank / other), before | after | in the tank's C at code 0 (code 7), fF, before | after |
+|---|---|---|---|---|
+| tank nodes outp, outn | 47.1 (43.3 / 2.4 / - / 1.4) | 44.8 (41.1 / 2.4 / - / 1.3) | 13.56 (13.56) | 12.98 (12.98) |
+| bit 2's switch nodes x2p, x2n | 65.0 (16.8 / 27.1 / 5.4 / 15.7) | 63.5 (18.2 / 24.4 / 5.3 / 15.6) | 13.27 (1.35) | 12.47 (1.31) |
+| bit 1's x1p, x1n | 36.5 (9.0 / 13.5 / 3.9 / 10.1) | 36.5 (9.4 / 12.2 / 3.9 / 11.1) | 6.69 (0.96) | 6.39 (0.96) |
+| bit 0's x0p, x0n | 21.5 (6.7 / 6.8 / 2.8 / 5.2) | 21.4 (6.6 / 6.1 / 2.8 / 5.9) | 3.62 (0.71) | 3.46 (0.70) |
+| bridge nodes ap, an, bp, bn_ | 144.9 (49.1 / 0.8 / 6.6 / 88.5, of it 19.6 ap-bp) | 109.1 (46.9 / 0.7 / 5.7 / 55.8, of it 18.9 ap-bp) | 19.65 (19.65) | 14.39 (14.39) |
+| taps vbp, vbn | 1.8 (1.4 to vss, 0.2 vbp-vbn, 0.1 other) | 1.8 (the same) | 0.01 | 0.01 |
+| all wiring | 476.7 | 432.5 ("rc", 2489 resistors) | 56.81 (36.23) | 49.72 (30.34) |
+
+The classes' shares add up to the whole within 0.1 fF. A bridge node, before / after (fF):
+ap 39.3 / 30.1 (vss 12.9 / 12.0, vtn 10.5 / 4.7, bp 9.8 / 9.4, vtp 3.9 / 2.0, tank 1.5 /
+1.2, an 0.7 / 0.6); bp 43.4 / 34.2 (vtp 16.1 / 9.6, vss 11.6 / 11.4, ap 9.8 / 9.4, vtn
+3.9 / 2.1, tank 1.8 / 1.6). Where each fF weighs: a switch node's capacitance across its
+pair stands in series with the unit's caps and weighs 0.37 of a fF across the tank at
+code 0 (bit 2) and nothing at code 7, one to vss 0.08; a tank node's to vss 0.25; the
+bridge nodes' capacitance to AC ground (vss, vtp, vtn) dilutes the varactors' change of C,
+so it also costs span: the bridge's wiring cuts dC/dvd at code 0 by 12.89 fF/V after, 17.40
+before (-86.07 against -98.96 fF/V for the extracted devices alone, -81.62 before; 13 %
+and 18 %). At ss_hot and ff_cold (after only) the shares are 51.52 and 47.29 fF at code 0
+in all (switch nodes 23.52 and 20.96, bridge 14.99 and 13.32, tank 12.98), the bridge's
+cut of dC/dvd 9.67 and 17.00 fF/V (-69.57 against -79.24; -106.25 against -123.24).
+
+What was cut, and where the floor is:
+- **Bridge nodes:** 0.6 um buses 1.2 um apart (1.2 um buses 0.6 apart before), their
+  inner edge on the activ: the far net's stubs cross the near bus on half the width and
+  the buses face at twice the space (bp-vtp 16.1 -> 9.6 fF, ap-vtn 10.5 -> 4.7 with the
+  next); the gate's Metal1 a pad over its contact, not a bar across the finger (1.2 fF off
+  ap and off vtn). The halves still weigh alike: the wiring's share of the common-mode
+  ratio dC/dvcm over dC/dvd is +0.001 at tt, +0.002 at ss_hot, +0.001 at ff_cold (-0.003 at
+  tt before; `make bank-cm`). What is left on a node is mostly its stubs' and buses'
+  fringe to the substrate (Metal1 and Metal2 edges) and its buses beside the lines'.
+- **Switch nodes:** most of x_kp-x_kn is the switch PCell's own Metal1 over its
+  source/drain strips, 0.35 um apart over the switch's whole width (about 19 fF of bit 2's
+  24.4 by the kit's Magic coefficients, an estimate); the strips' Metal2 now covers only the outer 1.3 um of
+  each, the Via2-Via4 stack stands on a bar past the strips' ends and the Metal5 sheet no
+  longer lies over the switch (27.1 -> 24.4 fF on bit 2). Less needs fewer or wider fingers
+  (a device change) or a switch drawn without the PCell's strip metal.
+- **Tank nodes:** the buses 2.1 um nearer the axis (straps 2.1 um shorter); TopMetal1's
+  fringe (37 aF/um an edge) and the MIMs' perimeter, not their area, carry most of the
+  tank's 41 fF to vss, so narrower buses and straps cut little (0.3 fF more at code 0, 1.0 at code 7) and were not
+  kept for the Q they cost (design failures, Drawn bank).
+
+The bank's Q across the tank at 7.5 GHz, vd = 0 ("rc", the bank bench) fell with the
+narrower bridge buses: 36.1 / 32.4 at codes 0 / 7 at tt, against 38.8 / 33.4 (datasheet,
+"Drawn bank"). On the bank bench (extracted, "rc") the wiring adds 50.8 / 53.0 / 48.4 fF
+across the tank to code 0 at vd = +0.7 V at tt / ss_hot / ff_cold (58.6 / 61.0 / 55.8
+before), the mean step is 16.8 / 19.0 / 14.6 fF against the schematic's 20.6 / 23.1 / 18.1
+(18-20 % less, 19-20 % before: the switch nodes' share is nearly where it was) and the bridge's span 35.9 /
+35.0 / 36.1 fF against 42.1 / 41.0 / 42.3 (15 % less, 19 % before). On the extraction the blocks bench
+(run **blocks-extracted-wiring**, e7e37b1, fixed cap 95 fF) reaches 6.658-7.738 / 6.535-7.684
+/ 6.785-7.796 GHz with Kv 204 / 226 / 222 MHz/V at the lock point and meets its design rows at
+every corner (datasheet, "Drawn bank"). The oscillator and the loop's CI benches still
+simulate the bank's schematic; the tank's budget (fixed cap, varactor fingers, pump
+current) is to be set on these figures when the drawn bank returns to the loop.
+
 ## Short of target
 
 - The bridge spans 241 MHz at tt at its worst band (1.43 steps) and 232 MHz at ss_hot, under
