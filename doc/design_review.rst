@@ -5,7 +5,7 @@ Each finding of the design review of the plan (R1-R13, and L1-L5 on the locked r
 the second review of the plan (S1-S3), of the review of the first loop (D1-D7), the
 hazards of the drawn bank's layout (B1-B3), the review of the logic, the model and the
 corners (E1-E7) and the review of the jitter estimate, the trim and the drawn bank's return
-(F1), with
+(F1-F3), with
 the test or run that covers it and its latest result. Figures are from the schematic but
 where a row names the extracted bank (**bank**: ``signoff run signoff/bank.toml`` on the
 drawn bank alone; the loop and the oscillator still run on the bank's schematic). "CI" is
@@ -158,7 +158,7 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - E2
      - the model reads Kv between table rows as a chord: at ss_hot's window end (+0.47 V) 172.5 MHz/V where the curve's slope is about 153, and the bandwidth there falls under 2.1 MHz
      - Kv from a monotone cubic through the rows (Fritsch-Carlson) in pllmeasure and the model's oscillator alike, with tests (a curve whose slope the chord misses by 16 % read within 2 %; too few rows refused); a 2-bit pump-current trim ((8 + code)/9 of the pump's reference) that the sequencer sets at the release from the band search's kept count, in the pump, the logic, the model, the logic bench (72 cases) and every bench that runs the pump (``pllmodel trim-code``; the loop bench holds the code on the pins, checked after the release); the bandwidth and peaking rows at the lock point and both window ends at every code the count can read; rows of the project's own bandwidth_window (41 dies over the window) and pump_compliance (at the code in use); fault trim_bits_swapped (logic bench); ``make crossings`` again
-     - **CI** at 99bc501 (schematic, *model* for the bandwidth, figures as e2-sim's): met at every corner; fault trim_bits_swapped caught (then out of ``signoff/pll.toml``: trim_fault_in_ci); **loop-transistor** at 26b2fb5 with the code held: mean less the pump bench -1.61 / -1.75 / -1.19 ps, model gap 9.9 / 9.6 / 5.9 %, largest error 2.97 / 0.68 / 0.83 ps: met. **e2-sim** (``signoff sim`` at tt / ss_hot / ff_cold, schematic, *model* for the bandwidth): codes 0 / 2 / 2 at the lock points; bandwidth 3.07 / 2.42 / 3.43 MHz (untrimmed with the smooth Kv 3.45 / 2.17 / 3.61), over the window 2.94-3.43 / 2.42-3.06 / 2.89-3.70 MHz, peaking 0.88 / 0.85 / 0.94 dB, compliance 0.450 / 0.375 / 0.450 V: met; the loop bench at the code: lock 1.32 / 1.88 / 2.48 ps, model_agreement 10.8 / 12.0 / 8.3 %, spe_agreement +0.18 / +0.54 / +0.49 ps: met; fault trim_bits_swapped: 6 failed checks on a patched copy by hand. **e2-crossings**: ss_cold and ss_bcs inside; ff_wcs 3.93 MHz at its three points and 4.20 over its window, ff_hot 3.94 over its window: open (``signoff/pending``: crossings_bandwidth; page "Pump-current trim"); **CI** at d21d5aa: bandwidth 3.07 / 2.42 / 3.43 MHz, over the window 2.94-3.43 / 2.42-3.06 / 2.89-3.70, peaking 0.88 / 0.85 / 0.94 dB: met
+     - **CI** at 99bc501 (schematic, *model* for the bandwidth, figures as e2-sim's): met at every corner; fault trim_bits_swapped caught (then out of ``signoff/pll.toml`` until **CI** at 5b071e2, where it is caught again); **loop-transistor** at 26b2fb5 with the code held: mean less the pump bench -1.61 / -1.75 / -1.19 ps, model gap 9.9 / 9.6 / 5.9 %, largest error 2.97 / 0.68 / 0.83 ps: met. **e2-sim** (``signoff sim`` at tt / ss_hot / ff_cold, schematic, *model* for the bandwidth): codes 0 / 2 / 2 at the lock points; bandwidth 3.07 / 2.42 / 3.43 MHz (untrimmed with the smooth Kv 3.45 / 2.17 / 3.61), over the window 2.94-3.43 / 2.42-3.06 / 2.89-3.70 MHz, peaking 0.88 / 0.85 / 0.94 dB, compliance 0.450 / 0.375 / 0.450 V: met; the loop bench at the code: lock 1.32 / 1.88 / 2.48 ps, model_agreement 10.8 / 12.0 / 8.3 %, spe_agreement +0.18 / +0.54 / +0.49 ps: met; fault trim_bits_swapped: 6 failed checks on a patched copy by hand. **e2-crossings**: ss_cold and ss_bcs inside; ff_wcs 3.93 MHz at its three points and 4.20 over its window, ff_hot 3.94 over its window: open (``signoff/pending``: crossings_bandwidth; page "Pump-current trim"); **CI** at d21d5aa: bandwidth 3.07 / 2.42 / 3.43 MHz, over the window 2.94-3.43 / 2.42-3.06 / 2.89-3.70, peaking 0.88 / 0.85 / 0.94 dB: met
    * - E3
      - the pump's common-mode feedback acts only during the up/down overlap: in lock the lines' common mode drifts under vcmc (about 40 mV at ff_cold, time constant near 12 us), and the pump, spur and compliance benches hold it at vcmc
      - rows of the project's own at every corner: the resting common mode within +/-15 mV of vcmc, the common-mode loop's time constant <= 1 us, compliance and static phase error at the resting common mode; the settling run's common-mode drift over its last 200 ns
@@ -183,3 +183,11 @@ to the schematic benches of the same run. A finding whose part is not built says
      - the bridge taps' noise is in no source of the jitter estimate, and it is the largest: vbp, vbn = vcmc +/- It*Rt from one current, so It's noise and its mirrors' move the taps apart, which tunes the tank as -vd does
      - a sixth source ``taps`` (``benches/taps_noise.sp``: ``.noise`` of v(vbp, vbn) on the bias cell with the oscillator on its taps and ibn_vco, the bank at the lock band, the lines held at the lock point; ``pllmodel jitter`` takes it through the control-voltage transfer as -vd, gain one), run by ``benches/jitter.sh`` at every corner, which fails with any of the six sources left out (``--require``); its share printed (jitter_estimate_taps_ps) and in the dump; the model's tests: a flat taps density through a weak loop against its integral (5.602 ps, a factor 2 caught), the taps against res at every frequency, each source left out in turn and garbled taps files failing with nothing printed; the phase-noise rows against the architecture's budget with it
      - **blocks-taps** (``signoff sim`` at 3fa0d94, tt / ss_hot / ff_cold, schematic and *model*, estimates): v(vbp, vbn) 132 / 155 / 114 nV/rtHz at 1 MHz, led by XMVW, XMVA and XMVX (27 / 20 / 16 % at tt); taps' share 0.605 / 0.568 / 0.410 ps; jitter 0.695 / 0.702 / 0.517 ps: jitter (1.5 ps), its stretch and jitter_budget (0.8 ps) met; in band -97.2 / -96.6 / -99.9 dBc/Hz, the taps 77 / 69 / 58 % of it: inband_phase_noise missed (``signoff/pending``); every other figure of the run equal to CI's at d21d5aa. Not covered yet: the taps' gain of one checked on transistors (a short oscillator run with a small differential tap step), the taps and the oscillator's tail made quieter, and the taps' parametric path in the free-running oscillator's own figure (osc_phase_noise stays the frozen-point estimate; the taps alone would read -92.8 / -93.7 / -95.5 dBc/Hz free-running)
+   * - F2
+     - band and trim are set once, and a temperature drift after lock (about 0.44 MHz/°C at fixed vd on a slow die, 73 MHz over the range, against a band step near 170 MHz) walks the loop out of its bandwidth and then out of range; the model's window stops at half a band step while the neighbour choice can keep a band one count further out
+     - not built: the band step chosen against the bridge's span so that every band reaches the whole drift beyond its calibration window's far end; the model's window one count wider; rows drift_vd, drift_bandwidth and drift_peaking from a tuning run at the range's other temperature at every CI corner; a logic bench case with the tuning table moved from one temperature's to the other's after lock
+     - open: no run yet (``signoff/pending``: temperature_drift; the band step belongs to the tank's re-budget on the extracted bank, row layout)
+   * - F3
+     - the tank's budget does not close on the extracted bank: its wiring adds 58.6 / 61.0 / 55.8 fF across the tank at code 0 and cuts the step and the bridge's span by about 19 %, so f_high falls to about 7.61 GHz at ss_hot and under 7.65 GHz at the ss_cold and ff_wcs crossings
+     - the bank redrawn for less wiring (``layout/bank.py``: bridge buses 0.6 um wide 1.2 um apart, the switch strips' Metal2 short with Via2-Via4 on a bar past them, Metal5 off the switches, the tank buses nearer the axis); ``signoff run signoff/bank.toml`` (DRC, LVS, extraction, bank_overlap, the fault bank_via); the wiring per node class (``layout/bank_caps.py``, ``make bank-cm``); ``make blocks-extracted`` at tt, ss_hot and ff_cold
+     - **bank-wiring** (commit d4d8a24, extracted): SIGNOFF PASS; wiring across the tank at code 0 50.8 / 53.0 / 48.4 fF (from 58.6 / 61.0 / 55.8), the bridge's span loses 15 % (from 19 %), the step still 18-20 % (the switch PCell's own facing Metal1, about 19 fF of x2p-x2n's 24.4); **blocks-extracted-wiring** (commit e7e37b1, the oscillator, spur and model on the extracted bank, the rest schematic): f_high 7.738 / 7.684 / 7.796 GHz (>= 7.65, met), f_low 6.658 / 6.535 / 6.785 GHz, bandwidth 2.51 / 2.36 / 2.86 MHz, Kcm 9.68 / 10.38 / 6.48 MHz/V: every design row met at the three corners. Not run: the crossings on the extracted bank, the pump and loop benches on it, CI with the bank's layout key (``signoff/pending``: layout)

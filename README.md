@@ -43,20 +43,17 @@ One block a file in `cells/`: `bias`, `refbuf`, `pfd`, `cp`, `lf`, `vco_core`, `
 Every figure is from the schematic (transistors on the kit's models, kit resistors and
 capacitors, estimated wire loads) or from the model on parameters taken from the schematic
 at the corner, but the drawn bank's own rows, which come from its extraction alone (run
-**CI bank**, and run **bank-wiring** on the bank redrawn for less wiring: `signoff run
-signoff/bank.toml -j 3` and `make bank-cm` at tt, ss_hot and ff_cold at commit d4d8a24,
-SIGNOFF PASS, not yet in a CI run); the oscillator and the loop still simulate the bank's
-schematic. Run **CI**
-is `.ci/run` (`make test`) on a clean clone with an empty HOME at commit d21d5aa, 8 cores:
-**CI bank** is its `signoff run signoff/bank.toml`, the rest its `signoff run
-signoff/pll.toml`; run **loop-transistor** is `make loop-transistor` at tt, ss_hot and
-ff_cold, the loop bench with its 850 ns settling run on the whole transistor loop, at
-commit 26b2fb5 (the circuits and model of 99bc501; its lock values from the oscillator's
-single points, within 0.1 mV of the blocks bench's table that the loop bench reads since;
-three runs side by side at nice 10, one core each, 2997-3088 s per us of loop); run
-**blocks-taps** is `signoff sim signoff/pll.toml blocks --corner tt,ss_hot,ff_cold --samples
-0 -j 3` at commit 3fa0d94, the blocks bench with the bridge taps' noise as the jitter
-estimate's sixth source, every other figure of it equal to CI's. Jitter and
+**CI bank**, on the bank redrawn for less wiring); the oscillator and the loop still
+simulate the bank's schematic. Run **CI** is `.ci/run` (`make test`) on a clean clone with
+an empty HOME at commit 5b071e2, 8 cores: **CI bank** is its `signoff run
+signoff/bank.toml`, the rest its `signoff run signoff/pll.toml`. Its figures equal those of
+CI at d21d5aa at the digits this table prints, but the jitter and the in-band phase noise
+(the bridge taps' noise now the estimate's sixth source) and the drawn bank's (redrawn). Run
+**loop-transistor** is `make loop-transistor` at tt, ss_hot and ff_cold, the loop bench
+with its 850 ns settling run on the whole transistor loop, at commit 26b2fb5 (the circuits
+and model of 99bc501; its lock values from the oscillator's single points, within 0.1 mV
+of the blocks bench's table that the loop bench reads since; three runs side by side at
+nice 10, one core each, 2997-3088 s per us of loop). Jitter and
 phase noise are estimates (page "Jitter estimate"): small-signal densities of the
 schematic's devices shaped by the loop model at the corner.
 
@@ -85,6 +82,7 @@ settle_on_transistors therefore prints 0.
 | closed-loop bandwidth over the whole window (41 dies, each at its codes), worst, MHz (model) | 2.1..3.9 | 3.43 (2.94-3.43) | 2.42 (2.42-3.06) | 3.70 (2.89-3.70) | CI blocks |
 | closed-loop peaking, dB (model) | <= 1.5 | 0.88 | 0.85 | 0.94 | CI blocks |
 | lock time from reset through the band search, us (model) | <= 40 | 18.6 | 18.6 | 18.6 | CI blocks |
+| the model bench (benches/model.sh: the pump and filter decks at the kept table's lock point, then the model): bandwidth; over the window; peaking; lock time (model) | as the four rows above | 3.07; 3.43; 0.88; 18.6 | 2.42; 2.42; 0.85; 18.6 | 3.43; 3.70; 0.94; 18.6 | CI model (equal to the blocks bench's in the same run to every digit signoff prints: 3.072652 / 2.418135 / 3.427735 MHz, ...) |
 | static phase error, worst of vd -0.7 V / lock vd / +0.7 V, nominal devices, the pump at the corner's trim code, ps | -30..30 | -1.97 | -5.58 | +1.93 | CI pump |
 | static phase error over 10 mismatch samples a corner, ps | -30..30 | -13.8 .. +15.8 | -20.1 .. +21.8 | -8.9 .. +10.6 | CI pump, seeds 1-10 |
 | the whole loop held open at the oscillator bench's lock vd, counted on settled lines, less 7.5 GHz, MHz | -2..2 | -0.057 | +0.617 | +0.582 | CI loop |
@@ -97,13 +95,13 @@ settle_on_transistors therefore prints 0.
 | settling run's mean less the pump bench at its lock vd, ps | -5..5 | +0.29 | +0.53 | +0.57 | CI loop |
 | settling run all transistors (stretch) | 1 | 0 | 0 | 0 | CI loop |
 | whole transistor loop (850 ns), the trim code held: step, ps; largest error, last 50 cycles, ps; model gap, %; mean less pump bench, ps | as above | 270.1; 2.97; +9.9; -1.61 | 269.5; 0.68; +9.6; -1.75 | 270.0; 0.83; +5.9; -1.19 | loop-transistor |
-| the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.95 | 42.80 | 57.80 | bank-wiring (49.2 / 40.9 / 56.1 in CI bank, before the redraw) |
-| the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 432.5 fF (476.7 in CI bank) | | | bank-wiring |
+| the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.95 | 42.80 | 57.80 | CI bank (49.2 / 40.9 / 56.1 before the redraw, CI bank at d21d5aa) |
+| the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 432.5 fF (476.7 before the redraw) | | | CI bank (wiring: bank-wiring, the datasheet's Drawn bank) |
 | the drawn bank's wiring in the tank's C at code 0 (code 7), extracted, fF: all; switch nodes; bridge nodes; tank nodes | - | 49.72 (30.34); 22.32; 14.39; 12.98 | 51.52; 23.52; 14.99; 12.98 | 47.29; 20.96; 13.32; 12.98 | bank-wiring (tt before the redraw: 56.81 (36.23); 23.58; 19.65; 13.56) |
 | the logic's flow (OpenROAD, routed): routing and antenna violations; setup/hold slack at slow and fast with 5 % derate, ns; logic power at typical (an estimate), mW | 0; >= 0; <= 36 | 0 and 0; +1.541/+0.339 slow, +3.514/+0.109 fast; 6.353 | | | CI flow |
 | the whole IP's power at tt (loop + logic), mW | <= 36 | 20.92 | | | CI loop + flow |
-| integrated jitter 10 kHz-100 MHz, ps rms, all six sources (estimate; the bridge taps' share) | <= 1.5 (stretch 1.2; architecture 0.8) | 0.695 (0.605) | 0.702 (0.568) | 0.517 (0.410) | blocks-taps (benches/jitter.sh; CI blocks without the taps: 0.343 / 0.412 / 0.315) |
-| phase noise at 1 MHz: the free-running oscillator (frozen points, no taps); the loop's output, in band, all six sources, dBc/Hz (estimates) | <= -105 (architecture) | -102.1; -97.2 | -99.9; -96.6 | -98.3; -99.9 | CI blocks and blocks-taps (the oscillator); blocks-taps (in band); not met (`signoff/pending`) |
+| integrated jitter 10 kHz-100 MHz, ps rms, all six sources (estimate; the bridge taps' share) | <= 1.5 (stretch 1.2; architecture 0.8) | 0.695 (0.605) | 0.702 (0.568) | 0.517 (0.410) | CI blocks (benches/jitter.sh; without the taps, CI at d21d5aa: 0.343 / 0.412 / 0.315) |
+| phase noise at 1 MHz: the free-running oscillator (frozen points, no taps); the loop's output, in band, all six sources, dBc/Hz (estimates) | <= -105 (architecture) | -102.1; -97.2 | -99.9; -96.6 | -98.3; -99.9 | CI blocks; not met (`signoff/pending`) |
 
 The logic bench (the loop model around the Verilated logic over its own spread of
 oscillator, pump and filter parameters; CI) runs 80 cases with no failure, among them the
@@ -162,15 +160,16 @@ blocks-extracted-wiring at e7e37b1: doc/failures.md); the
 bandwidth at the fast crossings of the specification's ranges with the trim (ff_wcs 3.93 MHz
 at its lock point and window ends, 4.20 over its window; ff_hot 3.94 over its window; by
 the model, against 2.1-3.9 MHz: the count does not see the corner's Kv); the settled check's
-length (the tail's gate not followed to its end); the trim's planted fault in CI (caught
-at 99bc501, then taken out to keep the faults at two jobs each); the pump's common mode in
+length (the tail's gate not followed to its end); CI's 150 CPU minutes (179 at 5b071e2;
+the bench table below); the band and trim held against a temperature drift after lock
+(design review F2, not built); the pump's common mode in
 lock (design review E3); the transistor run through an automatic release at ff_cold (E4:
 its deck is built and was run once by hand; the logic's hold before the release is in CI);
 and the planted fault cp_up_mirror, which the steered pump's amplifiers absorb. The
 datasheet (`doc/datasheet.md`) has every figure with its run and view, and what was and
 wasn't run; `doc/design_review.rst` maps each finding of the design reviews to its test.
 The plots in `doc/plots/` include the phase noise by source at the worst corner
-(phase_noise_by_source.png, ss_hot, CI, an estimate) and the free-running oscillator's by
+(phase_noise_by_source.png, ss_hot, CI at 5b071e2 with the six sources, an estimate) and the free-running oscillator's by
 source (osc_phase_noise.png, hand runs).
 
 ## CI time, bench by bench
@@ -180,51 +179,52 @@ longest first: the loop, then the blocks, the pump, the logic, the mismatch samp
 eight at once, one core each; every bench runs its decks one after another. The faults
 wait for every spec run, then rerun their rows' benches side by side. Each bench's
 `minutes` (its time-out) is at most twice its slowest run below. Minutes a run are the
-spans of the run folders under `build/signoff/pll/` in **CI** (eight runs sharing the
+spans of the run folders under `build/signoff/pll/` (and `build/signoff/bank/`) in **CI**
+at 5b071e2, from the bench's first file to its log's last line (eight runs sharing the
 cores):
 
-| bench | runs in a whole `signoff run` | minutes a run: tt / ss_hot / ff_cold (CI) | minutes (time-out) | phase |
+| bench | runs in a whole `signoff run` | minutes a run: tt / ss_hot / ff_cold (CI at 5b071e2) | minutes (time-out) | phase |
 |---|---|---|---|---|
-| bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.6 / 1.7 / 2.1 (2.1 / 2.1 / 2.6 by `signoff sim`, three at once beside other runs; 1.8 / 2.0 / 2.4 in bank-wiring, `signoff run -j 3` at d4d8a24 beside other runs) | 5 | its own `signoff run`, before pll.toml's |
-| loop | 3 (one a corner) | 11.5 / 11.3 / 12.2 (11.0 / 10.4 / 11.6 at 5ead340; 19.0 / 17.7 / 20.5 at 99bc501, when it made its own lock point and table) | 23 | spec (starts first) |
-| blocks | 3, and 10 spur mismatch samples at tt | 16.0 / 18.4 / 18.9, the jitter estimate some 2.2 minutes of each (14.1 / 15.8 / 16.0 at 5ead340, without it); samples 2.0-2.8; by `signoff sim` (one core beside other runs, not CI): 15.6 / 19.0 / 18.9 at 8973918, 17.0 / 20.0 / 20.7 at f2a3b9c (the noise decks keep only what they read: 11-30 s less a corner in them, every figure the same; the other decks ran 8-13 % slower on the machine then) | 32 | spec |
-| pump | 3, and 10 mismatch samples a corner (30) | 1.0 / 1.4 / 1.0; samples 0.8-1.5 (2.4-3.2 at 99bc501, when each run made its own lock point) | 3 | spec |
-| flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 7.8 (462 s of stock flow; 5.0 alone by `signoff sim`) | 14 | spec |
-| logic | 1 (no corners) | 0.12 (7 s; 4.9-5.3 s by hand with its 80 cases; at 0d58cff it ran past 0.13 minutes and failed CI) | 0.25 | spec |
-| blocks, fault filter_r_half | 3 | spans 16-18 (two at once, then the third: 32 minutes of the faults phase) | 32 | faults |
-| pump, faults cp_amp_line and cp_up_mirror | 6 | spans 0.9-2.6 | 3 | faults |
-| logic, fault band_search_direction (after `make model` in the copy) | 1 | 0.02 | 0.25 | faults |
+| bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.8 / 2.0 / 2.5 | 5 | its own `signoff run`, before pll.toml's |
+| loop | 3 (one a corner) | 11.8 / 11.4 / 12.4 | 23 | spec (starts first) |
+| blocks | 3, and 10 spur mismatch samples at tt | 15.8 / 18.0 / 18.0; samples 2.3-2.6 | 32 | spec |
+| pump | 3, and 10 mismatch samples a corner (30) | 1.2 / 1.4 / 1.2; samples 0.9-1.3 | 5 | spec |
+| model (the loop model on the kept table, benches/model.sh) | 3 | 0.50 / 0.48 / 0.50 | 1 | spec |
+| flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 8.2 | 14 | spec |
+| logic | 1 (no corners) | 0.19 (11 s; 4.9-5.3 s by hand with its 80 cases) | 0.35 | spec |
+| model, fault filter_r_half | 3 | 0.50 / 0.50 / 0.49 | 1 | faults |
+| pump, fault cp_amp_line | 3 | 2.3 / 2.3 / 2.8 (a balance far from where the inputs meet: the longer search) | 5 | faults |
+| pump, fault cp_up_mirror | 3 | 1.0 / 1.0 / 0.9 | 5 | faults |
+| logic, faults band_search_direction and trim_bits_swapped (each after `make model` in its copy) | 2 | 0.03; 0.09 | 0.35 | faults |
 
-**CI** (`.ci/run` on a clean clone with an empty HOME, commit d21d5aa, 8 cores, nothing
-else on the machine) took **57.1 minutes** (3428 s) and **230 CPU minutes** (user and
-system time of the whole run, `/usr/bin/time -v`), exit 0: bank `SIGNOFF PASS`; pll
-`SIGNOFF OPEN` with spec 42 of 44 items (the architecture's phase-noise rows
-osc_phase_noise and inband_phase_noise open, 1242 s), goals 2 of 2, faults 3 of 4
-(cp_up_mirror open). It is inside the hour, and **over the 200 CPU minutes** it is held to
-(`signoff/pending`: ci_cpu_budget). The run before it, **CI at 5ead340** (the kept tuning
-tables, before the jitter estimate and the logic's E4-E6 changes), took 49.7 minutes and
-194 CPU minutes: the pump bench reads the corner's lock point and the loop bench its lock
-band's table from the blocks bench's own table kept in `benches/osc/` (page "Oscillator",
-doc/failures.md), which took 72 CPU minutes off 99bc501's 267. The jitter estimate added
-about 2.2 minutes to each of the six blocks runs (the settled run's charge kicks about 40 s,
-benches/osc_noise.sh 22 s, benches/jitter.sh 68 s at ss_hot), some 13 CPU minutes; the rest
-of the difference is the machine: the same pump samples took 20 % longer in this run than
-at 5ead340, the loop 6 %, the flow 10 %. The next cuts: the blocks bench's late rows (its
-two 60 ns runs and the 150 ns settled run, 6.5-7 of its 16-19 minutes, six times a CI run
-with the fault's), the divider margin's bisection at ss_hot (six runs, 4 minutes), and the
-jitter decks' transients.
-**CI at 0d58cff** (the same with the drawn bank's symmetric bridge and a clean-up of the
-noise densities' reader) took 48.2 minutes and 199.5 CPU minutes, with every figure equal to
-d21d5aa's, but exited 2: the logic bench (80 cases now, 7 s at d21d5aa) ran past its 0.13
-minutes beside the other runs, so its rows gave no value and the fault band_search_direction
-could not be judged; its minutes are 0.25 since. **CI at 6598310** (that change on top, the
-landing's run): **50.0 minutes, 209 CPU minutes**, exit 0, bank `SIGNOFF PASS`, pll
-`SIGNOFF OPEN` with spec 42 of 44 (the two phase-noise rows, pending) and faults 3 of 4
-(cp_up_mirror, pending). Three runs of the same benches took 230, 199.5 and 209 CPU
-minutes: the machine's speed moves the figure by that much, and the budget stays open.
-Earlier: 67.1 minutes at 99bc501 (267 CPU minutes), 63.0 at c1ff5bd (314), 34.7 at commit
-5800652, 41.9 at ee7e8a2, 43.2 at ff875a3, 45.6 at c184d0f (a loop-transistor run beside
-it), 43.8 at 17ae2f6 and 33.1 at bb829c6.
+**CI** (`.ci/run` on a clean clone with an empty HOME, commit 5b071e2, 8 cores, nothing
+else on the machine) took **31.5 minutes** (1891 s) and **179 CPU minutes** (user and
+system time of the whole run, `/usr/bin/time -v`), exit 0: bank `SIGNOFF PASS` (its spec
+153 s); pll `SIGNOFF OPEN` with spec 46 of 48 items (the architecture's phase-noise rows
+osc_phase_noise and inband_phase_noise open, 1197 s), goals 2 of 2, faults 4 of 5
+(cp_up_mirror open, 445 s); the build, the C++ tests, the logic's lint and synthesis and
+the bank's GDS about 75 s. The faults phase fell from 29.6 to 7.4 minutes: the fault
+filter_r_half is judged on the model bench's peaking row (half a minute a corner) instead
+of the blocks bench's (16-18 minutes a corner), and the fifth fault, trim_bits_swapped, is
+back. The spec phase is bound by the cores: its runs add up to about 158 minutes of one core
+each, some 20 minutes on 8. It is inside the 35 minutes aimed at and **over the 150 CPU
+minutes** (`signoff/pending`: ci_cpu_budget). By the runs' spans (one core each; the
+flow two threads): the blocks bench's three runs 52 minutes and its spur samples 24, the
+loop 36, the pump with its samples 37, the flow 8 of wall time, the faults 11, the bank 6.
+
+The blocks bench's cuts that leave every figure as it was are made: the noise decks keep
+only the totals they read (11-30 s a corner, every figure and file the same by `signoff
+sim` at f2a3b9c against 8973918 at three corners); the rest of its time is in transients
+whose length sets a judged figure: the late rows counted over 52-60 ns and the lock-point
+row's run to 150 ns (6.5-9 of its 16-19 minutes), the divider margin's bisection at ss_hot
+(six runs, 4.5 minutes) and the spur deck's settling, each of which would move a judged
+figure, so none is cut (`signoff/pending`: ci_cpu_budget, with what each would save).
+
+Earlier runs: 52.4 minutes and 204 CPU minutes at 8973918, 50.0 and 209 at 6598310, 48.2
+and 199.5 at 0d58cff (exit 2: the logic bench past its 0.13 minutes), 57.1 and 230 at
+d21d5aa, 49.7 and 194 at 5ead340 (the kept tuning tables), 67.1 and 267 at 99bc501, 63.0
+and 314 at c1ff5bd; 34.7 at 5800652, 41.9 at ee7e8a2, 43.2 at ff875a3, 45.6 at c184d0f,
+43.8 at 17ae2f6 and 33.1 at bb829c6.
 
 ## Set-up and the two commands
 

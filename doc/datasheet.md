@@ -44,7 +44,7 @@ ff_wcs. Every figure below names one of these runs.
 
 | Name | What was run | Commit | View |
 |---|---|---|---|
-| **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS, then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks and pump at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the logic bench and reset test, the planted faults, four in this run; the blocks bench with its jitter estimate) | d21d5aa (**CI at 5ead340**: the same before the jitter estimate and the logic's E4-E6 changes) | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
+| **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS, then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks, pump and model at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the flow, the logic bench and reset test, the five planted faults; the blocks bench with its jitter estimate of six sources) | 5b071e2: 31.5 minutes, 179 CPU minutes, exit 0; every figure equal to CI at d21d5aa's at the digits the tables print but the jitter and in-band phase noise (the taps' source added; equal to **blocks-taps**) and the drawn bank's (redrawn; equal to **bank-wiring**) (**CI at d21d5aa** and **CI at 5ead340**: the same benches before the taps' source and the redraw, and before the jitter estimate and the logic's E4-E6 changes) | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
 | **blocks-taps** | `signoff sim signoff/pll.toml blocks --corner tt,ss_hot,ff_cold --samples 0 -j 3 --out build/sim_taps_3fa0d94`: the blocks bench with the bridge taps' noise as the jitter estimate's sixth source (`benches/taps_noise.sp`); every other figure equal to CI's at d21d5aa | 3fa0d94 | schematic; *model* for the jitter estimate's shaping and integral |
 | **loop-transistor** | `make loop-transistor` (`LOOP_SETTLE=transistor`, the loop bench with its 850 ns settling run on the whole transistor loop, from the fast-mode start, the trim code held) at tt, ss_hot and ff_cold, three side by side at nice 10 | 26b2fb5 (99bc501's circuits, model and loop bench but the two oscillator-run cuts) | schematic, the logic co-simulated |
 | **loop-transistor-c1ff5bd**, **CI-c1ff5bd** | the same two at commit c1ff5bd, before the pump-current trim and the smooth Kv | c1ff5bd | as above |
@@ -664,11 +664,11 @@ its row to fail.
 
 | Fault | Patch | Row it must fail | Result |
 |---|---|---|---|
-| filter_r_half | the filter resistor of each line at half its length (about 19 kohm) | peaking (the model takes R from the filter deck at the corner) | **caught**: the planted copy's model puts the peaking at 2.22 / 2.19 / 2.43 dB and the bandwidth at 1.56 / 1.26 / 1.73 MHz at tt / ss_hot / ff_cold against 1.5 dB (**CI**) |
+| filter_r_half | the filter resistor of each line at half its length (about 19 kohm) | model_peaking, on the model bench (the model takes R from the filter deck at the corner; the blocks bench's locked row peaking reads the same figure) | **caught**: the planted copy's model puts the peaking at 2.22 / 2.19 / 2.43 dB and the bandwidth at 1.56 / 1.26 / 1.73 MHz at tt / ss_hot / ff_cold against 1.5 dB (**CI** at d21d5aa on the blocks bench; caught on the model bench in **CI**, half a minute a corner) |
 | cp_amp_line | the pump's amplifier B reads vtp instead of vtn: its dump node is held vd away from its line | static_phase_error_corners | **caught**: the planted copy reads +475.0 / +566.1 / +424.8 ps at tt / ss_hot / ff_cold (worst of the three points; -407.5 / -480.2 / -361.7 ps at vd = -0.7 V) against +/-30 ps (**CI**) |
 | cp_up_mirror | the pump's up-current source drawn at 1.4 x its twin | static_phase_error_corners | **not caught**: the planted copy reads -5.05 / -10.04 / -2.82 ps at tt / ss_hot / ff_cold against -2.35 / -5.10 / +2.34 ps without it (**CI**): the steered pump's amplifiers set each line's sink to its source at the line's voltage, so the up and down currents stay matched; on `signoff/pending` |
 | band_search_direction | each binary step of the band search keeps its bit when the trial is below the target | logic_failures (`make model` rebuilds the copy's model and co-simulated logic) | **caught**: the planted copy's logic bench reads failures = 128 against 0 (**CI**) |
-| trim_bits_swapped | the pump-current trim code's two bits swapped where the sequencer takes the search's code at the release (codes 1 and 2 change places) | logic_failures (the logic bench's trim cases at the window's high end) | **caught** in **CI** (99bc501: 6 failed checks); then taken out of `signoff/pll.toml`, because with five faults signoff ran each at one job and CI took 67.1 minutes (`signoff/pending`: trim_fault_in_ci) |
+| trim_bits_swapped | the pump-current trim code's two bits swapped where the sequencer takes the search's code at the release (codes 1 and 2 change places) | logic_failures (the logic bench's trim cases at the window's high end; `make model` rebuilds the copy's logic) | **caught** in **CI** (5b071e2; 6 failed checks on a copy by hand: trim_kv0.85_high, trim_kv1.00_high, trim_kv1.15_high) |
 | bank_via (`signoff/bank.toml`) | bit 0's unit drawn without the Via1 cuts of its outn side's switch strips (`layout/bank.py`; `make layout` draws the copy's GDS) | lvs of the drawn bank | **caught**: LVS fails on the planted copy (**CI bank**) |
 
 ## Drawn bank
@@ -866,31 +866,32 @@ transistor loop was not run at the crossings.
 ## What was run and what wasn't
 
 Run on this circuit (schematic, and the drawn bank's extraction): **CI** (`.ci/run` on a
-clean clone, commit d21d5aa, 57.1 minutes and 230 CPU minutes): the C++ tests of the
+clean clone, commit 5b071e2, 31.5 minutes and 179 CPU minutes): the C++ tests of the
 measurement code, the model and the logic bench, the logic's lint and synthesis,
-`signoff run signoff/bank.toml` (DRC, LVS, extraction and the bank bench on the drawn bank
-alone at three corners, the fault bank_via) and `signoff run signoff/pll.toml`: the blocks
-bench at tt, ss_hot and ff_cold (the tuning table with its settled check and its comparison
-with the committed tables, the divider margin, the pump and filter at the lock point, the
-spur, the loop model's bandwidth, peaking and lock time, the oscillator's impulse
-sensitivity and .noise, and the loop's jitter estimate from five sources, the bridge taps
-not yet among them), the spur
-over ten mismatch samples at tt, the pump bench at every corner and over ten mismatch
-samples at each, the loop bench at every corner (the open-loop count, ten cycles on
-transistors, the settling run on the behavioural oscillator with the logic co-simulated,
-the model beside it), the logic's OpenROAD flow (routed, slack at slow and fast, power at
-typical), the logic bench (80 cases) and the Icarus reset test, and the four planted faults
-(three caught). **CI at 5ead340** ran the same before the jitter estimate and the logic's
-E4-E6 changes (49.7 minutes, 194 CPU minutes). Beside CI: the whole transistor loop at tt,
-ss_hot and ff_cold (**loop-transistor**, at 26b2fb5); the blocks bench at tt, ss_hot and
-ff_cold with the bridge taps as the jitter estimate's sixth source (**blocks-taps**, at
-3fa0d94: every figure but the jitter and in-band phase noise equal to CI's); the crossings' model step
+`signoff run signoff/bank.toml` (DRC, LVS, extraction and the bank bench on the drawn bank,
+redrawn for less wiring, alone at three corners, the fault bank_via) and `signoff run
+signoff/pll.toml`: the blocks bench at tt, ss_hot and ff_cold (the tuning table with its
+settled check and its comparison with the committed tables, the divider margin, the pump
+and filter at the lock point, the spur, the loop model's bandwidth, peaking and lock time,
+the oscillator's impulse sensitivity and .noise, and the loop's jitter estimate from six
+sources, the bridge taps among them), the spur over ten mismatch samples at tt, the pump
+bench at every corner and over ten mismatch samples at each, the model bench at every
+corner (its figures equal to the blocks bench's to every digit signoff prints), the loop
+bench at every corner (the open-loop count, ten cycles on transistors, the settling run on
+the behavioural oscillator with the logic co-simulated, the model beside it), the logic's
+OpenROAD flow (routed, slack at slow and fast, power at typical), the logic bench (80
+cases) and the Icarus reset test, and the five planted faults (four caught; filter_r_half
+on the model bench). **CI at d21d5aa** ran the same benches before the model bench, the
+taps' source and the redraw (57.1 minutes, 230 CPU minutes), **CI at 5ead340** before the
+jitter estimate and the logic's E4-E6 changes (49.7 minutes, 194 CPU minutes). Beside CI:
+the whole transistor loop at tt, ss_hot and ff_cold (**loop-transistor**, at 26b2fb5); the
+blocks bench at tt, ss_hot and ff_cold with the bridge taps as the jitter estimate's sixth
+source (**blocks-taps**, at 3fa0d94, CI's figures); the crossings' model step
 (**e2-crossings**); the E4 deck `benches/loop_band_release.sp` once by hand at ff_cold (page
-"Logic"); the earlier runs named in Runs. On the bank redrawn for less wiring (commit
-d4d8a24, not yet in a CI run): **bank-wiring** (`signoff run signoff/bank.toml`, SIGNOFF
-PASS; `make bank-cm` at tt, ss_hot and ff_cold) and **blocks-extracted-wiring** (the blocks
-bench on its extraction at tt, ss_hot and ff_cold). Not run on it: the pump and loop benches,
-the crossings, CI.
+"Logic"); the earlier runs named in Runs. On the redrawn bank: **bank-wiring** (`signoff
+run signoff/bank.toml` at d4d8a24, SIGNOFF PASS, as CI bank; `make bank-cm` at tt, ss_hot
+and ff_cold) and **blocks-extracted-wiring** (the blocks bench on its extraction at tt,
+ss_hot and ff_cold). Not run on it: the pump and loop benches, the crossings.
 
 Not run: the loop bench (settling run, ten cycles) and the jitter estimate at the
 crossings; the bias bench (`pump_bias.sp`) at tt, ss_hot and ff_cold; loop-transistor

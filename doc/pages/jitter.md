@@ -595,9 +595,8 @@ share at the output and of the total from a `--dump` file, labelled an estimate.
 build/jitter/tt/pn_by_source.tsv) writes doc/plots/phase_noise_by_source.png, and skips it
 when the dump's oscillator density (OUTDIR/vco_source.txt, written by jitter.sh) is a
 stand-in of tests/cases. The committed plot is the worst corner's, ss_hot, from the blocks
-bench of CI at d21d5aa (its jitter/pn_by_source.tsv): five sources, without the bridge
-taps, which lead it since (blocks-taps); it has not been drawn again from blocks-taps'
-ss_hot dump (gnuplot, which `make plots` needs, is not on the machine that ran it).
+bench of CI at 5b071e2 (its jitter/pn_by_source.tsv, drawn by `benches/pn_plot.sh`): all
+six sources, the bridge taps leading from about 300 kHz to 3 MHz.
 
 ## Not built yet
 

@@ -279,11 +279,13 @@ These runs were made before the loop's benches drove the trim pins (the loop ben
 not run on them); the runs of the benches with the trim are e2-sim and e2-crossings
 ("In the benches").
 
+The planted fault `tests/faults/trim_bits_swapped.patch` (the code's two bits swapped at
+the release) is a fault of `signoff/pll.toml`: caught by the logic bench in CI at 99bc501
+(6 failed checks), out of CI while the blocks bench's fault held it over its hour, and
+caught again in CI at 5b071e2, its patch brought to the sequencer's RELEASE state.
+
 ## What is left
 
-- The planted fault `tests/faults/trim_bits_swapped.patch` in CI: caught by the logic bench
-  in CI at 99bc501 (6 failed checks), then taken out of `signoff/pll.toml` because a fifth
-  fault put each fault at one job and CI over its hour (`signoff/pending`: trim_fault_in_ci).
 - The fast crossings' bandwidth (above): a reading of the corner's Kv besides the count
   (a two-point count: with 1024-cycle windows +-8-14 % for about 17 us more lock time,
   36 us in all), or a tuning curve whose Kv spreads less over the window.
@@ -292,3 +294,4 @@ not run on them); the runs of the benches with the trim are e2-sim and e2-crossi
 - The sources' headroom at code 3 with slow devices (0.375 V at ss_hot and 0.350 V at
   ss_bcs on pump_cp.sp, against the 0.35 V a line swings at vd = +-0.7 V); the row
   pump_compliance holds the code each CI corner runs at.
+
