@@ -161,15 +161,7 @@ benches/run_deck benches/spur.sp -c "$corner" -o "$out/spur" -p dt_ps="$dt" -p v
 #    through the logic's band search and its trim, to the lock flag.
 if [ -z "${SIGNOFF_SEED:-}" ]; then
   bash benches/model_params.sh "$out/params.txt" "$out/model.params"
-  build/bin/pllmodel response "$out/model.params" "$out/tuning/tuning.tsv" > "$out/response.txt"
-  build/bin/pllmodel trim "$out/model.params" "$out/tuning/tuning.tsv" > "$out/trim.txt"
-  build/bin/pllmodel lock "$out/model.params" "$out/tuning/tuning.tsv" > "$out/lock_time.txt"
-  sed 's/^/model_/' "$out/response.txt" "$out/lock_time.txt"
-  sed 's/^/model_trim_/' "$out/trim.txt"
-  show bw_mhz bw_worst_mhz "$out/trim.txt"
-  show bw_window_mhz scan_bw_worst_mhz "$out/trim.txt"
-  show peaking_db peaking_db "$out/trim.txt"
-  show lock_time_us lock_time_us "$out/lock_time.txt"
+  bash benches/model_figures.sh "$out" "$out/model.params" "$out/tuning/tuning.tsv"
 
   # 6. the loop's jitter, an ESTIMATE (benches/jitter.sh, page "Jitter estimate"): the
   #    free-running oscillator's phase noise from step 1's settled run (osc_noise/vco.psd:

@@ -25,18 +25,9 @@
 set -euo pipefail
 source benches/command_env.sh model
 
-# 1. the lock point and trim code from the kept table
+# 1. the lock point and trim code from the kept table (as the pump bench: lock_point)
 table=${OSC_TABLE:-benches/osc/$corner.tsv}
-[ -f "$table" ] || { echo "model: no tuning table for corner $corner ($table; make osc-tables, or OSC_TABLE)" >&2; exit 1; }
-"$meas" lock "$table" > "$out/lock.txt" || { echo "model: pllmeasure lock failed on $table" >&2; exit 1; }
-band=$(fig lock_band "$out/lock.txt")
-vdl=$(fig lock_vd "$out/lock.txt")
-echo "lock_band = $band"
-echo "lock_vd = $vdl"
-build/bin/pllmodel trim-code "$table" > "$out/trim_code.txt" ||
-  { echo "model: pllmodel trim-code failed on $table" >&2; exit 1; }
-trim=$(fig trim_code "$out/trim_code.txt")
-echo "trim_code = $trim"
+lock_point "$table"
 
 # 2. the pump and filter there: the model's parameters
 bash benches/pump_params.sh "$out/params" "$corner" "$band" "$vdl" "$trim" > "$out/params.txt" ||
@@ -44,16 +35,6 @@ bash benches/pump_params.sh "$out/params" "$corner" "$band" "$vdl" "$trim" > "$o
 cat "$out/params.txt"
 bash benches/model_params.sh "$out/params.txt" "$out/model.params"
 
-# 3. the model's response, its trim over the window, and the lock time from reset
-build/bin/pllmodel response "$out/model.params" "$table" > "$out/response.txt" ||
-  { echo "model: pllmodel response failed" >&2; exit 1; }
-build/bin/pllmodel trim "$out/model.params" "$table" > "$out/trim.txt" ||
-  { echo "model: pllmodel trim failed" >&2; exit 1; }
-build/bin/pllmodel lock "$out/model.params" "$table" > "$out/lock_time.txt" ||
-  { echo "model: pllmodel lock failed" >&2; exit 1; }
-sed 's/^/model_/' "$out/response.txt" "$out/lock_time.txt"
-sed 's/^/model_trim_/' "$out/trim.txt"
-show bw_mhz bw_worst_mhz "$out/trim.txt"
-show bw_window_mhz scan_bw_worst_mhz "$out/trim.txt"
-show peaking_db peaking_db "$out/trim.txt"
-show lock_time_us lock_time_us "$out/lock_time.txt"
+# 3. the model's response, its trim over the window, and the lock time from reset: the
+#    blocks bench's own step 4 (benches/model_figures.sh) on the kept table
+bash benches/model_figures.sh "$out" "$out/model.params" "$table"

@@ -33,17 +33,7 @@ source benches/command_env.sh pump
 
 # 1. the corner's lock point and trim code from its tuning table
 table=${OSC_TABLE:-benches/osc/$corner.tsv}
-[ -f "$table" ] || { echo "pump: no tuning table for corner $corner ($table; make osc-tables, or OSC_TABLE)" >&2; exit 1; }
-"$meas" lock "$table" > "$out/lock.txt" || { echo "pump: pllmeasure lock failed on $table" >&2; exit 1; }
-band=$(fig lock_band "$out/lock.txt")
-vdl=$(fig lock_vd "$out/lock.txt")
-echo "lock_band = $band"
-echo "lock_vd = $vdl"
-build/bin/pllmodel trim-code "$table" > "$out/trim_code.txt" ||
-  { echo "pump: pllmodel trim-code failed on $table" >&2; exit 1; }
-trim=$(fig trim_code "$out/trim_code.txt")
-echo "trim_code = $trim"
-show trim_residual_counts residual_counts "$out/trim_code.txt"
+lock_point "$table"
 
 # 2. the three points, one after another: the lock vd first, then the other two from its
 #    balance

@@ -53,8 +53,9 @@ Two benches run the model at each corner on the same parameters:
 - the **model** bench (`benches/model.sh`) takes the corner's kept table
   (`benches/osc/CORNER.tsv`, which the blocks bench's rows osc_table_rows and osc_table_df
   hold equal to its fresh one in the same run), its lock point (`pllmeasure lock`) and trim
-  code (`pllmodel trim-code`), runs the same `pump_params.sh` there and the same three
-  commands: the own rows model_bandwidth, model_bandwidth_window, model_peaking and
+  code (`pllmodel trim-code`, the pump bench's own step: `lock_point` in
+  `benches/command_env.sh`), runs the same `pump_params.sh` there and the same three
+  commands (`benches/model_figures.sh`, which the blocks bench's step 4 runs too): the own rows model_bandwidth, model_bandwidth_window, model_peaking and
   model_lock_time, with the locked rows' limits. About 41 s a corner on one core (tt, by
   `signoff sim signoff/pll.toml model --corner tt`, at a522eb5: 3.072652 MHz, 3.429877 MHz,
   0.8751983 dB, 18.586 us, the blocks bench's figures at tt in CI at d21d5aa).
