@@ -247,7 +247,7 @@ installed from Debian's packages where missing (`.ci/setup`). On a fresh machine
 
 `make test` ends `SIGNOFF OPEN` while rows stand on `signoff/pending` (its time: the bench
 table above).
-Other targets: `make blocks`, `make pump` (one bench at tt), `make plots` (the PNGs in
+Other targets: `make blocks`, `make pump`, `make model-bench` (one bench at tt), `make plots` (the PNGs in
 `doc/plots`, gnuplot), `make crossings` (each block's shortest bench at the crossings of
 the specification's ranges, outside CI), `make cpp-test`, `make rtl-check`.
 
@@ -257,7 +257,7 @@ the specification's ranges, outside CI), `make cpp-test`, `make rtl-check`.
 ```
 cells/      one block a file; vco.spice and pll_top.spice are the levels above
 benches/    ngspice decks (one measurement a deck) and the command benches signoff runs:
-            blocks.sh, pump.sh, loop.sh, logic.sh; run_deck runs one deck in a folder of its
+            blocks.sh, pump.sh, model.sh, loop.sh, logic.sh; run_deck runs one deck in a folder of its
             own; cosim/ builds the logic for ngspice's d_cosim (make); behav/ the settling
             run's behavioural oscillator and /30; crossings.sh (make crossings)
 rtl/        the logic, one module a file (pll_logic.f lists them); tb/ the Icarus reset test
