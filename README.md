@@ -212,6 +212,13 @@ minutes** (`signoff/pending`: ci_cpu_budget). By the runs' spans (one core each;
 flow two threads): the blocks bench's three runs 52 minutes and its spur samples 24, the
 loop 36, the pump with its samples 37, the flow 8 of wall time, the faults 11, the bank 6.
 
+**CI at f69490f** (the same with the time-outs above, the model's commands in one script
+for both benches, and the docs; the landing's run) took **32.3 minutes and 188 CPU
+minutes**, exit 0, every figure of `values.csv` equal to 5b071e2's, the same verdicts; its
+slowest model run 0.56 minutes (the fault filter_r_half's at tt), pump 2.50 (the fault
+cp_amp_line's at tt), logic 0.14. Two runs of the same benches took 179 and 188 CPU
+minutes: the machine moves the figure by about 5 %.
+
 The blocks bench's cuts that leave every figure as it was are made: the noise decks keep
 only the totals they read (11-30 s a corner, every figure and file the same by `signoff
 sim` at f2a3b9c against 8973918 at three corners); the rest of its time is in transients
