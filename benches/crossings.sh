@@ -43,9 +43,8 @@ corners=${CORNERS:-"ss_cold ff_hot ss_bcs ff_wcs"}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 
-fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3; found = 1 } END { if (!found) exit 1; print v }' "$2"; }
-# show NAME KEY FILE: "NAME = value" of FILE's figure KEY; a missing figure ends the script
-show() { local v; v=$(fig "$2" "$3") || { echo "crossings: no figure $2 in $3" >&2; exit 1; }; echo "$1 = $v"; }
+bench_name=crossings
+source "$(dirname "${BASH_SOURCE[0]}")/figs.sh"   # fig, show
 tuning() {  # tuning CORNER DIR: benches/blocks.sh's oscillator and divider steps at CORNER
   local c=$1 d=$2 amp
   bash benches/tuning.sh "$d/tuning" "$c" || return 1

@@ -22,9 +22,8 @@ corner=${2:-tt}
 amp=${3:-0.53}
 fhigh=${4:-0}
 mkdir -p "$out"
-fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3; found = 1 } END { if (!found) exit 1; print v }' "$2"; }
-# show NAME KEY FILE: "NAME = value" of FILE's figure KEY; a missing figure ends the script
-show() { local v; v=$(fig "$2" "$3") || { echo "div_margin: no figure $2 in $3" >&2; exit 1; }; echo "$1 = $v"; }
+bench_name=div_margin
+source "$(dirname "${BASH_SOURCE[0]}")/figs.sh"   # fig, show
 
 n=0
 divides() {  # divides FIN: 0 when the chain divides by exactly 30 at FIN (Hz)

@@ -136,7 +136,7 @@ deckfigs() { awk -v p="$2" '$2 == "=" && NF == 3 && $1 ~ p { print $1 " = " $3 }
   deckfigs "$out/div_noise/div_noise.log" '^div_'
   deckfigs "$out/taps_noise/taps_noise.log" '^taps_'
   # the bridge taps' density at 1 MHz: the bias cell's devices' share of it, %
-  awk 'NR > 1 { t += $3; if ($1 ~ /^xbias\./) b += $3 } END { printf "taps_noise_bias_share_pct = %.3f\n", b }' \
+  awk 'NR > 1 && $1 ~ /^xbias\./ { b += $3 } END { printf "taps_noise_bias_share_pct = %.3f\n", b }' \
     "$out/taps_noise/taps_devices.tsv"
   cat "$out/ref.txt" "$out/div.txt" "$out/loop_jitter.txt"
   echo "div_tank_amp_v = $amp"

@@ -16,8 +16,8 @@ params=${2:?usage: model_figures.sh OUTDIR PARAMS TABLE}
 table=${3:?usage: model_figures.sh OUTDIR PARAMS TABLE}
 model=build/bin/pllmodel
 [ -x "$model" ] || { echo "model_figures.sh: $model is not built (make)" >&2; exit 1; }
-fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3; found = 1 } END { if (!found) exit 1; print v }' "$2"; }
-show() { local v; v=$(fig "$2" "$3") || { echo "model_figures.sh: no figure $2 in $3" >&2; exit 1; }; echo "$1 = $v"; }
+bench_name=model_figures.sh
+source "$(dirname "${BASH_SOURCE[0]}")/figs.sh"   # fig, show
 mkdir -p "$out"
 "$model" response "$params" "$table" > "$out/response.txt" || { echo "model_figures.sh: pllmodel response failed" >&2; exit 1; }
 "$model" trim "$params" "$table" > "$out/trim.txt" || { echo "model_figures.sh: pllmodel trim failed" >&2; exit 1; }
