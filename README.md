@@ -216,8 +216,10 @@ loop 36, the pump with its samples 37, the flow 8 of wall time, the faults 11, t
 for both benches, and the docs; the landing's run) took **32.3 minutes and 188 CPU
 minutes**, exit 0, every figure of `values.csv` equal to 5b071e2's, the same verdicts; its
 slowest model run 0.56 minutes (the fault filter_r_half's at tt), pump 2.50 (the fault
-cp_amp_line's at tt), logic 0.14. Two runs of the same benches took 179 and 188 CPU
-minutes: the machine moves the figure by about 5 %.
+cp_amp_line's at tt), logic 0.14. **CI at 116ef97** (the benches' figure readers in one
+file, `benches/figs.sh`; clean clone, empty HOME): 30.1 minutes and 168 CPU minutes, exit 0,
+every figure of `values.csv` the same, the same verdicts. Three runs of the same benches
+took 179, 188 and 168 CPU minutes: the machine moves the figure by about 10 %.
 
 The blocks bench's cuts that leave every figure as it was are made: the noise decks keep
 only the totals they read (11-30 s a corner, every figure and file the same by `signoff
