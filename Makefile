@@ -10,16 +10,13 @@
 #                 and lock time (about a minute; the rows model_* of signoff/pll.toml)
 #   make plots    the PNG plots of doc/plots (tuning curves, lock transient)
 #   make layout   the drawn bank's GDS, build/layout/bank.gds (layout/bank.py, the kit's PCells)
-#   make bank-netlist  the extracted bank for the loop's benches: Magic's C-only
-#                 extraction of that GDS (signoff extract), fingers merged
+#   make bank-netlist  the extracted bank that every bench of signoff/pll.toml simulates:
+#                 Magic's C-only extraction of that GDS (signoff extract), fingers merged
 #                 (layout/bank_merge.py), build/layout/bank_merged.spice
 #   make bank-cm  the bridge's common-mode balance on that netlist at CORNER (default tt):
 #                 benches/bank_cm.sh (schematic, extracted devices alone, extracted, and
 #                 each node class's share of the wiring in the tank's C), and each bridge
 #                 node's and node class's wiring capacitance net to net (layout/bank_caps.py)
-#   make blocks-extracted  the blocks bench at CORNER (default tt) with that netlist in
-#                 place of the bank's schematic (outside CI: the loop's rows do not hold
-#                 on it yet, doc/failures.md)
 #   make osc-tables  the oscillator's tuning tables that the pump and loop benches read,
 #                 benches/osc/*.tsv, from the blocks bench at CI's corners (about 16 minutes;
 #                 after a change that the blocks bench's osc_table rows flag)
@@ -32,7 +29,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # the C++ builds on every core of the machine (compilers only; the benches take signoff's)
 NPROC := $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: all setup model test cpp-test rtl-check signoff loop loop-transistor blocks pump model-bench plots crossings osc-tables layout bank-netlist bank-cm blocks-extracted flow clean
+.PHONY: all setup model test cpp-test rtl-check signoff loop loop-transistor blocks pump model-bench plots crossings osc-tables layout bank-netlist bank-cm flow clean
 export PDK_ROOT ?= /opt/pdk
 
 all: model
@@ -51,8 +48,9 @@ cpp-test: model
 	$(MAKE) -C model BUILD=$(abspath $(BUILD)) test
 
 # signoff run ends SIGNOFF OPEN while rows stand on signoff/pending; any other failure
-# fails the target. signoff/bank.toml reads the GDS that the layout target writes.
-signoff: model layout
+# fails the target. signoff/bank.toml reads the GDS that the layout target writes,
+# signoff/pll.toml the bank's merged extraction that bank-netlist writes from it.
+signoff: model layout bank-netlist
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c; \
@@ -67,32 +65,32 @@ test: cpp-test rtl-check signoff
 	@echo "== signoff/pending (what is not met yet)"
 	@cat signoff/pending
 
-loop: model
+loop: model bank-netlist
 	signoff sim signoff/pll.toml loop --corner tt
 
-loop-transistor: model
+loop-transistor: model bank-netlist
 	LOOP_SETTLE=transistor LOOP_TSTOP=850e-9 SIGNOFF_CORNER=$${CORNER:-tt} bash benches/loop.sh
 
-blocks: model
+blocks: model bank-netlist
 	signoff sim signoff/pll.toml blocks --corner tt
 
-pump: model
+pump: model bank-netlist
 	signoff sim signoff/pll.toml pump --corner tt
 
-model-bench: model
+model-bench: model bank-netlist
 	signoff sim signoff/pll.toml model --corner tt
 
 # PN_DUMP: benches/jitter.sh's pn_by_source.tsv for the phase-noise plot (make_plots.sh)
 plots: model
 	PN_DUMP=$(PN_DUMP) bash doc/plots/make_plots.sh
 
-crossings: model
+crossings: model bank-netlist
 	bash benches/crossings.sh build/crossings
 
 # the oscillator's tuning tables that the pump and loop benches read (benches/osc/*.tsv):
 # the blocks bench at CI's three corners, side by side (about 16 minutes); run it after a
 # change that the blocks bench's osc_table rows flag, and commit the tables
-osc-tables: model
+osc-tables: model bank-netlist
 	bash benches/osc_tables.sh
 
 # the drawn bank: KLayout runs layout/bank.py with the kit's PCell library
@@ -100,24 +98,16 @@ osc-tables: model
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bank.py
 
-# the extracted bank for the loop's benches: build/pll_extracted.toml is signoff/pll.toml
-# with a [[cell]] that gives the bank its GDS; signoff extract on it with extracted empty
-# gives Magic's "c" netlist, and bank_merge.py merges each device's fingers
-XCFG := $(BUILD)/pll_extracted.toml
+# the extracted bank for the loop's benches: signoff extract on signoff/pll.toml with
+# bank_extracted emptied gives Magic's "c" netlist of the bank's GDS, and bank_merge.py
+# merges each device's fingers into the file that signoff/pll.toml's bank names
 bank-netlist: layout
-	mkdir -p $(BUILD)
-	{ cat signoff/pll.toml; printf '\n[[cell]]\nname = "bank"\nlayout = "%s"\nparasitics = "c"\nextracted = "$$bank_extracted"\n' \
-	  $(BUILD)/layout/bank.gds; } | sed 's|^include = .*|include = "signoff/pll.limits.toml"\n[vars]\nbank_extracted = ""|' > $(XCFG)
-	signoff extract $(XCFG) --to $(BUILD)/layout/magic --out $(BUILD)/signoff/extract bank
+	signoff extract signoff/pll.toml -D bank_extracted= --to $(BUILD)/layout/magic --out $(BUILD)/signoff/extract bank
 	python3 layout/bank_merge.py $(BUILD)/layout/magic/bank.spice $(BUILD)/layout/bank_merged.spice
 
 bank-cm: bank-netlist
 	benches/bank_cm.sh $(BUILD)/layout/bank_merged.spice -c $${CORNER:-tt} -o $(BUILD)/bank_cm/$${CORNER:-tt}
 	python3 layout/bank_caps.py $(BUILD)/layout/bank_merged.spice
-
-blocks-extracted: model bank-netlist
-	signoff sim $(XCFG) blocks --corner $${CORNER:-tt} --samples 0 \
-	  -D bank_extracted=$(BUILD)/layout/bank_merged.spice --out $(BUILD)/sim_blocks_extracted_$${CORNER:-tt}
 
 # the logic's flow: routed, timed at slow and fast, its power at typical (two threads)
 flow: model

@@ -58,9 +58,12 @@ XI1N bb1 band1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI2P bb2 band2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XI2N bb2 band2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 *
-* ---- fixed capacitance across the tank: 95 fF (7.9 um square) puts the range at
-* 6.79-8.31 GHz at tt, 0.7 % beyond 6.84 and 8.25 GHz at each end (tuning.sh).
-XCFIX outp outn cap_cmim w=7.9u l=7.9u
+* ---- fixed capacitance across the tank: 78 fF (7.15 um square), set on the drawn bank's
+* extraction, whose wiring adds about 50 fF across the tank at code 0: the range on it
+* (ends of every band, osc_tune.sp counted at 2-3.5 ns) is 6.760-7.900 GHz at tt, and
+* f_high's lowest, at the fast and cold crossing with worst-case passives (ff_wcs), is
+* 7.733 GHz, 83 MHz over 7.65 (95 fF there gave 7.569); f_low's highest 7.008 GHz (ss_bcs).
+XCFIX outp outn cap_cmim w=7.15u l=7.15u
 *
 * ---- varactor bridge.
 * Coupling caps: 248 fF (12.8 um square), 2.5 x the varactor's top C, so the tank

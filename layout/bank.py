@@ -256,7 +256,7 @@ for (s, net), ys in span.items():
     box("m3", xt - 0.15, min(ys) - 0.15, xt + 0.15, max(ys) + 0.15)
 
 # ---- fixed cap across the tank, centred: top plate outp (left), bottom plate outn (right)
-AF = 7.9
+AF = 7.15                        # 78 fF: cells/bank.spice, XCFIX
 YF = 75.6
 pcell("cmim", -AF / 2, YF, w="%.2fu" % AF, l="%.2fu" % AF)
 box("tm1", AF / 2 + 0.055, YF - 0.055, -XT_IN, YF + AF + 0.055)
