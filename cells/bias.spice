@@ -145,13 +145,26 @@ XCCN vbni gn cap_cmim w=18.3u l=18.3u
 * Off state: gp to vdd, gn to vss.
 XOFP2 gp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XOFN2 gn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* Tap filters: 10 kohm rppd (w = 0.5 um) and 3 pF cmim, pole 5.3 MHz, 30 ns: they take the
-* bridge's start-up charge (the taps move 3 mV when the tank starts) and keep the
-* amplifiers' Miller loops off the 3 pF. No DC flows to the bridge: the filter drops nothing.
+* Tap filters: 10 kohm rppd (w = 0.5 um) and 3 pF cmim to vss on each tap, and 6 pF cmim
+* across the two. They take the bridge's start-up charge (the taps moved 3 mV when the
+* tank starts with the 3 pF alone) and keep the amplifiers' Miller loops off the caps. No
+* DC flows to the bridge: the filter drops nothing. The taps' difference v(vbp, vbn) tunes
+* the oscillator as -vd does, with the full Kv, and the noise of their one current It
+* moves it (benches/taps_noise.sp): the cap across puts the difference's pole at
+* 1/(2 pi * 10k * (3p + 2 * 6p)) = 1.06 MHz (5.3 MHz with the 3 pF alone), under the loop's
+* 2-3 MHz bandwidth, where the loop passes the oscillator's input noise most; the common
+* mode, which the bridge cancels, keeps its 5.3 MHz. The difference settles in 150 ns a
+* time constant: the taps within 1 % 814 ns after en at tt and 1012 ns at ss_cold
+* (benches/pump_bias.sp, tap_settle_ns; 0.36-0.54 us with the 3 pF alone), inside the
+* sequencer's bias settle and preset before the band search counts (TIMING's reset 96
+* cycles, 768 ns, then 512 ns: 1.28 us). At ss_hot's lock point the cap takes the taps'
+* density at 1 MHz from 155 to 103 nV/rtHz and their share of the jitter estimate from
+* 0.72 to 0.45 ps (benches/taps_noise.sp, pllmodel jitter).
 XRFP vbpi vbp vss rppd w=0.5u l=19u
 XRFN vbni vbn vss rppd w=0.5u l=19u
 XCBP vbp vss cap_cmim w=44.7u l=44.7u
 XCBN vbn vss cap_cmim w=44.7u l=44.7u
+XCBD vbp vbn cap_cmim w=63.2u l=63.2u
 
 * Enable inverter: drives only switch gates, minimum size.
 XIP enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
