@@ -990,6 +990,23 @@ take the divider's margin at ss_hot under its 5 %.
   underscore. **Change:** `layout/bank_merge.py` writes bn as bn_ again (the same C to
   0.001 fF in `make bank-cm`); attempt 2's jitter rows printed nothing, likely for the same
   reason (not checked).
+- **Attempt 4, the bank in the loop (commits ead6ea8 and after):** `signoff/pll.toml` now
+  gives the bank its GDS and the merged "c" extraction as its netlist, so every bench runs
+  on it. **What failed first:** with the fixed cap at 95 fF, f_high fell under 7.65 GHz at
+  two crossings on the extraction, 7.616 GHz at ss_cold and 7.569 at ff_wcs (run
+  tank-budget: the ends of every band, page "Oscillator", the tank's budget), while f_low
+  had 0.44-0.92 GHz to spare. **Why:** the drawn wiring adds about 50 fF across the tank at
+  code 0 and the fixed cap was set on the schematic, where the range stood 0.5 GHz higher.
+  **Change:** the fixed cap 78 fF (7.15 um square): f_high 7.733 GHz at ff_wcs and 7.785 at
+  ss_cold, f_low at most 7.008 GHz (ss_bcs). **Then:** on the extraction with 78 fF the
+  blocks bench at ss_hot read jitter_budget 0.813 ps against 0.8 (signoff sim at ead6ea8):
+  ss_hot now locks in band 1 at vd = -0.311 V, Kv 227 MHz/V (band 3 at +0.33 V, 188 MHz/V
+  on the schematic), and the bridge taps' share, which scales with Kv, rose to 0.715 ps.
+  **Change:** a 6 pF cmim across the taps (`cells/bias.spice`), the taps' difference's pole
+  at 1.06 MHz from 5.3: by `pllmodel jitter` on that run's files with the new taps' density,
+  0.594 ps (taps 0.451). The taps settle within 1 % 0.81-1.01 us after en, inside the 1.28
+  us of bias settle and preset before the band search counts (design failures, "Jitter
+  estimate: the bridge taps left out").
 - **Time:** on Magic's "rc" netlist (2,192 resistors) the tuning bench's ends run took 6 min
   against 70 s on the schematic, on the unmerged "c" netlist (167 MOS instances) 3.6 min;
   merged (37 instances, m = fingers), the blocks bench took 6.1 / 7.8 / 6.2 min against 6.0
@@ -1059,3 +1076,12 @@ take the divider's margin at ss_hot under its 5 %.
   whose noise moves both halves of It alike; the cure is the taps' difference filtered far
   below the loop's bandwidth or taps derived so that It's noise is common to both, and the
   gain of one wants a transistor check (page "Jitter estimate", Not built yet).
+- **First cure (attempt 1 of the taps' noise):** a 6 pF cmim across vbp and vbn
+  (`cells/bias.spice`), so that the taps' difference sees 10 kohm against 3 pF + 2 x 6 pF:
+  its pole at 1.06 MHz, under the loop's 2-3 MHz bandwidth, and the common mode's left at
+  5.3 MHz. At ss_hot's lock point on the extracted bank the density at 1 MHz falls from 155
+  to 103 nV/rtHz and the taps' share of the jitter estimate from 0.715 to 0.451 ps
+  (`benches/taps_noise.sp` by run_deck, then `pllmodel jitter` on the blocks run's other
+  sources). Not enough for the in-band row at 1 MHz, where the pole takes only 3.5 dB:
+  that needs the pole far lower, with a start-up path, or taps whose current's noise is
+  common to both.

@@ -305,9 +305,38 @@ before), the mean step is 16.8 / 19.0 / 14.6 fF against the schematic's 20.6 / 2
 35.0 / 36.1 fF against 42.1 / 41.0 / 42.3 (15 % less, 19 % before). On the extraction the blocks bench
 (run **blocks-extracted-wiring**, e7e37b1, fixed cap 95 fF) reaches 6.658-7.738 / 6.535-7.684
 / 6.785-7.796 GHz with Kv 204 / 226 / 222 MHz/V at the lock point and meets its design rows at
-every corner (datasheet, "Drawn bank"). The oscillator and the loop's CI benches still
-simulate the bank's schematic; the tank's budget (fixed cap, varactor fingers, pump
-current) is to be set on these figures when the drawn bank returns to the loop.
+every corner (datasheet, "Drawn bank").
+
+### The fixed cap set on the extraction, and the bank back in the loop
+
+Since commit ead6ea8 every bench of `signoff/pll.toml` simulates the drawn bank's merged
+"c" extraction in place of its schematic (the bank's `[[cell]]` with its GDS and
+`extracted`, written by `make bank-netlist` before signoff runs; `benches/run_deck` takes
+the same netlist outside signoff). On the extraction the fixed cap of 95 fF left the top
+of the range short at two crossings. Run **tank-budget** (`benches/osc_tune.sp` through
+`run_deck`, every band at vd = -0.7, 0 and +0.7 V counted at 2-3.5 ns, the ends run of
+`tuning.sh` with vd = 0 added; on the extraction of the drawing at d4d8a24 with the fixed
+cap's instance set to each size in the netlist; extracted bank, the rest schematic):
+
+| corner | f_low, GHz, 95 / 78 fF | f_high, GHz, 95 / 78 fF | least overlap, %, 78 fF | mean step at vd = 0, MHz, 78 fF | least span, MHz, 78 fF |
+|---|---|---|---|---|---|
+| tt | 6.658 / 6.760 | 7.739 / 7.900 | 43.2 | 129 | 206 |
+| ss_hot | 6.535 / 6.641 | 7.684 / 7.857 | 36.3 | 140 | 198 |
+| ff_cold | 6.785 / 6.881 | 7.797 / 7.947 | 50.5 | 116 | 218 |
+| ss_cold | 6.496 / 6.600 | **7.616** / 7.785 | 33.8 | 138 | 188 |
+| ff_hot | 6.853 / 6.953 | 7.893 / 8.046 | 52.2 | 118 | 228 |
+| ss_bcs | 6.906 / 7.008 | 7.923 / 8.079 | 44.8 | 120 | 201 |
+| ff_wcs | 6.432 / 6.533 | **7.569** / 7.733 | 43.0 | 135 | 214 |
+
+At 95 fF ss_cold and ff_wcs miss osc_high (at least 7.65 GHz) by 34 and 81 MHz, while
+f_low has 0.44-0.92 GHz to spare under 7.35 at every corner and crossing: the range sat
+low. 78 fF (7.15 um square, in `cells/bank.spice` and `layout/bank.py`) raises both ends by
+0.10-0.17 GHz and puts the lowest f_high, ff_wcs's, 83 MHz over 7.65 GHz and the highest
+f_low, ss_bcs's, 342 MHz under 7.35; the highest f_high, 8.079 GHz at ss_bcs, is where the
+divider's margin is read at that crossing (datasheet, "Crossings"). The step and span move
+with the tank's C (+3 to +5 %), and so does Kv at a given vd; which band locks moves with
+the range (ss_hot's lock band 3 at +0.33 V on the schematic, band 1 at -0.31 V here, where
+the C-V is steeper: Kv 227 MHz/V against 188).
 
 ## Short of target
 
