@@ -9,7 +9,8 @@
 # signoff's netlist holds the configuration's one cell, the bank (its extracted layout once
 # the layout key is set); the bias, which only sets the taps' DC, is added from its
 # schematic, cells/bias.spice. By hand (SIGNOFF_CORNER=tt bash benches/bank.sh) run_deck
-# writes its own header and takes every cell from cells/.
+# writes its own header and takes the cells from cells/, the bank as its merged C-only
+# extraction (make bank-netlist; BANK_NETLIST=cells/bank.spice for its schematic).
 # Fails when the run fails, when the table is short of its 72 rows, or when the taps are
 # not where the running bias puts them (split vbp - vbn under 0.3 V, where a bias that did
 # not start in the op leaves it near 0; or moving by more than 1 mV from code to code).

@@ -29,7 +29,8 @@ out=${out:-build/bank_cm/$corner}
 mkdir -p "$out"
 fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$2"; }
 
-benches/run_deck benches/bank_cm.sp -c "$corner" -o "$out/schematic" > /dev/null
+# the schematic: run_deck takes the bank from cells/bank.spice (its default is the extraction)
+BANK_NETLIST=cells/bank.spice benches/run_deck benches/bank_cm.sp -c "$corner" -o "$out/schematic" > /dev/null
 { grep -v '^[Cc]' "$net"; echo; cat cells/bias.spice; } > "$out/devices.spice"
 { cat "$net"; echo; cat cells/bias.spice; } > "$out/extracted.spice"
 for v in devices extracted; do

@@ -4,7 +4,7 @@
 #         output by source, rad^2/Hz one-sided (benches/jitter.sh writes pn_by_source.tsv)
 #   PNG   the plot: L(f) = 10 log10(S_phi / 2) in dBc/Hz of each source's share at the output
 #         and of their total, against the offset, log axes
-#   LABEL the run it is from, for the title (e.g. "tt, schematic")
+#   LABEL the run it is from, for the title (e.g. "tt, extracted bank")
 set -euo pipefail
 dump=${1:?usage: pn_plot.sh DUMP PNG [LABEL]}
 png=${2:?usage: pn_plot.sh DUMP PNG [LABEL]}

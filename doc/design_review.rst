@@ -8,7 +8,10 @@ corners (E1-E7) and the review of the jitter estimate, the trim and the drawn ba
 (F1-F3), with
 the test or run that covers it and its latest result. Figures are from the schematic but
 where a row names the extracted bank (**bank**: ``signoff run signoff/bank.toml`` on the
-drawn bank alone; the loop and the oscillator still run on the bank's schematic). "CI" is
+drawn bank alone; since commit ead6ea8 every bench of ``signoff/pll.toml`` runs on the
+drawn bank's extraction, so the F rows' figures from CI at c24bcf3 are the extracted
+bank's with the other blocks schematic, and rows that name an earlier run are the bank's
+schematic). "CI" is
 ``.ci/run`` (``make test``: ``signoff run`` of ``signoff/bank.toml`` and
 ``signoff/pll.toml``) on a clean clone at commit 99bc501 where a figure names it without
 another commit (earlier rows name c1ff5bd or c184d0f); **loop-transistor** is ``make loop-transistor`` at tt at the same commit,
@@ -142,7 +145,7 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - B1
      - the drawn bank: asymmetry between the bridge's halves (wires, varactor placement, the rppd) turns a common-mode step of the lines into differential tuning, and the bridge's cancellation is lost
      - the halves drawn symmetric about the block's axis, each half's varactors interleaved, the bridge rppd side by side (``layout/bank.py``); Kcm and Kcm/Kv on the extracted bank at every corner (blocks bench, ``tuning.sh``'s common-mode points), against the schematic's +1.7 / +2.1 / +0.7 %
-     - drawn: the bridge's section is exactly symmetric about the axis on every drawing layer (a mirror check of the shapes of ``layout/bank.py``'s GDS), and its two halves are mirror images of each other about the rows' middle line (ap<->bp, vtp<->vtn: both rows alike, four buses each; a gate's one stub against a source/drain's two, so the halves weigh alike on the tank); the switched units not exactly (one fixed cap_cmim with its plate on outn, strips one pitch apart). On the extracted bank alone (``benches/bank_cm.sh``, tt, code 0): the wiring's share of the common-mode ratio dC/dvcm over dC/dvd at vd = 0 is -0.002 (rc) / -0.003 (merged c) against +0.026 / +0.025 in the first draw; bridge nodes' wiring ap 39.3 / bp 43.4 fF (28.5 / 37.7) (design failures, Drawn bank, attempts 2a-2d). Kcm in the loop on this drawing (**blocks-extracted-sym**, tt only, fixed cap 95 fF): 9.23 MHz/V, 4.3 % of Kv (attempt 1, fixed cap 57 fF: 28.2 MHz/V, 13 %; schematic +1.7 %), bandwidth 2.57 MHz (2.37 over the window), every row of the blocks bench met at tt; ss_hot and ff_cold not run. Redrawn for less wiring (**bank-wiring**, ``make bank-cm``): the wiring's share of the common-mode ratio +0.001 / +0.002 / +0.001 at tt / ss_hot / ff_cold; in the loop (**blocks-extracted-wiring**, every corner): Kcm 9.68 / 10.38 / 6.48 MHz/V (4.6 / 4.7 / 2.9 % of Kv), bandwidth 2.51 / 2.36 / 2.86 MHz (2.49 / 2.31 / 3.33 over the window), every design row of the blocks bench met at every corner; ``signoff/pll.toml`` still simulates the bank's schematic (``signoff/pending``: layout)
+     - drawn: the bridge's section is exactly symmetric about the axis on every drawing layer (a mirror check of the shapes of ``layout/bank.py``'s GDS), and its two halves are mirror images of each other about the rows' middle line (ap<->bp, vtp<->vtn: both rows alike, four buses each; a gate's one stub against a source/drain's two, so the halves weigh alike on the tank); the switched units not exactly (one fixed cap_cmim with its plate on outn, strips one pitch apart). On the extracted bank alone (``benches/bank_cm.sh``, tt, code 0): the wiring's share of the common-mode ratio dC/dvcm over dC/dvd at vd = 0 is -0.002 (rc) / -0.003 (merged c) against +0.026 / +0.025 in the first draw; bridge nodes' wiring ap 39.3 / bp 43.4 fF (28.5 / 37.7) (design failures, Drawn bank, attempts 2a-2d). Kcm in the loop on this drawing (**blocks-extracted-sym**, tt only, fixed cap 95 fF): 9.23 MHz/V, 4.3 % of Kv (attempt 1, fixed cap 57 fF: 28.2 MHz/V, 13 %; schematic +1.7 %), bandwidth 2.57 MHz (2.37 over the window), every row of the blocks bench met at tt; ss_hot and ff_cold not run. Redrawn for less wiring (**bank-wiring**, ``make bank-cm``): the wiring's share of the common-mode ratio +0.001 / +0.002 / +0.001 at tt / ss_hot / ff_cold; in the loop (**blocks-extracted-wiring**, every corner): Kcm 9.68 / 10.38 / 6.48 MHz/V (4.6 / 4.7 / 2.9 % of Kv), bandwidth 2.51 / 2.36 / 2.86 MHz (2.49 / 2.31 / 3.33 over the window), every design row of the blocks bench met at every corner; ``signoff/pll.toml`` has simulated the extracted bank since ead6ea8 (CI at c24bcf3)
    * - B2
      - the drawn bank: the switches' and wires' series resistance lowers the tank's Q (less swing, less start-up margin, more phase noise)
      - wide, short tank wires and switch straps with several vias; the tank's swing and the oscillator's start-up margin on the extracted bank at every corner (blocks bench: amp_diff_min_v; ``osc_gm.sp``), the bank's own capacitance and loss at 7.5 GHz on the extracted block alone (the bank bench of ``signoff/bank.toml``)
@@ -181,13 +184,13 @@ to the schematic benches of the same run. A finding whose part is not built says
      - the flow bench's time-out 14 minutes, under twice its CI run (7.8 minutes at d21d5aa, 7.1 at 5ead340); the datasheet's lists of what was run from this landing's CI run at d21d5aa ("What was run and what wasn't")
    * - F1
      - the bridge taps' noise is in no source of the jitter estimate, and it is the largest: vbp, vbn = vcmc +/- It*Rt from one current, so It's noise and its mirrors' move the taps apart, which tunes the tank as -vd does
-     - a sixth source ``taps`` (``benches/taps_noise.sp``: ``.noise`` of v(vbp, vbn) on the bias cell with the oscillator on its taps and ibn_vco, the bank at the lock band, the lines held at the lock point; ``pllmodel jitter`` takes it through the control-voltage transfer as -vd, gain one), run by ``benches/jitter.sh`` at every corner, which fails with any of the six sources left out (``--require``); its share printed (jitter_estimate_taps_ps) and in the dump; the model's tests: a flat taps density through a weak loop against its integral (5.602 ps, a factor 2 caught), the taps against res at every frequency, each source left out in turn and garbled taps files failing with nothing printed; the phase-noise rows against the architecture's budget with it
-     - **blocks-taps** (``signoff sim`` at 3fa0d94, tt / ss_hot / ff_cold, schematic and *model*, estimates): v(vbp, vbn) 132 / 155 / 114 nV/rtHz at 1 MHz, led by XMVW, XMVA and XMVX (27 / 20 / 16 % at tt); taps' share 0.605 / 0.568 / 0.410 ps; jitter 0.695 / 0.702 / 0.517 ps: jitter (1.5 ps), its stretch and jitter_budget (0.8 ps) met; in band -97.2 / -96.6 / -99.9 dBc/Hz, the taps 77 / 69 / 58 % of it: inband_phase_noise missed (``signoff/pending``); every other figure of the run equal to CI's at d21d5aa. Not covered yet: the taps' gain of one checked on transistors (a short oscillator run with a small differential tap step), the taps and the oscillator's tail made quieter, and the taps' parametric path in the free-running oscillator's own figure (osc_phase_noise stays the frozen-point estimate; the taps alone would read -92.8 / -93.7 / -95.5 dBc/Hz free-running)
+     - a sixth source ``taps`` (``benches/taps_noise.sp``: ``.noise`` of v(vbp, vbn) on the bias cell with the oscillator on its taps and ibn_vco, the bank at the lock band, the lines held at the lock point; ``pllmodel jitter`` takes it through the control-voltage transfer as -vd, gain one), run by ``benches/jitter.sh`` at every corner, which fails with any of the six sources left out (``--require``); its share printed (jitter_estimate_taps_ps) and in the dump; the model's tests: a flat taps density through a weak loop against its integral (5.602 ps, a factor 2 caught), the taps against res at every frequency, each source left out in turn and garbled taps files failing with nothing printed; the phase-noise rows against the architecture's budget with it; a 6 pF cmim across the taps (``cells/bias.spice``: the difference's pole at 1.06 MHz, 5.3 before)
+     - **blocks-taps** (``signoff sim`` at 3fa0d94, tt / ss_hot / ff_cold, schematic and *model*, estimates): v(vbp, vbn) 132 / 155 / 114 nV/rtHz at 1 MHz, led by XMVW, XMVA and XMVX (27 / 20 / 16 % at tt); taps' share 0.605 / 0.568 / 0.410 ps; jitter 0.695 / 0.702 / 0.517 ps: jitter (1.5 ps), its stretch and jitter_budget (0.8 ps) met; in band -97.2 / -96.6 / -99.9 dBc/Hz, the taps 77 / 69 / 58 % of it: inband_phase_noise missed (``signoff/pending``); every other figure of the run equal to CI's at d21d5aa. Not covered yet: the taps' gain of one checked on transistors (a short oscillator run with a small differential tap step), the taps and the oscillator's tail made quieter, and the taps' parametric path in the free-running oscillator's own figure (osc_phase_noise stays the frozen-point estimate; the taps alone would read -92.8 / -93.7 / -95.5 dBc/Hz free-running); **CI** at c24bcf3 (extracted bank, with the 6 pF): taps' share 0.335 / 0.451 / 0.327 ps, jitter 0.476 / 0.593 / 0.436 ps (jitter_budget met; 0.813 at ss_hot before the 6 pF, tables run at ead6ea8), in band -99.6 / -97.8 / -100.2 dBc/Hz, the taps 58 / 66 / 64 % at 1 MHz: the in-band row still open; the gain check on transistors and quieter taps not built
    * - F2
      - band and trim are set once, and a temperature drift after lock (about 0.44 MHz/°C at fixed vd on a slow die, 73 MHz over the range, against a band step near 170 MHz) walks the loop out of its bandwidth and then out of range; the model's window stops at half a band step while the neighbour choice can keep a band one count further out
      - not built: the band step chosen against the bridge's span so that every band reaches the whole drift beyond its calibration window's far end; the model's window one count wider; rows drift_vd, drift_bandwidth and drift_peaking from a tuning run at the range's other temperature at every CI corner; a logic bench case with the tuning table moved from one temperature's to the other's after lock
-     - open: no run yet (``signoff/pending``: temperature_drift; the band step belongs to the tank's re-budget on the extracted bank, row layout)
+     - open: not built (``signoff/pending``: temperature_drift); on the extracted bank band 1 at vd = 0 reads 7.576 GHz at ss_hot and 7.504 GHz at ss_cold (72 MHz; **CI** at c24bcf3 and **crossings-ead6ea8**), against a step of 142 MHz and about 100 MHz of reach from vd = 0 to +0.6 V
    * - F3
      - the tank's budget does not close on the extracted bank: its wiring adds 58.6 / 61.0 / 55.8 fF across the tank at code 0 and cuts the step and the bridge's span by about 19 %, so f_high falls to about 7.61 GHz at ss_hot and under 7.65 GHz at the ss_cold and ff_wcs crossings
-     - the bank redrawn for less wiring (``layout/bank.py``: bridge buses 0.6 um wide 1.2 um apart, the switch strips' Metal2 short with Via2-Via4 on a bar past them, Metal5 off the switches, the tank buses nearer the axis); ``signoff run signoff/bank.toml`` (DRC, LVS, extraction, bank_overlap, the fault bank_via); the wiring per node class (``layout/bank_caps.py``, ``make bank-cm``); ``make blocks-extracted`` at tt, ss_hot and ff_cold
-     - **bank-wiring** (commit d4d8a24, extracted): SIGNOFF PASS; wiring across the tank at code 0 50.8 / 53.0 / 48.4 fF (from 58.6 / 61.0 / 55.8), the bridge's span loses 15 % (from 19 %), the step still 18-20 % (the switch PCell's own facing Metal1, about 19 fF of x2p-x2n's 24.4); **blocks-extracted-wiring** (commit e7e37b1, the oscillator, spur and model on the extracted bank, the rest schematic): f_high 7.738 / 7.684 / 7.796 GHz (>= 7.65, met), f_low 6.658 / 6.535 / 6.785 GHz, bandwidth 2.51 / 2.36 / 2.86 MHz, Kcm 9.68 / 10.38 / 6.48 MHz/V: every design row met at the three corners. Not run: the crossings on the extracted bank, the pump and loop benches on it, CI with the bank's layout key (``signoff/pending``: layout)
+     - the bank redrawn for less wiring (``layout/bank.py``: bridge buses 0.6 um wide 1.2 um apart, the switch strips' Metal2 short with Via2-Via4 on a bar past them, Metal5 off the switches, the tank buses nearer the axis); ``signoff run signoff/bank.toml`` (DRC, LVS, extraction, bank_overlap, the fault bank_via); the wiring per node class (``layout/bank_caps.py``, ``make bank-cm``); ``make blocks-extracted`` at tt, ss_hot and ff_cold; the fixed cap set on the extraction (78 fF, from 95) and the bank given its layout in ``signoff/pll.toml`` (every bench on the merged C-only extraction, ``make bank-netlist`` in the build); ``make crossings`` on it
+     - **bank-wiring** (commit d4d8a24, extracted): SIGNOFF PASS; wiring across the tank at code 0 50.8 / 53.0 / 48.4 fF (from 58.6 / 61.0 / 55.8), the bridge's span loses 15 % (from 19 %), the step still 18-20 % (the switch PCell's own facing Metal1, about 19 fF of x2p-x2n's 24.4); **blocks-extracted-wiring** (commit e7e37b1, the oscillator, spur and model on the extracted bank, the rest schematic): f_high 7.738 / 7.684 / 7.796 GHz (>= 7.65, met), f_low 6.658 / 6.535 / 6.785 GHz, bandwidth 2.51 / 2.36 / 2.86 MHz, Kcm 9.68 / 10.38 / 6.48 MHz/V: every design row met at the three corners. Not run then: the crossings, the pump and loop benches and CI on the extraction (run since, below); **tank-budget** (ends of every band, extracted): at 95 fF f_high 7.616 GHz at ss_cold and 7.569 at ff_wcs (missed), at 78 fF 7.785 and 7.733; **CI** at c24bcf3 (every bench on the extracted bank): f_high 7.902 / 7.860 / 7.949 GHz, f_low 6.762 / 6.643 / 6.883, overlap 43.1 / 36.3 / 50.4 %, bandwidth 2.27-3.38 MHz over the windows, every row met but the phase-noise rows (pending); **crossings-ead6ea8**: f_high at least 7.736 GHz (ff_wcs), the bandwidth over ss_bcs's window 1.99 MHz (pending: crossings_bandwidth)

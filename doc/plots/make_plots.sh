@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # make_plots.sh: the datasheet's PNG plots (gnuplot), generated from the benches' outputs.
-#   doc/plots/osc_tuning.png, osc_bridge_cv.png  the oscillator at tt (benches/tuning.sh and
-#       benches/bridge_cv.sp are run here if build/plots has no table yet)
+#   doc/plots/osc_tuning.png, osc_bridge_cv.png  the oscillator at tt (benches/tuning.sh on the
+#       extracted bank and benches/bridge_cv.sp on the bank's schematic are run here if
+#       build/plots has no table yet)
 #   doc/plots/lock_transient.png  phase error per reference edge and vd = vtp - vtn of the
 #       transistor loop at tt, from the loop bench's folder (make loop, or bash benches/loop.sh)
 #   doc/plots/phase_noise_by_source.png  the loop's phase noise by source, an ESTIMATE, from
@@ -16,7 +17,8 @@ dst=doc/plots
 tun=build/plots/tuning
 bcv=build/plots/bridge_cv
 [ -s "$tun/tuning.tsv" ] || bash benches/tuning.sh "$tun" tt
-[ -s "$bcv/bridge_cv_vd.tsv" ] || benches/run_deck benches/bridge_cv.sp -c tt -o "$bcv"
+# the bridge's C-V on the bank's schematic: the deck probes its coupling caps by instance
+[ -s "$bcv/bridge_cv_vd.tsv" ] || BANK_NETLIST=cells/bank.spice benches/run_deck benches/bridge_cv.sp -c tt -o "$bcv"
 bash benches/osc_plot.sh "$tun" "$bcv" "$dst"
 
 pn=${PN_DUMP:-build/jitter/tt/pn_by_source.tsv}
@@ -24,7 +26,7 @@ if [ -s "$pn" ] && [ -s "$(dirname "$pn")/vco_source.txt" ]; then
   if grep -q '/tests/cases/' "$(dirname "$pn")/vco_source.txt"; then
     echo "make_plots: $pn was made with a stand-in oscillator density; phase_noise_by_source.png not drawn" >&2
   else
-    bash benches/pn_plot.sh "$pn" "$dst/phase_noise_by_source.png" "$(cat "$(dirname "$pn")/corner.txt" 2>/dev/null || echo tt), schematic"
+    bash benches/pn_plot.sh "$pn" "$dst/phase_noise_by_source.png" "$(cat "$(dirname "$pn")/corner.txt" 2>/dev/null || echo tt), extracted bank"
     echo "make_plots: wrote $dst/phase_noise_by_source.png from $pn"
   fi
 else
@@ -42,7 +44,7 @@ fi
 gnuplot <<GP
 set terminal pngcairo size 800,620 font ",11"
 set output "$dst/lock_transient.png"
-set multiplot layout 2,1 title "Transistor loop at tt: settling after a phase step (schematic, loop bench)"
+set multiplot layout 2,1 title "Transistor loop at tt: settling after a phase step (extracted bank, loop bench)"
 set grid
 set xrange [0:*]
 set ylabel "fb - ref (ps)"

@@ -41,21 +41,21 @@ One block a file in `cells/`: `bias`, `refbuf`, `pfd`, `cp`, `lf`, `vco_core`, `
 ## Results
 
 Every figure is from the schematic (transistors on the kit's models, kit resistors and
-capacitors, estimated wire loads) or from the model on parameters taken from the schematic
-at the corner, but the drawn bank's own rows, which come from its extraction alone (run
-**CI bank**, on the bank redrawn for less wiring); the oscillator and the loop still
-simulate the bank's schematic. Run **CI** is `.ci/run` (`make test`) on a clean clone with
-an empty HOME at commit 5b071e2, 8 cores: **CI bank** is its `signoff run
+capacitors, estimated wire loads) with the drawn bank as extracted, or from the model on
+parameters taken from them at the corner: every bench of `signoff/pll.toml` simulates the
+bank's merged C-only extraction (Magic's, of `layout/bank.py`'s GDS, `make bank-netlist`)
+in place of its schematic; the drawn bank's own rows come from its extraction alone with
+its wires' resistance (run **CI bank**). Run **CI** is `.ci/run` (`make test`) on a clean
+clone with an empty HOME at commit c24bcf3, 8 cores: **CI bank** is its `signoff run
 signoff/bank.toml`, the rest its `signoff run signoff/pll.toml`. Its figures equal those of
-CI at d21d5aa at the digits this table prints, but the jitter and the in-band phase noise
-(the bridge taps' noise now the estimate's sixth source) and the drawn bank's (redrawn). Run
+the runs made on the same commits before it (tables-54fffca for the blocks bench, `signoff
+sim` of loop, pump and model at ed04447) at every digit signoff prints. Run
 **loop-transistor** is `make loop-transistor` at tt, ss_hot and ff_cold, the loop bench
 with its 850 ns settling run on the whole transistor loop, at commit 26b2fb5 (the circuits
-and model of 99bc501; its lock values from the oscillator's single points, within 0.1 mV
-of the blocks bench's table that the loop bench reads since; three runs side by side at
-nice 10, one core each, 2997-3088 s per us of loop). Jitter and
-phase noise are estimates (page "Jitter estimate"): small-signal densities of the
-schematic's devices shaped by the loop model at the corner.
+and model of 99bc501, on the bank's schematic; not run on the extracted bank; three runs
+side by side at nice 10, one core each, 2997-3088 s per us of loop). Jitter and phase
+noise are estimates (page "Jitter estimate"): small-signal densities of the devices shaped
+by the loop model at the corner.
 
 The whole transistor loop costs about 2700-3400 s of simulation per us of loop here, so
 CI's loop bench settles on the specification's second way: a 1 us settling run with the
@@ -67,41 +67,41 @@ settle_on_transistors therefore prints 0.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| lowest frequency reached (top band, vd = -0.7 V), GHz | <= 7.35 | 6.773 | 6.646 | 6.902 | CI blocks |
-| highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.244 | 8.200 | 8.290 | CI blocks |
-| least adjacent-band overlap, % of a band's span | >= 20 | 38.1 | 31.9 | 45.3 | CI blocks |
-| lock band; lock vd on settled lines, mV; Kv there (the slope of the table's monotone cubic), MHz/V of vtp - vtn | - | 3; -38.6; 246 | 3; +334.5; 188 | 4; +286.3; 208 | CI blocks |
-| settled check: the lock-point row's run carried on to 150 ns (or a 150 ns run at the lock vd where the table has no such row), its last 10 ns, less the table at the vd its lines hold, MHz | -1..1 | -0.09 | +0.21 | +0.29 | CI blocks |
-| supply pushing at the lock point, % of Kv | -20..20 | +6.7 | +8.3 | -10.9 | CI blocks |
-| feedback chain's margin over f_high, % (a lower bound) | >= 5 | 33.4 | 10.1 | 32.7 | CI blocks |
-| pump-current trim code at the lock point (the band search's count less 512: its residual) | - | 0 (+0.65) | 2 (-5.03) | 2 (-4.36) | CI blocks |
-| pump compliance at that code, V | >= 0.35 | 0.450 | 0.375 | 0.450 | CI blocks |
-| reference spur, dBc | <= -45 | -100.8 | -93.5 | -96.2 | CI blocks |
-| reference spur over 10 mismatch samples at tt, dBc | <= -45 | -103.9 .. -96.0 | | | CI blocks, seeds 1-10 |
-| closed-loop bandwidth, worst of lock point and window ends, each at every trim code its count can read, MHz (model, Kv the slope of the table's monotone cubic) | 2.1..3.9 | 3.07 | 2.42 | 3.43 | CI blocks |
-| closed-loop bandwidth over the whole window (41 dies, each at its codes), worst, MHz (model) | 2.1..3.9 | 3.43 (2.94-3.43) | 2.42 (2.42-3.06) | 3.70 (2.89-3.70) | CI blocks |
-| closed-loop peaking, dB (model) | <= 1.5 | 0.88 | 0.85 | 0.94 | CI blocks |
+| lowest frequency reached (top band, vd = -0.7 V), GHz | <= 7.35 | 6.762 | 6.643 | 6.883 | CI blocks |
+| highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 7.902 | 7.860 | 7.949 | CI blocks |
+| least adjacent-band overlap, % of a band's span | >= 20 | 43.1 | 36.3 | 50.4 | CI blocks |
+| lock band; lock vd on settled lines, mV; Kv there (the slope of the table's monotone cubic), MHz/V of vtp - vtn | - | 2; +117.3; 205 | 1; -310.7; 227 | 2; -200.3; 223 | CI blocks |
+| settled check: the lock-point row's run carried on to 150 ns (or a 150 ns run at the lock vd where the table has no such row), its last 10 ns, less the table at the vd its lines hold, MHz | -1..1 | +0.32 | +0.20 | +0.24 | CI blocks |
+| supply pushing at the lock point, % of Kv | -20..20 | -3.2 | +10.9 | -0.4 | CI blocks |
+| feedback chain's margin over f_high, % (a lower bound) | >= 5 | 39.2 | 14.9 | 38.4 | CI blocks |
+| pump-current trim code at the lock point (the band search's count less 512: its residual) | - | 1 (-1.68) | 0 (+4.92) | 0 (+3.05) | CI blocks |
+| pump compliance at that code, V | >= 0.35 | 0.450 | 0.425 | 0.450 | CI blocks |
+| reference spur, dBc | <= -45 | -98.2 | -89.0 | -94.0 | CI blocks |
+| reference spur over 10 mismatch samples at tt, dBc | <= -45 | -100.2 .. -94.1 | | | CI blocks, seeds 1-10 |
+| closed-loop bandwidth, worst of lock point and window ends, each at every trim code its count can read, MHz (model, Kv the slope of the table's monotone cubic) | 2.1..3.9 | 2.52 | 2.27 | 2.92 | CI blocks |
+| closed-loop bandwidth over the whole window (41 dies, each at its codes), worst, MHz (model) | 2.1..3.9 | 2.48 (2.48-2.92) | 2.27 (2.27-2.84) | 3.38 (2.80-3.38) | CI blocks |
+| closed-loop peaking, dB (model) | <= 1.5 | 0.97 | 0.93 | 1.06 | CI blocks |
 | lock time from reset through the band search, us (model) | <= 40 | 18.6 | 18.6 | 18.6 | CI blocks |
-| the model bench (benches/model.sh: the pump and filter decks at the kept table's lock point, then the model): bandwidth; over the window; peaking; lock time (model) | as the four rows above | 3.07; 3.43; 0.88; 18.6 | 2.42; 2.42; 0.85; 18.6 | 3.43; 3.70; 0.94; 18.6 | CI model (equal to the blocks bench's in the same run to every digit signoff prints: 3.072652 / 2.418135 / 3.427735 MHz, ...) |
-| static phase error, worst of vd -0.7 V / lock vd / +0.7 V, nominal devices, the pump at the corner's trim code, ps | -30..30 | -1.97 | -5.58 | +1.93 | CI pump |
-| static phase error over 10 mismatch samples a corner, ps | -30..30 | -13.8 .. +15.8 | -20.1 .. +21.8 | -8.9 .. +10.6 | CI pump, seeds 1-10 |
-| the whole loop held open at the oscillator bench's lock vd, counted on settled lines, less 7.5 GHz, MHz | -2..2 | -0.057 | +0.617 | +0.582 | CI loop |
+| the model bench (benches/model.sh: the pump and filter decks at the kept table's lock point, then the model): bandwidth; over the window; peaking; lock time (model) | as the four rows above | 2.52; 2.48; 0.97; 18.6 | 2.27; 2.27; 0.93; 18.6 | 2.92; 3.38; 1.06; 18.6 | CI model (equal to the blocks bench's in the same run to every digit signoff prints) |
+| static phase error, worst of vd -0.7 V / lock vd / +0.7 V, nominal devices, the pump at the corner's trim code, ps | -30..30 | -1.95 | -4.31 | -2.65 | CI pump |
+| static phase error over 10 mismatch samples a corner, ps | -30..30 | -7.6 .. +18.9 | -12.4 .. +26.2 | -6.5 .. +15.1 | CI pump, seeds 1-10 |
+| the whole loop held open at the oscillator bench's lock vd, counted on settled lines, less 7.5 GHz, MHz | -2..2 | +0.291 | +0.197 | +0.269 | CI loop |
 | ten cycles on transistors: oscillator cycles per feedback cycle less 30; corrections right | 0; 1 | 0; 1 | 0; 1 | 0; 1 | CI loop |
-| supply power of the transistor loop in lock, mW | <= 36 | 14.57 | 12.16 | 16.85 | CI loop (ten-cycle run) |
-| settling run: phase step it starts from, ps | >= 200 | 272.0 | 272.0 | 272.4 | CI loop |
-| settling run: largest phase error, last 50 reference cycles, ps | -30..30 | 1.3 | 1.9 | 2.5 | CI loop |
-| model against the settling run, largest gap, % of the step | -20..20 | +11.0 | +12.1 | +8.5 | CI loop |
+| supply power of the transistor loop in lock, mW | <= 36 | 14.58 | 12.15 | 16.83 | CI loop (ten-cycle run) |
+| settling run: phase step it starts from, ps | >= 200 | 271.9 | 272.3 | 272.7 | CI loop |
+| settling run: largest phase error, last 50 reference cycles, ps | -30..30 | 2.7 | 4.5 | 3.1 | CI loop |
+| model against the settling run, largest gap, % of the step | -20..20 | +10.7 | +15.5 | +9.0 | CI loop |
 | the logic's SHORT count at lock less 8 (co-simulated logic, 61 reads) | 0 | 0 | 0 | 0 | CI loop |
-| settling run's mean less the pump bench at its lock vd, ps | -5..5 | +0.29 | +0.53 | +0.57 | CI loop |
+| settling run's mean less the pump bench at its lock vd, ps | -5..5 | +0.65 | -0.37 | -0.08 | CI loop |
 | settling run all transistors (stretch) | 1 | 0 | 0 | 0 | CI loop |
-| whole transistor loop (850 ns), the trim code held: step, ps; largest error, last 50 cycles, ps; model gap, %; mean less pump bench, ps | as above | 270.1; 2.97; +9.9; -1.61 | 269.5; 0.68; +9.6; -1.75 | 270.0; 0.83; +5.9; -1.19 | loop-transistor |
-| the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.95 | 42.80 | 57.80 | CI bank (49.2 / 40.9 / 56.1 before the redraw, CI bank at d21d5aa) |
-| the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 432.5 fF (476.7 before the redraw) | | | CI bank (wiring: bank-wiring, the datasheet's Drawn bank) |
-| the drawn bank's wiring in the tank's C at code 0 (code 7), extracted, fF: all; switch nodes; bridge nodes; tank nodes | - | 49.72 (30.34); 22.32; 14.39; 12.98 | 51.52; 23.52; 14.99; 12.98 | 47.29; 20.96; 13.32; 12.98 | bank-wiring (tt before the redraw: 56.81 (36.23); 23.58; 19.65; 13.56) |
+| whole transistor loop (850 ns), the trim code held: step, ps; largest error, last 50 cycles, ps; model gap, %; mean less pump bench, ps | as above | 270.1; 2.97; +9.9; -1.61 | 269.5; 0.68; +9.6; -1.75 | 270.0; 0.83; +5.9; -1.19 | loop-transistor (the bank's schematic, before the bank returned to the loop) |
+| the drawn bank alone, extracted: least overlap of adjacent codes' capacitance ranges, % of a code's span | >= 20 | 50.93 | 42.78 | 57.78 | CI bank (fixed cap 78 fF; 50.95 / 42.80 / 57.80 at 95 fF, CI bank at 5b071e2) |
+| the drawn bank: DRC; LVS; extracted wiring | 0; match | no violation; 37 devices and 11 ports match; 431.9 fF (432.5 with the 95 fF fixed cap, 476.7 before the redraw) | | | CI bank (wiring: bank-wiring, the datasheet's Drawn bank) |
+| the drawn bank's wiring in the tank's C at code 0 (code 7), extracted, fF: all; switch nodes; bridge nodes; tank nodes | - | 49.72 (30.34); 22.32; 14.39; 12.98 | 51.52; 23.52; 14.99; 12.98 | 47.29; 20.96; 13.32; 12.98 | bank-wiring, fixed cap 95 fF (tt before the redraw: 56.81 (36.23); 23.58; 19.65; 13.56) |
 | the logic's flow (OpenROAD, routed): routing and antenna violations; setup/hold slack at slow and fast with 5 % derate, ns; logic power at typical (an estimate), mW | 0; >= 0; <= 36 | 0 and 0; +1.541/+0.339 slow, +3.514/+0.109 fast; 6.353 | | | CI flow |
-| the whole IP's power at tt (loop + logic), mW | <= 36 | 20.92 | | | CI loop + flow |
-| integrated jitter 10 kHz-100 MHz, ps rms, all six sources (estimate; the bridge taps' share) | <= 1.5 (stretch 1.2; architecture 0.8) | 0.695 (0.605) | 0.702 (0.568) | 0.517 (0.410) | CI blocks (benches/jitter.sh; without the taps, CI at d21d5aa: 0.343 / 0.412 / 0.315) |
-| phase noise at 1 MHz: the free-running oscillator (frozen points, no taps); the loop's output, in band, all six sources, dBc/Hz (estimates) | <= -105 (architecture) | -102.1; -97.2 | -99.9; -96.6 | -98.3; -99.9 | CI blocks; not met (`signoff/pending`) |
+| the whole IP's power at tt (loop + logic), mW | <= 36 | 20.93 | | | CI loop + flow |
+| integrated jitter 10 kHz-100 MHz, ps rms, all six sources (estimate; the bridge taps' share) | <= 1.5 (stretch 1.2; architecture 0.8) | 0.476 (0.335) | 0.593 (0.451) | 0.436 (0.327) | CI blocks (benches/jitter.sh; on the bank's schematic before the taps' 6 pF, CI at 5b071e2: 0.695 / 0.702 / 0.517) |
+| phase noise at 1 MHz: the free-running oscillator (frozen points, no taps); the loop's output, in band, all six sources, dBc/Hz (estimates) | <= -105 (architecture) | -101.2; -99.6 | -105.5; -97.8 | -102.0; -100.2 | CI blocks; not met but the oscillator's at ss_hot (`signoff/pending`) |
 
 The logic bench (the loop model around the Verilated logic over its own spread of
 oscillator, pump and filter parameters; CI) runs 80 cases with no failure, among them the
@@ -115,21 +115,21 @@ the lines hold over each count (their measured mean, with the taps' and the comm
 beside it), the lock band's rows either side of the lock point and one at it are counted
 again over 52-60 ns, once the varactors' start-up charge has left the lines and the bridge
 taps, and the lock-point row's run carried on to 150 ns (a 150 ns run at the lock vd where
-the table has no such row) reads within 0.30 MHz of the table at every corner (row
+the table has no such row) reads within 0.32 MHz of the table at every corner (row
 settled_error, CI). Counted 150 ns in, the
 oscillator has not quite settled: the tail source's gate still holds part of its start-up
 kick, and a 300 ns run at tt read 0.27 MHz higher over 290-300 ns at the same vd
 (doc/failures.md, Oscillator). Read before the lines settled, the table had put the lock
 vd 28 mV off at tt, where the settled oscillator ran 6.6 MHz slow (doc/failures.md,
 Oscillator). The whole loop held open is counted on settled lines the same way (a kick
-run, then each kicked node preset its kick short of its place), within 0.62 MHz of
+run, then each kicked node preset its kick short of its place), within 0.30 MHz of
 7.5 GHz at the table's lock vd.
 
 The settling run starts on the loop's fast modes: the lines and both C1 are preset a few mV
 off the lock point, by the slow pole's left eigenvector of the linearised loop (`pllmodel
 fast-start`), so that the 270 ps step leaves no slow tail and its last 50 cycles read the
 loop's static error; with fb driven through div15's own output stages, as in the pump
-bench, that error agrees with the pump bench's within 0.78 ps at every corner (CI).
+bench, that error agrees with the pump bench's within 0.65 ps at every corner (CI).
 The whole transistor loop from the same start (loop-transistor, 850 ns, at all three
 corners, the trim code held) settles too: its mean over the last 50 cycles lies -1.61 /
 -1.75 / -1.19 ps from the pump bench and the model follows it within 9.9 / 9.6 / 5.9 % of
@@ -141,35 +141,30 @@ varactors' Kv peaks near vd = -0.2 V and falls by up to a third towards the wind
 end, so the sequencer, when the band search has passed, sets the pump's current to
 (8 + code)/9 of its reference from the kept band's count less 512 (where in vd the loop
 will lock; page "Pump-current trim"). With Kv read as the slope of the table's monotone
-cubic, the pump at code 1 would give 2.17 MHz at ss_hot; with the codes the count gives
-(0 / 2 / 2 at tt / ss_hot / ff_cold) the bandwidth holds 2.42-3.70 MHz over every die's
-place in the window (CI, model).
+cubic and the codes the count gives (1 / 0 / 0 at tt / ss_hot / ff_cold on the extracted
+bank), the bandwidth holds 2.27-3.38 MHz over every die's place in the window (CI, model;
+on the bank's schematic, CI at 5b071e2, 2.42-3.70 with codes 0 / 2 / 2).
 
 Not met or not built (each a row of `signoff/pending`): the oscillator's phase noise at
-1 MHz and the loop's in band, against the architecture's -105 dBc/Hz (estimates; the
-bridge taps' differential noise leads the loop's output, 58-77 % of its density at 1 MHz,
-and the tail gate filter's resistor and the bias's Iv branch, copied by the tail mirror,
-lead the oscillator's frozen-point figure, beside which the taps' parametric path alone
-would read -92.8 dBc/Hz at tt; the integrated jitter, also an estimate, meets its row and
-the architecture's 0.8 ps, 0.702 ps at ss_hot with the taps: page "Jitter estimate"); the
-drawn bank back in the loop (it is drawn and judged alone, `signoff/bank.toml`; the
-oscillator and the loop still simulate its schematic; the first attempt on its extraction,
-`make blocks-extracted`, missed the bandwidth; on the bank redrawn for less wiring the
-blocks bench meets its design rows at tt, ss_hot and ff_cold, run
-blocks-extracted-wiring at e7e37b1: doc/failures.md); the
-bandwidth at the fast crossings of the specification's ranges with the trim (ff_wcs 3.93 MHz
-at its lock point and window ends, 4.20 over its window; ff_hot 3.94 over its window; by
-the model, against 2.1-3.9 MHz: the count does not see the corner's Kv); the settled check's
-length (the tail's gate not followed to its end); CI's 150 CPU minutes (179 at 5b071e2;
-the bench table below); the band and trim held against a temperature drift after lock
-(design review F2, not built); the pump's common mode in
-lock (design review E3); the transistor run through an automatic release at ff_cold (E4:
-its deck is built and was run once by hand; the logic's hold before the release is in CI);
-and the planted fault cp_up_mirror, which the steered pump's amplifiers absorb. The
+1 MHz at tt and ff_cold and the loop's in band at every corner, against the architecture's
+-105 dBc/Hz (estimates; the bridge taps' differential noise still leads the loop's output,
+58-66 % of its density at 1 MHz, after a 6 pF cap across the taps cut their share of the
+jitter by a third; the tail gate filter's resistor and the bias's Iv branch, copied by the
+tail mirror, lead the oscillator's frozen-point figure; the integrated jitter, also an
+estimate, meets its row and the architecture's 0.8 ps, 0.593 ps at ss_hot: page "Jitter
+estimate"); the bandwidth over the window at the ss_bcs crossing (1.99 MHz at vd = +0.32 V
+by the model, against 2.1-3.9; the count does not see the corner's Kv); the settled
+check's length (the tail's gate not followed to its end); CI's 150 CPU minutes (the bench
+table below); the band and trim held against a temperature drift after lock (design review
+F2: about 72 MHz over the range at ss against some 100 MHz of reach beyond vd = 0; not
+built); the pump's common mode in lock (design review E3); the transistor run through an
+automatic release at ff_cold (E4: its deck is built and was run once by hand; the logic's
+hold before the release is in CI); and the planted fault cp_up_mirror, which the steered
+pump's amplifiers absorb. The
 datasheet (`doc/datasheet.md`) has every figure with its run and view, and what was and
 wasn't run; `doc/design_review.rst` maps each finding of the design reviews to its test.
 The plots in `doc/plots/` include the phase noise by source at the worst corner
-(phase_noise_by_source.png, ss_hot, CI at 5b071e2 with the six sources, an estimate) and the free-running oscillator's by
+(phase_noise_by_source.png, ss_hot, CI at c24bcf3 with the six sources on the extracted bank, an estimate), the tuning curves and the lock transient at tt from the same run, and the free-running oscillator's by
 source (osc_phase_noise.png, hand runs).
 
 ## CI time, bench by bench
@@ -180,39 +175,40 @@ eight at once, one core each; every bench runs its decks one after another. The 
 wait for every spec run, then rerun their rows' benches side by side. Each bench's
 `minutes` (its time-out) is at most twice its slowest run below. Minutes a run are the
 spans of the run folders under `build/signoff/pll/` (and `build/signoff/bank/`) in **CI**
-at 5b071e2, from the bench's first file to its log's last line (eight runs sharing the
-cores):
+at c24bcf3 (eight runs sharing the cores): for blocks, flow, samples and bank from the
+run's command line to its log's last line; for the pump's and model's fault runs from the
+bench's first file, since signoff writes a fault run's folder up to 3 minutes before a core
+takes it:
 
-| bench | runs in a whole `signoff run` | minutes a run: tt / ss_hot / ff_cold (CI at 5b071e2) | minutes (time-out) | phase |
+| bench | runs in a whole `signoff run` | minutes a run: tt / ss_hot / ff_cold (CI at c24bcf3) | minutes (time-out) | phase |
 |---|---|---|---|---|
-| bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.8 / 2.0 / 2.5 | 5 | its own `signoff run`, before pll.toml's |
-| loop | 3 (one a corner) | 11.8 / 11.4 / 12.4 | 23 | spec (starts first) |
-| blocks | 3, and 10 spur mismatch samples at tt | 15.8 / 18.0 / 18.0; samples 2.3-2.6 | 32 | spec |
-| pump | 3, and 10 mismatch samples a corner (30) | 1.2 / 1.4 / 1.2; samples 0.9-1.3 | 5 | spec |
-| model (the loop model on the kept table, benches/model.sh) | 3 | 0.50 / 0.48 / 0.50 | 1 | spec |
-| flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 8.2 | 14 | spec |
-| logic | 1 (no corners) | 0.19 (11 s; 4.9-5.3 s by hand with its 80 cases) | 0.35 | spec |
-| model, fault filter_r_half | 3 | 0.50 / 0.50 / 0.49 | 1 | faults |
-| pump, fault cp_amp_line | 3 | 2.3 / 2.3 / 2.8 (a balance far from where the inputs meet: the longer search) | 5 | faults |
-| pump, fault cp_up_mirror | 3 | 1.0 / 1.0 / 0.9 | 5 | faults |
-| logic, faults band_search_direction and trim_bits_swapped (each after `make model` in its copy) | 2 | 0.03; 0.09 | 0.35 | faults |
+| bank (`signoff/bank.toml`, the extracted bank) | 3 | 1.5 / 1.6 / 1.9 | 5 | its own `signoff run`, before pll.toml's |
+| loop | 3 (one a corner) | 11.5 / 11.4 / 12.5 | 23 | spec (starts first) |
+| blocks | 3, and 10 spur mismatch samples at tt | 16.3 / 19.1 / 17.2; samples 2.5-2.8 | 32 | spec |
+| pump | 3, and 10 mismatch samples a corner (30) | 1.0 / 1.3 / 1.2; samples 1.1-1.7 | 6 | spec |
+| model (the loop model on the kept table, benches/model.sh) | 3 | 0.53 / 0.62 / 0.82 | 1.5 | spec |
+| flow (the logic through the stock OpenROAD flow, two threads) | 1 (no corners) | 7.2 | 14 | spec |
+| logic | 1 (no corners) | 0.15 (9 s; 4.9-5.3 s by hand with its 80 cases) | 0.35 | spec |
+| model, fault filter_r_half | 3 | 0.57 / 0.58 / 0.63 | 1.5 | faults |
+| pump, fault cp_amp_line | 3 | 2.9 / 3.1 / 3.4 (a balance far from where the inputs meet: the longer search) | 6 | faults |
+| pump, fault cp_up_mirror | 3 | 1.1 / 1.4 / 1.2 | 6 | faults |
+| logic, faults band_search_direction and trim_bits_swapped (each after `make model` in its copy) | 2 | 0.05; 0.12 | 0.35 | faults |
 
-**CI** (`.ci/run` on a clean clone with an empty HOME, commit 5b071e2, 8 cores, nothing
-else on the machine) took **31.5 minutes** (1891 s) and **179 CPU minutes** (user and
-system time of the whole run, `/usr/bin/time -v`), exit 0: bank `SIGNOFF PASS` (its spec
-153 s); pll `SIGNOFF OPEN` with spec 46 of 48 items (the architecture's phase-noise rows
-osc_phase_noise and inband_phase_noise open, 1197 s), goals 2 of 2, faults 4 of 5
-(cp_up_mirror open, 445 s); the build, the C++ tests, the logic's lint and synthesis and
-the bank's GDS about 75 s. The faults phase fell from 29.6 to 7.4 minutes: the fault
-filter_r_half is judged on the model bench's peaking row (half a minute a corner) instead
-of the blocks bench's (16-18 minutes a corner), and the fifth fault, trim_bits_swapped, is
-back. The spec phase is bound by the cores: its runs add up to about 158 minutes of one core
-each, some 20 minutes on 8. It is inside the 35 minutes aimed at and **over the 150 CPU
-minutes** (`signoff/pending`: ci_cpu_budget). By the runs' spans (one core each; the
-flow two threads): the blocks bench's three runs 52 minutes and its spur samples 24, the
-loop 36, the pump with its samples 37, the flow 8 of wall time, the faults 11, the bank 6.
+The pump's and model's time-outs were raised from 5 and 1 minutes after this run (its
+slowest runs 3.4 and 0.82 minutes), within twice those.
 
-**CI at f69490f** (the same with the time-outs above, the model's commands in one script
+**CI at c24bcf3** (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else on
+the machine; every bench on the drawn bank's extraction) took **34.2 minutes** (2049 s) and
+**191 CPU minutes** (user and system time of the whole run, `/usr/bin/time -v`), exit 0:
+bank `SIGNOFF PASS` (its spec 116 s); pll `SIGNOFF OPEN` with spec 46 of 48 items (the
+architecture's phase-noise rows osc_phase_noise, at tt and ff_cold, and inband_phase_noise
+open, 1278 s), goals 2 of 2, faults 4 of 5 (cp_up_mirror open, 566 s). It is inside the 35
+minutes aimed at and **over the 150 CPU minutes** (`signoff/pending`: ci_cpu_budget); the
+runs' spans add up to about the same as at 5b071e2 (the extraction in the build, `make
+bank-netlist`, takes 4 s; the merged extracted bank simulates about as fast as its
+schematic).
+
+Earlier, on the bank's schematic: **CI at 5b071e2** 31.5 minutes and 179 CPU minutes (the faults phase down from 29.6 to 7.4 minutes with filter_r_half on the model bench and trim_bits_swapped back); **CI at f69490f** (the model's commands in one script
 for both benches, and the docs; the landing's run) took **32.3 minutes and 188 CPU
 minutes**, exit 0, every figure of `values.csv` equal to 5b071e2's, the same verdicts; its
 slowest model run 0.56 minutes (the fault filter_r_half's at tt), pump 2.50 (the fault

@@ -11,13 +11,15 @@ transistor loop; the loop model (`pllmodel`) and the measurement code (`pllmeasu
 `loopcalc`) are C++ (`model/`).
 
 **View of every figure: the schematic** (transistors on the kit's models, kit resistors
-and capacitors, junction areas and estimated wire loads), but the section "Drawn bank",
-whose figures marked *extracted* come from the drawn bank alone (Magic's extraction of
-`layout/bank.py`'s GDS). The oscillator, the spur and the loop still run on the bank's
-schematic: the drawn bank is not back in the loop yet (a first attempt on its extraction,
-**blocks-extracted-57**, missed the bandwidth; the redrawn bank, **blocks-extracted-sym**,
-met the blocks bench's rows at tt, the other corners not run; the bank redrawn for less
-wiring, **blocks-extracted-wiring**, met them at tt, ss_hot and ff_cold; "Drawn bank"). Figures marked *model* come
+and capacitors, junction areas and estimated wire loads) with the drawn bank as extracted:
+since commit ead6ea8 every bench of `signoff/pll.toml` simulates Magic's "c" extraction of
+`layout/bank.py`'s GDS (each device's fingers merged, `make bank-netlist`) in place of the
+bank's schematic, so the oscillator, the spur, the pump, the model's rows and the loop
+stand on the drawn bank; the section "Drawn bank" has the bank alone (extracted, "rc").
+Figures from runs before that commit are the bank's schematic, and their runs say so
+(**CI at 5b071e2** and earlier; the attempts on the extraction outside CI,
+**blocks-extracted-57**, **blocks-extracted-sym** and **blocks-extracted-wiring**, ran the
+blocks bench alone on it). Figures marked *model* come
 from the C++ loop model, fitted at the corner to the schematic block benches of the same
 run. The logic's flow figures come from the routed logic (OpenROAD, the kit's Liberty, its
 extracted wiring). **Jitter and phase noise are estimates** (ngspice has no periodic noise
@@ -44,7 +46,11 @@ ff_wcs. Every figure below names one of these runs.
 
 | Name | What was run | Commit | View |
 |---|---|---|---|
-| **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS, then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks, pump and model at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the flow, the logic bench and reset test, the five planted faults; the blocks bench with its jitter estimate of six sources) | 5b071e2: 31.5 minutes, 179 CPU minutes, exit 0; every figure equal to CI at d21d5aa's at the digits the tables print but the jitter and in-band phase noise (the taps' source added; equal to **blocks-taps**) and the drawn bank's (redrawn; equal to **bank-wiring**) (**CI at d21d5aa** and **CI at 5ead340**: the same benches before the taps' source and the redraw, and before the jitter estimate and the logic's E4-E6 changes) | schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
+| **CI** | `.ci/run` (`make test`) on a clean clone with an empty HOME, 8 cores: the C++ tests, the logic's lint and synthesis, the bank's GDS and its merged C-only extraction (`make bank-netlist`), then `signoff run signoff/bank.toml` (**CI bank**: DRC, LVS, extraction, the bank bench at tt, ss_hot and ff_cold, the fault bank_via) and `signoff run signoff/pll.toml` (loop, blocks, pump and model at tt, ss_hot and ff_cold, the spur's ten mismatch samples at tt, the pump's ten at every corner, the flow, the logic bench and reset test, the five planted faults; the blocks bench with its jitter estimate of six sources), every bench on the drawn bank's extraction | c24bcf3: 34.2 minutes, 191 CPU minutes, exit 0; every row's figure equal to tables-54fffca's (blocks) and to `signoff sim` of loop, pump and model at ed04447 at the digits signoff prints (**CI at 5b071e2**, **CI at d21d5aa** and **CI at 5ead340**: the same benches on the bank's schematic, before the fixed cap's and the taps' changes, the taps' source and the redraw, and the jitter estimate) | the drawn bank extracted ("c", fingers merged), the rest schematic; *model* rows fitted to it; the loop's settling run on the behavioural oscillator and /30 |
+| **CI at 5b071e2** | the same on the bank's schematic with the fixed cap at 95 fF and no cap across the taps | 5b071e2: 31.5 minutes, 179 CPU minutes, exit 0 | schematic; *model* rows fitted to it |
+| **tank-budget** | `benches/run_deck benches/osc_tune.sp` at tt, ss_hot, ff_cold and the four crossings, every band at vd = -0.7, 0 and +0.7 V counted at 2-3.5 ns (tuning.sh's ends run with vd = 0 added), on the merged "c" extraction of d4d8a24's drawing with the fixed cap's instance at 7.9 um (95 fF) and at 7.15 um (78 fF) | ead6ea8's benches | extracted bank; the rest schematic |
+| **tables-54fffca** | `make osc-tables` (`signoff sim signoff/pll.toml blocks --samples 0 -j 1` at tt, ss_hot and ff_cold side by side, then the kept tables copied): the blocks bench on the extracted bank with the fixed cap at 78 fF and the taps' 6 pF (the run at ead6ea8 before it, without the 6 pF, read jitter_budget 0.813 ps at ss_hot) | 54fffca | extracted bank; the rest schematic; *model* |
+| **crossings-ead6ea8** | `JOBS=4 bash benches/crossings.sh build/crossings` on the extracted bank with the fixed cap at 78 fF, before the taps' 6 pF (which moves no DC point and the kept tables by at most 0.7 MHz) | ead6ea8 | extracted bank; the rest schematic; *model* |
 | **blocks-taps** | `signoff sim signoff/pll.toml blocks --corner tt,ss_hot,ff_cold --samples 0 -j 3 --out build/sim_taps_3fa0d94`: the blocks bench with the bridge taps' noise as the jitter estimate's sixth source (`benches/taps_noise.sp`); every other figure equal to CI's at d21d5aa | 3fa0d94 | schematic; *model* for the jitter estimate's shaping and integral |
 | **loop-transistor** | `make loop-transistor` (`LOOP_SETTLE=transistor`, the loop bench with its 850 ns settling run on the whole transistor loop, from the fast-mode start, the trim code held) at tt, ss_hot and ff_cold, three side by side at nice 10 | 26b2fb5 (99bc501's circuits, model and loop bench but the two oscillator-run cuts) | schematic, the logic co-simulated |
 | **loop-transistor-c1ff5bd**, **CI-c1ff5bd** | the same two at commit c1ff5bd, before the pump-current trim and the smooth Kv | c1ff5bd | as above |
@@ -61,6 +67,13 @@ ff_wcs. Every figure below names one of these runs.
 | **crossings** | `JOBS=3 make crossings` (`benches/crossings.sh`): each block's shortest bench, the blocks bench's oscillator, divider and loop-model steps, at ss_cold, ff_hot, ss_bcs and ff_wcs | 18a3d86 with this version's crossings.sh (its model step) | schematic; *model* rows fitted to it |
 | **blocks**, **loop**, **pump-mc**, **pump-tt**, **pump-tt-before**, **CI-earlier** | earlier runs of the same circuits (`cells/` as in 17ae2f6; **pump-tt-before** before div15's fb buffer) with the benches as they were before this version's changes to their point sets, the pump's search and the loop's settling run: `signoff sim` of blocks and loop at the three corners, the pump's ten mismatch samples at ss_hot, the pump bench by hand at tt, and `make test` on a clean clone (137 minutes) | commits before 500e0b5's history (not in this repository) | schematic; *model* rows fitted to it |
 
+The sections below that give a table of their own (Loop, Blocks, Power, Faults and the
+like) are, unless they name **CI** at c24bcf3 or a later run, from the bank's schematic:
+**CI at 5b071e2** and the earlier runs they name; the bank's return moved the range by
+-0.34 to -0.35 GHz at f_high, the lock bands and points (tt band 3 at -38.6 mV to band 2 at
++117.3 mV; ss_hot band 3 at +334.5 mV to band 1 at -310.7 mV; ff_cold band 4 at +286.3 mV
+to band 2 at -200.3 mV), Kv there and everything the loop reads from it; the table of rows,
+the section "Drawn bank" and the section "Crossings" give the extracted bank's figures.
 The figures of the blocks sections below are from those earlier runs unless they name
 **CI**; the bench changes since moved the tuning figures by under 1.5 MHz, the overlap by
 0.2 points, Kv at the lock point by up to 1 %, the divider margin's resolution from 55 to
@@ -79,37 +92,37 @@ and the project's own rows (`signoff/pll.toml`). Worst over tt, ss_hot and ff_co
 the row names a corner. Status: **met**; **missed**; or **pending**, with its reason from
 `signoff/pending`. **CI**'s verdict: `SIGNOFF OPEN` (every failed item stands on
 `signoff/pending`: the own rows osc_phase_noise and inband_phase_noise and the fault
-cp_up_mirror; 42 of 44 spec items passed, goals 2 of 2, faults 3 of 4; the lock check was
-not applicable in the clean clone, which has no lock folder beside it); for the bank,
-`SIGNOFF PASS` (**CI bank**). **CI** is `.ci/run` at commit d21d5aa (57.1 minutes, 230 CPU
-minutes). Times are in the README's bench table.
+cp_up_mirror; 46 of 48 spec items passed, goals 2 of 2, faults 4 of 5; the lock check
+passed, with ../shared beside the clone); for the bank, `SIGNOFF PASS` (**CI bank**).
+**CI** is `.ci/run` at commit c24bcf3 (34.2 minutes, 191 CPU minutes), every bench on the
+drawn bank's extraction. Times are in the README's bench table.
 
 | Row | Figure | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|---|
-| osc_low | lowest frequency reached (band 7, vd = -0.7 V), GHz | <= 7.35 | 6.902 | ff_cold | CI | met (6.773 tt, 6.646 ss_hot) |
-| osc_high | highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 8.200 | ss_hot | CI | met (8.244 tt, 8.290 ff_cold) |
-| band_overlap | least overlap of adjacent bands, % of a band's span | >= 20 | 31.9 | ss_hot | CI | met (38.1 tt, 45.3 ff_cold) |
-| ref_spur | reference spur, the pump at the corner's trim code, dBc | <= -45 | -93.5 | ss_hot | CI | met (-100.8 tt, -96.2 ff_cold) |
-| ref_spur_stretch | reference spur (stretch), dBc | <= -50 | -93.5 | ss_hot | CI | met |
-| ref_spur_mismatch | reference spur over 10 fixed-seed mismatch samples at tt, dBc | <= -45 | -96.0 | tt | CI | met (least -103.9) |
-| static_phase_error | static phase error over 10 fixed-seed mismatch samples at every corner, worst of vd = -0.7 V / lock / +0.7 V, the pump at the corner's trim code, ps | -30..30 | +21.8 | ss_hot | CI | met (tt -13.8..+15.8, ss_hot -20.1..+21.8, ff_cold -8.9..+10.6) |
-| static_phase_error_corners | the same, nominal devices, ps | -30..30 | -5.58 | ss_hot (+0.7 V) | CI | met (tt -1.97, ff_cold +1.93) |
-| bandwidth | closed-loop bandwidth, least margin over the lock point and the window's ends, each at every trim code its count can read, MHz (*model*, Kv the slope of the table's monotone cubic) | 2.1..3.9 | 2.42 (the least; the most 3.43, ff_cold) | ss_hot | CI | met (3.07 tt; untrimmed 3.45 / 2.17 / 3.61) |
-| bandwidth_window (own) | the same over the whole window, 41 dies each at its codes, MHz (*model*) | 2.1..3.9 | 2.42 (the least; the most 3.70, ff_cold) | ss_hot | CI | met (2.94-3.43 tt, 2.42-3.06 ss_hot, 2.89-3.70 ff_cold) |
-| pump_compliance (own) | the pump's compliance at the trim code it runs at (0 / 2 / 2), V | >= 0.35 | 0.375 | ss_hot | CI | met (0.450 tt, 0.450 ff_cold) |
-| peaking | closed-loop peaking, largest over the three points and their codes, dB (*model*) | 0..1.5 | 0.94 | ff_cold | CI | met (0.88 tt, 0.85 ss_hot) |
-| lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.60 | ff_cold | CI | met (18.59 tt, ss_hot) |
-| jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate), all six sources | 0..1.5 | 0.702 | ss_hot | blocks-taps (blocks: benches/osc_noise.sh and benches/jitter.sh; schematic and *model*) | met, an ESTIMATE (0.695 tt, 0.517 ff_cold; the bridge taps' share 0.605 / 0.568 / 0.410; CI at d21d5aa, five sources without the taps: 0.343 / 0.412 / 0.315; page "Jitter estimate") |
-| jitter_stretch | the same (stretch) | 0..1.2 | 0.702 | ss_hot | blocks-taps | met (stretch) |
-| lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 1.30 | tt | CI (behavioural oscillator and /30); 2.97 in loop-transistor (2.97 / 0.68 / 0.83 at tt / ss_hot / ff_cold) | met |
-| lock | the same at every corner, ps | -30..30 | 2.48 | ff_cold | CI | met (1.30 tt, 1.88 ss_hot) |
-| lock_step | phase step the settling run starts from, ps | >= 200 | 272.0 | tt | CI | met (272.0 ss_hot, 272.4 ff_cold) |
-| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +12.1 | ss_hot | CI; +9.9 / +9.6 / +5.9 against the whole transistor loop (loop-transistor) | met (+11.0 tt, +8.5 ff_cold) |
+| osc_low | lowest frequency reached (band 7, vd = -0.7 V), GHz | <= 7.35 | 6.883 | ff_cold | CI | met (6.762 tt, 6.643 ss_hot) |
+| osc_high | highest frequency reached (band 0, vd = +0.7 V), GHz | >= 7.65 | 7.860 | ss_hot | CI | met (7.902 tt, 7.949 ff_cold) |
+| band_overlap | least overlap of adjacent bands, % of a band's span | >= 20 | 36.3 | ss_hot | CI | met (43.1 tt, 50.4 ff_cold) |
+| ref_spur | reference spur, the pump at the corner's trim code, dBc | <= -45 | -89.0 | ss_hot | CI | met (-98.2 tt, -94.0 ff_cold) |
+| ref_spur_stretch | reference spur (stretch), dBc | <= -50 | -89.0 | ss_hot | CI | met |
+| ref_spur_mismatch | reference spur over 10 fixed-seed mismatch samples at tt, dBc | <= -45 | -94.1 | tt | CI | met (least -100.2) |
+| static_phase_error | static phase error over 10 fixed-seed mismatch samples at every corner, worst of vd = -0.7 V / lock / +0.7 V, the pump at the corner's trim code, ps | -30..30 | +26.2 | ss_hot | CI | met (tt -7.6..+18.9, ss_hot -12.4..+26.2, ff_cold -6.5..+15.1) |
+| static_phase_error_corners | the same, nominal devices, ps | -30..30 | -4.31 | ss_hot | CI | met (tt -1.95, ff_cold -2.65) |
+| bandwidth | closed-loop bandwidth, least margin over the lock point and the window's ends, each at every trim code its count can read, MHz (*model*, Kv the slope of the table's monotone cubic) | 2.1..3.9 | 2.27 (the least; the most 2.92, ff_cold) | ss_hot | CI | met (2.52 tt, 2.27 ss_hot, 2.92 ff_cold) |
+| bandwidth_window (own) | the same over the whole window, 41 dies each at its codes, MHz (*model*) | 2.1..3.9 | 2.27 (the least; the most 3.38, ff_cold) | ss_hot | CI | met (2.48-2.92 tt, 2.27-2.84 ss_hot, 2.80-3.38 ff_cold) |
+| pump_compliance (own) | the pump's compliance at the trim code it runs at (0 / 2 / 2), V | >= 0.35 | 0.425 | ss_hot | CI | met (0.450 tt, 0.450 ff_cold; codes 1 / 0 / 0) |
+| peaking | closed-loop peaking, largest over the three points and their codes, dB (*model*) | 0..1.5 | 1.06 | ff_cold | CI | met (0.97 tt, 0.93 ss_hot) |
+| lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.61 | tt | CI | met (18.59 ss_hot, ff_cold) |
+| jitter | integrated jitter 10 kHz-100 MHz, rms, ps (estimate), all six sources | 0..1.5 | 0.593 | ss_hot | CI (blocks: benches/osc_noise.sh and benches/jitter.sh; *model*) | met, an ESTIMATE (0.476 tt, 0.436 ff_cold; the bridge taps' share 0.335 / 0.451 / 0.327) |
+| jitter_stretch | the same (stretch) | 0..1.2 | 0.593 | ss_hot | CI | met (stretch) |
+| lock_tt | settling run at tt: largest abs(fb - ref) over the last 50 reference cycles, ps | -30..30 | 2.65 | tt | CI (behavioural oscillator and /30); 2.97 in loop-transistor on the bank's schematic | met |
+| lock | the same at every corner, ps | -30..30 | 4.48 | ss_hot | CI | met (2.65 tt, 3.07 ff_cold) |
+| lock_step | phase step the settling run starts from, ps | >= 200 | 271.9 | tt | CI | met (272.3 ss_hot, 272.7 ff_cold) |
+| model_agreement | largest gap between the model's and the settling run's step responses, % of the step | -20..20 | +15.5 | ss_hot | CI; +9.9 / +9.6 / +5.9 against the whole transistor loop (loop-transistor, the bank's schematic) | met (+10.7 tt, +9.0 ff_cold) |
 | divider_count | co-simulated logic's SHORT count less 8 (of fb_mon from the transistor /4) | 0..0 | 0 (61 reads a corner) | every corner | CI | met |
 | lock_tr10_count | ten cycles on transistors alone: oscillator cycles per feedback cycle less 30, worst of ten | 0..0 | 0 | every corner | CI | met |
 | lock_tr10_sign | every one of the ten corrections the right way | >= 1 | 1 | every corner | CI | met |
 | settle_on_transistors | settling run all transistors (stretch) | >= 1 | 0 | every corner | CI | missed (stretch, gates nothing): the settling run is on the behavioural oscillator and /30; 1 in loop-transistor |
-| power_analog | supply power of the transistor loop in lock (the ten-cycle run's last 20 ns), tt, mW | 0..36 | 14.57 | tt | CI | met (12.16 ss_hot, 16.85 ff_cold; 14.58 in loop-transistor's ten-cycle run) |
+| power_analog | supply power of the transistor loop in lock (the ten-cycle run's last 20 ns), tt, mW | 0..36 | 14.58 | tt | CI | met (12.15 ss_hot, 16.83 ff_cold) |
 | logic_failures | logic bench around the model: failed checks | 0..0 | 0 | (no corner) | CI | met |
 | logic_cases | logic bench: cases run | >= 4 | 80 | (no corner) | CI | met |
 | monitor_accuracy | monitor's largest reading error while locked, % | -0.1..0.1 | 0.0000 | (no corner) | CI | met |
@@ -119,21 +132,21 @@ minutes). Times are in the README's bench table.
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | worst slack at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty on the routed design, 5 % derate, ns | >= 0 | +1.541, +0.339, +3.514, +0.109 | (no corner) | CI | met |
 | flow_derate | derate applied, early and late, read from the flow's final SDC, % | >= 5 | 5 | (no corner) | flow | met |
 | power_logic | logic power, typical Liberty, clk_logic 125 MHz, fb_mon 62.5 MHz, every other net at the logic's mean activity in lock (0.0298 transitions a bit a cycle, an Icarus run of the logic in lock), mW (an estimate) | 0..36 | 6.353 | (no corner) | CI | met |
-| goal power_total_mw | power_analog + power_logic, mW | 0..36 | 20.92 | tt | CI (14.57 + 6.35) | met |
-| pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | -10.9 | ff_cold | CI | met (+6.7 tt, +8.3 ss_hot) |
-| div_margin (own) | highest frequency dividing by exactly 30 over the corner's f_high, less one, % (a lower bound within the search's last step) | >= 5 | 10.1 | ss_hot | CI | met (33.4 tt, 32.7 ff_cold) |
-| settled_error (own) | the tuning table's lock-point row's run carried on to 150 ns (a 150 ns run at the lock vd where the table has none), counted over its last 10 ns, less the table's frequency at the vd its lines hold there, MHz (design review E1) | -1..1 | +0.29 | ff_cold | CI | met (-0.09 tt, +0.21 ss_hot) |
-| open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, counted on settled lines (the kicked nodes preset), less 7.5 GHz, MHz | -2..2 | +0.617 | ss_hot | CI | met (-0.057 tt, +0.582 ff_cold; -1.117 / -0.446 / -0.571 at c184d0f on unsettled lines) |
-| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.57 | ff_cold | CI | met (+0.29 tt, +0.53 ss_hot; -1.61 / -1.75 / -1.19 against the whole transistor loop, loop-transistor) |
+| goal power_total_mw | power_analog + power_logic, mW | 0..36 | 20.93 | tt | CI (14.58 + 6.35) | met |
+| pushing (own) | supply pushing at the lock point as a share of Kv, % | -20..20 | +10.9 | ss_hot | CI | met (-3.2 tt, -0.4 ff_cold) |
+| div_margin (own) | highest frequency dividing by exactly 30 over the corner's f_high, less one, % (a lower bound within the search's last step) | >= 5 | 14.9 | ss_hot | CI | met (39.2 tt, 38.4 ff_cold) |
+| settled_error (own) | the tuning table's lock-point row's run carried on to 150 ns (a 150 ns run at the lock vd where the table has none), counted over its last 10 ns, less the table's frequency at the vd its lines hold there, MHz (design review E1) | -1..1 | +0.32 | tt | CI | met (+0.20 ss_hot, +0.24 ff_cold) |
+| open_loop_error (own) | the whole loop held open at the oscillator bench's lock vd, counted on settled lines (the kicked nodes preset), less 7.5 GHz, MHz | -2..2 | +0.291 | tt | CI | met (+0.197 ss_hot, +0.269 ff_cold; -1.117 / -0.446 / -0.571 at c184d0f on unsettled lines) |
+| spe_agreement (own) | the settling run's mean fb - ref over its last 50 reference cycles less the pump bench's static phase error at the loop's lock vd, ps (design review D2) | -5..5 | +0.65 | tt | CI | met (-0.37 ss_hot, -0.08 ff_cold; -1.61 / -1.75 / -1.19 against the whole transistor loop, loop-transistor on the bank's schematic) |
 | osc_table_rows, osc_table_df (own) | the committed tuning table that the pump and loop benches read (benches/osc/CORNER.tsv) against the blocks bench's fresh one: rows with no partner; largest frequency difference, MHz | 0; <= 0.05 | 0; 0 | every corner | CI | met |
-| jitter_budget (own) | integrated jitter against the architecture's 0.8 ps, an estimate, all six sources | 0..0.8 | 0.702 | ss_hot | blocks-taps | met, 0.10 ps left (0.695 tt, 0.517 ff_cold) |
-| osc_phase_noise (own) | the free-running oscillator's phase noise at 1 MHz, dBc/Hz, an estimate (ISF from 32 charge kicks in the settled run, .noise at 32 frozen points; differential path) | <= -105 | -98.3 | ff_cold | CI, blocks-taps (the same figures) | pending: missed at every corner (-102.1 tt, -99.9 ss_hot); the tail gate filter's resistor and the bias's Iv branch lead it; the bridge taps' parametric path, not in this figure, alone reads -92.8 / -93.7 / -95.5 dBc/Hz free-running (blocks-taps' taps density times (Kv / 1 MHz)², model arithmetic; page "Jitter estimate") |
-| inband_phase_noise (own) | the loop's output phase noise at 1 MHz, in band, all six sources, dBc/Hz, an estimate | <= -105 | -96.6 | ss_hot | blocks-taps | pending: missed at every corner (-97.2 tt, -99.9 ff_cold; the bridge taps 77 / 69 / 58 % of the density; five sources in CI at d21d5aa: -103.6 / -101.6 / -103.7) |
+| jitter_budget (own) | integrated jitter against the architecture's 0.8 ps, an estimate, all six sources | 0..0.8 | 0.593 | ss_hot | CI | met, 0.21 ps left (0.476 tt, 0.436 ff_cold; 0.813 at ss_hot before the taps' 6 pF, tables run at ead6ea8) |
+| osc_phase_noise (own) | the free-running oscillator's phase noise at 1 MHz, dBc/Hz, an estimate (ISF from 32 charge kicks in the settled run, .noise at 32 frozen points; differential path) | <= -105 | -101.2 | tt | CI | pending: met at ss_hot (-105.5), missed at tt and ff_cold (-102.0) |
+| inband_phase_noise (own) | the loop's output phase noise at 1 MHz, in band, all six sources, dBc/Hz, an estimate | <= -105 | -97.8 | ss_hot | CI | pending: missed at every corner (-99.6 tt, -100.2 ff_cold; the bridge taps 58 / 66 / 64 % of the density at 1 MHz) |
 
-Parts of the specification not built (`signoff/pending`): the drawn bank back in the loop
-(drawn, extracted and judged alone; one attempt in the loop, "Drawn bank"); the pump-current trim for the crossings in the
-loop's benches (the trim is built in the pump, the logic and the model; page
-"Pump-current trim" has its design and its model figures at the seven corners).
+Parts of the specification not built (`signoff/pending`): the band and trim held against
+a temperature drift after lock (design review F2); the pump-current trim's reach at the
+ss_bcs crossing over its window (page "Pump-current trim"); the pump's common mode in lock
+(E3); the settled check's length; the transistor run through an automatic release (E4).
 
 ## Loop
 
@@ -319,8 +332,9 @@ about 60 minutes for the bench, three runs side by side, beside CI's last 26 min
 
 ![lock transient](plots/lock_transient.png)
 
-The lock transient plot is from an earlier circuit and bench (an earlier CI run, tt, pins
-from PWL sources, before the co-simulation); it has not been redrawn from these runs.
+The lock transient plot is CI's loop bench at tt at c24bcf3 (the settling run on the
+behavioural oscillator and /30 around the transistor detector, pump, filter, bias and
+bridge, the extracted bank, the logic co-simulated; `make plots` from that run's folder).
 
 ## Loop filter and the model's response
 
@@ -435,8 +449,9 @@ worst.
 
 ![tuning](plots/osc_tuning.png)
 
-The tuning plot is from an earlier table (ideal sources on the lines, the bias's rppd
-string for the taps); gnuplot is not on this machine and it has not been redrawn.
+The tuning plot is CI's tuning table at tt at c24bcf3 (the blocks bench, the extracted
+bank; `make plots`), with the lock band's nine rows and its late rows; the tables above
+this plot are from the runs they name.
 
 ### Dividers
 
@@ -746,8 +761,8 @@ The redrawn bridge's narrower buses and one Via1 a stub cost about 2.2 of the Q 
 (tt); the first cut of the switches' and tank's wiring cost more and was drawn again
 (design failures, Drawn bank).
 
-**The drawn bank in the loop (not yet):** the loop's benches run on the bank's schematic.
-One attempt (**blocks-extracted-57**: the blocks bench on Magic's "c" extraction, each
+**The drawn bank in the loop.** Before it returned (the loop's benches on the bank's
+schematic), one attempt (**blocks-extracted-57**: the blocks bench on Magic's "c" extraction, each
 device's fingers merged by `layout/bank_merge.py`, with the fixed cap at 57 fF to give back
 the wiring's 57 fF) met the range, overlap, divider margin, pushing, lock time and spur rows
 at all three corners, and missed the bandwidth (2.06 / 1.05 / 2.25 MHz at tt / ss_hot /
@@ -796,8 +811,36 @@ committed one of the schematic (22-23 rows without a partner, 495-517 MHz): they
 bank's extraction, not a fault. f_high at ss_hot stands 34 MHz over its row (the design
 review's F3 put it at 7.608 GHz on the drawing before); the crossings were not run on the
 extraction. Design failures, "The drawn bank in the loop", has the
-figures and what is open; the pending row `layout` stands until the loop's rows hold on the
-extraction at every corner.
+figures; the pending row `layout` stood until the loop's rows held on the extraction at
+every corner (below).
+
+**Back in the loop (since ead6ea8; CI at c24bcf3, extracted bank, the rest schematic):**
+`signoff/pll.toml` gives the bank its GDS and the merged "c" extraction as its netlist, so
+the oscillator, spur, pump, model and loop benches all run on it. The fixed cap was cut to
+78 fF first, since at 95 fF f_high fell under 7.65 GHz at the ss_cold and ff_wcs crossings
+(run **tank-budget**; page "Oscillator", "The fixed cap set on the extraction"), and the
+bridge taps got a 6 pF cap across them, since ss_hot now locks where Kv is 227 MHz/V and
+jitter_budget read 0.813 ps against 0.8 (design failures, "The drawn bank in the loop").
+On that design (**CI**):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| f_low / f_high, GHz (osc_low <= 7.35, osc_high >= 7.65) | 6.762 / 7.902 | 6.643 / 7.860 | 6.883 / 7.949 |
+| band step / bridge span, MHz | 127.9 / 206.2 | 142.2 / 198.0 | 115.7 / 217.2 |
+| least band overlap, % (>= 20) | 43.1 | 36.3 | 50.4 |
+| lock band; vd, mV; Kv there, MHz/V | 2; +117.3; 205.2 | 1; -310.7; 227.0 | 2; -200.3; 222.9 |
+| Kcm, MHz/V (% of Kv) | 10.06 (4.7) | 10.94 (4.9) | 6.79 (3.1) |
+| bandwidth at the lock point and window ends; over the window, MHz (*model*, 2.1..3.9) | 2.52; 2.48-2.92 | 2.27; 2.27-2.84 | 2.92; 2.80-3.38 |
+| peaking, dB (<= 1.5); lock time, us | 0.97; 18.6 | 0.93; 18.6 | 1.06; 18.6 |
+| reference spur, dBc (<= -45) | -98.2 | -89.0 | -94.0 |
+| pushing, % of Kv; divider margin, %; settled error, MHz | -3.2; 39.2; +0.32 | +10.9; 14.9; +0.20 | -0.4; 38.4; +0.24 |
+| trim code; pump compliance, V; static phase error, ps | 1; 0.450; -1.95 | 0; 0.425; -4.31 | 0; 0.450; -2.65 |
+| loop: open-loop error, MHz; lock error, ps; model gap, %; power, mW | +0.291; 2.65; +10.7; 14.58 | +0.197; 4.48; +15.5; 12.15 | +0.269; 3.07; +9.0; 16.83 |
+| jitter, ps (estimate; the taps' share); oscillator / in-band phase noise at 1 MHz, dBc/Hz (estimates) | 0.476 (0.335); -101.2 / -99.6 | 0.593 (0.451); -105.5 / -97.8 | 0.436 (0.327); -102.0 / -100.2 |
+
+Every row is met at every corner but the phase-noise rows (pending); the kept tuning
+tables (benches/osc/) are the extraction's, and osc_table_rows / osc_table_df read 0 and 0.
+The whole transistor loop (loop-transistor) was not run on the extracted bank.
 
 ## Crossings (design review D7)
 
@@ -811,7 +854,42 @@ start-up margin (`osc_gm.sp`), obuf (`div_obuf.sp`), the chain at 7.5 GHz (`div_
 the blocks bench's oscillator and divider steps (`tuning.sh`, `div_margin.sh`), the pump
 bench (`pump.sh`), and the blocks bench's loop-model steps (`tuning.sh`, `pump_params.sh`
 at the table's lock point, `model_params.sh`, `pllmodel response` and `pllmodel lock`).
-**crossings**: `JOBS=3 make crossings` on commit 18a3d86 with the crossings bench's model
+**crossings-ead6ea8** (the extracted bank, fixed cap 78 fF, before the taps' 6 pF; 32 runs,
+all completed, four side by side): the oscillator, divider, pump and model steps, whose
+figures the bank's extraction moves:
+
+| | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| f_low, GHz (osc_low <= 7.35) | 6.602 | 6.955 | 7.010 | 6.535 |
+| f_high, GHz (osc_high >= 7.65) | 7.787 | 8.049 | 8.082 | 7.736 |
+| least band overlap, % (>= 20) | 33.6 | 52.1 | 44.7 | 42.9 |
+| mean step; least bridge span, MHz | 138.9; 188.2 | 117.9; 227.8 | 119.5; 201.1 | 136.4; 213.8 |
+| lock band; vd, V; Kv there, MHz/V | 1; -0.014; 203.2 | 3; -0.071; 260.9 | 3; -0.324; 195.5 | 1; +0.281; 203.6 |
+| Kcm/Kv, % | +7.1 | +2.6 | +4.2 | +4.1 |
+| supply pushing / Kv at the lock point, % (pushing, +/-20) | -2.87 | -0.64 | +0.85 | -5.16 |
+| chain's highest frequency dividing by 30, GHz; over f_high, % (div_margin >= 5) | 9.25; 18.8 | 10.78; 34.0 | 9.03; 11.8 | 11.00; 42.2 |
+| pump bench: trim code; static phase error at -0.7 V / lock / +0.7 V, ps (+/-30) | 0; -0.69 / -0.56 / -0.61 | 0; +3.38 / -0.85 / -3.62 | 0; +4.17 / -2.45 / -5.57 | 2; +0.24 / +2.90 / -0.64 |
+| model: bandwidth at the window's low end / lock point / high end at the codes the count reads, MHz (2.1..3.9) | 2.31 / 2.31 / 2.15 | 2.98 / 3.10 / 3.10 | 2.21 / 2.18 / 2.20 | 3.21 / 3.38 / 3.22 |
+| model: bandwidth over the window (41 dies), least-most, MHz | 2.15-2.58 | 2.85-3.40 | 1.99-2.40 | 3.13-3.71 |
+| model: peaking, largest, dB (<= 1.5) | 0.95 | 1.02 | 1.26 | 0.75 |
+| model: lock time from reset, us (<= 40) | 18.59 | 18.59 | 18.60 | 22.90 |
+
+Met at every crossing: osc_low, osc_high (the least 7.736 GHz at ff_wcs, 86 MHz over),
+band_overlap, pushing, div_margin (the least 11.8 % at ss_bcs, whose f_high is the
+highest), static_phase_error_corners, peaking and lock_time. The bandwidth at the lock
+point and window ends holds at all four (the least 2.15 MHz at ss_cold's high end); over the
+whole window ss_bcs reads 1.99 MHz at vd = +0.32 V, 0.11 MHz under 2.1 (*model*;
+`signoff/pending`: crossings_bandwidth). On the schematic (below) the fast crossings were
+over 3.9 MHz and the slow ones under 2.1; the extraction's wiring cut the bridge's span,
+and Kv with it, by about 15 %, which brought the fast ones in.
+
+The other blocks' benches at the crossings (bias, refbuf and div2_ref, the oscillator's
+start-up margin, obuf, the chain at 7.5 GHz) do not see the bank; their figures in the
+table below are from **crossings** at 18a3d86 on the schematic, but the bias's tap settling
+with the taps' 6 pF (since 54fffca): 1012 ns at ss_cold (`benches/pump_bias.sp` by
+run_deck, within 1 %; 381 ns without it in crossings-ead6ea8).
+
+Before (the bank's schematic): **crossings**, `JOBS=3 make crossings` on commit 18a3d86 with the crossings bench's model
 step, schematic, nominal devices; 30 of its 32 runs completed (18 min wall, three side by
 side). At ff_hot the tuning and model benches did not: in `tuning.sh`'s ends run
 (`osc_tune.sp` counted over 2-3.5 ns) the transient of band 4 at vd = -0.7 V stopped on
@@ -865,11 +943,12 @@ transistor loop was not run at the crossings.
 
 ## What was run and what wasn't
 
-Run on this circuit (schematic, and the drawn bank's extraction): **CI** (`.ci/run` on a
-clean clone, commit 5b071e2, 31.5 minutes and 179 CPU minutes): the C++ tests of the
-measurement code, the model and the logic bench, the logic's lint and synthesis,
-`signoff run signoff/bank.toml` (DRC, LVS, extraction and the bank bench on the drawn bank,
-redrawn for less wiring, alone at three corners, the fault bank_via) and `signoff run
+Run on this circuit (schematic, with the drawn bank's merged C-only extraction in every
+bench of `signoff/pll.toml`): **CI** (`.ci/run` on a clean clone, commit c24bcf3, 34.2
+minutes and 191 CPU minutes): the C++ tests of the measurement code, the model and the logic
+bench, the logic's lint and synthesis, the bank's GDS and its extraction for the loop
+(`make bank-netlist`), `signoff run signoff/bank.toml` (DRC, LVS, extraction "rc" and the
+bank bench on the drawn bank alone at three corners, the fault bank_via) and `signoff run
 signoff/pll.toml`: the blocks bench at tt, ss_hot and ff_cold (the tuning table with its
 settled check and its comparison with the committed tables, the divider margin, the pump
 and filter at the lock point, the spur, the loop model's bandwidth, peaking and lock time,
@@ -880,37 +959,35 @@ corner (its figures equal to the blocks bench's to every digit signoff prints), 
 bench at every corner (the open-loop count, ten cycles on transistors, the settling run on
 the behavioural oscillator with the logic co-simulated, the model beside it), the logic's
 OpenROAD flow (routed, slack at slow and fast, power at typical), the logic bench (80
-cases) and the Icarus reset test, and the five planted faults (four caught; filter_r_half
-on the model bench). **CI at d21d5aa** ran the same benches before the model bench, the
-taps' source and the redraw (57.1 minutes, 230 CPU minutes), **CI at 5ead340** before the
-jitter estimate and the logic's E4-E6 changes (49.7 minutes, 194 CPU minutes). Beside CI:
-the whole transistor loop at tt, ss_hot and ff_cold (**loop-transistor**, at 26b2fb5); the
-blocks bench at tt, ss_hot and ff_cold with the bridge taps as the jitter estimate's sixth
-source (**blocks-taps**, at 3fa0d94, CI's figures); the crossings' model step
-(**e2-crossings**); the E4 deck `benches/loop_band_release.sp` once by hand at ff_cold (page
-"Logic"); the earlier runs named in Runs. On the redrawn bank: **bank-wiring** (`signoff
-run signoff/bank.toml` at d4d8a24, SIGNOFF PASS, as CI bank; `make bank-cm` at tt, ss_hot
-and ff_cold) and **blocks-extracted-wiring** (the blocks bench on its extraction at tt,
-ss_hot and ff_cold). Not run on it: the pump and loop benches, the crossings.
+cases) and the Icarus reset test, and the five planted faults (four caught). Beside CI, on
+the same design: the blocks bench at the three corners (**tables-54fffca**, `make
+osc-tables`, equal to CI's figures), the ends of every band at seven corners with the fixed
+cap at 95 and 78 fF (**tank-budget**), and each block's shortest bench at the four
+crossings (**crossings-ead6ea8**, before the taps' 6 pF); the bias bench (`pump_bias.sp`)
+with the taps' 6 pF by hand at tt and ss_cold (tap settling 814 and 1012 ns). On the bank's
+schematic, before: **CI at 5b071e2** and the earlier CI runs; the whole transistor loop at
+tt, ss_hot and ff_cold (**loop-transistor**, at 26b2fb5); the crossings at 18a3d86; the E4
+deck `benches/loop_band_release.sp` once by hand at ff_cold (page "Logic").
 
-Not run: the loop bench (settling run, ten cycles) and the jitter estimate at the
-crossings; the bias bench (`pump_bias.sp`) at tt, ss_hot and ff_cold; loop-transistor
-since the pump and loop benches read the committed tables (the lock values it would take
-lie within 0.1 mV of those it took).
+Not run: the whole transistor loop (loop-transistor) on the extracted bank; the loop bench
+and the jitter estimate at the crossings; the crossings with the taps' 6 pF; the bias bench
+at ss_hot and ff_cold with the 6 pF.
 
 Not built: the oscillator's common-mode impulse sensitivity in the jitter estimate (its
 tail and bias terms may read up to 3.3 dB low: page "Jitter estimate"); the transistor check
 of the bridge taps' gain of one as −vd (a short oscillator run with a small differential tap
-step), and quieter taps; the drawn bank back
-in the loop (the oscillator, spur and loop rows on its extraction, and the tank's budget
-set again for its wiring); the pump's common-mode correction that acts all the time (design
-review E3); the E4 transistor run as a step of the loop bench with its row; a reading of the
-corner's Kv for the trim at the crossings.
+step); taps quiet enough for the in-band row (their difference filtered far below 1 MHz
+with a start-up path, or It's noise made common to both); the band and trim held against a
+temperature drift after lock (design review F2: the drift rows and the band step chosen
+for it); the pump's common-mode correction that acts all the time (design review E3); the
+E4 transistor run as a step of the loop bench with its row; a reading of the corner's Kv for
+the trim at the crossings.
 
-Open in the circuits and benches: the oscillator's phase noise at 1 MHz (-98.3 to -102.1
-dBc/Hz, frozen points) and the loop's in band (-96.6 to -99.9 with the bridge taps,
-blocks-taps) against the architecture's -105, estimates (`signoff/pending`; the taps' noise
-leads the loop's, and their gain as −vd is not checked on transistors); the bandwidth at the fast crossings by the model (ff_wcs 3.93 MHz,
-4.20 over its window; ff_hot 3.94 over its window; `signoff/pending`: crossings_bandwidth);
-the cp_up_mirror fault is not caught (`signoff/pending`); CI runs over its 200 CPU minutes
-(README, CI time). See the design failures for each design change and its cause.
+Open in the circuits and benches: the oscillator's phase noise at 1 MHz at tt and ff_cold
+(-101.2 and -102.0 dBc/Hz, frozen points; -105.5 at ss_hot, met) and the loop's in band
+(-97.8 to -100.2 with the bridge taps) against the architecture's -105, estimates
+(`signoff/pending`; the taps' noise leads the loop's, and their gain as −vd is not checked
+on transistors); the bandwidth over the window at the ss_bcs crossing by the model (1.99
+MHz; `signoff/pending`: crossings_bandwidth); the cp_up_mirror fault is not caught
+(`signoff/pending`); CI runs over the 150 CPU minutes aimed at (README, CI time). See the
+design failures for each design change and its cause.

@@ -44,8 +44,10 @@ four-point MOS varactor bridge driven by both control lines, vtp and vtn.
 The bank is the project's drawn block: `layout/bank.py` draws it on the kit's PCells
 (`make layout`, `doc/plots/bank_layout.png`), and `signoff/bank.toml` judges it alone
 (DRC, LVS, extraction, the row bank_overlap on its extracted capacitance; datasheet,
-"Drawn bank"). The figures on this page are the schematic's: the oscillator's benches
-still simulate `cells/bank.spice` with its estimated wire loads.
+"Drawn bank"). Since commit ead6ea8 the oscillator's benches simulate the drawn bank's
+merged "c" extraction in place of `cells/bank.spice` (the rest of the oscillator is
+schematic, with its estimated wire loads); figures on this page from runs before it are the
+schematic's and say so by their run (below, "The fixed cap set on the extraction").
 
 ## Sizes and the equations that set them
 
@@ -233,14 +235,14 @@ nodes would leave about +11 / 0 / +3 % (from the table above), not built.
 
 Commands: `benches/tuning.sh build/osc/tune_CORNER CORNER`;
 `benches/run_deck benches/osc_gm.sp -c CORNER -o build/osc/gm_CORNER -p band=3`;
-`benches/run_deck benches/bridge_cv.sp -c CORNER -o build/osc/bcv_CORNER`;
+`BANK_NETLIST=cells/bank.spice benches/run_deck benches/bridge_cv.sp -c CORNER -o build/osc/bcv_CORNER` (the deck probes the schematic's coupling caps by instance);
 `benches/osc_plot.sh build/osc/tune_tt build/osc/bcv_tt doc/plots`.
 
 ![tuning](../plots/osc_tuning.png)
 ![bridge C-V](../plots/osc_bridge_cv.png)
 
-(Both plots are from the earlier runs, ideal sources on the lines and the string's taps,
-not made again since.)
+(The tuning plot is CI's table at tt at c24bcf3, on the extracted bank; the bridge's C-V is
+the bank's schematic at tt, `make plots`.)
 
 ## The tank's budget on the drawn bank (as extracted)
 
