@@ -964,14 +964,16 @@ the same design: the blocks bench at the three corners (**tables-54fffca**, `mak
 osc-tables`, equal to CI's figures), the ends of every band at seven corners with the fixed
 cap at 95 and 78 fF (**tank-budget**), and each block's shortest bench at the four
 crossings (**crossings-ead6ea8**, before the taps' 6 pF); the bias bench (`pump_bias.sp`)
-with the taps' 6 pF by hand at tt and ss_cold (tap settling 814 and 1012 ns). On the bank's
+with the taps' 6 pF by hand at the three corners and the four crossings (the taps within
+1 % of their place 656-1012 ns after en: 814 / 998 / 656 ns at tt / ss_hot / ff_cold, 1012
+/ 700 / 710 / 959 ns at ss_cold / ff_hot / ss_bcs / ff_wcs, against the 1.28 us of bias
+settle and preset before the band search counts). On the bank's
 schematic, before: **CI at 5b071e2** and the earlier CI runs; the whole transistor loop at
 tt, ss_hot and ff_cold (**loop-transistor**, at 26b2fb5); the crossings at 18a3d86; the E4
 deck `benches/loop_band_release.sp` once by hand at ff_cold (page "Logic").
 
 Not run: the whole transistor loop (loop-transistor) on the extracted bank; the loop bench
-and the jitter estimate at the crossings; the crossings with the taps' 6 pF; the bias bench
-at ss_hot and ff_cold with the 6 pF.
+and the jitter estimate at the crossings; the crossings' other benches with the taps' 6 pF.
 
 Not built: the oscillator's common-mode impulse sensitivity in the jitter estimate (its
 tail and bias terms may read up to 3.3 dB low: page "Jitter estimate"); the transistor check
