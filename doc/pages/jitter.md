@@ -587,6 +587,38 @@ path (−92.8 / −93.7 / −95.5 dBc/Hz free-running, above) would pass. The bl
 jitter steps (osc_noise.sh and jitter.sh) took about 75 s of CPU a corner in CI; in
 blocks-taps jitter.sh took 55 / 57 / 66 s, the taps deck about 1 s of it.
 
+### With the taps' 6 pF, on the extracted bank (CI at c24bcf3)
+
+Since commit 54fffca a 6 pF cmim stands across the taps (`cells/bias.spice`): the taps'
+difference sees 10 kΩ against 3 pF + 2 × 6 pF, a pole at 1.06 MHz, and the common mode keeps
+its 5.3 MHz. Since ead6ea8 the benches also run on the drawn bank's extraction, which moved
+the lock points (ss_hot now in band 1 at -0.311 V, Kv 227 MHz/V, where the taps weigh
+more), so the figures below change for both reasons. **CI** at c24bcf3, extracted bank,
+the rest schematic; every figure an ESTIMATE:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock band, vd; Kv | 2, +0.117 V; 205 MHz/V | 1, -0.311 V; 227 MHz/V | 2, -0.200 V; 223 MHz/V |
+| v(vbp, vbn) at 10 kHz / 1 MHz / 10 MHz, nV/√Hz | 356 / 97.6 / 10.5 | 413 / 103 / 7.6 | 313 / 91.4 / 12.8 |
+| jitter_ps, 10 kHz-100 MHz, all six sources | 0.476 | 0.593 | 0.436 |
+| bridge taps' share | 0.335 | 0.451 | 0.327 |
+| oscillator's share (vco) | 0.212 | 0.156 | 0.186 |
+| pump's share | 0.217 | 0.281 | 0.179 |
+| filter resistors' share (res) | 0.136 | 0.194 | 0.122 |
+| dividers' share (div) | 0.054 | 0.083 | 0.037 |
+| reference path's share (ref) | 0.019 | 0.032 | 0.012 |
+| output phase noise at 1 MHz (in band), dBc/Hz; the taps' part of the density | -99.6; 58 % | -97.8; 66 % | -100.2; 64 % |
+| free-running oscillator at 1 MHz, dBc/Hz (`osc_noise.sh`) | -101.2 | -105.5 | -102.0 |
+
+At ss_hot's lock point the cap alone took the taps' density at 1 MHz from 155 to 103
+nV/√Hz and their share from 0.715 to 0.451 ps (the blocks bench at ead6ea8 without it, then
+`benches/taps_noise.sp` and `pllmodel jitter` on that run's other sources with it; design
+failures, "Jitter estimate: the bridge taps left out"). jitter_budget (0.8 ps) holds with
+0.21 ps left at ss_hot; the in-band row is still missed at every corner: at 1 MHz a pole at
+1.06 MHz takes only 3 dB, and the taps still lead. A pole far under 1 MHz needs a start-up
+path (the taps must settle inside the 1.28 us of bias settle and preset; with the 6 pF they
+take 656-1012 ns over the corners and crossings), or It's noise must reach both taps alike.
+
 ## Phase-noise plot by source
 
 `benches/pn_plot.sh DUMP PNG [LABEL]` (gnuplot) draws L(f) in dBc/Hz of each source's
@@ -595,8 +627,9 @@ share at the output and of the total from a `--dump` file, labelled an estimate.
 build/jitter/tt/pn_by_source.tsv) writes doc/plots/phase_noise_by_source.png, and skips it
 when the dump's oscillator density (OUTDIR/vco_source.txt, written by jitter.sh) is a
 stand-in of tests/cases. The committed plot is the worst corner's, ss_hot, from the blocks
-bench of CI at 5b071e2 (its jitter/pn_by_source.tsv, drawn by `benches/pn_plot.sh`): all
-six sources, the bridge taps leading from about 300 kHz to 3 MHz.
+bench of CI at c24bcf3 (its jitter/pn_by_source.tsv, drawn by `benches/pn_plot.sh`; the
+extracted bank, the taps' 6 pF): all six sources, the bridge taps still leading from about
+150 kHz to 3 MHz.
 
 ## Not built yet
 
