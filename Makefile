@@ -80,8 +80,9 @@ pump: model bank-netlist
 model-bench: model bank-netlist
 	signoff sim signoff/pll.toml model --corner tt
 
-# PN_DUMP: benches/jitter.sh's pn_by_source.tsv for the phase-noise plot (make_plots.sh)
-plots: model
+# PN_DUMP: benches/jitter.sh's pn_by_source.tsv for the phase-noise plot (make_plots.sh);
+# its tuning run, when build/plots has no table, takes the bank's extraction
+plots: model bank-netlist
 	PN_DUMP=$(PN_DUMP) bash doc/plots/make_plots.sh
 
 crossings: model bank-netlist

@@ -27,7 +27,7 @@ corners=("$@")
 work=build/osc_tables
 mkdir -p "$work" benches/osc
 rev=$(git rev-parse --short HEAD 2>/dev/null || echo unknown)
-dirty=""; git diff --quiet HEAD -- cells benches signoff 2>/dev/null || dirty=" with uncommitted changes"
+dirty=""; git diff --quiet HEAD -- cells benches signoff layout 2>/dev/null || dirty=" with uncommitted changes"
 for c in "${corners[@]}"; do rm -f "build/osc/$c.tsv"; done
 for c in "${corners[@]}"; do
   # the blocks bench's verdict is not this script's concern: the table is what it keeps

@@ -156,11 +156,11 @@ XOFN2 gn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * mode, which the bridge cancels, keeps its 5.3 MHz. The difference settles in 150 ns a
 * time constant: the taps within 1 % 656-1012 ns after en over CI's corners and the
 * crossings, 814 at tt, 1012 at ss_cold (benches/pump_bias.sp, tap_settle_ns; 0.29-0.54 us
-* with the 3 pF alone), inside the
-* sequencer's bias settle and preset before the band search counts (TIMING's reset 96
-* cycles, 768 ns, then 512 ns: 1.28 us). At ss_hot's lock point the cap takes the taps'
-* density at 1 MHz from 155 to 103 nV/rtHz and their share of the jitter estimate from
-* 0.72 to 0.45 ps (benches/taps_noise.sp, pllmodel jitter).
+* with the 3 pF alone), inside the sequencer's bias settle and preset before the band
+* search counts (TIMING's reset 96 cycles, 768 ns, then 512 ns: 1.28 us). At ss_hot's
+* lock point the cap takes the taps' density at 1 MHz from 155 to 103 nV/rtHz and their
+* share of the jitter estimate from 0.72 to 0.45 ps (benches/taps_noise.sp, pllmodel
+* jitter).
 XRFP vbpi vbp vss rppd w=0.5u l=19u
 XRFN vbni vbn vss rppd w=0.5u l=19u
 XCBP vbp vss cap_cmim w=44.7u l=44.7u
