@@ -32,8 +32,8 @@ to the schematic benches of the same run. A finding whose part is not built says
      - Latest result
    * - R1
      - MOS varactors at VDD/2 sit below their C-V turn: no Kv at lock
-     - ``blocks`` bench: tuning of all bands (Kv at the lock point, Kcm from +/-50 mV of common mode); ``benches/bridge_cv.sp`` (C-V of each half)
-     - taps at vcmc +/- It Rt put both halves on the turn; Kv at the lock point 245.9 / 173.2 / 206.6 MHz/V, Kcm +4.1 / +5.1 / +1.6 MHz/V, Kcm/Kv +1.7 / +2.1 / +0.7 % (tt / ss_hot / ff_cold; **blocks**); +1.3 to +2.9 % at the four crossings (**crossings**); the bridge's C-V is on the oscillator page (an earlier run, the rppd string's taps)
+     - ``blocks`` bench: tuning of all bands (Kv at the lock point, Kcm from +/-50 mV of common mode at vd = 0); ``benches/bridge_cv.sp`` (C-V of each half)
+     - taps at vcmc +/- It Rt put both halves on the turn; Kv at the lock point 245.9 / 173.2 / 206.6 MHz/V, Kcm at vd = 0 +4.1 / +5.1 / +1.6 MHz/V, Kcm/Kv +1.7 / +2.1 / +0.7 % (tt / ss_hot / ff_cold; **blocks**); +1.3 to +2.9 % at the four crossings (**crossings**); the bridge's C-V is on the oscillator page (an earlier run, the rppd string's taps)
    * - R2
      - a binary search ends up to a whole band off
      - logic bench cases with the target at each band's edge
@@ -93,7 +93,7 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - L3
      - Kcm is zero by construction with nominal devices
      - ``ref_spur_mismatch``: ``blocks`` over 10 mismatch samples at tt (pump, varactors, rppd)
-     - Kcm is not zero even nominally (the varactors' bulk is the substrate): +4.1 / +5.1 / +1.6 MHz/V (CI); over ten samples at tt the spur -95.6 (sample 6) to -111.1 dBc (sample 4) (row ref_spur_mismatch, CI): met; nominal spur -102.2 / -96.7 / -99.5 dBc (CI)
+     - Kcm is not zero even nominally (the varactors' bulk is the substrate): +4.1 / +5.1 / +1.6 MHz/V at vd = 0 (CI); over ten samples at tt the spur -95.6 (sample 6) to -111.1 dBc (sample 4) (row ref_spur_mismatch, CI): met; nominal spur -102.2 / -96.7 / -99.5 dBc (CI)
    * - L4
      - the two-run fallback had no rows
      - lock_tr10_count, lock_tr10_sign at every corner; settle_on_transistors
@@ -188,8 +188,8 @@ to the schematic benches of the same run. A finding whose part is not built says
      - **blocks-taps** (``signoff sim`` at 3fa0d94, tt / ss_hot / ff_cold, schematic and *model*, estimates): v(vbp, vbn) 132 / 155 / 114 nV/rtHz at 1 MHz, led by XMVW, XMVA and XMVX (27 / 20 / 16 % at tt); taps' share 0.605 / 0.568 / 0.410 ps; jitter 0.695 / 0.702 / 0.517 ps: jitter (1.5 ps), its stretch and jitter_budget (0.8 ps) met; in band -97.2 / -96.6 / -99.9 dBc/Hz, the taps 77 / 69 / 58 % of it: inband_phase_noise missed (``signoff/pending``); every other figure of the run equal to CI's at d21d5aa. Not covered yet: the taps' gain of one checked on transistors (a short oscillator run with a small differential tap step), the taps and the oscillator's tail made quieter, and the taps' parametric path in the free-running oscillator's own figure (osc_phase_noise stays the frozen-point estimate; the taps alone would read -92.8 / -93.7 / -95.5 dBc/Hz free-running); **CI** at c24bcf3 (extracted bank, with the 6 pF): taps' share 0.335 / 0.451 / 0.327 ps, jitter 0.476 / 0.593 / 0.436 ps (jitter_budget met; 0.813 at ss_hot before the 6 pF, tables run at ead6ea8), in band -99.6 / -97.8 / -100.2 dBc/Hz, the taps 58 / 66 / 64 % at 1 MHz: the in-band row still open; the gain check on transistors and quieter taps not built
    * - F2
      - band and trim are set once, and a temperature drift after lock (about 0.44 MHz/°C at fixed vd on a slow die, 73 MHz over the range, against a band step near 170 MHz) walks the loop out of its bandwidth and then out of range; the model's window stops at half a band step while the neighbour choice can keep a band one count further out
-     - not built: the band step chosen against the bridge's span so that every band reaches the whole drift beyond its calibration window's far end; the model's window one count wider; rows drift_vd, drift_bandwidth and drift_peaking from a tuning run at the range's other temperature at every CI corner; a logic bench case with the tuning table moved from one temperature's to the other's after lock
-     - open: not built (``signoff/pending``: temperature_drift); on the extracted bank band 1 at vd = 0 reads 7.576 GHz at ss_hot and 7.504 GHz at ss_cold (72 MHz; **CI** at c24bcf3 and **crossings-ead6ea8**), against a step of 142 MHz and about 100 MHz of reach from vd = 0 to +0.6 V
+     - not built: the band step chosen against the bridge's span so that every band reaches the whole drift beyond its calibration window's far end; rows drift_vd, drift_bandwidth and drift_peaking from a tuning run at the range's other temperature at every CI corner; a logic bench case with the tuning table moved from one temperature's to the other's after lock
+     - open: not built (``signoff/pending``: temperature_drift); the model's window one count wider than half a step: missed at ss_hot's slow end at code 2 (under 2.1 MHz), not in the rows; on the extracted bank band 1 at vd = 0 reads 7.576 GHz at ss_hot and 7.504 GHz at ss_cold (72 MHz; **CI** at c24bcf3 and **crossings-ead6ea8**), against a step of 142 MHz and about 100 MHz of reach from vd = 0 to +0.6 V
    * - F3
      - the tank's budget does not close on the extracted bank: its wiring adds 58.6 / 61.0 / 55.8 fF across the tank at code 0 and cuts the step and the bridge's span by about 19 %, so f_high falls to about 7.61 GHz at ss_hot and under 7.65 GHz at the ss_cold and ff_wcs crossings
      - the bank redrawn for less wiring (``layout/bank.py``: bridge buses 0.6 um wide 1.2 um apart, the switch strips' Metal2 short with Via2-Via4 on a bar past them, Metal5 off the switches, the tank buses nearer the axis); ``signoff run signoff/bank.toml`` (DRC, LVS, extraction, bank_overlap, the fault bank_via); the wiring per node class (``layout/bank_caps.py``, ``make bank-cm``); ``make blocks-extracted`` at tt, ss_hot and ff_cold; the fixed cap set on the extraction (78 fF, from 95) and the bank given its layout in ``signoff/pll.toml`` (every bench on the merged C-only extraction, ``make bank-netlist`` in the build); ``make crossings`` on it

@@ -107,8 +107,8 @@ drawn bank's extraction. Times are in the README's bench table.
 | ref_spur_mismatch | reference spur over 10 fixed-seed mismatch samples at tt, dBc | <= -45 | -94.1 | tt | CI | met (least -100.2) |
 | static_phase_error | static phase error over 10 fixed-seed mismatch samples at every corner, worst of vd = -0.7 V / lock / +0.7 V, the pump at the corner's trim code, ps | -30..30 | +26.2 | ss_hot | CI | met (tt -7.6..+18.9, ss_hot -12.4..+26.2, ff_cold -6.5..+15.1) |
 | static_phase_error_corners | the same, nominal devices, ps | -30..30 | -4.31 | ss_hot | CI | met (tt -1.95, ff_cold -2.65) |
-| bandwidth | closed-loop bandwidth, least margin over the lock point and the window's ends, each at every trim code its count can read, MHz (*model*, Kv the slope of the table's monotone cubic) | 2.1..3.9 | 2.27 (the least; the most 2.92, ff_cold) | ss_hot | CI | met (2.52 tt, 2.27 ss_hot, 2.92 ff_cold) |
-| bandwidth_window (own) | the same over the whole window, 41 dies each at its codes, MHz (*model*) | 2.1..3.9 | 2.27 (the least; the most 3.38, ff_cold) | ss_hot | CI | met (2.48-2.92 tt, 2.27-2.84 ss_hot, 2.80-3.38 ff_cold) |
+| bandwidth | closed-loop bandwidth, least margin over the lock point and the half-band window's ends, each at every trim code its count can read, MHz (*model*, Kv the slope of the table's monotone cubic) | 2.1..3.9 | 2.27 (the least; the most 2.92, ff_cold) | ss_hot | CI | met (2.52 tt, 2.27 ss_hot, 2.92 ff_cold) |
+| bandwidth_window (own) | the same over the half-band window, 41 dies each at its codes, MHz (*model*); one count beyond it, where the band search can still leave a die, the bandwidth falls under 2.1 MHz at ss_hot's slow end at code 2 (not in the row) | 2.1..3.9 | 2.27 (the least; the most 3.38, ff_cold) | ss_hot | CI | met (2.48-2.92 tt, 2.27-2.84 ss_hot, 2.80-3.38 ff_cold) |
 | pump_compliance (own) | the pump's compliance at the trim code it runs at (0 / 2 / 2), V | >= 0.35 | 0.425 | ss_hot | CI | met (0.450 tt, 0.450 ff_cold; codes 1 / 0 / 0) |
 | peaking | closed-loop peaking, largest over the three points and their codes, dB (*model*) | 0..1.5 | 1.06 | ff_cold | CI | met (0.97 tt, 0.93 ss_hot) |
 | lock_time | lock time from reset through the band search to the lock flag, us (*model*) | 0..40 | 18.61 | tt | CI | met (18.59 ss_hot, ff_cold) |
@@ -146,7 +146,8 @@ drawn bank's extraction. Times are in the README's bench table.
 Parts of the specification not built (`signoff/pending`): the band and trim held against
 a temperature drift after lock (design review F2); the pump-current trim's reach at the
 ss_bcs crossing over its window (page "Pump-current trim"); the pump's common mode in lock
-(E3); the settled check's length; the transistor run through an automatic release (E4).
+(E3); the settled check's length; the transistor run through an automatic release (E4);
+the bandwidth one count beyond the half-band window, missed at ss_hot's slow end.
 
 ## Loop
 
@@ -209,8 +210,8 @@ in its place. The loop bench in CI uses them (page `pages/behavioural.md`):
    `benches/osc/` by `benches/osc_tables.sh` and held equal to the blocks bench's fresh
    one in every CI run by the blocks bench's rows osc_table_rows and osc_table_df:
    `pllmeasure lock` gives the lock band,
-   the lock vd on settled lines, and Kv and Kcm there (the model's table, and the
-   behavioural oscillator's lock vd, Kv and Kcm). Up to CI at 99bc501 the loop bench made
+   the lock vd on settled lines, Kv there and the lock band's Kcm at vd = 0 (the model's
+   table, and the behavioural oscillator's lock vd, Kv and Kcm). Up to CI at 99bc501 the loop bench made
    them itself (single points and a table of the lock band, 8.5-10.6 minutes of each run;
    lock vd within 0.1 mV of the blocks bench's table at every corner);
 2. the open-loop run on settled lines (`benches/loop_open.sp`, the whole transistor loop
@@ -237,7 +238,7 @@ in its place. The loop bench in CI uses them (page `pages/behavioural.md`):
 5. the settling run (`benches/loop_settle.sp`, 1 us): detector, pump, filter, bias, the
    bank's varactor bridge on the lines, div2_ref and div4_fb as transistors, the
    oscillator and its /30 behavioural (`benches/behav/osc_div30.spice`: 7.5 GHz at the
-   table's lock vd, the table's Kv and Kcm there), the logic co-simulated as below. It
+   table's lock vd, the table's Kv there and the lock band's Kcm at vd = 0), the logic co-simulated as below. It
    starts on the loop's fast modes: the lines and both C1 are preset together dv off the
    lock point, dv from the slow real pole's left eigenvector of the linearised loop
    (`pllmodel fast-start`: -6.8 / -8.0 / -10.6 mV a half circuit, -3.3 / -2.8 / -4.4 MHz,
@@ -276,7 +277,7 @@ where the table's correction moved a figure):
 | open-loop run: the lines' start-up kick of vd, mV; their mean less that vd, and drift, over the count, mV | 32.7; 0.57, 0.54 | 12.8; 0.37, -0.03 | 25.1; 1.85, 0.12 | - |
 | the whole loop held open at that vd, less 7.5 GHz, MHz (row open_loop_error, +/-2) | -0.047 | +0.626 | +0.572 | -1.117 / -0.446 / -0.571 |
 | preset after the open-loop run's secant step (the ten-cycle run's vd), V | -0.0383 | +0.3313 | +0.2836 | -0.0633 / +0.3260 / +0.2682 |
-| the behavioural oscillator: lock vd, V; Kv, Kcm, MHz/V (the lock band's table) | -0.0386; 247.8, 9.4 | +0.3346; 197.2, 8.8 | +0.2865; 194.9, 6.9 | Kcm 4.1 / 5.1 / 1.6 (before each common-mode row was taken at its own vd) |
+| the behavioural oscillator: lock vd, V; Kv there, Kcm at vd = 0, MHz/V (the lock band's table) | -0.0386; 247.8, 9.4 | +0.3346; 197.2, 8.8 | +0.2865; 194.9, 6.9 | Kcm 4.1 / 5.1 / 1.6 (before each common-mode row was taken at its own vd) |
 | ten cycles on transistors: tr10_count_error; tr10_correction_ok; least move of vd the right way, mV | 0; 1; 7.0 | 0; 1; 7.2 | 0; 1; 9.4 | least move 8.6 / 7.4 / 9.8 |
 | supply power in lock, mW (row power_analog at tt, <= 36): the ten-cycle run's last 20 ns | 14.58 | 12.16 | 16.84 | the same |
 | phase step at the first reference edge after the release, ps (row lock_step, >= 200) | 272.0 | 272.1 | 272.7 | 272.0 / 271.7 / 272.8 |
@@ -443,7 +444,8 @@ and VDD -/+ 30 mV at the lock point); **blocks**, schematic (CI-earlier printed 
 
 Kcm/Kv, the technique's figure (design review R1): the bridge's halves cancel the lines'
 common mode to 0.7-2.1 % of the differential gain (nominal devices, large-signal, from
-frequency). The least bridge span is 1.43 mean steps at tt and 1.28 at ss_hot, under the
+frequency), at vd = 0; away from vd = 0 the halves no longer balance, and Kcm is larger
+at the lock points. The least bridge span is 1.43 mean steps at tt and 1.28 at ss_hot, under the
 1.6 steps the plan named (design review R12); the overlap row holds with 32.2 % at its
 worst.
 
@@ -541,7 +543,8 @@ ss_hot -22.2 (sample 8) to +20.9 ps (sample 2), ff_cold -11.6 (sample 8) to +12.
 
 Reference spur (`benches/spur.sp`: the pump bench's circuit at the lock point, its sources
 at the balance that `pump.sp` finds there, 32 reference cycles after 10; `pllmeasure
-spur` with the corner's Kv and Kcm); **CI-earlier**, schematic (**blocks** within 0.07 dB):
+spur` with the corner's Kv at the lock point and the lock band's Kcm at vd = 0);
+**CI-earlier**, schematic (**blocks** within 0.07 dB):
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -549,7 +552,7 @@ spur` with the corner's Kv and Kcm); **CI-earlier**, schematic (**blocks** withi
 | vd ripple at 250 MHz, mV; common-mode ripple, mV | 0.008; 0.357 | 0.030; 0.513 | 0.024; 0.348 |
 
 Over ten fixed-seed mismatch samples at tt (pump, varactors and rppd; each sample its own
-lock point, Kv and Kcm): -95.7 (sample 6) to -117.3 dBc, Kcm 0 to +7.6 MHz/V, Kcm/Kv 0 to
+lock point and Kv, and its lock band's Kcm at vd = 0): -95.7 (sample 6) to -117.3 dBc, Kcm 0 to +7.6 MHz/V, Kcm/Kv 0 to
 +3.2 % (**CI-earlier**, row ref_spur_mismatch).
 
 ### Bias
@@ -775,7 +778,7 @@ tt (fixed cap 57 fF in both; the extracted view with the spur and model on it):
 | band step / bridge span, MHz | 192.2 / 265.4 | 130.8 / 193.4 |
 | least band overlap, % | 37.3 | 38.8 |
 | Kv at the lock point, MHz/V | 226.1 | 217.8 |
-| Kcm, MHz/V | 3.9 | 28.2 |
+| Kcm at vd = 0, MHz/V | 3.9 | 28.2 |
 | bandwidth, MHz (*model*, worst of the window) | 3.50 | 2.06 |
 | reference spur, dBc | -106.5 | -87.9 |
 
@@ -785,7 +788,7 @@ merge of the fingers put 3x the drawn source/drain area on the same half (the la
 of it), so a common step no longer cancelled (Kcm 13-16 % of Kv) and the lock band's C-V
 flattened above vd = +0.3 V, where the band search's window ends (Kv 149 and 82 MHz/V there
 at tt and ss_hot). With the bridge redrawn and the merge fixed (**blocks-extracted-sym**, tt
-only, fixed cap 95 fF): Kcm 9.23 MHz/V, 4.3 % of Kv (212.6 MHz/V, band 0), f_low / f_high
+only, fixed cap 95 fF): Kcm at vd = 0 9.23 MHz/V, 4.3 % of Kv (212.6 MHz/V, band 0), f_low / f_high
 6.630 / 7.672 GHz, step / span 119.3 / 186.8 MHz, overlap 41.8 %, bandwidth 2.57 MHz (2.37
 at worst over the window), peaking 1.00 dB, spur -91.7 dBc: every row of the blocks bench met
 at tt; ss_hot and ff_cold not run. With the bank redrawn for less wiring
@@ -797,7 +800,7 @@ at tt; ss_hot and ff_cold not run. With the bank redrawn for less wiring
 | band step / bridge span, MHz | 122.9 / 197.7 | 134.3 / 189.2 | 111.3 / 208.5 |
 | least band overlap, % (>= 20) | 43.5 | 36.6 | 50.7 |
 | lock band; Kv at the lock point, MHz/V | 1; 203.9 | 0; 226.2 | 1; 222.4 |
-| Kcm, MHz/V (% of Kv) | 9.68 (4.6) | 10.38 (4.7) | 6.48 (2.9) |
+| Kcm at vd = 0, MHz/V (% of Kv there) | 9.68 (4.6) | 10.38 (4.7) | 6.48 (2.9) |
 | bandwidth at the lock point and window ends; over the window, MHz (*model*, 2.1..3.9) | 2.51; 2.49 | 2.36; 2.31 | 2.86; 3.33 |
 | peaking, dB (<= 1.5) | 0.97 | 0.91 | 1.07 |
 | reference spur, dBc (<= -45) | -98.5 | -89.3 | -94.4 |
@@ -829,7 +832,7 @@ On that design (**CI**):
 | band step / bridge span, MHz | 127.9 / 206.2 | 142.2 / 198.0 | 115.7 / 217.2 |
 | least band overlap, % (>= 20) | 43.1 | 36.3 | 50.4 |
 | lock band; vd, mV; Kv there, MHz/V | 2; +117.3; 205.2 | 1; -310.7; 227.0 | 2; -200.3; 222.9 |
-| Kcm, MHz/V (% of Kv) | 10.06 (4.7) | 10.94 (4.9) | 6.79 (3.1) |
+| Kcm at vd = 0, MHz/V (% of Kv there) | 10.06 (4.7) | 10.94 (4.9) | 6.79 (3.1) |
 | bandwidth at the lock point and window ends; over the window, MHz (*model*, 2.1..3.9) | 2.52; 2.48-2.92 | 2.27; 2.27-2.84 | 2.92; 2.80-3.38 |
 | peaking, dB (<= 1.5); lock time, us | 0.97; 18.6 | 0.93; 18.6 | 1.06; 18.6 |
 | reference spur, dBc (<= -45) | -98.2 | -89.0 | -94.0 |
@@ -865,7 +868,7 @@ figures the bank's extraction moves:
 | least band overlap, % (>= 20) | 33.6 | 52.1 | 44.7 | 42.9 |
 | mean step; least bridge span, MHz | 138.9; 188.2 | 117.9; 227.8 | 119.5; 201.1 | 136.4; 213.8 |
 | lock band; vd, V; Kv there, MHz/V | 1; -0.014; 203.2 | 3; -0.071; 260.9 | 3; -0.324; 195.5 | 1; +0.281; 203.6 |
-| Kcm/Kv, % | +7.1 | +2.6 | +4.2 | +4.1 |
+| Kcm/Kv at vd = 0, % | +7.1 | +2.6 | +4.2 | +4.1 |
 | supply pushing / Kv at the lock point, % (pushing, +/-20) | -2.87 | -0.64 | +0.85 | -5.16 |
 | chain's highest frequency dividing by 30, GHz; over f_high, % (div_margin >= 5) | 9.25; 18.8 | 10.78; 34.0 | 9.03; 11.8 | 11.00; 42.2 |
 | pump bench: trim code; static phase error at -0.7 V / lock / +0.7 V, ps (+/-30) | 0; -0.69 / -0.56 / -0.61 | 0; +3.38 / -0.85 / -3.62 | 0; +4.17 / -2.45 / -5.57 | 2; +0.24 / +2.90 / -0.64 |
@@ -905,7 +908,7 @@ BENCHES="tuning model" bash benches/crossings.sh`): the ff_hot figures below.
 | least band overlap, % (>= 20) | 28.8 | 47.9 | 39.6 | 38.7 |
 | mean step; least bridge span, MHz | 176.7; 216.7 | 156.2; 270.4 | 159.1; 237.2 | 173.4; 247.5 |
 | lock band; vd, V; Kv there, MHz/V | 2; -0.207; 242.4 | 4; -0.115; 300.4 | 5; +0.320; 158.4 | 2; +0.087; 256.6 |
-| Kcm/Kv, % | +2.9 | +1.3 | +1.8 | +1.3 |
+| Kcm/Kv at vd = 0, % | +2.9 | +1.3 | +1.8 | +1.3 |
 | supply pushing / Kv at the lock point, % (pushing, +/-20) | +9.6 | +2.7 | -11.2 | +6.8 |
 | chain's highest frequency dividing by 30, GHz; over f_high, % (div_margin >= 5) | 9.25; 13.9 | 10.78; 28.3 | 9.03; 7.0 | >= 11.0; >= 36.4 |
 | chain at 7.5 GHz: ratio; ck3g75 duty, %; tank to fb delay, ps | 30.000; 49.1; 694 | 30.000; 51.8; 486 | 29.999; 50.1; 693 | 30.000; 49.8; 413 |
