@@ -189,7 +189,7 @@ to the schematic benches of the same run. A finding whose part is not built says
    * - F2
      - band and trim are set once, and a temperature drift after lock (about 0.44 MHz/°C at fixed vd on a slow die, 73 MHz over the range, against a band step near 170 MHz) walks the loop out of its bandwidth and then out of range; the model's window stops at half a band step while the neighbour choice can keep a band one count further out
      - not built: the band step chosen against the bridge's span so that every band reaches the whole drift beyond its calibration window's far end; rows drift_vd, drift_bandwidth and drift_peaking from a tuning run at the range's other temperature at every CI corner; a logic bench case with the tuning table moved from one temperature's to the other's after lock
-     - open: not built (``signoff/pending``: temperature_drift); the model's window one count wider than half a step: missed at ss_hot's slow end at code 2 (under 2.1 MHz), not in the rows; on the extracted bank band 1 at vd = 0 reads 7.576 GHz at ss_hot and 7.504 GHz at ss_cold (72 MHz; **CI** at c24bcf3 and **crossings-ead6ea8**), against a step of 142 MHz and about 100 MHz of reach from vd = 0 to +0.6 V
+     - open: not built (``signoff/pending``: temperature_drift); the model's window one count wider than half a step: missed at ss_hot's slow end at code 2 (under 2.1 MHz; the model's response worked from the ss_hot table, no bench runs it), not in the rows; on the extracted bank band 1 at vd = 0 reads 7.576 GHz at ss_hot and 7.504 GHz at ss_cold (72 MHz; **CI** at c24bcf3 and **crossings-ead6ea8**), against a step of 142 MHz and about 100 MHz of reach from vd = 0 to +0.6 V
    * - F3
      - the tank's budget does not close on the extracted bank: its wiring adds 58.6 / 61.0 / 55.8 fF across the tank at code 0 and cuts the step and the bridge's span by about 19 %, so f_high falls to about 7.61 GHz at ss_hot and under 7.65 GHz at the ss_cold and ff_wcs crossings
      - the bank redrawn for less wiring (``layout/bank.py``: bridge buses 0.6 um wide 1.2 um apart, the switch strips' Metal2 short with Via2-Via4 on a bar past them, Metal5 off the switches, the tank buses nearer the axis); ``signoff run signoff/bank.toml`` (DRC, LVS, extraction, bank_overlap, the fault bank_via); the wiring per node class (``layout/bank_caps.py``, ``make bank-cm``); ``make blocks-extracted`` at tt, ss_hot and ff_cold; the fixed cap set on the extraction (78 fF, from 95) and the bank given its layout in ``signoff/pll.toml`` (every bench on the merged C-only extraction, ``make bank-netlist`` in the build); ``make crossings`` on it

@@ -78,7 +78,7 @@ settle_on_transistors therefore prints 0.
 | pump compliance at that code, V | >= 0.35 | 0.450 | 0.425 | 0.450 | CI blocks |
 | reference spur, dBc | <= -45 | -98.2 | -89.0 | -94.0 | CI blocks |
 | reference spur over 10 mismatch samples at tt, dBc | <= -45 | -100.2 .. -94.1 | | | CI blocks, seeds 1-10 |
-| closed-loop bandwidth, worst of lock point and window ends, each at every trim code its count can read, MHz (model, Kv the slope of the table's monotone cubic) | 2.1..3.9 | 2.52 | 2.27 | 2.92 | CI blocks |
+| closed-loop bandwidth, worst of lock point and the half-band window's ends, each at every trim code its count can read, MHz (model, Kv the slope of the table's monotone cubic) | 2.1..3.9 | 2.52 | 2.27 | 2.92 | CI blocks |
 | closed-loop bandwidth over the half-band window (41 dies, each at its codes), worst, MHz (model) | 2.1..3.9 | 2.48 (2.48-2.92) | 2.27 (2.27-2.84) | 3.38 (2.80-3.38) | CI blocks |
 | closed-loop peaking, dB (model) | <= 1.5 | 0.97 | 0.93 | 1.06 | CI blocks |
 | lock time from reset through the band search, us (model) | <= 40 | 18.6 | 18.6 | 18.6 | CI blocks |

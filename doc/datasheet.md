@@ -211,8 +211,8 @@ in its place. The loop bench in CI uses them (page `pages/behavioural.md`):
    one in every CI run by the blocks bench's rows osc_table_rows and osc_table_df:
    `pllmeasure lock` gives the lock band,
    the lock vd on settled lines, Kv there and the lock band's Kcm at vd = 0 (the model's
-   table, and the behavioural oscillator's lock vd, Kv and Kcm). Up to CI at 99bc501 the loop bench made
-   them itself (single points and a table of the lock band, 8.5-10.6 minutes of each run;
+   table, and the behavioural oscillator's lock vd, Kv and Kcm). Up to CI at 99bc501 the
+   loop bench made them itself (single points and a table of the lock band, 8.5-10.6 minutes of each run;
    lock vd within 0.1 mV of the blocks bench's table at every corner);
 2. the open-loop run on settled lines (`benches/loop_open.sp`, the whole transistor loop
    at that band, detector held reset, reference low). As the tank starts, the varactors'
@@ -238,8 +238,8 @@ in its place. The loop bench in CI uses them (page `pages/behavioural.md`):
 5. the settling run (`benches/loop_settle.sp`, 1 us): detector, pump, filter, bias, the
    bank's varactor bridge on the lines, div2_ref and div4_fb as transistors, the
    oscillator and its /30 behavioural (`benches/behav/osc_div30.spice`: 7.5 GHz at the
-   table's lock vd, the table's Kv there and the lock band's Kcm at vd = 0), the logic co-simulated as below. It
-   starts on the loop's fast modes: the lines and both C1 are preset together dv off the
+   table's lock vd, the table's Kv there and the lock band's Kcm at vd = 0), the logic
+   co-simulated as below. It starts on the loop's fast modes: the lines and both C1 are preset together dv off the
    lock point, dv from the slow real pole's left eigenvector of the linearised loop
    (`pllmodel fast-start`: -6.8 / -8.0 / -10.6 mV a half circuit, -3.3 / -2.8 / -4.4 MHz,
    at tt / ss_hot / ff_cold for the 270 ps step; slow pole 0.61 / 0.73 / 0.46 us), so that
@@ -445,8 +445,8 @@ and VDD -/+ 30 mV at the lock point); **blocks**, schematic (CI-earlier printed 
 Kcm/Kv, the technique's figure (design review R1): the bridge's halves cancel the lines'
 common mode to 0.7-2.1 % of the differential gain (nominal devices, large-signal, from
 frequency), at vd = 0; away from vd = 0 the halves no longer balance, and Kcm is larger
-at the lock points. The least bridge span is 1.43 mean steps at tt and 1.28 at ss_hot, under the
-1.6 steps the plan named (design review R12); the overlap row holds with 32.2 % at its
+at the lock points. The least bridge span is 1.43 mean steps at tt and 1.28 at ss_hot,
+under the 1.6 steps the plan named (design review R12); the overlap row holds with 32.2 % at its
 worst.
 
 ![tuning](plots/osc_tuning.png)
@@ -552,8 +552,8 @@ spur` with the corner's Kv at the lock point and the lock band's Kcm at vd = 0);
 | vd ripple at 250 MHz, mV; common-mode ripple, mV | 0.008; 0.357 | 0.030; 0.513 | 0.024; 0.348 |
 
 Over ten fixed-seed mismatch samples at tt (pump, varactors and rppd; each sample its own
-lock point and Kv, and its lock band's Kcm at vd = 0): -95.7 (sample 6) to -117.3 dBc, Kcm 0 to +7.6 MHz/V, Kcm/Kv 0 to
-+3.2 % (**CI-earlier**, row ref_spur_mismatch).
+lock point and Kv, and its lock band's Kcm at vd = 0): -95.7 (sample 6) to -117.3 dBc,
+Kcm 0 to +7.6 MHz/V, Kcm/Kv 0 to +3.2 % (**CI-earlier**, row ref_spur_mismatch).
 
 ### Bias
 
@@ -788,7 +788,7 @@ merge of the fingers put 3x the drawn source/drain area on the same half (the la
 of it), so a common step no longer cancelled (Kcm 13-16 % of Kv) and the lock band's C-V
 flattened above vd = +0.3 V, where the band search's window ends (Kv 149 and 82 MHz/V there
 at tt and ss_hot). With the bridge redrawn and the merge fixed (**blocks-extracted-sym**, tt
-only, fixed cap 95 fF): Kcm at vd = 0 9.23 MHz/V, 4.3 % of Kv (212.6 MHz/V, band 0), f_low / f_high
+only, fixed cap 95 fF): Kcm 9.23 MHz/V at vd = 0, 4.3 % of Kv (212.6 MHz/V, band 0), f_low / f_high
 6.630 / 7.672 GHz, step / span 119.3 / 186.8 MHz, overlap 41.8 %, bandwidth 2.57 MHz (2.37
 at worst over the window), peaking 1.00 dB, spur -91.7 dBc: every row of the blocks bench met
 at tt; ss_hot and ff_cold not run. With the bank redrawn for less wiring

@@ -28,8 +28,8 @@ outside CI.
           and div15's 1.5 fF at fb, as the pump bench drives fb
 
 f0 = 7.5 GHz at vd0, the lock vd of the lock band's tuning table at the corner
-(`benches/tuning.sh` lock mode, `pllmeasure lock`), with the table's Kv there and the lock band's Kcm at vd = 0. The
-nominal part f0 t is the simulator's own time; the 1 pF node d carries only the departure
+(`benches/tuning.sh` lock mode, `pllmeasure lock`), with the table's Kv there and the lock
+band's Kcm at vd = 0. The nominal part f0 t is the simulator's own time; the 1 pF node d carries only the departure
 from f0. fb rises at phi = 30 k, so ph0 moves fb's edges by -ph0/f0: the bench sets it
 from a placing run (below). A constant delay from the tank to fb only shifts the phase and
 does not enter the loop's response; the output stages' own delay (about 0.3 ns at ss_hot)

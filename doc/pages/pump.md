@@ -242,8 +242,8 @@ The pump bench's circuit at the lock point (lines and C1 preset at the lock vd, 
 the lock band), its sources at the balance that benches/pump.sp finds there; 4 reference
 cycles kept after 20 (the differential ripple still grows after 41 ns, so late cycles stand
 for lock better than many early ones; the spur moved by 0.2 dB at most against 31 cycles
-from 41 ns on the same waveforms); pllmeasure spur with the oscillator bench's Kv at the lock point and the lock band's Kcm at
-vd = 0.
+from 41 ns on the same waveforms); pllmeasure spur with the oscillator bench's Kv at the
+lock point and the lock band's Kcm at vd = 0.
 The table below is from the earlier record (31 cycles), before that change. Steps:
 pump.sp's control (chgtol 3e-16, trtol 2, 100 ps at most between edges), the kept cycles
 resampled every 5 ps; a 5 ps ceiling over the whole run, as before, took 1.5-2.7 times as
