@@ -208,7 +208,7 @@ runs' spans add up to about the same as at 5b071e2 (the extraction in the build,
 bank-netlist`, takes 4 s; the merged extracted bank simulates about as fast as its
 schematic).
 
-**CI at 88abdb0** (the landing's run: `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, after a second reading of the change mended `make plots`' dependency and a comment) took **34.6 minutes and 181 CPU minutes**, exit 0, every figure of `values.csv` equal to c24bcf3's and 0f9ddae's, the same verdicts (faults phase 710 s). **CI at 0f9ddae** ( the time-outs above, the docs and the taps' settling in the bias cell's comment; clean clone, empty HOME) took **33.2 minutes and 197 CPU minutes**, exit 0, every figure of `values.csv` equal to c24bcf3's, the same verdicts; its blocks runs 17.8 / 20.7 / 18.8 minutes and loop runs 13.4 / 13.0 / 14.3 (the machine slower than in c24bcf3's run). 197 CPU minutes is within the 200 that CI may take, by 3: a later landing that adds a bench needs a cut first (`signoff/pending`: ci_cpu_budget).
+**CI at 9bed18e** (words only since 88abdb0; the same clean clone, empty HOME, nothing else of the session on the machine) took **49.2 minutes and 298 CPU minutes**, exit 0, the same verdicts, and every figure read against the README's table (range, overlap, spur, static phase error, bandwidth and its window, peaking, lock time, lock, power, jitter, phase noise) equal to c24bcf3's. Every bench ran 1.5-1.8 times its c24bcf3 minutes (blocks 25.9 / 30.5 / 27.4, loop 18.2 / 18.0 / 19.9, the spec phase 2027 s against 1278) on the same work, so the machine's cores were slower. Those 298 CPU minutes are over CI's 200, and blocks at ss_hot came within 1.5 minutes of its 32-minute time-out (`signoff/pending`: ci_cpu_budget). **CI at 88abdb0** (the landing's run: `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, after a second reading of the change mended `make plots`' dependency and a comment) took **34.6 minutes and 181 CPU minutes**, exit 0, every figure of `values.csv` equal to c24bcf3's and 0f9ddae's, the same verdicts (faults phase 710 s). **CI at 0f9ddae** ( the time-outs above, the docs and the taps' settling in the bias cell's comment; clean clone, empty HOME) took **33.2 minutes and 197 CPU minutes**, exit 0, every figure of `values.csv` equal to c24bcf3's, the same verdicts; its blocks runs 17.8 / 20.7 / 18.8 minutes and loop runs 13.4 / 13.0 / 14.3 (the machine slower than in c24bcf3's run). 197 CPU minutes is within the 200 that CI may take, by 3: a later landing that adds a bench needs a cut first (`signoff/pending`: ci_cpu_budget).
 
 Earlier, on the bank's schematic: **CI at 5b071e2** 31.5 minutes and 179 CPU minutes (the faults phase down from 29.6 to 7.4 minutes with filter_r_half on the model bench and trim_bits_swapped back); **CI at f69490f** (the model's commands in one script
 for both benches, and the docs; the landing's run) took **32.3 minutes and 188 CPU
